@@ -1,0 +1,100 @@
+#!/usr/bin/env python3
+"""Run an ngspice deck at one corner in a run folder of its own.
+
+The folder gets the same three files that signoff gives a command bench:
+.spiceinit (the kit's OSDI model, one thread), header.spice (models,
+temperature and corner parameters) and cells.spice (every leaf netlist).
+A deck includes the last two by name.
+"""
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "pll.limits.toml"
+NETLISTS = ROOT / "build" / "netlist"
+KIT_CELLS = ROOT / "build" / "kit" / "cells.spice"
+MODEL_FILES = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
+FINISHED = re.compile(r"(?m)^\s*Total analysis time")
+FAILED = re.compile(r"(?mi)^(error|.*\bfatal\b|.*timestep too small|.*simulation\(s\) aborted)")
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root or not Path(root, "asap7").is_dir():
+        raise SystemExit("PDK_ROOT does not hold the asap7 kit")
+    return Path(root)
+
+
+def corners():
+    return {corner["name"]: corner for corner in tomllib.loads(LIMITS.read_text())["corner"]}
+
+
+def header(corner, overrides=None):
+    params = dict(corner.get("params", {})) | dict(overrides or {})
+    lines = [f"* {corner['name']}", f".include {pdk_root() / 'asap7/models/ngspice' / MODEL_FILES[corner['process']]}",
+             f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
+    lines += [f".param {name}={value}" for name, value in params.items()]
+    return "\n".join(lines) + "\n"
+
+
+def spiceinit():
+    return "\n".join(["set num_threads=1", "set ng_nomodcheck", "set numdgt=10",
+                      f"osdi {pdk_root() / 'asap7/models/osdi/bsimcmg.osdi'}"]) + "\n"
+
+
+def prepare(folder, corner_name, overrides=None):
+    """Fill a run folder and return the environment that ngspice needs there."""
+    corner = corners()[corner_name]
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit())
+    (folder / "header.spice").write_text(header(corner, overrides))
+    cells = sorted(NETLISTS.glob("*.spice")) + [KIT_CELLS]
+    (folder / "cells.spice").write_text("".join(f'.include "{path}"\n' for path in cells))
+    return os.environ | {"SPICE_USERINIT_DIR": str(folder), "OPENBLAS_NUM_THREADS": "1"}
+
+
+def run(deck, folder, environment, minutes=30):
+    """Run ngspice in batch mode and fail on any error or an unfinished analysis."""
+    log = folder / "run.log"
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, env=environment, stdout=stream,
+                              stderr=subprocess.STDOUT, timeout=minutes * 60)
+    text = log.read_text(errors="replace")
+    if done.returncode != 0 or FAILED.search(text) or not FINISHED.search(text):
+        tail = "\n".join(text.splitlines()[-20:])
+        raise SystemExit(f"ngspice failed on {deck} (log {log}):\n{tail}")
+    return text
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser.add_argument("deck")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--set", action="append", default=[], help="a corner parameter, as NAME=VALUE")
+    parser.add_argument("--out", help="run folder (default build/runs/DECK-CORNER)")
+    arguments = parser.parse_args()
+    deck = Path(arguments.deck).resolve()
+    overrides = dict(item.split("=", 1) for item in arguments.set)
+    tag = "-".join([deck.parent.name, deck.stem, arguments.corner] + [f"{k}{v}" for k, v in overrides.items()])
+    folder = Path(arguments.out) if arguments.out else ROOT / "build" / "runs" / tag
+    if folder.exists():
+        shutil.rmtree(folder)
+    environment = prepare(folder, arguments.corner, overrides)
+    shutil.copy(deck, folder / deck.name)
+    text = run(folder / deck.name, folder, environment)
+    for line in text.splitlines():
+        match = re.match(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)(\s|$)", line)
+        if match:
+            print(f"{match[1]} = {match[2]}")
+    print(f"run folder: {folder}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
