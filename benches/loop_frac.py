@@ -1,0 +1,179 @@
+#!/usr/bin/env python3
+"""Closed loop on transistors at the fractional channel N = 17.25.
+
+Under signoff the corner comes from $SIGNOFF_HEADER and the leaf cells from
+$SIGNOFF_NETLIST; run by hand it builds the same files for --corner.
+"""
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches import presets  # noqa: E402
+from measure import lock, raw  # noqa: E402
+from tools import spice  # noqa: E402
+
+CHANNEL = "17p25"
+N_INT = 17
+REFERENCE_PERIOD = 4e-9
+PHASE_ERROR = 200e-12
+SETTLE_CYCLES = 130
+STEP = 2e-12
+
+
+def folder_and_files(corner, overrides):
+    """The run folder, header and netlist: signoff's where it gives them, else our own."""
+    if os.environ.get("SIGNOFF_HEADER"):
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        return folder, Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), os.environ.copy()
+    tag = "-".join(["loop_frac", corner] + [f"{key}{value}" for key, value in overrides.items()])
+    folder = ROOT / "build" / "runs" / tag
+    if folder.exists():
+        shutil.rmtree(folder)
+    environment = spice.prepare(folder, corner, overrides)
+    return folder, folder / "header.spice", folder / "cells.spice", environment
+
+
+def static_bits(name, value, width):
+    return {f"{name}{bit}": "vdd" if value >> bit & 1 else "vss" for bit in range(width)}
+
+
+def deck(header, netlist, preset, vdd, reference_delay, stop, library):
+    bits = static_bits("band", preset.band, 3) | static_bits("code", preset.pump_code, 6) | static_bits("vga", preset.vga_code, 4)
+    ties = {"en": "vdd", "ring_en": "vdd", "div_rst": "vss", "hold": "vss", "force1": "vss", "force0": "vss",
+            "gear": "vss", "boost": "vss"} | bits
+    ports = ["vdd", "vss", "ref", "en", "ring_en", "div_rst", "hold", "force1", "force0", "gear", "boost",
+             "band2", "band1", "band0", "code5", "code4", "code3", "code2", "code1", "code0",
+             "modulus4", "modulus3", "modulus2", "modulus1", "modulus0", "vga3", "vga2", "vga1", "vga0",
+             "vctrl", "div", "clk_out"]
+    nodes = [ties.get(port, port) for port in ports]
+    lines = [
+        "* closed loop, fractional channel, transistors",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT / 'build' / 'kit' / 'cells.spice'}",
+        f".include {ROOT / 'circuits' / 'core.spice'}",
+        f".include {ROOT / 'circuits' / 'top.spice'}",
+        "vsupply vdd 0 {vdd}",
+        "vground vss 0 0",
+        "",
+        "* reference with a real edge, 50 ohm source, and the receiver's buffer",
+        f"vref ref_source 0 pulse(0 {{vdd}} {reference_delay:.4e} 20p 20p {REFERENCE_PERIOD / 2 - 20e-12:.4e} {REFERENCE_PERIOD:.4e})",
+        "rref ref_source ref_pad 50",
+        "xrefbuf vss vdd ref_pad ref BUFx2_ASAP7_75t_L",
+        "",
+        "xdut " + " ".join(nodes) + " pll_top",
+        "",
+        "* modulator through d_cosim, clocked by the divider",
+        *modulator_lines(library),
+        "",
+        "* preset control voltage and ring state",
+        f".ic v(vctrl)={preset.vctrl} {preset.filter_ic}",
+        ".option method=trap reltol=1e-3",
+        f".tran {STEP:.1e} {stop:.4e} 0 {STEP:.1e}",
+        ".control",
+        "run",
+        "write loop.raw v(ref) v(div) v(vctrl)",
+        "rusage totcputime",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def modulator_lines(library):
+    """Divider edge into the modulator, modulus back through kit buffers into the divider."""
+    lines = [
+        "adiv [div] [div_digital] bridge_in",
+        ".model bridge_in adc_bridge(in_low={vdd*0.3} in_high={vdd*0.7} rise_delay=1p fall_delay=1p)",
+        "arst [vdd] [rst_digital] bridge_in",
+        f"amash [div_digital rst_digital] [m4 m3 m2 m1 m0] mash",
+        f".model mash d_cosim(simulation=\"{library}\" delay=5p)",
+        "aout [m4 m3 m2 m1 m0] [mod4_raw mod3_raw mod2_raw mod1_raw mod0_raw] bridge_out",
+        ".model bridge_out dac_bridge(out_low=0 out_high={vdd} t_rise=15p t_fall=15p)",
+    ]
+    for bit in range(5):
+        lines.append(f"xmodbuf{bit} vss vdd mod{bit}_raw modulus{bit} BUFx2_ASAP7_75t_L")
+    return lines
+
+
+def run(folder, text, environment, minutes):
+    path = folder / "loop_frac.sp"
+    path.write_text(text)
+    started = time.process_time()
+    log = folder / "loop_frac.log"
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment, stdout=stream,
+                              stderr=subprocess.STDOUT, timeout=minutes * 60)
+    children = os.times()
+    output = log.read_text(errors="replace")
+    if done.returncode != 0 or spice.FAILED.search(output) or not spice.FINISHED.search(output):
+        tail = "\n".join(output.splitlines()[-25:])
+        raise SystemExit(f"ngspice failed in {folder}:\n{tail}")
+    cpu = children.children_user + children.children_system
+    del started
+    return output, cpu
+
+
+def first_divider_edge(folder, header, netlist, preset, vdd, library, environment):
+    """A short run with the reference parked finds where the restarted divider first rises."""
+    probe = folder / "probe"
+    probe.mkdir(exist_ok=True)
+    if (folder / ".spiceinit").exists():
+        shutil.copy(folder / ".spiceinit", probe / ".spiceinit")
+    text = deck(header, netlist, preset, vdd, 1.0, 3 * REFERENCE_PERIOD, library)
+    run(probe, text, environment | {"SPICE_USERINIT_DIR": environment.get("SPICE_USERINIT_DIR", str(probe))}, 20)
+    vectors = raw.read(probe / "loop.raw")
+    edges = lock.rising_edges(raw.vector(vectors, "time"), raw.vector(vectors, "div"), vdd / 2)
+    if edges.size == 0:
+        raise SystemExit("the divider never rose in the probe run")
+    return float(edges[0])
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--set", action="append", default=[], help="a corner parameter, as NAME=VALUE")
+    parser.add_argument("--cycles", type=int, default=SETTLE_CYCLES)
+    parser.add_argument("--minutes", type=float, default=60)
+    arguments = parser.parse_args()
+    overrides = dict(item.split("=", 1) for item in arguments.set)
+    folder, header, netlist, environment = folder_and_files(arguments.corner, overrides)
+    vdd = float(os.environ.get("SIGNOFF_VDD") or spice.corners()[arguments.corner]["vdd"])
+    preset = presets.preset(arguments.corner, CHANNEL)
+    library = ROOT / "build" / "logic" / f"mash_n{CHANNEL}.so"
+    if not library.exists():
+        raise SystemExit(f"no modulator library {library}; run make first")
+
+    # align the reference 200 ps ahead of the divider's first edge
+    divider_edge = first_divider_edge(folder, header, netlist, preset, vdd, library, environment)
+    reference_delay = divider_edge + REFERENCE_PERIOD - PHASE_ERROR
+    stop = reference_delay + arguments.cycles * REFERENCE_PERIOD
+    output, cpu = run(folder, deck(header, netlist, preset, vdd, reference_delay, stop, library), environment,
+                      arguments.minutes)
+
+    result = lock.from_raw(folder / "loop.raw", "ref", "div", vdd / 2, REFERENCE_PERIOD)
+    vectors = raw.read(folder / "loop.raw")
+    vctrl = raw.vector(vectors, "vctrl")
+    print(f"locked = {int(result.locked)}")
+    print(f"paired_cycles = {result.pairs}")
+    if result.group_means:
+        print(f"phase_error_ps = {result.worst_mean * 1e12:.3f}")
+    print(f"vctrl_final_v = {vctrl[-1]:.4f}")
+    print(f"reference_cycles = {arguments.cycles}")
+    print(f"cpu_minutes = {cpu / 60:.2f}")
+    print(f"* {result.reason}")
+    del output, re
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,27 @@
+"""Preset codes and voltages for the closed-loop runs.
+
+Each entry is read off the ring's tuning bench at that corner; the run that
+made it is named beside it. The pump code follows the trim rule
+round(32 (N / 16) (K_nominal / K)) with the measured gain.
+"""
+
+from dataclasses import dataclass
+
+
+@dataclass(frozen=True)
+class Preset:
+    band: int
+    vctrl: float
+    pump_code: int
+    vga_code: int = 8
+    filter_ic: str = ""
+
+
+PRESETS = {}
+
+
+def preset(corner, channel):
+    try:
+        return PRESETS[corner, channel]
+    except KeyError:
+        raise SystemExit(f"no preset for corner {corner} at channel {channel}") from None

@@ -1,0 +1,162 @@
+Design review
+=============
+
+The plan was read by reviewers who had no part in it and who had only the
+specification and the plan. They worked concrete cases by hand and reported
+faults that they could show. Each row below gives the failing case, its
+severity, what the design does about it, and the test or run that covers it.
+A row whose cover is a pending entry is not yet covered by any run.
+
+Findings on the first plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - At 40 uA for code 32 the loop crossed over at 1.1 MHz with 42 degrees,
+       and even code 63 stayed under 3 MHz, so the bandwidth row failed at
+       every corner.
+     - fatal
+     - Pump of 4 uA a step (128 uA at code 32) with a ring gain of about
+       1.7 GHz/V. Bandwidth is taken as the closed-loop -3 dB bandwidth.
+     - Pump bench ``circuits/cp/bench.sp`` (current against code and control
+       voltage). Rows ``bandwidth`` and ``phase_margin`` wait for the model
+       (pending).
+   * - 2
+     - Bands of 11% stepped by 9% across 2.9 to 5.9 GHz overlap by only 18%
+       at typical, before any corner moves them.
+     - serious
+     - Bands of about 13% stepped for about 30% overlap.
+     - Ring bench ``circuits/ring/bench.sp`` prints every band's edges and the
+       least overlap at typical. Rows ``range_low``, ``range_high`` and
+       ``band_overlap`` wait for the model bench (pending).
+   * - 3
+     - A three-step binary search keeps a band whose centre lies below the
+       target, up to a whole step away, leaving vctrl outside the pump's
+       window on a third or more of the channels.
+     - serious
+     - The sequencer predicts the lock voltage from the gain counts and steps
+       the band while it lies outside 0.30 to 0.68 vdd. An end band that
+       still misses sets ``cal_fail``.
+     - Not built yet (sequencer). Row ``logic_unreachable`` is pending.
+   * - 4
+     - A band-search target of N times 1024 makes every channel read slow,
+       and the gain from counts carries N squared into the pump code.
+     - minor
+     - Target 1024, gain K = (count_hi - count_lo) N fref / (4096 dV).
+     - Not built yet (sequencer), pending.
+   * - 5
+     - A gate-driven replica delay stage carries gm over current, which moves
+       the cancellation gain by about 20% at the slow corner, and gives only
+       +-3 ps of range.
+     - serious
+     - Current-steered delay stage on a V/R current with a load capacitor of
+       the integrator's kind, so R, C, mobility and gm over current divide
+       out.
+     - Delay stage bench ``circuits/vcdl/bench.sp`` (range at 3.6 and
+       4.4 GHz, with R and C at both ends of their spread). Rows
+       ``cancel_gain`` and ``cancel_gain_wire2`` are pending.
+   * - 6
+     - With its control tied to vctrl, the auxiliary delay follows the ring,
+       so the discriminator sees no control-borne noise.
+     - minor
+     - An RC low-pass of 50 kHz or lower inside ``auxdelay``.
+     - Auxiliary delay bench ``circuits/auxdelay/bench.sp``. Row
+       ``cancel_gain`` is pending.
+   * - 7
+     - A delay line of ring-sized stages adds more random-walk noise than it
+       removes, for noise that each ring stage makes on its own.
+     - serious
+     - Auxiliary stage scaled four times, RF taken from tap N3, ring sized for
+       its own noise, and the jitter budget counts the ring's own noise as
+       not cancelled.
+     - Row ``jitter`` with its estimate by source, pending (model).
+   * - 8
+     - A 20 mV droop settled in 93 cycles at typical and 138 at the slow
+       corner, and an unaligned restart added up to a ring period.
+     - serious
+     - Droop budget of 5 mV, guarded switches, ring and divider released on
+       one reference edge, and a 64-cycle gear shift.
+     - Hold bench ``circuits/hold/bench.sp`` (droop). Row ``relock`` is
+       pending (model and sequencer).
+   * - 9
+     - The lock detector tripped on every standby because the divider clock
+       stops while the reference counts on.
+     - serious
+     - The detector is frozen and cleared while ``hold`` is raised and
+       restarts at the first divider edge after wake.
+     - Not built yet (lock detector), pending.
+   * - 10
+     - UP stays latched in the PFD through standby, so the pump sources for a
+       whole reference period on wake.
+     - minor
+     - ``div_rst`` also clears the PFD, and ``hold`` opens on the reference
+       edge after the restart.
+     - PFD bench ``circuits/pfd/bench.sp`` (reset clears both outputs).
+       The wake case waits for the model (pending).
+   * - 11
+     - A whole-loop transistor run of 1.5 us was estimated at 36 to 72
+       minutes, over the 30 minutes a corner allows.
+     - serious
+     - ``loop`` starts in lock for about 100 reference cycles, and
+       ``loop_frac`` keeps the two-run form where its measured time passes
+       30 minutes.
+     - The measured CPU time of the typical ``loop_frac`` run, recorded under
+       ``runs/`` with the bench's ``minutes``.
+
+Cases from the second review
+----------------------------
+
+These cases were found by reading the plan. Each was checked by the shortest
+run that shows it, where the part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Disposition
+     - Covered by
+   * - 1
+     - Calibration may accept a lock voltage close to the end of the control
+       window, so a later temperature or supply drift pushes vctrl out of it
+       and the loop loses lock.
+     - serious
+     - Open. The ring's drift at a fixed control voltage was measured on the
+       ring bench (see the datasheet). The accepted lock range and band plan
+       must leave that drift inside the window.
+     - Pending entry ``review_drift_reserve``.
+   * - 2
+     - After wake, the auxiliary delay's slow control still holds the droop,
+       the discriminator reads it as a frequency error, and the integrator
+       drives the delay stage to its limit for microseconds.
+     - serious
+     - Not built yet (standby logic and the wake sequence of the path). The
+       wake sequence must bypass the auxiliary low-pass and hold the
+       integrator reset, and relock is measured at ``clk_out``.
+     - Pending entry ``review_wake_cancellation``.
+   * - 3
+     - One delay stage cannot give +-20 ps at 4.4 GHz over the RC spread,
+       because a ramp longer than a quarter period no longer moves the
+       crossing.
+     - serious
+     - The delay stage bench measures the range at 3.6 and 4.4 GHz with R and
+       C at both ends of their spread. See the datasheet for the result.
+     - ``circuits/vcdl/bench.sp``
+   * - 4
+     - The lock detector accepts a sustained 1% frequency error, because the
+       window counts differ by at most one edge.
+     - serious
+     - Not built yet (lock detector). It must keep a running difference of
+       reference and divider edges across windows and drop lock when it
+       moves by more than one count.
+     - Pending entry ``review_lock_drift``.

@@ -1,0 +1,27 @@
+LOGIC_DIR := build/logic
+LOGIC_SOURCES := logic/mash.sv logic/mash_cosim.sv
+LOGIC_BEHAV_SOURCES := logic/mash.sv benches/behav/mmd_behav.sv benches/behav/loop_behav.sv
+LOGIC_LIBRARIES := $(LOGIC_DIR)/mash_n17p25.so $(LOGIC_DIR)/mash_n16.so $(LOGIC_DIR)/loop_behav_n17p25.so
+
+# channels as N_INT and FRAC
+LOGIC_CHANNEL_n17p25 := -GN_INT=17 -GFRAC=16384
+LOGIC_CHANNEL_n16 := -GN_INT=16 -GFRAC=0
+
+# vlnggen names its output after the first .v argument, so an .sv build comes
+# out as a bare ".so" in its working folder and is renamed here
+define logic_vlnggen
+	rm -rf $(basename $@).work
+	mkdir -p $(basename $@).work
+	cd $(basename $@).work && ngspice vlnggen -- $(1) $(abspath $(2)) > build.log 2>&1 || { tail -20 build.log; exit 1; }
+	test -f $(basename $@).work/.so || { tail -20 $(basename $@).work/build.log; exit 1; }
+	mv $(basename $@).work/.so $@
+endef
+
+.PHONY: logic
+logic: $(LOGIC_LIBRARIES)
+
+$(LOGIC_DIR)/mash_%.so: $(LOGIC_SOURCES) logic/logic.mk
+	$(call logic_vlnggen,--top-module mash_cosim $(LOGIC_CHANNEL_$*),$(LOGIC_SOURCES))
+
+$(LOGIC_DIR)/loop_behav_%.so: $(LOGIC_BEHAV_SOURCES) logic/logic.mk
+	$(call logic_vlnggen,--top-module loop_behav $(LOGIC_CHANNEL_$*),$(LOGIC_BEHAV_SOURCES))
