@@ -3,7 +3,7 @@ CORNER ?= tt
 BLOCKS := $(sort $(notdir $(patsubst %/,%,$(dir $(wildcard circuits/*/*.sch)))))
 
 .PHONY: all build netlists kit loop plots benches test signoff check clean
-all: build loop plots
+all: build loop bench-ring plots
 
 build: netlists logic
 

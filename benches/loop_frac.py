@@ -27,6 +27,7 @@ REFERENCE_PERIOD = 4e-9
 PHASE_ERROR = 200e-12
 SETTLE_CYCLES = 130
 STEP = 2e-12
+PROBE_TIME = 12e-9
 
 
 def folder_and_files(corner, overrides):
@@ -59,7 +60,7 @@ def deck(header, netlist, preset, vdd, reference_delay, stop, library):
         "* closed loop, fractional channel, transistors",
         f".include {header}",
         f".include {netlist}",
-        f".include {ROOT / 'build' / 'kit' / 'cells.spice'}",
+        *([] if "kit" in netlist.read_text() else [f".include {ROOT / 'build' / 'kit' / 'cells.spice'}"]),
         f".include {ROOT / 'circuits' / 'core.spice'}",
         f".include {ROOT / 'circuits' / 'top.spice'}",
         "vsupply vdd 0 {vdd}",
@@ -75,10 +76,11 @@ def deck(header, netlist, preset, vdd, reference_delay, stop, library):
         "* modulator through d_cosim, clocked by the divider",
         *modulator_lines(library),
         "",
-        "* preset control voltage and ring state",
-        f".ic v(vctrl)={preset.vctrl} {preset.filter_ic}",
+        "* preset filter charge, pfd cleared; every other node starts from zero",
+        f".ic v(vctrl)={preset.vctrl} v(xdut.xcore.xlpf.zero_top)={preset.vctrl} v(xdut.xcore.xlpf.zero_bottom)=0",
+        ".ic " + " ".join(f"v(xdut.xcore.xpfd.{node})={{vdd}}" for node in ("uarm", "darm", "ustate", "dstate")),
         ".option method=trap reltol=1e-3",
-        f".tran {STEP:.1e} {stop:.4e} 0 {STEP:.1e}",
+        f".tran {STEP:.1e} {stop:.4e} 0 {STEP:.1e} uic",
         ".control",
         "run",
         "write loop.raw v(ref) v(div) v(vctrl)",
@@ -129,7 +131,7 @@ def first_divider_edge(folder, header, netlist, preset, vdd, library, environmen
     probe.mkdir(exist_ok=True)
     if (folder / ".spiceinit").exists():
         shutil.copy(folder / ".spiceinit", probe / ".spiceinit")
-    text = deck(header, netlist, preset, vdd, 1.0, 3 * REFERENCE_PERIOD, library)
+    text = deck(header, netlist, preset, vdd, 1.0, PROBE_TIME, library)
     run(probe, text, environment | {"SPICE_USERINIT_DIR": environment.get("SPICE_USERINIT_DIR", str(probe))}, 20)
     vectors = raw.read(probe / "loop.raw")
     edges = lock.rising_edges(raw.vector(vectors, "time"), raw.vector(vectors, "div"), vdd / 2)

@@ -14,10 +14,12 @@ class Preset:
     vctrl: float
     pump_code: int
     vga_code: int = 8
-    filter_ic: str = ""
 
 
-PRESETS = {}
+# ring bench at tt (make bench-ring): band 2 reaches 4.3125 GHz at 0.320 V with 2.40 GHz/V
+PRESETS = {
+    ("tt", "17p25"): Preset(band=2, vctrl=0.320, pump_code=24),
+}
 
 
 def preset(corner, channel):

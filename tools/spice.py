@@ -45,7 +45,7 @@ def header(corner, overrides=None):
 
 
 def spiceinit():
-    return "\n".join(["set num_threads=1", "set ng_nomodcheck", "set numdgt=10",
+    return "\n".join(["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
                       f"osdi {pdk_root() / 'asap7/models/osdi/bsimcmg.osdi'}"]) + "\n"
 
 
