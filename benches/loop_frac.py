@@ -26,8 +26,9 @@ N_INT = 17
 REFERENCE_PERIOD = 4e-9
 PHASE_ERROR = 200e-12
 SETTLE_CYCLES = 130
-STEP = 2e-12
-PROBE_TIME = 12e-9
+STEP = 4e-12
+PROBE_TIME = 8e-9
+START_SETTLE = 0.5e-9
 
 
 def folder_and_files(corner, overrides):
@@ -79,12 +80,14 @@ def deck(header, netlist, preset, vdd, reference_delay, stop, library):
         "* preset filter charge, pfd cleared; every other node starts from zero",
         f".ic v(vctrl)={preset.vctrl} v(xdut.xcore.xlpf.zero_top)={preset.vctrl} v(xdut.xcore.xlpf.zero_bottom)=0",
         ".ic " + " ".join(f"v(xdut.xcore.xpfd.{node})={{vdd}}" for node in ("uarm", "darm", "ustate", "dstate")),
+        "* the divider output starts high, so the power-up gives the pfd no false edge",
+        ".ic v(div)={vdd}",
         ".option method=trap reltol=1e-3",
         f".tran {STEP:.1e} {stop:.4e} 0 {STEP:.1e} uic",
         ".control",
         "run",
         "write loop.raw v(ref) v(div) v(vctrl)",
-        "rusage totcputime",
+        "rusage time",
         ".endc",
         ".end",
     ]
@@ -135,6 +138,7 @@ def first_divider_edge(folder, header, netlist, preset, vdd, library, environmen
     run(probe, text, environment | {"SPICE_USERINIT_DIR": environment.get("SPICE_USERINIT_DIR", str(probe))}, 20)
     vectors = raw.read(probe / "loop.raw")
     edges = lock.rising_edges(raw.vector(vectors, "time"), raw.vector(vectors, "div"), vdd / 2)
+    edges = edges[edges > START_SETTLE]
     if edges.size == 0:
         raise SystemExit("the divider never rose in the probe run")
     return float(edges[0])
@@ -155,9 +159,9 @@ def main():
     if not library.exists():
         raise SystemExit(f"no modulator library {library}; run make first")
 
-    # align the reference 200 ps ahead of the divider's first edge
+    # first reference edge 200 ps ahead of the divider's first edge
     divider_edge = first_divider_edge(folder, header, netlist, preset, vdd, library, environment)
-    reference_delay = divider_edge + REFERENCE_PERIOD - PHASE_ERROR
+    reference_delay = divider_edge - PHASE_ERROR
     stop = reference_delay + arguments.cycles * REFERENCE_PERIOD
     output, cpu = run(folder, deck(header, netlist, preset, vdd, reference_delay, stop, library), environment,
                       arguments.minutes)

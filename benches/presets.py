@@ -16,9 +16,11 @@ class Preset:
     vga_code: int = 8
 
 
-# ring bench at tt (make bench-ring): band 2 reaches 4.3125 GHz at 0.320 V with 2.40 GHz/V
+# ring bench (make bench-ring CORNER=...), with the ring loaded as in the loop
 PRESETS = {
-    ("tt", "17p25"): Preset(band=2, vctrl=0.320, pump_code=24),
+    ("tt", "17p25"): Preset(band=2, vctrl=0.355, pump_code=15),
+    ("ss", "17p25"): Preset(band=3, vctrl=0.290, pump_code=39),
+    ("ff", "17p25"): Preset(band=3, vctrl=0.327, pump_code=8),
 }
 
 

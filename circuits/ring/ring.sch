@@ -1,0 +1,546 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -500 -1700 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -500 -1650 0 0 {name=p2 lab=vss}
+C {ipin.sym} -500 -1600 0 0 {name=p3 lab=en}
+C {ipin.sym} -500 -1550 0 0 {name=p4 lab=vctrl}
+C {ipin.sym} -500 -1500 0 0 {name=p5 lab=band2}
+C {ipin.sym} -500 -1450 0 0 {name=p6 lab=band1}
+C {ipin.sym} -500 -1400 0 0 {name=p7 lab=band0}
+C {ipin.sym} -500 -1350 0 0 {name=p8 lab=nbias}
+C {opin.sym} -500 -1300 0 0 {name=p9 lab=p3}
+C {opin.sym} -500 -1250 0 0 {name=p10 lab=p2}
+C {opin.sym} -500 -1200 0 0 {name=p11 lab=p1}
+C {opin.sym} -500 -1150 0 0 {name=p12 lab=p0}
+C {opin.sym} -500 -1100 0 0 {name=p13 lab=n3}
+C {opin.sym} -500 -1050 0 0 {name=p14 lab=n2}
+C {opin.sym} -500 -1000 0 0 {name=p15 lab=n1}
+C {opin.sym} -500 -950 0 0 {name=p16 lab=n0}
+T {base cells: four of eleven fins each, always on} -20 -1780 0 0 0.2 0.2 {}
+C {nfet.sym} 0 -1400 0 0 {name=N1 model=nmos_lvt l=42n nfin=44}
+C {lab_pin.sym} -20 -1400 0 0 {name=l1 lab=nbias}
+C {lab_pin.sym} 20 -1430 0 1 {name=l2 lab=x}
+C {lab_pin.sym} 20 -1370 0 1 {name=l3 lab=vss}
+C {lab_pin.sym} 20 -1400 0 1 {name=l4 lab=vss}
+T {four cells of 27.5 uA} 40 -1340 0 0 0.2 0.2 {}
+C {nfet.sym} 250 -1400 0 0 {name=N2 model=nmos_lvt l=42n nfin=4}
+C {lab_pin.sym} 230 -1400 0 0 {name=l5 lab=vctrl}
+C {lab_pin.sym} 270 -1430 0 1 {name=l6 lab=x}
+C {lab_pin.sym} 270 -1370 0 1 {name=l7 lab=t0n}
+C {lab_pin.sym} 270 -1400 0 1 {name=l8 lab=vss}
+T {stacked pair, one fin a cell: bands span 11 to 19%} 290 -1340 0 0 0.2 0.2 {}
+C {nfet.sym} 250 -1200 0 0 {name=N3 model=nmos_lvt l=42n nfin=4}
+T {second of the stack, same fins} 290 -1160 0 0 0.2 0.2 {}
+C {lab_pin.sym} 230 -1200 0 0 {name=l9 lab=vctrl}
+C {lab_pin.sym} 270 -1230 0 1 {name=l10 lab=t0n}
+C {lab_pin.sym} 270 -1170 0 1 {name=l11 lab=vss}
+C {lab_pin.sym} 270 -1200 0 1 {name=l12 lab=vss}
+C {pfet.sym} 500 -1400 0 0 {name=N4 model=pmos_lvt l=42n nfin=4}
+C {lab_pin.sym} 480 -1400 0 0 {name=l13 lab=vctrl}
+C {lab_pin.sym} 520 -1430 0 1 {name=l14 lab=t0p}
+C {lab_pin.sym} 520 -1370 0 1 {name=l15 lab=x}
+C {lab_pin.sym} 520 -1400 0 1 {name=l16 lab=vdd}
+T {pmos pair subtracts at low vctrl, so the gain stays flat} 540 -1340 0 0 0.2 0.2 {}
+C {pfet.sym} 500 -1600 0 0 {name=N5 model=pmos_lvt l=42n nfin=4}
+T {second of the stack, same fins} 540 -1560 0 0 0.2 0.2 {}
+C {lab_pin.sym} 480 -1600 0 0 {name=l17 lab=vctrl}
+C {lab_pin.sym} 520 -1630 0 1 {name=l18 lab=vdd}
+C {lab_pin.sym} 520 -1570 0 1 {name=l19 lab=t0p}
+C {lab_pin.sym} 520 -1600 0 1 {name=l20 lab=vdd}
+T {band0: one cell} 730 -1780 0 0 0.2 0.2 {}
+C {nfet.sym} 750 -1400 0 0 {name=N6 model=nmos_lvt l=42n nfin=11}
+C {lab_pin.sym} 730 -1400 0 0 {name=l21 lab=nbias}
+C {lab_pin.sym} 770 -1430 0 1 {name=l22 lab=x1}
+C {lab_pin.sym} 770 -1370 0 1 {name=l23 lab=vss}
+C {lab_pin.sym} 770 -1400 0 1 {name=l24 lab=vss}
+T {one cell, 27.5 uA} 790 -1340 0 0 0.2 0.2 {}
+C {nfet.sym} 750 -1600 0 0 {name=N7 model=nmos_lvt l=21n nfin=4}
+C {lab_pin.sym} 730 -1600 0 0 {name=l25 lab=band0}
+C {lab_pin.sym} 770 -1630 0 1 {name=l26 lab=x}
+C {lab_pin.sym} 770 -1570 0 1 {name=l27 lab=x1}
+C {lab_pin.sym} 770 -1600 0 1 {name=l28 lab=vss}
+T {switch drop under 10 mV} 790 -1680 0 0 0.2 0.2 {}
+C {nfet.sym} 1000 -1400 0 0 {name=N8 model=nmos_lvt l=42n nfin=1}
+C {lab_pin.sym} 980 -1400 0 0 {name=l29 lab=vctrl}
+C {lab_pin.sym} 1020 -1430 0 1 {name=l30 lab=x1}
+C {lab_pin.sym} 1020 -1370 0 1 {name=l31 lab=t1n}
+C {lab_pin.sym} 1020 -1400 0 1 {name=l32 lab=vss}
+T {tuning scales with the cell count} 1040 -1340 0 0 0.2 0.2 {}
+C {nfet.sym} 1000 -1200 0 0 {name=N9 model=nmos_lvt l=42n nfin=1}
+T {second of the stack} 1040 -1160 0 0 0.2 0.2 {}
+C {lab_pin.sym} 980 -1200 0 0 {name=l33 lab=vctrl}
+C {lab_pin.sym} 1020 -1230 0 1 {name=l34 lab=t1n}
+C {lab_pin.sym} 1020 -1170 0 1 {name=l35 lab=vss}
+C {lab_pin.sym} 1020 -1200 0 1 {name=l36 lab=vss}
+C {pfet.sym} 1250 -1400 0 0 {name=N10 model=pmos_lvt l=42n nfin=1}
+T {one fin a cell, pmos side} 1290 -1360 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1230 -1400 0 0 {name=l37 lab=vctrl}
+C {lab_pin.sym} 1270 -1430 0 1 {name=l38 lab=t1p}
+C {lab_pin.sym} 1270 -1370 0 1 {name=l39 lab=x1}
+C {lab_pin.sym} 1270 -1400 0 1 {name=l40 lab=vdd}
+C {pfet.sym} 1250 -1600 0 0 {name=N11 model=pmos_lvt l=42n nfin=1}
+T {second of the stack} 1290 -1560 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1230 -1600 0 0 {name=l41 lab=vctrl}
+C {lab_pin.sym} 1270 -1630 0 1 {name=l42 lab=vdd}
+C {lab_pin.sym} 1270 -1570 0 1 {name=l43 lab=t1p}
+C {lab_pin.sym} 1270 -1600 0 1 {name=l44 lab=vdd}
+T {band1: two cells} 1480 -1780 0 0 0.2 0.2 {}
+C {nfet.sym} 1500 -1400 0 0 {name=N12 model=nmos_lvt l=42n nfin=22}
+C {lab_pin.sym} 1480 -1400 0 0 {name=l45 lab=nbias}
+C {lab_pin.sym} 1520 -1430 0 1 {name=l46 lab=x2}
+C {lab_pin.sym} 1520 -1370 0 1 {name=l47 lab=vss}
+C {lab_pin.sym} 1520 -1400 0 1 {name=l48 lab=vss}
+T {two cells} 1540 -1340 0 0 0.2 0.2 {}
+C {nfet.sym} 1500 -1600 0 0 {name=N13 model=nmos_lvt l=21n nfin=8}
+C {lab_pin.sym} 1480 -1600 0 0 {name=l49 lab=band1}
+C {lab_pin.sym} 1520 -1630 0 1 {name=l50 lab=x}
+C {lab_pin.sym} 1520 -1570 0 1 {name=l51 lab=x2}
+C {lab_pin.sym} 1520 -1600 0 1 {name=l52 lab=vss}
+T {four fins a cell} 1540 -1680 0 0 0.2 0.2 {}
+C {nfet.sym} 1750 -1400 0 0 {name=N14 model=nmos_lvt l=42n nfin=2}
+C {lab_pin.sym} 1730 -1400 0 0 {name=l53 lab=vctrl}
+C {lab_pin.sym} 1770 -1430 0 1 {name=l54 lab=x2}
+C {lab_pin.sym} 1770 -1370 0 1 {name=l55 lab=t2n}
+C {lab_pin.sym} 1770 -1400 0 1 {name=l56 lab=vss}
+T {one fin a cell} 1790 -1340 0 0 0.2 0.2 {}
+C {nfet.sym} 1750 -1200 0 0 {name=N15 model=nmos_lvt l=42n nfin=2}
+T {second of the stack} 1790 -1160 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1730 -1200 0 0 {name=l57 lab=vctrl}
+C {lab_pin.sym} 1770 -1230 0 1 {name=l58 lab=t2n}
+C {lab_pin.sym} 1770 -1170 0 1 {name=l59 lab=vss}
+C {lab_pin.sym} 1770 -1200 0 1 {name=l60 lab=vss}
+C {pfet.sym} 2000 -1400 0 0 {name=N16 model=pmos_lvt l=42n nfin=2}
+T {one fin a cell, pmos side} 2040 -1360 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1980 -1400 0 0 {name=l61 lab=vctrl}
+C {lab_pin.sym} 2020 -1430 0 1 {name=l62 lab=t2p}
+C {lab_pin.sym} 2020 -1370 0 1 {name=l63 lab=x2}
+C {lab_pin.sym} 2020 -1400 0 1 {name=l64 lab=vdd}
+C {pfet.sym} 2000 -1600 0 0 {name=N17 model=pmos_lvt l=42n nfin=2}
+T {second of the stack} 2040 -1560 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1980 -1600 0 0 {name=l65 lab=vctrl}
+C {lab_pin.sym} 2020 -1630 0 1 {name=l66 lab=vdd}
+C {lab_pin.sym} 2020 -1570 0 1 {name=l67 lab=t2p}
+C {lab_pin.sym} 2020 -1600 0 1 {name=l68 lab=vdd}
+T {band2: four cells} 2230 -1780 0 0 0.2 0.2 {}
+C {nfet.sym} 2250 -1400 0 0 {name=N18 model=nmos_lvt l=42n nfin=44}
+C {lab_pin.sym} 2230 -1400 0 0 {name=l69 lab=nbias}
+C {lab_pin.sym} 2270 -1430 0 1 {name=l70 lab=x4}
+C {lab_pin.sym} 2270 -1370 0 1 {name=l71 lab=vss}
+C {lab_pin.sym} 2270 -1400 0 1 {name=l72 lab=vss}
+T {four cells} 2290 -1340 0 0 0.2 0.2 {}
+C {nfet.sym} 2250 -1600 0 0 {name=N19 model=nmos_lvt l=21n nfin=16}
+C {lab_pin.sym} 2230 -1600 0 0 {name=l73 lab=band2}
+C {lab_pin.sym} 2270 -1630 0 1 {name=l74 lab=x}
+C {lab_pin.sym} 2270 -1570 0 1 {name=l75 lab=x4}
+C {lab_pin.sym} 2270 -1600 0 1 {name=l76 lab=vss}
+T {four fins a cell} 2290 -1680 0 0 0.2 0.2 {}
+C {nfet.sym} 2500 -1400 0 0 {name=N20 model=nmos_lvt l=42n nfin=4}
+C {lab_pin.sym} 2480 -1400 0 0 {name=l77 lab=vctrl}
+C {lab_pin.sym} 2520 -1430 0 1 {name=l78 lab=x4}
+C {lab_pin.sym} 2520 -1370 0 1 {name=l79 lab=t4n}
+C {lab_pin.sym} 2520 -1400 0 1 {name=l80 lab=vss}
+T {one fin a cell} 2540 -1340 0 0 0.2 0.2 {}
+C {nfet.sym} 2500 -1200 0 0 {name=N21 model=nmos_lvt l=42n nfin=4}
+T {second of the stack} 2540 -1160 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2480 -1200 0 0 {name=l81 lab=vctrl}
+C {lab_pin.sym} 2520 -1230 0 1 {name=l82 lab=t4n}
+C {lab_pin.sym} 2520 -1170 0 1 {name=l83 lab=vss}
+C {lab_pin.sym} 2520 -1200 0 1 {name=l84 lab=vss}
+C {pfet.sym} 2750 -1400 0 0 {name=N22 model=pmos_lvt l=42n nfin=4}
+T {one fin a cell, pmos side} 2790 -1360 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2730 -1400 0 0 {name=l85 lab=vctrl}
+C {lab_pin.sym} 2770 -1430 0 1 {name=l86 lab=t4p}
+C {lab_pin.sym} 2770 -1370 0 1 {name=l87 lab=x4}
+C {lab_pin.sym} 2770 -1400 0 1 {name=l88 lab=vdd}
+C {pfet.sym} 2750 -1600 0 0 {name=N23 model=pmos_lvt l=42n nfin=4}
+T {second of the stack} 2790 -1560 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2730 -1600 0 0 {name=l89 lab=vctrl}
+C {lab_pin.sym} 2770 -1630 0 1 {name=l90 lab=vdd}
+C {lab_pin.sym} 2770 -1570 0 1 {name=l91 lab=t4p}
+C {lab_pin.sym} 2770 -1600 0 1 {name=l92 lab=vdd}
+C {pfet.sym} 0 -900 0 0 {name=N24 model=pmos_lvt l=42n nfin=88}
+C {lab_pin.sym} -20 -900 0 0 {name=l93 lab=x}
+C {lab_pin.sym} 20 -930 0 1 {name=l94 lab=vdd}
+C {lab_pin.sym} 20 -870 0 1 {name=l95 lab=x}
+C {lab_pin.sym} 20 -900 0 1 {name=l96 lab=vdd}
+T {diode runs at 0.3 to 0.4 v of gate drive over the bands} 40 -840 0 0 0.2 0.2 {}
+C {pfet.sym} 250 -900 0 0 {name=N25 model=pmos_lvt l=42n nfin=88}
+C {lab_pin.sym} 230 -900 0 0 {name=l97 lab=x}
+C {lab_pin.sym} 270 -930 0 1 {name=l98 lab=vdd}
+C {lab_pin.sym} 270 -870 0 1 {name=l99 lab=ng}
+C {lab_pin.sym} 270 -900 0 1 {name=l100 lab=vdd}
+T {copies the band current to the nmos side} 290 -960 0 0 0.2 0.2 {}
+C {nfet.sym} 500 -900 0 0 {name=N26 model=nmos_lvt l=42n nfin=47}
+C {lab_pin.sym} 480 -900 0 0 {name=l101 lab=ng}
+C {lab_pin.sym} 520 -930 0 1 {name=l102 lab=ng}
+C {lab_pin.sym} 520 -870 0 1 {name=l103 lab=vss}
+C {lab_pin.sym} 520 -900 0 1 {name=l104 lab=vss}
+T {same density as the pmos diode} 540 -840 0 0 0.2 0.2 {}
+C {pfet.sym} 750 -900 0 0 {name=N27 model=pmos_lvt l=42n nfin=1830}
+C {lab_pin.sym} 730 -900 0 0 {name=l105 lab=x}
+C {lab_pin.sym} 770 -930 0 1 {name=l106 lab=vdd}
+C {lab_pin.sym} 770 -870 0 1 {name=l107 lab=vt0}
+C {lab_pin.sym} 770 -900 0 1 {name=l108 lab=vdd}
+T {20.8x the diode: lightly starved, so swing stays rail to rail} 790 -960 0 0 0.2 0.2 {}
+C {pfet.sym} 1000 -900 0 0 {name=N28 model=pmos_lvt l=42n nfin=1830}
+T {as stage 0 source} 1040 -860 0 0 0.2 0.2 {}
+C {lab_pin.sym} 980 -900 0 0 {name=l109 lab=x}
+C {lab_pin.sym} 1020 -930 0 1 {name=l110 lab=vdd}
+C {lab_pin.sym} 1020 -870 0 1 {name=l111 lab=vt1}
+C {lab_pin.sym} 1020 -900 0 1 {name=l112 lab=vdd}
+C {pfet.sym} 1250 -900 0 0 {name=N29 model=pmos_lvt l=42n nfin=1830}
+T {as stage 0 source} 1290 -860 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1230 -900 0 0 {name=l113 lab=x}
+C {lab_pin.sym} 1270 -930 0 1 {name=l114 lab=vdd}
+C {lab_pin.sym} 1270 -870 0 1 {name=l115 lab=vt2}
+C {lab_pin.sym} 1270 -900 0 1 {name=l116 lab=vdd}
+C {pfet.sym} 1500 -900 0 0 {name=N30 model=pmos_lvt l=42n nfin=1830}
+T {as stage 0 source} 1540 -860 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1480 -900 0 0 {name=l117 lab=x}
+C {lab_pin.sym} 1520 -930 0 1 {name=l118 lab=vdd}
+C {lab_pin.sym} 1520 -870 0 1 {name=l119 lab=vt3}
+C {lab_pin.sym} 1520 -900 0 1 {name=l120 lab=vdd}
+C {nfet.sym} 1750 -900 0 0 {name=N31 model=nmos_lvt l=42n nfin=975}
+C {lab_pin.sym} 1730 -900 0 0 {name=l121 lab=ng}
+C {lab_pin.sym} 1770 -930 0 1 {name=l122 lab=vb0}
+C {lab_pin.sym} 1770 -870 0 1 {name=l123 lab=vss}
+C {lab_pin.sym} 1770 -900 0 1 {name=l124 lab=vss}
+T {20.7x the nmos diode, matches the top source} 1790 -960 0 0 0.2 0.2 {}
+C {nfet.sym} 2000 -900 0 0 {name=N32 model=nmos_lvt l=42n nfin=975}
+T {as stage 0 sink} 2040 -860 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1980 -900 0 0 {name=l125 lab=ng}
+C {lab_pin.sym} 2020 -930 0 1 {name=l126 lab=vb1}
+C {lab_pin.sym} 2020 -870 0 1 {name=l127 lab=vss}
+C {lab_pin.sym} 2020 -900 0 1 {name=l128 lab=vss}
+C {nfet.sym} 2250 -900 0 0 {name=N33 model=nmos_lvt l=42n nfin=975}
+T {as stage 0 sink} 2290 -860 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2230 -900 0 0 {name=l129 lab=ng}
+C {lab_pin.sym} 2270 -930 0 1 {name=l130 lab=vb2}
+C {lab_pin.sym} 2270 -870 0 1 {name=l131 lab=vss}
+C {lab_pin.sym} 2270 -900 0 1 {name=l132 lab=vss}
+C {nfet.sym} 2500 -900 0 0 {name=N34 model=nmos_lvt l=42n nfin=975}
+T {as stage 0 sink} 2540 -860 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2480 -900 0 0 {name=l133 lab=ng}
+C {lab_pin.sym} 2520 -930 0 1 {name=l134 lab=vb3}
+C {lab_pin.sym} 2520 -870 0 1 {name=l135 lab=vss}
+C {lab_pin.sym} 2520 -900 0 1 {name=l136 lab=vss}
+T {stage 0: n3 in, with the enable gating} -20 -600 0 0 0.2 0.2 {}
+C {pfet.sym} 0 -500 0 0 {name=N35 model=pmos_lvt l=21n nfin=384}
+C {lab_pin.sym} -20 -500 0 0 {name=l137 lab=p3}
+C {lab_pin.sym} 20 -530 0 1 {name=l138 lab=vt0}
+C {lab_pin.sym} 20 -470 0 1 {name=l139 lab=p0}
+C {lab_pin.sym} 20 -500 0 1 {name=l140 lab=vdd}
+T {1.5x the nmos for equal edges} 40 -440 0 0 0.2 0.2 {}
+C {pfet.sym} 250 -500 0 0 {name=N36 model=pmos_lvt l=21n nfin=96}
+C {lab_pin.sym} 230 -500 0 0 {name=l141 lab=en}
+C {lab_pin.sym} 270 -530 0 1 {name=l142 lab=vt0}
+C {lab_pin.sym} 270 -470 0 1 {name=l143 lab=p0}
+C {lab_pin.sym} 270 -500 0 1 {name=l144 lab=vdd}
+T {holds p0 high when stopped, unopposed} 290 -440 0 0 0.2 0.2 {}
+C {nfet.sym} 500 -500 0 0 {name=N37 model=nmos_lvt l=21n nfin=256}
+C {lab_pin.sym} 480 -500 0 0 {name=l145 lab=p3}
+C {lab_pin.sym} 520 -530 0 1 {name=l146 lab=p0}
+C {lab_pin.sym} 520 -470 0 1 {name=l147 lab=m0}
+C {lab_pin.sym} 520 -500 0 1 {name=l148 lab=vss}
+T {same as the other stages} 540 -440 0 0 0.2 0.2 {}
+C {nfet.sym} 750 -500 0 0 {name=N38 model=nmos_lvt l=21n nfin=512}
+C {lab_pin.sym} 730 -500 0 0 {name=l149 lab=en}
+C {lab_pin.sym} 770 -530 0 1 {name=l150 lab=m0}
+C {lab_pin.sym} 770 -470 0 1 {name=l151 lab=vb0}
+C {lab_pin.sym} 770 -500 0 1 {name=l152 lab=vss}
+T {2x, so the series gate adds little delay} 790 -560 0 0 0.2 0.2 {}
+C {pfet.sym} 1000 -500 0 0 {name=N39 model=pmos_lvt l=21n nfin=768}
+C {lab_pin.sym} 980 -500 0 0 {name=l153 lab=enb}
+C {lab_pin.sym} 1020 -530 0 1 {name=l154 lab=vt0}
+C {lab_pin.sym} 1020 -470 0 1 {name=l155 lab=k0}
+C {lab_pin.sym} 1020 -500 0 1 {name=l156 lab=vdd}
+T {2x, so the series gate adds little delay} 1040 -440 0 0 0.2 0.2 {}
+C {pfet.sym} 1250 -500 0 0 {name=N40 model=pmos_lvt l=21n nfin=384}
+C {lab_pin.sym} 1230 -500 0 0 {name=l157 lab=n3}
+C {lab_pin.sym} 1270 -530 0 1 {name=l158 lab=k0}
+C {lab_pin.sym} 1270 -470 0 1 {name=l159 lab=n0}
+C {lab_pin.sym} 1270 -500 0 1 {name=l160 lab=vdd}
+T {same as the other stages} 1290 -560 0 0 0.2 0.2 {}
+C {nfet.sym} 1500 -500 0 0 {name=N41 model=nmos_lvt l=21n nfin=256}
+C {lab_pin.sym} 1480 -500 0 0 {name=l161 lab=n3}
+C {lab_pin.sym} 1520 -530 0 1 {name=l162 lab=n0}
+C {lab_pin.sym} 1520 -470 0 1 {name=l163 lab=vb0}
+C {lab_pin.sym} 1520 -500 0 1 {name=l164 lab=vss}
+T {same as the other stages} 1540 -440 0 0 0.2 0.2 {}
+C {nfet.sym} 1750 -500 0 0 {name=N42 model=nmos_lvt l=21n nfin=64}
+C {lab_pin.sym} 1730 -500 0 0 {name=l165 lab=enb}
+C {lab_pin.sym} 1770 -530 0 1 {name=l166 lab=n0}
+C {lab_pin.sym} 1770 -470 0 1 {name=l167 lab=vb0}
+C {lab_pin.sym} 1770 -500 0 1 {name=l168 lab=vss}
+T {holds n0 low when stopped, unopposed} 1790 -560 0 0 0.2 0.2 {}
+C {pfet.sym} 2000 -500 0 0 {name=N43 model=pmos_lvt l=21n nfin=192}
+C {lab_pin.sym} 1980 -500 0 0 {name=l169 lab=n0}
+C {lab_pin.sym} 2020 -530 0 1 {name=l170 lab=vt0}
+C {lab_pin.sym} 2020 -470 0 1 {name=l171 lab=p0}
+C {lab_pin.sym} 2020 -500 0 1 {name=l172 lab=vdd}
+T {latch at half the inverter: weaker lets the ring latch up} 2040 -440 0 0 0.2 0.2 {}
+C {nfet.sym} 2250 -500 0 0 {name=N44 model=nmos_lvt l=21n nfin=128}
+T {latch nmos, half the inverter} 2290 -460 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2230 -500 0 0 {name=l173 lab=n0}
+C {lab_pin.sym} 2270 -530 0 1 {name=l174 lab=p0}
+C {lab_pin.sym} 2270 -470 0 1 {name=l175 lab=vb0}
+C {lab_pin.sym} 2270 -500 0 1 {name=l176 lab=vss}
+C {pfet.sym} 2500 -500 0 0 {name=N45 model=pmos_lvt l=21n nfin=192}
+T {latch, half the inverter} 2540 -460 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2480 -500 0 0 {name=l177 lab=p0}
+C {lab_pin.sym} 2520 -530 0 1 {name=l178 lab=vt0}
+C {lab_pin.sym} 2520 -470 0 1 {name=l179 lab=n0}
+C {lab_pin.sym} 2520 -500 0 1 {name=l180 lab=vdd}
+C {nfet.sym} 2750 -500 0 0 {name=N46 model=nmos_lvt l=21n nfin=128}
+T {latch nmos, half the inverter} 2790 -460 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2730 -500 0 0 {name=l181 lab=p0}
+C {lab_pin.sym} 2770 -530 0 1 {name=l182 lab=n0}
+C {lab_pin.sym} 2770 -470 0 1 {name=l183 lab=vb0}
+C {lab_pin.sym} 2770 -500 0 1 {name=l184 lab=vss}
+C {pfet.sym} 3000 -500 0 0 {name=N47 model=pmos_lvt l=21n nfin=8}
+C {lab_pin.sym} 2980 -500 0 0 {name=l185 lab=en}
+C {lab_pin.sym} 3020 -530 0 1 {name=l186 lab=vdd}
+C {lab_pin.sym} 3020 -470 0 1 {name=l187 lab=enb}
+C {lab_pin.sym} 3020 -500 0 1 {name=l188 lab=vdd}
+T {small: enable only moves at standby and wake} 3040 -560 0 0 0.2 0.2 {}
+C {nfet.sym} 3250 -500 0 0 {name=N48 model=nmos_lvt l=21n nfin=4}
+T {half the pmos of the enable inverter} 3290 -460 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3230 -500 0 0 {name=l189 lab=en}
+C {lab_pin.sym} 3270 -530 0 1 {name=l190 lab=enb}
+C {lab_pin.sym} 3270 -470 0 1 {name=l191 lab=vss}
+C {lab_pin.sym} 3270 -500 0 1 {name=l192 lab=vss}
+C {pfet.sym} 3500 -500 0 0 {name=N49 model=pmos_lvt l=21n nfin=4}
+C {lab_pin.sym} 3480 -500 0 0 {name=l193 lab=n0}
+C {lab_pin.sym} 3520 -530 0 1 {name=l194 lab=vt0}
+C {lab_pin.sym} 3520 -470 0 1 {name=l195 lab=dn0}
+C {lab_pin.sym} 3520 -500 0 1 {name=l196 lab=vdd}
+T {copy of the divider buffer on p0} 3540 -560 0 0 0.2 0.2 {}
+C {nfet.sym} 3750 -500 0 0 {name=N50 model=nmos_lvt l=21n nfin=2}
+T {copy of the divider buffer nmos} 3790 -460 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3730 -500 0 0 {name=l197 lab=n0}
+C {lab_pin.sym} 3770 -530 0 1 {name=l198 lab=dn0}
+C {lab_pin.sym} 3770 -470 0 1 {name=l199 lab=vb0}
+C {lab_pin.sym} 3770 -500 0 1 {name=l200 lab=vss}
+T {stage 1: n0 and p0 in} -20 -200 0 0 0.2 0.2 {}
+C {pfet.sym} 0 -100 0 0 {name=N51 model=pmos_lvt l=21n nfin=384}
+C {lab_pin.sym} -20 -100 0 0 {name=l201 lab=n0}
+C {lab_pin.sym} 20 -130 0 1 {name=l202 lab=vt1}
+C {lab_pin.sym} 20 -70 0 1 {name=l203 lab=p1}
+C {lab_pin.sym} 20 -100 0 1 {name=l204 lab=vdd}
+T {1.5x the nmos for equal edges} 40 -40 0 0 0.2 0.2 {}
+C {nfet.sym} 250 -100 0 0 {name=N52 model=nmos_lvt l=21n nfin=256}
+C {lab_pin.sym} 230 -100 0 0 {name=l205 lab=n0}
+C {lab_pin.sym} 270 -130 0 1 {name=l206 lab=p1}
+C {lab_pin.sym} 270 -70 0 1 {name=l207 lab=vb1}
+C {lab_pin.sym} 270 -100 0 1 {name=l208 lab=vss}
+T {wide for its own noise, about 5 mW at typical} 290 -40 0 0 0.2 0.2 {}
+C {pfet.sym} 500 -100 0 0 {name=N53 model=pmos_lvt l=21n nfin=384}
+T {as the p1 inverter} 540 -60 0 0 0.2 0.2 {}
+C {lab_pin.sym} 480 -100 0 0 {name=l209 lab=p0}
+C {lab_pin.sym} 520 -130 0 1 {name=l210 lab=vt1}
+C {lab_pin.sym} 520 -70 0 1 {name=l211 lab=n1}
+C {lab_pin.sym} 520 -100 0 1 {name=l212 lab=vdd}
+C {nfet.sym} 750 -100 0 0 {name=N54 model=nmos_lvt l=21n nfin=256}
+T {as the p1 inverter} 790 -60 0 0 0.2 0.2 {}
+C {lab_pin.sym} 730 -100 0 0 {name=l213 lab=p0}
+C {lab_pin.sym} 770 -130 0 1 {name=l214 lab=n1}
+C {lab_pin.sym} 770 -70 0 1 {name=l215 lab=vb1}
+C {lab_pin.sym} 770 -100 0 1 {name=l216 lab=vss}
+C {pfet.sym} 1000 -100 0 0 {name=N55 model=pmos_lvt l=21n nfin=192}
+C {lab_pin.sym} 980 -100 0 0 {name=l217 lab=n1}
+C {lab_pin.sym} 1020 -130 0 1 {name=l218 lab=vt1}
+C {lab_pin.sym} 1020 -70 0 1 {name=l219 lab=p1}
+C {lab_pin.sym} 1020 -100 0 1 {name=l220 lab=vdd}
+T {latch at half the inverter} 1040 -40 0 0 0.2 0.2 {}
+C {nfet.sym} 1250 -100 0 0 {name=N56 model=nmos_lvt l=21n nfin=128}
+T {latch nmos, half the inverter} 1290 -60 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1230 -100 0 0 {name=l221 lab=n1}
+C {lab_pin.sym} 1270 -130 0 1 {name=l222 lab=p1}
+C {lab_pin.sym} 1270 -70 0 1 {name=l223 lab=vb1}
+C {lab_pin.sym} 1270 -100 0 1 {name=l224 lab=vss}
+C {pfet.sym} 1500 -100 0 0 {name=N57 model=pmos_lvt l=21n nfin=192}
+T {latch, half the inverter} 1540 -60 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1480 -100 0 0 {name=l225 lab=p1}
+C {lab_pin.sym} 1520 -130 0 1 {name=l226 lab=vt1}
+C {lab_pin.sym} 1520 -70 0 1 {name=l227 lab=n1}
+C {lab_pin.sym} 1520 -100 0 1 {name=l228 lab=vdd}
+C {nfet.sym} 1750 -100 0 0 {name=N58 model=nmos_lvt l=21n nfin=128}
+T {latch nmos, half the inverter} 1790 -60 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1730 -100 0 0 {name=l229 lab=p1}
+C {lab_pin.sym} 1770 -130 0 1 {name=l230 lab=n1}
+C {lab_pin.sym} 1770 -70 0 1 {name=l231 lab=vb1}
+C {lab_pin.sym} 1770 -100 0 1 {name=l232 lab=vss}
+C {pfet.sym} 2000 -100 0 0 {name=N59 model=pmos_lvt l=21n nfin=1540}
+C {lab_pin.sym} 1980 -100 0 0 {name=l233 lab=p1}
+C {lab_pin.sym} 2020 -130 0 1 {name=l234 lab=vt2}
+C {lab_pin.sym} 2020 -70 0 1 {name=l235 lab=dp1}
+C {lab_pin.sym} 2020 -100 0 1 {name=l236 lab=vdd}
+T {dummy: auxiliary delay input plus divider buffer, on the next stage rails as a real load} 2040 -40 0 0 0.2 0.2 {}
+C {nfet.sym} 2250 -100 0 0 {name=N60 model=nmos_lvt l=21n nfin=1026}
+T {dummy nmos, 4x a stage input plus 2 fins} 2290 -60 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2230 -100 0 0 {name=l237 lab=p1}
+C {lab_pin.sym} 2270 -130 0 1 {name=l238 lab=dp1}
+C {lab_pin.sym} 2270 -70 0 1 {name=l239 lab=vb2}
+C {lab_pin.sym} 2270 -100 0 1 {name=l240 lab=vss}
+C {pfet.sym} 2500 -100 0 0 {name=N61 model=pmos_lvt l=21n nfin=1540}
+C {lab_pin.sym} 2480 -100 0 0 {name=l241 lab=n1}
+C {lab_pin.sym} 2520 -130 0 1 {name=l242 lab=vt2}
+C {lab_pin.sym} 2520 -70 0 1 {name=l243 lab=dq1}
+C {lab_pin.sym} 2520 -100 0 1 {name=l244 lab=vdd}
+T {dummy: the same load on every tap} 2540 -40 0 0 0.2 0.2 {}
+C {nfet.sym} 2750 -100 0 0 {name=N62 model=nmos_lvt l=21n nfin=1026}
+T {dummy nmos, 4x a stage input plus 2 fins} 2790 -60 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2730 -100 0 0 {name=l245 lab=n1}
+C {lab_pin.sym} 2770 -130 0 1 {name=l246 lab=dq1}
+C {lab_pin.sym} 2770 -70 0 1 {name=l247 lab=vb2}
+C {lab_pin.sym} 2770 -100 0 1 {name=l248 lab=vss}
+T {stage 2: n1 and p1 in} -20 200 0 0 0.2 0.2 {}
+C {pfet.sym} 0 300 0 0 {name=N63 model=pmos_lvt l=21n nfin=384}
+C {lab_pin.sym} -20 300 0 0 {name=l249 lab=n1}
+C {lab_pin.sym} 20 270 0 1 {name=l250 lab=vt2}
+C {lab_pin.sym} 20 330 0 1 {name=l251 lab=p2}
+C {lab_pin.sym} 20 300 0 1 {name=l252 lab=vdd}
+T {as stage 1} 40 360 0 0 0.2 0.2 {}
+C {nfet.sym} 250 300 0 0 {name=N64 model=nmos_lvt l=21n nfin=256}
+C {lab_pin.sym} 230 300 0 0 {name=l253 lab=n1}
+C {lab_pin.sym} 270 270 0 1 {name=l254 lab=p2}
+C {lab_pin.sym} 270 330 0 1 {name=l255 lab=vb2}
+C {lab_pin.sym} 270 300 0 1 {name=l256 lab=vss}
+T {as stage 1} 290 360 0 0 0.2 0.2 {}
+C {pfet.sym} 500 300 0 0 {name=N65 model=pmos_lvt l=21n nfin=384}
+T {as stage 1} 540 340 0 0 0.2 0.2 {}
+C {lab_pin.sym} 480 300 0 0 {name=l257 lab=p1}
+C {lab_pin.sym} 520 270 0 1 {name=l258 lab=vt2}
+C {lab_pin.sym} 520 330 0 1 {name=l259 lab=n2}
+C {lab_pin.sym} 520 300 0 1 {name=l260 lab=vdd}
+C {nfet.sym} 750 300 0 0 {name=N66 model=nmos_lvt l=21n nfin=256}
+T {as stage 1} 790 340 0 0 0.2 0.2 {}
+C {lab_pin.sym} 730 300 0 0 {name=l261 lab=p1}
+C {lab_pin.sym} 770 270 0 1 {name=l262 lab=n2}
+C {lab_pin.sym} 770 330 0 1 {name=l263 lab=vb2}
+C {lab_pin.sym} 770 300 0 1 {name=l264 lab=vss}
+C {pfet.sym} 1000 300 0 0 {name=N67 model=pmos_lvt l=21n nfin=192}
+C {lab_pin.sym} 980 300 0 0 {name=l265 lab=n2}
+C {lab_pin.sym} 1020 270 0 1 {name=l266 lab=vt2}
+C {lab_pin.sym} 1020 330 0 1 {name=l267 lab=p2}
+C {lab_pin.sym} 1020 300 0 1 {name=l268 lab=vdd}
+T {latch at half the inverter} 1040 360 0 0 0.2 0.2 {}
+C {nfet.sym} 1250 300 0 0 {name=N68 model=nmos_lvt l=21n nfin=128}
+T {latch nmos, half the inverter} 1290 340 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1230 300 0 0 {name=l269 lab=n2}
+C {lab_pin.sym} 1270 270 0 1 {name=l270 lab=p2}
+C {lab_pin.sym} 1270 330 0 1 {name=l271 lab=vb2}
+C {lab_pin.sym} 1270 300 0 1 {name=l272 lab=vss}
+C {pfet.sym} 1500 300 0 0 {name=N69 model=pmos_lvt l=21n nfin=192}
+T {latch, half the inverter} 1540 340 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1480 300 0 0 {name=l273 lab=p2}
+C {lab_pin.sym} 1520 270 0 1 {name=l274 lab=vt2}
+C {lab_pin.sym} 1520 330 0 1 {name=l275 lab=n2}
+C {lab_pin.sym} 1520 300 0 1 {name=l276 lab=vdd}
+C {nfet.sym} 1750 300 0 0 {name=N70 model=nmos_lvt l=21n nfin=128}
+T {latch nmos, half the inverter} 1790 340 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1730 300 0 0 {name=l277 lab=p2}
+C {lab_pin.sym} 1770 270 0 1 {name=l278 lab=n2}
+C {lab_pin.sym} 1770 330 0 1 {name=l279 lab=vb2}
+C {lab_pin.sym} 1770 300 0 1 {name=l280 lab=vss}
+C {pfet.sym} 2000 300 0 0 {name=N71 model=pmos_lvt l=21n nfin=1540}
+C {lab_pin.sym} 1980 300 0 0 {name=l281 lab=p2}
+C {lab_pin.sym} 2020 270 0 1 {name=l282 lab=vt3}
+C {lab_pin.sym} 2020 330 0 1 {name=l283 lab=dp2}
+C {lab_pin.sym} 2020 300 0 1 {name=l284 lab=vdd}
+T {dummy tap load} 2040 360 0 0 0.2 0.2 {}
+C {nfet.sym} 2250 300 0 0 {name=N72 model=nmos_lvt l=21n nfin=1026}
+T {dummy nmos} 2290 340 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2230 300 0 0 {name=l285 lab=p2}
+C {lab_pin.sym} 2270 270 0 1 {name=l286 lab=dp2}
+C {lab_pin.sym} 2270 330 0 1 {name=l287 lab=vb3}
+C {lab_pin.sym} 2270 300 0 1 {name=l288 lab=vss}
+C {pfet.sym} 2500 300 0 0 {name=N73 model=pmos_lvt l=21n nfin=1540}
+C {lab_pin.sym} 2480 300 0 0 {name=l289 lab=n2}
+C {lab_pin.sym} 2520 270 0 1 {name=l290 lab=vt3}
+C {lab_pin.sym} 2520 330 0 1 {name=l291 lab=dq2}
+C {lab_pin.sym} 2520 300 0 1 {name=l292 lab=vdd}
+T {dummy tap load} 2540 360 0 0 0.2 0.2 {}
+C {nfet.sym} 2750 300 0 0 {name=N74 model=nmos_lvt l=21n nfin=1026}
+T {dummy nmos} 2790 340 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2730 300 0 0 {name=l293 lab=n2}
+C {lab_pin.sym} 2770 270 0 1 {name=l294 lab=dq2}
+C {lab_pin.sym} 2770 330 0 1 {name=l295 lab=vb3}
+C {lab_pin.sym} 2770 300 0 1 {name=l296 lab=vss}
+T {stage 3: n2 and p2 in} -20 600 0 0 0.2 0.2 {}
+C {pfet.sym} 0 700 0 0 {name=N75 model=pmos_lvt l=21n nfin=384}
+C {lab_pin.sym} -20 700 0 0 {name=l297 lab=n2}
+C {lab_pin.sym} 20 670 0 1 {name=l298 lab=vt3}
+C {lab_pin.sym} 20 730 0 1 {name=l299 lab=p3}
+C {lab_pin.sym} 20 700 0 1 {name=l300 lab=vdd}
+T {as stage 1} 40 760 0 0 0.2 0.2 {}
+C {nfet.sym} 250 700 0 0 {name=N76 model=nmos_lvt l=21n nfin=256}
+C {lab_pin.sym} 230 700 0 0 {name=l301 lab=n2}
+C {lab_pin.sym} 270 670 0 1 {name=l302 lab=p3}
+C {lab_pin.sym} 270 730 0 1 {name=l303 lab=vb3}
+C {lab_pin.sym} 270 700 0 1 {name=l304 lab=vss}
+T {as stage 1} 290 760 0 0 0.2 0.2 {}
+C {pfet.sym} 500 700 0 0 {name=N77 model=pmos_lvt l=21n nfin=384}
+T {as stage 1} 540 740 0 0 0.2 0.2 {}
+C {lab_pin.sym} 480 700 0 0 {name=l305 lab=p2}
+C {lab_pin.sym} 520 670 0 1 {name=l306 lab=vt3}
+C {lab_pin.sym} 520 730 0 1 {name=l307 lab=n3}
+C {lab_pin.sym} 520 700 0 1 {name=l308 lab=vdd}
+C {nfet.sym} 750 700 0 0 {name=N78 model=nmos_lvt l=21n nfin=256}
+T {as stage 1} 790 740 0 0 0.2 0.2 {}
+C {lab_pin.sym} 730 700 0 0 {name=l309 lab=p2}
+C {lab_pin.sym} 770 670 0 1 {name=l310 lab=n3}
+C {lab_pin.sym} 770 730 0 1 {name=l311 lab=vb3}
+C {lab_pin.sym} 770 700 0 1 {name=l312 lab=vss}
+C {pfet.sym} 1000 700 0 0 {name=N79 model=pmos_lvt l=21n nfin=192}
+C {lab_pin.sym} 980 700 0 0 {name=l313 lab=n3}
+C {lab_pin.sym} 1020 670 0 1 {name=l314 lab=vt3}
+C {lab_pin.sym} 1020 730 0 1 {name=l315 lab=p3}
+C {lab_pin.sym} 1020 700 0 1 {name=l316 lab=vdd}
+T {latch at half the inverter} 1040 760 0 0 0.2 0.2 {}
+C {nfet.sym} 1250 700 0 0 {name=N80 model=nmos_lvt l=21n nfin=128}
+T {latch nmos, half the inverter} 1290 740 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1230 700 0 0 {name=l317 lab=n3}
+C {lab_pin.sym} 1270 670 0 1 {name=l318 lab=p3}
+C {lab_pin.sym} 1270 730 0 1 {name=l319 lab=vb3}
+C {lab_pin.sym} 1270 700 0 1 {name=l320 lab=vss}
+C {pfet.sym} 1500 700 0 0 {name=N81 model=pmos_lvt l=21n nfin=192}
+T {latch, half the inverter} 1540 740 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1480 700 0 0 {name=l321 lab=p3}
+C {lab_pin.sym} 1520 670 0 1 {name=l322 lab=vt3}
+C {lab_pin.sym} 1520 730 0 1 {name=l323 lab=n3}
+C {lab_pin.sym} 1520 700 0 1 {name=l324 lab=vdd}
+C {nfet.sym} 1750 700 0 0 {name=N82 model=nmos_lvt l=21n nfin=128}
+T {latch nmos, half the inverter} 1790 740 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1730 700 0 0 {name=l325 lab=p3}
+C {lab_pin.sym} 1770 670 0 1 {name=l326 lab=n3}
+C {lab_pin.sym} 1770 730 0 1 {name=l327 lab=vb3}
+C {lab_pin.sym} 1770 700 0 1 {name=l328 lab=vss}
+C {pfet.sym} 2000 700 0 0 {name=N83 model=pmos_lvt l=21n nfin=1540}
+C {lab_pin.sym} 1980 700 0 0 {name=l329 lab=p3}
+C {lab_pin.sym} 2020 670 0 1 {name=l330 lab=vt0}
+C {lab_pin.sym} 2020 730 0 1 {name=l331 lab=dp3}
+C {lab_pin.sym} 2020 700 0 1 {name=l332 lab=vdd}
+T {dummy tap load} 2040 760 0 0 0.2 0.2 {}
+C {nfet.sym} 2250 700 0 0 {name=N84 model=nmos_lvt l=21n nfin=1026}
+T {dummy nmos} 2290 740 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2230 700 0 0 {name=l333 lab=p3}
+C {lab_pin.sym} 2270 670 0 1 {name=l334 lab=dp3}
+C {lab_pin.sym} 2270 730 0 1 {name=l335 lab=vb0}
+C {lab_pin.sym} 2270 700 0 1 {name=l336 lab=vss}
+C {pfet.sym} 2500 700 0 0 {name=N85 model=pmos_lvt l=21n nfin=1540}
+C {lab_pin.sym} 2480 700 0 0 {name=l337 lab=n3}
+C {lab_pin.sym} 2520 670 0 1 {name=l338 lab=vt0}
+C {lab_pin.sym} 2520 730 0 1 {name=l339 lab=dq3}
+C {lab_pin.sym} 2520 700 0 1 {name=l340 lab=vdd}
+T {dummy tap load, the mixer adds its own} 2540 760 0 0 0.2 0.2 {}
+C {nfet.sym} 2750 700 0 0 {name=N86 model=nmos_lvt l=21n nfin=1026}
+T {dummy nmos} 2790 740 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2730 700 0 0 {name=l341 lab=n3}
+C {lab_pin.sym} 2770 670 0 1 {name=l342 lab=dq3}
+C {lab_pin.sym} 2770 730 0 1 {name=l343 lab=vb0}
+C {lab_pin.sym} 2770 700 0 1 {name=l344 lab=vss}
