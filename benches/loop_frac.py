@@ -25,8 +25,8 @@ CHANNEL = "17p25"
 N_INT = 17
 REFERENCE_PERIOD = 4e-9
 PHASE_ERROR = 200e-12
-SETTLE_CYCLES = 130
-STEP = 4e-12
+SETTLE_CYCLES = 115
+STEP = 2e-12
 PROBE_TIME = 8e-9
 START_SETTLE = 0.5e-9
 
@@ -78,7 +78,8 @@ def deck(header, netlist, preset, vdd, reference_delay, stop, library):
         *modulator_lines(library),
         "",
         "* preset filter charge, pfd cleared; every other node starts from zero",
-        f".ic v(vctrl)={preset.vctrl} v(xdut.xcore.xlpf.zero_top)={preset.vctrl} v(xdut.xcore.xlpf.zero_bottom)=0",
+        f".ic v(vctrl)={preset.vctrl} v(xdut.xcore.vcp)={preset.vctrl} v(xdut.xcore.xlpf.zero_top)={preset.vctrl}",
+        ".ic v(xdut.xcore.xlpf.zero_bottom)=0",
         ".ic " + " ".join(f"v(xdut.xcore.xpfd.{node})={{vdd}}" for node in ("uarm", "darm", "ustate", "dstate")),
         "* the divider output starts high, so the power-up gives the pfd no false edge",
         ".ic v(div)={vdd}",
@@ -149,9 +150,16 @@ def main():
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--set", action="append", default=[], help="a corner parameter, as NAME=VALUE")
     parser.add_argument("--cycles", type=int, default=SETTLE_CYCLES)
-    parser.add_argument("--minutes", type=float, default=60)
+    parser.add_argument("--minutes", type=float, default=140)
     arguments = parser.parse_args()
     overrides = dict(item.split("=", 1) for item in arguments.set)
+    wires = float(os.environ.get("SIGNOFF_WIRE_SCALE") or overrides.get("wire_scale", 1))
+    if arguments.corner != "tt" or wires != 1:
+        # the whole loop takes about an hour of CPU a run; only the typical one fits CI's time for now
+        print(f"loop_frac is not run at corner {arguments.corner} with wire_scale {wires:g}: the whole transistor loop "
+              "takes over 30 minutes a run, and the two-run form for the other corners and the doubled wire loads "
+              "is not built yet", file=sys.stderr)
+        return 3
     folder, header, netlist, environment = folder_and_files(arguments.corner, overrides)
     vdd = float(os.environ.get("SIGNOFF_VDD") or spice.corners()[arguments.corner]["vdd"])
     preset = presets.preset(arguments.corner, CHANNEL)

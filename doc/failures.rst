@@ -1,0 +1,154 @@
+Design failures
+===============
+
+Each entry is a failure met while building the design, with its cause and the
+fix that was made. Open problems that were found but not yet fixed are listed
+at the end.
+
+Loop and benches
+----------------
+
+Loop operating point
+   The closed loop's operating point failed with NaN on every node, although
+   each block's own operating point converged. The cause is the PFD's and the
+   divider's dynamic latches, which have no unique DC solution once the loop
+   is closed. The loop now starts from power-up (``uic``) with the filter
+   charge and the PFD's cleared state given as initial conditions.
+
+False divider edge at power-up
+   Starting from zero, the divider's output buffer rose within 15 ps, which the
+   PFD could take for a divider edge and so start one cycle out of step. The
+   divider output now starts high, and the reference is aligned to the first
+   divider edge after 0.5 ns.
+
+Kit cells from the extracted view
+   The bridge buffers taken from the kit's extracted SPICE view slowed the
+   whole loop by more than ten times (a 1 ns run did not finish in ten
+   minutes), because each cell carries dozens of femto-farad fragments. The
+   buffers now come from the kit's CDL schematics with the project's own wire
+   estimate, as every other block does.
+
+Missing end-of-run line
+   ngspice prints its ``Total analysis time`` line from a ``.control`` section
+   only on ``rusage time``, so the run tool took finished runs for aborted
+   ones. Every deck ends with ``rusage time``.
+
+Resistor values in schematics
+   xschem dropped the closing brace of ``value={750*res_scale}``. The braces
+   in resistor and capacitor values are escaped as ``\{...\}``.
+
+Ring
+----
+
+Low swing
+   One shared, decoupled current-fed rail swung only 0.36 to 0.49 V. Each
+   stage now has its own starved rails with no decoupling, so the taps swing
+   rail to rail.
+
+Compressed top bands
+   A fixed tuning current added to linear band currents left the top bands
+   only 4 to 5% wide. Each band cell now carries its own tuning pair.
+
+Static latch-up
+   A latch of a quarter of the inverter size let the ring settle in a static
+   latched state in band 7. The latch is now half the inverter size.
+
+Tap spacing
+   Stage 1 ran fast (9.5 degrees of tap error) because tap dummies on their
+   own stage's rails were partly cancelled by rail bounce. The dummies moved to
+   the next stage's rails and the error fell to 2.3 degrees.
+
+Overlap at the slow corner
+   With 37.5 uA band cells the tuning share was too small at ss and adjacent
+   bands overlapped by 2%. Cells of 27.5 uA give 27%.
+
+Divider
+-------
+
+Wrong ratio at 6 GHz
+   The clock PMOS of the first TSPC stage sat at the supply end of the stack,
+   so charge sharing onto the floating node gave ratio 9 for 11. The clock
+   device moved next to that node and each inter-cell clock is buffered.
+
+Extension cell re-entry
+   Clearing the bypassed extension cell to zero gave a wrong first period on a
+   change from the 8 to 15 range to the 24 to 31 range. The cell is now held in
+   its end-of-cycle state.
+
+Modulus register after start-up
+   The register captured only on the rising edge of ``rst``, so it was
+   undefined after power-up. Both latches are now open during reset.
+
+PFD and pump
+------------
+
+Pump mismatch at the slow corner
+   The replica amplifier's input pair entered triode at vcp = 0.2 V, and the
+   off PMOS units' leakage at 125 C was not copied by the replica. One-fin
+   input devices and 28-fin off devices on the replica legs brought the
+   mismatch from 3.3% to 1.4%.
+
+Up current at the slow corner near 0.5 V
+   The steering switches dropped too much voltage at large currents. Switches
+   of 96 fins in place of 64 reduced the code-63 shortfall from 7% to 4.1% and
+   the boost shortfall from 22% to 13.5%. The rest is still open.
+
+Bias leakage when disabled
+   The output pull-up drove current backwards through the V/R amplifiers'
+   input pairs. An NMOS foot switch on each mirror brought the disabled current
+   down to the ladder's own.
+
+Hold switch
+-----------
+
+Guard amplifier too weak
+   A five-transistor guard amplifier left the guard 10 to 35 mV off at the
+   leakage crossing, so vctrl leaked up to 30 nA at 0.5 V. A two-stage
+   amplifier holds the guard within about 1 mV and the leakage under 4 nA.
+
+Cancellation path
+-----------------
+
+TIA without low-pass roll-off
+   The input current fed straight through the integrating capacitor into a
+   smaller output capacitance, so the response stayed 1/f past 200 MHz. A 1.2
+   mA tail and an output capacitance of about eight times C set the pole.
+
+Mixer switch resistance
+   Eight-fin transmission gates gave about 1.1 kohm, 22% of the TIA's input
+   resistor. The switches were doubled and the input resistor raised to
+   10 kohm.
+
+Delay stage swallowing pulses
+   With 8 to 10 cells each ramp came close to half a period at RC scale 1.44
+   and -35% correction at 4.4 GHz, and pulses were lost. Fourteen shorter
+   cells of about 25 ps each fixed it.
+
+Duty cycle of the delay stage
+   Switching kickback put 27 mV of ripple on the correction node and skewed
+   rising against falling edges, for 47.2% duty cycle. A higher base current
+   and 250 fF of decoupling restored 49.7%.
+
+VGA headroom
+   A PMOS input pair had 0.1 V across its tail at a 0.35 V common mode and left
+   saturation at 125 C. The VGA now uses an NMOS pair with a PMOS mirror.
+
+Open problems
+-------------
+
+* The ring's gain is 4.0 GHz/V at typical against the planned 1.7 GHz/V,
+  and spreads from 1.5 (ss) to 7.2 GHz/V (ff). The pump code that holds the
+  bandwidth then falls to about 8 at ff, where one code step is over 6%.
+* The cancellation path's own noise is estimated at about 5 ps rms (1 to
+  100 MHz) at typical against a budget of 1.0 ps. The discriminator's
+  output per unit frequency error is small, so the thermal noise of the
+  resistance in series with the taps dominates.
+* The delay stage's gain follows R times C only in part (about -26% at ss),
+  so the path gain is outside +-15% at ss.
+* Forcing vctrl through the bias block's calibration ladder takes 4 to 7 us
+  and cannot hold against the pump; the sequencer must idle the pump while a
+  force code is applied.
+* The bias block's nbias moves the ring by +14.6% at 125 C, more than the
+  control window's reserve, and its operating point fails at -40 C in the
+  ring's drift deck.
+* The auxiliary delay draws 7.2 mW against 6 mW.

@@ -1,0 +1,44 @@
+# Forwarded-clock synthesiser
+
+A fractional-N charge-pump PLL for a chiplet PHY's forwarded clock, at transistor level on the ASAP7 predictive FinFET kit. It multiplies the 250 MHz package reference to 3.6 to 4.4 GHz in steps of 250 MHz / 65536 (3.8 kHz) from a 0.7 V supply. A four-stage pseudo-differential ring is divided by a multi-modulus divider that a MASH 1-1-1 modulator dithers. Outside the loop, a delay discriminator on the ring's own taps measures its frequency error, a TIA integrates that into phase, and a current-steered delay stage subtracts it from the clock before the output buffer. The cancellation follows *A 90-nm CMOS 5-GHz Ring-Oscillator PLL With Delay-Discriminator-Based Active Phase-Noise Cancellation* (IEEE JSSC, May 2013), Sections II and III.
+
+```
+ ref ─► PFD ─► pump ─► hold ─► filter ─vctrl─► ring ─P0─► delay stage ─► buffer ─► clk_out
+         ▲       ▲code                           │            ▲ correction current
+         │       │                       P0, N3  ├─► aux delay ─► mixer ─► TIA ─► VGA
+         └── MMD ◄───────────────────────────────┘
+              ▲ modulus ◄── MASH 1-1-1 (SystemVerilog, clocked by the divider)
+```
+
+## Results
+
+RESULTS_TABLE
+
+Only rows printed by `signoff run signoff/pll.toml` count as signed off, and only its last line `SIGNOFF PASS` means the whole design is. The current verdict is SIGNOFF OPEN: every row and part that is not yet met or built stands in `signoff/pending` with its reason, and CI prints that list.
+
+## Use
+
+On a bare machine of the project's kind (ngspice, xschem, Verilator, Icarus and the ASAP7 kit under `$PDK_ROOT`):
+
+```
+make         # netlists, modulator library, typical closed loop, plots in doc/plots
+make check   # Python tests, then signoff run signoff/pll.toml, whole
+```
+
+`make bench-BLOCK CORNER=ss` runs one block's bench at one corner. `.ci/run` installs the Python packages into `build/venv` and calls `make check`.
+
+The project needs `signoff`, the sign-off tool installed on the machine (`signoff help`). It judges every row of the specification from the project's own benches; the project writes no runner or judge of its own for what it checks.
+
+## Layout
+
+| Path | Contents |
+| --- | --- |
+| `circuits/BLOCK/` | one xschem schematic per leaf block and its bench (`bench.sp`) |
+| `circuits/core.spice`, `circuits/top.spice` | the loop and the whole synthesiser, hand-written SPICE |
+| `logic/` | the MASH modulator and its d_cosim wrapper |
+| `benches/` | the closed-loop benches (`loop_frac.py`) and the behavioural loop (`behav/`) |
+| `measure/` | lock measurement and raw-file reader |
+| `tools/` | netlisting, kit cells, the bench runner, plots |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | datasheet, design review, design failures, plots |
+| `runs/` | recorded results of the runs named in the docs |
