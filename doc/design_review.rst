@@ -131,10 +131,13 @@ run that shows it, where the part exists.
        window, so a later temperature or supply drift pushes vctrl out of it
        and the loop loses lock.
      - serious
-     - Open. The ring's drift at a fixed control voltage was measured on the
-       ring bench (see the datasheet). The accepted lock range and band plan
-       must leave that drift inside the window.
-     - Pending entry ``review_drift_reserve``.
+     - Still open. At a fixed control voltage the ring moves by +1.2% and
+       -0.3% from -40 to 125 C with an ideal bias current, but by +14.6% at
+       125 C with the bias block's own nbias, more than the +-11% that the
+       accepted lock range leaves at typical. The bias block's temperature
+       behaviour and the accepted range must change together.
+     - Ring drift decks (ring bench at one lock point). Pending entries
+       ``review_drift_reserve`` and ``bias_temperature``.
    * - 2
      - After wake, the auxiliary delay's slow control still holds the droop,
        the discriminator reads it as a frequency error, and the integrator
@@ -149,9 +152,13 @@ run that shows it, where the part exists.
        because a ramp longer than a quarter period no longer moves the
        crossing.
      - serious
-     - The delay stage bench measures the range at 3.6 and 4.4 GHz with R and
-       C at both ends of their spread. See the datasheet for the result.
-     - ``circuits/vcdl/bench.sp``
+     - Fixed. The delay stage is fourteen short cells of about 25 ps in series
+       that share the correction current, so no ramp nears a quarter period.
+       At 4.4 GHz it gives -26.5 and +56.1 ps with R and C 20% low, and -51.2
+       and +102.2 ps with them 20% high (block bench, typical transistors).
+     - Rows ``delay_stage_advance`` and ``delay_stage_retard`` of the
+       project's configuration, at every corner (ss and ff carry R and C at
+       both ends of their spread).
    * - 4
      - The lock detector accepts a sustained 1% frequency error, because the
        window counts differ by at most one edge.

@@ -60,6 +60,14 @@ def prepare(folder, corner_name, overrides=None):
     return os.environ | {"SPICE_USERINIT_DIR": str(folder), "OPENBLAS_NUM_THREADS": "1"}
 
 
+def prepare_under_signoff(folder):
+    """The same files from what signoff hands a command bench: its header, its cells and the kit cells."""
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(os.environ["SIGNOFF_HEADER"], folder / "header.spice")
+    (folder / "cells.spice").write_text(f'.include "{os.environ["SIGNOFF_NETLIST"]}"\n.include "{KIT_CELLS}"\n')
+    return os.environ | {"OPENBLAS_NUM_THREADS": "1"}
+
+
 def run(deck, folder, environment, minutes=30):
     """Run ngspice in batch mode and fail on any error or an unfinished analysis."""
     log = folder / "run.log"
@@ -83,10 +91,14 @@ def main():
     deck = Path(arguments.deck).resolve()
     overrides = dict(item.split("=", 1) for item in arguments.set)
     tag = "-".join([deck.parent.name, deck.stem, arguments.corner] + [f"{k}{v}" for k, v in overrides.items()])
-    folder = Path(arguments.out) if arguments.out else ROOT / "build" / "runs" / tag
-    if folder.exists():
-        shutil.rmtree(folder)
-    environment = prepare(folder, arguments.corner, overrides)
+    if os.environ.get("SIGNOFF_HEADER"):
+        folder = Path(os.environ["SIGNOFF_DIR"]) / deck.stem
+        environment = prepare_under_signoff(folder)
+    else:
+        folder = Path(arguments.out) if arguments.out else ROOT / "build" / "runs" / tag
+        if folder.exists():
+            shutil.rmtree(folder)
+        environment = prepare(folder, arguments.corner, overrides)
     shutil.copy(deck, folder / deck.name)
     text = run(folder / deck.name, folder, environment)
     for line in text.splitlines():
