@@ -83,6 +83,7 @@ def deck(header, netlist, preset, vdd, reference_delay, stop, library):
         ".ic " + " ".join(f"v(xdut.xcore.xpfd.{node})={{vdd}}" for node in ("uarm", "darm", "ustate", "dstate")),
         "* the divider output starts high, so the power-up gives the pfd no false edge",
         ".ic v(div)={vdd}",
+        ".save v(ref) v(div) v(vctrl)",
         ".option method=trap reltol=1e-3",
         f".tran {STEP:.1e} {stop:.4e} 0 {STEP:.1e} uic",
         ".control",
