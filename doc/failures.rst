@@ -28,6 +28,16 @@ Kit cells from the extracted view
    buffers now come from the kit's CDL schematics with the project's own wire
    estimate, as every other block does.
 
+Loop run time
+   The whole transistor loop runs at about 10 s of CPU for each nanosecond
+   (786 devices, about 550 time points a nanosecond at a 2 ps step). A 4 ps
+   step stopped with "timestep too small" at the bias block's enable inverter
+   within 5 ns, so the step stays at 2 ps, and only the three vectors that the
+   lock measurement reads are kept. A run without the cancellation path would
+   be a fifth faster, but the ring then ran 17% fast (5.05 GHz at the
+   preset), because the auxiliary delay, the mixer and the delay stage load
+   its taps. The loop deck therefore keeps the whole synthesiser.
+
 Missing end-of-run line
    ngspice prints its ``Total analysis time`` line from a ``.control`` section
    only on ``rusage time``, so the run tool took finished runs for aborted
