@@ -7,11 +7,9 @@ $SIGNOFF_NETLIST; run by hand it builds the same files for --corner.
 
 import argparse
 import os
-import re
 import shutil
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -22,7 +20,6 @@ from measure import lock, raw  # noqa: E402
 from tools import spice  # noqa: E402
 
 CHANNEL = "17p25"
-N_INT = 17
 REFERENCE_PERIOD = 4e-9
 PHASE_ERROR = 200e-12
 SETTLE_CYCLES = 115
@@ -102,7 +99,7 @@ def modulator_lines(library):
         "adiv [div] [div_digital] bridge_in",
         ".model bridge_in adc_bridge(in_low={vdd*0.3} in_high={vdd*0.7} rise_delay=1p fall_delay=1p)",
         "arst [vdd] [rst_digital] bridge_in",
-        f"amash [div_digital rst_digital] [m4 m3 m2 m1 m0] mash",
+        "amash [div_digital rst_digital] [m4 m3 m2 m1 m0] mash",
         f".model mash d_cosim(simulation=\"{library}\" delay=5p)",
         "aout [m4 m3 m2 m1 m0] [mod4_raw mod3_raw mod2_raw mod1_raw mod0_raw] bridge_out",
         ".model bridge_out dac_bridge(out_low=0 out_high={vdd} t_rise=15p t_fall=15p)",
@@ -115,7 +112,6 @@ def modulator_lines(library):
 def run(folder, text, environment, minutes):
     path = folder / "loop_frac.sp"
     path.write_text(text)
-    started = time.process_time()
     log = folder / "loop_frac.log"
     with open(log, "w") as stream:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment, stdout=stream,
@@ -125,9 +121,7 @@ def run(folder, text, environment, minutes):
     if done.returncode != 0 or spice.FAILED.search(output) or not spice.FINISHED.search(output):
         tail = "\n".join(output.splitlines()[-25:])
         raise SystemExit(f"ngspice failed in {folder}:\n{tail}")
-    cpu = children.children_user + children.children_system
-    del started
-    return output, cpu
+    return output, children.children_user + children.children_system
 
 
 def first_divider_edge(folder, header, netlist, preset, vdd, library, environment):
@@ -172,7 +166,7 @@ def main():
     divider_edge = first_divider_edge(folder, header, netlist, preset, vdd, library, environment)
     reference_delay = divider_edge - PHASE_ERROR
     stop = reference_delay + arguments.cycles * REFERENCE_PERIOD
-    output, cpu = run(folder, deck(header, netlist, preset, vdd, reference_delay, stop, library), environment,
+    _, cpu = run(folder, deck(header, netlist, preset, vdd, reference_delay, stop, library), environment,
                       arguments.minutes)
 
     result = lock.from_raw(folder / "loop.raw", "ref", "div", vdd / 2, REFERENCE_PERIOD)
@@ -184,9 +178,9 @@ def main():
         print(f"phase_error_ps = {result.worst_mean * 1e12:.3f}")
     print(f"vctrl_final_v = {vctrl[-1]:.4f}")
     print(f"reference_cycles = {arguments.cycles}")
+    # children's time, so the probe run is counted too
     print(f"cpu_minutes = {cpu / 60:.2f}")
     print(f"* {result.reason}")
-    del output, re
     return 0
 
 
