@@ -149,11 +149,11 @@ def main():
     arguments = parser.parse_args()
     overrides = dict(item.split("=", 1) for item in arguments.set)
     wires = float(os.environ.get("SIGNOFF_WIRE_SCALE") or overrides.get("wire_scale", 1))
-    if arguments.corner != "tt" or wires != 1:
-        # the whole loop takes about an hour of CPU a run; only the typical one fits CI's time for now
-        print(f"loop_frac is not run at corner {arguments.corner} with wire_scale {wires:g}: the whole transistor loop "
-              "takes over 30 minutes a run, and the two-run form for the other corners and the doubled wire loads "
-              "is not built yet", file=sys.stderr)
+    if os.environ.get("SIGNOFF_HEADER") or arguments.corner != "tt" or wires != 1:
+        # about 19 s of CPU a nanosecond for 462 ns: some two and a half hours, past CI's two
+        print(f"loop_frac is not run here (corner {arguments.corner}, wire_scale {wires:g}): the whole transistor loop "
+              "needs about 150 minutes of CPU at typical, more than CI's time, and the two-run form that the "
+              "specification allows in its place is not built yet; run it by hand with make loop", file=sys.stderr)
         return 3
     folder, header, netlist, environment = folder_and_files(arguments.corner, overrides)
     vdd = float(os.environ.get("SIGNOFF_VDD") or spice.corners()[arguments.corner]["vdd"])

@@ -35,15 +35,12 @@ Closed loop
    * - Quantity
      - Typical
      - Source
-   * - Fractional channel N = 17.25 (4.3125 GHz), locked
-     - LOOP_LOCKED
-     - transistor loop, ``runs/loop_frac-tt.txt``
-   * - Mean phase error at the PFD, worst 16 of the last 32 cycles
-     - LOOP_ERROR
-     - transistor loop, ``runs/loop_frac-tt.txt``
-   * - CPU time of that run (115 reference cycles after the start)
-     - LOOP_CPU
-     - transistor loop, ``runs/loop_frac-tt.txt``
+   * - Fractional channel N = 17.25 (4.3125 GHz), locked on transistors
+     - not measured
+     - the whole run needs about 145 min of CPU
+   * - CPU time of the whole transistor loop, 462 ns
+     - about 145 min (19 s a ns)
+     - transistor loop cut short, ``runs/loop_frac-tt.txt``
    * - Same channel, behavioural blocks, worst 16-cycle mean error
      - -0.06 ps
      - behavioural loop, typical
@@ -51,11 +48,12 @@ Closed loop
      - band 2, pump code 15, vctrl preset 0.370 V
      - ``benches/presets.py``
 
-The run starts from power-up with the filter charged to the preset control
-voltage and the reference's first edge 200 ps ahead of the divider's first
-edge. A lock-transient plot is in ``doc/plots/lock_transient_tt.png`` and the
-ring's tuning curves in ``doc/plots/ring_tuning_tt.png``, both written by
-``tools/plots.py`` from the runs named above.
+The transistor run starts from power-up with the filter charged to the preset
+control voltage and the reference's first edge 200 ps ahead of the divider's
+first edge. The whole run to 462 ns has not been completed, so lock on
+transistors is not claimed. The ring's tuning curves are in
+``doc/plots/ring_tuning_tt.png`` and the start of the transistor loop in
+``doc/plots/lock_transient_tt.png``, both written by ``tools/plots.py``.
 
 Blocks at the typical corner
 ----------------------------

@@ -106,10 +106,13 @@ Findings on the first plan
        minutes, over the 30 minutes a corner allows.
      - serious
      - ``loop`` starts in lock for about 100 reference cycles, and
-       ``loop_frac`` keeps the two-run form where its measured time passes
-       30 minutes.
-     - The measured CPU time of the typical ``loop_frac`` run, recorded under
-       ``runs/`` with the bench's ``minutes``.
+       ``loop_frac`` takes the two-run form where its measured time passes
+       30 minutes. The measured rate is 19 s of CPU a nanosecond for the
+       whole synthesiser (786 devices), so even the 462 ns fractional run
+       needs about 145 minutes, and the two-run form is needed at typical
+       too. It is not built yet.
+     - ``runs/loop_frac-tt.txt`` (measured rate). Rows ``lock_typical``,
+       ``lock_every_corner`` and ``lock_wire2`` are pending.
 
 Cases from the second review
 ----------------------------
