@@ -41,6 +41,12 @@ Closed loop
    * - CPU time of the whole transistor loop, 462 ns
      - about 145 min (19 s a ns)
      - transistor loop cut short, ``runs/loop_frac-tt.txt``
+   * - First 12 reference cycles on transistors, edges paired
+     - 12 of 12, error -454 to +179 ps
+     - transistor loop, ``loop_frac.py --cycles 12``, ``runs/loop_frac-tt.txt``
+   * - Same run, vctrl against the mean error of -100 ps (divider ahead)
+     - falls by 1.3 mV
+     - transistor loop, ``loop_frac.py --cycles 12``
    * - Same channel, behavioural blocks, worst 16-cycle mean error
      - -0.06 ps
      - behavioural loop, typical
@@ -51,7 +57,9 @@ Closed loop
 The transistor run starts from power-up with the filter charged to the preset
 control voltage and the reference's first edge 200 ps ahead of the divider's
 first edge. The whole run to 462 ns has not been completed, so lock on
-transistors is not claimed. The ring's tuning curves are in
+transistors is not claimed. Over the first 12 cycles the error follows the
+modulator's pattern (the first three divider cycles count 17 before the
+pattern starts), and the pump's net charge has the sign of the mean error. The ring's tuning curves are in
 ``doc/plots/ring_tuning_tt.png`` and the start of the transistor loop in
 ``doc/plots/lock_transient_tt.png``, both written by ``tools/plots.py``.
 

@@ -51,7 +51,7 @@ def plot_tuning(log, out):
     plt.close(figure)
 
 
-def plot_lock(raw_path, out, vdd, period=4e-9):
+def plot_lock(raw_path, out, vdd, period=4e-9, title="fractional channel N = 17.25, typical, transistor loop"):
     vectors = raw.read(raw_path)
     time = raw.vector(vectors, "time")
     reference = lock.rising_edges(time, raw.vector(vectors, "ref"), vdd / 2)
@@ -66,7 +66,7 @@ def plot_lock(raw_path, out, vdd, period=4e-9):
     upper.plot(time * 1e9, raw.vector(vectors, "vctrl"), linewidth=0.8)
     upper.set_ylabel("vctrl (V)")
     upper.grid(alpha=0.3)
-    upper.set_title("fractional channel N = 17.25, typical, transistor loop", fontsize=9)
+    upper.set_title(title, fontsize=9)
     lower.plot(moments, errors, marker=".", markersize=2, linewidth=0.5)
     if len(errors) >= 8:
         mean = np.convolve(errors, np.ones(8) / 8, mode="valid")

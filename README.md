@@ -16,6 +16,8 @@ A fractional-N charge-pump PLL for a chiplet PHY's forwarded clock, at transisto
 | --- | --- | --- | --- |
 | Fractional channel N = 17.25 locks on transistors (`lock_typical`) | locked | not measured | the whole run needs about 145 min of CPU, see below |
 | CPU time of the whole transistor loop, 462 ns | 30 min a corner | about 145 min (19 s a ns) | `runs/loop_frac-tt.txt`, transistor loop cut short |
+| First 12 reference cycles on transistors: edges paired | every cycle | 12 of 12, error -454 to +179 ps | `loop_frac --cycles 12` at tt, transistor loop |
+| Same run: correction against the mean error (-100 ps) | vctrl falls | -1.3 mV | `loop_frac --cycles 12` at tt, transistor loop |
 | Band range, band 0 at 0.2 V to band 7 at 0.5 V | 3.6 to 4.4 GHz covered | 2.83 to 6.37 GHz | ring bench at tt, block bench |
 | Least overlap of adjacent bands | at least 20% | 51.4% | ring bench at tt, block bench |
 | Delay stage range at +-35% correction, 4.4 GHz | +-20 ps | -39.5 / +77.7 ps | `vcdl_range` at tt, block bench |
