@@ -36,7 +36,17 @@ Loop run time
    lock measurement reads are kept. A run without the cancellation path would
    be a fifth faster, but the ring then ran 17% fast (5.05 GHz at the
    preset), because the auxiliary delay, the mixer and the delay stage load
-   its taps. The loop deck therefore keeps the whole synthesiser.
+   its taps. The loop deck therefore keeps the whole synthesiser. At this rate
+   the 462 ns fractional run needs about 145 minutes, more than CI's two
+   hours allow beside the build, and two attempts were stopped unfinished
+   after 56 and 44 minutes of CPU. ``loop_frac`` therefore states this under
+   signoff and does not run, until the two-run form is built.
+
+Preset control voltage
+   At the ring bench's lock point (0.355 V) the ring in the loop ran 1.8%
+   slow, because the bench feeds nbias from an ideal 10 uA source and the loop
+   from the bias block. The preset was raised to 0.370 V, where the loop's
+   power-up run measured 4.296 GHz.
 
 Missing end-of-run line
    ngspice prints its ``Total analysis time`` line from a ``.control`` section
