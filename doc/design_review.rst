@@ -139,8 +139,10 @@ run that shows it, where the part exists.
        125 C with the bias block's own nbias, more than the +-11% that the
        accepted lock range leaves at typical. The bias block's temperature
        behaviour and the accepted range must change together.
-     - Ring drift decks (ring bench at one lock point). Pending entries
-       ``review_drift_reserve`` and ``bias_temperature``.
+     - ``circuits/ring/drift.sp`` and ``drift_ideal.sp``, recorded in
+       ``runs/ring-drift-tt/`` (the -40 C case of the first fails in the
+       bias block). Pending entries ``review_drift_reserve`` and
+       ``bias_temperature``.
    * - 2
      - After wake, the auxiliary delay's slow control still holds the droop,
        the discriminator reads it as a frequency error, and the integrator
