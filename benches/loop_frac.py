@@ -1,14 +1,13 @@
 #!/usr/bin/env python3
 """Closed loop on transistors at the fractional channel N = 17.25.
 
-Under signoff the corner comes from $SIGNOFF_HEADER and the leaf cells from
-$SIGNOFF_NETLIST; run by hand it builds the same files for --corner.
+Run by hand at tt. Under signoff it states why the whole loop is not run and
+exits non-zero, so its rows fail and stand in the pending list.
 """
 
 import argparse
 import os
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -29,10 +28,7 @@ START_SETTLE = 0.5e-9
 
 
 def folder_and_files(corner, overrides):
-    """The run folder, header and netlist: signoff's where it gives them, else our own."""
-    if os.environ.get("SIGNOFF_HEADER"):
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        return folder, Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), os.environ.copy()
+    """A fresh run folder with its header and netlist, as the run tool makes them."""
     tag = "-".join(["loop_frac", corner] + [f"{key}{value}" for key, value in overrides.items()])
     folder = ROOT / "build" / "runs" / tag
     if folder.exists():
@@ -58,7 +54,6 @@ def deck(header, netlist, preset, vdd, reference_delay, stop, library):
         "* closed loop, fractional channel, transistors",
         f".include {header}",
         f".include {netlist}",
-        *([] if "kit" in netlist.read_text() else [f".include {ROOT / 'build' / 'kit' / 'cells.spice'}"]),
         f".include {ROOT / 'circuits' / 'core.spice'}",
         f".include {ROOT / 'circuits' / 'top.spice'}",
         "vsupply vdd 0 {vdd}",
@@ -110,28 +105,19 @@ def modulator_lines(library):
 
 
 def run(folder, text, environment, minutes):
+    """Run the deck with the project's run tool; returns the CPU time of the ngspice runs so far."""
     path = folder / "loop_frac.sp"
     path.write_text(text)
-    log = folder / "loop_frac.log"
-    with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment, stdout=stream,
-                              stderr=subprocess.STDOUT, timeout=minutes * 60)
+    spice.run(path, folder, environment, minutes)
     children = os.times()
-    output = log.read_text(errors="replace")
-    if done.returncode != 0 or spice.FAILED.search(output) or not spice.FINISHED.search(output):
-        tail = "\n".join(output.splitlines()[-25:])
-        raise SystemExit(f"ngspice failed in {folder}:\n{tail}")
-    return output, children.children_user + children.children_system
+    return children.children_user + children.children_system
 
 
 def first_divider_edge(folder, header, netlist, preset, vdd, library, environment):
     """A short run with the reference parked finds where the restarted divider first rises."""
     probe = folder / "probe"
     probe.mkdir(exist_ok=True)
-    if (folder / ".spiceinit").exists():
-        shutil.copy(folder / ".spiceinit", probe / ".spiceinit")
-    text = deck(header, netlist, preset, vdd, 1.0, PROBE_TIME, library)
-    run(probe, text, environment | {"SPICE_USERINIT_DIR": environment.get("SPICE_USERINIT_DIR", str(probe))}, 20)
+    run(probe, deck(header, netlist, preset, vdd, 1.0, PROBE_TIME, library), environment, 20)
     vectors = raw.read(probe / "loop.raw")
     edges = lock.rising_edges(raw.vector(vectors, "time"), raw.vector(vectors, "div"), vdd / 2)
     edges = edges[edges > START_SETTLE]
@@ -156,7 +142,7 @@ def main():
               "specification allows in its place is not built yet; run it by hand with make loop", file=sys.stderr)
         return 3
     folder, header, netlist, environment = folder_and_files(arguments.corner, overrides)
-    vdd = float(os.environ.get("SIGNOFF_VDD") or spice.corners()[arguments.corner]["vdd"])
+    vdd = float(spice.corners()[arguments.corner]["vdd"])
     preset = presets.preset(arguments.corner, CHANNEL)
     library = ROOT / "build" / "logic" / f"mash_n{CHANNEL}.so"
     if not library.exists():
@@ -166,7 +152,7 @@ def main():
     divider_edge = first_divider_edge(folder, header, netlist, preset, vdd, library, environment)
     reference_delay = divider_edge - PHASE_ERROR
     stop = reference_delay + arguments.cycles * REFERENCE_PERIOD
-    _, cpu = run(folder, deck(header, netlist, preset, vdd, reference_delay, stop, library), environment,
+    cpu = run(folder, deck(header, netlist, preset, vdd, reference_delay, stop, library), environment,
                       arguments.minutes)
 
     result = lock.from_raw(folder / "loop.raw", "ref", "div", vdd / 2, REFERENCE_PERIOD)
