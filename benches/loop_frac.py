@@ -1,172 +1,244 @@
 #!/usr/bin/env python3
-"""Closed loop on transistors at the fractional channel N = 17.25.
+"""Fractional channel N = 17.25 in the two-run form, at one corner.
 
-Run by hand at tt. Under signoff it states why the whole loop is not run and
-exits non-zero, so its rows fail and stand in the pending list.
+The fit run holds vctrl at two points in the whole transistor deck and
+measures the ring's frequency, its gain and the divider's first edge after
+standby. The settling run has the PFD, pump, hold, filter and bias on
+transistors and the ring and divider as a phase integrator at the fitted
+frequency, with the modulator through d_cosim. It starts 200 ps from lock and
+must end locked. The step run is the whole transistor deck for ten reference
+cycles from the settled filter, with a 50 ps phase step: every reference edge
+pairs with one divider edge, every divider period holds the modulus that the
+modulator sent, and the filter's charge moves against the mean phase error.
 """
 
 import argparse
 import os
+import resource
 import shutil
 import sys
+from dataclasses import dataclass
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import presets  # noqa: E402
-from measure import lock, raw  # noqa: E402
+from measure import cycles, lock, raw  # noqa: E402
 from tools import spice  # noqa: E402
 
+DECKS = ROOT / "benches" / "loop_frac"
 CHANNEL = "17p25"
+RATIO = 17.25
 REFERENCE_PERIOD = 4e-9
-PHASE_ERROR = 200e-12
-SETTLE_CYCLES = 115
-STEP = 2e-12
-PROBE_TIME = 8e-9
-START_SETTLE = 0.5e-9
+START_ERROR = 200e-12
+STEP_ERROR = 50e-12
+SETTLE_CYCLES = 100
+STEP_CYCLES = 10
+GAIN_NOMINAL = 1.7e9
+VGA_CODE = 8
+
+# fit run: release, vctrl step 30 mV up after the first divider edge
+RELEASE = 0.1e-9
+FIT_RISE = 0.03
+FIT_SWITCH = 4.5e-9
+FIT_STOP = 6.9e-9
+FIT_SETTLE = 1.6e-9
+
+# settling run: the pfd leaves reset before the first reference edge
+SETTLE_RELEASE = 0.3e-9
+SETTLE_REFERENCE = 1e-9
+SETTLE_STEP = 2e-12
+
+# filter capacitors of the lpf schematic, C1 in series with the zero, C2 on vctrl
+C_SERIES = 100e-12
+C_SHUNT = 5e-12
 
 
-def folder_and_files(corner, overrides):
-    """A fresh run folder with its header and netlist, as the run tool makes them."""
-    tag = "-".join(["loop_frac", corner] + [f"{key}{value}" for key, value in overrides.items()])
-    folder = ROOT / "build" / "runs" / tag
-    if folder.exists():
-        shutil.rmtree(folder)
-    environment = spice.prepare(folder, corner, overrides)
-    return folder, folder / "header.spice", folder / "cells.spice", environment
+@dataclass
+class Fit:
+    low: float
+    high: float
+    frequency_low: float
+    frequency_high: float
+    latency: float
+    wake_cycles: int
+
+    @property
+    def gain(self):
+        return (self.frequency_high - self.frequency_low) / (self.high - self.low)
+
+    def vctrl(self, frequency):
+        return self.low + (frequency - self.frequency_low) / self.gain
 
 
-def static_bits(name, value, width):
-    return {f"{name}{bit}": "vdd" if value >> bit & 1 else "vss" for bit in range(width)}
+def bits(name, value, width):
+    return {f"{name}_bit{bit}": value >> bit & 1 for bit in range(width)}
 
 
-def deck(header, netlist, preset, vdd, reference_delay, stop, library):
-    bits = static_bits("band", preset.band, 3) | static_bits("code", preset.pump_code, 6) | static_bits("vga", preset.vga_code, 4)
-    ties = {"en": "vdd", "ring_en": "vdd", "div_rst": "vss", "hold": "vss", "force1": "vss", "force0": "vss",
-            "gear": "vss", "boost": "vss"} | bits
-    ports = ["vdd", "vss", "ref", "en", "ring_en", "div_rst", "hold", "force1", "force0", "gear", "boost",
-             "band2", "band1", "band0", "code5", "code4", "code3", "code2", "code1", "code0",
-             "modulus4", "modulus3", "modulus2", "modulus1", "modulus0", "vga3", "vga2", "vga1", "vga0",
-             "vctrl", "div", "clk_out"]
-    nodes = [ties.get(port, port) for port in ports]
-    lines = [
-        "* closed loop, fractional channel, transistors",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {ROOT / 'circuits' / 'core.spice'}",
-        f".include {ROOT / 'circuits' / 'top.spice'}",
-        "vsupply vdd 0 {vdd}",
-        "vground vss 0 0",
-        "",
-        "* reference with a real edge, 50 ohm source, and the receiver's buffer",
-        f"vref ref_source 0 pulse(0 {{vdd}} {reference_delay:.4e} 20p 20p {REFERENCE_PERIOD / 2 - 20e-12:.4e} {REFERENCE_PERIOD:.4e})",
-        "rref ref_source ref_pad 50",
-        "xrefbuf vss vdd ref_pad ref BUFx2_ASAP7_75t_L",
-        "",
-        "xdut " + " ".join(nodes) + " pll_top",
-        "",
-        "* modulator through d_cosim, clocked by the divider",
-        *modulator_lines(library),
-        "",
-        "* preset filter charge, pfd cleared; every other node starts from zero",
-        f".ic v(vctrl)={preset.vctrl} v(xdut.xcore.vcp)={preset.vctrl} v(xdut.xcore.xlpf.zero_top)={preset.vctrl}",
-        ".ic v(xdut.xcore.xlpf.zero_bottom)=0",
-        ".ic " + " ".join(f"v(xdut.xcore.xpfd.{node})={{vdd}}" for node in ("uarm", "darm", "ustate", "dstate")),
-        "* the divider output starts high, so the power-up gives the pfd no false edge",
-        ".ic v(div)={vdd}",
-        ".save v(ref) v(div) v(vctrl)",
-        ".option method=trap reltol=1e-3",
-        f".tran {STEP:.1e} {stop:.4e} 0 {STEP:.1e} uic",
-        ".control",
-        "run",
-        "write loop.raw v(ref) v(div) v(vctrl)",
-        "rusage time",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+def pump_code(gain):
+    """The calibration's trim rule, round(32 (N / 16) (K_nominal / K)) within 1 to 63."""
+    return int(min(63, max(1, round(32 * RATIO / 16 * GAIN_NOMINAL / gain))))
 
 
-def modulator_lines(library):
-    """Divider edge into the modulator, modulus back through kit buffers into the divider."""
-    lines = [
-        "adiv [div] [div_digital] bridge_in",
-        ".model bridge_in adc_bridge(in_low={vdd*0.3} in_high={vdd*0.7} rise_delay=1p fall_delay=1p)",
-        "arst [vdd] [rst_digital] bridge_in",
-        "amash [div_digital rst_digital] [m4 m3 m2 m1 m0] mash",
-        f".model mash d_cosim(simulation=\"{library}\" delay=5p)",
-        "aout [m4 m3 m2 m1 m0] [mod4_raw mod3_raw mod2_raw mod1_raw mod0_raw] bridge_out",
-        ".model bridge_out dac_bridge(out_low=0 out_high={vdd} t_rise=15p t_fall=15p)",
-    ]
-    for bit in range(5):
-        lines.append(f"xmodbuf{bit} vss vdd mod{bit}_raw modulus{bit} BUFx2_ASAP7_75t_L")
-    return lines
+class Bench:
+    def __init__(self, corner, overrides):
+        self.corner = corner
+        if os.environ.get("SIGNOFF_HEADER"):
+            self.folder = Path(os.environ["SIGNOFF_DIR"]) / "loop_frac"
+            self.environment = spice.prepare_under_signoff(self.folder)
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+        else:
+            tag = "-".join(["loop_frac", corner] + [f"{key}{value}" for key, value in overrides.items()])
+            self.folder = ROOT / "build" / "runs" / tag
+            if self.folder.exists():
+                shutil.rmtree(self.folder)
+            self.environment = spice.prepare(self.folder, corner, overrides)
+            self.vdd = float(spice.corners()[corner]["vdd"])
+        library = ROOT / "build" / "logic" / f"mash_n{CHANNEL}.so"
+        if not library.exists():
+            raise SystemExit(f"no modulator library {library}; run make build first")
+        (self.folder / "logic.spice").write_text(f'.model mash d_cosim(simulation="{library}" delay=5p)\n')
+        (self.folder / "levels.spice").write_text(
+            "".join(f'.include "{ROOT / "circuits" / name}"\n' for name in ("core.spice", "top.spice")))
+        self.cpu = {}
+
+    def run(self, name, params, minutes):
+        """Write the parameters, run one deck, and return its raw vectors."""
+        (self.folder / "params.spice").write_text("".join(f".param {key}={value:.12g}\n" for key, value in params.items()))
+        deck = self.folder / f"{name}.sp"
+        shutil.copy(DECKS / f"{name}.sp", deck)
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        spice.run(deck, self.folder, self.environment, minutes)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.cpu[name] = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+        (self.folder / f"{name}.log").write_text((self.folder / "run.log").read_text(errors="replace"))
+        return raw.read(self.folder / f"{name}.raw")
 
 
-def run(folder, text, environment, minutes):
-    """Run the deck with the project's run tool; returns the CPU time of the ngspice runs so far."""
-    path = folder / "loop_frac.sp"
-    path.write_text(text)
-    spice.run(path, folder, environment, minutes)
-    children = os.times()
-    return children.children_user + children.children_system
+def fit_run(bench, preset, codes):
+    params = {"release": RELEASE, "fit_low": preset.vctrl, "fit_high": preset.vctrl + FIT_RISE,
+              "fit_switch": FIT_SWITCH, "fit_stop": FIT_STOP} | codes
+    vectors = bench.run("fit", params, 30)
+    time = raw.vector(vectors, "time")
+    ring = lock.rising_edges(time, raw.vector(vectors, "xdut.p0"), bench.vdd / 2)
+    divider = lock.rising_edges(time, raw.vector(vectors, "div"), bench.vdd / 2)
+    divider = divider[divider > RELEASE]
+    if divider.size == 0 or divider[0] > FIT_SWITCH:
+        raise SystemExit("fit run: no divider edge before the control step")
+    first = float(divider[0])
+    low = ring[(ring > RELEASE + FIT_SETTLE) & (ring < FIT_SWITCH)]
+    high = ring[ring > FIT_SWITCH + FIT_SETTLE / 2]
+    return Fit(low=preset.vctrl, high=preset.vctrl + FIT_RISE, frequency_low=cycles.frequency(low),
+               frequency_high=cycles.frequency(high), latency=first - RELEASE,
+               wake_cycles=int(np.count_nonzero((ring > RELEASE) & (ring <= first))))
 
 
-def first_divider_edge(folder, header, netlist, preset, vdd, library, environment):
-    """A short run with the reference parked finds where the restarted divider first rises."""
-    probe = folder / "probe"
-    probe.mkdir(exist_ok=True)
-    run(probe, deck(header, netlist, preset, vdd, 1.0, PROBE_TIME, library), environment, 20)
-    vectors = raw.read(probe / "loop.raw")
-    edges = lock.rising_edges(raw.vector(vectors, "time"), raw.vector(vectors, "div"), vdd / 2)
-    edges = edges[edges > START_SETTLE]
-    if edges.size == 0:
-        raise SystemExit("the divider never rose in the probe run")
-    return float(edges[0])
+def settle_run(bench, fit, codes, cycle_count):
+    target = RATIO / REFERENCE_PERIOD
+    start = fit.vctrl(target)
+    # the first divider edge comes START_ERROR after the first reference edge
+    first_edge = SETTLE_REFERENCE + START_ERROR
+    params = {"release": SETTLE_RELEASE, "ref_delay": SETTLE_REFERENCE, "ref_period": REFERENCE_PERIOD,
+              "fit_frequency": fit.frequency_low, "fit_gain": fit.gain, "fit_vctrl": fit.low,
+              "start_vctrl": start, "start_phase": 1 - first_edge * target / 17,
+              "stop": SETTLE_REFERENCE + (cycle_count - 1) * REFERENCE_PERIOD + REFERENCE_PERIOD / 2 + 50e-12,
+              "step": SETTLE_STEP} | codes
+    vectors = bench.run("settle", params, 60)
+    time = raw.vector(vectors, "time")
+    reference = lock.rising_edges(time, raw.vector(vectors, "ref"), bench.vdd / 2)
+    divider = lock.rising_edges(time, raw.vector(vectors, "fb"), bench.vdd / 2)
+    result = lock.judge(reference, divider, REFERENCE_PERIOD, float(time[-1]))
+    moduli = np.rint(np.interp(divider + 50e-12, time, raw.vector(vectors, "modulus"))).astype(int)
+    state = {name: float(raw.vector(vectors, vector)[-1]) for name, vector in
+             (("vctrl", "vctrl"), ("vcp", "vcp"), ("top", "xlpf.zero_top"), ("bottom", "xlpf.zero_bottom"))}
+    first_error = float(divider[0] - reference[0]) if reference.size and divider.size else float("nan")
+    return result, moduli, state, first_error
+
+
+def step_run(bench, fit, codes, moduli, state):
+    frequency = RATIO / REFERENCE_PERIOD
+    # expected errors from the moduli the modulator sends after its reset, the mean of the first eight set to the step
+    drift = np.concatenate([[0.0], np.cumsum(moduli[:7] - RATIO)]) / frequency
+    first_error = STEP_ERROR - float(np.mean(drift))
+    latency = fit.latency + fit.wake_cycles * (1 / frequency - 1 / fit.frequency_low)
+    first_reference = RELEASE + latency - first_error
+    stop = first_reference + (STEP_CYCLES - 1) * REFERENCE_PERIOD + REFERENCE_PERIOD / 2 + 50e-12
+    params = {"release": RELEASE, "ref_delay": first_reference, "ref_period": REFERENCE_PERIOD, "stop": stop,
+              "start_vctrl": state["vctrl"], "start_vcp": state["vcp"], "start_top": state["top"],
+              "start_bottom": state["bottom"]} | codes
+    vectors = bench.run("step", params, 60)
+    time = raw.vector(vectors, "time")
+    half = bench.vdd / 2
+    reference = lock.rising_edges(time, raw.vector(vectors, "ref"), half)
+    divider = lock.rising_edges(time, raw.vector(vectors, "div"), half)
+    divider = divider[divider > RELEASE]
+    ring = lock.rising_edges(time, raw.vector(vectors, "xdut.p0"), half)
+    reference = reference[reference + REFERENCE_PERIOD / 2 <= time[-1]]
+    divider = divider[divider <= reference[-1] + REFERENCE_PERIOD / 2] if reference.size else divider
+    # the word before each divider edge sets the period from that edge
+    before = np.concatenate([[RELEASE], divider[:-1]])
+    words = cycles.word(time, [raw.vector(vectors, f"modulus{bit}") for bit in range(4, -1, -1)],
+                        (before + divider) / 2, half)
+    held = cycles.held_voltage(raw.vector(vectors, "vctrl"), raw.vector(vectors, "xdut.xcore.xlpf.zero_top"),
+                               raw.vector(vectors, "xdut.xcore.xlpf.zero_bottom"), C_SERIES, C_SHUNT)
+    result = cycles.judge(reference, divider, ring, words, REFERENCE_PERIOD, float(held[0]), float(held[-1]))
+    return result, first_error
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--set", action="append", default=[], help="a corner parameter, as NAME=VALUE")
-    parser.add_argument("--cycles", type=int, default=SETTLE_CYCLES)
-    parser.add_argument("--minutes", type=float, default=140)
+    parser.add_argument("--cycles", type=int, default=SETTLE_CYCLES, help="reference cycles of the settling run")
     arguments = parser.parse_args()
     overrides = dict(item.split("=", 1) for item in arguments.set)
-    wires = float(os.environ.get("SIGNOFF_WIRE_SCALE") or overrides.get("wire_scale", 1))
-    if os.environ.get("SIGNOFF_HEADER") or arguments.corner != "tt" or wires != 1:
-        # about 19 s of CPU a nanosecond for 462 ns: some two and a half hours, past CI's two
-        print(f"loop_frac is not run here (corner {arguments.corner}, wire_scale {wires:g}): the whole transistor loop "
-              "needs about 150 minutes of CPU at typical, more than CI's time, and the two-run form that the "
-              "specification allows in its place is not built yet; run it by hand with make loop", file=sys.stderr)
-        return 3
-    folder, header, netlist, environment = folder_and_files(arguments.corner, overrides)
-    vdd = float(spice.corners()[arguments.corner]["vdd"])
+    bench = Bench(arguments.corner, overrides)
     preset = presets.preset(arguments.corner, CHANNEL)
-    library = ROOT / "build" / "logic" / f"mash_n{CHANNEL}.so"
-    if not library.exists():
-        raise SystemExit(f"no modulator library {library}; run make first")
 
-    # first reference edge 200 ps ahead of the divider's first edge
-    divider_edge = first_divider_edge(folder, header, netlist, preset, vdd, library, environment)
-    reference_delay = divider_edge - PHASE_ERROR
-    stop = reference_delay + arguments.cycles * REFERENCE_PERIOD
-    cpu = run(folder, deck(header, netlist, preset, vdd, reference_delay, stop, library), environment,
-                      arguments.minutes)
+    base = bits("band", preset.band, 3) | bits("vga", VGA_CODE, 4)
+    fit = fit_run(bench, preset, base | bits("code", preset.pump_code, 6))
+    code = pump_code(fit.gain)
+    codes = base | bits("code", code, 6)
+    print(f"fit_frequency_ghz = {fit.frequency_low / 1e9:.5f}")
+    print(f"fit_gain_ghz_per_v = {fit.gain / 1e9:.4f}")
+    print(f"fit_lock_vctrl_v = {fit.vctrl(RATIO / REFERENCE_PERIOD):.4f}")
+    print(f"wake_latency_ns = {fit.latency * 1e9:.4f}")
+    print(f"pump_code = {code}")
 
-    result = lock.from_raw(folder / "loop.raw", "ref", "div", vdd / 2, REFERENCE_PERIOD)
-    vectors = raw.read(folder / "loop.raw")
-    vctrl = raw.vector(vectors, "vctrl")
-    print(f"locked = {int(result.locked)}")
-    print(f"paired_cycles = {result.pairs}")
-    if result.group_means:
-        print(f"phase_error_ps = {result.worst_mean * 1e12:.3f}")
-    print(f"vctrl_final_v = {vctrl[-1]:.4f}")
-    print(f"reference_cycles = {arguments.cycles}")
-    # children's time, so the probe run is counted too
-    print(f"cpu_minutes = {cpu / 60:.2f}")
-    print(f"* {result.reason}")
+    settled, moduli, state, settle_first = settle_run(bench, fit, codes, arguments.cycles)
+    print(f"settle_first_error_ps = {settle_first * 1e12:.2f}")
+    print(f"settle_locked = {int(settled.locked)}")
+    print(f"settle_paired_cycles = {settled.pairs}")
+    if settled.group_means:
+        print(f"settle_phase_error_ps = {settled.worst_mean * 1e12:.3f}")
+    print(f"settle_vctrl_v = {state['vctrl']:.5f}")
+    print(f"* settling run: {settled.reason}")
+
+    stepped = None
+    if settled.locked:
+        stepped, planned = step_run(bench, fit, codes, moduli, state)
+        print(f"step_planned_first_error_ps = {planned * 1e12:.2f}")
+        if stepped.errors:
+            print(f"step_first_error_ps = {stepped.errors[0] * 1e12:.2f}")
+        print(f"step_paired_cycles = {stepped.paired}")
+        print(f"step_periods_checked = {stepped.periods_checked}")
+        print(f"step_periods_matching = {stepped.periods_matching}")
+        if stepped.periods_checked:
+            print(f"step_mean_error_ps = {stepped.mean_error * 1e12:.2f}")
+            print(f"step_correction_mv = {stepped.correction * 1e3:.4f}")
+            print(f"step_right_sign = {int(stepped.right_sign)}")
+        print(f"* step run: {stepped.reason}")
+    else:
+        print("* step run not started: the settling run did not lock")
+
+    locked = settled.locked and stepped is not None and stepped.ok and stepped.paired == STEP_CYCLES
+    print(f"locked = {int(locked)}")
+    for name, seconds in bench.cpu.items():
+        print(f"cpu_{name}_minutes = {seconds / 60:.2f}")
+    print(f"cpu_minutes = {sum(bench.cpu.values()) / 60:.2f}")
     return 0
 
 

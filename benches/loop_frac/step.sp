@@ -1,0 +1,69 @@
+loop_frac step: ten reference cycles of the whole deck from the settled filter
+.include header.spice
+.include cells.spice
+.include levels.spice
+.include params.spice
+.include logic.spice
+
+vsupply vdd 0 {vdd}
+vground vss 0 0
+
+* reference with a real edge, 50 ohm source and pad, and the receiver buffer
+vref ref_source 0 pulse(0 {vdd} {ref_delay} 20p 20p {ref_period/2 - 20p} {ref_period})
+rref ref_source ref_pad 50
+cpad ref_pad 0 20f
+xrefbuf vss vdd ref_pad ref BUFx2_ASAP7_75t_L
+
+* ring and divider leave standby on one edge
+ven enable_source 0 pwl(0 0 {release} 0 {release + 20p} {vdd})
+xenable vss vdd enable_source ring_en BUFx2_ASAP7_75t_L
+vreset reset_source 0 pwl(0 {vdd} {release} {vdd} {release + 20p} 0)
+xreset vss vdd reset_source div_rst BUFx2_ASAP7_75t_L
+
+* register outputs
+vband2 band2 0 {vdd*band_bit2}
+vband1 band1 0 {vdd*band_bit1}
+vband0 band0 0 {vdd*band_bit0}
+vcode5 code5 0 {vdd*code_bit5}
+vcode4 code4 0 {vdd*code_bit4}
+vcode3 code3 0 {vdd*code_bit3}
+vcode2 code2 0 {vdd*code_bit2}
+vcode1 code1 0 {vdd*code_bit1}
+vcode0 code0 0 {vdd*code_bit0}
+vvga3 vga3 0 {vdd*vga_bit3}
+vvga2 vga2 0 {vdd*vga_bit2}
+vvga1 vga1 0 {vdd*vga_bit1}
+vvga0 vga0 0 {vdd*vga_bit0}
+
+xdut vdd vss ref vdd ring_en div_rst vss vss vss vss vss band2 band1 band0
++ code5 code4 code3 code2 code1 code0 modulus4 modulus3 modulus2 modulus1 modulus0
++ vga3 vga2 vga1 vga0 vctrl div clk_out pll_top
+
+* modulator on the divider edge, its word back through kit buffers
+adiv [div] [div_logic] bridge_in
+arun [vdd] [run_logic] bridge_in
+.model bridge_in adc_bridge(in_low={vdd*0.3} in_high={vdd*0.7} rise_delay=1p fall_delay=1p)
+amash [div_logic run_logic] [word4 word3 word2 word1 word0] mash
+aword [word4 word3 word2 word1 word0] [raw4 raw3 raw2 raw1 raw0] bridge_out
+.model bridge_out dac_bridge(out_low=0 out_high={vdd} t_rise=15p t_fall=15p)
+xword4 vss vdd raw4 modulus4 BUFx2_ASAP7_75t_L
+xword3 vss vdd raw3 modulus3 BUFx2_ASAP7_75t_L
+xword2 vss vdd raw2 modulus2 BUFx2_ASAP7_75t_L
+xword1 vss vdd raw1 modulus1 BUFx2_ASAP7_75t_L
+xword0 vss vdd raw0 modulus0 BUFx2_ASAP7_75t_L
+
+* settled filter; every other node from the operating point with the ring stopped
+.ic v(vctrl)={start_vctrl} v(xdut.xcore.vcp)={start_vcp}
+.ic v(xdut.xcore.xlpf.zero_top)={start_top} v(xdut.xcore.xlpf.zero_bottom)={start_bottom}
+
+.option method=trap reltol=1e-3
+.save v(ref) v(div) v(vctrl) v(xdut.xcore.vcp) v(xdut.xcore.xlpf.zero_top) v(xdut.xcore.xlpf.zero_bottom)
+.save v(xdut.p0) v(modulus4) v(modulus3) v(modulus2) v(modulus1) v(modulus0)
+.tran 1p {stop} 0 2p
+
+.control
+run
+write step.raw v(ref) v(div) v(vctrl) v(xdut.xcore.vcp) v(xdut.xcore.xlpf.zero_top) v(xdut.xcore.xlpf.zero_bottom) v(xdut.p0) v(modulus4) v(modulus3) v(modulus2) v(modulus1) v(modulus0)
+rusage time
+.endc
+.end
