@@ -50,7 +50,7 @@ FIT_SETTLE = 1.6e-9
 # settling run: the pfd leaves reset before the first reference edge
 SETTLE_RELEASE = 0.3e-9
 SETTLE_REFERENCE = 1e-9
-SETTLE_STEP = 2e-12
+SETTLE_STEP = 3e-12
 
 # filter capacitors of the lpf schematic, C1 in series with the zero, C2 on vctrl
 C_SERIES = 100e-12
@@ -84,7 +84,7 @@ def pump_code(gain):
 
 
 class Bench:
-    def __init__(self, corner, overrides):
+    def __init__(self, corner, overrides, out=None):
         self.corner = corner
         if os.environ.get("SIGNOFF_HEADER"):
             self.folder = Path(os.environ["SIGNOFF_DIR"]) / "loop_frac"
@@ -92,7 +92,7 @@ class Bench:
             self.vdd = float(os.environ["SIGNOFF_VDD"])
         else:
             tag = "-".join(["loop_frac", corner] + [f"{key}{value}" for key, value in overrides.items()])
-            self.folder = ROOT / "build" / "runs" / tag
+            self.folder = Path(out).resolve() if out else ROOT / "build" / "runs" / tag
             if self.folder.exists():
                 shutil.rmtree(self.folder)
             self.environment = spice.prepare(self.folder, corner, overrides)
@@ -193,9 +193,10 @@ def main():
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--set", action="append", default=[], help="a corner parameter, as NAME=VALUE")
     parser.add_argument("--cycles", type=int, default=SETTLE_CYCLES, help="reference cycles of the settling run")
+    parser.add_argument("--out", help="run folder (default build/runs/loop_frac-CORNER)")
     arguments = parser.parse_args()
     overrides = dict(item.split("=", 1) for item in arguments.set)
-    bench = Bench(arguments.corner, overrides)
+    bench = Bench(arguments.corner, overrides, arguments.out)
     preset = presets.preset(arguments.corner, CHANNEL)
 
     base = bits("band", preset.band, 3) | bits("vga", VGA_CODE, 4)
@@ -217,24 +218,21 @@ def main():
     print(f"settle_vctrl_v = {state['vctrl']:.5f}")
     print(f"* settling run: {settled.reason}")
 
-    stepped = None
-    if settled.locked:
-        stepped, planned = step_run(bench, fit, codes, moduli, state)
-        print(f"step_planned_first_error_ps = {planned * 1e12:.2f}")
-        if stepped.errors:
-            print(f"step_first_error_ps = {stepped.errors[0] * 1e12:.2f}")
-        print(f"step_paired_cycles = {stepped.paired}")
-        print(f"step_periods_checked = {stepped.periods_checked}")
-        print(f"step_periods_matching = {stepped.periods_matching}")
-        if stepped.periods_checked:
-            print(f"step_mean_error_ps = {stepped.mean_error * 1e12:.2f}")
-            print(f"step_correction_mv = {stepped.correction * 1e3:.4f}")
-            print(f"step_right_sign = {int(stepped.right_sign)}")
-        print(f"* step run: {stepped.reason}")
-    else:
-        print("* step run not started: the settling run did not lock")
+    # the step run goes on from the settling run's last state even when that missed lock, so every part has a figure
+    stepped, planned = step_run(bench, fit, codes, moduli, state)
+    print(f"step_planned_first_error_ps = {planned * 1e12:.2f}")
+    if stepped.errors:
+        print(f"step_first_error_ps = {stepped.errors[0] * 1e12:.2f}")
+    print(f"step_paired_cycles = {stepped.paired}")
+    print(f"step_periods_checked = {stepped.periods_checked}")
+    print(f"step_periods_matching = {stepped.periods_matching}")
+    if stepped.periods_checked:
+        print(f"step_mean_error_ps = {stepped.mean_error * 1e12:.2f}")
+        print(f"step_correction_mv = {stepped.correction * 1e3:.4f}")
+        print(f"step_right_sign = {int(stepped.right_sign)}")
+    print(f"* step run: {stepped.reason}")
 
-    locked = settled.locked and stepped is not None and stepped.ok and stepped.paired == STEP_CYCLES
+    locked = settled.locked and stepped.ok and stepped.paired == STEP_CYCLES
     print(f"locked = {int(locked)}")
     for name, seconds in bench.cpu.items():
         print(f"cpu_{name}_minutes = {seconds / 60:.2f}")

@@ -1,8 +1,9 @@
 """Preset codes and voltages for the closed-loop runs.
 
-Each entry is read off the ring's tuning bench at that corner; the run that
-made it is named beside it. The pump code follows the trim rule
-round(32 (N / 16) (K_nominal / K)) with the measured gain.
+Each entry is read off the ring's tuning bench at that corner. loop_frac fits
+the ring on the whole deck around the preset control voltage and sets the
+pump code from the fitted gain, so the pump code here serves its fit run
+alone, where the pump is idle.
 """
 
 from dataclasses import dataclass

@@ -15,9 +15,11 @@ Each figure names the run that made it and its source:
 * block bench: one leaf block on its schematic netlist, with its real load,
   run by ``make bench-BLOCK`` (``tools/spice.py circuits/BLOCK/bench.sp``).
   The typical-corner outputs are recorded in ``runs/blocks-tt/``.
-* transistor loop: the closed loop with every block on transistors and the
-  modulator in d_cosim, run by ``make loop`` (``benches/loop_frac.py``) and by
-  ``signoff run signoff/pll.toml``.
+* two-run loop: ``benches/loop_frac.py`` (``make loop``, and bench
+  ``loop_frac`` of ``signoff run signoff/pll.toml``). Its fit and step runs
+  are the whole synthesiser on transistors with the modulator in d_cosim; its
+  settling run has the PFD, pump, hold, filter and bias on transistors and the
+  ring and divider as a phase integrator fitted at the corner.
 * behavioural loop: the same loop with behavioural PFD, pump, oscillator and
   divider, ``benches/behav/loop_frac_behav.sp``.
 
@@ -29,39 +31,75 @@ no figure yet.
 Closed loop
 -----------
 
+``loop_frac`` runs the fractional channel N = 17.25 (4.3125 GHz) in three
+steps at one corner. The fit run holds vctrl at the preset and 30 mV above it
+in the whole transistor deck, releases the ring and the divider from standby
+together, and measures the ring's frequency at both points and the time to
+the divider's first edge. The pump code then follows the calibration's rule
+from the fitted gain. The settling run starts 200 ps from lock at the fitted
+lock voltage and runs 100 reference cycles. The step run starts the whole
+transistor deck from the settling run's last filter state, places the first
+reference edge so that the first eight errors would average 50 ps with the
+ring at the channel frequency, and runs ten reference cycles. Lock needs both
+runs to pass.
+
 .. list-table::
    :header-rows: 1
 
    * - Quantity
-     - Typical
-     - Source
-   * - Fractional channel N = 17.25 (4.3125 GHz), locked on transistors
-     - not measured
-     - the whole run needs about 145 min of CPU
-   * - CPU time of the whole transistor loop, 462 ns
-     - about 145 min (19 s a ns)
-     - transistor loop cut short, ``runs/loop_frac-tt.txt``
-   * - First 12 reference cycles on transistors, edges paired
-     - 12 of 12, error -454 to +179 ps
-     - transistor loop, ``loop_frac.py --cycles 12``, ``runs/loop_frac-tt.txt``
-   * - Same run, vctrl against the mean error of -100 ps (divider ahead)
-     - falls by 1.3 mV
-     - transistor loop, ``loop_frac.py --cycles 12``
-   * - Same channel, behavioural blocks, worst 16-cycle mean error
-     - -0.06 ps
-     - behavioural loop, typical
-   * - Loop settings for the run
-     - band 2, pump code 15, vctrl preset 0.370 V
-     - ``benches/presets.py``
+     - tt
+     - ss
+     - tt, wire loads doubled
+   * - ring at the preset vctrl (fit run)
+     - 4.348 GHz at 0.370 V
+     - 4.413 GHz at 0.290 V
+     - 4.342 GHz at 0.370 V
+   * - ring gain (fit run)
+     - 4.10 GHz/V
+     - 1.48 GHz/V
+     - 4.10 GHz/V
+   * - trimmed pump code
+     - 14
+     - 40
+     - 14
+   * - settling run, worst 16-cycle mean error of the last 32 cycles
+     - -41.6 ps
+     - -48.0 ps
+     - -41.5 ps
+   * - step run, edges paired / divider periods equal to the modulus sent
+     - 10 of 10 / 9 of 9
+     - 10 of 10 / 9 of 9
+     - 10 of 10 / 9 of 9
+   * - step run, mean error and change of the filter's held voltage
+     - +16.8 ps, +0.119 mV
+     - -3.9 ps, +0.105 mV
+     - +17.1 ps, +0.119 mV
+   * - locked (both runs pass)
+     - no
+     - no
+     - no
+   * - CPU (fit, settling, step)
+     - 2.4, 16.3, 15.1 min
+     - 2.3, 14.6, 14.8 min
+     - 2.2, 14.1, 16.4 min
 
-The transistor run starts from power-up with the filter charged to the preset
-control voltage and the reference's first edge 200 ps ahead of the divider's
-first edge. The whole run to 462 ns has not been completed, so lock on
-transistors is not claimed. Over the first 12 cycles the error follows the
-modulator's pattern (the first three divider cycles count 17 before the
-pattern starts), and the pump's net charge has the sign of the mean error. The ring's tuning curves are in
-``doc/plots/ring_tuning_tt.png`` and the start of the transistor loop in
-``doc/plots/lock_transient_tt.png``, both written by ``tools/plots.py``.
+All figures come from the two-run loop, recorded in ``runs/loop_frac-tt.txt``,
+``loop_frac-ss.txt`` and ``loop_frac-tt-wire2.txt``. At ff the fit run's
+operating point fails (``runs/loop_frac-ff.txt``), so there is no figure.
+
+The transistor part works at every corner that ran: each reference edge meets
+one divider edge, and the ring makes exactly the number of cycles that the
+modulator sent in every divider period. The settling run does not reach
+20 ps. The PFD and pump deliver +0.64 fC each cycle at zero phase error and
+reach only about half their nominal current as gain near zero error (PFD and
+pump charge bench ``circuits/cp/offset.sp``, ``runs/cp-offset-tt.txt``). At
+code 14 the loop's equilibrium with the modulator's pattern is then near
+-25 ps (arithmetic on the bench's charge curve), and after 400 ns it is still settling toward it. At ss the same
+offset leaves the step run's mean error (-3.9 ps) between the pump's zero
+point and zero, so the correction's sign is undecided. The phase error and
+vctrl of the typical runs are plotted in ``doc/plots/lock_transient_tt.png``
+and the ring's tuning curves in ``doc/plots/ring_tuning_tt.png``, both written
+by ``tools/plots.py``.
 
 Blocks at the typical corner
 ----------------------------
@@ -114,8 +152,8 @@ All from block benches on the schematic, typical corner (0.70 V, 25 C).
      - worst up to down mismatch, code 32, 0.20 to 0.50 V
      - 0.71%
    * - cp
-     - net charge a cycle at zero phase error (offset)
-     - 0.67 fC
+     - net charge a cycle at zero phase error (offset), codes 14 and 32
+     - 0.64 and 0.66 fC (``circuits/cp/offset.sp``)
    * - bias
      - nbias, pbias, icp_ref, idl_ref currents
      - 10.0, 10.0, 4.14, 9.82 uA
@@ -166,6 +204,5 @@ Corners and margins
 
 The block benches were run at ss and ff while each block was designed; their
 figures there are recorded in ``doc/failures.rst`` where they missed. The
-closed loop has not been run at ss or ff, nor with doubled wire loads, so no
-margin of the specification's rows has been measured there yet, and the
-datasheet states none.
+two-run loop has been run at tt, ss and with doubled wire loads (above). No
+row of the specification is met yet, so the datasheet states no margin.

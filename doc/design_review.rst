@@ -105,14 +105,14 @@ Findings on the first plan
      - A whole-loop transistor run of 1.5 us was estimated at 36 to 72
        minutes, over the 30 minutes a corner allows.
      - serious
-     - ``loop`` starts in lock for about 100 reference cycles, and
-       ``loop_frac`` takes the two-run form where its measured time passes
-       30 minutes. The measured rate is 19 s of CPU a nanosecond for the
-       whole synthesiser (786 devices), so even the 462 ns fractional run
-       needs about 145 minutes, and the two-run form is needed at typical
-       too. It is not built yet.
-     - ``runs/loop_frac-tt.txt`` (measured rate). Rows ``lock_typical``,
-       ``lock_every_corner`` and ``lock_wire2`` are pending.
+     - ``loop`` starts in lock for about 100 reference cycles (not built
+       yet), and ``loop_frac`` always takes the two-run form, because the
+       whole synthesiser (786 devices) costs 19 s of CPU a nanosecond and the
+       462 ns fractional run would need about 145 minutes. The two-run form
+       takes 32 to 34 CPU-minutes a corner (fit 2.4, settling 16, step 15).
+     - ``runs/loop_frac-tt.txt``, ``loop_frac-ss.txt`` and
+       ``loop_frac-tt-wire2.txt`` (CPU of each run). Rows ``lock_typical``,
+       ``lock_every_corner`` and ``lock_wire2`` are pending, unmet.
 
 Cases from the second review
 ----------------------------
@@ -172,3 +172,54 @@ run that shows it, where the part exists.
        reference and divider edges across windows and drop lock when it
        moves by more than one count.
      - Pending entry ``review_lock_drift``.
+
+Review of the first loop
+------------------------
+
+Only the findings that the two-run form of ``loop_frac`` acts on are taken
+into this table so far. Findings 12 to 21 and 24 stand in ``signoff/pending``
+under their blocks' entries.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Disposition
+     - Covered by
+   * - 22
+     - The loop deck started from power-up with the auxiliary stage's control
+       node and the integrator's nodes at zero, so it ran another circuit.
+     - serious
+     - In part. The fit and step decks start from an operating point with
+       the ring stopped and the divider in reset, with the filter nodes held
+       at their settled values, so the auxiliary control sits at vctrl. The
+       integrator and VGA nodes come from the same operating point with
+       static taps. At ff that operating point fails.
+     - ``benches/loop_frac/fit.sp`` and ``step.sp``. Pending entries
+       ``slow_nodes_path`` and ``loop_start_ff``.
+   * - 23
+     - The whole transistor loop needs about 145 minutes at typical, so lock
+       on transistors was not shown.
+     - serious
+     - Built. ``loop_frac`` fits the ring and the divider's wake latency on
+       the whole deck with vctrl held, settles on transistor PFD, pump, hold,
+       filter and bias with the fitted ring and divider, and then runs ten
+       reference cycles on the whole deck with the divider released by
+       ``div_rst``. At tt the step run passes and the settling run misses
+       20 ps (-41.6 ps), from the pump's static offset.
+     - Rows ``lock_typical``, ``lock_every_corner``, ``lock_wire2`` (printed
+       at tt, ss and with doubled wire loads; pending, unmet). Entry
+       ``pump_static_offset``.
+   * - 25
+     - The behavioural deck named one machine's build path, and ``make`` ran
+       for two and a half hours.
+     - minor
+     - In part. The two-run decks take every path from the project root
+       through files that the bench writes, and ``make`` runs the two-run
+       form (about 34 CPU-minutes). The older behavioural deck under
+       ``benches/behav`` still names its path, and the fraction is still
+       compiled into the modulator library.
+     - ``make loop``.

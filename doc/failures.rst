@@ -39,14 +39,38 @@ Loop run time
    its taps. The loop deck therefore keeps the whole synthesiser. At this rate
    the 462 ns fractional run needs about 145 minutes, more than CI's two
    hours allow beside the build, and two attempts were stopped unfinished
-   after 56 and 44 minutes of CPU. ``loop_frac`` therefore states this under
-   signoff and does not run, until the two-run form is built.
+   after 56 and 44 minutes of CPU. ``loop_frac`` now takes the two-run form
+   (about 34 CPU-minutes at tt).
 
 Preset control voltage
    At the ring bench's lock point (0.355 V) the ring in the loop ran 1.8%
    slow, because the bench feeds nbias from an ideal 10 uA source and the loop
    from the bias block. The preset was raised to 0.370 V, where the loop's
    power-up run measured 4.296 GHz.
+
+Steep edges into kit cells
+   The settling run stopped with "timestep too small" within the first few
+   nanoseconds whenever a kit buffer was driven by a near-ideal edge: the
+   reference through 50 ohm into the bare buffer gate, or the behavioural
+   divider's edge straight from its source. At that point even a 1e-23 s step
+   failed and ngspice reported a singular matrix at the buffer's inner node,
+   whatever the tolerances, gmin, solver or integration method. The reference
+   pad now carries 20 fF, the behavioural divider edge passes 1 kohm and
+   5 fF before its buffer, and the settling run keeps a 3 ps maximum step. At
+   4 and 5 ps it still failed after 73 and 5 ns, and forcing small steps only
+   around each reference edge with a dense breakpoint source was slower and
+   failed between the windows.
+
+Ring start-up in the fit run
+   The ring's first periods after ``ring_en`` rises are 206, 219, 225 and
+   228 ps before they settle at 230 ps. The fit run therefore measures the
+   frequency from 1.6 ns after the release, and the divider's first edge,
+   which the step run needs, is measured from the release itself.
+
+Wrong subcircuit node names
+   A port of ``pll_core`` is a node of ``pll_top`` (``xdut.p0``), not of the
+   core instance (``xdut.xcore.p0``). The first fit run saved nothing under the
+   wrong name and cost two and a half minutes.
 
 Missing end-of-run line
    ngspice prints its ``Total analysis time`` line from a ``.control`` section
@@ -172,3 +196,25 @@ Open problems
   control window's reserve, and its operating point fails at -40 C in the
   ring's drift deck.
 * The auxiliary delay draws 7.2 mW against 6 mW.
+
+Pump static offset (open)
+   At tt the settling run of the two-run form ends with a 16-cycle mean error
+   of -41.6 ps after 100 cycles, against 20 ps. The PFD and pump deliver
+   +0.64 fC each cycle at zero phase error, at code 14 as at code 32, and near
+   zero error their gain is only about 25 uA of the nominal 58 uA, because the
+   dump follower recovers slowly after each switching event. With the
+   modulator's pattern the loop's equilibrium is then near -25 ps at code 14,
+   and it is still settling at 400 ns. Code 14 is what the trim rule gives
+   for the ring's 4.10 GHz/V; at code 32 the same charge is worth about
+   -10 ps. A longer PFD reset, half-size dummy switches on vcp and more
+   capacitance on the reference mirror did not move the charge below
+   0.58 fC, and an ideal dump follower restored the full gain but doubled the
+   charge. The repair belongs with the ring's gain and the pump's switching.
+
+Operating point at ff (open)
+   The fit and step decks start from an operating point with the ring stopped
+   and the divider in reset. At ff (-40 C, 0.735 V) that operating point gives
+   NaN on every node, with or without gmin stepping, a shunt conductance or a
+   larger gmin, and also with the ring enabled or the divider released. The
+   bias block alone converges there, and the failing block has not been
+   isolated, so ``loop_frac`` has no figure at ff.

@@ -12,30 +12,31 @@ A fractional-N charge-pump PLL for a chiplet PHY's forwarded clock, at transisto
 
 ## Results
 
-| Figure | Limit | Typical | Run, source |
+| Figure | Limit | Worst run so far | Run, source |
 | --- | --- | --- | --- |
-| Fractional channel N = 17.25 locks on transistors (`lock_typical`) | locked | not measured | the whole run needs about 145 min of CPU, see below |
-| CPU time of the whole transistor loop, 462 ns | 30 min a corner | about 145 min (19 s a ns) | `runs/loop_frac-tt.txt`, transistor loop cut short |
-| First 12 reference cycles on transistors: edges paired | every cycle | 12 of 12, error -454 to +179 ps | `loop_frac --cycles 12` at tt, transistor loop |
-| Same run: correction against the mean error (-100 ps) | vctrl falls | -1.3 mV | `loop_frac --cycles 12` at tt, transistor loop |
+| Fractional channel N = 17.25 locks (`lock_typical`, `lock_every_corner`, `lock_wire2`) | locked | not locked at tt, ss or tt with doubled wires; no figure at ff | `loop_frac`, two-run loop |
+| Settling run, worst 16-cycle mean error of the last 32 cycles | under 20 ps | -41.6 ps (tt), -48.0 ps (ss), -41.5 ps (tt, doubled wires) | `loop_frac`, settling run (PFD, pump, hold, filter and bias on transistors) |
+| Step run on transistors, edges paired and divider periods equal to the modulus sent | every cycle | 10 of 10 and 9 of 9 at tt, ss and tt with doubled wires | `loop_frac`, step run (whole synthesiser) |
+| Step run, filter charge against the mean phase error | right sign | right at tt (+0.119 mV for +16.8 ps); undecided at ss (-3.9 ps) | `loop_frac`, step run |
+| PFD and pump charge a cycle at zero phase error, code 14 | (the offset that keeps the loop from 20 ps) | +0.64 fC, about -25 ps of loop offset | `circuits/cp/offset.sp` at tt, block bench |
+| CPU of `loop_frac` a corner (fit, settling, step) | 240 min for the whole sign-off | 34 min at tt (2.4, 16.3, 15.1) | `runs/loop_frac-tt.txt` |
 | Band range, band 0 at 0.2 V to band 7 at 0.5 V | 3.6 to 4.4 GHz covered | 2.83 to 6.37 GHz | ring bench at tt, block bench |
 | Least overlap of adjacent bands | at least 20% | 51.4% | ring bench at tt, block bench |
-| Delay stage range at +-35% correction, worst of 3.6 and 4.4 GHz | +-20 ps | -39.5 / +77.7 ps (ss -45.5 / +91.3, ff -27.2 / +56.6) | `vcdl_range` in `signoff run`, block bench |
+| Delay stage range at +-35% correction, worst of 3.6 and 4.4 GHz | +-20 ps | -27.2 / +56.6 ps at ff (tt -39.5 / +77.7, ss -45.5 / +91.3) | `vcdl_range` in `signoff run`, block bench |
 | Pump up to down mismatch, code 32, 0.2 to 0.5 V | 2% (plan) | 0.71% | cp bench at tt, block bench |
 | Output buffer duty cycle at 4.4 GHz, no mismatch | 47 to 53% | 49.8% | outbuf bench at tt, block bench |
 | Sum of block powers | 32 mW | about 13.7 mW | block benches at tt, an estimate |
-| Same channel, behavioural loop, worst 16-cycle mean | under 20 ps | -0.06 ps | behavioural loop at tt |
 
-The corner rows, the model rows (bandwidth, phase margin, jitter, relock, cancellation gain), the spur, the power row, the duty-cycle row under mismatch and every logic and flow row have no figure yet: their benches are not built, and each stands in `signoff/pending`. The whole transistor loop takes about 145 minutes of CPU at typical, more than CI allows, so `loop_frac` states that and does not run under signoff: `lock_typical` is not met yet and stands in `signoff/pending` until the two-run form that the specification allows (a settling run with behavioural ring and divider fitted at the corner, then ten reference cycles on transistors) is built. `make loop` runs the whole loop by hand. The datasheet (`doc/datasheet.rst`) gives every block figure with its run. The ring's tuning curves (`doc/plots/ring_tuning_tt.png`) and the first cycles of the transistor loop (`doc/plots/lock_transient_tt.png`) are written by `tools/plots.py`.
+The lock rows are not met. In the two-run form the transistor part works (every reference edge pairs with one divider edge and every divider period holds the modulus sent), but the settling run stays outside 20 ps, because the PFD and pump deliver +0.64 fC a cycle at zero error and the ring's gain of 4.1 GHz/V trims the pump to code 14, where that charge is worth about -25 ps. At ff the fit run's operating point fails. The model rows (bandwidth, phase margin, jitter, relock, cancellation gain), the spur, the power row, the duty-cycle row under mismatch and every logic and flow row have no figure yet: their benches are not built. Each open row and part stands in `signoff/pending` with its reason and figures, and CI prints that list. The datasheet (`doc/datasheet.rst`) gives every figure with its run, the typical lock transient of both runs is `doc/plots/lock_transient_tt.png` and the ring's tuning curves are `doc/plots/ring_tuning_tt.png`, both written by `tools/plots.py`.
 
-Only rows printed by `signoff run signoff/pll.toml` count as signed off, and only its last line `SIGNOFF PASS` means the whole design is. The current verdict is SIGNOFF OPEN: every row and part that is not yet met or built stands in `signoff/pending` with its reason, and CI prints that list.
+Only rows printed by `signoff run signoff/pll.toml` count as signed off, and only its last line `SIGNOFF PASS` means the whole design is. The current verdict is SIGNOFF OPEN.
 
 ## Use
 
 On a bare machine of the project's kind (ngspice, xschem, Verilator, Icarus and the ASAP7 kit under `$PDK_ROOT`):
 
 ```
-make         # netlists, modulator library, typical closed loop (about 2.5 h of CPU), plots in doc/plots
+make         # netlists, modulator library, typical two-run loop (about 35 min of CPU), plots in doc/plots
 make check   # Python tests, then signoff run signoff/pll.toml, whole
 ```
 
@@ -50,7 +51,7 @@ The project needs `signoff`, the sign-off tool installed on the machine (`signof
 | `circuits/BLOCK/` | one xschem schematic per leaf block and its bench (`bench.sp`) |
 | `circuits/core.spice`, `circuits/top.spice` | the loop and the whole synthesiser, hand-written SPICE |
 | `logic/` | the MASH modulator and its d_cosim wrapper |
-| `benches/` | the closed-loop benches (`loop_frac.py`) and the behavioural loop (`behav/`) |
+| `benches/` | the two-run loop bench (`loop_frac.py` with its decks in `loop_frac/`) and the behavioural loop (`behav/`) |
 | `measure/` | lock measurement and raw-file reader |
 | `tools/` | netlisting, kit cells, the bench runner, plots |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |

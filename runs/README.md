@@ -6,4 +6,7 @@ Text outputs of the runs that the datasheet and the README quote. Each file is w
 | --- | --- |
 | `blocks-tt/BLOCK.txt` | `python3 tools/spice.py circuits/BLOCK/bench.sp --corner tt` (standard output) |
 | `ring-drift-tt/NAME.txt` | the case lines of `python3 tools/spice.py circuits/ring/NAME.sp --corner tt` |
-| `loop_frac-tt.txt` | timings of the `loop_frac` deck cut short, and the figures of `python3 benches/loop_frac.py --corner tt --cycles 12` |
+| `loop_frac-tt.txt`, `loop_frac-ss.txt` | `python3 benches/loop_frac.py --corner tt` (and `ss`), standard output |
+| `loop_frac-tt-wire2.txt` | `python3 benches/loop_frac.py --corner tt --set wire_scale=2.0`, standard output |
+| `loop_frac-ff.txt` | the ngspice lines of the failed fit run of `python3 benches/loop_frac.py --corner ff` |
+| `cp-offset-tt.txt` | the figure lines of `python3 tools/spice.py circuits/cp/offset.sp --corner tt` |
