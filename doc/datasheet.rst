@@ -94,7 +94,7 @@ modulator sent in every divider period. The settling run does not reach
 reach only about half their nominal current as gain near zero error (PFD and
 pump charge bench ``circuits/cp/offset.sp``, ``runs/cp-offset-tt.txt``). At
 code 14 the loop's equilibrium with the modulator's pattern is then near
--25 ps (arithmetic on the bench's charge curve), and after 400 ns it is still settling toward it. At ss the same
+-25 ps (arithmetic on the bench's charge curve), and after 400 ns it is still settling toward it. A settling run held for 250 cycles ends at -29.3 ps (``runs/loop_frac-tt-250.txt``). At ss the same
 offset leaves the step run's mean error (-3.9 ps) between the pump's zero
 point and zero, so the correction's sign is undecided. The phase error and
 vctrl of the typical runs are plotted in ``doc/plots/lock_transient_tt.png``

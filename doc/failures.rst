@@ -203,8 +203,9 @@ Pump static offset (open)
    +0.64 fC each cycle at zero phase error, at code 14 as at code 32, and near
    zero error their gain is only about 25 uA of the nominal 58 uA, because the
    dump follower recovers slowly after each switching event. With the
-   modulator's pattern the loop's equilibrium is then near -25 ps at code 14,
-   and it is still settling at 400 ns. Code 14 is what the trim rule gives
+   modulator's pattern the loop's equilibrium is then near -25 ps at code 14
+   (arithmetic on the charge curve), and it is still settling at 400 ns. A
+   settling run of 250 cycles ends at -29.3 ps. Code 14 is what the trim rule gives
    for the ring's 4.10 GHz/V; at code 32 the same charge is worth about
    -10 ps. A longer PFD reset, half-size dummy switches on vcp and more
    capacitance on the reference mirror did not move the charge below
@@ -216,5 +217,7 @@ Operating point at ff (open)
    and the divider in reset. At ff (-40 C, 0.735 V) that operating point gives
    NaN on every node, with or without gmin stepping, a shunt conductance or a
    larger gmin, and also with the ring enabled or the divider released. The
-   bias block alone converges there, and the failing block has not been
-   isolated, so ``loop_frac`` has no figure at ff.
+   bias block alone converges there. The stopped ring on the bias block's
+   nbias fails alone and converges with an ideal nbias or with the ring
+   enabled, but the whole deck fails with the ring enabled too, so more than
+   one block is involved and ``loop_frac`` has no figure at ff.
