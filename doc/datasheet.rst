@@ -92,7 +92,10 @@ one divider edge, and the ring makes exactly the number of cycles that the
 modulator sent in every divider period. The settling run does not reach
 20 ps. The PFD and pump deliver +0.64 fC each cycle at zero phase error and
 reach only about half their nominal current as gain near zero error (PFD and
-pump charge bench ``circuits/cp/offset.sp``, ``runs/cp-offset-tt.txt``). At
+pump charge bench ``circuits/cp/offset.sp``, ``runs/cp-offset-tt.txt``). The
+same bench gives +0.96 and +0.65 fC at ss and +0.80 and +0.89 fC at ff for
+codes 14 and 32, and at ss with code 14 the charge is still positive 50 ps
+early (``runs/cp-offset-ss.txt``, ``cp-offset-ff.txt``). At
 code 14 the loop's equilibrium with the modulator's pattern is then near
 -25 ps (arithmetic on the bench's charge curve), and after 400 ns it is still settling toward it. A settling run held for 250 cycles ends at -29.3 ps (``runs/loop_frac-tt-250.txt``). At ss the same
 offset leaves the step run's mean error (-3.9 ps) between the pump's zero

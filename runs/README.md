@@ -11,4 +11,4 @@ Text outputs of the runs that the datasheet and the README quote. Each file is w
 | `signoff-ci.txt` | the CPU of each `loop_frac` run and the wall time of one `.ci/run` on a clean clone |
 | `loop_frac-tt-wire2.txt` | `python3 benches/loop_frac.py --corner tt --set wire_scale=2.0`, standard output |
 | `loop_frac-ff.txt` | the ngspice lines of the failed fit run of `python3 benches/loop_frac.py --corner ff` |
-| `cp-offset-tt.txt` | the figure lines of `python3 tools/spice.py circuits/cp/offset.sp --corner tt` |
+| `cp-offset-CORNER.txt` | the figure lines of `python3 tools/spice.py circuits/cp/offset.sp --corner CORNER` (tt, ss, ff) |
