@@ -72,6 +72,17 @@ Wrong subcircuit node names
    core instance (``xdut.xcore.p0``). The first fit run saved nothing under the
    wrong name and cost two and a half minutes.
 
+Bench scripting slips
+   Three slips in the new benches cost runs. In an ngspice ``.control`` loop,
+   ``destroy all`` removed the loop counter that had moved into the transient
+   plot, so the first pump offset bench never ended; it now returns to the
+   ``const`` plot first, as the ring bench does. ``compose ... values`` read
+   ``-300e-12 -200e-12`` as one subtraction, so the error list is built with
+   ``vector()``. A relative ``--out`` folder sent ngspice looking for the deck
+   from inside that folder, so the loop bench now resolves it. The run tool
+   ``tools/spice.py`` has the same fault and still needs an absolute
+   ``--out``.
+
 Missing end-of-run line
    ngspice prints its ``Total analysis time`` line from a ``.control`` section
    only on ``rusage time``, so the run tool took finished runs for aborted

@@ -18,7 +18,7 @@ A fractional-N charge-pump PLL for a chiplet PHY's forwarded clock, at transisto
 | Settling run, worst 16-cycle mean error of the last 32 cycles | under 20 ps | -41.6 ps (tt), -48.0 ps (ss), -41.5 ps (tt, doubled wires) after 100 cycles; -29.3 ps at tt after 250 cycles | `loop_frac`, settling run (PFD, pump, hold, filter and bias on transistors); `runs/loop_frac-tt-250.txt` |
 | Step run on transistors, edges paired and divider periods equal to the modulus sent | every cycle | 10 of 10 and 9 of 9 at tt, ss and tt with doubled wires | `loop_frac`, step run (whole synthesiser) |
 | Step run, filter charge against the mean phase error | right sign | right at tt (+0.119 mV for +16.8 ps); undecided at ss (-3.9 ps) | `loop_frac`, step run |
-| PFD and pump charge a cycle at zero phase error, code 14 | (the offset that keeps the loop from 20 ps) | +0.64 fC, about -25 ps of loop offset | `circuits/cp/offset.sp` at tt, block bench |
+| PFD and pump charge a cycle at zero phase error, code 14 | (the offset that keeps the loop from 20 ps) | +0.64 fC, about -25 ps of loop offset (arithmetic on the charge curve) | `circuits/cp/offset.sp` at tt, block bench on the schematic |
 | CPU of `loop_frac` a corner (fit, settling, step) | 240 min for the whole sign-off | 34 min at tt (2.4, 16.3, 15.1), about 102 min for its four runs in one `signoff run` | `runs/loop_frac-tt.txt`, `runs/signoff-ci.txt` |
 | Band range, band 0 at 0.2 V to band 7 at 0.5 V | 3.6 to 4.4 GHz covered | 2.83 to 6.37 GHz | ring bench at tt, block bench |
 | Least overlap of adjacent bands | at least 20% | 51.4% | ring bench at tt, block bench |
