@@ -143,10 +143,14 @@ Pump mismatch at the slow corner
    input devices and 28-fin off devices on the replica legs brought the
    mismatch from 3.3% to 1.4%.
 
-Up current at the slow corner near 0.5 V
+Up current at the slow corner near 0.5 V (open)
    The steering switches dropped too much voltage at large currents. Switches
    of 96 fins in place of 64 reduced the code-63 shortfall from 7% to 4.1% and
-   the boost shortfall from 22% to 13.5%. The rest is still open.
+   the boost shortfall from 22% to 13.5%. The boost sources' own switch pair
+   (see Pump static offset) brought boost to 4.7% short; with 64 fins
+   switching at code 32 and 88 at code 63 in place of 96, code 63 is 5.0%
+   short and code 32 2.1% at 0.5 V, and code 1 differs by 8.7% at 125 C against 31.5% before
+   (cp bench at ss). The rest is still open.
 
 Bias leakage when disabled
    The output pull-up drove current backwards through the V/R amplifiers'
@@ -208,20 +212,28 @@ Open problems
   ring's drift deck.
 * The auxiliary delay draws 7.2 mW against 6 mW.
 
-Pump static offset (open)
-   At tt the settling run of the two-run form ends with a 16-cycle mean error
-   of -41.6 ps after 100 cycles, against 20 ps. The PFD and pump deliver
-   +0.64 fC each cycle at zero phase error, at code 14 as at code 32, and near
-   zero error their gain is only about 25 uA of the nominal 58 uA, because the
-   dump follower recovers slowly after each switching event. With the
-   modulator's pattern the loop's equilibrium is then near -25 ps at code 14
-   (arithmetic on the charge curve), and it is still settling at 400 ns. A
-   settling run of 250 cycles ends at -29.3 ps. Code 14 is what the trim rule gives
-   for the ring's 4.10 GHz/V; at code 32 the same charge is worth about
-   -10 ps. A longer PFD reset, half-size dummy switches on vcp and more
-   capacitance on the reference mirror did not move the charge below
-   0.58 fC, and an ideal dump follower restored the full gain but doubled the
-   charge. The repair belongs with the ring's gain and the pump's switching.
+Pump static offset
+   At tt the settling run of the two-run form ended with a 16-cycle mean error
+   of -41.6 ps after 100 cycles, against 20 ps. The PFD and pump delivered
+   +0.64 fC each cycle at zero phase error, and near zero error their gain
+   was only about 25 uA of the nominal 58 uA. Two causes, found on the
+   waveforms of the charge bench (``circuits/cp/offset.sp``). While only one of
+   up and dn was on, the dump node lost the whole pump current and its
+   follower, a few microamps, let it fall by up to 0.2 V; the source or sink
+   node then came to vcp at the dump's voltage and gave back a charge that
+   grew with the phase error, which halved the gain. With the dump held, the
+   charge at zero error rose to +1.26 fC, about the same at code 32 as at
+   code 14, and it shrank with the steering switches: 1.26, 0.84, 0.33 and
+   0.13 fC for switches of 96, 48, 24 and 16 fins. A longer PFD reset,
+   half-size dummy switches, stronger PFD drivers and more capacitance on the
+   reference mirror did not remove it. Fix: 5 pF on the dump node, so the
+   follower only tracks vcp; the steering switches split by current, 16 fins
+   always switching for bits 0 to 3, 24 fins for bit 4 and 48 fins for bit 5,
+   each pair gated by its code bit so an unused pair adds no switching
+   charge; the boost sources on their own 128-fin pair, gated by ``boost``.
+   The charge at zero error is now -0.005 fC at code 14 and -0.23 fC at
+   code 32 at tt, the gain 58 and 131 uA, straight from -300 to +300 ps
+   (``runs/cp-offset-tt.txt``).
 
 Operating point at ff (open)
    The fit and step decks start from an operating point with the ring stopped

@@ -85,7 +85,7 @@ def main():
     parser.add_argument("blocks", nargs="*", help="default: every folder of circuits/ with a schematic of its name")
     parser.add_argument("--out", default=str(ROOT / "build" / "netlist"))
     arguments = parser.parse_args()
-    out = Path(arguments.out)
+    out = Path(arguments.out).resolve()
     out.mkdir(parents=True, exist_ok=True)
     blocks = arguments.blocks or sorted(path.parent.name for path in CIRCUITS.glob("*/*.sch") if path.stem == path.parent.name)
     for block in blocks:

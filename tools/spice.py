@@ -95,7 +95,7 @@ def main():
         folder = Path(os.environ["SIGNOFF_DIR"]) / deck.stem
         environment = prepare_under_signoff(folder)
     else:
-        folder = Path(arguments.out) if arguments.out else ROOT / "build" / "runs" / tag
+        folder = Path(arguments.out).resolve() if arguments.out else ROOT / "build" / "runs" / tag
         if folder.exists():
             shutil.rmtree(folder)
         environment = prepare(folder, arguments.corner, overrides)

@@ -55,6 +55,7 @@ destroy all
 
 let high = $supplyvalue
 let worst = 0
+let worstall = 0
 let case = 0
 while case < 5
   alter vcode5 dc = 0
@@ -98,17 +99,22 @@ while case < 5
     let idn = 1e6*i(vdn)[index]
     echo iup_c{$tag}_v{$&millivolts}_ua = $&iup
     echo idn_c{$tag}_v{$&millivolts}_ua = $&idn
+    let error = 100*abs(iup - idn)/idn
     if case eq 2
-      let error = 100*abs(iup - idn)/idn
       if error gt worst
         let worst = error
       end
+    end
+    if error gt worstall
+      let worstall = error
     end
     let index = index + 1
   end
   let case = case + 1
 end
 echo mismatch_pct = $&worst
+* worst over codes 1, 8, 32, 63 and code 32 in boost, vcp from 0.2 to 0.5 V
+echo mismatch_worst_pct = $&worstall
 rusage time
 .endc
 .end

@@ -5,9 +5,9 @@ Text outputs of the runs that the datasheet and the README quote. Each file is w
 | File | Command |
 | --- | --- |
 | `blocks-tt/BLOCK.txt` | `python3 tools/spice.py circuits/BLOCK/bench.sp --corner tt` (standard output) |
+| `blocks-ss/cp.txt`, `blocks-ff/cp.txt` | the same for the pump at ss and ff |
 | `ring-drift-tt/NAME.txt` | the case lines of `python3 tools/spice.py circuits/ring/NAME.sp --corner tt` |
 | `loop_frac-tt.txt`, `loop_frac-ss.txt` | `python3 benches/loop_frac.py --corner tt` (and `ss`), standard output |
-| `loop_frac-tt-250.txt` | `python3 benches/loop_frac.py --corner tt --cycles 250 --out build/runs/loop_frac-tt-250`, standard output |
 | `signoff-ci.txt` | the CPU of each `loop_frac` and `vcdl_range` run and the wall time of one `.ci/run` on a clean clone, and the CPU of the pump offset bench |
 | `loop_frac-tt-wire2.txt` | `python3 benches/loop_frac.py --corner tt --set wire_scale=2.0`, standard output |
 | `loop_frac-ff.txt` | the ngspice lines of the failed fit run of `python3 benches/loop_frac.py --corner ff` |
