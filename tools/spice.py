@@ -49,6 +49,13 @@ def spiceinit():
                       f"osdi {pdk_root() / 'asap7/models/osdi/bsimcmg.osdi'}"]) + "\n"
 
 
+def link_logic(folder):
+    """Decks name their d_cosim libraries as logic/NAME.so, relative to the run folder."""
+    link = folder / "logic"
+    if not link.is_symlink():
+        link.symlink_to(ROOT / "build" / "logic", target_is_directory=True)
+
+
 def prepare(folder, corner_name, overrides=None):
     """Fill a run folder and return the environment that ngspice needs there."""
     corner = corners()[corner_name]
@@ -57,6 +64,7 @@ def prepare(folder, corner_name, overrides=None):
     (folder / "header.spice").write_text(header(corner, overrides))
     cells = sorted(NETLISTS.glob("*.spice")) + [KIT_CELLS]
     (folder / "cells.spice").write_text("".join(f'.include "{path}"\n' for path in cells))
+    link_logic(folder)
     return os.environ | {"SPICE_USERINIT_DIR": str(folder), "OPENBLAS_NUM_THREADS": "1"}
 
 
@@ -65,6 +73,7 @@ def prepare_under_signoff(folder):
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(os.environ["SIGNOFF_HEADER"], folder / "header.spice")
     (folder / "cells.spice").write_text(f'.include "{os.environ["SIGNOFF_NETLIST"]}"\n.include "{KIT_CELLS}"\n')
+    link_logic(folder)
     return os.environ | {"OPENBLAS_NUM_THREADS": "1"}
 
 

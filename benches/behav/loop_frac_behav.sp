@@ -8,8 +8,8 @@ behavioural fractional-N loop at N = 17.25 with the MASH and divider through d_c
 * over whole modulator patterns, so the loop starts 200 ps from lock.
 .param ref_delay=550p
 
-* absolute library path, built by make -f logic/logic.mk logic
-.model loop_logic d_cosim simulation="/work/main/build/logic/loop_behav_n17p25.so" delay=1p
+* built by make logic, linked into the run folder by tools/spice.py
+.model loop_logic d_cosim simulation="logic/loop_behav_n17p25.so" delay=1p
 
 * reference and logic reset
 vref ref 0 pulse(0 {vdd} {ref_delay} 20p 20p {0.5/fref-20p} {1/fref})

@@ -3,8 +3,8 @@ mash through d_cosim: modulus sequence and mean at N = 17.25
 .include cells.spice
 .option method=trap
 
-* absolute library path, built by make -f logic/logic.mk logic
-.model mash d_cosim simulation="/work/main/build/logic/mash_n17p25.so" delay=5p
+* built by make logic, linked into the run folder by tools/spice.py
+.model mash d_cosim simulation="logic/mash_n17p25.so" delay=5p
 
 * divider clock at 4 ns and a reset pulse
 * rst_n must fall after time zero, because the Verilated model sees no edge in

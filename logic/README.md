@@ -39,10 +39,10 @@ While reset is asserted, `modulus` equals `n_int`. After release it stays at `n_
 | `mash_n16.so` | `mash_cosim` | N = 16 (`N_INT` = 16, `FRAC` = 0) |
 | `loop_behav_n17p25.so` | `loop_behav` | N = 17.25, modulator and behavioural divider together |
 
-A deck instantiates the modulator as follows, with the divider output `div` and a reset `rst_n` as analog nodes:
+A deck run by `tools/spice.py` finds the libraries under `logic/` in its run folder, a link to `build/logic`. It instantiates the modulator as follows, with the divider output `div` and a reset `rst_n` as analog nodes:
 
 ```
-.model mash d_cosim simulation="/work/main/build/logic/mash_n17p25.so" delay=5p
+.model mash d_cosim simulation="logic/mash_n17p25.so" delay=5p
 .model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 .model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=10p t_fall=10p
 ain [div rst_n] [div_d rst_n_d] logic_in
