@@ -1,0 +1,44 @@
+SIZE = 1 << 16
+
+
+class Mash:
+    """MASH 1-1-1 with the register alignment of the logic's `mash` module, running after reset release."""
+
+    def __init__(self, n_int, frac):
+        if not isinstance(n_int, int) or not 11 <= n_int <= 27:
+            raise ValueError(f"n_int {n_int!r} puts the modulus outside the divider's 8 to 31")
+        if not isinstance(frac, int) or not 0 <= frac < SIZE:
+            raise ValueError(f"frac {frac!r} is not a 16-bit fraction")
+        self.n_int = n_int
+        self.frac = frac
+        self.accumulators = [0, 0, 0]
+        self.carry2_delayed = 0
+        self.carry3_delayed = 0
+        self.carry3_twice = 0
+        self.offset = 0
+
+    @property
+    def modulus(self):
+        return self.n_int + self.offset
+
+    def clock(self):
+        acc1, acc2, acc3 = self.accumulators
+        sum1 = acc1 + self.frac
+        sum2 = acc2 + sum1 % SIZE
+        sum3 = acc3 + sum2 % SIZE
+        carry1, carry2, carry3 = sum1 // SIZE, sum2 // SIZE, sum3 // SIZE
+
+        self.offset = (carry1 + carry2 - self.carry2_delayed
+                       + carry3 - 2 * self.carry3_delayed + self.carry3_twice)
+        self.accumulators = [sum1 % SIZE, sum2 % SIZE, sum3 % SIZE]
+        self.carry2_delayed = carry2
+        self.carry3_twice = self.carry3_delayed
+        self.carry3_delayed = carry3
+
+    def sequence(self, cycles):
+        """Moduli read mid-cycle after each of the next clock edges, as the logic testbench reads them."""
+        output = []
+        for _ in range(cycles):
+            self.clock()
+            output.append(self.modulus)
+        return output

@@ -1,0 +1,123 @@
+import math
+
+import pytest
+
+from model import calibration
+
+VDD = 0.7
+RATIO = 16
+REFERENCE = 250e6
+TARGET = RATIO * REFERENCE
+GAIN = 1.7e9
+
+
+def straight_bands(centres, gain=GAIN):
+    """count(band, vctrl, cycles) for bands f = centre + gain (vctrl - 0.35)."""
+    def count(band, vctrl, cycles):
+        return math.floor(cycles * (centres[band] + gain * (vctrl - 0.35)) / (RATIO * REFERENCE))
+    return count
+
+
+def centre_for(vctrl):
+    """Band centre that puts the lock point of the target at vctrl."""
+    return TARGET - GAIN * (vctrl - 0.35)
+
+
+def test_band_search_keeps_the_highest_band_not_above_target():
+    counts = [900, 950, 1000, 1020, 1060, 1100, 1150, 1200]
+    probed = []
+
+    def count(band):
+        probed.append(band)
+        return counts[band]
+
+    assert calibration.band_search(count) == 3
+    assert probed == [4, 2, 3]
+
+
+def test_band_search_at_the_ends_and_on_target():
+    assert calibration.band_search(lambda band: 2000) == 0
+    assert calibration.band_search(lambda band: 10) == 7
+    assert calibration.band_search(lambda band: [900, 950, 1000, 1024, 1060, 1100, 1150, 1200][band]) == 3
+
+
+def test_gain_and_lock_voltage_from_counts():
+    assert calibration.ring_gain(3900, 4300, 16, 250e6, 0.28, 0.42) == pytest.approx(400 * 16 * 250e6 / (4096 * 0.14))
+    assert calibration.ring_gain(3900, 4300, 16, 250e6, 0.28, 0.42) == pytest.approx(2.790e9, rel=1e-3)
+    assert calibration.lock_voltage(3900, 4300, 0.28, 0.42) == pytest.approx(0.28 + 196 * 0.14 / 400)
+
+
+def test_counts_that_do_not_rise_are_refused():
+    with pytest.raises(ValueError):
+        calibration.ring_gain(4300, 3900, 16, 250e6, 0.28, 0.42)
+    with pytest.raises(ValueError):
+        calibration.lock_voltage(4000, 4000, 0.28, 0.42)
+    with pytest.raises(ValueError):
+        calibration.ring_gain(3900, 4300, 16, 250e6, 0.42, 0.28)
+
+
+def test_pump_code():
+    assert calibration.pump_code(16, 1.7e9) == 32
+    assert calibration.pump_code(17.25, 4.1029e9) == 14
+    assert calibration.pump_code(16, 3.4e9) == 16
+    assert calibration.pump_code(16, 0.1e9) == 63
+    assert calibration.pump_code(16, 100e9) == 1
+    # 16 x 0.90625 is exactly 14.5, which rounds up
+    assert calibration.pump_code(16, 2.0, gain_nominal=0.90625) == 15
+    with pytest.raises(ValueError):
+        calibration.pump_code(16, 0.0)
+
+
+def test_calibration_in_range():
+    centres = [TARGET + GAIN * 0.1 * (band - 3) - 0.05e9 for band in range(8)]
+    result = calibration.calibrate(straight_bands(centres), RATIO, REFERENCE, VDD)
+    assert (result.band, result.cal_fail) == (3, False)
+    assert result.gain == pytest.approx(GAIN, rel=0.01)
+    assert result.lock_voltage == pytest.approx(0.35 + 0.05 / 1.7, abs=1e-3)
+    assert result.code == calibration.pump_code(RATIO, result.gain)
+    assert len(result.steps) == 1
+
+
+def test_calibration_steps_the_band_up():
+    # band 3 is the search's choice but locks above 0.68 vdd, band 4 locks at 0.34 V
+    centres = [3.0e9, 3.2e9, 3.4e9, centre_for(0.50), centre_for(0.34), 4.6e9, 4.8e9, 5.0e9]
+    count = straight_bands(centres)
+    assert calibration.band_search(lambda band: count(band, 0.35, 1024)) == 3
+    result = calibration.calibrate(count, RATIO, REFERENCE, VDD)
+    assert (result.band, result.cal_fail) == (4, False)
+    assert [band for band, _ in result.steps] == [3, 4]
+    assert result.steps[0][1] == pytest.approx(0.50, abs=1e-3)
+    assert result.lock_voltage == pytest.approx(0.34, abs=1e-3)
+
+
+@pytest.mark.parametrize("fraction, fails", [(0.67, False), (0.69, True)])
+def test_top_band_just_inside_and_outside_reach(fraction, fails):
+    centres = [centre_for(fraction * VDD) - GAIN * 0.1 * (7 - band) for band in range(8)]
+    result = calibration.calibrate(straight_bands(centres), RATIO, REFERENCE, VDD)
+    assert result.band == 7
+    assert result.cal_fail is fails
+    assert (result.code is None) is fails
+    assert result.lock_voltage == pytest.approx(fraction * VDD, abs=2e-3)
+
+
+@pytest.mark.parametrize("fraction, fails", [(0.31, False), (0.29, True)])
+def test_bottom_band_just_inside_and_outside_reach(fraction, fails):
+    centres = [centre_for(fraction * VDD) + GAIN * 0.1 * band for band in range(8)]
+    result = calibration.calibrate(straight_bands(centres), RATIO, REFERENCE, VDD)
+    assert result.band == 0
+    assert result.cal_fail is fails
+
+
+def test_unreachable_target_sets_cal_fail():
+    centres = [2.0e9 + 0.1e9 * band for band in range(8)]
+    result = calibration.calibrate(straight_bands(centres), RATIO, REFERENCE, VDD)
+    assert result.cal_fail and result.code is None
+    assert result.band == 7 and result.steps == [(7, result.lock_voltage)]
+
+
+def test_target_between_two_bands_sets_cal_fail():
+    # band 3 locks above 0.68 vdd and band 4 below 0.30 vdd
+    centres = [3.0e9, 3.2e9, 3.4e9, centre_for(0.50), centre_for(0.19), 4.6e9, 4.8e9, 5.0e9]
+    result = calibration.calibrate(straight_bands(centres), RATIO, REFERENCE, VDD)
+    assert result.cal_fail
+    assert [band for band, _ in result.steps] == [3, 4]

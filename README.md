@@ -53,6 +53,7 @@ The project needs `signoff`, the sign-off tool installed on the machine (`signof
 | `logic/` | the MASH modulator and its d_cosim wrapper |
 | `benches/` | the two-run loop bench (`loop_frac.py` with its decks in `loop_frac/`) and the behavioural loop (`behav/`) |
 | `measure/` | lock measurement and raw-file reader |
+| `model/` | the loop model: edge-by-edge loop, calibration arithmetic and linear figures (`python3 -m model FILE`) |
 | `tools/` | netlisting, kit cells, the bench runner, plots |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design review, design failures, plots |

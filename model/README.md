@@ -1,0 +1,65 @@
+# Loop model
+
+The model is an edge-by-edge loop in Python. Reference edges come every 4 ns. The ring is a phase integrator whose frequency is the fitted band curve at the present `vctrl`, and a divider edge falls where the ring has run as many cycles as the modulus. The PFD and pump act once for each pair of edges, and the filter is solved exactly between events. The linear figures come from the same parameters.
+
+## Time-domain loop
+
+| Part | Model |
+| --- | --- |
+| Ring | one polynomial f(vctrl) for each band, fitted to measured points, with its derivative as the gain. The ring phase over an interval is a Gauss-Legendre integral of the band curve along the exact `vctrl` trajectory, and each divider edge is found by Newton iteration to below 1e-18 s. |
+| Divider and MASH | `Mash` reproduces `mash` of the logic bit for bit (16-bit fraction, offsets -3 to +4). The period that starts at a divider edge uses the modulus presented before that edge, then the edge clocks the modulator, as in the MMD. |
+| PFD and pump | tri-state. The pump drives the up or down current while the pulse lasts, and where a charge table is given, the table's charge less that pulse is added to `vctrl` when the PFD resets. |
+| Filter | C2 on `vctrl` in parallel with R1, C1 and R2 in series, all scaled by `res_scale` and `cap_scale`. `gear` leaves R1 and the switch resistance. |
+| Hold | during standby the pump and ring stop and only the leakage current moves `vctrl`. |
+
+Between events the pump current is constant, so the filter has a closed-form solution. The total charge rises as the current, and the difference between the two capacitor voltages relaxes with tau = R C1 C2 / (C1 + C2). This is the exact exponential of the state matrix in its modal form, and no time step is involved.
+
+The phase error is the divider edge less the reference edge, so a late divider is positive and pumps up. A phase step moves every later reference edge earlier by the step. The step response is the difference between two runs with and without the step, which removes the modulator's own pattern.
+
+On wake, the ring is released so that its first divider edge, a fixed number of ring cycles later, would meet a reference edge at the frequency held before standby. The droop therefore shows as a late first edge. The pump is boosted four times and R2 is shorted for the first 64 reference cycles.
+
+The charge table is scaled by the ratio of the code in use to the code at which it was measured. This keeps its shape, but not an offset that does not follow the pump current.
+
+## Calibration
+
+The functions in `calibration.py` follow the sequencer's arithmetic. Band search is a three-step binary search on the divider count over 1024 reference cycles at `vcal_mid`, and it keeps the highest band whose count is at or under 1024. The gain counts run over 4096 cycles at `vcal_lo` and `vcal_hi` (0.40 and 0.60 vdd). The lock voltage is predicted on the straight line through both counts, and the band is stepped while it lies outside 0.30 to 0.68 vdd.
+
+`cal_fail` is set when the next step would leave band 0 or band 7, or when the step reverses, because the target then lies between two bands and the search would not end. The pump code is round(32 (N / 16) (1.7 GHz/V / K)) within 1 to 63, and halves round up.
+
+## Linear figures
+
+The open loop is L(s) = I Z(s) K / (s N) with K in Hz/V. The bandwidth is the highest frequency at which L / (1 + L) is within 3 dB of its DC value, taken at the mean of the up and down currents. The phase margin is the lower of the two margins at the up and at the down current.
+
+The PFD's sampling is approximated as a delay of half a reference period (2 ns), added to the loop delay of the parameter file. The typical loop of the architecture's budgets (128 uA, 1.7 GHz/V, N = 16, 0.3 ns) then gives 4.9 MHz and 60.9 degrees, as budgeted, and 63.2 degrees without the sampling term. Note that the time-domain loop does not show this lag. Its step response leads the continuous loop without delay by about half a reference cycle, so the approximation errs on the safe side.
+
+## Use
+
+```
+python3 -m model tests/cases/model_tt.toml
+```
+
+The command runs the calibration on counts taken from the band curves, then prints the linear figures at the lock point and the phase-step response of the time-domain loop beside that of the continuous loop without delay. It returns 1 when `cal_fail` is set and 2 when the parameter file is missing or garbled.
+
+| Output | Meaning |
+| --- | --- |
+| `band`, `cal_gain_ghz_per_v`, `cal_lock_vctrl_v`, `cal_fail`, `pump_code` | results of the calibration arithmetic |
+| `lock_vctrl_v`, `gain_ghz_per_v` | lock point on the fitted band curve and the local gain there |
+| `bandwidth_mhz`, `phase_margin_deg` | linear figures after the trim |
+| `step_difference_pct` | largest difference between the two step responses, in percent of the step |
+| `cycle model_ps linear_ps` | phase error at each reference edge after the step |
+
+## Parameter file
+
+Every key is required unless marked optional. A missing or garbled value raises `ParameterError`.
+
+| Section | Key | Unit | Use |
+| --- | --- | --- | --- |
+| `channel` | `reference_mhz`, `n_int`, `frac`, `vdd` | MHz, -, 1/65536, V | channel and supply |
+| `ring` | `vctrl_v`, `band_ghz`, `degree` | V, GHz | measured points of every band and the polynomial degree |
+| `pump` | `code`, `up_ua`, `down_ua` | uA | currents measured at one code, scaled with the code |
+| `pump.charge` (optional) | `code`, `error_ps`, `charge_fc` | ps, fC | measured charge per cycle against phase error |
+| `filter` | `r1_ohm`, `r2_ohm`, `c1_pf`, `c2_pf`, `res_scale`, `cap_scale`, `switch_ohm` (optional) | ohm, pF | filter elements and the gear switch |
+| `hold` | `leakage_na` | nA | current drawn from `vctrl` in standby |
+| `loop` | `delay_ns`, `step_ps`, `step_cycles` | ns, ps | loop delay of the linear figures and the phase step |
+
+`tests/cases/model_tt.toml` is the typical corner on N = 17.25, with each value read from the recorded block bench named in its comments.
