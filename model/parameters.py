@@ -27,8 +27,8 @@ def number(table, name, key, positive=True, default=None):
     value = table[key]
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
         raise ParameterError(f"{name}.{key} must be a number, not {value!r}")
-    if positive and value <= 0:
-        raise ParameterError(f"{name}.{key} must be positive, not {value!r}")
+    if value < 0 or positive and value == 0:
+        raise ParameterError(f"{name}.{key} must be {'positive' if positive else 'zero or more'}, not {value!r}")
     return float(value)
 
 
@@ -109,6 +109,10 @@ def load(path):
               "c1": number(lpf, "filter", "c1_pf") * 1e-12, "c2": number(lpf, "filter", "c2_pf") * 1e-12,
               "switch": number(lpf, "filter", "switch_ohm", positive=False, default=0.0),
               "res_scale": number(lpf, "filter", "res_scale"), "cap_scale": number(lpf, "filter", "cap_scale")}
+    try:
+        Filter(**values)
+    except ValueError as error:
+        raise ParameterError(f"{path}: {error}") from error
     step_cycles = integer(loop, "loop", "step_cycles")
     if step_cycles < 1:
         raise ParameterError("loop.step_cycles must be positive")

@@ -1,12 +1,18 @@
 import pytest
 
 from model.mash import Mash
-from test_mash import CHANNELS, CYCLES, reference
+from test_mash import CHANNELS, CYCLES, reference, simulate
 
 
 @pytest.mark.parametrize("n_int, frac", CHANNELS)
 def test_matches_the_rtl_reference(n_int, frac):
     assert Mash(n_int, frac).sequence(CYCLES) == reference(n_int, frac, CYCLES)
+
+
+@pytest.mark.parametrize("n_int, frac", [(17, 16384), (15, 12345)])
+def test_matches_the_rtl_under_icarus(n_int, frac, tmp_path):
+    _, moduli, _ = simulate(n_int, frac, tmp_path)
+    assert Mash(n_int, frac).sequence(len(moduli)) == moduli
 
 
 def test_pattern_at_the_fractional_channel():

@@ -39,6 +39,8 @@ def test_example_loads():
     ("[2.82643, 3.11424, 3.27836, 3.45558, 3.82337]", "[2.82643, 3.11424, 3.27836, 3.25558, 3.82337]"),
     ("charge_fc = [-17.3193,", "charge_fc = [-17.3193, 1.0,"),
     ("step_cycles = 40", "step_cycles = 0"),
+    ("switch_ohm = 18.46", "switch_ohm = -18.46"),
+    ("delay_ns = 0.3", "delay_ns = -0.3"),
     ("reference_mhz = 250.0", "reference_mhz = 250.0 MHz"),
 ])
 def test_missing_or_garbled_input_raises(tmp_path, old, new):
