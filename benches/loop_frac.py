@@ -44,8 +44,10 @@ VGA_CODE = 8
 RELEASE = 0.1e-9
 FIT_RISE = 0.03
 FIT_SWITCH = 4.5e-9
-FIT_STOP = 6.9e-9
+FIT_STOP = 7.2e-9
 FIT_SETTLE = 1.6e-9
+# one reference edge at the end of the fit run, after the ring is measured
+FIT_REFERENCE = 6.9e-9
 
 # settling run: the pfd leaves reset before the first reference edge
 SETTLE_RELEASE = 0.3e-9
@@ -65,6 +67,7 @@ class Fit:
     frequency_high: float
     latency: float
     wake_cycles: int
+    reference_delay: float
 
     @property
     def gain(self):
@@ -120,7 +123,7 @@ class Bench:
 
 def fit_run(bench, preset, codes):
     params = {"release": RELEASE, "fit_low": preset.vctrl, "fit_high": preset.vctrl + FIT_RISE,
-              "fit_switch": FIT_SWITCH, "fit_stop": FIT_STOP} | codes
+              "fit_switch": FIT_SWITCH, "fit_stop": FIT_STOP, "fit_reference": FIT_REFERENCE} | codes
     vectors = bench.run("fit", params, 30)
     time = raw.vector(vectors, "time")
     ring = lock.rising_edges(time, raw.vector(vectors, "xdut.p0"), bench.vdd / 2)
@@ -130,10 +133,15 @@ def fit_run(bench, preset, codes):
         raise SystemExit("fit run: no divider edge before the control step")
     first = float(divider[0])
     low = ring[(ring > RELEASE + FIT_SETTLE) & (ring < FIT_SWITCH)]
-    high = ring[ring > FIT_SWITCH + FIT_SETTLE / 2]
+    high = ring[(ring > FIT_SWITCH + FIT_SETTLE / 2) & (ring < FIT_REFERENCE)]
+    # source edge, pad and receiver buffer: the pin's mid-swing after the source starts to rise
+    reference = lock.rising_edges(time, raw.vector(vectors, "ref"), bench.vdd / 2)
+    if reference.size != 1:
+        raise SystemExit(f"fit run: {reference.size} reference edges, one expected")
     return Fit(low=preset.vctrl, high=preset.vctrl + FIT_RISE, frequency_low=cycles.frequency(low),
                frequency_high=cycles.frequency(high), latency=first - RELEASE,
-               wake_cycles=int(np.count_nonzero((ring > RELEASE) & (ring <= first))))
+               wake_cycles=int(np.count_nonzero((ring > RELEASE) & (ring <= first))),
+               reference_delay=float(reference[0]) - FIT_REFERENCE)
 
 
 def settle_run(bench, fit, codes, cycle_count):
@@ -164,7 +172,7 @@ def step_run(bench, fit, codes, moduli, state):
     drift = np.concatenate([[0.0], np.cumsum(moduli[:7] - RATIO)]) / frequency
     first_error = STEP_ERROR - float(np.mean(drift))
     latency = fit.latency + fit.wake_cycles * (1 / frequency - 1 / fit.frequency_low)
-    first_reference = RELEASE + latency - first_error
+    first_reference = RELEASE + latency - first_error - fit.reference_delay
     stop = first_reference + (STEP_CYCLES - 1) * REFERENCE_PERIOD + REFERENCE_PERIOD / 2 + 50e-12
     params = {"release": RELEASE, "ref_delay": first_reference, "ref_period": REFERENCE_PERIOD, "stop": stop,
               "start_vctrl": state["vctrl"], "start_vcp": state["vcp"], "start_top": state["top"],
@@ -207,6 +215,7 @@ def main():
     print(f"fit_gain_ghz_per_v = {fit.gain / 1e9:.4f}")
     print(f"fit_lock_vctrl_v = {fit.vctrl(RATIO / REFERENCE_PERIOD):.4f}")
     print(f"wake_latency_ns = {fit.latency * 1e9:.4f}")
+    print(f"reference_delay_ps = {fit.reference_delay * 1e12:.2f}")
     print(f"pump_code = {code}")
 
     settled, moduli, state, settle_first = settle_run(bench, fit, codes, arguments.cycles)

@@ -24,9 +24,12 @@ Each figure names the run that made it and its source:
   divider, ``benches/behav/loop_frac_behav.sp``.
 
 No noise figure is given from a transient; ngspice's devices are silent
-there. The Python loop model that the specification asks for is not built
-yet, so bandwidth, phase margin, jitter, relock and the cancellation gain have
-no figure yet.
+there. The Python loop model (``model/``) runs the loop edge by edge from a
+parameter file, but no bench fits it to the block benches at each corner yet,
+so bandwidth, phase margin, jitter, relock and the cancellation gain have no
+signed figure. With values read from the typical block-bench records
+(``tests/cases/model_tt.toml``) it gives 4.90 MHz and 60.8 degrees at
+code 15.
 
 Closed loop
 -----------
@@ -40,8 +43,9 @@ from the fitted gain. The settling run starts 200 ps from lock at the fitted
 lock voltage and runs 100 reference cycles. The step run starts the whole
 transistor deck from the settling run's last filter state, places the first
 reference edge so that the first eight errors would average 50 ps with the
-ring at the channel frequency, and runs ten reference cycles. Lock needs both
-runs to pass.
+ring at the channel frequency, and runs ten reference cycles. The reference
+pin's delay behind its source (pad and receiver buffer) is measured at the
+end of the fit run and allowed for. Lock needs both runs to pass.
 
 .. list-table::
    :header-rows: 1
@@ -62,47 +66,48 @@ runs to pass.
      - 14
      - 40
      - 14
+   * - reference pin behind its source (fit run)
+     - 21.6 ps
+     - 23.7 ps
+     - 21.6 ps
    * - settling run, worst 16-cycle mean error of the last 32 cycles
-     - -41.6 ps
-     - -48.0 ps
-     - -41.5 ps
+     - -2.0 ps
+     - -7.8 ps
+     - -1.6 ps
    * - step run, edges paired / divider periods equal to the modulus sent
      - 10 of 10 / 9 of 9
      - 10 of 10 / 9 of 9
      - 10 of 10 / 9 of 9
    * - step run, mean error and change of the filter's held voltage
-     - +16.8 ps, +0.119 mV
-     - -3.9 ps, +0.105 mV
-     - +17.1 ps, +0.119 mV
+     - +32.6 ps, +0.181 mV
+     - +15.6 ps, +0.190 mV
+     - +32.8 ps, +0.182 mV
    * - locked (both runs pass)
-     - no
-     - no
-     - no
+     - yes
+     - yes
+     - yes
    * - CPU (fit, settling, step)
-     - 2.4, 16.3, 15.1 min
-     - 2.3, 14.6, 14.8 min
-     - 2.2, 14.1, 16.4 min
+     - 2.2, 15.1, 14.4 min
+     - 2.4, 16.3, 12.7 min
+     - 2.4, 15.6, 13.6 min
 
 All figures come from the two-run loop, recorded in ``runs/loop_frac-tt.txt``,
 ``loop_frac-ss.txt`` and ``loop_frac-tt-wire2.txt``. At ff the fit run's
 operating point fails (``runs/loop_frac-ff.txt``), so there is no figure.
 
-The transistor part works at every corner that ran: each reference edge meets
-one divider edge, and the ring makes exactly the number of cycles that the
-modulator sent in every divider period. The settling run does not reach
-20 ps. The PFD and pump deliver +0.64 fC each cycle at zero phase error and
-reach only about half their nominal current as gain near zero error (PFD and
-pump charge bench ``circuits/cp/offset.sp``, ``runs/cp-offset-tt.txt``). The
-same bench gives +0.96 and +0.65 fC at ss and +0.80 and +0.89 fC at ff for
-codes 14 and 32, and at ss with code 14 the charge is still positive 50 ps
-early (``runs/cp-offset-ss.txt``, ``cp-offset-ff.txt``). At
-code 14 the loop's equilibrium with the modulator's pattern is then near
--25 ps (arithmetic on the bench's charge curve), and after 400 ns it is still settling toward it. A settling run held for 250 cycles ends at -29.3 ps (``runs/loop_frac-tt-250.txt``). At ss the same
-offset leaves the step run's mean error (-3.9 ps) between the pump's zero
-point and zero, so the correction's sign is undecided. The phase error and
-vctrl of the typical runs are plotted in ``doc/plots/lock_transient_tt.png``
-and the ring's tuning curves in ``doc/plots/ring_tuning_tt.png``, both written
-by ``tools/plots.py``.
+With the modulator's pattern the phase error at the PFD swings by about
++-350 ps from cycle to cycle, so the pump works across a wide range of
+error. Its charge is straight in the error from -300 to +300 ps, at 58 uA for
+code 14 and 131 uA for code 32, and at zero error it delivers -0.005 and
+-0.23 fC a cycle (PFD and pump charge bench ``circuits/cp/offset.sp``,
+``runs/cp-offset-tt.txt``). At ss and ff the same charge is -0.02 and
+-0.32 fC, and +0.09 and -0.29 fC (``runs/cp-offset-ss.txt``,
+``cp-offset-ff.txt``), worth less than 3 ps of static phase offset. The
+typical settling run's 16-cycle mean error is -12.6 ps over cycles 8 to 23
+and -2.0 ps over the last 32 cycles, a slow tail set by the filter's zero. The phase error and vctrl of the
+typical runs are plotted in ``doc/plots/lock_transient_tt.png`` and the
+ring's tuning curves in ``doc/plots/ring_tuning_tt.png``, both written by
+``tools/plots.py``.
 
 Blocks at the typical corner
 ----------------------------
@@ -150,13 +155,19 @@ All from block benches on the schematic, typical corner (0.70 V, 25 C).
      - 55.1 and 55.4 ps
    * - cp
      - up and down at code 32, vcp 0.35 V
-     - 130.3 and 130.2 uA
+     - 130.1 and 130.0 uA
    * - cp
      - worst up to down mismatch, code 32, 0.20 to 0.50 V
-     - 0.71%
+     - 0.86%
    * - cp
-     - net charge a cycle at zero phase error (offset), codes 14 and 32
-     - 0.64 and 0.66 fC (``circuits/cp/offset.sp``)
+     - worst up to down mismatch, codes 1, 8, 32, 63 and boost, 0.20 to 0.50 V
+     - 1.07% (ss 8.7%, ff 0.84%)
+   * - cp
+     - net charge a cycle at zero phase error, codes 14 and 32
+     - -0.005 and -0.23 fC (``circuits/cp/offset.sp``)
+   * - cp
+     - charge a cycle against phase error, -300 to +300 ps, codes 14 and 32
+     - 58 and 131 uA, straight (``circuits/cp/offset.sp``)
    * - bias
      - nbias, pbias, icp_ref, idl_ref currents
      - 10.0, 10.0, 4.14, 9.82 uA

@@ -208,11 +208,11 @@ under their blocks' entries.
        the whole deck with vctrl held, settles on transistor PFD, pump, hold,
        filter and bias with the fitted ring and divider, and then runs ten
        reference cycles on the whole deck with the divider released by
-       ``div_rst``. At tt the step run passes and the settling run misses
-       20 ps (-41.6 ps), from the pump's static offset.
-     - Rows ``lock_typical``, ``lock_every_corner``, ``lock_wire2`` (printed
-       at tt, ss and with doubled wire loads; pending, unmet). Entry
-       ``pump_static_offset``.
+       ``div_rst``. Both runs pass at tt, at ss and at tt with doubled wire
+       loads, after the pump's static offset was removed (``doc/failures.rst``,
+       Pump static offset). At ff the fit run's operating point fails.
+     - Rows ``lock_typical`` and ``lock_wire2`` (met), ``lock_every_corner``
+       (met at tt and ss, no figure at ff). Entry ``loop_start_ff``.
    * - 25
      - The behavioural deck named one machine's build path, and ``make`` ran
        for two and a half hours.

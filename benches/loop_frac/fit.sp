@@ -10,8 +10,8 @@ vground vss 0 0
 * control held at two points, stepped after the first divider edge
 vtune vctrl 0 pwl(0 {fit_low} {fit_switch} {fit_low} {fit_switch + 10p} {fit_high})
 
-* reference parked low behind its pad
-vref ref_source 0 0
+* reference low until one edge after the ring is measured, to time its pad and buffer
+vref ref_source 0 pwl(0 0 {fit_reference} 0 {fit_reference + 20p} {vdd})
 rref ref_source ref_pad 50
 cpad ref_pad 0 20f
 xrefbuf vss vdd ref_pad ref BUFx2_ASAP7_75t_L
@@ -49,12 +49,12 @@ xdut vdd vss ref vdd ring_en div_rst vss vss vss vss vss band2 band1 band0
 + vga3 vga2 vga1 vga0 vctrl div clk_out pll_top
 
 .option method=trap reltol=1e-3
-.save v(div) v(xdut.p0)
+.save v(ref) v(div) v(xdut.p0)
 .tran 1p {fit_stop} 0 2p
 
 .control
 run
-write fit.raw v(div) v(xdut.p0)
+write fit.raw v(ref) v(div) v(xdut.p0)
 rusage time
 .endc
 .end

@@ -14,20 +14,22 @@ A fractional-N charge-pump PLL for a chiplet PHY's forwarded clock, at transisto
 
 | Figure | Limit | Worst run so far | Run, source |
 | --- | --- | --- | --- |
-| Fractional channel N = 17.25 locks (`lock_typical`, `lock_every_corner`, `lock_wire2`) | locked | not locked at tt, ss or tt with doubled wires; no figure at ff | `loop_frac`, two-run loop |
-| Settling run, worst 16-cycle mean error of the last 32 cycles | under 20 ps | -41.6 ps (tt), -48.0 ps (ss), -41.5 ps (tt, doubled wires) after 100 cycles; -29.3 ps at tt after 250 cycles | `loop_frac`, settling run (PFD, pump, hold, filter and bias on transistors); `runs/loop_frac-tt-250.txt` |
+| Fractional channel N = 17.25 locks at tt (`lock_typical`) and with doubled wire loads at tt (`lock_wire2`) | locked | locked | `loop_frac`, two-run loop; `runs/loop_frac-tt.txt`, `loop_frac-tt-wire2.txt` |
+| Fractional channel N = 17.25 locks at every corner (`lock_every_corner`) | locked | locked at tt and ss; no figure at ff, where the fit run's operating point fails | `loop_frac`; `runs/loop_frac-ss.txt`, `loop_frac-ff.txt` |
+| Settling run, worst 16-cycle mean error of the last 32 cycles | under 20 ps | -7.8 ps (ss); -2.0 ps (tt), -1.6 ps (tt, doubled wires) | `loop_frac`, settling run (PFD, pump, hold, filter and bias on transistors, ring and divider fitted) |
 | Step run on transistors, edges paired and divider periods equal to the modulus sent | every cycle | 10 of 10 and 9 of 9 at tt, ss and tt with doubled wires | `loop_frac`, step run (whole synthesiser) |
-| Step run, filter charge against the mean phase error | right sign | right at tt (+0.119 mV for +16.8 ps); undecided at ss (-3.9 ps) | `loop_frac`, step run |
-| PFD and pump charge a cycle at zero phase error, code 14 | (the offset that keeps the loop from 20 ps) | +0.64 fC, about -25 ps of loop offset (arithmetic on the charge curve) | `circuits/cp/offset.sp` at tt, block bench on the schematic |
-| CPU of `loop_frac` a corner (fit, settling, step) | 240 min for the whole sign-off | 34 min at tt (2.4, 16.3, 15.1), about 102 min for its four runs in one `signoff run` | `runs/loop_frac-tt.txt`, `runs/signoff-ci.txt` |
+| Step run, filter charge against the mean phase error | right sign | right at ss (+0.190 mV for +15.6 ps), tt (+0.181 mV for +32.6 ps) and tt with doubled wires | `loop_frac`, step run |
+| PFD and pump charge a cycle at zero phase error, codes 14 and 32 | (a static offset of the loop) | -0.005 and -0.23 fC at tt, +0.09 and -0.29 fC at ff, -0.02 and -0.32 fC at ss | `circuits/cp/offset.sp`, block bench on the schematic; `runs/cp-offset-*.txt` |
+| CPU of `loop_frac` a corner (fit, settling, step) | 240 min for the whole sign-off | 31.6 min at tt (2.2, 15.1, 14.4), 31.4 at ss, 31.6 at tt with doubled wires | `runs/loop_frac-*.txt` |
+| Loop bandwidth and phase margin, typical parameters | 3.5 to 6.5 MHz, at least 50 degrees | 4.90 MHz, 60.8 degrees at code 15 (not yet fitted by a bench at each corner) | model, `python3 -m model tests/cases/model_tt.toml` (values read from the typical block-bench records) |
 | Band range, band 0 at 0.2 V to band 7 at 0.5 V | 3.6 to 4.4 GHz covered | 2.83 to 6.37 GHz | ring bench at tt, block bench |
 | Least overlap of adjacent bands | at least 20% | 51.4% | ring bench at tt, block bench |
 | Delay stage range at +-35% correction, worst of 3.6 and 4.4 GHz | +-20 ps | -27.2 / +56.6 ps at ff (tt -39.5 / +77.7, ss -45.5 / +91.3) | `vcdl_range` in `signoff run`, block bench |
-| Pump up to down mismatch, code 32, 0.2 to 0.5 V | 2% (plan) | 0.71% | cp bench at tt, block bench |
+| Pump up to down mismatch, codes 1, 8, 32, 63 and boost, 0.2 to 0.5 V | 2% (plan) | 8.7% at ss (code 1 at 125 C; code 63 5.0%, boost 4.7%); 1.07% at tt, 0.84% at ff | cp bench, block bench; `runs/blocks-*/cp.txt` |
 | Output buffer duty cycle at 4.4 GHz, no mismatch | 47 to 53% | 49.8% | outbuf bench at tt, block bench |
 | Sum of block powers | 32 mW | about 13.7 mW | block benches at tt, an estimate |
 
-The lock rows are not met. In the two-run form the transistor part works (every reference edge pairs with one divider edge and every divider period holds the modulus sent), but the settling run stays outside 20 ps, because the PFD and pump deliver +0.64 fC a cycle at zero error and the ring's gain of 4.1 GHz/V trims the pump to code 14, where that charge is worth about -25 ps. At ff the fit run's operating point fails. The model rows (bandwidth, phase margin, jitter, relock, cancellation gain), the spur, the power row, the duty-cycle row under mismatch and every logic and flow row have no figure yet: their benches are not built. Each open row and part stands in `signoff/pending` with its reason and figures, and CI prints that list. The datasheet (`doc/datasheet.rst`) gives every figure with its run, the typical lock transient of both runs is `doc/plots/lock_transient_tt.png` and the ring's tuning curves are `doc/plots/ring_tuning_tt.png`, both written by `tools/plots.py`.
+The fractional channel locks on transistors at tt and ss and with doubled wire loads at tt, in the two-run form: the settling run ends within 8 ps, and in the step run every reference edge pairs with one divider edge, every divider period holds the modulus sent and the filter's charge moves against the mean error. At ff the fit run's operating point fails, so `lock_every_corner` stays open. The model (`model/`) runs the loop edge by edge from a parameter file, but no bench fits it to the block benches at each corner yet, so the model rows (bandwidth, phase margin, jitter, relock, cancellation gain) have no signed figure. The spur, the power row, the duty-cycle row under mismatch and every logic and flow row have no figure yet either: their benches are not built. Each open row and part stands in `signoff/pending` with its reason and figures, and CI prints that list. The datasheet (`doc/datasheet.rst`) gives every figure with its run, the typical lock transient of both runs is `doc/plots/lock_transient_tt.png` and the ring's tuning curves are `doc/plots/ring_tuning_tt.png`, both written by `tools/plots.py`.
 
 Only rows printed by `signoff run signoff/pll.toml` count as signed off, and only its last line `SIGNOFF PASS` means the whole design is. The current verdict is SIGNOFF OPEN.
 
