@@ -79,9 +79,29 @@ Bench scripting slips
    ``const`` plot first, as the ring bench does. ``compose ... values`` read
    ``-300e-12 -200e-12`` as one subtraction, so the error list is built with
    ``vector()``. A relative ``--out`` folder sent ngspice looking for the deck
-   from inside that folder, so the loop bench now resolves it. The run tool
-   ``tools/spice.py`` has the same fault and still needs an absolute
-   ``--out``.
+   from inside that folder, so the loop bench and the run tool
+   ``tools/spice.py`` now resolve it.
+
+Step run without its reference delay
+   At ss the step run's mean error came out at -3.9 ps, too small to show the
+   correction's sign, although the first eight errors were placed to average
+   50 ps. The first reference edge was placed at the source, and the pad and
+   receiver buffer put the reference pin 21.6 ps (tt) and 23.7 ps (ss) later.
+   The fit run now ends with one reference edge, the bench measures that
+   delay, and the step run places its source that much earlier. The first
+   error now lands within 9 ps of the planned 166 ps, and the mean errors are
+   +32.6 ps at tt and +15.6 ps at ss, the rest being the loop's own
+   correction during the ten cycles.
+
+Operating point at ff (open)
+   The fit and step decks start from an operating point with the ring stopped
+   and the divider in reset. At ff (-40 C, 0.735 V) that operating point gives
+   NaN on every node, with or without gmin stepping, a shunt conductance or a
+   larger gmin, and also with the ring enabled or the divider released. The
+   bias block alone converges there. The stopped ring on the bias block's
+   nbias fails alone and converges with an ideal nbias or with the ring
+   enabled, but the whole deck fails with the ring enabled too, so more than
+   one block is involved and ``loop_frac`` has no figure at ff.
 
 Missing end-of-run line
    ngspice prints its ``Total analysis time`` line from a ``.control`` section
@@ -152,6 +172,29 @@ Up current at the slow corner near 0.5 V (open)
    short and code 32 2.1% at 0.5 V, and code 1 differs by 8.7% at 125 C against 31.5% before
    (cp bench at ss). The rest is still open.
 
+Pump static offset
+   At tt the settling run of the two-run form ended with a 16-cycle mean error
+   of -41.6 ps after 100 cycles, against 20 ps. The PFD and pump delivered
+   +0.64 fC each cycle at zero phase error, and near zero error their gain
+   was only about 25 uA of the nominal 58 uA. Two causes, found on the
+   waveforms of the charge bench (``circuits/cp/offset.sp``). While only one of
+   up and dn was on, the dump node lost the whole pump current and its
+   follower, a few microamps, let it fall by up to 0.2 V; the source or sink
+   node then came to vcp at the dump's voltage and gave back a charge that
+   grew with the phase error, which halved the gain. With the dump held, the
+   charge at zero error rose to +1.26 fC, about the same at code 32 as at
+   code 14, and it shrank with the steering switches: 1.26, 0.84, 0.33 and
+   0.13 fC for switches of 96, 48, 24 and 16 fins. A longer PFD reset,
+   half-size dummy switches, stronger PFD drivers and more capacitance on the
+   reference mirror did not remove it. Fix: 5 pF on the dump node, so the
+   follower only tracks vcp; the steering switches split by current, 16 fins
+   always switching for bits 0 to 3, 24 fins for bit 4 and 48 fins for bit 5,
+   each pair gated by its code bit so an unused pair adds no switching
+   charge; the boost sources on their own 128-fin pair, gated by ``boost``.
+   The charge at zero error is now -0.005 fC at code 14 and -0.23 fC at
+   code 32 at tt, the gain 58 and 131 uA, straight from -300 to +300 ps
+   (``runs/cp-offset-tt.txt``).
+
 Bias leakage when disabled
    The output pull-up drove current backwards through the V/R amplifiers'
    input pairs. An NMOS foot switch on each mirror brought the disabled current
@@ -211,36 +254,3 @@ Open problems
   control window's reserve, and its operating point fails at -40 C in the
   ring's drift deck.
 * The auxiliary delay draws 7.2 mW against 6 mW.
-
-Pump static offset
-   At tt the settling run of the two-run form ended with a 16-cycle mean error
-   of -41.6 ps after 100 cycles, against 20 ps. The PFD and pump delivered
-   +0.64 fC each cycle at zero phase error, and near zero error their gain
-   was only about 25 uA of the nominal 58 uA. Two causes, found on the
-   waveforms of the charge bench (``circuits/cp/offset.sp``). While only one of
-   up and dn was on, the dump node lost the whole pump current and its
-   follower, a few microamps, let it fall by up to 0.2 V; the source or sink
-   node then came to vcp at the dump's voltage and gave back a charge that
-   grew with the phase error, which halved the gain. With the dump held, the
-   charge at zero error rose to +1.26 fC, about the same at code 32 as at
-   code 14, and it shrank with the steering switches: 1.26, 0.84, 0.33 and
-   0.13 fC for switches of 96, 48, 24 and 16 fins. A longer PFD reset,
-   half-size dummy switches, stronger PFD drivers and more capacitance on the
-   reference mirror did not remove it. Fix: 5 pF on the dump node, so the
-   follower only tracks vcp; the steering switches split by current, 16 fins
-   always switching for bits 0 to 3, 24 fins for bit 4 and 48 fins for bit 5,
-   each pair gated by its code bit so an unused pair adds no switching
-   charge; the boost sources on their own 128-fin pair, gated by ``boost``.
-   The charge at zero error is now -0.005 fC at code 14 and -0.23 fC at
-   code 32 at tt, the gain 58 and 131 uA, straight from -300 to +300 ps
-   (``runs/cp-offset-tt.txt``).
-
-Operating point at ff (open)
-   The fit and step decks start from an operating point with the ring stopped
-   and the divider in reset. At ff (-40 C, 0.735 V) that operating point gives
-   NaN on every node, with or without gmin stepping, a shunt conductance or a
-   larger gmin, and also with the ring enabled or the divider released. The
-   bias block alone converges there. The stopped ring on the bias block's
-   nbias fails alone and converges with an ideal nbias or with the ring
-   enabled, but the whole deck fails with the ring enabled too, so more than
-   one block is involved and ``loop_frac`` has no figure at ff.
