@@ -32,6 +32,8 @@ from tools import spice  # noqa: E402
 DECKS = ROOT / "benches" / "loop_frac"
 CHANNEL = "17p25"
 RATIO = 17.25
+# the modulus that the modulator holds through its reset, so the first divider period
+RESET_MODULUS = 17
 REFERENCE_PERIOD = 4e-9
 START_ERROR = 200e-12
 STEP_ERROR = 50e-12
@@ -151,7 +153,7 @@ def settle_run(bench, fit, codes, cycle_count):
     first_edge = SETTLE_REFERENCE + START_ERROR
     params = {"release": SETTLE_RELEASE, "ref_delay": SETTLE_REFERENCE, "ref_period": REFERENCE_PERIOD,
               "fit_frequency": fit.frequency_low, "fit_gain": fit.gain, "fit_vctrl": fit.low,
-              "start_vctrl": start, "start_phase": 1 - first_edge * target / 17,
+              "start_vctrl": start, "start_phase": 1 - first_edge * target / RESET_MODULUS,
               "stop": SETTLE_REFERENCE + (cycle_count - 1) * REFERENCE_PERIOD + REFERENCE_PERIOD / 2 + 50e-12,
               "step": SETTLE_STEP} | codes
     vectors = bench.run("settle", params, 60)
