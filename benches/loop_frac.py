@@ -32,7 +32,7 @@ from tools import spice  # noqa: E402
 DECKS = ROOT / "benches" / "loop_frac"
 CHANNEL = "17p25"
 RATIO = 17.25
-# the modulus that the modulator holds through its reset, so the first divider period
+# the modulator holds this modulus through its reset, so it sets the first divider period
 RESET_MODULUS = 17
 REFERENCE_PERIOD = 4e-9
 START_ERROR = 200e-12
