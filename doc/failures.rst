@@ -96,12 +96,17 @@ Step run without its reference delay
 Operating point at ff (open)
    The fit and step decks start from an operating point with the ring stopped
    and the divider in reset. At ff (-40 C, 0.735 V) that operating point gives
-   NaN on every node, with or without gmin stepping, a shunt conductance or a
-   larger gmin, and also with the ring enabled or the divider released. The
-   bias block alone converges there. The stopped ring on the bias block's
-   nbias fails alone and converges with an ideal nbias or with the ring
-   enabled, but the whole deck fails with the ring enabled too, so more than
-   one block is involved and ``loop_frac`` has no figure at ff.
+   NaN on every node. Decks that ran ``op`` seemed to fail at 0 and -20 C too,
+   but ``op`` source stepping leaves a PWL source at its value while vdd
+   ramps, so those runs were no evidence; run as the bench runs them, with
+   ``tran``, the whole deck converges at 0 and -20 C. At -40 C the point
+   exists and appears unique: a nodeset of every node from a solve with a
+   1 Gohm shunt on every node converges at once, to within 0.33 mV of the
+   shunted point. Gmin stepping, source stepping and the transient fallback
+   lose the nodes that only leakage holds at -40 C (pump and divider stacks,
+   the stopped ring's rails), and nodesets on part of the deck do not help.
+   The seeded start is not in the bench yet, and with it the settling run at
+   ff stops at 1.2 ns with a time step too small.
 
 Missing end-of-run line
    ngspice prints its ``Total analysis time`` line from a ``.control`` section
