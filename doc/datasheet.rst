@@ -170,10 +170,20 @@ All from block benches on the schematic, typical corner (0.70 V, 25 C).
      - 58 and 131 uA, straight (``circuits/cp/offset.sp``)
    * - bias
      - nbias, pbias, icp_ref, idl_ref currents
-     - 10.0, 10.0, 4.14, 9.82 uA
+     - 10.1, 10.5, 4.01, 9.99 uA
    * - bias
      - supply power
-     - 0.063 mW
+     - 0.353 mW
+   * - bias
+     - low-pass corner of nbias and idl_ref
+     - 99 kHz
+   * - bias
+     - start-up, supply ramp to copies within 1%
+     - 10.2 us
+   * - bias
+     - copied current, sigma over 30 seeds: ring base, pump at code 14,
+       delay stage, VGA (``circuits/bias/mismatch.sp``)
+     - 8.8, 11.2, 8.8, 18.8%
    * - hold
      - on-resistance, vcp to vctrl, 0.20 / 0.35 / 0.50 V
      - 44 / 48 / 46 ohm

@@ -200,10 +200,63 @@ Pump static offset
    code 32 at tt, the gain 58 and 131 uA, straight from -300 to +300 ps
    (``runs/cp-offset-tt.txt``).
 
+Bias
+----
+
 Bias leakage when disabled
    The output pull-up drove current backwards through the V/R amplifiers'
    input pairs. An NMOS foot switch on each mirror brought the disabled current
    down to the ladder's own.
+
+Reference noise at the ring and the delay stage
+   ``nbias`` and ``idl_ref`` went from their diode and their V/R amplifier
+   straight to every copy, so the relative noise of both currents reached the
+   ring's frequency and the delay stage's delay unattenuated. Each port now
+   passes a 200 kohm, 8 pF low-pass (both scaled) placed outside the V/R loop,
+   so the loop's stability is unchanged. The corner is 99 kHz at tt, 69 kHz at
+   ss and 155 kHz at ff, and start-up from the supply ramp to within 1% of the
+   settled copies takes 10 us at tt, 14 us at ss and 7 us at ff.
+
+Mirror mismatch
+   Each reference was copied by 4-fin mirrors near 20 per volt of gm/I. Over
+   30 seeds at tt the first cut's own share of the copied currents was 43%
+   sigma for nbias, 54% for icp_ref and 19% for idl_ref. The constant-gm unit is now 64 and
+   1024 fins with ln 16 across R1, the core's PMOS mirrors carry 150 mV of
+   source degeneration, the nbias diode is 64 fins at 160 uA, the pump
+   reference is one 64-fin NMOS inside its V/R loop in place of a PMOS pass
+   device, a PMOS copy and a diode, the delay stage's pass device is 64 fins at
+   156 uA, and the amplifier pairs are 128 fins with degenerated loads. Over 30
+   seeds at tt the block's own share is 6.4% (nbias), 8.4% (icp_ref) and 4.4%
+   (idl_ref), mostly the offset of the port device itself. The 2% target is
+   still open (see below).
+
+V/R amplifiers out of headroom at ss
+   After the first resize the pump loop's NMOS pair, comparing at 0.6 vdd, kept
+   only 70 mV across its output device at ss, and the 128-fin PMOS pair of the
+   delay-stage loop only 50 mV. The forced nodes sat 24 mV and 9 mV off their
+   taps (7% and 3% of current) and the testbench's operating point failed at
+   ss. The pump loop now compares at 0.5 vdd, both pairs run at 40 uA with a
+   length of 84 nm, and the delay-stage loop forces its pass device's drain to
+   0.6 vdd through an NMOS pair. Both forced nodes are within 3.4 mV of their
+   taps at ss (0.9% of current).
+
+Start-up kick left on
+   With the 64-fin unit, ``coren`` settled at 0.22 V, where the 4-fin device
+   that ends the kick lost to the weak pull-up stack, and the nbias copy drew
+   19 uA instead of 10 uA. That device is now 64 fins, and the kick node rests
+   below 10 mV at every corner.
+
+Operating points at ff
+   The stopped ring on the bias block's nbias had no operating point at ff,
+   neither with gmin stepping nor with source stepping, a nodeset or a unity
+   buffer between the two. The mismatch testbench also lost one seed in 30 at
+   ff. A shunt of 10 Gohm on every node (``rshunt``, 30 pA at 0.3 V) lets both
+   converge. The loop decks have not been tried with it.
+
+Start-up testbench stalled
+   Started with ``uic`` and the supply stepped, the transient stopped with
+   "timestep too small" at the delay-stage loop's forced node. The start-up
+   copy now starts from the operating point with its own supply at zero.
 
 Hold switch
 -----------
@@ -255,7 +308,15 @@ Open problems
 * Forcing vctrl through the bias block's calibration ladder takes 4 to 7 us
   and cannot hold against the pump; the sequencer must idle the pump while a
   force code is applied.
-* The bias block's nbias moves the ring by +14.6% at 125 C, more than the
+* The bias block's nbias moves the ring by +14.3% at 125 C, more than the
   control window's reserve, and its operating point fails at -40 C in the
-  ring's drift deck.
+  ring's drift deck. At ss, the loop's band and control voltage give 4.32 GHz
+  on the bias block's nbias against 4.16 GHz on the ideal one (+3.7%).
 * The auxiliary delay draws 7.2 mW against 6 mW.
+* Copies of the bias block's ports are not within 2% one sigma. Over 30 seeds
+  at tt, with the copies seeded too, the ring's base current spreads 8.8%,
+  the pump at code 14 11.2%, the delay stage 8.8% and the VGA 18.8%. At the
+  copies' current density (gm/I of 18 to 25 per volt) 2% needs about 1000 fins
+  on each side of a mirror. About 150 mV of source degeneration on the port
+  devices and on the copies in the ring, pump, delay stage and VGA brings gm/I
+  to about 5 per volt and the need to about 80 fins a side.

@@ -6,6 +6,10 @@ Text outputs of the runs that the datasheet and the README quote. Each file is w
 | --- | --- |
 | `blocks-tt/BLOCK.txt` | `python3 tools/spice.py circuits/BLOCK/bench.sp --corner tt` (standard output) |
 | `blocks-ss/cp.txt`, `blocks-ff/cp.txt` | the same for the pump at ss and ff |
+| `blocks-ss/bias.txt`, `blocks-ff/bias.txt` | the same for the bias block at ss and ff |
+| `bias-mismatch-CORNER.txt` | `python3 tools/spice.py circuits/bias/mismatch.sp --corner CORNER` (tt, ss, ff), standard output |
+| `bias-mismatch-first-cut-tt.txt` | the figure lines of `circuits/bias/mismatch.sp` at tt run on the first cut of the bias block (schematic of commit ef845c9, device list `n1` to `n36`) |
+| `ring-own-bias-CORNER.txt` | `python3 tools/spice.py circuits/ring/own_bias.sp --corner CORNER` (tt, ss, ff), standard output |
 | `ring-drift-tt/NAME.txt` | the case lines of `python3 tools/spice.py circuits/ring/NAME.sp --corner tt` |
 | `loop_frac-tt.txt`, `loop_frac-ss.txt` | `python3 benches/loop_frac.py --corner tt` (and `ss`), standard output |
 | `signoff-ci.txt` | the CPU of each `loop_frac` and `vcdl_range` run and the wall time of one `.ci/run` on a clean clone, and the CPU of the pump offset bench |
