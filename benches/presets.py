@@ -18,12 +18,12 @@ class Preset:
 
 
 # band and gain from the ring bench (make bench-ring CORNER=...); at tt the control
-# voltage is raised from the bench's 0.355 V by the 1.8% the ring ran slow in the
+# voltage is raised from the bench's 0.303 V by the 1.8% the ring ran slow in the
 # loop's power-up probe with the bias block in place of the bench's ideal bias
 PRESETS = {
-    ("tt", "17p25"): Preset(band=2, vctrl=0.370, pump_code=15),
-    ("ss", "17p25"): Preset(band=3, vctrl=0.290, pump_code=39),
-    ("ff", "17p25"): Preset(band=3, vctrl=0.327, pump_code=8),
+    ("tt", "17p25"): Preset(band=5, vctrl=0.340, pump_code=28),
+    ("ss", "17p25"): Preset(band=6, vctrl=0.313, pump_code=55),
+    ("ff", "17p25"): Preset(band=6, vctrl=0.333, pump_code=18),
 }
 
 

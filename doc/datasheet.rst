@@ -94,6 +94,8 @@ end of the fit run and allowed for. Lock needs both runs to pass.
 All figures come from the two-run loop, recorded in ``runs/loop_frac-tt.txt``,
 ``loop_frac-ss.txt`` and ``loop_frac-tt-wire2.txt``. At ff the fit run's
 operating point fails (``runs/loop_frac-ff.txt``), so there is no figure.
+These runs were made before the ring's tuning was degenerated (see Ring
+over corners), with the earlier ring's gain, and have not been repeated since.
 
 With the modulator's pattern the phase error at the PFD swings by about
 +-350 ps from cycle to cycle, so the pump works across a wide range of
@@ -122,22 +124,22 @@ All from block benches on the schematic, typical corner (0.70 V, 25 C).
      - Value
    * - ring
      - band range, band 0 at 0.20 V to band 7 at 0.50 V
-     - 2.83 to 6.37 GHz
+     - 3.04 to 5.06 GHz
    * - ring
      - least overlap of adjacent bands
-     - 51.4%
+     - 52.0%
    * - ring
      - lock point for 4.3125 GHz (bench load), gain there
-     - band 2, 0.355 V, 4.04 GHz/V
+     - band 5, 0.303 V, 2.13 GHz/V
    * - ring
      - lock point for 4.0 GHz, gain there
-     - band 1, 0.397 V, 3.86 GHz/V
+     - band 3, 0.350 V, 2.04 GHz/V
    * - ring
-     - supply power, band 2 at 0.35 V
-     - 5.08 mW
+     - supply power, band 4 at 0.40 V (4.30 GHz)
+     - 5.10 mW
    * - auxdelay
      - delay against a ring stage at 4.3125 GHz
-     - 27.56 ps against 27.53 ps
+     - 27.55 ps against 27.52 ps
    * - auxdelay
      - supply power
      - 7.19 mW
@@ -222,6 +224,94 @@ The sum of the block benches' supply powers is about 13.7 mW at typical
 (ring 5.1, auxiliary delay 7.2, TIA 0.7, delay stage 0.3, output buffer 0.2,
 the rest under 0.2). This is an estimate from separate benches, not the
 specification's power row, which waits for the integer-channel loop bench.
+
+Ring over corners
+-----------------
+
+The ring bench feeds nbias from an ideal 10 uA diode. Each band is given by
+its frequency at 0.20 and 0.50 V. A lock point is the band whose lock voltage
+lies nearest 0.35 V, and its gain is the slope of the bench's table there.
+The pump code is round(32 (N / 16) (1.7 GHz/V / K)). Power is taken in band 4
+at 0.40 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - tt
+     - ss
+     - ff
+   * - band 0
+     - 3.035 to 3.531 GHz
+     - 3.249 to 3.570 GHz
+     - 2.619 to 3.273 GHz
+   * - band 1
+     - 3.273 to 3.794 GHz
+     - 3.445 to 3.769 GHz
+     - 2.856 to 3.555 GHz
+   * - band 2
+     - 3.499 to 4.040 GHz
+     - 3.624 to 3.946 GHz
+     - 3.084 to 3.825 GHz
+   * - band 3
+     - 3.714 to 4.272 GHz
+     - 3.787 to 4.105 GHz
+     - 3.305 to 4.083 GHz
+   * - band 4
+     - 3.918 to 4.489 GHz
+     - 3.936 to 4.247 GHz
+     - 3.519 to 4.331 GHz
+   * - band 5
+     - 4.112 to 4.691 GHz
+     - 4.071 to 4.374 GHz
+     - 3.726 to 4.568 GHz
+   * - band 6
+     - 4.296 to 4.880 GHz
+     - 4.195 to 4.488 GHz
+     - 3.925 to 4.797 GHz
+   * - band 7
+     - 4.470 to 5.057 GHz
+     - 4.307 to 4.591 GHz
+     - 4.119 to 5.016 GHz
+   * - least overlap of adjacent bands
+     - 52.0%
+     - 39.1%
+     - 63.8%
+   * - N = 14.4 (3.6 GHz): band, vctrl, gain, code
+     - 1, 0.383 V, 1.87 GHz/V, 26
+     - 1, 0.341 V, 1.17 GHz/V, 42
+     - 3, 0.317 V, 2.89 GHz/V, 17
+   * - N = 17.25 (4.3125 GHz)
+     - 5, 0.303 V, 2.13 GHz/V, 28
+     - 6, 0.313 V, 1.07 GHz/V, 55
+     - 6, 0.333 V, 3.25 GHz/V, 18
+   * - N = 17.6 (4.4 GHz)
+     - 5, 0.344 V, 2.13 GHz/V, 28
+     - 6, 0.397 V, 1.02 GHz/V, 58
+     - 6, 0.360 V, 3.18 GHz/V, 19
+   * - channels from 3.6 to 4.4 GHz without a lock voltage in 0.30 to 0.68 vdd
+     - 0
+     - 0
+     - 0
+   * - supply power
+     - 5.10 mW at 4.30 GHz
+     - 4.25 mW at 4.14 GHz
+     - 6.05 mW at 4.06 GHz
+   * - auxdelay against a ring stage, 4.3125 and 4.0 GHz lock points of tt
+     - 1.001, 0.994
+     - 1.024, 1.018
+     - 0.967, 0.957
+   * - auxdelay supply power, 4.3125 GHz lock point of tt
+     - 7.20 mW
+     - 6.37 mW
+     - 8.18 mW
+
+The figures are recorded in ``runs/blocks-tt/``, ``blocks-ss/`` and
+``blocks-ff/`` (``ring.txt``, ``auxdelay.txt``). On the bias block's own nbias
+(``circuits/ring/bench_bias.sp``, ``ring_bias.txt``) the pump codes are 26 to
+29 at tt and 51 to 63 at ss, and at ff that bench's operating point fails in
+the bias block. The auxiliary delay's offset from a ring stage at ss and ff is
+the same as before the tuning change.
 
 Corners and margins
 -------------------

@@ -142,6 +142,33 @@ Overlap at the slow corner
    With 37.5 uA band cells the tuning share was too small at ss and adjacent
    bands overlapped by 2%. Cells of 27.5 uA give 27%.
 
+Gain spread over corners
+   The tuning pairs were bare stacked transistors driven by vctrl near their
+   threshold, so the gain at the 4.3125 GHz lock point was 1.48 GHz/V at ss,
+   4.10 at tt and about 7.2 at ff, and the trimmed pump code fell to about 8
+   at ff. Each tuning device now has a resistor in its source, which sets its
+   transconductance close to 1/R, and the band cells set most of the current.
+   The gain at the lock points of N = 14.4 to 17.6 is now 1.02 to 1.17 GHz/V
+   at ss, 1.87 to 2.13 at tt and 2.89 to 3.25 at ff, for pump codes of 17 to
+   58.
+
+Ring slope at the slow corner
+   The same 1/R in every band would still have missed. Sweeps of the ring
+   against its diode current gave a slope of about 20 MHz/uA at 3.6 GHz at
+   ff but only about 9 MHz/uA at 4.4 GHz at ss, where the stage current is
+   limited by the inverters rather than the starving sources. With the
+   resistor spread on top, the gain at these two lock points would differ by
+   about 3.5 times, against the 4.1 that codes 16 to 63 allow. The tuning
+   pair is therefore split with the band cells, one fin and 135 kohm for each
+   12.5 uA cell, so the tuning current is a fixed fraction of the band
+   current and the upper bands, where ss locks, tune harder. The ratio fell
+   to 2.8.
+
+PMOS pin order in xschem
+   The first drawing of the new tuning pairs had each PMOS drain and source
+   exchanged. In the ``pfet.sym`` symbol the source is the upper pin, the
+   reverse of ``nfet.sym``. The netlist was checked before the first run.
+
 Divider
 -------
 
@@ -296,9 +323,11 @@ VGA headroom
 Open problems
 -------------
 
-* The ring's gain is 4.0 GHz/V at typical against the planned 1.7 GHz/V,
-  and spreads from 1.5 (ss) to 7.2 GHz/V (ff). The pump code that holds the
-  bandwidth then falls to about 8 at ff, where one code step is over 6%.
+* The ring's gain and pump codes meet their targets with an ideal nbias.
+  On the bias block's own nbias (``circuits/ring/bench_bias.sp``) they also
+  hold at tt and ss, but the 4.4 GHz channel at ss needs code 63, the top of
+  the range. At ff that bench's operating point fails in the bias block, so
+  the ring has no figure there on the bias block.
 * The cancellation path's own noise is estimated at about 5 ps rms (1 to
   100 MHz) at typical against a budget of 1.0 ps. The discriminator's
   output per unit frequency error is small, so the thermal noise of the
@@ -308,7 +337,7 @@ Open problems
 * Forcing vctrl through the bias block's calibration ladder takes 4 to 7 us
   and cannot hold against the pump; the sequencer must idle the pump while a
   force code is applied.
-* The bias block's nbias moves the ring by +14.3% at 125 C, more than the
+* The bias block's nbias moves the ring by +15.5% at 125 C, more than the
   control window's reserve, and its operating point fails at -40 C in the
   ring's drift deck. At ss, the loop's band and control voltage give 4.32 GHz
   on the bias block's nbias against 4.16 GHz on the ideal one (+3.7%).

@@ -25,144 +25,131 @@ C {lab_pin.sym} -300 -830 0 0 {name=l3 lab=vslow}
 C {lab_pin.sym} -300 -770 0 0 {name=l4 lab=vss}
 T {6.4 us with the resistor} -280 -810 0 0 0.2 0.2 {}
 T {bias: the ring's band cells and tuning, four times over} -20 -1780 0 0 0.2 0.2 {}
-C {nfet.sym} 0 -1400 0 0 {name=N1 model=nmos_lvt l=42n nfin=176}
-C {lab_pin.sym} -20 -1400 0 0 {name=l5 lab=nbias}
-C {lab_pin.sym} 20 -1430 0 1 {name=l6 lab=x}
-C {lab_pin.sym} 20 -1370 0 1 {name=l7 lab=vss}
-C {lab_pin.sym} 20 -1400 0 1 {name=l8 lab=vss}
+C {nfet.sym} 0 -1400 0 0 {name=N1 model=nmos_lvt l=42n nfin=180}
+C {lab_pin.sym} -20 -1400 0 0 {name=lt1 lab=nbias}
+C {lab_pin.sym} 20 -1430 0 1 {name=lt2 lab=x}
+C {lab_pin.sym} 20 -1370 0 1 {name=lt3 lab=vss}
+C {lab_pin.sym} 20 -1400 0 1 {name=lt4 lab=vss}
 T {4x the ring's base cells} 40 -1340 0 0 0.2 0.2 {}
-C {nfet.sym} 250 -1400 0 0 {name=N2 model=nmos_lvt l=42n nfin=16}
-C {lab_pin.sym} 230 -1400 0 0 {name=l9 lab=vslow}
-C {lab_pin.sym} 270 -1430 0 1 {name=l10 lab=x}
-C {lab_pin.sym} 270 -1370 0 1 {name=l11 lab=t0n}
-C {lab_pin.sym} 270 -1400 0 1 {name=l12 lab=vss}
-T {4x the ring's tuning pair} 290 -1340 0 0 0.2 0.2 {}
-C {nfet.sym} 250 -1200 0 0 {name=N3 model=nmos_lvt l=42n nfin=16}
-T {second of the stack, same fins} 290 -1160 0 0 0.2 0.2 {}
-C {lab_pin.sym} 230 -1200 0 0 {name=l13 lab=vslow}
-C {lab_pin.sym} 270 -1230 0 1 {name=l14 lab=t0n}
-C {lab_pin.sym} 270 -1170 0 1 {name=l15 lab=vss}
-C {lab_pin.sym} 270 -1200 0 1 {name=l16 lab=vss}
-C {pfet.sym} 500 -1400 0 0 {name=N4 model=pmos_lvt l=42n nfin=16}
-C {lab_pin.sym} 480 -1400 0 0 {name=l17 lab=vslow}
-C {lab_pin.sym} 520 -1430 0 1 {name=l18 lab=t0p}
-C {lab_pin.sym} 520 -1370 0 1 {name=l19 lab=x}
-C {lab_pin.sym} 520 -1400 0 1 {name=l20 lab=vdd}
-T {4x the ring's tuning pair} 540 -1340 0 0 0.2 0.2 {}
-C {pfet.sym} 500 -1600 0 0 {name=N5 model=pmos_lvt l=42n nfin=16}
-T {second of the stack, same fins} 540 -1560 0 0 0.2 0.2 {}
-C {lab_pin.sym} 480 -1600 0 0 {name=l21 lab=vslow}
-C {lab_pin.sym} 520 -1630 0 1 {name=l22 lab=vdd}
-C {lab_pin.sym} 520 -1570 0 1 {name=l23 lab=t0p}
-C {lab_pin.sym} 520 -1600 0 1 {name=l24 lab=vdd}
-C {nfet.sym} 750 -1400 0 0 {name=N6 model=nmos_lvt l=42n nfin=44}
-C {lab_pin.sym} 730 -1400 0 0 {name=l25 lab=nbias}
-C {lab_pin.sym} 770 -1430 0 1 {name=l26 lab=x1}
-C {lab_pin.sym} 770 -1370 0 1 {name=l27 lab=vss}
-C {lab_pin.sym} 770 -1400 0 1 {name=l28 lab=vss}
-T {band0 cell, 4x} 790 -1340 0 0 0.2 0.2 {}
+C {nfet.sym} 250 -1400 0 0 {name=N2 model=nmos_lvt l=42n nfin=36}
+C {lab_pin.sym} 230 -1400 0 0 {name=lt5 lab=vslow}
+C {lab_pin.sym} 270 -1430 0 1 {name=lt6 lab=x}
+C {lab_pin.sym} 270 -1370 0 1 {name=lt7 lab=t0n}
+C {lab_pin.sym} 270 -1400 0 1 {name=lt8 lab=vss}
+T {4x the ring's tuning, one fin a ring cell} 290 -1340 0 0 0.2 0.2 {}
+C {res.sym} 270 -1200 0 0 {name=R2 value=\{3.75k*res_scale\} m=1}
+C {lab_pin.sym} 270 -1230 0 0 {name=lt9 lab=t0n}
+C {lab_pin.sym} 270 -1170 0 0 {name=lt10 lab=vss}
+T {a quarter of the ring resistor, so the gain tracks} 290 -1160 0 0 0.2 0.2 {}
+C {pfet.sym} 500 -1400 0 0 {name=N4 model=pmos_lvt l=42n nfin=36}
+C {lab_pin.sym} 480 -1400 0 0 {name=lt11 lab=vslow}
+C {lab_pin.sym} 520 -1430 0 1 {name=lt12 lab=t0p}
+C {lab_pin.sym} 520 -1370 0 1 {name=lt13 lab=x}
+C {lab_pin.sym} 520 -1400 0 1 {name=lt14 lab=vdd}
+T {4x the ring's pmos half} 540 -1340 0 0 0.2 0.2 {}
+C {res.sym} 520 -1600 0 0 {name=R3 value=\{3.75k*res_scale\} m=1}
+C {lab_pin.sym} 520 -1630 0 0 {name=lt15 lab=vdd}
+C {lab_pin.sym} 520 -1570 0 0 {name=lt16 lab=t0p}
+T {a quarter of the ring's R2} 540 -1560 0 0 0.2 0.2 {}
+T {band0 cell, 4x} 730 -1780 0 0 0.2 0.2 {}
+C {nfet.sym} 750 -1400 0 0 {name=N6 model=nmos_lvt l=42n nfin=20}
+C {lab_pin.sym} 730 -1400 0 0 {name=lt17 lab=nbias}
+C {lab_pin.sym} 770 -1430 0 1 {name=lt18 lab=x1}
+C {lab_pin.sym} 770 -1370 0 1 {name=lt19 lab=vss}
+C {lab_pin.sym} 770 -1400 0 1 {name=lt20 lab=vss}
+T {4x the ring's cell} 790 -1340 0 0 0.2 0.2 {}
 C {nfet.sym} 750 -1600 0 0 {name=N7 model=nmos_lvt l=21n nfin=16}
-C {lab_pin.sym} 730 -1600 0 0 {name=l29 lab=band0}
-C {lab_pin.sym} 770 -1630 0 1 {name=l30 lab=x}
-C {lab_pin.sym} 770 -1570 0 1 {name=l31 lab=x1}
-C {lab_pin.sym} 770 -1600 0 1 {name=l32 lab=vss}
+C {lab_pin.sym} 730 -1600 0 0 {name=lt21 lab=band0}
+C {lab_pin.sym} 770 -1630 0 1 {name=lt22 lab=x}
+C {lab_pin.sym} 770 -1570 0 1 {name=lt23 lab=x1}
+C {lab_pin.sym} 770 -1600 0 1 {name=lt24 lab=vss}
 T {switch drop under 10 mV} 790 -1680 0 0 0.2 0.2 {}
 C {nfet.sym} 1000 -1400 0 0 {name=N8 model=nmos_lvt l=42n nfin=4}
-C {lab_pin.sym} 980 -1400 0 0 {name=l33 lab=vslow}
-C {lab_pin.sym} 1020 -1430 0 1 {name=l34 lab=x1}
-C {lab_pin.sym} 1020 -1370 0 1 {name=l35 lab=t1n}
-C {lab_pin.sym} 1020 -1400 0 1 {name=l36 lab=vss}
-T {tuning scales with the cell count} 1040 -1340 0 0 0.2 0.2 {}
-C {nfet.sym} 1000 -1200 0 0 {name=N9 model=nmos_lvt l=42n nfin=4}
-T {second of the stack} 1040 -1160 0 0 0.2 0.2 {}
-C {lab_pin.sym} 980 -1200 0 0 {name=l37 lab=vslow}
-C {lab_pin.sym} 1020 -1230 0 1 {name=l38 lab=t1n}
-C {lab_pin.sym} 1020 -1170 0 1 {name=l39 lab=vss}
-C {lab_pin.sym} 1020 -1200 0 1 {name=l40 lab=vss}
+C {lab_pin.sym} 980 -1400 0 0 {name=lt25 lab=vslow}
+C {lab_pin.sym} 1020 -1430 0 1 {name=lt26 lab=x1}
+C {lab_pin.sym} 1020 -1370 0 1 {name=lt27 lab=t1n}
+C {lab_pin.sym} 1020 -1400 0 1 {name=lt28 lab=vss}
+T {4x the ring} 1040 -1340 0 0 0.2 0.2 {}
+C {res.sym} 1020 -1200 0 0 {name=R4 value=\{33.75k*res_scale\} m=1}
+C {lab_pin.sym} 1020 -1230 0 0 {name=lt29 lab=t1n}
+C {lab_pin.sym} 1020 -1170 0 0 {name=lt30 lab=vss}
+T {a quarter of the ring resistor} 1040 -1160 0 0 0.2 0.2 {}
 C {pfet.sym} 1250 -1400 0 0 {name=N10 model=pmos_lvt l=42n nfin=4}
+C {lab_pin.sym} 1230 -1400 0 0 {name=lt31 lab=vslow}
+C {lab_pin.sym} 1270 -1430 0 1 {name=lt32 lab=t1p}
+C {lab_pin.sym} 1270 -1370 0 1 {name=lt33 lab=x1}
+C {lab_pin.sym} 1270 -1400 0 1 {name=lt34 lab=vdd}
 T {4x the ring, pmos side} 1290 -1360 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1230 -1400 0 0 {name=l41 lab=vslow}
-C {lab_pin.sym} 1270 -1430 0 1 {name=l42 lab=t1p}
-C {lab_pin.sym} 1270 -1370 0 1 {name=l43 lab=x1}
-C {lab_pin.sym} 1270 -1400 0 1 {name=l44 lab=vdd}
-C {pfet.sym} 1250 -1600 0 0 {name=N11 model=pmos_lvt l=42n nfin=4}
-T {second of the stack} 1290 -1560 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1230 -1600 0 0 {name=l45 lab=vslow}
-C {lab_pin.sym} 1270 -1630 0 1 {name=l46 lab=vdd}
-C {lab_pin.sym} 1270 -1570 0 1 {name=l47 lab=t1p}
-C {lab_pin.sym} 1270 -1600 0 1 {name=l48 lab=vdd}
-C {nfet.sym} 1500 -1400 0 0 {name=N12 model=nmos_lvt l=42n nfin=88}
-C {lab_pin.sym} 1480 -1400 0 0 {name=l49 lab=nbias}
-C {lab_pin.sym} 1520 -1430 0 1 {name=l50 lab=x2}
-C {lab_pin.sym} 1520 -1370 0 1 {name=l51 lab=vss}
-C {lab_pin.sym} 1520 -1400 0 1 {name=l52 lab=vss}
-T {band1 cells, 4x} 1540 -1340 0 0 0.2 0.2 {}
+C {res.sym} 1270 -1600 0 0 {name=R5 value=\{33.75k*res_scale\} m=1}
+C {lab_pin.sym} 1270 -1630 0 0 {name=lt35 lab=vdd}
+C {lab_pin.sym} 1270 -1570 0 0 {name=lt36 lab=t1p}
+T {as the nmos side} 1290 -1560 0 0 0.2 0.2 {}
+T {band1 cells, 4x} 1480 -1780 0 0 0.2 0.2 {}
+C {nfet.sym} 1500 -1400 0 0 {name=N12 model=nmos_lvt l=42n nfin=40}
+C {lab_pin.sym} 1480 -1400 0 0 {name=lt37 lab=nbias}
+C {lab_pin.sym} 1520 -1430 0 1 {name=lt38 lab=x2}
+C {lab_pin.sym} 1520 -1370 0 1 {name=lt39 lab=vss}
+C {lab_pin.sym} 1520 -1400 0 1 {name=lt40 lab=vss}
+T {4x the ring's cells} 1540 -1340 0 0 0.2 0.2 {}
 C {nfet.sym} 1500 -1600 0 0 {name=N13 model=nmos_lvt l=21n nfin=32}
-C {lab_pin.sym} 1480 -1600 0 0 {name=l53 lab=band1}
-C {lab_pin.sym} 1520 -1630 0 1 {name=l54 lab=x}
-C {lab_pin.sym} 1520 -1570 0 1 {name=l55 lab=x2}
-C {lab_pin.sym} 1520 -1600 0 1 {name=l56 lab=vss}
+C {lab_pin.sym} 1480 -1600 0 0 {name=lt41 lab=band1}
+C {lab_pin.sym} 1520 -1630 0 1 {name=lt42 lab=x}
+C {lab_pin.sym} 1520 -1570 0 1 {name=lt43 lab=x2}
+C {lab_pin.sym} 1520 -1600 0 1 {name=lt44 lab=vss}
 T {four fins a cell} 1540 -1680 0 0 0.2 0.2 {}
 C {nfet.sym} 1750 -1400 0 0 {name=N14 model=nmos_lvt l=42n nfin=8}
-C {lab_pin.sym} 1730 -1400 0 0 {name=l57 lab=vslow}
-C {lab_pin.sym} 1770 -1430 0 1 {name=l58 lab=x2}
-C {lab_pin.sym} 1770 -1370 0 1 {name=l59 lab=t2n}
-C {lab_pin.sym} 1770 -1400 0 1 {name=l60 lab=vss}
-T {one fin a cell} 1790 -1340 0 0 0.2 0.2 {}
-C {nfet.sym} 1750 -1200 0 0 {name=N15 model=nmos_lvt l=42n nfin=8}
-T {second of the stack} 1790 -1160 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1730 -1200 0 0 {name=l61 lab=vslow}
-C {lab_pin.sym} 1770 -1230 0 1 {name=l62 lab=t2n}
-C {lab_pin.sym} 1770 -1170 0 1 {name=l63 lab=vss}
-C {lab_pin.sym} 1770 -1200 0 1 {name=l64 lab=vss}
+C {lab_pin.sym} 1730 -1400 0 0 {name=lt45 lab=vslow}
+C {lab_pin.sym} 1770 -1430 0 1 {name=lt46 lab=x2}
+C {lab_pin.sym} 1770 -1370 0 1 {name=lt47 lab=t2n}
+C {lab_pin.sym} 1770 -1400 0 1 {name=lt48 lab=vss}
+T {4x the ring} 1790 -1340 0 0 0.2 0.2 {}
+C {res.sym} 1770 -1200 0 0 {name=R6 value=\{16.875k*res_scale\} m=1}
+C {lab_pin.sym} 1770 -1230 0 0 {name=lt49 lab=t2n}
+C {lab_pin.sym} 1770 -1170 0 0 {name=lt50 lab=vss}
+T {a quarter of the ring resistor} 1790 -1160 0 0 0.2 0.2 {}
 C {pfet.sym} 2000 -1400 0 0 {name=N16 model=pmos_lvt l=42n nfin=8}
+C {lab_pin.sym} 1980 -1400 0 0 {name=lt51 lab=vslow}
+C {lab_pin.sym} 2020 -1430 0 1 {name=lt52 lab=t2p}
+C {lab_pin.sym} 2020 -1370 0 1 {name=lt53 lab=x2}
+C {lab_pin.sym} 2020 -1400 0 1 {name=lt54 lab=vdd}
 T {4x the ring, pmos side} 2040 -1360 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1980 -1400 0 0 {name=l65 lab=vslow}
-C {lab_pin.sym} 2020 -1430 0 1 {name=l66 lab=t2p}
-C {lab_pin.sym} 2020 -1370 0 1 {name=l67 lab=x2}
-C {lab_pin.sym} 2020 -1400 0 1 {name=l68 lab=vdd}
-C {pfet.sym} 2000 -1600 0 0 {name=N17 model=pmos_lvt l=42n nfin=8}
-T {second of the stack} 2040 -1560 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1980 -1600 0 0 {name=l69 lab=vslow}
-C {lab_pin.sym} 2020 -1630 0 1 {name=l70 lab=vdd}
-C {lab_pin.sym} 2020 -1570 0 1 {name=l71 lab=t2p}
-C {lab_pin.sym} 2020 -1600 0 1 {name=l72 lab=vdd}
-C {nfet.sym} 2250 -1400 0 0 {name=N18 model=nmos_lvt l=42n nfin=176}
-C {lab_pin.sym} 2230 -1400 0 0 {name=l73 lab=nbias}
-C {lab_pin.sym} 2270 -1430 0 1 {name=l74 lab=x4}
-C {lab_pin.sym} 2270 -1370 0 1 {name=l75 lab=vss}
-C {lab_pin.sym} 2270 -1400 0 1 {name=l76 lab=vss}
-T {band2 cells, 4x} 2290 -1340 0 0 0.2 0.2 {}
+C {res.sym} 2020 -1600 0 0 {name=R7 value=\{16.875k*res_scale\} m=1}
+C {lab_pin.sym} 2020 -1630 0 0 {name=lt55 lab=vdd}
+C {lab_pin.sym} 2020 -1570 0 0 {name=lt56 lab=t2p}
+T {as the nmos side} 2040 -1560 0 0 0.2 0.2 {}
+T {band2 cells, 4x} 2230 -1780 0 0 0.2 0.2 {}
+C {nfet.sym} 2250 -1400 0 0 {name=N18 model=nmos_lvt l=42n nfin=80}
+C {lab_pin.sym} 2230 -1400 0 0 {name=lt57 lab=nbias}
+C {lab_pin.sym} 2270 -1430 0 1 {name=lt58 lab=x4}
+C {lab_pin.sym} 2270 -1370 0 1 {name=lt59 lab=vss}
+C {lab_pin.sym} 2270 -1400 0 1 {name=lt60 lab=vss}
+T {4x the ring's cells} 2290 -1340 0 0 0.2 0.2 {}
 C {nfet.sym} 2250 -1600 0 0 {name=N19 model=nmos_lvt l=21n nfin=64}
-C {lab_pin.sym} 2230 -1600 0 0 {name=l77 lab=band2}
-C {lab_pin.sym} 2270 -1630 0 1 {name=l78 lab=x}
-C {lab_pin.sym} 2270 -1570 0 1 {name=l79 lab=x4}
-C {lab_pin.sym} 2270 -1600 0 1 {name=l80 lab=vss}
+C {lab_pin.sym} 2230 -1600 0 0 {name=lt61 lab=band2}
+C {lab_pin.sym} 2270 -1630 0 1 {name=lt62 lab=x}
+C {lab_pin.sym} 2270 -1570 0 1 {name=lt63 lab=x4}
+C {lab_pin.sym} 2270 -1600 0 1 {name=lt64 lab=vss}
 T {four fins a cell} 2290 -1680 0 0 0.2 0.2 {}
 C {nfet.sym} 2500 -1400 0 0 {name=N20 model=nmos_lvt l=42n nfin=16}
-C {lab_pin.sym} 2480 -1400 0 0 {name=l81 lab=vslow}
-C {lab_pin.sym} 2520 -1430 0 1 {name=l82 lab=x4}
-C {lab_pin.sym} 2520 -1370 0 1 {name=l83 lab=t4n}
-C {lab_pin.sym} 2520 -1400 0 1 {name=l84 lab=vss}
-T {one fin a cell} 2540 -1340 0 0 0.2 0.2 {}
-C {nfet.sym} 2500 -1200 0 0 {name=N21 model=nmos_lvt l=42n nfin=16}
-T {second of the stack} 2540 -1160 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2480 -1200 0 0 {name=l85 lab=vslow}
-C {lab_pin.sym} 2520 -1230 0 1 {name=l86 lab=t4n}
-C {lab_pin.sym} 2520 -1170 0 1 {name=l87 lab=vss}
-C {lab_pin.sym} 2520 -1200 0 1 {name=l88 lab=vss}
+C {lab_pin.sym} 2480 -1400 0 0 {name=lt65 lab=vslow}
+C {lab_pin.sym} 2520 -1430 0 1 {name=lt66 lab=x4}
+C {lab_pin.sym} 2520 -1370 0 1 {name=lt67 lab=t4n}
+C {lab_pin.sym} 2520 -1400 0 1 {name=lt68 lab=vss}
+T {4x the ring} 2540 -1340 0 0 0.2 0.2 {}
+C {res.sym} 2520 -1200 0 0 {name=R8 value=\{8.45k*res_scale\} m=1}
+C {lab_pin.sym} 2520 -1230 0 0 {name=lt69 lab=t4n}
+C {lab_pin.sym} 2520 -1170 0 0 {name=lt70 lab=vss}
+T {a quarter of the ring resistor} 2540 -1160 0 0 0.2 0.2 {}
 C {pfet.sym} 2750 -1400 0 0 {name=N22 model=pmos_lvt l=42n nfin=16}
+C {lab_pin.sym} 2730 -1400 0 0 {name=lt71 lab=vslow}
+C {lab_pin.sym} 2770 -1430 0 1 {name=lt72 lab=t4p}
+C {lab_pin.sym} 2770 -1370 0 1 {name=lt73 lab=x4}
+C {lab_pin.sym} 2770 -1400 0 1 {name=lt74 lab=vdd}
 T {4x the ring, pmos side} 2790 -1360 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2730 -1400 0 0 {name=l89 lab=vslow}
-C {lab_pin.sym} 2770 -1430 0 1 {name=l90 lab=t4p}
-C {lab_pin.sym} 2770 -1370 0 1 {name=l91 lab=x4}
-C {lab_pin.sym} 2770 -1400 0 1 {name=l92 lab=vdd}
-C {pfet.sym} 2750 -1600 0 0 {name=N23 model=pmos_lvt l=42n nfin=16}
-T {second of the stack} 2790 -1560 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2730 -1600 0 0 {name=l93 lab=vslow}
-C {lab_pin.sym} 2770 -1630 0 1 {name=l94 lab=vdd}
-C {lab_pin.sym} 2770 -1570 0 1 {name=l95 lab=t4p}
-C {lab_pin.sym} 2770 -1600 0 1 {name=l96 lab=vdd}
+C {res.sym} 2770 -1600 0 0 {name=R9 value=\{8.45k*res_scale\} m=1}
+C {lab_pin.sym} 2770 -1630 0 0 {name=lt75 lab=vdd}
+C {lab_pin.sym} 2770 -1570 0 0 {name=lt76 lab=t4p}
+T {as the nmos side} 2790 -1560 0 0 0.2 0.2 {}
 C {pfet.sym} 0 -900 0 0 {name=N24 model=pmos_lvt l=42n nfin=352}
 C {lab_pin.sym} -20 -900 0 0 {name=l97 lab=x}
 C {lab_pin.sym} 20 -930 0 1 {name=l98 lab=vdd}

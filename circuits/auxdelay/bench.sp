@@ -16,7 +16,7 @@ ibias vdd nbias 10u
 Nbias nbias nbias vss vss nmos_lvt l=42n nfin=4
 
 * control through 1 kohm, set per lock point below
-vtune tune vss 0.355
+vtune tune vss 0.303
 rtune tune vctrl 1k
 
 * band code and ring enable through 1 kohm, enable with a 15 ps edge at 20 ps
@@ -49,8 +49,8 @@ if supply > 0.72
   let step = 1p
 end
 * lock points from the ring tuning table at typical, kept at every corner
-compose bands values 2 1
-compose controls values 0.355 0.397
+compose bands values 5 3
+compose controls values 0.303 0.350
 let point = 0
 while point < 2
   let band = bands[point]

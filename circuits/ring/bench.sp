@@ -56,7 +56,7 @@ end
 save v(p0) v(p1) v(p2) v(p3) v(n0) v(n1) v(n2) v(n3) i(vring)
 
 * each run stops a little after the 9th edge, timed from the slower point before it
-* band 2 at 0.35 V runs to the 20th edge for the settled frequency and the power
+* band 4 at 0.40 V, next to the 4.3125 GHz lock point, runs to the 20th edge for the settled frequency and the power
 let band = 0
 while band < 8
   let bit2 = floor(band/4)
@@ -70,8 +70,8 @@ while band < 8
     let vc = vpoints[point]
     alter vtune dc = vc
     let long = 0
-    if band = 2
-      if point = 2
+    if band = 4
+      if point = 3
         let long = 1
       end
     end
@@ -90,7 +90,7 @@ while band < 8
       meas tran iring avg i(vring) from=tenth to=twentieth
       let f_late = 10/(twentieth - tenth)
       let power = -iring*supply*1e3
-      echo f_b2_v350_edges10to20 = $&f_late
+      echo f_b4_v400_edges10to20 = $&f_late
       echo power_mw = $&power
       * tap spacing: delay of each stage between differential crossings, against an eighth of the period
       let diff0 = v(p0) - v(n0)
@@ -163,9 +163,13 @@ echo band_high_ghz = $&band_high_ghz
 echo band_overlap_pct = $&band_overlap_pct
 
 * lock points: the band whose lock voltage lies nearest 0.35 V, with the local gain there
-compose targets values 4.3125e9 4.0e9
+* the pump code is left unclamped, so a gain too low to trim reads above 63
+compose targets values 3.6e9 4.0e9 4.3125e9 4.4e9
+compose ratios values 14.4 16 17.25 17.6
+let least_code = 1e3
+let greatest_code = 0
 let target = 0
-while target < 2
+while target < 4
   let ftarget = targets[target]
   let lockband = -1
   let lockv = 0
@@ -199,17 +203,78 @@ while target < 2
     end
     let band = band + 1
   end
+  let code = 0
+  if lockgain > 0
+    let code = floor(32*(ratios[target]/16)*(1.7e9/lockgain) + 0.5)
+    if code < least_code
+      let least_code = code
+    end
+    if code > greatest_code
+      let greatest_code = code
+    end
+  end
   if target = 0
-    echo lock_band_4p3125 = $&lockband
-    echo lock_vctrl_4p3125 = $&lockv
-    echo kvco_4p3125 = $&lockgain
-  else
+    echo lock_band_3p6 = $&lockband
+    echo lock_vctrl_3p6 = $&lockv
+    echo kvco_3p6 = $&lockgain
+    echo pump_code_3p6 = $&code
+  end
+  if target = 1
     echo lock_band_4p0 = $&lockband
     echo lock_vctrl_4p0 = $&lockv
     echo kvco_4p0 = $&lockgain
+    echo pump_code_4p0 = $&code
+  end
+  if target = 2
+    echo lock_band_4p3125 = $&lockband
+    echo lock_vctrl_4p3125 = $&lockv
+    echo kvco_4p3125 = $&lockgain
+    echo pump_code_4p3125 = $&code
+  end
+  if target = 3
+    echo lock_band_4p4 = $&lockband
+    echo lock_vctrl_4p4 = $&lockv
+    echo kvco_4p4 = $&lockgain
+    echo pump_code_4p4 = $&code
   end
   let target = target + 1
 end
+echo pump_code_least = $&least_code
+echo pump_code_greatest = $&greatest_code
+
+* channels from 3.6 to 4.4 GHz in 25 MHz steps that no band reaches between 0.30 and 0.68 vdd
+let vlow = 0.30*supply
+let vhigh = 0.68*supply
+let missed = 0
+let ftarget = 3.6e9
+while ftarget < 4.4001e9
+  let found = 0
+  let band = 0
+  while band < 8
+    let point = 0
+    while point < 4
+      let fa = table[band*5 + point]
+      let fb = table[band*5 + point + 1]
+      if fa <= ftarget
+        if ftarget <= fb
+          let vlock = vpoints[point] + (ftarget - fa)/(fb - fa)*(vpoints[point + 1] - vpoints[point])
+          if vlock >= vlow
+            if vlock <= vhigh
+              let found = 1
+            end
+          end
+        end
+      end
+      let point = point + 1
+    end
+    let band = band + 1
+  end
+  if found = 0
+    let missed = missed + 1
+  end
+  let ftarget = ftarget + 25e6
+end
+echo unreachable_channels = $&missed
 
 * stop state: enable held low, every tap must rest at a rail with no edge
 alter @venable[pwl] = [ 0 0 1n 0 ]

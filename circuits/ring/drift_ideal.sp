@@ -30,7 +30,7 @@ cmixer n3 vss 0.5f
 
 .control
 save v(p0) i(vtune) i(vring)
-* 4.3125 GHz lock point from the tuning table at typical: band 2, 0.355 V
+* 4.3125 GHz lock point from the tuning table at typical: band 5, 0.303 V
 compose temps values -40 25 125 25 25
 compose supplies values 0.70 0.70 0.70 0.665 0.735
 let case = 0
@@ -41,8 +41,9 @@ while case < 5
   option temp=$&t
   alter vring dc = v
   alter vload dc = v
-  alter vband1 dc = v
-  alter vtune dc = 0.355
+  alter vband2 dc = v
+  alter vband0 dc = v
+  alter vtune dc = 0.303
   tran 0.5p 3n 0 1p
   meas tran tfirst when v(p0)=0.35 rise=4
   meas tran tlast when v(p0)=0.35 rise=9

@@ -20,148 +20,132 @@ C {opin.sym} -500 -1100 0 0 {name=p13 lab=n3}
 C {opin.sym} -500 -1050 0 0 {name=p14 lab=n2}
 C {opin.sym} -500 -1000 0 0 {name=p15 lab=n1}
 C {opin.sym} -500 -950 0 0 {name=p16 lab=n0}
-T {base cells: four of eleven fins each, always on} -20 -1780 0 0 0.2 0.2 {}
-C {nfet.sym} 0 -1400 0 0 {name=N1 model=nmos_lvt l=42n nfin=44}
-C {lab_pin.sym} -20 -1400 0 0 {name=l1 lab=nbias}
-C {lab_pin.sym} 20 -1430 0 1 {name=l2 lab=x}
-C {lab_pin.sym} 20 -1370 0 1 {name=l3 lab=vss}
-C {lab_pin.sym} 20 -1400 0 1 {name=l4 lab=vss}
-T {four cells of 27.5 uA} 40 -1340 0 0 0.2 0.2 {}
-C {nfet.sym} 250 -1400 0 0 {name=N2 model=nmos_lvt l=42n nfin=4}
-C {lab_pin.sym} 230 -1400 0 0 {name=l5 lab=vctrl}
-C {lab_pin.sym} 270 -1430 0 1 {name=l6 lab=x}
-C {lab_pin.sym} 270 -1370 0 1 {name=l7 lab=t0n}
-C {lab_pin.sym} 270 -1400 0 1 {name=l8 lab=vss}
-T {stacked pair, one fin a cell: bands span 11 to 19%} 290 -1340 0 0 0.2 0.2 {}
-C {nfet.sym} 250 -1200 0 0 {name=N3 model=nmos_lvt l=42n nfin=4}
-T {second of the stack, same fins} 290 -1160 0 0 0.2 0.2 {}
-C {lab_pin.sym} 230 -1200 0 0 {name=l9 lab=vctrl}
-C {lab_pin.sym} 270 -1230 0 1 {name=l10 lab=t0n}
-C {lab_pin.sym} 270 -1170 0 1 {name=l11 lab=vss}
-C {lab_pin.sym} 270 -1200 0 1 {name=l12 lab=vss}
-C {pfet.sym} 500 -1400 0 0 {name=N4 model=pmos_lvt l=42n nfin=4}
-C {lab_pin.sym} 480 -1400 0 0 {name=l13 lab=vctrl}
-C {lab_pin.sym} 520 -1430 0 1 {name=l14 lab=t0p}
-C {lab_pin.sym} 520 -1370 0 1 {name=l15 lab=x}
-C {lab_pin.sym} 520 -1400 0 1 {name=l16 lab=vdd}
-T {pmos pair subtracts at low vctrl, so the gain stays flat} 540 -1340 0 0 0.2 0.2 {}
-C {pfet.sym} 500 -1600 0 0 {name=N5 model=pmos_lvt l=42n nfin=4}
-T {second of the stack, same fins} 540 -1560 0 0 0.2 0.2 {}
-C {lab_pin.sym} 480 -1600 0 0 {name=l17 lab=vctrl}
-C {lab_pin.sym} 520 -1630 0 1 {name=l18 lab=vdd}
-C {lab_pin.sym} 520 -1570 0 1 {name=l19 lab=t0p}
-C {lab_pin.sym} 520 -1600 0 1 {name=l20 lab=vdd}
+T {base: nine cells of 12.5 uA, always on} -20 -1780 0 0 0.2 0.2 {}
+C {nfet.sym} 0 -1400 0 0 {name=N1 model=nmos_lvt l=42n nfin=45}
+C {lab_pin.sym} -20 -1400 0 0 {name=lt1 lab=nbias}
+C {lab_pin.sym} 20 -1430 0 1 {name=lt2 lab=x}
+C {lab_pin.sym} 20 -1370 0 1 {name=lt3 lab=vss}
+C {lab_pin.sym} 20 -1400 0 1 {name=lt4 lab=vss}
+T {five fins a cell: band 0 centres near 3.3 GHz} 40 -1340 0 0 0.2 0.2 {}
+C {nfet.sym} 250 -1400 0 0 {name=N2 model=nmos_lvt l=42n nfin=9}
+C {lab_pin.sym} 230 -1400 0 0 {name=lt5 lab=vctrl}
+C {lab_pin.sym} 270 -1430 0 1 {name=lt6 lab=x}
+C {lab_pin.sym} 270 -1370 0 1 {name=lt7 lab=t0n}
+C {lab_pin.sym} 270 -1400 0 1 {name=lt8 lab=vss}
+T {one fin a cell, so tuning follows the cell current} 290 -1340 0 0 0.2 0.2 {}
+C {res.sym} 270 -1200 0 0 {name=R1 value=\{15k*res_scale\} m=1}
+C {lab_pin.sym} 270 -1230 0 0 {name=lt9 lab=t0n}
+C {lab_pin.sym} 270 -1170 0 0 {name=lt10 lab=vss}
+T {135k over nine: gain follows 1/R, not the fins} 290 -1160 0 0 0.2 0.2 {}
+C {pfet.sym} 500 -1400 0 0 {name=N4 model=pmos_lvt l=42n nfin=9}
+C {lab_pin.sym} 480 -1400 0 0 {name=lt11 lab=vctrl}
+C {lab_pin.sym} 520 -1430 0 1 {name=lt12 lab=t0p}
+C {lab_pin.sym} 520 -1370 0 1 {name=lt13 lab=x}
+C {lab_pin.sym} 520 -1400 0 1 {name=lt14 lab=vdd}
+T {pmos half carries the tuning below mid-window} 540 -1340 0 0 0.2 0.2 {}
+C {res.sym} 520 -1600 0 0 {name=R2 value=\{15k*res_scale\} m=1}
+C {lab_pin.sym} 520 -1630 0 0 {name=lt15 lab=vdd}
+C {lab_pin.sym} 520 -1570 0 0 {name=lt16 lab=t0p}
+T {as R1, from vdd} 540 -1560 0 0 0.2 0.2 {}
 T {band0: one cell} 730 -1780 0 0 0.2 0.2 {}
-C {nfet.sym} 750 -1400 0 0 {name=N6 model=nmos_lvt l=42n nfin=11}
-C {lab_pin.sym} 730 -1400 0 0 {name=l21 lab=nbias}
-C {lab_pin.sym} 770 -1430 0 1 {name=l22 lab=x1}
-C {lab_pin.sym} 770 -1370 0 1 {name=l23 lab=vss}
-C {lab_pin.sym} 770 -1400 0 1 {name=l24 lab=vss}
-T {one cell, 27.5 uA} 790 -1340 0 0 0.2 0.2 {}
+C {nfet.sym} 750 -1400 0 0 {name=N6 model=nmos_lvt l=42n nfin=5}
+C {lab_pin.sym} 730 -1400 0 0 {name=lt17 lab=nbias}
+C {lab_pin.sym} 770 -1430 0 1 {name=lt18 lab=x1}
+C {lab_pin.sym} 770 -1370 0 1 {name=lt19 lab=vss}
+C {lab_pin.sym} 770 -1400 0 1 {name=lt20 lab=vss}
+T {one cell: 12.5 uA steps leave 39% overlap at ss} 790 -1340 0 0 0.2 0.2 {}
 C {nfet.sym} 750 -1600 0 0 {name=N7 model=nmos_lvt l=21n nfin=4}
-C {lab_pin.sym} 730 -1600 0 0 {name=l25 lab=band0}
-C {lab_pin.sym} 770 -1630 0 1 {name=l26 lab=x}
-C {lab_pin.sym} 770 -1570 0 1 {name=l27 lab=x1}
-C {lab_pin.sym} 770 -1600 0 1 {name=l28 lab=vss}
+C {lab_pin.sym} 730 -1600 0 0 {name=lt21 lab=band0}
+C {lab_pin.sym} 770 -1630 0 1 {name=lt22 lab=x}
+C {lab_pin.sym} 770 -1570 0 1 {name=lt23 lab=x1}
+C {lab_pin.sym} 770 -1600 0 1 {name=lt24 lab=vss}
 T {switch drop under 10 mV} 790 -1680 0 0 0.2 0.2 {}
 C {nfet.sym} 1000 -1400 0 0 {name=N8 model=nmos_lvt l=42n nfin=1}
-C {lab_pin.sym} 980 -1400 0 0 {name=l29 lab=vctrl}
-C {lab_pin.sym} 1020 -1430 0 1 {name=l30 lab=x1}
-C {lab_pin.sym} 1020 -1370 0 1 {name=l31 lab=t1n}
-C {lab_pin.sym} 1020 -1400 0 1 {name=l32 lab=vss}
-T {tuning scales with the cell count} 1040 -1340 0 0 0.2 0.2 {}
-C {nfet.sym} 1000 -1200 0 0 {name=N9 model=nmos_lvt l=42n nfin=1}
-T {second of the stack} 1040 -1160 0 0 0.2 0.2 {}
-C {lab_pin.sym} 980 -1200 0 0 {name=l33 lab=vctrl}
-C {lab_pin.sym} 1020 -1230 0 1 {name=l34 lab=t1n}
-C {lab_pin.sym} 1020 -1170 0 1 {name=l35 lab=vss}
-C {lab_pin.sym} 1020 -1200 0 1 {name=l36 lab=vss}
+C {lab_pin.sym} 980 -1400 0 0 {name=lt25 lab=vctrl}
+C {lab_pin.sym} 1020 -1430 0 1 {name=lt26 lab=x1}
+C {lab_pin.sym} 1020 -1370 0 1 {name=lt27 lab=t1n}
+C {lab_pin.sym} 1020 -1400 0 1 {name=lt28 lab=vss}
+T {one fin, as a base cell} 1040 -1340 0 0 0.2 0.2 {}
+C {res.sym} 1020 -1200 0 0 {name=R3 value=\{135k*res_scale\} m=1}
+C {lab_pin.sym} 1020 -1230 0 0 {name=lt29 lab=t1n}
+C {lab_pin.sym} 1020 -1170 0 0 {name=lt30 lab=vss}
+T {a whole 135k for one cell} 1040 -1160 0 0 0.2 0.2 {}
 C {pfet.sym} 1250 -1400 0 0 {name=N10 model=pmos_lvt l=42n nfin=1}
-T {one fin a cell, pmos side} 1290 -1360 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1230 -1400 0 0 {name=l37 lab=vctrl}
-C {lab_pin.sym} 1270 -1430 0 1 {name=l38 lab=t1p}
-C {lab_pin.sym} 1270 -1370 0 1 {name=l39 lab=x1}
-C {lab_pin.sym} 1270 -1400 0 1 {name=l40 lab=vdd}
-C {pfet.sym} 1250 -1600 0 0 {name=N11 model=pmos_lvt l=42n nfin=1}
-T {second of the stack} 1290 -1560 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1230 -1600 0 0 {name=l41 lab=vctrl}
-C {lab_pin.sym} 1270 -1630 0 1 {name=l42 lab=vdd}
-C {lab_pin.sym} 1270 -1570 0 1 {name=l43 lab=t1p}
-C {lab_pin.sym} 1270 -1600 0 1 {name=l44 lab=vdd}
+C {lab_pin.sym} 1230 -1400 0 0 {name=lt31 lab=vctrl}
+C {lab_pin.sym} 1270 -1430 0 1 {name=lt32 lab=t1p}
+C {lab_pin.sym} 1270 -1370 0 1 {name=lt33 lab=x1}
+C {lab_pin.sym} 1270 -1400 0 1 {name=lt34 lab=vdd}
+T {pmos half, one fin} 1290 -1360 0 0 0.2 0.2 {}
+C {res.sym} 1270 -1600 0 0 {name=R4 value=\{135k*res_scale\} m=1}
+C {lab_pin.sym} 1270 -1630 0 0 {name=lt35 lab=vdd}
+C {lab_pin.sym} 1270 -1570 0 0 {name=lt36 lab=t1p}
+T {as the nmos side} 1290 -1560 0 0 0.2 0.2 {}
 T {band1: two cells} 1480 -1780 0 0 0.2 0.2 {}
-C {nfet.sym} 1500 -1400 0 0 {name=N12 model=nmos_lvt l=42n nfin=22}
-C {lab_pin.sym} 1480 -1400 0 0 {name=l45 lab=nbias}
-C {lab_pin.sym} 1520 -1430 0 1 {name=l46 lab=x2}
-C {lab_pin.sym} 1520 -1370 0 1 {name=l47 lab=vss}
-C {lab_pin.sym} 1520 -1400 0 1 {name=l48 lab=vss}
+C {nfet.sym} 1500 -1400 0 0 {name=N12 model=nmos_lvt l=42n nfin=10}
+C {lab_pin.sym} 1480 -1400 0 0 {name=lt37 lab=nbias}
+C {lab_pin.sym} 1520 -1430 0 1 {name=lt38 lab=x2}
+C {lab_pin.sym} 1520 -1370 0 1 {name=lt39 lab=vss}
+C {lab_pin.sym} 1520 -1400 0 1 {name=lt40 lab=vss}
 T {two cells} 1540 -1340 0 0 0.2 0.2 {}
 C {nfet.sym} 1500 -1600 0 0 {name=N13 model=nmos_lvt l=21n nfin=8}
-C {lab_pin.sym} 1480 -1600 0 0 {name=l49 lab=band1}
-C {lab_pin.sym} 1520 -1630 0 1 {name=l50 lab=x}
-C {lab_pin.sym} 1520 -1570 0 1 {name=l51 lab=x2}
-C {lab_pin.sym} 1520 -1600 0 1 {name=l52 lab=vss}
+C {lab_pin.sym} 1480 -1600 0 0 {name=lt41 lab=band1}
+C {lab_pin.sym} 1520 -1630 0 1 {name=lt42 lab=x}
+C {lab_pin.sym} 1520 -1570 0 1 {name=lt43 lab=x2}
+C {lab_pin.sym} 1520 -1600 0 1 {name=lt44 lab=vss}
 T {four fins a cell} 1540 -1680 0 0 0.2 0.2 {}
 C {nfet.sym} 1750 -1400 0 0 {name=N14 model=nmos_lvt l=42n nfin=2}
-C {lab_pin.sym} 1730 -1400 0 0 {name=l53 lab=vctrl}
-C {lab_pin.sym} 1770 -1430 0 1 {name=l54 lab=x2}
-C {lab_pin.sym} 1770 -1370 0 1 {name=l55 lab=t2n}
-C {lab_pin.sym} 1770 -1400 0 1 {name=l56 lab=vss}
+C {lab_pin.sym} 1730 -1400 0 0 {name=lt45 lab=vctrl}
+C {lab_pin.sym} 1770 -1430 0 1 {name=lt46 lab=x2}
+C {lab_pin.sym} 1770 -1370 0 1 {name=lt47 lab=t2n}
+C {lab_pin.sym} 1770 -1400 0 1 {name=lt48 lab=vss}
 T {one fin a cell} 1790 -1340 0 0 0.2 0.2 {}
-C {nfet.sym} 1750 -1200 0 0 {name=N15 model=nmos_lvt l=42n nfin=2}
-T {second of the stack} 1790 -1160 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1730 -1200 0 0 {name=l57 lab=vctrl}
-C {lab_pin.sym} 1770 -1230 0 1 {name=l58 lab=t2n}
-C {lab_pin.sym} 1770 -1170 0 1 {name=l59 lab=vss}
-C {lab_pin.sym} 1770 -1200 0 1 {name=l60 lab=vss}
+C {res.sym} 1770 -1200 0 0 {name=R5 value=\{67.5k*res_scale\} m=1}
+C {lab_pin.sym} 1770 -1230 0 0 {name=lt49 lab=t2n}
+C {lab_pin.sym} 1770 -1170 0 0 {name=lt50 lab=vss}
+T {half of 135k for two cells} 1790 -1160 0 0 0.2 0.2 {}
 C {pfet.sym} 2000 -1400 0 0 {name=N16 model=pmos_lvt l=42n nfin=2}
-T {one fin a cell, pmos side} 2040 -1360 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1980 -1400 0 0 {name=l61 lab=vctrl}
-C {lab_pin.sym} 2020 -1430 0 1 {name=l62 lab=t2p}
-C {lab_pin.sym} 2020 -1370 0 1 {name=l63 lab=x2}
-C {lab_pin.sym} 2020 -1400 0 1 {name=l64 lab=vdd}
-C {pfet.sym} 2000 -1600 0 0 {name=N17 model=pmos_lvt l=42n nfin=2}
-T {second of the stack} 2040 -1560 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1980 -1600 0 0 {name=l65 lab=vctrl}
-C {lab_pin.sym} 2020 -1630 0 1 {name=l66 lab=vdd}
-C {lab_pin.sym} 2020 -1570 0 1 {name=l67 lab=t2p}
-C {lab_pin.sym} 2020 -1600 0 1 {name=l68 lab=vdd}
+C {lab_pin.sym} 1980 -1400 0 0 {name=lt51 lab=vctrl}
+C {lab_pin.sym} 2020 -1430 0 1 {name=lt52 lab=t2p}
+C {lab_pin.sym} 2020 -1370 0 1 {name=lt53 lab=x2}
+C {lab_pin.sym} 2020 -1400 0 1 {name=lt54 lab=vdd}
+T {pmos half, one fin a cell} 2040 -1360 0 0 0.2 0.2 {}
+C {res.sym} 2020 -1600 0 0 {name=R6 value=\{67.5k*res_scale\} m=1}
+C {lab_pin.sym} 2020 -1630 0 0 {name=lt55 lab=vdd}
+C {lab_pin.sym} 2020 -1570 0 0 {name=lt56 lab=t2p}
+T {as the nmos side} 2040 -1560 0 0 0.2 0.2 {}
 T {band2: four cells} 2230 -1780 0 0 0.2 0.2 {}
-C {nfet.sym} 2250 -1400 0 0 {name=N18 model=nmos_lvt l=42n nfin=44}
-C {lab_pin.sym} 2230 -1400 0 0 {name=l69 lab=nbias}
-C {lab_pin.sym} 2270 -1430 0 1 {name=l70 lab=x4}
-C {lab_pin.sym} 2270 -1370 0 1 {name=l71 lab=vss}
-C {lab_pin.sym} 2270 -1400 0 1 {name=l72 lab=vss}
+C {nfet.sym} 2250 -1400 0 0 {name=N18 model=nmos_lvt l=42n nfin=20}
+C {lab_pin.sym} 2230 -1400 0 0 {name=lt57 lab=nbias}
+C {lab_pin.sym} 2270 -1430 0 1 {name=lt58 lab=x4}
+C {lab_pin.sym} 2270 -1370 0 1 {name=lt59 lab=vss}
+C {lab_pin.sym} 2270 -1400 0 1 {name=lt60 lab=vss}
 T {four cells} 2290 -1340 0 0 0.2 0.2 {}
 C {nfet.sym} 2250 -1600 0 0 {name=N19 model=nmos_lvt l=21n nfin=16}
-C {lab_pin.sym} 2230 -1600 0 0 {name=l73 lab=band2}
-C {lab_pin.sym} 2270 -1630 0 1 {name=l74 lab=x}
-C {lab_pin.sym} 2270 -1570 0 1 {name=l75 lab=x4}
-C {lab_pin.sym} 2270 -1600 0 1 {name=l76 lab=vss}
+C {lab_pin.sym} 2230 -1600 0 0 {name=lt61 lab=band2}
+C {lab_pin.sym} 2270 -1630 0 1 {name=lt62 lab=x}
+C {lab_pin.sym} 2270 -1570 0 1 {name=lt63 lab=x4}
+C {lab_pin.sym} 2270 -1600 0 1 {name=lt64 lab=vss}
 T {four fins a cell} 2290 -1680 0 0 0.2 0.2 {}
 C {nfet.sym} 2500 -1400 0 0 {name=N20 model=nmos_lvt l=42n nfin=4}
-C {lab_pin.sym} 2480 -1400 0 0 {name=l77 lab=vctrl}
-C {lab_pin.sym} 2520 -1430 0 1 {name=l78 lab=x4}
-C {lab_pin.sym} 2520 -1370 0 1 {name=l79 lab=t4n}
-C {lab_pin.sym} 2520 -1400 0 1 {name=l80 lab=vss}
+C {lab_pin.sym} 2480 -1400 0 0 {name=lt65 lab=vctrl}
+C {lab_pin.sym} 2520 -1430 0 1 {name=lt66 lab=x4}
+C {lab_pin.sym} 2520 -1370 0 1 {name=lt67 lab=t4n}
+C {lab_pin.sym} 2520 -1400 0 1 {name=lt68 lab=vss}
 T {one fin a cell} 2540 -1340 0 0 0.2 0.2 {}
-C {nfet.sym} 2500 -1200 0 0 {name=N21 model=nmos_lvt l=42n nfin=4}
-T {second of the stack} 2540 -1160 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2480 -1200 0 0 {name=l81 lab=vctrl}
-C {lab_pin.sym} 2520 -1230 0 1 {name=l82 lab=t4n}
-C {lab_pin.sym} 2520 -1170 0 1 {name=l83 lab=vss}
-C {lab_pin.sym} 2520 -1200 0 1 {name=l84 lab=vss}
+C {res.sym} 2520 -1200 0 0 {name=R7 value=\{33.8k*res_scale\} m=1}
+C {lab_pin.sym} 2520 -1230 0 0 {name=lt69 lab=t4n}
+C {lab_pin.sym} 2520 -1170 0 0 {name=lt70 lab=vss}
+T {a quarter of 135k for four cells} 2540 -1160 0 0 0.2 0.2 {}
 C {pfet.sym} 2750 -1400 0 0 {name=N22 model=pmos_lvt l=42n nfin=4}
-T {one fin a cell, pmos side} 2790 -1360 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2730 -1400 0 0 {name=l85 lab=vctrl}
-C {lab_pin.sym} 2770 -1430 0 1 {name=l86 lab=t4p}
-C {lab_pin.sym} 2770 -1370 0 1 {name=l87 lab=x4}
-C {lab_pin.sym} 2770 -1400 0 1 {name=l88 lab=vdd}
-C {pfet.sym} 2750 -1600 0 0 {name=N23 model=pmos_lvt l=42n nfin=4}
-T {second of the stack} 2790 -1560 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2730 -1600 0 0 {name=l89 lab=vctrl}
-C {lab_pin.sym} 2770 -1630 0 1 {name=l90 lab=vdd}
-C {lab_pin.sym} 2770 -1570 0 1 {name=l91 lab=t4p}
-C {lab_pin.sym} 2770 -1600 0 1 {name=l92 lab=vdd}
+C {lab_pin.sym} 2730 -1400 0 0 {name=lt71 lab=vctrl}
+C {lab_pin.sym} 2770 -1430 0 1 {name=lt72 lab=t4p}
+C {lab_pin.sym} 2770 -1370 0 1 {name=lt73 lab=x4}
+C {lab_pin.sym} 2770 -1400 0 1 {name=lt74 lab=vdd}
+T {pmos half, one fin a cell} 2790 -1360 0 0 0.2 0.2 {}
+C {res.sym} 2770 -1600 0 0 {name=R8 value=\{33.8k*res_scale\} m=1}
+C {lab_pin.sym} 2770 -1630 0 0 {name=lt75 lab=vdd}
+C {lab_pin.sym} 2770 -1570 0 0 {name=lt76 lab=t4p}
+T {as the nmos side} 2790 -1560 0 0 0.2 0.2 {}
 C {pfet.sym} 0 -900 0 0 {name=N24 model=pmos_lvt l=42n nfin=88}
 C {lab_pin.sym} -20 -900 0 0 {name=l93 lab=x}
 C {lab_pin.sym} 20 -930 0 1 {name=l94 lab=vdd}

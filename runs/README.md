@@ -10,6 +10,8 @@ Text outputs of the runs that the datasheet and the README quote. Each file is w
 | `bias-mismatch-CORNER.txt` | `python3 tools/spice.py circuits/bias/mismatch.sp --corner CORNER` (tt, ss, ff), standard output |
 | `bias-mismatch-first-cut-tt.txt` | the figure lines of `circuits/bias/mismatch.sp` at tt run on the first cut of the bias block (schematic of commit ef845c9, device list `n1` to `n36`) |
 | `ring-own-bias-CORNER.txt` | `python3 tools/spice.py circuits/ring/own_bias.sp --corner CORNER` (tt, ss, ff), standard output |
+| `blocks-ss/BLOCK.txt`, `blocks-ff/BLOCK.txt` for the ring and the auxiliary delay | the same at ss and ff |
+| `blocks-CORNER/ring_bias.txt` | `python3 tools/spice.py circuits/ring/bench_bias.sp --corner CORNER` (standard output at tt and ss, the failing lines of the log at ff) |
 | `ring-drift-tt/NAME.txt` | the case lines of `python3 tools/spice.py circuits/ring/NAME.sp --corner tt` |
 | `loop_frac-tt.txt`, `loop_frac-ss.txt` | `python3 benches/loop_frac.py --corner tt` (and `ss`), standard output |
 | `signoff-ci.txt` | the CPU of each `loop_frac` and `vcdl_range` run and the wall time of one `.ci/run` on a clean clone, and the CPU of the pump offset bench |
