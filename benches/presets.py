@@ -17,12 +17,11 @@ class Preset:
     vga_code: int = 8
 
 
-# band and gain from the ring bench (make bench-ring CORNER=...); at tt the control
-# voltage is raised from the bench's 0.303 V by the 1.8% the ring ran slow in the
-# loop's power-up probe with the bias block in place of the bench's ideal bias
+# band and code from the ring bench on the bias block's own nbias
+# (circuits/ring/bench_bias.sp); the fit run finds the lock voltage itself
 PRESETS = {
-    ("tt", "17p25"): Preset(band=5, vctrl=0.340, pump_code=28),
-    ("ss", "17p25"): Preset(band=6, vctrl=0.313, pump_code=55),
+    ("tt", "17p25"): Preset(band=5, vctrl=0.315, pump_code=28),
+    ("ss", "17p25"): Preset(band=4, vctrl=0.400, pump_code=61),
     ("ff", "17p25"): Preset(band=6, vctrl=0.333, pump_code=18),
 }
 

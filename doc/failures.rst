@@ -337,10 +337,10 @@ Open problems
 * Forcing vctrl through the bias block's calibration ladder takes 4 to 7 us
   and cannot hold against the pump; the sequencer must idle the pump while a
   force code is applied.
-* The bias block's nbias moves the ring by +15.5% at 125 C, more than the
-  control window's reserve, and its operating point fails at -40 C in the
-  ring's drift deck. At ss, the loop's band and control voltage give 4.32 GHz
-  on the bias block's nbias against 4.16 GHz on the ideal one (+3.7%).
+* On the bias block's nbias the ring at its lock point moves +15.1% at
+  125 C and -15.4% at -40 C, against +1.2% and -0.4% on an ideal nbias, far
+  more than the control window's reserve. The constant-gm current itself
+  drifts with temperature.
 * The auxiliary delay draws 7.2 mW against 6 mW.
 * Copies of the bias block's ports are not within 2% one sigma. Over 30 seeds
   at tt, with the copies seeded too, the ring's base current spreads 8.8%,
