@@ -309,8 +309,8 @@ at 0.40 V.
 The figures are recorded in ``runs/blocks-tt/``, ``blocks-ss/`` and
 ``blocks-ff/`` (``ring.txt``, ``auxdelay.txt``). On the bias block's own nbias
 (``circuits/ring/bench_bias.sp``, ``ring_bias.txt``) the pump codes are 26 to
-29 at tt and 51 to 63 at ss, and at ff that bench's operating point fails in
-the bias block. The auxiliary delay's offset from a ring stage at ss and ff is
+28 at tt and 47 to 65 at ss before the clamp at 63, with 33.3% of least
+overlap at ss, and at ff that bench's operating point fails. The auxiliary delay's offset from a ring stage at ss and ff is
 the same as before the tuning change.
 
 Corners and margins
