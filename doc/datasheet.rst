@@ -27,9 +27,9 @@ No noise figure is given from a transient; ngspice's devices are silent
 there. The Python loop model (``model/``) runs the loop edge by edge from a
 parameter file, but no bench fits it to the block benches at each corner yet,
 so bandwidth, phase margin, jitter, relock and the cancellation gain have no
-signed figure. With values read from the typical block-bench records
-(``tests/cases/model_tt.toml``) it gives 4.90 MHz and 60.8 degrees at
-code 15.
+signed figure. With values read from the typical block-bench records of the
+ring before its tuning was degenerated (``tests/cases/model_tt.toml``) it
+gives 4.90 MHz and 60.8 degrees at code 15.
 
 Closed loop
 -----------
@@ -55,47 +55,47 @@ end of the fit run and allowed for. Lock needs both runs to pass.
      - ss
      - tt, wire loads doubled
    * - ring at the preset vctrl (fit run)
-     - 4.348 GHz at 0.370 V
-     - 4.413 GHz at 0.290 V
-     - 4.342 GHz at 0.370 V
+     - 4.332 GHz at 0.315 V
+     - 4.313 GHz at 0.400 V
+     - 4.327 GHz at 0.315 V
    * - ring gain (fit run)
-     - 4.10 GHz/V
-     - 1.48 GHz/V
-     - 4.10 GHz/V
+     - 2.10 GHz/V
+     - 0.86 GHz/V
+     - 2.09 GHz/V
    * - trimmed pump code
-     - 14
-     - 40
-     - 14
+     - 28
+     - 63 (68 before the clamp)
+     - 28
    * - reference pin behind its source (fit run)
      - 21.6 ps
      - 23.7 ps
      - 21.6 ps
    * - settling run, worst 16-cycle mean error of the last 32 cycles
-     - -2.0 ps
-     - -7.8 ps
-     - -1.6 ps
+     - -2.6 ps
+     - +4.8 ps
+     - -1.9 ps
    * - step run, edges paired / divider periods equal to the modulus sent
      - 10 of 10 / 9 of 9
      - 10 of 10 / 9 of 9
      - 10 of 10 / 9 of 9
    * - step run, mean error and change of the filter's held voltage
-     - +32.6 ps, +0.181 mV
-     - +15.6 ps, +0.190 mV
-     - +32.8 ps, +0.182 mV
+     - +48.7 ps, +0.506 mV
+     - +50.1 ps, +0.668 mV
+     - +49.5 ps, +0.514 mV
    * - locked (both runs pass)
      - yes
      - yes
      - yes
    * - CPU (fit, settling, step)
-     - 2.2, 15.1, 14.4 min
-     - 2.4, 16.3, 12.7 min
-     - 2.4, 15.6, 13.6 min
+     - 2.6, 23.5, 18.4 min
+     - 2.6, 22.2, 17.1 min
+     - 3.0, 22.4, 18.9 min
 
 All figures come from the two-run loop, recorded in ``runs/loop_frac-tt.txt``,
 ``loop_frac-ss.txt`` and ``loop_frac-tt-wire2.txt``. At ff the fit run's
 operating point fails (``runs/loop_frac-ff.txt``), so there is no figure.
-These runs were made before the ring's tuning was degenerated (see Ring
-over corners), with the earlier ring's gain, and have not been repeated since.
+The runs were made with three to eight other single-thread runs on the
+machine, which slows each one.
 
 With the modulator's pattern the phase error at the PFD swings by about
 +-350 ps from cycle to cycle, so the pump works across a wide range of
@@ -104,9 +104,11 @@ code 14 and 131 uA for code 32, and at zero error it delivers -0.005 and
 -0.23 fC a cycle (PFD and pump charge bench ``circuits/cp/offset.sp``,
 ``runs/cp-offset-tt.txt``). At ss and ff the same charge is -0.02 and
 -0.32 fC, and +0.09 and -0.29 fC (``runs/cp-offset-ss.txt``,
-``cp-offset-ff.txt``), worth less than 3 ps of static phase offset. The
-typical settling run's 16-cycle mean error is -12.6 ps over cycles 8 to 23
-and -2.0 ps over the last 32 cycles, a slow tail set by the filter's zero. The phase error and vctrl of the
+``cp-offset-ff.txt``), worth less than 3 ps of static phase offset. These
+charge runs were made on the bias block before it was resized and are not
+repeated yet. The typical settling run's 16-cycle mean error is -12.4 ps over
+cycles 8 to 23 and -2.6 ps over the last 32 cycles, a slow tail set by the
+filter's zero. The phase error and vctrl of the
 typical runs are plotted in ``doc/plots/lock_transient_tt.png`` and the
 ring's tuning curves in ``doc/plots/ring_tuning_tt.png``, both written by
 ``tools/plots.py``.

@@ -324,10 +324,11 @@ Open problems
 -------------
 
 * The ring's gain and pump codes meet their targets with an ideal nbias.
-  On the bias block's own nbias (``circuits/ring/bench_bias.sp``) they also
-  hold at tt and ss, but the 4.4 GHz channel at ss needs code 63, the top of
-  the range. At ff that bench's operating point fails in the bias block, so
-  the ring has no figure there on the bias block.
+  On the resized bias block's own nbias (``circuits/ring/bench_bias.sp``)
+  the codes are 26 to 28 at tt and 47 to 65 at ss, so the 4.4 GHz channel at
+  ss needs more than code 63; the loop at ss trims to 68 and is clamped at 63.
+  At ff that bench's operating point fails, so the ring has no figure there
+  on the bias block.
 * The cancellation path's own noise is estimated at about 5 ps rms (1 to
   100 MHz) at typical against a budget of 1.0 ps. The discriminator's
   output per unit frequency error is small, so the thermal noise of the
