@@ -176,9 +176,8 @@ run that shows it, where the part exists.
 Review of the first loop
 ------------------------
 
-Only the findings that the two-run form of ``loop_frac`` acts on are taken
-into this table so far. Findings 12 to 21 and 24 stand in ``signoff/pending``
-under their blocks' entries.
+Findings 13 to 16, 20, 21 and 24 are not acted on yet and stand in
+``signoff/pending`` under their blocks' entries.
 
 .. list-table::
    :header-rows: 1
@@ -189,6 +188,47 @@ under their blocks' entries.
      - Severity
      - Disposition
      - Covered by
+   * - 12
+     - The bias reference's noise reached the ring unfiltered, about 10 ps
+       rms above the loop bandwidth (hand arithmetic).
+     - fatal
+     - In part. ``nbias`` and ``idl_ref`` each pass a 200 kohm, 8 pF
+       low-pass (99 kHz at tt, 69 kHz at ss, 155 kHz at ff). Their noise is
+       not yet a source of the jitter estimate, which is not built.
+     - Bias bench ``circuits/bias/bench.sp`` (``.ac`` of each port). Row
+       ``jitter`` (pending).
+   * - 17
+     - The ring's gain spread from 1.5 to 7.2 GHz/V, so the trimmed pump
+       code fell to about 8 at ff.
+     - serious
+     - In part. Each band cell carries its own tuning pair with a source
+       resistor, so the gain follows 1/R. On an ideal nbias the gain at the
+       lock points of 3.6 to 4.4 GHz is 1.02 to 3.25 GHz/V and the codes 17
+       to 58 at tt, ss and ff. On the bias block's nbias the ss codes reach
+       65 before the clamp, from the bias block's temperature drift.
+     - Ring bench at tt, ss, ff (``runs/blocks-*/ring.txt``), ``loop_frac``
+       fit runs. Entries ``ring_gain_spread``, ``bias_temperature``.
+   * - 18
+     - At ss the pump's up and down differed by 31.5% at code 1, 4.1% at
+       code 63 near 0.5 V and 13.5% in boost; the bench covered code 32
+       alone.
+     - serious
+     - In part. The bench prints its worst over codes 1, 8, 32, 63 and boost.
+       Switches split by code bit and a boost pair of their own give 8.7% at
+       code 1 (125 C), 5.0% at code 63 and 4.7% in boost at ss, and within
+       1.1% at tt and ff.
+     - Pump bench ``circuits/cp/bench.sp`` (``mismatch_worst_pct``). Entry
+       ``pump_slow_corner``.
+   * - 19
+     - Current references were copied by 4-fin mirrors, some 29% sigma of
+       current error a device (hand arithmetic).
+     - serious
+     - In part. The bias block's mirrors are resized and degenerated. Over
+       30 seeds at tt its own share of each copy is 4.4 to 8.4% sigma, and
+       the copies in ring, pump, delay stage and VGA add theirs, 8.8 to
+       18.8% in all.
+     - ``circuits/bias/mismatch.sp`` (30 fixed seeds). Entry
+       ``bias_copy_mismatch``.
    * - 22
      - The loop deck started from power-up with the auxiliary stage's control
        node and the integrator's nodes at zero, so it ran another circuit.
