@@ -99,14 +99,14 @@ machine, which slows each one.
 
 With the modulator's pattern the phase error at the PFD swings by about
 +-350 ps from cycle to cycle, so the pump works across a wide range of
-error. Its charge is straight in the error from -300 to +300 ps, at 58 uA for
-code 14 and 131 uA for code 32, and at zero error it delivers -0.005 and
+error. Its charge is straight in the error from -300 to +300 ps, at 56 uA for
+code 14 and 127 uA for code 32, and at zero error it delivers +0.001 and
 -0.23 fC a cycle (PFD and pump charge bench ``circuits/cp/offset.sp``,
 ``runs/cp-offset-tt.txt``). At ss and ff the same charge is -0.02 and
 -0.32 fC, and +0.09 and -0.29 fC (``runs/cp-offset-ss.txt``,
-``cp-offset-ff.txt``), worth less than 3 ps of static phase offset. These
-charge runs were made on the bias block before it was resized and are not
-repeated yet. The typical settling run's 16-cycle mean error is -12.4 ps over
+``cp-offset-ff.txt``), worth less than 3 ps of static phase offset. The ss
+and ff charge runs were made on the bias block before it was resized and are
+not repeated yet. The typical settling run's 16-cycle mean error is -12.4 ps over
 cycles 8 to 23 and -2.6 ps over the last 32 cycles, a slow tail set by the
 filter's zero. The phase error and vctrl of the
 typical runs are plotted in ``doc/plots/lock_transient_tt.png`` and the
@@ -168,10 +168,11 @@ All from block benches on the schematic, typical corner (0.70 V, 25 C).
      - 1.07% (ss 8.7%, ff 0.84%)
    * - cp
      - net charge a cycle at zero phase error, codes 14 and 32
-     - -0.005 and -0.23 fC (``circuits/cp/offset.sp``)
+     - +0.001 and -0.23 fC (``circuits/cp/offset.sp``, on the bias block's
+       icp_ref)
    * - cp
      - charge a cycle against phase error, -300 to +300 ps, codes 14 and 32
-     - 58 and 131 uA, straight (``circuits/cp/offset.sp``)
+     - 56 and 127 uA, straight (``circuits/cp/offset.sp``)
    * - bias
      - nbias, pbias, icp_ref, idl_ref currents
      - 10.1, 10.5, 4.01, 9.99 uA

@@ -225,7 +225,8 @@ Pump static offset
    charge; the boost sources on their own 128-fin pair, gated by ``boost``.
    The charge at zero error is now -0.005 fC at code 14 and -0.23 fC at
    code 32 at tt, the gain 58 and 131 uA, straight from -300 to +300 ps
-   (``runs/cp-offset-tt.txt``).
+   (with the resized bias block +0.001 and -0.23 fC, 56 and 127 uA;
+   ``runs/cp-offset-tt.txt``).
 
 Bias
 ----

@@ -19,7 +19,7 @@ A fractional-N charge-pump PLL for a chiplet PHY's forwarded clock, at transisto
 | Settling run, worst 16-cycle mean error of the last 32 cycles | under 20 ps | +4.8 ps (ss); -2.6 ps (tt), -1.9 ps (tt, doubled wires) | `loop_frac`, settling run (PFD, pump, hold, filter and bias on transistors, ring and divider fitted) |
 | Step run on transistors, edges paired and divider periods equal to the modulus sent | every cycle | 10 of 10 and 9 of 9 at tt, ss and tt with doubled wires | `loop_frac`, step run (whole synthesiser) |
 | Step run, filter charge against the mean phase error | right sign | right at ss (+0.668 mV for +50.1 ps), tt (+0.506 mV for +48.7 ps) and tt with doubled wires (+0.514 mV for +49.5 ps) | `loop_frac`, step run |
-| PFD and pump charge a cycle at zero phase error, codes 14 and 32 | (a static offset of the loop) | -0.005 and -0.23 fC at tt, +0.09 and -0.29 fC at ff, -0.02 and -0.32 fC at ss | `circuits/cp/offset.sp`, block bench on the schematic, run before the bias block was resized; `runs/cp-offset-*.txt` |
+| PFD and pump charge a cycle at zero phase error, codes 14 and 32 | (a static offset of the loop) | +0.001 and -0.23 fC at tt; +0.09 and -0.29 fC at ff, -0.02 and -0.32 fC at ss (run before the bias block was resized) | `circuits/cp/offset.sp`, block bench on the schematic; `runs/cp-offset-*.txt` |
 | CPU of `loop_frac` a corner (fit, settling, step) | 240 min for the whole sign-off | 44.4 min at tt (2.6, 23.5, 18.4), 41.8 at ss, 44.3 at tt with doubled wires, with other runs sharing the machine | `runs/loop_frac-*.txt` |
 | Loop bandwidth and phase margin, typical parameters | 3.5 to 6.5 MHz, at least 50 degrees | 4.90 MHz, 60.8 degrees at code 15 (not yet fitted by a bench at each corner) | model, `python3 -m model tests/cases/model_tt.toml` (values read from the typical block-bench records of the ring before its tuning was degenerated) |
 | Band range, band 0 at 0.2 V to band 7 at 0.5 V | 3.6 to 4.4 GHz covered | 3.04 to 5.06 GHz at tt, 3.25 to 4.59 at ss, 2.62 to 5.02 at ff | ring bench (ideal nbias), block bench; `runs/blocks-*/ring.txt` |
