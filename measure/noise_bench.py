@@ -38,10 +38,12 @@ WARM_CYCLES = 11
 POINTS = 32
 # a group of 32 kicks a node, one every cycle and 1/32 of a cycle later each time
 GROUPS = [("p1", 2e-15), ("vt1", 2e-15), ("vb1", 2e-15)]
-# kicks on the rails couple into the mirror gates, which settle over some 5 cycles; evenly
-# spaced kicks share that tail alike, and a gap ends each group
-GAP_CYCLES = 4
-# eight kicks of twice the charge on the p1 lobe, against the sum of the same eight
+# a kick's tail through the rails and the mirror gates lasts some 5 cycles (35% of the step at
+# ff), so each kick is measured one cycle on and takes its predecessors' tails in place of its
+# own; four lead-in kicks give the first counted kicks predecessors too
+LEAD_IN = 4
+GAP_CYCLES = 2
+# twice the charge on the p1 lobe, with its own lead-in, against the sensitivity at the same phases
 LINEARITY = ("p1", 4e-15, range(2, 10))
 MIRRORS = [("x", 2e-16), ("ng", 2e-16)]
 MIRROR_CYCLES = 6
@@ -111,18 +113,22 @@ def params(values, control=None):
 # ring
 
 def schedule():
-    """Kicks as (cycle, phase, node, charge), and the run's length in cycles."""
+    """Kicks as (cycle, phase, node, charge, counted, span), and the run's length in cycles."""
     kicks, cycle = [], WARM_CYCLES
+
+    def group(name, charge, indices):
+        nonlocal cycle
+        indices = list(indices)
+        lead = [(indices[0] - LEAD_IN + step) % POINTS for step in range(LEAD_IN)]
+        for count, index in enumerate(lead + indices):
+            kicks.append((cycle + count, index / POINTS, name, charge, count >= LEAD_IN, 1 + 1 / POINTS))
+        cycle += LEAD_IN + len(indices) + GAP_CYCLES
+
     for name, charge in GROUPS:
-        for index in range(POINTS):
-            kicks.append((cycle + index, index / POINTS, name, charge))
-        cycle += POINTS + GAP_CYCLES
-    name, charge, indices = LINEARITY
-    for count, index in enumerate(indices):
-        kicks.append((cycle + count, index / POINTS, name, charge))
-    cycle += len(indices) + GAP_CYCLES
+        group(name, charge, range(POINTS))
+    group(*LINEARITY)
     for name, charge in MIRRORS:
-        kicks.append((cycle, 0.25, name, charge))
+        kicks.append((cycle, 0.25, name, charge, True, MIRROR_CYCLES))
         cycle += MIRROR_CYCLES
     return kicks, cycle + 1
 
@@ -130,7 +136,7 @@ def schedule():
 def kick_sources(kicks, rising):
     """Triangular current pulses of 2 ps base, one source per node, and the kick times."""
     times, pulses = [], {}
-    for cycle, phase, name, charge in kicks:
+    for cycle, phase, name, charge, *_ in kicks:
         start, stop = rising[cycle], rising[cycle + 1]
         time = start + phase * (stop - start)
         times.append(time)
@@ -198,18 +204,22 @@ def ring(bench, preset, nbias):
     edges_reference = noise_sources.crossings(time, differential(reference, 0))
     edges_kicked = noise_sources.crossings(kicked["time"], differential(kicked, 0))
     count = min(edges_reference.size, edges_kicked.size)
-    steps = noise_sources.phase_steps(edges_reference[:count], edges_kicked[:count], times, period, WINDOW)
-    phases = noise_sources.kick_phase(times, rising, period)
+    spans = [kick[5] for kick in kicks]
+    steps = noise_sources.phase_steps(edges_reference[:count], edges_kicked[:count], times, period, WINDOW, spans)
+    # the kicked ring drifts from the reference by up to 5% of a cycle at ff, so each kick's phase
+    # is read on the kicked run's own edges
+    phases = noise_sources.kick_phase(times, noise_sources.rising(kicked["time"], differential(kicked, 0)), period)
 
     result = {"period": period, "vctrl": base["vctrl"], "nbias": nbias}
     sensitivity = {}
     for name, charge in GROUPS:
-        chosen = [index for index, kick in enumerate(kicks) if kick[2] == name and kick[3] == charge]
+        chosen = [index for index, kick in enumerate(kicks) if kick[2:5] == (name, charge, True)]
         sensitivity[name] = (phases[chosen], noise_sources.sensitivity(steps[chosen], charge, period))
-    name, charge, indices = LINEARITY
-    doubled = [index for index, kick in enumerate(kicks) if kick[2] == name and kick[3] == charge]
-    single = [index for index, kick in enumerate(kicks) if kick[2] == name and kick[3] == GROUPS[0][1]]
-    result["linearity"] = float(np.sum(steps[doubled]) / np.sum(steps[[single[index] for index in indices]]))
+    name, charge, _ = LINEARITY
+    doubled = [index for index, kick in enumerate(kicks) if kick[2:5] == (name, charge, True)]
+    single_phases, single = sensitivity[name]
+    expected = noise_sources.periodic(single_phases, single, phases[doubled])
+    result["linearity"] = float(np.sum(noise_sources.sensitivity(steps[doubled], charge, period)) / np.sum(expected))
     mirrors = {}
     for name, charge in MIRRORS:
         index = [i for i, kick in enumerate(kicks) if kick[2] == name][0]
@@ -393,7 +403,7 @@ def ring_figures(result):
     figures["isf_p1_dc_rad_per_fc"] = float(np.mean(sensitivity["p1"][1])) * 1e-15
     for name in ("x", "ng"):
         figures[f"isf_{name}_rad_per_fc"] = result["mirrors"][name] * 1e-15
-    figures["kick_doubled_ratio"] = result["linearity"]
+    figures["kick_doubled_per_charge_ratio"] = result["linearity"]
     for frequency in NOISE_FREQUENCIES:
         megahertz = int(round(frequency / 1e6))
         figures[f"bias_dbc_{megahertz}mhz"] = noise_sources.white_dbc(spectra[frequency]["bias"], frequency)

@@ -46,14 +46,16 @@ def period(edges):
     return float(np.polyfit(np.arange(edges.size), edges, 1)[0])
 
 
-def phase_steps(reference, kicked, kicks, period, window=0.75):
+def phase_steps(reference, kicked, kicks, period, window=0.75, spans=None):
     """Timing step (s, later positive) that each kick leaves on the edge train.
 
     reference and kicked are the edge times of the unkicked and the kicked runs,
     kicks the kick times in rising order. A kick's step is the mean displacement
     over the edges in the window of periods before the next kick (or the run's
-    last edge) less the same before the kick itself, so the steps add up to the
-    whole displacement even where one kick's tail runs into the next.
+    last edge) less the same before the kick itself. Where spans (periods) are
+    given, the later window ends that long after the kick if the next kick
+    comes later, so the last kick of an evenly spaced group takes no more of
+    the group's tails than the others do.
     """
     reference = np.asarray(reference, float)
     kicked = np.asarray(kicked, float)
@@ -72,9 +74,13 @@ def phase_steps(reference, kicked, kicks, period, window=0.75):
             raise NoiseError(f"no edge in the window before {stop * 1e9:.4f} ns")
         return float(np.mean(displacement[chosen]))
 
-    marks = np.append(kicks, reference[-1] + 1e-15)
-    levels = [settled(mark) for mark in marks]
-    return np.diff(levels)
+    ends = np.append(kicks[1:], reference[-1] + 1e-15)
+    if spans is not None:
+        spans = np.asarray(spans, float)
+        if spans.shape != kicks.shape or np.any(spans <= window):
+            raise NoiseError("each kick needs a span longer than the window")
+        ends = np.minimum(ends, kicks + spans * period)
+    return np.array([settled(end) - settled(kick) for kick, end in zip(kicks, ends)])
 
 
 def kick_phase(kicks, reference_rising, period):

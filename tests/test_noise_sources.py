@@ -43,6 +43,24 @@ def test_edge_train_recovers_the_sensitivity_and_its_sign():
     assert kick_phase(kicks, reference[::2], PERIOD) == pytest.approx(phases, abs=1e-9)
 
 
+def test_evenly_spaced_kicks_with_long_tails_read_their_whole_step():
+    # each kick leaves 35% of its step on a tail of 1.5 periods; four lead-in kicks come first
+    count, lead, step = 60, 4, 300e-15
+    reference = np.arange(2 * count) * PERIOD / 2
+    kicks = (6 + np.arange(lead + 8) * (1 + 1 / 32) + 0.1) * PERIOD
+    kicked = reference.copy()
+    for kick in kicks:
+        after = reference > kick
+        kicked[after] += step * (1 - 0.35 * np.exp(-(reference[after] - kick) / (1.5 * PERIOD)))
+    spans = np.full(kicks.size, 1 + 1 / 32)
+    measured = phase_steps(reference, kicked, kicks, PERIOD, 0.6, spans)
+    assert measured[lead:] == pytest.approx(np.full(8, step), rel=0.02)
+    # the first kick has no predecessors and reads short by its own tail
+    assert measured[0] < 0.85 * step
+    with pytest.raises(NoiseError):
+        phase_steps(reference, kicked, kicks, PERIOD, 0.6, spans[:-1])
+
+
 def test_crossings_of_a_sine():
     time = np.linspace(0, 2 * PERIOD, 4001)
     signal = np.sin(2 * math.pi * time / PERIOD + 0.3)
