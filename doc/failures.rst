@@ -82,6 +82,32 @@ Bench scripting slips
    from inside that folder, so the loop bench and the run tool
    ``tools/spice.py`` now resolve it.
 
+Noise bench scripting slips
+   The first source run of the ring's noise bench put the ring at -51 dBc/Hz
+   at 1 MHz, some 30 dB too high, from two slips in its ``.control`` loop. In
+   ``alter vhold_$name dc = hold_$name[point]`` ngspice took ``$name[...]`` as
+   an index into the variable's word list, so ``alter`` got the whole vector,
+   and ``compose ... values`` again read a list with negative entries as
+   subtractions (see Bench scripting slips). Each vector is now copied to a
+   plain name before it is indexed, and every value is bracketed. ``.noise``
+   also keeps each device's contribution only when it is given a count of
+   points per summary, and without one the plot held the total alone.
+
+Kick tails in the impulse sensitivity
+   A charge kick on a tap or a rail reaches the mirror gates and leaves a tail
+   of some five cycles, about 35% of the step at ff. With kicks one and two
+   cycles apart in turn, the tails were shared unevenly and the sensitivity
+   alternated by about 10% of its peak from one kick to the next. The kicks
+   were also placed on the unkicked run's edges, and by the last group at ff
+   the kicked ring had drifted 5% of a cycle from them, so the doubled kick
+   read 0.5 to 0.7 of twice the single one. Kicks now come evenly, one cycle
+   and 1/32 apart after four lead-in kicks. Each is measured one cycle on, so
+   it takes its predecessors' tails in place of its own, and its phase is read
+   on the kicked run's own edges. Per unit charge the doubled kick now reads
+   0.90, 0.97 and 0.91 of the single one (tt, ss, ff), while two kicks eight
+   cycles apart at ff, run outside the bench, read 1.09. A tap's sensitivity
+   is therefore known to about 10%.
+
 Step run without its reference delay
    At ss the step run's mean error came out at -3.9 ps, too small to show the
    correction's sign, although the first eight errors were placed to average
@@ -169,6 +195,23 @@ PMOS pin order in xschem
    exchanged. In the ``pfet.sym`` symbol the source is the upper pin, the
    reverse of ``nfet.sym``. The netlist was checked before the first run.
 
+Mirror noise (open)
+   The replica mirror that sets every stage's rail currents (the diode, the
+   nbias copy and the band cells on ``x``, the NMOS mirror on ``ng``) makes
+   93% of the ring's white frequency noise at tt. A charge on ``x`` moves the
+   phase by about 0.10 rad/fC against 0.002 rad/fC rms on a tap,
+   because the mirror copies it some 80 times into the four stages' rails and
+   holds it for about 0.4 ns. The mirror moves every stage alike, as vctrl
+   does, so the path sees it and can cancel it as it cancels the pump's noise,
+   whereas the jitter budget's ring term is the noise that each stage makes on
+   its own. The ring's L(f) at 1 MHz is -80.6 dBc/Hz in all and -92.4 dBc/Hz
+   for the stages alone at tt, -84.5 and -93.3 at ss, and -78.6 and -88.2 at
+   ff (noise runs). Counted as not cancelled, the whole ring gives 3.9, 2.5
+   and 4.9 ps rms from 1 to 100 MHz (tt, ss, ff) through the model's budget
+   on a typical loop (128 uA, 1.7 GHz/V, N = 17.25 and the filter block's
+   values), and the stages alone 1.0, 0.9 and 1.6 ps against the budget's
+   1.8 ps.
+
 Divider
 -------
 
@@ -244,6 +287,17 @@ Reference noise at the ring and the delay stage
    so the loop's stability is unchanged. The corner is 99 kHz at tt, 69 kHz at
    ss and 155 kHz at ff, and start-up from the supply ramp to within 1% of the
    settled copies takes 10 us at tt, 14 us at ss and 7 us at ff.
+
+Noise of the nbias low-pass (open)
+   The 200 kohm of the nbias low-pass makes 57 nV/rtHz, which its own 8 pF
+   divides to 5.8 nV/rtHz at 1 MHz, and the ring moves by about 48 GHz/V of
+   nbias at its lock point, because its copies run near 17 per volt of gm/I.
+   This gives -74.5, -82.6 and -67.9 dBc/Hz at 1 MHz (tt, ss, ff), falling
+   40 dB a decade, and 3.0, 1.2 and 6.3 ps rms on the same typical loop
+   (noise runs with the model's budget) against 0.5 ps for both bias
+   references. The resistor makes 96% of it. Well above the corner the noise
+   falls as 1/(C sqrt(R)), so about ten times the capacitance, or a filter in
+   the current domain, is needed.
 
 Mirror mismatch
    Each reference was copied by 4-fin mirrors near 20 per volt of gm/I. Over
@@ -351,3 +405,8 @@ Open problems
   on each side of a mirror. About 150 mV of source degeneration on the port
   devices and on the copies in the ring, pump, delay stage and VGA brings gm/I
   to about 5 per volt and the need to about 80 fins a side.
+* The ring's replica mirror makes 93% of its white frequency noise at tt
+  (see Mirror noise). Unless the jitter estimate counts it where the path can
+  see it, the ring term alone is 3.9 to 4.9 ps.
+* The nbias low-pass's own resistor gives 1.2 to 6.3 ps rms after the loop
+  against 0.5 ps (see Noise of the nbias low-pass).

@@ -1,12 +1,6 @@
 #!/usr/bin/env python3
-"""Noise sources of the jitter estimate at one corner, from transistor runs.
-
-Ring: the impulse sensitivity of its stage-1 nodes and mirror gates from charge
-kicks against an unkicked run, then the device noise at 32 points of the cycle
-with every switching node held, weighted by those sensitivities. Bias: the bias
-block's noise through nbias and its low-pass into the same weighted sum. Pump:
-its output noise with up and down on, over the PFD's reset pulse.
-"""
+"""Noise sources of the jitter estimate at one corner, from transistor runs: the ring's own
+devices, the bias block through nbias, and the pump at its trimmed code."""
 
 import argparse
 import math
@@ -73,14 +67,12 @@ class Bench:
         if os.environ.get("SIGNOFF_HEADER"):
             self.folder = Path(os.environ["SIGNOFF_DIR"]) / "noise"
             self.environment = spice.prepare_under_signoff(self.folder)
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
         else:
             tag = "-".join(["noise", corner] + [f"{key}{value}" for key, value in overrides.items()])
             self.folder = Path(out).resolve() if out else ROOT / "build" / "runs" / tag
             if self.folder.exists():
                 shutil.rmtree(self.folder)
             self.environment = spice.prepare(self.folder, corner, overrides)
-            self.vdd = float(spice.corners()[corner]["vdd"])
         self.cpu = {}
 
     def run(self, deck, label, files):

@@ -19,3 +19,4 @@ Text outputs of the runs that the datasheet and the README quote. Each file is w
 | `loop_frac-ff.txt` | the ngspice lines of the failed fit run of bench `loop_frac` at ff in the CI run of `signoff-ci.txt` |
 | `cp-offset-CORNER.txt` | the figure lines of `python3 tools/spice.py circuits/cp/offset.sp --corner CORNER` (tt, ss, ff) |
 | `bench-cpu.txt` | the analysis time of each block bench changed in this revision (cp, bias, ring, auxiliary delay) at tt, ss and ff |
+| `noise-CORNER.txt` | `python3 measure/noise_bench.py --corner CORNER` (tt, ss, ff), standard output: the ring's, the bias block's and the pump's noise figures and the CPU of each deck on one thread |
