@@ -77,6 +77,11 @@ class Budget:
     def ring(self, frequency, spectrum):
         return np.abs(self.error(frequency)) ** 2 * spectrum
 
+    def frequency_noise(self, frequency, hz2, on=True):
+        """A frequency noise of the ring (Hz^2/Hz), through 1/s and the loop's error function."""
+        cycles = np.abs(self.error(frequency) / (2 * np.pi * np.asarray(frequency, float))) ** 2 * hz2
+        return cycles / self.carrier ** 2 * self.cancellation(frequency, on)
+
     def pump(self, frequency, current, on=True):
         """Pump noise current (A^2/Hz) into the filter impedance."""
         impedance = self.loop.impedance(2j * np.pi * np.asarray(frequency, float))

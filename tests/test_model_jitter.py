@@ -1,0 +1,73 @@
+import math
+
+import numpy as np
+import pytest
+
+from model.jitter import SourceError, estimate, log_interpolate
+from model.linear import Linear
+from model.noise import Budget, grid, integrate
+
+CARRIER = 4.3125e9
+REFERENCE = 250e6
+QUIET = {"ring_stage_dbc_1mhz": -300.0, "ring_stage_flicker_corner_hz": 0.0, "ring_mirror_hz2_per_hz": 1e-30,
+         "ring_mirror_flicker_corner_hz": 0.0, "bias_hz2_per_hz_1mhz": 1e-30, "bias_hz2_per_hz_10mhz": 1e-32,
+         "bias_hz2_per_hz_100mhz": 1e-34, "pump_noise_a2_per_hz": 1e-40, "pump_flicker_corner_hz": 0.0}
+
+
+def loop():
+    return Linear(128e-6, 1.7e9, 17.25, 1500, 100e-12, 5e-12)
+
+
+def test_log_interpolation_of_a_straight_spectrum():
+    points = [(1e6, 1e4), (1e7, 1e2), (1e8, 1.0)]
+    assert log_interpolate([3e6, 3e7, 3e8, 5e5], points) == pytest.approx([1e4 / 9, 1e2 / 9, 1 / 9, 4e4], rel=1e-9)
+    with pytest.raises(SourceError):
+        log_interpolate([1e6], [(1e6, 1.0), (1e7, -1.0)])
+
+
+def test_missing_or_garbled_source_fails():
+    for name in QUIET:
+        sources = dict(QUIET)
+        del sources[name]
+        with pytest.raises(SourceError):
+            estimate(loop(), CARRIER, REFERENCE, sources, 25, 1.0)
+    with pytest.raises(SourceError):
+        estimate(loop(), CARRIER, REFERENCE, QUIET | {"pump_noise_a2_per_hz": float("nan")}, 25, 1.0)
+
+
+def test_bias_alone_matches_its_own_integral_and_is_never_cancelled():
+    # a white frequency noise of 1e4 Hz^2/Hz, through the loop's error function
+    sources = QUIET | {"bias_hz2_per_hz_1mhz": 1e4, "bias_hz2_per_hz_10mhz": 1e4, "bias_hz2_per_hz_100mhz": 1e4}
+    result = estimate(loop(), CARRIER, REFERENCE, sources, 25, 1.0)
+    frequency = grid()
+    budget = Budget(loop(), CARRIER, REFERENCE)
+    expected = integrate(frequency, np.abs(budget.error(frequency)) ** 2 * 1e4 / (2 * np.pi * frequency) ** 2
+                         / CARRIER ** 2)
+    assert result["bias"] == pytest.approx(expected, rel=1e-6)
+    assert result["bias_off"] == pytest.approx(result["bias"], rel=1e-9)
+    # far above the loop, white FM of 1e4 Hz^2/Hz is sqrt(1e4 (1/1e6 - 1/1e8)) / (2 pi f0) of timing
+    assert result["bias"] == pytest.approx(math.sqrt(1e4 * (1e-6 - 1e-8)) / (2 * math.pi * CARRIER), rel=0.5)
+
+
+def test_terms_add_as_powers_and_cancellation_lowers_the_modulator():
+    sources = QUIET | {"ring_stage_dbc_1mhz": -92.0, "pump_noise_a2_per_hz": 3e-23}
+    result = estimate(loop(), CARRIER, REFERENCE, sources, 25, 1.0)
+    parts = [result[name] for name in ("ring_stages", "ring_mirror", "bias", "pump", "filter", "modulator")]
+    assert result["total"] == pytest.approx(math.sqrt(sum(part ** 2 for part in parts)), rel=1e-6)
+    # the path's 200 MHz pole leaves about f / 200 MHz where the modulator's noise peaks, near 100 MHz
+    assert 0.15 < result["modulator"] / result["modulator_off"] < 0.35
+    assert result["ring_stages"] == result["ring_stages_off"]
+
+
+def test_a_short_path_cancels_less():
+    full = estimate(loop(), CARRIER, REFERENCE, QUIET, 25, 1.0)
+    short = estimate(loop(), CARRIER, REFERENCE, QUIET, 25, 0.5)
+    assert short["modulator"] > 2 * full["modulator"]
+    assert full["improvement_db"] > 6
+    assert short["improvement_db"] < full["improvement_db"]
+
+
+def test_path_noise_counts_only_with_the_path_on():
+    result = estimate(loop(), CARRIER, REFERENCE, QUIET, 25, 1.0, path=1e-33)
+    assert result["path"] == pytest.approx(math.sqrt(1e-33 * 99e6), rel=1e-4)
+    assert result["path_off"] == 0.0
