@@ -1,0 +1,267 @@
+#!/usr/bin/env python3
+"""Block benches at one corner, the model's fit, and its calibration and loop figures.
+
+The ring is measured on the bias block's own nbias at every band and five
+control voltages from 0.20 to 0.50 V, and a quadratic a band is fitted. The
+logic's calibration arithmetic then runs on counts from those curves at 3.6,
+4.0 and 4.4 GHz, the pump is measured on the bias block's own icp_ref at each
+trimmed code and lock voltage, the filter's elements come from its own bench,
+and the linear loop gives bandwidth and phase margin at each channel.
+"""
+
+import argparse
+import math
+import os
+import re
+import resource
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure import lock, raw, tuning  # noqa: E402
+from model import calibration, linear, parameters  # noqa: E402
+from model.ring import Ring  # noqa: E402
+from tools import spice  # noqa: E402
+
+DECKS = ROOT / "benches" / "model"
+REFERENCE_HZ = 250e6
+CONTROL = [0.20, 0.30, 0.35, 0.40, 0.50]
+BANDS = 8
+# a quadratic leaves up to 0.2% at tt, a cubic 0.01%
+DEGREE = 3
+CHANNELS = {"3p6": 14.4, "4p0": 16.0, "4p4": 17.6}
+BANDWIDTH_LIMITS = (3.5e6, 6.5e6)
+# loop delay of the phase-margin budget, as in the model's own parameter file
+LOOP_DELAY = 0.3e-9
+
+# a fixed first period sets the first run's length; each later run is timed from the slower point before it
+FIRST_PERIOD = 420e-12
+# 50 steps a cycle at the top band; below 0 C the bias block's enable inverter stops 4 ps steps
+# with "timestep too small", so cold corners run at 3 ps
+TUNING_STEP = 4e-12
+COLD_STEP = 3e-12
+
+# start from a solve with a shunt on every node, which keeps the nodes that only leakage holds at -40 C
+SEED_SHUNT = 1e9
+# nodes that the sweep's sources set, left out of the nodeset
+DRIVEN = {"tune", "vctrl", "code2", "code1", "code0", "band2", "band1", "band0", "start", "en"}
+NODE = re.compile(r"(?m)^([a-z]\S*)\s+([-+]?\d[-+0-9.e]*)\s*$")
+
+
+class Bench:
+    def __init__(self, corner, overrides, out=None):
+        if os.environ.get("SIGNOFF_HEADER"):
+            self.folder = Path(os.environ["SIGNOFF_DIR"]) / "model"
+            self.environment = spice.prepare_under_signoff(self.folder)
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.temperature = float(os.environ["SIGNOFF_TEMP"])
+        else:
+            tag = "-".join(["model", corner] + [f"{key}{value}" for key, value in overrides.items()])
+            self.folder = Path(out).resolve() if out else ROOT / "build" / "runs" / tag
+            if self.folder.exists():
+                shutil.rmtree(self.folder)
+            self.environment = spice.prepare(self.folder, corner, overrides)
+            self.vdd = float(spice.corners()[corner]["vdd"])
+            self.temperature = float(spice.corners()[corner]["temp"])
+        self.cpu = {}
+
+    def write(self, name, text):
+        (self.folder / name).write_text(text)
+
+    def run(self, name, minutes=30, source=None):
+        deck = self.folder / f"{name}.sp"
+        shutil.copy(source or DECKS / f"{name}.sp", deck)
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        text = spice.run(deck, self.folder, self.environment, minutes)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.cpu[name] = self.cpu.get(name, 0.0) + after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+        (self.folder / f"{name}.log").write_text(text)
+        return text
+
+    def seed(self, name, sweep, driven):
+        """Solve the deck's first point with the shunt, then keep every node voltage as a nodeset."""
+        self.write("start.spice", f".option rshunt={SEED_SHUNT:g}\n")
+        self.write("sweep.spice", sweep)
+        text = self.run(name, 10)
+        if "Initial Transient Solution" not in text:
+            raise SystemExit(f"{name}: the seeding run printed no initial solution")
+        table = text.split("Initial Transient Solution", 1)[1]
+        nodes = [(node, value) for node, value in NODE.findall(table) if "#" not in node and node not in driven]
+        if not nodes:
+            raise SystemExit(f"{name}: no node voltages in the seeding run's initial solution")
+        self.write("start.spice", "".join(f".nodeset v({node})={value}\n" for node, value in nodes))
+
+
+def sweep_parameters(step, seed=0):
+    return (f".csparam first_band=0\n.csparam last_band={BANDS - 1}\n.csparam first_period={FIRST_PERIOD:g}\n"
+            f".csparam tmax={step:g}\n.csparam seed={seed}\n")
+
+
+def tuning_table(bench):
+    step = COLD_STEP if bench.temperature < 0 else TUNING_STEP
+    bench.seed("tuning", sweep_parameters(step, seed=1), DRIVEN)
+    bench.write("sweep.spice", sweep_parameters(step))
+    bench.run("tuning")
+    table = np.zeros((BANDS, len(CONTROL)))
+    for band in range(BANDS):
+        for point, vctrl in enumerate(CONTROL):
+            vectors = raw.read(bench.folder / f"tuning_b{band}_v{round(vctrl * 1000)}.raw")
+            edges = lock.rising_edges(raw.vector(vectors, "time"), raw.vector(vectors, "p0"), bench.vdd / 2)
+            try:
+                table[band, point] = tuning.settled_frequency(edges)
+            except ValueError as error:
+                raise SystemExit(f"band {band} at {vctrl} V: {error}") from None
+    return tuning.check_table(table)
+
+
+def counter(ring, ratio):
+    """Divider edges over a number of reference cycles with vctrl forced, on the fitted curves."""
+    def count(band, vctrl, cycles):
+        return math.floor(cycles * ring.frequency(band, vctrl) / (ratio * REFERENCE_HZ))
+    return count
+
+
+def bits(name, value, width=6):
+    return "".join(f".param {name}_{bit}={value >> bit & 1}\n" for bit in range(width))
+
+
+def pump_currents(bench, trims):
+    text = "".join(bits(f"code{index}", trim["code"]) + f".param vcp{index}={trim['vctrl']:.6f}\n"
+                   for index, trim in enumerate(trims))
+    bench.write("codes.spice", text)
+    log = bench.run("pump")
+    names = [f"{side}_{index}_ua" for index in range(len(trims)) for side in ("iup", "idn")]
+    values = tuning.figures(log, names)
+    return [(values[f"iup_{index}_ua"] * 1e-6, values[f"idn_{index}_ua"] * 1e-6) for index in range(len(trims))]
+
+
+def filter_elements(bench):
+    log = bench.run("lpf", source=ROOT / "circuits" / "lpf" / "bench.sp")
+    return tuning.figures(log, ["r_ohm", "c1_pf", "c2_pf", "r_gear_ohm"])
+
+
+def hold_leakage(bench, level):
+    bench.write("level.spice", f".param level={level:.6f}\n")
+    log = bench.run("hold")
+    values = tuning.figures(log, ["leakage_vcp_low_na", "leakage_vcp_high_na"])
+    return max(values.values(), key=abs)
+
+
+def parameter_file(table, ring_degree, pump, code, lpf, leakage, vdd):
+    """The model's parameter file on the channel N = 16, for the time-domain loop and later benches."""
+    rows = ",\n".join("    [" + ", ".join(f"{value / 1e9:.6f}" for value in band) + "]" for band in table)
+    half = lpf["r_ohm"] / 2
+    return (f"[channel]\nreference_mhz = {REFERENCE_HZ / 1e6}\nn_int = 16\nfrac = 0\nvdd = {vdd}\n\n"
+            f"[ring]\ndegree = {ring_degree}\nvctrl_v = {CONTROL}\nband_ghz = [\n{rows},\n]\n\n"
+            f"[pump]\ncode = {code}\nup_ua = {pump[0] * 1e6:.6f}\ndown_ua = {pump[1] * 1e6:.6f}\n\n"
+            f"[filter]\nr1_ohm = {half:.4f}\nr2_ohm = {half:.4f}\nc1_pf = {lpf['c1_pf']:.6f}\n"
+            f"c2_pf = {lpf['c2_pf']:.6f}\nswitch_ohm = {max(lpf['r_gear_ohm'] - half, 0.0):.4f}\n"
+            f"res_scale = 1.0\ncap_scale = 1.0\n\n"
+            f"[hold]\nleakage_na = {max(leakage, 0.0):.6f}\n\n"
+            f"[loop]\ndelay_ns = {LOOP_DELAY * 1e9}\nstep_ps = 10.0\nstep_cycles = 40\n")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--set", action="append", default=[], help="a corner parameter, as NAME=VALUE")
+    parser.add_argument("--out", help="run folder (default build/runs/model-CORNER)")
+    arguments = parser.parse_args()
+    overrides = dict(item.split("=", 1) for item in arguments.set)
+    bench = Bench(arguments.corner, overrides, arguments.out)
+
+    # ring tuning table and its fit
+    table = tuning_table(bench)
+    for band in range(BANDS):
+        for point, vctrl in enumerate(CONTROL):
+            print(f"f_b{band}_v{round(vctrl * 1000)}_ghz = {table[band, point] / 1e9:.5f}")
+    ring = Ring(CONTROL, table, DEGREE)
+    largest, rms = tuning.fit_residual(ring, CONTROL, table)
+    print(f"ring_fit_residual_pct = {largest:.4f}")
+    print(f"ring_fit_rms_pct = {rms:.4f}")
+
+    # row 1: band edges and overlap over the control window
+    low, high = tuning.band_edges(table)
+    overlap, pair = tuning.least_overlap(table)
+    print(f"band_low_ghz = {low / 1e9:.5f}")
+    print(f"band_high_ghz = {high / 1e9:.5f}")
+    print(f"band_overlap_pct = {overlap:.3f}")
+    print(f"band_overlap_pair = {pair}")
+
+    # calibration arithmetic on counts from the fitted curves
+    trims = []
+    for name, ratio in CHANNELS.items():
+        trim = calibration.calibrate(counter(ring, ratio), ratio, REFERENCE_HZ, bench.vdd, BANDS)
+        print(f"band_{name} = {trim.band}")
+        print(f"cal_fail_{name} = {int(trim.cal_fail)}")
+        print(f"cal_gain_{name}_ghz_per_v = {trim.gain / 1e9:.4f}")
+        print(f"cal_lock_vctrl_{name}_v = {trim.lock_voltage:.4f}")
+        if trim.cal_fail:
+            print(f"* {name}: calibration failed, so the loop stays open at this channel")
+            continue
+        vctrl = ring.lock_voltage(trim.band, ratio * REFERENCE_HZ)
+        gain = ring.gain(trim.band, vctrl)
+        # the trim before its clamp to 1 to 63, to show how far the gain lies outside the trim's reach
+        print(f"pump_code_{name} = {trim.code}")
+        print(f"pump_code_{name}_unclamped = {32 * ratio / 16 * calibration.GAIN_NOMINAL / trim.gain:.2f}")
+        print(f"lock_vctrl_{name}_v = {vctrl:.4f}")
+        print(f"gain_{name}_ghz_per_v = {gain / 1e9:.4f}")
+        trims.append({"name": name, "ratio": ratio, "code": trim.code, "vctrl": vctrl, "gain": gain})
+
+    # pump at each trimmed code and lock voltage, filter, hold
+    lpf = filter_elements(bench)
+    print(f"filter_r_ohm = {lpf['r_ohm']:.2f}")
+    print(f"filter_c1_pf = {lpf['c1_pf']:.4f}")
+    print(f"filter_c2_pf = {lpf['c2_pf']:.4f}")
+    leakage = hold_leakage(bench, trims[len(trims) // 2]["vctrl"] if trims else 0.35)
+    print(f"hold_leakage_na = {leakage:.4f}")
+    complete = len(trims) == len(CHANNELS)
+    if trims:
+        for trim, (up, down) in zip(trims, pump_currents(bench, trims)):
+            trim["up"], trim["down"] = up, down
+            print(f"pump_up_{trim['name']}_ua = {up * 1e6:.3f}")
+            print(f"pump_down_{trim['name']}_ua = {down * 1e6:.3f}")
+
+    # row 2: linear figures after the trim, at each channel
+    for trim in trims:
+        trim["bandwidth"], trim["margin"] = linear.figures(
+            trim["up"], trim["down"], trim["gain"], trim["ratio"], lpf["r_ohm"], lpf["c1_pf"] * 1e-12,
+            lpf["c2_pf"] * 1e-12, LOOP_DELAY, REFERENCE_HZ)
+        print(f"bandwidth_{trim['name']}_mhz = {trim['bandwidth'] / 1e6:.3f}")
+        print(f"phase_margin_{trim['name']}_deg = {trim['margin']:.2f}")
+    if trims:
+        bandwidths = [trim["bandwidth"] for trim in trims]
+        margins = [trim["margin"] for trim in trims]
+        worst = tuning.worst_inside(bandwidths, *BANDWIDTH_LIMITS)
+        print(f"bandwidth_least_mhz = {min(bandwidths) / 1e6:.3f}")
+        print(f"bandwidth_greatest_mhz = {max(bandwidths) / 1e6:.3f}")
+        print(f"phase_margin_least_deg = {min(margins):.2f}")
+    # the rows take the channel nearest to or farthest outside a bandwidth limit, and the least margin;
+    # a channel that fails calibration leaves both rows without a figure
+    if complete:
+        print(f"bandwidth_mhz = {bandwidths[worst] / 1e6:.3f}")
+        print(f"bandwidth_channel = {trims[worst]['name'].replace('p', '.')}")
+        print(f"phase_margin_deg = {min(margins):.2f}")
+
+    # parameter file of the integer channel for the time-domain model
+    if complete:
+        middle = trims[1]
+        path = bench.folder / "model_n16.toml"
+        path.write_text(parameter_file(table, DEGREE, (middle["up"], middle["down"]), middle["code"], lpf,
+                                       leakage, bench.vdd))
+        parameters.load(path)
+        print(f"* parameter file {path}")
+
+    for name, seconds in bench.cpu.items():
+        print(f"cpu_{name}_minutes = {seconds / 60:.3f}")
+    print(f"cpu_minutes = {sum(bench.cpu.values()) / 60:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
