@@ -139,6 +139,24 @@ Missing end-of-run line
    only on ``rusage time``, so the run tool took finished runs for aborted
    ones. Every deck ends with ``rusage time``.
 
+Ring tuning stepped in one transient
+   Stepping the control voltage and the band code within one transient, to
+   save an operating point for each point, left each frequency still rising
+   by 0.1 to 0.3% after 1 ns. The tuning current reaches the stages through
+   the mirror node that drives four 1830-fin sources, a pole of some 0.3 ns
+   that a 10 ohm source in place of 1 kohm does not move. The model bench
+   starts every point from its own operating point, skips the first six
+   rising edges and fits the frequency over the next four periods, which lie
+   within 0.02% of the settled frequency at tt and within 0.08% at ff.
+
+Ring tuning at ff
+   At ff (-40 C) the tuning deck's transient stopped with "timestep too
+   small" at the bias block's enable inverter (``xbias.enb``) on 5 of the 10
+   points of bands 4 and 5 at a 4 ps maximum step. With ``rshunt``, Gear
+   integration, ``itl4=100`` or a looser ``vntol`` it still stopped on 4 or 5
+   of them, and ``trtol=1`` passed at twice the CPU. A 3 ps maximum step
+   passed every point, so the bench uses it below 0 C and 4 ps elsewhere.
+
 Resistor values in schematics
    xschem dropped the closing brace of ``value={750*res_scale}``. The braces
    in resistor and capacitor values are escaped as ``\{...\}``.

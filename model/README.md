@@ -48,6 +48,36 @@ The command runs the calibration on counts taken from the band curves, then prin
 | `step_difference_pct` | largest difference between the two step responses, in percent of the step |
 | `cycle model_ps linear_ps` | phase error at each reference edge after the step |
 
+## Corner bench
+
+The sign-off bench `model` (`benches/model.py`) fits the model at the corner in hand from block benches that it runs itself, and no result is carried from another bench or run. Locally it runs as `python3 benches/model.py --corner tt` (or `ss`, `ff`, with `--set wire_scale=2` for doubled wire loads), and under `signoff` from the corner's header and netlists.
+
+| Deck | Measures |
+| --- | --- |
+| `benches/model/tuning.sp` | the ring with its auxiliary delay and divider buffer as load, on the bias block's own `nbias`: every band at 0.20, 0.30, 0.35, 0.40 and 0.50 V, each point from its own operating point, with the frequency fitted over rising edges 6 to 10 of `p0` |
+| `circuits/lpf/bench.sp` | R, C1, C2 and the geared R of the filter, with the corner's spread |
+| `benches/model/hold.sp` | current drawn from `vctrl` in standby at the middle channel's lock voltage, `vcp` at either rail |
+| `benches/model/pump.sp` | up and down currents on the bias block's own `icp_ref` at each channel's trimmed code, `vcp` at its lock voltage |
+
+Each band is fitted with a cubic in `vctrl`, which lies within 0.02% of every measured point (a quadratic leaves 0.2% at tt and 0.4% at ff). The calibration arithmetic then runs on counts from the fitted curves at 3.6, 4.0 and 4.4 GHz (N = 14.4, 16 and 17.6), the pump is measured at the codes it chose, and the linear loop gives bandwidth and phase margin at each channel with the loop delay of the parameter file (0.3 ns). Before the deck runs, the first point is solved with a 1 Gohm shunt on every node and its node voltages become nodesets of the run itself, because the stopped ring's rails are held only by leakage at -40 C. Below 0 C the transient's maximum step is 3 ps, elsewhere 4 ps.
+
+| Output | Meaning |
+| --- | --- |
+| `f_bB_vV_ghz` | measured frequency of band B at V millivolts |
+| `ring_fit_residual_pct`, `ring_fit_rms_pct` | largest and rms difference of the fitted curves from the measured points |
+| `band_low_ghz`, `band_high_ghz` | band 0 at 0.20 V and band 7 at 0.50 V (the least and greatest of all bands at the window's ends) |
+| `band_overlap_pct`, `band_overlap_pair` | least overlap of adjacent bands, the shared range over the narrower span, and the lower band of that pair |
+| `band_C`, `cal_fail_C`, `cal_gain_C_ghz_per_v`, `cal_lock_vctrl_C_v`, `pump_code_C` | calibration at channel C (`3p6`, `4p0`, `4p4`) |
+| `pump_code_C_unclamped` | the trim rule before rounding and its clamp to 1 to 63 |
+| `lock_vctrl_C_v`, `gain_C_ghz_per_v` | lock point on the fitted curve and the gain there |
+| `pump_up_C_ua`, `pump_down_C_ua` | measured pump currents at the trimmed code |
+| `bandwidth_C_mhz`, `phase_margin_C_deg` | linear figures at each channel |
+| `bandwidth_mhz`, `bandwidth_channel` | the channel's bandwidth nearest a limit of 3.5 to 6.5 MHz, or farthest outside it |
+| `bandwidth_least_mhz`, `bandwidth_greatest_mhz`, `phase_margin_deg` | spread over the channels and the least phase margin |
+| `cpu_DECK_minutes`, `cpu_minutes` | CPU of each deck and of the whole bench |
+
+A channel with `cal_fail` gets no pump code or loop figures, and then `bandwidth_mhz` and `phase_margin_deg` are not printed, so their rows fail. Any failed simulation, a point with too few edges, or a missing or garbled figure in a deck's log stops the bench with a non-zero exit. The bench also writes `model_n16.toml`, the parameter file of the integer channel, into its run folder.
+
 ## Parameter file
 
 Every key is required unless marked optional. A missing or garbled value raises `ParameterError`.
