@@ -41,10 +41,11 @@ LOOP_DELAY = 0.3e-9
 
 # a fixed first period sets the first run's length; each later run is timed from the slower point before it
 FIRST_PERIOD = 420e-12
-# 50 steps a cycle at the top band; below 0 C the bias block's enable inverter stops 4 ps steps
-# with "timestep too small", so cold corners run at 3 ps
+# 50 steps a cycle at the top band; now and then the bias block's enable inverter stops a transient
+# with "timestep too small" at any step tried, and a rerun of that point at a finer step passes
 TUNING_STEP = 4e-12
-COLD_STEP = 3e-12
+RETRY_STEP = 2.5e-12
+MAX_RETRIES = 4
 
 # start from a solve with a shunt on every node, which keeps the nodes that only leakage holds at -40 C
 SEED_SHUNT = 1e9
@@ -59,7 +60,6 @@ class Bench:
             self.folder = Path(os.environ["SIGNOFF_DIR"]) / "model"
             self.environment = spice.prepare_under_signoff(self.folder)
             self.vdd = float(os.environ["SIGNOFF_VDD"])
-            self.temperature = float(os.environ["SIGNOFF_TEMP"])
         else:
             tag = "-".join(["model", corner] + [f"{key}{value}" for key, value in overrides.items()])
             self.folder = Path(out).resolve() if out else ROOT / "build" / "runs" / tag
@@ -67,8 +67,8 @@ class Bench:
                 shutil.rmtree(self.folder)
             self.environment = spice.prepare(self.folder, corner, overrides)
             self.vdd = float(spice.corners()[corner]["vdd"])
-            self.temperature = float(spice.corners()[corner]["temp"])
         self.cpu = {}
+        self.attempt = 0
 
     def write(self, name, text):
         (self.folder / name).write_text(text)
@@ -77,16 +77,21 @@ class Bench:
         deck = self.folder / f"{name}.sp"
         shutil.copy(source or DECKS / f"{name}.sp", deck)
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        text = spice.run(deck, self.folder, self.environment, minutes)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        self.cpu[name] = self.cpu.get(name, 0.0) + after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-        (self.folder / f"{name}.log").write_text(text)
+        try:
+            text = spice.run(deck, self.folder, self.environment, minutes)
+        finally:
+            after = resource.getrusage(resource.RUSAGE_CHILDREN)
+            self.cpu[name] = (self.cpu.get(name, 0.0) + after.ru_utime + after.ru_stime
+                              - before.ru_utime - before.ru_stime)
+            self.attempt += 1
+            shutil.copy(self.folder / "run.log", self.folder / f"{name}-{self.attempt}.log")
         return text
 
-    def seed(self, name, sweep, driven):
+    def seed(self, name, files, driven=(), options=""):
         """Solve the deck's first point with the shunt, then keep every node voltage as a nodeset."""
-        self.write("start.spice", f".option rshunt={SEED_SHUNT:g}\n")
-        self.write("sweep.spice", sweep)
+        self.write("start.spice", f".option rshunt={SEED_SHUNT:g} {options}\n")
+        for file, text in files.items():
+            self.write(file, text)
         text = self.run(name, 10)
         if "Initial Transient Solution" not in text:
             raise SystemExit(f"{name}: the seeding run printed no initial solution")
@@ -97,25 +102,67 @@ class Bench:
         self.write("start.spice", "".join(f".nodeset v({node})={value}\n" for node, value in nodes))
 
 
-def sweep_parameters(step, seed=0):
-    return (f".csparam first_band=0\n.csparam last_band={BANDS - 1}\n.csparam first_period={FIRST_PERIOD:g}\n"
-            f".csparam tmax={step:g}\n.csparam seed={seed}\n")
+def sweep_parameters(first_index=0, first_period=FIRST_PERIOD, band_period=FIRST_PERIOD,
+                     first_step=TUNING_STEP, seed=0):
+    return (f".csparam first_index={first_index}\n.csparam first_period={first_period:.6g}\n"
+            f".csparam first_band_period={band_period:.6g}\n.csparam first_step={first_step:g}\n"
+            f".csparam tmax={TUNING_STEP:g}\n.csparam seed={seed}\n")
+
+
+def point_file(bench, index):
+    band, point = divmod(index, len(CONTROL))
+    return bench.folder / f"tuning_b{band}_v{round(CONTROL[point] * 1000)}.raw"
+
+
+def point_frequency(bench, index):
+    vectors = raw.read(point_file(bench, index))
+    edges = lock.rising_edges(raw.vector(vectors, "time"), raw.vector(vectors, "p0"), bench.vdd / 2)
+    try:
+        return tuning.settled_frequency(edges)
+    except ValueError as error:
+        band, point = divmod(index, len(CONTROL))
+        raise SystemExit(f"band {band} at {CONTROL[point]} V: {error}") from None
+
+
+def first_failed(log, index):
+    """The first point whose part of the log, up to its raw file, holds an error."""
+    parts = re.split(r'binary raw file "tuning_\S+\.raw"', log)
+    for position, part in enumerate(parts):
+        if spice.FAILED.search(part):
+            return index + position
+    return index + len(parts) - 1
 
 
 def tuning_table(bench):
-    step = COLD_STEP if bench.temperature < 0 else TUNING_STEP
-    bench.seed("tuning", sweep_parameters(step, seed=1), DRIVEN)
-    bench.write("sweep.spice", sweep_parameters(step))
-    bench.run("tuning")
-    table = np.zeros((BANDS, len(CONTROL)))
-    for band in range(BANDS):
-        for point, vctrl in enumerate(CONTROL):
-            vectors = raw.read(bench.folder / f"tuning_b{band}_v{round(vctrl * 1000)}.raw")
-            edges = lock.rising_edges(raw.vector(vectors, "time"), raw.vector(vectors, "p0"), bench.vdd / 2)
-            try:
-                table[band, point] = tuning.settled_frequency(edges)
-            except ValueError as error:
-                raise SystemExit(f"band {band} at {vctrl} V: {error}") from None
+    """Every band at every control voltage, with a point whose transient stops rerun once at a finer step."""
+    bench.seed("tuning", {"sweep.spice": sweep_parameters(seed=1)}, DRIVEN)
+    total = BANDS * len(CONTROL)
+    index, retried, step = 0, [], TUNING_STEP
+    while True:
+        if index:
+            point = index % len(CONTROL)
+            band_start = index - point
+            band_period = 1 / point_frequency(bench, band_start - len(CONTROL) if point == 0 else band_start)
+            first_period = band_period if point == 0 else 1 / point_frequency(bench, index - 1)
+        else:
+            first_period = band_period = FIRST_PERIOD
+        bench.write("sweep.spice", sweep_parameters(index, first_period, band_period, step))
+        for position in range(index, total):
+            point_file(bench, position).unlink(missing_ok=True)
+        try:
+            bench.run("tuning")
+            break
+        except SystemExit as failure:
+            failed = first_failed((bench.folder / "run.log").read_text(errors="replace"), index)
+            if failed >= total or failed in retried or len(retried) >= MAX_RETRIES:
+                raise
+            print(f"* tuning stopped at band {failed // len(CONTROL)}, {CONTROL[failed % len(CONTROL)]} V; "
+                  f"rerun from there at {RETRY_STEP * 1e12:g} ps ({str(failure).splitlines()[0]})")
+            retried.append(failed)
+            index, step = failed, RETRY_STEP
+    print(f"tuning_retried_points = {len(retried)}")
+    table = np.array([[point_frequency(bench, band * len(CONTROL) + point) for point in range(len(CONTROL))]
+                      for band in range(BANDS)])
     return tuning.check_table(table)
 
 
@@ -133,7 +180,9 @@ def bits(name, value, width=6):
 def pump_currents(bench, trims):
     text = "".join(bits(f"code{index}", trim["code"]) + f".param vcp{index}={trim['vctrl']:.6f}\n"
                    for index, trim in enumerate(trims))
-    bench.write("codes.spice", text)
+    # with the shunt, source stepping finds the point at once; from its nodeset the run itself needs gmin stepping
+    bench.seed("pump", {"codes.spice": text + ".csparam seed=1\n"}, options="noopiter gminsteps=0")
+    bench.write("codes.spice", text + ".csparam seed=0\n")
     log = bench.run("pump")
     names = [f"{side}_{index}_ua" for index in range(len(trims)) for side in ("iup", "idn")]
     values = tuning.figures(log, names)

@@ -2,10 +2,9 @@ pump on the bias block's icp_ref: up and down currents at each channel's code an
 .include header.spice
 .include cells.spice
 .include codes.spice
+.include start.spice
 
 .option method=trap
-* dynamic gmin stepping takes five times as long as source stepping here
-.option noopiter gminsteps=0
 vsupply vdd 0 {vdd}
 vground vss 0 0
 
@@ -59,6 +58,12 @@ xdn2 vdd vss vss vdd vdd vss code2_5 code2_4 code2_3 code2_2 code2_1 code2_0 vss
 .nodeset v(xdn2.pgate)=0.38 v(xdn2.replica)=0.35 v(xdn2.dump)=0.35 v(xdn2.tailbias)=0.38
 
 .control
+* the seeding run solves the operating point alone, for its initial solution
+if seed > 0
+  tran 1p 2p 0 1p
+  rusage time
+  quit
+end
 op
 let iup = -1e6*i(vup0)
 let idn = 1e6*i(vdn0)

@@ -44,43 +44,50 @@ let count = length(vpoints)
 let half = supply/2
 * each run stops after the eleventh edge, timed from the slower point before it
 let period = first_period
-let band_period = first_period
+let band_period = first_band_period
+let step = first_step
+let last = 8*count - 1
 save v(p0)
 * the seeding run solves the first point alone, for its initial solution
 if seed > 0
   alter vtune dc = vpoints[0]
   tran 0.5p 2p 0 1p
-  let last_band = first_band - 1
+  let last = -1
 end
-let band = first_band
-while band <= last_band
+let index = first_index
+while index <= last
+  let band = floor(index/count)
+  let point = index - band*count
   let bit2 = floor(band/4)
   let bit1 = floor(band/2) - 2*bit2
   let bit0 = band - 2*floor(band/2)
   alter vband2 dc = bit2*supply
   alter vband1 dc = bit1*supply
   alter vband0 dc = bit0*supply
-  let point = 0
-  while point < count
-    alter vtune dc = vpoints[point]
-    let tstop = 11.5*period + 0.1n
-    tran 0.5p $&tstop 0 $&tmax
-    meas tran rise_two when v(p0)=$&half rise=2
-    meas tran rise_seven when v(p0)=$&half rise=7
-    let mv = millivolts[point]
-    write tuning_b$&band{}_v$&mv{}.raw v(p0)
-    let measured = (rise_seven - rise_two)/5
-    set measured = "$&measured"
-    setplot const
-    destroy all
-    let period = $measured
-    if point = 0
-      let band_period = $measured
-    end
-    let point = point + 1
+  alter vtune dc = vpoints[point]
+  if point = 0
+    let period = band_period
   end
-  let period = band_period
-  let band = band + 1
+  let tstop = 11.5*period + 0.1n
+  tran 0.5p $&tstop 0 $&step
+  * a transient that stops early ends the run, so its log ends with that point
+  if time[length(time) - 1] < 0.999*tstop
+    quit
+  end
+  meas tran rise_two when v(p0)=$&half rise=2
+  meas tran rise_seven when v(p0)=$&half rise=7
+  let mv = millivolts[point]
+  write tuning_b$&band{}_v$&mv{}.raw v(p0)
+  let measured = (rise_seven - rise_two)/5
+  set measured = "$&measured"
+  setplot const
+  destroy all
+  let period = $measured
+  if point = 0
+    let band_period = $measured
+  end
+  let step = tmax
+  let index = index + 1
 end
 rusage time
 .endc
