@@ -2,7 +2,7 @@
 """Block benches at one corner, the model's fit, and its calibration and loop figures.
 
 The ring is measured on the bias block's own nbias at every band and five
-control voltages from 0.20 to 0.50 V, and a quadratic a band is fitted. The
+control voltages from 0.20 to 0.50 V, and a cubic a band is fitted. The
 logic's calibration arithmetic then runs on counts from those curves at 3.6,
 4.0 and 4.4 GHz, the pump is measured on the bias block's own icp_ref at each
 trimmed code and lock voltage, the filter's elements come from its own bench,
@@ -41,11 +41,13 @@ LOOP_DELAY = 0.3e-9
 
 # a fixed first period sets the first run's length; each later run is timed from the slower point before it
 FIRST_PERIOD = 420e-12
-# 50 steps a cycle at the top band; now and then the bias block's enable inverter stops a transient
-# with "timestep too small" at any step tried, and a rerun of that point at a finer step passes
+# 50 steps a cycle at the top band, 3 ps below 0 C; the bias block's enable inverter stops some
+# transients with "timestep too small" (about one point in ten at ff and 4 ps, one in 80 at 3 ps),
+# and a rerun of that one point at 2 ps passes
 TUNING_STEP = 4e-12
-RETRY_STEP = 2.5e-12
-MAX_RETRIES = 4
+COLD_STEP = 3e-12
+RETRY_STEP = 2e-12
+MAX_RETRIES = 8
 
 # start from a solve with a shunt on every node, which keeps the nodes that only leakage holds at -40 C
 SEED_SHUNT = 1e9
@@ -60,6 +62,7 @@ class Bench:
             self.folder = Path(os.environ["SIGNOFF_DIR"]) / "model"
             self.environment = spice.prepare_under_signoff(self.folder)
             self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.temperature = float(os.environ["SIGNOFF_TEMP"])
         else:
             tag = "-".join(["model", corner] + [f"{key}{value}" for key, value in overrides.items()])
             self.folder = Path(out).resolve() if out else ROOT / "build" / "runs" / tag
@@ -67,6 +70,7 @@ class Bench:
                 shutil.rmtree(self.folder)
             self.environment = spice.prepare(self.folder, corner, overrides)
             self.vdd = float(spice.corners()[corner]["vdd"])
+            self.temperature = float(spice.corners()[corner]["temp"])
         self.cpu = {}
         self.attempt = 0
 
@@ -102,11 +106,11 @@ class Bench:
         self.write("start.spice", "".join(f".nodeset v({node})={value}\n" for node, value in nodes))
 
 
-def sweep_parameters(first_index=0, first_period=FIRST_PERIOD, band_period=FIRST_PERIOD,
-                     first_step=TUNING_STEP, seed=0):
+def sweep_parameters(step, first_index=0, first_period=FIRST_PERIOD, band_period=FIRST_PERIOD, first_step=None,
+                     seed=0):
     return (f".csparam first_index={first_index}\n.csparam first_period={first_period:.6g}\n"
-            f".csparam first_band_period={band_period:.6g}\n.csparam first_step={first_step:g}\n"
-            f".csparam tmax={TUNING_STEP:g}\n.csparam seed={seed}\n")
+            f".csparam first_band_period={band_period:.6g}\n.csparam first_step={first_step or step:g}\n"
+            f".csparam tmax={step:g}\n.csparam seed={seed}\n")
 
 
 def point_file(bench, index):
@@ -135,9 +139,10 @@ def first_failed(log, index):
 
 def tuning_table(bench):
     """Every band at every control voltage, with a point whose transient stops rerun once at a finer step."""
-    bench.seed("tuning", {"sweep.spice": sweep_parameters(seed=1)}, DRIVEN)
+    step = COLD_STEP if bench.temperature < 0 else TUNING_STEP
+    bench.seed("tuning", {"sweep.spice": sweep_parameters(step, seed=1)}, DRIVEN)
     total = BANDS * len(CONTROL)
-    index, retried, step = 0, [], TUNING_STEP
+    index, retried, first_step = 0, [], step
     while True:
         if index:
             point = index % len(CONTROL)
@@ -146,7 +151,7 @@ def tuning_table(bench):
             first_period = band_period if point == 0 else 1 / point_frequency(bench, index - 1)
         else:
             first_period = band_period = FIRST_PERIOD
-        bench.write("sweep.spice", sweep_parameters(index, first_period, band_period, step))
+        bench.write("sweep.spice", sweep_parameters(step, index, first_period, band_period, first_step))
         for position in range(index, total):
             point_file(bench, position).unlink(missing_ok=True)
         try:
@@ -159,7 +164,7 @@ def tuning_table(bench):
             print(f"* tuning stopped at band {failed // len(CONTROL)}, {CONTROL[failed % len(CONTROL)]} V; "
                   f"rerun from there at {RETRY_STEP * 1e12:g} ps ({str(failure).splitlines()[0]})")
             retried.append(failed)
-            index, step = failed, RETRY_STEP
+            index, first_step = failed, RETRY_STEP
     print(f"tuning_retried_points = {len(retried)}")
     table = np.array([[point_frequency(bench, band * len(CONTROL) + point) for point in range(len(CONTROL))]
                       for band in range(BANDS)])

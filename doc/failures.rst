@@ -154,8 +154,19 @@ Ring tuning at ff
    small" at the bias block's enable inverter (``xbias.enb``) on 5 of the 10
    points of bands 4 and 5 at a 4 ps maximum step. With ``rshunt``, Gear
    integration, ``itl4=100`` or a looser ``vntol`` it still stopped on 4 or 5
-   of them, and ``trtol=1`` passed at twice the CPU. A 3 ps maximum step
-   passed every point, so the bench uses it below 0 C and 4 ps elsewhere.
+   of them, and ``trtol=1`` passed at twice the CPU. A 3 ps step passed all 40
+   points at ff once, but then stopped on one point at ff with doubled wire
+   loads, and 4 ps stopped on one point at tt with doubled wire loads. The
+   same points stop again at the same step, and pass at a finer one. The
+   bench runs at 4 ps, or 3 ps below 0 C, reruns a point that stops at 2 ps
+   and goes on from there at its own step.
+
+Pump operating point at ff
+   Three pump pairs on the bias block's ``icp_ref`` took 30 s of gmin
+   stepping at tt, and at ff source stepping failed and the transient
+   fallback ran for over ten minutes. The pump deck is now seeded as the
+   tuning deck is: source stepping with a 1 Gohm shunt converges in 15 s, and
+   from its nodeset the run without the shunt converges by gmin stepping.
 
 Resistor values in schematics
    xschem dropped the closing brace of ``value={750*res_scale}``. The braces
