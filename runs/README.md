@@ -20,3 +20,4 @@ Text outputs of the runs that the datasheet and the README quote. Each file is w
 | `cp-offset-CORNER.txt` | the figure lines of `python3 tools/spice.py circuits/cp/offset.sp --corner CORNER` (tt, ss, ff) |
 | `bench-cpu.txt` | the analysis time of each block bench changed in this revision (cp, bias, ring, auxiliary delay) at tt, ss and ff |
 | `noise-CORNER.txt` | `python3 measure/noise_bench.py --corner CORNER` (tt, ss, ff), standard output: the ring's, the bias block's and the pump's noise figures and the CPU of each deck on one thread |
+| `model-CORNER.txt` | `signoff sim signoff/pll.toml model --corner CORNER -j 1` (tt, ss, ff), the output of bench `model` at the corner and at the corner with `wire_scale = 2.0`, each with the CPU of its ngspice runs |
