@@ -260,7 +260,7 @@ def main():
             continue
         vctrl = ring.lock_voltage(trim.band, ratio * REFERENCE_HZ)
         gain = ring.gain(trim.band, vctrl)
-        # the trim before its clamp to 1 to 63, to show how far the gain lies outside the trim's reach
+        # the trim rule before rounding and its clamp to 1 to 63, to show how near the gain is to its reach
         print(f"pump_code_{name} = {trim.code}")
         print(f"pump_code_{name}_unclamped = {32 * ratio / 16 * calibration.GAIN_NOMINAL / trim.gain:.2f}")
         print(f"lock_vctrl_{name}_v = {vctrl:.4f}")

@@ -59,7 +59,7 @@ The sign-off bench `model` (`benches/model.py`) fits the model at the corner in 
 | `benches/model/hold.sp` | current drawn from `vctrl` in standby at the middle channel's lock voltage, `vcp` at either rail |
 | `benches/model/pump.sp` | up and down currents on the bias block's own `icp_ref` at each channel's trimmed code, `vcp` at its lock voltage |
 
-Each band is fitted with a cubic in `vctrl`, which lies within 0.02% of every measured point (a quadratic leaves 0.2% at tt and 0.4% at ff). The calibration arithmetic then runs on counts from the fitted curves at 3.6, 4.0 and 4.4 GHz (N = 14.4, 16 and 17.6), the pump is measured at the codes it chose, and the linear loop gives bandwidth and phase margin at each channel with the loop delay of the parameter file (0.3 ns). Before the tuning and pump decks run, their first point is solved with a 1 Gohm shunt on every node, and its node voltages become nodesets of the run itself, because the stopped ring's rails and the idle pump legs are held only by leakage at -40 C. The tuning transient runs at a 4 ps maximum step, 3 ps below 0 C. A point whose transient stops with a time step too small is run again at 2 ps, and the sweep goes on from there; `tuning_retried_points` counts them, and a point that stops twice fails the bench.
+Each band is fitted with a cubic in `vctrl`, which lies within 0.02% of every measured point (a quadratic leaves 0.2% at tt and 0.4% at ff). A point rerun at the finer step reads about 0.08% higher, which shows in the residual. The calibration arithmetic then runs on counts from the fitted curves at 3.6, 4.0 and 4.4 GHz (N = 14.4, 16 and 17.6), the pump is measured at the codes it chose, and the linear loop gives bandwidth and phase margin at each channel with the loop delay of the parameter file (0.3 ns). Before the tuning and pump decks run, their first point is solved with a 1 Gohm shunt on every node, and its node voltages become nodesets of the run itself, because the stopped ring's rails and the idle pump legs are held only by leakage at -40 C. The tuning transient runs at a 4 ps maximum step, 3 ps below 0 C. A point whose transient stops with a time step too small is run again at 2 ps, and the sweep goes on from there; `tuning_retried_points` counts them, and a point that stops twice fails the bench.
 
 | Output | Meaning |
 | --- | --- |
