@@ -23,8 +23,11 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import lock, raw, tuning  # noqa: E402
-from model import calibration, linear, parameters  # noqa: E402
+from benches.presets import Preset  # noqa: E402
+from measure import lock, noise_bench, raw, tuning  # noqa: E402
+from model import calibration, jitter, linear, parameters, relock  # noqa: E402
+from model.filter import Filter  # noqa: E402
+from model.pump import Pump  # noqa: E402
 from model.ring import Ring  # noqa: E402
 from tools import spice  # noqa: E402
 
@@ -38,6 +41,10 @@ CHANNELS = {"3p6": 14.4, "4p0": 16.0, "4p4": 17.6}
 BANDWIDTH_LIMITS = (3.5e6, 6.5e6)
 # loop delay of the phase-margin budget, as in the model's own parameter file
 LOOP_DELAY = 0.3e-9
+# noise sources are measured at the fractional channel of the closed-loop runs
+NOISE_RATIO = 17.25
+# the cancellation path's gain is taken as planned (one) until its transistor run is part of this bench
+PATH_GAIN = 1.0
 
 # a fixed first period sets the first run's length; each later run is timed from the slower point before it
 FIRST_PERIOD = 420e-12
@@ -171,6 +178,36 @@ def tuning_table(bench):
     return tuning.check_table(table)
 
 
+class Design:
+    """The parts of the model's parameters that the wake loop needs, from this run's fit."""
+
+    def __init__(self, ring, pump, elements, leakage):
+        self.ring = ring
+        self.pump = pump
+        self.elements = elements
+        self.leakage = leakage
+        self.reference_hz = REFERENCE_HZ
+
+    def make_filter(self):
+        return Filter(**self.elements)
+
+
+def noise_sources(bench, ring):
+    """The ring's, the bias block's and the pump's noise at the channel N = 17.25, in this run's folder."""
+    trim = calibration.calibrate(counter(ring, NOISE_RATIO), NOISE_RATIO, REFERENCE_HZ, bench.vdd, BANDS)
+    if trim.cal_fail:
+        raise SystemExit("calibration fails at 4.3125 GHz, so the noise sources cannot be measured")
+    preset = Preset(band=trim.band, vctrl=ring.lock_voltage(trim.band, NOISE_RATIO * REFERENCE_HZ),
+                    pump_code=trim.code)
+    noise = noise_bench.Bench.inside(bench.folder, bench.environment)
+    sources = noise_bench.measure(noise, preset)
+    for name, value in sources.items():
+        print(f"noise_{name} = {value:.6g}")
+    for label, seconds in noise.cpu.items():
+        bench.cpu[f"noise_{label}"] = seconds
+    return sources
+
+
 def counter(ring, ratio):
     """Divider edges over a number of reference cycles with vctrl forced, on the fitted curves."""
     def count(band, vctrl, cycles):
@@ -265,7 +302,8 @@ def main():
         print(f"pump_code_{name}_unclamped = {32 * ratio / 16 * calibration.GAIN_NOMINAL / trim.gain:.2f}")
         print(f"lock_vctrl_{name}_v = {vctrl:.4f}")
         print(f"gain_{name}_ghz_per_v = {gain / 1e9:.4f}")
-        trims.append({"name": name, "ratio": ratio, "code": trim.code, "vctrl": vctrl, "gain": gain})
+        trims.append({"name": name, "ratio": ratio, "band": trim.band, "code": trim.code, "vctrl": vctrl,
+                      "gain": gain})
 
     # pump at each trimmed code and lock voltage, filter, hold
     lpf = filter_elements(bench)
@@ -301,6 +339,42 @@ def main():
         print(f"bandwidth_mhz = {bandwidths[worst] / 1e6:.3f}")
         print(f"bandwidth_channel = {trims[worst]['name'].replace('p', '.')}")
         print(f"phase_margin_deg = {min(margins):.2f}")
+
+    # row 7: relock after standby at each channel and on the integer channel N = 16, from the measured leakage
+    if complete:
+        half = lpf["r_ohm"] / 2
+        elements = {"r1": half, "r2": half, "c1": lpf["c1_pf"] * 1e-12, "c2": lpf["c2_pf"] * 1e-12,
+                    "switch": max(lpf["r_gear_ohm"] - half, 0.0)}
+        counts = {}
+        for trim in trims:
+            design = Design(ring, Pump(trim["up"], trim["down"], trim["code"]), elements, leakage * 1e-9)
+            counts[trim["name"]] = relock.relock_cycles(
+                relock.wake_loop(design, trim["band"], trim["code"], trim["vctrl"], trim["ratio"]),
+                trim["ratio"] * REFERENCE_HZ)
+            print(f"relock_{trim['name']}_cycles = {counts[trim['name']]}")
+        print(f"relock_cycles = {max(counts.values())}")
+
+    # row 3: jitter by source at each channel, from the noise sources measured at 4.3125 GHz; the
+    # path's gain is taken as planned and its own noise is not yet measured, so the rows' figures
+    # jitter_ps and cancel_improvement_db are left unprinted and only the loop's part is shown
+    if complete:
+        sources = noise_sources(bench, ring)
+        estimates = {}
+        for trim in trims:
+            loop = linear.Linear((trim["up"] + trim["down"]) / 2, trim["gain"], trim["ratio"], lpf["r_ohm"],
+                                 lpf["c1_pf"] * 1e-12, lpf["c2_pf"] * 1e-12, LOOP_DELAY, REFERENCE_HZ)
+            estimates[trim["name"]] = jitter.estimate(loop, trim["ratio"] * REFERENCE_HZ, REFERENCE_HZ, sources,
+                                                      bench.temperature, PATH_GAIN)
+            print(f"jitter_without_path_{trim['name']}_ps = {estimates[trim['name']]['total'] * 1e12:.3f}")
+        worst = max(estimates, key=lambda name: estimates[name]["total"])
+        print(f"jitter_channel = {worst.replace('p', '.')}")
+        for term, seconds in estimates[worst].items():
+            if term == "improvement_db":
+                print(f"cancel_improvement_planned_path_db = {seconds:.2f}")
+            elif term == "total":
+                print(f"jitter_without_path_ps = {seconds * 1e12:.3f}")
+            else:
+                print(f"jitter_{term}_ps = {seconds * 1e12:.3f}")
 
     # parameter file of the integer channel for the time-domain model
     if complete:

@@ -75,6 +75,13 @@ class Bench:
             self.environment = spice.prepare(self.folder, corner, overrides)
         self.cpu = {}
 
+    @classmethod
+    def inside(cls, folder, environment):
+        """A bench that shares another bench's run folder and environment."""
+        bench = cls.__new__(cls)
+        bench.corner, bench.folder, bench.environment, bench.cpu = None, folder, environment, {}
+        return bench
+
     def run(self, deck, label, files):
         """Write the include files, run one deck and keep its log under the label."""
         for name, text in files.items():
@@ -442,6 +449,13 @@ def pump(bench, preset, vcp):
     }
 
 
+def measure(bench, preset):
+    """Every noise figure at the preset's band and control voltage."""
+    nbias = figure(bench.run(RING / "bias_point.sp", "bias_point", {}), "nbias_v")
+    result = ring(bench, preset, nbias)
+    return ring_figures(result) | pump(bench, preset, result["vctrl"])
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("--corner", default="tt")
@@ -450,12 +464,7 @@ def main():
     arguments = parser.parse_args()
     overrides = dict(item.split("=", 1) for item in arguments.set)
     bench = Bench(arguments.corner, overrides, arguments.out)
-    preset = presets.preset(arguments.corner, CHANNEL)
-
-    text = bench.run(RING / "bias_point.sp", "bias_point", {})
-    nbias = figure(text, "nbias_v")
-    result = ring(bench, preset, nbias)
-    figures = ring_figures(result) | pump(bench, preset, result["vctrl"])
+    figures = measure(bench, presets.preset(arguments.corner, CHANNEL))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     for label, seconds in bench.cpu.items():

@@ -141,6 +141,12 @@ class Loop:
         self.filter.advance(-self.leakage, duration)
         self.time += duration
 
+    def restart_modulator(self, mash):
+        """Divider and modulator start again together, as after the loop's own start."""
+        self.mash = mash
+        self.modulus = mash.modulus
+        mash.clock()
+
     def wake(self, latency_cycles, frequency, gear_cycles=64):
         """Restart the ring so that its first divider edge, `latency_cycles` ring cycles
         after release, would meet a reference edge at the given frequency."""

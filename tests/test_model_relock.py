@@ -60,3 +60,10 @@ def test_unsettled_loop_reports_the_limit():
     # a leak of 2 uA droops vctrl far outside the band, which the loop cannot pull back in 40 cycles
     build, target = builder(16.0, 2e-6)
     assert relock_cycles(build, target, limit=40) == 40
+
+
+def test_fractional_channel_relocks_like_the_integer_one():
+    # with the modulator's pattern taken off, the same droop costs about the same cycles
+    integer = relock_cycles(*builder(16.0, 4e-9))
+    fractional = relock_cycles(*builder(17.25, 4e-9))
+    assert abs(integer - fractional) <= 3
