@@ -26,7 +26,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import presets  # noqa: E402
-from measure import cycles, lock, raw  # noqa: E402
+from measure import cycles, lock, raw, spicelog  # noqa: E402
 from tools import spice  # noqa: E402
 
 DECKS = ROOT / "benches" / "loop_frac"
@@ -55,6 +55,13 @@ FIT_REFERENCE = 6.9e-9
 SETTLE_RELEASE = 0.3e-9
 SETTLE_REFERENCE = 1e-9
 SETTLE_STEP = 3e-12
+
+# whole-deck runs and their stop parameter; each starts from its own deck's point with a shunt on every node
+SEEDED = {"fit": "fit_stop", "step": "stop"}
+SEED_SHUNT = 1e9
+SEED_STOP = 2e-12
+# nodes that the step run sets by .ic, left out of the nodeset
+HELD = {"vctrl", "xdut.xcore.vcp", "xdut.xcore.xlpf.zero_top", "xdut.xcore.xlpf.zero_bottom"}
 
 # filter capacitors of the lpf schematic, C1 in series with the zero, C2 on vctrl
 C_SERIES = 100e-12
@@ -112,15 +119,35 @@ class Bench:
 
     def run(self, name, params, minutes):
         """Write the parameters, run one deck, and return its raw vectors."""
-        (self.folder / "params.spice").write_text("".join(f".param {key}={value:.12g}\n" for key, value in params.items()))
         deck = self.folder / f"{name}.sp"
         shutil.copy(DECKS / f"{name}.sp", deck)
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        if name in SEEDED:
+            self.seed(deck, params | {SEEDED[name]: SEED_STOP})
+        (self.folder / "params.spice").write_text("".join(f".param {key}={value:.12g}\n" for key, value in params.items()))
         spice.run(deck, self.folder, self.environment, minutes)
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         self.cpu[name] = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
         (self.folder / f"{name}.log").write_text((self.folder / "run.log").read_text(errors="replace"))
         return raw.read(self.folder / f"{name}.raw")
+
+    def seed(self, deck, params):
+        """Solve the deck once with a shunt on every node and keep its point as a nodeset.
+
+        At ff (-40 C) gmin stepping, source stepping and the transient fallback lose the nodes
+        that only leakage holds (pump and divider stacks, the stopped ring's rails), although the
+        point exists. The shunt keeps them in reach, and the run proper starts from that point
+        without it.
+        """
+        (self.folder / "params.spice").write_text("".join(f".param {key}={value:.12g}\n" for key, value in params.items()))
+        (self.folder / "start.spice").write_text(f".option rshunt={SEED_SHUNT:g}\n")
+        text = spice.run(deck, self.folder, self.environment, 10)
+        (self.folder / f"{deck.stem}-seed.log").write_text(text)
+        try:
+            voltages = spicelog.initial_solution(text)
+        except ValueError as error:
+            raise SystemExit(f"seed run of {deck.name}: {error}") from None
+        (self.folder / "start.spice").write_text(spicelog.nodeset(voltages, HELD))
 
 
 def fit_run(bench, preset, codes):

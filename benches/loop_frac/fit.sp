@@ -4,6 +4,9 @@ loop_frac fit: the whole deck with vctrl held, ring and divider released from st
 .include levels.spice
 .include params.spice
 
+* operating point seeded from the same deck with a shunt on every node
+.include start.spice
+
 vsupply vdd 0 {vdd}
 vground vss 0 0
 

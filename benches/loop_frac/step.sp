@@ -3,6 +3,9 @@ loop_frac step: ten reference cycles of the whole deck from the settled filter
 .include cells.spice
 .include levels.spice
 .include params.spice
+
+* operating point seeded from the same deck with a shunt on every node
+.include start.spice
 .include logic.spice
 
 vsupply vdd 0 {vdd}
