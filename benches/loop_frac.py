@@ -37,7 +37,9 @@ RESET_MODULUS = 17
 REFERENCE_PERIOD = 4e-9
 START_ERROR = 200e-12
 STEP_ERROR = 50e-12
-SETTLE_CYCLES = 100
+# the mean error of every 16 cycles is within 13 ps from the 20th cycle on at tt and ss, so 64 cycles
+# give the loop 32 cycles before the 32 that are judged
+SETTLE_CYCLES = 64
 STEP_CYCLES = 10
 GAIN_NOMINAL = 1.7e9
 VGA_CODE = 8
@@ -54,7 +56,9 @@ FIT_REFERENCE = 6.9e-9
 # settling run: the pfd leaves reset before the first reference edge
 SETTLE_RELEASE = 0.3e-9
 SETTLE_REFERENCE = 1e-9
-SETTLE_STEP = 3e-12
+# well inside the behavioural divider's 70 ps edge, so the step control has cut the step before its
+# buffer switches (the settling deck lowers chgtol for that)
+SETTLE_STEP = 10e-12
 
 # whole-deck runs and their stop parameter; each starts from its own deck's point with a shunt on every node
 SEEDED = {"fit": "fit_stop", "step": "stop"}

@@ -51,7 +51,7 @@ xdut vdd vss ref vdd ring_en div_rst vss vss vss vss vss band2 band1 band0
 + code5 code4 code3 code2 code1 code0 modulus4 modulus3 modulus2 modulus1 modulus0
 + vga3 vga2 vga1 vga0 vctrl div clk_out pll_top
 
-.option method=trap reltol=1e-3
+.option method=trap reltol=1e-3 klu
 .save v(ref) v(div) v(xdut.p0)
 .tran 1p {fit_stop} 0 2p
 

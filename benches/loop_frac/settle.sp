@@ -61,7 +61,9 @@ bmodulus modulus 0 v = 16*v(bit4) + 8*v(bit3) + 4*v(bit2) + 2*v(bit1) + v(bit0)
 .ic v(vctrl)={start_vctrl} v(vcp)={start_vctrl} v(xlpf.zero_top)={start_vctrl} v(xlpf.zero_bottom)=0
 .ic v(phase)={start_phase}
 
-.option method=trap reltol=1e-3
+* chgtol lowered so that the step control sees the kit cells' femtofarad nodes and cuts the step at
+* every edge; a step that fails to converge here is never recovered at any smaller step
+.option method=trap reltol=1e-3 chgtol=1e-16 klu
 .save v(ref) v(fb) v(vctrl) v(vcp) v(xlpf.zero_top) v(xlpf.zero_bottom) v(modulus)
 .tran 1p {stop} 0 {step}
 
