@@ -59,7 +59,8 @@ xword0 vss vdd raw0 modulus0 BUFx2_ASAP7_75t_L
 .ic v(vctrl)={start_vctrl} v(xdut.xcore.vcp)={start_vcp}
 .ic v(xdut.xcore.xlpf.zero_top)={start_top} v(xdut.xcore.xlpf.zero_bottom)={start_bottom}
 
-.option method=trap reltol=1e-3 klu
+* KLU is left out here: with it the seeded operating point fails at ff
+.option method=trap reltol=1e-3
 .save v(ref) v(div) v(vctrl) v(xdut.xcore.vcp) v(xdut.xcore.xlpf.zero_top) v(xdut.xcore.xlpf.zero_bottom)
 .save v(xdut.p0) v(modulus4) v(modulus3) v(modulus2) v(modulus1) v(modulus0)
 .tran 1p {stop} 0 2p
