@@ -37,8 +37,8 @@ RESET_MODULUS = 17
 REFERENCE_PERIOD = 4e-9
 START_ERROR = 200e-12
 STEP_ERROR = 50e-12
-# the mean error of every 16 cycles is within 13 ps from the 20th cycle on at tt and ss, so 64 cycles
-# give the loop 32 cycles before the 32 that are judged
+# in 100-cycle runs at tt and ss every 16-cycle mean error after the fourth cycle stayed within 13 ps,
+# so 64 cycles leave 32 to settle before the 32 that are judged
 SETTLE_CYCLES = 64
 STEP_CYCLES = 10
 GAIN_NOMINAL = 1.7e9

@@ -119,9 +119,9 @@ Step run without its reference delay
    +32.6 ps at tt and +15.6 ps at ss, the rest being the loop's own
    correction during the ten cycles.
 
-Operating point at ff (open)
+Operating point at ff
    The fit and step decks start from an operating point with the ring stopped
-   and the divider in reset. At ff (-40 C, 0.735 V) that operating point gives
+   and the divider in reset. At ff (-40 C, 0.735 V) that operating point gave
    NaN on every node. Decks that ran ``op`` seemed to fail at 0 and -20 C too,
    but ``op`` source stepping leaves a PWL source at its value while vdd
    ramps, so those runs were no evidence; run as the bench runs them, with
@@ -131,8 +131,34 @@ Operating point at ff (open)
    shunted point. Gmin stepping, source stepping and the transient fallback
    lose the nodes that only leakage holds at -40 C (pump and divider stacks,
    the stopped ring's rails), and nodesets on part of the deck do not help.
-   The seeded start is not in the bench yet, and with it the settling run at
-   ff stops at 1.2 ns with a time step too small.
+   Each whole-deck run is now solved first with the shunt and a 2 ps stop,
+   and the run proper, without the shunt, starts from that solution as a
+   nodeset on every node except the four filter nodes that the step run sets
+   by ``.ic``. With KLU the step deck's seeded point failed at ff again,
+   while the default solver converges from it in 4 s, so that deck keeps the
+   default solver. A first seeded fit at ff gave 7.38 GHz/V, but that netlist
+   predates the degenerated ring's tuning; on the present ring the fit run
+   gives 3.22 GHz/V at 0.333 V and pump code 18 (``loop_frac-ff.txt``).
+
+Settling run at ff
+   With the seeded start, the settling run at ff stopped at 1.218 ns, on the
+   first divider edge, with "timestep too small" and no node named. The kit
+   buffer behind the behavioural divider switches in about 3 ps at ff, inside
+   one 3 ps step, and Newton failed on that step. ngspice then retried at ever
+   smaller steps down to 4e-24 s and each retry failed as well, because the
+   BSIM-CMG devices, loaded through OSDI, start a retried step from the failed
+   step's last iterate and not from a prediction off the accepted points. A
+   deck holding only a sine source, the 1 kohm and 5 fF edge and the buffer
+   fails the same way at ff with a 20 ps step. Taking out the XSPICE bridges,
+   changing their thresholds or delays, or changing the integration method
+   only moved the failure. The step control never saw the edge coming: with
+   the default charge tolerance (1e-14 C) a femtofarad node never limits the
+   step, and every step of the run was at the maximum. The settling deck now
+   sets ``chgtol=1e-16``, which cuts the step at every edge, and a 10 ps
+   maximum step, well inside the behavioural divider's edge of about 70 ps,
+   so the step has shrunk before the buffer switches. Against the 3 ps runs
+   each divider edge moves by at most 1.0 ps at tt and 0.8 ps at ss, and each
+   16-cycle mean by less than 0.3 ps.
 
 Missing end-of-run line
    ngspice prints its ``Total analysis time`` line from a ``.control`` section
