@@ -237,7 +237,9 @@ Findings 13 to 16, 20, 21 and 24 are not acted on yet and stand in
        the ring stopped and the divider in reset, with the filter nodes held
        at their settled values, so the auxiliary control sits at vctrl. The
        integrator and VGA nodes come from the same operating point with
-       static taps. At ff that operating point fails.
+       static taps. At ff both decks start from a nodeset solved first with
+       a 1 Gohm shunt on every node (``doc/failures.rst``, Operating point
+       at ff).
      - ``benches/loop_frac/fit.sp`` and ``step.sp``. Pending entries
        ``slow_nodes_path`` and ``loop_start_ff``.
    * - 23
@@ -248,18 +250,20 @@ Findings 13 to 16, 20, 21 and 24 are not acted on yet and stand in
        the whole deck with vctrl held, settles on transistor PFD, pump, hold,
        filter and bias with the fitted ring and divider, and then runs ten
        reference cycles on the whole deck with the divider released by
-       ``div_rst``. Both runs pass at tt, at ss and at tt with doubled wire
-       loads, after the pump's static offset was removed (``doc/failures.rst``,
-       Pump static offset). At ff the fit run's operating point fails.
+       ``div_rst``. Both runs pass at tt, ss and ff and at tt with doubled
+       wire loads, after the pump's static offset was removed
+       (``doc/failures.rst``, Pump static offset). The settling run takes
+       64 cycles, about 10 CPU-minutes, and a corner about 30 to 37.
      - Rows ``lock_typical`` and ``lock_wire2`` (met), ``lock_every_corner``
-       (met at tt and ss, no figure at ff). Entry ``loop_start_ff``.
+       (met at tt, ss and ff in ``runs/loop_frac-*.txt``). Entry
+       ``loop_start_ff``.
    * - 25
      - The behavioural deck named one machine's build path, and ``make`` ran
        for two and a half hours.
      - minor
      - In part. The two-run decks take every path from the project root
        through files that the bench writes, and ``make`` runs the two-run
-       form (about 34 CPU-minutes). The older behavioural deck under
+       form (about 33 CPU-minutes). The older behavioural deck under
        ``benches/behav`` still names its path, and the fraction is still
        compiled into the modulator library.
      - ``make loop``.

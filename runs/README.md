@@ -13,10 +13,9 @@ Text outputs of the runs that the datasheet and the README quote. Each file is w
 | `blocks-ss/BLOCK.txt`, `blocks-ff/BLOCK.txt` for the ring and the auxiliary delay | the same at ss and ff |
 | `blocks-CORNER/ring_bias.txt` | `python3 tools/spice.py circuits/ring/bench_bias.sp --corner CORNER` (standard output at tt and ss, the failing lines of the log at ff) |
 | `ring-drift-tt/NAME.txt` | the case lines of `python3 tools/spice.py circuits/ring/NAME.sp --corner tt` |
-| `loop_frac-tt.txt`, `loop_frac-ss.txt` | `python3 benches/loop_frac.py --corner tt` (and `ss`), standard output |
+| `loop_frac-tt.txt`, `loop_frac-ss.txt`, `loop_frac-ff.txt` | `python3 benches/loop_frac.py --corner tt` (and `ss`, `ff`), standard output |
 | `signoff-ci.txt` | the CPU of each `loop_frac` and `vcdl_range` run and the wall time of one `.ci/run` on a clean clone |
-| `loop_frac-tt-wire2.txt` | `python3 benches/loop_frac.py --corner tt --set wire_scale=2.0`, standard output |
-| `loop_frac-ff.txt` | the ngspice lines of the failed fit run of bench `loop_frac` at ff in the CI run of `signoff-ci.txt` |
+| `loop_frac-tt-wire2.txt` | `python3 benches/loop_frac.py --corner tt --set wire_scale=2`, standard output |
 | `cp-offset-CORNER.txt` | the figure lines of `python3 tools/spice.py circuits/cp/offset.sp --corner CORNER` (tt, ss, ff) |
 | `bench-cpu.txt` | the analysis time of each block bench changed in this revision (cp, bias, ring, auxiliary delay) at tt, ss and ff |
 | `noise-CORNER.txt` | `python3 measure/noise_bench.py --corner CORNER` (tt, ss, ff), standard output: the ring's, the bias block's and the pump's noise figures and the CPU of each deck on one thread |
