@@ -158,7 +158,9 @@ Settling run at ff
    maximum step, well inside the behavioural divider's edge of about 70 ps,
    so the step has shrunk before the buffer switches. Against the 3 ps runs
    each divider edge moves by at most 1.0 ps at tt and 0.8 ps at ss, and each
-   16-cycle mean by less than 0.3 ps.
+   16-cycle mean by less than 0.3 ps. With 64 cycles in place of 100 the
+   settling run now takes 8.5 to 10.5 CPU-minutes against 22 to 23.5, and
+   the loop locks at ff (``loop_frac-ff.txt``).
 
 Missing end-of-run line
    ngspice prints its ``Total analysis time`` line from a ``.control`` section
