@@ -36,10 +36,11 @@ def corners():
     return {corner["name"]: corner for corner in tomllib.loads(LIMITS.read_text())["corner"]}
 
 
-def header(corner, overrides=None):
+def header(corner, overrides=None, temp=None):
     params = dict(corner.get("params", {})) | dict(overrides or {})
+    supply = params.pop("vdd", corner["vdd"])
     lines = [f"* {corner['name']}", f".include {pdk_root() / 'asap7/models/ngspice' / MODEL_FILES[corner['process']]}",
-             f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
+             f".temp {corner['temp'] if temp is None else temp}", f".param vdd={supply}"]
     lines += [f".param {name}={value}" for name, value in params.items()]
     return "\n".join(lines) + "\n"
 
@@ -56,12 +57,12 @@ def link_logic(folder):
         link.symlink_to(ROOT / "build" / "logic", target_is_directory=True)
 
 
-def prepare(folder, corner_name, overrides=None):
+def prepare(folder, corner_name, overrides=None, temp=None):
     """Fill a run folder and return the environment that ngspice needs there."""
     corner = corners()[corner_name]
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit())
-    (folder / "header.spice").write_text(header(corner, overrides))
+    (folder / "header.spice").write_text(header(corner, overrides, temp))
     cells = sorted(NETLISTS.glob("*.spice")) + [KIT_CELLS]
     (folder / "cells.spice").write_text("".join(f'.include "{path}"\n' for path in cells))
     link_logic(folder)
@@ -94,12 +95,14 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("deck")
     parser.add_argument("--corner", default="tt")
-    parser.add_argument("--set", action="append", default=[], help="a corner parameter, as NAME=VALUE")
+    parser.add_argument("--set", action="append", default=[], help="a corner parameter or vdd, as NAME=VALUE")
+    parser.add_argument("--temp", type=float, help="temperature in C instead of the corner's")
     parser.add_argument("--out", help="run folder (default build/runs/DECK-CORNER)")
     arguments = parser.parse_args()
     deck = Path(arguments.deck).resolve()
     overrides = dict(item.split("=", 1) for item in arguments.set)
-    tag = "-".join([deck.parent.name, deck.stem, arguments.corner] + [f"{k}{v}" for k, v in overrides.items()])
+    tag = "-".join([deck.parent.name, deck.stem, arguments.corner] + [f"{k}{v}" for k, v in overrides.items()]
+                   + ([] if arguments.temp is None else [f"temp{arguments.temp:g}"]))
     if os.environ.get("SIGNOFF_HEADER"):
         folder = Path(os.environ["SIGNOFF_DIR"]) / deck.stem
         environment = prepare_under_signoff(folder)
@@ -107,7 +110,7 @@ def main():
         folder = Path(arguments.out).resolve() if arguments.out else ROOT / "build" / "runs" / tag
         if folder.exists():
             shutil.rmtree(folder)
-        environment = prepare(folder, arguments.corner, overrides)
+        environment = prepare(folder, arguments.corner, overrides, arguments.temp)
     shutil.copy(deck, folder / deck.name)
     text = run(folder / deck.name, folder, environment)
     for line in text.splitlines():

@@ -174,36 +174,36 @@ C {lab_pin.sym} 820 830 0 1 {name=l104 lab=vss}
 C {lab_pin.sym} 780 800 0 0 {name=l105 lab=bias}
 C {lab_pin.sym} 820 800 0 1 {name=l106 lab=vss}
 T {4 fins: 8 ua tail, twice the bias} 840 825 0 0 0.2 0.2 {}
-C {nfet.sym} 1200 800 0 0 {name=N27 model=nmos_lvt l=42n nfin=16}
+C {nfet.sym} 1200 800 0 0 {name=N27 model=nmos_lvt l=42n nfin=256}
 C {lab_pin.sym} 1220 770 0 1 {name=l107 lab=drive}
 C {lab_pin.sym} 1220 830 0 1 {name=l108 lab=tail}
 C {lab_pin.sym} 1180 800 0 0 {name=l109 lab=vctrl}
 C {lab_pin.sym} 1220 800 0 1 {name=l110 lab=vss}
-T {16 fins: low vgs keeps the tail out of triode at vctrl 0.2 v} 1240 825 0 0 0.2 0.2 {}
-C {nfet.sym} 1600 800 0 0 {name=N28 model=nmos_lvt l=42n nfin=16}
+T {256 fins: 1.6 mv sigma of the pair, the guard offset sets the droop at the window ends} 1240 825 0 0 0.2 0.2 {}
+C {nfet.sym} 1600 800 0 0 {name=N28 model=nmos_lvt l=42n nfin=256}
 C {lab_pin.sym} 1620 770 0 1 {name=l111 lab=mirror}
 C {lab_pin.sym} 1620 830 0 1 {name=l112 lab=tail}
 C {lab_pin.sym} 1580 800 0 0 {name=l113 lab=guard}
 C {lab_pin.sym} 1620 800 0 1 {name=l114 lab=vss}
-T {16 fins: matches the other input} 1640 825 0 0 0.2 0.2 {}
-C {pfet.sym} 2000 800 0 0 {name=N29 model=pmos_lvt l=42n nfin=16}
+T {256 fins: matches the other input} 1640 825 0 0 0.2 0.2 {}
+C {pfet.sym} 2000 800 0 0 {name=N29 model=pmos_lvt l=42n nfin=128}
 C {lab_pin.sym} 2020 830 0 1 {name=l115 lab=mirror}
 C {lab_pin.sym} 2020 770 0 1 {name=l116 lab=vdd}
 C {lab_pin.sym} 1980 800 0 0 {name=l117 lab=mirror}
 C {lab_pin.sym} 2020 800 0 1 {name=l118 lab=vdd}
-T {16 fins: low vsg keeps the pair saturated at vctrl 0.5 v} 2040 825 0 0 0.2 0.2 {}
-C {pfet.sym} 0 1000 0 0 {name=N30 model=pmos_lvt l=42n nfin=16}
+T {128 fins: low vsg keeps the pair saturated at vctrl 0.5 v, 2.2 mv sigma} 2040 825 0 0 0.2 0.2 {}
+C {pfet.sym} 0 1000 0 0 {name=N30 model=pmos_lvt l=42n nfin=128}
 C {lab_pin.sym} 20 1030 0 1 {name=l119 lab=drive}
 C {lab_pin.sym} 20 970 0 1 {name=l120 lab=vdd}
 C {lab_pin.sym} -20 1000 0 0 {name=l121 lab=mirror}
 C {lab_pin.sym} 20 1000 0 1 {name=l122 lab=vdd}
-T {16 fins: matches the diode side} 40 1025 0 0 0.2 0.2 {}
-C {pfet.sym} 400 1000 0 0 {name=N31 model=pmos_lvt l=42n nfin=64}
+T {128 fins: matches the diode side} 40 1025 0 0 0.2 0.2 {}
+C {pfet.sym} 400 1000 0 0 {name=N31 model=pmos_lvt l=42n nfin=256}
 C {lab_pin.sym} 420 1030 0 1 {name=l123 lab=guard}
 C {lab_pin.sym} 420 970 0 1 {name=l124 lab=vdd}
 C {lab_pin.sym} 380 1000 0 0 {name=l125 lab=drive}
 C {lab_pin.sym} 420 1000 0 1 {name=l126 lab=vdd}
-T {64 fins: current density of the load, low systematic offset} 440 1025 0 0 0.2 0.2 {}
+T {256 fins: twice the load density, more leaves too little sink with vcp high} 440 1025 0 0 0.2 0.2 {}
 C {nfet.sym} 800 1000 0 0 {name=N32 model=nmos_lvt l=42n nfin=8}
 C {lab_pin.sym} 820 970 0 1 {name=l127 lab=guard}
 C {lab_pin.sym} 820 1030 0 1 {name=l128 lab=vss}
@@ -218,30 +218,30 @@ C {res.sym} 1600 1000 0 0 {name=R2 value=\{5k*res_scale\} m=1}
 C {lab_pin.sym} 1600 970 0 1 {name=l133 lab=miller}
 C {lab_pin.sym} 1600 1030 0 1 {name=l134 lab=guard}
 T {5 kohm: moves the miller zero out of the band} 1640 1025 0 0 0.2 0.2 {}
-C {nfet.sym} 2000 1000 0 0 {name=N33 model=nmos_lvt l=42n nfin=360}
+C {nfet.sym} 2000 1000 0 0 {name=N33 model=nmos_lvt l=42n nfin=240}
 C {lab_pin.sym} 2020 970 0 1 {name=l135 lab=vctrl}
 C {lab_pin.sym} 2020 1030 0 1 {name=l136 lab=pump_mid}
 C {lab_pin.sym} 1980 1000 0 0 {name=l137 lab=hold_n}
 C {lab_pin.sym} 2020 1000 0 1 {name=l138 lab=vss}
-T {360 fins, 42n: low leak, carries vctrl near 0.2 v} 2040 1025 0 0 0.2 0.2 {}
-C {pfet.sym} 0 1200 0 0 {name=N34 model=pmos_lvt l=42n nfin=540}
+T {240 fins, 42n: carries vctrl near 0.2 v, fewer fins for less gidl} 2040 1025 0 0 0.2 0.2 {}
+C {pfet.sym} 0 1200 0 0 {name=N34 model=pmos_lvt l=42n nfin=360}
 C {lab_pin.sym} 20 1230 0 1 {name=l139 lab=vctrl}
 C {lab_pin.sym} 20 1170 0 1 {name=l140 lab=pump_mid}
 C {lab_pin.sym} -20 1200 0 0 {name=l141 lab=hold}
 C {lab_pin.sym} 20 1200 0 1 {name=l142 lab=vdd}
-T {540 fins, 42n: carries vctrl near 0.5 v} 40 1225 0 0 0.2 0.2 {}
-C {nfet.sym} 400 1200 0 0 {name=N35 model=nmos_lvt l=21n nfin=360}
+T {360 fins, 42n: carries vctrl near 0.5 v, its off conductance sets the offset leak} 40 1225 0 0 0.2 0.2 {}
+C {nfet.sym} 400 1200 0 0 {name=N35 model=nmos_lvt l=21n nfin=1080}
 C {lab_pin.sym} 420 1170 0 1 {name=l143 lab=vcp}
 C {lab_pin.sym} 420 1230 0 1 {name=l144 lab=pump_mid}
 C {lab_pin.sym} 380 1200 0 0 {name=l145 lab=hold_n}
 C {lab_pin.sym} 420 1200 0 1 {name=l146 lab=vss}
-T {360 fins, 21n: lower ron, its leak goes to the buffer} 440 1225 0 0 0.2 0.2 {}
-C {pfet.sym} 800 1200 0 0 {name=N36 model=pmos_lvt l=21n nfin=540}
+T {1080 fins, 21n: wide so the outer gate can be small, its leak goes to the buffer} 440 1225 0 0 0.2 0.2 {}
+C {pfet.sym} 800 1200 0 0 {name=N36 model=pmos_lvt l=21n nfin=1620}
 C {lab_pin.sym} 820 1230 0 1 {name=l147 lab=vcp}
 C {lab_pin.sym} 820 1170 0 1 {name=l148 lab=pump_mid}
 C {lab_pin.sym} 780 1200 0 0 {name=l149 lab=hold}
 C {lab_pin.sym} 820 1200 0 1 {name=l150 lab=vdd}
-T {540 fins, 21n: path under 50 ohm at tt} 840 1225 0 0 0.2 0.2 {}
+T {1620 fins, 21n: path under 50 ohm at tt} 840 1225 0 0 0.2 0.2 {}
 C {nfet.sym} 1200 1200 0 0 {name=N37 model=nmos_lvt l=21n nfin=16}
 C {lab_pin.sym} 1220 1170 0 1 {name=l151 lab=guard}
 C {lab_pin.sym} 1220 1230 0 1 {name=l152 lab=pump_mid}
@@ -254,30 +254,30 @@ C {lab_pin.sym} 1620 1170 0 1 {name=l156 lab=pump_mid}
 C {lab_pin.sym} 1580 1200 0 0 {name=l157 lab=hold_n}
 C {lab_pin.sym} 1620 1200 0 1 {name=l158 lab=vdd}
 T {16 fins: carries the inner leak with under 2 mv drop} 1640 1225 0 0 0.2 0.2 {}
-C {nfet.sym} 2000 1200 0 0 {name=N39 model=nmos_lvt l=42n nfin=180}
+C {nfet.sym} 2000 1200 0 0 {name=N39 model=nmos_lvt l=42n nfin=30}
 C {lab_pin.sym} 2020 1170 0 1 {name=l159 lab=vctrl}
 C {lab_pin.sym} 2020 1230 0 1 {name=l160 lab=low_mid}
 C {lab_pin.sym} 1980 1200 0 0 {name=l161 lab=low_on}
 C {lab_pin.sym} 2020 1200 0 1 {name=l162 lab=vss}
-T {half the pump path, 42n: low leak} 2040 1225 0 0 0.2 0.2 {}
-C {pfet.sym} 0 1400 0 0 {name=N40 model=pmos_lvt l=42n nfin=270}
+T {a sixth of the pump path, 42n: the ladder behind it is 12 kohm} 2040 1225 0 0 0.2 0.2 {}
+C {pfet.sym} 0 1400 0 0 {name=N40 model=pmos_lvt l=42n nfin=45}
 C {lab_pin.sym} 20 1430 0 1 {name=l163 lab=vctrl}
 C {lab_pin.sym} 20 1370 0 1 {name=l164 lab=low_mid}
 C {lab_pin.sym} -20 1400 0 0 {name=l165 lab=low_off}
 C {lab_pin.sym} 20 1400 0 1 {name=l166 lab=vdd}
-T {half the pump path, 42n: low leak} 40 1425 0 0 0.2 0.2 {}
-C {nfet.sym} 400 1400 0 0 {name=N41 model=nmos_lvt l=21n nfin=180}
+T {a sixth of the pump path, 42n: the ladder behind it is 12 kohm} 40 1425 0 0 0.2 0.2 {}
+C {nfet.sym} 400 1400 0 0 {name=N41 model=nmos_lvt l=21n nfin=30}
 C {lab_pin.sym} 420 1370 0 1 {name=l167 lab=vcal_lo}
 C {lab_pin.sym} 420 1430 0 1 {name=l168 lab=low_mid}
 C {lab_pin.sym} 380 1400 0 0 {name=l169 lab=low_on}
 C {lab_pin.sym} 420 1400 0 1 {name=l170 lab=vss}
-T {half the pump path: 13 mv shift against 128 ua} 440 1425 0 0 0.2 0.2 {}
-C {pfet.sym} 800 1400 0 0 {name=N42 model=pmos_lvt l=21n nfin=270}
+T {a sixth of the pump path: about 0.5 kohm on an ideal tap} 440 1425 0 0 0.2 0.2 {}
+C {pfet.sym} 800 1400 0 0 {name=N42 model=pmos_lvt l=21n nfin=45}
 C {lab_pin.sym} 820 1430 0 1 {name=l171 lab=vcal_lo}
 C {lab_pin.sym} 820 1370 0 1 {name=l172 lab=low_mid}
 C {lab_pin.sym} 780 1400 0 0 {name=l173 lab=low_off}
 C {lab_pin.sym} 820 1400 0 1 {name=l174 lab=vdd}
-T {half the pump path: 13 mv shift against 128 ua} 840 1425 0 0 0.2 0.2 {}
+T {a sixth of the pump path: about 0.5 kohm on an ideal tap} 840 1425 0 0 0.2 0.2 {}
 C {nfet.sym} 1200 1400 0 0 {name=N43 model=nmos_lvt l=21n nfin=4}
 C {lab_pin.sym} 1220 1370 0 1 {name=l175 lab=guard}
 C {lab_pin.sym} 1220 1430 0 1 {name=l176 lab=low_mid}
@@ -290,30 +290,30 @@ C {lab_pin.sym} 1620 1370 0 1 {name=l180 lab=low_mid}
 C {lab_pin.sym} 1580 1400 0 0 {name=l181 lab=low_on}
 C {lab_pin.sym} 1620 1400 0 1 {name=l182 lab=vdd}
 T {4 fins: the tap is near vctrl, little inner leak} 1640 1425 0 0 0.2 0.2 {}
-C {nfet.sym} 2000 1400 0 0 {name=N45 model=nmos_lvt l=42n nfin=180}
+C {nfet.sym} 2000 1400 0 0 {name=N45 model=nmos_lvt l=42n nfin=30}
 C {lab_pin.sym} 2020 1370 0 1 {name=l183 lab=vctrl}
 C {lab_pin.sym} 2020 1430 0 1 {name=l184 lab=middle_mid}
 C {lab_pin.sym} 1980 1400 0 0 {name=l185 lab=middle_on}
 C {lab_pin.sym} 2020 1400 0 1 {name=l186 lab=vss}
-T {half the pump path, 42n: low leak} 2040 1425 0 0 0.2 0.2 {}
-C {pfet.sym} 0 1600 0 0 {name=N46 model=pmos_lvt l=42n nfin=270}
+T {a sixth of the pump path, 42n: the ladder behind it is 12 kohm} 2040 1425 0 0 0.2 0.2 {}
+C {pfet.sym} 0 1600 0 0 {name=N46 model=pmos_lvt l=42n nfin=45}
 C {lab_pin.sym} 20 1630 0 1 {name=l187 lab=vctrl}
 C {lab_pin.sym} 20 1570 0 1 {name=l188 lab=middle_mid}
 C {lab_pin.sym} -20 1600 0 0 {name=l189 lab=middle_off}
 C {lab_pin.sym} 20 1600 0 1 {name=l190 lab=vdd}
-T {half the pump path, 42n: low leak} 40 1625 0 0 0.2 0.2 {}
-C {nfet.sym} 400 1600 0 0 {name=N47 model=nmos_lvt l=21n nfin=180}
+T {a sixth of the pump path, 42n: the ladder behind it is 12 kohm} 40 1625 0 0 0.2 0.2 {}
+C {nfet.sym} 400 1600 0 0 {name=N47 model=nmos_lvt l=21n nfin=30}
 C {lab_pin.sym} 420 1570 0 1 {name=l191 lab=vcal_mid}
 C {lab_pin.sym} 420 1630 0 1 {name=l192 lab=middle_mid}
 C {lab_pin.sym} 380 1600 0 0 {name=l193 lab=middle_on}
 C {lab_pin.sym} 420 1600 0 1 {name=l194 lab=vss}
-T {half the pump path: 13 mv shift against 128 ua} 440 1625 0 0 0.2 0.2 {}
-C {pfet.sym} 800 1600 0 0 {name=N48 model=pmos_lvt l=21n nfin=270}
+T {a sixth of the pump path: about 0.5 kohm on an ideal tap} 440 1625 0 0 0.2 0.2 {}
+C {pfet.sym} 800 1600 0 0 {name=N48 model=pmos_lvt l=21n nfin=45}
 C {lab_pin.sym} 820 1630 0 1 {name=l195 lab=vcal_mid}
 C {lab_pin.sym} 820 1570 0 1 {name=l196 lab=middle_mid}
 C {lab_pin.sym} 780 1600 0 0 {name=l197 lab=middle_off}
 C {lab_pin.sym} 820 1600 0 1 {name=l198 lab=vdd}
-T {half the pump path: 13 mv shift against 128 ua} 840 1625 0 0 0.2 0.2 {}
+T {a sixth of the pump path: about 0.5 kohm on an ideal tap} 840 1625 0 0 0.2 0.2 {}
 C {nfet.sym} 1200 1600 0 0 {name=N49 model=nmos_lvt l=21n nfin=4}
 C {lab_pin.sym} 1220 1570 0 1 {name=l199 lab=guard}
 C {lab_pin.sym} 1220 1630 0 1 {name=l200 lab=middle_mid}
@@ -326,30 +326,30 @@ C {lab_pin.sym} 1620 1570 0 1 {name=l204 lab=middle_mid}
 C {lab_pin.sym} 1580 1600 0 0 {name=l205 lab=middle_on}
 C {lab_pin.sym} 1620 1600 0 1 {name=l206 lab=vdd}
 T {4 fins: the tap is near vctrl, little inner leak} 1640 1625 0 0 0.2 0.2 {}
-C {nfet.sym} 2000 1600 0 0 {name=N51 model=nmos_lvt l=42n nfin=180}
+C {nfet.sym} 2000 1600 0 0 {name=N51 model=nmos_lvt l=42n nfin=30}
 C {lab_pin.sym} 2020 1570 0 1 {name=l207 lab=vctrl}
 C {lab_pin.sym} 2020 1630 0 1 {name=l208 lab=high_mid}
 C {lab_pin.sym} 1980 1600 0 0 {name=l209 lab=high_on}
 C {lab_pin.sym} 2020 1600 0 1 {name=l210 lab=vss}
-T {half the pump path, 42n: low leak} 2040 1625 0 0 0.2 0.2 {}
-C {pfet.sym} 0 1800 0 0 {name=N52 model=pmos_lvt l=42n nfin=270}
+T {a sixth of the pump path, 42n: the ladder behind it is 12 kohm} 2040 1625 0 0 0.2 0.2 {}
+C {pfet.sym} 0 1800 0 0 {name=N52 model=pmos_lvt l=42n nfin=45}
 C {lab_pin.sym} 20 1830 0 1 {name=l211 lab=vctrl}
 C {lab_pin.sym} 20 1770 0 1 {name=l212 lab=high_mid}
 C {lab_pin.sym} -20 1800 0 0 {name=l213 lab=high_off}
 C {lab_pin.sym} 20 1800 0 1 {name=l214 lab=vdd}
-T {half the pump path, 42n: low leak} 40 1825 0 0 0.2 0.2 {}
-C {nfet.sym} 400 1800 0 0 {name=N53 model=nmos_lvt l=21n nfin=180}
+T {a sixth of the pump path, 42n: the ladder behind it is 12 kohm} 40 1825 0 0 0.2 0.2 {}
+C {nfet.sym} 400 1800 0 0 {name=N53 model=nmos_lvt l=21n nfin=30}
 C {lab_pin.sym} 420 1770 0 1 {name=l215 lab=vcal_hi}
 C {lab_pin.sym} 420 1830 0 1 {name=l216 lab=high_mid}
 C {lab_pin.sym} 380 1800 0 0 {name=l217 lab=high_on}
 C {lab_pin.sym} 420 1800 0 1 {name=l218 lab=vss}
-T {half the pump path: 13 mv shift against 128 ua} 440 1825 0 0 0.2 0.2 {}
-C {pfet.sym} 800 1800 0 0 {name=N54 model=pmos_lvt l=21n nfin=270}
+T {a sixth of the pump path: about 0.5 kohm on an ideal tap} 440 1825 0 0 0.2 0.2 {}
+C {pfet.sym} 800 1800 0 0 {name=N54 model=pmos_lvt l=21n nfin=45}
 C {lab_pin.sym} 820 1830 0 1 {name=l219 lab=vcal_hi}
 C {lab_pin.sym} 820 1770 0 1 {name=l220 lab=high_mid}
 C {lab_pin.sym} 780 1800 0 0 {name=l221 lab=high_off}
 C {lab_pin.sym} 820 1800 0 1 {name=l222 lab=vdd}
-T {half the pump path: 13 mv shift against 128 ua} 840 1825 0 0 0.2 0.2 {}
+T {a sixth of the pump path: about 0.5 kohm on an ideal tap} 840 1825 0 0 0.2 0.2 {}
 C {nfet.sym} 1200 1800 0 0 {name=N55 model=nmos_lvt l=21n nfin=4}
 C {lab_pin.sym} 1220 1770 0 1 {name=l223 lab=guard}
 C {lab_pin.sym} 1220 1830 0 1 {name=l224 lab=high_mid}
