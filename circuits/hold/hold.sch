@@ -162,54 +162,54 @@ C {res.sym} 0 800 0 0 {name=R1 value=\{100k*res_scale\} m=1}
 C {lab_pin.sym} 0 770 0 1 {name=l97 lab=vdd}
 C {lab_pin.sym} 0 830 0 1 {name=l98 lab=bias}
 T {about 4 ua, vdd less one vgs over 100 kohm} 40 825 0 0 0.2 0.2 {}
-C {nfet.sym} 400 800 0 0 {name=N25 model=nmos_lvt l=42n nfin=2}
+C {nfet.sym} 400 800 0 0 {name=N25 model=nmos_lvt l=42n nfin=8}
 C {lab_pin.sym} 420 770 0 1 {name=l99 lab=bias}
 C {lab_pin.sym} 420 830 0 1 {name=l100 lab=vss}
 C {lab_pin.sym} 380 800 0 0 {name=l101 lab=bias}
 C {lab_pin.sym} 420 800 0 1 {name=l102 lab=vss}
-T {42n diode: local bias, the block has no bias port} 440 825 0 0 0.2 0.2 {}
-C {nfet.sym} 800 800 0 0 {name=N26 model=nmos_lvt l=42n nfin=4}
+T {8 fins, 42n diode: local bias, spread of the sink copies kept low} 440 825 0 0 0.2 0.2 {}
+C {nfet.sym} 800 800 0 0 {name=N26 model=nmos_lvt l=42n nfin=16}
 C {lab_pin.sym} 820 770 0 1 {name=l103 lab=tail}
 C {lab_pin.sym} 820 830 0 1 {name=l104 lab=vss}
 C {lab_pin.sym} 780 800 0 0 {name=l105 lab=bias}
 C {lab_pin.sym} 820 800 0 1 {name=l106 lab=vss}
-T {4 fins: 8 ua tail, twice the bias} 840 825 0 0 0.2 0.2 {}
+T {16 fins: 8 ua tail, twice the bias} 840 825 0 0 0.2 0.2 {}
 C {nfet.sym} 1200 800 0 0 {name=N27 model=nmos_lvt l=42n nfin=256}
 C {lab_pin.sym} 1220 770 0 1 {name=l107 lab=drive}
 C {lab_pin.sym} 1220 830 0 1 {name=l108 lab=tail}
 C {lab_pin.sym} 1180 800 0 0 {name=l109 lab=vctrl}
 C {lab_pin.sym} 1220 800 0 1 {name=l110 lab=vss}
-T {256 fins: 1.6 mv sigma of the pair, the guard offset sets the droop at the window ends} 1240 825 0 0 0.2 0.2 {}
+T {256 fins: the guard offset sets the droop at the ends of the window} 1240 825 0 0 0.2 0.2 {}
 C {nfet.sym} 1600 800 0 0 {name=N28 model=nmos_lvt l=42n nfin=256}
 C {lab_pin.sym} 1620 770 0 1 {name=l111 lab=mirror}
 C {lab_pin.sym} 1620 830 0 1 {name=l112 lab=tail}
 C {lab_pin.sym} 1580 800 0 0 {name=l113 lab=guard}
 C {lab_pin.sym} 1620 800 0 1 {name=l114 lab=vss}
 T {256 fins: matches the other input} 1640 825 0 0 0.2 0.2 {}
-C {pfet.sym} 2000 800 0 0 {name=N29 model=pmos_lvt l=42n nfin=128}
+C {pfet.sym} 2000 800 0 0 {name=N29 model=pmos_lvt l=42n nfin=256}
 C {lab_pin.sym} 2020 830 0 1 {name=l115 lab=mirror}
 C {lab_pin.sym} 2020 770 0 1 {name=l116 lab=vdd}
 C {lab_pin.sym} 1980 800 0 0 {name=l117 lab=mirror}
 C {lab_pin.sym} 2020 800 0 1 {name=l118 lab=vdd}
-T {128 fins: low vsg keeps the pair saturated at vctrl 0.5 v, 2.2 mv sigma} 2040 825 0 0 0.2 0.2 {}
-C {pfet.sym} 0 1000 0 0 {name=N30 model=pmos_lvt l=42n nfin=128}
+T {256 fins: low vsg keeps the pair saturated at vctrl 0.5 v, mirror offset as low as the pair} 2040 825 0 0 0.2 0.2 {}
+C {pfet.sym} 0 1000 0 0 {name=N30 model=pmos_lvt l=42n nfin=256}
 C {lab_pin.sym} 20 1030 0 1 {name=l119 lab=drive}
 C {lab_pin.sym} 20 970 0 1 {name=l120 lab=vdd}
 C {lab_pin.sym} -20 1000 0 0 {name=l121 lab=mirror}
 C {lab_pin.sym} 20 1000 0 1 {name=l122 lab=vdd}
-T {128 fins: matches the diode side} 40 1025 0 0 0.2 0.2 {}
-C {pfet.sym} 400 1000 0 0 {name=N31 model=pmos_lvt l=42n nfin=256}
+T {256 fins: matches the diode side} 40 1025 0 0 0.2 0.2 {}
+C {pfet.sym} 400 1000 0 0 {name=N31 model=pmos_lvt l=42n nfin=1280}
 C {lab_pin.sym} 420 1030 0 1 {name=l123 lab=guard}
 C {lab_pin.sym} 420 970 0 1 {name=l124 lab=vdd}
 C {lab_pin.sym} 380 1000 0 0 {name=l125 lab=drive}
 C {lab_pin.sym} 420 1000 0 1 {name=l126 lab=vdd}
-T {256 fins: twice the load density, more leaves too little sink with vcp high} 440 1025 0 0 0.2 0.2 {}
-C {nfet.sym} 800 1000 0 0 {name=N32 model=nmos_lvt l=42n nfin=8}
+T {1280 fins: current density of the load, low systematic offset} 440 1025 0 0 0.2 0.2 {}
+C {nfet.sym} 800 1000 0 0 {name=N32 model=nmos_lvt l=42n nfin=48}
 C {lab_pin.sym} 820 970 0 1 {name=l127 lab=guard}
 C {lab_pin.sym} 820 1030 0 1 {name=l128 lab=vss}
 C {lab_pin.sym} 780 1000 0 0 {name=l129 lab=bias}
 C {lab_pin.sym} 820 1000 0 1 {name=l130 lab=vss}
-T {8 fins: 16 ua, sinks the inner leak when vcp is high} 840 1025 0 0 0.2 0.2 {}
+T {48 fins: 24 ua, sinks the inner leak with vcp high, with margin for mismatch} 840 1025 0 0 0.2 0.2 {}
 C {capa.sym} 1200 1000 0 0 {name=C1 value=\{2p*cap_scale\} m=1}
 C {lab_pin.sym} 1200 970 0 1 {name=l131 lab=drive}
 C {lab_pin.sym} 1200 1030 0 1 {name=l132 lab=miller}
@@ -218,30 +218,30 @@ C {res.sym} 1600 1000 0 0 {name=R2 value=\{5k*res_scale\} m=1}
 C {lab_pin.sym} 1600 970 0 1 {name=l133 lab=miller}
 C {lab_pin.sym} 1600 1030 0 1 {name=l134 lab=guard}
 T {5 kohm: moves the miller zero out of the band} 1640 1025 0 0 0.2 0.2 {}
-C {nfet.sym} 2000 1000 0 0 {name=N33 model=nmos_lvt l=42n nfin=240}
+C {nfet.sym} 2000 1000 0 0 {name=N33 model=nmos_lvt l=42n nfin=270}
 C {lab_pin.sym} 2020 970 0 1 {name=l135 lab=vctrl}
 C {lab_pin.sym} 2020 1030 0 1 {name=l136 lab=pump_mid}
 C {lab_pin.sym} 1980 1000 0 0 {name=l137 lab=hold_n}
 C {lab_pin.sym} 2020 1000 0 1 {name=l138 lab=vss}
-T {240 fins, 42n: carries vctrl near 0.2 v, fewer fins for less gidl} 2040 1025 0 0 0.2 0.2 {}
-C {pfet.sym} 0 1200 0 0 {name=N34 model=pmos_lvt l=42n nfin=360}
+T {270 fins, 42n: carries vctrl near 0.2 v, fewer fins for less drain leakage} 2040 1025 0 0 0.2 0.2 {}
+C {pfet.sym} 0 1200 0 0 {name=N34 model=pmos_lvt l=42n nfin=405}
 C {lab_pin.sym} 20 1230 0 1 {name=l139 lab=vctrl}
 C {lab_pin.sym} 20 1170 0 1 {name=l140 lab=pump_mid}
 C {lab_pin.sym} -20 1200 0 0 {name=l141 lab=hold}
 C {lab_pin.sym} 20 1200 0 1 {name=l142 lab=vdd}
-T {360 fins, 42n: carries vctrl near 0.5 v, its off conductance sets the offset leak} 40 1225 0 0 0.2 0.2 {}
-C {nfet.sym} 400 1200 0 0 {name=N35 model=nmos_lvt l=21n nfin=1080}
+T {405 fins, 42n: carries vctrl near 0.5 v, its off conductance turns guard offset into leakage} 40 1225 0 0 0.2 0.2 {}
+C {nfet.sym} 400 1200 0 0 {name=N35 model=nmos_lvt l=21n nfin=720}
 C {lab_pin.sym} 420 1170 0 1 {name=l143 lab=vcp}
 C {lab_pin.sym} 420 1230 0 1 {name=l144 lab=pump_mid}
 C {lab_pin.sym} 380 1200 0 0 {name=l145 lab=hold_n}
 C {lab_pin.sym} 420 1200 0 1 {name=l146 lab=vss}
-T {1080 fins, 21n: wide so the outer gate can be small, its leak goes to the buffer} 440 1225 0 0 0.2 0.2 {}
-C {pfet.sym} 800 1200 0 0 {name=N36 model=pmos_lvt l=21n nfin=1620}
+T {720 fins, 21n: wide so the outer gate can be small, its leak goes to the buffer} 440 1225 0 0 0.2 0.2 {}
+C {pfet.sym} 800 1200 0 0 {name=N36 model=pmos_lvt l=21n nfin=1080}
 C {lab_pin.sym} 820 1230 0 1 {name=l147 lab=vcp}
 C {lab_pin.sym} 820 1170 0 1 {name=l148 lab=pump_mid}
 C {lab_pin.sym} 780 1200 0 0 {name=l149 lab=hold}
 C {lab_pin.sym} 820 1200 0 1 {name=l150 lab=vdd}
-T {1620 fins, 21n: path under 50 ohm at tt} 840 1225 0 0 0.2 0.2 {}
+T {1080 fins, 21n: path under 50 ohm at tt} 840 1225 0 0 0.2 0.2 {}
 C {nfet.sym} 1200 1200 0 0 {name=N37 model=nmos_lvt l=21n nfin=16}
 C {lab_pin.sym} 1220 1170 0 1 {name=l151 lab=guard}
 C {lab_pin.sym} 1220 1230 0 1 {name=l152 lab=pump_mid}
