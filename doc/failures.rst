@@ -405,6 +405,29 @@ Guard amplifier too weak
    leakage crossing, so vctrl leaked up to 30 nA at 0.5 V. A two-stage
    amplifier holds the guard within about 1 mV and the leakage under 4 nA.
 
+Guard offset at the ends of the window
+   The buffer's 16-fin pair and mirror gave 13.2 mV sigma of offset over 30
+   seeds at the leakage crossing. At 0.35 V the outer gates of an open path
+   are turned off hard, so three sigma moved the droop only from 0.77 to
+   1.24 mV. Toward the ends of the lock window one outer device is barely
+   off, and three sigma drew 9.6 nA from vctrl at 0.2 V and drove 15 nA into
+   it at 0.45 V (11 and 18 mV in 100 us), while the nominal droop at 0.45 V
+   was already 2.2 mV. The force paths, at half the pump path, held 60% of
+   the outer fins and leakage. The force paths are now a sixth of the pump
+   path, the pump path's inner gates are twice as wide so its outer gates
+   can be three quarters of their size at the same on-resistance, and the
+   pair and mirror have 256 fins each (3.5 mV sigma). Three sigma now gives
+   1.9 mV at 0.45 V and 0.8 mV at 0.2 V.
+
+Buffer sink under mismatch
+   With the inner gates first made three times as wide, one seed in 30 lost
+   the guard with vcp at the supply, and vctrl rose 51 mV in 100 us. The
+   inner leakage (about 13 uA at the crossing) came close to the 16 uA output
+   sink, a weak-inversion copy of a 2-fin diode that spreads by tens of
+   percent. The inner gates were brought back to twice the width, the sink
+   is six times an 8-fin diode, and the output device is at the mirror's
+   current density, which keeps the systematic offset under 1 mV.
+
 Cancellation path
 -----------------
 

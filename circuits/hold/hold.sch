@@ -271,13 +271,13 @@ C {lab_pin.sym} 420 1370 0 1 {name=l167 lab=vcal_lo}
 C {lab_pin.sym} 420 1430 0 1 {name=l168 lab=low_mid}
 C {lab_pin.sym} 380 1400 0 0 {name=l169 lab=low_on}
 C {lab_pin.sym} 420 1400 0 1 {name=l170 lab=vss}
-T {a sixth of the pump path: about 0.5 kohm on an ideal tap} 440 1425 0 0 0.2 0.2 {}
+T {a sixth of the pump path: about 0.6 kohm at tt} 440 1425 0 0 0.2 0.2 {}
 C {pfet.sym} 800 1400 0 0 {name=N42 model=pmos_lvt l=21n nfin=45}
 C {lab_pin.sym} 820 1430 0 1 {name=l171 lab=vcal_lo}
 C {lab_pin.sym} 820 1370 0 1 {name=l172 lab=low_mid}
 C {lab_pin.sym} 780 1400 0 0 {name=l173 lab=low_off}
 C {lab_pin.sym} 820 1400 0 1 {name=l174 lab=vdd}
-T {a sixth of the pump path: about 0.5 kohm on an ideal tap} 840 1425 0 0 0.2 0.2 {}
+T {a sixth of the pump path: about 0.6 kohm at tt} 840 1425 0 0 0.2 0.2 {}
 C {nfet.sym} 1200 1400 0 0 {name=N43 model=nmos_lvt l=21n nfin=4}
 C {lab_pin.sym} 1220 1370 0 1 {name=l175 lab=guard}
 C {lab_pin.sym} 1220 1430 0 1 {name=l176 lab=low_mid}
@@ -307,13 +307,13 @@ C {lab_pin.sym} 420 1570 0 1 {name=l191 lab=vcal_mid}
 C {lab_pin.sym} 420 1630 0 1 {name=l192 lab=middle_mid}
 C {lab_pin.sym} 380 1600 0 0 {name=l193 lab=middle_on}
 C {lab_pin.sym} 420 1600 0 1 {name=l194 lab=vss}
-T {a sixth of the pump path: about 0.5 kohm on an ideal tap} 440 1625 0 0 0.2 0.2 {}
+T {a sixth of the pump path: about 0.6 kohm at tt} 440 1625 0 0 0.2 0.2 {}
 C {pfet.sym} 800 1600 0 0 {name=N48 model=pmos_lvt l=21n nfin=45}
 C {lab_pin.sym} 820 1630 0 1 {name=l195 lab=vcal_mid}
 C {lab_pin.sym} 820 1570 0 1 {name=l196 lab=middle_mid}
 C {lab_pin.sym} 780 1600 0 0 {name=l197 lab=middle_off}
 C {lab_pin.sym} 820 1600 0 1 {name=l198 lab=vdd}
-T {a sixth of the pump path: about 0.5 kohm on an ideal tap} 840 1625 0 0 0.2 0.2 {}
+T {a sixth of the pump path: about 0.6 kohm at tt} 840 1625 0 0 0.2 0.2 {}
 C {nfet.sym} 1200 1600 0 0 {name=N49 model=nmos_lvt l=21n nfin=4}
 C {lab_pin.sym} 1220 1570 0 1 {name=l199 lab=guard}
 C {lab_pin.sym} 1220 1630 0 1 {name=l200 lab=middle_mid}
@@ -343,13 +343,13 @@ C {lab_pin.sym} 420 1770 0 1 {name=l215 lab=vcal_hi}
 C {lab_pin.sym} 420 1830 0 1 {name=l216 lab=high_mid}
 C {lab_pin.sym} 380 1800 0 0 {name=l217 lab=high_on}
 C {lab_pin.sym} 420 1800 0 1 {name=l218 lab=vss}
-T {a sixth of the pump path: about 0.5 kohm on an ideal tap} 440 1825 0 0 0.2 0.2 {}
+T {a sixth of the pump path: about 0.6 kohm at tt} 440 1825 0 0 0.2 0.2 {}
 C {pfet.sym} 800 1800 0 0 {name=N54 model=pmos_lvt l=21n nfin=45}
 C {lab_pin.sym} 820 1830 0 1 {name=l219 lab=vcal_hi}
 C {lab_pin.sym} 820 1770 0 1 {name=l220 lab=high_mid}
 C {lab_pin.sym} 780 1800 0 0 {name=l221 lab=high_off}
 C {lab_pin.sym} 820 1800 0 1 {name=l222 lab=vdd}
-T {a sixth of the pump path: about 0.5 kohm on an ideal tap} 840 1825 0 0 0.2 0.2 {}
+T {a sixth of the pump path: about 0.6 kohm at tt} 840 1825 0 0 0.2 0.2 {}
 C {nfet.sym} 1200 1800 0 0 {name=N55 model=nmos_lvt l=21n nfin=4}
 C {lab_pin.sym} 1220 1770 0 1 {name=l223 lab=guard}
 C {lab_pin.sym} 1220 1830 0 1 {name=l224 lab=high_mid}
