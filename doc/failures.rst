@@ -413,11 +413,11 @@ Guard offset at the ends of the window
    off, and three sigma drew 9.6 nA from vctrl at 0.2 V and drove 15 nA into
    it at 0.45 V (11 and 18 mV in 100 us), while the nominal droop at 0.45 V
    was already 2.2 mV. The force paths, at half the pump path, held 60% of
-   the outer fins and leakage. The force paths are now a sixth of the pump
-   path, the pump path's inner gates are twice as wide so its outer gates
-   can be three quarters of their size at the same on-resistance, and the
-   pair and mirror have 256 fins each (3.5 mV sigma). Three sigma now gives
-   1.9 mV at 0.45 V and 0.8 mV at 0.2 V.
+   the outer fins and half the leakage. The force paths are now a sixth of
+   the pump path, the pump path's inner gates are twice as wide so its outer
+   gates can be three quarters of their size at the same on-resistance, and
+   the pair and mirror have 256 fins each (3.5 mV sigma). Three sigma now
+   gives 1.9 mV at 0.45 V and 0.8 mV at 0.2 V.
 
 Buffer sink under mismatch
    With the inner gates first made three times as wide, one seed in 30 lost
