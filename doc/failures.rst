@@ -162,6 +162,15 @@ Settling run at ff
    settling run now takes 8.5 to 10.5 CPU-minutes against 22 to 23.5, and
    the loop locks at ff (``loop_frac-ff.txt``).
 
+Mismatch seed without an operating point
+   One seed of the duty bench lost its operating point (source stepping
+   failed at the bias block) with the KLU solver. The same seed converges
+   with ngspice's default sparse solver at the same speed, so the duty deck
+   uses that one. A device at the top level of a deck is named without the
+   ``n.`` prefix of a subcircuit device, and the first duty run's ``alter``
+   lines for the divider's input buffer failed; the run tool stopped on the
+   error line.
+
 Missing end-of-run line
    ngspice prints its ``Total analysis time`` line from a ``.control`` section
    only on ``rusage time``, so the run tool took finished runs for aborted
@@ -450,6 +459,32 @@ Duty cycle of the delay stage
    Switching kickback put 27 mV of ripple on the correction node and skewed
    rising against falling edges, for 47.2% duty cycle. A higher base current
    and 250 fF of decoupling restored 49.7%.
+
+Duty cycle split by the delay stage's ramps (open)
+   The delay stage ramps rising edges in its odd cells and falling edges in
+   its even cells, each through its own 18-fin current source and 2-fin
+   sense inverter, so threshold mismatch gives the two edges different
+   delays. Over 29 seeds at tt (``runs/duty-first-cut-tt.txt``) the lane's
+   duty cycle spread from 45.9 to 56.8% (sigma 2.9%), while the ring's own
+   tap stayed within 49.2 to 51.2%.
+
+   A second stage was tried, which turns every clock edge into a pulse,
+   sends every pulse through the same 20 ramp cells and rebuilds the clock
+   with a toggle, with a replica ramp cell setting the pulse width. It kept
+   the range rows (-45.8 and +91.4 ps at tt) within 0.8 mW, and narrowed the
+   spread at tt to 46.1 to 50.6% (sigma 1.1%), which still misses 47%. At ss
+   two of 30 seeds lost every second pulse, and the other 28 spread from
+   50.5 to 57.3%. Two causes are known. The ring's tap has edges of about
+   33 ps (20 to 80%) against the 20 ps of the block bench's kit inverter,
+   and on those edges the pulse of a falling edge starts 3.0 ps (tt) to
+   3.5 ps (ff) after that of a rising edge. The chain also has little room
+   for the pulse width at ss, so mismatch pushes some seeds out of it. The
+   pulse generator must be matched on the ring's own edges, and shorter
+   cells (about 10 ps of ramp at tt) or a pulse width taken from the ring's
+   quadrature tap would widen the room. That stage doubled the delay stage's
+   devices and switched at twice the clock rate, so it also raised the duty
+   bench to 12 CPU-minutes at tt and about 25 at ff, and it is not in the
+   design.
 
 VGA headroom
    A PMOS input pair had 0.1 V across its tail at a 0.35 V common mode and left

@@ -1,0 +1,101 @@
+import numpy as np
+import pytest
+
+from measure import duty, raw
+from tests.test_lock import write_raw
+
+VDD = 0.7
+PERIOD = 1 / 4.4e9
+
+
+def clock(high_fraction, start_high=False, cycles=10, edge=10e-12, step=0.5e-12):
+    """Trapezoidal clock whose high time, measured at half swing, is high_fraction of the period."""
+    time = np.arange(0, cycles * PERIOD, step)
+    shift = (0.25 + high_fraction / 2) * PERIOD if start_high else 0
+    phase = np.mod(time + shift, PERIOD)
+    high = high_fraction * PERIOD
+    rising = np.clip((phase - PERIOD / 4 + edge / 2) / edge, 0, 1)
+    falling = np.clip((PERIOD / 4 + high + edge / 2 - phase) / edge, 0, 1)
+    return time, VDD * np.minimum(rising, falling)
+
+
+def test_crossings_interpolate_both_edges():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    signal = np.array([0.0, 0.2, 0.6, 0.4, 0.0])
+    rising, falling = duty.crossings(time, signal, 0.35)
+    assert rising == pytest.approx([1.375])
+    assert falling == pytest.approx([3.125])
+
+
+@pytest.mark.parametrize("fraction", [0.47, 0.5, 0.53, 0.25])
+@pytest.mark.parametrize("start_high", [False, True])
+def test_known_duty_in_either_edge_order(fraction, start_high):
+    time, signal = clock(fraction, start_high)
+    assert (signal[0] > VDD / 2) == start_high
+    measured, period = duty.duty(time, signal, VDD / 2, 6, start=PERIOD)
+    assert measured == pytest.approx(100 * fraction, abs=0.02)
+    assert period == pytest.approx(PERIOD, rel=1e-4)
+
+
+def test_inverted_clock_reads_the_complement():
+    time, signal = clock(0.4)
+    measured, _ = duty.duty(time, VDD - signal, VDD / 2, 6, start=PERIOD)
+    assert measured == pytest.approx(60, abs=0.02)
+
+
+def test_first_cycles_after_start_are_averaged():
+    early_time, early = clock(0.45, cycles=5)
+    late_time, late = clock(0.55, cycles=5)
+    time = np.concatenate([early_time, late_time[1:] + 5 * PERIOD])
+    signal = np.concatenate([early, late[1:]])
+    assert duty.duty(time, signal, VDD / 2, 3, start=0.5 * PERIOD)[0] == pytest.approx(45, abs=0.05)
+    assert duty.duty(time, signal, VDD / 2, 3, start=5.5 * PERIOD)[0] == pytest.approx(55, abs=0.05)
+
+
+def test_too_few_cycles_fail():
+    time, signal = clock(0.5, cycles=4)
+    with pytest.raises(duty.DutyError):
+        duty.duty(time, signal, VDD / 2, 6)
+
+
+def test_a_flat_signal_fails():
+    time = np.linspace(0, 2e-9, 100)
+    with pytest.raises(duty.DutyError):
+        duty.duty(time, np.full_like(time, VDD), VDD / 2, 2)
+
+
+def test_garbled_inputs_fail():
+    time, signal = clock(0.5)
+    broken = signal.copy()
+    broken[500] = np.nan
+    with pytest.raises(duty.DutyError):
+        duty.duty(time, broken, VDD / 2, 4)
+    with pytest.raises(duty.DutyError):
+        duty.duty(time[::-1], signal, VDD / 2, 4)
+    with pytest.raises(duty.DutyError):
+        duty.duty(time[:-1], signal, VDD / 2, 4)
+    with pytest.raises(duty.DutyError):
+        duty.duty(np.array([]), np.array([]), VDD / 2, 4)
+
+
+@pytest.mark.parametrize("binary", [True, False])
+def test_duty_from_a_raw_file(tmp_path, binary):
+    time, signal = clock(0.48, cycles=6, step=2e-12)
+    path = tmp_path / "seed.raw"
+    write_raw(path, time, {"v(out)": signal, "v(p0)": VDD - signal}, binary=binary)
+    assert duty.from_raw(path, "out", VDD / 2, 4, PERIOD)[0] == pytest.approx(48, abs=0.05)
+    assert duty.from_raw(path, "p0", VDD / 2, 4, PERIOD)[0] == pytest.approx(52, abs=0.05)
+
+
+def test_missing_or_cut_raw_file_fails(tmp_path):
+    with pytest.raises(raw.RawError):
+        duty.from_raw(tmp_path / "absent.raw", "out", VDD / 2, 4)
+    time, signal = clock(0.5, cycles=6, step=2e-12)
+    path = tmp_path / "cut.raw"
+    write_raw(path, time, {"v(out)": signal})
+    path.write_bytes(path.read_bytes()[:-800])
+    with pytest.raises(raw.RawError):
+        duty.from_raw(path, "out", VDD / 2, 4)
+    write_raw(path, time, {"v(late)": signal})
+    with pytest.raises(raw.RawError):
+        duty.from_raw(path, "out", VDD / 2, 4)

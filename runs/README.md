@@ -23,3 +23,5 @@ Text outputs of the runs that the datasheet and the README quote. Each file is w
 | `blocks-CORNER/hold.txt`, `hold-crossing.txt` | `python3 tools/spice.py circuits/hold/bench.sp --corner CORNER` (tt, ss, ff), and at the leakage crossing with `--corner ff --set vdd=0.665 --set cap_scale=0.8 --temp 125`: the figure lines, ngspice's analysis time and the process CPU |
 | `hold-mismatch-crossing.txt` | `python3 tools/spice.py circuits/hold/mismatch.sp --corner ff --set vdd=0.665 --set cap_scale=0.8 --temp 125`: the figure lines, one line a case (nominal, 30 seeds, three sigma of offset either way), ngspice's analysis time and the process CPU |
 | `hold-mismatch-crossing-first-cut.txt` | the same on the first cut of the hold block (schematic of commit ffdd2f5) |
+| `duty-CORNER.txt` | `python3 benches/duty.py --corner CORNER` (tt, ss, ff), standard output with the CPU of the bench's ngspice runs |
+| `duty-first-cut-tt.txt` | the seeds that `python3 benches/duty.py --corner tt` wrote on the delay stage before a seed's operating point stopped it under KLU, measured by `measure/duty.py` (the header line says how) |
