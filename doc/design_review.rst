@@ -176,7 +176,7 @@ run that shows it, where the part exists.
 Review of the first loop
 ------------------------
 
-Findings 13 to 16, 20, 21 and 24 are not acted on yet and stand in
+Findings 13 to 16 and 24 are not acted on yet in the design and stand in
 ``signoff/pending`` under their blocks' entries.
 
 .. list-table::
@@ -193,21 +193,27 @@ Findings 13 to 16, 20, 21 and 24 are not acted on yet and stand in
        rms above the loop bandwidth (hand arithmetic).
      - fatal
      - In part. ``nbias`` and ``idl_ref`` each pass a 200 kohm, 8 pF
-       low-pass (99 kHz at tt, 69 kHz at ss, 155 kHz at ff). Their noise is
-       not yet a source of the jitter estimate, which is not built.
-     - Bias bench ``circuits/bias/bench.sp`` (``.ac`` of each port). Row
-       ``jitter`` (pending).
+       low-pass (99 kHz at tt, 69 kHz at ss, 155 kHz at ff). Measured by
+       ``.noise`` and the ring's sensitivity, the bias block still reaches the
+       ring's frequency at 3.0 ps rms at tt, 1.2 at ss and 6.3 at ff through
+       the loop, against 0.5 ps, and 96% of it is the low-pass's own
+       resistor.
+     - Bias bench ``circuits/bias/bench.sp`` (``.ac`` of each port), noise
+       bench ``measure/noise_bench.py`` (``runs/noise-*.txt``). Row
+       ``jitter`` and entry ``noise_bias_filter`` (pending).
    * - 17
      - The ring's gain spread from 1.5 to 7.2 GHz/V, so the trimmed pump
        code fell to about 8 at ff.
      - serious
-     - In part. Each band cell carries its own tuning pair with a source
-       resistor, so the gain follows 1/R. On an ideal nbias the gain at the
-       lock points of 3.6 to 4.4 GHz is 1.02 to 3.25 GHz/V and the codes 17
-       to 58 at tt, ss and ff. On the bias block's nbias the ss codes reach
-       65 before the clamp, from the bias block's temperature drift.
-     - Ring bench at tt, ss, ff (``runs/blocks-*/ring.txt``), ``loop_frac``
-       fit runs. Entries ``ring_gain_spread``, ``bias_temperature``.
+     - Built, with one margin left open. Each band cell carries its own
+       tuning pair with a source resistor, so the gain follows 1/R. On the
+       bias block's own nbias the gain at the lock points of 3.6, 4.0 and
+       4.4 GHz is 1.85 to 2.11 GHz/V at tt, 0.94 to 1.06 at ss and 2.58 to
+       3.22 at ff, and the trimmed codes are 18 to 63. At ss the 4.4 GHz
+       channel trims to code 63 and the fractional channel's fit on the
+       whole deck asks for 68, so the pump has no reach left there.
+     - Model bench at tt, ss, ff (``runs/model-*.txt``), ``loop_frac`` fit
+       runs. Entries ``ring_gain_spread``, ``bias_temperature``.
    * - 18
      - At ss the pump's up and down differed by 31.5% at code 1, 4.1% at
        code 63 near 0.5 V and 13.5% in boost; the bench covered code 32
@@ -229,6 +235,30 @@ Findings 13 to 16, 20, 21 and 24 are not acted on yet and stand in
        18.8% in all.
      - ``circuits/bias/mismatch.sp`` (30 fixed seeds). Entry
        ``bias_copy_mismatch``.
+   * - 20
+     - The hold guard's offset, about 12 mV sigma, would droop vctrl by some
+       12 mV in 100 us, and the 5 mV budget did not follow the ring's gain.
+     - serious
+     - Built. The budget is 2.2 mV in 100 us (9 MHz at 4 GHz/V). The guard's
+       pair and mirror are 256 fins and the outer pump gates smaller, so at
+       the leakage crossing the guard's offset is 3.5 mV sigma and the
+       droop with it at three sigma is 0.36 mV at 0.35 V, 0.79 mV at 0.20 V
+       and 1.93 mV at 0.45 V, the top of the lock window at 0.665 V. The
+       offset's cost is near 0.01 nA a millivolt in mid window and rises
+       toward its ends.
+     - ``circuits/hold/mismatch.sp`` at the leakage crossing over 30 seeds
+       (``runs/hold-mismatch-crossing.txt``). Entry ``hold_window_top``.
+   * - 21
+     - The delay stage ramps rising and falling edges through separate
+       cells, so mismatch splits their delays.
+     - serious
+     - Open. The duty bench over 30 seeds at 4.4 GHz gives 45.9 to 56.7% at
+       tt. A stage that sends both edges through the same ramps as pulses
+       was tried and narrowed the spread to 46.1 to 50.6% at tt, but lost
+       pulses on two seeds at ss, so it is not in the design
+       (``doc/failures.rst``, Duty cycle split by the delay stage's ramps).
+     - Bench ``duty`` (``runs/duty-tt.txt``). Rows ``duty_low`` and
+       ``duty_high`` (pending).
    * - 22
      - The loop deck started from power-up with the auxiliary stage's control
        node and the integrator's nodes at zero, so it ran another circuit.
@@ -241,7 +271,7 @@ Findings 13 to 16, 20, 21 and 24 are not acted on yet and stand in
        a 1 Gohm shunt on every node (``doc/failures.rst``, Operating point
        at ff).
      - ``benches/loop_frac/fit.sp`` and ``step.sp``. Pending entries
-       ``slow_nodes_path`` and ``loop_start_ff``.
+       ``slow_nodes_path``.
    * - 23
      - The whole transistor loop needs about 145 minutes at typical, so lock
        on transistors was not shown.
@@ -254,9 +284,8 @@ Findings 13 to 16, 20, 21 and 24 are not acted on yet and stand in
        wire loads, after the pump's static offset was removed
        (``doc/failures.rst``, Pump static offset). The settling run takes
        64 cycles, about 10 CPU-minutes, and a corner about 30 to 37.
-     - Rows ``lock_typical`` and ``lock_wire2`` (met), ``lock_every_corner``
-       (met at tt, ss and ff in ``runs/loop_frac-*.txt``). Entry
-       ``loop_start_ff``.
+     - Rows ``lock_typical``, ``lock_wire2`` and ``lock_every_corner`` (met
+       at tt, ss and ff in ``runs/loop_frac-*.txt``).
    * - 25
      - The behavioural deck named one machine's build path, and ``make`` ran
        for two and a half hours.

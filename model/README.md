@@ -32,6 +32,26 @@ The open loop is L(s) = I Z(s) K / (s N) with K in Hz/V. The bandwidth is the hi
 
 The PFD's sampling is approximated as a delay of half a reference period (2 ns), added to the loop delay of the parameter file. The typical loop of the architecture's budgets (128 uA, 1.7 GHz/V, N = 16, 0.3 ns) then gives 4.9 MHz and 60.9 degrees, as budgeted, and 63.2 degrees without the sampling term. Note that the time-domain loop does not show this lag. Its step response leads the continuous loop without delay by about half a reference cycle, so the approximation errs on the safe side.
 
+## Relock
+
+`relock.py` counts the reference cycles from wake until the phase error stays within 20 ps, after 100 us of standby at the measured leakage. Wake clears the modulator together with the divider, so the first divider edge comes one modulus of ring cycles after the release, where the logic expects it at the frequency held before standby. The same standby and wake without leakage runs beside it, and its error is taken off edge by edge. This removes the modulator's pattern and the filter's ripple at the moment of standby, and leaves the droop's effect. The restart latency is taken as exactly allowed for. A loop that has not settled 32 cycles before the end of its 400-cycle run reports 400.
+
+## Noise
+
+`noise.py` carries each source's spectrum to the output as timing, and `jitter.py` integrates each from 1 to 100 MHz with the cancellation on and off.
+
+| Source | Input | Path to the output | Cancelled |
+| --- | --- | --- | --- |
+| ring stages | L(f) at 1 MHz and flicker corner | error function 1 / (1 + L) | no |
+| ring's shared mirror | frequency noise, Hz^2/Hz and flicker corner | 1/s, then 1 / (1 + L) | yes |
+| bias block through nbias | frequency noise at 1, 10 and 100 MHz | 1/s, then 1 / (1 + L) | no |
+| pump | current noise, A^2/Hz and flicker corner | filter impedance, K/s, 1 / (1 + L) | yes |
+| filter | 4kTR of the zero resistor | divided by C1 and C2, K/s, 1 / (1 + L) | yes |
+| modulator | third-order MASH on the divider | closed loop L / (1 + L) | yes |
+| path's own noise | timing spectrum | added at the output | on only |
+
+Cancellation leaves |1 - G(f)|^2 of a source, where G is the path's gain with a 500 kHz high-pass and a 200 MHz low-pass. The improvement at 10 MHz is the ratio of the total spectrum with the path off to that with it on.
+
 ## Use
 
 ```
