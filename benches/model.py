@@ -41,6 +41,8 @@ CHANNELS = {"3p6": 14.4, "4p0": 16.0, "4p4": 17.6}
 BANDWIDTH_LIMITS = (3.5e6, 6.5e6)
 # loop delay of the phase-margin budget, as in the model's own parameter file
 LOOP_DELAY = 0.3e-9
+# droop that the plan allows in 100 us of standby, in ring frequency
+BUDGET_DROOP_HZ = 9e6
 # noise sources are measured at the fractional channel of the closed-loop runs
 NOISE_RATIO = 17.25
 # the cancellation path's gain is taken as planned (one) until its transistor run is part of this bench
@@ -353,6 +355,17 @@ def main():
                 trim["ratio"] * REFERENCE_HZ)
             print(f"relock_{trim['name']}_cycles = {counts[trim['name']]}")
         print(f"relock_cycles = {max(counts.values())}")
+
+        # the same wake with the plan's whole droop budget, 9 MHz of ring frequency at each channel's gain
+        budget = {}
+        for trim in trims:
+            droop = BUDGET_DROOP_HZ / trim["gain"]
+            current = droop * (elements["c1"] + elements["c2"]) / relock.STANDBY
+            design = Design(ring, Pump(trim["up"], trim["down"], trim["code"]), elements, current)
+            budget[trim["name"]] = relock.relock_cycles(
+                relock.wake_loop(design, trim["band"], trim["code"], trim["vctrl"], trim["ratio"]),
+                trim["ratio"] * REFERENCE_HZ)
+        print(f"relock_at_droop_budget_cycles = {max(budget.values())}")
 
     # row 3: jitter by source at each channel, from the noise sources measured at 4.3125 GHz; the
     # path's gain is taken as planned and its own noise is not yet measured, so the rows' figures

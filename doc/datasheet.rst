@@ -23,13 +23,141 @@ Each figure names the run that made it and its source:
 * behavioural loop: the same loop with behavioural PFD, pump, oscillator and
   divider, ``benches/behav/loop_frac_behav.sp``.
 
+* model bench: ``benches/model.py`` (bench ``model``). At the corner it
+  measures the ring's eight bands at five control voltages on the bias
+  block's own nbias, the pump on the bias block's own icp_ref at each trimmed
+  code, the filter, the hold's leakage and the noise sources, fits the model
+  (``model/``) and runs the calibration arithmetic, the linear loop, the
+  wake after standby and the noise budget.
+
 No noise figure is given from a transient; ngspice's devices are silent
-there. The Python loop model (``model/``) runs the loop edge by edge from a
-parameter file, but no bench fits it to the block benches at each corner yet,
-so bandwidth, phase margin, jitter, relock and the cancellation gain have no
-signed figure. With values read from the typical block-bench records of the
-ring before its tuning was degenerated (``tests/cases/model_tt.toml``) it
-gives 4.90 MHz and 60.8 degrees at code 15.
+there. Noise comes from ``.noise`` at the ring's bias points across its cycle
+and from its impulse sensitivity, measured with charge kicks in one transient
+(``measure/noise_bench.py``).
+
+Loop figures at each corner
+---------------------------
+
+The calibration's arithmetic picks the band, measures the gain from counts
+and sets the pump code at 3.6, 4.0 and 4.4 GHz. Bandwidth and phase margin
+then come from the linear loop at each channel, with the PFD's sampling and
+0.3 ns of loop delay. Relock counts the reference cycles from wake to 20 ps
+of phase error after 100 us of standby, with the same wake without leakage
+taken off edge by edge so that the modulator's pattern is removed, and with
+the hold's leakage measured at the corner. Wake clears the modulator with the
+divider, and the restart latency is taken as exactly allowed for.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - tt
+     - ss
+     - ff
+   * - band range over 0.20 to 0.50 V
+     - 3.030 to 5.043 GHz
+     - 3.434 to 4.715 GHz
+     - 2.569 to 4.960 GHz
+   * - least overlap of adjacent bands
+     - 52.0%
+     - 33.3%
+     - 64.5%
+   * - bands at 3.6, 4.0, 4.4 GHz
+     - 1, 3, 5
+     - 0, 2, 5
+     - 2, 4, 6
+   * - gain at the lock points
+     - 1.85 to 2.11 GHz/V
+     - 0.94 to 1.06 GHz/V
+     - 2.58 to 3.22 GHz/V
+   * - trimmed pump codes
+     - 26, 27, 29
+     - 47, 53, 63
+     - 18, 18, 19
+   * - bandwidth, least and greatest of the channels
+     - 4.86, 5.00 MHz
+     - 4.44, 4.58 MHz
+     - 5.27, 5.57 MHz
+   * - phase margin, least of the channels
+     - 60.8 degrees
+     - 62.7 degrees
+     - 55.8 degrees
+   * - relock after 100 us of standby, worst channel
+     - 0 cycles
+     - 0 cycles
+     - 0 cycles
+   * - hold leakage at the lock point
+     - 0.43 nA
+     - 0.22 nA
+     - 0.34 nA
+   * - CPU of the bench
+     - 8.4 min
+     - 8.4 min
+     - 12.3 min
+
+The figures come from the model bench, recorded in ``runs/model-tt.txt``,
+``model-ss.txt`` and ``model-ff.txt``. With the wire loads doubled the band
+edges move by at most 5 MHz, the least overlap by 0.1 point, the bandwidth by
+under 0.03 MHz and the phase margin by under 0.05 degrees at every corner
+(the same records). At ss the 4.4 GHz channel trims to code 63, 62.79
+before rounding, so the pump has no reach left there; the cause is the bias
+block's temperature drift.
+
+Jitter by source
+----------------
+
+The model bench estimates jitter from 1 to 100 MHz at the worst channel from
+the noise sources measured at 4.3125 GHz. The ring's stage noise and the
+bias block's noise through nbias are not cancelled. The ring's shared mirror,
+the pump, the filter and the modulator reach the ring as vctrl does, so the
+path cancels them by one less its gain. The path is taken at its planned
+gain of one and its own noise is not yet measured, so the estimate is not
+the row's figure. The worst channel is 3.6 GHz at every corner (records
+``runs/model-jitter-tt.txt``, ``model-jitter-ss.txt``, ``model-jitter-ff.txt``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source, ps rms
+     - tt
+     - ss
+     - ff
+   * - ring stages
+     - 1.19
+     - 1.09
+     - 1.74
+   * - ring's shared mirror, cancelled
+     - 0.82
+     - 0.55
+     - 0.89
+   * - bias block through nbias
+     - 3.26
+     - 1.43
+     - 6.18
+   * - pump, cancelled
+     - 0.10
+     - 0.14
+     - 0.08
+   * - filter, cancelled
+     - 0.05
+     - 0.04
+     - 0.05
+   * - modulator, cancelled
+     - 0.57
+     - 0.39
+     - 0.84
+   * - all of the above
+     - 3.62
+     - 1.93
+     - 6.54
+   * - all, cancellation off
+     - 6.18
+     - 3.83
+     - 8.99
+   * - noise lowered at 10 MHz (dB)
+     - 10.32
+     - 9.00
+     - 7.58
 
 Closed loop
 -----------
@@ -38,9 +166,12 @@ Closed loop
 steps at one corner. The fit run holds vctrl at the preset and 30 mV above it
 in the whole transistor deck, releases the ring and the divider from standby
 together, and measures the ring's frequency at both points and the time to
-the divider's first edge. The pump code then follows the calibration's rule
-from the fitted gain. The settling run starts 200 ps from lock at the fitted
-lock voltage and runs 100 reference cycles. The step run starts the whole
+the divider's first edge. The fit and step runs start from an operating
+point of their own deck solved with a 1 Gohm shunt on every node and kept as
+a nodeset, because at -40 C gmin and source stepping lose the nodes that only
+leakage holds. The pump code then follows the calibration's rule from the
+fitted gain. The settling run starts 200 ps from lock at the fitted lock
+voltage and runs 64 reference cycles. The step run starts the whole
 transistor deck from the settling run's last filter state, places the first
 reference edge so that the first eight errors would average 50 ps with the
 ring at the channel frequency, and runs ten reference cycles. The reference
@@ -53,49 +184,60 @@ end of the fit run and allowed for. Lock needs both runs to pass.
    * - Quantity
      - tt
      - ss
+     - ff
      - tt, wire loads doubled
-   * - ring at the preset vctrl (fit run)
-     - 4.332 GHz at 0.315 V
-     - 4.313 GHz at 0.400 V
-     - 4.327 GHz at 0.315 V
+   * - ring at the fitted lock voltage (fit run)
+     - 4.332 GHz, 0.306 V
+     - 4.313 GHz, 0.399 V
+     - 4.264 GHz, 0.348 V
+     - 4.327 GHz, 0.308 V
    * - ring gain (fit run)
      - 2.10 GHz/V
      - 0.86 GHz/V
+     - 3.22 GHz/V
      - 2.09 GHz/V
    * - trimmed pump code
      - 28
      - 63 (68 before the clamp)
+     - 18
      - 28
    * - reference pin behind its source (fit run)
      - 21.6 ps
      - 23.7 ps
+     - 19.9 ps
      - 21.6 ps
    * - settling run, worst 16-cycle mean error of the last 32 cycles
-     - -2.6 ps
-     - +4.8 ps
-     - -1.9 ps
+     - -9.1 ps
+     - -2.4 ps
+     - -6.0 ps
+     - -9.1 ps
    * - step run, edges paired / divider periods equal to the modulus sent
      - 10 of 10 / 9 of 9
      - 10 of 10 / 9 of 9
      - 10 of 10 / 9 of 9
+     - 10 of 10 / 9 of 9
    * - step run, mean error and change of the filter's held voltage
-     - +48.7 ps, +0.506 mV
-     - +50.1 ps, +0.668 mV
-     - +49.5 ps, +0.514 mV
+     - +40.5 ps, +0.433 mV
+     - +42.8 ps, +0.573 mV
+     - +34.2 ps, +0.378 mV
+     - +41.2 ps, +0.440 mV
    * - locked (both runs pass)
      - yes
      - yes
      - yes
+     - yes
    * - CPU (fit, settling, step)
-     - 2.6, 23.5, 18.4 min
-     - 2.6, 22.2, 17.1 min
-     - 3.0, 22.4, 18.9 min
+     - 2.5, 9.9, 20.3 min
+     - 2.7, 8.5, 18.4 min
+     - 2.6, 10.5, 24.3 min
+     - 2.5, 9.4, 20.7 min
 
 All figures come from the two-run loop, recorded in ``runs/loop_frac-tt.txt``,
-``loop_frac-ss.txt`` and ``loop_frac-tt-wire2.txt``. At ff the fit run's
-operating point fails (``runs/loop_frac-ff.txt``), so there is no figure.
-The runs were made with three to eight other single-thread runs on the
-machine, which slows each one.
+``loop_frac-ss.txt``, ``loop_frac-ff.txt`` and ``loop_frac-tt-wire2.txt``.
+The settling run's 16-cycle means still creep toward zero by about 0.15 ps a
+cycle when it ends, so the step run starts some 6 to 9 ps from lock and its
+mean error lands below the planned 50 ps. The runs were made with other
+single-thread runs on the machine, which slows each one.
 
 With the modulator's pattern the phase error at the PFD swings by about
 +-350 ps from cycle to cycle, so the pump works across a wide range of
@@ -106,9 +248,7 @@ code 14 and 127 uA for code 32, and at zero error it delivers +0.001 and
 -0.32 fC, and +0.09 and -0.29 fC (``runs/cp-offset-ss.txt``,
 ``cp-offset-ff.txt``), worth less than 3 ps of static phase offset. The ss
 and ff charge runs were made on the bias block before it was resized and are
-not repeated yet. The typical settling run's 16-cycle mean error is -12.4 ps over
-cycles 8 to 23 and -2.6 ps over the last 32 cycles, a slow tail set by the
-filter's zero. The phase error and vctrl of the
+not repeated yet. The phase error and vctrl of the
 typical runs are plotted in ``doc/plots/lock_transient_tt.png`` and the
 ring's tuning curves in ``doc/plots/ring_tuning_tt.png``, both written by
 ``tools/plots.py``.

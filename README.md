@@ -14,23 +14,26 @@ A fractional-N charge-pump PLL for a chiplet PHY's forwarded clock, at transisto
 
 | Figure | Limit | Worst run so far | Run, source |
 | --- | --- | --- | --- |
-| Fractional channel N = 17.25 locks at tt (`lock_typical`) and with doubled wire loads at tt (`lock_wire2`) | locked | locked | `loop_frac`, two-run loop; `runs/loop_frac-tt.txt`, `loop_frac-tt-wire2.txt` |
-| Fractional channel N = 17.25 locks at every corner (`lock_every_corner`) | locked | locked at tt and ss; no figure at ff, where the fit run's operating point fails | `loop_frac`; `runs/loop_frac-ss.txt`, `loop_frac-ff.txt` |
-| Settling run, worst 16-cycle mean error of the last 32 cycles | under 20 ps | +4.8 ps (ss); -2.6 ps (tt), -1.9 ps (tt, doubled wires) | `loop_frac`, settling run (PFD, pump, hold, filter and bias on transistors, ring and divider fitted) |
-| Step run on transistors, edges paired and divider periods equal to the modulus sent | every cycle | 10 of 10 and 9 of 9 at tt, ss and tt with doubled wires | `loop_frac`, step run (whole synthesiser) |
-| Step run, filter charge against the mean phase error | right sign | right at ss (+0.668 mV for +50.1 ps), tt (+0.506 mV for +48.7 ps) and tt with doubled wires (+0.514 mV for +49.5 ps) | `loop_frac`, step run |
-| PFD and pump charge a cycle at zero phase error, codes 14 and 32 | (a static offset of the loop) | +0.001 and -0.23 fC at tt; +0.09 and -0.29 fC at ff, -0.02 and -0.32 fC at ss (run before the bias block was resized) | `circuits/cp/offset.sp`, block bench on the schematic; `runs/cp-offset-*.txt` |
-| CPU of `loop_frac` a corner (fit, settling, step) | 240 min for the whole sign-off | 44.4 min at tt (2.6, 23.5, 18.4), 41.8 at ss, 44.3 at tt with doubled wires, with other runs sharing the machine | `runs/loop_frac-*.txt` |
-| Loop bandwidth and phase margin, typical parameters | 3.5 to 6.5 MHz, at least 50 degrees | 4.90 MHz, 60.8 degrees at code 15 (not yet fitted by a bench at each corner) | model, `python3 -m model tests/cases/model_tt.toml` (values read from the typical block-bench records of the ring before its tuning was degenerated) |
-| Band range, band 0 at 0.2 V to band 7 at 0.5 V | 3.6 to 4.4 GHz covered | 3.04 to 5.06 GHz at tt, 3.25 to 4.59 at ss, 2.62 to 5.02 at ff | ring bench (ideal nbias), block bench; `runs/blocks-*/ring.txt` |
-| Least overlap of adjacent bands | at least 20% | 39.1% at ss (33.3% on the bias block's nbias) | ring bench, block bench; `runs/blocks-ss/ring.txt`, `ring_bias.txt` |
-| Ring gain at the lock points of 3.6 to 4.4 GHz, and the trimmed pump code | at most 4 GHz/V, code at least 16 (plan) | 1.02 to 3.25 GHz/V and codes 17 to 58 on an ideal nbias; 0.86 GHz/V and code 68 (clamped to 63) at ss in the loop | ring bench, block bench; `loop_frac` fit run |
-| Delay stage range at +-35% correction, worst of 3.6 and 4.4 GHz | +-20 ps | -27.2 / +56.6 ps at ff (tt -39.5 / +77.7, ss -45.5 / +91.3) | `vcdl_range` in `signoff run`, block bench |
+| Fractional channel N = 17.25 locks (`lock_typical`, `lock_every_corner`, `lock_wire2`) | locked | locked at tt, ss, ff and at tt with doubled wire loads | `loop_frac`, two-run loop; `runs/loop_frac-*.txt` |
+| Settling run, worst 16-cycle mean error of the last 32 cycles | under 20 ps | -9.1 ps (tt), -6.0 ps (ff), -2.4 ps (ss) | `loop_frac`, settling run (PFD, pump, hold, filter and bias on transistors, ring and divider fitted) |
+| Step run on transistors: edges paired, divider periods equal to the modulus sent, filter charge against the mean error | every cycle, right sign | 10 of 10, 9 of 9 and the right sign at every corner | `loop_frac`, step run (whole synthesiser) |
+| Band range over the control window (`range_low`, `range_high`) | 3.6 to 4.4 GHz covered | 3.434 to 4.715 GHz at ss; 3.030 to 5.043 at tt, 2.569 to 4.960 at ff | model bench, ring on the bias block's nbias; `runs/model-*.txt` |
+| Least overlap of adjacent bands (`band_overlap`) | at least 20% | 33.3% at ss | model bench |
+| Bandwidth after the pump trim, 3.6, 4.0 and 4.4 GHz (`bandwidth`) | 3.5 to 6.5 MHz | 4.44 MHz (ss) to 5.57 MHz (ff) | model bench, linear loop on the measured ring and pump |
+| Phase margin after the pump trim (`phase_margin`) | at least 50 degrees | 55.8 degrees at ff | model bench |
+| The same four rows with doubled wire loads (`*_wire2`) | as above | within 5 MHz, 0.1 point, 0.03 MHz and 0.05 degrees of the rows above | model bench at `wire_scale = 2` |
+| Relock after 100 us of standby (`relock`) | at most 100 cycles | 0 cycles at tt, ss and ff (droop under 0.5 mV at the measured leakage) | model bench, wake on the measured leakage; `runs/model-jitter-*.txt` |
+| Jitter, 1 to 100 MHz (`jitter`) | at most 5 ps | no figure; the loop's part alone is 6.54 ps at ff and 3.62 ps at tt, with the bias block through nbias at 6.18 and 3.26 ps | model bench with the measured noise sources; the path's gain and own noise are not run; `runs/model-jitter-*.txt` |
+| Cancellation gain error (`cancel_gain`) | within 15% | no figure; about -98% expected from the path's present gain | not run on transistors in a bench |
+| Duty cycle at 4.4 GHz over 30 mismatch seeds (`duty_low`, `duty_high`) | 47 to 53% | 44.40 to 58.19% at ss; 45.88 to 56.74% at tt | `duty`; `runs/duty-tt.txt`, `duty-ss.txt` |
+| Delay stage range at +-35% correction, worst of 3.6 and 4.4 GHz | +-20 ps | -27.2 / +56.6 ps at ff | `vcdl_range`, block bench |
+| Ring gain at the lock points and the trimmed pump code | at most 4 GHz/V, code at least 16 (plan) | 0.94 to 3.22 GHz/V and codes 18 to 63; at ss the 4.4 GHz channel sits at code 63 | model bench |
 | Pump up to down mismatch, codes 1, 8, 32, 63 and boost, 0.2 to 0.5 V | 2% (plan) | 8.7% at ss (code 1 at 125 C; code 63 5.0%, boost 4.7%); 1.07% at tt, 0.84% at ff | cp bench, block bench; `runs/blocks-*/cp.txt` |
-| Output buffer duty cycle at 4.4 GHz, no mismatch | 47 to 53% | 49.8% | outbuf bench at tt, block bench |
+| Hold droop in 100 us at the leakage crossing, guard offset at three sigma | 2.2 mV (plan) | 1.93 mV at 0.45 V, the top of the lock window (6.2 mV at 0.50 V, above it) | `circuits/hold/mismatch.sp`; `runs/hold-mismatch-crossing.txt` |
+| CPU of `loop_frac` a corner (fit, settling, step) | 240 min for the whole sign-off | 37.5 min at ff (2.6, 10.5, 24.3), 29.6 to 32.8 elsewhere | `runs/loop_frac-*.txt` |
 | Sum of block powers | 32 mW | about 13.7 mW | block benches at tt, an estimate |
 
-The fractional channel locks on transistors at tt and ss and with doubled wire loads at tt, in the two-run form: the settling run ends within 5 ps, and in the step run every reference edge pairs with one divider edge, every divider period holds the modulus sent and the filter's charge moves against the mean error. At ff the fit run's operating point fails, so `lock_every_corner` stays open. The model (`model/`) runs the loop edge by edge from a parameter file, but no bench fits it to the block benches at each corner yet, so the model rows (bandwidth, phase margin, jitter, relock, cancellation gain) have no signed figure. The spur, the power row, the duty-cycle row under mismatch and every logic and flow row have no figure yet either: their benches are not built. Each open row and part stands in `signoff/pending` with its reason and figures, and CI prints that list. The datasheet (`doc/datasheet.rst`) gives every figure with its run, the typical lock transient of both runs is `doc/plots/lock_transient_tt.png` and the ring's tuning curves are `doc/plots/ring_tuning_tt.png`, both written by `tools/plots.py`.
+The fractional channel locks on transistors at every corner and with doubled wire loads at tt, in the two-run form. The model bench measures the ring, pump, filter, hold and noise sources at each corner and meets the band, overlap, bandwidth and phase-margin rows there, with and without doubled wire loads. The jitter row has no figure yet, because the cancellation path is not run in that bench and its own noise is not measured, and the loop's part alone is dominated by the bias block's noise through nbias. The duty-cycle rows miss under mismatch in the delay stage. The spur, power, integer-channel lock and model-agreement rows wait for the integer-channel loop bench, and every logic and flow row for the logic. Each open row and part stands in `signoff/pending` with its reason and figures, and CI prints that list. The datasheet (`doc/datasheet.rst`) gives every figure with its run.
 
 Only rows printed by `signoff run signoff/pll.toml` count as signed off, and only its last line `SIGNOFF PASS` means the whole design is. The current verdict is SIGNOFF OPEN.
 
@@ -39,7 +42,7 @@ Only rows printed by `signoff run signoff/pll.toml` count as signed off, and onl
 On a bare machine of the project's kind (ngspice, xschem, Verilator, Icarus and the ASAP7 kit under `$PDK_ROOT`):
 
 ```
-make         # netlists, modulator library, typical two-run loop (about 35 min of CPU), plots in doc/plots
+make         # netlists, modulator library, typical two-run loop (about 33 min of CPU), plots in doc/plots
 make check   # Python tests, then signoff run signoff/pll.toml, whole
 ```
 
@@ -54,9 +57,9 @@ The project needs `signoff`, the sign-off tool installed on the machine (`signof
 | `circuits/BLOCK/` | one xschem schematic per leaf block and its bench (`bench.sp`) |
 | `circuits/core.spice`, `circuits/top.spice` | the loop and the whole synthesiser, hand-written SPICE |
 | `logic/` | the MASH modulator and its d_cosim wrapper |
-| `benches/` | the two-run loop bench (`loop_frac.py` with its decks in `loop_frac/`) and the behavioural loop (`behav/`) |
-| `measure/` | lock measurement and raw-file reader |
-| `model/` | the loop model: edge-by-edge loop, calibration arithmetic and linear figures (`python3 -m model FILE`) |
+| `benches/` | the model bench (`model.py`), the two-run loop bench (`loop_frac.py`), the duty bench (`duty.py`), each with its decks, and the behavioural loop (`behav/`) |
+| `measure/` | lock, tuning, duty and noise measurements, log and raw-file readers |
+| `model/` | the loop model: edge-by-edge loop, calibration arithmetic, linear figures, relock and noise budget (`python3 -m model FILE`) |
 | `tools/` | netlisting, kit cells, the bench runner, plots |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design review, design failures, plots |

@@ -25,3 +25,4 @@ Text outputs of the runs that the datasheet and the README quote. Each file is w
 | `hold-mismatch-crossing-first-cut.txt` | the same on the first cut of the hold block (schematic of commit ffdd2f5) |
 | `duty-CORNER.txt` | `python3 benches/duty.py --corner CORNER` (tt, ss, ff), standard output with the CPU of the bench's ngspice runs |
 | `duty-first-cut-tt.txt` | the seeds that `python3 benches/duty.py --corner tt` wrote on the delay stage before a seed's operating point stopped it under KLU, measured by `measure/duty.py` (the header line says how) |
+| `model-jitter-CORNER.txt` | `python3 benches/model.py --corner CORNER` (tt, ss, ff), standard output with the relock count and the jitter estimate by source, and the CPU of each deck |
