@@ -493,12 +493,11 @@ VGA headroom
 Open problems
 -------------
 
-* The ring's gain and pump codes meet their targets with an ideal nbias.
-  On the resized bias block's own nbias (``circuits/ring/bench_bias.sp``)
-  the codes are 26 to 28 at tt and 47 to 65 at ss, so the 4.4 GHz channel at
-  ss needs more than code 63; the loop at ss trims to 68 and is clamped at 63.
-  At ff that bench's operating point fails, so the ring has no figure there
-  on the bias block.
+* On the bias block's own nbias the model bench trims codes 26 to 29 at tt,
+  47 to 63 at ss and 18 to 19 at ff, and the gain stays within 0.94 to
+  3.22 GHz/V. At ss the 4.4 GHz channel sits at code 63 (62.79 before
+  rounding) and the loop's fit on the whole deck asks for 68, so the pump has
+  no reach left there.
 * The cancellation path's own noise is estimated at about 5 ps rms (1 to
   100 MHz) at typical against a budget of 1.0 ps. The discriminator's
   output per unit frequency error is small, so the thermal noise of the
@@ -512,7 +511,10 @@ Open problems
   125 C and -15.4% at -40 C, against +1.2% and -0.4% on an ideal nbias, far
   more than the control window's reserve. The constant-gm current itself
   drifts with temperature.
-* The auxiliary delay draws 7.2 mW against 6 mW.
+* The auxiliary delay draws 7.2 mW at tt and 8.3 mW at ff against its 8 mW,
+  and no servo nulls the static skew between it and the quarter period.
+* The delay stage splits rising and falling edges under mismatch, so the
+  lane's duty cycle spreads from 44.4 to 58.2% over 30 seeds at ss.
 * Copies of the bias block's ports are not within 2% one sigma. Over 30 seeds
   at tt, with the copies seeded too, the ring's base current spreads 8.8%,
   the pump at code 14 11.2%, the delay stage 8.8% and the VGA 18.8%. At the
@@ -521,7 +523,7 @@ Open problems
   devices and on the copies in the ring, pump, delay stage and VGA brings gm/I
   to about 5 per volt and the need to about 80 fins a side.
 * The ring's replica mirror makes 93% of its white frequency noise at tt
-  (see Mirror noise). Unless the jitter estimate counts it where the path can
-  see it, the ring term alone is 3.9 to 4.9 ps.
+  (see Mirror noise). The jitter estimate counts it as vctrl-borne noise that
+  the path cancels, so it needs a path whose gain is near one.
 * The nbias low-pass's own resistor gives 1.2 to 6.3 ps rms after the loop
   against 0.5 ps (see Noise of the nbias low-pass).
