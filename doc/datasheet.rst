@@ -331,10 +331,14 @@ All from block benches on the schematic, typical corner (0.70 V, 25 C).
      - 8.8, 11.2, 8.8, 18.8%
    * - hold
      - on-resistance, vcp to vctrl, 0.20 / 0.35 / 0.50 V
-     - 44 / 48 / 46 ohm
+     - 43 / 48 / 45 ohm
    * - hold
      - droop of vctrl in 100 us on hold
-     - 0.38 mV
+     - 0.15 mV
+   * - hold
+     - droop at the leakage crossing with the guard's offset at three
+       sigma, 0.20 / 0.35 / 0.45 V (``circuits/hold/mismatch.sp``)
+     - 0.79 / 0.36 / 1.93 mV
    * - lpf
      - zero and pole, gear low
      - 1.06 MHz and 22.2 MHz
