@@ -25,7 +25,7 @@ A fractional-N charge-pump PLL for a chiplet PHY's forwarded clock, at transisto
 | Relock after 100 us of standby (`relock`) | at most 100 cycles | 0 cycles at tt, ss and ff (droop under 0.5 mV at the measured leakage) | model bench, wake on the measured leakage; `runs/model-jitter-*.txt` |
 | Jitter, 1 to 100 MHz (`jitter`) | at most 5 ps | no figure; the loop's part alone is 6.54 ps at ff and 3.62 ps at tt, with the bias block through nbias at 6.18 and 3.26 ps | model bench with the measured noise sources; the path's gain and own noise are not run; `runs/model-jitter-*.txt` |
 | Cancellation gain error (`cancel_gain`) | within 15% | no figure; about -98% expected from the path's present gain | not run on transistors in a bench |
-| Duty cycle at 4.4 GHz over 30 mismatch seeds (`duty_low`, `duty_high`) | 47 to 53% | 44.40 to 58.19% at ss; 45.88 to 56.74% at tt | `duty`; `runs/duty-tt.txt`, `duty-ss.txt` |
+| Duty cycle at 4.4 GHz over 30 mismatch seeds (`duty_low`, `duty_high`) | 47 to 53% | 44.40 to 58.19% at ss; 45.88 to 56.74% at tt, 46.63 to 56.77% at ff | `duty`; `runs/duty-*.txt` |
 | Delay stage range at +-35% correction, worst of 3.6 and 4.4 GHz | +-20 ps | -27.2 / +56.6 ps at ff | `vcdl_range`, block bench |
 | Ring gain at the lock points and the trimmed pump code | at most 4 GHz/V, code at least 16 (plan) | 0.94 to 3.22 GHz/V and codes 18 to 63; at ss the 4.4 GHz channel sits at code 63 | model bench |
 | Pump up to down mismatch, codes 1, 8, 32, 63 and boost, 0.2 to 0.5 V | 2% (plan) | 8.7% at ss (code 1 at 125 C; code 63 5.0%, boost 4.7%); 1.07% at tt, 0.84% at ff | cp bench, block bench; `runs/blocks-*/cp.txt` |
