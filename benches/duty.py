@@ -101,8 +101,10 @@ class Bench:
         return (rising.size - 1) / (rising[-1] - rising[0])
 
 
-def subcircuits(paths):
-    """Body lines of each subcircuit in the netlist files."""
+def subcircuits(paths, depth=0):
+    """Body lines of each subcircuit in the netlist files, following their .include lines."""
+    if depth > 4:
+        raise SystemExit("netlist includes nest deeper than four levels")
     bodies, name = {}, None
     for path in paths:
         if not path.is_file():
@@ -111,7 +113,10 @@ def subcircuits(paths):
             words = line.split()
             if not words:
                 continue
-            if words[0].lower() == ".subckt":
+            if words[0].lower() == ".include":
+                included = Path(line.split(None, 1)[1].strip().strip("'\""))
+                bodies |= subcircuits([included if included.is_absolute() else path.parent / included], depth + 1)
+            elif words[0].lower() == ".subckt":
                 name = words[1].lower()
                 bodies[name] = []
             elif words[0].lower() == ".ends":

@@ -86,6 +86,10 @@ divider, and the restart latency is taken as exactly allowed for.
      - 0 cycles
      - 0 cycles
      - 0 cycles
+   * - relock with the plan's whole droop (9 MHz of ring frequency)
+     - 29 cycles
+     - 38 cycles
+     - 21 cycles
    * - hold leakage at the lock point
      - 0.43 nA
      - 0.22 nA
@@ -96,7 +100,8 @@ divider, and the restart latency is taken as exactly allowed for.
      - 12.3 min
 
 The figures come from the model bench, recorded in ``runs/model-tt.txt``,
-``model-ss.txt`` and ``model-ff.txt``. With the wire loads doubled the band
+``model-ss.txt`` and ``model-ff.txt``, and for relock in
+``runs/model-jitter-*.txt`` and the CI run of ``runs/signoff-ci.txt``. With the wire loads doubled the band
 edges move by at most 5 MHz, the least overlap by 0.1 point, the bandwidth by
 under 0.03 MHz and the phase margin by under 0.05 degrees at every corner
 (the same records). At ss the 4.4 GHz channel trims to code 63, 62.79

@@ -99,3 +99,17 @@ def test_missing_or_cut_raw_file_fails(tmp_path):
     write_raw(path, time, {"v(late)": signal})
     with pytest.raises(raw.RawError):
         duty.from_raw(path, "out", VDD / 2, 4)
+
+
+def test_netlist_includes_are_followed(tmp_path):
+    # signoff hands a command bench a file of .include lines, not the netlists themselves
+    from benches.duty import devices, subcircuits
+    (tmp_path / "inner.spice").write_text(".subckt inner a b\nN1 a b b b nmos_lvt l=21n nfin=4\n.ends\n")
+    (tmp_path / "outer.spice").write_text(".subckt outer a b\nNtop a a b b pmos_lvt l=21n nfin=2\nx1 a b inner\n.ends\n")
+    (tmp_path / "cells.spice").write_text(f'* cells\n.include "{tmp_path / "outer.spice"}"\n.include inner.spice\n')
+    bodies = subcircuits([tmp_path / "cells.spice"])
+    assert sorted(bodies) == ["inner", "outer"]
+    assert devices("xdut a b outer\n", bodies) == [("n.xdut.ntop", 2), ("n.xdut.x1.n1", 4)]
+    (tmp_path / "broken.spice").write_text('.include "missing.spice"\n')
+    with pytest.raises(SystemExit):
+        subcircuits([tmp_path / "broken.spice"])

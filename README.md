@@ -22,7 +22,7 @@ A fractional-N charge-pump PLL for a chiplet PHY's forwarded clock, at transisto
 | Bandwidth after the pump trim, 3.6, 4.0 and 4.4 GHz (`bandwidth`) | 3.5 to 6.5 MHz | 4.44 MHz (ss) to 5.57 MHz (ff) | model bench, linear loop on the measured ring and pump |
 | Phase margin after the pump trim (`phase_margin`) | at least 50 degrees | 55.8 degrees at ff | model bench |
 | The same four rows with doubled wire loads (`*_wire2`) | as above | within 5 MHz, 0.1 point, 0.03 MHz and 0.05 degrees of the rows above | model bench at `wire_scale = 2` |
-| Relock after 100 us of standby (`relock`) | at most 100 cycles | 0 cycles at tt, ss and ff (droop under 0.5 mV at the measured leakage) | model bench, wake on the measured leakage; `runs/model-jitter-*.txt` |
+| Relock after 100 us of standby (`relock`) | at most 100 cycles | 0 cycles at tt, ss and ff (droop under 0.5 mV at the measured leakage); 38 at ss with the plan's whole droop of 9 MHz | model bench, wake on the measured leakage; `runs/model-jitter-*.txt` |
 | Jitter, 1 to 100 MHz (`jitter`) | at most 5 ps | no figure; the loop's part alone is 6.54 ps at ff and 3.62 ps at tt, with the bias block through nbias at 6.18 and 3.26 ps | model bench with the measured noise sources; the path's gain and own noise are not run; `runs/model-jitter-*.txt` |
 | Cancellation gain error (`cancel_gain`) | within 15% | no figure; about -98% expected from the path's present gain | not run on transistors in a bench |
 | Duty cycle at 4.4 GHz over 30 mismatch seeds (`duty_low`, `duty_high`) | 47 to 53% | 44.40 to 58.19% at ss; 45.88 to 56.74% at tt, 46.63 to 56.77% at ff | `duty`; `runs/duty-*.txt` |
