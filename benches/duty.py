@@ -16,7 +16,6 @@ import argparse
 import os
 import re
 import resource
-import shutil
 import sys
 from pathlib import Path
 
@@ -51,18 +50,10 @@ STATE_NETS = {"p0", "p1", "p2", "p3", "n0", "n1", "n2", "n3", "lo_p", "lo_n", "b
 
 class Bench:
     def __init__(self, corner, overrides, out=None):
+        self.folder, self.environment, self.vdd, _ = spice.run_folder("duty", corner, overrides, out)
         if os.environ.get("SIGNOFF_HEADER"):
-            self.folder = Path(os.environ["SIGNOFF_DIR"]) / "duty"
-            self.environment = spice.prepare_under_signoff(self.folder)
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
             self.netlists = [Path(os.environ["SIGNOFF_NETLIST"])]
         else:
-            tag = "-".join(["duty", corner] + [f"{key}{value}" for key, value in overrides.items()])
-            self.folder = Path(out).resolve() if out else ROOT / "build" / "runs" / tag
-            if self.folder.exists():
-                shutil.rmtree(self.folder)
-            self.environment = spice.prepare(self.folder, corner, overrides)
-            self.vdd = float(spice.corners()[corner]["vdd"])
             self.netlists = sorted(spice.NETLISTS.glob("*.spice"))
         # the fast corner's nbias node stalls at steps of 2 ps and more
         self.step = 1e-12 if self.vdd > 0.72 else 2e-12

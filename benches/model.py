@@ -67,19 +67,7 @@ NODE = re.compile(r"(?m)^([a-z]\S*)\s+([-+]?\d[-+0-9.e]*)\s*$")
 
 class Bench:
     def __init__(self, corner, overrides, out=None):
-        if os.environ.get("SIGNOFF_HEADER"):
-            self.folder = Path(os.environ["SIGNOFF_DIR"]) / "model"
-            self.environment = spice.prepare_under_signoff(self.folder)
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
-            self.temperature = float(os.environ["SIGNOFF_TEMP"])
-        else:
-            tag = "-".join(["model", corner] + [f"{key}{value}" for key, value in overrides.items()])
-            self.folder = Path(out).resolve() if out else ROOT / "build" / "runs" / tag
-            if self.folder.exists():
-                shutil.rmtree(self.folder)
-            self.environment = spice.prepare(self.folder, corner, overrides)
-            self.vdd = float(spice.corners()[corner]["vdd"])
-            self.temperature = float(spice.corners()[corner]["temp"])
+        self.folder, self.environment, self.vdd, self.temperature = spice.run_folder("model", corner, overrides, out)
         self.cpu = {}
         self.attempt = 0
 

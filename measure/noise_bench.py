@@ -4,7 +4,6 @@ devices, the bias block through nbias, and the pump at its trimmed code."""
 
 import argparse
 import math
-import os
 import re
 import resource
 import shutil
@@ -64,15 +63,7 @@ def node(name):
 class Bench:
     def __init__(self, corner, overrides, out=None):
         self.corner = corner
-        if os.environ.get("SIGNOFF_HEADER"):
-            self.folder = Path(os.environ["SIGNOFF_DIR"]) / "noise"
-            self.environment = spice.prepare_under_signoff(self.folder)
-        else:
-            tag = "-".join(["noise", corner] + [f"{key}{value}" for key, value in overrides.items()])
-            self.folder = Path(out).resolve() if out else ROOT / "build" / "runs" / tag
-            if self.folder.exists():
-                shutil.rmtree(self.folder)
-            self.environment = spice.prepare(self.folder, corner, overrides)
+        self.folder, self.environment, _, _ = spice.run_folder("noise", corner, overrides, out)
         self.cpu = {}
 
     @classmethod

@@ -32,3 +32,25 @@ def test_temperature_and_supply_override_the_corner_once(corner):
 def test_unknown_process_fails(corner):
     with pytest.raises(KeyError):
         spice.header(corner | {"process": "sf"})
+
+
+def test_run_folder_under_signoff_and_at_a_corner(monkeypatch, tmp_path):
+    monkeypatch.setattr(spice, "pdk_root", lambda: tmp_path)
+    header = tmp_path / "signoff.spice"
+    header.write_text("* signoff header\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "signoff"))
+    monkeypatch.setenv("SIGNOFF_VDD", "0.665")
+    monkeypatch.setenv("SIGNOFF_TEMP", "125")
+    folder, _, vdd, temp = spice.run_folder("model", "tt")
+    assert folder == tmp_path / "signoff" / "model" and (vdd, temp) == (0.665, 125.0)
+    assert (folder / "header.spice").read_text() == "* signoff header\n"
+
+    monkeypatch.delenv("SIGNOFF_HEADER")
+    out = tmp_path / "local"
+    (out / "stale").mkdir(parents=True)
+    folder, _, vdd, temp = spice.run_folder("model", "ff", {"vdd": "0.7"}, out)
+    assert folder == out and not (out / "stale").exists()
+    assert (vdd, temp) == (0.7, -40.0)
+    assert ".param vdd=0.7" in (folder / "header.spice").read_text()

@@ -78,6 +78,21 @@ def prepare_under_signoff(folder):
     return os.environ | {"OPENBLAS_NUM_THREADS": "1"}
 
 
+def run_folder(name, corner, overrides=None, out=None):
+    """A command bench's run folder, environment, supply and temperature, under signoff or at a corner."""
+    if os.environ.get("SIGNOFF_HEADER"):
+        folder = Path(os.environ["SIGNOFF_DIR"]) / name
+        return folder, prepare_under_signoff(folder), float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+    overrides = dict(overrides or {})
+    tag = "-".join([name, corner] + [f"{key}{value}" for key, value in overrides.items()])
+    folder = Path(out).resolve() if out else ROOT / "build" / "runs" / tag
+    if folder.exists():
+        shutil.rmtree(folder)
+    values = corners()[corner]
+    return (folder, prepare(folder, corner, overrides), float(overrides.get("vdd", values["vdd"])),
+            float(values["temp"]))
+
+
 def run(deck, folder, environment, minutes=30):
     """Run ngspice in batch mode and fail on any error or an unfinished analysis."""
     log = folder / "run.log"
