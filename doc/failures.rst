@@ -171,6 +171,21 @@ Mismatch seed without an operating point
    lines for the divider's input buffer failed; the run tool stopped on the
    error line.
 
+Duty bench under signoff
+   The duty bench read the file that signoff names in ``SIGNOFF_NETLIST`` as
+   if it held the subcircuits, but it holds only ``.include`` lines, so in
+   the first CI run every corner stopped with "no subcircuit bias for xbias"
+   before any simulation. The bench now follows the include lines, and a
+   test hands it such a file.
+
+Relock shifted by one modulus
+   The first relock count took the modulator for the wake from a newly built
+   loop, whose constructor had already clocked it once, so the woken divider
+   ran one modulus ahead of the loop it was compared with and the fractional
+   channels never relocked in 400 cycles. The wake now restarts a fresh
+   modulator, and the comparison is the same standby and wake without
+   leakage.
+
 Missing end-of-run line
    ngspice prints its ``Total analysis time`` line from a ``.control`` section
    only on ``rusage time``, so the run tool took finished runs for aborted
