@@ -23,6 +23,10 @@ PRESETS = {
     ("tt", "17p25"): Preset(band=5, vctrl=0.315, pump_code=28),
     ("ss", "17p25"): Preset(band=4, vctrl=0.400, pump_code=61),
     ("ff", "17p25"): Preset(band=6, vctrl=0.333, pump_code=18),
+    # integer channel N = 16, band and lock voltage at 4.0 GHz from the model bench (runs/model-*.txt)
+    ("tt", "16"): Preset(band=3, vctrl=0.355, pump_code=27),
+    ("ss", "16"): Preset(band=2, vctrl=0.391, pump_code=53),
+    ("ff", "16"): Preset(band=4, vctrl=0.391, pump_code=18),
 }
 
 

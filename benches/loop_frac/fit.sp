@@ -40,12 +40,12 @@ vvga2 vga2 0 {vdd*vga_bit2}
 vvga1 vga1 0 {vdd*vga_bit1}
 vvga0 vga0 0 {vdd*vga_bit0}
 
-* modulus 17, the value the modulator holds through its reset
-vmod4 modulus4 0 {vdd}
-vmod3 modulus3 0 0
-vmod2 modulus2 0 0
-vmod1 modulus1 0 0
-vmod0 modulus0 0 {vdd}
+* modulus the modulator holds through its reset
+vmod4 modulus4 0 {vdd*modulus_bit4}
+vmod3 modulus3 0 {vdd*modulus_bit3}
+vmod2 modulus2 0 {vdd*modulus_bit2}
+vmod1 modulus1 0 {vdd*modulus_bit1}
+vmod0 modulus0 0 {vdd*modulus_bit0}
 
 xdut vdd vss ref vdd ring_en div_rst vss vss vss vss vss band2 band1 band0
 + code5 code4 code3 code2 code1 code0 modulus4 modulus3 modulus2 modulus1 modulus0

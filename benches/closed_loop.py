@@ -1,0 +1,150 @@
+"""Pieces that the transistor loop benches share: the run folder, seeded decks and the fit run."""
+
+import resource
+import shutil
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from measure import cycles, lock, raw, spicelog
+from tools import spice
+
+ROOT = Path(__file__).resolve().parent.parent
+FIT_DECK = ROOT / "benches" / "loop_frac" / "fit.sp"
+REFERENCE_PERIOD = 4e-9
+GAIN_NOMINAL = 1.7e9
+
+# fit run: release, vctrl step 30 mV up after the first divider edge
+RELEASE = 0.1e-9
+FIT_RISE = 0.03
+FIT_SWITCH = 4.5e-9
+FIT_STOP = 7.2e-9
+FIT_SETTLE = 1.6e-9
+# one reference edge at the end of the fit run, after the ring is measured
+FIT_REFERENCE = 6.9e-9
+
+# whole-deck runs start from their own deck's point solved with a shunt on every node
+SEED_SHUNT = 1e9
+SEED_STOP = 2e-12
+# nodes that the closed-loop decks set by .ic, left out of the nodeset
+HELD = {"vctrl", "xdut.xcore.vcp", "xdut.xcore.xlpf.zero_top", "xdut.xcore.xlpf.zero_bottom"}
+
+# filter capacitors of the lpf schematic, C1 in series with the zero, C2 on vctrl
+C_SERIES = 100e-12
+C_SHUNT = 5e-12
+
+
+@dataclass
+class Fit:
+    low: float
+    high: float
+    frequency_low: float
+    frequency_high: float
+    latency: float
+    wake_cycles: int
+    reference_delay: float
+
+    @property
+    def gain(self):
+        return (self.frequency_high - self.frequency_low) / (self.high - self.low)
+
+    def vctrl(self, frequency):
+        return self.low + (frequency - self.frequency_low) / self.gain
+
+    def latency_at(self, frequency):
+        """Release to first divider edge with the ring at another frequency, the wake's cycles rescaled."""
+        return self.latency + self.wake_cycles * (1 / frequency - 1 / self.frequency_low)
+
+
+def bits(name, value, width):
+    return {f"{name}_bit{bit}": value >> bit & 1 for bit in range(width)}
+
+
+def pump_code(gain, ratio):
+    """The calibration's trim rule, round(32 (N / 16) (K_nominal / K)) within 1 to 63."""
+    return int(min(63, max(1, round(32 * ratio / 16 * GAIN_NOMINAL / gain))))
+
+
+class Bench:
+    """A run folder for the whole transistor deck, with the modulator library of one channel."""
+
+    def __init__(self, name, channel, corner, overrides, out=None):
+        self.corner = corner
+        self.folder, self.environment, self.vdd, self.temperature = spice.run_folder(name, corner, overrides, out)
+        library = ROOT / "build" / "logic" / f"mash_n{channel}.so"
+        if not library.exists():
+            raise SystemExit(f"no modulator library {library}; run make build first")
+        (self.folder / "logic.spice").write_text(f'.model mash d_cosim(simulation="{library}" delay=5p)\n')
+        (self.folder / "levels.spice").write_text(
+            "".join(f'.include "{ROOT / "circuits" / name}"\n' for name in ("core.spice", "top.spice")))
+        self.cpu = {}
+
+    def write_parameters(self, params):
+        (self.folder / "params.spice").write_text(
+            "".join(f".param {key}={value:.12g}\n" for key, value in params.items()))
+
+    def run(self, name, params, minutes, source, seeded=None):
+        """Write the parameters, run one deck, and return its raw vectors."""
+        deck = self.folder / f"{name}.sp"
+        shutil.copy(source, deck)
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        if seeded:
+            self.seed(deck, params | {seeded: SEED_STOP})
+        self.write_parameters(params)
+        spice.run(deck, self.folder, self.environment, minutes)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.cpu[name] = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+        (self.folder / f"{name}.log").write_text((self.folder / "run.log").read_text(errors="replace"))
+        return raw.read(self.folder / f"{name}.raw")
+
+    def seed(self, deck, params):
+        """Solve the deck once with a shunt on every node and keep its point as a nodeset.
+
+        At ff (-40 C) gmin stepping, source stepping and the transient fallback lose the nodes
+        that only leakage holds (pump and divider stacks, the stopped ring's rails), although the
+        point exists. The shunt keeps them in reach, and the run proper starts from that point
+        without it.
+        """
+        self.write_parameters(params)
+        (self.folder / "start.spice").write_text(f".option rshunt={SEED_SHUNT:g}\n")
+        text = spice.run(deck, self.folder, self.environment, 10)
+        (self.folder / f"{deck.stem}-seed.log").write_text(text)
+        try:
+            voltages = spicelog.initial_solution(text)
+        except ValueError as error:
+            raise SystemExit(f"seed run of {deck.name}: {error}") from None
+        (self.folder / "start.spice").write_text(spicelog.nodeset(voltages, HELD))
+
+
+def fit_run(bench, low, codes, modulus):
+    """Ring frequency at two held control voltages, wake latency and the reference pin's delay."""
+    params = {"release": RELEASE, "fit_low": low, "fit_high": low + FIT_RISE, "fit_switch": FIT_SWITCH,
+              "fit_stop": FIT_STOP, "fit_reference": FIT_REFERENCE} | codes | bits("modulus", modulus, 5)
+    vectors = bench.run("fit", params, 30, FIT_DECK, seeded="fit_stop")
+    time = raw.vector(vectors, "time")
+    ring = lock.rising_edges(time, raw.vector(vectors, "xdut.p0"), bench.vdd / 2)
+    divider = lock.rising_edges(time, raw.vector(vectors, "div"), bench.vdd / 2)
+    divider = divider[divider > RELEASE]
+    if divider.size == 0 or divider[0] > FIT_SWITCH:
+        raise SystemExit("fit run: no divider edge before the control step")
+    first = float(divider[0])
+    before = ring[(ring > RELEASE + FIT_SETTLE) & (ring < FIT_SWITCH)]
+    after = ring[(ring > FIT_SWITCH + FIT_SETTLE / 2) & (ring < FIT_REFERENCE)]
+    # source edge, pad and receiver buffer: the pin's mid-swing after the source starts to rise
+    reference = lock.rising_edges(time, raw.vector(vectors, "ref"), bench.vdd / 2)
+    if reference.size != 1:
+        raise SystemExit(f"fit run: {reference.size} reference edges, one expected")
+    return Fit(low=low, high=low + FIT_RISE, frequency_low=cycles.frequency(before),
+               frequency_high=cycles.frequency(after), latency=first - RELEASE,
+               wake_cycles=int(np.count_nonzero((ring > RELEASE) & (ring <= first))),
+               reference_delay=float(reference[0]) - FIT_REFERENCE)
+
+
+def print_fit(fit, target, code):
+    print(f"fit_frequency_ghz = {fit.frequency_low / 1e9:.5f}")
+    print(f"fit_gain_ghz_per_v = {fit.gain / 1e9:.4f}")
+    print(f"fit_lock_vctrl_v = {fit.vctrl(target):.4f}")
+    print(f"wake_latency_ns = {fit.latency * 1e9:.4f}")
+    print(f"reference_delay_ps = {fit.reference_delay * 1e12:.2f}")
+    print(f"pump_code = {code}")

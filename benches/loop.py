@@ -1,0 +1,172 @@
+#!/usr/bin/env python3
+"""Integer channel N = 16 on the whole transistor deck, started in lock, with a phase step.
+
+The fit run holds vctrl at two points around the preset and measures the
+ring's frequency and gain on the whole deck, and the pump code follows the
+calibration rule. The filter and the pump at that code are measured on their
+own benches for the model. The loop run then starts in lock at the fitted
+lock voltage, the divider released by div_rst so that its first edge meets a
+reference edge: four reference cycles give the spur from the ring's edge
+times and the supply power, then the reference steps 100 ps early and twelve
+cycles follow. The model runs the same step on the fitted parameters.
+"""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from benches import model as blocks  # noqa: E402
+from benches import presets  # noqa: E402
+from benches.closed_loop import (FIT_RISE, REFERENCE_PERIOD, RELEASE, Bench, bits, fit_run,  # noqa: E402
+                                 print_fit, pump_code)
+from measure import cycles, lock, phase_step, raw, spur  # noqa: E402
+from model.filter import Filter  # noqa: E402
+from model.loop import Loop, step_response  # noqa: E402
+from model.mash import Mash  # noqa: E402
+from model.pump import Pump  # noqa: E402
+from model.ring import Ring  # noqa: E402
+
+DECKS = ROOT / "benches" / "loop"
+CHANNEL = "16"
+RATIO = 16
+VGA_CODE = 8
+# four cycles in lock for the spur and the power, then the step and twelve cycles
+LOCKED_CYCLES = 4
+STEP_CYCLES = 12
+STEP = 100e-12
+EDGE = 20e-12
+# the model settles this many cycles before its step, so its response starts in lock as the run does
+MODEL_WARM = 16
+# 50 steps a ring cycle at 4 GHz would be 5 ps; 2 ps keeps the edge times well under the ripple
+MAX_STEP = 2e-12
+
+
+def reference_source(first, step):
+    """PWL of the reference source: edges a period apart, every edge from the step on moved early."""
+    points = [(0.0, 0.0)]
+    for index in range(LOCKED_CYCLES + STEP_CYCLES):
+        rise = first + index * REFERENCE_PERIOD - (step if index >= LOCKED_CYCLES else 0.0)
+        fall = rise + REFERENCE_PERIOD / 2
+        points += [(rise, 0.0), (rise + EDGE, "vdd"), (fall, "vdd"), (fall + EDGE, 0.0)]
+    text = " ".join(f"{time:.6e} {level if isinstance(level, str) else f'{level:g}'}" for time, level in points)
+    return f"vref ref_source 0 pwl({text})\n".replace(" vdd", " {vdd}")
+
+
+def loop_run(bench, fit, codes, lock_vctrl, max_step):
+    """The whole deck from lock: paired errors, ring edges, spur window and supply current."""
+    target = RATIO / REFERENCE_PERIOD
+    first_pin = RELEASE + fit.latency_at(target)
+    first = first_pin - fit.reference_delay
+    last = first + (LOCKED_CYCLES + STEP_CYCLES - 1) * REFERENCE_PERIOD - STEP
+    (bench.folder / "reference.spice").write_text(reference_source(first, STEP))
+    params = {"release": RELEASE, "stop": last + REFERENCE_PERIOD / 4, "tmax": max_step,
+              "start_vctrl": lock_vctrl} | codes
+    vectors = bench.run("loop", params, 60, DECKS / "loop.sp", seeded="stop")
+
+    time = raw.vector(vectors, "time")
+    half = bench.vdd / 2
+    reference = lock.rising_edges(time, raw.vector(vectors, "ref"), half)
+    divider = lock.rising_edges(time, raw.vector(vectors, "div"), half)
+    divider = divider[divider > RELEASE]
+    ring = lock.rising_edges(time, raw.vector(vectors, "xdut.p0"), half)
+    if reference.size != LOCKED_CYCLES + STEP_CYCLES:
+        raise SystemExit(f"loop run: {reference.size} reference edges, {LOCKED_CYCLES + STEP_CYCLES} expected")
+    divider = divider[divider <= reference[-1] + REFERENCE_PERIOD / 2]
+    before = np.concatenate([[RELEASE], divider[:-1]])
+    words = cycles.word(time, [raw.vector(vectors, f"modulus{bit}") for bit in range(4, -1, -1)],
+                        (before + divider) / 2, half)
+    errors, reason = cycles.pair(reference, divider, REFERENCE_PERIOD)
+    counts = cycles.ring_cycles(divider, ring)
+    wrong = [(index, int(word), count) for index, (word, count) in enumerate(zip(words, counts)) if word != count]
+    window = ring[(ring >= reference[0]) & (ring < reference[LOCKED_CYCLES])]
+    power = spur.mean_power(time, raw.vector(vectors, "i(vsupply)"), bench.vdd, reference[0],
+                            reference[LOCKED_CYCLES])
+    return {"errors": errors, "reason": reason, "counts": len(counts), "wrong": wrong, "window": window,
+            "power": power, "first_pin": first_pin}
+
+
+def model_response(fit, lock_vctrl, up, down, code, lpf):
+    ring = Ring([fit.low, fit.high], [[fit.frequency_low, fit.frequency_high]], 1)
+    pump = Pump(up, down, code)
+    half = lpf["r_ohm"] / 2
+
+    def build():
+        return Loop(ring, 0, pump, code, Filter(half, half, lpf["c1_pf"] * 1e-12, lpf["c2_pf"] * 1e-12),
+                    Mash(RATIO, 0), 1 / REFERENCE_PERIOD, lock_vctrl)
+
+    return step_response(build, STEP, STEP_CYCLES, MODEL_WARM)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--set", action="append", default=[], help="a corner parameter, as NAME=VALUE")
+    parser.add_argument("--max-step", type=float, default=MAX_STEP, help="largest time step of the loop run, s")
+    parser.add_argument("--out", help="run folder (default build/runs/loop-CORNER)")
+    arguments = parser.parse_args()
+    overrides = dict(item.split("=", 1) for item in arguments.set)
+    bench = Bench("loop", CHANNEL, arguments.corner, overrides, arguments.out)
+    preset = presets.preset(arguments.corner, CHANNEL)
+    target = RATIO / REFERENCE_PERIOD
+
+    # ring on the whole deck around the preset, and the trim
+    base = bits("band", preset.band, 3) | bits("vga", VGA_CODE, 4)
+    fit = fit_run(bench, preset.vctrl - FIT_RISE / 2, base | bits("code", preset.pump_code, 6), RATIO)
+    code = pump_code(fit.gain, RATIO)
+    codes = base | bits("code", code, 6)
+    lock_vctrl = fit.vctrl(target)
+    print_fit(fit, target, code)
+
+    # filter and pump at the trimmed code for the model
+    parts = blocks.Bench(arguments.corner, overrides, bench.folder / "blocks")
+    lpf = blocks.filter_elements(parts)
+    up, down = blocks.pump_currents(parts, [{"code": code, "vctrl": lock_vctrl}] * 3)[0]
+    print(f"filter_r_ohm = {lpf['r_ohm']:.2f}")
+    print(f"filter_c1_pf = {lpf['c1_pf']:.4f}")
+    print(f"filter_c2_pf = {lpf['c2_pf']:.4f}")
+    print(f"pump_up_ua = {up * 1e6:.3f}")
+    print(f"pump_down_ua = {down * 1e6:.3f}")
+
+    # transistor loop from lock
+    run = loop_run(bench, fit, codes, lock_vctrl, arguments.max_step)
+    errors = np.array(run["errors"])
+    print(f"paired_cycles = {errors.size}")
+    print(f"divider_periods_checked = {run['counts']}")
+    print(f"divider_periods_matching = {run['counts'] - len(run['wrong'])}")
+    for index, word, count in run["wrong"]:
+        print(f"* divider period {index} held {count} ring cycles against a modulus of {word}")
+    if run["reason"]:
+        print(f"* {run['reason']}")
+    print(f"spur_dbc = {spur.spur_dbc(run['window'], REFERENCE_PERIOD):.2f}")
+    print(f"spur_ripple_ps = {spur.timing_ripple(run['window'], REFERENCE_PERIOD) * 1e12:.4f}")
+    print(f"power_mw = {run['power'] * 1e3:.3f}")
+
+    # phase step against the model
+    if errors.size >= LOCKED_CYCLES:
+        print(f"locked_error_ps = {errors[:LOCKED_CYCLES].mean() * 1e12:.2f}")
+    locked, reason = phase_step.holds_lock(errors, LOCKED_CYCLES, STEP_CYCLES, STEP)
+    locked = locked and not run["reason"] and not run["wrong"]
+    if errors.size == LOCKED_CYCLES + STEP_CYCLES:
+        measured = phase_step.response(errors, LOCKED_CYCLES, STEP_CYCLES)
+        modelled = model_response(fit, lock_vctrl, up, down, code, lpf)
+        print("* cycle  transistor_ps  model_ps")
+        for cycle, (left, right) in enumerate(zip(measured, modelled)):
+            print(f"* {cycle:5d}  {left * 1e12:13.3f}  {right * 1e12:8.3f}")
+        print(f"model_error_pct = {phase_step.disagreement(measured, modelled, STEP):.2f}")
+    print(f"* {reason}")
+    print(f"locked = {int(locked)}")
+
+    for name, seconds in (bench.cpu | {f"blocks_{key}": value for key, value in parts.cpu.items()}).items():
+        print(f"cpu_{name}_minutes = {seconds / 60:.2f}")
+    print(f"cpu_minutes = {(sum(bench.cpu.values()) + sum(parts.cpu.values())) / 60:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,78 @@
+loop: integer channel N = 16 on the whole transistor deck, started in lock, then a phase step
+.include header.spice
+.include cells.spice
+.include levels.spice
+.include params.spice
+
+* operating point seeded from the same deck with a shunt on every node
+.include start.spice
+.include logic.spice
+
+vsupply vdd 0 {vdd}
+vground vss 0 0
+
+* the bench's own buffers run from a supply of their own, so vsupply carries the synthesiser alone
+vbench bench_vdd 0 {vdd}
+
+* reference edges written by the bench, 50 ohm source and pad, and the receiver buffer
+.include reference.spice
+rref ref_source ref_pad 50
+cpad ref_pad 0 20f
+xrefbuf vss bench_vdd ref_pad ref BUFx2_ASAP7_75t_L
+
+* ring and divider leave standby on one edge
+ven enable_source 0 pwl(0 0 {release} 0 {release + 20p} {vdd})
+xenable vss bench_vdd enable_source ring_en BUFx2_ASAP7_75t_L
+vreset reset_source 0 pwl(0 {vdd} {release} {vdd} {release + 20p} 0)
+xreset vss bench_vdd reset_source div_rst BUFx2_ASAP7_75t_L
+
+* register outputs
+vband2 band2 0 {vdd*band_bit2}
+vband1 band1 0 {vdd*band_bit1}
+vband0 band0 0 {vdd*band_bit0}
+vcode5 code5 0 {vdd*code_bit5}
+vcode4 code4 0 {vdd*code_bit4}
+vcode3 code3 0 {vdd*code_bit3}
+vcode2 code2 0 {vdd*code_bit2}
+vcode1 code1 0 {vdd*code_bit1}
+vcode0 code0 0 {vdd*code_bit0}
+vvga3 vga3 0 {vdd*vga_bit3}
+vvga2 vga2 0 {vdd*vga_bit2}
+vvga1 vga1 0 {vdd*vga_bit1}
+vvga0 vga0 0 {vdd*vga_bit0}
+
+xdut vdd vss ref vdd ring_en div_rst vss vss vss vss vss band2 band1 band0
++ code5 code4 code3 code2 code1 code0 modulus4 modulus3 modulus2 modulus1 modulus0
++ vga3 vga2 vga1 vga0 vctrl div clk_out pll_top
+
+* lane load
+clane clk_out 0 50f
+
+* modulator on the divider edge, its word back through kit buffers
+adiv [div] [div_logic] bridge_in
+arun [bench_vdd] [run_logic] bridge_in
+.model bridge_in adc_bridge(in_low={vdd*0.3} in_high={vdd*0.7} rise_delay=1p fall_delay=1p)
+amash [div_logic run_logic] [word4 word3 word2 word1 word0] mash
+aword [word4 word3 word2 word1 word0] [raw4 raw3 raw2 raw1 raw0] bridge_out
+.model bridge_out dac_bridge(out_low=0 out_high={vdd} t_rise=15p t_fall=15p)
+xword4 vss bench_vdd raw4 modulus4 BUFx2_ASAP7_75t_L
+xword3 vss bench_vdd raw3 modulus3 BUFx2_ASAP7_75t_L
+xword2 vss bench_vdd raw2 modulus2 BUFx2_ASAP7_75t_L
+xword1 vss bench_vdd raw1 modulus1 BUFx2_ASAP7_75t_L
+xword0 vss bench_vdd raw0 modulus0 BUFx2_ASAP7_75t_L
+
+* filter settled at the lock voltage; every other node from the operating point with the ring stopped
+.ic v(vctrl)={start_vctrl} v(xdut.xcore.vcp)={start_vctrl}
+.ic v(xdut.xcore.xlpf.zero_top)={start_vctrl} v(xdut.xcore.xlpf.zero_bottom)=0
+
+.option method=trap reltol=1e-3
+.save v(ref) v(div) v(vctrl) v(xdut.p0) i(vsupply)
+.save v(modulus4) v(modulus3) v(modulus2) v(modulus1) v(modulus0)
+.tran 1p {stop} 0 {tmax}
+
+.control
+run
+write loop.raw v(ref) v(div) v(vctrl) v(xdut.p0) i(vsupply) v(modulus4) v(modulus3) v(modulus2) v(modulus1) v(modulus0)
+rusage time
+.endc
+.end
