@@ -1,11 +1,15 @@
 #!/usr/bin/env python3
-"""Plots for the datasheet: the ring's tuning curves and the lock transient.
+"""Plots for the datasheet, written as small PNG files into doc/plots.
 
-Reads the typical ring bench log and the settling and step runs of the
-typical loop_frac under build/runs, and writes small PNG files into doc/plots.
+The model bench's tuning curves at tt, ss and ff and its phase noise by source
+at tt and ff come from the recorded runs under runs/. The ring bench's tuning
+and the lock transient come from the typical ring bench and loop_frac runs
+under build/runs, and are drawn when those runs are there.
 """
 
 import argparse
+import contextlib
+import math
 import re
 import sys
 from pathlib import Path
@@ -19,9 +23,20 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from benches.model import CHANNELS, LOOP_DELAY, PATH_GAIN, REFERENCE_HZ  # noqa: E402
 from measure import lock, raw  # noqa: E402
+from model import jitter, linear, noise  # noqa: E402
+from tools import spice  # noqa: E402
 
 POINT = re.compile(r"^\s*f_b(\d)_v(\d+)\s*=\s*([-+0-9.eE]+)", re.M)
+FIGURE = re.compile(r"([a-z]\w*)\s*=\s*(\S+)")
+MODEL_POINT = re.compile(r"f_b(\d+)_v(\d+)_ghz")
+TUNING_CORNERS = ("tt", "ss", "ff")
+# ff has the most jitter of the three corners
+NOISE_CORNERS = ("tt", "ff")
+OFFSETS = (100e3, 100e6)
+SOURCES = {"ring_stages": "ring stages", "ring_mirror": "ring's shared mirror", "bias": "bias block (nbias)",
+           "pump": "pump", "filter": "filter resistor", "modulator": "modulator"}
 
 
 def tuning_points(text):
@@ -34,8 +49,142 @@ def tuning_points(text):
     return {band: sorted(points) for band, points in sorted(bands.items())}
 
 
+def first_run(text):
+    """{name: value} of the first run in a recorded bench output. A second run starts where a name repeats."""
+    figures = {}
+    for line in text.splitlines():
+        if not line.strip() or line.startswith(("#", "*")):
+            continue
+        match = FIGURE.fullmatch(line.strip())
+        if not match:
+            raise ValueError(f"garbled line {line.strip()!r}")
+        name, value = match.groups()
+        if name in figures:
+            break
+        try:
+            figures[name] = float(value)
+        except ValueError:
+            raise ValueError(f"{name} is not a number: {value!r}") from None
+    return figures
+
+
+def read_run(path):
+    path = Path(path)
+    if not path.is_file():
+        raise SystemExit(f"{path} is missing")
+    with recorded(path):
+        return first_run(path.read_text(errors="replace"))
+
+
+@contextlib.contextmanager
+def recorded(path):
+    try:
+        yield
+    except ValueError as error:
+        raise SystemExit(f"{path}: {error}") from None
+
+
+def required(figures, name):
+    if name not in figures:
+        raise ValueError(f"the recorded run has no {name}")
+    return figures[name]
+
+
+def model_tuning(figures):
+    """{band: [(vctrl, GHz), ...]} from the model bench's f_bB_vMV_ghz figures."""
+    bands = {}
+    for name, value in figures.items():
+        match = MODEL_POINT.fullmatch(name)
+        if match:
+            bands.setdefault(int(match[1]), []).append((int(match[2]) / 1000, value))
+    if not bands:
+        raise ValueError("the recorded run has no f_bB_vMV_ghz lines")
+    return {band: sorted(points) for band, points in sorted(bands.items())}
+
+
+def channel_loop(figures, channel):
+    """The linear loop that the model bench builds at one channel, from the figures it printed."""
+    current = (required(figures, f"pump_up_{channel}_ua") + required(figures, f"pump_down_{channel}_ua")) / 2
+    gain = required(figures, f"gain_{channel}_ghz_per_v")
+    c1, c2 = required(figures, "filter_c1_pf"), required(figures, "filter_c2_pf")
+    return linear.Linear(current * 1e-6, gain * 1e9, CHANNELS[channel], required(figures, "filter_r_ohm"),
+                         c1 * 1e-12, c2 * 1e-12, LOOP_DELAY, REFERENCE_HZ)
+
+
+def worst_channel(totals):
+    return max(totals, key=totals.get)
+
+
+def ssb_dbc(timing, carrier):
+    """Single-sideband phase noise in dBc/Hz of a one-sided timing spectrum (s^2/Hz) at the carrier."""
+    return 10 * np.log10((2 * math.pi * carrier) ** 2 * np.asarray(timing, float) / 2)
+
+
+def phase_noise(figures, temperature, points=301):
+    """Phase noise by source at the channel with the most jitter, as the model bench estimates it.
+
+    The jitter of each channel, recomputed here, must match the recorded run to its printed digits.
+    """
+    sources = {name.removeprefix("noise_"): value for name, value in figures.items() if name.startswith("noise_")}
+    loops, totals = {}, {}
+    for channel, ratio in CHANNELS.items():
+        loops[channel] = channel_loop(figures, channel)
+        totals[channel] = jitter.estimate(loops[channel], ratio * REFERENCE_HZ, REFERENCE_HZ, sources, temperature,
+                                          PATH_GAIN)["total"]
+        printed = required(figures, f"jitter_without_path_{channel}_ps")
+        if not math.isclose(totals[channel] * 1e12, printed, rel_tol=1e-3, abs_tol=2e-3):
+            raise ValueError(f"the model gives {totals[channel] * 1e12:.3f} ps at channel {channel}, "
+                             f"the recorded run {printed:.3f} ps")
+    channel = worst_channel(totals)
+    carrier = CHANNELS[channel] * REFERENCE_HZ
+    budget = noise.Budget(loops[channel], carrier, REFERENCE_HZ, path_gain=PATH_GAIN)
+    frequency = noise.grid(*OFFSETS, points)
+    off = jitter.spectra(budget, sources, temperature, on=False, frequency=frequency)[1]
+    on = jitter.spectra(budget, sources, temperature, on=True, frequency=frequency)[1]
+    return {"channel": channel, "carrier": carrier, "frequency": frequency,
+            "sources": {name: ssb_dbc(spectrum, carrier) for name, spectrum in off.items()},
+            "total_off": ssb_dbc(sum(off.values()), carrier), "total_on": ssb_dbc(sum(on.values()), carrier),
+            "jitter_on_ps": totals[channel] * 1e12}
+
+
+def corner_label(corner):
+    values = spice.corners()[corner]
+    return f"{corner} ({values['vdd']:g} V, {values['temp']:g} C)"
+
+
 def plot_tuning(log, out):
-    bands = tuning_points(Path(log).read_text(errors="replace"))
+    draw_tuning(tuning_points(Path(log).read_text(errors="replace")), "ring tuning, typical corner (ring bench)",
+                out)
+
+
+def plot_model_tuning(figures, corner, out):
+    draw_tuning(model_tuning(figures), f"ring tuning at {corner_label(corner)}, model bench on transistors", out)
+
+
+def plot_phase_noise(figures, corner, out):
+    curves = phase_noise(figures, spice.corners()[corner]["temp"])
+    offset = curves["frequency"]
+    figure, axes = plt.subplots(figsize=(5, 3.6), dpi=90)
+    for name, label in SOURCES.items():
+        axes.semilogx(offset, curves["sources"][name], linewidth=0.9, label=label)
+    axes.semilogx(offset, curves["total_off"], color="k", linestyle="--", linewidth=0.9, label="total, path off")
+    axes.semilogx(offset, curves["total_on"], color="k", linewidth=1.6, label="total, path on (gain 1)")
+    top = 10 * math.ceil(max(curves["total_off"].max(), curves["total_on"].max()) / 10) + 10
+    axes.set_ylim(top - 110, top)
+    axes.set_xlim(*OFFSETS)
+    axes.set_xlabel("offset (Hz)")
+    axes.set_ylabel("phase noise (dBc/Hz)")
+    gigahertz = curves["carrier"] / 1e9
+    axes.set_title(f"phase noise at {gigahertz:g} GHz, {corner_label(corner)}, model estimate from .noise\n"
+                   "and impulse-sensitivity sources, without the path's own noise (not yet measured)", fontsize=7)
+    axes.legend(fontsize=6, ncol=2, loc="lower left", title="sources with the path off", title_fontsize=6)
+    axes.grid(alpha=0.3, which="both", linewidth=0.4)
+    figure.tight_layout()
+    figure.savefig(out)
+    plt.close(figure)
+
+
+def draw_tuning(bands, title, out):
     figure, axes = plt.subplots(figsize=(5, 3.6), dpi=90)
     for band, points in bands.items():
         volts, gigahertz = zip(*points)
@@ -43,7 +192,7 @@ def plot_tuning(log, out):
     axes.axhspan(3.6, 4.4, color="0.9", zorder=0)
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title("ring tuning, typical corner (ring bench)", fontsize=9)
+    axes.set_title(title, fontsize=9)
     axes.legend(fontsize=6, ncol=2)
     axes.grid(alpha=0.3)
     figure.tight_layout()
@@ -95,17 +244,40 @@ def plot_lock(settle_raw, step_raw, out, vdd, period=4e-9):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--ring-log", default=str(ROOT / "build/runs/ring-bench-tt/run.log"))
-    parser.add_argument("--loop", default=str(ROOT / "build/runs/loop_frac-tt"), help="run folder of loop_frac")
+    parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    parser.add_argument("--runs", default=str(ROOT / "runs"), help="folder of the recorded runs")
+    parser.add_argument("--ring-log", help="ring bench log (default build/runs/ring-bench-tt/run.log if present)")
+    parser.add_argument("--loop", help="run folder of loop_frac (default build/runs/loop_frac-tt if present)")
     parser.add_argument("--vdd", type=float, default=0.7)
     parser.add_argument("--out", default=str(ROOT / "doc/plots"))
     arguments = parser.parse_args()
     out = Path(arguments.out)
     out.mkdir(parents=True, exist_ok=True)
-    plot_tuning(arguments.ring_log, out / "ring_tuning_tt.png")
-    loop = Path(arguments.loop)
-    plot_lock(loop / "settle.raw", loop / "step.raw", out / "lock_transient_tt.png", arguments.vdd)
+    runs = Path(arguments.runs)
+
+    # recorded model bench runs
+    for corner in TUNING_CORNERS:
+        path = runs / f"model-{corner}.txt"
+        figures = read_run(path)
+        with recorded(path):
+            plot_model_tuning(figures, corner, out / f"tuning_model_{corner}.png")
+    for corner in NOISE_CORNERS:
+        path = runs / f"model-jitter-{corner}.txt"
+        figures = read_run(path)
+        with recorded(path):
+            plot_phase_noise(figures, corner, out / f"phase_noise_{corner}.png")
+
+    # runs under build/runs, which a clean build does not have; an explicit path must exist
+    ring = Path(arguments.ring_log or ROOT / "build/runs/ring-bench-tt/run.log")
+    if arguments.ring_log or ring.is_file():
+        plot_tuning(ring, out / "ring_tuning_tt.png")
+    else:
+        print(f"ring_tuning_tt.png not drawn: no {ring} (make bench-ring)", file=sys.stderr)
+    loop = Path(arguments.loop or ROOT / "build/runs/loop_frac-tt")
+    if arguments.loop or (loop / "step.raw").is_file():
+        plot_lock(loop / "settle.raw", loop / "step.raw", out / "lock_transient_tt.png", arguments.vdd)
+    else:
+        print(f"lock_transient_tt.png not drawn: no {loop}/step.raw (make loop)", file=sys.stderr)
     print(f"plots written to {out}")
 
 
