@@ -35,6 +35,8 @@ TUNING_CORNERS = ("tt", "ss", "ff")
 # ff has the most jitter of the three corners
 NOISE_CORNERS = ("tt", "ff")
 OFFSETS = (100e3, 100e6)
+# the bias block's noise is measured at 1, 10 and 100 MHz and extended below at its slope, so that span is shaded
+BIAS_MEASURED_FROM = 1e6
 SOURCES = {"ring_stages": "ring stages", "ring_mirror": "ring's shared mirror", "bias": "bias block (nbias)",
            "pump": "pump", "filter": "filter resistor", "modulator": "modulator"}
 
@@ -172,6 +174,8 @@ def plot_phase_noise(figures, corner, out):
     top = 10 * math.ceil(max(curves["total_off"].max(), curves["total_on"].max()) / 10) + 10
     axes.set_ylim(top - 110, top)
     axes.set_xlim(*OFFSETS)
+    axes.axvspan(OFFSETS[0], BIAS_MEASURED_FROM, color="0.93", zorder=0)
+    axes.text(1.2 * OFFSETS[0], top - 4, "bias block's noise\nextended below 1 MHz", fontsize=6, va="top")
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel("phase noise (dBc/Hz)")
     gigahertz = curves["carrier"] / 1e9
