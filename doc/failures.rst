@@ -191,6 +191,26 @@ Missing end-of-run line
    only on ``rusage time``, so the run tool took finished runs for aborted
    ones. Every deck ends with ``rusage time``.
 
+Ring drift in the integer-channel loop run
+   The loop bench's run on N = 16 started within 1 ps of lock at tt, but the
+   error grew by 1 to 4 ps a cycle before the phase step, and after it the
+   loop pulled the step back at about half the model's rate (79 ps of 100
+   left after twelve cycles against the model's 35, ``model_error_pct``
+   44.5). Averaged over each divider period, the ring ran 0.18% below the fit
+   run's line at the same vctrl in the first cycle and 0.29% below it after
+   20 ns, while the model bench's tuning table, taken from each point's own
+   operating point, matched the settled ring within 0.01%. The fit run
+   measures the ring 2 to 7 ns after release. A run of the whole deck with
+   the mixer's and integrator's nodes saved shows why: the first-cut
+   integrator sits saturated (outputs at 35 and 701 mV), and the mixer's
+   output nodes settle over about 20 ns after the ring starts (from 324 and
+   365 mV toward 337 and 352 mV), so the mixer's switches on taps N3 and P3
+   load the ring differently as they go. A 1 Mohm, 44 pF nbias low-pass in
+   place of 200 kohm and 8 pF made it worse (100 ps left after twelve
+   cycles), so the bias block is not the cause. The fix belongs to the
+   rebuilt path, whose mixer outputs sit at the integrator's virtual ground
+   and whose integrator does not saturate; the loop bench is rerun on it.
+
 Ring tuning stepped in one transient
    Stepping the control voltage and the band code within one transient, to
    save an operating point for each point, left each frequency still rising
