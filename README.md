@@ -57,8 +57,8 @@ The project needs `signoff`, the sign-off tool installed on the machine (`signof
 | `circuits/BLOCK/` | one xschem schematic per leaf block and its bench (`bench.sp`) |
 | `circuits/core.spice`, `circuits/top.spice` | the loop and the whole synthesiser, hand-written SPICE |
 | `logic/` | the MASH modulator and its d_cosim wrapper |
-| `benches/` | the model bench (`model.py`), the two-run loop bench (`loop_frac.py`), the duty bench (`duty.py`), each with its decks, and the behavioural loop (`behav/`) |
-| `measure/` | lock, tuning, duty and noise measurements, log and raw-file readers |
+| `benches/` | the model bench (`model.py`), the two-run loop bench (`loop_frac.py`), the duty bench (`duty.py`), the mismatch bench (`mismatch.py`), each with its decks, and the behavioural loop (`behav/`) |
+| `measure/` | lock, tuning, duty, mismatch and noise measurements, log and raw-file readers |
 | `model/` | the loop model: edge-by-edge loop, calibration arithmetic, linear figures, relock and noise budget (`python3 -m model FILE`) |
 | `tools/` | netlisting, kit cells, the bench runner, plots |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
