@@ -126,11 +126,11 @@ C {lab_pin.sym} 800 430 0 1 {name=l70 lab=vss}
 C {lab_pin.sym} 760 400 0 0 {name=l71 lab=nbiasdiode}
 C {lab_pin.sym} 800 400 0 1 {name=l72 lab=vss}
 T {nbias diode at the ring's 2.5 uA a fin: 25/8 = 3.1 mV x 18/V = 5.6%} 820 340 0 0 0.2 0.2 {}
-C {res.sym} 1040 400 0 0 {name=R11 value=\{200k*res_scale\} m=1}
+C {res.sym} 1040 400 0 0 {name=R11 value=\{1Meg*res_scale\} m=1}
 C {lab_pin.sym} 1040 370 0 1 {name=l73 lab=nbiasdiode}
 C {lab_pin.sym} 1040 430 0 1 {name=l74 lab=nbias}
-T {nbias low-pass, 100 kHz at tt} 1080 340 0 0 0.2 0.2 {}
-C {capa.sym} 1300 400 0 0 {name=C3 value=\{8p*cap_scale\} m=1}
+T {nbias low-pass, 2.7 kHz at tt: R C squared 280 times the first cut's 200 kohm and 8 pF, whose resistor noise left 1.2 to 6.3 ps} 1080 340 0 0 0.2 0.2 {}
+C {capa.sym} 1300 400 0 0 {name=C3 value=\{60p*cap_scale\} m=1}
 C {lab_pin.sym} 1300 370 0 1 {name=l75 lab=nbias}
 C {lab_pin.sym} 1300 430 0 1 {name=l76 lab=vss}
 T {nbias low-pass} 1340 340 0 0 0.2 0.2 {}
@@ -286,3 +286,71 @@ C {capa.sym} 780 1200 0 0 {name=C4 value=\{8p*cap_scale\} m=1}
 C {lab_pin.sym} 780 1170 0 1 {name=l167 lab=idl_ref}
 C {lab_pin.sym} 780 1230 0 1 {name=l168 lab=vdd}
 T {idl_ref low-pass, to vdd like the copies' sources} 820 1140 0 0 0.2 0.2 {}
+C {res.sym} 1040 1200 0 0 {name=R17 value=\{240k*res_scale\} m=1}
+C {lab_pin.sym} 1040 1170 0 1 {name=lr17t lab=vdd}
+C {lab_pin.sym} 1040 1230 0 1 {name=lr17b lab=timersource}
+T {R9 times 16, so the copy has the core mirror's 150 mV and density} 1080 1140 0 0 0.2 0.2 {}
+C {pfet.sym} 1300 1200 0 0 {name=N35 model=pmos_lvt l=42n nfin=4}
+C {lab_pin.sym} 1320 1170 0 1 {name=ln35t lab=timersource}
+C {lab_pin.sym} 1320 1230 0 1 {name=ln35b lab=timer}
+C {lab_pin.sym} 1280 1200 0 0 {name=ln35g lab=corep}
+C {lab_pin.sym} 1320 1200 0 1 {name=ln35k lab=vdd}
+T {bypass timer: the core's 10 uA over 16 charges C5 once the core conducts} 1340 1140 0 0 0.2 0.2 {}
+C {nfet.sym} 1560 1200 0 0 {name=N36 model=nmos_lvt l=21n nfin=1}
+C {lab_pin.sym} 1580 1170 0 1 {name=ln36t lab=timer}
+C {lab_pin.sym} 1580 1230 0 1 {name=ln36b lab=vss}
+C {lab_pin.sym} 1540 1200 0 0 {name=ln36g lab=enb}
+C {lab_pin.sym} 1580 1200 0 1 {name=ln36k lab=vss}
+T {empties the timer while en is low, so every start is bypassed} 1600 1140 0 0 0.2 0.2 {}
+C {capa.sym} 1820 1200 0 0 {name=C5 value=\{2p*cap_scale\} m=1}
+C {lab_pin.sym} 1820 1170 0 1 {name=lc5t lab=timer}
+C {lab_pin.sym} 1820 1230 0 1 {name=lc5b lab=vss}
+T {about 1.1 us from the core's start to the end of the bypass} 1860 1140 0 0 0.2 0.2 {}
+C {pfet.sym} 0 1400 0 0 {name=N37 model=pmos_lvt l=21n nfin=2}
+C {lab_pin.sym} 20 1370 0 1 {name=ln37t lab=vdd}
+C {lab_pin.sym} 20 1430 0 1 {name=ln37b lab=bypass}
+C {lab_pin.sym} -20 1400 0 0 {name=ln37g lab=timer}
+C {lab_pin.sym} 20 1400 0 1 {name=ln37k lab=vdd}
+T {bypass high until the timer passes half the supply} 40 1340 0 0 0.2 0.2 {}
+C {nfet.sym} 260 1400 0 0 {name=N38 model=nmos_lvt l=21n nfin=2}
+C {lab_pin.sym} 280 1370 0 1 {name=ln38t lab=bypass}
+C {lab_pin.sym} 280 1430 0 1 {name=ln38b lab=vss}
+C {lab_pin.sym} 240 1400 0 0 {name=ln38g lab=timer}
+C {lab_pin.sym} 280 1400 0 1 {name=ln38k lab=vss}
+T {bypass inverter} 300 1340 0 0 0.2 0.2 {}
+C {pfet.sym} 520 1400 0 0 {name=N39 model=pmos_lvt l=21n nfin=2}
+C {lab_pin.sym} 540 1370 0 1 {name=ln39t lab=vdd}
+C {lab_pin.sym} 540 1430 0 1 {name=ln39b lab=bypassb}
+C {lab_pin.sym} 500 1400 0 0 {name=ln39g lab=bypass}
+C {lab_pin.sym} 540 1400 0 1 {name=ln39k lab=vdd}
+T {bypassb for the pmos switches} 560 1340 0 0 0.2 0.2 {}
+C {nfet.sym} 780 1400 0 0 {name=N40 model=nmos_lvt l=21n nfin=2}
+C {lab_pin.sym} 800 1370 0 1 {name=ln40t lab=bypassb}
+C {lab_pin.sym} 800 1430 0 1 {name=ln40b lab=vss}
+C {lab_pin.sym} 760 1400 0 0 {name=ln40g lab=bypass}
+C {lab_pin.sym} 800 1400 0 1 {name=ln40k lab=vss}
+T {bypassb inverter} 820 1340 0 0 0.2 0.2 {}
+C {nfet.sym} 1040 1400 0 0 {name=N41 model=nmos_lvt l=21n nfin=16}
+C {lab_pin.sym} 1060 1370 0 1 {name=ln41t lab=nbiasdiode}
+C {lab_pin.sym} 1060 1430 0 1 {name=ln41b lab=nbias}
+C {lab_pin.sym} 1020 1400 0 0 {name=ln41g lab=bypass}
+C {lab_pin.sym} 1060 1400 0 1 {name=ln41k lab=vss}
+T {shorts R11 during start-up, so C3 charges from the diode in about 0.1 us} 1080 1340 0 0 0.2 0.2 {}
+C {pfet.sym} 1300 1400 0 0 {name=N42 model=pmos_lvt l=21n nfin=16}
+C {lab_pin.sym} 1320 1370 0 1 {name=ln42t lab=nbiasdiode}
+C {lab_pin.sym} 1320 1430 0 1 {name=ln42b lab=nbias}
+C {lab_pin.sym} 1280 1400 0 0 {name=ln42g lab=bypassb}
+C {lab_pin.sym} 1320 1400 0 1 {name=ln42k lab=vdd}
+T {pmos half of the R11 bypass} 1340 1340 0 0 0.2 0.2 {}
+C {pfet.sym} 1560 1400 0 0 {name=N43 model=pmos_lvt l=21n nfin=16}
+C {lab_pin.sym} 1580 1370 0 1 {name=ln43t lab=dlgate}
+C {lab_pin.sym} 1580 1430 0 1 {name=ln43b lab=idl_ref}
+C {lab_pin.sym} 1540 1400 0 0 {name=ln43g lab=bypassb}
+C {lab_pin.sym} 1580 1400 0 1 {name=ln43k lab=vdd}
+T {shorts R16 during start-up} 1600 1340 0 0 0.2 0.2 {}
+C {nfet.sym} 1820 1400 0 0 {name=N44 model=nmos_lvt l=21n nfin=16}
+C {lab_pin.sym} 1840 1370 0 1 {name=ln44t lab=dlgate}
+C {lab_pin.sym} 1840 1430 0 1 {name=ln44b lab=idl_ref}
+C {lab_pin.sym} 1800 1400 0 0 {name=ln44g lab=bypass}
+C {lab_pin.sym} 1840 1400 0 1 {name=ln44k lab=vss}
+T {nmos half of the R16 bypass} 1860 1340 0 0 0.2 0.2 {}
