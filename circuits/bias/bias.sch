@@ -74,19 +74,19 @@ C {lab_pin.sym} 540 230 0 1 {name=l36 lab=vss}
 C {lab_pin.sym} 500 200 0 0 {name=l37 lab=enb}
 C {lab_pin.sym} 540 200 0 1 {name=l38 lab=vss}
 T {shuts the core off while en is low} 560 140 0 0 0.2 0.2 {}
-C {pfet.sym} 780 200 0 0 {name=N9 model=pmos_lvt l=42n nfin=4}
+C {pfet.sym} 780 200 0 0 {name=N9 model=pmos_lvt l=84n nfin=4}
 C {lab_pin.sym} 800 170 0 1 {name=l39 lab=vdd}
 C {lab_pin.sym} 800 230 0 1 {name=l40 lab=start1}
 C {lab_pin.sym} 760 200 0 0 {name=l41 lab=enb}
 C {lab_pin.sym} 800 200 0 1 {name=l42 lab=vdd}
-T {weak pull-up stack, off while en is low; 4 fins, because with 1 fin the operating point failed under source stepping alone at -40 C} 820 140 0 0 0.2 0.2 {}
-C {pfet.sym} 1040 200 0 0 {name=N10 model=pmos_lvt l=42n nfin=4}
+T {weak pull-up stack, off while en is low; 4 fins, since with 1 fin the operating point failed under source stepping alone at -40 C, and 84 nm to keep the kick node as low as the 1-fin stack left it} 820 140 0 0 0.2 0.2 {}
+C {pfet.sym} 1040 200 0 0 {name=N10 model=pmos_lvt l=84n nfin=4}
 C {lab_pin.sym} 1060 170 0 1 {name=l43 lab=start1}
 C {lab_pin.sym} 1060 230 0 1 {name=l44 lab=start2}
 C {lab_pin.sym} 1020 200 0 0 {name=l45 lab=coren}
 C {lab_pin.sym} 1060 200 0 1 {name=l46 lab=vdd}
 T {weak pull-up stack} 1080 140 0 0 0.2 0.2 {}
-C {pfet.sym} 1300 200 0 0 {name=N11 model=pmos_lvt l=42n nfin=4}
+C {pfet.sym} 1300 200 0 0 {name=N11 model=pmos_lvt l=84n nfin=4}
 C {lab_pin.sym} 1320 170 0 1 {name=l47 lab=start2}
 C {lab_pin.sym} 1320 230 0 1 {name=l48 lab=start}
 C {lab_pin.sym} 1280 200 0 0 {name=l49 lab=coren}

@@ -5,8 +5,9 @@ bias start-up: en rising with the supply up, to each copied current within 1% of
 .option method=trap
 vsupply vdd 0 {vdd}
 vground vss 0 0
-* en from a kit buffer, as the sequencer drives it; a resistor straight into en left a node that
-* rang under trap integration and stopped the transient at ss and -40 C
+* en from a kit buffer, as the sequencer drives it; a resistor straight into en rang under trap
+* integration and stopped the transient at ss and -40 C, and edges of 5 to 20 ps or 100 ps into
+* the buffer stopped it at ff
 venable drive vss dc {vdd} pwl(0 0 100n 0 100.04n {vdd})
 renable drive drive_rc 1k
 cenable drive_rc vss 5f
