@@ -74,19 +74,19 @@ C {lab_pin.sym} 540 230 0 1 {name=l36 lab=vss}
 C {lab_pin.sym} 500 200 0 0 {name=l37 lab=enb}
 C {lab_pin.sym} 540 200 0 1 {name=l38 lab=vss}
 T {shuts the core off while en is low} 560 140 0 0 0.2 0.2 {}
-C {pfet.sym} 780 200 0 0 {name=N9 model=pmos_lvt l=84n nfin=4}
+C {pfet.sym} 780 200 0 0 {name=N9 model=pmos_lvt l=42n nfin=1}
 C {lab_pin.sym} 800 170 0 1 {name=l39 lab=vdd}
 C {lab_pin.sym} 800 230 0 1 {name=l40 lab=start1}
 C {lab_pin.sym} 760 200 0 0 {name=l41 lab=enb}
 C {lab_pin.sym} 800 200 0 1 {name=l42 lab=vdd}
-T {weak pull-up stack, off while en is low; 4 fins, since with 1 fin the operating point failed under source stepping alone at -40 C, and 84 nm to keep the kick node as low as the 1-fin stack left it} 820 140 0 0 0.2 0.2 {}
-C {pfet.sym} 1040 200 0 0 {name=N10 model=pmos_lvt l=84n nfin=4}
+T {weak pull-up stack, off while en is low} 820 140 0 0 0.2 0.2 {}
+C {pfet.sym} 1040 200 0 0 {name=N10 model=pmos_lvt l=42n nfin=1}
 C {lab_pin.sym} 1060 170 0 1 {name=l43 lab=start1}
 C {lab_pin.sym} 1060 230 0 1 {name=l44 lab=start2}
 C {lab_pin.sym} 1020 200 0 0 {name=l45 lab=coren}
 C {lab_pin.sym} 1060 200 0 1 {name=l46 lab=vdd}
 T {weak pull-up stack} 1080 140 0 0 0.2 0.2 {}
-C {pfet.sym} 1300 200 0 0 {name=N11 model=pmos_lvt l=84n nfin=4}
+C {pfet.sym} 1300 200 0 0 {name=N11 model=pmos_lvt l=42n nfin=1}
 C {lab_pin.sym} 1320 170 0 1 {name=l47 lab=start2}
 C {lab_pin.sym} 1320 230 0 1 {name=l48 lab=start}
 C {lab_pin.sym} 1280 200 0 0 {name=l49 lab=coren}
@@ -126,11 +126,11 @@ C {lab_pin.sym} 800 430 0 1 {name=l70 lab=vss}
 C {lab_pin.sym} 760 400 0 0 {name=l71 lab=nbiasdiode}
 C {lab_pin.sym} 800 400 0 1 {name=l72 lab=vss}
 T {nbias diode at the ring's 2.5 uA a fin: 25/8 = 3.1 mV x 18/V = 5.6%} 820 340 0 0 0.2 0.2 {}
-C {res.sym} 1040 400 0 0 {name=R11 value=\{1Meg*res_scale\} m=1}
+C {res.sym} 1040 400 0 0 {name=R11 value=\{500k*res_scale\} m=1}
 C {lab_pin.sym} 1040 370 0 1 {name=l73 lab=nbiasdiode}
 C {lab_pin.sym} 1040 430 0 1 {name=l74 lab=nbias}
-T {nbias low-pass, 2.7 kHz at tt: R C squared 280 times the first cut's 200 kohm and 8 pF, whose resistor noise left 1.2 to 6.3 ps} 1080 340 0 0 0.2 0.2 {}
-C {capa.sym} 1300 400 0 0 {name=C3 value=\{60p*cap_scale\} m=1}
+T {nbias low-pass, 3.7 kHz at tt: R C squared 280 times the first cut's 200 kohm and 8 pF, whose resistor noise left 1.2 to 6.3 ps; 500 kohm rather than 1 Mohm halves the drop that the ring's gate leakage (about 0.1 nA) leaves across it} 1080 340 0 0 0.2 0.2 {}
+C {capa.sym} 1300 400 0 0 {name=C3 value=\{85p*cap_scale\} m=1}
 C {lab_pin.sym} 1300 370 0 1 {name=l75 lab=nbias}
 C {lab_pin.sym} 1300 430 0 1 {name=l76 lab=vss}
 T {nbias low-pass} 1340 340 0 0 0.2 0.2 {}
@@ -302,10 +302,10 @@ C {lab_pin.sym} 1580 1230 0 1 {name=ln36b lab=vss}
 C {lab_pin.sym} 1540 1200 0 0 {name=ln36g lab=enb}
 C {lab_pin.sym} 1580 1200 0 1 {name=ln36k lab=vss}
 T {empties the timer while en is low, so every start is bypassed} 1600 1140 0 0 0.2 0.2 {}
-C {capa.sym} 1820 1200 0 0 {name=C5 value=\{2p*cap_scale\} m=1}
+C {capa.sym} 1820 1200 0 0 {name=C5 value=\{3p*cap_scale\} m=1}
 C {lab_pin.sym} 1820 1170 0 1 {name=lc5t lab=timer}
 C {lab_pin.sym} 1820 1230 0 1 {name=lc5b lab=vss}
-T {about 1.1 us from the core's start to the end of the bypass} 1860 1140 0 0 0.2 0.2 {}
+T {about 1.6 us from the core's start to the end of the bypass, three times the filters' settling} 1860 1140 0 0 0.2 0.2 {}
 C {pfet.sym} 0 1400 0 0 {name=N37 model=pmos_lvt l=21n nfin=2}
 C {lab_pin.sym} 20 1370 0 1 {name=ln37t lab=vdd}
 C {lab_pin.sym} 20 1430 0 1 {name=ln37b lab=bypass}
