@@ -369,16 +369,26 @@ Reference noise at the ring and the delay stage
    ss and 155 kHz at ff, and start-up from the supply ramp to within 1% of the
    settled copies takes 10 us at tt, 14 us at ss and 7 us at ff.
 
-Noise of the nbias low-pass (open)
+Noise of the nbias low-pass
    The 200 kohm of the nbias low-pass makes 57 nV/rtHz, which its own 8 pF
    divides to 5.8 nV/rtHz at 1 MHz, and the ring moves by about 48 GHz/V of
    nbias at its lock point, because its copies run near 17 per volt of gm/I.
-   This gives -74.5, -82.6 and -67.9 dBc/Hz at 1 MHz (tt, ss, ff), falling
-   40 dB a decade, and 3.0, 1.2 and 6.3 ps rms on the same typical loop
-   (noise runs with the model's budget) against 0.5 ps for both bias
-   references. The resistor makes 96% of it. Well above the corner the noise
-   falls as 1/(C sqrt(R)), so about ten times the capacitance, or a filter in
-   the current domain, is needed.
+   This gave -74.5, -82.6 and -67.9 dBc/Hz at 1 MHz (tt, ss, ff), falling
+   40 dB a decade, and 3.3, 1.4 and 6.2 ps rms in the model bench's jitter
+   estimate against 0.5 ps for both bias references. The resistor made 96% of
+   it. Well above the corner its noise power falls as 1/(R C squared), so the
+   product must rise about 150 times. A first cut of 1 Mohm with 60 pF (280
+   times) carried the ring's and the auxiliary delay's gate leakage, about
+   0.1 nA, at a drop of 0.11 mV, which slowed the ring on the block's own
+   nbias by 0.11% at tt. The low-pass is now 500 kohm with 85 pF, the same
+   product at half the drop (3.7 kHz at tt). Through the resistor the 85 pF
+   would take some 300 us to settle, so a switch across each port's resistor
+   closes while the block starts. A sixteenth of the core current, from a
+   copy with the core mirror's 150 mV of degeneration, charges 3 pF and opens
+   the switches once it passes half the supply, about 1.6 us after the core
+   conducts. The bias term is now 0.19, 0.09 and 0.37 ps (tt, ss, ff). The
+   idl_ref low-pass adds 0.012 ps or less through the delay stage, so it keeps
+   its 200 kohm and 8 pF.
 
 Mirror mismatch
    Each reference was copied by 4-fin mirrors near 20 per volt of gm/I. Over
@@ -420,6 +430,38 @@ Start-up testbench stalled
    Started with ``uic`` and the supply stepped, the transient stopped with
    "timestep too small" at the delay-stage loop's forced node. The start-up
    copy now starts from the operating point with its own supply at zero.
+
+Operating point at slow and -40 C (open)
+   At ss, -40 C and 0.735 V with R and C 20% high the model bench's tuning
+   sweep loses its operating point, every node NaN and ``xbias.enb`` named.
+   The named node is only the first node of the matrix, which ngspice names
+   whenever the whole solution is NaN. The tuning deck solves by source stepping
+   alone, and so does ``circuits/bias/op_stepping.sp``: at -40 C the block
+   alone fails it at some supply and resistor extremes with the ss and tt
+   models and passes at others, and which ones changes with unrelated
+   details of the netlist. With gmin stepping, as in the block's testbench,
+   it converges at every point. An enable inverter of 4 or 8 fins changed
+   nothing, so it stays at 1 fin. Taking out any device of the start-up
+   pull-up stack let it converge. A stack of 4 fins at 42 nm converged at
+   -40 C and ran the whole sweep at that point, but left the kick node at
+   245 mV at ff, where the kick device pulled current from the core mirror
+   and nbias rose by 1.3 mV (the ring 2.3% fast). At 84 nm the kick node
+   rested at 13 to 44 mV and the block alone converged at every -40 C
+   extreme, but the model bench then lost its operating point at ff and at
+   the cold point. The stack is back at 1 fin. The block itself starts at
+   that point in the start-up deck; the sweep needs an operating point that
+   does not rest on source stepping alone.
+
+Start-up deck stopped at the en edge
+   Driven through 1 kohm straight into ``en``, the transient from en rising
+   stopped with "timestep too small" within 1.5 ns at ss, -40 C, 0.735 V, and
+   at tt with a 1 ns edge, while ``en`` and the enable inverter's output rang
+   from point to point. From a kit buffer the edge still mattered: at ff,
+   edges of 5, 10, 20 and 100 ps into the buffer stopped at the buffer's
+   input, and 40 ps ran. With a 2 ns maximum step the run took a 0.44 ns step
+   across the core's regenerative start and then failed at every smaller
+   step. The deck now drives ``en`` from a kit buffer with a 40 ps edge and
+   keeps a 50 ps maximum step, which runs at every point.
 
 Hold switch
 -----------
@@ -540,5 +582,6 @@ Open problems
 * The ring's replica mirror makes 93% of its white frequency noise at tt
   (see Mirror noise). The jitter estimate counts it as vctrl-borne noise that
   the path cancels, so it needs a path whose gain is near one.
-* The nbias low-pass's own resistor gives 1.2 to 6.3 ps rms after the loop
-  against 0.5 ps (see Noise of the nbias low-pass).
+* The model bench's tuning sweep at ss, -40 C and 0.735 V with R and C 20%
+  high loses its operating point under source stepping, with the bias block's
+  enable inverter named (see Operating point at slow and -40 C).

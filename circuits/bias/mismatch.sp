@@ -25,7 +25,7 @@ Nvga vgaload idl_ref vdd vdd pmos_lvt l=42n nfin=4
 set block = ( n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 n16 n17 n18 n19 n20 n21 n22 n23 n24 n25 n27 n28 n29 n30 n31 n33 n34 )
 set copies = ( nring npump ndelay nvga )
 * the start-up bypass and its timer, drawn last so the draws above keep their seeds
-set bypass = ( n35 n36 n37 n38 n39 n40 n41 n42 n43 n44 )
+set bypass_devices = ( n35 n36 n37 n38 n39 n40 n41 n42 n43 n44 )
 
 op
 set ring_nominal = "$&i(vring)"
@@ -60,7 +60,7 @@ while pass < 2
       let shift = pass*sgauss(0)*0.025/sqrt(fins)
       alter @{$device}[delvtrand] = $&shift
     end
-    foreach device $bypass
+    foreach device $bypass_devices
       let fins = @n.xbias.{$device}[nfin]
       let shift = sgauss(0)*0.025/sqrt(fins)
       alter @n.xbias.{$device}[delvtrand] = $&shift
