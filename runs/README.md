@@ -9,7 +9,12 @@ Text outputs of the runs that the datasheet and the README quote. Each file is w
 | `blocks-ss/bias.txt`, `blocks-ff/bias.txt` | the same for the bias block at ss and ff |
 | `bias-mismatch-CORNER.txt` | `python3 tools/spice.py circuits/bias/mismatch.sp --corner CORNER` (tt, ss, ff), standard output |
 | `bias-mismatch-first-cut-tt.txt` | the figure lines of `circuits/bias/mismatch.sp` at tt run on the first cut of the bias block (schematic of commit ef845c9, device list `n1` to `n36`) |
+| `bias-startup.txt` | `python3 tools/spice.py circuits/bias/startup.sp` at tt, ss, ff and at the two extremes the corners leave out (`--corner ss --temp -40 --set vdd=0.735 --set res_scale=1.2 --set cap_scale=1.2`, `--corner ff --temp 125 --set vdd=0.665 --set res_scale=0.8 --set cap_scale=0.8`), the figure lines of each |
+| `bias-idl-noise.txt` | `python3 tools/spice.py circuits/bias/idl_noise.sp --corner CORNER` (tt, ss, ff), the figure lines of each |
+| `bias-op-stepping.txt` | `python3 tools/spice.py circuits/bias/op_stepping.sp` at -40 C with the ss and tt models at both supply ends and both resistor extremes, the figure lines or the failure of each, on this revision and on the block of commit 12db6f8 (without its bypass lines) |
+| `bias-tuning-cold.txt` | the model bench's tuning sweep (`tuning_table` of `benches/model.py`) alone, in a run folder made by `tools.spice.prepare` at ss, -40 C, 0.735 V with R and C 20% high, on the bias block of commit 12db6f8, of commit 866d0c2 (start-up stack of 4 fins at 42 nm) and of this revision |
 | `ring-own-bias-CORNER.txt` | `python3 tools/spice.py circuits/ring/own_bias.sp --corner CORNER` (tt, ss, ff), standard output |
+| `ring-own-bias-before.txt` | `circuits/ring/own_bias.sp` at tt, ss and ff with the bias block of commit 12db6f8 in place of this revision's, the ring unchanged, the figure lines of each |
 | `blocks-ss/BLOCK.txt`, `blocks-ff/BLOCK.txt` for the ring and the auxiliary delay | the same at ss and ff |
 | `blocks-CORNER/ring_bias.txt` | `python3 tools/spice.py circuits/ring/bench_bias.sp --corner CORNER` (standard output at tt and ss, the failing lines of the log at ff) |
 | `ring-drift-tt/NAME.txt` | the case lines of `python3 tools/spice.py circuits/ring/NAME.sp --corner tt` |
