@@ -435,22 +435,24 @@ Operating point at slow and -40 C (open)
    At ss, -40 C and 0.735 V with R and C 20% high the model bench's tuning
    sweep loses its operating point, every node NaN and ``xbias.enb`` named.
    The named node is only the first node of the matrix, which ngspice names
-   whenever the whole solution is NaN. The tuning deck solves by source stepping
-   alone, and so does ``circuits/bias/op_stepping.sp``: at -40 C the block
-   alone fails it at some supply and resistor extremes with the ss and tt
-   models and passes at others, and which ones changes with unrelated
-   details of the netlist. With gmin stepping, as in the block's testbench,
-   it converges at every point. An enable inverter of 4 or 8 fins changed
-   nothing, so it stays at 1 fin. Taking out any device of the start-up
-   pull-up stack let it converge. A stack of 4 fins at 42 nm converged at
-   -40 C and ran the whole sweep at that point, but left the kick node at
-   245 mV at ff, where the kick device pulled current from the core mirror
-   and nbias rose by 1.3 mV (the ring 2.3% fast). At 84 nm the kick node
-   rested at 13 to 44 mV and the block alone converged at every -40 C
-   extreme, but the model bench then lost its operating point at ff and at
-   the cold point. The stack is back at 1 fin. The block itself starts at
-   that point in the start-up deck; the sweep needs an operating point that
-   does not rest on source stepping alone.
+   whenever the whole solution is NaN. The tuning deck solves by source
+   stepping alone, and so does ``circuits/bias/op_stepping.sp``. At -40 C the
+   block alone now fails it at all four supply and resistor extremes with the
+   ss models and passes at the four with the tt models. The block before the
+   bypass passed at the point above and failed at the other three ss extremes,
+   and a netlist between the two failed two tt extremes
+   (``runs/bias-op-stepping.txt``). With gmin stepping, as in the block's
+   testbench, it converged at the point above. An enable inverter of 4 or 8
+   fins changed nothing, so it stays at 1 fin. Taking out any device of the
+   start-up pull-up stack let it converge. A stack of 4 fins at 42 nm
+   converged at -40 C and ran the whole sweep at that point, but left the kick
+   node at 245 mV at ff, where the kick device pulled current from the core
+   mirror and nbias rose by 1.3 mV (the ring 2.3% fast). At 84 nm the kick
+   node rested at 13 to 44 mV and the block alone converged at every -40 C
+   extreme, but the model bench then lost its operating point at ff and at the
+   cold point. The stack is back at 1 fin. The block itself starts at that
+   point in the start-up deck. The sweep needs an operating point that does
+   not rest on source stepping alone.
 
 Start-up deck stopped at the en edge
    Driven through 1 kohm straight into ``en``, the transient from en rising
