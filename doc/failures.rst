@@ -373,22 +373,22 @@ Noise of the nbias low-pass
    The 200 kohm of the nbias low-pass makes 57 nV/rtHz, which its own 8 pF
    divides to 5.8 nV/rtHz at 1 MHz, and the ring moves by about 48 GHz/V of
    nbias at its lock point, because its copies run near 17 per volt of gm/I.
-   This gave -74.5, -82.6 and -67.9 dBc/Hz at 1 MHz (tt, ss, ff), falling
-   40 dB a decade, and 3.3, 1.4 and 6.2 ps rms in the model bench's jitter
+   This gave -74.5, -82.6 and -67.9 dBc/Hz at 1 MHz (tt, ss, ff), falling 40
+   dB a decade, and 3.3, 1.4 and 6.2 ps rms in the model bench's jitter
    estimate against 0.5 ps for both bias references. The resistor made 96% of
    it. Well above the corner its noise power falls as 1/(R C squared), so the
    product must rise about 150 times. A first cut of 1 Mohm with 60 pF (280
-   times) carried the ring's and the auxiliary delay's gate leakage, about
-   0.1 nA, at a drop of 0.11 mV, which slowed the ring on the block's own
-   nbias by 0.11% at tt. The low-pass is now 500 kohm with 85 pF, the same
-   product at half the drop (3.7 kHz at tt). Through the resistor the 85 pF
-   would take some 300 us to settle, so a switch across each port's resistor
-   closes while the block starts. A sixteenth of the core current, from a
-   copy with the core mirror's 150 mV of degeneration, charges 3 pF and opens
-   the switches once it passes half the supply, about 1.6 us after the core
-   conducts. The bias term is now 0.19, 0.09 and 0.37 ps (tt, ss, ff). The
-   idl_ref low-pass adds 0.012 ps or less through the delay stage, so it keeps
-   its 200 kohm and 8 pF.
+   times) passed the gate leakage of the ring and the auxiliary delay, with
+   the ring testbench's 10 Gohm shunts about 0.1 nA, at a drop of 0.11 mV,
+   which slowed the ring on the block's own nbias by 0.11% at tt. The low-pass
+   is now 500 kohm with 85 pF, the same product at half the drop (3.7 kHz at
+   tt). Through the resistor the 85 pF would take some 300 us to settle, so a
+   switch across each port's resistor closes while the block starts. A
+   sixteenth of the core current, from a copy with the core mirror's 150 mV of
+   degeneration, charges 3 pF and opens the switches once it passes half the
+   supply, about 1.6 us after the core conducts. The bias term is now 0.19,
+   0.09 and 0.37 ps (tt, ss, ff). The idl_ref low-pass adds 0.012 ps or less
+   through the delay stage, so it keeps its 200 kohm and 8 pF.
 
 Mirror mismatch
    Each reference was copied by 4-fin mirrors near 20 per volt of gm/I. Over
