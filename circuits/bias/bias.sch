@@ -129,7 +129,7 @@ T {nbias diode at the ring's 2.5 uA a fin: 25/8 = 3.1 mV x 18/V = 5.6%} 820 340 
 C {res.sym} 1040 400 0 0 {name=R11 value=\{500k*res_scale\} m=1}
 C {lab_pin.sym} 1040 370 0 1 {name=l73 lab=nbiasdiode}
 C {lab_pin.sym} 1040 430 0 1 {name=l74 lab=nbias}
-T {nbias low-pass, 3.7 kHz at tt: R C squared 280 times the first cut's 200 kohm and 8 pF, whose resistor noise left 1.2 to 6.3 ps; 500 kohm rather than 1 Mohm halves the drop that the ring's gate leakage (about 0.1 nA) leaves across it} 1080 340 0 0 0.2 0.2 {}
+T {nbias low-pass, 3.7 kHz at tt. R C squared is 280 times the first cut's 200 kohm and 8 pF, whose resistor noise left 1.2 to 6.3 ps. 500 kohm rather than 1 Mohm halves the drop of the ring's gate leakage, about 0.1 nA} 1080 340 0 0 0.2 0.2 {}
 C {capa.sym} 1300 400 0 0 {name=C3 value=\{85p*cap_scale\} m=1}
 C {lab_pin.sym} 1300 370 0 1 {name=l75 lab=nbias}
 C {lab_pin.sym} 1300 430 0 1 {name=l76 lab=vss}
@@ -305,7 +305,7 @@ T {empties the timer while en is low, so every start is bypassed} 1600 1140 0 0 
 C {capa.sym} 1820 1200 0 0 {name=C5 value=\{3p*cap_scale\} m=1}
 C {lab_pin.sym} 1820 1170 0 1 {name=lc5t lab=timer}
 C {lab_pin.sym} 1820 1230 0 1 {name=lc5b lab=vss}
-T {about 1.6 us from the core's start to the end of the bypass, three times the filters' settling} 1860 1140 0 0 0.2 0.2 {}
+T {about 1.6 us from the core's start to the end of the bypass at tt, 2.5 times the filters' settling or more at every corner and extreme} 1860 1140 0 0 0.2 0.2 {}
 C {pfet.sym} 0 1400 0 0 {name=N37 model=pmos_lvt l=21n nfin=2}
 C {lab_pin.sym} 20 1370 0 1 {name=ln37t lab=vdd}
 C {lab_pin.sym} 20 1430 0 1 {name=ln37b lab=bypass}
@@ -335,7 +335,7 @@ C {lab_pin.sym} 1060 1370 0 1 {name=ln41t lab=nbiasdiode}
 C {lab_pin.sym} 1060 1430 0 1 {name=ln41b lab=nbias}
 C {lab_pin.sym} 1020 1400 0 0 {name=ln41g lab=bypass}
 C {lab_pin.sym} 1060 1400 0 1 {name=ln41k lab=vss}
-T {shorts R11 during start-up, so C3 charges from the diode in about 0.1 us} 1080 1340 0 0 0.2 0.2 {}
+T {shorts R11 during start-up, so C3 settles from the diode in about 0.5 us} 1080 1340 0 0 0.2 0.2 {}
 C {pfet.sym} 1300 1400 0 0 {name=N42 model=pmos_lvt l=21n nfin=16}
 C {lab_pin.sym} 1320 1370 0 1 {name=ln42t lab=nbiasdiode}
 C {lab_pin.sym} 1320 1430 0 1 {name=ln42b lab=nbias}
