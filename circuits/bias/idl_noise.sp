@@ -10,8 +10,8 @@ vsupply vdd 0 {vdd} ac 1
 vground vss 0 0
 xbias vdd vss vdd nbias pbias icp_ref idl_ref vcal_lo vcal_mid vcal_hi bias
 
-* the delay stage on idl_ref at 4.4 GHz with its output buffer and lane, as in its own testbench;
-* icorr steps from -10% to +10% of the base current at 3 ns for the delay's gain
+* the delay stage on idl_ref at 4.4 GHz with its output buffer and lane, as in its own testbench,
+* and icorr stepped from -10% to +10% of the base current at 3 ns for the delay's gain
 vclock clock 0 pulse(0 {vdd} 50p 20p 20p {0.5/fclk-20p} {1/fclk})
 xdriver 0 vdd clock in INVx2_ASAP7_75t_L
 icorr 0 icorr pwl(0 {-0.1*base} 3n {-0.1*base} 3.1n {0.1*base})

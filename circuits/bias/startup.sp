@@ -5,9 +5,9 @@ bias start-up: en rising with the supply up, to each copied current within 1% of
 .option method=trap
 vsupply vdd 0 {vdd}
 vground vss 0 0
-* en from a kit buffer, as the sequencer drives it; a resistor straight into en rang under trap
-* integration and stopped the transient at ss and -40 C, and edges of 5 to 20 ps or 100 ps into
-* the buffer stopped it at ff
+* en from a kit buffer, as the sequencer drives it. Through a resistor alone, en rang under trap
+* integration and the transient stopped at ss and -40 C. Edges of 5 to 20 ps or 100 ps into the
+* buffer stopped it at ff.
 venable drive vss dc {vdd} pwl(0 0 100n 0 100.04n {vdd})
 renable drive drive_rc 1k
 cenable drive_rc vss 5f
@@ -36,11 +36,14 @@ let ring_final_ua = 1e6*i(vring)
 echo ring_final_ua = $&ring_final_ua
 setplot const
 destroy all
-* 4 us covers the bypass at every point and shows that nothing moves once the filters take over;
-* the core's start is a fast regenerative step, which longer steps than 50 ps jump and then fail on
+
+* 4 us covers the bypass at every point and some time after it. Steps over 50 ps jump the core's
+* regenerative start and then fail.
 tran 1n 4u 0 50p
 let half = v(vdd)[0]/2
 meas tran enable_time when v(en)=$&half rise=1
+
+* last time each copy is more than 1% from its operating point
 let error_ring = abs(i(vring)/$ring_final - 1)
 let error_pump = abs(i(vpump)/$pump_final - 1)
 let error_delay = abs(i(vdelay)/$delay_final - 1)
@@ -58,6 +61,8 @@ foreach name error_ring error_pump error_delay
   end
   let column = column + 1
 end
+
+* bypass release, the largest error after it and the error at the end
 meas tran release when v(xbias.bypass)=$&half fall=1
 let startup_nbias_us = (settle[0] - enable_time)*1e6
 let startup_icp_us = (settle[1] - enable_time)*1e6
@@ -77,6 +82,8 @@ echo after_release_ring_pct = $&after_release_ring_pct
 echo end_ring_pct = $&end_ring_pct
 echo end_pump_pct = $&end_pump_pct
 echo end_delay_pct = $&end_delay_pct
+
+* started: settled, still within 1% after the release and within 0.1% at the end
 let started = (settle[0] gt enable_time) and (after_release_ring lt 0.01) and (abs(end_ring_pct) lt 0.1) and (abs(end_pump_pct) lt 0.1) and (abs(end_delay_pct) lt 0.1)
 echo startup_ok = $&started
 rusage time
