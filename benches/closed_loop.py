@@ -23,6 +23,9 @@ FIT_STOP = 7.2e-9
 FIT_SETTLE = 1.6e-9
 # one reference edge at the end of the fit run, after the ring is measured
 FIT_REFERENCE = 6.9e-9
+# a lock voltage this far outside the held window is fitted again around it, at most three runs
+FIT_REACH = 0.005
+FIT_TRIES = 3
 
 # whole-deck runs start from their own deck's point solved with a shunt on every node
 SEED_SHUNT = 1e9
@@ -79,6 +82,7 @@ class Bench:
         (self.folder / "levels.spice").write_text(
             "".join(f'.include "{ROOT / "circuits" / name}"\n' for name in ("core.spice", "top.spice")))
         self.cpu = {}
+        self.fit_runs = 0
 
     def write_parameters(self, params):
         (self.folder / "params.spice").write_text(
@@ -94,7 +98,7 @@ class Bench:
         self.write_parameters(params)
         spice.run(deck, self.folder, self.environment, minutes)
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        self.cpu[name] = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+        self.cpu[name] = self.cpu.get(name, 0.0) + after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
         (self.folder / f"{name}.log").write_text((self.folder / "run.log").read_text(errors="replace"))
         return raw.read(self.folder / f"{name}.raw")
 
@@ -122,6 +126,7 @@ def fit_run(bench, low, codes, modulus):
     params = {"release": RELEASE, "fit_low": low, "fit_high": low + FIT_RISE, "fit_switch": FIT_SWITCH,
               "fit_stop": FIT_STOP, "fit_reference": FIT_REFERENCE} | codes | bits("modulus", modulus, 5)
     vectors = bench.run("fit", params, 30, FIT_DECK, seeded="fit_stop")
+    bench.fit_runs += 1
     time = raw.vector(vectors, "time")
     ring = lock.rising_edges(time, raw.vector(vectors, "xdut.p0"), bench.vdd / 2)
     divider = lock.rising_edges(time, raw.vector(vectors, "div"), bench.vdd / 2)
@@ -139,6 +144,24 @@ def fit_run(bench, low, codes, modulus):
                frequency_high=cycles.frequency(after), latency=first - RELEASE,
                wake_cycles=int(np.count_nonzero((ring > RELEASE) & (ring <= first))),
                reference_delay=float(reference[0]) - FIT_REFERENCE)
+
+
+def fit_near(bench, low, codes, modulus, target):
+    """Fit runs until the lock voltage lies within the held window or 5 mV of it.
+
+    A preset that the design has moved away from would otherwise leave the lock
+    voltage to a long straight-line extrapolation. The window is centred on the
+    last estimate for the next run, at most FIT_TRIES runs in all.
+    """
+    for _ in range(FIT_TRIES):
+        fit = fit_run(bench, low, codes, modulus)
+        estimate = fit.vctrl(target)
+        if fit.low - FIT_REACH <= estimate <= fit.high + FIT_REACH:
+            break
+        print(f"* fit window {fit.low:.4f} to {fit.high:.4f} V puts the lock voltage at {estimate:.4f} V; fitted again around it")
+        low = estimate - FIT_RISE / 2
+    print(f"fit_runs = {bench.fit_runs}")
+    return fit
 
 
 def print_fit(fit, target, code):

@@ -23,7 +23,7 @@ sys.path.insert(0, str(ROOT))
 
 from benches import model as blocks  # noqa: E402
 from benches import presets  # noqa: E402
-from benches.closed_loop import (FIT_RISE, REFERENCE_PERIOD, RELEASE, Bench, bits, fit_run,  # noqa: E402
+from benches.closed_loop import (FIT_RISE, REFERENCE_PERIOD, RELEASE, Bench, bits, fit_near,  # noqa: E402
                                  print_fit, pump_code)
 from measure import cycles, lock, phase_step, raw, spur  # noqa: E402
 from model.filter import Filter  # noqa: E402
@@ -117,7 +117,7 @@ def main():
 
     # ring on the whole deck around the preset, and the trim
     base = bits("band", preset.band, 3) | bits("vga", VGA_CODE, 4)
-    fit = fit_run(bench, preset.vctrl - FIT_RISE / 2, base | bits("code", preset.pump_code, 6), RATIO)
+    fit = fit_near(bench, preset.vctrl - FIT_RISE / 2, base | bits("code", preset.pump_code, 6), RATIO, target)
     code = pump_code(fit.gain, RATIO)
     codes = base | bits("code", code, 6)
     lock_vctrl = fit.vctrl(target)

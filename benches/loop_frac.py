@@ -23,7 +23,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import presets  # noqa: E402
-from benches.closed_loop import (RELEASE, REFERENCE_PERIOD, C_SERIES, C_SHUNT, Bench, bits, fit_run,  # noqa: E402
+from benches.closed_loop import (RELEASE, REFERENCE_PERIOD, C_SERIES, C_SHUNT, Bench, bits, fit_near,  # noqa: E402
                                  print_fit, pump_code)
 from measure import cycles, lock, raw  # noqa: E402
 
@@ -112,7 +112,8 @@ def main():
     preset = presets.preset(arguments.corner, CHANNEL)
 
     base = bits("band", preset.band, 3) | bits("vga", VGA_CODE, 4)
-    fit = fit_run(bench, preset.vctrl, base | bits("code", preset.pump_code, 6), RESET_MODULUS)
+    fit = fit_near(bench, preset.vctrl, base | bits("code", preset.pump_code, 6), RESET_MODULUS,
+                   RATIO / REFERENCE_PERIOD)
     code = pump_code(fit.gain, RATIO)
     codes = base | bits("code", code, 6)
     print_fit(fit, RATIO / REFERENCE_PERIOD, code)
