@@ -372,6 +372,36 @@ Pump static offset
    (with the resized bias block +0.001 and -0.23 fC, 56 and 127 uA;
    ``runs/cp-offset-tt.txt``).
 
+Pump copies under mismatch (open)
+   The replica loop that sets every source unit's gate copied ``icp_ref``
+   through a replica pair of one unit, a 4-fin sink and a 4-fin source of
+   12.5 mV sigma each at about 20 per volt of gm/I. Over 30 seeds the up
+   current at code 32 spread 36.5% one sigma at tt, 22.8% at ss and 57.5% at
+   ff, against 10.1, 6.6 and 15.4% for the down current, which the sink units
+   copy directly. With the bias block's offsets held at zero the pump's own
+   share at tt was 33.3% up and 5.1% down. Fix: the replica pair is now 32
+   units like bit 5, 128 fins a side at 128 uA, with its switches at 96 fins
+   and its off devices at 896 fins, so its leakage keeps the ratio of the
+   unused units at code 32. The pump's own share is 6.5% up and 5.1% down
+   (``runs/mismatch-pump-share-tt.txt``), and with the bias block seeded too
+   the up current spreads 11.6, 7.6 and 17.8% (tt, ss, ff), the down current
+   10.1, 6.6 and 15.4%, and up against down 6.8, 5.6 and 8.0%
+   (``runs/mismatch-*.txt``). The nominal currents and the pump bench's
+   up/down error (1.07, 8.74 and 0.84%) are unchanged, and the replica draws
+   124 uA more from the supply. Its seeding run at ff then failed source
+   stepping with the 10 Gohm node shunt of the pump deck, and passes with
+   1 Gohm.
+
+   Two further sizes were run at tt and not kept. A replica of 64 units
+   brought the up share to 5.2% for twice the replica current and 3584 fins
+   of off devices, and source units at 84 nm length gave 5.8% but moved the
+   nominal up/down error from 1.07 to -1.15% and take headroom at 0.5 V,
+   where ss is already short. The down share is the code-32 sink unit
+   itself, 128 fins against ``icp_ref`` at 1 uA a fin, and a copy at that
+   density needs about 1000 fins for 2%. The 2% target needs source
+   degeneration of the bias block's port device and of the pump's sink units
+   and replica sink together (see Mirror mismatch).
+
 Bias
 ----
 

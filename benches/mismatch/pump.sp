@@ -4,8 +4,9 @@ mismatch pump: up and down current on the bias block's icp_ref over fixed seeds 
 .include offsets.spice
 .include start.spice
 
-* at ff some seeds' operating points fail unless every node has a shunt; 10 Gohm passes 30 pA at 0.3 V
-.option rshunt=1e10
+* at ff some seeds' operating points fail unless every node has a shunt, and with the pump's full-size replica
+* the seeding run's source stepping fails at 10 Gohm; 1 Gohm moves the nominal code-32 currents by under 0.05%
+.option rshunt=1e9
 vsupply vdd 0 {vdd}
 vground vss 0 0
 

@@ -16,7 +16,7 @@ Text outputs of the runs that the datasheet and the README quote. Each file is w
 | `loop_frac-tt.txt`, `loop_frac-ss.txt`, `loop_frac-ff.txt` | `python3 benches/loop_frac.py --corner tt` (and `ss`, `ff`), standard output |
 | `signoff-ci.txt` | the CPU of each `loop_frac` and `vcdl_range` run and the wall time of one `.ci/run` on a clean clone |
 | `loop_frac-tt-wire2.txt` | `python3 benches/loop_frac.py --corner tt --set wire_scale=2`, standard output |
-| `cp-offset-CORNER.txt` | the figure lines of `python3 tools/spice.py circuits/cp/offset.sp --corner CORNER` (tt, ss, ff) |
+| `cp-offset-CORNER.txt` | the figure lines of `python3 tools/spice.py circuits/cp/offset.sp --corner CORNER` (tt, ss, ff); ss and ff were run before the pump's replica pair grew from one unit to 32 |
 | `bench-cpu.txt` | the analysis time of each block bench changed in this revision (cp, bias, ring, auxiliary delay) at tt, ss and ff |
 | `noise-CORNER.txt` | `python3 measure/noise_bench.py --corner CORNER` (tt, ss, ff), standard output: the ring's, the bias block's and the pump's noise figures and the CPU of each deck on one thread |
 | `model-CORNER.txt` | `signoff sim signoff/pll.toml model --corner CORNER -j 1` (tt, ss, ff), the output of bench `model` at the corner and at the corner with `wire_scale = 2.0`, each with the CPU of its ngspice runs |
@@ -29,4 +29,5 @@ Text outputs of the runs that the datasheet and the README quote. Each file is w
 | `loop-CORNER.txt` | `python3 benches/loop.py --corner CORNER` (tt, ss, ff), standard output with the CPU of each deck on one thread |
 | `loop-tt-nbias44.txt` | the same at tt on a netlist whose nbias low-pass was edited to 1 Mohm and 44 pF, a diagnostic outside the design (`doc/failures.rst`, Ring drift in the integer-channel loop run) |
 | `mismatch-CORNER.txt` | `python3 benches/mismatch.py --corner CORNER` (tt, ss, ff), standard output with the CPU of the bench's ngspice runs |
-| `mismatch-signoff-ss.txt` | `signoff sim signoff/pll.toml mismatch --corner ss`, the bench's `command.log` under signoff |
+| `mismatch-signoff-ss.txt` | `signoff sim signoff/pll.toml mismatch --corner ss`, the bench's `command.log` under signoff, run before the pump's replica pair grew from one unit to 32 |
+| `mismatch-pump-share-tt.txt` | the pump part of `python3 benches/mismatch.py --corner tt` with the bias block's offsets multiplied by zero in a copy of `benches/mismatch/pump.sp` (10 Gohm node shunt), on the pump before and after its replica pair grew to 32 units and on two netlists edited for diagnosis (`doc/failures.rst`, Pump copies under mismatch) |

@@ -18,17 +18,17 @@ The current error is against 4 uA times the code, and the up/down error is up le
 
 ## Results
 
-Figures come from `python3 benches/mismatch.py --corner CORNER` (`runs/mismatch-*.txt`). The ss run under `signoff sim` prints the same figures.
+Figures come from `python3 benches/mismatch.py --corner CORNER` (`runs/mismatch-*.txt`). The ss run under `signoff sim` (`runs/mismatch-signoff-ss.txt`) printed the same figures as the bench on the pump with a replica pair of one unit.
 
 | Figure | Meaning | tt | ss | ff |
 | --- | --- | --- | --- | --- |
-| `pump_current_error_worst_pct` | up or down current, every seed, code and `vcp` | 103.8 | -58.8 | 198.0 |
-| `pump_updown_error_worst_pct` | up/down error, every seed, code and `vcp` | -75.6 | -62.5 | -89.3 |
-| `pump_current_sigma_pct` | the larger of `pump_up_sigma_pct` and `pump_down_sigma_pct` | 36.5 | 22.8 | 57.5 |
-| `pump_up_sigma_pct` | up current's error at code 32 and 0.35 V | 36.5 | 22.8 | 57.5 |
+| `pump_current_error_worst_pct` | up or down current, every seed, code and `vcp` | 33.2 | -40.2 | 81.4 |
+| `pump_updown_error_worst_pct` | up/down error, every seed, code and `vcp` | 29.3 | 25.3 | 34.7 |
+| `pump_current_sigma_pct` | the larger of `pump_up_sigma_pct` and `pump_down_sigma_pct` | 11.6 | 7.6 | 17.8 |
+| `pump_up_sigma_pct` | up current's error at code 32 and 0.35 V | 11.6 | 7.6 | 17.8 |
 | `pump_down_sigma_pct` | down current's error at code 32 and 0.35 V | 10.1 | 6.6 | 15.4 |
-| `pump_updown_sigma_pct` | up/down error at code 32 and 0.35 V | 31.1 | 25.4 | 36.8 |
-| `pump_current_error_nominal_pct` | nominal circuit, every code and `vcp` | -6.0 | -26.4 | 35.5 |
+| `pump_updown_sigma_pct` | up/down error at code 32 and 0.35 V | 6.8 | 5.6 | 8.0 |
+| `pump_current_error_nominal_pct` | nominal circuit, every code and `vcp` | -6.0 | -26.5 | 35.5 |
 | `hold_droop_worst_mv` | droop in 100 us at 0.35 V, either `vcp` level | 0.151 | 0.118 | 0.256 |
 | `hold_droop_sigma_mv` | the larger of the two levels' sigmas | 0.0003 | 0.0088 | 0.0003 |
 | `hold_droop_nominal_mv` | nominal circuit | 0.150 | 0.107 | 0.256 |
@@ -38,9 +38,9 @@ Figures come from `python3 benches/mismatch.py --corner CORNER` (`runs/mismatch-
 | `ring_stage_delay_nominal_ps` | | 29.98 | 29.30 | 33.10 |
 | `ring_frequency_nominal_ghz` | band 3 at 0.35 V on the bias block's `nbias` | 3.98 | 4.11 | 3.64 |
 | `ring_frequency_seeds_lowest_ghz`, `_highest_ghz` | the bias block's offsets move `nbias` | 3.64, 4.31 | 3.94, 4.27 | 3.16, 4.11 |
-| `cpu_minutes` | CPU of the bench's ngspice runs on one thread | 2.3 | 2.1 | 4.0 |
+| `cpu_minutes` | CPU of the bench's ngspice runs on one thread | 2.0 | 1.9 | 3.4 |
 
-The up current spreads three to four times as far as the down current. The pump copies `icp_ref` to its up path through its replica pair, a source and a sink of 4 fins each (12.5 mV sigma apiece), and its output devices follow that pair at 4 fins per unit of code. The down path copies `icp_ref` through the output sink devices alone, and its spread is mostly the bias block's own share (`runs/bias-mismatch-*.txt`). The calibration trims the code from the ring's gain alone, so a seed's current error goes straight into the loop's gain, and its up/down error into the static phase offset. The nominal error at ss and ff is the bias block's `icp_ref` at those corners.
+The pump copies `icp_ref` to its up path through its replica pair, a sink and a source of 32 units (128 fins each, like bit 5), and its source units follow that pair at 4 fins per unit of code. The down path copies `icp_ref` through the sink units alone. Both therefore carry the bias block's own share (`runs/bias-mismatch-*.txt`), which is most of the down current's spread. With the bias block's offsets held at zero the pump's own share at tt is 6.5% up and 5.1% down (`runs/mismatch-pump-share-tt.txt`), where the replica pair of one unit gave 33.3% up. The calibration trims the code from the ring's gain alone, so a seed's current error goes straight into the loop's gain, and its up/down error into the static phase offset. The nominal error at ss and ff is the bias block's `icp_ref` at those corners.
 
 At 0.35 V both outer devices of the hold's open path are off hard, so the droop hardly depends on the seed. The leakage that ngspice reports steps by about 0.5 pA (0.0005 mV of droop) from seed to seed, so the sigma at tt and ff lies at that resolution.
 
