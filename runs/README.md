@@ -16,7 +16,7 @@ Text outputs of the runs that the datasheet and the README quote. Each file is w
 | `loop_frac-tt.txt`, `loop_frac-ss.txt`, `loop_frac-ff.txt` | `python3 benches/loop_frac.py --corner tt` (and `ss`, `ff`), standard output |
 | `signoff-ci.txt` | the CPU of each `loop_frac` and `vcdl_range` run and the wall time of one `.ci/run` on a clean clone |
 | `loop_frac-tt-wire2.txt` | `python3 benches/loop_frac.py --corner tt --set wire_scale=2`, standard output |
-| `cp-offset-CORNER.txt` | the figure lines of `python3 tools/spice.py circuits/cp/offset.sp --corner CORNER` (tt, ss, ff); ss and ff were run before the pump's replica pair grew from one unit to 32 |
+| `cp-offset-CORNER.txt` | the figure lines of `python3 tools/spice.py circuits/cp/offset.sp --corner CORNER` (tt, ss, ff) |
 | `bench-cpu.txt` | the analysis time of each block bench changed in this revision (cp, bias, ring, auxiliary delay) at tt, ss and ff |
 | `noise-CORNER.txt` | `python3 measure/noise_bench.py --corner CORNER` (tt, ss, ff), standard output: the ring's, the bias block's and the pump's noise figures and the CPU of each deck on one thread |
 | `model-CORNER.txt` | `signoff sim signoff/pll.toml model --corner CORNER -j 1` (tt, ss, ff), the output of bench `model` at the corner and at the corner with `wire_scale = 2.0`, each with the CPU of its ngspice runs |
