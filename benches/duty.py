@@ -2,14 +2,20 @@
 """Duty cycle at the lane at 4.4 GHz over 30 fixed seeds of threshold mismatch, at one corner.
 
 A short search on the nominal deck finds the band and control voltage that
-put the ring at 4.4 GHz. The mismatch run then draws delvtrand for every
-device of the deck (sigma 25 mV over the square root of nfin) from each fixed
-seed and measures the duty cycle at the output buffer's lane pin, crossings
-at vdd/2, averaged over four settled cycles. Each seed starts from the
-nominal deck's running state at the end of the search (an initial condition
-on every node of the ring, its loads, the delay stage and the buffer), so it
-skips the ring's start-up of about 1 ns. The correction current is idle: the
-VGA's output pair is balanced at rest, so nothing is added at icorr.
+put the ring near 4.4 GHz and the frequency ratio to the bands either side.
+The mismatch run then draws delvtrand for every device of the deck (sigma
+25 mV over the square root of nfin) from each fixed seed and retunes the ring
+to 4.4 GHz for that seed. Each step is a run that starts from the nominal
+deck's running state (an initial condition on every node of the ring, its
+loads, the delay stage and the buffer that swings by half the supply, so the
+ring's start-up of about 1 ns is skipped) and reads one ring cycle once the
+ring has settled; a secant step on the control voltage, or a band move
+predicted from the nominal ratios, follows until the reading is within
+0.05%. That run then goes on over three more cycles, and their frequency must
+be within 0.1% of 4.4 GHz, or the retuning goes on from it. The duty cycle
+at the output buffer's lane pin is averaged over those cycles, crossings at
+vdd/2. The correction current is idle: the VGA's output pair is balanced at
+rest, so nothing is added at icorr.
 """
 
 import argparse
@@ -29,23 +35,39 @@ from tools import spice  # noqa: E402
 
 DECK = ROOT / "benches" / "duty" / "duty.sp"
 TARGET = 4.4e9
-TOLERANCE = 0.004
+# every seed's frequency over its measured cycles
+TOLERANCE = 0.001
+# the retuning stops inside half of that, because the ring still drifts by up to 0.06% after its window
+TUNE_TOLERANCE = 0.0005
+# the nominal search only gives each seed its starting point
+SEARCH_TOLERANCE = 0.004
 SEEDS = range(1, 31)
 SIGMA = 0.025
-CYCLES = 4
+# three cycles: the deck has no noise, and each cycle costs 0.23 ns of the whole deck for every seed
+CYCLES = 3
 
-# search: every run starts the ring from its stopped state, and edges before SEARCH_SETTLE are dropped
+# search: every run starts the ring from its stopped state, and edges before SEARCH_SETTLE are dropped;
+# three to five runs and two more for the band ratios
 SEARCH_STOP = 1.6e-9
 SEARCH_SETTLE = 0.7e-9
 START_BAND = 5
 START_VCTRL = 0.35
 GAIN_STEP = 0.04
 BAND_MOVES = 4
-# mismatch runs: the delay stage's and buffer's latency and the ring's move to its own state, then the measured cycles
-SETTLE = 0.9e-9
-# nodes that take the running state: the ring, its loads, the delay stage and the buffer, not the bias block
+
+# retuning: a step within a paused run settles with the ring's mirror gates (about 0.3 ns), so each step is
+# a fresh run whose operating point solves the bias nodes at the new control voltage. From the nominal
+# running state the ring still settles by about 0.45 of its frequency error a cycle, so after FIRST_SETTLE
+# some 3% of the error is left, and one cycle then reads the frequency to about 0.01%, as the deck has no
+# noise. A run costs about 1.2 ns of the whole deck.
+FIRST_SETTLE = 0.7e-9
+# runs a seed may take; one to three serve at every corner, and eight leave room for a band edge
+TUNE_STEPS = 8
+# nodes that take the running state: those of the ring, its loads, the delay stage and the buffer that swing
+# by more than SWING of the supply, not the bias block or any bias node, which the operating point solves
 STATE_PREFIXES = ("xring.", "xaux.", "xvcdl.", "xbuffer.")
 STATE_NETS = {"p0", "p1", "p2", "p3", "n0", "n1", "n2", "n3", "lo_p", "lo_n", "bufout", "late", "out"}
+SWING = 0.5
 
 
 class Bench:
@@ -55,7 +77,7 @@ class Bench:
             self.netlists = [Path(os.environ["SIGNOFF_NETLIST"])]
         else:
             self.netlists = sorted(spice.NETLISTS.glob("*.spice"))
-        # the fast corner's nbias node stalls at steps of 2 ps and more
+        # the fast corner's bias block stalls at its enable inverter at steps of 1.5 ps and more
         self.step = 1e-12 if self.vdd > 0.72 else 2e-12
         self.circuit = DECK.read_text()
         self.devices = devices(self.circuit, subcircuits(self.netlists))
@@ -86,9 +108,15 @@ class Bench:
         rising = rising[rising > SEARCH_SETTLE]
         if rising.size < 3:
             raise SystemExit(f"search: the ring gives {rising.size} edges at band {band}, {vctrl:.4f} V")
-        self.state = {node: float(values[-1]) for node, values in
-                      ((key[2:-1], values) for key, values in vectors.items() if key.startswith("v(") and "#" not in key)
-                      if node in STATE_NETS or node.startswith(STATE_PREFIXES)}
+        time = raw.vector(vectors, "time")
+        late = time > SEARCH_SETTLE
+        self.state = {}
+        for key, values in vectors.items():
+            node = key[2:-1]
+            if not key.startswith("v(") or "#" in key or not (node in STATE_NETS or node.startswith(STATE_PREFIXES)):
+                continue
+            if np.ptp(values[late]) > SWING * self.vdd:
+                self.state[node] = float(values[-1])
         return (rising.size - 1) / (rising[-1] - rising[0])
 
 
@@ -150,7 +178,11 @@ def offsets(seed, fins):
 
 
 def search(bench):
-    """Band and control voltage for 4.4 GHz: secant steps within a band, a band move when off the window."""
+    """Band and control voltage near 4.4 GHz, the gain there and the frequency ratios to the bands above and below.
+
+    Secant steps within a band, a band move when off the window. The ratios let a seed's retuning move band
+    without a run at the new band's starting point.
+    """
     low, high = 0.30 * bench.vdd, 0.68 * bench.vdd
     band, vctrl, moves = START_BAND, START_VCTRL, 0
     first = bench.frequency(band, vctrl)
@@ -163,8 +195,11 @@ def search(bench):
         guess = points[-1][0] + (TARGET - points[-1][1]) / gain
         if low <= guess <= high:
             frequency = bench.frequency(band, guess)
-            if abs(frequency / TARGET - 1) < TOLERANCE:
-                return band, guess, frequency, gain, bench.state
+            if abs(frequency / TARGET - 1) < SEARCH_TOLERANCE:
+                state = bench.state
+                ratios = [bench.frequency(min(band + 1, 7), guess) / frequency,
+                          bench.frequency(max(band - 1, 0), guess) / frequency]
+                return band, guess, frequency, gain, ratios, state
             if frequency != points[-1][1]:
                 gain = (frequency - points[-1][1]) / (guess - points[-1][0])
             points.append((guess, frequency))
@@ -178,31 +213,134 @@ def search(bench):
         points = [(START_VCTRL, bench.frequency(band, START_VCTRL))]
 
 
-def mismatch(bench, band, vctrl, state):
+def band_lines(band, vdd):
+    return [f"alter vband{bit} dc = {(band >> bit & 1) * vdd:.6g}" for bit in range(3)]
+
+
+def tuning(bench, band, vctrl, gain, ratios):
+    """Control lines that retune one seed run by run and then continue its last run over the measured cycles."""
+    period = 1 / TARGET
+    half = bench.vdd / 2
+    low, high = 0.30 * bench.vdd, 0.68 * bench.vdd
+    up, down = ratios
+    # one cycle read from the first rising edge after FIRST_SETTLE; a seed's first run, at the nominal
+    # point, may run as low as 3.4 GHz, later ones within a few percent of 4.4 GHz
+    first_stop = FIRST_SETTLE + 3 * period
+    window_stop = FIRST_SETTLE + 2.2 * period
+    # measured cycles follow the window, and the lane's follow them by the delay stage's and the buffer's
+    # latency (up to 0.35 ns at ss)
+    final_stop = FIRST_SETTLE + (CYCLES + 5.2) * period
+    edge = f"when v(p0)={half:.6g}"
+    lines = [f"let band = {band}", f"let vnow = {vctrl:.6g}", f"let gain = {gain:.6g}", "let havelast = 0",
+             "let vlast = 0", "let flast = 0", "let steps = 0", "let tuned = 0", "let cycles_from = 0",
+             "let bias = 0",
+             f"while steps < {TUNE_STEPS}",
+             "delete all",
+             "if steps = 0", f"stop when time > {first_stop:.6g}", "else", f"stop when time > {window_stop:.6g}",
+             "end",
+             f"tran 0.5p 20n 0 {bench.step:.3g}",
+             f"meas tran edge_first {edge} rise=1 td={FIRST_SETTLE:.6g}",
+             f"meas tran edge_last {edge} rise=2 td={FIRST_SETTLE:.6g}",
+             # a window reads the ring before it has quite settled; once a check over the measured cycles has
+             # missed, the difference between the two corrects every later window
+             "let reading = 1/(edge_last - edge_first)",
+             "let frequency = reading + bias",
+             "echo \"tune_step = $&steps $&band $&vnow $&frequency\"",
+             f"if abs(frequency/{TARGET:.6g} - 1) < {TUNE_TOLERANCE:g}",
+             "delete all", f"stop when time > {final_stop:.6g}", "resume",
+             "let window_end = edge_last",
+             f"meas tran edge_first {edge} rise=1 td=$&window_end",
+             f"meas tran edge_last {edge} rise={CYCLES + 1} td=$&window_end",
+             "let cycles_from = edge_first - 1p",
+             f"let frequency = {CYCLES}/(edge_last - edge_first)",
+             "echo \"tune_check = $&frequency\"",
+             f"if abs(frequency/{TARGET:.6g} - 1) < {TOLERANCE:g}", "let tuned = 1", "break", "end",
+             "let bias = frequency - reading",
+             "end",
+             # the secant's slope replaces the nominal gain once a second point in the same band exists
+             "if havelast = 1", "let slope = (frequency - flast)/(vnow - vlast)", "if slope > 0",
+             "let gain = slope", "end", "end",
+             "let vlast = vnow", "let flast = frequency", "let havelast = 1",
+             f"let vnext = vnow + ({TARGET:.6g} - frequency)/gain",
+             # a band move predicts the frequency there from the nominal deck's ratio between bands
+             "let moves = 0",
+             "while moves < 3",
+             f"if vnext > {high:.6g} and band < 7",
+             "let band = band + 1", f"let frequency = frequency*{up:.6g}", f"let gain = gain*{up:.6g}",
+             f"let vnext = vnow + ({TARGET:.6g} - frequency)/gain", "let havelast = 0",
+             "end",
+             f"if vnext < {low:.6g} and band > 0",
+             "let band = band - 1", f"let frequency = frequency*{down:.6g}", f"let gain = gain*{down:.6g}",
+             f"let vnext = vnow + ({TARGET:.6g} - frequency)/gain", "let havelast = 0",
+             "end",
+             "let moves = moves + 1",
+             "end",
+             f"if vnext > {high:.6g}", f"let vnext = {high:.6g}", "end",
+             f"if vnext < {low:.6g}", f"let vnext = {low:.6g}", "end",
+             "let vnow = vnext",
+             "alter vtune dc = $&vnow",
+             "let bit2 = 0", "if band > 3.5", "let bit2 = 1", "end",
+             "let bit1 = 0", "if band - 4*bit2 > 1.5", "let bit1 = 1", "end",
+             "let bit0 = band - 4*bit2 - 2*bit1",
+             f"let level = bit2*{bench.vdd:.6g}", "alter vband2 dc = $&level",
+             f"let level = bit1*{bench.vdd:.6g}", "alter vband1 dc = $&level",
+             f"let level = bit0*{bench.vdd:.6g}", "alter vband0 dc = $&level",
+             "let steps = steps + 1",
+             "end",
+             "echo \"tune_result = $&tuned $&steps $&band $&vnow $&cycles_from\""]
+    return lines
+
+
+def mismatch(bench, band, vctrl, gain, ratios, state):
     names = [name for name, _ in bench.devices]
     fins = [count for _, count in bench.devices]
     period = 1 / TARGET
-    stop = SETTLE + (CYCLES + 2) * period
     commands = ["save v(p0) v(out)"]
-    for seed in SEEDS:
+    for seed in bench.seeds:
         commands += [f"alter @{name}[delvtrand] = {shift:.6e}" for name, shift in zip(names, offsets(seed, fins))]
-        commands += [f"tran 0.5p {stop:.6g} 0 {bench.step:.3g}", f"write seed{seed:02d}.raw v(p0) v(out)",
-                     "destroy all"]
-    bench.run("mismatch", band, vctrl, commands, state)
+        commands += [f"alter vtune dc = {vctrl:.6g}"] + band_lines(band, bench.vdd)
+        commands += [f"echo \"seed = {seed}\""] + tuning(bench, band, vctrl, gain, ratios)
+        commands += [f"write seed{seed:02d}.raw v(p0) v(out)", "destroy all"]
+    text = bench.run("mismatch", band, vctrl, commands, state)
     # the CPU goes out before the seeds are measured, so a failing seed still leaves it on record
     print(f"cpu_minutes = {bench.cpu / 60:.2f}")
+    tunes = tune_results(text)
     results = []
-    for seed in SEEDS:
+    for seed in bench.seeds:
+        if seed not in tunes:
+            raise SystemExit(f"seed {seed}: no tuning result in the mismatch log")
+        tuned, steps, seed_band, seed_vctrl, start = tunes[seed]
+        if not tuned:
+            raise SystemExit(f"seed {seed}: the ring did not reach 4.4 GHz within {TOLERANCE:.1%} "
+                             f"in {steps} steps (band {seed_band}, {seed_vctrl:.4f} V)")
         path = bench.folder / f"seed{seed:02d}.raw"
         try:
             vectors = raw.read(path)
             time = raw.vector(vectors, "time")
-            measured = duty.duty(time, raw.vector(vectors, "out"), bench.vdd / 2, CYCLES, SETTLE)
-            early = duty.duty(time, raw.vector(vectors, "out"), bench.vdd / 2, CYCLES, SETTLE - 2 / TARGET)
-            ring = duty.duty(time, raw.vector(vectors, "p0"), bench.vdd / 2, CYCLES, SETTLE)
+            measured = duty.duty(time, raw.vector(vectors, "out"), bench.vdd / 2, CYCLES, start)
+            early = duty.duty(time, raw.vector(vectors, "out"), bench.vdd / 2, CYCLES, start - period)
+            ring = duty.duty(time, raw.vector(vectors, "p0"), bench.vdd / 2, CYCLES, start)
         except (raw.RawError, duty.DutyError) as error:
             raise SystemExit(f"seed {seed}: {error}") from None
-        results.append((seed, measured[0], 1 / measured[1], ring[0], measured[0] - early[0]))
+        frequency = 1 / ring[1]
+        if abs(frequency / TARGET - 1) > TOLERANCE:
+            raise SystemExit(f"seed {seed}: the ring ran at {frequency / 1e9:.4f} GHz over the measured cycles")
+        results.append((seed, measured[0], frequency, ring[0], measured[0] - early[0], steps, seed_band, seed_vctrl))
+    return results
+
+
+def tune_results(text):
+    """Outcome of each seed's retuning from the log: tuned, steps, band, control voltage, start of the cycles."""
+    results, seed = {}, None
+    for line in text.splitlines():
+        if line.startswith("seed = "):
+            seed = int(line.split("=")[1])
+        elif line.startswith("tune_result = ") and seed is not None:
+            words = line.split("=")[1].split()
+            if len(words) != 5:
+                raise SystemExit(f"seed {seed}: garbled tuning line: {line}")
+            results[seed] = (float(words[0]) > 0.5, int(float(words[1])), int(float(words[2])), float(words[3]),
+                             float(words[4]))
     return results
 
 
@@ -211,26 +349,32 @@ def main():
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--set", action="append", default=[], help="a corner parameter, as NAME=VALUE")
     parser.add_argument("--out", help="run folder (default build/runs/duty-CORNER)")
+    parser.add_argument("--seeds", type=int, default=len(SEEDS), help="the first N of the 30 fixed seeds")
     arguments = parser.parse_args()
     overrides = dict(item.split("=", 1) for item in arguments.set)
     bench = Bench(arguments.corner, overrides, arguments.out)
+    bench.seeds = SEEDS[:arguments.seeds]
 
-    band, vctrl, frequency, gain, state = search(bench)
+    band, vctrl, frequency, gain, ratios, state = search(bench)
     print(f"band = {band}")
     print(f"vctrl_v = {vctrl:.4f}")
     print(f"frequency_ghz = {frequency / 1e9:.4f}")
     print(f"gain_ghz_per_v = {gain / 1e9:.3f}")
+    print(f"band_ratio_up = {ratios[0]:.4f}")
+    print(f"band_ratio_down = {ratios[1]:.4f}")
     print(f"search_runs = {bench.runs}")
     print(f"mismatch_devices = {len(bench.devices)}")
 
-    results = mismatch(bench, band, vctrl, state)
-    for seed, measured, seed_frequency, ring, _ in results:
-        print(f"* seed {seed}: duty {measured:.3f} %, ring tap {ring:.3f} %, {seed_frequency / 1e9:.4f} GHz")
+    results = mismatch(bench, band, vctrl, gain, ratios, state)
+    for seed, measured, seed_frequency, ring, _, steps, seed_band, seed_vctrl in results:
+        print(f"* seed {seed}: duty {measured:.3f} %, ring tap {ring:.3f} %, {seed_frequency / 1e9:.4f} GHz, "
+              f"band {seed_band}, {seed_vctrl:.4f} V, {steps} steps")
     duties = np.array([row[1] for row in results])
     rings = np.array([row[3] for row in results])
     frequencies = np.array([row[2] for row in results])
     drifts = np.array([row[4] for row in results])
-    if duties.size != len(SEEDS) or not np.all(np.isfinite(duties)):
+    steps = np.array([row[5] for row in results])
+    if duties.size != len(bench.seeds) or not np.all(np.isfinite(duties)):
         raise SystemExit("a seed has no duty cycle")
     print(f"seeds = {duties.size}")
     print(f"duty_min_pct = {duties.min():.3f}")
@@ -240,8 +384,9 @@ def main():
     print(f"ring_duty_min_pct = {rings.min():.3f}")
     print(f"ring_duty_max_pct = {rings.max():.3f}")
     print(f"ring_duty_sigma_pct = {rings.std(ddof=1):.3f}")
-    print(f"seed_frequency_min_ghz = {frequencies.min() / 1e9:.4f}")
-    print(f"seed_frequency_max_ghz = {frequencies.max() / 1e9:.4f}")
+    print(f"seed_frequency_min_ghz = {frequencies.min() / 1e9:.5f}")
+    print(f"seed_frequency_max_ghz = {frequencies.max() / 1e9:.5f}")
+    print(f"tune_steps_max = {steps.max()}")
     print(f"settle_drift_pct = {np.abs(drifts).max():.3f}")
     return 0
 

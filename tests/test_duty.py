@@ -113,3 +113,19 @@ def test_netlist_includes_are_followed(tmp_path):
     (tmp_path / "broken.spice").write_text('.include "missing.spice"\n')
     with pytest.raises(SystemExit):
         subcircuits([tmp_path / "broken.spice"])
+
+
+def test_tuning_lines_are_read_per_seed():
+    from benches.duty import tune_results
+    log = ("seed = 1\ntune_step = 0 5 0.34 4.15E+09\ntune_result = 1 2 6 0.415105 1.06e-09\n"
+           "seed = 2\ntune_result = 0 8 7 0.476 1.06e-09\n")
+    results = tune_results(log)
+    assert results[1] == (True, 2, 6, pytest.approx(0.415105), pytest.approx(1.06e-9))
+    assert results[2][0] is False and results[2][2] == 7
+    assert 3 not in results
+
+
+def test_garbled_tuning_line_fails():
+    from benches.duty import tune_results
+    with pytest.raises(SystemExit):
+        tune_results("seed = 4\ntune_result = 1 2 6\n")

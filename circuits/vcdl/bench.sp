@@ -13,9 +13,10 @@ vblock vdd_vcdl 0 {vdd}
 nref idl_ref idl_ref vdd vdd pmos_lvt l=42n nfin=4
 iref idl_ref 0 {10u*vdd/0.7/res_scale}
 
-* icorr steps 0, -35%, +35%, -10% and +10% of the 60 uA base current, 3 ns each
-icorr 0 icorr pwl(0 0 3n 0 3.1n {-0.35*base} 6n {-0.35*base} 6.1n {0.35*base}
-+ 9n {0.35*base} 9.1n {-0.1*base} 12n {-0.1*base} 12.1n {0.1*base})
+* icorr steps 0, -35%, +35%, -10% and +10% of the 60 uA base current, 6 ns each, so that the pmos
+* reference, the slower of the stage's two gate nodes (about 2 ns at ss), settles before each window
+icorr 0 icorr pwl(0 0 6n 0 6.1n {-0.35*base} 12n {-0.35*base} 12.1n {0.35*base}
++ 18n {0.35*base} 18.1n {-0.1*base} 24n {-0.1*base} 24.1n {0.1*base})
 
 vclock clock 0 pulse(0 {vdd} 50p 20p 20p {0.5/fclk-20p} {1/fclk})
 xdriver 0 vdd clock in INVx2_ASAP7_75t_L
@@ -33,7 +34,7 @@ set duty_most_value = 0
 foreach frequency 3.6e9 4.4e9
   alterparam fclk = $frequency
   reset
-  tran 0.5p 15n 0 1p
+  tran 0.5p 31.5n 0 1p
   if $frequency < 4e9
     set suffix = "3g6"
   else
@@ -42,14 +43,14 @@ foreach frequency 3.6e9 4.4e9
   let half = v(vdd)[0]/2
   let period = 1/$frequency
 
-  * three rising and three falling edges in each icorr window, 1.4 ns after its step
+  * three rising and three falling edges in each icorr window, 4.8 ns after its step
   let delay_rise = vector(5)
   let delay_fall = vector(5)
   let duty = vector(5)
   let input_duty = vector(5)
   let window = 0
   while window < 5
-    let start = 3e-9*window + 1.4e-9
+    let start = 6e-9*window + 4.8e-9
     * edges are counted from time zero because a measure with from= restarts the count
     let first = floor((start - 50e-12 - period/2)/period) + 2
     let edge = 0
@@ -78,8 +79,8 @@ foreach frequency 3.6e9 4.4e9
     let window = window + 1
   end
 
-  let power_start = 1.4e-9
-  let power_stop = 1.4e-9 + 4*period
+  let power_start = 4.8e-9
+  let power_stop = 4.8e-9 + 4*period
   meas tran supply_current avg i(vblock) from=$&power_start to=$&power_stop > /dev/null
   let power = -1e3*supply_current*v(vdd)[0]
 
