@@ -11,8 +11,10 @@ loads, the delay stage and the buffer that swings by half the supply, so the
 ring's start-up of about 1 ns is skipped) and reads one ring cycle once the
 ring has settled; a secant step on the control voltage, or a band move
 predicted from the nominal ratios, follows until the reading is within
-0.05%. That run then goes on over three more cycles, and their frequency must
-be within 0.1% of 4.4 GHz, or the retuning goes on from it. The duty cycle
+0.05%. Past the top or bottom band the control voltage may leave the pump's
+window (0.30 to 0.68 of the supply) for 0.15 to 0.85, and such seeds are
+counted. That run then goes on over three more cycles, and their frequency
+must be within 0.1% of 4.4 GHz, or the retuning goes on from it. The duty cycle
 at the output buffer's lane pin is averaged over those cycles, crossings at
 vdd/2. The correction current is idle: the VGA's output pair is balanced at
 rest, so nothing is added at icorr.
@@ -43,11 +45,11 @@ TUNE_TOLERANCE = 0.0005
 SEARCH_TOLERANCE = 0.004
 SEEDS = range(1, 31)
 SIGMA = 0.025
-# three cycles: the deck has no noise, and each cycle costs 0.23 ns of the whole deck for every seed
+# three cycles, as the deck has no noise and each cycle costs 0.23 ns of the whole deck for every seed
 CYCLES = 3
 
-# search: every run starts the ring from its stopped state, and edges before SEARCH_SETTLE are dropped;
-# three to five runs and two more for the band ratios
+# search: every run starts the ring from its stopped state, and edges before SEARCH_SETTLE are dropped.
+# It takes three to five runs and two more for the band ratios.
 SEARCH_STOP = 1.6e-9
 SEARCH_SETTLE = 0.7e-9
 START_BAND = 5
@@ -222,9 +224,12 @@ def tuning(bench, band, vctrl, gain, ratios):
     period = 1 / TARGET
     half = bench.vdd / 2
     low, high = 0.30 * bench.vdd, 0.68 * bench.vdd
+    # past the top or bottom band a seed may leave the pump's window, because the row is the lane's duty
+    # cycle at 4.4 GHz and the ring's reach under mismatch belongs to the range rows
+    outer_low, outer_high = 0.15 * bench.vdd, 0.85 * bench.vdd
     up, down = ratios
-    # one cycle read from the first rising edge after FIRST_SETTLE; a seed's first run, at the nominal
-    # point, may run as low as 3.4 GHz, later ones within a few percent of 4.4 GHz
+    # one cycle is read from the first rising edge after FIRST_SETTLE. A seed's first run, at the nominal
+    # point, may run as low as 3.4 GHz, and later ones within a few percent of 4.4 GHz.
     first_stop = FIRST_SETTLE + 3 * period
     window_stop = FIRST_SETTLE + 2.2 * period
     # measured cycles follow the window, and the lane's follow them by the delay stage's and the buffer's
@@ -241,8 +246,8 @@ def tuning(bench, band, vctrl, gain, ratios):
              f"tran 0.5p 20n 0 {bench.step:.3g}",
              f"meas tran edge_first {edge} rise=1 td={FIRST_SETTLE:.6g}",
              f"meas tran edge_last {edge} rise=2 td={FIRST_SETTLE:.6g}",
-             # a window reads the ring before it has quite settled; once a check over the measured cycles has
-             # missed, the difference between the two corrects every later window
+             # a window reads the ring before it has quite settled, so once a check over the measured cycles
+             # has missed, the difference between the two corrects every later window
              "let reading = 1/(edge_last - edge_first)",
              "let frequency = reading + bias",
              "echo \"tune_step = $&steps $&band $&vnow $&frequency\"",
@@ -258,8 +263,8 @@ def tuning(bench, band, vctrl, gain, ratios):
              "let bias = frequency - reading",
              "end",
              # the secant's slope replaces the nominal gain once a second point in the same band exists
-             "if havelast = 1", "let slope = (frequency - flast)/(vnow - vlast)", "if slope > 0",
-             "let gain = slope", "end", "end",
+             "if havelast = 1", "if abs(vnow - vlast) > 1e-6", "let slope = (frequency - flast)/(vnow - vlast)",
+             "if slope > 0", "let gain = slope", "end", "end", "end",
              "let vlast = vnow", "let flast = frequency", "let havelast = 1",
              f"let vnext = vnow + ({TARGET:.6g} - frequency)/gain",
              # a band move predicts the frequency there from the nominal deck's ratio between bands
@@ -275,8 +280,10 @@ def tuning(bench, band, vctrl, gain, ratios):
              "end",
              "let moves = moves + 1",
              "end",
-             f"if vnext > {high:.6g}", f"let vnext = {high:.6g}", "end",
-             f"if vnext < {low:.6g}", f"let vnext = {low:.6g}", "end",
+             f"if vnext > {outer_high:.6g}", f"let vnext = {outer_high:.6g}", "end",
+             f"if vnext < {outer_low:.6g}", f"let vnext = {outer_low:.6g}", "end",
+             # a seed pinned at a limit of the control voltage cannot reach 4.4 GHz
+             "if abs(vnext - vnow) < 1e-6", "break", "end",
              "let vnow = vnext",
              "alter vtune dc = $&vnow",
              "let bit2 = 0", "if band > 3.5", "let bit2 = 1", "end",
@@ -387,6 +394,8 @@ def main():
     print(f"seed_frequency_min_ghz = {frequencies.min() / 1e9:.5f}")
     print(f"seed_frequency_max_ghz = {frequencies.max() / 1e9:.5f}")
     print(f"tune_steps_max = {steps.max()}")
+    window = [row[0] for row in results if not 0.30 * bench.vdd <= row[7] <= 0.68 * bench.vdd]
+    print(f"seeds_outside_window = {len(window)}")
     print(f"settle_drift_pct = {np.abs(drifts).max():.3f}")
     return 0
 

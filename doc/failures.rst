@@ -201,6 +201,27 @@ Ring tuning stepped in one transient
    rising edges and fits the frequency over the next four periods, which lie
    within 0.02% of the settled frequency at tt and within 0.08% at ff.
 
+Duty bench retuning each seed
+   The duty bench retuned the ring once, on the nominal deck, so its seeds
+   ran at 3.8 to 4.9 GHz at tt. Stepping the control voltage of each seed in
+   a paused transient did not settle (see Ring tuning stepped in one
+   transient), so each step is a run of its own whose operating point solves
+   the bias nodes at the new voltage, with only the nodes that swing by half
+   the supply taken from the nominal running state. The ring still settles
+   from that state by about 0.45 of its frequency error a cycle (a seed at tt
+   read 4.4420 GHz after 0.18 ns and ran at 4.3941 GHz after 1.5 ns), so the
+   window opens 0.7 ns into each run, and the cycles measured after it are
+   checked against 0.1%. Near the bottom of the control window that check
+   still missed by 0.13%, so its difference from the window's reading now
+   corrects the readings that follow. At ff the ring of seed 4 ran at
+   3.55 GHz at the nominal point and reached only 4.15 GHz at the top of the
+   control window in the top band, and the secant then divided by a step of
+   zero. Past the top or bottom band the retuning may now leave the pump's
+   window, within 0.15 to 0.85 of the supply, the bench prints how many
+   seeds did, and a seed held at a limit ends its retuning and fails the
+   bench. A vector of the bench's control script named ``start`` first read
+   the deck's node of that name, the ring's enable source.
+
 Ring tuning at ff
    At ff (-40 C) the tuning deck's transient stopped with "timestep too
    small" at the bias block's enable inverter (``xbias.enb``) on 5 of the 10
@@ -475,13 +496,13 @@ Duty cycle of the delay stage
    rising against falling edges, for 47.2% duty cycle. A higher base current
    and 250 fF of decoupling restored 49.7%.
 
-Duty cycle split by the delay stage's ramps (open)
-   The delay stage ramps rising edges in its odd cells and falling edges in
-   its even cells, each through its own 18-fin current source and 2-fin
-   sense inverter, so threshold mismatch gives the two edges different
-   delays. Over 29 seeds at tt (``runs/duty-first-cut-tt.txt``) the lane's
-   duty cycle spread from 45.9 to 56.8% (sigma 2.9%), while the ring's own
-   tap stayed within 49.2 to 51.2%.
+Duty cycle split by the delay stage's ramps
+   The first delay stage ramped rising edges in its odd cells and falling
+   edges in its even cells, each through its own 18-fin current source and
+   2-fin sense inverter, so threshold mismatch gave the two edges different
+   delays. Over 30 seeds the lane's duty cycle spread from 45.9 to 56.7% at
+   tt and from 44.4 to 58.2% at ss, while the ring's own tap stayed within
+   49.2 to 51.2% at tt.
 
    A second stage was tried, which turns every clock edge into a pulse,
    sends every pulse through the same 20 ramp cells and rebuilds the clock
@@ -493,13 +514,49 @@ Duty cycle split by the delay stage's ramps (open)
    33 ps (20 to 80%) against the 20 ps of the block bench's kit inverter,
    and on those edges the pulse of a falling edge starts 3.0 ps (tt) to
    3.5 ps (ff) after that of a rising edge. The chain also has little room
-   for the pulse width at ss, so mismatch pushes some seeds out of it. The
-   pulse generator must be matched on the ring's own edges, and shorter
-   cells (about 10 ps of ramp at tt) or a pulse width taken from the ring's
-   quadrature tap would widen the room. That stage doubled the delay stage's
-   devices and switched at twice the clock rate, so it also raised the duty
-   bench to 12 CPU-minutes at tt and about 25 at ff, and it is not in the
-   design.
+   for the pulse width at ss, so mismatch pushes some seeds out of it. That
+   stage doubled the delay stage's devices and switched at twice the clock
+   rate, and it is not in the design.
+
+   Every cell of the present stage ramps both edges, the falling ones on a
+   degenerated NMOS source and the rising ones on a degenerated PMOS source,
+   and the cells invert, so each clock edge meets three ramps of each kind.
+   A fixed difference between the two kinds cancels, and only each cell's
+   own random part is left. With a first cut of twelve cells, 96- and
+   144-fin sources and 24/20-fin sense inverters the lane still spread from
+   46.3 to 53.2% at ss (1.8% sigma), and over seeds of the stage alone the
+   sources made about two thirds of its share. The static range there was
+   three times the row's, so the cells were cut to six and every device of
+   a cell made three times wider at the same current density, for 0.6 to
+   0.7% sigma over 20 seeds of the stage alone at ss. Over the duty bench's
+   30 seeds, each retuned to 4.4 GHz, the lane now spreads from 48.8 to
+   52.5% at tt and from 50.1 to 52.0% at ss. The lane's duty cycle less the
+   ring tap's, the share of the delay stage and the buffer, has 0.75, 0.57
+   and 0.83% sigma at tt, ss and ff (see Open problems for ff).
+
+Correction range lost to the references' headroom
+   The first cells with both sources kept each switch between its source and
+   the ramp, where at 15 uA a fin it ran as a cascode and left the source no
+   room, so +35% of correction moved the delay by -5 ps at tt. With the
+   switches at the rails, the summing diode with 0.1 V of degeneration sat
+   at 0.51 V and took the idl_ref copy out of saturation. With the summing
+   diode lowered, the NMOS copy that feeds the PMOS reference was left about
+   30 mV at +35%, so the PMOS sources took +18% of the step at tt and the
+   advance at ss was -9.5 ps. The
+   summing diode and its copy now run at 2.5 uA a fin with 70 mV of
+   degeneration, and the PMOS reference at 1.7 uA a fin with 66 mV, which
+   leaves the feed about 0.1 V at ss.
+
+Slow correction input
+   The degenerated references show the correction input about 2.3 kohm, so
+   with the 250 fF that holds each gate line against the cells' kickback the
+   icorr node settles with about 1 ns and the PMOS gate line with about 2 ns
+   at ss. The range bench measured 1.4 ns after each step and read a third of
+   the static range (-21 against -69 ps at ss). Its windows are now 6 ns
+   long. With 40 fF on each line the two settle with about 0.3 and 0.5 ns,
+   but the kickback ripple then moved the stage's duty cycle at ss by -2.5%
+   in its bench, and its spread over 20 seeds went from 0.7 to 1.2% sigma,
+   so the 250 fF stay (see Open problems).
 
 VGA headroom
    A PMOS input pair had 0.1 V across its tail at a 0.35 V common mode and left
@@ -528,8 +585,18 @@ Open problems
   drifts with temperature.
 * The auxiliary delay draws 7.2 mW at tt and 8.3 mW at ff against its 8 mW,
   and no servo nulls the static skew between it and the quarter period.
-* The delay stage splits rising and falling edges under mismatch, so the
-  lane's duty cycle spreads from 44.4 to 58.2% over 30 seeds at ss.
+* The delay stage's correction input settles with about 1 ns (icorr) and
+  2 ns (its PMOS gate line) at ss, against a cancellation band that reaches
+  100 MHz (see Slow correction input). Smaller decoupling needs the cells'
+  kickback taken off the gate lines first, for example by a buffer that
+  drives each line from its reference.
+* At ff the lane's duty cycle spreads from 48.7 to 55.2% over 30 seeds, so
+  ``duty_high`` misses. The ring's own tap spreads from 48.0 to 52.4% there
+  (1.2% sigma, against 0.46% at tt and 0.22% at ss), and the delay stage and
+  the buffer add 0.8% on average and 0.8% sigma.
+* At the ff crossing (125 C, 0.665 V) the delay stage advances by only
+  -19.4 ps at +35% correction and 4.4 GHz (``runs/vcdl-crossings.txt``),
+  and at ff itself by -21.3 ps.
 * Copies of the bias block's ports are not within 2% one sigma. Over 30 seeds
   at tt, with the copies seeded too, the ring's base current spreads 8.8%,
   the pump at code 14 11.2%, the delay stage 8.8% and the VGA 18.8%. At the

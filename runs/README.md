@@ -23,6 +23,9 @@ Text outputs of the runs that the datasheet and the README quote. Each file is w
 | `blocks-CORNER/hold.txt`, `hold-crossing.txt` | `python3 tools/spice.py circuits/hold/bench.sp --corner CORNER` (tt, ss, ff), and at the leakage crossing with `--corner ff --set vdd=0.665 --set cap_scale=0.8 --temp 125`: the figure lines, ngspice's analysis time and the process CPU |
 | `hold-mismatch-crossing.txt` | `python3 tools/spice.py circuits/hold/mismatch.sp --corner ff --set vdd=0.665 --set cap_scale=0.8 --temp 125`: the figure lines, one line a case (nominal, 30 seeds, three sigma of offset either way), ngspice's analysis time and the process CPU |
 | `hold-mismatch-crossing-first-cut.txt` | the same on the first cut of the hold block (schematic of commit ffdd2f5) |
-| `duty-CORNER.txt` | `python3 benches/duty.py --corner CORNER` (tt, ss, ff), standard output with the CPU of the bench's ngspice runs |
+| `duty-CORNER.txt` | `python3 benches/duty.py --corner CORNER` (tt, ss, ff), standard output with the CPU of the bench's ngspice runs, every seed retuned to 4.4 GHz |
+| `duty-signoff-tt.txt` | `signoff sim signoff/pll.toml duty --corner tt`, its output |
+| `blocks-ss/vcdl.txt`, `blocks-ff/vcdl.txt` | the delay stage's bench at ss and ff, with ngspice's analysis time |
+| `vcdl-crossings.txt` | the delay stage's bench at the crossings the corners do not pair: `--corner ss --temp -40 --set vdd=0.735` and `--corner ff --temp 125 --set vdd=0.665` |
 | `duty-first-cut-tt.txt` | the seeds that `python3 benches/duty.py --corner tt` wrote on the delay stage before a seed's operating point stopped it under KLU, measured by `measure/duty.py` (the header line says how) |
 | `model-jitter-CORNER.txt` | `python3 benches/model.py --corner CORNER` (tt, ss, ff), standard output with the relock count and the jitter estimate by source, and the CPU of each deck |
