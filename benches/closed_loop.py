@@ -88,7 +88,7 @@ class Bench:
         (self.folder / "params.spice").write_text(
             "".join(f".param {key}={value:.12g}\n" for key, value in params.items()))
 
-    def run(self, name, params, minutes, source, seeded=None):
+    def run(self, name, params, source, seeded=None):
         """Write the parameters, run one deck, and return its raw vectors."""
         deck = self.folder / f"{name}.sp"
         shutil.copy(source, deck)
@@ -96,7 +96,7 @@ class Bench:
         if seeded:
             self.seed(deck, params | {seeded: SEED_STOP})
         self.write_parameters(params)
-        spice.run(deck, self.folder, self.environment, minutes)
+        spice.run(deck, self.folder, self.environment)
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         self.cpu[name] = self.cpu.get(name, 0.0) + after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
         (self.folder / f"{name}.log").write_text((self.folder / "run.log").read_text(errors="replace"))
@@ -112,7 +112,7 @@ class Bench:
         """
         self.write_parameters(params)
         (self.folder / "start.spice").write_text(f".option rshunt={SEED_SHUNT:g}\n")
-        text = spice.run(deck, self.folder, self.environment, 10)
+        text = spice.run(deck, self.folder, self.environment)
         (self.folder / f"{deck.stem}-seed.log").write_text(text)
         try:
             voltages = spicelog.initial_solution(text)
@@ -125,7 +125,7 @@ def fit_run(bench, low, codes, modulus):
     """Ring frequency at two held control voltages, wake latency and the reference pin's delay."""
     params = {"release": RELEASE, "fit_low": low, "fit_high": low + FIT_RISE, "fit_switch": FIT_SWITCH,
               "fit_stop": FIT_STOP, "fit_reference": FIT_REFERENCE} | codes | bits("modulus", modulus, 5)
-    vectors = bench.run("fit", params, 30, FIT_DECK, seeded="fit_stop")
+    vectors = bench.run("fit", params, FIT_DECK, seeded="fit_stop")
     bench.fit_runs += 1
     time = raw.vector(vectors, "time")
     ring = lock.rising_edges(time, raw.vector(vectors, "xdut.p0"), bench.vdd / 2)

@@ -95,7 +95,7 @@ class Bench:
         deck = self.folder / f"{name}.sp"
         deck.write_text(self.circuit + ".control\nset filetype=binary\n" + "\n".join(commands) + "\nrusage time\n.endc\n.end\n")
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        text = spice.run(deck, self.folder, self.environment, minutes=60)
+        text = spice.run(deck, self.folder, self.environment)
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         self.cpu += after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
         self.runs += 1

@@ -67,7 +67,7 @@ def loop_run(bench, fit, codes, lock_vctrl, max_step):
     (bench.folder / "reference.spice").write_text(reference_source(first, STEP))
     params = {"release": RELEASE, "stop": last + REFERENCE_PERIOD / 4, "tmax": max_step,
               "start_vctrl": lock_vctrl} | codes
-    vectors = bench.run("loop", params, 60, DECKS / "loop.sp", seeded="stop")
+    vectors = bench.run("loop", params, DECKS / "loop.sp", seeded="stop")
 
     time = raw.vector(vectors, "time")
     half = bench.vdd / 2

@@ -58,7 +58,7 @@ def settle_run(bench, fit, codes, cycle_count):
               "start_vctrl": start, "start_phase": 1 - first_edge * target / RESET_MODULUS,
               "stop": SETTLE_REFERENCE + (cycle_count - 1) * REFERENCE_PERIOD + REFERENCE_PERIOD / 2 + 50e-12,
               "step": SETTLE_STEP} | codes
-    vectors = bench.run("settle", params, 60, DECKS / "settle.sp")
+    vectors = bench.run("settle", params, DECKS / "settle.sp")
     time = raw.vector(vectors, "time")
     reference = lock.rising_edges(time, raw.vector(vectors, "ref"), bench.vdd / 2)
     divider = lock.rising_edges(time, raw.vector(vectors, "fb"), bench.vdd / 2)
@@ -81,7 +81,7 @@ def step_run(bench, fit, codes, moduli, state):
     params = {"release": RELEASE, "ref_delay": first_reference, "ref_period": REFERENCE_PERIOD, "stop": stop,
               "start_vctrl": state["vctrl"], "start_vcp": state["vcp"], "start_top": state["top"],
               "start_bottom": state["bottom"]} | codes
-    vectors = bench.run("step", params, 60, DECKS / "step.sp", seeded="stop")
+    vectors = bench.run("step", params, DECKS / "step.sp", seeded="stop")
     time = raw.vector(vectors, "time")
     half = bench.vdd / 2
     reference = lock.rising_edges(time, raw.vector(vectors, "ref"), half)

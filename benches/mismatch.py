@@ -97,7 +97,7 @@ class Bench:
         output.unlink(missing_ok=True)
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         try:
-            text = spice.run(self.folder / f"{deck}.sp", self.folder, self.environment, minutes=30)
+            text = spice.run(self.folder / f"{deck}.sp", self.folder, self.environment)
         finally:
             after = resource.getrusage(resource.RUSAGE_CHILDREN)
             self.cpu[label] = (self.cpu.get(label, 0.0) + after.ru_utime + after.ru_stime

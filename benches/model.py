@@ -74,12 +74,12 @@ class Bench:
     def write(self, name, text):
         (self.folder / name).write_text(text)
 
-    def run(self, name, minutes=30, source=None):
+    def run(self, name, source=None):
         deck = self.folder / f"{name}.sp"
         shutil.copy(source or DECKS / f"{name}.sp", deck)
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         try:
-            text = spice.run(deck, self.folder, self.environment, minutes)
+            text = spice.run(deck, self.folder, self.environment)
         finally:
             after = resource.getrusage(resource.RUSAGE_CHILDREN)
             self.cpu[name] = (self.cpu.get(name, 0.0) + after.ru_utime + after.ru_stime
@@ -93,7 +93,7 @@ class Bench:
         self.write("start.spice", f".option rshunt={SEED_SHUNT:g} {options}\n")
         for file, text in files.items():
             self.write(file, text)
-        text = self.run(name, 10)
+        text = self.run(name)
         if "Initial Transient Solution" not in text:
             raise SystemExit(f"{name}: the seeding run printed no initial solution")
         table = text.split("Initial Transient Solution", 1)[1]

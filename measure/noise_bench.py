@@ -80,7 +80,7 @@ class Bench:
         target = self.folder / deck.name
         shutil.copy(deck, target)
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        text = spice.run(target, self.folder, self.environment, 20)
+        text = spice.run(target, self.folder, self.environment)
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         self.cpu[label] = self.cpu.get(label, 0.0) + after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
         (self.folder / f"{label}.log").write_text(text)

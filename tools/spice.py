@@ -93,12 +93,12 @@ def run_folder(name, corner, overrides=None, out=None):
             float(values["temp"]))
 
 
-def run(deck, folder, environment, minutes=30):
+def run(deck, folder, environment):
     """Run ngspice in batch mode and fail on any error or an unfinished analysis."""
     log = folder / "run.log"
     with open(log, "w") as stream:
         done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, env=environment, stdout=stream,
-                              stderr=subprocess.STDOUT, timeout=minutes * 60)
+                              stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
     if done.returncode != 0 or FAILED.search(text) or not FINISHED.search(text):
         tail = "\n".join(text.splitlines()[-20:])
