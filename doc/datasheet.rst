@@ -29,6 +29,16 @@ Each figure names the run that made it and its source:
   code, the filter, the hold's leakage and the noise sources, fits the model
   (``model/``) and runs the calibration arithmetic, the linear loop, the
   wake after standby and the noise budget.
+* loop bench: ``benches/loop.py`` (bench ``loop``). The integer channel
+  N = 16 on the whole transistor deck, started in lock from a fit on the same
+  deck, with the filter and the pump at the trimmed code measured for the
+  model (section Integer channel).
+* mismatch bench: ``benches/mismatch.py`` (bench ``mismatch``), 30 fixed
+  seeds of threshold offset over the bias block, pump, hold, auxiliary stage
+  and mixer (``benches/mismatch/README.md``).
+* duty bench: ``benches/duty.py`` (bench ``duty``), ring, delay stage and
+  buffer on the bias block's currents over 30 fixed seeds, each retuned to
+  4.4 GHz within 0.1%.
 
 No noise figure is given from a transient; ngspice's devices are silent
 there. Noise comes from ``.noise`` at the ring's bias points across its cycle
@@ -112,8 +122,9 @@ Jitter by source
 ----------------
 
 The model bench estimates jitter from 1 to 100 MHz at the worst channel from
-the noise sources measured at 4.3125 GHz. The ring's stage noise and the
-bias block's noise through nbias are not cancelled. The ring's shared mirror,
+the noise sources measured at 4.3125 GHz, on the bias block whose nbias
+passes a 500 kohm, 85 pF low-pass. The ring's stage noise and the bias
+block's noise through nbias are not cancelled. The ring's shared mirror,
 the pump, the filter and the modulator reach the ring as vctrl does, so the
 path cancels them by one less its gain. The path is taken at its planned
 gain of one and its own noise is not yet measured, so the estimate is not
@@ -129,16 +140,16 @@ the row's figure. The worst channel is 3.6 GHz at every corner (records
      - ff
    * - ring stages
      - 1.19
-     - 1.09
-     - 1.74
+     - 1.10
+     - 1.75
    * - ring's shared mirror, cancelled
      - 0.82
      - 0.55
-     - 0.89
+     - 0.90
    * - bias block through nbias
-     - 3.26
-     - 1.43
-     - 6.18
+     - 0.19
+     - 0.09
+     - 0.37
    * - pump, cancelled
      - 0.10
      - 0.14
@@ -150,19 +161,27 @@ the row's figure. The worst channel is 3.6 GHz at every corner (records
    * - modulator, cancelled
      - 0.57
      - 0.39
-     - 0.84
+     - 0.85
    * - all of the above
-     - 3.62
-     - 1.93
-     - 6.54
+     - 1.57
+     - 1.30
+     - 2.17
    * - all, cancellation off
-     - 6.18
-     - 3.83
-     - 8.99
+     - 5.26
+     - 3.56
+     - 6.57
    * - noise lowered at 10 MHz (dB)
-     - 10.32
-     - 9.00
-     - 7.58
+     - 12.11
+     - 9.42
+     - 10.45
+
+With the first nbias low-pass of 200 kohm and 8 pF the bias block alone gave
+3.26, 1.43 and 6.18 ps. The quiet low-pass has a switch that bypasses both
+port filters for 0.7 to 3.1 us after ``en`` rises, timed by a copy of the
+core current into 3 pF, so nbias settles within 1% 0.46 us after ``en`` at
+tt (0.65 us at ss, 0.30 us at ff, 0.71 us at ss with -40 C, 0.735 V and R and
+C 20% high, ``circuits/bias/startup.sp``, ``runs/bias-startup.txt``). The
+sequencer's start-up wait follows the latest bypass release, 3.1 us.
 
 Closed loop
 -----------
@@ -258,6 +277,84 @@ typical runs are plotted in ``doc/plots/lock_transient_tt.png`` and the
 ring's tuning curves in ``doc/plots/ring_tuning_tt.png``, both written by
 ``tools/plots.py``.
 
+Integer channel
+---------------
+
+``loop`` runs the integer channel N = 16 (4.0 GHz) on the whole transistor
+deck at one corner. Its fit run is that of ``loop_frac``, held 15 mV either
+side of the preset and fitted again around the lock voltage if that falls
+outside the window. The filter's elements and the pump's currents at the
+trimmed code come from their own decks for the model. The loop run starts
+with the filter settled at the fitted lock voltage and releases the ring and
+the divider together, and the reference's first edge reaches the PFD when the
+divider's first edge is due. The first four reference cycles give the
+reference spur, from the ring's edge times fitted by a straight line and a
+sinusoid at 250 MHz together, and the supply power of the synthesiser (the
+bench's own buffers run from a supply of their own, the lane load is 50 fF).
+From the fifth edge on the reference comes 100 ps early, and twelve cycles
+follow. The model runs the same step on the fitted ring line, the measured
+pump currents and the filter's elements, and ``model_error_pct`` is the
+largest difference of the two responses in percent of the step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - tt
+     - ss
+     - ff
+   * - fit: ring at the preset, gain, lock voltage, pump code
+     - 3.976 GHz, 1.98 GHz/V, 0.352 V, 28
+     - 3.991 GHz, 0.95 GHz/V, 0.385 V, 57
+     - 3.967 GHz, 2.85 GHz/V, 0.388 V, 19
+   * - reference spur (row ``reference_spur``, at most -35 dBc)
+     - -61.8 dBc
+     - -68.4 dBc
+     - -55.1 dBc
+   * - supply power, the synthesiser without its logic (row ``power``)
+     - 12.3 mW
+     - 11.1 mW
+     - 15.3 mW
+   * - edges paired, divider periods of 16 ring cycles
+     - 16 of 16, 15 of 15
+     - 16 of 16, 15 of 15
+     - 16 of 16, 15 of 15
+   * - mean error of the four cycles before the step
+     - 4.3 ps
+     - 2.8 ps
+     - 7.1 ps
+   * - step left after twelve cycles, transistors and model
+     - 79.4 and 34.9 ps
+     - 98.3 and 42.8 ps
+     - 62.8 and 27.9 ps
+   * - ``model_error_pct`` (row ``model_agreement``, at most 20%)
+     - 44.5%
+     - 55.5%
+     - 35.0%
+   * - locked (row ``lock_integer``)
+     - no
+     - no
+     - no
+   * - CPU (fit, loop run, pump and filter)
+     - 1.7, 17.3, 0.4 min
+     - 1.5, 20.0, 0.3 min
+     - 1.5, 24.9, 0.7 min
+
+The figures come from ``runs/loop-tt.txt``, ``loop-ss.txt`` and
+``loop-ff.txt``, made on the bias block with the 200 kohm nbias low-pass, the
+pump with its one-unit replica pair and the fourteen-cell delay stage, before
+those three blocks were revised; the sign-off run on the present design is
+recorded in ``runs/signoff-ci.txt``. The loop holds lock through the step at
+every corner but pulls it back at about half the model's rate. The ring runs
+0.18% below the fit run's line at the start and slows another 0.11% over
+20 ns, because the first-cut path's mixer outputs settle for some 20 ns
+after the ring starts with the integrator saturated, and the mixer's
+switches on taps N3 and P3 load the ring as they go (``doc/failures.rst``,
+Ring drift in the integer-channel loop run). The loop therefore carries a
+frequency deficit through the step that the model does not have. Power is
+the whole deck's, with the cancellation path on; the logic's budget of 1 mW
+is not in it.
+
 Blocks at the typical corner
 ----------------------------
 
@@ -325,11 +422,11 @@ All from block benches on the schematic, typical corner (0.70 V, 25 C).
      - supply power
      - 0.353 mW
    * - bias
-     - low-pass corner of nbias and idl_ref
-     - 99 kHz
+     - low-pass corner of nbias and of idl_ref
+     - 3.7 kHz and 99 kHz
    * - bias
-     - start-up, supply ramp to copies within 1%
-     - 10.2 us
+     - start-up, supply ramp to nbias within 1%
+     - 0.55 us
    * - bias
      - copied current, sigma over 30 seeds: ring base, pump at code 14,
        delay stage, VGA (``circuits/bias/mismatch.sp``)
@@ -360,11 +457,12 @@ All from block benches on the schematic, typical corner (0.70 V, 25 C).
      - transconductance at codes 0, 8, 15
      - 0.095, 0.156, 0.239 uA/mV
    * - vcdl
-     - delay range at -35% and +35% correction current, 4.4 GHz
-     - -39.5 and +77.7 ps
+     - delay range at +35% and -35% correction current, worst of 3.6 and
+       4.4 GHz (ss -35.5 and +67.4, ff -21.3 and +45.4 ps)
+     - -28.0 and +63.0 ps
    * - vcdl
-     - output duty cycle at 4.4 GHz
-     - 49.7%
+     - output duty cycle at 4.4 GHz, supply power
+     - 48.8%, 1.29 mW
    * - outbuf
      - delay, rise and fall into 50 fF at 4.4 GHz
      - 27.4, 9.1, 9.5 ps
@@ -372,10 +470,10 @@ All from block benches on the schematic, typical corner (0.70 V, 25 C).
      - output duty cycle at 4.4 GHz
      - 49.8%
 
-The sum of the block benches' supply powers is about 13.7 mW at typical
+The sum of the block benches' supply powers was about 13.7 mW at typical
 (ring 5.1, auxiliary delay 7.2, TIA 0.7, delay stage 0.3, output buffer 0.2,
-the rest under 0.2). This is an estimate from separate benches, not the
-specification's power row, which waits for the integer-channel loop bench.
+the rest under 0.2). The specification's power row comes from the loop bench
+(section Integer channel).
 
 Ring over corners
 -----------------
@@ -465,10 +563,11 @@ The figures are recorded in ``runs/blocks-tt/``, ``blocks-ss/`` and
 overlap at ss, and at ff that bench's operating point fails. The auxiliary delay's offset from a ring stage at ss and ff is
 the same as before the tuning change.
 
-Corners and margins
+Rows at each corner
 -------------------
 
-The block benches were run at ss and ff while each block was designed; their
-figures there are recorded in ``doc/failures.rst`` where they missed. The
-two-run loop has been run at tt, ss and with doubled wire loads (above). No
-row of the specification is met yet, so the datasheet states no margin.
+Every row of the specification that a bench serves is printed by
+``signoff run signoff/pll.toml`` at tt, ss and ff, and the README's table of
+results gives each row's worst corner with its margin from the last such
+run (``runs/signoff-ci.txt``). Rows that miss, and parts not yet built,
+stand in ``signoff/pending`` with their figures and attempts.
