@@ -27,8 +27,8 @@ Findings on the first plan
      - Pump of 4 uA a step (128 uA at code 32) with a ring gain of about
        1.7 GHz/V. Bandwidth is taken as the closed-loop -3 dB bandwidth.
      - Pump bench ``circuits/cp/bench.sp`` (current against code and control
-       voltage). Rows ``bandwidth`` and ``phase_margin`` wait for the model
-       (pending).
+       voltage). Rows ``bandwidth`` and ``phase_margin`` from the model bench
+       at every corner (``runs/model-*.txt``, ``runs/signoff-ci.txt``).
    * - 2
      - Bands of 11% stepped by 9% across 2.9 to 5.9 GHz overlap by only 18%
        at typical, before any corner moves them.
@@ -36,7 +36,8 @@ Findings on the first plan
      - Bands of about 13% stepped for about 30% overlap.
      - Ring bench ``circuits/ring/bench.sp`` prints every band's edges and the
        least overlap at typical. Rows ``range_low``, ``range_high`` and
-       ``band_overlap`` wait for the model bench (pending).
+       ``band_overlap`` from the model bench at every corner
+       (``runs/model-*.txt``).
    * - 3
      - A three-step binary search keeps a band whose centre lies below the
        target, up to a whole step away, leaving vctrl outside the pump's
@@ -84,8 +85,10 @@ Findings on the first plan
      - serious
      - Droop budget of 5 mV, guarded switches, ring and divider released on
        one reference edge, and a 64-cycle gear shift.
-     - Hold bench ``circuits/hold/bench.sp`` (droop). Row ``relock`` is
-       pending (model and sequencer).
+     - Hold bench ``circuits/hold/bench.sp`` (droop). Row ``relock`` from the
+       model bench's wake at every corner on the measured leakage, 0 cycles,
+       and 21 to 39 cycles with the whole droop budget
+       (``runs/model-jitter-*.txt``); the sequencer's own wake is not built.
    * - 9
      - The lock detector tripped on every standby because the divider clock
        stops while the reference counts on.
@@ -100,19 +103,22 @@ Findings on the first plan
      - ``div_rst`` also clears the PFD, and ``hold`` opens on the reference
        edge after the restart.
      - PFD bench ``circuits/pfd/bench.sp`` (reset clears both outputs).
-       The wake case waits for the model (pending).
+       The model's wake (``model/relock.py``) opens ``hold`` after the
+       restart; the loop benches release the divider by ``div_rst``.
    * - 11
      - A whole-loop transistor run of 1.5 us was estimated at 36 to 72
        minutes, over the 30 minutes a corner allows.
      - serious
-     - ``loop`` starts in lock for about 100 reference cycles (not built
-       yet), and ``loop_frac`` always takes the two-run form, because the
+     - ``loop`` starts in lock on N = 16 and runs sixteen reference cycles
+       (four for the spur and the power, twelve after a 100 ps step), and
+       ``loop_frac`` always takes the two-run form, because the
        whole synthesiser (786 devices) costs 19 s of CPU a nanosecond and the
        462 ns fractional run would need about 145 minutes. The two-run form
        takes 32 to 34 CPU-minutes a corner (fit 2.4, settling 16, step 15).
-     - ``runs/loop_frac-tt.txt``, ``loop_frac-ss.txt`` and
-       ``loop_frac-tt-wire2.txt`` (CPU of each run). Rows ``lock_typical``,
-       ``lock_every_corner`` and ``lock_wire2`` are pending, unmet.
+     - ``runs/loop_frac-*.txt`` and ``runs/loop-*.txt`` (CPU of each run,
+       20 to 27 CPU-minutes for ``loop``). Rows ``lock_typical``,
+       ``lock_every_corner`` and ``lock_wire2`` are met; ``lock_integer``
+       and ``model_agreement`` are not (``signoff/pending``).
 
 Cases from the second review
 ----------------------------
@@ -177,7 +183,8 @@ Review of the first loop
 ------------------------
 
 Findings 13 to 16 and 24 are not acted on yet in the design and stand in
-``signoff/pending`` under their blocks' entries.
+``signoff/pending`` under their blocks' entries. Findings 26 to 33 of the
+review of the model and corners are not taken into this table yet.
 
 .. list-table::
    :header-rows: 1
@@ -192,15 +199,17 @@ Findings 13 to 16 and 24 are not acted on yet in the design and stand in
      - The bias reference's noise reached the ring unfiltered, about 10 ps
        rms above the loop bandwidth (hand arithmetic).
      - fatal
-     - In part. ``nbias`` and ``idl_ref`` each pass a 200 kohm, 8 pF
-       low-pass (99 kHz at tt, 69 kHz at ss, 155 kHz at ff). Measured by
-       ``.noise`` and the ring's sensitivity, the bias block still reaches the
-       ring's frequency at 3.0 ps rms at tt, 1.2 at ss and 6.3 at ff through
-       the loop, against 0.5 ps, and 96% of it is the low-pass's own
-       resistor.
+     - Built. ``nbias`` passes a 500 kohm, 85 pF low-pass (3.7 kHz at tt)
+       and ``idl_ref`` a 200 kohm, 8 pF one, both bypassed for the first 0.7
+       to 3.1 us after ``en``. Measured by ``.noise`` and the ring's
+       sensitivity, the bias block reaches the ring's frequency at 0.19 ps
+       rms at tt, 0.09 at ss and 0.37 at ff through the loop, and
+       ``idl_ref`` reaches the lane through the delay stage at 0.012 ps or
+       less.
      - Bias bench ``circuits/bias/bench.sp`` (``.ac`` of each port), noise
-       bench ``measure/noise_bench.py`` (``runs/noise-*.txt``). Row
-       ``jitter`` and entry ``noise_bias_filter`` (pending).
+       bench ``measure/noise_bench.py`` (``runs/noise-*.txt``), model bench
+       (``runs/model-jitter-*.txt``), ``circuits/bias/idl_noise.sp`` and
+       ``startup.sp``. Row ``jitter`` (pending for the path).
    * - 17
      - The ring's gain spread from 1.5 to 7.2 GHz/V, so the trimmed pump
        code fell to about 8 at ff.
@@ -233,8 +242,11 @@ Findings 13 to 16 and 24 are not acted on yet in the design and stand in
        30 seeds at tt its own share of each copy is 4.4 to 8.4% sigma, and
        the copies in ring, pump, delay stage and VGA add theirs, 8.8 to
        18.8% in all.
-     - ``circuits/bias/mismatch.sp`` (30 fixed seeds). Entry
-       ``bias_copy_mismatch``.
+     - ``circuits/bias/mismatch.sp`` (30 fixed seeds) and bench
+       ``mismatch`` (``runs/mismatch-*.txt``): the pump's replica pair of 32
+       units brings its up current's own share at tt from 33.3 to 6.5%
+       sigma, and the whole pump at code 32 spreads 11.6% up and 10.1% down.
+       Entry ``bias_copy_mismatch``.
    * - 20
      - The hold guard's offset, about 12 mV sigma, would droop vctrl by some
        12 mV in 100 us, and the 5 mV budget did not follow the ring's gain.
@@ -252,13 +264,14 @@ Findings 13 to 16 and 24 are not acted on yet in the design and stand in
      - The delay stage ramps rising and falling edges through separate
        cells, so mismatch splits their delays.
      - serious
-     - Open. The duty bench over 30 seeds at 4.4 GHz gives 45.9 to 56.7% at
-       tt. A stage that sends both edges through the same ramps as pulses
-       was tried and narrowed the spread to 46.1 to 50.6% at tt, but lost
-       pulses on two seeds at ss, so it is not in the design
-       (``doc/failures.rst``, Duty cycle split by the delay stage's ramps).
-     - Bench ``duty`` (``runs/duty-tt.txt``). Rows ``duty_low`` and
-       ``duty_high`` (pending).
+     - Built, one corner open. The delay stage is six inverting cells that
+       ramp both edges in every cell through degenerated sources, so every
+       clock edge passes three ramps of each kind. Over 30 seeds, each
+       retuned to 4.4 GHz within 0.1%, the lane's duty cycle spans 48.8 to
+       52.5% at tt, 50.1 to 52.0% at ss and 48.7 to 55.2% at ff, where the
+       ring's own tap already spans 48.0 to 52.4%.
+     - Bench ``duty`` (``runs/duty-*.txt``). Row ``duty_low`` met; row
+       ``duty_high`` pending at ff.
    * - 22
      - The loop deck started from power-up with the auxiliary stage's control
        node and the integrator's nodes at zero, so it ran another circuit.
@@ -270,8 +283,12 @@ Findings 13 to 16 and 24 are not acted on yet in the design and stand in
        static taps. At ff both decks start from a nodeset solved first with
        a 1 Gohm shunt on every node (``doc/failures.rst``, Operating point
        at ff).
-     - ``benches/loop_frac/fit.sp`` and ``step.sp``. Pending entries
-       ``slow_nodes_path``.
+     - ``benches/loop_frac/fit.sp`` and ``step.sp``, ``benches/loop/loop.sp``.
+       The integer-channel run shows what the path's slow nodes cost: the
+       first-cut mixer's outputs settle for some 20 ns after the ring starts,
+       and the ring slows 0.11% with them (``doc/failures.rst``, Ring drift
+       in the integer-channel loop run). Pending entries ``slow_nodes_path``,
+       ``pll:spec:lock_integer``.
    * - 23
      - The whole transistor loop needs about 145 minutes at typical, so lock
        on transistors was not shown.
@@ -291,8 +308,9 @@ Findings 13 to 16 and 24 are not acted on yet in the design and stand in
        for two and a half hours.
      - minor
      - In part. The two-run decks take every path from the project root
-       through files that the bench writes, and ``make`` runs the two-run
-       form (about 33 CPU-minutes). The older behavioural deck under
+       through files that the bench writes, ``make`` builds its own Python
+       environment from pinned requirements and runs the two-run form (about
+       20 to 33 CPU-minutes). The older behavioural deck under
        ``benches/behav`` still names its path, and the fraction is still
        compiled into the modulator library.
      - ``make loop``.
