@@ -46,7 +46,7 @@ make         # netlists, modulator library, typical two-run loop (about 33 min o
 make check   # Python tests, then signoff run signoff/pll.toml, whole
 ```
 
-`make bench-BLOCK CORNER=ss` runs one block's bench at one corner. `.ci/run` installs the Python packages into `build/venv` and calls `make check`.
+Both make their own Python environment in `build/venv` from the pinned `requirements.txt` on first use. `make bench-BLOCK CORNER=ss` runs one block's bench at one corner. `.ci/run` installs the system packages it needs and calls `make check`.
 
 The project needs `signoff`, the sign-off tool installed on the machine (`signoff help`). It judges every row of the specification from the project's own benches; the project writes no runner or judge of its own for what it checks.
 
@@ -57,8 +57,8 @@ The project needs `signoff`, the sign-off tool installed on the machine (`signof
 | `circuits/BLOCK/` | one xschem schematic per leaf block and its bench (`bench.sp`) |
 | `circuits/core.spice`, `circuits/top.spice` | the loop and the whole synthesiser, hand-written SPICE |
 | `logic/` | the MASH modulator and its d_cosim wrapper |
-| `benches/` | the model bench (`model.py`), the two-run loop bench (`loop_frac.py`), the duty bench (`duty.py`), the mismatch bench (`mismatch.py`), each with its decks, and the behavioural loop (`behav/`) |
-| `measure/` | lock, tuning, duty, mismatch and noise measurements, log and raw-file readers |
+| `benches/` | the model bench (`model.py`), the integer-channel loop bench (`loop.py`), the two-run loop bench (`loop_frac.py`) with the fit they share (`closed_loop.py`), the duty bench (`duty.py`), the mismatch bench (`mismatch.py`), each with its decks, and the behavioural loop (`behav/`) |
+| `measure/` | lock, phase-step, spur and power, tuning, duty, mismatch and noise measurements, log and raw-file readers |
 | `model/` | the loop model: edge-by-edge loop, calibration arithmetic, linear figures, relock and noise budget (`python3 -m model FILE`) |
 | `tools/` | netlisting, kit cells, the bench runner, plots |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
