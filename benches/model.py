@@ -24,7 +24,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches.presets import Preset  # noqa: E402
-from measure import lock, noise_bench, raw, tuning  # noqa: E402
+from benches import noise_bench  # noqa: E402
+from measure import lock, raw, tuning  # noqa: E402
 from model import calibration, jitter, linear, parameters, relock  # noqa: E402
 from model.filter import Filter  # noqa: E402
 from model.pump import Pump  # noqa: E402

@@ -43,7 +43,7 @@ Each figure names the run that made it and its source:
 No noise figure is given from a transient; ngspice's devices are silent
 there. Noise comes from ``.noise`` at the ring's bias points across its cycle
 and from its impulse sensitivity, measured with charge kicks in one transient
-(``measure/noise_bench.py``).
+(``benches/noise_bench.py``).
 
 Loop figures at each corner
 ---------------------------

@@ -207,7 +207,7 @@ review of the model and corners are not taken into this table yet.
        ``idl_ref`` reaches the lane through the delay stage at 0.012 ps or
        less.
      - Bias bench ``circuits/bias/bench.sp`` (``.ac`` of each port), noise
-       bench ``measure/noise_bench.py`` (``runs/noise-*.txt``), model bench
+       bench ``benches/noise_bench.py`` (``runs/noise-*.txt``), model bench
        (``runs/model-jitter-*.txt``), ``circuits/bias/idl_noise.sp`` and
        ``startup.sp``. Row ``jitter`` (pending for the path).
    * - 17

@@ -23,7 +23,7 @@ Text outputs of the runs that the datasheet and the README quote. Each file is w
 | `loop_frac-tt-wire2.txt` | `python3 benches/loop_frac.py --corner tt --set wire_scale=2`, standard output |
 | `cp-offset-CORNER.txt` | the figure lines of `python3 tools/spice.py circuits/cp/offset.sp --corner CORNER` (tt, ss, ff) |
 | `bench-cpu.txt` | the analysis time of each block bench changed in this revision (cp, bias, ring, auxiliary delay) at tt, ss and ff |
-| `noise-CORNER.txt` | `python3 measure/noise_bench.py --corner CORNER` (tt, ss, ff), standard output: the ring's, the bias block's and the pump's noise figures and the CPU of each deck on one thread |
+| `noise-CORNER.txt` | `python3 benches/noise_bench.py --corner CORNER` (tt, ss, ff; made when the script stood in `measure/`), standard output: the ring's, the bias block's and the pump's noise figures and the CPU of each deck on one thread |
 | `model-CORNER.txt` | `signoff sim signoff/pll.toml model --corner CORNER -j 1` (tt, ss, ff), the output of bench `model` at the corner and at the corner with `wire_scale = 2.0`, each with the CPU of its ngspice runs |
 | `blocks-CORNER/hold.txt`, `hold-crossing.txt` | `python3 tools/spice.py circuits/hold/bench.sp --corner CORNER` (tt, ss, ff), and at the leakage crossing with `--corner ff --set vdd=0.665 --set cap_scale=0.8 --temp 125`: the figure lines, ngspice's analysis time and the process CPU |
 | `hold-mismatch-crossing.txt` | `python3 tools/spice.py circuits/hold/mismatch.sp --corner ff --set vdd=0.665 --set cap_scale=0.8 --temp 125`: the figure lines, one line a case (nominal, 30 seeds, three sigma of offset either way), ngspice's analysis time and the process CPU |
