@@ -30,6 +30,7 @@ A fractional-N charge-pump PLL for a chiplet PHY's forwarded clock, at transisto
 | Ring gain at the lock points and the trimmed pump code | at most 4 GHz/V, code at least 16 (plan) | 0.94 to 3.22 GHz/V and codes 18 to 63; at ss the 4.4 GHz channel sits at code 63 | model bench |
 | Pump up to down mismatch, codes 1, 8, 32, 63 and boost, 0.2 to 0.5 V | 2% (plan) | 8.7% at ss (code 1 at 125 C; code 63 5.0%, boost 4.7%); 1.07% at tt, 0.84% at ff | cp bench, block bench; `runs/blocks-*/cp.txt` |
 | Hold droop in 100 us at the leakage crossing, guard offset at three sigma | 2.2 mV (plan) | 1.93 mV at 0.45 V, the top of the lock window (6.2 mV at 0.50 V, above it) | `circuits/hold/mismatch.sp`; `runs/hold-mismatch-crossing.txt` |
+| Planted circuit faults (`faults`) | each fault's row fails | pump mirrors at twice their ratio: bandwidth 9.52 to 11.09 MHz; delay stage's ramp capacitors at 0.4f: advance -7.71 to -9.10 ps | `signoff run signoff/pll.toml --only spec,faults`; `runs/faults.txt` |
 | CPU of `loop_frac` a corner (fit, settling, step) | 240 min for the whole sign-off | 37.5 min at ff (2.6, 10.5, 24.3), 29.6 to 32.8 elsewhere | `runs/loop_frac-*.txt` |
 | Sum of block powers | 32 mW | about 13.7 mW | block benches at tt, an estimate |
 
@@ -62,5 +63,6 @@ The project needs `signoff`, the sign-off tool installed on the machine (`signof
 | `model/` | the loop model: edge-by-edge loop, calibration arithmetic, linear figures, relock and noise budget (`python3 -m model FILE`) |
 | `tools/` | netlisting, kit cells, the bench runner, plots |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tests/` | pytest tests of the measurements and the model, and the planted circuit faults of the sign-off (`tests/faults/`) |
 | `doc/` | datasheet, design review, design failures, plots |
 | `runs/` | recorded results of the runs named in the docs |

@@ -26,3 +26,4 @@ Text outputs of the runs that the datasheet and the README quote. Each file is w
 | `duty-CORNER.txt` | `python3 benches/duty.py --corner CORNER` (tt, ss, ff), standard output with the CPU of the bench's ngspice runs |
 | `duty-first-cut-tt.txt` | the seeds that `python3 benches/duty.py --corner tt` wrote on the delay stage before a seed's operating point stopped it under KLU, measured by `measure/duty.py` (the header line says how) |
 | `model-jitter-CORNER.txt` | `python3 benches/model.py --corner CORNER` (tt, ss, ff), standard output with the relock count and the jitter estimate by source, and the CPU of each deck |
+| `faults.txt` | `signoff run signoff/pll.toml --only spec,faults -j 3`: the verdict of each planted fault, its row at tt, ss and ff with and without it, and the CPU of the faulted runs |
