@@ -39,3 +39,4 @@ Text outputs of the runs that the datasheet and the README quote. Each file is w
 | `mismatch-CORNER.txt` | `python3 benches/mismatch.py --corner CORNER` (tt, ss, ff), standard output with the CPU of the bench's ngspice runs |
 | `mismatch-signoff-ss.txt` | `signoff sim signoff/pll.toml mismatch --corner ss`, the bench's `command.log` under signoff, run before the pump's replica pair grew from one unit to 32 |
 | `mismatch-pump-share-tt.txt` | the pump part of `python3 benches/mismatch.py --corner tt` with the bias block's offsets multiplied by zero in a copy of `benches/mismatch/pump.sp` (10 Gohm node shunt), on the pump before and after its replica pair grew to 32 units and on two netlists edited for diagnosis (`doc/failures.rst`, Pump copies under mismatch) |
+| `faults.txt` | `signoff run signoff/pll.toml --only spec,faults -j 3`: the verdict of each planted fault, its row at tt, ss and ff with and without it, and the CPU of the faulted runs |
