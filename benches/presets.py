@@ -20,7 +20,8 @@ class Preset:
 # band and code from the ring bench on the bias block's own nbias
 # (circuits/ring/bench_bias.sp); the fit run finds the lock voltage itself
 PRESETS = {
-    ("tt", "17p25"): Preset(band=5, vctrl=0.315, pump_code=28),
+    # the larger delay stage input moved the lock point at tt to 0.309 V (loop_frac fit run)
+    ("tt", "17p25"): Preset(band=5, vctrl=0.295, pump_code=28),
     ("ss", "17p25"): Preset(band=4, vctrl=0.400, pump_code=61),
     ("ff", "17p25"): Preset(band=6, vctrl=0.333, pump_code=18),
     # integer channel N = 16, band and lock voltage at 4.0 GHz from the model bench (runs/model-*.txt)
