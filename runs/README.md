@@ -34,7 +34,8 @@ Text outputs of the runs that the datasheet and the README quote. Each file is w
 | `vcdl-crossings.txt` | the delay stage's bench at the crossings the corners do not pair: `--corner ss --temp -40 --set vdd=0.735` and `--corner ff --temp 125 --set vdd=0.665` |
 | `duty-first-cut-tt.txt` | the seeds that `python3 benches/duty.py --corner tt` wrote on the delay stage before a seed's operating point stopped it under KLU, measured by `measure/duty.py` (the header line says how) |
 | `model-jitter-CORNER.txt` | `python3 benches/model.py --corner CORNER` (tt, ss, ff), standard output with the relock count and the jitter estimate by source, and the CPU of each deck |
-| `loop-CORNER.txt` | `python3 benches/loop.py --corner CORNER` (tt, ss, ff), standard output with the CPU of each deck on one thread |
+| `loop-tt.txt` | `python3 benches/loop.py --corner tt`, standard output with the CPU of each deck on one thread |
+| `loop-ss.txt`, `loop-ff.txt`, `loop-tt-nbias200k.txt` | the same at ss, ff and tt on the design before the bias block's quiet nbias, the pump's larger replica pair and the six-cell delay stage (the header line says so) |
 | `loop-tt-nbias44.txt` | the same at tt on a netlist whose nbias low-pass was edited to 1 Mohm and 44 pF, a diagnostic outside the design (`doc/failures.rst`, Ring drift in the integer-channel loop run) |
 | `mismatch-CORNER.txt` | `python3 benches/mismatch.py --corner CORNER` (tt, ss, ff), standard output with the CPU of the bench's ngspice runs |
 | `mismatch-signoff-ss.txt` | `signoff sim signoff/pll.toml mismatch --corner ss`, the bench's `command.log` under signoff, run before the pump's replica pair grew from one unit to 32 |
