@@ -304,15 +304,15 @@ largest difference of the two responses in percent of the step.
      - ss
      - ff
    * - fit: ring at the preset, gain, lock voltage, pump code
-     - 3.976 GHz, 1.98 GHz/V, 0.352 V, 28
+     - 3.971 GHz, 1.97 GHz/V, 0.355 V, 28
      - 3.991 GHz, 0.95 GHz/V, 0.385 V, 57
      - 3.967 GHz, 2.85 GHz/V, 0.388 V, 19
    * - reference spur (row ``reference_spur``, at most -35 dBc)
-     - -61.8 dBc
+     - -63.2 dBc
      - -68.4 dBc
      - -55.1 dBc
    * - supply power, the synthesiser without its logic (row ``power``)
-     - 12.3 mW
+     - 12.5 mW
      - 11.1 mW
      - 15.3 mW
    * - edges paired, divider periods of 16 ring cycles
@@ -320,15 +320,15 @@ largest difference of the two responses in percent of the step.
      - 16 of 16, 15 of 15
      - 16 of 16, 15 of 15
    * - mean error of the four cycles before the step
-     - 4.3 ps
+     - 4.4 ps
      - 2.8 ps
      - 7.1 ps
    * - step left after twelve cycles, transistors and model
-     - 79.4 and 34.9 ps
+     - 98.6 and 34.9 ps
      - 98.3 and 42.8 ps
      - 62.8 and 27.9 ps
    * - ``model_error_pct`` (row ``model_agreement``, at most 20%)
-     - 44.5%
+     - 63.7%
      - 55.5%
      - 35.0%
    * - locked (row ``lock_integer``)
@@ -336,16 +336,19 @@ largest difference of the two responses in percent of the step.
      - no
      - no
    * - CPU (fit, loop run, pump and filter)
-     - 1.7, 17.3, 0.4 min
+     - 1.9, 20.4, 0.6 min
      - 1.5, 20.0, 0.3 min
      - 1.5, 24.9, 0.7 min
 
-The figures come from ``runs/loop-tt.txt``, ``loop-ss.txt`` and
-``loop-ff.txt``, made on the bias block with the 200 kohm nbias low-pass, the
-pump with its one-unit replica pair and the fourteen-cell delay stage, before
-those three blocks were revised; the sign-off run on the present design is
-recorded in ``runs/signoff-ci.txt``. The loop holds lock through the step at
-every corner but pulls it back at about half the model's rate. The ring runs
+The tt column comes from ``runs/loop-tt.txt`` on the present design. The
+ss and ff columns (``runs/loop-ss.txt``, ``loop-ff.txt``) were made on the
+bias block with the 200 kohm nbias low-pass, the pump with its one-unit
+replica pair and the fourteen-cell delay stage, before those three blocks
+were revised; at tt that design left 79.4 ps of the step and 44.5% of model
+error (``runs/loop-tt-nbias200k.txt``). The sign-off run on the present
+design is recorded in ``runs/signoff-ci.txt``. The loop holds lock through
+the step at every corner but pulls it back at half the model's rate or
+less. The ring runs
 0.18% below the fit run's line at the start and slows another 0.11% over
 20 ns, because the first-cut path's mixer outputs settle for some 20 ns
 after the ring starts with the integrator saturated, and the mixer's

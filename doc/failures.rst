@@ -207,7 +207,10 @@ Ring drift in the integer-channel loop run
    365 mV toward 337 and 352 mV), so the mixer's switches on taps N3 and P3
    load the ring differently as they go. A 1 Mohm, 44 pF nbias low-pass in
    place of 200 kohm and 8 pF made it worse (100 ps left after twelve
-   cycles), so the bias block is not the cause. The fix belongs to the
+   cycles), and so did the design's own quiet low-pass of 500 kohm and 85 pF
+   (98.6 ps left, ``runs/loop-tt.txt``): with it the ring keeps slowing
+   through the whole run instead of settling after 20 ns, so the larger
+   low-pass adds a slower part to the same drift. The fix belongs to the
    rebuilt path, whose mixer outputs sit at the integrator's virtual ground
    and whose integrator does not saturate; the loop bench is rerun on it.
 
