@@ -12,11 +12,19 @@ another into stage 2, and the control voltage carries one period of a
 """
 
 import math
+import re
+from pathlib import Path
+
 import numpy as np
 
-from measure import lock, path, raw
+from measure import lock, noise_sources, path, raw
+from model.jitter import log_interpolate
+from model.noise import ring_timing
+
+ROOT = Path(__file__).resolve().parent.parent
 
 DECK = "path"
+VGA_DEFAULT = ROOT / "logic" / "vga_default.svh"
 CARRIER_HZ = 4.3125e9
 # first guess of the servo voltage as a fraction of vdd (the injector's reference tap), and the
 # integrator's slope per volt of servo from the typical corner, for the second start run
@@ -185,7 +193,13 @@ def measure(bench, band, vctrl, gain_hz_per_v, vga_code):
                  for stage, at in (("stage0", kick0), ("stage2", kick2))}
     except path.PathError as error:
         raise SystemExit(f"path run: {error}") from None
-    tone_ps = abs(path.tone(source, ring, TONE_HZ, TONE_START, TONE_STOP)) * 1e12
+    ring_tone = path.tone(source, ring, TONE_HZ, TONE_START, TONE_STOP)
+    middles, means = cycle_means(vectors, differential(vectors, "phase_p", "phase_n"), REFERENCE[0])
+    try:
+        output_tone = path.tone(middles, means, TONE_HZ, TONE_START, TONE_STOP)
+    except path.PathError as error:
+        raise SystemExit(f"path run: {error}") from None
+    tone_ps = abs(ring_tone) * 1e12
     print(f"path_ring_period_ps = {period * 1e12:.3f}")
     print(f"path_tone_mv = {amplitude * 1e3:.4f}")
     print(f"path_tone_ring_ps = {tone_ps:.4f}")
@@ -194,7 +208,114 @@ def measure(bench, band, vctrl, gain_hz_per_v, vga_code):
     for stage, (residual, ring_step) in kicks.items():
         print(f"kick_{stage}_ring_ps = {ring_step * 1e12:.4f}")
         print(f"kick_{stage}_residual_pct = {residual * 100:.2f}")
+    print(f"path_integrator_mv_per_ps = {abs(output_tone / ring_tone) * 1e-9:.5f}")
     signed = abs(gain) if gain.real > 0 else -abs(gain)
-    return {"gain": signed, "phase": math.atan2(gain.imag, gain.real),
+    return {"gain": signed, "phase": math.atan2(gain.imag, gain.real), "integrator": abs(output_tone / ring_tone),
             "kicks": {stage: residual for stage, (residual, _) in kicks.items()}}
 
+
+
+# own noise: the integrator and vga from .noise, the auxiliary line from its impulse sensitivity
+
+# 16 kicks, one every other ring cycle, 1/16 of a cycle later each time: the line forgets a kick
+# within the cycle, and 2 fC stays within the ring's linear range
+ISF_POINTS = 16
+ISF_CHARGE = 2e-15
+ISF_WARM_CYCLES = 10
+ISF_STEP = 1.5e-12
+# a twice-size stage over a ring stage: twice the devices, so twice the noise current power
+NOISE_POWER_RATIO = 2.0
+# the line's replica is four times the ring's, so its relative current noise has a quarter of the power
+MIRROR_POWER_RATIO = 0.25
+
+
+def noise(bench, vga_code):
+    """Input-referred noise (V/sqrt(Hz), differential) of the integrator alone and with the vga, at
+    1 to 100 MHz, and the integrator's transfer at the tone."""
+    bench.write("path_params.spice", code_parameters(0, vga_code) + f".csparam tone={TONE_HZ:g}\n")
+    log = bench.run("path_noise")
+    match = re.search(r"(?m)^tia_transfer_at_tone = ([-+0-9.eE]+)", log)
+    if not match:
+        raise SystemExit("path noise: no integrator transfer at the tone")
+    spectra = {}
+    for name in ("tia_noise", "path_noise"):
+        vectors = raw.read(bench.folder / f"{name}.raw")
+        frequency = raw.vector(vectors, "frequency")
+        spectra[name] = (frequency, raw.vector(vectors, "inoise_spectrum"))
+    return float(match[1]), spectra
+
+
+def isf_kicks(rising, period):
+    lines, times = [], []
+    points = ["0 0"]
+    for index in range(ISF_POINTS):
+        time = rising[ISF_WARM_CYCLES + 2 * index] + index / ISF_POINTS * period
+        times.append(time)
+        points.append(f"{time - 1e-12:.6e} 0 {time:.6e} {{{ISF_CHARGE / 1e-12:.6e}*kick_scale}} {time + 1e-12:.6e} 0")
+    lines.append(f"ikick_mid 0 xaux.mid_p pwl({' '.join(points)})\n")
+    return "".join(lines), np.array(times)
+
+
+def auxiliary_sensitivity(bench, band, vctrl):
+    """rms over the cycle of the lo edge shift per unit charge at the line's stage a output (s/C)."""
+    stop = (ISF_WARM_CYCLES + 2 * ISF_POINTS + 3) * 1.1 / CARRIER_HZ
+    base = code_parameters(band, 0) + f".param lock_vctrl={vctrl:.6f}\n.csparam tstop={stop:.6g}\n.csparam tmax={ISF_STEP:g}\n"
+    bench.write("path_params.spice", base + ".param kick_scale=0\n")
+    bench.write("kicks.spice", "")
+    bench.run("aux_isf")
+    reference = raw.read(bench.folder / "aux_isf.raw")
+    time = raw.vector(reference, "time")
+    rising = lock.rising_edges(time, differential(reference, "p0", "n0"), 0.0)
+    if rising.size < ISF_WARM_CYCLES + 2 * ISF_POINTS + 2:
+        raise SystemExit("the auxiliary line's reference run holds too few ring cycles")
+    period = float(np.mean(np.diff(rising[ISF_WARM_CYCLES:])))
+    kicks, times = isf_kicks(rising, period)
+    bench.write("path_params.spice", base + ".param kick_scale=1\n")
+    bench.write("kicks.spice", kicks)
+    bench.run("aux_isf")
+    kicked = raw.read(bench.folder / "aux_isf.raw")
+    quiet = noise_sources.crossings(time, differential(reference, "lo_p", "lo_n"))
+    moved = noise_sources.crossings(raw.vector(kicked, "time"), differential(kicked, "lo_p", "lo_n"))
+    count = min(quiet.size, moved.size)
+    shift = moved[:count] - quiet[:count]
+    steps = []
+    for time_kicked in times:
+        after = (quiet[:count] >= time_kicked) & (quiet[:count] < time_kicked + period)
+        if not np.any(after):
+            raise SystemExit("a kick of the auxiliary line has no lo edge after it")
+        steps.append(float(np.sum(shift[after])))
+    sensitivity = np.array(steps) / ISF_CHARGE
+    return float(np.sqrt(np.mean(sensitivity ** 2))), period
+
+
+def vga_default(source=VGA_DEFAULT):
+    """The vga code that the registers hold by default, from the generated header."""
+    try:
+        text = Path(source).read_text()
+    except OSError:
+        raise SystemExit(f"no vga default in {source}") from None
+    match = re.search(r"VGA_CODE_DEFAULT\s*=\s*4'd(\d+)\s*;", text)
+    if not match or not 0 <= int(match[1]) <= 15:
+        raise SystemExit(f"no 4-bit VGA_CODE_DEFAULT in {source}")
+    return int(match[1])
+
+
+def own_noise(measured, transfer_at_tone, spectra, sensitivity, sources, carrier, frequency):
+    """Output timing spectra (s^2/Hz) of the path's electronics and of its auxiliary line, before the
+    path's own transfer.
+
+    The discriminator turns a ring excursion at f into f / f_tone times its reading at the tone, so an
+    input noise v(f) at the integrator reads as v / (K f / f_tone) of excursion, where K is the
+    integrator's output per excursion at the tone over its transfer there. The line's stages make
+    the ring stages' timing noise scaled by twice their impulse sensitivity's power ratio (two edges
+    through four nodes against eight nodes a cycle) and their noise current's.
+    """
+    discriminator = measured["integrator"] / transfer_at_tone
+    input_frequency, input_noise = spectra["path_noise"]
+    # the source drives each side with half the differential input
+    differential_noise = log_interpolate(frequency, list(zip(input_frequency, 2 * input_noise)))
+    electronics = (differential_noise / (discriminator * frequency / TONE_HZ)) ** 2
+    ring_sensitivity = sources["isf_p1_rms_rad_per_fc"] * 1e15 / (2 * math.pi * sources["ring_frequency_ghz"] * 1e9)
+    ratio = 2 * (sensitivity / ring_sensitivity) ** 2 * NOISE_POWER_RATIO
+    stages = ring_timing(frequency, sources["ring_stage_dbc_1mhz"], carrier, sources["ring_stage_flicker_corner_hz"])
+    return {"electronics": electronics, "auxiliary": stages * ratio}, ratio

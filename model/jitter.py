@@ -47,9 +47,9 @@ def spectra(budget, sources, temperature, path=None, on=True, frequency=None):
                                        (1e8, value(sources, "bias_hz2_per_hz_100mhz"))])
     pump = value(sources, "pump_noise_a2_per_hz") * (1 + value(sources, "pump_flicker_corner_hz") / frequency)
     terms = {
-        "ring_stages": budget.ring(frequency, stage),
+        "ring_stages": budget.ring(frequency, stage, on),
         "ring_mirror": budget.frequency_noise(frequency, mirror, on),
-        "bias": budget.frequency_noise(frequency, bias, on=False),
+        "bias": budget.frequency_noise(frequency, bias, on),
         "pump": budget.pump(frequency, pump, on),
         "filter": budget.filter(frequency, temperature + CELSIUS, on),
         "modulator": budget.modulator(frequency, on=on),
@@ -60,10 +60,11 @@ def spectra(budget, sources, temperature, path=None, on=True, frequency=None):
     return frequency, terms
 
 
-def estimate(loop, carrier, reference_hz, sources, temperature, path_gain, path=None):
+def estimate(loop, carrier, reference_hz, sources, temperature, path_gain, path=None, latency=0.0):
     """rms jitter (s) of each source and in all, 1 to 100 MHz, with the cancellation on and off,
-    and the phase noise lowered by cancellation at 10 MHz in dB."""
-    budget = Budget(loop, carrier, reference_hz, path_gain=path_gain)
+    and the phase noise lowered by cancellation at 10 MHz in dB. path is the path's own noise at the
+    output (s^2/Hz), a value or a function of frequency."""
+    budget = Budget(loop, carrier, reference_hz, path_gain=path_gain, latency=latency)
     result = {}
     for on in (True, False):
         frequency, terms = spectra(budget, sources, temperature, path, on)

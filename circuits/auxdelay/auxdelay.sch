@@ -163,195 +163,211 @@ C {lab_pin.sym} 2820 270 0 1 {name=l90 lab=ng}
 C {lab_pin.sym} 2820 330 0 1 {name=l91 lab=vss}
 C {lab_pin.sym} 2820 300 0 1 {name=l92 lab=vss}
 T {four times the ring's} 2840 280 0 0 0.2 0.2 {}
-C {pfet.sym} 3200 300 0 0 {name=N27 model=pmos_lvt l=42n nfin=3660}
-C {lab_pin.sym} 3180 300 0 0 {name=l93 lab=x}
-C {lab_pin.sym} 3220 270 0 1 {name=l94 lab=vdd}
-C {lab_pin.sym} 3220 330 0 1 {name=l95 lab=vta}
-C {lab_pin.sym} 3220 300 0 1 {name=l96 lab=vdd}
-T {stage a top rail, twice a ring stage's} 3240 280 0 0 0.2 0.2 {}
-C {nfet.sym} 3600 300 0 0 {name=N28 model=nmos_lvt l=42n nfin=1950}
-C {lab_pin.sym} 3580 300 0 0 {name=l97 lab=ng}
-C {lab_pin.sym} 3620 270 0 1 {name=l98 lab=vba}
-C {lab_pin.sym} 3620 330 0 1 {name=l99 lab=vss}
-C {lab_pin.sym} 3620 300 0 1 {name=l100 lab=vss}
-T {stage a bottom rail, twice a ring stage's} 3640 280 0 0 0.2 0.2 {}
-C {pfet.sym} 0 450 0 0 {name=N29 model=pmos_lvt l=42n nfin=3660}
-C {lab_pin.sym} -20 450 0 0 {name=l101 lab=x}
-C {lab_pin.sym} 20 420 0 1 {name=l102 lab=vdd}
-C {lab_pin.sym} 20 480 0 1 {name=l103 lab=vtb}
-C {lab_pin.sym} 20 450 0 1 {name=l104 lab=vdd}
-T {stage b top rail} 40 430 0 0 0.2 0.2 {}
-C {nfet.sym} 400 450 0 0 {name=N30 model=nmos_lvt l=42n nfin=1950}
-C {lab_pin.sym} 380 450 0 0 {name=l105 lab=ng}
-C {lab_pin.sym} 420 420 0 1 {name=l106 lab=vbb}
-C {lab_pin.sym} 420 480 0 1 {name=l107 lab=vss}
-C {lab_pin.sym} 420 450 0 1 {name=l108 lab=vss}
-T {stage b bottom rail} 440 430 0 0 0.2 0.2 {}
-C {pfet.sym} 800 450 0 0 {name=N31 model=pmos_lvt l=21n nfin=768}
-C {lab_pin.sym} 780 450 0 0 {name=l109 lab=in_n}
-C {lab_pin.sym} 820 420 0 1 {name=l110 lab=vta}
-C {lab_pin.sym} 820 480 0 1 {name=l111 lab=mid_p}
-C {lab_pin.sym} 820 450 0 1 {name=l112 lab=vdd}
-T {stage a, twice a ring stage} 840 430 0 0 0.2 0.2 {}
-C {nfet.sym} 1200 450 0 0 {name=N32 model=nmos_lvt l=21n nfin=512}
-C {lab_pin.sym} 1180 450 0 0 {name=l113 lab=in_n}
-C {lab_pin.sym} 1220 420 0 1 {name=l114 lab=mid_p}
-C {lab_pin.sym} 1220 480 0 1 {name=l115 lab=vba}
-C {lab_pin.sym} 1220 450 0 1 {name=l116 lab=vss}
-T {twice a ring stage} 1240 430 0 0 0.2 0.2 {}
-C {pfet.sym} 1600 450 0 0 {name=N33 model=pmos_lvt l=21n nfin=768}
-C {lab_pin.sym} 1580 450 0 0 {name=l117 lab=in_p}
-C {lab_pin.sym} 1620 420 0 1 {name=l118 lab=vta}
-C {lab_pin.sym} 1620 480 0 1 {name=l119 lab=mid_n}
-C {lab_pin.sym} 1620 450 0 1 {name=l120 lab=vdd}
-T {matches N31} 1640 430 0 0 0.2 0.2 {}
-C {nfet.sym} 2000 450 0 0 {name=N34 model=nmos_lvt l=21n nfin=512}
-C {lab_pin.sym} 1980 450 0 0 {name=l121 lab=in_p}
-C {lab_pin.sym} 2020 420 0 1 {name=l122 lab=mid_n}
-C {lab_pin.sym} 2020 480 0 1 {name=l123 lab=vba}
-C {lab_pin.sym} 2020 450 0 1 {name=l124 lab=vss}
-T {matches N32} 2040 430 0 0 0.2 0.2 {}
-C {pfet.sym} 2400 450 0 0 {name=N35 model=pmos_lvt l=21n nfin=384}
-C {lab_pin.sym} 2380 450 0 0 {name=l125 lab=mid_n}
-C {lab_pin.sym} 2420 420 0 1 {name=l126 lab=vta}
-C {lab_pin.sym} 2420 480 0 1 {name=l127 lab=mid_p}
-C {lab_pin.sym} 2420 450 0 1 {name=l128 lab=vdd}
-T {latch, twice the ring's} 2440 430 0 0 0.2 0.2 {}
-C {nfet.sym} 2800 450 0 0 {name=N36 model=nmos_lvt l=21n nfin=256}
-C {lab_pin.sym} 2780 450 0 0 {name=l129 lab=mid_n}
-C {lab_pin.sym} 2820 420 0 1 {name=l130 lab=mid_p}
-C {lab_pin.sym} 2820 480 0 1 {name=l131 lab=vba}
-C {lab_pin.sym} 2820 450 0 1 {name=l132 lab=vss}
-T {latch} 2840 430 0 0 0.2 0.2 {}
-C {pfet.sym} 3200 450 0 0 {name=N37 model=pmos_lvt l=21n nfin=384}
-C {lab_pin.sym} 3180 450 0 0 {name=l133 lab=mid_p}
-C {lab_pin.sym} 3220 420 0 1 {name=l134 lab=vta}
-C {lab_pin.sym} 3220 480 0 1 {name=l135 lab=mid_n}
-C {lab_pin.sym} 3220 450 0 1 {name=l136 lab=vdd}
-T {latch} 3240 430 0 0 0.2 0.2 {}
-C {nfet.sym} 3600 450 0 0 {name=N38 model=nmos_lvt l=21n nfin=256}
-C {lab_pin.sym} 3580 450 0 0 {name=l137 lab=mid_p}
-C {lab_pin.sym} 3620 420 0 1 {name=l138 lab=mid_n}
-C {lab_pin.sym} 3620 480 0 1 {name=l139 lab=vba}
-C {lab_pin.sym} 3620 450 0 1 {name=l140 lab=vss}
-T {latch} 3640 430 0 0 0.2 0.2 {}
-C {pfet.sym} 0 600 0 0 {name=N39 model=pmos_lvt l=21n nfin=768}
-C {lab_pin.sym} -20 600 0 0 {name=l141 lab=mid_n}
-C {lab_pin.sym} 20 570 0 1 {name=l142 lab=vtb}
-C {lab_pin.sym} 20 630 0 1 {name=l143 lab=out_p}
-C {lab_pin.sym} 20 600 0 1 {name=l144 lab=vdd}
-T {stage b, matches stage a} 40 580 0 0 0.2 0.2 {}
-C {nfet.sym} 400 600 0 0 {name=N40 model=nmos_lvt l=21n nfin=512}
-C {lab_pin.sym} 380 600 0 0 {name=l145 lab=mid_n}
-C {lab_pin.sym} 420 570 0 1 {name=l146 lab=out_p}
-C {lab_pin.sym} 420 630 0 1 {name=l147 lab=vbb}
-C {lab_pin.sym} 420 600 0 1 {name=l148 lab=vss}
-T {matches N32} 440 580 0 0 0.2 0.2 {}
-C {pfet.sym} 800 600 0 0 {name=N41 model=pmos_lvt l=21n nfin=768}
-C {lab_pin.sym} 780 600 0 0 {name=l149 lab=mid_p}
-C {lab_pin.sym} 820 570 0 1 {name=l150 lab=vtb}
-C {lab_pin.sym} 820 630 0 1 {name=l151 lab=out_n}
-C {lab_pin.sym} 820 600 0 1 {name=l152 lab=vdd}
-T {matches N31} 840 580 0 0 0.2 0.2 {}
-C {nfet.sym} 1200 600 0 0 {name=N42 model=nmos_lvt l=21n nfin=512}
-C {lab_pin.sym} 1180 600 0 0 {name=l153 lab=mid_p}
-C {lab_pin.sym} 1220 570 0 1 {name=l154 lab=out_n}
-C {lab_pin.sym} 1220 630 0 1 {name=l155 lab=vbb}
-C {lab_pin.sym} 1220 600 0 1 {name=l156 lab=vss}
-T {matches N32} 1240 580 0 0 0.2 0.2 {}
-C {pfet.sym} 1600 600 0 0 {name=N43 model=pmos_lvt l=21n nfin=384}
-C {lab_pin.sym} 1580 600 0 0 {name=l157 lab=out_n}
-C {lab_pin.sym} 1620 570 0 1 {name=l158 lab=vtb}
-C {lab_pin.sym} 1620 630 0 1 {name=l159 lab=out_p}
-C {lab_pin.sym} 1620 600 0 1 {name=l160 lab=vdd}
-T {latch} 1640 580 0 0 0.2 0.2 {}
-C {nfet.sym} 2000 600 0 0 {name=N44 model=nmos_lvt l=21n nfin=256}
-C {lab_pin.sym} 1980 600 0 0 {name=l161 lab=out_n}
-C {lab_pin.sym} 2020 570 0 1 {name=l162 lab=out_p}
-C {lab_pin.sym} 2020 630 0 1 {name=l163 lab=vbb}
-C {lab_pin.sym} 2020 600 0 1 {name=l164 lab=vss}
-T {latch} 2040 580 0 0 0.2 0.2 {}
-C {pfet.sym} 2400 600 0 0 {name=N45 model=pmos_lvt l=21n nfin=384}
-C {lab_pin.sym} 2380 600 0 0 {name=l165 lab=out_p}
-C {lab_pin.sym} 2420 570 0 1 {name=l166 lab=vtb}
-C {lab_pin.sym} 2420 630 0 1 {name=l167 lab=out_n}
-C {lab_pin.sym} 2420 600 0 1 {name=l168 lab=vdd}
-T {latch} 2440 580 0 0 0.2 0.2 {}
-C {nfet.sym} 2800 600 0 0 {name=N46 model=nmos_lvt l=21n nfin=256}
-C {lab_pin.sym} 2780 600 0 0 {name=l169 lab=out_p}
-C {lab_pin.sym} 2820 570 0 1 {name=l170 lab=out_n}
-C {lab_pin.sym} 2820 630 0 1 {name=l171 lab=vbb}
-C {lab_pin.sym} 2820 600 0 1 {name=l172 lab=vss}
-T {latch} 2840 580 0 0 0.2 0.2 {}
-C {pfet.sym} 3200 600 0 0 {name=N47 model=pmos_lvt l=21n nfin=4550}
-C {lab_pin.sym} 3180 600 0 0 {name=l173 lab=mid_p}
-C {lab_pin.sym} 3220 570 0 1 {name=l174 lab=vtb}
-C {lab_pin.sym} 3220 630 0 1 {name=l175 lab=dmp}
-C {lab_pin.sym} 3220 600 0 1 {name=l176 lab=vdd}
-T {dummy load on the next rail as in the ring, sized for a delay of T/8 a stage at typical} 3240 580 0 0 0.2 0.2 {}
-C {nfet.sym} 3600 600 0 0 {name=N48 model=nmos_lvt l=21n nfin=3040}
-C {lab_pin.sym} 3580 600 0 0 {name=l177 lab=mid_p}
-C {lab_pin.sym} 3620 570 0 1 {name=l178 lab=dmp}
-C {lab_pin.sym} 3620 630 0 1 {name=l179 lab=vbb}
-C {lab_pin.sym} 3620 600 0 1 {name=l180 lab=vss}
-T {with N47} 3640 580 0 0 0.2 0.2 {}
-C {pfet.sym} 0 750 0 0 {name=N49 model=pmos_lvt l=21n nfin=4550}
-C {lab_pin.sym} -20 750 0 0 {name=l181 lab=mid_n}
-C {lab_pin.sym} 20 720 0 1 {name=l182 lab=vtb}
-C {lab_pin.sym} 20 780 0 1 {name=l183 lab=dmn}
-C {lab_pin.sym} 20 750 0 1 {name=l184 lab=vdd}
-T {matches N47} 40 730 0 0 0.2 0.2 {}
-C {nfet.sym} 400 750 0 0 {name=N50 model=nmos_lvt l=21n nfin=3040}
-C {lab_pin.sym} 380 750 0 0 {name=l185 lab=mid_n}
-C {lab_pin.sym} 420 720 0 1 {name=l186 lab=dmn}
-C {lab_pin.sym} 420 780 0 1 {name=l187 lab=vbb}
-C {lab_pin.sym} 420 750 0 1 {name=l188 lab=vss}
-T {matches N48} 440 730 0 0 0.2 0.2 {}
-C {pfet.sym} 800 750 0 0 {name=N51 model=pmos_lvt l=21n nfin=4500}
-C {lab_pin.sym} 780 750 0 0 {name=l189 lab=out_p}
-C {lab_pin.sym} 820 720 0 1 {name=l190 lab=vta}
-C {lab_pin.sym} 820 780 0 1 {name=l191 lab=dop}
-C {lab_pin.sym} 820 750 0 1 {name=l192 lab=vdd}
-T {out dummy, less the mixer's lo buffer} 840 730 0 0 0.2 0.2 {}
-C {nfet.sym} 1200 750 0 0 {name=N52 model=nmos_lvt l=21n nfin=2990}
-C {lab_pin.sym} 1180 750 0 0 {name=l193 lab=out_p}
-C {lab_pin.sym} 1220 720 0 1 {name=l194 lab=dop}
-C {lab_pin.sym} 1220 780 0 1 {name=l195 lab=vba}
-C {lab_pin.sym} 1220 750 0 1 {name=l196 lab=vss}
-T {with N51} 1240 730 0 0 0.2 0.2 {}
-C {pfet.sym} 1600 750 0 0 {name=N53 model=pmos_lvt l=21n nfin=4500}
-C {lab_pin.sym} 1580 750 0 0 {name=l197 lab=out_n}
-C {lab_pin.sym} 1620 720 0 1 {name=l198 lab=vta}
-C {lab_pin.sym} 1620 780 0 1 {name=l199 lab=don}
-C {lab_pin.sym} 1620 750 0 1 {name=l200 lab=vdd}
-T {matches N51} 1640 730 0 0 0.2 0.2 {}
-C {nfet.sym} 2000 750 0 0 {name=N54 model=nmos_lvt l=21n nfin=2990}
-C {lab_pin.sym} 1980 750 0 0 {name=l201 lab=out_n}
-C {lab_pin.sym} 2020 720 0 1 {name=l202 lab=don}
-C {lab_pin.sym} 2020 780 0 1 {name=l203 lab=vba}
-C {lab_pin.sym} 2020 750 0 1 {name=l204 lab=vss}
-T {matches N52} 2040 730 0 0 0.2 0.2 {}
-C {pfet.sym} 2400 750 0 0 {name=N55 model=pmos_lvt l=21n nfin=768}
-C {lab_pin.sym} 2380 750 0 0 {name=l205 lab=in_p}
-C {lab_pin.sym} 2420 720 0 1 {name=l206 lab=vdd}
-C {lab_pin.sym} 2420 780 0 1 {name=l207 lab=pad_p}
-C {lab_pin.sym} 2420 750 0 1 {name=l208 lab=vdd}
-T {input pad: dummy inverter that keeps the ring's tap loads equal} 2440 730 0 0 0.2 0.2 {}
-C {nfet.sym} 2800 750 0 0 {name=N56 model=nmos_lvt l=21n nfin=512}
-C {lab_pin.sym} 2780 750 0 0 {name=l209 lab=in_p}
-C {lab_pin.sym} 2820 720 0 1 {name=l210 lab=pad_p}
-C {lab_pin.sym} 2820 780 0 1 {name=l211 lab=vss}
-C {lab_pin.sym} 2820 750 0 1 {name=l212 lab=vss}
-T {with N55} 2840 730 0 0 0.2 0.2 {}
-C {pfet.sym} 3200 750 0 0 {name=N57 model=pmos_lvt l=21n nfin=768}
-C {lab_pin.sym} 3180 750 0 0 {name=l213 lab=in_n}
-C {lab_pin.sym} 3220 720 0 1 {name=l214 lab=vdd}
-C {lab_pin.sym} 3220 780 0 1 {name=l215 lab=pad_n}
-C {lab_pin.sym} 3220 750 0 1 {name=l216 lab=vdd}
-T {matches N55} 3240 730 0 0 0.2 0.2 {}
-C {nfet.sym} 3600 750 0 0 {name=N58 model=nmos_lvt l=21n nfin=512}
-C {lab_pin.sym} 3580 750 0 0 {name=l217 lab=in_n}
-C {lab_pin.sym} 3620 720 0 1 {name=l218 lab=pad_n}
-C {lab_pin.sym} 3620 780 0 1 {name=l219 lab=vss}
-C {lab_pin.sym} 3620 750 0 1 {name=l220 lab=vss}
-T {matches N56} 3640 730 0 0 0.2 0.2 {}
+C {res.sym} 3200 300 0 0 {name=R10 value=\{100k*res_scale\} m=1}
+C {lab_pin.sym} 3200 270 0 0 {name=l93 lab=x}
+C {lab_pin.sym} 3200 330 0 0 {name=l94 lab=xgate}
+T {rail gates low-passed near 80 khz: the replica's and nbias's noise stays off the line, so the path reads the ring's share of it} 3240 280 0 0 0.2 0.2 {}
+C {capa.sym} 3600 300 0 0 {name=C2 value=\{20p*cap_scale\} m=1}
+C {lab_pin.sym} 3600 270 0 0 {name=l95 lab=xgate}
+C {lab_pin.sym} 3600 330 0 0 {name=l96 lab=vdd}
+T {with R10} 3640 280 0 0 0.2 0.2 {}
+C {res.sym} 0 450 0 0 {name=R11 value=\{100k*res_scale\} m=1}
+C {lab_pin.sym} 0 420 0 0 {name=l97 lab=ng}
+C {lab_pin.sym} 0 480 0 0 {name=l98 lab=nggate}
+T {as R10} 40 430 0 0 0.2 0.2 {}
+C {capa.sym} 400 450 0 0 {name=C3 value=\{20p*cap_scale\} m=1}
+C {lab_pin.sym} 400 420 0 0 {name=l99 lab=nggate}
+C {lab_pin.sym} 400 480 0 0 {name=l100 lab=vss}
+T {with R11} 440 430 0 0 0.2 0.2 {}
+C {pfet.sym} 800 450 0 0 {name=N27 model=pmos_lvt l=42n nfin=3660}
+C {lab_pin.sym} 780 450 0 0 {name=l101 lab=xgate}
+C {lab_pin.sym} 820 420 0 1 {name=l102 lab=vdd}
+C {lab_pin.sym} 820 480 0 1 {name=l103 lab=vta}
+C {lab_pin.sym} 820 450 0 1 {name=l104 lab=vdd}
+T {stage a top rail, twice a ring stage's} 840 430 0 0 0.2 0.2 {}
+C {nfet.sym} 1200 450 0 0 {name=N28 model=nmos_lvt l=42n nfin=1950}
+C {lab_pin.sym} 1180 450 0 0 {name=l105 lab=nggate}
+C {lab_pin.sym} 1220 420 0 1 {name=l106 lab=vba}
+C {lab_pin.sym} 1220 480 0 1 {name=l107 lab=vss}
+C {lab_pin.sym} 1220 450 0 1 {name=l108 lab=vss}
+T {stage a bottom rail, twice a ring stage's} 1240 430 0 0 0.2 0.2 {}
+C {pfet.sym} 1600 450 0 0 {name=N29 model=pmos_lvt l=42n nfin=3660}
+C {lab_pin.sym} 1580 450 0 0 {name=l109 lab=xgate}
+C {lab_pin.sym} 1620 420 0 1 {name=l110 lab=vdd}
+C {lab_pin.sym} 1620 480 0 1 {name=l111 lab=vtb}
+C {lab_pin.sym} 1620 450 0 1 {name=l112 lab=vdd}
+T {stage b top rail} 1640 430 0 0 0.2 0.2 {}
+C {nfet.sym} 2000 450 0 0 {name=N30 model=nmos_lvt l=42n nfin=1950}
+C {lab_pin.sym} 1980 450 0 0 {name=l113 lab=nggate}
+C {lab_pin.sym} 2020 420 0 1 {name=l114 lab=vbb}
+C {lab_pin.sym} 2020 480 0 1 {name=l115 lab=vss}
+C {lab_pin.sym} 2020 450 0 1 {name=l116 lab=vss}
+T {stage b bottom rail} 2040 430 0 0 0.2 0.2 {}
+C {pfet.sym} 2400 450 0 0 {name=N31 model=pmos_lvt l=21n nfin=768}
+C {lab_pin.sym} 2380 450 0 0 {name=l117 lab=in_n}
+C {lab_pin.sym} 2420 420 0 1 {name=l118 lab=vta}
+C {lab_pin.sym} 2420 480 0 1 {name=l119 lab=mid_p}
+C {lab_pin.sym} 2420 450 0 1 {name=l120 lab=vdd}
+T {stage a, twice a ring stage} 2440 430 0 0 0.2 0.2 {}
+C {nfet.sym} 2800 450 0 0 {name=N32 model=nmos_lvt l=21n nfin=512}
+C {lab_pin.sym} 2780 450 0 0 {name=l121 lab=in_n}
+C {lab_pin.sym} 2820 420 0 1 {name=l122 lab=mid_p}
+C {lab_pin.sym} 2820 480 0 1 {name=l123 lab=vba}
+C {lab_pin.sym} 2820 450 0 1 {name=l124 lab=vss}
+T {twice a ring stage} 2840 430 0 0 0.2 0.2 {}
+C {pfet.sym} 3200 450 0 0 {name=N33 model=pmos_lvt l=21n nfin=768}
+C {lab_pin.sym} 3180 450 0 0 {name=l125 lab=in_p}
+C {lab_pin.sym} 3220 420 0 1 {name=l126 lab=vta}
+C {lab_pin.sym} 3220 480 0 1 {name=l127 lab=mid_n}
+C {lab_pin.sym} 3220 450 0 1 {name=l128 lab=vdd}
+T {matches N31} 3240 430 0 0 0.2 0.2 {}
+C {nfet.sym} 3600 450 0 0 {name=N34 model=nmos_lvt l=21n nfin=512}
+C {lab_pin.sym} 3580 450 0 0 {name=l129 lab=in_p}
+C {lab_pin.sym} 3620 420 0 1 {name=l130 lab=mid_n}
+C {lab_pin.sym} 3620 480 0 1 {name=l131 lab=vba}
+C {lab_pin.sym} 3620 450 0 1 {name=l132 lab=vss}
+T {matches N32} 3640 430 0 0 0.2 0.2 {}
+C {pfet.sym} 0 600 0 0 {name=N35 model=pmos_lvt l=21n nfin=384}
+C {lab_pin.sym} -20 600 0 0 {name=l133 lab=mid_n}
+C {lab_pin.sym} 20 570 0 1 {name=l134 lab=vta}
+C {lab_pin.sym} 20 630 0 1 {name=l135 lab=mid_p}
+C {lab_pin.sym} 20 600 0 1 {name=l136 lab=vdd}
+T {latch, twice the ring's} 40 580 0 0 0.2 0.2 {}
+C {nfet.sym} 400 600 0 0 {name=N36 model=nmos_lvt l=21n nfin=256}
+C {lab_pin.sym} 380 600 0 0 {name=l137 lab=mid_n}
+C {lab_pin.sym} 420 570 0 1 {name=l138 lab=mid_p}
+C {lab_pin.sym} 420 630 0 1 {name=l139 lab=vba}
+C {lab_pin.sym} 420 600 0 1 {name=l140 lab=vss}
+T {latch} 440 580 0 0 0.2 0.2 {}
+C {pfet.sym} 800 600 0 0 {name=N37 model=pmos_lvt l=21n nfin=384}
+C {lab_pin.sym} 780 600 0 0 {name=l141 lab=mid_p}
+C {lab_pin.sym} 820 570 0 1 {name=l142 lab=vta}
+C {lab_pin.sym} 820 630 0 1 {name=l143 lab=mid_n}
+C {lab_pin.sym} 820 600 0 1 {name=l144 lab=vdd}
+T {latch} 840 580 0 0 0.2 0.2 {}
+C {nfet.sym} 1200 600 0 0 {name=N38 model=nmos_lvt l=21n nfin=256}
+C {lab_pin.sym} 1180 600 0 0 {name=l145 lab=mid_p}
+C {lab_pin.sym} 1220 570 0 1 {name=l146 lab=mid_n}
+C {lab_pin.sym} 1220 630 0 1 {name=l147 lab=vba}
+C {lab_pin.sym} 1220 600 0 1 {name=l148 lab=vss}
+T {latch} 1240 580 0 0 0.2 0.2 {}
+C {pfet.sym} 1600 600 0 0 {name=N39 model=pmos_lvt l=21n nfin=768}
+C {lab_pin.sym} 1580 600 0 0 {name=l149 lab=mid_n}
+C {lab_pin.sym} 1620 570 0 1 {name=l150 lab=vtb}
+C {lab_pin.sym} 1620 630 0 1 {name=l151 lab=out_p}
+C {lab_pin.sym} 1620 600 0 1 {name=l152 lab=vdd}
+T {stage b, matches stage a} 1640 580 0 0 0.2 0.2 {}
+C {nfet.sym} 2000 600 0 0 {name=N40 model=nmos_lvt l=21n nfin=512}
+C {lab_pin.sym} 1980 600 0 0 {name=l153 lab=mid_n}
+C {lab_pin.sym} 2020 570 0 1 {name=l154 lab=out_p}
+C {lab_pin.sym} 2020 630 0 1 {name=l155 lab=vbb}
+C {lab_pin.sym} 2020 600 0 1 {name=l156 lab=vss}
+T {matches N32} 2040 580 0 0 0.2 0.2 {}
+C {pfet.sym} 2400 600 0 0 {name=N41 model=pmos_lvt l=21n nfin=768}
+C {lab_pin.sym} 2380 600 0 0 {name=l157 lab=mid_p}
+C {lab_pin.sym} 2420 570 0 1 {name=l158 lab=vtb}
+C {lab_pin.sym} 2420 630 0 1 {name=l159 lab=out_n}
+C {lab_pin.sym} 2420 600 0 1 {name=l160 lab=vdd}
+T {matches N31} 2440 580 0 0 0.2 0.2 {}
+C {nfet.sym} 2800 600 0 0 {name=N42 model=nmos_lvt l=21n nfin=512}
+C {lab_pin.sym} 2780 600 0 0 {name=l161 lab=mid_p}
+C {lab_pin.sym} 2820 570 0 1 {name=l162 lab=out_n}
+C {lab_pin.sym} 2820 630 0 1 {name=l163 lab=vbb}
+C {lab_pin.sym} 2820 600 0 1 {name=l164 lab=vss}
+T {matches N32} 2840 580 0 0 0.2 0.2 {}
+C {pfet.sym} 3200 600 0 0 {name=N43 model=pmos_lvt l=21n nfin=384}
+C {lab_pin.sym} 3180 600 0 0 {name=l165 lab=out_n}
+C {lab_pin.sym} 3220 570 0 1 {name=l166 lab=vtb}
+C {lab_pin.sym} 3220 630 0 1 {name=l167 lab=out_p}
+C {lab_pin.sym} 3220 600 0 1 {name=l168 lab=vdd}
+T {latch} 3240 580 0 0 0.2 0.2 {}
+C {nfet.sym} 3600 600 0 0 {name=N44 model=nmos_lvt l=21n nfin=256}
+C {lab_pin.sym} 3580 600 0 0 {name=l169 lab=out_n}
+C {lab_pin.sym} 3620 570 0 1 {name=l170 lab=out_p}
+C {lab_pin.sym} 3620 630 0 1 {name=l171 lab=vbb}
+C {lab_pin.sym} 3620 600 0 1 {name=l172 lab=vss}
+T {latch} 3640 580 0 0 0.2 0.2 {}
+C {pfet.sym} 0 750 0 0 {name=N45 model=pmos_lvt l=21n nfin=384}
+C {lab_pin.sym} -20 750 0 0 {name=l173 lab=out_p}
+C {lab_pin.sym} 20 720 0 1 {name=l174 lab=vtb}
+C {lab_pin.sym} 20 780 0 1 {name=l175 lab=out_n}
+C {lab_pin.sym} 20 750 0 1 {name=l176 lab=vdd}
+T {latch} 40 730 0 0 0.2 0.2 {}
+C {nfet.sym} 400 750 0 0 {name=N46 model=nmos_lvt l=21n nfin=256}
+C {lab_pin.sym} 380 750 0 0 {name=l177 lab=out_p}
+C {lab_pin.sym} 420 720 0 1 {name=l178 lab=out_n}
+C {lab_pin.sym} 420 780 0 1 {name=l179 lab=vbb}
+C {lab_pin.sym} 420 750 0 1 {name=l180 lab=vss}
+T {latch} 440 730 0 0 0.2 0.2 {}
+C {pfet.sym} 800 750 0 0 {name=N47 model=pmos_lvt l=21n nfin=4550}
+C {lab_pin.sym} 780 750 0 0 {name=l181 lab=mid_p}
+C {lab_pin.sym} 820 720 0 1 {name=l182 lab=vtb}
+C {lab_pin.sym} 820 780 0 1 {name=l183 lab=dmp}
+C {lab_pin.sym} 820 750 0 1 {name=l184 lab=vdd}
+T {dummy load on the next rail as in the ring, sized for a delay of T/8 a stage at typical} 840 730 0 0 0.2 0.2 {}
+C {nfet.sym} 1200 750 0 0 {name=N48 model=nmos_lvt l=21n nfin=3040}
+C {lab_pin.sym} 1180 750 0 0 {name=l185 lab=mid_p}
+C {lab_pin.sym} 1220 720 0 1 {name=l186 lab=dmp}
+C {lab_pin.sym} 1220 780 0 1 {name=l187 lab=vbb}
+C {lab_pin.sym} 1220 750 0 1 {name=l188 lab=vss}
+T {with N47} 1240 730 0 0 0.2 0.2 {}
+C {pfet.sym} 1600 750 0 0 {name=N49 model=pmos_lvt l=21n nfin=4550}
+C {lab_pin.sym} 1580 750 0 0 {name=l189 lab=mid_n}
+C {lab_pin.sym} 1620 720 0 1 {name=l190 lab=vtb}
+C {lab_pin.sym} 1620 780 0 1 {name=l191 lab=dmn}
+C {lab_pin.sym} 1620 750 0 1 {name=l192 lab=vdd}
+T {matches N47} 1640 730 0 0 0.2 0.2 {}
+C {nfet.sym} 2000 750 0 0 {name=N50 model=nmos_lvt l=21n nfin=3040}
+C {lab_pin.sym} 1980 750 0 0 {name=l193 lab=mid_n}
+C {lab_pin.sym} 2020 720 0 1 {name=l194 lab=dmn}
+C {lab_pin.sym} 2020 780 0 1 {name=l195 lab=vbb}
+C {lab_pin.sym} 2020 750 0 1 {name=l196 lab=vss}
+T {matches N48} 2040 730 0 0 0.2 0.2 {}
+C {pfet.sym} 2400 750 0 0 {name=N51 model=pmos_lvt l=21n nfin=4500}
+C {lab_pin.sym} 2380 750 0 0 {name=l197 lab=out_p}
+C {lab_pin.sym} 2420 720 0 1 {name=l198 lab=vta}
+C {lab_pin.sym} 2420 780 0 1 {name=l199 lab=dop}
+C {lab_pin.sym} 2420 750 0 1 {name=l200 lab=vdd}
+T {out dummy, less the mixer's lo buffer} 2440 730 0 0 0.2 0.2 {}
+C {nfet.sym} 2800 750 0 0 {name=N52 model=nmos_lvt l=21n nfin=2990}
+C {lab_pin.sym} 2780 750 0 0 {name=l201 lab=out_p}
+C {lab_pin.sym} 2820 720 0 1 {name=l202 lab=dop}
+C {lab_pin.sym} 2820 780 0 1 {name=l203 lab=vba}
+C {lab_pin.sym} 2820 750 0 1 {name=l204 lab=vss}
+T {with N51} 2840 730 0 0 0.2 0.2 {}
+C {pfet.sym} 3200 750 0 0 {name=N53 model=pmos_lvt l=21n nfin=4500}
+C {lab_pin.sym} 3180 750 0 0 {name=l205 lab=out_n}
+C {lab_pin.sym} 3220 720 0 1 {name=l206 lab=vta}
+C {lab_pin.sym} 3220 780 0 1 {name=l207 lab=don}
+C {lab_pin.sym} 3220 750 0 1 {name=l208 lab=vdd}
+T {matches N51} 3240 730 0 0 0.2 0.2 {}
+C {nfet.sym} 3600 750 0 0 {name=N54 model=nmos_lvt l=21n nfin=2990}
+C {lab_pin.sym} 3580 750 0 0 {name=l209 lab=out_n}
+C {lab_pin.sym} 3620 720 0 1 {name=l210 lab=don}
+C {lab_pin.sym} 3620 780 0 1 {name=l211 lab=vba}
+C {lab_pin.sym} 3620 750 0 1 {name=l212 lab=vss}
+T {matches N52} 3640 730 0 0 0.2 0.2 {}
+C {pfet.sym} 0 900 0 0 {name=N55 model=pmos_lvt l=21n nfin=768}
+C {lab_pin.sym} -20 900 0 0 {name=l213 lab=in_p}
+C {lab_pin.sym} 20 870 0 1 {name=l214 lab=vdd}
+C {lab_pin.sym} 20 930 0 1 {name=l215 lab=pad_p}
+C {lab_pin.sym} 20 900 0 1 {name=l216 lab=vdd}
+T {input pad: dummy inverter that keeps the ring's tap loads equal} 40 880 0 0 0.2 0.2 {}
+C {nfet.sym} 400 900 0 0 {name=N56 model=nmos_lvt l=21n nfin=512}
+C {lab_pin.sym} 380 900 0 0 {name=l217 lab=in_p}
+C {lab_pin.sym} 420 870 0 1 {name=l218 lab=pad_p}
+C {lab_pin.sym} 420 930 0 1 {name=l219 lab=vss}
+C {lab_pin.sym} 420 900 0 1 {name=l220 lab=vss}
+T {with N55} 440 880 0 0 0.2 0.2 {}
+C {pfet.sym} 800 900 0 0 {name=N57 model=pmos_lvt l=21n nfin=768}
+C {lab_pin.sym} 780 900 0 0 {name=l221 lab=in_n}
+C {lab_pin.sym} 820 870 0 1 {name=l222 lab=vdd}
+C {lab_pin.sym} 820 930 0 1 {name=l223 lab=pad_n}
+C {lab_pin.sym} 820 900 0 1 {name=l224 lab=vdd}
+T {matches N55} 840 880 0 0 0.2 0.2 {}
+C {nfet.sym} 1200 900 0 0 {name=N58 model=nmos_lvt l=21n nfin=512}
+C {lab_pin.sym} 1180 900 0 0 {name=l225 lab=in_n}
+C {lab_pin.sym} 1220 870 0 1 {name=l226 lab=pad_n}
+C {lab_pin.sym} 1220 930 0 1 {name=l227 lab=vss}
+C {lab_pin.sym} 1220 900 0 1 {name=l228 lab=vss}
+T {matches N56} 1240 880 0 0 0.2 0.2 {}

@@ -19,11 +19,11 @@ C {res.sym} 400 0 0 0 {name=R2 value=\{150*res_scale\} m=1}
 C {lab_pin.sym} 400 -30 0 0 {name=l3 lab=in_n}
 C {lab_pin.sym} 400 30 0 0 {name=l4 lab=sum_n}
 T {matches R1} 440 -20 0 0 0.2 0.2 {}
-C {capa.sym} 800 0 0 0 {name=C1 value=\{8.4p*cap_scale\} m=1}
+C {capa.sym} 800 0 0 0 {name=C1 value=\{10p*cap_scale\} m=1}
 C {lab_pin.sym} 800 -30 0 0 {name=l5 lab=sum_p}
 C {lab_pin.sym} 800 30 0 0 {name=l6 lab=out_n}
-T {integrating capacitor, unity gain near 80 mhz with R1} 840 -20 0 0 0.2 0.2 {}
-C {capa.sym} 1200 0 0 0 {name=C2 value=\{8.4p*cap_scale\} m=1}
+T {integrating capacitor: the path's gain is one with the vga in mid range} 840 -20 0 0 0.2 0.2 {}
+C {capa.sym} 1200 0 0 0 {name=C2 value=\{10p*cap_scale\} m=1}
 C {lab_pin.sym} 1200 -30 0 0 {name=l7 lab=sum_n}
 C {lab_pin.sym} 1200 30 0 0 {name=l8 lab=out_p}
 T {matches C1} 1240 -20 0 0 0.2 0.2 {}
