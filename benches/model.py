@@ -409,9 +409,9 @@ def main():
                 for name, values in spectrum.items():
                     print(f"path_noise_{name}_ps = {integrate(frequency, values) * 1e12:.3f}")
             total = sum(spectrum.values())
-            estimates[trim["name"]] = jitter.estimate(loop, carrier, REFERENCE_HZ, sources, bench.temperature,
-                                                      measured["gain"], path=lambda f, s=total: np.interp(f, frequency, s),
-                                                      latency=latency)
+            estimates[trim["name"]] = jitter.estimate(
+                loop, carrier, REFERENCE_HZ, sources, bench.temperature, measured["gain"],
+                path=lambda f, s=total: np.interp(f, frequency, s), latency=latency)
             print(f"jitter_{trim['name']}_ps = {estimates[trim['name']]['total'] * 1e12:.3f}")
         worst = max(estimates, key=lambda name: estimates[name]["total"])
         print(f"jitter_channel = {worst.replace('p', '.')}")
@@ -430,11 +430,11 @@ def main():
     # parameter file of the integer channel for the time-domain model
     if complete:
         middle = trims[1]
-        path = bench.folder / "model_n16.toml"
-        path.write_text(parameter_file(table, DEGREE, (middle["up"], middle["down"]), middle["code"], lpf,
-                                       leakage, bench.vdd))
-        parameters.load(path)
-        print(f"* parameter file {path}")
+        parameter_path = bench.folder / "model_n16.toml"
+        parameter_path.write_text(parameter_file(table, DEGREE, (middle["up"], middle["down"]), middle["code"], lpf,
+                                                 leakage, bench.vdd))
+        parameters.load(parameter_path)
+        print(f"* parameter file {parameter_path}")
 
     return report_cpu(bench)
 

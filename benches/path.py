@@ -225,8 +225,6 @@ ISF_WARM_CYCLES = 10
 ISF_STEP = 1.5e-12
 # a twice-size stage over a ring stage: twice the devices, so twice the noise current power
 NOISE_POWER_RATIO = 2.0
-# the line's replica is four times the ring's, so its relative current noise has a quarter of the power
-MIRROR_POWER_RATIO = 0.25
 
 
 def noise(bench, vga_code):
@@ -259,7 +257,8 @@ def isf_kicks(rising, period):
 def auxiliary_sensitivity(bench, band, vctrl):
     """rms over the cycle of the lo edge shift per unit charge at the line's stage a output (s/C)."""
     stop = (ISF_WARM_CYCLES + 2 * ISF_POINTS + 3) * 1.1 / CARRIER_HZ
-    base = code_parameters(band, 0) + f".param lock_vctrl={vctrl:.6f}\n.csparam tstop={stop:.6g}\n.csparam tmax={ISF_STEP:g}\n"
+    base = (code_parameters(band, 0) + f".param lock_vctrl={vctrl:.6f}\n"
+            f".csparam tstop={stop:.6g}\n.csparam tmax={ISF_STEP:g}\n")
     bench.write("path_params.spice", base + ".param kick_scale=0\n")
     bench.write("kicks.spice", "")
     bench.run("aux_isf")

@@ -501,6 +501,57 @@ Duty cycle split by the delay stage's ramps (open)
    bench to 12 CPU-minutes at tt and about 25 at ff, and it is not in the
    design.
 
+Path gain about 1/140 with RF from N3
+   The first cut took RF from tap N3, so ring stage 0 sat inside the
+   discriminator and the line's delay (one auxiliary stage) gave T/8 of
+   sensitivity; with 10 kohm integrator resistors and the first VGA the gain
+   was about 1/140 of one. RF is now P0 itself, the line is two stages of
+   twice a ring stage (T/4), and the gain chain was rebuilt for one at
+   typical.
+
+Ring taps loaded by a low-resistance mixer
+   The noise budget of the integrator's input (3.7 nV differential) asks for
+   some 400 ohm in all at the mixer's output, but a passive mixer driven by
+   the ring's taps at that resistance draws about 1 mA from a stage that
+   carries some 2 mA. The mixer now buffers both RF and LO with an inverter
+   pair each, so the taps see gates only and the drivers carry the
+   resistive current.
+
+RF and LO drivers at different delays
+   The LO driver charges the switches' gates while the RF driver sees a
+   resistive load, and the LO path ran 2.8 ps slower, a static skew the
+   integrator read as 30 mV/ns. The RF drivers now carry dummy gates equal
+   to the switch gates, and the line's dummies were trimmed until the
+   mixer's mean output was zero at typical.
+
+Correction current split by the VGA's output conductance
+   The VGA's 448-fin output mirror and its l=21n input devices offered about
+   0.5 mS beside the delay stage's diode (0.7 mS), so only some 60% of the
+   correction current reached the delay stage. The input devices moved to
+   l=42n and the output mirror got cascodes.
+
+Delay stage gain at its operating point
+   The delay stage's delay falls as the square of its current, and a 22 mV
+   offset at the VGA's input (the integrator's start-up step) moved the
+   correction node by 40 mV and halved the delay per microampere (1.3
+   against 2.9 ps/uA). The VGA's inputs are now ac-coupled, and the path's
+   run presets them against the start-up step.
+
+Integrator start-up step
+   With the ring stopped at the operating point the mixer drives its static
+   level into the integrator, and the first 100 ps of the ring's start leave
+   a step of about 30 mV at its output. A run started from a whole-circuit
+   snapshot instead restarted the ring's edges and left a step of its own.
+   The path's run now repeats the start runs' start-up with the servo at its
+   working point and the VGA's inputs preset against the step.
+
+Servo out of range after the line's gate filter
+   Low-passing the auxiliary line's rail gates moved its delay by about 3 ps
+   (the rails' ripple now sets the gate's mean), and the integrator's slope
+   at the servo's reference reached -14 mV/ns, beyond the injector's reach.
+   The line's dummies were trimmed by 6.5% to bring the mixer back to
+   quadrature at typical.
+
 VGA headroom
    A PMOS input pair had 0.1 V across its tail at a 0.35 V common mode and left
    saturation at 125 C. The VGA now uses an NMOS pair with a PMOS mirror.
