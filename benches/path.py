@@ -166,6 +166,7 @@ def measure(bench, band, vctrl, gain_hz_per_v, vga_code):
                          f"{slope_b * 1e-6:.3f} mV/ns at {servo_b:.4f} V")
     print(f"path_servo_v = {servo:.5f}")
     print(f"path_start_slopes_mv_per_ns = {slope_a * 1e-6:.4f} {slope_b * 1e-6:.4f}")
+    print(f"path_servo_slope_mv_per_ns_per_v = {(slope_b - slope_a) / (servo_b - servo_a) * 1e-6:.3f}")
 
     # measuring run: the vga's coupled inputs start as far below their reference as the start-up
     # step of the second run took them above it
