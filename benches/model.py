@@ -395,6 +395,9 @@ def main():
         band_phase = -math.atan(path.TONE_HZ / 200e6)
         latency = max(0.0, (band_phase - measured["phase"]) / (2 * math.pi * path.TONE_HZ))
         print(f"path_latency_ns = {latency * 1e9:.4f}")
+        # the stages' own noise sees the path as the kicks do
+        stage_gain = 1 - float(np.mean(list(measured["kicks"].values())))
+        print(f"path_stage_gain = {stage_gain:.4f}")
         estimates = {}
         for trim in trims:
             loop = linear.Linear((trim["up"] + trim["down"]) / 2, trim["gain"], trim["ratio"], lpf["r_ohm"],
@@ -411,7 +414,7 @@ def main():
             total = sum(spectrum.values())
             estimates[trim["name"]] = jitter.estimate(
                 loop, carrier, REFERENCE_HZ, sources, bench.temperature, measured["gain"],
-                path=lambda f, s=total: np.interp(f, frequency, s), latency=latency)
+                path=lambda f, s=total: np.interp(f, frequency, s), latency=latency, stage_gain=stage_gain)
             print(f"jitter_{trim['name']}_ps = {estimates[trim['name']]['total'] * 1e12:.3f}")
         worst = max(estimates, key=lambda name: estimates[name]["total"])
         print(f"jitter_channel = {worst.replace('p', '.')}")

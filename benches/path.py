@@ -29,12 +29,14 @@ CARRIER_HZ = 4.3125e9
 # first guess of the servo voltage as a fraction of vdd (the injector's reference tap), and the
 # integrator's slope per volt of servo from the typical corner, for the second start run
 SERVO_GUESS = 0.571
-SLOPE_PER_SERVO = -8.1e7
+SLOPE_PER_SERVO = -1.4e8
 # integrator outputs and summing nodes held balanced at their typical common modes (fractions of vdd) for
 # the operating point, where the stopped ring would drive the integrator to a rail
 OUTPUT_COMMON = 0.61
 SUMMING_COMMON = 0.51
 START_STOP = 5e-9
+# a start run whose slope is under this needs no third run (0.2 mV/ns is 8 mV over the measuring run)
+SLOPE_SETTLED = 2e-4 / 1e-9
 # the slope is read after the ring's start-up has left the integrator
 SLOPE_FROM = 2.5e-9
 # 2 ps steps: edge times agree with 1 ps steps within 10 fs at tt
@@ -114,6 +116,11 @@ def late_mean(vectors, node):
     return float(np.mean(cycle_means(vectors, raw.vector(vectors, node), SLOPE_FROM)[1][-3:]))
 
 
+def early_mean(vectors, node):
+    """A node's mean over the three ring cycles after the start-up, before the slope has moved it."""
+    return float(np.mean(cycle_means(vectors, raw.vector(vectors, node), SLOPE_FROM)[1][:3]))
+
+
 def common_modes(vectors):
     """The integrator's output and summing-node common modes at the end of a start run."""
     return {"phase_p": (late_mean(vectors, "phase_p") + late_mean(vectors, "phase_n")) / 2,
@@ -139,6 +146,18 @@ def held(bench, servo, common=None, extra=None):
     return "".join(f".ic v({node})={value:.6f}\n" for node, value in nodes.items())
 
 
+def secant(bench, servo_a, slope_a, servo_b, slope_b):
+    """The servo voltage at which the integrator's slope would vanish, on the line through two runs."""
+    if slope_b == slope_a or (slope_b - slope_a) / (servo_b - servo_a) >= 0:
+        raise SystemExit(f"the servo does not move the integrator the right way: {slope_a * 1e-6:.3f} mV/ns at "
+                         f"{servo_a:.4f} V, {slope_b * 1e-6:.3f} mV/ns at {servo_b:.4f} V")
+    servo = servo_b - slope_b * (servo_b - servo_a) / (slope_b - slope_a)
+    if not 0.2 * bench.vdd < servo < 0.8 * bench.vdd:
+        raise SystemExit(f"the servo has no working point: {slope_a * 1e-6:.3f} mV/ns at {servo_a:.4f} V, "
+                         f"{slope_b * 1e-6:.3f} mV/ns at {servo_b:.4f} V")
+    return servo
+
+
 def run_start(bench, name, servo, band, vga_code, vctrl, common=None):
     bench.write("path_params.spice", code_parameters(band, vga_code) + control_parameters(START_STOP, 0))
     bench.write("stimulus.spice", f"vtune tune vss {vctrl:.6f}\n")
@@ -158,20 +177,22 @@ def measure(bench, band, vctrl, gain_hz_per_v, vga_code):
     common = common_modes(first)
     second = run_start(bench, "path_start_b", servo_b, band, vga_code, vctrl, common)
     slope_b = output_slope(second)
-    if slope_b == slope_a:
-        raise SystemExit("the servo voltage does not move the integrator")
-    servo = servo_b - slope_b * (servo_b - servo_a) / (slope_b - slope_a)
-    if not 0.2 * bench.vdd < servo < 0.8 * bench.vdd or (slope_b - slope_a) / (servo_b - servo_a) >= 0:
-        raise SystemExit(f"the servo has no working point: {slope_a * 1e-6:.3f} mV/ns at {servo_a:.4f} V, "
-                         f"{slope_b * 1e-6:.3f} mV/ns at {servo_b:.4f} V")
+    slopes = [slope_a, slope_b]
+    if abs(slope_b) >= SLOPE_SETTLED:
+        # a third start run where the injector bends, a secant step from the last two
+        servo_c = secant(bench, servo_a, slope_a, servo_b, slope_b)
+        second = run_start(bench, "path_start_c", servo_c, band, vga_code, vctrl, common)
+        servo_a, slope_a, servo_b, slope_b = servo_b, slope_b, servo_c, output_slope(second)
+        slopes.append(slope_b)
+    servo = secant(bench, servo_a, slope_a, servo_b, slope_b)
     print(f"path_servo_v = {servo:.5f}")
-    print(f"path_start_slopes_mv_per_ns = {slope_a * 1e-6:.4f} {slope_b * 1e-6:.4f}")
+    print(f"path_start_slopes_mv_per_ns = {' '.join(f'{slope * 1e-6:.4f}' for slope in slopes)}")
     print(f"path_servo_slope_mv_per_ns_per_v = {(slope_b - slope_a) / (servo_b - servo_a) * 1e-6:.3f}")
 
     # measuring run: the vga's coupled inputs start as far below their reference as the start-up
-    # step of the second run took them above it
-    reference = late_mean(second, "xvga.vref")
-    gates = {node: 2 * reference - late_mean(second, node) for node in ("xvga.gate_p", "xvga.gate_n")}
+    # step of the last start run took them above it, read before that run's own slope moved them
+    reference = early_mean(second, "xvga.vref")
+    gates = {node: 2 * reference - early_mean(second, node) for node in ("xvga.gate_p", "xvga.gate_n")}
     kick0, period = next_crossing(second, "p0", "n0", KICK_STAGE0_AFTER)
     kick2, _ = next_crossing(second, "p2", "n2", KICK_STAGE2_AFTER)
     amplitude = EXCURSION * CARRIER_HZ * 2 * math.pi * TONE_HZ / gain_hz_per_v

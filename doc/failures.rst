@@ -552,6 +552,18 @@ Servo out of range after the line's gate filter
    The line's dummies were trimmed by 6.5% to bring the mixer back to
    quadrature at typical.
 
+Servo out of reach at ss
+   At ss the integrator's slope with the servo at its reference was
+   -12.4 mV/ns, the mean current of about 2 ps of skew, and the injector's
+   1 kohm tails reached only about 130 uA, so the start runs found no working
+   point. The tails are now 500 ohm and the injector's degeneration 2.5 kohm,
+   for about 250 uA of reach at 0.8 mS.
+
+Path run's operating point at ff
+   The path's deck stopped at its initial time point at ff with NaN on every
+   node, as the ring decks on the bias block do there. It now carries the
+   same 10 Gohm shunt on every node.
+
 VGA headroom
    A PMOS input pair had 0.1 V across its tail at a 0.35 V common mode and left
    saturation at 125 C. The VGA now uses an NMOS pair with a PMOS mirror.

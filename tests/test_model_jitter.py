@@ -93,3 +93,13 @@ def test_latency_leaves_part_of_the_kick():
     late = abs(kick_left(1.0, latency=1e-9))
     assert late == pytest.approx(2 * math.sin(math.pi * 10e6 * 1e-9), rel=0.1)
     assert late > abs(kick_left(1.0))
+
+
+def test_stage_noise_sees_its_own_gain():
+    sources = QUIET | {"ring_stage_dbc_1mhz": -92.0}
+    matched = estimate(loop(), CARRIER, REFERENCE, sources, 25, 1.0)
+    # a kick gain of 2 leaves the stages' noise whole, with the opposite sign
+    over = estimate(loop(), CARRIER, REFERENCE, sources, 25, 1.0, stage_gain=2.0)
+    assert over["ring_stages"] > 5 * matched["ring_stages"]
+    assert over["ring_stages"] == pytest.approx(over["ring_stages_off"], rel=0.1)
+    assert over["modulator"] == pytest.approx(matched["modulator"], rel=1e-9)

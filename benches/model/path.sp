@@ -6,6 +6,9 @@ cancellation path on transistors: ring, auxiliary line, mixer, integrator, vga, 
 .option method=trap
 * the stopped ring defeats gmin stepping, so the operating point goes straight to source stepping
 .option noopiter gminsteps=0
+* at ff the stopped ring's operating point on the bias block fails unless every node has a shunt;
+* 10 Gohm passes 30 pA at 0.3 V
+.option rshunt=1e10
 .include start.spice
 
 vring vddring 0 {vdd}

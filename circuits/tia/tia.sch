@@ -211,15 +211,15 @@ C {lab_pin.sym} 3620 420 0 1 {name=l118 lab=sum_n}
 C {lab_pin.sym} 3620 480 0 1 {name=l119 lab=inject_n}
 C {lab_pin.sym} 3620 450 0 1 {name=l120 lab=vss}
 T {matches N18} 3640 430 0 0 0.2 0.2 {}
-C {res.sym} 0 600 0 0 {name=R9 value=\{5k*res_scale\} m=1}
+C {res.sym} 0 600 0 0 {name=R9 value=\{2.5k*res_scale\} m=1}
 C {lab_pin.sym} 0 570 0 0 {name=l121 lab=inject_p}
 C {lab_pin.sym} 0 630 0 0 {name=l122 lab=inject_n}
-T {sets the injector's 0.4 ms} 40 580 0 0 0.2 0.2 {}
-C {res.sym} 400 600 0 0 {name=R12 value=\{1k*res_scale\} m=1}
+T {sets the injector's 0.8 ms} 40 580 0 0 0.2 0.2 {}
+C {res.sym} 400 600 0 0 {name=R12 value=\{500*res_scale\} m=1}
 C {lab_pin.sym} 400 570 0 0 {name=l123 lab=inject_p}
 C {lab_pin.sym} 400 630 0 0 {name=l124 lab=vss}
-T {resistor tails, quieter than a mirror at the summing node} 440 580 0 0 0.2 0.2 {}
-C {res.sym} 800 600 0 0 {name=R13 value=\{1k*res_scale\} m=1}
+T {resistor tails, quieter than a mirror at the summing node: about 250 ua, the reach of 2 ps of skew at ss} 440 580 0 0 0.2 0.2 {}
+C {res.sym} 800 600 0 0 {name=R13 value=\{500*res_scale\} m=1}
 C {lab_pin.sym} 800 570 0 0 {name=l125 lab=inject_n}
 C {lab_pin.sym} 800 630 0 0 {name=l126 lab=vss}
 T {matches R12} 840 580 0 0 0.2 0.2 {}
