@@ -39,8 +39,10 @@ START_STOP = 5e-9
 SLOPE_SETTLED = 2e-4 / 1e-9
 # the slope is read after the ring's start-up has left the integrator
 SLOPE_FROM = 2.5e-9
-# 2 ps steps: edge times agree with 1 ps steps within 10 fs at tt
+# 2 ps steps: edge times agree with 1 ps steps within 10 fs at tt; a run that stops with "timestep too
+# small" at the bias block's enable inverter (as ring decks do at ff) is run again at 1 ps
 STEP = 2e-12
+RETRY_STEP = 1e-12
 
 # measuring run: start-up as in the start runs, one kick each 7 ns apart, then one whole period of
 # the tone and 2 ns after it; 41 ns in all, about the cost limit of the run
@@ -66,8 +68,20 @@ def code_parameters(band, vga_code):
     return "".join(f".param {name}={value}\n" for name, value in bits.items())
 
 
-def control_parameters(stop, measuring):
-    return f".csparam tstop={stop:.6g}\n.csparam tmax={STEP:g}\n.csparam measuring={measuring}\n"
+def control_parameters(stop, measuring, step=STEP):
+    return f".csparam tstop={stop:.6g}\n.csparam tmax={step:g}\n.csparam measuring={measuring}\n"
+
+
+def run_deck(bench, codes, stop, measuring):
+    """The path's deck at the 2 ps step, and once more at 1 ps if the first run stops."""
+    bench.write("path_params.spice", codes + control_parameters(stop, measuring))
+    try:
+        bench.run(DECK)
+    except SystemExit as failure:
+        print(f"* path run stopped at {STEP * 1e12:g} ps, rerun at {RETRY_STEP * 1e12:g} ps "
+              f"({str(failure).splitlines()[0]})")
+        bench.write("path_params.spice", codes + control_parameters(stop, measuring, RETRY_STEP))
+        bench.run(DECK)
 
 
 def tone_source(vctrl, amplitude, start=TONE_START, frequency=TONE_HZ, points=40):
@@ -159,10 +173,9 @@ def secant(bench, servo_a, slope_a, servo_b, slope_b):
 
 
 def run_start(bench, name, servo, band, vga_code, vctrl, common=None):
-    bench.write("path_params.spice", code_parameters(band, vga_code) + control_parameters(START_STOP, 0))
     bench.write("stimulus.spice", f"vtune tune vss {vctrl:.6f}\n")
     bench.write("start.spice", held(bench, servo, common))
-    bench.run(DECK)
+    run_deck(bench, code_parameters(band, vga_code), START_STOP, 0)
     kept = bench.folder / f"{name}.raw"
     (bench.folder / "path.raw").replace(kept)
     return raw.read(kept)
@@ -196,11 +209,10 @@ def measure(bench, band, vctrl, gain_hz_per_v, vga_code):
     kick0, period = next_crossing(second, "p0", "n0", KICK_STAGE0_AFTER)
     kick2, _ = next_crossing(second, "p2", "n2", KICK_STAGE2_AFTER)
     amplitude = EXCURSION * CARRIER_HZ * 2 * math.pi * TONE_HZ / gain_hz_per_v
-    bench.write("path_params.spice", code_parameters(band, vga_code) + control_parameters(RUN_STOP, 1))
     bench.write("stimulus.spice", tone_source(vctrl, amplitude) + kick_source("stage0", "p0", kick0, KICK_CHARGE)
                 + kick_source("stage2", "p2", kick2, KICK_CHARGE))
     bench.write("start.spice", held(bench, servo, common, gates))
-    bench.run(DECK)
+    run_deck(bench, code_parameters(band, vga_code), RUN_STOP, 1)
     vectors = raw.read(bench.folder / "path.raw")
     time = raw.vector(vectors, "time")
     source = lock.rising_edges(time, differential(vectors, "p0", "n0"), 0.0)
