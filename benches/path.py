@@ -35,6 +35,8 @@ SLOPE_PER_SERVO = -1.4e8
 OUTPUT_COMMON = 0.61
 SUMMING_COMMON = 0.51
 START_STOP = 5e-9
+# the servo amplifier's output swing, as fractions of vdd
+SERVO_LIMITS = (0.15, 0.9)
 # a start run whose slope is under this needs no third run (0.2 mV/ns is 8 mV over the measuring run)
 SLOPE_SETTLED = 2e-4 / 1e-9
 # the slope is read after the ring's start-up has left the integrator
@@ -166,7 +168,7 @@ def secant(bench, servo_a, slope_a, servo_b, slope_b):
         raise SystemExit(f"the servo does not move the integrator the right way: {slope_a * 1e-6:.3f} mV/ns at "
                          f"{servo_a:.4f} V, {slope_b * 1e-6:.3f} mV/ns at {servo_b:.4f} V")
     servo = servo_b - slope_b * (servo_b - servo_a) / (slope_b - slope_a)
-    if not 0.2 * bench.vdd < servo < 0.8 * bench.vdd:
+    if not SERVO_LIMITS[0] * bench.vdd < servo < SERVO_LIMITS[1] * bench.vdd:
         raise SystemExit(f"the servo has no working point: {slope_a * 1e-6:.3f} mV/ns at {servo_a:.4f} V, "
                          f"{slope_b * 1e-6:.3f} mV/ns at {servo_b:.4f} V")
     return servo

@@ -9,7 +9,8 @@ working point is the voltage that cancels it at the injector's measured
 transconductance, and the skew is that current read through the
 discriminator at the nominal run's measured gain. The servo absorbs the skew
 at the summing nodes, so the skew itself stays; the figures are the skew and
-the servo's working point, worst and spread.
+the servo's working point, worst and spread. A seed whose run fails (as the
+stopped ring's operating point does for some seeds) is counted and left out.
 """
 
 import argparse
@@ -63,14 +64,19 @@ def main():
     bench = Bench(arguments.corner, {}, out)
     vga_code = path.vga_default()
     reference = path.SERVO_GUESS * bench.vdd
-    skews, servos = [], []
+    skews, servos, failed = [], [], 0
     for seed in SEEDS:
         deck, count = mismatch_deck(bench, seed)
         bench.write("path_params.spice", path.code_parameters(arguments.band, vga_code)
                     + path.control_parameters(path.START_STOP, 0))
         bench.write("stimulus.spice", f"vtune tune vss {arguments.vctrl:.6f}\n")
         bench.write("start.spice", path.held(bench, reference))
-        bench.run("path", source=deck)
+        try:
+            bench.run("path", source=deck)
+        except SystemExit as failure:
+            print(f"seed {seed}: run failed ({str(failure).splitlines()[-1].strip()})")
+            failed += 1
+            continue
         slope = path.output_slope(raw.read(bench.folder / "path.raw"))
         skew = slope / arguments.slope_per_ps
         servo = reference - slope / arguments.servo_slope
@@ -79,7 +85,10 @@ def main():
         print(f"seed {seed}: slope {slope * 1e-6:.3f} mV/ns, skew {skew:.3f} ps, servo {servo:.4f} V")
     skews, servos = np.array(skews), np.array(servos)
     inside = (servos > SERVO_RANGE[0] * bench.vdd) & (servos < SERVO_RANGE[1] * bench.vdd)
+    if not skews:
+        raise SystemExit("no seed ran")
     print(f"mismatch_devices = {count}")
+    print(f"failed_seeds = {failed}")
     print(f"skew_mean_ps = {np.mean(skews):.4f}")
     print(f"skew_sigma_ps = {np.std(skews):.4f}")
     print(f"skew_worst_ps = {skews[np.argmax(np.abs(skews))]:.4f}")

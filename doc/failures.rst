@@ -564,6 +564,30 @@ Path run's operating point at ff
    node, as the ring decks on the bias block do there. It now carries the
    same 10 Gohm shunt on every node.
 
+Path gain on a kick above its gain on the control's tone (open)
+   At tt the path's gain on a 50 MHz tone of the control voltage is trimmed
+   to 0.98, and its correction of a charge kick into ring stage 0 or 2
+   reaches 1.2 to 1.3 of the kick's step, so the lane keeps 21 to 31% of the
+   kick with the opposite sign. The integrator's own step after a kick
+   matches its design value (0.34 mV for each ps of the ring's step), while
+   its reading on the tone is 20% lower, and the electronics' transfer is
+   flat from 1 to 100 MHz in the TIA bench. The likely cause is that the
+   control voltage moves the taps' common mode, which the mixer's
+   single-ended RF pre-drivers read as timing and the line's pseudo-
+   differential input stage reads differently, so part of the tone's
+   discriminator output is cancelled at the mixer. Pre-drivers that cross at
+   the taps' differential zero, matched to the line's input stage, would
+   show it; they are not built.
+
+Servo out of reach at ss (open)
+   With 500 ohm tails and the line's skew biased toward the servo's strong
+   side, the integrator's slope at ss still reads -8.5 mV/ns with the servo
+   at its reference and -1.5 mV/ns with it near 0.23 V, where the injector's
+   low side has turned off, so the measuring run drifts by 0.8 mV/ns and its
+   lane edges leave their pairing after 34 ns. The injector's reach is one
+   tail's current in that direction; a lower reference-side tail resistor,
+   or a trim of the line's own delay, would extend it.
+
 VGA headroom
    A PMOS input pair had 0.1 V across its tail at a 0.35 V common mode and left
    saturation at 125 C. The VGA now uses an NMOS pair with a PMOS mirror.

@@ -50,7 +50,7 @@ The PFD's sampling is approximated as a delay of half a reference period (2 ns),
 | modulator | third-order MASH on the divider | closed loop L / (1 + L) | yes |
 | path's own noise | timing spectrum | added at the output | on only |
 
-The discriminator compares tap P0 with P0 through the auxiliary line, so it reads every timing change of the ring over the line's delay, including the stages' own noise. The line's rail gates are low-passed near 80 kHz, so the line does not follow nbias and the path reads the bias block's share of the ring's noise as well. Cancellation leaves |1 - G(f)|^2 of a source, where G is the path's measured gain times its band (a 500 kHz high-pass and a 200 MHz low-pass) and a latency, the measured phase at the tone beyond the band's own. The improvement at 10 MHz is the ratio of the total spectrum with the path off to that with it on.
+The discriminator compares tap P0 with P0 through the auxiliary line, so it reads every timing change of the ring over the line's delay, including the stages' own noise. The line's rail gates are low-passed near 80 kHz, so the line does not follow nbias and the path reads the bias block's share of the ring's noise as well. Cancellation leaves |1 - G(f)|^2 of a source, where G is the path's measured gain times its band (a 500 kHz high-pass and a 200 MHz low-pass) and a latency, the measured phase at the tone beyond the band's own. Control-borne, mirror and bias noise take the gain on the control voltage's tone; the stages' own noise takes the gain on the two kicks (one less their mean residual), which differs from it. The improvement at 10 MHz is the ratio of the total spectrum with the path off to that with it on.
 
 The path's own noise has two parts. The integrator and the VGA are taken from `.noise` at their bias point, input-referred at the integrator's input, and read as ring excursion through the discriminator, whose output grows as f over the tone's frequency times its measured reading at the tone. The auxiliary line is taken as the ring stages' timing noise, scaled by twice the ratio of the line's impulse sensitivity power to the ring's (two edges a cycle through four nodes, against eight nodes) and by its noise current, twice a ring stage's. Both pass the path's own transfer.
 
