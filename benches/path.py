@@ -37,8 +37,9 @@ SUMMING_COMMON = 0.51
 START_STOP = 5e-9
 # the servo amplifier's output swing, as fractions of vdd
 SERVO_LIMITS = (0.15, 0.9)
-# a start run whose slope is under this needs no third run (0.2 mV/ns is 8 mV over the measuring run)
+# start runs stop once the slope is under 0.2 mV/ns, 8 mV over the measuring run; five at most
 SLOPE_SETTLED = 2e-4 / 1e-9
+MAX_START_RUNS = 5
 # the slope is read after the ring's start-up has left the integrator
 SLOPE_FROM = 2.5e-9
 # 2 ps steps: edge times agree with 1 ps steps within 10 fs at tt; a run that stops with "timestep too
@@ -193,12 +194,16 @@ def measure(bench, band, vctrl, gain_hz_per_v, vga_code):
     second = run_start(bench, "path_start_b", servo_b, band, vga_code, vctrl, common)
     slope_b = output_slope(second)
     slopes = [slope_a, slope_b]
-    if abs(slope_b) >= SLOPE_SETTLED:
-        # a third start run where the injector bends, a secant step from the last two
+    # more start runs where the injector bends, each a secant step from the last two
+    for name in ("path_start_c", "path_start_d", "path_start_e")[:MAX_START_RUNS - 2]:
+        if abs(slope_b) < SLOPE_SETTLED:
+            break
         servo_c = secant(bench, servo_a, slope_a, servo_b, slope_b)
-        second = run_start(bench, "path_start_c", servo_c, band, vga_code, vctrl, common)
+        second = run_start(bench, name, servo_c, band, vga_code, vctrl, common)
         servo_a, slope_a, servo_b, slope_b = servo_b, slope_b, servo_c, output_slope(second)
         slopes.append(slope_b)
+    if abs(slope_b) >= SLOPE_SETTLED:
+        raise SystemExit(f"the servo does not settle: {slope_b * 1e-6:.3f} mV/ns after {len(slopes)} start runs")
     servo = secant(bench, servo_a, slope_a, servo_b, slope_b)
     print(f"path_servo_v = {servo:.5f}")
     print(f"path_start_slopes_mv_per_ns = {' '.join(f'{slope * 1e-6:.4f}' for slope in slopes)}")

@@ -586,7 +586,14 @@ Servo out of reach at ss (open)
    low side has turned off, so the measuring run drifts by 0.8 mV/ns and its
    lane edges leave their pairing after 34 ns. The injector's reach is one
    tail's current in that direction; a lower reference-side tail resistor,
-   or a trim of the line's own delay, would extend it.
+   or a trim of the line's own delay, would extend it. At ff the skew has
+   the other sign and is larger: +39 mV/ns at the reference, so the servo
+   sits near 0.63 V, where the injector bends and three secant steps left
+   the measuring run drifting by 1.2 mV/ns. Over 30 mismatch seeds at tt
+   the skew spreads by several picoseconds either way
+   (``runs/path-mismatch-tt.txt``). The line does not hold a quarter period
+   across corners and mismatch to within the servo's reach, so the servo
+   must act on the line's own delay with a range of some +-8 ps.
 
 VGA headroom
    A PMOS input pair had 0.1 V across its tail at a 0.35 V common mode and left
@@ -600,12 +607,16 @@ Open problems
   3.22 GHz/V. At ss the 4.4 GHz channel sits at code 63 (62.79 before
   rounding) and the loop's fit on the whole deck asks for 68, so the pump has
   no reach left there.
-* The cancellation path's own noise is estimated at about 5 ps rms (1 to
-  100 MHz) at typical against a budget of 1.0 ps. The discriminator's
-  output per unit frequency error is small, so the thermal noise of the
-  resistance in series with the taps dominates.
-* The delay stage's gain follows R times C only in part (about -26% at ss),
-  so the path gain is outside +-15% at ss.
+* The cancellation path's own noise is 1.65 ps rms (1 to 100 MHz) at tt
+  against a budget of 1.0 ps: 0.98 ps from the integrator and VGA and
+  1.12 ps from the auxiliary line, whose two stages make about the ring
+  stages' own timing noise. The integrator's input-referred noise is 2.8 to
+  3.3 nV at tt and reaches 4.3 nV at 100 MHz at ss.
+* The path's gain on the control's tone is within 2.2% of one at tt and with
+  doubled wire loads, but its correction of a kick into a ring stage is 1.2
+  to 1.3 of the kick (see Path gain on a kick above its gain on the
+  control's tone), and at ss and ff the servo finds no working point, so the
+  gain there has no figure.
 * Forcing vctrl through the bias block's calibration ladder takes 4 to 7 us
   and cannot hold against the pump; the sequencer must idle the pump while a
   force code is applied.
@@ -613,8 +624,10 @@ Open problems
   125 C and -15.4% at -40 C, against +1.2% and -0.4% on an ideal nbias, far
   more than the control window's reserve. The constant-gm current itself
   drifts with temperature.
-* The auxiliary delay draws 7.2 mW at tt and 8.3 mW at ff against its 8 mW,
-  and no servo nulls the static skew between it and the quarter period.
+* The auxiliary line draws 7.3 mW at tt. A slow servo takes the static
+  skew's mean current off the integrator's summing nodes, but nothing trims
+  the line itself, and the skew's spread over corners and mismatch exceeds
+  the servo's reach.
 * The delay stage splits rising and falling edges under mismatch, so the
   lane's duty cycle spreads from 44.4 to 58.2% over 30 seeds at ss.
 * Copies of the bias block's ports are not within 2% one sigma. Over 30 seeds

@@ -80,7 +80,7 @@ The sign-off bench `model` (`benches/model.py`) fits the model at the corner in 
 | `circuits/lpf/bench.sp` | R, C1, C2 and the geared R of the filter, with the corner's spread |
 | `benches/model/hold.sp` | current drawn from `vctrl` in standby at the middle channel's lock voltage, `vcp` at either rail |
 | `benches/model/pump.sp` | up and down currents on the bias block's own `icp_ref` at each channel's trimmed code, `vcp` at its lock voltage |
-| `benches/model/path.sp` | ring, auxiliary line, mixer, integrator, VGA, delay stage and buffer on the bias block at the 4.3125 GHz lock point: two 5 ns start runs for the servo voltage, then a 41 ns run with a 20 fC kick into stage 0 and one into stage 2 and one period of a 50 MHz tone on `vctrl` |
+| `benches/model/path.sp` | ring, auxiliary line, mixer, integrator, VGA, delay stage and buffer on the bias block at the 4.3125 GHz lock point: two to five 5 ns start runs for the servo voltage, then a 41 ns run with a 20 fC kick into stage 0 and one into stage 2 and one period of a 50 MHz tone on `vctrl` |
 | `benches/model/path_noise.sp` | the integrator and VGA at their bias point, driven through the mixer's 25 ohm a side: `.noise` input-referred, alone and with the VGA, 1 to 100 MHz |
 | `benches/model/aux_isf.sp` | the ring and its loads with 16 charge kicks of 2 fC into the auxiliary line's stage a output across the cycle, against an unkicked run |
 
@@ -102,7 +102,7 @@ Each band is fitted with a cubic in `vctrl`, which lies within 0.02% of every me
 | `bandwidth_least_mhz`, `bandwidth_greatest_mhz`, `phase_margin_deg` | spread over the channels and the least phase margin |
 | `cpu_DECK_minutes`, `cpu_minutes` | CPU of each deck and of the whole bench |
 
-The path's run starts every slow node at its working point. The ring starts from its enable in each run, and the mixer's static output during the first 100 ps leaves the integrator a start-up step, so two start runs find the servo voltage at which the integrator's output holds still (a secant on the output's slope over whole ring cycles from 2.5 to 5 ns). The measuring run repeats the same start with the servo at that voltage and with the VGA's coupled inputs preset against the start-up step, so the integrator, the servo, the VGA's inputs and the correction current sit at their working point once the ring runs. The auxiliary line's control low-pass and the bias block start at their operating point. The ring's excursion is read at P0 against a straight line through its edges from 2.2 to 4.9 ns, and the correction as the delay from each P0 edge to the lane edge it launched. The gain is -c/x on the tone, fitted over its one period with a quadratic drift removed, and a kick's residual is the lane's step over the ring's, each the mean over 3 ns from 1.5 ns after the kick against the mean over the 3 ns before it. The VGA code is the register default in `logic/vga_default.svh`, which `tools/vga_trim.py` writes from this run at tt and the VGA's own bench, and which every corner holds.
+The path's run starts every slow node at its working point. The ring starts from its enable in each run, and the mixer's static output during the first 100 ps leaves the integrator a start-up step, so start runs find the servo voltage at which the integrator's output holds still, by secant steps on the output's slope over whole ring cycles from 2.5 to 5 ns until it is under 0.2 mV/ns (five runs at most). The measuring run repeats the same start with the servo at that voltage and with the VGA's coupled inputs preset against the start-up step, so the integrator, the servo, the VGA's inputs and the correction current sit at their working point once the ring runs. The auxiliary line's control low-pass and the bias block start at their operating point. The ring's excursion is read at P0 against a straight line through its edges from 2.2 to 4.9 ns, and the correction as the delay from each P0 edge to the lane edge it launched. The gain is -c/x on the tone, fitted over its one period with a quadratic drift removed, and a kick's residual is the lane's step over the ring's, each the mean over 3 ns from 1.5 ns after the kick against the mean over the 3 ns before it. The VGA code is the register default in `logic/vga_default.svh`, which `tools/vga_trim.py` writes from this run at tt and the VGA's own bench, and which every corner holds.
 
 | Output | Meaning |
 | --- | --- |
