@@ -83,10 +83,10 @@ def main():
         skews.append(skew)
         servos.append(servo)
         print(f"seed {seed}: slope {slope * 1e-6:.3f} mV/ns, skew {skew:.3f} ps, servo {servo:.4f} V")
-    skews, servos = np.array(skews), np.array(servos)
-    inside = (servos > SERVO_RANGE[0] * bench.vdd) & (servos < SERVO_RANGE[1] * bench.vdd)
     if not skews:
         raise SystemExit("no seed ran")
+    skews, servos = np.array(skews), np.array(servos)
+    inside = (servos > SERVO_RANGE[0] * bench.vdd) & (servos < SERVO_RANGE[1] * bench.vdd)
     print(f"mismatch_devices = {count}")
     print(f"failed_seeds = {failed}")
     print(f"skew_mean_ps = {np.mean(skews):.4f}")
