@@ -29,3 +29,4 @@ Text outputs of the runs that the datasheet and the README quote. Each file is w
 | `model-path-CORNER.txt` | `python3 benches/model.py --corner CORNER` (tt, ss, ff, and tt with `--set wire_scale=2`), standard output with the cancellation path's run on transistors, the jitter estimate at the path's measured gain and the CPU of each deck |
 | `vga-trim.txt` | `python3 tools/vga_trim.py`, standard output |
 | `path-mismatch-tt.txt` | `python3 benches/path_mismatch.py --corner tt` with the lock point and slopes of `model-path-tt.txt`, standard output: the static skew over 30 seeds and the servo's working point for each |
+| `blocks-ss/tia.txt`, `blocks-ff/tia.txt` | the figure lines of `python3 tools/spice.py circuits/tia/bench.sp --corner CORNER` at ss and ff |
