@@ -595,6 +595,15 @@ Servo out of reach at ss (open)
    across corners and mismatch to within the servo's reach, so the servo
    must act on the line's own delay with a range of some +-8 ps.
 
+Path gain at ff (open)
+   With the servo settled after five start runs, the path's gain on the
+   tone at ff is 0.63 (-37%), against 0.98 at tt. The integrator reads
+   0.32 mV for each ps of the ring's excursion against 0.26 at tt, so the
+   loss is after it: the delay stage's delay for each microampere of
+   correction falls at ff, and the correction node also drifted by 16 mV
+   over the run. The delay stage's gain does not follow the integrator's R
+   times C, which the plan's ratios need.
+
 VGA headroom
    A PMOS input pair had 0.1 V across its tail at a 0.35 V common mode and left
    saturation at 125 C. The VGA now uses an NMOS pair with a PMOS mirror.

@@ -5,6 +5,8 @@ auxiliary line impulse sensitivity: charge kicks into its stage a output across 
 .option method=trap
 * the stopped ring defeats gmin stepping, so the operating point goes straight to source stepping
 .option noopiter gminsteps=0
+* at ff the stopped ring's operating point on the bias block fails unless every node has a shunt
+.option rshunt=1e10
 
 vring vddring 0 {vdd}
 vload vdd 0 {vdd}

@@ -2,6 +2,9 @@ path noise: integrator and vga at their bias point, input-referred at the integr
 .include header.spice
 .include cells.spice
 .include path_params.spice
+* at ff the bias block's operating point fails unless every node has a shunt; 10 Gohm passes 30 pA
+* at 0.3 V and adds no noise that counts
+.option rshunt=1e10
 
 vload vdd 0 {vdd}
 vground vss 0 0
