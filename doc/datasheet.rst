@@ -211,14 +211,14 @@ end of the fit run and allowed for. Lock needs both runs to pass.
      - ff
      - tt, wire loads doubled
    * - ring at the fitted lock voltage (fit run)
-     - 4.332 GHz, 0.306 V
+     - 4.280 GHz at the preset, 0.309 V
      - 4.313 GHz, 0.399 V
-     - 4.264 GHz, 0.348 V
+     - 4.259 GHz at the preset, 0.350 V
      - 4.327 GHz, 0.308 V
    * - ring gain (fit run)
-     - 2.10 GHz/V
+     - 2.09 GHz/V
      - 0.86 GHz/V
-     - 3.22 GHz/V
+     - 3.20 GHz/V
      - 2.09 GHz/V
    * - trimmed pump code
      - 28
@@ -233,7 +233,7 @@ end of the fit run and allowed for. Lock needs both runs to pass.
    * - settling run, worst 16-cycle mean error of the last 32 cycles
      - -9.1 ps
      - -2.4 ps
-     - -6.0 ps
+     - -6.2 ps
      - -9.1 ps
    * - step run, edges paired / divider periods equal to the modulus sent
      - 10 of 10 / 9 of 9
@@ -241,9 +241,9 @@ end of the fit run and allowed for. Lock needs both runs to pass.
      - 10 of 10 / 9 of 9
      - 10 of 10 / 9 of 9
    * - step run, mean error and change of the filter's held voltage
-     - +40.5 ps, +0.433 mV
+     - +42.4 ps, +0.452 mV
      - +42.8 ps, +0.573 mV
-     - +34.2 ps, +0.378 mV
+     - +45.0 ps, +0.495 mV
      - +41.2 ps, +0.440 mV
    * - locked (both runs pass)
      - yes
@@ -251,13 +251,19 @@ end of the fit run and allowed for. Lock needs both runs to pass.
      - yes
      - yes
    * - CPU (fit, settling, step)
-     - 2.5, 9.9, 20.3 min
+     - 3.2 (two fits), 7.3, 13.4 min
      - 2.7, 8.5, 18.4 min
-     - 2.6, 10.5, 24.3 min
+     - 1.9, 7.3, 15.7 min
      - 2.5, 9.4, 20.7 min
 
 All figures come from the two-run loop, recorded in ``runs/loop_frac-tt.txt``,
-``loop_frac-ss.txt``, ``loop_frac-ff.txt`` and ``loop_frac-tt-wire2.txt``.
+``loop_frac-ss.txt``, ``loop_frac-ff.txt`` and ``loop_frac-tt-wire2.txt``. The
+tt and ff columns are on the present design; the ss and doubled-wire columns
+were made before the quiet nbias, the pump's larger replica and the six-cell
+delay stage, and the sign-off run gives all four on the present design
+(``runs/signoff-ci.txt``). At tt the larger delay stage input moved the lock
+point to 0.309 V, below the fit window of the preset then in use, so the fit
+ran again around it.
 The settling run's 16-cycle means still creep toward zero by about 0.15 ps a
 cycle when it ends, so the step run starts some 6 to 9 ps from lock and its
 mean error lands below the planned 50 ps. The runs were made with other
