@@ -214,6 +214,25 @@ Ring drift in the integer-channel loop run
    rebuilt path, whose mixer outputs sit at the integrator's virtual ground
    and whose integrator does not saturate; the loop bench is rerun on it.
 
+Integer-channel fit at ff (open)
+   In the sign-off run on the quiet nbias, the pump's larger replica and the
+   six-cell delay stage, the loop bench's fit run at ff lost its operating
+   point with vctrl held at 0.376 V: gmin stepping, true gmin stepping and
+   source stepping all failed even with the 1 Gohm shunt, and every node came
+   out NaN. loop_frac's fit on the same deck at 0.333 V passes at ff, and the
+   loop bench's fit passed there before the three blocks were revised. No
+   fix is made yet. A fit that starts at another control voltage or from the
+   fractional channel's seeded point is the next thing to try.
+
+Duty seed out of reach at tt (open)
+   In the same sign-off run the duty bench stopped at tt on seed 4, whose ring
+   did not reach 4.4 GHz in band 7 with vctrl at the bench's limit of
+   0.85 vdd. The quiet nbias added devices to the bias block, which moved the
+   seeds' draws, and seed 4 now carries a ring current low enough that band 7
+   cannot make up for it. The cause is the bias block's copy mismatch (8.8%
+   sigma on the ring's base current), which the calibration's bands must
+   also cover on a real part.
+
 Ring tuning stepped in one transient
    Stepping the control voltage and the band code within one transient, to
    save an operating point for each point, left each frequency still rising
