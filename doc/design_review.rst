@@ -183,8 +183,7 @@ Review of the first loop
 ------------------------
 
 Findings 13 to 16 and 24 are not acted on yet in the design and stand in
-``signoff/pending`` under their blocks' entries. Findings 26 to 33 of the
-review of the model and corners are not taken into this table yet.
+``signoff/pending`` under their blocks' entries.
 
 .. list-table::
    :header-rows: 1
@@ -314,3 +313,86 @@ review of the model and corners are not taken into this table yet.
        ``benches/behav`` still names its path, and the fraction is still
        compiled into the modulator library.
      - ``make loop``.
+
+Review of the model and corners
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Disposition
+     - Covered by
+   * - 26
+     - With RF from tap N3, ring stage 0 lies inside the discriminator, so a
+       control-borne error is read through T/8 alone and each stage's own
+       kick is over-read, stage 0's with the wrong sign.
+     - fatal
+     - Open. A path with RF from P0, LO through two double-size stages and a
+       buffered mixer was built and run on transistors: gain error -2.1% at
+       tt and -1.7% with doubled wires, but -37% at ff and no working point
+       of its skew servo at ss, so it is not in the design. Its kick
+       residuals were -12 to -31% at tt.
+     - Entries ``pll:spec:cancel_gain`` and ``pll:spec:jitter``, which give
+       the attempt's figures.
+   * - 27
+     - The integrator's 10 kohm input resistors put about 10 ps of the
+       path's own noise on the output against 1.0 ps.
+     - fatal
+     - Open. The path that was tried (150 ohm virtual-ground integrator)
+       measured 2.9 to 3.4 nV per root hertz at tt and 1.65 ps of own noise,
+       of which the auxiliary line gave 1.12 ps.
+     - Entry ``path_noise``.
+   * - 28
+     - The 200 kohm, 8 pF nbias low-pass left 1.4 to 6.2 ps of jitter
+       against 0.5 ps.
+     - fatal
+     - Built. 500 kohm with 85 pF and a start-up bypass: 0.19, 0.09 and
+       0.37 ps at tt, ss and ff.
+     - Model bench (``runs/model-jitter-*.txt``), ``circuits/bias/startup.sp``
+       (``runs/bias-startup.txt``).
+   * - 29
+     - The delay stage split rising and falling edges, about 3% sigma of
+       duty, and the duty bench retuned the ring once.
+     - serious
+     - Built, one corner open. Six cells ramp both edges, each seed is
+       retuned to 4.4 GHz within 0.1%. The stage's own share stays under 1%
+       sigma at every corner, but the ring's tap spreads 48.0 to 52.4% at
+       ff and the lane reaches 55.2% there; in the sign-off run one seed at
+       tt cannot reach 4.4 GHz (``doc/failures.rst``, Duty seed out of reach
+       at tt).
+     - Bench ``duty``; rows ``duty_low``, ``duty_high`` (pending).
+   * - 30
+     - The noise sources are simulated at 4.3125 GHz only and reused at 3.6
+       and 4.4 GHz.
+     - serious
+     - Not acted on yet.
+     - Row ``jitter`` (pending).
+   * - 31
+     - The sign-off heads past its CPU budget.
+     - serious
+     - In part. Wall-clock time-outs are gone from the benches, and each
+       bench's CPU in the last sign-off run is recorded; the whole run is
+       over 300 CPU-minutes with the loop bench and the faults
+       (``runs/signoff-ci.txt``, entry ``signoff_cpu``).
+     - ``runs/signoff-ci.txt``.
+   * - 32
+     - The corners hide the ring's spread over temperature and resistor
+       spread, so 3.6 and 4.0 GHz set ``cal_fail`` at fast, 125 C, 0.665 V,
+       R and C 20% low.
+     - fatal
+     - Not acted on yet. The range bench and the three ``*_pvt`` rows are
+       pending.
+     - Rows ``range_low_pvt``, ``range_high_pvt``, ``band_overlap_pvt``
+       (pending).
+   * - 33
+     - The model bench stops on an ngspice error where calibration fails,
+       and its tuning sweep loses a point at slow, -40 C, 0.735 V, R and C
+       20% high.
+     - serious
+     - Open after three attempts on the bias block's start-up stack; the
+       block itself starts at that point in a transient.
+     - Entry ``bias_cold_operating_point``.
