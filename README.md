@@ -12,31 +12,35 @@ A fractional-N charge-pump PLL for a chiplet PHY's forwarded clock, at transisto
 
 ## Results
 
-| Figure | Limit | Worst run so far | Run, source |
+| Figure | Limit | Worst corner in the last sign-off run (others) | Run, source |
 | --- | --- | --- | --- |
-| Fractional channel N = 17.25 locks (`lock_typical`, `lock_every_corner`, `lock_wire2`) | locked | locked at tt, ss, ff and at tt with doubled wire loads | `loop_frac`, two-run loop; `runs/loop_frac-*.txt` |
-| Settling run, worst 16-cycle mean error of the last 32 cycles | under 20 ps | -9.1 ps (tt), -6.0 ps (ff), -2.4 ps (ss) | `loop_frac`, settling run (PFD, pump, hold, filter and bias on transistors, ring and divider fitted) |
-| Step run on transistors: edges paired, divider periods equal to the modulus sent, filter charge against the mean error | every cycle, right sign | 10 of 10, 9 of 9 and the right sign at every corner | `loop_frac`, step run (whole synthesiser) |
-| Band range over the control window (`range_low`, `range_high`) | 3.6 to 4.4 GHz covered | 3.434 to 4.715 GHz at ss; 3.030 to 5.043 at tt, 2.569 to 4.960 at ff | model bench, ring on the bias block's nbias; `runs/model-*.txt` |
-| Least overlap of adjacent bands (`band_overlap`) | at least 20% | 33.3% at ss | model bench |
-| Bandwidth after the pump trim, 3.6, 4.0 and 4.4 GHz (`bandwidth`) | 3.5 to 6.5 MHz | 4.44 MHz (ss) to 5.57 MHz (ff) | model bench, linear loop on the measured ring and pump |
-| Phase margin after the pump trim (`phase_margin`) | at least 50 degrees | 55.8 degrees at ff | model bench |
-| The same four rows with doubled wire loads (`*_wire2`) | as above | within 5 MHz, 0.1 point, 0.03 MHz and 0.05 degrees of the rows above | model bench at `wire_scale = 2` |
-| Relock after 100 us of standby (`relock`) | at most 100 cycles | 0 cycles at tt, ss and ff (droop under 0.5 mV at the measured leakage); 38 at ss with the plan's whole droop of 9 MHz | model bench, wake on the measured leakage; `runs/model-jitter-*.txt` |
-| Jitter, 1 to 100 MHz (`jitter`) | at most 5 ps | no figure; the loop's part alone is 6.54 ps at ff and 3.62 ps at tt, with the bias block through nbias at 6.18 and 3.26 ps | model bench with the measured noise sources; the path's gain and own noise are not run; `runs/model-jitter-*.txt` |
-| Cancellation gain error (`cancel_gain`) | within 15% | no figure; about -98% expected from the path's present gain | not run on transistors in a bench |
-| Duty cycle at 4.4 GHz over 30 mismatch seeds (`duty_low`, `duty_high`) | 47 to 53% | 44.40 to 58.19% at ss; 45.88 to 56.74% at tt, 46.63 to 56.77% at ff | `duty`; `runs/duty-*.txt` |
-| Delay stage range at +-35% correction, worst of 3.6 and 4.4 GHz | +-20 ps | -27.2 / +56.6 ps at ff | `vcdl_range`, block bench |
-| Ring gain at the lock points and the trimmed pump code | at most 4 GHz/V, code at least 16 (plan) | 0.94 to 3.22 GHz/V and codes 18 to 63; at ss the 4.4 GHz channel sits at code 63 | model bench |
-| Pump up to down mismatch, codes 1, 8, 32, 63 and boost, 0.2 to 0.5 V | 2% (plan) | 8.7% at ss (code 1 at 125 C; code 63 5.0%, boost 4.7%); 1.07% at tt, 0.84% at ff | cp bench, block bench; `runs/blocks-*/cp.txt` |
-| Hold droop in 100 us at the leakage crossing, guard offset at three sigma | 2.2 mV (plan) | 1.93 mV at 0.45 V, the top of the lock window (6.2 mV at 0.50 V, above it) | `circuits/hold/mismatch.sp`; `runs/hold-mismatch-crossing.txt` |
-| Planted circuit faults (`faults`) | each fault's row fails | pump mirrors at twice their ratio: bandwidth 9.52 to 11.09 MHz; delay stage's ramp capacitors at 0.4f: advance -7.71 to -9.10 ps | `signoff run signoff/pll.toml --only spec,faults`; `runs/faults.txt` |
-| CPU of `loop_frac` a corner (fit, settling, step) | 240 min for the whole sign-off | 37.5 min at ff (2.6, 10.5, 24.3), 29.6 to 32.8 elsewhere | `runs/loop_frac-*.txt` |
-| Sum of block powers | 32 mW | about 13.7 mW | block benches at tt, an estimate |
+| Fractional channel N = 17.25 locks (`lock_typical`, `lock_every_corner`, `lock_wire2`) | locked | locked at tt, ss, ff and at tt with doubled wire loads | `loop_frac`, two-run loop (settling run with fitted ring and divider, step run on the whole transistor deck) |
+| Settling run, worst 16-cycle mean error of the last 32 cycles | under 20 ps | -9.1 ps at tt, 10.9 ps of margin (ff -6.2, ss -1.9) | `loop_frac`, settling run |
+| Step run: edges paired, divider periods equal to the modulus sent, filter charge against the mean error | every cycle, right sign | 10 of 10, 9 of 9, right sign at every corner | `loop_frac`, step run on transistors |
+| Band range over the control window (`range_low`, `range_high`) | 3.6 to 4.4 GHz covered | 3.433 to 4.715 GHz at ss, 167 and 315 MHz of margin (tt 3.030 to 5.043, ff 2.569 to 4.963) | `model`, ring on transistors on the bias block's nbias |
+| Least overlap of adjacent bands (`band_overlap`) | at least 20% | 33.3% at ss (tt 52.0, ff 64.5) | `model` |
+| Bandwidth after the pump trim, worst of 3.6, 4.0 and 4.4 GHz (`bandwidth`) | 3.5 to 6.5 MHz | 4.45 MHz at ss and 5.56 MHz at ff, 0.94 MHz of margin (tt 4.86) | `model`, linear loop on the measured ring, pump and filter |
+| Phase margin after the pump trim (`phase_margin`) | at least 50 degrees | 55.8 degrees at ff (tt 60.8, ss 62.7) | `model` |
+| The same four rows with doubled wire loads (`*_wire2`) | as above | within 4 MHz of band edge, 0.1 point of overlap, 0.04 MHz and 0.05 degrees of the rows above | `model` at `wire_scale = 2` |
+| Relock after 100 us of standby (`relock`) | at most 100 cycles | 0 cycles at every corner on the measured leakage; 38 at ss with the plan's whole droop of 9 MHz | `model`, wake in the model |
+| Jitter, 1 to 100 MHz (`jitter`) | at most 5 ps | no figure: the path is not run on transistors; the loop's part with the path taken at gain one is 2.17 ps at ff (tt 1.57, ss 1.29), the bias block's share 0.37 ps | `model`, estimate from `.noise` and impulse sensitivity; pending |
+| Cancellation gain error (`cancel_gain`) | within 15% | no figure; about -98% expected from the first-cut path; a rebuilt path gave -2.1% at tt and -37% at ff and is not in the design | pending |
+| Reference spur on N = 16 (`reference_spur`) | at most -35 dBc | -63.2 dBc at tt, 28 dB of margin (ss -68.5); no figure at ff, where the fit run loses its operating point | `loop`, transistor loop, ring edge times; pending at ff |
+| Power at tt (`power`) | at most 32 mW | 12.5 mW, the synthesiser without its logic, 19.5 mW of margin | `loop`, whole transistor deck |
+| Integer channel N = 16 locks (`lock_integer`) | locked | not met: paired every cycle, but 98.6 ps of the 100 ps step left after twelve cycles at tt | `loop`; pending |
+| Model against transistors on the 100 ps step (`model_agreement`) | at most 20% | not met: 63.7% at tt, 59.1% at ss | `loop` against the model on the fitted parameters; pending |
+| Duty cycle at 4.4 GHz over 30 retuned seeds (`duty_low`, `duty_high`) | 47 to 53% | 50.41 to 52.22% at ss; no figure at tt and ff, where seed 4 cannot be retuned to 4.4 GHz | `duty`, ring, delay stage and buffer on transistors; pending |
+| Delay stage range at +-35% correction, worst of 3.6 and 4.4 GHz (`delay_stage_advance`, `delay_stage_retard`) | -20 and +20 ps | -21.3 / +45.4 ps at ff, 1.3 ps of margin (tt -28.0 / +63.0, ss -35.5 / +67.4) | `vcdl_range`, block bench |
+| Planted circuit faults | each fault's row fails | delay stage ramp capacitors at a tenth: advance -14.7 to -18.2 ps, caught; pump arrays at twice their unit: bandwidth 9.51 and 10.36 MHz at tt and ss, but no figure at ff, so not caught (pending) | `signoff run`, faults |
+| Pump copies over 30 seeds at code 32, one sigma | 2% (plan) | 17.8% up, 15.4% down at ff (tt 11.6 and 10.1) | `mismatch` bench, `runs/mismatch-*.txt`; pending |
+| Pump up to down mismatch, codes 1, 8, 32, 63 and boost, 0.2 to 0.5 V | 2% (plan) | 8.7% at ss (code 1 at 125 C); 1.07% at tt, 0.84% at ff | cp bench, block bench; `runs/blocks-*/cp.txt` |
+| Hold droop in 100 us at the leakage crossing, guard offset at three sigma | 2.2 mV (plan) | 1.93 mV at 0.45 V, the top of the lock window | `circuits/hold/mismatch.sp`; `runs/hold-mismatch-crossing.txt` |
+| Bias block's noise through nbias | 0.5 ps (plan) | 0.37 ps at ff (tt 0.19, ss 0.09) | `model`, `.noise` of the bias block |
+| CPU of the sign-off | 300 CPU-minutes, no bench over 45 | 209.8 CPU-minutes (rows 189.4, faults 20.4), largest bench loop_frac at ff with 22.7; the loop bench at ff and the duty bench at tt and ff stopped early | `runs/signoff-ci.txt` |
 
-The fractional channel locks on transistors at every corner and with doubled wire loads at tt, in the two-run form. The model bench measures the ring, pump, filter, hold and noise sources at each corner and meets the band, overlap, bandwidth and phase-margin rows there, with and without doubled wire loads. The jitter row has no figure yet, because the cancellation path is not run in that bench and its own noise is not measured, and the loop's part alone is dominated by the bias block's noise through nbias. The duty-cycle rows miss under mismatch in the delay stage. The spur, power, integer-channel lock and model-agreement rows wait for the integer-channel loop bench, and every logic and flow row for the logic. Each open row and part stands in `signoff/pending` with its reason and figures, and CI prints that list. The datasheet (`doc/datasheet.rst`) gives every figure with its run.
+The fractional channel locks on transistors at every corner and with doubled wire loads at tt, in the two-run form, and the model bench meets the band, overlap, bandwidth, phase-margin and relock rows at every corner, with and without doubled wire loads. The integer-channel bench meets the spur and power rows at tt and ss, but its transistor loop pulls a phase step back at half the model's rate or less, because the ring drifts for tens of nanoseconds after it starts in the whole deck. The jitter and cancellation-gain rows wait for a cancellation path that holds at every corner, and the duty rows for a ring whose tuning covers the bias block's mismatch. Every logic and flow row waits for the logic. Each open row and part stands in `signoff/pending` with its reason and figures, and CI prints that list. The datasheet (`doc/datasheet.rst`) gives every figure with its run.
 
-Only rows printed by `signoff run signoff/pll.toml` count as signed off, and only its last line `SIGNOFF PASS` means the whole design is. The current verdict is SIGNOFF OPEN.
+Only rows printed by `signoff run signoff/pll.toml` count as signed off, and only its last line `SIGNOFF PASS` means the whole design is. The last sign-off run ended SIGNOFF FAIL on the pump fault, which is now listed as pending, so the verdict expected of the present tree is SIGNOFF OPEN.
 
 ## Use
 
