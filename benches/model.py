@@ -6,7 +6,9 @@ control voltages from 0.20 to 0.50 V, and a cubic a band is fitted. The
 logic's calibration arithmetic then runs on counts from those curves at 3.6,
 4.0 and 4.4 GHz, the pump is measured on the bias block's own icp_ref at each
 trimmed code and lock voltage, the filter's elements come from its own bench,
-and the linear loop gives bandwidth and phase margin at each channel.
+and the linear loop gives bandwidth and phase margin at each channel. The
+cancellation path runs on transistors at 4.3125 GHz with the vga at its
+register default, and the jitter estimate takes it at its measured gain.
 """
 
 import argparse
@@ -23,10 +25,12 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from benches import path  # noqa: E402
 from benches.presets import Preset  # noqa: E402
 from benches import noise_bench  # noqa: E402
 from measure import lock, raw, tuning  # noqa: E402
 from model import calibration, jitter, linear, parameters, relock  # noqa: E402
+from model.noise import Budget, grid, integrate  # noqa: E402
 from model.filter import Filter  # noqa: E402
 from model.pump import Pump  # noqa: E402
 from model.ring import Ring  # noqa: E402
@@ -44,10 +48,8 @@ BANDWIDTH_LIMITS = (3.5e6, 6.5e6)
 LOOP_DELAY = 0.3e-9
 # droop that the plan allows in 100 us of standby, in ring frequency
 BUDGET_DROOP_HZ = 9e6
-# noise sources are measured at the fractional channel of the closed-loop runs
+# noise sources and the cancellation path are measured at the fractional channel of the closed-loop runs
 NOISE_RATIO = 17.25
-# the cancellation path's gain is taken as planned (one) until its transistor run is part of this bench
-PATH_GAIN = 1.0
 
 # a fixed first period sets the first run's length; each later run is timed from the slower point before it
 FIRST_PERIOD = 420e-12
@@ -183,13 +185,18 @@ class Design:
         return Filter(**self.elements)
 
 
+def fractional_lock(ring, vdd):
+    """Band, trimmed pump code and lock voltage at the channel N = 17.25."""
+    trim = calibration.calibrate(counter(ring, NOISE_RATIO), NOISE_RATIO, REFERENCE_HZ, vdd, BANDS)
+    if trim.cal_fail:
+        raise SystemExit("calibration fails at 4.3125 GHz, so the noise sources and the path cannot be measured")
+    return Preset(band=trim.band, vctrl=ring.lock_voltage(trim.band, NOISE_RATIO * REFERENCE_HZ),
+                  pump_code=trim.code)
+
+
 def noise_sources(bench, ring):
     """The ring's, the bias block's and the pump's noise at the channel N = 17.25, in this run's folder."""
-    trim = calibration.calibrate(counter(ring, NOISE_RATIO), NOISE_RATIO, REFERENCE_HZ, bench.vdd, BANDS)
-    if trim.cal_fail:
-        raise SystemExit("calibration fails at 4.3125 GHz, so the noise sources cannot be measured")
-    preset = Preset(band=trim.band, vctrl=ring.lock_voltage(trim.band, NOISE_RATIO * REFERENCE_HZ),
-                    pump_code=trim.code)
+    preset = fractional_lock(ring, bench.vdd)
     noise = noise_bench.Bench.inside(bench.folder, bench.environment)
     sources = noise_bench.measure(noise, preset)
     for name, value in sources.items():
@@ -253,6 +260,8 @@ def main():
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--set", action="append", default=[], help="a corner parameter, as NAME=VALUE")
     parser.add_argument("--out", help="run folder (default build/runs/model-CORNER)")
+    parser.add_argument("--vga-code", type=int, choices=range(16), help="vga code instead of the register default")
+    parser.add_argument("--path-only", action="store_true", help="stop after the cancellation path's run")
     arguments = parser.parse_args()
     overrides = dict(item.split("=", 1) for item in arguments.set)
     bench = Bench(arguments.corner, overrides, arguments.out)
@@ -356,37 +365,85 @@ def main():
                 trim["ratio"] * REFERENCE_HZ)
         print(f"relock_at_droop_budget_cycles = {max(budget.values())}")
 
-    # row 3: jitter by source at each channel, from the noise sources measured at 4.3125 GHz; the
-    # path's gain is taken as planned and its own noise is not yet measured, so the rows' figures
-    # jitter_ps and cancel_improvement_db are left unprinted and only the loop's part is shown
+    # row 4: the cancellation path on transistors at 4.3125 GHz, its gain on a 50 MHz tone of the
+    # control voltage and its correction of a kick into ring stages 0 and 2
+    measured = None
+    if complete:
+        lock_point = fractional_lock(ring, bench.vdd)
+        vga_code = arguments.vga_code if arguments.vga_code is not None else path.vga_default()
+        lock_gain = ring.gain(lock_point.band, lock_point.vctrl)
+        print(f"path_vga_code = {vga_code}")
+        measured = path.measure(bench, lock_point.band, lock_point.vctrl, lock_gain, vga_code)
+        print(f"cancel_gain_error_pct = {(measured['gain'] - 1) * 100:.2f}")
+        if arguments.path_only:
+            return report_cpu(bench)
+
+    # row 3: jitter by source at each channel, from the noise sources measured at 4.3125 GHz, with the
+    # path at its measured gain and latency and its own noise added
     if complete:
         sources = noise_sources(bench, ring)
+        transfer_at_tone, spectra = path.noise(bench, vga_code)
+        for name, (frequency, values) in spectra.items():
+            for index in (0, len(frequency) // 2, len(frequency) - 1):
+                print(f"{name}_nv_{frequency[index] / 1e6:.0f}mhz = {2 * values[index] * 1e9:.4f}")
+        sensitivity, _ = path.auxiliary_sensitivity(bench, lock_point.band, lock_point.vctrl)
+        print(f"aux_isf_rms_s_per_c = {sensitivity:.5g}")
+        frequency = grid()
+        own, ratio = path.own_noise(measured, transfer_at_tone, spectra, sensitivity, sources,
+                                    NOISE_RATIO * REFERENCE_HZ, frequency)
+        print(f"aux_noise_over_ring_stages = {ratio:.4f}")
+        # latency: the measured phase at the tone beyond the band's own low-pass
+        band_phase = -math.atan(path.TONE_HZ / 200e6)
+        latency = max(0.0, (band_phase - measured["phase"]) / (2 * math.pi * path.TONE_HZ))
+        print(f"path_latency_ns = {latency * 1e9:.4f}")
+        # the stages' own noise sees the path as the kicks do
+        stage_gain = 1 - float(np.mean(list(measured["kicks"].values())))
+        print(f"path_stage_gain = {stage_gain:.4f}")
         estimates = {}
         for trim in trims:
             loop = linear.Linear((trim["up"] + trim["down"]) / 2, trim["gain"], trim["ratio"], lpf["r_ohm"],
                                  lpf["c1_pf"] * 1e-12, lpf["c2_pf"] * 1e-12, LOOP_DELAY, REFERENCE_HZ)
-            estimates[trim["name"]] = jitter.estimate(loop, trim["ratio"] * REFERENCE_HZ, REFERENCE_HZ, sources,
-                                                      bench.temperature, PATH_GAIN)
-            print(f"jitter_without_path_{trim['name']}_ps = {estimates[trim['name']]['total'] * 1e12:.3f}")
+            carrier = trim["ratio"] * REFERENCE_HZ
+            budget = Budget(loop, carrier, REFERENCE_HZ, path_gain=measured["gain"], latency=latency)
+            through = np.abs(budget.transfer(frequency)) ** 2
+            # the path's own noise scales with the carrier as the ring's timing does
+            scale = (NOISE_RATIO * REFERENCE_HZ / carrier) ** 2
+            spectrum = {name: values * through * scale for name, values in own.items()}
+            if trim is trims[len(trims) // 2]:
+                for name, values in spectrum.items():
+                    print(f"path_noise_{name}_ps = {integrate(frequency, values) * 1e12:.3f}")
+            total = sum(spectrum.values())
+            estimates[trim["name"]] = jitter.estimate(
+                loop, carrier, REFERENCE_HZ, sources, bench.temperature, measured["gain"],
+                path=lambda f, s=total: np.interp(f, frequency, s), latency=latency, stage_gain=stage_gain)
+            print(f"jitter_{trim['name']}_ps = {estimates[trim['name']]['total'] * 1e12:.3f}")
         worst = max(estimates, key=lambda name: estimates[name]["total"])
         print(f"jitter_channel = {worst.replace('p', '.')}")
         for term, seconds in estimates[worst].items():
             if term == "improvement_db":
-                print(f"cancel_improvement_planned_path_db = {seconds:.2f}")
+                print(f"cancel_improvement_db = {seconds:.2f}")
             elif term == "total":
+                print(f"jitter_ps = {seconds * 1e12:.3f}")
+            elif term == "total_off":
                 print(f"jitter_without_path_ps = {seconds * 1e12:.3f}")
+            elif term == "path":
+                print(f"path_noise_ps = {seconds * 1e12:.3f}")
             else:
                 print(f"jitter_{term}_ps = {seconds * 1e12:.3f}")
 
     # parameter file of the integer channel for the time-domain model
     if complete:
         middle = trims[1]
-        path = bench.folder / "model_n16.toml"
-        path.write_text(parameter_file(table, DEGREE, (middle["up"], middle["down"]), middle["code"], lpf,
-                                       leakage, bench.vdd))
-        parameters.load(path)
-        print(f"* parameter file {path}")
+        parameter_path = bench.folder / "model_n16.toml"
+        parameter_path.write_text(parameter_file(table, DEGREE, (middle["up"], middle["down"]), middle["code"], lpf,
+                                                 leakage, bench.vdd))
+        parameters.load(parameter_path)
+        print(f"* parameter file {parameter_path}")
 
+    return report_cpu(bench)
+
+
+def report_cpu(bench):
     for name, seconds in bench.cpu.items():
         print(f"cpu_{name}_minutes = {seconds / 60:.3f}")
     print(f"cpu_minutes = {sum(bench.cpu.values()) / 60:.3f}")

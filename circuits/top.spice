@@ -8,9 +8,9 @@ xcore vdd vss ref en ring_en div_rst hold force1 force0 gear boost
 + band2 band1 band0 code5 code4 code3 code2 code1 code0 modulus4 modulus3 modulus2 modulus1 modulus0
 + vctrl nbias idl_ref p3 p2 p1 p0 n3 n2 n1 n0 div pll_core
 
-* discriminator: lo is p0 through the auxiliary stage, rf is n3
+* discriminator: rf is p0 itself, lo is p0 through the auxiliary line
 xaux vdd vss vctrl band2 band1 band0 nbias p0 n0 lo_p lo_n auxdelay
-xmixer vdd vss lo_p lo_n n3 p3 mix_p mix_n mixer
+xmixer vdd vss lo_p lo_n p0 n0 mix_p mix_n mixer
 xtia vdd vss mix_p mix_n phase_p phase_n nbias tia
 xvga vdd vss phase_p phase_n vga3 vga2 vga1 vga0 idl_ref icorr vga
 

@@ -674,6 +674,109 @@ Slow correction input
    in its bench, and its spread over 20 seeds went from 0.7 to 1.2% sigma,
    so the 250 fF stay (see Open problems).
 
+Path gain about 1/140 with RF from N3
+   The first cut took RF from tap N3, so ring stage 0 sat inside the
+   discriminator and the line's delay (one auxiliary stage) gave T/8 of
+   sensitivity; with 10 kohm integrator resistors and the first VGA the gain
+   was about 1/140 of one. RF is now P0 itself, the line is two stages of
+   twice a ring stage (T/4), and the gain chain was rebuilt for one at
+   typical.
+
+Ring taps loaded by a low-resistance mixer
+   The noise budget of the integrator's input (3.7 nV differential) asks for
+   some 400 ohm in all at the mixer's output, but a passive mixer driven by
+   the ring's taps at that resistance draws about 1 mA from a stage that
+   carries some 2 mA. The mixer now buffers both RF and LO with an inverter
+   pair each, so the taps see gates only and the drivers carry the
+   resistive current.
+
+RF and LO drivers at different delays
+   The LO driver charges the switches' gates while the RF driver sees a
+   resistive load, and the LO path ran 2.8 ps slower, a static skew the
+   integrator read as 30 mV/ns. The RF drivers now carry dummy gates equal
+   to the switch gates, and the line's dummies were trimmed until the
+   mixer's mean output was zero at typical.
+
+Correction current split by the VGA's output conductance
+   The VGA's 448-fin output mirror and its l=21n input devices offered about
+   0.5 mS beside the delay stage's diode (0.7 mS), so only some 60% of the
+   correction current reached the delay stage. The input devices moved to
+   l=42n and the output mirror got cascodes.
+
+Delay stage gain at its operating point
+   The delay stage's delay falls as the square of its current, and a 22 mV
+   offset at the VGA's input (the integrator's start-up step) moved the
+   correction node by 40 mV and halved the delay per microampere (1.3
+   against 2.9 ps/uA). The VGA's inputs are now ac-coupled, and the path's
+   run presets them against the start-up step.
+
+Integrator start-up step
+   With the ring stopped at the operating point the mixer drives its static
+   level into the integrator, and the first 100 ps of the ring's start leave
+   a step of about 30 mV at its output. A run started from a whole-circuit
+   snapshot instead restarted the ring's edges and left a step of its own.
+   The path's run now repeats the start runs' start-up with the servo at its
+   working point and the VGA's inputs preset against the step.
+
+Servo out of range after the line's gate filter
+   Low-passing the auxiliary line's rail gates moved its delay by about 3 ps
+   (the rails' ripple now sets the gate's mean), and the integrator's slope
+   at the servo's reference reached -14 mV/ns, beyond the injector's reach.
+   The line's dummies were trimmed by 6.5% to bring the mixer back to
+   quadrature at typical.
+
+Servo out of reach at ss
+   At ss the integrator's slope with the servo at its reference was
+   -12.4 mV/ns, the mean current of about 2 ps of skew, and the injector's
+   1 kohm tails reached only about 130 uA, so the start runs found no working
+   point. The tails are now 500 ohm and the injector's degeneration 2.5 kohm,
+   for about 250 uA of reach at 0.8 mS.
+
+Path run's operating point at ff
+   The path's deck stopped at its initial time point at ff with NaN on every
+   node, as the ring decks on the bias block do there. It now carries the
+   same 10 Gohm shunt on every node.
+
+Path gain on a kick above its gain on the control's tone (open)
+   At tt the path's gain on a 50 MHz tone of the control voltage is trimmed
+   to 0.98, and its correction of a charge kick into ring stage 0 or 2
+   reaches 1.2 to 1.3 of the kick's step, so the lane keeps 21 to 31% of the
+   kick with the opposite sign. The integrator's own step after a kick
+   matches its design value (0.34 mV for each ps of the ring's step), while
+   its reading on the tone is 20% lower, and the electronics' transfer is
+   flat from 1 to 100 MHz in the TIA bench. The likely cause is that the
+   control voltage moves the taps' common mode, which the mixer's
+   single-ended RF pre-drivers read as timing and the line's pseudo-
+   differential input stage reads differently, so part of the tone's
+   discriminator output is cancelled at the mixer. Pre-drivers that cross at
+   the taps' differential zero, matched to the line's input stage, would
+   show it; they are not built.
+
+Servo out of reach at ss (open)
+   With 500 ohm tails and the line's skew biased toward the servo's strong
+   side, the integrator's slope at ss still reads -8.5 mV/ns with the servo
+   at its reference and -1.5 mV/ns with it near 0.23 V, where the injector's
+   low side has turned off, so the measuring run drifts by 0.8 mV/ns and its
+   lane edges leave their pairing after 34 ns. The injector's reach is one
+   tail's current in that direction; a lower reference-side tail resistor,
+   or a trim of the line's own delay, would extend it. At ff the skew has
+   the other sign and is larger: +39 mV/ns at the reference, so the servo
+   sits near 0.63 V, where the injector bends and three secant steps left
+   the measuring run drifting by 1.2 mV/ns. Over 30 mismatch seeds at tt
+   the skew spreads by several picoseconds either way
+   (``runs/path-mismatch-tt.txt``). The line does not hold a quarter period
+   across corners and mismatch to within the servo's reach, so the servo
+   must act on the line's own delay with a range of some +-8 ps.
+
+Path gain at ff (open)
+   With the servo settled after five start runs, the path's gain on the
+   tone at ff is 0.63 (-37%), against 0.98 at tt. The integrator reads
+   0.32 mV for each ps of the ring's excursion against 0.26 at tt, so the
+   loss is after it: the delay stage's delay for each microampere of
+   correction falls at ff, and the correction node also drifted by 16 mV
+   over the run. The delay stage's gain does not follow the integrator's R
+   times C, which the plan's ratios need.
+
 VGA headroom
    A PMOS input pair had 0.1 V across its tail at a 0.35 V common mode and left
    saturation at 125 C. The VGA now uses an NMOS pair with a PMOS mirror.
@@ -686,12 +789,16 @@ Open problems
   3.22 GHz/V. At ss the 4.4 GHz channel sits at code 63 (62.79 before
   rounding) and the loop's fit on the whole deck asks for 68, so the pump has
   no reach left there.
-* The cancellation path's own noise is estimated at about 5 ps rms (1 to
-  100 MHz) at typical against a budget of 1.0 ps. The discriminator's
-  output per unit frequency error is small, so the thermal noise of the
-  resistance in series with the taps dominates.
-* The delay stage's gain follows R times C only in part (about -26% at ss),
-  so the path gain is outside +-15% at ss.
+* The cancellation path's own noise is 1.65 ps rms (1 to 100 MHz) at tt
+  against a budget of 1.0 ps: 0.98 ps from the integrator and VGA and
+  1.12 ps from the auxiliary line, whose two stages make about the ring
+  stages' own timing noise. The integrator's input-referred noise is 2.8 to
+  3.3 nV at tt and reaches 4.3 nV at 100 MHz at ss.
+* The path's gain on the control's tone is within 2.2% of one at tt and with
+  doubled wire loads, but its correction of a kick into a ring stage is 1.2
+  to 1.3 of the kick (see Path gain on a kick above its gain on the
+  control's tone), and at ss and ff the servo finds no working point, so the
+  gain there has no figure.
 * Forcing vctrl through the bias block's calibration ladder takes 4 to 7 us
   and cannot hold against the pump; the sequencer must idle the pump while a
   force code is applied.
@@ -713,6 +820,12 @@ Open problems
 * At the ff crossing (125 C, 0.665 V) the delay stage advances by only
   -19.4 ps at +35% correction and 4.4 GHz (``runs/vcdl-crossings.txt``),
   and at ff itself by -21.3 ps.
+* The auxiliary line draws 7.3 mW at tt. A slow servo takes the static
+  skew's mean current off the integrator's summing nodes, but nothing trims
+  the line itself, and the skew's spread over corners and mismatch exceeds
+  the servo's reach.
+* The delay stage splits rising and falling edges under mismatch, so the
+  lane's duty cycle spreads from 44.4 to 58.2% over 30 seeds at ss.
 * Copies of the bias block's ports are not within 2% one sigma. Over 30 seeds
   at tt, with the copies seeded too, the ring's base current spreads 8.8%,
   the pump at code 14 11.2%, the delay stage 8.8% and the VGA 18.8%. At the

@@ -36,8 +36,9 @@ def log_interpolate(frequency, points):
     return np.exp(np.where(x < corners[0], below, np.where(x > corners[-1], above, inside)))
 
 
-def spectra(budget, sources, temperature, path=None, on=True, frequency=None):
-    """Output timing spectrum (s^2/Hz) of each source at one channel."""
+def spectra(budget, sources, temperature, path=None, on=True, frequency=None, stages=None):
+    """Output timing spectrum (s^2/Hz) of each source at one channel. stages is the budget whose path
+    gain the ring stages' own noise sees, where it differs from the control-borne noise's."""
     frequency = grid() if frequency is None else frequency
     stage = ring_timing(frequency, value(sources, "ring_stage_dbc_1mhz"), budget.carrier,
                         value(sources, "ring_stage_flicker_corner_hz"))
@@ -47,9 +48,9 @@ def spectra(budget, sources, temperature, path=None, on=True, frequency=None):
                                        (1e8, value(sources, "bias_hz2_per_hz_100mhz"))])
     pump = value(sources, "pump_noise_a2_per_hz") * (1 + value(sources, "pump_flicker_corner_hz") / frequency)
     terms = {
-        "ring_stages": budget.ring(frequency, stage),
+        "ring_stages": (stages or budget).ring(frequency, stage, on),
         "ring_mirror": budget.frequency_noise(frequency, mirror, on),
-        "bias": budget.frequency_noise(frequency, bias, on=False),
+        "bias": budget.frequency_noise(frequency, bias, on),
         "pump": budget.pump(frequency, pump, on),
         "filter": budget.filter(frequency, temperature + CELSIUS, on),
         "modulator": budget.modulator(frequency, on=on),
@@ -60,20 +61,24 @@ def spectra(budget, sources, temperature, path=None, on=True, frequency=None):
     return frequency, terms
 
 
-def estimate(loop, carrier, reference_hz, sources, temperature, path_gain, path=None):
+def estimate(loop, carrier, reference_hz, sources, temperature, path_gain, path=None, latency=0.0, stage_gain=None):
     """rms jitter (s) of each source and in all, 1 to 100 MHz, with the cancellation on and off,
-    and the phase noise lowered by cancellation at 10 MHz in dB."""
-    budget = Budget(loop, carrier, reference_hz, path_gain=path_gain)
+    and the phase noise lowered by cancellation at 10 MHz in dB. path is the path's own noise at the
+    output (s^2/Hz), a value or a function of frequency. stage_gain is the path's gain on a kick into a
+    ring stage, which the stages' own noise sees, where it differs from path_gain."""
+    budget = Budget(loop, carrier, reference_hz, path_gain=path_gain, latency=latency)
+    stages = None if stage_gain is None else Budget(loop, carrier, reference_hz, path_gain=stage_gain,
+                                                    latency=latency)
     result = {}
     for on in (True, False):
-        frequency, terms = spectra(budget, sources, temperature, path, on)
+        frequency, terms = spectra(budget, sources, temperature, path, on, stages=stages)
         total = sum(terms.values())
         suffix = "" if on else "_off"
         for name, spectrum in terms.items():
             result[name + suffix] = integrate(frequency, spectrum)
         result["total" + suffix] = integrate(frequency, total)
     spot = np.array([OFFSET])
-    on_terms = spectra(budget, sources, temperature, path, True, spot)[1]
-    off_terms = spectra(budget, sources, temperature, path, False, spot)[1]
+    on_terms = spectra(budget, sources, temperature, path, True, spot, stages)[1]
+    off_terms = spectra(budget, sources, temperature, path, False, spot, stages)[1]
     result["improvement_db"] = 10 * math.log10(float(sum(off_terms.values())[0]) / float(sum(on_terms.values())[0]))
     return result

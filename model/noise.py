@@ -39,20 +39,23 @@ def quantization_cycles(frequency, reference_hz, order=3):
 class Budget:
     """Output timing spectra of each source, through the loop and the cancellation path.
 
-    Noise that reaches the ring through vctrl (pump, filter, modulator) is seen by
-    the discriminator and cancelled by 1 - G(f), where G is the path's gain times
-    its band (high-pass and low-pass corners). The ring's own stage noise and the
-    bias references are not, because the delay line is made of the same stage.
-    The path's own noise adds at the output.
+    The discriminator compares tap P0 with P0 through the auxiliary line, so it
+    reads every timing change of the ring over the line's delay: the stages'
+    own noise, their mirror, what reaches the ring through vctrl (pump, filter,
+    modulator) and the bias block's share through nbias, since the line's rail
+    gates are low-passed and do not follow it. Each is left as |1 - G(f)|^2,
+    where G is the path's gain times its band (high-pass and low-pass corners)
+    and its latency. The path's own noise adds at the output.
     """
 
-    def __init__(self, loop, carrier, reference_hz, path_gain=1.0, high_pass=500e3, low_pass=200e6):
+    def __init__(self, loop, carrier, reference_hz, path_gain=1.0, high_pass=500e3, low_pass=200e6, latency=0.0):
         self.loop = loop
         self.carrier = carrier
         self.reference_hz = reference_hz
         self.path_gain = path_gain
         self.high_pass = high_pass
         self.low_pass = low_pass
+        self.latency = latency
 
     def error(self, frequency):
         return 1 / (1 + self.loop.open_loop(frequency))
@@ -61,12 +64,16 @@ class Budget:
         loop = self.loop.open_loop(frequency)
         return loop / (1 + loop)
 
+    def transfer(self, frequency):
+        """The path's correction against the ring's timing excursion."""
+        jf = 1j * np.asarray(frequency, float)
+        band = (jf / self.high_pass) / (1 + jf / self.high_pass) / (1 + jf / self.low_pass)
+        return self.path_gain * band * np.exp(-2j * np.pi * self.latency * np.asarray(frequency, float))
+
     def cancellation(self, frequency, on=True):
         if not on:
             return np.ones(np.shape(frequency))
-        jf = 1j * np.asarray(frequency, float)
-        band = (jf / self.high_pass) / (1 + jf / self.high_pass) / (1 + jf / self.low_pass)
-        return np.abs(1 - self.path_gain * band) ** 2
+        return np.abs(1 - self.transfer(frequency)) ** 2
 
     def vctrl_timing(self, frequency, volts, on=True):
         """A noise voltage (V^2/Hz) at vctrl, through the ring's K/s and the loop's error function."""
@@ -74,8 +81,8 @@ class Budget:
         cycles = np.abs(self.loop.gain / s * self.error(frequency)) ** 2 * volts
         return cycles / self.carrier ** 2 * self.cancellation(frequency, on)
 
-    def ring(self, frequency, spectrum):
-        return np.abs(self.error(frequency)) ** 2 * spectrum
+    def ring(self, frequency, spectrum, on=True):
+        return np.abs(self.error(frequency)) ** 2 * spectrum * self.cancellation(frequency, on)
 
     def frequency_noise(self, frequency, hz2, on=True):
         """A frequency noise of the ring (Hz^2/Hz), through 1/s and the loop's error function."""

@@ -49,7 +49,8 @@ def test_quantization_at_half_the_reference():
 
 def test_loop_shapes_the_ring_and_the_modulator():
     budget = Budget(typical(), CARRIER, REFERENCE)
-    assert budget.ring(100e6, 1.0) == pytest.approx(1.0, rel=0.05)
+    assert budget.ring(100e6, 1.0, on=False) == pytest.approx(1.0, rel=0.05)
+    assert budget.ring(10e6, 1.0) < 0.01 * budget.ring(10e6, 1.0, on=False)
     assert budget.ring(10e3, 1.0) < 1e-3
     assert abs(budget.closed(10e3)) == pytest.approx(1.0, rel=1e-3)
     assert abs(budget.closed(200e6)) < 0.05

@@ -23,10 +23,13 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.model import CHANNELS, LOOP_DELAY, PATH_GAIN, REFERENCE_HZ  # noqa: E402
+from benches.model import CHANNELS, LOOP_DELAY, REFERENCE_HZ  # noqa: E402
 from measure import lock, raw  # noqa: E402
 from model import jitter, linear, noise  # noqa: E402
 from tools import spice  # noqa: E402
+
+# the recorded jitter runs took the cancellation path at its planned gain of one
+PLANNED_PATH_GAIN = 1.0
 
 POINT = re.compile(r"^\s*f_b(\d)_v(\d+)\s*=\s*([-+0-9.eE]+)", re.M)
 FIGURE = re.compile(r"([a-z]\w*)\s*=\s*(\S+)")
@@ -132,14 +135,14 @@ def phase_noise(figures, temperature, points=301):
     for channel, ratio in CHANNELS.items():
         loops[channel] = channel_loop(figures, channel)
         totals[channel] = jitter.estimate(loops[channel], ratio * REFERENCE_HZ, REFERENCE_HZ, sources, temperature,
-                                          PATH_GAIN)["total"]
+                                          PLANNED_PATH_GAIN)["total"]
         printed = required(figures, f"jitter_without_path_{channel}_ps")
         if not math.isclose(totals[channel] * 1e12, printed, rel_tol=1e-3, abs_tol=2e-3):
             raise ValueError(f"the model gives {totals[channel] * 1e12:.3f} ps at channel {channel}, "
                              f"the recorded run {printed:.3f} ps")
     channel = worst_channel(totals)
     carrier = CHANNELS[channel] * REFERENCE_HZ
-    budget = noise.Budget(loops[channel], carrier, REFERENCE_HZ, path_gain=PATH_GAIN)
+    budget = noise.Budget(loops[channel], carrier, REFERENCE_HZ, path_gain=PLANNED_PATH_GAIN)
     frequency = noise.grid(*OFFSETS, points)
     off = jitter.spectra(budget, sources, temperature, on=False, frequency=frequency)[1]
     on = jitter.spectra(budget, sources, temperature, on=True, frequency=frequency)[1]

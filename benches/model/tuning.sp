@@ -29,13 +29,19 @@ renable start en 1k
 
 xring vddring vss en vctrl band2 band1 band0 nbias p3 p2 p1 p0 n3 n2 n1 n0 ring
 
-* p0 load: divider input buffer, auxiliary delay with the mixer lo port; n3 load: mixer rf port
+* p0 and n0 loads: divider input buffer, auxiliary line, and the mixer's rf pre-drivers; the line's
+* output drives the mixer's lo pre-drivers
 Nbufp bufout p0 vdd vdd pmos_lvt l=21n nfin=4
 Nbufn bufout p0 vss vss nmos_lvt l=21n nfin=2
 xaux vdd vss vctrl band2 band1 band0 nbias p0 n0 lo_p lo_n auxdelay
-clo_p lo_p vss 1f
-clo_n lo_n vss 1f
-cmixer n3 vss 0.5f
+Nrfp_p rfa_p p0 vdd vdd pmos_lvt l=21n nfin=48
+Nrfp_n rfa_p p0 vss vss nmos_lvt l=21n nfin=32
+Nrfn_p rfa_n n0 vdd vdd pmos_lvt l=21n nfin=48
+Nrfn_n rfa_n n0 vss vss nmos_lvt l=21n nfin=32
+Nlop_p loa_p lo_p vdd vdd pmos_lvt l=21n nfin=48
+Nlop_n loa_p lo_p vss vss nmos_lvt l=21n nfin=32
+Nlon_p loa_n lo_n vdd vdd pmos_lvt l=21n nfin=48
+Nlon_n loa_n lo_n vss vss nmos_lvt l=21n nfin=32
 
 .control
 compose vpoints values 0.20 0.30 0.35 0.40 0.50

@@ -4,264 +4,370 @@ K {}
 V {}
 S {}
 E {}
-C {iopin.sym} -500 -1700 0 0 {name=p1 lab=vdd}
-C {iopin.sym} -500 -1650 0 0 {name=p2 lab=vss}
-C {ipin.sym} -500 -1600 0 0 {name=p3 lab=vctrl}
-C {ipin.sym} -500 -1550 0 0 {name=p4 lab=band2}
-C {ipin.sym} -500 -1500 0 0 {name=p5 lab=band1}
-C {ipin.sym} -500 -1450 0 0 {name=p6 lab=band0}
-C {ipin.sym} -500 -1400 0 0 {name=p7 lab=nbias}
-C {ipin.sym} -500 -1350 0 0 {name=p8 lab=in_p}
-C {ipin.sym} -500 -1300 0 0 {name=p9 lab=in_n}
-C {opin.sym} -500 -1250 0 0 {name=p10 lab=out_p}
-C {opin.sym} -500 -1200 0 0 {name=p11 lab=out_n}
-T {control low-pass: 25 kHz at typical, 39 kHz at ff} -520 -1080 0 0 0.2 0.2 {}
-C {res.sym} -400 -900 0 0 {name=R1 value=\{320k*res_scale\} m=1}
-C {lab_pin.sym} -400 -930 0 0 {name=l1 lab=vctrl}
-C {lab_pin.sym} -400 -870 0 0 {name=l2 lab=vslow}
-T {gate leakage under 1 nA drops under 0.3 mV} -380 -910 0 0 0.2 0.2 {}
-C {capa.sym} -300 -800 0 0 {name=C1 value=\{20p*cap_scale\} m=1}
-C {lab_pin.sym} -300 -830 0 0 {name=l3 lab=vslow}
-C {lab_pin.sym} -300 -770 0 0 {name=l4 lab=vss}
-T {6.4 us with the resistor} -280 -810 0 0 0.2 0.2 {}
-T {bias: the ring's band cells and tuning, four times over} -20 -1780 0 0 0.2 0.2 {}
-C {nfet.sym} 0 -1400 0 0 {name=N1 model=nmos_lvt l=42n nfin=180}
-C {lab_pin.sym} -20 -1400 0 0 {name=lt1 lab=nbias}
-C {lab_pin.sym} 20 -1430 0 1 {name=lt2 lab=x}
-C {lab_pin.sym} 20 -1370 0 1 {name=lt3 lab=vss}
-C {lab_pin.sym} 20 -1400 0 1 {name=lt4 lab=vss}
-T {4x the ring's base cells} 40 -1340 0 0 0.2 0.2 {}
-C {nfet.sym} 250 -1400 0 0 {name=N2 model=nmos_lvt l=42n nfin=36}
-C {lab_pin.sym} 230 -1400 0 0 {name=lt5 lab=vslow}
-C {lab_pin.sym} 270 -1430 0 1 {name=lt6 lab=x}
-C {lab_pin.sym} 270 -1370 0 1 {name=lt7 lab=t0n}
-C {lab_pin.sym} 270 -1400 0 1 {name=lt8 lab=vss}
-T {4x the ring's tuning, one fin a ring cell} 290 -1340 0 0 0.2 0.2 {}
-C {res.sym} 270 -1200 0 0 {name=R2 value=\{3.75k*res_scale\} m=1}
-C {lab_pin.sym} 270 -1230 0 0 {name=lt9 lab=t0n}
-C {lab_pin.sym} 270 -1170 0 0 {name=lt10 lab=vss}
-T {a quarter of the ring resistor, so the gain tracks} 290 -1160 0 0 0.2 0.2 {}
-C {pfet.sym} 500 -1400 0 0 {name=N4 model=pmos_lvt l=42n nfin=36}
-C {lab_pin.sym} 480 -1400 0 0 {name=lt11 lab=vslow}
-C {lab_pin.sym} 520 -1430 0 1 {name=lt12 lab=t0p}
-C {lab_pin.sym} 520 -1370 0 1 {name=lt13 lab=x}
-C {lab_pin.sym} 520 -1400 0 1 {name=lt14 lab=vdd}
-T {4x the ring's pmos half} 540 -1340 0 0 0.2 0.2 {}
-C {res.sym} 520 -1600 0 0 {name=R3 value=\{3.75k*res_scale\} m=1}
-C {lab_pin.sym} 520 -1630 0 0 {name=lt15 lab=vdd}
-C {lab_pin.sym} 520 -1570 0 0 {name=lt16 lab=t0p}
-T {a quarter of the ring's R2} 540 -1560 0 0 0.2 0.2 {}
-T {band0 cell, 4x} 730 -1780 0 0 0.2 0.2 {}
-C {nfet.sym} 750 -1400 0 0 {name=N6 model=nmos_lvt l=42n nfin=20}
-C {lab_pin.sym} 730 -1400 0 0 {name=lt17 lab=nbias}
-C {lab_pin.sym} 770 -1430 0 1 {name=lt18 lab=x1}
-C {lab_pin.sym} 770 -1370 0 1 {name=lt19 lab=vss}
-C {lab_pin.sym} 770 -1400 0 1 {name=lt20 lab=vss}
-T {4x the ring's cell} 790 -1340 0 0 0.2 0.2 {}
-C {nfet.sym} 750 -1600 0 0 {name=N7 model=nmos_lvt l=21n nfin=16}
-C {lab_pin.sym} 730 -1600 0 0 {name=lt21 lab=band0}
-C {lab_pin.sym} 770 -1630 0 1 {name=lt22 lab=x}
-C {lab_pin.sym} 770 -1570 0 1 {name=lt23 lab=x1}
-C {lab_pin.sym} 770 -1600 0 1 {name=lt24 lab=vss}
-T {switch drop under 10 mV} 790 -1680 0 0 0.2 0.2 {}
-C {nfet.sym} 1000 -1400 0 0 {name=N8 model=nmos_lvt l=42n nfin=4}
-C {lab_pin.sym} 980 -1400 0 0 {name=lt25 lab=vslow}
-C {lab_pin.sym} 1020 -1430 0 1 {name=lt26 lab=x1}
-C {lab_pin.sym} 1020 -1370 0 1 {name=lt27 lab=t1n}
-C {lab_pin.sym} 1020 -1400 0 1 {name=lt28 lab=vss}
-T {4x the ring} 1040 -1340 0 0 0.2 0.2 {}
-C {res.sym} 1020 -1200 0 0 {name=R4 value=\{33.75k*res_scale\} m=1}
-C {lab_pin.sym} 1020 -1230 0 0 {name=lt29 lab=t1n}
-C {lab_pin.sym} 1020 -1170 0 0 {name=lt30 lab=vss}
-T {a quarter of the ring resistor} 1040 -1160 0 0 0.2 0.2 {}
-C {pfet.sym} 1250 -1400 0 0 {name=N10 model=pmos_lvt l=42n nfin=4}
-C {lab_pin.sym} 1230 -1400 0 0 {name=lt31 lab=vslow}
-C {lab_pin.sym} 1270 -1430 0 1 {name=lt32 lab=t1p}
-C {lab_pin.sym} 1270 -1370 0 1 {name=lt33 lab=x1}
-C {lab_pin.sym} 1270 -1400 0 1 {name=lt34 lab=vdd}
-T {4x the ring, pmos side} 1290 -1360 0 0 0.2 0.2 {}
-C {res.sym} 1270 -1600 0 0 {name=R5 value=\{33.75k*res_scale\} m=1}
-C {lab_pin.sym} 1270 -1630 0 0 {name=lt35 lab=vdd}
-C {lab_pin.sym} 1270 -1570 0 0 {name=lt36 lab=t1p}
-T {as the nmos side} 1290 -1560 0 0 0.2 0.2 {}
-T {band1 cells, 4x} 1480 -1780 0 0 0.2 0.2 {}
-C {nfet.sym} 1500 -1400 0 0 {name=N12 model=nmos_lvt l=42n nfin=40}
-C {lab_pin.sym} 1480 -1400 0 0 {name=lt37 lab=nbias}
-C {lab_pin.sym} 1520 -1430 0 1 {name=lt38 lab=x2}
-C {lab_pin.sym} 1520 -1370 0 1 {name=lt39 lab=vss}
-C {lab_pin.sym} 1520 -1400 0 1 {name=lt40 lab=vss}
-T {4x the ring's cells} 1540 -1340 0 0 0.2 0.2 {}
-C {nfet.sym} 1500 -1600 0 0 {name=N13 model=nmos_lvt l=21n nfin=32}
-C {lab_pin.sym} 1480 -1600 0 0 {name=lt41 lab=band1}
-C {lab_pin.sym} 1520 -1630 0 1 {name=lt42 lab=x}
-C {lab_pin.sym} 1520 -1570 0 1 {name=lt43 lab=x2}
-C {lab_pin.sym} 1520 -1600 0 1 {name=lt44 lab=vss}
-T {four fins a cell} 1540 -1680 0 0 0.2 0.2 {}
-C {nfet.sym} 1750 -1400 0 0 {name=N14 model=nmos_lvt l=42n nfin=8}
-C {lab_pin.sym} 1730 -1400 0 0 {name=lt45 lab=vslow}
-C {lab_pin.sym} 1770 -1430 0 1 {name=lt46 lab=x2}
-C {lab_pin.sym} 1770 -1370 0 1 {name=lt47 lab=t2n}
-C {lab_pin.sym} 1770 -1400 0 1 {name=lt48 lab=vss}
-T {4x the ring} 1790 -1340 0 0 0.2 0.2 {}
-C {res.sym} 1770 -1200 0 0 {name=R6 value=\{16.875k*res_scale\} m=1}
-C {lab_pin.sym} 1770 -1230 0 0 {name=lt49 lab=t2n}
-C {lab_pin.sym} 1770 -1170 0 0 {name=lt50 lab=vss}
-T {a quarter of the ring resistor} 1790 -1160 0 0 0.2 0.2 {}
-C {pfet.sym} 2000 -1400 0 0 {name=N16 model=pmos_lvt l=42n nfin=8}
-C {lab_pin.sym} 1980 -1400 0 0 {name=lt51 lab=vslow}
-C {lab_pin.sym} 2020 -1430 0 1 {name=lt52 lab=t2p}
-C {lab_pin.sym} 2020 -1370 0 1 {name=lt53 lab=x2}
-C {lab_pin.sym} 2020 -1400 0 1 {name=lt54 lab=vdd}
-T {4x the ring, pmos side} 2040 -1360 0 0 0.2 0.2 {}
-C {res.sym} 2020 -1600 0 0 {name=R7 value=\{16.875k*res_scale\} m=1}
-C {lab_pin.sym} 2020 -1630 0 0 {name=lt55 lab=vdd}
-C {lab_pin.sym} 2020 -1570 0 0 {name=lt56 lab=t2p}
-T {as the nmos side} 2040 -1560 0 0 0.2 0.2 {}
-T {band2 cells, 4x} 2230 -1780 0 0 0.2 0.2 {}
-C {nfet.sym} 2250 -1400 0 0 {name=N18 model=nmos_lvt l=42n nfin=80}
-C {lab_pin.sym} 2230 -1400 0 0 {name=lt57 lab=nbias}
-C {lab_pin.sym} 2270 -1430 0 1 {name=lt58 lab=x4}
-C {lab_pin.sym} 2270 -1370 0 1 {name=lt59 lab=vss}
-C {lab_pin.sym} 2270 -1400 0 1 {name=lt60 lab=vss}
-T {4x the ring's cells} 2290 -1340 0 0 0.2 0.2 {}
-C {nfet.sym} 2250 -1600 0 0 {name=N19 model=nmos_lvt l=21n nfin=64}
-C {lab_pin.sym} 2230 -1600 0 0 {name=lt61 lab=band2}
-C {lab_pin.sym} 2270 -1630 0 1 {name=lt62 lab=x}
-C {lab_pin.sym} 2270 -1570 0 1 {name=lt63 lab=x4}
-C {lab_pin.sym} 2270 -1600 0 1 {name=lt64 lab=vss}
-T {four fins a cell} 2290 -1680 0 0 0.2 0.2 {}
-C {nfet.sym} 2500 -1400 0 0 {name=N20 model=nmos_lvt l=42n nfin=16}
-C {lab_pin.sym} 2480 -1400 0 0 {name=lt65 lab=vslow}
-C {lab_pin.sym} 2520 -1430 0 1 {name=lt66 lab=x4}
-C {lab_pin.sym} 2520 -1370 0 1 {name=lt67 lab=t4n}
-C {lab_pin.sym} 2520 -1400 0 1 {name=lt68 lab=vss}
-T {4x the ring} 2540 -1340 0 0 0.2 0.2 {}
-C {res.sym} 2520 -1200 0 0 {name=R8 value=\{8.45k*res_scale\} m=1}
-C {lab_pin.sym} 2520 -1230 0 0 {name=lt69 lab=t4n}
-C {lab_pin.sym} 2520 -1170 0 0 {name=lt70 lab=vss}
-T {a quarter of the ring resistor} 2540 -1160 0 0 0.2 0.2 {}
-C {pfet.sym} 2750 -1400 0 0 {name=N22 model=pmos_lvt l=42n nfin=16}
-C {lab_pin.sym} 2730 -1400 0 0 {name=lt71 lab=vslow}
-C {lab_pin.sym} 2770 -1430 0 1 {name=lt72 lab=t4p}
-C {lab_pin.sym} 2770 -1370 0 1 {name=lt73 lab=x4}
-C {lab_pin.sym} 2770 -1400 0 1 {name=lt74 lab=vdd}
-T {4x the ring, pmos side} 2790 -1360 0 0 0.2 0.2 {}
-C {res.sym} 2770 -1600 0 0 {name=R9 value=\{8.45k*res_scale\} m=1}
-C {lab_pin.sym} 2770 -1630 0 0 {name=lt75 lab=vdd}
-C {lab_pin.sym} 2770 -1570 0 0 {name=lt76 lab=t4p}
-T {as the nmos side} 2790 -1560 0 0 0.2 0.2 {}
-C {pfet.sym} 0 -900 0 0 {name=N24 model=pmos_lvt l=42n nfin=352}
-C {lab_pin.sym} -20 -900 0 0 {name=l97 lab=x}
-C {lab_pin.sym} 20 -930 0 1 {name=l98 lab=vdd}
-C {lab_pin.sym} 20 -870 0 1 {name=l99 lab=x}
-C {lab_pin.sym} 20 -900 0 1 {name=l100 lab=vdd}
-T {4x the ring's diode} 40 -840 0 0 0.2 0.2 {}
-C {pfet.sym} 250 -900 0 0 {name=N25 model=pmos_lvt l=42n nfin=352}
-C {lab_pin.sym} 230 -900 0 0 {name=l101 lab=x}
-C {lab_pin.sym} 270 -930 0 1 {name=l102 lab=vdd}
-C {lab_pin.sym} 270 -870 0 1 {name=l103 lab=ng}
-C {lab_pin.sym} 270 -900 0 1 {name=l104 lab=vdd}
-T {copies the band current to the nmos side} 290 -960 0 0 0.2 0.2 {}
-C {nfet.sym} 500 -900 0 0 {name=N26 model=nmos_lvt l=42n nfin=188}
-C {lab_pin.sym} 480 -900 0 0 {name=l105 lab=ng}
-C {lab_pin.sym} 520 -930 0 1 {name=l106 lab=ng}
-C {lab_pin.sym} 520 -870 0 1 {name=l107 lab=vss}
-C {lab_pin.sym} 520 -900 0 1 {name=l108 lab=vss}
-T {4x the ring's nmos diode} 540 -840 0 0 0.2 0.2 {}
-C {pfet.sym} 750 -900 0 0 {name=N27 model=pmos_lvt l=42n nfin=7320}
-C {lab_pin.sym} 730 -900 0 0 {name=l109 lab=x}
-C {lab_pin.sym} 770 -930 0 1 {name=l110 lab=vdd}
-C {lab_pin.sym} 770 -870 0 1 {name=l111 lab=vt}
-C {lab_pin.sym} 770 -900 0 1 {name=l112 lab=vdd}
-T {4x a ring stage source, 20.8x the diode as in the ring} 790 -960 0 0 0.2 0.2 {}
-C {nfet.sym} 1000 -900 0 0 {name=N28 model=nmos_lvt l=42n nfin=3900}
-C {lab_pin.sym} 980 -900 0 0 {name=l113 lab=ng}
-C {lab_pin.sym} 1020 -930 0 1 {name=l114 lab=vb}
-C {lab_pin.sym} 1020 -870 0 1 {name=l115 lab=vss}
-C {lab_pin.sym} 1020 -900 0 1 {name=l116 lab=vss}
-T {4x a ring stage sink} 1040 -840 0 0 0.2 0.2 {}
-T {stage: in_n to out_p, in_p to out_n, as ring stage 1} -20 -600 0 0 0.2 0.2 {}
-C {pfet.sym} 0 -500 0 0 {name=N29 model=pmos_lvt l=21n nfin=1536}
-C {lab_pin.sym} -20 -500 0 0 {name=l117 lab=in_n}
-C {lab_pin.sym} 20 -530 0 1 {name=l118 lab=vt}
-C {lab_pin.sym} 20 -470 0 1 {name=l119 lab=out_p}
-C {lab_pin.sym} 20 -500 0 1 {name=l120 lab=vdd}
-T {4x a ring stage inverter} 40 -440 0 0 0.2 0.2 {}
-C {nfet.sym} 250 -500 0 0 {name=N30 model=nmos_lvt l=21n nfin=1024}
-C {lab_pin.sym} 230 -500 0 0 {name=l121 lab=in_n}
-C {lab_pin.sym} 270 -530 0 1 {name=l122 lab=out_p}
-C {lab_pin.sym} 270 -470 0 1 {name=l123 lab=vb}
-C {lab_pin.sym} 270 -500 0 1 {name=l124 lab=vss}
-T {4x a ring stage inverter} 290 -440 0 0 0.2 0.2 {}
-C {pfet.sym} 500 -500 0 0 {name=N31 model=pmos_lvt l=21n nfin=1536}
-T {4x a ring stage inverter} 540 -460 0 0 0.2 0.2 {}
-C {lab_pin.sym} 480 -500 0 0 {name=l125 lab=in_p}
-C {lab_pin.sym} 520 -530 0 1 {name=l126 lab=vt}
-C {lab_pin.sym} 520 -470 0 1 {name=l127 lab=out_n}
-C {lab_pin.sym} 520 -500 0 1 {name=l128 lab=vdd}
-C {nfet.sym} 750 -500 0 0 {name=N32 model=nmos_lvt l=21n nfin=1024}
-T {4x a ring stage inverter} 790 -460 0 0 0.2 0.2 {}
-C {lab_pin.sym} 730 -500 0 0 {name=l129 lab=in_p}
-C {lab_pin.sym} 770 -530 0 1 {name=l130 lab=out_n}
-C {lab_pin.sym} 770 -470 0 1 {name=l131 lab=vb}
-C {lab_pin.sym} 770 -500 0 1 {name=l132 lab=vss}
-C {pfet.sym} 1000 -500 0 0 {name=N33 model=pmos_lvt l=21n nfin=768}
-C {lab_pin.sym} 980 -500 0 0 {name=l133 lab=out_n}
-C {lab_pin.sym} 1020 -530 0 1 {name=l134 lab=vt}
-C {lab_pin.sym} 1020 -470 0 1 {name=l135 lab=out_p}
-C {lab_pin.sym} 1020 -500 0 1 {name=l136 lab=vdd}
-T {latch at half the inverter, as in the ring} 1040 -440 0 0 0.2 0.2 {}
-C {nfet.sym} 1250 -500 0 0 {name=N34 model=nmos_lvt l=21n nfin=512}
-T {latch nmos, half the inverter} 1290 -460 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1230 -500 0 0 {name=l137 lab=out_n}
-C {lab_pin.sym} 1270 -530 0 1 {name=l138 lab=out_p}
-C {lab_pin.sym} 1270 -470 0 1 {name=l139 lab=vb}
-C {lab_pin.sym} 1270 -500 0 1 {name=l140 lab=vss}
-C {pfet.sym} 1500 -500 0 0 {name=N35 model=pmos_lvt l=21n nfin=768}
-T {latch, half the inverter} 1540 -460 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1480 -500 0 0 {name=l141 lab=out_p}
-C {lab_pin.sym} 1520 -530 0 1 {name=l142 lab=vt}
-C {lab_pin.sym} 1520 -470 0 1 {name=l143 lab=out_n}
-C {lab_pin.sym} 1520 -500 0 1 {name=l144 lab=vdd}
-C {nfet.sym} 1750 -500 0 0 {name=N36 model=nmos_lvt l=21n nfin=512}
-T {latch nmos, half the inverter} 1790 -460 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1730 -500 0 0 {name=l145 lab=out_p}
-C {lab_pin.sym} 1770 -530 0 1 {name=l146 lab=out_n}
-C {lab_pin.sym} 1770 -470 0 1 {name=l147 lab=vb}
-C {lab_pin.sym} 1770 -500 0 1 {name=l148 lab=vss}
-C {pfet.sym} 2000 -500 0 0 {name=N37 model=pmos_lvt l=21n nfin=8160}
-C {lab_pin.sym} 1980 -500 0 0 {name=l149 lab=out_p}
-C {lab_pin.sym} 2020 -530 0 1 {name=l150 lab=vload}
-C {lab_pin.sym} 2020 -470 0 1 {name=l151 lab=dp}
-C {lab_pin.sym} 2020 -500 0 1 {name=l152 lab=vdd}
-T {dummy: 4x a ring tap's load (next stage, tap dummy), so the delay matches} 2040 -440 0 0 0.2 0.2 {}
-C {nfet.sym} 2250 -500 0 0 {name=N38 model=nmos_lvt l=21n nfin=5440}
-T {dummy nmos, trimmed with the pmos to match the stage delay} 2290 -460 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2230 -500 0 0 {name=l153 lab=out_p}
-C {lab_pin.sym} 2270 -530 0 1 {name=l154 lab=dp}
-C {lab_pin.sym} 2270 -470 0 1 {name=l155 lab=vbload}
-C {lab_pin.sym} 2270 -500 0 1 {name=l156 lab=vss}
-C {pfet.sym} 2500 -500 0 0 {name=N39 model=pmos_lvt l=21n nfin=8160}
-C {lab_pin.sym} 2480 -500 0 0 {name=l157 lab=out_n}
-C {lab_pin.sym} 2520 -530 0 1 {name=l158 lab=vload}
-C {lab_pin.sym} 2520 -470 0 1 {name=l159 lab=dn}
-C {lab_pin.sym} 2520 -500 0 1 {name=l160 lab=vdd}
-T {dummy: the mixer gate is small beside it} 2540 -440 0 0 0.2 0.2 {}
-C {nfet.sym} 2750 -500 0 0 {name=N40 model=nmos_lvt l=21n nfin=5440}
-T {dummy nmos, as on out_p} 2790 -460 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2730 -500 0 0 {name=l161 lab=out_n}
-C {lab_pin.sym} 2770 -530 0 1 {name=l162 lab=dn}
-C {lab_pin.sym} 2770 -470 0 1 {name=l163 lab=vbload}
-C {lab_pin.sym} 2770 -500 0 1 {name=l164 lab=vss}
-C {pfet.sym} 1250 -900 0 0 {name=N41 model=pmos_lvt l=42n nfin=7320}
-C {lab_pin.sym} 1230 -900 0 0 {name=l165 lab=x}
-C {lab_pin.sym} 1270 -930 0 1 {name=l166 lab=vdd}
-C {lab_pin.sym} 1270 -870 0 1 {name=l167 lab=vload}
-C {lab_pin.sym} 1270 -900 0 1 {name=l168 lab=vdd}
-T {rails of their own for the dummies, as the next ring stage is for a tap} 1290 -960 0 0 0.2 0.2 {}
-C {nfet.sym} 1500 -900 0 0 {name=N42 model=nmos_lvt l=42n nfin=3900}
-C {lab_pin.sym} 1480 -900 0 0 {name=l169 lab=ng}
-C {lab_pin.sym} 1520 -930 0 1 {name=l170 lab=vbload}
-C {lab_pin.sym} 1520 -870 0 1 {name=l171 lab=vss}
-C {lab_pin.sym} 1520 -900 0 1 {name=l172 lab=vss}
-T {same as the stage sink} 1540 -840 0 0 0.2 0.2 {}
+C {iopin.sym} -600 -400 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -600 -360 0 0 {name=p2 lab=vss}
+C {ipin.sym} -600 -320 0 0 {name=p3 lab=vctrl}
+C {ipin.sym} -600 -280 0 0 {name=p4 lab=band2}
+C {ipin.sym} -600 -240 0 0 {name=p5 lab=band1}
+C {ipin.sym} -600 -200 0 0 {name=p6 lab=band0}
+C {ipin.sym} -600 -160 0 0 {name=p7 lab=nbias}
+C {ipin.sym} -600 -120 0 0 {name=p8 lab=in_p}
+C {ipin.sym} -600 -80 0 0 {name=p9 lab=in_n}
+C {opin.sym} -500 -40 0 0 {name=p10 lab=out_p}
+C {opin.sym} -500 0 0 0 {name=p11 lab=out_n}
+C {res.sym} 0 0 0 0 {name=R1 value=\{320k*res_scale\} m=1}
+C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=vctrl}
+C {lab_pin.sym} 0 30 0 0 {name=l2 lab=vslow}
+T {control low-pass near 25 khz with C1, so the line follows band and pvt but not the path's noise} 40 -20 0 0 0.2 0.2 {}
+C {capa.sym} 400 0 0 0 {name=C1 value=\{20p*cap_scale\} m=1}
+C {lab_pin.sym} 400 -30 0 0 {name=l3 lab=vslow}
+C {lab_pin.sym} 400 30 0 0 {name=l4 lab=vss}
+T {with R1} 440 -20 0 0 0.2 0.2 {}
+C {nfet.sym} 800 0 0 0 {name=N1 model=nmos_lvt l=42n nfin=180}
+C {lab_pin.sym} 780 0 0 0 {name=l5 lab=nbias}
+C {lab_pin.sym} 820 -30 0 1 {name=l6 lab=x}
+C {lab_pin.sym} 820 30 0 1 {name=l7 lab=vss}
+C {lab_pin.sym} 820 0 0 1 {name=l8 lab=vss}
+T {replica of the ring's at four times: two stages of twice a ring stage} 840 -20 0 0 0.2 0.2 {}
+C {nfet.sym} 1200 0 0 0 {name=N2 model=nmos_lvt l=42n nfin=36}
+C {lab_pin.sym} 1180 0 0 0 {name=l9 lab=vslow}
+C {lab_pin.sym} 1220 -30 0 1 {name=l10 lab=x}
+C {lab_pin.sym} 1220 30 0 1 {name=l11 lab=t0n}
+C {lab_pin.sym} 1220 0 0 1 {name=l12 lab=vss}
+T {four times the ring's control leg} 1240 -20 0 0 0.2 0.2 {}
+C {res.sym} 1600 0 0 0 {name=R2 value=\{3.75k*res_scale\} m=1}
+C {lab_pin.sym} 1600 -30 0 0 {name=l13 lab=t0n}
+C {lab_pin.sym} 1600 30 0 0 {name=l14 lab=vss}
+T {a quarter of the ring's} 1640 -20 0 0 0.2 0.2 {}
+C {pfet.sym} 2000 0 0 0 {name=N4 model=pmos_lvt l=42n nfin=36}
+C {lab_pin.sym} 1980 0 0 0 {name=l15 lab=vslow}
+C {lab_pin.sym} 2020 -30 0 1 {name=l16 lab=t0p}
+C {lab_pin.sym} 2020 30 0 1 {name=l17 lab=x}
+C {lab_pin.sym} 2020 0 0 1 {name=l18 lab=vdd}
+T {four times the ring's} 2040 -20 0 0 0.2 0.2 {}
+C {res.sym} 2400 0 0 0 {name=R3 value=\{3.75k*res_scale\} m=1}
+C {lab_pin.sym} 2400 -30 0 0 {name=l19 lab=vdd}
+C {lab_pin.sym} 2400 30 0 0 {name=l20 lab=t0p}
+T {a quarter of the ring's} 2440 -20 0 0 0.2 0.2 {}
+C {nfet.sym} 2800 0 0 0 {name=N6 model=nmos_lvt l=42n nfin=20}
+C {lab_pin.sym} 2780 0 0 0 {name=l21 lab=nbias}
+C {lab_pin.sym} 2820 -30 0 1 {name=l22 lab=x1}
+C {lab_pin.sym} 2820 30 0 1 {name=l23 lab=vss}
+C {lab_pin.sym} 2820 0 0 1 {name=l24 lab=vss}
+T {band 0 leg, four times the ring's} 2840 -20 0 0 0.2 0.2 {}
+C {nfet.sym} 3200 0 0 0 {name=N7 model=nmos_lvt l=21n nfin=16}
+C {lab_pin.sym} 3180 0 0 0 {name=l25 lab=band0}
+C {lab_pin.sym} 3220 -30 0 1 {name=l26 lab=x}
+C {lab_pin.sym} 3220 30 0 1 {name=l27 lab=x1}
+C {lab_pin.sym} 3220 0 0 1 {name=l28 lab=vss}
+T {band switch} 3240 -20 0 0 0.2 0.2 {}
+C {nfet.sym} 3600 0 0 0 {name=N8 model=nmos_lvt l=42n nfin=4}
+C {lab_pin.sym} 3580 0 0 0 {name=l29 lab=vslow}
+C {lab_pin.sym} 3620 -30 0 1 {name=l30 lab=x1}
+C {lab_pin.sym} 3620 30 0 1 {name=l31 lab=t1n}
+C {lab_pin.sym} 3620 0 0 1 {name=l32 lab=vss}
+T {band 0 control leg} 3640 -20 0 0 0.2 0.2 {}
+C {res.sym} 0 150 0 0 {name=R4 value=\{33.75k*res_scale\} m=1}
+C {lab_pin.sym} 0 120 0 0 {name=l33 lab=t1n}
+C {lab_pin.sym} 0 180 0 0 {name=l34 lab=vss}
+T {a quarter of the ring's} 40 130 0 0 0.2 0.2 {}
+C {pfet.sym} 400 150 0 0 {name=N10 model=pmos_lvt l=42n nfin=4}
+C {lab_pin.sym} 380 150 0 0 {name=l35 lab=vslow}
+C {lab_pin.sym} 420 120 0 1 {name=l36 lab=t1p}
+C {lab_pin.sym} 420 180 0 1 {name=l37 lab=x1}
+C {lab_pin.sym} 420 150 0 1 {name=l38 lab=vdd}
+T {band 0 control leg} 440 130 0 0 0.2 0.2 {}
+C {res.sym} 800 150 0 0 {name=R5 value=\{33.75k*res_scale\} m=1}
+C {lab_pin.sym} 800 120 0 0 {name=l39 lab=vdd}
+C {lab_pin.sym} 800 180 0 0 {name=l40 lab=t1p}
+T {a quarter of the ring's} 840 130 0 0 0.2 0.2 {}
+C {nfet.sym} 1200 150 0 0 {name=N12 model=nmos_lvt l=42n nfin=40}
+C {lab_pin.sym} 1180 150 0 0 {name=l41 lab=nbias}
+C {lab_pin.sym} 1220 120 0 1 {name=l42 lab=x2}
+C {lab_pin.sym} 1220 180 0 1 {name=l43 lab=vss}
+C {lab_pin.sym} 1220 150 0 1 {name=l44 lab=vss}
+T {band 1 leg} 1240 130 0 0 0.2 0.2 {}
+C {nfet.sym} 1600 150 0 0 {name=N13 model=nmos_lvt l=21n nfin=32}
+C {lab_pin.sym} 1580 150 0 0 {name=l45 lab=band1}
+C {lab_pin.sym} 1620 120 0 1 {name=l46 lab=x}
+C {lab_pin.sym} 1620 180 0 1 {name=l47 lab=x2}
+C {lab_pin.sym} 1620 150 0 1 {name=l48 lab=vss}
+T {band switch} 1640 130 0 0 0.2 0.2 {}
+C {nfet.sym} 2000 150 0 0 {name=N14 model=nmos_lvt l=42n nfin=8}
+C {lab_pin.sym} 1980 150 0 0 {name=l49 lab=vslow}
+C {lab_pin.sym} 2020 120 0 1 {name=l50 lab=x2}
+C {lab_pin.sym} 2020 180 0 1 {name=l51 lab=t2n}
+C {lab_pin.sym} 2020 150 0 1 {name=l52 lab=vss}
+T {band 1 control leg} 2040 130 0 0 0.2 0.2 {}
+C {res.sym} 2400 150 0 0 {name=R6 value=\{16.875k*res_scale\} m=1}
+C {lab_pin.sym} 2400 120 0 0 {name=l53 lab=t2n}
+C {lab_pin.sym} 2400 180 0 0 {name=l54 lab=vss}
+T {a quarter of the ring's} 2440 130 0 0 0.2 0.2 {}
+C {pfet.sym} 2800 150 0 0 {name=N16 model=pmos_lvt l=42n nfin=8}
+C {lab_pin.sym} 2780 150 0 0 {name=l55 lab=vslow}
+C {lab_pin.sym} 2820 120 0 1 {name=l56 lab=t2p}
+C {lab_pin.sym} 2820 180 0 1 {name=l57 lab=x2}
+C {lab_pin.sym} 2820 150 0 1 {name=l58 lab=vdd}
+T {band 1 control leg} 2840 130 0 0 0.2 0.2 {}
+C {res.sym} 3200 150 0 0 {name=R7 value=\{16.875k*res_scale\} m=1}
+C {lab_pin.sym} 3200 120 0 0 {name=l59 lab=vdd}
+C {lab_pin.sym} 3200 180 0 0 {name=l60 lab=t2p}
+T {a quarter of the ring's} 3240 130 0 0 0.2 0.2 {}
+C {nfet.sym} 3600 150 0 0 {name=N18 model=nmos_lvt l=42n nfin=80}
+C {lab_pin.sym} 3580 150 0 0 {name=l61 lab=nbias}
+C {lab_pin.sym} 3620 120 0 1 {name=l62 lab=x4}
+C {lab_pin.sym} 3620 180 0 1 {name=l63 lab=vss}
+C {lab_pin.sym} 3620 150 0 1 {name=l64 lab=vss}
+T {band 2 leg} 3640 130 0 0 0.2 0.2 {}
+C {nfet.sym} 0 300 0 0 {name=N19 model=nmos_lvt l=21n nfin=64}
+C {lab_pin.sym} -20 300 0 0 {name=l65 lab=band2}
+C {lab_pin.sym} 20 270 0 1 {name=l66 lab=x}
+C {lab_pin.sym} 20 330 0 1 {name=l67 lab=x4}
+C {lab_pin.sym} 20 300 0 1 {name=l68 lab=vss}
+T {band switch} 40 280 0 0 0.2 0.2 {}
+C {nfet.sym} 400 300 0 0 {name=N20 model=nmos_lvt l=42n nfin=16}
+C {lab_pin.sym} 380 300 0 0 {name=l69 lab=vslow}
+C {lab_pin.sym} 420 270 0 1 {name=l70 lab=x4}
+C {lab_pin.sym} 420 330 0 1 {name=l71 lab=t4n}
+C {lab_pin.sym} 420 300 0 1 {name=l72 lab=vss}
+T {band 2 control leg} 440 280 0 0 0.2 0.2 {}
+C {res.sym} 800 300 0 0 {name=R8 value=\{8.45k*res_scale\} m=1}
+C {lab_pin.sym} 800 270 0 0 {name=l73 lab=t4n}
+C {lab_pin.sym} 800 330 0 0 {name=l74 lab=vss}
+T {a quarter of the ring's} 840 280 0 0 0.2 0.2 {}
+C {pfet.sym} 1200 300 0 0 {name=N22 model=pmos_lvt l=42n nfin=16}
+C {lab_pin.sym} 1180 300 0 0 {name=l75 lab=vslow}
+C {lab_pin.sym} 1220 270 0 1 {name=l76 lab=t4p}
+C {lab_pin.sym} 1220 330 0 1 {name=l77 lab=x4}
+C {lab_pin.sym} 1220 300 0 1 {name=l78 lab=vdd}
+T {band 2 control leg} 1240 280 0 0 0.2 0.2 {}
+C {res.sym} 1600 300 0 0 {name=R9 value=\{8.45k*res_scale\} m=1}
+C {lab_pin.sym} 1600 270 0 0 {name=l79 lab=vdd}
+C {lab_pin.sym} 1600 330 0 0 {name=l80 lab=t4p}
+T {a quarter of the ring's} 1640 280 0 0 0.2 0.2 {}
+C {pfet.sym} 2000 300 0 0 {name=N24 model=pmos_lvt l=42n nfin=352}
+C {lab_pin.sym} 1980 300 0 0 {name=l81 lab=x}
+C {lab_pin.sym} 2020 270 0 1 {name=l82 lab=vdd}
+C {lab_pin.sym} 2020 330 0 1 {name=l83 lab=x}
+C {lab_pin.sym} 2020 300 0 1 {name=l84 lab=vdd}
+T {replica diode, four times the ring's} 2040 280 0 0 0.2 0.2 {}
+C {pfet.sym} 2400 300 0 0 {name=N25 model=pmos_lvt l=42n nfin=352}
+C {lab_pin.sym} 2380 300 0 0 {name=l85 lab=x}
+C {lab_pin.sym} 2420 270 0 1 {name=l86 lab=vdd}
+C {lab_pin.sym} 2420 330 0 1 {name=l87 lab=ng}
+C {lab_pin.sym} 2420 300 0 1 {name=l88 lab=vdd}
+T {four times the ring's} 2440 280 0 0 0.2 0.2 {}
+C {nfet.sym} 2800 300 0 0 {name=N26 model=nmos_lvt l=42n nfin=188}
+C {lab_pin.sym} 2780 300 0 0 {name=l89 lab=ng}
+C {lab_pin.sym} 2820 270 0 1 {name=l90 lab=ng}
+C {lab_pin.sym} 2820 330 0 1 {name=l91 lab=vss}
+C {lab_pin.sym} 2820 300 0 1 {name=l92 lab=vss}
+T {four times the ring's} 2840 280 0 0 0.2 0.2 {}
+C {res.sym} 3200 300 0 0 {name=R10 value=\{100k*res_scale\} m=1}
+C {lab_pin.sym} 3200 270 0 0 {name=l93 lab=x}
+C {lab_pin.sym} 3200 330 0 0 {name=l94 lab=xgate}
+T {rail gates low-passed near 80 khz: the replica's and nbias's noise stays off the line, so the path reads the ring's share of it} 3240 280 0 0 0.2 0.2 {}
+C {capa.sym} 3600 300 0 0 {name=C2 value=\{20p*cap_scale\} m=1}
+C {lab_pin.sym} 3600 270 0 0 {name=l95 lab=xgate}
+C {lab_pin.sym} 3600 330 0 0 {name=l96 lab=vdd}
+T {with R10} 3640 280 0 0 0.2 0.2 {}
+C {res.sym} 0 450 0 0 {name=R11 value=\{100k*res_scale\} m=1}
+C {lab_pin.sym} 0 420 0 0 {name=l97 lab=ng}
+C {lab_pin.sym} 0 480 0 0 {name=l98 lab=nggate}
+T {as R10} 40 430 0 0 0.2 0.2 {}
+C {capa.sym} 400 450 0 0 {name=C3 value=\{20p*cap_scale\} m=1}
+C {lab_pin.sym} 400 420 0 0 {name=l99 lab=nggate}
+C {lab_pin.sym} 400 480 0 0 {name=l100 lab=vss}
+T {with R11} 440 430 0 0 0.2 0.2 {}
+C {pfet.sym} 800 450 0 0 {name=N27 model=pmos_lvt l=42n nfin=3660}
+C {lab_pin.sym} 780 450 0 0 {name=l101 lab=xgate}
+C {lab_pin.sym} 820 420 0 1 {name=l102 lab=vdd}
+C {lab_pin.sym} 820 480 0 1 {name=l103 lab=vta}
+C {lab_pin.sym} 820 450 0 1 {name=l104 lab=vdd}
+T {stage a top rail, twice a ring stage's} 840 430 0 0 0.2 0.2 {}
+C {nfet.sym} 1200 450 0 0 {name=N28 model=nmos_lvt l=42n nfin=1950}
+C {lab_pin.sym} 1180 450 0 0 {name=l105 lab=nggate}
+C {lab_pin.sym} 1220 420 0 1 {name=l106 lab=vba}
+C {lab_pin.sym} 1220 480 0 1 {name=l107 lab=vss}
+C {lab_pin.sym} 1220 450 0 1 {name=l108 lab=vss}
+T {stage a bottom rail, twice a ring stage's} 1240 430 0 0 0.2 0.2 {}
+C {pfet.sym} 1600 450 0 0 {name=N29 model=pmos_lvt l=42n nfin=3660}
+C {lab_pin.sym} 1580 450 0 0 {name=l109 lab=xgate}
+C {lab_pin.sym} 1620 420 0 1 {name=l110 lab=vdd}
+C {lab_pin.sym} 1620 480 0 1 {name=l111 lab=vtb}
+C {lab_pin.sym} 1620 450 0 1 {name=l112 lab=vdd}
+T {stage b top rail} 1640 430 0 0 0.2 0.2 {}
+C {nfet.sym} 2000 450 0 0 {name=N30 model=nmos_lvt l=42n nfin=1950}
+C {lab_pin.sym} 1980 450 0 0 {name=l113 lab=nggate}
+C {lab_pin.sym} 2020 420 0 1 {name=l114 lab=vbb}
+C {lab_pin.sym} 2020 480 0 1 {name=l115 lab=vss}
+C {lab_pin.sym} 2020 450 0 1 {name=l116 lab=vss}
+T {stage b bottom rail} 2040 430 0 0 0.2 0.2 {}
+C {pfet.sym} 2400 450 0 0 {name=N31 model=pmos_lvt l=21n nfin=768}
+C {lab_pin.sym} 2380 450 0 0 {name=l117 lab=in_n}
+C {lab_pin.sym} 2420 420 0 1 {name=l118 lab=vta}
+C {lab_pin.sym} 2420 480 0 1 {name=l119 lab=mid_p}
+C {lab_pin.sym} 2420 450 0 1 {name=l120 lab=vdd}
+T {stage a, twice a ring stage} 2440 430 0 0 0.2 0.2 {}
+C {nfet.sym} 2800 450 0 0 {name=N32 model=nmos_lvt l=21n nfin=512}
+C {lab_pin.sym} 2780 450 0 0 {name=l121 lab=in_n}
+C {lab_pin.sym} 2820 420 0 1 {name=l122 lab=mid_p}
+C {lab_pin.sym} 2820 480 0 1 {name=l123 lab=vba}
+C {lab_pin.sym} 2820 450 0 1 {name=l124 lab=vss}
+T {twice a ring stage} 2840 430 0 0 0.2 0.2 {}
+C {pfet.sym} 3200 450 0 0 {name=N33 model=pmos_lvt l=21n nfin=768}
+C {lab_pin.sym} 3180 450 0 0 {name=l125 lab=in_p}
+C {lab_pin.sym} 3220 420 0 1 {name=l126 lab=vta}
+C {lab_pin.sym} 3220 480 0 1 {name=l127 lab=mid_n}
+C {lab_pin.sym} 3220 450 0 1 {name=l128 lab=vdd}
+T {matches N31} 3240 430 0 0 0.2 0.2 {}
+C {nfet.sym} 3600 450 0 0 {name=N34 model=nmos_lvt l=21n nfin=512}
+C {lab_pin.sym} 3580 450 0 0 {name=l129 lab=in_p}
+C {lab_pin.sym} 3620 420 0 1 {name=l130 lab=mid_n}
+C {lab_pin.sym} 3620 480 0 1 {name=l131 lab=vba}
+C {lab_pin.sym} 3620 450 0 1 {name=l132 lab=vss}
+T {matches N32} 3640 430 0 0 0.2 0.2 {}
+C {pfet.sym} 0 600 0 0 {name=N35 model=pmos_lvt l=21n nfin=384}
+C {lab_pin.sym} -20 600 0 0 {name=l133 lab=mid_n}
+C {lab_pin.sym} 20 570 0 1 {name=l134 lab=vta}
+C {lab_pin.sym} 20 630 0 1 {name=l135 lab=mid_p}
+C {lab_pin.sym} 20 600 0 1 {name=l136 lab=vdd}
+T {latch, twice the ring's} 40 580 0 0 0.2 0.2 {}
+C {nfet.sym} 400 600 0 0 {name=N36 model=nmos_lvt l=21n nfin=256}
+C {lab_pin.sym} 380 600 0 0 {name=l137 lab=mid_n}
+C {lab_pin.sym} 420 570 0 1 {name=l138 lab=mid_p}
+C {lab_pin.sym} 420 630 0 1 {name=l139 lab=vba}
+C {lab_pin.sym} 420 600 0 1 {name=l140 lab=vss}
+T {latch} 440 580 0 0 0.2 0.2 {}
+C {pfet.sym} 800 600 0 0 {name=N37 model=pmos_lvt l=21n nfin=384}
+C {lab_pin.sym} 780 600 0 0 {name=l141 lab=mid_p}
+C {lab_pin.sym} 820 570 0 1 {name=l142 lab=vta}
+C {lab_pin.sym} 820 630 0 1 {name=l143 lab=mid_n}
+C {lab_pin.sym} 820 600 0 1 {name=l144 lab=vdd}
+T {latch} 840 580 0 0 0.2 0.2 {}
+C {nfet.sym} 1200 600 0 0 {name=N38 model=nmos_lvt l=21n nfin=256}
+C {lab_pin.sym} 1180 600 0 0 {name=l145 lab=mid_p}
+C {lab_pin.sym} 1220 570 0 1 {name=l146 lab=mid_n}
+C {lab_pin.sym} 1220 630 0 1 {name=l147 lab=vba}
+C {lab_pin.sym} 1220 600 0 1 {name=l148 lab=vss}
+T {latch} 1240 580 0 0 0.2 0.2 {}
+C {pfet.sym} 1600 600 0 0 {name=N39 model=pmos_lvt l=21n nfin=768}
+C {lab_pin.sym} 1580 600 0 0 {name=l149 lab=mid_n}
+C {lab_pin.sym} 1620 570 0 1 {name=l150 lab=vtb}
+C {lab_pin.sym} 1620 630 0 1 {name=l151 lab=out_p}
+C {lab_pin.sym} 1620 600 0 1 {name=l152 lab=vdd}
+T {stage b, matches stage a} 1640 580 0 0 0.2 0.2 {}
+C {nfet.sym} 2000 600 0 0 {name=N40 model=nmos_lvt l=21n nfin=512}
+C {lab_pin.sym} 1980 600 0 0 {name=l153 lab=mid_n}
+C {lab_pin.sym} 2020 570 0 1 {name=l154 lab=out_p}
+C {lab_pin.sym} 2020 630 0 1 {name=l155 lab=vbb}
+C {lab_pin.sym} 2020 600 0 1 {name=l156 lab=vss}
+T {matches N32} 2040 580 0 0 0.2 0.2 {}
+C {pfet.sym} 2400 600 0 0 {name=N41 model=pmos_lvt l=21n nfin=768}
+C {lab_pin.sym} 2380 600 0 0 {name=l157 lab=mid_p}
+C {lab_pin.sym} 2420 570 0 1 {name=l158 lab=vtb}
+C {lab_pin.sym} 2420 630 0 1 {name=l159 lab=out_n}
+C {lab_pin.sym} 2420 600 0 1 {name=l160 lab=vdd}
+T {matches N31} 2440 580 0 0 0.2 0.2 {}
+C {nfet.sym} 2800 600 0 0 {name=N42 model=nmos_lvt l=21n nfin=512}
+C {lab_pin.sym} 2780 600 0 0 {name=l161 lab=mid_p}
+C {lab_pin.sym} 2820 570 0 1 {name=l162 lab=out_n}
+C {lab_pin.sym} 2820 630 0 1 {name=l163 lab=vbb}
+C {lab_pin.sym} 2820 600 0 1 {name=l164 lab=vss}
+T {matches N32} 2840 580 0 0 0.2 0.2 {}
+C {pfet.sym} 3200 600 0 0 {name=N43 model=pmos_lvt l=21n nfin=384}
+C {lab_pin.sym} 3180 600 0 0 {name=l165 lab=out_n}
+C {lab_pin.sym} 3220 570 0 1 {name=l166 lab=vtb}
+C {lab_pin.sym} 3220 630 0 1 {name=l167 lab=out_p}
+C {lab_pin.sym} 3220 600 0 1 {name=l168 lab=vdd}
+T {latch} 3240 580 0 0 0.2 0.2 {}
+C {nfet.sym} 3600 600 0 0 {name=N44 model=nmos_lvt l=21n nfin=256}
+C {lab_pin.sym} 3580 600 0 0 {name=l169 lab=out_n}
+C {lab_pin.sym} 3620 570 0 1 {name=l170 lab=out_p}
+C {lab_pin.sym} 3620 630 0 1 {name=l171 lab=vbb}
+C {lab_pin.sym} 3620 600 0 1 {name=l172 lab=vss}
+T {latch} 3640 580 0 0 0.2 0.2 {}
+C {pfet.sym} 0 750 0 0 {name=N45 model=pmos_lvt l=21n nfin=384}
+C {lab_pin.sym} -20 750 0 0 {name=l173 lab=out_p}
+C {lab_pin.sym} 20 720 0 1 {name=l174 lab=vtb}
+C {lab_pin.sym} 20 780 0 1 {name=l175 lab=out_n}
+C {lab_pin.sym} 20 750 0 1 {name=l176 lab=vdd}
+T {latch} 40 730 0 0 0.2 0.2 {}
+C {nfet.sym} 400 750 0 0 {name=N46 model=nmos_lvt l=21n nfin=256}
+C {lab_pin.sym} 380 750 0 0 {name=l177 lab=out_p}
+C {lab_pin.sym} 420 720 0 1 {name=l178 lab=out_n}
+C {lab_pin.sym} 420 780 0 1 {name=l179 lab=vbb}
+C {lab_pin.sym} 420 750 0 1 {name=l180 lab=vss}
+T {latch} 440 730 0 0 0.2 0.2 {}
+C {pfet.sym} 800 750 0 0 {name=N47 model=pmos_lvt l=21n nfin=4135}
+C {lab_pin.sym} 780 750 0 0 {name=l181 lab=mid_p}
+C {lab_pin.sym} 820 720 0 1 {name=l182 lab=vtb}
+C {lab_pin.sym} 820 780 0 1 {name=l183 lab=dmp}
+C {lab_pin.sym} 820 750 0 1 {name=l184 lab=vdd}
+T {dummy load on the next rail as in the ring, sized for a small skew at typical that the servo's reach covers from ss to ff} 840 730 0 0 0.2 0.2 {}
+C {nfet.sym} 1200 750 0 0 {name=N48 model=nmos_lvt l=21n nfin=2762}
+C {lab_pin.sym} 1180 750 0 0 {name=l185 lab=mid_p}
+C {lab_pin.sym} 1220 720 0 1 {name=l186 lab=dmp}
+C {lab_pin.sym} 1220 780 0 1 {name=l187 lab=vbb}
+C {lab_pin.sym} 1220 750 0 1 {name=l188 lab=vss}
+T {with N47} 1240 730 0 0 0.2 0.2 {}
+C {pfet.sym} 1600 750 0 0 {name=N49 model=pmos_lvt l=21n nfin=4135}
+C {lab_pin.sym} 1580 750 0 0 {name=l189 lab=mid_n}
+C {lab_pin.sym} 1620 720 0 1 {name=l190 lab=vtb}
+C {lab_pin.sym} 1620 780 0 1 {name=l191 lab=dmn}
+C {lab_pin.sym} 1620 750 0 1 {name=l192 lab=vdd}
+T {matches N47} 1640 730 0 0 0.2 0.2 {}
+C {nfet.sym} 2000 750 0 0 {name=N50 model=nmos_lvt l=21n nfin=2762}
+C {lab_pin.sym} 1980 750 0 0 {name=l193 lab=mid_n}
+C {lab_pin.sym} 2020 720 0 1 {name=l194 lab=dmn}
+C {lab_pin.sym} 2020 780 0 1 {name=l195 lab=vbb}
+C {lab_pin.sym} 2020 750 0 1 {name=l196 lab=vss}
+T {matches N48} 2040 730 0 0 0.2 0.2 {}
+C {pfet.sym} 2400 750 0 0 {name=N51 model=pmos_lvt l=21n nfin=4090}
+C {lab_pin.sym} 2380 750 0 0 {name=l197 lab=out_p}
+C {lab_pin.sym} 2420 720 0 1 {name=l198 lab=vta}
+C {lab_pin.sym} 2420 780 0 1 {name=l199 lab=dop}
+C {lab_pin.sym} 2420 750 0 1 {name=l200 lab=vdd}
+T {out dummy, less the mixer's lo pre-driver} 2440 730 0 0 0.2 0.2 {}
+C {nfet.sym} 2800 750 0 0 {name=N52 model=nmos_lvt l=21n nfin=2718}
+C {lab_pin.sym} 2780 750 0 0 {name=l201 lab=out_p}
+C {lab_pin.sym} 2820 720 0 1 {name=l202 lab=dop}
+C {lab_pin.sym} 2820 780 0 1 {name=l203 lab=vba}
+C {lab_pin.sym} 2820 750 0 1 {name=l204 lab=vss}
+T {with N51} 2840 730 0 0 0.2 0.2 {}
+C {pfet.sym} 3200 750 0 0 {name=N53 model=pmos_lvt l=21n nfin=4090}
+C {lab_pin.sym} 3180 750 0 0 {name=l205 lab=out_n}
+C {lab_pin.sym} 3220 720 0 1 {name=l206 lab=vta}
+C {lab_pin.sym} 3220 780 0 1 {name=l207 lab=don}
+C {lab_pin.sym} 3220 750 0 1 {name=l208 lab=vdd}
+T {matches N51} 3240 730 0 0 0.2 0.2 {}
+C {nfet.sym} 3600 750 0 0 {name=N54 model=nmos_lvt l=21n nfin=2718}
+C {lab_pin.sym} 3580 750 0 0 {name=l209 lab=out_n}
+C {lab_pin.sym} 3620 720 0 1 {name=l210 lab=don}
+C {lab_pin.sym} 3620 780 0 1 {name=l211 lab=vba}
+C {lab_pin.sym} 3620 750 0 1 {name=l212 lab=vss}
+T {matches N52} 3640 730 0 0 0.2 0.2 {}
+C {pfet.sym} 0 900 0 0 {name=N55 model=pmos_lvt l=21n nfin=768}
+C {lab_pin.sym} -20 900 0 0 {name=l213 lab=in_p}
+C {lab_pin.sym} 20 870 0 1 {name=l214 lab=vdd}
+C {lab_pin.sym} 20 930 0 1 {name=l215 lab=pad_p}
+C {lab_pin.sym} 20 900 0 1 {name=l216 lab=vdd}
+T {input pad: dummy inverter that keeps the ring's tap loads equal} 40 880 0 0 0.2 0.2 {}
+C {nfet.sym} 400 900 0 0 {name=N56 model=nmos_lvt l=21n nfin=512}
+C {lab_pin.sym} 380 900 0 0 {name=l217 lab=in_p}
+C {lab_pin.sym} 420 870 0 1 {name=l218 lab=pad_p}
+C {lab_pin.sym} 420 930 0 1 {name=l219 lab=vss}
+C {lab_pin.sym} 420 900 0 1 {name=l220 lab=vss}
+T {with N55} 440 880 0 0 0.2 0.2 {}
+C {pfet.sym} 800 900 0 0 {name=N57 model=pmos_lvt l=21n nfin=768}
+C {lab_pin.sym} 780 900 0 0 {name=l221 lab=in_n}
+C {lab_pin.sym} 820 870 0 1 {name=l222 lab=vdd}
+C {lab_pin.sym} 820 930 0 1 {name=l223 lab=pad_n}
+C {lab_pin.sym} 820 900 0 1 {name=l224 lab=vdd}
+T {matches N55} 840 880 0 0 0.2 0.2 {}
+C {nfet.sym} 1200 900 0 0 {name=N58 model=nmos_lvt l=21n nfin=512}
+C {lab_pin.sym} 1180 900 0 0 {name=l225 lab=in_n}
+C {lab_pin.sym} 1220 870 0 1 {name=l226 lab=pad_n}
+C {lab_pin.sym} 1220 930 0 1 {name=l227 lab=vss}
+C {lab_pin.sym} 1220 900 0 1 {name=l228 lab=vss}
+T {matches N56} 1240 880 0 0 0.2 0.2 {}

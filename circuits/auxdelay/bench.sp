@@ -1,4 +1,4 @@
-auxdelay: delay against a ring stage at the two lock points, and power
+auxdelay: delay against two ring stages at the two lock points, and power
 .include header.spice
 .include cells.spice
 .option method=trap
@@ -35,11 +35,11 @@ Nbufp bufout p0 vdd vdd pmos_lvt l=21n nfin=4
 Nbufn bufout p0 vss vss nmos_lvt l=21n nfin=2
 xaux vddaux vss vctrl band2 band1 band0 nbias p0 n0 lo_p lo_n auxdelay
 
-* lo and rf into the mixer, its outputs held at mid-rail through 1 kohm as the integrator input
-xmixer vdd vss lo_p lo_n n3 p3 mix_p mix_n mixer
-vmid mid vss 0.35
-rmix_p mix_p mid 1k
-rmix_n mix_n mid 1k
+* lo and rf into the mixer, its outputs at mid-rail through the integrator's 150 ohm input resistors
+xmixer vdd vss lo_p lo_n p0 n0 mix_p mix_n mixer
+vmid mid vss {vdd/2}
+rmix_p mix_p mid 150
+rmix_n mix_n mid 150
 
 .control
 save v(p0) v(p1) v(n0) v(n1) v(lo_p) v(lo_n) i(vaux)

@@ -8,92 +8,218 @@ C {iopin.sym} -600 -400 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -600 -360 0 0 {name=p2 lab=vss}
 C {ipin.sym} -600 -320 0 0 {name=p3 lab=in_p}
 C {ipin.sym} -600 -280 0 0 {name=p4 lab=in_n}
-C {opin.sym} -500 -320 0 0 {name=p5 lab=out_p}
-C {opin.sym} -500 -280 0 0 {name=p6 lab=out_n}
-C {ipin.sym} -600 -240 0 0 {name=p7 lab=ibias}
-C {nfet.sym} 0 100 0 0 {name=N1 model=nmos_lvt l=42n nfin=1200}
-C {lab_pin.sym} -20 100 0 0 {name=l1 lab=vg_p}
-C {lab_pin.sym} 20 70 0 1 {name=l2 lab=out_n}
-C {lab_pin.sym} 20 130 0 1 {name=l3 lab=tail}
-C {lab_pin.sym} 20 100 0 1 {name=l4 lab=vss}
-T {1200 fins: 0.5 ua a fin keeps vgs near 0.25 v, 0.1 v left for the tail} 40 80 0 0 0.2 0.2 {}
-C {nfet.sym} 400 100 0 0 {name=N2 model=nmos_lvt l=42n nfin=1200}
-C {lab_pin.sym} 380 100 0 0 {name=l5 lab=vg_n}
-C {lab_pin.sym} 420 70 0 1 {name=l6 lab=out_p}
-C {lab_pin.sym} 420 130 0 1 {name=l7 lab=tail}
-C {lab_pin.sym} 420 100 0 1 {name=l8 lab=vss}
-T {matches N1} 440 80 0 0 0.2 0.2 {}
-C {nfet.sym} 200 250 0 0 {name=N3 model=nmos_lvt l=42n nfin=480}
-C {lab_pin.sym} 180 250 0 0 {name=l9 lab=ibias}
-C {lab_pin.sym} 220 220 0 1 {name=l10 lab=tail}
-C {lab_pin.sym} 220 280 0 1 {name=l11 lab=vss}
-C {lab_pin.sym} 220 250 0 1 {name=l12 lab=vss}
-T {480 fins: 120x the reference, 1.2 ma sets the pair gm for the 200 mhz pole} 240 230 0 0 0.2 0.2 {}
-C {pfet.sym} 0 -100 0 0 {name=N4 model=pmos_lvt l=42n nfin=270}
-C {lab_pin.sym} -20 -100 0 0 {name=l13 lab=cmfb}
-C {lab_pin.sym} 20 -130 0 1 {name=l14 lab=vdd}
-C {lab_pin.sym} 20 -70 0 1 {name=l15 lab=out_n}
-C {lab_pin.sym} 20 -100 0 1 {name=l16 lab=vdd}
-T {270 fins: vsg near vdd/2 at 600 ua puts the outputs mid-rail} 40 -120 0 0 0.2 0.2 {}
-C {pfet.sym} 400 -100 0 0 {name=N5 model=pmos_lvt l=42n nfin=270}
-C {lab_pin.sym} 380 -100 0 0 {name=l17 lab=cmfb}
-C {lab_pin.sym} 420 -130 0 1 {name=l18 lab=vdd}
-C {lab_pin.sym} 420 -70 0 1 {name=l19 lab=out_p}
-C {lab_pin.sym} 420 -100 0 1 {name=l20 lab=vdd}
-T {matches N4} 440 -120 0 0 0.2 0.2 {}
-C {res.sym} 800 -200 0 0 {name=R5 value=\{200k*res_scale\} m=1}
-C {lab_pin.sym} 800 -230 0 0 {name=l21 lab=out_p}
-C {lab_pin.sym} 800 -170 0 0 {name=l22 lab=cmfb}
-T {common-mode sense, far above the output resistance} 820 -210 0 0 0.2 0.2 {}
-C {res.sym} 1000 -200 0 0 {name=R6 value=\{200k*res_scale\} m=1}
-C {lab_pin.sym} 1000 -230 0 0 {name=l23 lab=out_n}
-C {lab_pin.sym} 1000 -170 0 0 {name=l24 lab=cmfb}
-T {matches R5} 1020 -210 0 0 0.2 0.2 {}
-C {capa.sym} 800 -50 0 0 {name=C3 value=\{200f*cap_scale\} m=1}
-C {lab_pin.sym} 800 -80 0 0 {name=l25 lab=out_p}
-C {lab_pin.sym} 800 -20 0 0 {name=l26 lab=cmfb}
-T {bypass for a fast common-mode path} 820 -60 0 0 0.2 0.2 {}
-C {capa.sym} 1000 -50 0 0 {name=C4 value=\{200f*cap_scale\} m=1}
-C {lab_pin.sym} 1000 -80 0 0 {name=l27 lab=out_n}
-C {lab_pin.sym} 1000 -20 0 0 {name=l28 lab=cmfb}
-T {matches C3} 1020 -60 0 0 0.2 0.2 {}
-C {capa.sym} 800 100 0 0 {name=C5 value=\{6.5p*cap_scale\} m=1}
-C {lab_pin.sym} 800 70 0 0 {name=l29 lab=out_p}
-C {lab_pin.sym} 800 130 0 0 {name=l30 lab=out_n}
-T {sets the 200 mhz pole with the pair gm and buries the C1 feedthrough} 820 90 0 0 0.2 0.2 {}
-C {res.sym} -400 300 0 0 {name=R1 value=\{10k*res_scale\} m=1}
-C {lab_pin.sym} -400 270 0 0 {name=l31 lab=in_p}
-C {lab_pin.sym} -400 330 0 0 {name=l32 lab=vg_p}
-T {input resistor, 20x the switch resistance of the mixer} -380 290 0 0 0.2 0.2 {}
-C {res.sym} -400 500 0 0 {name=R2 value=\{10k*res_scale\} m=1}
-C {lab_pin.sym} -400 470 0 0 {name=l33 lab=in_n}
-C {lab_pin.sym} -400 530 0 0 {name=l34 lab=vg_n}
-T {matches R1} -380 490 0 0 0.2 0.2 {}
-C {capa.sym} -200 300 0 0 {name=C1 value=\{1.6p*cap_scale\} m=1}
-C {lab_pin.sym} -200 270 0 0 {name=l35 lab=vg_p}
-C {lab_pin.sym} -200 330 0 0 {name=l36 lab=out_n}
-T {integrating capacitor, unity gain at 10 mhz with R1} -180 290 0 0 0.2 0.2 {}
-C {capa.sym} -200 500 0 0 {name=C2 value=\{1.6p*cap_scale\} m=1}
-C {lab_pin.sym} -200 470 0 0 {name=l37 lab=vg_n}
-C {lab_pin.sym} -200 530 0 0 {name=l38 lab=out_p}
-T {matches C1} -180 490 0 0 0.2 0.2 {}
-C {res.sym} 0 300 0 0 {name=R3 value=\{200k*res_scale\} m=1}
-C {lab_pin.sym} 0 270 0 0 {name=l39 lab=vg_p}
-C {lab_pin.sym} 0 330 0 0 {name=l40 lab=out_n}
-T {dc feedback, 500 khz corner with C1} 20 290 0 0 0.2 0.2 {}
-C {res.sym} 0 500 0 0 {name=R4 value=\{200k*res_scale\} m=1}
-C {lab_pin.sym} 0 470 0 0 {name=l41 lab=vg_n}
-C {lab_pin.sym} 0 530 0 0 {name=l42 lab=out_p}
-T {matches R3} 20 490 0 0 0.2 0.2 {}
-C {pfet.sym} 0 -300 0 0 {name=N6 model=pmos_lvt l=42n nfin=10}
-C {lab_pin.sym} -20 -300 0 0 {name=l43 lab=out_p}
-C {lab_pin.sym} 20 -330 0 1 {name=l44 lab=vdd}
-C {lab_pin.sym} 20 -270 0 1 {name=l45 lab=out_n}
-C {lab_pin.sym} 20 -300 0 1 {name=l46 lab=vdd}
-T {6 fins: cross-coupled, cancels about half the output conductance} 40 -320 0 0 0.2 0.2 {}
-C {pfet.sym} 400 -300 0 0 {name=N7 model=pmos_lvt l=42n nfin=10}
-C {lab_pin.sym} 380 -300 0 0 {name=l47 lab=out_n}
-C {lab_pin.sym} 420 -330 0 1 {name=l48 lab=vdd}
-C {lab_pin.sym} 420 -270 0 1 {name=l49 lab=out_p}
-C {lab_pin.sym} 420 -300 0 1 {name=l50 lab=vdd}
-T {matches N6} 440 -320 0 0 0.2 0.2 {}
+C {opin.sym} -500 -240 0 0 {name=p5 lab=out_p}
+C {opin.sym} -500 -200 0 0 {name=p6 lab=out_n}
+C {ipin.sym} -600 -160 0 0 {name=p7 lab=ibias}
+C {res.sym} 0 0 0 0 {name=R1 value=\{150*res_scale\} m=1}
+C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=in_p}
+C {lab_pin.sym} 0 30 0 0 {name=l2 lab=sum_p}
+T {input resistor: with the mixer's 50 ohm, 2.6 nv differential, and sets the gain with C1} 40 -20 0 0 0.2 0.2 {}
+C {res.sym} 400 0 0 0 {name=R2 value=\{150*res_scale\} m=1}
+C {lab_pin.sym} 400 -30 0 0 {name=l3 lab=in_n}
+C {lab_pin.sym} 400 30 0 0 {name=l4 lab=sum_n}
+T {matches R1} 440 -20 0 0 0.2 0.2 {}
+C {capa.sym} 800 0 0 0 {name=C1 value=\{10p*cap_scale\} m=1}
+C {lab_pin.sym} 800 -30 0 0 {name=l5 lab=sum_p}
+C {lab_pin.sym} 800 30 0 0 {name=l6 lab=out_n}
+T {integrating capacitor: the path's gain is one with the vga in mid range} 840 -20 0 0 0.2 0.2 {}
+C {capa.sym} 1200 0 0 0 {name=C2 value=\{10p*cap_scale\} m=1}
+C {lab_pin.sym} 1200 -30 0 0 {name=l7 lab=sum_n}
+C {lab_pin.sym} 1200 30 0 0 {name=l8 lab=out_p}
+T {matches C1} 1240 -20 0 0 0.2 0.2 {}
+C {res.sym} 1600 0 0 0 {name=R10 value=\{60k*res_scale\} m=1}
+C {lab_pin.sym} 1600 -30 0 0 {name=l9 lab=sum_p}
+C {lab_pin.sym} 1600 30 0 0 {name=l10 lab=out_n}
+T {dc feedback: with the amplifier's own gain, the high-pass corner near 500 khz} 1640 -20 0 0 0.2 0.2 {}
+C {res.sym} 2000 0 0 0 {name=R11 value=\{60k*res_scale\} m=1}
+C {lab_pin.sym} 2000 -30 0 0 {name=l11 lab=sum_n}
+C {lab_pin.sym} 2000 30 0 0 {name=l12 lab=out_p}
+T {matches R10} 2040 -20 0 0 0.2 0.2 {}
+C {capa.sym} 2400 0 0 0 {name=C11 value=\{4p*cap_scale\} m=1}
+C {lab_pin.sym} 2400 -30 0 0 {name=l13 lab=sum_p}
+C {lab_pin.sym} 2400 30 0 0 {name=l14 lab=vss}
+T {takes the mixer's ripple at twice the carrier off the summing node} 2440 -20 0 0 0.2 0.2 {}
+C {capa.sym} 2800 0 0 0 {name=C12 value=\{4p*cap_scale\} m=1}
+C {lab_pin.sym} 2800 -30 0 0 {name=l15 lab=sum_n}
+C {lab_pin.sym} 2800 30 0 0 {name=l16 lab=vss}
+T {matches C11} 2840 -20 0 0 0.2 0.2 {}
+C {nfet.sym} 3200 0 0 0 {name=N1 model=nmos_lvt l=42n nfin=2400}
+C {lab_pin.sym} 3180 0 0 0 {name=l17 lab=sum_p}
+C {lab_pin.sym} 3220 -30 0 1 {name=l18 lab=d1}
+C {lab_pin.sym} 3220 30 0 1 {name=l19 lab=tail}
+C {lab_pin.sym} 3220 0 0 1 {name=l20 lab=vss}
+T {input pair near 25 ms, 1.5 nv of the noise budget} 3240 -20 0 0 0.2 0.2 {}
+C {nfet.sym} 3600 0 0 0 {name=N2 model=nmos_lvt l=42n nfin=2400}
+C {lab_pin.sym} 3580 0 0 0 {name=l21 lab=sum_n}
+C {lab_pin.sym} 3620 -30 0 1 {name=l22 lab=d2}
+C {lab_pin.sym} 3620 30 0 1 {name=l23 lab=tail}
+C {lab_pin.sym} 3620 0 0 1 {name=l24 lab=vss}
+T {matches N1} 3640 -20 0 0 0.2 0.2 {}
+C {nfet.sym} 0 150 0 0 {name=N3 model=nmos_lvt l=42n nfin=800}
+C {lab_pin.sym} -20 150 0 0 {name=l25 lab=ibias}
+C {lab_pin.sym} 20 120 0 1 {name=l26 lab=tail}
+C {lab_pin.sym} 20 180 0 1 {name=l27 lab=vss}
+C {lab_pin.sym} 20 150 0 1 {name=l28 lab=vss}
+T {200 times the reference fin, about 1.7 ma} 40 130 0 0 0.2 0.2 {}
+C {nfet.sym} 400 150 0 0 {name=N4 model=nmos_lvt l=42n nfin=1200}
+C {lab_pin.sym} 380 150 0 0 {name=l29 lab=vcas}
+C {lab_pin.sym} 420 120 0 1 {name=l30 lab=out_n}
+C {lab_pin.sym} 420 180 0 1 {name=l31 lab=d1}
+C {lab_pin.sym} 420 150 0 1 {name=l32 lab=vss}
+T {cascode, for the dc gain the integrator needs} 440 130 0 0 0.2 0.2 {}
+C {nfet.sym} 800 150 0 0 {name=N5 model=nmos_lvt l=42n nfin=1200}
+C {lab_pin.sym} 780 150 0 0 {name=l33 lab=vcas}
+C {lab_pin.sym} 820 120 0 1 {name=l34 lab=out_p}
+C {lab_pin.sym} 820 180 0 1 {name=l35 lab=d2}
+C {lab_pin.sym} 820 150 0 1 {name=l36 lab=vss}
+T {matches N4} 840 130 0 0 0.2 0.2 {}
+C {res.sym} 1200 150 0 0 {name=R3 value=\{28k*res_scale\} m=1}
+C {lab_pin.sym} 1200 120 0 0 {name=l37 lab=vdd}
+C {lab_pin.sym} 1200 180 0 0 {name=l38 lab=vcas}
+T {bias ladder: cascode gates at 0.72, servo reference at 0.57 and load cascodes at 0.39 of vdd} 1240 130 0 0 0.2 0.2 {}
+C {res.sym} 1600 150 0 0 {name=R4 value=\{14.9k*res_scale\} m=1}
+C {lab_pin.sym} 1600 120 0 0 {name=l39 lab=vcas}
+C {lab_pin.sym} 1600 180 0 0 {name=l40 lab=servo_ref}
+T {ladder} 1640 130 0 0 0.2 0.2 {}
+C {res.sym} 2000 150 0 0 {name=R7 value=\{18.5k*res_scale\} m=1}
+C {lab_pin.sym} 2000 120 0 0 {name=l41 lab=servo_ref}
+C {lab_pin.sym} 2000 180 0 0 {name=l42 lab=vcasp}
+T {ladder} 2040 130 0 0 0.2 0.2 {}
+C {res.sym} 2400 150 0 0 {name=R8 value=\{38.6k*res_scale\} m=1}
+C {lab_pin.sym} 2400 120 0 0 {name=l43 lab=vcasp}
+C {lab_pin.sym} 2400 180 0 0 {name=l44 lab=vss}
+T {ladder} 2440 130 0 0 0.2 0.2 {}
+C {capa.sym} 2800 150 0 0 {name=C8 value=\{50p*cap_scale\} m=1}
+C {lab_pin.sym} 2800 120 0 0 {name=l45 lab=servo_ref}
+C {lab_pin.sym} 2800 180 0 0 {name=l46 lab=vss}
+T {holds the ladder's noise off the injector's reference side} 2840 130 0 0 0.2 0.2 {}
+C {capa.sym} 3200 150 0 0 {name=C9 value=\{5p*cap_scale\} m=1}
+C {lab_pin.sym} 3200 120 0 0 {name=l47 lab=vcas}
+C {lab_pin.sym} 3200 180 0 0 {name=l48 lab=vss}
+T {ladder bypass} 3240 130 0 0 0.2 0.2 {}
+C {capa.sym} 3600 150 0 0 {name=C10 value=\{5p*cap_scale\} m=1}
+C {lab_pin.sym} 3600 120 0 0 {name=l49 lab=vcasp}
+C {lab_pin.sym} 3600 180 0 0 {name=l50 lab=vss}
+T {ladder bypass} 3640 130 0 0 0.2 0.2 {}
+C {pfet.sym} 0 300 0 0 {name=N6 model=pmos_lvt l=42n nfin=1400}
+C {lab_pin.sym} -20 300 0 0 {name=l51 lab=cmfb}
+C {lab_pin.sym} 20 270 0 1 {name=l52 lab=vdd}
+C {lab_pin.sym} 20 330 0 1 {name=l53 lab=u_n}
+C {lab_pin.sym} 20 300 0 1 {name=l54 lab=vdd}
+T {load, its gate on the output common mode} 40 280 0 0 0.2 0.2 {}
+C {pfet.sym} 400 300 0 0 {name=N7 model=pmos_lvt l=42n nfin=1400}
+C {lab_pin.sym} 380 300 0 0 {name=l55 lab=cmfb}
+C {lab_pin.sym} 420 270 0 1 {name=l56 lab=vdd}
+C {lab_pin.sym} 420 330 0 1 {name=l57 lab=u_p}
+C {lab_pin.sym} 420 300 0 1 {name=l58 lab=vdd}
+T {matches N6} 440 280 0 0 0.2 0.2 {}
+C {pfet.sym} 800 300 0 0 {name=N8 model=pmos_lvt l=42n nfin=1400}
+C {lab_pin.sym} 780 300 0 0 {name=l59 lab=vcasp}
+C {lab_pin.sym} 820 270 0 1 {name=l60 lab=u_n}
+C {lab_pin.sym} 820 330 0 1 {name=l61 lab=out_n}
+C {lab_pin.sym} 820 300 0 1 {name=l62 lab=vdd}
+T {load cascode} 840 280 0 0 0.2 0.2 {}
+C {pfet.sym} 1200 300 0 0 {name=N9 model=pmos_lvt l=42n nfin=1400}
+C {lab_pin.sym} 1180 300 0 0 {name=l63 lab=vcasp}
+C {lab_pin.sym} 1220 270 0 1 {name=l64 lab=u_p}
+C {lab_pin.sym} 1220 330 0 1 {name=l65 lab=out_p}
+C {lab_pin.sym} 1220 300 0 1 {name=l66 lab=vdd}
+T {matches N8} 1240 280 0 0 0.2 0.2 {}
+C {res.sym} 1600 300 0 0 {name=R5 value=\{100k*res_scale\} m=1}
+C {lab_pin.sym} 1600 270 0 0 {name=l67 lab=out_p}
+C {lab_pin.sym} 1600 330 0 0 {name=l68 lab=cmfb}
+T {common-mode sense, far above the output resistance} 1640 280 0 0 0.2 0.2 {}
+C {res.sym} 2000 300 0 0 {name=R6 value=\{100k*res_scale\} m=1}
+C {lab_pin.sym} 2000 270 0 0 {name=l69 lab=out_n}
+C {lab_pin.sym} 2000 330 0 0 {name=l70 lab=cmfb}
+T {matches R5} 2040 280 0 0 0.2 0.2 {}
+C {capa.sym} 2400 300 0 0 {name=C3 value=\{200f*cap_scale\} m=1}
+C {lab_pin.sym} 2400 270 0 0 {name=l71 lab=out_p}
+C {lab_pin.sym} 2400 330 0 0 {name=l72 lab=cmfb}
+T {fast common-mode path} 2440 280 0 0 0.2 0.2 {}
+C {capa.sym} 2800 300 0 0 {name=C4 value=\{200f*cap_scale\} m=1}
+C {lab_pin.sym} 2800 270 0 0 {name=l73 lab=out_n}
+C {lab_pin.sym} 2800 330 0 0 {name=l74 lab=cmfb}
+T {matches C3} 2840 280 0 0 0.2 0.2 {}
+C {nfet.sym} 3200 300 0 0 {name=N10 model=nmos_lvt l=42n nfin=1}
+C {lab_pin.sym} 3180 300 0 0 {name=l75 lab=ibias}
+C {lab_pin.sym} 3220 270 0 1 {name=l76 lab=sdiode}
+C {lab_pin.sym} 3220 330 0 1 {name=l77 lab=vss}
+C {lab_pin.sym} 3220 300 0 1 {name=l78 lab=vss}
+T {servo bias: one reference fin} 3240 280 0 0 0.2 0.2 {}
+C {pfet.sym} 3600 300 0 0 {name=N11 model=pmos_lvt l=42n nfin=8}
+C {lab_pin.sym} 3580 300 0 0 {name=l79 lab=sdiode}
+C {lab_pin.sym} 3620 270 0 1 {name=l80 lab=vdd}
+C {lab_pin.sym} 3620 330 0 1 {name=l81 lab=sdiode}
+C {lab_pin.sym} 3620 300 0 1 {name=l82 lab=vdd}
+T {divides it by eight for the servo's slow amplifier} 3640 280 0 0 0.2 0.2 {}
+C {pfet.sym} 0 450 0 0 {name=N12 model=pmos_lvt l=42n nfin=1}
+C {lab_pin.sym} -20 450 0 0 {name=l83 lab=sdiode}
+C {lab_pin.sym} 20 420 0 1 {name=l84 lab=vdd}
+C {lab_pin.sym} 20 480 0 1 {name=l85 lab=stail_p}
+C {lab_pin.sym} 20 450 0 1 {name=l86 lab=vdd}
+T {with N11} 40 430 0 0 0.2 0.2 {}
+C {nfet.sym} 400 450 0 0 {name=N22 model=nmos_lvt l=42n nfin=1}
+C {lab_pin.sym} 380 450 0 0 {name=l87 lab=stail_p}
+C {lab_pin.sym} 420 420 0 1 {name=l88 lab=stail_p}
+C {lab_pin.sym} 420 480 0 1 {name=l89 lab=vss}
+C {lab_pin.sym} 420 450 0 1 {name=l90 lab=vss}
+T {with N13} 440 430 0 0 0.2 0.2 {}
+C {nfet.sym} 800 450 0 0 {name=N13 model=nmos_lvt l=42n nfin=1}
+C {lab_pin.sym} 780 450 0 0 {name=l91 lab=stail_p}
+C {lab_pin.sym} 820 420 0 1 {name=l92 lab=stail}
+C {lab_pin.sym} 820 480 0 1 {name=l93 lab=vss}
+C {lab_pin.sym} 820 450 0 1 {name=l94 lab=vss}
+T {servo tail, about 0.3 ua} 840 430 0 0 0.2 0.2 {}
+C {nfet.sym} 1200 450 0 0 {name=N14 model=nmos_lvt l=42n nfin=16}
+C {lab_pin.sym} 1180 450 0 0 {name=l95 lab=out_p}
+C {lab_pin.sym} 1220 420 0 1 {name=l96 lab=smirror}
+C {lab_pin.sym} 1220 480 0 1 {name=l97 lab=stail}
+C {lab_pin.sym} 1220 450 0 1 {name=l98 lab=vss}
+T {servo amplifier senses the output's mean} 1240 430 0 0 0.2 0.2 {}
+C {nfet.sym} 1600 450 0 0 {name=N15 model=nmos_lvt l=42n nfin=16}
+C {lab_pin.sym} 1580 450 0 0 {name=l99 lab=out_n}
+C {lab_pin.sym} 1620 420 0 1 {name=l100 lab=servo}
+C {lab_pin.sym} 1620 480 0 1 {name=l101 lab=stail}
+C {lab_pin.sym} 1620 450 0 1 {name=l102 lab=vss}
+T {matches N14} 1640 430 0 0 0.2 0.2 {}
+C {pfet.sym} 2000 450 0 0 {name=N16 model=pmos_lvt l=42n nfin=16}
+C {lab_pin.sym} 1980 450 0 0 {name=l103 lab=smirror}
+C {lab_pin.sym} 2020 420 0 1 {name=l104 lab=vdd}
+C {lab_pin.sym} 2020 480 0 1 {name=l105 lab=smirror}
+C {lab_pin.sym} 2020 450 0 1 {name=l106 lab=vdd}
+T {mirror load} 2040 430 0 0 0.2 0.2 {}
+C {pfet.sym} 2400 450 0 0 {name=N17 model=pmos_lvt l=42n nfin=16}
+C {lab_pin.sym} 2380 450 0 0 {name=l107 lab=smirror}
+C {lab_pin.sym} 2420 420 0 1 {name=l108 lab=vdd}
+C {lab_pin.sym} 2420 480 0 1 {name=l109 lab=servo}
+C {lab_pin.sym} 2420 450 0 1 {name=l110 lab=vdd}
+T {matches N16} 2440 430 0 0 0.2 0.2 {}
+C {capa.sym} 2800 450 0 0 {name=C7 value=\{100p*cap_scale\} m=1}
+C {lab_pin.sym} 2800 420 0 0 {name=l111 lab=servo}
+C {lab_pin.sym} 2800 480 0 0 {name=l112 lab=vss}
+T {servo integrator: crossover near 100 khz, flat response from 1 mhz} 2840 430 0 0 0.2 0.2 {}
+C {nfet.sym} 3200 450 0 0 {name=N18 model=nmos_lvt l=42n nfin=64}
+C {lab_pin.sym} 3180 450 0 0 {name=l113 lab=servo}
+C {lab_pin.sym} 3220 420 0 1 {name=l114 lab=sum_p}
+C {lab_pin.sym} 3220 480 0 1 {name=l115 lab=inject_p}
+C {lab_pin.sym} 3220 450 0 1 {name=l116 lab=vss}
+T {injector: draws the static skew's mean current off the summing nodes} 3240 430 0 0 0.2 0.2 {}
+C {nfet.sym} 3600 450 0 0 {name=N19 model=nmos_lvt l=42n nfin=64}
+C {lab_pin.sym} 3580 450 0 0 {name=l117 lab=servo_ref}
+C {lab_pin.sym} 3620 420 0 1 {name=l118 lab=sum_n}
+C {lab_pin.sym} 3620 480 0 1 {name=l119 lab=inject_n}
+C {lab_pin.sym} 3620 450 0 1 {name=l120 lab=vss}
+T {matches N18} 3640 430 0 0 0.2 0.2 {}
+C {res.sym} 0 600 0 0 {name=R9 value=\{2.5k*res_scale\} m=1}
+C {lab_pin.sym} 0 570 0 0 {name=l121 lab=inject_p}
+C {lab_pin.sym} 0 630 0 0 {name=l122 lab=inject_n}
+T {sets the injector's 0.8 ms} 40 580 0 0 0.2 0.2 {}
+C {res.sym} 400 600 0 0 {name=R12 value=\{500*res_scale\} m=1}
+C {lab_pin.sym} 400 570 0 0 {name=l123 lab=inject_p}
+C {lab_pin.sym} 400 630 0 0 {name=l124 lab=vss}
+T {resistor tails, quieter than a mirror at the summing node: about 250 ua, the reach of 2 ps of skew at ss} 440 580 0 0 0.2 0.2 {}
+C {res.sym} 800 600 0 0 {name=R13 value=\{500*res_scale\} m=1}
+C {lab_pin.sym} 800 570 0 0 {name=l125 lab=inject_n}
+C {lab_pin.sym} 800 630 0 0 {name=l126 lab=vss}
+T {matches R12} 840 580 0 0 0.2 0.2 {}

@@ -1,4 +1,4 @@
-vga bench: transconductance against code, step between codes and offset, loaded by the delay stage
+vga bench: transconductance against code at 10 mhz into the delay stage, and power
 .include header.spice
 .include cells.spice
 
@@ -9,9 +9,10 @@ vblock vdd_vga 0 {vdd}
 nref idl_ref idl_ref vdd vdd pmos_lvt l=42n nfin=4
 iref idl_ref 0 {10u*vdd/0.7/res_scale}
 
-* differential input around vdd/2 behind 5 kohm of source resistance
-vcommon common 0 {vdd/2}
-vdiff diff 0 0
+* differential input at the integrator's output common mode behind 5 kohm of source resistance;
+* the inputs are ac-coupled, so the transconductance is taken at 10 mhz
+vcommon common 0 {0.61*vdd}
+vdiff diff 0 dc 0 ac 1
 epositive drive_p common diff 0 0.5
 enegative drive_n common diff 0 -0.5
 rpositive drive_p in_p {5k*res_scale}
@@ -34,11 +35,14 @@ set width=200
 setplot new
 set results_plot = $curplot
 let gm = vector(16)
-let zero = vector(16)
 
 op
 let supply = v(vdd)
+let power = -1e3*i(vblock)*v(vdd)
+let zero = 1e6*i(vsense)
 set supply_value = "$&supply"
+set power_value = "$&power"
+set zero_value = "$&zero"
 setplot $results_plot
 let supply = $supply_value
 
@@ -56,32 +60,13 @@ while code < 16
   alter vcode2 dc = $&level2
   alter vcode1 dc = $&level1
   alter vcode0 dc = $&level0
-  dc vdiff -0.01 0.01 0.01
-  let current = i(vsense)
-  let slope = 1e3*(current[2] - current[0])/0.02
-  let middle = 1e6*current[1]
+  ac lin 1 10meg 10meg
+  let slope = 1e3*mag(i(vsense))
   set slope_value = "$&slope"
-  set middle_value = "$&middle"
   setplot $results_plot
   let gm[code] = $slope_value
-  let zero[code] = $middle_value
   let code = code + 1
 end
-
-* full-scale output and supply at code 15
-dc vdiff -0.1 0.1 0.1
-let current = i(vsense)
-let full_pos = 1e6*current[2]
-let full_neg = 1e6*current[0]
-let power = -1e3*i(vblock)[1]*v(vdd)[1]
-set full_pos_value = "$&full_pos"
-set full_neg_value = "$&full_neg"
-set power_value = "$&power"
-
-* base current of the delay stage, six idl_ref units
-let base = 6e6*@iref[dc]
-set base_value = "$&base"
-setplot $results_plot
 
 let steps = vector(15)
 let index = 0
@@ -91,28 +76,18 @@ while index < 15
 end
 let step_min = vecmin(steps)
 let step_max = vecmax(steps)
-let zero_worst = vecmax(abs(zero))
-let gm_code0 = gm[0]
-let gm_code8 = gm[8]
-let gm_code15 = gm[15]
-let zero_code8 = zero[8]
-let full_pos = $full_pos_value
-let full_neg = $full_neg_value
-let base_ua = $base_value
-let full_pct = 100*full_pos/base_ua
 let power = $power_value
-
-print gm steps zero
-echo "gm_ua_per_mv_code0 = $&gm_code0"
-echo "gm_ua_per_mv_code8 = $&gm_code8"
-echo "gm_ua_per_mv_code15 = $&gm_code15"
+let zero = $zero_value
+print gm steps
+let code = 0
+while code < 16
+  let value = gm[code]
+  echo "gm_ma_per_v_code$&code = $&value"
+  let code = code + 1
+end
 echo "step_pct_min = $&step_min"
 echo "step_pct_max = $&step_max"
-echo "icorr_zero_ua = $&zero_code8"
-echo "icorr_zero_worst_ua = $&zero_worst"
-echo "icorr_full_pos_ua = $&full_pos"
-echo "icorr_full_neg_ua = $&full_neg"
-echo "icorr_full_pct_of_base = $&full_pct"
+echo "icorr_zero_ua = $&zero"
 echo "power_mw = $&power"
 rusage time
 .endc

@@ -1,0 +1,70 @@
+import math
+
+import numpy as np
+import pytest
+
+from benches import path
+from model.noise import ring_timing
+from tools import vga_trim
+
+SOURCES = {"isf_p1_rms_rad_per_fc": 2e-3, "ring_frequency_ghz": 4.3125, "ring_stage_dbc_1mhz": -92.0,
+           "ring_stage_flicker_corner_hz": 0.0}
+
+
+def test_vga_default_from_the_generated_header(tmp_path):
+    header = tmp_path / "vga_default.svh"
+    header.write_text(vga_trim.header(7, 1.08, 8, 1.01))
+    assert path.vga_default(header) == 7
+    header.write_text("localparam logic [3:0] VGA_CODE_DEFAULT = 4'd19;\n")
+    with pytest.raises(SystemExit):
+        path.vga_default(header)
+    header.write_text("localparam logic [3:0] VGA_CODE = 4'd7;\n")
+    with pytest.raises(SystemExit):
+        path.vga_default(header)
+    with pytest.raises(SystemExit):
+        path.vga_default(tmp_path / "missing.svh")
+
+
+def test_trim_picks_the_code_that_brings_the_gain_to_one():
+    transconductance = {code: 1.0 + 0.06 * code for code in range(16)}
+    # a gain of 1.2 at code 8 (1.48) wants 1.233, code 4 (1.24) is nearest
+    assert vga_trim.choose(1.2, 8, transconductance) == 4
+    # a short gain wants 1.85, code 14 (1.84) in the other direction
+    assert vga_trim.choose(0.8, 8, transconductance) == 14
+    assert vga_trim.choose(1.0, 8, transconductance) == 8
+    with pytest.raises(ValueError):
+        vga_trim.choose(-1.0, 8, transconductance)
+
+
+def test_own_noise_of_a_white_input():
+    frequency = np.array([1e6, 1e7, 1e8])
+    # 1 nV at the driving source is 2 nV differential; an integrator reading 1 mV per ps at the tone
+    # through a transfer of 2 makes the discriminator 5e8 V/s there
+    measured = {"integrator": 1e9}
+    spectra = {"path_noise": (frequency, np.full(3, 1e-9))}
+    own, ratio = path.own_noise(measured, 2.0, spectra, 0.5 * 2e-3 * 1e15 / (2 * math.pi * 4.3125e9), SOURCES,
+                                4.3125e9, frequency)
+    expected = (2e-9 / (5e8 * frequency / path.TONE_HZ)) ** 2
+    assert own["electronics"] == pytest.approx(expected, rel=1e-6)
+    # a line with half the ring's sensitivity and twice its noise current matches the ring's stages
+    assert ratio == pytest.approx(1.0, rel=1e-6)
+    assert own["auxiliary"] == pytest.approx(ring_timing(frequency, -92.0, 4.3125e9), rel=1e-6)
+
+
+def test_tone_source_returns_to_its_level():
+    text = path.tone_source(0.3, 2e-3, start=10e-9, frequency=50e6, points=8)
+    values = [float(word) for word in text.split("pwl(")[1].rstrip(")\n").split()]
+    times, levels = values[0::2], values[1::2]
+    assert times[:2] == [0.0, 10e-9]
+    assert levels[-1] == pytest.approx(0.3, abs=1e-7)
+    assert max(levels) == pytest.approx(0.302, abs=1e-7)
+    assert times[-1] == pytest.approx(30e-9)
+
+
+def test_kick_source_carries_its_charge():
+    text = path.kick_source("stage0", "p0", 5e-9, 20e-15)
+    words = text.split("pwl(")[1].rstrip(")\n").split()
+    peak = float(words[5])
+    # a triangle of 2 ps base
+    assert peak * 1e-12 == pytest.approx(20e-15)
+    assert text.startswith("ikick_stage0 0 p0 ")

@@ -42,15 +42,17 @@ The PFD's sampling is approximated as a delay of half a reference period (2 ns),
 
 | Source | Input | Path to the output | Cancelled |
 | --- | --- | --- | --- |
-| ring stages | L(f) at 1 MHz and flicker corner | error function 1 / (1 + L) | no |
+| ring stages | L(f) at 1 MHz and flicker corner | error function 1 / (1 + L) | yes |
 | ring's shared mirror | frequency noise, Hz^2/Hz and flicker corner | 1/s, then 1 / (1 + L) | yes |
-| bias block through nbias | frequency noise at 1, 10 and 100 MHz | 1/s, then 1 / (1 + L) | no |
+| bias block through nbias | frequency noise at 1, 10 and 100 MHz | 1/s, then 1 / (1 + L) | yes |
 | pump | current noise, A^2/Hz and flicker corner | filter impedance, K/s, 1 / (1 + L) | yes |
 | filter | 4kTR of the zero resistor | divided by C1 and C2, K/s, 1 / (1 + L) | yes |
 | modulator | third-order MASH on the divider | closed loop L / (1 + L) | yes |
 | path's own noise | timing spectrum | added at the output | on only |
 
-Cancellation leaves |1 - G(f)|^2 of a source, where G is the path's gain with a 500 kHz high-pass and a 200 MHz low-pass. The improvement at 10 MHz is the ratio of the total spectrum with the path off to that with it on.
+The discriminator compares tap P0 with P0 through the auxiliary line, so it reads every timing change of the ring over the line's delay, including the stages' own noise. The line's rail gates are low-passed near 80 kHz, so the line does not follow nbias and the path reads the bias block's share of the ring's noise as well. Cancellation leaves |1 - G(f)|^2 of a source, where G is the path's measured gain times its band (a 500 kHz high-pass and a 200 MHz low-pass) and a latency, the measured phase at the tone beyond the band's own. Control-borne, mirror and bias noise take the gain on the control voltage's tone; the stages' own noise takes the gain on the two kicks (one less their mean residual), which differs from it. The improvement at 10 MHz is the ratio of the total spectrum with the path off to that with it on.
+
+The path's own noise has two parts. The integrator and the VGA are taken from `.noise` at their bias point, input-referred at the integrator's input, and read as ring excursion through the discriminator, whose output grows as f over the tone's frequency times its measured reading at the tone. The auxiliary line is taken as the ring stages' timing noise, scaled by twice the ratio of the line's impulse sensitivity power to the ring's (two edges a cycle through four nodes, against eight nodes) and by its noise current, twice a ring stage's. Both pass the path's own transfer.
 
 ## Use
 
@@ -78,6 +80,9 @@ The sign-off bench `model` (`benches/model.py`) fits the model at the corner in 
 | `circuits/lpf/bench.sp` | R, C1, C2 and the geared R of the filter, with the corner's spread |
 | `benches/model/hold.sp` | current drawn from `vctrl` in standby at the middle channel's lock voltage, `vcp` at either rail |
 | `benches/model/pump.sp` | up and down currents on the bias block's own `icp_ref` at each channel's trimmed code, `vcp` at its lock voltage |
+| `benches/model/path.sp` | ring, auxiliary line, mixer, integrator, VGA, delay stage and buffer on the bias block at the 4.3125 GHz lock point: two to five 5 ns start runs for the servo voltage, then a 41 ns run with a 20 fC kick into stage 0 and one into stage 2 and one period of a 50 MHz tone on `vctrl` |
+| `benches/model/path_noise.sp` | the integrator and VGA at their bias point, driven through the mixer's 25 ohm a side: `.noise` input-referred, alone and with the VGA, 1 to 100 MHz |
+| `benches/model/aux_isf.sp` | the ring and its loads with 16 charge kicks of 2 fC into the auxiliary line's stage a output across the cycle, against an unkicked run |
 
 Each band is fitted with a cubic in `vctrl`, which lies within 0.02% of every measured point (a quadratic leaves 0.2% at tt and 0.4% at ff). A point rerun at the finer step reads about 0.08% higher, which shows in the residual. The calibration arithmetic then runs on counts from the fitted curves at 3.6, 4.0 and 4.4 GHz (N = 14.4, 16 and 17.6), the pump is measured at the codes it chose, and the linear loop gives bandwidth and phase margin at each channel with the loop delay of the parameter file (0.3 ns). Before the tuning and pump decks run, their first point is solved with a 1 Gohm shunt on every node, and its node voltages become nodesets of the run itself, because the stopped ring's rails and the idle pump legs are held only by leakage at -40 C. The tuning transient runs at a 4 ps maximum step, 3 ps below 0 C. A point whose transient stops with a time step too small is run again at 2 ps, and the sweep goes on from there; `tuning_retried_points` counts them, and a point that stops twice fails the bench.
 
@@ -96,6 +101,18 @@ Each band is fitted with a cubic in `vctrl`, which lies within 0.02% of every me
 | `bandwidth_mhz`, `bandwidth_channel` | the channel's bandwidth nearest a limit of 3.5 to 6.5 MHz, or farthest outside it |
 | `bandwidth_least_mhz`, `bandwidth_greatest_mhz`, `phase_margin_deg` | spread over the channels and the least phase margin |
 | `cpu_DECK_minutes`, `cpu_minutes` | CPU of each deck and of the whole bench |
+
+The path's run starts every slow node at its working point. The ring starts from its enable in each run, and the mixer's static output during the first 100 ps leaves the integrator a start-up step, so start runs find the servo voltage at which the integrator's output holds still, by secant steps on the output's slope over whole ring cycles from 2.5 to 5 ns until it is under 0.2 mV/ns (five runs at most). The measuring run repeats the same start with the servo at that voltage and with the VGA's coupled inputs preset against the start-up step, so the integrator, the servo, the VGA's inputs and the correction current sit at their working point once the ring runs. The auxiliary line's control low-pass and the bias block start at their operating point. The ring's excursion is read at P0 against a straight line through its edges from 2.2 to 4.9 ns, and the correction as the delay from each P0 edge to the lane edge it launched. The gain is -c/x on the tone, fitted over its one period with a quadratic drift removed, and a kick's residual is the lane's step over the ring's, each the mean over 3 ns from 1.5 ns after the kick against the mean over the 3 ns before it. The VGA code is the register default in `logic/vga_default.svh`, which `tools/vga_trim.py` writes from this run at tt and the VGA's own bench, and which every corner holds.
+
+| Output | Meaning |
+| --- | --- |
+| `path_vga_code`, `path_servo_v` | VGA code held and the servo's working point |
+| `cancel_gain_error_pct` | the path's gain on the 50 MHz tone less one, in percent, negative where the correction has the wrong sign |
+| `path_gain`, `path_gain_phase_deg` | magnitude and phase of -c/x on the tone |
+| `kick_stage0_residual_pct`, `kick_stage2_residual_pct` | timing left at the lane after each kick, in percent of the ring's own step |
+| `path_noise_ps`, `path_noise_electronics_ps`, `path_noise_auxiliary_ps` | the path's own noise, 1 to 100 MHz, through its transfer |
+| `tia_noise_nv_*mhz`, `path_noise_nv_*mhz` | input-referred noise of the integrator alone and with the VGA, differential |
+| `jitter_ps`, `jitter_channel`, `cancel_improvement_db` | the jitter estimate's worst channel and the phase noise lowered by the path at 10 MHz offset there |
 
 A channel with `cal_fail` gets no pump code or loop figures, and then `bandwidth_mhz` and `phase_margin_deg` are not printed, so their rows fail. Any failed simulation, a point with too few edges, or a missing or garbled figure in a deck's log stops the bench with a non-zero exit. The bench also writes `model_n16.toml`, the parameter file of the integer channel, into its run folder.
 
