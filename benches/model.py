@@ -399,7 +399,7 @@ def main():
         # the stages' own noise sees the path as the kicks do
         stage_gain = 1 - float(np.mean(list(measured["kicks"].values())))
         print(f"path_stage_gain = {stage_gain:.4f}")
-        estimates = {}
+        estimates, inputs = {}, {}
         for trim in trims:
             loop = linear.Linear((trim["up"] + trim["down"]) / 2, trim["gain"], trim["ratio"], lpf["r_ohm"],
                                  lpf["c1_pf"] * 1e-12, lpf["c2_pf"] * 1e-12, LOOP_DELAY, REFERENCE_HZ)
@@ -413,9 +413,10 @@ def main():
                 for name, values in spectrum.items():
                     print(f"path_noise_{name}_ps = {integrate(frequency, values) * 1e12:.3f}")
             total = sum(spectrum.values())
+            inputs[trim["name"]] = dict(loop=loop, carrier=carrier, path=lambda f, s=total: np.interp(f, frequency, s))
             estimates[trim["name"]] = jitter.estimate(
                 loop, carrier, REFERENCE_HZ, sources, bench.temperature, measured["gain"],
-                path=lambda f, s=total: np.interp(f, frequency, s), latency=latency, stage_gain=stage_gain)
+                path=inputs[trim["name"]]["path"], latency=latency, stage_gain=stage_gain)
             print(f"jitter_{trim['name']}_ps = {estimates[trim['name']]['total'] * 1e12:.3f}")
         worst = max(estimates, key=lambda name: estimates[name]["total"])
         print(f"jitter_channel = {worst.replace('p', '.')}")
@@ -430,6 +431,7 @@ def main():
                 print(f"path_noise_ps = {seconds * 1e12:.3f}")
             else:
                 print(f"jitter_{term}_ps = {seconds * 1e12:.3f}")
+        write_phase_noise(bench, arguments, worst, inputs[worst], sources, measured["gain"], latency, stage_gain)
 
     # parameter file of the integer channel for the time-domain model
     if complete:
@@ -441,6 +443,23 @@ def main():
         print(f"* parameter file {parameter_path}")
 
     return report_cpu(bench)
+
+
+def write_phase_noise(bench, arguments, channel, inputs, sources, path_gain, latency, stage_gain):
+    """Timing spectrum of each source with the path on and off at the worst channel, for the datasheet's
+    plot. Below 1 MHz the path's own noise is held at its 1 MHz value."""
+    offsets = np.logspace(5, 8, 121)
+    columns = jitter.table(inputs["loop"], inputs["carrier"], REFERENCE_HZ, sources, bench.temperature, path_gain,
+                           offsets, path=inputs["path"], latency=latency, stage_gain=stage_gain)
+    command = " ".join(["python3 benches/model.py", f"--corner {arguments.corner}"]
+                       + [f"--set {item}" for item in arguments.set])
+    lines = [f"# written by {command}: timing spectrum (s^2/Hz) of each source at the worst channel, "
+             f"{channel.replace('p', '.')} GHz, with the cancellation path on and off",
+             "offset_hz " + " ".join(columns)]
+    for index, offset in enumerate(offsets):
+        lines.append(f"{offset:.6e} " + " ".join(f"{values[index]:.6e}" for values in columns.values()))
+    (bench.folder / "phase_noise.txt").write_text("\n".join(lines) + "\n")
+    print(f"* phase noise table {bench.folder / 'phase_noise.txt'}")
 
 
 def report_cpu(bench):

@@ -82,3 +82,20 @@ def estimate(loop, carrier, reference_hz, sources, temperature, path_gain, path=
     off_terms = spectra(budget, sources, temperature, path, False, spot, stages)[1]
     result["improvement_db"] = 10 * math.log10(float(sum(off_terms.values())[0]) / float(sum(on_terms.values())[0]))
     return result
+
+
+def table(loop, carrier, reference_hz, sources, temperature, path_gain, frequency, path=None, latency=0.0,
+          stage_gain=None):
+    """Output timing spectrum (s^2/Hz) of each source with the cancellation on and off, and their totals,
+    at the given offsets; the terms that estimate() integrates."""
+    budget = Budget(loop, carrier, reference_hz, path_gain=path_gain, latency=latency)
+    stages = None if stage_gain is None else Budget(loop, carrier, reference_hz, path_gain=stage_gain,
+                                                    latency=latency)
+    columns = {}
+    for on in (True, False):
+        terms = spectra(budget, sources, temperature, path, on, np.asarray(frequency, float), stages)[1]
+        suffix = "_on" if on else "_off"
+        for name, spectrum in terms.items():
+            columns[name + suffix] = spectrum
+        columns["total" + suffix] = sum(terms.values())
+    return columns

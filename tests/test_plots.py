@@ -1,3 +1,4 @@
+import numpy as np
 import pytest
 
 from tools import plots
@@ -74,46 +75,46 @@ def test_ssb_phase_noise_of_a_known_timing_spectrum():
     assert plots.ssb_dbc(timing, 4e9) == pytest.approx([-80.0, -100.0], abs=1e-9)
 
 
-def test_worst_channel_is_the_largest_in_either_order():
-    assert plots.worst_channel({"3p6": 3.6e-12, "4p0": 3.2e-12}) == "3p6"
-    assert plots.worst_channel({"3p6": 3.2e-12, "4p0": 3.6e-12}) == "4p0"
+def white_table(seconds2_per_hz, columns=None):
+    """A phase-noise table whose every source and total is one white timing spectrum."""
+    names = columns or (["total_on", "total_off", "path_on"] + [name + "_off" for name in plots.SOURCES])
+    lines = ["# white timing spectrum", "offset_hz " + " ".join(names)]
+    for offset in np.logspace(5, 8, 61):
+        lines.append(f"{offset:.6e} " + " ".join(f"{seconds2_per_hz:.6e}" for _ in names))
+    return "\n".join(lines) + "\n"
 
 
-def recorded_jitter(corner):
-    return plots.read_run(plots.ROOT / "runs" / f"model-jitter-{corner}.txt")
+def test_phase_noise_table_integrates_to_the_known_jitter():
+    # white 1e-30 s^2/Hz over 1 to 100 MHz is sqrt(99e6 * 1e-30) s, 9.95 ps
+    figures = {"jitter_channel": 4.0, "jitter_ps": 9.950, "path_gain": 0.9}
+    curves = plots.phase_noise(figures, white_table(1e-30))
+    assert curves["channel"] == "4p0" and curves["carrier"] == pytest.approx(4.0e9)
+    # 1e-30 s^2/Hz at 4 GHz is (2 pi 4e9)^2 1e-30 / 2 = 3.16e-10 rad^2/Hz, -95.0 dBc/Hz
+    assert curves["total_on"][0] == pytest.approx(-95.0, abs=0.01)
+    assert curves["gain"] == 0.9
 
 
-def test_phase_noise_reproduces_the_recorded_jitter_at_the_worst_channel():
-    import numpy as np
-    from model.noise import integrate
-
-    figures = recorded_jitter("ff")
-    recorded = figures["jitter_without_path_3p6_ps"]
-    curves = plots.phase_noise(figures, -40)
-    assert curves["channel"] == "3p6" and curves["carrier"] == pytest.approx(3.6e9)
-    assert curves["jitter_on_ps"] == pytest.approx(recorded, abs=1e-3)
-    # the plotted total with the path on, integrated from 1 to 100 MHz, gives the same jitter
-    frequency = curves["frequency"]
-    band = frequency >= 1e6
-    phase = 2 * 10 ** (curves["total_on"][band] / 10)
-    seconds = integrate(frequency[band], phase) / (2 * np.pi * curves["carrier"])
-    assert seconds * 1e12 == pytest.approx(recorded, rel=0.01)
-    # every source lies under the total with the path off
-    for spectrum in curves["sources"].values():
-        assert np.all(spectrum <= curves["total_off"] + 1e-9)
+def test_phase_noise_table_that_disagrees_with_the_recorded_jitter_fails():
+    for recorded in (9.950 * 2, 9.950 / 2):
+        figures = {"jitter_channel": 4.0, "jitter_ps": recorded, "path_gain": 1.0}
+        with pytest.raises(ValueError, match="recorded run"):
+            plots.phase_noise(figures, white_table(1e-30))
 
 
-def test_phase_noise_without_a_loop_figure_or_source_fails():
-    for name in ("gain_4p0_ghz_per_v", "filter_c2_pf", "pump_down_3p6_ua", "noise_bias_hz2_per_hz_10mhz",
-                 "jitter_without_path_4p4_ps"):
-        figures = recorded_jitter("tt")
-        del figures[name]
-        with pytest.raises(ValueError, match=name.removeprefix("noise_")):
-            plots.phase_noise(figures, 25)
+def test_phase_noise_table_without_a_column_or_with_a_garbled_value_fails():
+    figures = {"jitter_channel": 4.0, "jitter_ps": 9.950, "path_gain": 1.0}
+    with pytest.raises(ValueError, match="ring_mirror_off"):
+        plots.phase_noise(figures, white_table(1e-30, ["total_on", "total_off", "ring_stages_off"]))
+    with pytest.raises(ValueError, match="garbled"):
+        plots.phase_noise(figures, white_table(1e-30).replace("1.000000e-30", "nan-ish", 1))
+    with pytest.raises(ValueError, match="jitter_ps"):
+        plots.phase_noise({"jitter_channel": 4.0, "path_gain": 1.0}, white_table(1e-30))
 
 
-def test_phase_noise_that_disagrees_with_the_recorded_jitter_fails():
-    figures = recorded_jitter("tt")
-    figures["filter_c1_pf"] *= 2
-    with pytest.raises(ValueError, match="recorded run"):
-        plots.phase_noise(figures, 25)
+def test_recorded_phase_noise_table_matches_its_run():
+    for corner in plots.NOISE_CORNERS:
+        figures = plots.read_run(plots.ROOT / "runs" / f"model-{corner}.txt")
+        text = (plots.ROOT / "runs" / f"model-phase-noise-{corner}.txt").read_text()
+        curves = plots.phase_noise(figures, text)
+        for spectrum in curves["sources"].values():
+            assert np.all(spectrum <= curves["total_off"] + 1e-9)

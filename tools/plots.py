@@ -23,13 +23,10 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches.model import CHANNELS, LOOP_DELAY, REFERENCE_HZ  # noqa: E402
+from benches.model import CHANNELS, REFERENCE_HZ  # noqa: E402
 from measure import lock, raw  # noqa: E402
-from model import jitter, linear, noise  # noqa: E402
+from model import noise  # noqa: E402
 from tools import spice  # noqa: E402
-
-# the recorded jitter runs took the cancellation path at its planned gain of one
-PLANNED_PATH_GAIN = 1.0
 
 POINT = re.compile(r"^\s*f_b(\d)_v(\d+)\s*=\s*([-+0-9.eE]+)", re.M)
 FIGURE = re.compile(r"([a-z]\w*)\s*=\s*(\S+)")
@@ -107,49 +104,52 @@ def model_tuning(figures):
     return {band: sorted(points) for band, points in sorted(bands.items())}
 
 
-def channel_loop(figures, channel):
-    """The linear loop that the model bench builds at one channel, from the figures it printed."""
-    current = (required(figures, f"pump_up_{channel}_ua") + required(figures, f"pump_down_{channel}_ua")) / 2
-    gain = required(figures, f"gain_{channel}_ghz_per_v")
-    c1, c2 = required(figures, "filter_c1_pf"), required(figures, "filter_c2_pf")
-    return linear.Linear(current * 1e-6, gain * 1e9, CHANNELS[channel], required(figures, "filter_r_ohm"),
-                         c1 * 1e-12, c2 * 1e-12, LOOP_DELAY, REFERENCE_HZ)
-
-
-def worst_channel(totals):
-    return max(totals, key=totals.get)
-
-
 def ssb_dbc(timing, carrier):
     """Single-sideband phase noise in dBc/Hz of a one-sided timing spectrum (s^2/Hz) at the carrier."""
     return 10 * np.log10((2 * math.pi * carrier) ** 2 * np.asarray(timing, float) / 2)
 
 
-def phase_noise(figures, temperature, points=301):
-    """Phase noise by source at the channel with the most jitter, as the model bench estimates it.
+def read_phase_noise(text):
+    """{column: array} of the model bench's phase-noise table: offsets and each source's timing spectrum."""
+    rows = [line.split() for line in text.splitlines() if line.strip() and not line.startswith("#")]
+    if len(rows) < 3:
+        raise ValueError("the phase-noise table has no rows")
+    names = rows[0]
+    required_columns = ["offset_hz", "total_on", "total_off"] + [name + "_off" for name in SOURCES]
+    for name in required_columns:
+        if name not in names:
+            raise ValueError(f"the phase-noise table has no column {name}")
+    try:
+        values = np.array([[float(item) for item in row] for row in rows[1:]])
+    except ValueError:
+        raise ValueError("the phase-noise table has a garbled value") from None
+    if values.ndim != 2 or values.shape[1] != len(names):
+        raise ValueError("a row of the phase-noise table has the wrong number of values")
+    return {name: values[:, index] for index, name in enumerate(names)}
 
-    The jitter of each channel, recomputed here, must match the recorded run to its printed digits.
+
+def phase_noise(figures, text):
+    """Phase noise by source with the path off, and the totals with it off and on, at the worst channel.
+
+    The table's total with the path on, integrated from 1 to 100 MHz, must match the recorded jitter_ps
+    within 2% (the table is coarser than the bench's own grid).
     """
-    sources = {name.removeprefix("noise_"): value for name, value in figures.items() if name.startswith("noise_")}
-    loops, totals = {}, {}
-    for channel, ratio in CHANNELS.items():
-        loops[channel] = channel_loop(figures, channel)
-        totals[channel] = jitter.estimate(loops[channel], ratio * REFERENCE_HZ, REFERENCE_HZ, sources, temperature,
-                                          PLANNED_PATH_GAIN)["total"]
-        printed = required(figures, f"jitter_without_path_{channel}_ps")
-        if not math.isclose(totals[channel] * 1e12, printed, rel_tol=1e-3, abs_tol=2e-3):
-            raise ValueError(f"the model gives {totals[channel] * 1e12:.3f} ps at channel {channel}, "
-                             f"the recorded run {printed:.3f} ps")
-    channel = worst_channel(totals)
+    table = read_phase_noise(text)
+    channel = f"{required(figures, 'jitter_channel'):.1f}".replace(".", "p")
+    if channel not in CHANNELS:
+        raise ValueError(f"the recorded run names no channel of the bench: {channel}")
     carrier = CHANNELS[channel] * REFERENCE_HZ
-    budget = noise.Budget(loops[channel], carrier, REFERENCE_HZ, path_gain=PLANNED_PATH_GAIN)
-    frequency = noise.grid(*OFFSETS, points)
-    off = jitter.spectra(budget, sources, temperature, on=False, frequency=frequency)[1]
-    on = jitter.spectra(budget, sources, temperature, on=True, frequency=frequency)[1]
+    frequency = table["offset_hz"]
+    band = (frequency >= 1e6) & (frequency <= 100e6)
+    total = noise.integrate(frequency[band], table["total_on"][band]) * 1e12
+    recorded_ps = required(figures, "jitter_ps")
+    if not math.isclose(total, recorded_ps, rel_tol=0.02):
+        raise ValueError(f"the table integrates to {total:.3f} ps, the recorded run has {recorded_ps:.3f} ps")
     return {"channel": channel, "carrier": carrier, "frequency": frequency,
-            "sources": {name: ssb_dbc(spectrum, carrier) for name, spectrum in off.items()},
-            "total_off": ssb_dbc(sum(off.values()), carrier), "total_on": ssb_dbc(sum(on.values()), carrier),
-            "jitter_on_ps": totals[channel] * 1e12}
+            "sources": {name: ssb_dbc(table[name + "_off"], carrier) for name in SOURCES},
+            "path": ssb_dbc(table["path_on"], carrier) if "path_on" in table else None,
+            "total_off": ssb_dbc(table["total_off"], carrier), "total_on": ssb_dbc(table["total_on"], carrier),
+            "jitter_on_ps": recorded_ps, "gain": required(figures, "path_gain")}
 
 
 def corner_label(corner):
@@ -166,14 +166,17 @@ def plot_model_tuning(figures, corner, out):
     draw_tuning(model_tuning(figures), f"ring tuning at {corner_label(corner)}, model bench on transistors", out)
 
 
-def plot_phase_noise(figures, corner, out):
-    curves = phase_noise(figures, spice.corners()[corner]["temp"])
+def plot_phase_noise(figures, text, corner, out):
+    curves = phase_noise(figures, text)
     offset = curves["frequency"]
     figure, axes = plt.subplots(figsize=(5, 3.6), dpi=90)
     for name, label in SOURCES.items():
         axes.semilogx(offset, curves["sources"][name], linewidth=0.9, label=label)
     axes.semilogx(offset, curves["total_off"], color="k", linestyle="--", linewidth=0.9, label="total, path off")
-    axes.semilogx(offset, curves["total_on"], color="k", linewidth=1.6, label="total, path on (gain 1)")
+    if curves["path"] is not None:
+        axes.semilogx(offset, curves["path"], color="0.5", linestyle=":", linewidth=1.0, label="path's own noise")
+    axes.semilogx(offset, curves["total_on"], color="k", linewidth=1.6,
+                  label=f"total, path on (gain {curves['gain']:.2f})")
     top = 10 * math.ceil(max(curves["total_off"].max(), curves["total_on"].max()) / 10) + 10
     axes.set_ylim(top - 110, top)
     axes.set_xlim(*OFFSETS)
@@ -183,7 +186,8 @@ def plot_phase_noise(figures, corner, out):
     axes.set_ylabel("phase noise (dBc/Hz)")
     gigahertz = curves["carrier"] / 1e9
     axes.set_title(f"phase noise at {gigahertz:g} GHz, {corner_label(corner)}, model estimate from .noise\n"
-                   "and impulse-sensitivity sources, without the path's own noise (not yet measured)", fontsize=7)
+                   f"and impulse sensitivity, path at its measured gain, {curves['jitter_on_ps']:.2f} ps rms",
+                   fontsize=7)
     axes.legend(fontsize=6, ncol=2, loc="lower left", title="sources with the path off", title_fontsize=6)
     axes.grid(alpha=0.3, which="both", linewidth=0.4)
     figure.tight_layout()
@@ -269,10 +273,11 @@ def main():
         with recorded(path):
             plot_model_tuning(figures, corner, out / f"tuning_model_{corner}.png")
     for corner in NOISE_CORNERS:
-        path = runs / f"model-jitter-{corner}.txt"
+        path = runs / f"model-{corner}.txt"
+        table = runs / f"model-phase-noise-{corner}.txt"
         figures = read_run(path)
-        with recorded(path):
-            plot_phase_noise(figures, corner, out / f"phase_noise_{corner}.png")
+        with recorded(table):
+            plot_phase_noise(figures, table.read_text(), corner, out / f"phase_noise_{corner}.png")
 
     # runs under build/runs, which a clean build does not have; an explicit path must exist
     ring = Path(arguments.ring_log or ROOT / "build/runs/ring-bench-tt/run.log")
