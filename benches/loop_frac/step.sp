@@ -63,7 +63,8 @@ xword0 vss vdd raw0 modulus0 BUFx2_ASAP7_75t_L
 .option method=trap reltol=1e-3
 .save v(ref) v(div) v(vctrl) v(xdut.xcore.vcp) v(xdut.xcore.xlpf.zero_top) v(xdut.xcore.xlpf.zero_bottom)
 .save v(xdut.p0) v(modulus4) v(modulus3) v(modulus2) v(modulus1) v(modulus0)
-.tran 1p {stop} 0 2p
+* a 1 ps step: at ff with the rebuilt path a 2 ps step stops 0.16 ns after the ring's release
+.tran 1p {stop} 0 1p
 
 .control
 run
