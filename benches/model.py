@@ -370,6 +370,9 @@ def main():
     measured = None
     if complete:
         lock_point = fractional_lock(ring, bench.vdd)
+        print(f"lock_17p25_band = {lock_point.band}")
+        print(f"lock_17p25_vctrl_v = {lock_point.vctrl:.4f}")
+        print(f"lock_17p25_pump_code = {lock_point.pump_code}")
         vga_code = arguments.vga_code if arguments.vga_code is not None else path.vga_default()
         lock_gain = ring.gain(lock_point.band, lock_point.vctrl)
         print(f"path_vga_code = {vga_code}")
