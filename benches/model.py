@@ -63,6 +63,7 @@ MAX_RETRIES = 8
 
 # start from a solve with a shunt on every node, which keeps the nodes that only leakage holds at -40 C
 SEED_SHUNT = 1e9
+PUMP_SHUNT = 1e12
 # nodes that the sweep's sources set, left out of the nodeset
 DRIVEN = {"tune", "vctrl", "code2", "code1", "code0", "band2", "band1", "band0", "start", "en"}
 NODE = re.compile(r"(?m)^([a-z]\S*)\s+([-+]?\d[-+0-9.e]*)\s*$")
@@ -223,6 +224,11 @@ def pump_currents(bench, trims):
     # with the shunt, source stepping finds the point at once; from its nodeset the run itself needs gmin stepping
     bench.seed("pump", {"codes.spice": text + ".csparam seed=1\n"}, options="noopiter gminsteps=0")
     bench.write("codes.spice", text + ".csparam seed=0\n")
+    # at ff (-40 C) the run from the nodeset alone loses its point on the pump with arrays of twice their
+    # unit, with trouble named at the bias block's enable inverter; a shunt of 1 Tohm keeps the
+    # leakage-held nodes in reach and moves the currents by under 1 nA in 100 uA
+    with open(bench.folder / "start.spice", "a") as start:
+        start.write(f".option rshunt={PUMP_SHUNT:g}\n")
     log = bench.run("pump")
     names = [f"{side}_{index}_ua" for index in range(len(trims)) for side in ("iup", "idn")]
     values = tuning.figures(log, names)
