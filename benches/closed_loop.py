@@ -27,8 +27,10 @@ FIT_REFERENCE = 6.9e-9
 FIT_REACH = 0.005
 FIT_TRIES = 3
 
-# whole-deck runs start from their own deck's point solved with a shunt on every node
-SEED_SHUNT = 1e9
+# whole-deck runs start from their own deck's point solved with a shunt on every node; where that point
+# or the run's own point from it fails, the next shunt is tried (the deck's Newton path is fragile:
+# at tt one control voltage fails at 1 Gohm and passes at 100 Mohm)
+SEED_SHUNTS = (1e9, 1e8, 1e10)
 SEED_STOP = 2e-12
 # nodes that the closed-loop decks set by .ic, left out of the nodeset
 HELD = {"vctrl", "xdut.xcore.vcp", "xdut.xcore.xlpf.zero_top", "xdut.xcore.xlpf.zero_bottom"}
@@ -83,6 +85,7 @@ class Bench:
             "".join(f'.include "{ROOT / "circuits" / name}"\n' for name in ("core.spice", "top.spice")))
         self.cpu = {}
         self.fit_runs = 0
+        self.held = set(HELD)
 
     def write_parameters(self, params):
         (self.folder / "params.spice").write_text(
@@ -93,16 +96,45 @@ class Bench:
         deck = self.folder / f"{name}.sp"
         shutil.copy(source, deck)
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        if seeded:
-            self.seed(deck, params | {seeded: SEED_STOP})
-        self.write_parameters(params)
-        spice.run(deck, self.folder, self.environment)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        self.cpu[name] = self.cpu.get(name, 0.0) + after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+        try:
+            if seeded:
+                self.run_seeded(deck, params, seeded)
+            else:
+                self.write_parameters(params)
+                spice.run(deck, self.folder, self.environment)
+        finally:
+            after = resource.getrusage(resource.RUSAGE_CHILDREN)
+            self.cpu[name] = (self.cpu.get(name, 0.0) + after.ru_utime + after.ru_stime
+                              - before.ru_utime - before.ru_stime)
         (self.folder / f"{name}.log").write_text((self.folder / "run.log").read_text(errors="replace"))
         return raw.read(self.folder / f"{name}.raw")
 
-    def seed(self, deck, params):
+    def run_seeded(self, deck, params, stop):
+        """Seed and run, with the next shunt where the seed or the run's own operating point fails.
+
+        A run that fails after its operating point is not repeated.
+        """
+        for attempt, shunt in enumerate(SEED_SHUNTS):
+            last = attempt == len(SEED_SHUNTS) - 1
+            try:
+                self.seed(deck, params | {stop: SEED_STOP}, shunt)
+            except SystemExit as failure:
+                if last:
+                    raise
+                print(f"* seed of {deck.stem} at {shunt:g} ohm failed ({str(failure).splitlines()[0]})")
+                continue
+            self.write_parameters(params)
+            try:
+                spice.run(deck, self.folder, self.environment)
+                return
+            except SystemExit as failure:
+                log = (self.folder / "run.log").read_text(errors="replace")
+                if last or spicelog.TITLE in log:
+                    raise
+                print(f"* {deck.stem} lost its operating point from the seed at {shunt:g} ohm "
+                      f"({str(failure).splitlines()[0]})")
+
+    def seed(self, deck, params, shunt=SEED_SHUNTS[0]):
         """Solve the deck once with a shunt on every node and keep its point as a nodeset.
 
         At ff (-40 C) gmin stepping, source stepping and the transient fallback lose the nodes
@@ -111,21 +143,22 @@ class Bench:
         without it.
         """
         self.write_parameters(params)
-        (self.folder / "start.spice").write_text(f".option rshunt={SEED_SHUNT:g}\n")
+        (self.folder / "start.spice").write_text(f".option rshunt={shunt:g}\n")
+        (self.folder / f"{deck.stem}-seed.log").unlink(missing_ok=True)
         text = spice.run(deck, self.folder, self.environment)
         (self.folder / f"{deck.stem}-seed.log").write_text(text)
         try:
             voltages = spicelog.initial_solution(text)
         except ValueError as error:
             raise SystemExit(f"seed run of {deck.name}: {error}") from None
-        (self.folder / "start.spice").write_text(spicelog.nodeset(voltages, HELD))
+        (self.folder / "start.spice").write_text(spicelog.nodeset(voltages, self.held))
 
 
-def fit_run(bench, low, codes, modulus):
+def fit_run(bench, low, codes, modulus, deck=FIT_DECK):
     """Ring frequency at two held control voltages, wake latency and the reference pin's delay."""
     params = {"release": RELEASE, "fit_low": low, "fit_high": low + FIT_RISE, "fit_switch": FIT_SWITCH,
               "fit_stop": FIT_STOP, "fit_reference": FIT_REFERENCE} | codes | bits("modulus", modulus, 5)
-    vectors = bench.run("fit", params, FIT_DECK, seeded="fit_stop")
+    vectors = bench.run("fit", params, deck, seeded="fit_stop")
     bench.fit_runs += 1
     time = raw.vector(vectors, "time")
     ring = lock.rising_edges(time, raw.vector(vectors, "xdut.p0"), bench.vdd / 2)
@@ -146,7 +179,7 @@ def fit_run(bench, low, codes, modulus):
                reference_delay=float(reference[0]) - FIT_REFERENCE)
 
 
-def fit_near(bench, low, codes, modulus, target):
+def fit_near(bench, low, codes, modulus, target, deck=FIT_DECK):
     """Fit runs until the lock voltage lies within the held window or 5 mV of it.
 
     A preset that the design has moved away from would otherwise leave the lock
@@ -154,7 +187,7 @@ def fit_near(bench, low, codes, modulus, target):
     last estimate for the next run, at most FIT_TRIES runs in all.
     """
     for _ in range(FIT_TRIES):
-        fit = fit_run(bench, low, codes, modulus)
+        fit = fit_run(bench, low, codes, modulus, deck)
         estimate = fit.vctrl(target)
         if fit.low - FIT_REACH <= estimate <= fit.high + FIT_REACH:
             break

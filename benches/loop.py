@@ -4,11 +4,15 @@
 The fit run holds vctrl at two points around the preset and measures the
 ring's frequency and gain on the whole deck, and the pump code follows the
 calibration rule. The filter and the pump at that code are measured on their
-own benches for the model. The loop run then starts in lock at the fitted
-lock voltage, the divider released by div_rst so that its first edge meets a
-reference edge: four reference cycles give the spur from the ring's edge
-times and the supply power, then the reference steps 100 ps early and twelve
-cycles follow. The model runs the same step on the fitted parameters.
+own benches for the model, and the cancellation path's start runs (the model
+bench's path deck at this band and lock voltage) find the servo voltage at
+which the integrator holds still once the ring runs. The loop run then starts
+in lock at the fitted lock voltage with the filter, the auxiliary control, the
+integrator, the servo and the vga inputs at that working point, the divider
+released by div_rst so that its first edge meets a reference edge: four
+reference cycles give the spur from the ring's edge times and the supply
+power, then the reference steps 100 ps early and twelve cycles follow. The
+model runs the same step on the fitted parameters.
 """
 
 import argparse
@@ -22,7 +26,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import model as blocks  # noqa: E402
-from benches import presets  # noqa: E402
+from benches import path, presets  # noqa: E402
 from benches.closed_loop import (FIT_RISE, REFERENCE_PERIOD, RELEASE, Bench, bits, fit_near,  # noqa: E402
                                  print_fit, pump_code)
 from measure import cycles, lock, phase_step, raw, spur  # noqa: E402
@@ -35,7 +39,6 @@ from model.ring import Ring  # noqa: E402
 DECKS = ROOT / "benches" / "loop"
 CHANNEL = "16"
 RATIO = 16
-VGA_CODE = 8
 # four cycles in lock for the spur and the power, then the step and twelve cycles
 LOCKED_CYCLES = 4
 STEP_CYCLES = 12
@@ -56,6 +59,93 @@ def reference_source(first, step):
         points += [(rise, 0.0), (rise + EDGE, "vdd"), (fall, "vdd"), (fall + EDGE, 0.0)]
     text = " ".join(f"{time:.6e} {level if isinstance(level, str) else f'{level:g}'}" for time, level in points)
     return f"vref ref_source 0 pwl({text})\n".replace(" vdd", " {vdd}")
+
+
+def slow_file(bench, nodes):
+    """.ic lines for the path's slow nodes in the whole deck, which the seed's nodeset then leaves out."""
+    bench.held |= set(nodes)
+    (bench.folder / "slow.spice").write_text("".join(f".ic v({node})={value:.6f}\n" for node, value in nodes.items()))
+
+
+def fit_holds(vdd):
+    """Integrator outputs, summing nodes and servo at the path deck's own typical guesses, for the fit."""
+    output, summing = path.OUTPUT_COMMON * vdd, path.SUMMING_COMMON * vdd
+    return {"xdut.xtia.servo": path.SERVO_GUESS * vdd, "xdut.phase_p": output, "xdut.phase_n": output,
+            "xdut.xtia.sum_p": summing, "xdut.xtia.sum_n": summing}
+
+
+def path_point(parts, band, vctrl, vga_code):
+    """The path's slow nodes in the whole deck once the ring runs, from the path deck's start runs.
+
+    The start runs and their secant steps are those of the model bench's path run: the servo voltage
+    at which the integrator's output holds still, its common modes, and the vga's coupled inputs
+    preset against the start-up step that the integrator takes.
+    """
+    servo_a = path.SERVO_GUESS * parts.vdd
+    first = path.run_start(parts, "path_start_a", servo_a, band, vga_code, vctrl)
+    slope_a = path.output_slope(first)
+    common = path.common_modes(first)
+    servo_b = servo_a - slope_a / path.SLOPE_PER_SERVO
+    last = path.run_start(parts, "path_start_b", servo_b, band, vga_code, vctrl, common)
+    slope_b = path.output_slope(last)
+    slopes = [slope_a, slope_b]
+    while abs(slope_b) >= path.SLOPE_SETTLED and len(slopes) < path.MAX_START_RUNS:
+        servo_c = path.secant(parts, servo_a, slope_a, servo_b, slope_b)
+        last = path.run_start(parts, f"path_start_{len(slopes)}", servo_c, band, vga_code, vctrl, common)
+        servo_a, slope_a, servo_b, slope_b = servo_b, slope_b, servo_c, path.output_slope(last)
+        slopes.append(slope_b)
+    if abs(slope_b) >= path.SLOPE_SETTLED:
+        raise SystemExit(f"the servo does not settle: {slope_b * 1e-6:.3f} mV/ns after {len(slopes)} start runs")
+    servo = path.secant(parts, servo_a, slope_a, servo_b, slope_b)
+    print(f"path_servo_v = {servo:.5f}")
+    print(f"path_start_slopes_mv_per_ns = {' '.join(f'{slope * 1e-6:.4f}' for slope in slopes)}")
+    reference = path.early_mean(last, "xvga.vref")
+    nodes = {"xdut.xaux.vslow": vctrl, "xdut.xtia.servo": servo, "xdut.phase_p": common["phase_p"],
+             "xdut.phase_n": common["phase_p"], "xdut.xtia.sum_p": common["xtia.sum_p"],
+             "xdut.xtia.sum_n": common["xtia.sum_p"]}
+    for side in ("p", "n"):
+        nodes[f"xdut.xvga.gate_{side}"] = 2 * reference - path.early_mean(last, f"xvga.gate_{side}")
+    return nodes
+
+
+def window_mean(time, signal, start, stop):
+    time, signal = np.asarray(time, float), np.asarray(signal, float)
+    if time.size < 2 or time.size != signal.size or not time[0] <= start < stop <= time[-1]:
+        raise ValueError(f"no waveform over {start:.4g} to {stop:.4g} s")
+    if not np.all(np.isfinite(signal)):
+        raise ValueError("a waveform holds a value that is not finite")
+    grid = np.linspace(start, stop, 2001)
+    return float(np.mean(np.interp(grid, time, signal)))
+
+
+def slow_moves(vectors, first, last):
+    """Move of each slow node's mean from the first reference cycle to the last, and the integrator's slope."""
+    time = raw.vector(vectors, "time")
+    nodes = {"servo": "xdut.xtia.servo", "vga_inputs": None, "correction": "xdut.icorr", "nbias": "xdut.nbias",
+             "auxiliary_control": "xdut.xaux.vslow", "integrator": None}
+    moves = {}
+    for name, node in nodes.items():
+        if name == "vga_inputs":
+            signal = raw.vector(vectors, "xdut.xvga.gate_p") - raw.vector(vectors, "xdut.xvga.gate_n")
+        elif name == "integrator":
+            signal = raw.vector(vectors, "xdut.phase_p") - raw.vector(vectors, "xdut.phase_n")
+        else:
+            signal = raw.vector(vectors, node)
+        moves[name] = (window_mean(time, signal, last - REFERENCE_PERIOD, last)
+                       - window_mean(time, signal, first, first + REFERENCE_PERIOD))
+    return moves
+
+
+def ring_offsets(time, vctrl, divider, fit):
+    """Ring frequency over each divider period against the fit's line at that period's mean vctrl, in percent."""
+    if len(divider) < 2:
+        raise ValueError(f"{len(divider)} divider edges hold no whole period")
+    offsets = []
+    for start, stop in zip(divider[:-1], divider[1:]):
+        held = window_mean(time, vctrl, start, stop)
+        line = fit.frequency_low + fit.gain * (held - fit.low)
+        offsets.append((RATIO / (stop - start) / line - 1) * 100)
+    return np.array(offsets)
 
 
 def loop_run(bench, fit, codes, lock_vctrl, max_step):
@@ -88,7 +178,9 @@ def loop_run(bench, fit, codes, lock_vctrl, max_step):
     power = spur.mean_power(time, raw.vector(vectors, "i(vsupply)"), bench.vdd, reference[0],
                             reference[LOCKED_CYCLES])
     return {"errors": errors, "reason": reason, "counts": len(counts), "wrong": wrong, "window": window,
-            "power": power, "first_pin": first_pin}
+            "power": power, "first_pin": first_pin,
+            "moves": slow_moves(vectors, float(reference[0]), float(reference[-1])),
+            "offsets": ring_offsets(time, raw.vector(vectors, "vctrl"), divider, fit)}
 
 
 def model_response(fit, lock_vctrl, up, down, code, lpf):
@@ -116,15 +208,22 @@ def main():
     target = RATIO / REFERENCE_PERIOD
 
     # ring on the whole deck around the preset, and the trim
-    base = bits("band", preset.band, 3) | bits("vga", VGA_CODE, 4)
-    fit = fit_near(bench, preset.vctrl - FIT_RISE / 2, base | bits("code", preset.pump_code, 6), RATIO, target)
+    vga_code = path.vga_default()
+    base = bits("band", preset.band, 3) | bits("vga", vga_code, 4)
+    slow_file(bench, fit_holds(bench.vdd))
+    fit = fit_near(bench, preset.vctrl - FIT_RISE / 2, base | bits("code", preset.pump_code, 6), RATIO, target,
+                   DECKS / "fit.sp")
     code = pump_code(fit.gain, RATIO)
     codes = base | bits("code", code, 6)
     lock_vctrl = fit.vctrl(target)
     print_fit(fit, target, code)
 
-    # filter and pump at the trimmed code for the model
+    # the path's working point at the lock voltage
     parts = blocks.Bench(arguments.corner, overrides, bench.folder / "blocks")
+    print(f"path_vga_code = {vga_code}")
+    slow_file(bench, path_point(parts, preset.band, lock_vctrl, vga_code))
+
+    # filter and pump at the trimmed code for the model
     lpf = blocks.filter_elements(parts)
     up, down = blocks.pump_currents(parts, [{"code": code, "vctrl": lock_vctrl}] * 3)[0]
     print(f"filter_r_ohm = {lpf['r_ohm']:.2f}")
@@ -146,6 +245,12 @@ def main():
     print(f"spur_dbc = {spur.spur_dbc(run['window'], REFERENCE_PERIOD):.2f}")
     print(f"spur_ripple_ps = {spur.timing_ripple(run['window'], REFERENCE_PERIOD) * 1e12:.4f}")
     print(f"power_mw = {run['power'] * 1e3:.3f}")
+    for name, move in run["moves"].items():
+        print(f"slow_{name}_move_mv = {move * 1e3:.3f}")
+    offsets = run["offsets"]
+    print(f"ring_offset_first_pct = {offsets[0]:.4f}")
+    print(f"ring_offset_locked_pct = {offsets[:LOCKED_CYCLES].mean():.4f}")
+    print(f"ring_offset_last_pct = {offsets[-1]:.4f}")
 
     # phase step against the model
     if errors.size >= LOCKED_CYCLES:

@@ -24,10 +24,11 @@ PRESETS = {
     ("tt", "17p25"): Preset(band=5, vctrl=0.295, pump_code=28),
     ("ss", "17p25"): Preset(band=4, vctrl=0.400, pump_code=61),
     ("ff", "17p25"): Preset(band=6, vctrl=0.333, pump_code=18),
-    # integer channel N = 16, band and lock voltage at 4.0 GHz from the model bench (runs/model-*.txt)
-    ("tt", "16"): Preset(band=3, vctrl=0.355, pump_code=27),
-    ("ss", "16"): Preset(band=2, vctrl=0.391, pump_code=53),
-    ("ff", "16"): Preset(band=4, vctrl=0.391, pump_code=18),
+    # integer channel N = 16, band and lock voltage at 4.0 GHz from the model bench on the rebuilt path's
+    # ring loads (runs/model-path-*.txt); tt moved from 0.355 V with them
+    ("tt", "16"): Preset(band=3, vctrl=0.423, pump_code=28),
+    ("ss", "16"): Preset(band=3, vctrl=0.347, pump_code=55),
+    ("ff", "16"): Preset(band=5, vctrl=0.372, pump_code=18),
 }
 
 

@@ -61,18 +61,25 @@ xword2 vss bench_vdd raw2 modulus2 BUFx2_ASAP7_75t_L
 xword1 vss bench_vdd raw1 modulus1 BUFx2_ASAP7_75t_L
 xword0 vss bench_vdd raw0 modulus0 BUFx2_ASAP7_75t_L
 
-* filter settled at the lock voltage; every other node from the operating point with the ring stopped
+* filter settled at the lock voltage
 .ic v(vctrl)={start_vctrl} v(xdut.xcore.vcp)={start_vctrl}
 .ic v(xdut.xcore.xlpf.zero_top)={start_vctrl} v(xdut.xcore.xlpf.zero_bottom)=0
+
+* auxiliary control, integrator, servo and vga inputs at the path's working point with the ring running
+.include slow.spice
 
 .option method=trap reltol=1e-3
 .save v(ref) v(div) v(vctrl) v(xdut.p0) i(vsupply)
 .save v(modulus4) v(modulus3) v(modulus2) v(modulus1) v(modulus0)
+.save v(xdut.phase_p) v(xdut.phase_n) v(xdut.xtia.servo) v(xdut.xvga.gate_p) v(xdut.xvga.gate_n)
+.save v(xdut.icorr) v(xdut.nbias) v(xdut.xaux.vslow)
 .tran 1p {stop} 0 {tmax}
 
 .control
 run
 write loop.raw v(ref) v(div) v(vctrl) v(xdut.p0) i(vsupply) v(modulus4) v(modulus3) v(modulus2) v(modulus1) v(modulus0)
++ v(xdut.phase_p) v(xdut.phase_n) v(xdut.xtia.servo) v(xdut.xvga.gate_p) v(xdut.xvga.gate_n) v(xdut.icorr)
++ v(xdut.nbias) v(xdut.xaux.vslow)
 rusage time
 .endc
 .end
