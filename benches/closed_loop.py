@@ -32,6 +32,9 @@ FIT_TRIES = 3
 # at tt one control voltage fails at 1 Gohm and passes at 100 Mohm)
 SEED_SHUNTS = (1e9, 1e8, 1e10)
 SEED_STOP = 2e-12
+# a seeded run whose transient stops after its operating point (as the fit run at ff does at 2 ps, with
+# "timestep too small" on a kit buffer's node) is run once more at this largest step, from the same seed
+RETRY_STEP = 1e-12
 # nodes that the closed-loop decks set by .ic, left out of the nodeset
 HELD = {"vctrl", "xdut.xcore.vcp", "xdut.xcore.xlpf.zero_top", "xdut.xcore.xlpf.zero_bottom"}
 
@@ -91,14 +94,17 @@ class Bench:
         (self.folder / "params.spice").write_text(
             "".join(f".param {key}={value:.12g}\n" for key, value in params.items()))
 
-    def run(self, name, params, source, seeded=None):
-        """Write the parameters, run one deck, and return its raw vectors."""
+    def run(self, name, params, source, seeded=None, step=None):
+        """Write the parameters, run one deck, and return its raw vectors.
+
+        `step` names the parameter that holds a seeded deck's largest time step, for its rerun.
+        """
         deck = self.folder / f"{name}.sp"
         shutil.copy(source, deck)
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         try:
             if seeded:
-                self.run_seeded(deck, params, seeded)
+                self.run_seeded(deck, params, seeded, step)
             else:
                 self.write_parameters(params)
                 spice.run(deck, self.folder, self.environment)
@@ -109,10 +115,10 @@ class Bench:
         (self.folder / f"{name}.log").write_text((self.folder / "run.log").read_text(errors="replace"))
         return raw.read(self.folder / f"{name}.raw")
 
-    def run_seeded(self, deck, params, stop):
+    def run_seeded(self, deck, params, stop, step=None):
         """Seed and run, with the next shunt where the seed or the run's own operating point fails.
 
-        A run that fails after its operating point is not repeated.
+        A run that stops after its operating point is run once more at RETRY_STEP where `step` allows.
         """
         for attempt, shunt in enumerate(SEED_SHUNTS):
             last = attempt == len(SEED_SHUNTS) - 1
@@ -129,7 +135,17 @@ class Bench:
                 return
             except SystemExit as failure:
                 log = (self.folder / "run.log").read_text(errors="replace")
-                if last or spicelog.TITLE in log:
+                if spicelog.TITLE in log:
+                    if not step or params[step] <= RETRY_STEP:
+                        raise
+                    reason = next((line.strip() for line in str(failure).splitlines() if "too small" in line),
+                                  str(failure).splitlines()[0])
+                    print(f"* {deck.stem} stopped at a {params[step] * 1e12:g} ps step, rerun at "
+                          f"{RETRY_STEP * 1e12:g} ps ({reason})")
+                    self.write_parameters(params | {step: RETRY_STEP})
+                    spice.run(deck, self.folder, self.environment)
+                    return
+                if last:
                     raise
                 print(f"* {deck.stem} lost its operating point from the seed at {shunt:g} ohm "
                       f"({str(failure).splitlines()[0]})")
@@ -154,11 +170,17 @@ class Bench:
         (self.folder / "start.spice").write_text(spicelog.nodeset(voltages, self.held))
 
 
-def fit_run(bench, low, codes, modulus, deck=FIT_DECK):
-    """Ring frequency at two held control voltages, wake latency and the reference pin's delay."""
+def fit_run(bench, low, codes, modulus, deck=FIT_DECK, step=None):
+    """Ring frequency at two held control voltages, wake latency and the reference pin's delay.
+
+    With `step`, the deck takes its largest time step as the parameter fit_step and is rerun at a
+    finer one where its transient stops.
+    """
     params = {"release": RELEASE, "fit_low": low, "fit_high": low + FIT_RISE, "fit_switch": FIT_SWITCH,
               "fit_stop": FIT_STOP, "fit_reference": FIT_REFERENCE} | codes | bits("modulus", modulus, 5)
-    vectors = bench.run("fit", params, deck, seeded="fit_stop")
+    if step:
+        params["fit_step"] = step
+    vectors = bench.run("fit", params, deck, seeded="fit_stop", step="fit_step" if step else None)
     bench.fit_runs += 1
     time = raw.vector(vectors, "time")
     ring = lock.rising_edges(time, raw.vector(vectors, "xdut.p0"), bench.vdd / 2)
@@ -179,7 +201,7 @@ def fit_run(bench, low, codes, modulus, deck=FIT_DECK):
                reference_delay=float(reference[0]) - FIT_REFERENCE)
 
 
-def fit_near(bench, low, codes, modulus, target, deck=FIT_DECK):
+def fit_near(bench, low, codes, modulus, target, deck=FIT_DECK, step=None):
     """Fit runs until the lock voltage lies within the held window or 5 mV of it.
 
     A preset that the design has moved away from would otherwise leave the lock
@@ -187,7 +209,7 @@ def fit_near(bench, low, codes, modulus, target, deck=FIT_DECK):
     last estimate for the next run, at most FIT_TRIES runs in all.
     """
     for _ in range(FIT_TRIES):
-        fit = fit_run(bench, low, codes, modulus, deck)
+        fit = fit_run(bench, low, codes, modulus, deck, step)
         estimate = fit.vctrl(target)
         if fit.low - FIT_REACH <= estimate <= fit.high + FIT_REACH:
             break

@@ -31,7 +31,7 @@ from benches.closed_loop import (FIT_RISE, REFERENCE_PERIOD, RELEASE, Bench, bit
                                  print_fit, pump_code)
 from measure import cycles, lock, phase_step, raw, spur  # noqa: E402
 from model.filter import Filter  # noqa: E402
-from model.loop import Loop, step_response  # noqa: E402
+from model.loop import Loop  # noqa: E402
 from model.mash import Mash  # noqa: E402
 from model.pump import Pump  # noqa: E402
 from model.ring import Ring  # noqa: E402
@@ -44,10 +44,12 @@ LOCKED_CYCLES = 4
 STEP_CYCLES = 12
 STEP = 100e-12
 EDGE = 20e-12
-# the model settles this many cycles before its step, so its response starts in lock as the run does
-MODEL_WARM = 16
 # 50 steps a ring cycle at 4 GHz would be 5 ps; 2 ps keeps the edge times well under the ripple
 MAX_STEP = 2e-12
+FIT_STEP = 2e-12
+# the vga inputs are read 2.4 to 3.4 ns after the fit run releases the ring, when the integrator's
+# start-up step has passed and before its control step
+START_WINDOW = (2.5e-9, 3.5e-9)
 
 
 def reference_source(first, step):
@@ -65,13 +67,6 @@ def slow_file(bench, nodes):
     """.ic lines for the path's slow nodes in the whole deck, which the seed's nodeset then leaves out."""
     bench.held |= set(nodes)
     (bench.folder / "slow.spice").write_text("".join(f".ic v({node})={value:.6f}\n" for node, value in nodes.items()))
-
-
-def fit_holds(vdd):
-    """Integrator outputs, summing nodes and servo at the path deck's own typical guesses, for the fit."""
-    output, summing = path.OUTPUT_COMMON * vdd, path.SUMMING_COMMON * vdd
-    return {"xdut.xtia.servo": path.SERVO_GUESS * vdd, "xdut.phase_p": output, "xdut.phase_n": output,
-            "xdut.xtia.sum_p": summing, "xdut.xtia.sum_n": summing}
 
 
 def path_point(parts, band, vctrl, vga_code):
@@ -100,12 +95,19 @@ def path_point(parts, band, vctrl, vga_code):
     print(f"path_servo_v = {servo:.5f}")
     print(f"path_start_slopes_mv_per_ns = {' '.join(f'{slope * 1e-6:.4f}' for slope in slopes)}")
     reference = path.early_mean(last, "xvga.vref")
-    nodes = {"xdut.xaux.vslow": vctrl, "xdut.xtia.servo": servo, "xdut.phase_p": common["phase_p"],
-             "xdut.phase_n": common["phase_p"], "xdut.xtia.sum_p": common["xtia.sum_p"],
-             "xdut.xtia.sum_n": common["xtia.sum_p"]}
+    nodes = {"xdut.xtia.servo": servo, "xdut.phase_p": common["phase_p"], "xdut.phase_n": common["phase_p"],
+             "xdut.xtia.sum_p": common["xtia.sum_p"], "xdut.xtia.sum_n": common["xtia.sum_p"]}
     for side in ("p", "n"):
         nodes[f"xdut.xvga.gate_{side}"] = 2 * reference - path.early_mean(last, f"xvga.gate_{side}")
     return nodes
+
+
+def start_steps(vectors):
+    """Each vga input's distance from its reference once the ring has started in the whole deck."""
+    time = raw.vector(vectors, "time")
+    reference = window_mean(time, raw.vector(vectors, "xdut.xvga.vref"), *START_WINDOW)
+    return {side: window_mean(time, raw.vector(vectors, f"xdut.xvga.gate_{side}"), *START_WINDOW) - reference
+            for side in ("p", "n")}
 
 
 def window_mean(time, signal, start, stop):
@@ -136,6 +138,18 @@ def slow_moves(vectors, first, last):
     return moves
 
 
+def locked_path(vectors, start, stop):
+    """The integrator's slope (V/s) and the vga's mean differential input (V) over the locked cycles."""
+    time = raw.vector(vectors, "time")
+    output = raw.vector(vectors, "xdut.phase_p") - raw.vector(vectors, "xdut.phase_n")
+    middles = np.arange(start, stop, REFERENCE_PERIOD / 4) + REFERENCE_PERIOD / 8
+    means = [window_mean(time, output, middle - REFERENCE_PERIOD / 8, middle + REFERENCE_PERIOD / 8)
+             for middle in middles]
+    inputs = raw.vector(vectors, "xdut.xvga.gate_p") - raw.vector(vectors, "xdut.xvga.gate_n")
+    return {"integrator_slope": float(np.polyfit(middles, means, 1)[0]),
+            "vga_input": window_mean(time, inputs, start, stop)}
+
+
 def ring_offsets(time, vctrl, divider, fit):
     """Ring frequency over each divider period against the fit's line at that period's mean vctrl, in percent."""
     if len(divider) < 2:
@@ -157,7 +171,7 @@ def loop_run(bench, fit, codes, lock_vctrl, max_step):
     (bench.folder / "reference.spice").write_text(reference_source(first, STEP))
     params = {"release": RELEASE, "stop": last + REFERENCE_PERIOD / 4, "tmax": max_step,
               "start_vctrl": lock_vctrl} | codes
-    vectors = bench.run("loop", params, DECKS / "loop.sp", seeded="stop")
+    vectors = bench.run("loop", params, DECKS / "loop.sp", seeded="stop", step="tmax")
 
     time = raw.vector(vectors, "time")
     half = bench.vdd / 2
@@ -180,19 +194,29 @@ def loop_run(bench, fit, codes, lock_vctrl, max_step):
     return {"errors": errors, "reason": reason, "counts": len(counts), "wrong": wrong, "window": window,
             "power": power, "first_pin": first_pin,
             "moves": slow_moves(vectors, float(reference[0]), float(reference[-1])),
+            "locked": locked_path(vectors, float(reference[0]), float(reference[LOCKED_CYCLES])),
             "offsets": ring_offsets(time, raw.vector(vectors, "vctrl"), divider, fit)}
 
 
-def model_response(fit, lock_vctrl, up, down, code, lpf):
+def model_response(fit, lock_vctrl, up, down, code, lpf, first_error):
+    """The model's errors at the same PFD edges as the run's, read the same way.
+
+    The model starts from the run's own state: the filter settled at the lock voltage and the first
+    divider edge `first_error` after the first reference edge. It runs the locked cycles, takes the
+    step on the same edge and its errors are referred to the mean of its own locked cycles, so a start
+    a few picoseconds off lock settles alike in both and drops out of the comparison.
+    """
     ring = Ring([fit.low, fit.high], [[fit.frequency_low, fit.frequency_high]], 1)
-    pump = Pump(up, down, code)
     half = lpf["r_ohm"] / 2
-
-    def build():
-        return Loop(ring, 0, pump, code, Filter(half, half, lpf["c1_pf"] * 1e-12, lpf["c2_pf"] * 1e-12),
-                    Mash(RATIO, 0), 1 / REFERENCE_PERIOD, lock_vctrl)
-
-    return step_response(build, STEP, STEP_CYCLES, MODEL_WARM)
+    loop = Loop(ring, 0, Pump(up, down, code), code,
+                Filter(half, half, lpf["c1_pf"] * 1e-12, lpf["c2_pf"] * 1e-12),
+                Mash(RATIO, 0), 1 / REFERENCE_PERIOD, lock_vctrl, error=first_error)
+    loop.run(LOCKED_CYCLES)
+    loop.phase_step(STEP)
+    loop.run(STEP_CYCLES + 1)
+    if loop.slips or len(loop.errors) < LOCKED_CYCLES + STEP_CYCLES:
+        raise SystemExit("the model slipped a cycle during the step")
+    return phase_step.response(loop.errors, LOCKED_CYCLES, STEP_CYCLES)
 
 
 def main():
@@ -207,21 +231,28 @@ def main():
     preset = presets.preset(arguments.corner, CHANNEL)
     target = RATIO / REFERENCE_PERIOD
 
-    # ring on the whole deck around the preset, and the trim
+    # the path's working point at the preset, from the path deck's start runs
     vga_code = path.vga_default()
+    parts = blocks.Bench(arguments.corner, overrides, bench.folder / "blocks")
+    print(f"path_vga_code = {vga_code}")
+    nodes = path_point(parts, preset.band, preset.vctrl, vga_code)
+    slow_file(bench, nodes)
+
+    # ring on the whole deck around the preset, and the trim
     base = bits("band", preset.band, 3) | bits("vga", vga_code, 4)
-    slow_file(bench, fit_holds(bench.vdd))
     fit = fit_near(bench, preset.vctrl - FIT_RISE / 2, base | bits("code", preset.pump_code, 6), RATIO, target,
-                   DECKS / "fit.sp")
+                   DECKS / "fit.sp", FIT_STEP)
     code = pump_code(fit.gain, RATIO)
     codes = base | bits("code", code, 6)
     lock_vctrl = fit.vctrl(target)
     print_fit(fit, target, code)
 
-    # the path's working point at the lock voltage
-    parts = blocks.Bench(arguments.corner, overrides, bench.folder / "blocks")
-    print(f"path_vga_code = {vga_code}")
-    slow_file(bench, path_point(parts, preset.band, lock_vctrl, vga_code))
+    # the whole deck's own start-up step on the vga inputs, from the last fit run, taken out of their preset
+    steps = start_steps(raw.read(bench.folder / "fit.raw"))
+    for side, step in steps.items():
+        print(f"vga_start_step_{side}_mv = {step * 1e3:.3f}")
+        nodes[f"xdut.xvga.gate_{side}"] -= step
+    slow_file(bench, nodes | {"xdut.xaux.vslow": lock_vctrl})
 
     # filter and pump at the trimmed code for the model
     lpf = blocks.filter_elements(parts)
@@ -247,6 +278,8 @@ def main():
     print(f"power_mw = {run['power'] * 1e3:.3f}")
     for name, move in run["moves"].items():
         print(f"slow_{name}_move_mv = {move * 1e3:.3f}")
+    print(f"locked_integrator_slope_mv_per_ns = {run['locked']['integrator_slope'] * 1e-6:.4f}")
+    print(f"locked_vga_input_mv = {run['locked']['vga_input'] * 1e3:.3f}")
     offsets = run["offsets"]
     print(f"ring_offset_first_pct = {offsets[0]:.4f}")
     print(f"ring_offset_locked_pct = {offsets[:LOCKED_CYCLES].mean():.4f}")
@@ -259,7 +292,7 @@ def main():
     locked = locked and not run["reason"] and not run["wrong"]
     if errors.size == LOCKED_CYCLES + STEP_CYCLES:
         measured = phase_step.response(errors, LOCKED_CYCLES, STEP_CYCLES)
-        modelled = model_response(fit, lock_vctrl, up, down, code, lpf)
+        modelled = model_response(fit, lock_vctrl, up, down, code, lpf, float(errors[0]))
         print("* cycle  transistor_ps  model_ps")
         for cycle, (left, right) in enumerate(zip(measured, modelled)):
             print(f"* {cycle:5d}  {left * 1e12:13.3f}  {right * 1e12:8.3f}")

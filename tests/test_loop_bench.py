@@ -62,8 +62,72 @@ def test_slow_moves_fail_on_a_missing_node_or_window():
         loop.window_mean(time, np.full(time.size, np.nan), 2e-9, 6e-9)
 
 
-def test_fit_holds_sit_between_the_rails():
-    holds = loop.fit_holds(0.7)
-    assert set(holds) == {"xdut.xtia.servo", "xdut.phase_p", "xdut.phase_n", "xdut.xtia.sum_p", "xdut.xtia.sum_n"}
-    assert all(0.1 < value < 0.6 for value in holds.values())
-    assert holds["xdut.phase_p"] == holds["xdut.phase_n"]
+def test_start_steps_from_the_vga_reference():
+    time = np.linspace(0, 7e-9, 7001)
+    # inputs start 20 mV apart about the reference and step by +30 and -10 mV within the first nanosecond
+    rise = np.clip(time / 1e-9, 0, 1)
+    vectors = {"time": time, "v(xdut.xvga.vref)": np.full(time.size, 0.425),
+               "v(xdut.xvga.gate_p)": 0.415 + 0.030 * rise, "v(xdut.xvga.gate_n)": 0.435 - 0.010 * rise}
+    steps = loop.start_steps(vectors)
+    assert steps["p"] == pytest.approx(0.020, abs=1e-9)
+    assert steps["n"] == pytest.approx(0.000, abs=1e-9)
+    del vectors["v(xdut.xvga.vref)"]
+    with pytest.raises(Exception):
+        loop.start_steps(vectors)
+    with pytest.raises(ValueError):
+        loop.start_steps({"time": time[:2000]} | {name: np.zeros(2000) for name in
+                                                  ("v(xdut.xvga.vref)", "v(xdut.xvga.gate_p)", "v(xdut.xvga.gate_n)")})
+
+
+def test_locked_path_slope_and_input():
+    time = np.linspace(0, 30e-9, 30001)
+    ripple = 5e-3 * np.sin(2 * np.pi * 4e9 * time)
+    vectors = {"time": time, "v(xdut.phase_p)": 0.45 + 0.3e6 * time + ripple, "v(xdut.phase_n)": np.full(time.size, 0.42),
+               "v(xdut.xvga.gate_p)": np.full(time.size, 0.430), "v(xdut.xvga.gate_n)": np.full(time.size, 0.433)}
+    locked = loop.locked_path(vectors, 4e-9, 20e-9)
+    assert locked["integrator_slope"] == pytest.approx(0.3e6, rel=1e-3)
+    assert locked["vga_input"] == pytest.approx(-3e-3, rel=1e-6)
+    vectors["v(xdut.phase_p)"] = 0.45 - 0.3e6 * time
+    assert loop.locked_path(vectors, 4e-9, 20e-9)["integrator_slope"] == pytest.approx(-0.3e6, rel=1e-3)
+
+
+LPF = {"r_ohm": 1500.0, "c1_pf": 100.0, "c2_pf": 5.0}
+LOCK_FIT = Fit(low=0.41, high=0.44, frequency_low=3.975e9, frequency_high=4.03e9, latency=3.7e-9, wake_cycles=15,
+               reference_delay=20e-12)
+
+
+def model_from_lock():
+    from model.filter import Filter
+    from model.loop import Loop, step_response
+    from model.mash import Mash
+    from model.pump import Pump
+    from model.ring import Ring
+
+    ring = Ring([LOCK_FIT.low, LOCK_FIT.high], [[LOCK_FIT.frequency_low, LOCK_FIT.frequency_high]], 1)
+    vctrl = LOCK_FIT.vctrl(4e9)
+
+    def build():
+        return Loop(ring, 0, Pump(110e-6, 110e-6, 29), 29, Filter(750, 750, 100e-12, 5e-12), Mash(16, 0), 250e6,
+                    vctrl)
+
+    return vctrl, step_response(build, loop.STEP, loop.STEP_CYCLES, loop.LOCKED_CYCLES)
+
+
+def test_model_response_from_lock_is_the_step_response():
+    vctrl, expected = model_from_lock()
+    response = loop.model_response(LOCK_FIT, vctrl, 110e-6, 110e-6, 29, LPF, 0.0)
+    assert response.size == loop.STEP_CYCLES
+    assert response == pytest.approx(expected, abs=0.01e-12)
+    # the step is pulled back, not pushed on
+    assert 99e-12 < response[0] <= 100.5e-12
+    assert 0 < response[-1] < response[0]
+
+
+def test_model_response_from_the_runs_first_error():
+    vctrl, expected = model_from_lock()
+    late = loop.model_response(LOCK_FIT, vctrl, 110e-6, 110e-6, 29, LPF, 8e-12)
+    early = loop.model_response(LOCK_FIT, vctrl, 110e-6, 110e-6, 29, LPF, -8e-12)
+    # a start off lock settles in both loops alike, so it moves the response by a few ps only, oppositely
+    assert np.max(np.abs(late - expected)) < 8e-12
+    assert np.max(np.abs(late - expected)) > 0.1e-12
+    assert late - expected == pytest.approx(-(early - expected), abs=0.2e-12)

@@ -7,8 +7,8 @@ loop fit: the whole deck with vctrl held, ring and divider released from standby
 * operating point seeded from the same deck with a shunt on every node
 .include start.spice
 
-* integrator and servo held at a working point for the operating point, as the stopped ring
-* would drive the integrator to a rail
+* integrator, servo and vga inputs at the path's working point, as the stopped ring would drive the
+* integrator to a rail
 .include slow.spice
 
 vsupply vdd 0 {vdd}
@@ -57,12 +57,12 @@ xdut vdd vss ref vdd ring_en div_rst vss vss vss vss vss band2 band1 band0
 
 * KLU is left out: with it the seeded operating point fails at tt on some control voltages
 .option method=trap reltol=1e-3
-.save v(ref) v(div) v(xdut.p0)
-.tran 1p {fit_stop} 0 2p
+.save v(ref) v(div) v(xdut.p0) v(xdut.xvga.gate_p) v(xdut.xvga.gate_n) v(xdut.xvga.vref)
+.tran 1p {fit_stop} 0 {fit_step}
 
 .control
 run
-write fit.raw v(ref) v(div) v(xdut.p0)
+write fit.raw v(ref) v(div) v(xdut.p0) v(xdut.xvga.gate_p) v(xdut.xvga.gate_n) v(xdut.xvga.vref)
 rusage time
 .endc
 .end
