@@ -69,31 +69,52 @@ def slow_file(bench, nodes):
     (bench.folder / "slow.spice").write_text("".join(f".ic v({node})={value:.6f}\n" for node, value in nodes.items()))
 
 
+def servo_step(parts, servo_a, slope_a, servo_b, slope_b):
+    """(servo, reached): the secant's zero of the integrator's slope, or the end of the servo's swing nearest it."""
+    try:
+        return path.secant(parts, servo_a, slope_a, servo_b, slope_b), True
+    except SystemExit as failure:
+        if "no working point" not in str(failure):
+            raise
+    low, high = (limit * parts.vdd for limit in path.SERVO_LIMITS)
+    zero = servo_b - slope_b * (servo_b - servo_a) / (slope_b - slope_a)
+    return min(max(zero, low), high), False
+
+
 def path_point(parts, band, vctrl, vga_code):
     """The path's slow nodes in the whole deck once the ring runs, from the path deck's start runs.
 
     The start runs and their secant steps are those of the model bench's path run: the servo voltage
     at which the integrator's output holds still, its common modes, and the vga's coupled inputs
-    preset against the start-up step that the integrator takes.
+    preset against the start-up step that the integrator takes. Where that voltage lies beyond the
+    servo's swing, the servo is held at the end of its swing and the integrator is left to drift: the
+    ring's taps see the path through inverters only, so the loop's figures still stand.
     """
+    low, high = (limit * parts.vdd for limit in path.SERVO_LIMITS)
     servo_a = path.SERVO_GUESS * parts.vdd
     first = path.run_start(parts, "path_start_a", servo_a, band, vga_code, vctrl)
     slope_a = path.output_slope(first)
     common = path.common_modes(first)
-    servo_b = servo_a - slope_a / path.SLOPE_PER_SERVO
+    servo_b = min(max(servo_a - slope_a / path.SLOPE_PER_SERVO, low), high)
     last = path.run_start(parts, "path_start_b", servo_b, band, vga_code, vctrl, common)
     slope_b = path.output_slope(last)
     slopes = [slope_a, slope_b]
+    reached = True
     while abs(slope_b) >= path.SLOPE_SETTLED and len(slopes) < path.MAX_START_RUNS:
-        servo_c = path.secant(parts, servo_a, slope_a, servo_b, slope_b)
+        servo_c, reached = servo_step(parts, servo_a, slope_a, servo_b, slope_b)
+        if servo_c == servo_b:
+            break
         last = path.run_start(parts, f"path_start_{len(slopes)}", servo_c, band, vga_code, vctrl, common)
         servo_a, slope_a, servo_b, slope_b = servo_b, slope_b, servo_c, path.output_slope(last)
         slopes.append(slope_b)
-    if abs(slope_b) >= path.SLOPE_SETTLED:
-        raise SystemExit(f"the servo does not settle: {slope_b * 1e-6:.3f} mV/ns after {len(slopes)} start runs")
-    servo = path.secant(parts, servo_a, slope_a, servo_b, slope_b)
+    servo, reached = servo_step(parts, servo_a, slope_a, servo_b, slope_b)
+    settled = reached and abs(slope_b) < path.SLOPE_SETTLED
     print(f"path_servo_v = {servo:.5f}")
     print(f"path_start_slopes_mv_per_ns = {' '.join(f'{slope * 1e-6:.4f}' for slope in slopes)}")
+    print(f"path_working_point = {int(settled)}")
+    if not settled:
+        print(f"* the servo has no working point within its swing of {low:.3f} to {high:.3f} V "
+              f"({slope_b * 1e-6:.3f} mV/ns at {servo_b:.4f} V); it is held at {servo:.4f} V")
     reference = path.early_mean(last, "xvga.vref")
     nodes = {"xdut.xtia.servo": servo, "xdut.phase_p": common["phase_p"], "xdut.phase_n": common["phase_p"],
              "xdut.xtia.sum_p": common["xtia.sum_p"], "xdut.xtia.sum_n": common["xtia.sum_p"]}
