@@ -208,21 +208,67 @@ Ring drift in the integer-channel loop run
    load the ring differently as they go. A 1 Mohm, 44 pF nbias low-pass in
    place of 200 kohm and 8 pF made it worse (100 ps left after twelve
    cycles), and so did the design's own quiet low-pass of 500 kohm and 85 pF
-   (98.6 ps left, ``runs/loop-tt.txt``): with it the ring keeps slowing
-   through the whole run instead of settling after 20 ns, so the larger
-   low-pass adds a slower part to the same drift. The fix belongs to the
-   rebuilt path, whose mixer outputs sit at the integrator's virtual ground
-   and whose integrator does not saturate; the loop bench is rerun on it.
+   (98.6 ps left): with it the ring keeps slowing through the whole run
+   instead of settling after 20 ns, so the larger low-pass adds a slower
+   part to the same drift. On the rebuilt path, whose mixer sees the taps
+   through inverter pairs, the drift is gone: with the path's slow nodes at
+   their working point the ring stays within 0.002% of the fit run's line in
+   the first, the locked and the last divider periods at tt, nbias does not
+   move, and 32.9 ps of the step is left after twelve cycles against the
+   model's 33.1 (``runs/loop-tt.txt``).
 
-Integer-channel fit at ff (open)
+Whole-deck operating point on the rebuilt path
+   As merged with the rebuilt path, the loop bench's fit run at tt lost its
+   operating point with vctrl held at 0.34 V: with the 1 Gohm shunt, gmin
+   stepping, true gmin stepping and source stepping all failed and every
+   node came out NaN, trouble named at the bias block's core
+   (``runs/loop-tt-as-merged.txt``). The same deck converged by source
+   stepping at 0.295 V, in band 5 at 0.34 V and with a 100 Mohm shunt, but
+   not with 10 Mohm, so the Newton path is fragile rather than the point
+   missing. Without KLU the shunted solve converges at 0.34 and 0.376 V.
+   The loop bench now has a fit deck of its own without KLU, and a seeded
+   run that loses its point, in the seed or in the run proper from it, is
+   seeded again at 100 Mohm and then at 10 Gohm.
+
+Integer-channel fit at ff
    In the sign-off run on the quiet nbias, the pump's larger replica and the
    six-cell delay stage, the loop bench's fit run at ff lost its operating
    point with vctrl held at 0.376 V: gmin stepping, true gmin stepping and
    source stepping all failed even with the 1 Gohm shunt, and every node came
-   out NaN. loop_frac's fit on the same deck at 0.333 V passes at ff, and the
-   loop bench's fit passed there before the three blocks were revised. No
-   fix is made yet. A fit that starts at another control voltage or from the
-   fractional channel's seeded point is the next thing to try.
+   out NaN. On the rebuilt path the shunted solve converges there, with and
+   without KLU, but the fit's transient then stops within 1.3 ns of release
+   at the 2 ps step, with "timestep too small" named at the reference pad,
+   as the settling run did at ff. A charge tolerance of
+   1e-16 C only moved the stop to 3.97 ns. At 1 ps the fit runs through, so
+   a seeded run whose transient stops after its operating point is now run
+   once more at 1 ps from the same seed. The loop run at ff stops the same
+   way at 3.9 ns and is rerun at 1 ps too.
+
+Servo out of reach in the loop bench
+   The loop bench holds the path's slow nodes at the working point that the
+   model bench's path deck finds with the ring running: the servo voltage at
+   which the integrator holds still, the integrator's common modes, and the
+   vga's coupled inputs preset against the integrator's start-up step. The
+   whole deck's start-up step differs from the path deck's (the vga inputs
+   ended 17.5 and -16.6 mV from their reference at tt, about 34 mV apart),
+   so the fit run, which releases the ring the same way, now measures it and
+   the loop run's preset takes it out (1.8 mV apart over the locked cycles).
+   At ff the servo's working point lies beyond the top of its swing (2.2
+   mV/ns left at 0.66 V, 0.9 vdd), as in the path's own run (Servo out of
+   reach at ss). The bench then holds the servo at the end of its swing,
+   prints ``path_working_point = 0`` and goes on, because the ring's taps see
+   the path through inverters only and the loop's figures do not depend on
+   the integrator's level.
+
+Model comparison from the run's own start
+   The model's step response was the difference of a stepped and an
+   unstepped model loop, both from lock, while the transistor run's was its
+   errors less the mean of its four locked cycles. A run that starts a few
+   picoseconds off lock settles during the step, which the transistor
+   response carries and the model's did not (8 ps at the start moves the
+   model's response by up to 5 ps). The model now starts from the run's own
+   first phase error at the lock voltage, runs the same four cycles, takes
+   the step on the same edge and is read the same way.
 
 Duty seed out of reach at tt (open)
    In the same sign-off run the duty bench stopped at tt on seed 4, whose ring
@@ -282,6 +328,13 @@ Pump operating point at ff
    fallback ran for over ten minutes. The pump deck is now seeded as the
    tuning deck is: source stepping with a 1 Gohm shunt converges in 15 s, and
    from its nodeset the run without the shunt converges by gmin stepping.
+   With the pump's arrays at twice their unit (the planted fault), the run
+   from the nodeset lost its point at ff again: gmin, true gmin and source
+   stepping failed with trouble at the bias block's enable inverter, and
+   every node came out NaN. The run proper now keeps a 1 Tohm shunt on every
+   node, which moves the currents by under 1 nA in 100 uA and lets gmin
+   stepping finish on the design and on the faulted copy at every corner
+   (``runs/pump-fault-ff.txt``).
 
 Resistor values in schematics
    xschem dropped the closing brace of ``value={750*res_scale}``. The braces
