@@ -1,18 +1,20 @@
 #!/usr/bin/env python3
 """Integer channel N = 16 on the whole transistor deck, started in lock, with a phase step.
 
-The fit run holds vctrl at two points around the preset and measures the
-ring's frequency and gain on the whole deck, and the pump code follows the
-calibration rule. The filter and the pump at that code are measured on their
-own benches for the model, and the cancellation path's start runs (the model
-bench's path deck at this band and lock voltage) find the servo voltage at
-which the integrator holds still once the ring runs. The loop run then starts
-in lock at the fitted lock voltage with the filter, the auxiliary control, the
-integrator, the servo and the vga inputs at that working point, the divider
-released by div_rst so that its first edge meets a reference edge: four
-reference cycles give the spur from the ring's edge times and the supply
-power, then the reference steps 100 ps early and twelve cycles follow. The
-model runs the same step on the fitted parameters.
+The cancellation path's start runs (the model bench's path deck at the
+preset's band and control voltage) find the servo voltage at which the
+integrator holds still once the ring runs. The fit run holds vctrl at two
+points around the preset with the path's slow nodes at that working point,
+measures the ring's frequency and gain on the whole deck and the path's
+start-up step on the vga inputs, and the pump code follows the calibration
+rule. The filter and the pump at that code are measured on their own benches
+for the model. The loop run then starts in lock at the fitted lock voltage
+with the filter, the auxiliary control, the integrator, the servo and the vga
+inputs at their working point, the divider released by div_rst so that its
+first edge meets a reference edge: four reference cycles give the spur from
+the ring's edge times and the supply power, then the reference steps 100 ps
+early and twelve cycles follow. The model runs the same cycles and step from
+the run's first phase error on the fitted parameters.
 """
 
 import argparse
@@ -142,7 +144,7 @@ def window_mean(time, signal, start, stop):
 
 
 def slow_moves(vectors, first, last):
-    """Move of each slow node's mean from the first reference cycle to the last, and the integrator's slope."""
+    """Move of each slow node's mean from the first reference cycle to the last (V)."""
     time = raw.vector(vectors, "time")
     nodes = {"servo": "xdut.xtia.servo", "vga_inputs": None, "correction": "xdut.icorr", "nbias": "xdut.nbias",
              "auxiliary_control": "xdut.xaux.vslow", "integrator": None}
