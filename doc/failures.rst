@@ -242,7 +242,8 @@ Integer-channel fit at ff
    1e-16 C only moved the stop to 3.97 ns. At 1 ps the fit runs through, so
    a seeded run whose transient stops after its operating point is now run
    once more at 1 ps from the same seed. The loop run at ff stops the same
-   way at 3.9 ns and is rerun at 1 ps too.
+   way at 3.9 ns and is rerun at 1 ps too, so the bench takes 41.8
+   CPU-minutes there against 25.8 at tt, and it locks (``runs/loop-ff.txt``).
 
 Servo out of reach in the loop bench
    The loop bench holds the path's slow nodes at the working point that the
@@ -258,7 +259,10 @@ Servo out of reach in the loop bench
    reach at ss). The bench then holds the servo at the end of its swing,
    prints ``path_working_point = 0`` and goes on, because the ring's taps see
    the path through inverters only and the loop's figures do not depend on
-   the integrator's level.
+   the integrator's level. In the loop run at ff the integrator then drifts
+   by 2.4 mV/ns (98 mV over the run) and the correction node by 171 mV,
+   while the ring stays within 0.007% of the fit run's line. At ss the
+   servo reaches its working point at 0.271 V on this channel.
 
 Model comparison from the run's own start
    The model's step response was the difference of a stepped and an
