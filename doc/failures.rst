@@ -338,7 +338,8 @@ Pump operating point at ff
    every node came out NaN. The run proper now keeps a 1 Tohm shunt on every
    node, which moves the currents by under 1 nA in 100 uA and lets gmin
    stepping finish on the design and on the faulted copy at every corner
-   (``runs/pump-fault-ff.txt``).
+   (``runs/pump-fault-ff.txt``). The model bench on the faulted copy at ff
+   then gives a bandwidth of 11.35 MHz (``runs/model-fault-pump-ff.txt``).
 
 Resistor values in schematics
    xschem dropped the closing brace of ``value={750*res_scale}``. The braces
