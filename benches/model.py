@@ -386,7 +386,7 @@ def main():
         for name, (frequency, values) in spectra.items():
             for index in (0, len(frequency) // 2, len(frequency) - 1):
                 print(f"{name}_nv_{frequency[index] / 1e6:.0f}mhz = {2 * values[index] * 1e9:.4f}")
-        sensitivity, _ = path.auxiliary_sensitivity(bench, lock_point.band, lock_point.vctrl)
+        sensitivity, _ = path.auxiliary_sensitivity(bench, lock_point.band, lock_point.vctrl, measured["servo"])
         print(f"aux_isf_rms_s_per_c = {sensitivity:.5g}")
         frequency = grid()
         own, ratio = path.own_noise(measured, transfer_at_tone, spectra, sensitivity, sources,

@@ -1,7 +1,9 @@
 """The cancellation path on transistors at one corner, inside the model bench's run folder.
 
-Two short runs from the operating point find the servo voltage at which the
-integrator's output holds still once the ring runs. The ring starts from its
+Two short runs from the operating point find the servo voltage, the trim of
+the auxiliary line's delay, at which the integrator's output holds still once
+the ring runs. The servo is far too slow to settle within a run, so its node
+is held at that voltage from the operating point on. The ring starts from its
 enable in every run, so the measuring run repeats the start runs' first
 nanoseconds: with the servo node at that voltage, and the vga's coupled
 inputs preset against the start-up step that the integrator takes, the
@@ -26,10 +28,12 @@ ROOT = Path(__file__).resolve().parent.parent
 DECK = "path"
 VGA_DEFAULT = ROOT / "logic" / "vga_default.svh"
 CARRIER_HZ = 4.3125e9
-# first guess of the servo voltage as a fraction of vdd (the injector's reference tap), and the
-# integrator's slope per volt of servo from the typical corner, for the second start run
-SERVO_GUESS = 0.571
-SLOPE_PER_SERVO = -1.4e8
+# first guess of the servo voltage as a fraction of vdd (the trim's middle), and the integrator's
+# slope per volt of servo from the typical corner, for the second start run; a higher trim speeds the
+# line, which raises the slope
+SERVO_GUESS = 0.5
+SLOPE_PER_SERVO = 4.2e8
+SERVO_NODE = "trim"
 # integrator outputs and summing nodes held balanced at their typical common modes (fractions of vdd) for
 # the operating point, where the stopped ring would drive the integrator to a rail
 OUTPUT_COMMON = 0.61
@@ -37,9 +41,9 @@ SUMMING_COMMON = 0.51
 START_STOP = 5e-9
 # the servo amplifier's output swing, as fractions of vdd
 SERVO_LIMITS = (0.15, 0.9)
-# start runs stop once the slope is under 0.2 mV/ns, 8 mV over the measuring run; five at most
+# start runs stop once the slope is under 0.2 mV/ns, 8 mV over the measuring run; six at most
 SLOPE_SETTLED = 2e-4 / 1e-9
-MAX_START_RUNS = 5
+MAX_START_RUNS = 6
 # the slope is read after the ring's start-up has left the integrator
 SLOPE_FROM = 2.5e-9
 # 2 ps steps: edge times agree with 1 ps steps within 10 fs at tt; a run that stops with "timestep too
@@ -158,14 +162,14 @@ def next_crossing(vectors, positive, negative, after):
 def held(bench, servo, common=None, extra=None):
     output = common["phase_p"] if common else OUTPUT_COMMON * bench.vdd
     summing = common["xtia.sum_p"] if common else SUMMING_COMMON * bench.vdd
-    nodes = {"xtia.servo": servo, "phase_p": output, "phase_n": output, "xtia.sum_p": summing,
+    nodes = {SERVO_NODE: servo, "phase_p": output, "phase_n": output, "xtia.sum_p": summing,
              "xtia.sum_n": summing} | (extra or {})
     return "".join(f".ic v({node})={value:.6f}\n" for node, value in nodes.items())
 
 
 def secant(bench, servo_a, slope_a, servo_b, slope_b):
     """The servo voltage at which the integrator's slope would vanish, on the line through two runs."""
-    if slope_b == slope_a or (slope_b - slope_a) / (servo_b - servo_a) >= 0:
+    if slope_b == slope_a or (slope_b - slope_a) / (servo_b - servo_a) <= 0:
         raise SystemExit(f"the servo does not move the integrator the right way: {slope_a * 1e-6:.3f} mV/ns at "
                          f"{servo_a:.4f} V, {slope_b * 1e-6:.3f} mV/ns at {servo_b:.4f} V")
     servo = servo_b - slope_b * (servo_b - servo_a) / (slope_b - slope_a)
@@ -194,8 +198,8 @@ def measure(bench, band, vctrl, gain_hz_per_v, vga_code):
     second = run_start(bench, "path_start_b", servo_b, band, vga_code, vctrl, common)
     slope_b = output_slope(second)
     slopes = [slope_a, slope_b]
-    # more start runs where the injector bends, each a secant step from the last two
-    for name in ("path_start_c", "path_start_d", "path_start_e")[:MAX_START_RUNS - 2]:
+    # more start runs where the trim bends, each a secant step from the last two
+    for name in [f"path_start_{letter}" for letter in "cdefgh"][:MAX_START_RUNS - 2]:
         if abs(slope_b) < SLOPE_SETTLED:
             break
         servo_c = secant(bench, servo_a, slope_a, servo_b, slope_b)
@@ -203,7 +207,8 @@ def measure(bench, band, vctrl, gain_hz_per_v, vga_code):
         servo_a, slope_a, servo_b, slope_b = servo_b, slope_b, servo_c, output_slope(second)
         slopes.append(slope_b)
     if abs(slope_b) >= SLOPE_SETTLED:
-        raise SystemExit(f"the servo does not settle: {slope_b * 1e-6:.3f} mV/ns after {len(slopes)} start runs")
+        raise SystemExit(f"the servo does not settle: {slope_b * 1e-6:.3f} mV/ns after {len(slopes)} start runs "
+                         f"({' '.join(f'{slope * 1e-6:.3f}' for slope in slopes)} mV/ns)")
     servo = secant(bench, servo_a, slope_a, servo_b, slope_b)
     print(f"path_servo_v = {servo:.5f}")
     print(f"path_start_slopes_mv_per_ns = {' '.join(f'{slope * 1e-6:.4f}' for slope in slopes)}")
@@ -250,9 +255,11 @@ def measure(bench, band, vctrl, gain_hz_per_v, vga_code):
         print(f"kick_{stage}_ring_ps = {ring_step * 1e12:.4f}")
         print(f"kick_{stage}_residual_pct = {residual * 100:.2f}")
     print(f"path_integrator_mv_per_ps = {abs(output_tone / ring_tone) * 1e-9:.5f}")
+    _, servo_means = cycle_means(vectors, raw.vector(vectors, SERVO_NODE), REFERENCE[0])
+    print(f"path_servo_drift_mv = {(np.mean(servo_means[-3:]) - np.mean(servo_means[:3])) * 1e3:.3f}")
     signed = abs(gain) if gain.real > 0 else -abs(gain)
     return {"gain": signed, "phase": math.atan2(gain.imag, gain.real), "integrator": abs(output_tone / ring_tone),
-            "kicks": {stage: residual for stage, (residual, _) in kicks.items()}}
+            "servo": servo, "kicks": {stage: residual for stage, (residual, _) in kicks.items()}}
 
 
 
@@ -295,10 +302,11 @@ def isf_kicks(rising, period):
     return "".join(lines), np.array(times)
 
 
-def auxiliary_sensitivity(bench, band, vctrl):
-    """rms over the cycle of the lo edge shift per unit charge at the line's stage a output (s/C)."""
+def auxiliary_sensitivity(bench, band, vctrl, servo):
+    """rms over the cycle of the lo edge shift per unit charge at the line's stage a output (s/C), with
+    the line's trim at the servo's working point."""
     stop = (ISF_WARM_CYCLES + 2 * ISF_POINTS + 3) * 1.1 / CARRIER_HZ
-    base = (code_parameters(band, 0) + f".param lock_vctrl={vctrl:.6f}\n"
+    base = (code_parameters(band, 0) + f".param lock_vctrl={vctrl:.6f}\n.param lock_trim={servo:.6f}\n"
             f".csparam tstop={stop:.6g}\n.csparam tmax={ISF_STEP:g}\n")
     bench.write("path_params.spice", base + ".param kick_scale=0\n")
     bench.write("kicks.spice", "")

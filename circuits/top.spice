@@ -9,9 +9,9 @@ xcore vdd vss ref en ring_en div_rst hold force1 force0 gear boost
 + vctrl nbias idl_ref p3 p2 p1 p0 n3 n2 n1 n0 div pll_core
 
 * discriminator: rf is p0 itself, lo is p0 through the auxiliary line
-xaux vdd vss vctrl band2 band1 band0 nbias p0 n0 lo_p lo_n auxdelay
+xaux vdd vss vctrl band2 band1 band0 nbias p0 n0 lo_p lo_n trim auxdelay
 xmixer vdd vss lo_p lo_n p0 n0 mix_p mix_n mixer
-xtia vdd vss mix_p mix_n phase_p phase_n nbias tia
+xtia vdd vss mix_p mix_n phase_p phase_n nbias trim tia
 xvga vdd vss phase_p phase_n vga3 vga2 vga1 vga0 idl_ref icorr vga
 
 * output path

@@ -1,9 +1,10 @@
 import math
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
-from benches import path
+from benches import path, path_mismatch
 from model.noise import ring_timing
 from tools import vga_trim
 
@@ -68,3 +69,66 @@ def test_kick_source_carries_its_charge():
     # a triangle of 2 ps base
     assert peak * 1e-12 == pytest.approx(20e-15)
     assert text.startswith("ikick_stage0 0 p0 ")
+
+
+def test_secant_finds_the_servo_that_nulls_a_rising_slope():
+    bench = SimpleNamespace(vdd=0.7)
+    # 400 mV/ns per volt through zero at 0.3 V, read at 0.25 and 0.35 V in both orders
+    slope = lambda servo: 4e8 * (servo - 0.3)  # noqa: E731
+    assert path.secant(bench, 0.25, slope(0.25), 0.35, slope(0.35)) == pytest.approx(0.3)
+    assert path.secant(bench, 0.35, slope(0.35), 0.25, slope(0.25)) == pytest.approx(0.3)
+
+
+def test_secant_refuses_a_falling_slope_and_a_point_beyond_the_swing():
+    bench = SimpleNamespace(vdd=0.7)
+    with pytest.raises(SystemExit):
+        path.secant(bench, 0.25, 2e7, 0.35, -2e7)
+    with pytest.raises(SystemExit):
+        path.secant(bench, 0.25, 2e7, 0.35, 3e7)
+    with pytest.raises(SystemExit):
+        path.secant(bench, 0.25, 2e7, 0.35, 2e7)
+
+
+def test_held_presets_the_trim_node():
+    text = path.held(SimpleNamespace(vdd=0.7), 0.3125)
+    assert ".ic v(trim)=0.312500\n" in text
+    assert "servo" not in text
+
+
+def settle_with(monkeypatch, slope, servo=0.33):
+    monkeypatch.setattr(path_mismatch, "start_run", lambda bench, deck, arguments, level, common=None: level)
+    monkeypatch.setattr(path, "output_slope", slope)
+    monkeypatch.setattr(path, "common_modes", lambda vectors: {})
+    arguments = SimpleNamespace(servo=servo, servo_slope=4e8, slope_per_ps=1e7)
+    return path_mismatch.settle(SimpleNamespace(vdd=0.7), None, arguments)
+
+
+def test_settle_steps_the_servo_to_the_null(monkeypatch):
+    # a bent trim: 5e8 per volt above 0.4 V and 3e8 below, null at 0.4 V
+    slope = lambda servo: (5e8 if servo > 0.4 else 3e8) * (servo - 0.4)  # noqa: E731
+    skew, residue, servo, runs, inside = settle_with(monkeypatch, slope)
+    assert skew == pytest.approx(-2.1, rel=1e-6)
+    assert servo == pytest.approx(0.4, abs=2e-3)
+    assert abs(residue) < 0.1
+    assert runs <= path_mismatch.MAX_RUNS
+    assert inside
+    # the other sign of skew, from above the null
+    skew, residue, servo, runs, inside = settle_with(monkeypatch, slope, servo=0.45)
+    assert skew == pytest.approx(2.5, rel=1e-6)
+    assert servo == pytest.approx(0.4, abs=5e-3)
+    assert abs(residue) < 0.2
+
+
+def test_settle_stops_at_the_servo_swing(monkeypatch):
+    # null at 0.68 V, beyond the swing's 0.63 V top
+    skew, residue, servo, runs, inside = settle_with(monkeypatch, lambda servo: 4e8 * (servo - 0.68))
+    assert not inside
+    assert servo == pytest.approx(0.9 * 0.7)
+    assert residue == pytest.approx(-2.0, rel=1e-3)
+
+
+def test_worst_keeps_the_sign_in_either_order():
+    assert path_mismatch.worst([1.0, -3.0, 2.0]) == -3.0
+    assert path_mismatch.worst([-1.0, 3.0, -2.0]) == 3.0
+    with pytest.raises(ValueError):
+        path_mismatch.worst([])

@@ -23,7 +23,10 @@ xring vddring vss en vctrl band2 band1 band0 nbias p3 p2 p1 p0 n3 n2 n1 n0 ring
 * p0 and n0 loads as in the path: divider buffer, auxiliary line and mixer
 Nbufp bufout p0 vdd vdd pmos_lvt l=21n nfin=4
 Nbufn bufout p0 vss vss nmos_lvt l=21n nfin=2
-xaux vdd vss vctrl band2 band1 band0 nbias p0 n0 lo_p lo_n auxdelay
+* the line's trim at the servo's working point from the path run
+vtrim trim_set vss {lock_trim}
+rtrim trim_set trim 1k
+xaux vdd vss vctrl band2 band1 band0 nbias p0 n0 lo_p lo_n trim auxdelay
 rmix_p mix_p mid 150
 rmix_n mix_n mid 150
 vmid mid vss {vdd/2}

@@ -15,6 +15,7 @@ C {ipin.sym} -600 -120 0 0 {name=p8 lab=in_p}
 C {ipin.sym} -600 -80 0 0 {name=p9 lab=in_n}
 C {opin.sym} -500 -40 0 0 {name=p10 lab=out_p}
 C {opin.sym} -500 0 0 0 {name=p11 lab=out_n}
+C {ipin.sym} -600 40 0 0 {name=p12 lab=trim}
 C {res.sym} 0 0 0 0 {name=R1 value=\{320k*res_scale\} m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=vctrl}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=vslow}
@@ -304,7 +305,7 @@ C {lab_pin.sym} 780 750 0 0 {name=l181 lab=mid_p}
 C {lab_pin.sym} 820 720 0 1 {name=l182 lab=vtb}
 C {lab_pin.sym} 820 780 0 1 {name=l183 lab=dmp}
 C {lab_pin.sym} 820 750 0 1 {name=l184 lab=vdd}
-T {dummy load on the next rail as in the ring, sized for a small skew at typical that the servo's reach covers from ss to ff} 840 730 0 0 0.2 0.2 {}
+T {dummy load on the next rail as in the ring} 840 730 0 0 0.2 0.2 {}
 C {nfet.sym} 1200 750 0 0 {name=N48 model=nmos_lvt l=21n nfin=2762}
 C {lab_pin.sym} 1180 750 0 0 {name=l185 lab=mid_p}
 C {lab_pin.sym} 1220 720 0 1 {name=l186 lab=dmp}
@@ -371,3 +372,23 @@ C {lab_pin.sym} 1220 870 0 1 {name=l226 lab=pad_n}
 C {lab_pin.sym} 1220 930 0 1 {name=l227 lab=vss}
 C {lab_pin.sym} 1220 900 0 1 {name=l228 lab=vss}
 T {matches N56} 1240 880 0 0 0.2 0.2 {}
+C {nfet.sym} 1600 900 0 0 {name=N59 model=nmos_lvt l=42n nfin=216}
+C {lab_pin.sym} 1580 900 0 0 {name=l229 lab=trim}
+C {lab_pin.sym} 1620 870 0 1 {name=l230 lab=x}
+C {lab_pin.sym} 1620 930 0 1 {name=l231 lab=t5n}
+C {lab_pin.sym} 1620 900 0 1 {name=l232 lab=vss}
+T {skew trim leg: six times the ring's control leg, for about -6 to +14 ps over the servo's swing at tt} 1640 880 0 0 0.2 0.2 {}
+C {res.sym} 2000 900 0 0 {name=R12 value=\{627*res_scale\} m=1}
+C {lab_pin.sym} 2000 870 0 0 {name=l233 lab=t5n}
+C {lab_pin.sym} 2000 930 0 0 {name=l234 lab=vss}
+T {a sixth of R2, with N59} 2040 880 0 0 0.2 0.2 {}
+C {pfet.sym} 2400 900 0 0 {name=N60 model=pmos_lvt l=42n nfin=216}
+C {lab_pin.sym} 2380 900 0 0 {name=l235 lab=trim}
+C {lab_pin.sym} 2420 870 0 1 {name=l236 lab=t5p}
+C {lab_pin.sym} 2420 930 0 1 {name=l237 lab=x}
+C {lab_pin.sym} 2420 900 0 1 {name=l238 lab=vdd}
+T {skew trim leg, matches N59} 2440 880 0 0 0.2 0.2 {}
+C {res.sym} 2800 900 0 0 {name=R13 value=\{627*res_scale\} m=1}
+C {lab_pin.sym} 2800 870 0 0 {name=l239 lab=vdd}
+C {lab_pin.sym} 2800 930 0 0 {name=l240 lab=t5p}
+T {matches R12} 2840 880 0 0 0.2 0.2 {}

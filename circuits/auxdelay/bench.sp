@@ -1,4 +1,4 @@
-auxdelay: delay against two ring stages at the two lock points, and power
+auxdelay: delay against two ring stages at the two lock points, its skew trim's range, and power
 .include header.spice
 .include cells.spice
 .option method=trap
@@ -33,7 +33,10 @@ renable start en 1k
 xring vdd vss en vctrl band2 band1 band0 nbias p3 p2 p1 p0 n3 n2 n1 n0 ring
 Nbufp bufout p0 vdd vdd pmos_lvt l=21n nfin=4
 Nbufn bufout p0 vss vss nmos_lvt l=21n nfin=2
-xaux vddaux vss vctrl band2 band1 band0 nbias p0 n0 lo_p lo_n auxdelay
+* skew trim through 1 kohm, set per point below
+vtrim trim_set vss {0.5*vdd}
+rtrim trim_set trim 1k
+xaux vddaux vss vctrl band2 band1 band0 nbias p0 n0 lo_p lo_n trim auxdelay
 
 * lo and rf into the mixer, its outputs at mid-rail through the integrator's 150 ohm input resistors
 xmixer vdd vss lo_p lo_n p0 n0 mix_p mix_n mixer
@@ -48,11 +51,13 @@ let step = 2p
 if supply > 0.72
   let step = 1p
 end
-* lock points from the ring tuning table at typical, kept at every corner
-compose bands values 5 3
-compose controls values 0.303 0.350
+* lock points from the ring tuning table at typical, kept at every corner, with the trim at its middle;
+* then the 4.3125 GHz point with the trim at the servo's swing limits, 0.15 and 0.9 of vdd
+compose bands values 5 3 5 5
+compose controls values 0.303 0.350 0.303 0.303
+compose trims values 0.5 0.5 0.15 0.9
 let point = 0
-while point < 2
+while point < 4
   let band = bands[point]
   let bit2 = floor(band/4)
   let bit1 = floor(band/2) - 2*bit2
@@ -62,6 +67,8 @@ while point < 2
   alter vband0 dc = bit0*supply
   let vc = controls[point]
   alter vtune dc = vc
+  let trimv = trims[point]*supply
+  alter vtrim dc = trimv
   tran 0.5p 4.2n 0 $&step
 
   * differential crossings 8 to 13 of p0 and n0, each followed to the next crossing of stage 1 and of the auxiliary output
@@ -105,12 +112,21 @@ while point < 2
     echo ring_stage_delay_ps_4p3125 = $stagetext
     echo delay_ratio_4p3125 = $ratiotext
     echo power_mw = $powertext
-  else
+  end
+  if point = 1
     echo f_lock_4p0 = $ftext
     echo aux_delay_ps_4p0 = $auxtext
     echo ring_stage_delay_ps_4p0 = $stagetext
     echo delay_ratio_4p0 = $ratiotext
     echo power_mw_4p0 = $powertext
+  end
+  if point = 2
+    echo aux_delay_ps_trim_low = $auxtext
+    echo power_mw_trim_low = $powertext
+  end
+  if point = 3
+    echo aux_delay_ps_trim_high = $auxtext
+    echo power_mw_trim_high = $powertext
   end
   let point = point + 1
 end

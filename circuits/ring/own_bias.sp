@@ -23,7 +23,10 @@ xbias vdd vss vdd nbias pbias icp_ref idl_ref vcal_lo vcal_mid vcal_hi bias
 xring vddring vss en vctrl band2 band1 band0 nbias p3 p2 p1 p0 n3 n2 n1 n0 ring
 Nbufp bufout p0 vdd vdd pmos_lvt l=21n nfin=4
 Nbufn bufout p0 vss vss nmos_lvt l=21n nfin=2
-xaux vdd vss vctrl band2 band1 band0 nbias p0 n0 lo_p lo_n auxdelay
+* the auxiliary line's skew trim near the path servo's working point at typical
+vtrim trim_set vss {0.47*vdd}
+rtrim trim_set trim 1k
+xaux vdd vss vctrl band2 band1 band0 nbias p0 n0 lo_p lo_n trim auxdelay
 clo_p lo_p vss 1f
 clo_n lo_n vss 1f
 cmixer n3 vss 0.5f
@@ -34,7 +37,7 @@ Nbias ideal_nbias ideal_nbias vss vss nmos_lvt l=42n nfin=4
 xring_ideal vddring vss en vctrl band2 band1 band0 ideal_nbias q3 q2 q1 q0 m3 m2 m1 m0 ring
 Nbufp_ideal bufout_ideal q0 vdd vdd pmos_lvt l=21n nfin=4
 Nbufn_ideal bufout_ideal q0 vss vss nmos_lvt l=21n nfin=2
-xaux_ideal vdd vss vctrl band2 band1 band0 ideal_nbias q0 m0 lo_p_ideal lo_n_ideal auxdelay
+xaux_ideal vdd vss vctrl band2 band1 band0 ideal_nbias q0 m0 lo_p_ideal lo_n_ideal trim auxdelay
 clo_p_ideal lo_p_ideal vss 1f
 clo_n_ideal lo_n_ideal vss 1f
 cmixer_ideal m3 vss 0.5f

@@ -11,6 +11,7 @@ C {ipin.sym} -600 -280 0 0 {name=p4 lab=in_n}
 C {opin.sym} -500 -240 0 0 {name=p5 lab=out_p}
 C {opin.sym} -500 -200 0 0 {name=p6 lab=out_n}
 C {ipin.sym} -600 -160 0 0 {name=p7 lab=ibias}
+C {opin.sym} -500 -120 0 0 {name=p8 lab=servo}
 C {res.sym} 0 0 0 0 {name=R1 value=\{150*res_scale\} m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=in_p}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=sum_p}
@@ -125,13 +126,13 @@ C {lab_pin.sym} 1220 270 0 1 {name=l64 lab=u_p}
 C {lab_pin.sym} 1220 330 0 1 {name=l65 lab=out_p}
 C {lab_pin.sym} 1220 300 0 1 {name=l66 lab=vdd}
 T {matches N8} 1240 280 0 0 0.2 0.2 {}
-C {res.sym} 1600 300 0 0 {name=R5 value=\{100k*res_scale\} m=1}
+C {res.sym} 1600 300 0 0 {name=R5 value=\{95k*res_scale\} m=1}
 C {lab_pin.sym} 1600 270 0 0 {name=l67 lab=out_p}
-C {lab_pin.sym} 1600 330 0 0 {name=l68 lab=cmfb}
-T {common-mode sense, far above the output resistance} 1640 280 0 0 0.2 0.2 {}
-C {res.sym} 2000 300 0 0 {name=R6 value=\{100k*res_scale\} m=1}
+C {lab_pin.sym} 1600 330 0 0 {name=l68 lab=tap_p}
+T {common-mode sense, far above the output resistance, 100 kohm with R14} 1640 280 0 0 0.2 0.2 {}
+C {res.sym} 2000 300 0 0 {name=R6 value=\{95k*res_scale\} m=1}
 C {lab_pin.sym} 2000 270 0 0 {name=l69 lab=out_n}
-C {lab_pin.sym} 2000 330 0 0 {name=l70 lab=cmfb}
+C {lab_pin.sym} 2000 330 0 0 {name=l70 lab=tap_n}
 T {matches R5} 2040 280 0 0 0.2 0.2 {}
 C {capa.sym} 2400 300 0 0 {name=C3 value=\{200f*cap_scale\} m=1}
 C {lab_pin.sym} 2400 270 0 0 {name=l71 lab=out_p}
@@ -147,12 +148,12 @@ C {lab_pin.sym} 3220 270 0 1 {name=l76 lab=sdiode}
 C {lab_pin.sym} 3220 330 0 1 {name=l77 lab=vss}
 C {lab_pin.sym} 3220 300 0 1 {name=l78 lab=vss}
 T {servo bias: one reference fin} 3240 280 0 0 0.2 0.2 {}
-C {pfet.sym} 3600 300 0 0 {name=N11 model=pmos_lvt l=42n nfin=8}
+C {pfet.sym} 3600 300 0 0 {name=N11 model=pmos_lvt l=42n nfin=32}
 C {lab_pin.sym} 3580 300 0 0 {name=l79 lab=sdiode}
 C {lab_pin.sym} 3620 270 0 1 {name=l80 lab=vdd}
 C {lab_pin.sym} 3620 330 0 1 {name=l81 lab=sdiode}
 C {lab_pin.sym} 3620 300 0 1 {name=l82 lab=vdd}
-T {divides it by eight for the servo's slow amplifier} 3640 280 0 0 0.2 0.2 {}
+T {divides it by 32 for the servo's slow amplifier} 3640 280 0 0 0.2 0.2 {}
 C {pfet.sym} 0 450 0 0 {name=N12 model=pmos_lvt l=42n nfin=1}
 C {lab_pin.sym} -20 450 0 0 {name=l83 lab=sdiode}
 C {lab_pin.sym} 20 420 0 1 {name=l84 lab=vdd}
@@ -170,15 +171,15 @@ C {lab_pin.sym} 780 450 0 0 {name=l91 lab=stail_p}
 C {lab_pin.sym} 820 420 0 1 {name=l92 lab=stail}
 C {lab_pin.sym} 820 480 0 1 {name=l93 lab=vss}
 C {lab_pin.sym} 820 450 0 1 {name=l94 lab=vss}
-T {servo tail, about 0.3 ua} 840 430 0 0 0.2 0.2 {}
-C {nfet.sym} 1200 450 0 0 {name=N14 model=nmos_lvt l=42n nfin=16}
-C {lab_pin.sym} 1180 450 0 0 {name=l95 lab=out_p}
+T {servo tail, about 80 na} 840 430 0 0 0.2 0.2 {}
+C {nfet.sym} 1200 450 0 0 {name=N14 model=nmos_lvt l=42n nfin=64}
+C {lab_pin.sym} 1180 450 0 0 {name=l95 lab=tap_n}
 C {lab_pin.sym} 1220 420 0 1 {name=l96 lab=smirror}
 C {lab_pin.sym} 1220 480 0 1 {name=l97 lab=stail}
 C {lab_pin.sym} 1220 450 0 1 {name=l98 lab=vss}
-T {servo amplifier senses the output's mean} 1240 430 0 0 0.2 0.2 {}
-C {nfet.sym} 1600 450 0 0 {name=N15 model=nmos_lvt l=42n nfin=16}
-C {lab_pin.sym} 1580 450 0 0 {name=l99 lab=out_n}
+T {servo amplifier senses the output's mean at a twentieth: the loop's crossover must stay well below the line's 80 khz rail low-pass, which the trim goes through; 64 fins for its offset, which reaches the output twenty times over} 1240 430 0 0 0.2 0.2 {}
+C {nfet.sym} 1600 450 0 0 {name=N15 model=nmos_lvt l=42n nfin=64}
+C {lab_pin.sym} 1580 450 0 0 {name=l99 lab=tap_p}
 C {lab_pin.sym} 1620 420 0 1 {name=l100 lab=servo}
 C {lab_pin.sym} 1620 480 0 1 {name=l101 lab=stail}
 C {lab_pin.sym} 1620 450 0 1 {name=l102 lab=vss}
@@ -195,16 +196,16 @@ C {lab_pin.sym} 2420 420 0 1 {name=l108 lab=vdd}
 C {lab_pin.sym} 2420 480 0 1 {name=l109 lab=servo}
 C {lab_pin.sym} 2420 450 0 1 {name=l110 lab=vdd}
 T {matches N16} 2440 430 0 0 0.2 0.2 {}
-C {capa.sym} 2800 450 0 0 {name=C7 value=\{100p*cap_scale\} m=1}
+C {capa.sym} 2800 450 0 0 {name=C7 value=\{200p*cap_scale\} m=1}
 C {lab_pin.sym} 2800 420 0 0 {name=l111 lab=servo}
 C {lab_pin.sym} 2800 480 0 0 {name=l112 lab=vss}
-T {servo integrator: crossover near 100 khz, flat response from 1 mhz} 2840 430 0 0 0.2 0.2 {}
+T {servo integrator, its output the auxiliary line's skew trim: with the tap and the tail, crossover near 12 khz at tt and 28 khz at ff, where the trim is steepest; slews about 0.4 v/ms} 2840 430 0 0 0.2 0.2 {}
 C {nfet.sym} 3200 450 0 0 {name=N18 model=nmos_lvt l=42n nfin=64}
-C {lab_pin.sym} 3180 450 0 0 {name=l113 lab=servo}
+C {lab_pin.sym} 3180 450 0 0 {name=l113 lab=servo_ref}
 C {lab_pin.sym} 3220 420 0 1 {name=l114 lab=sum_p}
 C {lab_pin.sym} 3220 480 0 1 {name=l115 lab=inject_p}
 C {lab_pin.sym} 3220 450 0 1 {name=l116 lab=vss}
-T {injector: draws the static skew's mean current off the summing nodes} 3240 430 0 0 0.2 0.2 {}
+T {common-mode sink, both sides on the reference: the line's trim nulls the skew, so the injector keeps no reach} 3240 430 0 0 0.2 0.2 {}
 C {nfet.sym} 3600 450 0 0 {name=N19 model=nmos_lvt l=42n nfin=64}
 C {lab_pin.sym} 3580 450 0 0 {name=l117 lab=servo_ref}
 C {lab_pin.sym} 3620 420 0 1 {name=l118 lab=sum_n}
@@ -218,8 +219,16 @@ T {sets the injector's 0.8 ms} 40 580 0 0 0.2 0.2 {}
 C {res.sym} 400 600 0 0 {name=R12 value=\{500*res_scale\} m=1}
 C {lab_pin.sym} 400 570 0 0 {name=l123 lab=inject_p}
 C {lab_pin.sym} 400 630 0 0 {name=l124 lab=vss}
-T {resistor tails, quieter than a mirror at the summing node: about 250 ua, the reach of 2 ps of skew at ss} 440 580 0 0 0.2 0.2 {}
+T {resistor tails, quieter than a mirror at the summing node: about 250 ua a side} 440 580 0 0 0.2 0.2 {}
 C {res.sym} 800 600 0 0 {name=R13 value=\{500*res_scale\} m=1}
 C {lab_pin.sym} 800 570 0 0 {name=l125 lab=inject_n}
 C {lab_pin.sym} 800 630 0 0 {name=l126 lab=vss}
 T {matches R12} 840 580 0 0 0.2 0.2 {}
+C {res.sym} 1200 600 0 0 {name=R14 value=\{5k*res_scale\} m=1}
+C {lab_pin.sym} 1200 570 0 0 {name=l127 lab=tap_p}
+C {lab_pin.sym} 1200 630 0 0 {name=l128 lab=cmfb}
+T {servo tap, a twentieth of the output} 1240 580 0 0 0.2 0.2 {}
+C {res.sym} 1600 600 0 0 {name=R15 value=\{5k*res_scale\} m=1}
+C {lab_pin.sym} 1600 570 0 0 {name=l129 lab=tap_n}
+C {lab_pin.sym} 1600 630 0 0 {name=l130 lab=cmfb}
+T {matches R14} 1640 580 0 0 0.2 0.2 {}
