@@ -28,10 +28,10 @@ ROOT = Path(__file__).resolve().parent.parent
 DECK = "path"
 VGA_DEFAULT = ROOT / "logic" / "vga_default.svh"
 CARRIER_HZ = 4.3125e9
-# first guess of the servo voltage as a fraction of vdd (the trim's middle), and the integrator's
+# first guess of the servo voltage as a fraction of vdd (typical's working point), and the integrator's
 # slope per volt of servo from the typical corner, for the second start run; a higher trim speeds the
 # line, which raises the slope
-SERVO_GUESS = 0.5
+SERVO_GUESS = 0.41
 SLOPE_PER_SERVO = 4.2e8
 SERVO_NODE = "trim"
 # integrator outputs and summing nodes held balanced at their typical common modes (fractions of vdd) for

@@ -752,7 +752,7 @@ Path gain on a kick above its gain on the control's tone (open)
    the taps' differential zero, matched to the line's input stage, would
    show it; they are not built.
 
-Servo out of reach at ss (open)
+Servo out of reach at ss and ff
    With 500 ohm tails and the line's skew biased toward the servo's strong
    side, the integrator's slope at ss still reads -8.5 mV/ns with the servo
    at its reference and -1.5 mV/ns with it near 0.23 V, where the injector's
@@ -766,7 +766,8 @@ Servo out of reach at ss (open)
    the skew spreads by several picoseconds either way
    (``runs/path-mismatch-tt.txt``). The line does not hold a quarter period
    across corners and mismatch to within the servo's reach, so the servo
-   must act on the line's own delay with a range of some +-8 ps.
+   must act on the line's own delay with a range of some +-8 ps. The
+   servo now trims the line itself (see Trim range at ss).
 
 Path gain at ff (open)
    With the servo settled after five start runs, the path's gain on the
@@ -776,6 +777,43 @@ Path gain at ff (open)
    correction falls at ff, and the correction node also drifted by 16 mV
    over the run. The delay stage's gain does not follow the integrator's R
    times C, which the plan's ratios need.
+
+Trim range at ss
+   The servo's output now drives a trim leg pair in the line's replica, in
+   parallel with the control legs, so it moves both stages' rail currents
+   and the line's own delay, and the injector keeps both gates on the
+   reference. The first pair (216 fins each, 627 ohm) at the former dummy
+   loads put the working points at 0.33 V at tt, 0.31 V at ff and 0.43 V
+   at ss, where the trim reads only 78 mV/ns per volt and the line is within
+   about 2.5 ps of its fastest. Stronger legs do not help there, because the
+   line saturates near 56 ps at ss however much current the trim adds, and a
+   PMOS leg of 324 fins stops the line at ff with the trim low. The dummy
+   loads are now a tenth smaller, which moves the working points to 0.28 V
+   at tt and ff and 0.29 V at ss and leaves the trim some 5 ps either way at
+   ss in the block bench.
+
+Servo loop crossover above the line's rail low-pass
+   The trim reaches the rails through the line's 80 kHz gate low-pass, so it
+   sits inside the servo loop. With the servo amplifier on the whole output
+   and its 0.3 uA tail, the crossover came to about 90 kHz at tt from the
+   measured 420 mV/ns per volt, with little phase margin. The amplifier now
+   reads a twentieth of the output from a tap on the common-mode sense, its
+   tail is 80 nA and its capacitor 200 pF, for a crossover of about 14 kHz
+   at tt and 40 kHz at ff (1.1 V/ns per volt there), by hand from the start
+   runs' slopes. The loop itself is not simulated, because its time scale
+   is beyond a transistor run.
+
+Fixed trim in the decks that load the ring with the line
+   Tied to vctrl in the tuning deck, the trim moved the line's input
+   capacitance along the sweep and cut the ring's fitted gain by 7% at tt.
+   Every deck that takes the line as a tap load now holds the trim at 0.41
+   of vdd through 1 kohm, near its working point at tt.
+
+First servo step at ff
+   The start runs' first step used 170 mV/ns per volt from the block bench,
+   against 420 measured at tt and near 1000 at ff, so the ff start runs
+   overshot and did not settle within five. The step now assumes 420, and
+   the start runs stop after six.
 
 VGA headroom
    A PMOS input pair had 0.1 V across its tail at a 0.35 V common mode and left

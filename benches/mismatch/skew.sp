@@ -37,7 +37,7 @@ Ndelayn delay p0 vss vss nmos_lvt l=21n nfin=2
 
 * discriminator as in the synthesiser: lo from p0 and n0 through the auxiliary stage, rf from n3 and p3
 * the auxiliary line's skew trim near the path servo's working point at typical
-vtrim trim_set vss {0.47*vdd}
+vtrim trim_set vss {0.41*vdd}
 rtrim trim_set trim 1k
 xaux vdd vss vctrl band2 band1 band0 nbias p0 n0 lo_p lo_n trim auxdelay
 xmixer vdd vss lo_p lo_n n3 p3 mix_p mix_n mixer

@@ -300,49 +300,49 @@ C {lab_pin.sym} 420 720 0 1 {name=l178 lab=out_n}
 C {lab_pin.sym} 420 780 0 1 {name=l179 lab=vbb}
 C {lab_pin.sym} 420 750 0 1 {name=l180 lab=vss}
 T {latch} 440 730 0 0 0.2 0.2 {}
-C {pfet.sym} 800 750 0 0 {name=N47 model=pmos_lvt l=21n nfin=4135}
+C {pfet.sym} 800 750 0 0 {name=N47 model=pmos_lvt l=21n nfin=3722}
 C {lab_pin.sym} 780 750 0 0 {name=l181 lab=mid_p}
 C {lab_pin.sym} 820 720 0 1 {name=l182 lab=vtb}
 C {lab_pin.sym} 820 780 0 1 {name=l183 lab=dmp}
 C {lab_pin.sym} 820 750 0 1 {name=l184 lab=vdd}
-T {dummy load on the next rail as in the ring} 840 730 0 0 0.2 0.2 {}
-C {nfet.sym} 1200 750 0 0 {name=N48 model=nmos_lvt l=21n nfin=2762}
+T {dummy load on the next rail as in the ring, a tenth short of the line's quarter period so the trim sits near its middle at ss and below it at tt} 840 730 0 0 0.2 0.2 {}
+C {nfet.sym} 1200 750 0 0 {name=N48 model=nmos_lvt l=21n nfin=2486}
 C {lab_pin.sym} 1180 750 0 0 {name=l185 lab=mid_p}
 C {lab_pin.sym} 1220 720 0 1 {name=l186 lab=dmp}
 C {lab_pin.sym} 1220 780 0 1 {name=l187 lab=vbb}
 C {lab_pin.sym} 1220 750 0 1 {name=l188 lab=vss}
 T {with N47} 1240 730 0 0 0.2 0.2 {}
-C {pfet.sym} 1600 750 0 0 {name=N49 model=pmos_lvt l=21n nfin=4135}
+C {pfet.sym} 1600 750 0 0 {name=N49 model=pmos_lvt l=21n nfin=3722}
 C {lab_pin.sym} 1580 750 0 0 {name=l189 lab=mid_n}
 C {lab_pin.sym} 1620 720 0 1 {name=l190 lab=vtb}
 C {lab_pin.sym} 1620 780 0 1 {name=l191 lab=dmn}
 C {lab_pin.sym} 1620 750 0 1 {name=l192 lab=vdd}
 T {matches N47} 1640 730 0 0 0.2 0.2 {}
-C {nfet.sym} 2000 750 0 0 {name=N50 model=nmos_lvt l=21n nfin=2762}
+C {nfet.sym} 2000 750 0 0 {name=N50 model=nmos_lvt l=21n nfin=2486}
 C {lab_pin.sym} 1980 750 0 0 {name=l193 lab=mid_n}
 C {lab_pin.sym} 2020 720 0 1 {name=l194 lab=dmn}
 C {lab_pin.sym} 2020 780 0 1 {name=l195 lab=vbb}
 C {lab_pin.sym} 2020 750 0 1 {name=l196 lab=vss}
 T {matches N48} 2040 730 0 0 0.2 0.2 {}
-C {pfet.sym} 2400 750 0 0 {name=N51 model=pmos_lvt l=21n nfin=4090}
+C {pfet.sym} 2400 750 0 0 {name=N51 model=pmos_lvt l=21n nfin=3681}
 C {lab_pin.sym} 2380 750 0 0 {name=l197 lab=out_p}
 C {lab_pin.sym} 2420 720 0 1 {name=l198 lab=vta}
 C {lab_pin.sym} 2420 780 0 1 {name=l199 lab=dop}
 C {lab_pin.sym} 2420 750 0 1 {name=l200 lab=vdd}
 T {out dummy, less the mixer's lo pre-driver} 2440 730 0 0 0.2 0.2 {}
-C {nfet.sym} 2800 750 0 0 {name=N52 model=nmos_lvt l=21n nfin=2718}
+C {nfet.sym} 2800 750 0 0 {name=N52 model=nmos_lvt l=21n nfin=2446}
 C {lab_pin.sym} 2780 750 0 0 {name=l201 lab=out_p}
 C {lab_pin.sym} 2820 720 0 1 {name=l202 lab=dop}
 C {lab_pin.sym} 2820 780 0 1 {name=l203 lab=vba}
 C {lab_pin.sym} 2820 750 0 1 {name=l204 lab=vss}
 T {with N51} 2840 730 0 0 0.2 0.2 {}
-C {pfet.sym} 3200 750 0 0 {name=N53 model=pmos_lvt l=21n nfin=4090}
+C {pfet.sym} 3200 750 0 0 {name=N53 model=pmos_lvt l=21n nfin=3681}
 C {lab_pin.sym} 3180 750 0 0 {name=l205 lab=out_n}
 C {lab_pin.sym} 3220 720 0 1 {name=l206 lab=vta}
 C {lab_pin.sym} 3220 780 0 1 {name=l207 lab=don}
 C {lab_pin.sym} 3220 750 0 1 {name=l208 lab=vdd}
 T {matches N51} 3240 730 0 0 0.2 0.2 {}
-C {nfet.sym} 3600 750 0 0 {name=N54 model=nmos_lvt l=21n nfin=2718}
+C {nfet.sym} 3600 750 0 0 {name=N54 model=nmos_lvt l=21n nfin=2446}
 C {lab_pin.sym} 3580 750 0 0 {name=l209 lab=out_n}
 C {lab_pin.sym} 3620 720 0 1 {name=l210 lab=don}
 C {lab_pin.sym} 3620 780 0 1 {name=l211 lab=vba}
@@ -377,7 +377,7 @@ C {lab_pin.sym} 1580 900 0 0 {name=l229 lab=trim}
 C {lab_pin.sym} 1620 870 0 1 {name=l230 lab=x}
 C {lab_pin.sym} 1620 930 0 1 {name=l231 lab=t5n}
 C {lab_pin.sym} 1620 900 0 1 {name=l232 lab=vss}
-T {skew trim leg: six times the ring's control leg, for about -6 to +14 ps over the servo's swing at tt} 1640 880 0 0 0.2 0.2 {}
+T {skew trim leg: six times the ring's control leg, for about -9 to +10 ps about the working point at tt; a stronger leg stops the line at ff with the trim low} 1640 880 0 0 0.2 0.2 {}
 C {res.sym} 2000 900 0 0 {name=R12 value=\{627*res_scale\} m=1}
 C {lab_pin.sym} 2000 870 0 0 {name=l233 lab=t5n}
 C {lab_pin.sym} 2000 930 0 0 {name=l234 lab=vss}

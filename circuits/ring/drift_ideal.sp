@@ -24,7 +24,7 @@ xring vddring vss en vctrl band2 band1 band0 nbias p3 p2 p1 p0 n3 n2 n1 n0 ring
 Nbufp bufout p0 vdd vdd pmos_lvt l=21n nfin=4
 Nbufn bufout p0 vss vss nmos_lvt l=21n nfin=2
 * the auxiliary line's skew trim near the path servo's working point at typical
-vtrim trim_set vss {0.47*vdd}
+vtrim trim_set vss {0.41*vdd}
 rtrim trim_set trim 1k
 xaux vdd vss vctrl band2 band1 band0 nbias p0 n0 lo_p lo_n trim auxdelay
 clo_p lo_p vss 1f

@@ -41,7 +41,11 @@ Text outputs of the runs that the datasheet and the README quote. Each file is w
 | `mismatch-signoff-ss.txt` | `signoff sim signoff/pll.toml mismatch --corner ss`, the bench's `command.log` under signoff, run before the pump's replica pair grew from one unit to 32 |
 | `mismatch-pump-share-tt.txt` | the pump part of `python3 benches/mismatch.py --corner tt` with the bias block's offsets multiplied by zero in a copy of `benches/mismatch/pump.sp` (10 Gohm node shunt), on the pump before and after its replica pair grew to 32 units and on two netlists edited for diagnosis (`doc/failures.rst`, Pump copies under mismatch) |
 | `faults.txt` | `signoff run signoff/pll.toml --only spec,faults -j 3`: the verdict of each planted fault, its row at tt, ss and ff with and without it, and the CPU of the faulted runs |
-| `model-path-CORNER.txt` | `python3 benches/model.py --corner CORNER` (tt, ss, ff, and tt with `--set wire_scale=2`), standard output with the cancellation path's run on transistors, the jitter estimate at the path's measured gain and the CPU of each deck |
+| `model-path-CORNER.txt` | `python3 benches/model.py --corner CORNER` (tt, ss, ff, and tt with `--set wire_scale=2`), run on the path with the injector servo, before the line's trim: standard output with the cancellation path's run on transistors, the jitter estimate at the path's measured gain and the CPU of each deck |
+| `path-servo-CORNER.txt` | `python3 benches/model.py --corner CORNER --path-only` (tt, ss, ff, and tt with `--set wire_scale=2`), standard output with the servo's working point on the line's trim, the path's gain and kick residuals, the CPU of each deck and the process's CPU |
+| `path-before-servo-tt.txt` | the same command at tt on commit 70e3d5e (the injector servo) with this revision's bias block, run from an exported copy of that commit |
+| `model-servo-tt.txt` | `python3 benches/model.py --corner tt`, the whole model bench with the line's trim: standard output, with the path's own noise, and the process's CPU |
+| `auxdelay-trim.txt` | `python3 tools/spice.py circuits/auxdelay/bench.sp --corner CORNER` (tt, ss, ff), the figure lines with the trim at the middle and the ends of the servo's swing, and ngspice's analysis time |
 | `vga-trim.txt` | `python3 tools/vga_trim.py`, standard output |
-| `path-mismatch-tt.txt` | `python3 benches/path_mismatch.py --corner tt` with the lock point and slopes of `model-path-tt.txt`, standard output: the static skew over 30 seeds and the servo's working point for each |
+| `path-mismatch-CORNER.txt` | `python3 benches/path_mismatch.py --corner CORNER` (tt, ss) with the lock point and slopes of `path-servo-CORNER.txt`, standard output: the static skew over 30 seeds, the servo's working point and the residue after its steps for each, and the process's CPU |
 | `blocks-ss/tia.txt`, `blocks-ff/tia.txt` | the figure lines of `python3 tools/spice.py circuits/tia/bench.sp --corner CORNER` at ss and ff |
