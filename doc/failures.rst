@@ -776,7 +776,29 @@ Path gain at ff (open)
    loss is after it: the delay stage's delay for each microampere of
    correction falls at ff, and the correction node also drifted by 16 mV
    over the run. The delay stage's gain does not follow the integrator's R
-   times C, which the plan's ratios need.
+   times C, which the plan's ratios need. With the servo on the line's trim
+   the gain at ff is 0.76 (-24%), and the integrator reads 0.41 mV/ps
+   against 0.32 at tt.
+
+Path gain at ss (open)
+   With the servo on the line's trim at its working point (0.29 V), the
+   path's gain on the tone at ss is 0.34 (-66%). The integrator reads only
+   0.17 mV/ps, and the correction barely follows the integrator's step after
+   a kick, so the loss lies both in the discriminator and after the
+   integrator. With the trim at 0.43 V and the former dummies the figures
+   were the same, so the trim's working point is not the cause.
+
+Kick residuals after the start-up (open)
+   In the measuring run the correction drifts by about 0.4 ps/ns for some
+   15 ns after the ring's start, while the integrator's output holds within
+   2 mV and the servo node within 0.13 mV at tt. The kick into stage 0 at
+   5 ns lands in that drift, so its residual reads 200% at tt, and the
+   stage 2 residual reads -25% at tt and +3% with doubled wire loads. The
+   design before the trim gives the same on this revision's bias block
+   (172% and -15%, ``runs/path-before-servo-tt.txt``), so the drift lies
+   in the VGA's coupled inputs or the delay stage's start-up, not in the
+   servo. At ff the ring itself barely moves after the kicks (0.59 and
+   0.01 ps), so the residuals there have no meaning.
 
 Trim range at ss
    The servo's output now drives a trim leg pair in the line's replica, in
@@ -832,11 +854,11 @@ Open problems
   1.12 ps from the auxiliary line, whose two stages make about the ring
   stages' own timing noise. The integrator's input-referred noise is 2.8 to
   3.3 nV at tt and reaches 4.3 nV at 100 MHz at ss.
-* The path's gain on the control's tone is within 2.2% of one at tt and with
-  doubled wire loads, but its correction of a kick into a ring stage is 1.2
-  to 1.3 of the kick (see Path gain on a kick above its gain on the
-  control's tone), and at ss and ff the servo finds no working point, so the
-  gain there has no figure.
+* With the servo on the line's trim, the path's gain on the control's tone
+  is 0.99 at tt, 0.84 with doubled wire loads, 0.76 at ff and 0.34 at ss
+  (see Path gain at ff and Path gain at ss), and the kick residuals are
+  set by the correction's drift after the start-up (see Kick residuals
+  after the start-up).
 * Forcing vctrl through the bias block's calibration ladder takes 4 to 7 us
   and cannot hold against the pump; the sequencer must idle the pump while a
   force code is applied.
@@ -844,8 +866,13 @@ Open problems
   125 C and -15.4% at -40 C, against +1.2% and -0.4% on an ideal nbias, far
   more than the control window's reserve. The constant-gm current itself
   drifts with temperature.
-* The auxiliary delay draws 7.2 mW at tt and 8.3 mW at ff against its 8 mW,
-  and no servo nulls the static skew between it and the quarter period.
+* The line's own noise in the model bench is 1.42 ps at tt against 1.08 ps
+  for the line before the trim on the same bias block. Its impulse
+  sensitivity rose from 35.7 to 42.8 s/C, because the smaller dummies make
+  the line run fast and the trim then slows it by taking rail current away.
+  With the former dummies (trim near 0.33 V at tt) it is 37.2 s/C, but the
+  trim keeps only some 2.5 ps of speed at ss. A trim that adds load instead
+  of removing current would keep both.
 * The delay stage's correction input settles with about 1 ns (icorr) and
   2 ns (its PMOS gate line) at ss, against a cancellation band that reaches
   100 MHz (see Slow correction input). Smaller decoupling needs the cells'
@@ -858,10 +885,9 @@ Open problems
 * At the ff crossing (125 C, 0.665 V) the delay stage advances by only
   -19.4 ps at +35% correction and 4.4 GHz (``runs/vcdl-crossings.txt``),
   and at ff itself by -21.3 ps.
-* The auxiliary line draws 7.3 mW at tt. A slow servo takes the static
-  skew's mean current off the integrator's summing nodes, but nothing trims
-  the line itself, and the skew's spread over corners and mismatch exceeds
-  the servo's reach.
+* The servo loop's stability rests on a hand estimate (crossover 14 kHz at
+  tt and about 40 kHz at ff, against the line's 80 kHz rail low-pass) and
+  has no simulation.
 * The delay stage splits rising and falling edges under mismatch, so the
   lane's duty cycle spreads from 44.4 to 58.2% over 30 seeds at ss.
 * Copies of the bias block's ports are not within 2% one sigma. Over 30 seeds

@@ -305,7 +305,7 @@ C {lab_pin.sym} 780 750 0 0 {name=l181 lab=mid_p}
 C {lab_pin.sym} 820 720 0 1 {name=l182 lab=vtb}
 C {lab_pin.sym} 820 780 0 1 {name=l183 lab=dmp}
 C {lab_pin.sym} 820 750 0 1 {name=l184 lab=vdd}
-T {dummy load on the next rail as in the ring, a tenth short of the line's quarter period so the trim sits near its middle at ss and below it at tt} 840 730 0 0 0.2 0.2 {}
+T {dummy load on the next rail as in the ring, a tenth below its size for quadrature at typical: the line runs fast and the trim slows it, because at ss the line has little speed left to give} 840 730 0 0 0.2 0.2 {}
 C {nfet.sym} 1200 750 0 0 {name=N48 model=nmos_lvt l=21n nfin=2486}
 C {lab_pin.sym} 1180 750 0 0 {name=l185 lab=mid_p}
 C {lab_pin.sym} 1220 720 0 1 {name=l186 lab=dmp}
