@@ -199,7 +199,7 @@ T {matches N16} 2440 430 0 0 0.2 0.2 {}
 C {capa.sym} 2800 450 0 0 {name=C7 value=\{200p*cap_scale\} m=1}
 C {lab_pin.sym} 2800 420 0 0 {name=l111 lab=servo}
 C {lab_pin.sym} 2800 480 0 0 {name=l112 lab=vss}
-T {servo integrator, its output the auxiliary line's skew trim: with the tap and the tail, crossover near 12 khz at tt and 28 khz at ff, where the trim is steepest; slews about 0.4 v/ms} 2840 430 0 0 0.2 0.2 {}
+T {servo integrator, its output the auxiliary line's skew trim: with the tap and the tail, crossover near 14 khz at tt, 40 khz at ff, where the trim is steepest, and 4 khz at ss; slews about 0.4 v/ms} 2840 430 0 0 0.2 0.2 {}
 C {nfet.sym} 3200 450 0 0 {name=N18 model=nmos_lvt l=42n nfin=64}
 C {lab_pin.sym} 3180 450 0 0 {name=l113 lab=servo_ref}
 C {lab_pin.sym} 3220 420 0 1 {name=l114 lab=sum_p}
