@@ -870,9 +870,10 @@ Open problems
   for the line before the trim on the same bias block. Its impulse
   sensitivity rose from 35.7 to 42.8 s/C, because the smaller dummies make
   the line run fast and the trim then slows it by taking rail current away.
-  With the former dummies (trim near 0.33 V at tt) it is 37.2 s/C, but the
-  trim keeps only some 2.5 ps of speed at ss. A trim that adds load instead
-  of removing current would keep both.
+  With the former dummies (trim near 0.33 V at tt) it is 38.7 s/C and the
+  line's noise 1.19 ps, and the servo still holds all 30 seeds at ss, but at
+  up to 0.55 V against the swing's 0.60 V, where the trim is weak. A trim
+  that adds load instead of removing current would keep both.
 * The delay stage's correction input settles with about 1 ns (icorr) and
   2 ns (its PMOS gate line) at ss, against a cancellation band that reaches
   100 MHz (see Slow correction input). Smaller decoupling needs the cells'

@@ -45,6 +45,7 @@ Text outputs of the runs that the datasheet and the README quote. Each file is w
 | `path-servo-CORNER.txt` | `python3 benches/model.py --corner CORNER --path-only` (tt, ss, ff, and tt with `--set wire_scale=2`), standard output with the servo's working point on the line's trim, the path's gain and kick residuals, the CPU of each deck and the process's CPU |
 | `path-before-servo-tt.txt` | the same command at tt on commit 70e3d5e (the injector servo) with this revision's bias block, run from an exported copy of that commit |
 | `model-servo-tt.txt` | `python3 benches/model.py --corner tt`, the whole model bench with the line's trim: standard output, with the path's own noise, and the process's CPU |
+| `*-former-dummies-*.txt` | the model bench (whole at tt, path only at ss, ff and tt with doubled wire loads) and the mismatch bench at ss with the line's dummy loads at their former size, each file naming its command and the edits |
 | `auxdelay-trim.txt` | `python3 tools/spice.py circuits/auxdelay/bench.sp --corner CORNER` (tt, ss, ff), the figure lines with the trim at the middle and the ends of the servo's swing, and ngspice's analysis time |
 | `vga-trim.txt` | `python3 tools/vga_trim.py`, standard output |
 | `path-mismatch-CORNER.txt` | `python3 benches/path_mismatch.py --corner CORNER` (tt, ss) with the lock point and slopes of `path-servo-CORNER.txt`, standard output: the static skew over 30 seeds, the servo's working point and the residue after its steps for each, and the process's CPU |
