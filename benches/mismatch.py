@@ -60,9 +60,9 @@ class Bench:
         else:
             netlists = sorted(spice.NETLISTS.glob("*.spice"))
         self.bodies = subcircuits(netlists)
-        # the skew moves by under 0.03 ps from a 1 ps step at 4 ps (tt) and at 2 ps (ff), where the duty
-        # bench saw nbias stall at 2 ps and more
-        self.step = 2e-12 if self.vdd > 0.72 else 4e-12
+        # 2 ps at every corner: at 4 ps the start-up run's steps all sat at the maximum and one that held a
+        # ring edge failed Newton at tt (see Skew deck stopped at tt)
+        self.step = 2e-12
         self.cpu = {}
 
     def devices(self, cell):

@@ -283,6 +283,24 @@ Pump operating point at ff
    tuning deck is: source stepping with a 1 Gohm shunt converges in 15 s, and
    from its nodeset the run without the shunt converges by gmin stepping.
 
+Skew deck stopped at tt
+   Once the bias block had its quiet nbias, the mismatch bench's skew deck
+   stopped with "timestep too small" in its start-up run at tt, with the
+   bias block's enable inverter (``xbias.enb``) named, so the bench gave no
+   figures there. On the present netlists it stops at 0.356 ns. The bias
+   block is not the cause. Its nodes moved by under 60 uV up to the failure
+   and ``enb`` by 0.1 uV, and ``enb`` is only the first node after the
+   supplies whose voltage the devices set, so ngspice names it whenever
+   Newton fails anywhere in the circuit. Every step of the run sat at the
+   4 ps maximum, as in Settling run at ff, and the step that failed held a
+   ring and mixer edge (the mixer's output moved by 0.46 V in that step).
+   The retries then failed down to 5e-24 s. Without the auxiliary stage and
+   the mixer the run stopped at 0.373 ns, and with Gear integration at
+   0.81 ns, so the place follows where the edges fall on the 4 ps grid,
+   which the quiet nbias had moved. A 2 ps step, or ``chgtol=1e-16`` at
+   4 ps, runs at the same cost (5 s for the 1.6 ns start-up), and the deck
+   now runs at 2 ps at every corner, as the path's own deck does.
+
 Resistor values in schematics
    xschem dropped the closing brace of ``value={750*res_scale}``. The braces
    in resistor and capacitor values are escaped as ``\{...\}``.
