@@ -1,28 +1,33 @@
 #!/usr/bin/env python3
-"""Pump currents, hold droop and the cancellation path's static skew over 30 fixed mismatch seeds, at one corner.
+"""Pump currents, hold droop and the path's skew after its servo over 30 fixed mismatch seeds, at one corner.
 
-Every device of the bias block, the pump, the hold, the auxiliary delay
-stage and the mixer takes a threshold offset (delvtrand) drawn by ngspice
-from each seed, sigma 25 mV over the square root of nfin. Every deck draws
-the bias block first, so a seed gives it the same offsets in each deck and
-at each corner. The ring drives the auxiliary stage and sets the delay that
-it must match, and takes no offsets itself. The design has no skew servo
-yet, so the skew printed is the one before any servo.
+Every device of the bias block, the pump and the hold takes a threshold
+offset (delvtrand) drawn by ngspice from each seed, sigma 25 mV over the
+square root of nfin. The pump and hold decks draw the bias block first, so a
+seed gives it the same offsets in both and at each corner.
+
+The skew runs on the path's own deck with the offsets of path_mismatch.py,
+every device of that deck drawn from the seed. The nominal deck first finds
+the band and control voltage of the path's carrier and the servo's working
+point by the path's start runs, then the integrator's slope per ps of skew
+from a run with the line's filtered control moved. Each seed then starts at
+the nominal working point and takes secant steps within the servo's swing
+until the integrator holds still. The skew left after the servo is the last
+run's slope over that gain; a seed whose working point lies beyond the
+swing is counted as out of reach, with the skew left at the end of the swing.
 """
 
 import argparse
 import os
-import re
 import resource
 import shutil
 import sys
 from pathlib import Path
 
-import numpy as np
-
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from benches import model, path, path_mismatch  # noqa: E402
 from benches.duty import subcircuits  # noqa: E402
 from measure import duty, mismatch, raw, tuning  # noqa: E402
 from tools import spice  # noqa: E402
@@ -30,26 +35,27 @@ from tools import spice  # noqa: E402
 DECKS = ROOT / "benches" / "mismatch"
 SEEDS = 30
 SIGMA = 0.025
-BLOCKS = {"pump": ["bias", "cp"], "hold": ["bias", "hold"], "skew": ["bias", "auxdelay", "mixer"]}
+BLOCKS = {"pump": ["bias", "cp"], "hold": ["bias", "hold"]}
 
 CODES = [16, 32, 63]
 PUMP_MILLIVOLTS = [200, 350, 500]
 SIGMA_CODE, SIGMA_MILLIVOLTS = 32, 350
 FILTER_CAPACITANCE = 105e-12
 
-# skew: each seed starts from the nominal ring's running state and settles for SETTLE, because the
-# auxiliary stage's bias and the ring's frequency take about 0.7 ns to reach the seed's own; the run then
-# holds CYCLES and a quarter periods after the first edge, for a seed up to SLOWEST times the nominal period
-# (ff reaches 1.15)
-START_STOP = 1.6e-9
-START_CYCLES = 3
-SETTLE = 0.8e-9
-CYCLES = 2
-SLOWEST = 1.3
-# the ring's running state: its own nodes and taps, not its bias network, which the seed's operating
-# point sets from the seed's nbias
-STATE_NETS = {"p0", "p1", "p2", "p3", "n0", "n1", "n2", "n3"}
-RING_BIAS = re.compile(r"^xring\.(x\d?|ng|t\d[np])$")
+# skew: the path's start runs at the carrier, band 5 first, within 0.4% of it
+SKEW_BAND = 5
+SKEW_VCTRL = 0.35
+CONTROL_WINDOW = (0.2, 0.5)
+RING_GAIN_GUESS = 2e9
+LOCK_TOLERANCE = 0.004
+LOCK_RUNS = 6
+# rising and falling edges of p0 whose line delay is averaged, after the ring's start-up
+SKEW_EDGES = 6
+# runs a case's servo search may take; two serve most seeds at tt, and four those where the injector bends
+SEARCH_RUNS = 6
+# the gain run moves only the line's control, held by its 6.4 us low-pass, so the ring's taps keep their
+# shape; 80 mV is about 1 ps of skew at ss, where the gain is lowest
+GAIN_STEP = 0.08
 
 
 class Bench:
@@ -60,9 +66,6 @@ class Bench:
         else:
             netlists = sorted(spice.NETLISTS.glob("*.spice"))
         self.bodies = subcircuits(netlists)
-        # 2 ps at every corner: at 4 ps the start-up run's steps all sat at the maximum and one that held a
-        # ring edge failed Newton at tt (see Skew deck stopped at tt)
-        self.step = 2e-12
         self.cpu = {}
 
     def devices(self, cell):
@@ -170,58 +173,188 @@ def hold(bench):
     print(f"hold_leakage_worst_na = {mismatch.worst([value * 1e9 for pair in leakages[1:] for value in pair]):.4f}")
 
 
-def state_file(enabled, stop, step, state=None):
-    lines = [f".param enabled={enabled}", f".csparam enabled={enabled}", f".csparam start_stop={START_STOP:.6g}",
-             f".csparam stop={stop:.6g}", f".csparam step={step:.3g}"]
-    lines += [f".ic v({node})={value:.9g}" for node, value in (state or {}).items()]
-    return "\n".join(lines) + "\n"
+class PathRuns(model.Bench):
+    """The cancellation path's decks, in the mismatch bench's folder and on its CPU account."""
+
+    def __init__(self, bench):
+        self.folder, self.environment, self.vdd, self.cpu = bench.folder, bench.environment, bench.vdd, bench.cpu
+        self.attempt = 0
+        self.source = None
+
+    def run(self, name, source=None):
+        if name == path.DECK and source is None:
+            source = self.source
+        return super().run(name, source)
+
+    def use(self, case):
+        """Run the path's deck of one seed from here on, or the nominal deck for case 0, with the line's output saved."""
+        if case:
+            deck, _ = path_mismatch.mismatch_deck(self, case)
+        else:
+            deck = self.folder / "path_nominal.sp"
+            deck.write_text((model.DECKS / f"{path.DECK}.sp").read_text())
+        text = deck.read_text()
+        if "tran 0.5p" not in text:
+            raise SystemExit(f"{deck.name}: no transient to save the line's output for")
+        deck.write_text(text.replace("tran 0.5p", "save v(lo_p) v(lo_n)\ntran 0.5p", 1))
+        self.source = deck
 
 
-def differential(vectors, positive, negative):
-    return raw.vector(vectors, positive) - raw.vector(vectors, negative)
+def reading(vectors):
+    """Integrator slope, ring period and the line's delay less a quarter period, after the ring's start-up."""
+    skew, period = mismatch.quarter_skew(raw.vector(vectors, "time"), path.differential(vectors, "p0", "n0"),
+                                         path.differential(vectors, "lo_p", "lo_n"), SKEW_EDGES, path.SLOPE_FROM)
+    return {"slope": path.output_slope(vectors), "period": period, "skew": skew}
+
+
+def start_run(runs, name, servo, band, vctrl, common=None, line_control=None):
+    """One of the path's start runs with the servo node held, and the line's filtered control too if given."""
+    runs.write("stimulus.spice", f"vtune tune vss {vctrl:.6f}\n")
+    extra = {"xaux.vslow": line_control} if line_control is not None else None
+    runs.write("start.spice", path.held(runs, servo, common, extra))
+    path.run_deck(runs, path.code_parameters(band, runs.vga_code), path.START_STOP, 0)
+    kept = runs.folder / f"{name}.raw"
+    (runs.folder / "path.raw").replace(kept)
+    vectors = raw.read(kept)
+    try:
+        return vectors, reading(vectors)
+    finally:
+        kept.unlink()
+
+
+def lock_point(runs):
+    """Band and control voltage that put the nominal ring at the path's carrier, with the servo at its
+    reference; the last run is also the servo search's first."""
+    servo = path.SERVO_GUESS * runs.vdd
+    band, vctrl, points = SKEW_BAND, SKEW_VCTRL, []
+    for count in range(LOCK_RUNS):
+        vectors, figures = start_run(runs, f"lock{count}", servo, band, vctrl)
+        frequency = 1 / figures["period"]
+        if abs(frequency / path.CARRIER_HZ - 1) < LOCK_TOLERANCE:
+            print(f"path_lock_runs = {count + 1}")
+            return band, vctrl, vectors, figures
+        points.append((vctrl, frequency))
+        gain = RING_GAIN_GUESS
+        if len(points) > 1 and points[-1][0] != points[-2][0]:
+            gain = (points[-1][1] - points[-2][1]) / (points[-1][0] - points[-2][0])
+        if gain <= 0:
+            raise SystemExit(f"skew: the ring's gain is {gain:.3g} Hz/V at band {band}")
+        guess = vctrl + (path.CARRIER_HZ - frequency) / gain
+        if CONTROL_WINDOW[0] <= guess <= CONTROL_WINDOW[1]:
+            vctrl = guess
+            continue
+        band += 1 if guess > CONTROL_WINDOW[1] else -1
+        if not 0 <= band <= 7:
+            raise SystemExit(f"skew: no band puts the ring at {path.CARRIER_HZ / 1e9:g} GHz")
+        vctrl, points = SKEW_VCTRL, []
+    raise SystemExit(f"skew: the ring is not within {LOCK_TOLERANCE:.1%} of {path.CARRIER_HZ / 1e9:g} GHz after "
+                     f"{LOCK_RUNS} runs")
+
+
+def working_point(runs, case, band, vctrl, servo, slope_per_volt, common, first=None):
+    """Servo voltage at which the integrator holds still, by secant steps clamped to the servo's swing.
+
+    Once two runs bracket the working point, a secant step that leaves the bracket is replaced by the
+    line through its two ends, because the injector bends where its low side turns off. Returns the
+    runs' (servo, reading) pairs and the outcome: reached, out of reach (the servo at the end of its swing
+    and the slope still of the same sign) or unsettled.
+    """
+    low, high = (limit * runs.vdd for limit in path.SERVO_LIMITS)
+    points = [(servo, first or start_run(runs, f"case{case}_0", servo, band, vctrl, common)[1])]
+    while True:
+        servo, figures = points[-1]
+        if abs(figures["slope"]) < path.SLOPE_SETTLED:
+            return points, "reached"
+        if len(points) >= SEARCH_RUNS:
+            return points, "unsettled"
+        if len(points) > 1:
+            (servo_a, figures_a), (servo_b, figures_b) = points[-2:]
+            if servo_b != servo_a and (figures_b["slope"] - figures_a["slope"]) / (servo_b - servo_a) < 0:
+                slope_per_volt = (figures_b["slope"] - figures_a["slope"]) / (servo_b - servo_a)
+        target = min(max(servo - figures["slope"] / slope_per_volt, low), high)
+        pairs = [(first_point, second_point) for first_point in points for second_point in points
+                 if first_point[0] < second_point[0] and first_point[1]["slope"] * second_point[1]["slope"] < 0]
+        if pairs:
+            # the narrowest pair of runs on either side of the working point
+            lower, upper = min(pairs, key=lambda pair: pair[1][0] - pair[0][0])
+            if not lower[0] < target < upper[0]:
+                weight = lower[1]["slope"] / (lower[1]["slope"] - upper[1]["slope"])
+                target = lower[0] + weight * (upper[0] - lower[0])
+        elif target == servo:
+            return points, "out of reach"
+        points.append((target, start_run(runs, f"case{case}_{len(points)}", target, band, vctrl, common)[1]))
 
 
 def skew(bench):
-    offsets = bench.offsets(BLOCKS["skew"])
+    runs = PathRuns(bench)
+    runs.vga_code = path.vga_default()
 
-    # start-up run: the nominal ring from rest, its period over the last cycles and its running state
-    bench.run("skew", "skew_start", {"offsets.spice": offsets, "state.spice": state_file(0, START_STOP, bench.step)})
-    vectors = raw.read(bench.folder / "start.raw")
-    time = raw.vector(vectors, "time")
-    rising, _ = duty.crossings(time, differential(vectors, "p0", "n0"), 0.0)
-    if rising.size < START_CYCLES + 2:
-        raise SystemExit(f"skew: the ring gives {rising.size} rising edges in its start-up run")
-    period = float(np.mean(np.diff(rising[-START_CYCLES - 1:])))
-    state = {node: float(values[-1]) for node, values in
-             ((key[2:-1], values) for key, values in vectors.items() if key.startswith("v(") and "#" not in key)
-             if node in STATE_NETS or node.startswith("xring.") and not RING_BIAS.match(node)}
+    # nominal: lock point, servo working point and the discriminator's slope per ps of skew
+    runs.use(0)
+    band, vctrl, vectors, first = lock_point(runs)
+    common = path.common_modes(vectors)
+    points, nominal_outcome = working_point(runs, 0, band, vctrl, path.SERVO_GUESS * bench.vdd,
+                                            path.SLOPE_PER_SERVO, common, first)
+    servo, nominal = points[-1]
+    print("* nominal servo search: " + ", ".join(f"{figures['slope'] * 1e-6:.3f} mV/ns at {volts:.4f} V"
+                                                for volts, figures in points))
+    servo_slope = path.SLOPE_PER_SERVO
+    if len(points) > 1:
+        (servo_a, figures_a), (servo_b, figures_b) = points[-2:]
+        if (figures_b["slope"] - figures_a["slope"]) / (servo_b - servo_a) < 0:
+            servo_slope = (figures_b["slope"] - figures_a["slope"]) / (servo_b - servo_a)
+    _, stepped = start_run(runs, "gain", servo, band, vctrl, common, line_control=vctrl + GAIN_STEP)
+    if abs(stepped["skew"] - nominal["skew"]) < 0.5e-12:
+        raise SystemExit(f"skew: the control step moved the skew by only "
+                         f"{(stepped['skew'] - nominal['skew']) * 1e12:.3f} ps")
+    slope_per_skew = (stepped["slope"] - nominal["slope"]) / (stepped["skew"] - nominal["skew"])
 
-    # one run over the nominal case and the seeds, each from the running state
-    stop = SETTLE + (CYCLES + 1.25) * SLOWEST * period
-    bench.run("skew", "skew", {"state.spice": state_file(1, stop, bench.step, state)})
-    results, periods = [], []
-    for case in range(SEEDS + 1):
-        path = bench.folder / f"case{case}.raw"
-        try:
-            vectors = raw.read(path)
-            time, source = raw.vector(vectors, "time"), differential(vectors, "p0", "n0")
-            results.append(mismatch.skew(time, source, differential(vectors, "p1", "n1"),
-                                         differential(vectors, "lo_p", "lo_n"), CYCLES, SETTLE))
-            periods.append(mismatch.period(time, source, SETTLE))
-        except (raw.RawError, mismatch.MismatchError, duty.DutyError) as error:
-            raise SystemExit(f"skew, case {case}: {error}") from None
-        path.unlink()
-    skews = [result[0] * 1e12 for result in results[1:]]
-    print("* the skew is the auxiliary stage's delay less ring stage 1's, before any servo: the design has no "
-          "skew servo yet")
-    print(f"path_skew_worst_ps = {mismatch.worst(skews):.3f}")
-    print(f"path_skew_sigma_ps = {mismatch.sigma(skews):.3f}")
-    print(f"path_skew_nominal_ps = {results[0][0] * 1e12:.3f}")
-    print(f"ring_stage_delay_nominal_ps = {results[0][1] * 1e12:.3f}")
-    print(f"aux_delay_nominal_ps = {results[0][2] * 1e12:.3f}")
-    print(f"ring_frequency_nominal_ghz = {1e-9 / periods[0]:.4f}")
-    print(f"ring_frequency_seeds_lowest_ghz = {1e-9 / max(periods[1:]):.4f}")
-    print(f"ring_frequency_seeds_highest_ghz = {1e-9 / min(periods[1:]):.4f}")
+    # seeds, each from the nominal working point, or from where the nominal search stopped
+    rows = []
+    for case in path_mismatch.SEEDS:
+        runs.use(case)
+        points, outcome = working_point(runs, case, band, vctrl, servo, servo_slope, common)
+        left, figures = points[-1]
+        rows.append({"case": case, "outcome": outcome, "servo": left, "static": points[0][1]["skew"],
+                     "before": points[0][1]["slope"] / slope_per_skew, "after": figures["slope"] / slope_per_skew,
+                     "period": points[0][1]["period"], "runs": len(points)})
+        print(f"* seed {case}: {outcome}, servo {left:.4f} V, line less a quarter period "
+              f"{points[0][1]['skew'] * 1e12:.3f} ps, skew {rows[-1]['before'] * 1e12:.3f} ps before the servo "
+              f"and {rows[-1]['after'] * 1e12:.3f} ps after it; runs "
+              + ", ".join(f"{volts:.4f} V {reading['slope'] * 1e-6:.2f} mV/ns" for volts, reading in points))
+
+    reached = [row for row in rows if row["outcome"] == "reached"]
+    beyond = [row for row in rows if row["outcome"] == "out of reach"]
+    unsettled = [row for row in rows if row["outcome"] == "unsettled"]
+    print(f"path_band = {band}")
+    print(f"path_vctrl_v = {vctrl:.4f}")
+    print(f"path_ring_frequency_nominal_ghz = {1e-9 / nominal['period']:.4f}")
+    print(f"path_servo_nominal_reached = {int(nominal_outcome == 'reached')}")
+    print(f"path_servo_nominal_v = {servo:.4f}")
+    print(f"path_servo_slope_mv_per_ns_per_v = {servo_slope * 1e-6:.3f}")
+    print(f"path_slope_per_skew_mv_per_ns_per_ps = {slope_per_skew * 1e-18:.4f}")
+    print(f"path_line_skew_nominal_ps = {nominal['skew'] * 1e12:.3f}")
+    print(f"path_line_skew_worst_ps = {mismatch.worst([row['static'] * 1e12 for row in rows]):.3f}")
+    print(f"path_line_skew_sigma_ps = {mismatch.sigma([row['static'] * 1e12 for row in rows]):.3f}")
+    print(f"path_skew_before_servo_worst_ps = {mismatch.worst([row['before'] * 1e12 for row in rows]):.3f}")
+    print(f"path_skew_before_servo_sigma_ps = {mismatch.sigma([row['before'] * 1e12 for row in rows]):.3f}")
+    print(f"path_skew_after_servo_worst_ps = {mismatch.worst([row['after'] * 1e12 for row in rows]):.3f}")
+    if reached:
+        print(f"path_skew_after_servo_reached_worst_ps = "
+              f"{mismatch.worst([row['after'] * 1e12 for row in reached]):.3f}")
+        print(f"path_servo_least_v = {min(row['servo'] for row in reached):.4f}")
+        print(f"path_servo_greatest_v = {max(row['servo'] for row in reached):.4f}")
+    print(f"path_servo_out_of_reach_seeds = {len(beyond)}")
+    print(f"path_servo_unsettled_seeds = {len(unsettled)}")
+    for label, group in (("out of the servo's reach", beyond), ("unsettled", unsettled)):
+        if group:
+            print(f"* seeds {label}: " + ", ".join(
+                f"{row['case']} ({row['servo']:.3f} V, {row['after'] * 1e12:.2f} ps left)" for row in group))
+    print(f"path_search_runs = {sum(row['runs'] for row in rows)}")
+    print(f"ring_frequency_seeds_lowest_ghz = {1e-9 / max(row['period'] for row in rows):.4f}")
+    print(f"ring_frequency_seeds_highest_ghz = {1e-9 / min(row['period'] for row in rows):.4f}")
+    if unsettled:
+        raise SystemExit(f"skew: the servo search did not settle on {len(unsettled)} seeds")
 
 
 def main():

@@ -145,3 +145,9 @@ def skew(time, source, stage, line, count, start=0.0):
     stage_mean = float(np.mean(stage_delays(time, source, stage, count, start)))
     line_mean = float(np.mean(stage_delays(time, source, line, count, start)))
     return line_mean - stage_mean, stage_mean, line_mean
+
+
+def quarter_skew(time, source, line, count, start=0.0):
+    """Mean delay of line from source's crossings less a quarter of source's period, and that period."""
+    cycle = period(time, source, start)
+    return float(np.mean(stage_delays(time, source, line, count, start))) - cycle / 4, cycle

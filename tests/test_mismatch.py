@@ -1,6 +1,8 @@
 import numpy as np
 import pytest
 
+from benches import mismatch as mismatch_bench
+from benches import path
 from measure import mismatch
 
 PERIOD = 250e-12
@@ -142,3 +144,73 @@ def test_too_few_edges_or_a_delay_past_half_the_period_fail():
         mismatch.stage_delays(time, source, differential(time, 40e-12), 5, start=PERIOD)
     with pytest.raises(mismatch.MismatchError):
         mismatch.stage_delays(time, source, differential(time, 20e-12 + 0.6 * PERIOD), 1, start=PERIOD)
+
+
+def test_line_against_a_quarter_period_late_and_early():
+    time = np.arange(0, 8 * PERIOD, 0.25e-12)
+    source = differential(time, 20e-12)
+    late = differential(time, 20e-12 + PERIOD / 4 + 3e-12)
+    early = differential(time, 20e-12 + PERIOD / 4 - 2e-12)
+    skew, cycle = mismatch.quarter_skew(time, source, late, 3, start=PERIOD)
+    assert skew == pytest.approx(3e-12, abs=0.05e-12)
+    assert cycle == pytest.approx(PERIOD, rel=1e-4)
+    assert mismatch.quarter_skew(time, source, early, 3, start=PERIOD)[0] == pytest.approx(-2e-12, abs=0.05e-12)
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.quarter_skew(time, source, late, 3, start=7 * PERIOD)
+
+
+class StubRuns:
+    vdd = 0.7
+
+
+def servo_search(monkeypatch, slope_of_servo):
+    """The bench's working-point search on an integrator whose slope is a given function of the servo."""
+    visited = []
+
+    def start_run(runs, name, servo, band, vctrl, common=None, line_control=None):
+        visited.append(servo)
+        return None, {"slope": slope_of_servo(servo), "period": PERIOD, "skew": 0.0}
+
+    monkeypatch.setattr(mismatch_bench, "start_run", start_run)
+    points, outcome = mismatch_bench.working_point(StubRuns(), 1, 5, 0.37, 0.45, -1.2e8, None)
+    return points, outcome, visited
+
+
+def test_servo_search_reaches_a_bent_injector(monkeypatch):
+    # -100 mV/ns per V about 0.30 V, steeper toward the low side
+    points, outcome, visited = servo_search(monkeypatch, lambda servo: -1e8 * (servo - 0.30) * (1 + 2 * (0.45 - servo)))
+    assert outcome == "reached"
+    assert abs(points[-1][1]["slope"]) < path.SLOPE_SETTLED
+    assert points[-1][0] == pytest.approx(0.30, abs=0.003)
+    assert len(visited) <= mismatch_bench.SEARCH_RUNS
+
+
+@pytest.mark.parametrize("offset, limit", [(0.05, 0.15), (0.7, 0.9)])
+def test_servo_search_stops_at_either_end_of_the_swing(monkeypatch, offset, limit):
+    # the working point lies beyond the servo's swing, below it in one case and above it in the other
+    points, outcome, visited = servo_search(monkeypatch, lambda servo: -1e8 * (servo - offset))
+    assert outcome == "out of reach"
+    assert points[-1][0] == pytest.approx(limit * StubRuns.vdd)
+    assert visited[-1] == pytest.approx(limit * StubRuns.vdd)
+    assert points[-1][1]["slope"] == pytest.approx(-1e8 * (limit * StubRuns.vdd - offset))
+
+
+def test_servo_search_that_does_not_settle(monkeypatch):
+    # a slope that the servo does not move: steps at the starting servo slope until the runs are used up
+    points, outcome, visited = servo_search(monkeypatch, lambda servo: 4e6)
+    assert outcome == "unsettled"
+    assert len(visited) == mismatch_bench.SEARCH_RUNS
+    assert visited == pytest.approx([0.45 + index * 4e6 / 1.2e8 for index in range(len(visited))])
+
+
+def test_servo_search_comes_back_from_the_end_of_the_swing_where_the_injector_bends(monkeypatch):
+    # the injector's low side turns off below about 0.16 V, so the slope flattens there and the first step
+    # overshoots to the end of the swing; working point 0.132 V
+    def bent(servo):
+        return 2e6 - 6e6 * np.log1p(np.exp((servo - 0.16) / 0.03))
+
+    points, outcome, visited = servo_search(monkeypatch, bent)
+    assert outcome == "reached"
+    assert visited[1] == pytest.approx(0.15 * StubRuns.vdd)
+    assert points[-1][0] == pytest.approx(0.132, abs=0.004)
+    assert len(visited) <= mismatch_bench.SEARCH_RUNS
