@@ -54,8 +54,9 @@ SKEW_EDGES = 6
 # runs a case's servo search may take; two serve most seeds at tt, and four those where the injector bends
 SEARCH_RUNS = 6
 # the gain run moves only the line's control, held by its 6.4 us low-pass, so the ring's taps keep their
-# shape; 80 mV is about 1 ps of skew at ss, where the gain is lowest
+# shape; 80 mV moves the skew by 0.4 ps at ss, where the line's gain is lowest
 GAIN_STEP = 0.08
+LEAST_GAIN_SKEW = 0.2e-12
 
 
 class Bench:
@@ -304,7 +305,7 @@ def skew(bench):
         if (figures_b["slope"] - figures_a["slope"]) / (servo_b - servo_a) < 0:
             servo_slope = (figures_b["slope"] - figures_a["slope"]) / (servo_b - servo_a)
     _, stepped = start_run(runs, "gain", servo, band, vctrl, common, line_control=vctrl + GAIN_STEP)
-    if abs(stepped["skew"] - nominal["skew"]) < 0.5e-12:
+    if abs(stepped["skew"] - nominal["skew"]) < LEAST_GAIN_SKEW:
         raise SystemExit(f"skew: the control step moved the skew by only "
                          f"{(stepped['skew'] - nominal['skew']) * 1e12:.3f} ps")
     slope_per_skew = (stepped["slope"] - nominal["slope"]) / (stepped["skew"] - nominal["skew"])
