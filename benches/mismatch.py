@@ -257,8 +257,9 @@ def working_point(runs, case, band, vctrl, servo, slope_per_volt, common, first=
 
     Once two runs bracket the working point, a secant step that leaves the bracket is replaced by the
     line through its two ends, because the injector bends where its low side turns off. Returns the
-    runs' (servo, reading) pairs and the outcome: reached, out of reach (the servo at the end of its swing
-    and the slope still of the same sign) or unsettled.
+    runs' (servo, reading) pairs and the outcome: reached, bracketed (the runs used up with the working
+    point between two of them, so within reach), out of reach (the servo at the end of its swing and the
+    slope still of the same sign) or unsettled.
     """
     low, high = (limit * runs.vdd for limit in path.SERVO_LIMITS)
     points = [(servo, first or start_run(runs, f"case{case}_0", servo, band, vctrl, common)[1])]
@@ -266,15 +267,15 @@ def working_point(runs, case, band, vctrl, servo, slope_per_volt, common, first=
         servo, figures = points[-1]
         if abs(figures["slope"]) < path.SLOPE_SETTLED:
             return points, "reached"
+        pairs = [(first_point, second_point) for first_point in points for second_point in points
+                 if first_point[0] < second_point[0] and first_point[1]["slope"] * second_point[1]["slope"] < 0]
         if len(points) >= SEARCH_RUNS:
-            return points, "unsettled"
+            return points, "bracketed" if pairs else "unsettled"
         if len(points) > 1:
             (servo_a, figures_a), (servo_b, figures_b) = points[-2:]
             if servo_b != servo_a and (figures_b["slope"] - figures_a["slope"]) / (servo_b - servo_a) < 0:
                 slope_per_volt = (figures_b["slope"] - figures_a["slope"]) / (servo_b - servo_a)
         target = min(max(servo - figures["slope"] / slope_per_volt, low), high)
-        pairs = [(first_point, second_point) for first_point in points for second_point in points
-                 if first_point[0] < second_point[0] and first_point[1]["slope"] * second_point[1]["slope"] < 0]
         if pairs:
             # the narrowest pair of runs on either side of the working point
             lower, upper = min(pairs, key=lambda pair: pair[1][0] - pair[0][0])
@@ -296,7 +297,7 @@ def skew(bench):
     common = path.common_modes(vectors)
     points, nominal_outcome = working_point(runs, 0, band, vctrl, path.SERVO_GUESS * bench.vdd,
                                             path.SLOPE_PER_SERVO, common, first)
-    servo, nominal = points[-1]
+    servo, nominal = min(points, key=lambda point: abs(point[1]["slope"]))
     print("* nominal servo search: " + ", ".join(f"{figures['slope'] * 1e-6:.3f} mV/ns at {volts:.4f} V"
                                                 for volts, figures in points))
     servo_slope = path.SLOPE_PER_SERVO
@@ -315,7 +316,7 @@ def skew(bench):
     for case in path_mismatch.SEEDS:
         runs.use(case)
         points, outcome = working_point(runs, case, band, vctrl, servo, servo_slope, common)
-        left, figures = points[-1]
+        left, figures = min(points, key=lambda point: abs(point[1]["slope"]))
         rows.append({"case": case, "outcome": outcome, "servo": left, "static": points[0][1]["skew"],
                      "before": points[0][1]["slope"] / slope_per_skew, "after": figures["slope"] / slope_per_skew,
                      "period": points[0][1]["period"], "runs": len(points)})
@@ -324,7 +325,8 @@ def skew(bench):
               f"and {rows[-1]['after'] * 1e12:.3f} ps after it; runs "
               + ", ".join(f"{volts:.4f} V {reading['slope'] * 1e-6:.2f} mV/ns" for volts, reading in points))
 
-    reached = [row for row in rows if row["outcome"] == "reached"]
+    reached = [row for row in rows if row["outcome"] in ("reached", "bracketed")]
+    bracketed = [row for row in rows if row["outcome"] == "bracketed"]
     beyond = [row for row in rows if row["outcome"] == "out of reach"]
     unsettled = [row for row in rows if row["outcome"] == "unsettled"]
     print(f"path_band = {band}")
@@ -347,7 +349,8 @@ def skew(bench):
         print(f"path_servo_greatest_v = {max(row['servo'] for row in reached):.4f}")
     print(f"path_servo_out_of_reach_seeds = {len(beyond)}")
     print(f"path_servo_unsettled_seeds = {len(unsettled)}")
-    for label, group in (("out of the servo's reach", beyond), ("unsettled", unsettled)):
+    for label, group in (("out of the servo's reach", beyond), ("unsettled", unsettled),
+                         ("within reach, the search's runs used up with the slope's sign changed", bracketed)):
         if group:
             print(f"* seeds {label}: " + ", ".join(
                 f"{row['case']} ({row['servo']:.3f} V, {row['after'] * 1e12:.2f} ps left)" for row in group))

@@ -214,3 +214,11 @@ def test_servo_search_comes_back_from_the_end_of_the_swing_where_the_injector_be
     assert visited[1] == pytest.approx(0.15 * StubRuns.vdd)
     assert points[-1][0] == pytest.approx(0.132, abs=0.004)
     assert len(visited) <= mismatch_bench.SEARCH_RUNS
+
+
+def test_servo_search_that_brackets_the_working_point_without_settling(monkeypatch):
+    # a slope that jumps through zero at 0.43 V: never under the criterion, but within reach
+    points, outcome, visited = servo_search(monkeypatch, lambda servo: 1e6 if servo < 0.43 else -1e6)
+    assert outcome == "bracketed"
+    assert len(visited) == mismatch_bench.SEARCH_RUNS
+    assert min(visited) < 0.43 <= max(visited)
