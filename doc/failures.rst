@@ -299,7 +299,18 @@ Skew deck stopped at tt
    0.81 ns, so the place follows where the edges fall on the 4 ps grid,
    which the quiet nbias had moved. A 2 ps step, or ``chgtol=1e-16`` at
    4 ps, runs at the same cost (5 s for the 1.6 ns start-up), and the deck
-   now runs at 2 ps at every corner, as the path's own deck does.
+   now runs at 2 ps at every corner, as the path's own deck does. The
+   skew deck has since given way to the path's own deck (see Servo reach
+   over mismatch seeds).
+
+Path start runs at ff in the mismatch bench
+   At ff every start run of the path's deck in the mismatch bench stopped
+   at the 2 ps step within its first 0.15 to 0.26 ns, again with
+   ``xbias.enb`` named, and ran again at the 1 ps retry, about 34 s of CPU
+   a run against 13 s at tt. This is the mechanism of Skew deck stopped at
+   tt, so ``chgtol=1e-16`` at 2 ps would likely halve the bench's CPU at ff.
+   It has not been tried on the path's deck, which the path's own bench
+   shares.
 
 Resistor values in schematics
    xschem dropped the closing brace of ``value={750*res_scale}``. The braces
@@ -785,6 +796,27 @@ Servo out of reach at ss (open)
    (``runs/path-mismatch-tt.txt``). The line does not hold a quarter period
    across corners and mismatch to within the servo's reach, so the servo
    must act on the line's own delay with a range of some +-8 ps.
+
+Servo reach over mismatch seeds (open)
+   The mismatch bench runs the path's start runs on each of 30 seeds of
+   the path's own deck, every device offset, and moves the servo until the
+   integrator holds still. At tt the servo reaches 24 seeds, between 0.274
+   and 0.572 V, and six lie beyond the servo amplifier's swing. Five need
+   more than its top (0.63 V), where 0.10 to 1.28 ps of skew is left, and
+   one (seed 10) lies below about 0.15 V, where the injector's low side has
+   turned off and its slope stays at -1.9 mV/ns, 0.22 ps. The seeds ask the
+   servo for 1.51 ps sigma of skew about the nominal working point, worst
+   -3.35 ps, at 8.76 mV/ns for each ps (``runs/mismatch-tt.txt``). At ss
+   the nominal working point is 0.140 V, already where the injector's low
+   side turns off (-8.3 mV/ns at 0.38 V, -0.16 mV/ns at 0.14 V), so every
+   seed whose skew has the nominal's sign is out of reach (two of the first
+   four seeds). At ff it is 0.632 V, near the top of the swing (0.66 V),
+   and the seeds of the other sign are out of reach (see
+   ``runs/mismatch-ff.txt`` for the count). At both corners a seed that
+   asks for 0.3 ps beyond the nominal in that direction is already out of
+   reach (seed 2 at ss, seed 9 at ff). Three sigma of the seeds is 4.5 ps
+   at tt, on top of the corners' own skew, which a trim of the line's own
+   delay must cover (see Servo out of reach at ss).
 
 Path gain at ff (open)
    With the servo settled after five start runs, the path's gain on the
