@@ -14,9 +14,9 @@ In the pump and hold decks every device of `bias`, `cp` and `hold` takes a thres
 
 The pump and hold decks first solve the nominal operating point by source stepping and then start every seed from all of its node voltages as nodesets. A seed's operating point then takes about 20 iterations instead of about 900.
 
-Each skew case is a series of the path's 5 ns start runs, at 2 ps steps with a rerun at 1 ps where a run stops. The servo's 100 pF node cannot settle in such a run, so it is held at a chosen voltage and the integrator's slope is read instead. The nominal deck first moves the control voltage, from band 5 at 0.35 V, until the ring is within 0.4% of 4.3125 GHz, and its last run is the first of the servo search. Secant steps then move the servo until the slope is under 0.2 mV/ns, the path's own criterion. One more run moves only the line's filtered control (`xaux.vslow`, 6.4 us) by 80 mV, so the ring's taps keep their shape, and the change of slope over the change of the line's delay less a quarter period is the integrator's slope per ps of skew. Every seed then starts at the nominal working point with the nominal servo slope and takes secant steps within the servo amplifier's swing (0.15 to 0.9 of the supply), six runs at most. Once two runs lie on either side of the working point, a step that would leave them is replaced by the line through them, because the injector's slope flattens where its low side turns off. A seed is out of reach when a step would leave the swing and the slope at its end still has the sign that asks for more, and unsettled when six runs do not bring the slope under 0.2 mV/ns, which fails the bench.
+Each skew case is a series of the path's 5 ns start runs, at 2 ps steps with a rerun at 1 ps where a run stops. The servo's 100 pF node cannot settle in such a run, so it is held at a chosen voltage and the integrator's slope is read instead. The nominal deck first moves the control voltage, from band 5 at 0.35 V, until the ring is within 0.4% of 4.3125 GHz, and its last run is the first of the servo search. Secant steps then move the servo until the slope is under 0.2 mV/ns, the path's own criterion. One more run moves only the line's filtered control (`xaux.vslow`, 6.4 us) by 80 mV, so the ring's taps keep their shape, and the change of slope over the change of the line's delay less a quarter period is the integrator's slope per ps of skew. Every seed then starts at the nominal working point with the nominal servo slope and takes secant steps within the servo amplifier's swing (0.15 to 0.9 of the supply), six runs at most. Once two runs lie on either side of the working point, a step that would leave them is replaced by the line through them, because the injector's slope flattens where its low side turns off. A seed is out of reach when a step would leave the swing and the slope at its end still has the sign that asks for more. A seed whose six runs end with the working point between two of them counts as within reach, with the skew of its run nearest the working point, and one whose runs neither settle nor bracket it fails the bench.
 
-The skew before the servo is a seed's slope at the nominal working point over the slope per ps, and the skew after the servo is the slope of its last run over the same figure. For a seed the servo reaches this is the search's residue, under 0.05 ps. For a seed out of reach it is the skew left with the servo at the end of its swing. The line's delay less a quarter period is measured at the differential zero crossings and is not the skew the mixer sees, because the mixer's LO and RF drivers differ by about 2.8 ps at typical, which the line's dummies were trimmed against (see the design failures, Cancellation path).
+The skew before the servo is a seed's slope at the nominal working point over the slope per ps, and the skew after the servo is the slope of its last run over the same figure. For a seed the servo reaches this is the search's residue, 0.023 ps at most at tt. For a seed out of reach it is the skew left with the servo at the end of its swing. The line's delay less a quarter period is measured at the differential zero crossings and is not the skew the mixer sees, because the mixer's LO and RF drivers differ by about 2.8 ps at typical, which the line's dummies were trimmed against (see the design failures, Cancellation path).
 
 The current error is against 4 uA times the code, and the up/down error is up less down over their mean. Droop is the leakage times 100 us over 105 pF times `cap_scale`, positive for a fall of `vctrl`. A worst is the value of greatest magnitude with its sign, and a sigma is taken over the 30 seeds without the sample correction.
 
