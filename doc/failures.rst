@@ -811,8 +811,8 @@ Servo reach over mismatch seeds (open)
    side turns off (-8.3 mV/ns at 0.38 V, -0.16 mV/ns at 0.14 V), so every
    seed whose skew has the nominal's sign is out of reach (two of the first
    four seeds). At ff it is 0.632 V, near the top of the swing (0.66 V),
-   and the seeds of the other sign are out of reach (see
-   ``runs/mismatch-ff.txt`` for the count). At both corners a seed that
+   and 16 of the 30 seeds are out of reach, with up to 3.98 ps left
+   (``runs/mismatch-ff.txt``). At both corners a seed that
    asks for 0.3 ps beyond the nominal in that direction is already out of
    reach (seed 2 at ss, seed 9 at ff). Three sigma of the seeds is 4.5 ps
    at tt, on top of the corners' own skew, which a trim of the line's own

@@ -35,20 +35,20 @@ Figures come from `python3 benches/mismatch.py --corner CORNER` (`runs/mismatch-
 | `pump_current_error_nominal_pct` | nominal circuit, every code and `vcp` | -6.0 | -26.5 | 35.5 |
 | `hold_droop_worst_mv` | droop in 100 us at 0.35 V, either `vcp` level | 0.151 | 0.126 | 0.257 |
 | `hold_droop_sigma_mv` | the larger of the two levels' sigmas | 0.0003 | 0.0109 | 0.0004 |
-| `path_vctrl_v` | control voltage at 4.3125 GHz in band 5 | 0.376 | | |
+| `path_band`, `path_vctrl_v` | band and control voltage at 4.3125 GHz | 5, 0.376 | | 6, 0.406 |
 | `path_servo_nominal_v` | servo's working point, nominal circuit | 0.455 | 0.140 | 0.632 |
-| `path_slope_per_skew_mv_per_ns_per_ps` | integrator slope per ps of skew | -8.76 | | |
-| `path_skew_before_servo_worst_ps`, `_sigma_ps` | skew a seed asks of the servo, from the nominal working point | -3.35, 1.51 | | |
-| `path_skew_after_servo_worst_ps` | skew left after the servo, every seed | -1.28 | | |
-| `path_skew_after_servo_reached_worst_ps` | the same over the seeds the servo reaches | 0.023 | | |
-| `path_servo_least_v`, `_greatest_v` | working points of the seeds the servo reaches | 0.274, 0.572 | | |
-| `path_servo_out_of_reach_seeds` | seeds beyond the servo's swing | 6 | 2 of the first 4 | |
-| `path_line_skew_worst_ps`, `_sigma_ps` | line's delay less a quarter period at the zero crossings | -8.57, 1.96 | | |
-| `ring_frequency_seeds_lowest_ghz`, `_highest_ghz` | the seeds' offsets on the ring and the bias block, control held | 3.48, 4.72 | | |
-| `cpu_minutes` | CPU of the bench's ngspice runs on one thread | 25.6 | | |
+| `path_slope_per_skew_mv_per_ns_per_ps` | integrator slope per ps of skew | -8.76 | | -14.49 |
+| `path_skew_before_servo_worst_ps`, `_sigma_ps` | skew a seed asks of the servo, from the nominal working point | -3.35, 1.51 | | -4.24, 1.90 |
+| `path_skew_after_servo_worst_ps` | skew left after the servo, every seed | -1.28 | | -3.98 |
+| `path_skew_after_servo_reached_worst_ps` | the same over the seeds the servo reaches | 0.023 | | 0.010 |
+| `path_servo_least_v`, `_greatest_v` | working points of the seeds the servo reaches | 0.274, 0.572 | | 0.381, 0.648 |
+| `path_servo_out_of_reach_seeds` | seeds beyond the servo's swing | 6 | 2 of the first 4 | 16 |
+| `path_line_skew_worst_ps`, `_sigma_ps` | line's delay less a quarter period at the zero crossings | -8.57, 1.96 | | -17.05, 3.18 |
+| `ring_frequency_seeds_lowest_ghz`, `_highest_ghz` | the seeds' offsets on the ring and the bias block, control held | 3.48, 4.72 | | 3.11, 4.86 |
+| `cpu_minutes` | CPU of the bench's ngspice runs on one thread | 25.6 | | 63.2 |
 
 The pump copies `icp_ref` to its up path through its replica pair, a sink and a source of 32 units (128 fins each, like bit 5), and its source units follow that pair at 4 fins per unit of code. The down path copies `icp_ref` through the sink units alone. Both therefore carry the bias block's own share (`runs/bias-mismatch-*.txt`), which is most of the down current's spread. The calibration trims the code from the ring's gain alone, so a seed's current error goes straight into the loop's gain, and its up/down error into the static phase offset. The nominal error at ss and ff is the bias block's `icp_ref` at those corners.
 
 At 0.35 V both outer devices of the hold's open path are off hard, so the droop hardly depends on the seed. The leakage that ngspice reports steps by about 0.5 pA (0.0005 mV of droop) from seed to seed, so the sigma at tt and ff lies at that resolution.
 
-Nearly all of the bench's CPU is the path's start runs, 74 of them at tt (about 20 s each) and about 2.5 a seed. At ff every start run stops at the 2 ps step and runs again at 1 ps (see the design failures, Path start runs at ff in the mismatch bench). The servo reaches 24 of the 30 seeds at tt and settles each within 0.03 ps. At ss the nominal working point already lies where the injector's low side turns off, and at ff near the top of the servo's swing, so at both corners the seeds whose skew has the nominal's sign are out of reach (see the design failures, Servo reach over mismatch seeds).
+Nearly all of the bench's CPU is the path's start runs, 74 of them at tt (about 20 s each) and 83 at ff (about 45 s each), about 2.5 a seed. At ff every start run stops at the 2 ps step and runs again at 1 ps, so the bench is above the 45 CPU-minutes allowed a bench there (see the design failures, Path start runs at ff in the mismatch bench). The servo reaches 24 of the 30 seeds at tt and settles each within 0.03 ps. At ss the nominal working point already lies where the injector's low side turns off, and at ff near the top of the servo's swing, so at both corners the seeds whose skew has the nominal's sign are out of reach (see the design failures, Servo reach over mismatch seeds).
