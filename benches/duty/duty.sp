@@ -12,7 +12,7 @@ duty cycle at the lane: ring, delay stage and output buffer at 4.4 GHz on the bi
 vsupply vdd 0 {vdd}
 vground vss 0 0
 
-xbias vdd vss vdd nbias pbias icp_ref idl_ref vcal_lo vcal_mid vcal_hi bias
+xbias vdd vss vdd nbias nring icp_ref idl_ref vcal_lo vcal_mid vcal_hi bias
 
 * control, band code and enable through 1 kohm; the search starts the ring with a 15 ps edge at 20 ps,
 * the mismatch runs hold it enabled and start from the nominal deck's running state
@@ -27,7 +27,7 @@ rband0 code0 band0 1k
 venable start vss pwl(0 {enabled*vdd} 20p {enabled*vdd} 35p {vdd})
 renable start en 1k
 
-xring vdd vss en vctrl band2 band1 band0 nbias p3 p2 p1 p0 n3 n2 n1 n0 ring
+xring vdd vss en vctrl band2 band1 band0 nring p3 p2 p1 p0 n3 n2 n1 n0 ring
 
 * tap loads: divider input buffer, auxiliary stage with the mixer lo port, mixer rf port
 Nbufp bufout p0 vdd vdd pmos_lvt l=21n nfin=4

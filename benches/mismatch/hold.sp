@@ -9,7 +9,7 @@ vsupply vdd 0 {vdd}
 vground vss 0 0
 
 * calibration taps from the bias block, the force paths open as in standby
-xbias vdd vss vdd nbias pbias icp_ref idl_ref vcal_lo vcal_mid vcal_hi bias
+xbias vdd vss vdd nbias nring icp_ref idl_ref vcal_lo vcal_mid vcal_hi bias
 
 * static controls through 1 kohm, as from a logic output
 vhold_source hold_source 0 {vdd}

@@ -10,7 +10,7 @@ mismatch pump: up and down current on the bias block's icp_ref over fixed seeds 
 vsupply vdd 0 {vdd}
 vground vss 0 0
 
-xbias vdd vss vdd nbias pbias icp_ref idl_ref vcal_lo vcal_mid vcal_hi bias
+xbias vdd vss vdd nbias nring icp_ref idl_ref vcal_lo vcal_mid vcal_hi bias
 
 * at each code one pump steered up and one steered down, all six with the same offsets; vcp held by a
 * source, at 0.20 V for the seeding run, which is the sweep's first point

@@ -13,7 +13,7 @@ mismatch skew: auxiliary delay stage against a ring stage, on the running ring, 
 vsupply vdd 0 {vdd}
 vground vss 0 0
 
-xbias vdd vss vdd nbias pbias icp_ref idl_ref vcal_lo vcal_mid vcal_hi bias
+xbias vdd vss vdd nbias nring icp_ref idl_ref vcal_lo vcal_mid vcal_hi bias
 
 * band 3 at 0.35 V, the middle of the window, at every corner; control, band code and enable through 1 kohm
 vtune tune vss 0.35
@@ -27,7 +27,7 @@ rband0 code0 band0 1k
 venable start vss pwl(0 {enabled*vdd} 20p {enabled*vdd} 35p {vdd})
 renable start en 1k
 
-xring vdd vss en vctrl band2 band1 band0 nbias p3 p2 p1 p0 n3 n2 n1 n0 ring
+xring vdd vss en vctrl band2 band1 band0 nring p3 p2 p1 p0 n3 n2 n1 n0 ring
 
 * p0 also drives the divider's input buffer (4 and 2 fins) and the delay stage's first inverter (2 and 2 fins)
 Ndividerp divider p0 vdd vdd pmos_lvt l=21n nfin=4

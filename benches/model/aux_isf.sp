@@ -11,14 +11,14 @@ auxiliary line impulse sensitivity: charge kicks into its stage a output across 
 vring vddring 0 {vdd}
 vload vdd 0 {vdd}
 vground vss 0 0
-xbias vdd vss vdd nbias pbias icp_ref idl_ref vcal_lo vcal_mid vcal_hi bias
+xbias vdd vss vdd nbias nring icp_ref idl_ref vcal_lo vcal_mid vcal_hi bias
 vtune vctrl vss {lock_vctrl}
 vband2 band2 vss {band2*vdd}
 vband1 band1 vss {band1*vdd}
 vband0 band0 vss {band0*vdd}
 venable start vss pwl(0 0 20p 0 35p {vdd})
 renable start en 1k
-xring vddring vss en vctrl band2 band1 band0 nbias p3 p2 p1 p0 n3 n2 n1 n0 ring
+xring vddring vss en vctrl band2 band1 band0 nring p3 p2 p1 p0 n3 n2 n1 n0 ring
 
 * p0 and n0 loads as in the path: divider buffer, auxiliary line and mixer
 Nbufp bufout p0 vdd vdd pmos_lvt l=21n nfin=4

@@ -8,7 +8,7 @@ path noise: integrator and vga at their bias point, input-referred at the integr
 
 vload vdd 0 {vdd}
 vground vss 0 0
-xbias vdd vss vdd nbias pbias icp_ref idl_ref vcal_lo vcal_mid vcal_hi bias
+xbias vdd vss vdd nbias nring icp_ref idl_ref vcal_lo vcal_mid vcal_hi bias
 
 * the mixer as its source: the drivers' and switches' 25 ohm a side at the mixer's mean level
 vcommon common vss {vdd/2}

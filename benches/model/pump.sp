@@ -8,7 +8,7 @@ pump on the bias block's icp_ref: up and down currents at each channel's code an
 vsupply vdd 0 {vdd}
 vground vss 0 0
 
-xbias vdd vss vdd nbias pbias icp_ref idl_ref vcal_lo vcal_mid vcal_hi bias
+xbias vdd vss vdd nbias nring icp_ref idl_ref vcal_lo vcal_mid vcal_hi bias
 
 * channel 0: one pump steered up, one steered down, vcp held at the lock voltage
 vvcp0 vcp0 0 {vcp0}

@@ -13,7 +13,7 @@ vring vddring 0 {vdd}
 vload vdd 0 {vdd}
 vground vss 0 0
 
-xbias vdd vss vdd nbias pbias icp_ref idl_ref vcal_lo vcal_mid vcal_hi bias
+xbias vdd vss vdd nbias nring icp_ref idl_ref vcal_lo vcal_mid vcal_hi bias
 
 * control and band code as static levels, enable with a 15 ps edge at 20 ps
 vtune tune vss 0.35
@@ -27,7 +27,7 @@ rband0 code0 band0 1k
 venable start vss pwl(0 0 20p 0 35p {vdd})
 renable start en 1k
 
-xring vddring vss en vctrl band2 band1 band0 nbias p3 p2 p1 p0 n3 n2 n1 n0 ring
+xring vddring vss en vctrl band2 band1 band0 nring p3 p2 p1 p0 n3 n2 n1 n0 ring
 
 * p0 and n0 loads: divider input buffer, auxiliary line, and the mixer's rf pre-drivers; the line's
 * output drives the mixer's lo pre-drivers

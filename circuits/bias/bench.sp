@@ -5,19 +5,21 @@ bias testbench: mirrored currents, ladder taps, power, low-pass corners and star
 .option method=trap
 vsupply vdd 0 dc {vdd} ac 1
 vground vss 0 0
-xbias vdd vss vdd nbias pbias icp_ref idl_ref vcal_lo vcal_mid vcal_hi bias
+xbias vdd vss vdd nbias nring icp_ref idl_ref vcal_lo vcal_mid vcal_hi bias
 
-* loads: one device each for the ring nbias leg, a pbias leg, one pump unit and the delay stage reference leg,
+* loads: one device each for the nbias leg, the ring's nring leg, one pump unit and the delay stage reference leg,
 * drains held at mid-supply, and the pmos loads on a supply of their own so power_mw is the block alone
 vmid mid 0 0.35
 vload vddload 0 {vdd}
 vn mid nload 0
-vp pload mid 0
+vring mid ringload 0
 vcp mid cpload 0
 vdl dlload mid 0
 Nnbias nload nbias vss vss nmos_lvt l=42n nfin=4
-Npbias pload pbias vddload vddload pmos_lvt l=42n nfin=4
-Nicp cpload icp_ref vss vss nmos_lvt l=42n nfin=4
+Nnring ringload nring ringdeg vss nmos_lvt l=42n nfin=16
+rring ringdeg vss {160k/16*res_scale}
+Nicp cpload icp_ref cpdeg vss nmos_lvt l=42n nfin=4
+rcp cpdeg vss {100k/4*res_scale}
 Nidl dlload idl_ref vddload vddload pmos_lvt l=42n nfin=4
 
 * start-up: a second copy whose supply starts at zero and ramps over 100 ns, en tied to its supply
@@ -27,7 +29,8 @@ vsn mid2 startnload 0
 vscp mid2 startcpload 0
 vsdl startdlload mid2 0
 Nstart startnload startn vss vss nmos_lvt l=42n nfin=4
-Nstartcp startcpload startcp vss vss nmos_lvt l=42n nfin=4
+Nstartcp startcpload startcp startcpdeg vss nmos_lvt l=42n nfin=4
+rstartcp startcpdeg vss {100k/4*res_scale}
 Nstartdl startdlload startdl vddload vddload pmos_lvt l=42n nfin=4
 vmid2 mid2 0 0.35
 
@@ -39,7 +42,7 @@ xoff vddoff vss vss offn offp offcp offdl offlo offmid offhi bias
 op
 let supply = v(vdd)
 let i_nbias = 1e6*i(vn)
-let i_pbias = 1e6*i(vp)
+let i_nring = 1e6*i(vring)
 let i_cp = 1e6*i(vcp)
 let i_dl = 1e6*i(vdl)
 let lo = v(vcal_lo)/supply
@@ -47,7 +50,7 @@ let mid = v(vcal_mid)/supply
 let hi = v(vcal_hi)/supply
 let power = -1e3*supply*i(vsupply)
 echo i_nbias_ua = $&i_nbias
-echo i_pbias_ua = $&i_pbias
+echo i_nring_ua = $&i_nring
 echo i_cp_ref_ua = $&i_cp
 echo i_dl_ref_ua = $&i_dl
 echo vcal_lo_frac = $&lo

@@ -8,7 +8,7 @@ C {iopin.sym} -600 -400 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -600 -360 0 0 {name=p2 lab=vss}
 C {ipin.sym} -600 -320 0 0 {name=p3 lab=en}
 C {opin.sym} -600 -280 0 0 {name=p4 lab=nbias}
-C {opin.sym} -600 -240 0 0 {name=p5 lab=pbias}
+C {opin.sym} -600 -240 0 0 {name=p5 lab=nring}
 C {opin.sym} -600 -200 0 0 {name=p6 lab=icp_ref}
 C {opin.sym} -600 -160 0 0 {name=p7 lab=idl_ref}
 C {opin.sym} -600 -120 0 0 {name=p8 lab=vcal_lo}
@@ -31,14 +31,14 @@ C {lab_pin.sym} 540 -30 0 1 {name=l9 lab=coren}
 C {lab_pin.sym} 540 30 0 1 {name=l10 lab=vss}
 C {lab_pin.sym} 500 0 0 0 {name=l11 lab=coren}
 C {lab_pin.sym} 540 0 0 1 {name=l12 lab=vss}
-T {unit side, 10 uA in 64 fins: with N4, 25 x sqrt(1/64 + 1/1024) = 3.2 mV over the 75 mV on R1, 4.3% of core current} 560 -60 0 0 0.2 0.2 {}
-C {nfet.sym} 780 0 0 0 {name=N4 model=nmos_lvt l=42n nfin=1024}
+T {unit side, 10 uA in 64 fins: with N4, 25 x sqrt(1/64 + 1/4096) = 3.1 mV over the 110 mV on R1, 2.8% of core current} 560 -60 0 0 0.2 0.2 {}
+C {nfet.sym} 780 0 0 0 {name=N4 model=nmos_lvt l=42n nfin=4096}
 C {lab_pin.sym} 800 -30 0 1 {name=l13 lab=corep}
 C {lab_pin.sym} 800 30 0 1 {name=l14 lab=coredeg}
 C {lab_pin.sym} 760 0 0 0 {name=l15 lab=coren}
 C {lab_pin.sym} 800 0 0 1 {name=l16 lab=vss}
-T {16 times the unit, so ln 16 across R1 doubles the drop that the offset is measured against} 820 -60 0 0 0.2 0.2 {}
-C {res.sym} 1040 0 0 0 {name=R1 value=\{7.5k*res_scale\} m=1}
+T {64 times the unit, so ln 64 across R1 triples the drop that the offset is measured against} 820 -60 0 0 0.2 0.2 {}
+C {res.sym} 1040 0 0 0 {name=R1 value=\{11k*res_scale\} m=1}
 C {lab_pin.sym} 1040 -30 0 1 {name=l17 lab=coredeg}
 C {lab_pin.sym} 1040 30 0 1 {name=l18 lab=vss}
 T {sets 10 uA at tt in weak inversion} 1080 -60 0 0 0.2 0.2 {}
@@ -134,18 +134,18 @@ C {capa.sym} 1300 400 0 0 {name=C3 value=\{85p*cap_scale\} m=1}
 C {lab_pin.sym} 1300 370 0 1 {name=l75 lab=nbias}
 C {lab_pin.sym} 1300 430 0 1 {name=l76 lab=vss}
 T {nbias low-pass} 1340 340 0 0 0.2 0.2 {}
-C {nfet.sym} 1560 400 0 0 {name=N17 model=nmos_lvt l=42n nfin=64}
-C {lab_pin.sym} 1580 370 0 1 {name=l77 lab=pbias}
-C {lab_pin.sym} 1580 430 0 1 {name=l78 lab=vss}
-C {lab_pin.sym} 1540 400 0 0 {name=l79 lab=coren}
-C {lab_pin.sym} 1580 400 0 1 {name=l80 lab=vss}
-T {copies 10 uA to the pbias diode, same density as N3} 1600 340 0 0 0.2 0.2 {}
-C {pfet.sym} 1820 400 0 0 {name=N18 model=pmos_lvt l=42n nfin=4}
-C {lab_pin.sym} 1840 370 0 1 {name=l81 lab=vdd}
-C {lab_pin.sym} 1840 430 0 1 {name=l82 lab=pbias}
-C {lab_pin.sym} 1800 400 0 0 {name=l83 lab=pbias}
-C {lab_pin.sym} 1840 400 0 1 {name=l84 lab=vdd}
-T {the shared pbias device, 10 uA} 1860 340 0 0 0.2 0.2 {}
+C {pfet.sym} 1560 400 0 0 {name=N17 model=pmos_lvt l=42n nfin=1024}
+C {lab_pin.sym} 1580 370 0 1 {name=l77 lab=coresource17}
+C {lab_pin.sym} 1580 430 0 1 {name=l78 lab=nringdiode}
+C {lab_pin.sym} 1540 400 0 0 {name=l79 lab=corep}
+C {lab_pin.sym} 1580 400 0 1 {name=l80 lab=vdd}
+T {a second 160 uA copy for the ring's own port} 1600 340 0 0 0.2 0.2 {}
+C {nfet.sym} 1820 400 0 0 {name=N18 model=nmos_lvt l=42n nfin=256}
+C {lab_pin.sym} 1840 370 0 1 {name=l81 lab=nringdiode}
+C {lab_pin.sym} 1840 430 0 1 {name=l82 lab=ringdeg}
+C {lab_pin.sym} 1800 400 0 0 {name=l83 lab=nringdiode}
+C {lab_pin.sym} 1840 400 0 1 {name=l84 lab=vss}
+T {nring diode at the ring's 0.625 uA a fin with 100 mV on R20, as every nring copy in the ring carries: 1.6 mV x 7/V = 1.1%} 1860 340 0 0 0.2 0.2 {}
 C {res.sym} 0 600 0 0 {name=R2 value=\{20k*res_scale\} m=1}
 C {lab_pin.sym} 0 570 0 1 {name=l85 lab=vdd}
 C {lab_pin.sym} 0 630 0 1 {name=l86 lab=vcal_hi}
@@ -168,13 +168,13 @@ C {lab_pin.sym} 1060 630 0 1 {name=l94 lab=vss}
 C {lab_pin.sym} 1020 600 0 0 {name=l95 lab=coren}
 C {lab_pin.sym} 1060 600 0 1 {name=l96 lab=vss}
 T {40 uA tail from the core, so the pair sits low enough to leave its output room at ss} 1080 540 0 0 0.2 0.2 {}
-C {nfet.sym} 1300 600 0 0 {name=N20 model=nmos_lvt l=84n nfin=128}
+C {nfet.sym} 1300 600 0 0 {name=N20 model=nmos_lvt l=84n nfin=512}
 C {lab_pin.sym} 1320 570 0 1 {name=l97 lab=cpmirror}
 C {lab_pin.sym} 1320 630 0 1 {name=l98 lab=cptail}
 C {lab_pin.sym} 1280 600 0 0 {name=l99 lab=cpforce}
 C {lab_pin.sym} 1320 600 0 1 {name=l100 lab=vss}
-T {nmos pair at 0.5 vdd, low enough to leave the output room at ss: 25 x sqrt(2/128) = 3.1 mV over 0.35 V, 0.9%} 1340 540 0 0 0.2 0.2 {}
-C {nfet.sym} 1560 600 0 0 {name=N21 model=nmos_lvt l=84n nfin=128}
+T {nmos pair at 0.5 vdd, low enough to leave the output room at ss: 25 x sqrt(2/512) = 1.6 mV over 0.35 V, 0.45%, sized with the degenerated icp_ref copies} 1340 540 0 0 0.2 0.2 {}
+C {nfet.sym} 1560 600 0 0 {name=N21 model=nmos_lvt l=84n nfin=512}
 C {lab_pin.sym} 1580 570 0 1 {name=l101 lab=icp_ref}
 C {lab_pin.sym} 1580 630 0 1 {name=l102 lab=cptail}
 C {lab_pin.sym} 1540 600 0 0 {name=l103 lab=vcal_mid}
@@ -206,16 +206,16 @@ C {lab_pin.sym} 800 830 0 1 {name=l118 lab=vss}
 C {lab_pin.sym} 760 800 0 0 {name=l119 lab=enb}
 C {lab_pin.sym} 800 800 0 1 {name=l120 lab=vss}
 T {holds the pump off while en is low} 820 740 0 0 0.2 0.2 {}
-C {nfet.sym} 1040 800 0 0 {name=N25 model=nmos_lvt l=42n nfin=64}
+C {nfet.sym} 1040 800 0 0 {name=N25 model=nmos_lvt l=42n nfin=256}
 C {lab_pin.sym} 1060 770 0 1 {name=l121 lab=cpforce}
-C {lab_pin.sym} 1060 830 0 1 {name=l122 lab=vss}
+C {lab_pin.sym} 1060 830 0 1 {name=l122 lab=cpdeg}
 C {lab_pin.sym} 1020 800 0 0 {name=l123 lab=icp_ref}
 C {lab_pin.sym} 1060 800 0 1 {name=l124 lab=vss}
-T {the pump unit device itself, closed in the V/R loop, 64 uA at the units' 1 uA a fin: 25/8 = 3.1 mV x 25/V = 7.8%} 1080 740 0 0 0.2 0.2 {}
-C {res.sym} 1300 800 0 0 {name=R6 value=\{5.47k*res_scale\} m=1}
+T {the pump unit device itself, closed in the V/R loop, 256 uA at the units' 1 uA a fin. With 100 mV on R18 its 1.6 mV sigma moves icp_ref's copies by 1.1% rather than 4%} 1080 740 0 0 0.2 0.2 {}
+C {res.sym} 1300 800 0 0 {name=R6 value=\{1.3675k*res_scale\} m=1}
 C {lab_pin.sym} 1300 770 0 1 {name=l125 lab=vdd}
 C {lab_pin.sym} 1300 830 0 1 {name=l126 lab=cpforce}
-T {0.5 vdd over 5.47 kohm gives 64 uA} 1340 740 0 0 0.2 0.2 {}
+T {0.5 vdd over 1.3675 kohm gives 256 uA} 1340 740 0 0 0.2 0.2 {}
 C {capa.sym} 1560 800 0 0 {name=C1 value=\{4p*cap_scale\} m=1}
 C {lab_pin.sym} 1560 770 0 1 {name=l127 lab=icp_ref}
 C {lab_pin.sym} 1560 830 0 1 {name=l128 lab=vss}
@@ -354,3 +354,34 @@ C {lab_pin.sym} 1840 1430 0 1 {name=ln44b lab=idl_ref}
 C {lab_pin.sym} 1800 1400 0 0 {name=ln44g lab=bypass}
 C {lab_pin.sym} 1840 1400 0 1 {name=ln44k lab=vss}
 T {nmos half of the R16 bypass} 1860 1340 0 0 0.2 0.2 {}
+C {res.sym} 0 1800 0 0 {name=R18 value=\{100k/256*res_scale\} m=1}
+C {lab_pin.sym} 0 1770 0 1 {name=l169 lab=cpdeg}
+C {lab_pin.sym} 0 1830 0 1 {name=l170 lab=vss}
+T {icp_ref degeneration, 100 mV at 256 uA as on every pump copy} 40 1740 0 0 0.2 0.2 {}
+T {nring: the ring's base current, degenerated so that a copy's offset moves it at about 5 per volt rather than 18. nbias stays undegenerated for the auxiliary line and the TIA} 0 2080 0 0 0.3 0.3 {}
+C {res.sym} 0 2200 0 0 {name=R19 value=\{937.5*res_scale\} m=1}
+C {lab_pin.sym} 0 2170 0 1 {name=l171 lab=vdd}
+C {lab_pin.sym} 0 2230 0 1 {name=l172 lab=coresource17}
+T {R9 over 16} 40 2140 0 0 0.2 0.2 {}
+C {res.sym} 260 2200 0 0 {name=R20 value=\{635*res_scale\} m=1}
+C {lab_pin.sym} 260 2170 0 1 {name=l173 lab=ringdeg}
+C {lab_pin.sym} 260 2230 0 1 {name=l174 lab=vss}
+T {1 kohm, not 60k/64: the diode's drain sits about 0.12 V above the ring's copies, and 1 kohm gives them the 110 uA of the undegenerated design} 300 2140 0 0 0.2 0.2 {}
+C {res.sym} 520 2200 0 0 {name=R21 value=\{500k*res_scale\} m=1}
+C {lab_pin.sym} 520 2170 0 1 {name=l175 lab=nringdiode}
+C {lab_pin.sym} 520 2230 0 1 {name=l176 lab=nring}
+T {nring low-pass, as R11 and C3} 560 2140 0 0 0.2 0.2 {}
+C {capa.sym} 780 2200 0 0 {name=C6 value=\{85p*cap_scale\} m=1}
+C {lab_pin.sym} 780 2170 0 1 {name=l177 lab=nring}
+C {lab_pin.sym} 780 2230 0 1 {name=l178 lab=vss}
+C {nfet.sym} 1040 2200 0 0 {name=N45 model=nmos_lvt l=21n nfin=16}
+C {lab_pin.sym} 1060 2170 0 1 {name=ln45t lab=nringdiode}
+C {lab_pin.sym} 1060 2230 0 1 {name=ln45b lab=nring}
+C {lab_pin.sym} 1020 2200 0 0 {name=ln45g lab=bypass}
+C {lab_pin.sym} 1060 2200 0 1 {name=ln45k lab=vss}
+T {shorts R21 during start-up, as N41 does R11} 1080 2140 0 0 0.2 0.2 {}
+C {pfet.sym} 1300 2200 0 0 {name=N46 model=pmos_lvt l=21n nfin=16}
+C {lab_pin.sym} 1320 2170 0 1 {name=ln46t lab=nringdiode}
+C {lab_pin.sym} 1320 2230 0 1 {name=ln46b lab=nring}
+C {lab_pin.sym} 1280 2200 0 0 {name=ln46g lab=bypassb}
+C {lab_pin.sym} 1320 2200 0 1 {name=ln46k lab=vdd}

@@ -8,7 +8,7 @@ bias idl_ref noise through the delay stage: rms timing of the delay stage from t
 .option method=trap
 vsupply vdd 0 {vdd} ac 1
 vground vss 0 0
-xbias vdd vss vdd nbias pbias icp_ref idl_ref vcal_lo vcal_mid vcal_hi bias
+xbias vdd vss vdd nbias nring icp_ref idl_ref vcal_lo vcal_mid vcal_hi bias
 
 * the delay stage on idl_ref at 4.4 GHz with its output buffer and lane, as in its own testbench,
 * and icorr stepped from -10% to +10% of the base current at 3 ns for the delay's gain

@@ -6,7 +6,7 @@ bias mismatch: copied currents over 30 fixed seeds of threshold offset
 .option rshunt=1e10
 vsupply vdd 0 {vdd}
 vground vss 0 0
-xbias vdd vss vdd nbias pbias icp_ref idl_ref vcal_lo vcal_mid vcal_hi bias
+xbias vdd vss vdd nbias nring icp_ref idl_ref vcal_lo vcal_mid vcal_hi bias
 
 * each port's copy as its own block draws it: the ring's base cells, the pump at code 14,
 * the delay stage's base current and the VGA's tail, drains held at mid-supply
@@ -15,8 +15,12 @@ vring mid ringload 0
 vpump mid pumpload 0
 vdelay delayload mid 0
 vvga vgaload mid 0
-Nring ringload nbias vss vss nmos_lvt l=42n nfin=44
-Npump pumpload icp_ref vss vss nmos_lvt l=42n nfin=56
+Nring ringload nring ringdeg vss nmos_lvt l=42n nfin=176
+* the ring's nring copies carry 160 kohm over their fins
+rring ringdeg vss {160k/176*res_scale}
+Npump pumpload icp_ref pumpdeg vss nmos_lvt l=42n nfin=56
+* the pump's units carry 100 kohm over their fins
+rpump pumpdeg vss {100k/56*res_scale}
 Ndelay delayload idl_ref vdd vdd pmos_lvt l=42n nfin=24
 Nvga vgaload idl_ref vdd vdd pmos_lvt l=42n nfin=4
 
@@ -25,7 +29,7 @@ Nvga vgaload idl_ref vdd vdd pmos_lvt l=42n nfin=4
 set block = ( n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 n16 n17 n18 n19 n20 n21 n22 n23 n24 n25 n27 n28 n29 n30 n31 n33 n34 )
 set copies = ( nring npump ndelay nvga )
 * the start-up bypass and its timer, drawn last so the draws above keep their seeds
-set bypass_devices = ( n35 n36 n37 n38 n39 n40 n41 n42 n43 n44 )
+set bypass_devices = ( n35 n36 n37 n38 n39 n40 n41 n42 n43 n44 n45 n46 )
 
 op
 set ring_nominal = "$&i(vring)"

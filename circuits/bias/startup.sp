@@ -12,7 +12,7 @@ venable drive vss dc {vdd} pwl(0 0 100n 0 100.04n {vdd})
 renable drive drive_rc 1k
 cenable drive_rc vss 5f
 xenable vss vdd drive_rc en BUFx2_ASAP7_75t_L
-xbias vdd vss en nbias pbias icp_ref idl_ref vcal_lo vcal_mid vcal_hi bias
+xbias vdd vss en nbias nring icp_ref idl_ref vcal_lo vcal_mid vcal_hi bias
 
 * copies as their blocks draw them: the ring's base cells, the pump at code 14, the delay stage's
 * base current and the VGA's tail, drains held at mid-supply
@@ -21,8 +21,12 @@ vring mid ringload 0
 vpump mid pumpload 0
 vdelay delayload mid 0
 vvga vgaload mid 0
-Nring ringload nbias vss vss nmos_lvt l=42n nfin=44
-Npump pumpload icp_ref vss vss nmos_lvt l=42n nfin=56
+Nring ringload nring ringdeg vss nmos_lvt l=42n nfin=176
+* the ring's nring copies carry 160 kohm over their fins
+rring ringdeg vss {160k/176*res_scale}
+Npump pumpload icp_ref pumpdeg vss nmos_lvt l=42n nfin=56
+* the pump's units carry 100 kohm over their fins
+rpump pumpdeg vss {100k/56*res_scale}
 Ndelay delayload idl_ref vdd vdd pmos_lvt l=42n nfin=24
 Nvga vgaload idl_ref vdd vdd pmos_lvt l=42n nfin=4
 

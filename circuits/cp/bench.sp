@@ -3,13 +3,17 @@ cp testbench: up and down currents against code and vcp, and offset charge with 
 .include cells.spice
 
 .option method=trap
+* at ff the code sweeps lose their operating point on the degenerated sinks unless every node has a shunt;
+* 1 Gohm passes 0.35 nA at 0.35 V
+.option rshunt=1e9
 vsupply vdd 0 {vdd}
 vground vss 0 0
 vhigh high 0 {vdd}
 
-* icp_ref from an ideal 4 uA into the unit device, so the codes read against exactly 4 uA
+* icp_ref from an ideal 4 uA into the unit device with its unit's degeneration, so the codes read against exactly 4 uA
 iref vdd icp_ref 4u
-Nref icp_ref icp_ref vss vss nmos_lvt l=42n nfin=4
+Nref icp_ref icp_ref refdeg vss nmos_lvt l=42n nfin=4
+rref_deg refdeg vss {100k/4*res_scale}
 
 * currents: vcp held by a source, one pump steered up and one steered down
 vvcp vcp 0 0.35
@@ -42,7 +46,7 @@ cpole filter vss {5p*cap_scale}
 + v(xpfd.uq)=0 v(xpfd.dq)=0 v(xpfd.reset)=0
 
 * without these the operating point fails at ff
-.nodeset v(xpump.pgate)=0.38 v(xpump.replica)=0.35 v(xpump.dump)=0.35 v(icp_ref)=0.28 v(xpump.tailbias)=0.38
+.nodeset v(xpump.pgate)=0.38 v(xpump.replica)=0.35 v(xpump.dump)=0.35 v(icp_ref)=0.38 v(xpump.tailbias)=0.38
 
 .control
 tran 1p 4.3n 0 2p

@@ -13,7 +13,7 @@ vcode3 code3 0 {vdd*bit3}
 vcode2 code2 0 {vdd*bit2}
 vcode1 code1 0 {vdd*bit1}
 vcode0 code0 0 {vdd*bit0}
-xbias vdd vss vdd nbias pbias icp_ref idl_ref vcal_lo vcal_mid vcal_hi bias
+xbias vdd vss vdd nbias nring icp_ref idl_ref vcal_lo vcal_mid vcal_hi bias
 
 * reset pulse: reference and divider edges together through identical pads and kit buffers
 vref ref_source 0 pulse(0 {vdd} 1n 20p 20p 1.98n 4n)

@@ -26,7 +26,7 @@ vcode2 code2 0 {vdd*bit2}
 vcode1 code1 0 {vdd*bit1}
 vcode0 code0 0 {vdd*bit0}
 
-xbias vdd vss vdd nbias pbias icp_ref idl_ref vcal_lo vcal_mid vcal_hi bias
+xbias vdd vss vdd nbias nring icp_ref idl_ref vcal_lo vcal_mid vcal_hi bias
 xpfd vdd vss ref fb div_rst up upb dn dnb pfd
 xcp vdd vss up upb dn dnb code5 code4 code3 code2 code1 code0 vss icp_ref vcp cp
 

@@ -41,7 +41,7 @@ xfilter_force vctrl_force logic_low 0 lpf
 * the same sequence on the taps of the bias block, whose ladder is about 12 kohm at each tap
 vlevel_high high_source 0 dc {vdd}
 rlevel_high high_source logic_high 1k
-xbias vdd 0 logic_high nbias pbias icp_ref idl_ref ladder_lo ladder_mid ladder_hi bias
+xbias vdd 0 logic_high nbias nring icp_ref idl_ref ladder_lo ladder_mid ladder_hi bias
 ipump_ladder 0 vcp_ladder pwl(0 0 24.1u 0 24.11u 128u)
 rpump_ladder pump_rest vcp_ladder 1meg
 xladder vdd 0 vcp_ladder vctrl_ladder logic_low force1 force0 ladder_lo ladder_mid ladder_hi hold

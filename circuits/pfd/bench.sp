@@ -34,7 +34,8 @@ xpfdrst vdd vss ref vss rst uprst upbrst dnrst dnbrst pfd
 vhigh high 0 {vdd}
 vvcp vcp 0 0.35
 iref vdd icp_ref 4u
-Nref icp_ref icp_ref vss vss nmos_lvt l=42n nfin=4
+Nref icp_ref icp_ref refdeg vss nmos_lvt l=42n nfin=4
+rref_deg refdeg vss {100k/4*res_scale}
 xcp0 vdd vss up0 upb0 dn0 dnb0 high vss vss vss vss vss vss icp_ref vcp cp
 xcp50 vdd vss up50 upb50 dn50 dnb50 high vss vss vss vss vss vss icp_ref vcp cp
 xcp200 vdd vss up200 upb200 dn200 dnb200 high vss vss vss vss vss vss icp_ref vcp cp

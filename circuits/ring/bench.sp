@@ -11,9 +11,13 @@ vring vddring 0 {vdd}
 vload vdd 0 {vdd}
 vground vss 0 0
 
-* bias as the bias block hands it out: nbias diode carrying 10 uA
+* bias as the bias block hands it out: nbias diode carrying 10 uA for the auxiliary line, and the
+* ring's nring diode carrying 10 uA at its 0.625 uA a fin with 100 mV of degeneration
 ibias vdd nbias 10u
 Nbias nbias nbias vss vss nmos_lvt l=42n nfin=4
+ibias_ring vdd nring 10u
+Nbias_ring nring nring ringdeg vss nmos_lvt l=42n nfin=16
+rring_deg ringdeg vss {160k/16*res_scale}
 
 * control through 1 kohm, the filter's own resistance in a dc sweep
 vtune tune vss 0.35
@@ -29,7 +33,7 @@ rband0 code0 band0 1k
 venable start vss pwl(0 0 20p 0 35p {vdd})
 renable start en 1k
 
-xring vddring vss en vctrl band2 band1 band0 nbias p3 p2 p1 p0 n3 n2 n1 n0 ring
+xring vddring vss en vctrl band2 band1 band0 nring p3 p2 p1 p0 n3 n2 n1 n0 ring
 
 * p0 load: divider input buffer as an inverter of 4 and 2 fins, and the auxiliary delay on p0 and n0
 * with the mixer lo port as 1 fF a side

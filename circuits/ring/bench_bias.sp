@@ -12,7 +12,7 @@ vload vdd 0 {vdd}
 vground vss 0 0
 
 * nbias from the bias block itself, in place of the ideal 10 uA diode of bench.sp
-xbias vdd vss vdd nbias pbias icp_ref idl_ref vcal_lo vcal_mid vcal_hi bias
+xbias vdd vss vdd nbias nring icp_ref idl_ref vcal_lo vcal_mid vcal_hi bias
 
 * control through 1 kohm, the filter's own resistance in a dc sweep
 vtune tune vss 0.35
@@ -28,7 +28,7 @@ rband0 code0 band0 1k
 venable start vss pwl(0 0 20p 0 35p {vdd})
 renable start en 1k
 
-xring vddring vss en vctrl band2 band1 band0 nbias p3 p2 p1 p0 n3 n2 n1 n0 ring
+xring vddring vss en vctrl band2 band1 band0 nring p3 p2 p1 p0 n3 n2 n1 n0 ring
 
 * p0 load: divider input buffer as an inverter of 4 and 2 fins, and the auxiliary delay on p0 and n0
 * with the mixer lo port as 1 fF a side

@@ -9,7 +9,7 @@ vload vdd 0 {vdd}
 vground vss 0 0
 
 * nbias from the bias block, so the band current follows its constant-gm temperature law
-xbias vdd vss vdd nbias pbias icp_ref idl_ref vcal_lo vcal_mid vcal_hi bias
+xbias vdd vss vdd nbias nring icp_ref idl_ref vcal_lo vcal_mid vcal_hi bias
 
 vtune tune vss 0.35
 rtune tune vctrl 1k
@@ -19,7 +19,7 @@ vband0 band0 vss 0
 venable start vss pwl(0 0 20p 0 35p {vdd})
 renable start en 1k
 
-xring vddring vss en vctrl band2 band1 band0 nbias p3 p2 p1 p0 n3 n2 n1 n0 ring
+xring vddring vss en vctrl band2 band1 band0 nring p3 p2 p1 p0 n3 n2 n1 n0 ring
 Nbufp bufout p0 vdd vdd pmos_lvt l=21n nfin=4
 Nbufn bufout p0 vss vss nmos_lvt l=21n nfin=2
 xaux vdd vss vctrl band2 band1 band0 nbias p0 n0 lo_p lo_n auxdelay

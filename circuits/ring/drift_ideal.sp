@@ -8,9 +8,12 @@ vring vddring 0 {vdd}
 vload vdd 0 {vdd}
 vground vss 0 0
 
-* nbias from an ideal 10 uA diode, for comparison with the bias block
+* nbias and nring from ideal 10 uA diodes, for comparison with the bias block
 ibias vdd nbias 10u
 Nbias nbias nbias vss vss nmos_lvt l=42n nfin=4
+ibias_ring vdd nring 10u
+Nbias_ring nring nring ringdeg vss nmos_lvt l=42n nfin=16
+rring_deg ringdeg vss {160k/16*res_scale}
 
 vtune tune vss 0.35
 rtune tune vctrl 1k
@@ -20,7 +23,7 @@ vband0 band0 vss 0
 venable start vss pwl(0 0 20p 0 35p {vdd})
 renable start en 1k
 
-xring vddring vss en vctrl band2 band1 band0 nbias p3 p2 p1 p0 n3 n2 n1 n0 ring
+xring vddring vss en vctrl band2 band1 band0 nring p3 p2 p1 p0 n3 n2 n1 n0 ring
 Nbufp bufout p0 vdd vdd pmos_lvt l=21n nfin=4
 Nbufn bufout p0 vss vss nmos_lvt l=21n nfin=2
 xaux vdd vss vctrl band2 band1 band0 nbias p0 n0 lo_p lo_n auxdelay

@@ -11,15 +11,18 @@ vring vddring 0 {vdd}
 vload vdd 0 {vdd}
 vground vss 0 0
 
-* nbias at the bias block's own operating point; its 100 kHz low-pass holds it over the run
-vnbias nbias vss {nbias}
+* nring at the bias block's own operating point (the parameter keeps the name nbias); its low-pass
+* holds it over the run. The auxiliary line, a tap load here, runs on an ideal 10 uA nbias diode
+vnring nring vss {nbias}
+ibias vdd nbias 10u
+Nbias nbias nbias vss vss nmos_lvt l=42n nfin=4
 vtune vctrl vss {vctrl}
 vband2 band2 vss {band2*vdd}
 vband1 band1 vss {band1*vdd}
 vband0 band0 vss {band0*vdd}
 venable start vss pwl(0 0 20p 0 35p {vdd})
 renable start en 1k
-xring vddring vss en vctrl band2 band1 band0 nbias p3 p2 p1 p0 n3 n2 n1 n0 ring
+xring vddring vss en vctrl band2 band1 band0 nring p3 p2 p1 p0 n3 n2 n1 n0 ring
 
 * tap loads as in the ring's testbench on the bias block
 Nbufp bufout p0 vdd vdd pmos_lvt l=21n nfin=4

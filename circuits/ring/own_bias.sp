@@ -1,4 +1,4 @@
-ring on the bias block's nbias against an ideal nbias, at the loop's band and control voltage
+ring on the bias block's nring against an ideal nring, at the loop's band and control voltage
 .include header.spice
 .include cells.spice
 .option method=trap
@@ -18,9 +18,9 @@ vband0 band0 vss 0
 venable start vss pwl(0 0 20p 0 35p {vdd})
 renable start en 1k
 
-* ring and its taps' loads on the bias block's own nbias
-xbias vdd vss vdd nbias pbias icp_ref idl_ref vcal_lo vcal_mid vcal_hi bias
-xring vddring vss en vctrl band2 band1 band0 nbias p3 p2 p1 p0 n3 n2 n1 n0 ring
+* ring and its taps' loads on the bias block's own nring
+xbias vdd vss vdd nbias nring icp_ref idl_ref vcal_lo vcal_mid vcal_hi bias
+xring vddring vss en vctrl band2 band1 band0 nring p3 p2 p1 p0 n3 n2 n1 n0 ring
 Nbufp bufout p0 vdd vdd pmos_lvt l=21n nfin=4
 Nbufn bufout p0 vss vss nmos_lvt l=21n nfin=2
 xaux vdd vss vctrl band2 band1 band0 nbias p0 n0 lo_p lo_n auxdelay
@@ -31,7 +31,10 @@ cmixer n3 vss 0.5f
 * the same on an ideal 10 uA diode, as in the ring testbench
 ibias vdd ideal_nbias 10u
 Nbias ideal_nbias ideal_nbias vss vss nmos_lvt l=42n nfin=4
-xring_ideal vddring vss en vctrl band2 band1 band0 ideal_nbias q3 q2 q1 q0 m3 m2 m1 m0 ring
+ibias_ring vdd ideal_nring 10u
+Nbias_ring ideal_nring ideal_nring ringdeg vss nmos_lvt l=42n nfin=16
+rring_deg ringdeg vss {160k/16*res_scale}
+xring_ideal vddring vss en vctrl band2 band1 band0 ideal_nring q3 q2 q1 q0 m3 m2 m1 m0 ring
 Nbufp_ideal bufout_ideal q0 vdd vdd pmos_lvt l=21n nfin=4
 Nbufn_ideal bufout_ideal q0 vss vss nmos_lvt l=21n nfin=2
 xaux_ideal vdd vss vctrl band2 band1 band0 ideal_nbias q0 m0 lo_p_ideal lo_n_ideal auxdelay
@@ -40,7 +43,7 @@ clo_n_ideal lo_n_ideal vss 1f
 cmixer_ideal m3 vss 0.5f
 
 .control
-save v(p0) v(q0) v(nbias) v(ideal_nbias)
+save v(p0) v(q0) v(nring) v(ideal_nring)
 * 1 ps steps at the fast corner, where longer ones stall at the nbias node
 let step = 3p
 if supply > 0.72
@@ -54,13 +57,13 @@ meas tran ideal_last when v(q0)=0.35 rise=9
 let f_own = 5/(own_last - own_first)/1e9
 let f_ideal = 5/(ideal_last - ideal_first)/1e9
 let shift = 100*(f_own/f_ideal - 1)
-let own_nbias = v(nbias)[length(v(nbias)) - 1]
-let ideal_nbias = v(ideal_nbias)[length(v(ideal_nbias)) - 1]
-echo f_own_nbias_ghz = $&f_own
-echo f_ideal_nbias_ghz = $&f_ideal
+let own_nring = v(nring)[length(v(nring)) - 1]
+let ideal_nring = v(ideal_nring)[length(v(ideal_nring)) - 1]
+echo f_own_nring_ghz = $&f_own
+echo f_ideal_nring_ghz = $&f_ideal
 echo own_against_ideal_pct = $&shift
-echo own_nbias_v = $&own_nbias
-echo ideal_nbias_v = $&ideal_nbias
+echo own_nring_v = $&own_nring
+echo ideal_nring_v = $&ideal_nring
 rusage time
 .endc
 .end

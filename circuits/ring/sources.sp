@@ -10,13 +10,13 @@ vload vdd 0 {vdd}
 vground vss 0 0
 
 * the bias block drives nbias, so its own noise reaches the ring through the low-pass
-xbias vdd vss vdd nbias pbias icp_ref idl_ref vcal_lo vcal_mid vcal_hi bias
+xbias vdd vss vdd nbias nring icp_ref idl_ref vcal_lo vcal_mid vcal_hi bias
 vtune vctrl vss {vctrl} ac 1
 vband2 band2 vss {band2*vdd}
 vband1 band1 vss {band1*vdd}
 vband0 band0 vss {band0*vdd}
 venable en vss {vdd}
-xring vddring vss en vctrl band2 band1 band0 nbias p3 p2 p1 p0 n3 n2 n1 n0 ring
+xring vddring vss en vctrl band2 band1 band0 nring p3 p2 p1 p0 n3 n2 n1 n0 ring
 Nbufp bufout p0 vdd vdd pmos_lvt l=21n nfin=4
 Nbufn bufout p0 vss vss nmos_lvt l=21n nfin=2
 xaux vdd vss vctrl band2 band1 band0 nbias p0 n0 lo_p lo_n auxdelay
