@@ -25,7 +25,7 @@ Each figure names the run that made it and its source:
 
 * model bench: ``benches/model.py`` (bench ``model``). At the corner it
   measures the ring's eight bands at five control voltages on the bias
-  block's own nbias, the pump on the bias block's own icp_ref at each trimmed
+  block's own nring, the pump on the bias block's own icp_ref at each trimmed
   code, the filter, the hold's leakage and the noise sources, fits the model
   (``model/``) and runs the calibration arithmetic, the linear loop, the
   wake after standby and the noise budget.
@@ -122,9 +122,9 @@ Jitter by source
 ----------------
 
 The model bench estimates jitter from 1 to 100 MHz at the worst channel from
-the noise sources measured at 4.3125 GHz, on the bias block whose nbias
+the noise sources measured at 4.3125 GHz, on the bias block whose nring
 passes a 500 kohm, 85 pF low-pass. The ring's stage noise and the bias
-block's noise through nbias are not cancelled. The ring's shared mirror,
+block's noise through nring are not cancelled. The ring's shared mirror,
 the pump, the filter and the modulator reach the ring as vctrl does, so the
 path cancels them by one less its gain. The path is taken at its planned
 gain of one and its own noise is not yet measured, so the estimate is not
@@ -410,13 +410,13 @@ All from block benches on the schematic, typical corner (0.70 V, 25 C).
      - 55.1 and 55.4 ps
    * - cp
      - up and down at code 32, vcp 0.35 V
-     - 130.1 and 130.0 uA
+     - 126.6 and 126.6 uA (``runs/cp-bench-tt.txt``)
    * - cp
      - worst up to down mismatch, code 32, 0.20 to 0.50 V
-     - 0.86%
+     - 1.14% (ss 3.19%, ff 0.58%)
    * - cp
      - worst up to down mismatch, codes 1, 8, 32, 63 and boost, 0.20 to 0.50 V
-     - 1.07% (ss 8.7%, ff 0.84%)
+     - 1.49% (ss 9.22%, ff 0.70%)
    * - cp
      - net charge a cycle at zero phase error, codes 14 and 32
      - +0.001 and -0.23 fC (``circuits/cp/offset.sp``, on the bias block's
@@ -439,7 +439,7 @@ All from block benches on the schematic, typical corner (0.70 V, 25 C).
    * - bias
      - copied current, sigma over 30 seeds: ring base, pump at code 14,
        delay stage, VGA (``circuits/bias/mismatch.sp``)
-     - 8.8, 11.2, 8.8, 18.8%
+     - 3.1, 2.6, 8.8, 18.8% (``runs/bias-mismatch-tt.txt``)
    * - hold
      - on-resistance, vcp to vctrl, 0.20 / 0.35 / 0.50 V
      - 43 / 48 / 45 ohm
@@ -487,7 +487,10 @@ the rest under 0.2). The specification's power row comes from the loop bench
 Ring over corners
 -----------------
 
-The ring bench feeds nbias from an ideal 10 uA diode. Each band is given by
+The ring bench feeds the ring's nring from an ideal 10 uA into a 16-fin
+diode on 10 kohm, degenerated as the bias block's nring diode is, and the
+auxiliary line's nbias from an ideal 10 uA diode. The figures below were
+taken before the ring's copies were degenerated. Each band is given by
 its frequency at 0.20 and 0.50 V. A lock point is the band whose lock voltage
 lies nearest 0.35 V, and its gain is the slope of the bench's table there.
 The pump code is round(32 (N / 16) (1.7 GHz/V / K)). Power is taken in band 4

@@ -242,7 +242,7 @@ Findings 13 to 16 and 24 are not acted on yet in the design and stand in
        the copies in ring, pump, delay stage and VGA add theirs, 8.8 to
        18.8% in all.
      - ``circuits/bias/mismatch.sp`` (30 fixed seeds) and bench
-       ``mismatch`` (``runs/mismatch-*.txt``): the pump's replica pair of 32
+       ``mismatch`` (``runs/mismatch-undegenerated-*.txt``): the pump's replica pair of 32
        units brings its up current's own share at tt from 33.3 to 6.5%
        sigma, and the whole pump at code 32 spreads 11.6% up and 10.1% down.
        Entry ``bias_copy_mismatch``.

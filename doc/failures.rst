@@ -429,7 +429,7 @@ Pump copies under mismatch (open)
    (``runs/mismatch-pump-share-tt.txt``), and with the bias block seeded too
    the up current spreads 11.6, 7.6 and 17.8% (tt, ss, ff), the down current
    10.1, 6.6 and 15.4%, and up against down 6.8, 5.6 and 8.0%
-   (``runs/mismatch-*.txt``). The nominal currents and the pump bench's
+   (``runs/mismatch-undegenerated-*.txt``). The nominal currents and the pump bench's
    up/down error (1.07, 8.74 and 0.84%) are unchanged, and the replica draws
    124 uA more from the supply. Its seeding run at ff then failed source
    stepping with the 10 Gohm node shunt of the pump deck, and passes with
@@ -444,6 +444,38 @@ Pump copies under mismatch (open)
    density needs about 1000 fins for 2%. The 2% target needs source
    degeneration of the bias block's port device and of the pump's sink units
    and replica sink together (see Mirror mismatch).
+
+   Fix, in part: every ``icp_ref`` copy in the pump (sink units, boost units,
+   replica sink and the amplifiers' tails) carries 100 mV of source
+   degeneration, 100 kohm over its fins at 1 uA a fin, as does the bias
+   block's ``icp_ref`` device, now 256 fins at 256 uA. Over 30 seeds the down
+   current at code 32 spreads 2.19, 1.74 and 2.88% (tt, ss, ff), the up
+   current 5.69, 3.66 and 8.82%, and up against down 5.74, 4.75 and 6.80%
+   (``runs/mismatch-*.txt``). Most of what is left is the offset between the
+   replica's 128-fin PMOS source and the units' sources, undegenerated at
+   about 18 per volt, which the up current and up against down both carry.
+
+   150 mV of degeneration, as first planned, left the sinks about 50 mV at
+   vcp = 0.2 V. There the replica loop's 11 mV of offset and the switches'
+   unequal drops moved up against down to 2.7% at code 32 and 3.8% at code 63
+   at tt (cp bench), so the design takes 100 mV. On the cp bench up against
+   down is then 1.14% at code 32 and 1.49% at worst at tt (0.86 and 1.07%
+   before), 0.58 and 0.70% at ff, and 3.19 and 9.22% at ss (2.08 and 8.74%
+   before), where code 32 is now worst at 0.2 V, with 75 mV across the sinks.
+
+   60 mV of degeneration on the PMOS sources (the replica's and every unit's)
+   brought the up spread to 2.7% and up against down to 3.3% at tt, but at ss
+   near vcp = 0.5 V the up current fell 8.0% short at code 32 and 12% in
+   boost (cp bench), on top of the shortfall there (see Up current at the
+   slow corner near 0.5 V), so it is not in the design. The source side needs
+   headroom at 0.5 V or source arrays several times larger.
+
+Pump bench at ff on the degenerated sinks
+   With the sinks degenerated the cp bench's code sweeps at ff lost their
+   operating point after code 8 and then printed currents near zero for the
+   boost case with no error in the figures. A 1 Gohm shunt on every node
+   (0.35 nA at 0.35 V) and the nodeset of ``icp_ref`` moved from 0.28 to
+   0.38 V, where the degenerated reference now sits, let every sweep solve.
 
 Bias
 ----
@@ -495,6 +527,39 @@ Mirror mismatch
    seeds at tt the block's own share is 6.4% (nbias), 8.4% (icp_ref) and 4.4%
    (idl_ref), mostly the offset of the port device itself. The 2% target is
    still open (see below).
+
+   The ring now has a port of its own, ``nring``, in place of the unused
+   ``pbias``: a second 160 uA copy of the core into a 256-fin diode with
+   100 mV of source degeneration, behind its own 500 kohm and 85 pF low-pass
+   and start-up bypass. Each of the ring's copies runs at the diode's
+   0.625 uA a fin with 100 mV on a resistor of its own. ``nbias`` stays
+   undegenerated for the auxiliary line and the TIA, whose copies are not
+   degenerated yet. The ``icp_ref`` device is 256 fins at 256 uA with 100 mV
+   (see Pump copies under mismatch), its V/R pair 512 fins, and the core's N4
+   4096 fins on 11 kohm, so ln 64 stands across R1. Over 30 seeds the ring's
+   base copy spreads 3.1, 2.0 and 4.0% (tt, ss, ff; 8.8, 6.3 and 11.5% before)
+   and the pump's code-14 copy 2.6, 2.5 and 2.6% (11.2, 9.1 and 13.1%)
+   (``runs/bias-mismatch-*.txt``). Most of the ring's remaining spread is the
+   core's unit device N3, 64 fins against about 110 mV on R1. The delay
+   stage's and the VGA's copies of ``idl_ref`` are unchanged (8.8 and 18.8%
+   at tt).
+
+Degenerated nring diode out of headroom at ss
+   The first ``nring`` diode was 64 fins at the ring's 2.5 uA a fin with
+   150 mV on its resistor. Its gate sat at 0.49 V at ss, and the PMOS copy of
+   the core above it, with 150 mV of its own, kept 22 mV across it at 0.665 V
+   and 125 C, so the ring's copy fell from 122 to 99 uA. At a quarter of the
+   density on four times the fins and 100 mV the diode sits at 0.38 V at ss,
+   the PMOS copy keeps 88 mV and the ring's copy is 120 uA. R20 is 635 ohm
+   rather than 160k/256, because the diode's drain sits about 0.1 V above the
+   copies' drains, and 635 ohm gives the copy at 0.35 V the undegenerated
+   design's 111 uA at tt.
+
+Skew deck at ss on the nring port (open)
+   With the ``nring`` port and the degenerated pump the mismatch bench's skew
+   deck at ss loses the operating point of seed 3 (source stepping and the
+   transient operating point fail), and the bench stops after printing the
+   pump and hold figures. The deck ran every seed at ss before.
 
 V/R amplifiers out of headroom at ss
    After the first resize the pump loop's NMOS pair, comparing at 0.6 vdd, kept

@@ -173,7 +173,7 @@ C {lab_pin.sym} 1320 570 0 1 {name=l97 lab=cpmirror}
 C {lab_pin.sym} 1320 630 0 1 {name=l98 lab=cptail}
 C {lab_pin.sym} 1280 600 0 0 {name=l99 lab=cpforce}
 C {lab_pin.sym} 1320 600 0 1 {name=l100 lab=vss}
-T {nmos pair at 0.5 vdd, low enough to leave the output room at ss: 25 x sqrt(2/512) = 1.6 mV over 0.35 V, 0.45%, sized with the degenerated icp_ref copies} 1340 540 0 0 0.2 0.2 {}
+T {nmos pair at 0.5 vdd, low enough to leave the output room at ss: 25 x sqrt(2/512) = 1.6 mV over 0.35 V, 0.45% of icp_ref} 1340 540 0 0 0.2 0.2 {}
 C {nfet.sym} 1560 600 0 0 {name=N21 model=nmos_lvt l=84n nfin=512}
 C {lab_pin.sym} 1580 570 0 1 {name=l101 lab=icp_ref}
 C {lab_pin.sym} 1580 630 0 1 {name=l102 lab=cptail}
@@ -358,7 +358,7 @@ C {res.sym} 0 1800 0 0 {name=R18 value=\{100k/256*res_scale\} m=1}
 C {lab_pin.sym} 0 1770 0 1 {name=l169 lab=cpdeg}
 C {lab_pin.sym} 0 1830 0 1 {name=l170 lab=vss}
 T {icp_ref degeneration, 100 mV at 256 uA as on every pump copy} 40 1740 0 0 0.2 0.2 {}
-T {nring: the ring's base current, degenerated so that a copy's offset moves it at about 5 per volt rather than 18. nbias stays undegenerated for the auxiliary line and the TIA} 0 2080 0 0 0.3 0.3 {}
+T {nring: the ring's base current, degenerated so that a copy's offset moves it at about 7 per volt rather than 18. nbias stays undegenerated for the auxiliary line and the TIA} 0 2080 0 0 0.3 0.3 {}
 C {res.sym} 0 2200 0 0 {name=R19 value=\{937.5*res_scale\} m=1}
 C {lab_pin.sym} 0 2170 0 1 {name=l171 lab=vdd}
 C {lab_pin.sym} 0 2230 0 1 {name=l172 lab=coresource17}
@@ -366,7 +366,7 @@ T {R9 over 16} 40 2140 0 0 0.2 0.2 {}
 C {res.sym} 260 2200 0 0 {name=R20 value=\{635*res_scale\} m=1}
 C {lab_pin.sym} 260 2170 0 1 {name=l173 lab=ringdeg}
 C {lab_pin.sym} 260 2230 0 1 {name=l174 lab=vss}
-T {1 kohm, not 60k/64: the diode's drain sits about 0.12 V above the ring's copies, and 1 kohm gives them the 110 uA of the undegenerated design} 300 2140 0 0 0.2 0.2 {}
+T {635 ohm, not 160k/256: the diode's drain sits about 0.1 V above the ring's copies, and 635 ohm gives them the undegenerated design's 111 uA at tt} 300 2140 0 0 0.2 0.2 {}
 C {res.sym} 520 2200 0 0 {name=R21 value=\{500k*res_scale\} m=1}
 C {lab_pin.sym} 520 2170 0 1 {name=l175 lab=nringdiode}
 C {lab_pin.sym} 520 2230 0 1 {name=l176 lab=nring}

@@ -8,6 +8,7 @@ Text outputs of the runs that the datasheet and the README quote. Each file is w
 | `blocks-ss/cp.txt`, `blocks-ff/cp.txt` | the same for the pump at ss and ff |
 | `blocks-ss/bias.txt`, `blocks-ff/bias.txt` | the same for the bias block at ss and ff |
 | `bias-mismatch-CORNER.txt` | `python3 tools/spice.py circuits/bias/mismatch.sp --corner CORNER` (tt, ss, ff), standard output |
+| `bias-mismatch-undegenerated-CORNER.txt` | the same on the bias block and copies before the pump's and the ring's copies were degenerated (nbias copied by the ring, the icp_ref device of 64 fins) |
 | `bias-mismatch-first-cut-tt.txt` | the figure lines of `circuits/bias/mismatch.sp` at tt run on the first cut of the bias block (schematic of commit ef845c9, device list `n1` to `n36`) |
 | `bias-startup.txt` | `python3 tools/spice.py circuits/bias/startup.sp` at tt, ss, ff and at the two extremes the corners leave out (`--corner ss --temp -40 --set vdd=0.735 --set res_scale=1.2 --set cap_scale=1.2`, `--corner ff --temp 125 --set vdd=0.665 --set res_scale=0.8 --set cap_scale=0.8`), the figure lines of each |
 | `bias-idl-noise.txt` | `python3 tools/spice.py circuits/bias/idl_noise.sp --corner CORNER` (tt, ss, ff), the figure lines of each |
@@ -38,6 +39,8 @@ Text outputs of the runs that the datasheet and the README quote. Each file is w
 | `loop-ss.txt`, `loop-ff.txt`, `loop-tt-nbias200k.txt` | the same at ss, ff and tt on the design before the bias block's quiet nbias, the pump's larger replica pair and the six-cell delay stage (the header line says so) |
 | `loop-tt-nbias44.txt` | the same at tt on a netlist whose nbias low-pass was edited to 1 Mohm and 44 pF, a diagnostic outside the design (`doc/failures.rst`, Ring drift in the integer-channel loop run) |
 | `mismatch-CORNER.txt` | `python3 benches/mismatch.py --corner CORNER` (tt, ss, ff), standard output with the CPU of the bench's ngspice runs |
+| `mismatch-undegenerated-CORNER.txt` | the same before the pump's sinks, replica sink and the bias block's icp_ref device were degenerated and the ring moved to nring |
+| `cp-bench-CORNER.txt` | `python3 tools/spice.py circuits/cp/bench.sp --corner CORNER` (tt, ss, ff) on the degenerated pump, the figure lines and the process CPU |
 | `mismatch-signoff-ss.txt` | `signoff sim signoff/pll.toml mismatch --corner ss`, the bench's `command.log` under signoff, run before the pump's replica pair grew from one unit to 32 |
 | `mismatch-pump-share-tt.txt` | the pump part of `python3 benches/mismatch.py --corner tt` with the bias block's offsets multiplied by zero in a copy of `benches/mismatch/pump.sp` (10 Gohm node shunt), on the pump before and after its replica pair grew to 32 units and on two netlists edited for diagnosis (`doc/failures.rst`, Pump copies under mismatch) |
 | `faults.txt` | `signoff run signoff/pll.toml --only spec,faults -j 3`: the verdict of each planted fault, its row at tt, ss and ff with and without it, and the CPU of the faulted runs |
