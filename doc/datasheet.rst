@@ -178,10 +178,12 @@ the row's figure. The worst channel is 3.6 GHz at every corner (records
 With the first nbias low-pass of 200 kohm and 8 pF the bias block alone gave
 3.26, 1.43 and 6.18 ps. The quiet low-pass has a switch that bypasses both
 port filters for 0.7 to 3.1 us after ``en`` rises, timed by a copy of the
-core current into 3 pF, so nbias settles within 1% 0.46 us after ``en`` at
-tt (0.65 us at ss, 0.30 us at ff, 0.71 us at ss with -40 C, 0.735 V and R and
-C 20% high, ``circuits/bias/startup.sp``, ``runs/bias-startup.txt``). The
-sequencer's start-up wait follows the latest bypass release, 3.1 us.
+core current into 3 pF. The ring's current on ``nring``, which has a
+low-pass and bypass of its own, settles within 1% 0.64 us after ``en`` at tt
+(0.89 us at ss, 0.42 us at ff, 0.97 us at ss with -40 C, 0.735 V and R and
+C 20% high, 0.38 us at ff with 125 C, 0.665 V and R and C 20% low,
+``circuits/bias/startup.sp``, ``runs/bias-startup.txt``). The sequencer's
+start-up wait follows the latest bypass release, 3.1 us.
 
 Closed loop
 -----------

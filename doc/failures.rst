@@ -224,14 +224,19 @@ Integer-channel fit at ff (open)
    fix is made yet. A fit that starts at another control voltage or from the
    fractional channel's seeded point is the next thing to try.
 
-Duty seed out of reach at tt (open)
+Duty seed out of reach at tt
    In the same sign-off run the duty bench stopped at tt on seed 4, whose ring
    did not reach 4.4 GHz in band 7 with vctrl at the bench's limit of
    0.85 vdd. The quiet nbias added devices to the bias block, which moved the
    seeds' draws, and seed 4 now carries a ring current low enough that band 7
    cannot make up for it. The cause is the bias block's copy mismatch (8.8%
    sigma on the ring's base current), which the calibration's bands must
-   also cover on a real part.
+   also cover on a real part. Fix: the ring's degenerated ``nring`` port (see
+   Mirror mismatch) brings that spread to 3.1% at tt and 4.0% at ff, and
+   every seed retunes at tt and ff, seed 4 in band 6 at 0.411 V and in band 7
+   at 0.469 V (``runs/duty-nring-*.txt``). The lane's duty cycle then spreads
+   49.63 to 54.13% at tt and 50.05 to 56.90% at ff, above 53%, from the delay
+   stage and buffer, whose mean adds 1.2 and 2.0 points to the ring's tap.
 
 Ring tuning stepped in one transient
    Stepping the control voltage and the band code within one transient, to

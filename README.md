@@ -29,13 +29,13 @@ A fractional-N charge-pump PLL for a chiplet PHY's forwarded clock, at transisto
 | Power at tt (`power`) | at most 32 mW | 12.5 mW, the synthesiser without its logic, 19.5 mW of margin | `loop`, whole transistor deck |
 | Integer channel N = 16 locks (`lock_integer`) | locked | not met: paired every cycle, but 98.6 ps of the 100 ps step left after twelve cycles at tt | `loop`; pending |
 | Model against transistors on the 100 ps step (`model_agreement`) | at most 20% | not met: 63.7% at tt, 59.1% at ss | `loop` against the model on the fitted parameters; pending |
-| Duty cycle at 4.4 GHz over 30 retuned seeds (`duty_low`, `duty_high`) | 47 to 53% | 50.41 to 52.22% at ss; no figure at tt and ff, where seed 4 cannot be retuned to 4.4 GHz | `duty`, ring, delay stage and buffer on transistors; pending |
+| Duty cycle at 4.4 GHz over 30 retuned seeds (`duty_low`, `duty_high`) | 47 to 53% | 50.41 to 52.22% at ss; no figure at tt and ff, where seed 4 cannot be retuned to 4.4 GHz; on the ring's degenerated nring port every seed retunes, 49.63 to 54.13% at tt and 50.05 to 56.90% at ff (`runs/duty-nring-*.txt`) | `duty`, ring, delay stage and buffer on transistors; pending |
 | Delay stage range at +-35% correction, worst of 3.6 and 4.4 GHz (`delay_stage_advance`, `delay_stage_retard`) | -20 and +20 ps | -21.3 / +45.4 ps at ff, 1.3 ps of margin (tt -28.0 / +63.0, ss -35.5 / +67.4) | `vcdl_range`, block bench |
 | Planted circuit faults | each fault's row fails | delay stage ramp capacitors at a tenth: advance -14.7 to -18.2 ps, caught; pump arrays at twice their unit: bandwidth 9.51 and 10.36 MHz at tt and ss, but no figure at ff, so not caught (pending) | `signoff run`, faults |
-| Pump copies over 30 seeds at code 32, one sigma | 2% (plan) | 17.8% up, 15.4% down at ff (tt 11.6 and 10.1) | `mismatch` bench, `runs/mismatch-*.txt`; pending |
-| Pump up to down mismatch, codes 1, 8, 32, 63 and boost, 0.2 to 0.5 V | 2% (plan) | 8.7% at ss (code 1 at 125 C); 1.07% at tt, 0.84% at ff | cp bench, block bench; `runs/blocks-*/cp.txt` |
+| Pump copies over 30 seeds at code 32, one sigma | 2% (plan) | 8.8% up, 2.9% down at ff (tt 5.7 and 2.2, ss 3.7 and 1.7) on the degenerated sinks; the up path's PMOS sources are not degenerated | `mismatch` bench, `runs/mismatch-*.txt`; pending |
+| Pump up to down mismatch, codes 1, 8, 32, 63 and boost, 0.2 to 0.5 V | 2% (plan) | 9.2% at ss (code 1 at 0.2 V); 1.49% at tt, 0.70% at ff | cp bench, block bench; `runs/cp-bench-*.txt` |
 | Hold droop in 100 us at the leakage crossing, guard offset at three sigma | 2.2 mV (plan) | 1.93 mV at 0.45 V, the top of the lock window | `circuits/hold/mismatch.sp`; `runs/hold-mismatch-crossing.txt` |
-| Bias block's noise through nbias | 0.5 ps (plan) | 0.37 ps at ff (tt 0.19, ss 0.09) | `model`, `.noise` of the bias block |
+| Bias block's noise through the ring's bias port | 0.5 ps (plan) | 0.050 ps at tt and 0.022 at ss through the degenerated nring; no figure at ff, where the model bench stops at the path's servo search (0.37 ps through nbias before) | `model`, `.noise` of the bias block, `runs/model-nring-*.txt` |
 | CPU of the sign-off | 300 CPU-minutes, no bench over 45 | 209.8 CPU-minutes (rows 189.4, faults 20.4), largest bench loop_frac at ff with 22.7; the loop bench at ff and the duty bench at tt and ff stopped early | `runs/signoff-ci.txt` |
 
 The fractional channel locks on transistors at every corner and with doubled wire loads at tt, in the two-run form, and the model bench meets the band, overlap, bandwidth, phase-margin and relock rows at every corner, with and without doubled wire loads. The integer-channel bench meets the spur and power rows at tt and ss, but its transistor loop pulls a phase step back at half the model's rate or less, because the ring drifts for tens of nanoseconds after it starts in the whole deck. The jitter and cancellation-gain rows wait for a cancellation path that holds at every corner, and the duty rows for a ring whose tuning covers the bias block's mismatch. Every logic and flow row waits for the logic. Each open row and part stands in `signoff/pending` with its reason and figures, and CI prints that list. The datasheet (`doc/datasheet.rst`) gives every figure with its run.

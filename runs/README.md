@@ -11,6 +11,7 @@ Text outputs of the runs that the datasheet and the README quote. Each file is w
 | `bias-mismatch-undegenerated-CORNER.txt` | the same on the bias block and copies before the pump's and the ring's copies were degenerated (nbias copied by the ring, the icp_ref device of 64 fins) |
 | `bias-mismatch-first-cut-tt.txt` | the figure lines of `circuits/bias/mismatch.sp` at tt run on the first cut of the bias block (schematic of commit ef845c9, device list `n1` to `n36`) |
 | `bias-startup.txt` | `python3 tools/spice.py circuits/bias/startup.sp` at tt, ss, ff and at the two extremes the corners leave out (`--corner ss --temp -40 --set vdd=0.735 --set res_scale=1.2 --set cap_scale=1.2`, `--corner ff --temp 125 --set vdd=0.665 --set res_scale=0.8 --set cap_scale=0.8`), the figure lines of each |
+| `bias-startup-undegenerated.txt` | the same before the ring moved to the degenerated nring port and the icp_ref device was degenerated |
 | `bias-idl-noise.txt` | `python3 tools/spice.py circuits/bias/idl_noise.sp --corner CORNER` (tt, ss, ff), the figure lines of each |
 | `bias-op-stepping.txt` | `python3 tools/spice.py circuits/bias/op_stepping.sp` at -40 C with the ss and tt models at both supply ends and both resistor extremes, the figure lines or the failure of each, on this revision and on the block of commit 12db6f8 (without its bypass lines) |
 | `bias-tuning-cold.txt` | the model bench's tuning sweep (`tuning_table` of `benches/model.py`) alone, in a run folder made by `tools.spice.prepare` at ss, -40 C, 0.735 V with R and C 20% high, on the bias block of commit 12db6f8, of commit 866d0c2 (start-up stack of 4 fins at 42 nm) and of this revision |
@@ -44,6 +45,8 @@ Text outputs of the runs that the datasheet and the README quote. Each file is w
 | `mismatch-signoff-ss.txt` | `signoff sim signoff/pll.toml mismatch --corner ss`, the bench's `command.log` under signoff, run before the pump's replica pair grew from one unit to 32 |
 | `mismatch-pump-share-tt.txt` | the pump part of `python3 benches/mismatch.py --corner tt` with the bias block's offsets multiplied by zero in a copy of `benches/mismatch/pump.sp` (10 Gohm node shunt), on the pump before and after its replica pair grew to 32 units and on two netlists edited for diagnosis (`doc/failures.rst`, Pump copies under mismatch) |
 | `faults.txt` | `signoff run signoff/pll.toml --only spec,faults -j 3`: the verdict of each planted fault, its row at tt, ss and ff with and without it, and the CPU of the faulted runs |
+| `model-nring-CORNER.txt` | `python3 benches/model.py --corner CORNER` (tt, ss, ff) on the ring's degenerated nring port and the degenerated pump, standard output with the CPU of each deck and of the process; at ff the bench stops at the path's servo search |
+| `duty-nring-CORNER.txt` | `python3 benches/duty.py --corner CORNER` (tt, ff) on the same design, standard output with the CPU |
 | `model-path-CORNER.txt` | `python3 benches/model.py --corner CORNER` (tt, ss, ff, and tt with `--set wire_scale=2`), standard output with the cancellation path's run on transistors, the jitter estimate at the path's measured gain and the CPU of each deck |
 | `vga-trim.txt` | `python3 tools/vga_trim.py`, standard output |
 | `path-mismatch-tt.txt` | `python3 benches/path_mismatch.py --corner tt` with the lock point and slopes of `model-path-tt.txt`, standard output: the static skew over 30 seeds and the servo's working point for each |
