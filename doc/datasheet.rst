@@ -427,11 +427,12 @@ All from block benches on the schematic, typical corner (0.70 V, 25 C).
      - charge a cycle against phase error, -300 to +300 ps, codes 14 and 32
      - 56 and 127 uA, straight (``circuits/cp/offset.sp``)
    * - bias
-     - nbias, pbias, icp_ref, idl_ref currents
-     - 10.1, 10.5, 4.01, 9.99 uA
+     - nbias, nring, icp_ref, idl_ref currents (nring and icp_ref into
+       degenerated copies)
+     - 10.1, 10.1, 3.99, 9.99 uA
    * - bias
      - supply power
-     - 0.353 mW
+     - 0.594 mW
    * - bias
      - low-pass corner of nbias and of idl_ref
      - 3.7 kHz and 99 kHz

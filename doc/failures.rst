@@ -560,6 +560,31 @@ Degenerated nring diode out of headroom at ss
    copies' drains, and 635 ohm gives the copy at 0.35 V the undegenerated
    design's 111 uA at tt.
 
+Path servo at ff with the ring on nring (open)
+   On the ring's ``nring`` port the model bench at ff stops at the path's
+   servo search: the secant of its start runs (40.1 mV/ns at 0.420 V,
+   -6.7 mV/ns at 0.706 V) puts the working point near 0.665 V, above the
+   search's limit of 0.9 vdd (0.662 V), so the noise runs and the jitter
+   estimate have no figure at ff (``runs/model-nring-ff.txt``). The path's
+   own runs before the merge found 0.633 V. The static skew itself did not
+   move: the mismatch bench's skew deck at ff gives a nominal skew of 23.9 ps
+   on ``nring`` and 24.0 ps on the merged design before it
+   (``runs/mismatch-before-nring-ff.txt``). Its spread over
+   the seeds grew from 1.09 to 1.66 ps sigma, because the ring and the
+   auxiliary line no longer copy the same diode.
+
+Path gain at tt on the nring port (open)
+   With the ring on ``nring`` the model bench's path gain at tt fell from
+   0.913 on the merged design before it (``runs/model-path-before-nring-tt.txt``)
+   to 0.530 (``runs/model-nring-tt.txt``), and the cancellation gain error
+   from -8.7% to -47%. The servo's point (0.452 and 0.455 V), the ring's
+   period and its response to the control's tone hardly moved, but the
+   integrator's output per picosecond of the ring fell from 0.281 to
+   0.182 mV. The ring's base copies are now degenerated while the auxiliary
+   line's copies of ``nbias`` are not, so the line no longer follows the
+   ring's bias as one copy of it. Degenerating the line's copies on the same
+   port is the expected fix; the cause is not yet shown by a run.
+
 Skew deck at ss on the nring port (open)
    With the ``nring`` port and the degenerated pump the mismatch bench's skew
    deck at ss loses the operating point of seed 3 (source stepping and the

@@ -6,6 +6,7 @@ Text outputs of the runs that the datasheet and the README quote. Each file is w
 | --- | --- |
 | `blocks-tt/BLOCK.txt` | `python3 tools/spice.py circuits/BLOCK/bench.sp --corner tt` (standard output) |
 | `blocks-ss/cp.txt`, `blocks-ff/cp.txt` | the same for the pump at ss and ff |
+| `blocks-tt/bias.txt` | rerun on the ring's nring port and the degenerated icp_ref; the other blocks' records at tt predate it |
 | `blocks-ss/bias.txt`, `blocks-ff/bias.txt` | the same for the bias block at ss and ff |
 | `bias-mismatch-CORNER.txt` | `python3 tools/spice.py circuits/bias/mismatch.sp --corner CORNER` (tt, ss, ff), standard output |
 | `bias-mismatch-undegenerated-CORNER.txt` | the same on the bias block and copies before the pump's and the ring's copies were degenerated (nbias copied by the ring, the icp_ref device of 64 fins) |
@@ -41,12 +42,14 @@ Text outputs of the runs that the datasheet and the README quote. Each file is w
 | `loop-tt-nbias44.txt` | the same at tt on a netlist whose nbias low-pass was edited to 1 Mohm and 44 pF, a diagnostic outside the design (`doc/failures.rst`, Ring drift in the integer-channel loop run) |
 | `mismatch-CORNER.txt` | `python3 benches/mismatch.py --corner CORNER` (tt, ss, ff), standard output with the CPU of the bench's ngspice runs |
 | `mismatch-undegenerated-CORNER.txt` | the same before the pump's sinks, replica sink and the bias block's icp_ref device were degenerated and the ring moved to nring |
+| `mismatch-before-nring-ff.txt` | `python3 benches/mismatch.py --corner ff` on the design of commit 70e3d5e, before the nring port and the degenerated pump, standard output |
 | `cp-bench-CORNER.txt` | `python3 tools/spice.py circuits/cp/bench.sp --corner CORNER` (tt, ss, ff) on the degenerated pump, the figure lines and the process CPU |
 | `mismatch-signoff-ss.txt` | `signoff sim signoff/pll.toml mismatch --corner ss`, the bench's `command.log` under signoff, run before the pump's replica pair grew from one unit to 32 |
 | `mismatch-pump-share-tt.txt` | the pump part of `python3 benches/mismatch.py --corner tt` with the bias block's offsets multiplied by zero in a copy of `benches/mismatch/pump.sp` (10 Gohm node shunt), on the pump before and after its replica pair grew to 32 units and on two netlists edited for diagnosis (`doc/failures.rst`, Pump copies under mismatch) |
 | `faults.txt` | `signoff run signoff/pll.toml --only spec,faults -j 3`: the verdict of each planted fault, its row at tt, ss and ff with and without it, and the CPU of the faulted runs |
 | `model-nring-CORNER.txt` | `python3 benches/model.py --corner CORNER` (tt, ss, ff) on the ring's degenerated nring port and the degenerated pump, standard output with the CPU of each deck and of the process; at ff the bench stops at the path's servo search |
 | `duty-nring-CORNER.txt` | `python3 benches/duty.py --corner CORNER` (tt, ff) on the same design, standard output with the CPU |
+| `model-path-before-nring-tt.txt` | `python3 benches/model.py --corner tt --path-only` on the design of commit 70e3d5e, before the nring port and the degenerated pump, standard output |
 | `model-path-CORNER.txt` | `python3 benches/model.py --corner CORNER` (tt, ss, ff, and tt with `--set wire_scale=2`), standard output with the cancellation path's run on transistors, the jitter estimate at the path's measured gain and the CPU of each deck |
 | `vga-trim.txt` | `python3 tools/vga_trim.py`, standard output |
 | `path-mismatch-tt.txt` | `python3 benches/path_mismatch.py --corner tt` with the lock point and slopes of `model-path-tt.txt`, standard output: the static skew over 30 seeds and the servo's working point for each |
