@@ -102,42 +102,30 @@ C {lab_pin.sym} 2420 120 0 1 {name=l52 lab=icorr}
 C {lab_pin.sym} 2420 180 0 1 {name=l53 lab=source_nb}
 C {lab_pin.sym} 2420 150 0 1 {name=l54 lab=vss}
 T {matches N9} 2440 130 0 0 0.2 0.2 {}
-C {pfet.sym} 2800 150 0 0 {name=N11 model=pmos_lvt l=42n nfin=448}
+C {pfet.sym} 2800 150 0 0 {name=N11 model=pmos_lvt l=42n nfin=896}
 C {lab_pin.sym} 2780 150 0 0 {name=l55 lab=mirror}
 C {lab_pin.sym} 2820 120 0 1 {name=l56 lab=vdd}
 C {lab_pin.sym} 2820 180 0 1 {name=l57 lab=mtop}
 C {lab_pin.sym} 2820 150 0 1 {name=l58 lab=vdd}
-T {output mirror} 2840 130 0 0 0.2 0.2 {}
-C {pfet.sym} 3200 150 0 0 {name=N24 model=pmos_lvt l=42n nfin=448}
-C {lab_pin.sym} 3180 150 0 0 {name=l59 lab=vbp}
+T {output mirror, source side of a stacked pair} 2840 130 0 0 0.2 0.2 {}
+C {pfet.sym} 3200 150 0 0 {name=N24 model=pmos_lvt l=42n nfin=3584}
+C {lab_pin.sym} 3180 150 0 0 {name=l59 lab=mirror}
 C {lab_pin.sym} 3220 120 0 1 {name=l60 lab=mtop}
 C {lab_pin.sym} 3220 180 0 1 {name=l61 lab=mirror}
 C {lab_pin.sym} 3220 150 0 1 {name=l62 lab=vdd}
-T {cascode, so the delay stage's diode takes the whole current} 3240 130 0 0 0.2 0.2 {}
-C {pfet.sym} 3600 150 0 0 {name=N12 model=pmos_lvt l=42n nfin=448}
+T {drain side on the same gate, no separate cascode bias: with vdd less the correction node at 0.27 v (ss), a biased cascode and its mirror could not both saturate} 3240 130 0 0 0.2 0.2 {}
+C {pfet.sym} 3600 150 0 0 {name=N12 model=pmos_lvt l=42n nfin=896}
 C {lab_pin.sym} 3580 150 0 0 {name=l63 lab=mirror}
 C {lab_pin.sym} 3620 120 0 1 {name=l64 lab=vdd}
 C {lab_pin.sym} 3620 180 0 1 {name=l65 lab=otop}
 C {lab_pin.sym} 3620 150 0 1 {name=l66 lab=vdd}
 T {matches N11} 3640 130 0 0 0.2 0.2 {}
-C {pfet.sym} 0 300 0 0 {name=N25 model=pmos_lvt l=42n nfin=448}
-C {lab_pin.sym} -20 300 0 0 {name=l67 lab=vbp}
+C {pfet.sym} 0 300 0 0 {name=N25 model=pmos_lvt l=42n nfin=3584}
+C {lab_pin.sym} -20 300 0 0 {name=l67 lab=mirror}
 C {lab_pin.sym} 20 270 0 1 {name=l68 lab=otop}
 C {lab_pin.sym} 20 330 0 1 {name=l69 lab=icorr}
 C {lab_pin.sym} 20 300 0 1 {name=l70 lab=vdd}
 T {matches N24} 40 280 0 0 0.2 0.2 {}
-C {res.sym} 400 300 0 0 {name=R9 value=\{50k*res_scale\} m=1}
-C {lab_pin.sym} 400 270 0 0 {name=l71 lab=vdd}
-C {lab_pin.sym} 400 330 0 0 {name=l72 lab=vbp}
-T {cascode gate at 0.31 vdd} 440 280 0 0 0.2 0.2 {}
-C {res.sym} 800 300 0 0 {name=R10 value=\{23k*res_scale\} m=1}
-C {lab_pin.sym} 800 270 0 0 {name=l73 lab=vbp}
-C {lab_pin.sym} 800 330 0 0 {name=l74 lab=vss}
-T {with R9} 840 280 0 0 0.2 0.2 {}
-C {capa.sym} 1200 300 0 0 {name=C2 value=\{1p*cap_scale\} m=1}
-C {lab_pin.sym} 1200 270 0 0 {name=l75 lab=vbp}
-C {lab_pin.sym} 1200 330 0 0 {name=l76 lab=vss}
-T {bypass} 1240 280 0 0 0.2 0.2 {}
 C {res.sym} 1600 300 0 0 {name=R1 value=\{1420*res_scale\} m=1}
 C {lab_pin.sym} 1600 270 0 0 {name=l77 lab=source_pa}
 C {lab_pin.sym} 1600 330 0 0 {name=l78 lab=degen_a1}
