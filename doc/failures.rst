@@ -768,14 +768,70 @@ Servo out of reach at ss (open)
    across corners and mismatch to within the servo's reach, so the servo
    must act on the line's own delay with a range of some +-8 ps.
 
+VGA output mirror out of headroom at ss
+   The VGA's output mirror and its cascode, whose gate sat at 0.31 vdd,
+   shared the 0.27 V between vdd and the correction node at ss, and neither
+   stayed in saturation. The VGA then offered 4.6 kohm beside the delay
+   stage's input of 3.0 kohm, against 10 kohm beside 2.4 kohm at tt, and its
+   transconductance into the delay stage at code 9 fell to 0.57 of its
+   typical value where 1/R gives 0.83. Wider devices under the same cascode
+   bias only moved the shortfall from the mirror to the cascode. The mirror
+   is now a stacked pair on the diode's own gate (896 fins at the supply,
+   3584 at the output), which needs no cascode bias and offers about
+   10 kohm at ss. The transconductance at code 9 now reads 0.73 of typical
+   at ss and 1.29 at ff (``runs/blocks-*/vga.txt``).
+
 Path gain at ff (open)
    With the servo settled after five start runs, the path's gain on the
-   tone at ff is 0.63 (-37%), against 0.98 at tt. The integrator reads
-   0.32 mV for each ps of the ring's excursion against 0.26 at tt, so the
-   loss is after it: the delay stage's delay for each microampere of
-   correction falls at ff, and the correction node also drifted by 16 mV
-   over the run. The delay stage's gain does not follow the integrator's R
-   times C, which the plan's ratios need.
+   tone at ff was 0.63 (-37%) against 0.98 at tt, before the bias block's
+   quieter nbias. A chain bench of the integrator, the VGA at code 9 and
+   the delay stage, driven by a stand-in of the mixer (25 ohm a side, a
+   50 MHz tone of 0.2% of vdd) and clocked at 4.3125 GHz, holds its
+   correction node at rest and reads the three blocks' product
+   (``runs/vga-chain.txt``):
+
+   =====================================  =====  ============  ============
+   Figure                                 tt     ss            ff
+   =====================================  =====  ============  ============
+   Delay, ps per 0.1% of vdd of drive     2.44   1.36 (0.56)   2.47 (1.01)
+   Integrator, output over drive          1.45   0.99 (0.68)   2.22 (1.53)
+   VGA into the delay stage, uA/mV        1.22   0.91 (0.74)   1.59 (1.30)
+   Delay stage, ps/uA                     1.97   2.28 (1.16)   0.95 (0.48)
+   =====================================  =====  ============  ============
+
+   The ratios to tt that the plan's ratios ask are 0.66, 0.83 and 1.82 at
+   ss, and 1.64, 1.25 and 0.49 at ff. The chain tracks at ff within 1% (it
+   read 1.04 with the cascoded mirror), so the loss at ff on transistors is
+   not in these blocks' gains. In the path's run the correction node does
+   not sit at its rest point during the tone. At ff it rises from 422 mV
+   to 436 mV on average over the tone's window (447 mV at the end of the
+   run), following 9 mV of drift at the integrator's output from the kicks
+   and the servo's remaining slope, which the VGA's coupling passes within
+   the run. At tt it sits about 5 mV below its rest point. The delay
+   stage's delay per microampere falls about as the square of its current,
+   so these offsets alone put the ratio of ff to tt near 0.8 of the
+   chain's. The path's gain at ff needs a run whose correction node holds
+   its rest point through the tone, for example with the tone ahead of the
+   kicks and the servo's slope under 0.1 mV/ns.
+
+Delay stage gain against R times C (open)
+   At ss the chain's product is 0.56 of typical. The VGA makes 0.89 of its
+   share (the delay stage's input rises from 2.4 to 3.0 kohm against the VGA's
+   12 and 10 kohm, and the input pair's 2/gm grows at 125 C), and the delay
+   stage 0.64 of its share. Per percent of its own current the stage moves its
+   delay by 1.34 ps at tt and 1.39 ps at ss (plus and minus 5% at 4.3125 GHz),
+   where R times C asks 1.44 times as much. Taken one at a time from tt, R and
+   C 20% high give 1.09, 0.665 V gives 1.04, 125 C gives 0.95 and the ss
+   models at 25 C and 0.7 V give 0.98. The ramp capacitor of 18 fF is about
+   30% of each ramp's capacitance by the ramp times, the rest being the 720
+   fins of source drains and the sense inverter's gates, which do not follow
+   the capacitor's spread, and part of each ramp is the switch turning on
+   rather than the source. A delay stage whose scaled capacitor dominates each
+   ramp would follow R times C, but at the same delay it needs proportionally
+   more current or smaller sources, which the duty-cycle rows constrain. The
+   VGA cannot make up the difference with a transconductance built from
+   ratios: the chain would need it at 1.25 of typical at ss and 1.35 at ff,
+   where 1/R gives 0.83 and 1.25.
 
 VGA headroom
    A PMOS input pair had 0.1 V across its tail at a 0.35 V common mode and left

@@ -11,6 +11,11 @@ chain bench: integrator, vga and delay stage on a 50 mhz tone, the delay modulat
 
 vsupply vdd 0 {vdd}
 
+* settings, read back in the control block
+vclock_hz clock_hz 0 {fclk}
+vtone_hz tone_hz 0 {ftone}
+vdrive_fraction drive_fraction 0 {drive}
+
 * idl_ref from an ideal k*vdd/R sink, as the bias block delivers it; nbias as in the integrator's bench
 nref idl_ref idl_ref vdd vdd pmos_lvt l=42n nfin=4
 iref idl_ref 0 {10u*vdd/0.7/res_scale}
@@ -42,21 +47,27 @@ clane lane 0 50f
 .control
 set width=200
 op
+let clock_level = v(clock_hz)
+let tone_level = v(tone_hz)
+let drive_level = v(drive_fraction)
+set clock_hz = "$&clock_level"
+set tone_hz = "$&tone_level"
+set drive_fraction = "$&drive_level"
 let icorr_op = v(icorr)
 let zero = 1e6*i(vsense)
 echo "icorr_v = $&icorr_op"
 echo "icorr_zero_ua = $&zero"
 
-* two whole tone periods after 2 ns of start
+* two whole tone periods after 2 ns of start, the stop time set for the 50 mhz tone
 tran 0.5p 42n 0 1p
 let supply = v(vdd)[0]
 let half = supply/2
 let phase = v(phase_p) - v(phase_n)
 let icorr_current = i(vsense)
-let period = 1/4.3125e9
-let omega = 2*pi*50e6
+let period = 1/$clock_hz
+let omega = 2*pi*$tone_hz
 let first = floor((2e-9 - 50e-12 - period/2)/period) + 2
-let count = floor(40e-9/period) - 1
+let count = floor(2/($tone_hz*period)) - 1
 let edge_time = vector(count)
 let delay = vector(count)
 let integrator = vector(count)
@@ -107,12 +118,12 @@ let a = (cc*mean(sine*signal) - sc*mean(cosine*signal))/determinant
 let b = (ss*mean(cosine*signal) - sc*mean(sine*signal))/determinant
 let correction_ua = 1e6*sqrt(a*a + b*b)
 
-let drive_mv = 1e3*2e-3*supply
+let drive_mv = 1e3*$drive_fraction*supply
 let delay_mean_ps = 1e12*mean(delay)
 let vga_ua_per_mv = correction_ua/integrator_mv
 let delay_ps_per_ua = delay_ps/correction_ua
 let integrator_per_drive = integrator_mv/drive_mv
-let chain_ps_per_permille = delay_ps/2
+let chain_ps_per_permille = delay_ps/(1e3*$drive_fraction)
 echo "edges = $&count"
 echo "delay_mean_ps = $&delay_mean_ps"
 echo "drive_mv = $&drive_mv"

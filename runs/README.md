@@ -43,5 +43,9 @@ Text outputs of the runs that the datasheet and the README quote. Each file is w
 | `faults.txt` | `signoff run signoff/pll.toml --only spec,faults -j 3`: the verdict of each planted fault, its row at tt, ss and ff with and without it, and the CPU of the faulted runs |
 | `model-path-CORNER.txt` | `python3 benches/model.py --corner CORNER` (tt, ss, ff, and tt with `--set wire_scale=2`), standard output with the cancellation path's run on transistors, the jitter estimate at the path's measured gain and the CPU of each deck |
 | `vga-trim.txt` | `python3 tools/vga_trim.py`, standard output |
+| `blocks-ss/vga.txt`, `blocks-ff/vga.txt` | the VGA's bench at ss and ff, with ngspice's analysis time |
+| `vga-chain.txt` | `python3 tools/spice.py circuits/vga/chain.sp --corner CORNER` (tt, ss, ff), the integrator, VGA at code 9 and delay stage on a 50 MHz tone: figure lines and process CPU of each |
+| `model-path-only-CORNER.txt` | `python3 benches/model.py --corner CORNER --path-only` (tt, ff), standard output up to the path's run; `model-path-only-tt-base.txt` is the same at tt on the VGA of commit 70e3d5e, and the files named `-code13` follow the trim to code 13 |
+| `vcdl-gain-split.txt` | `python3 tools/spice.py circuits/vcdl/gain.sp` at tt, ss and at tt with one of the ss corner's settings at a time, the figure lines of each |
 | `path-mismatch-tt.txt` | `python3 benches/path_mismatch.py --corner tt` with the lock point and slopes of `model-path-tt.txt`, standard output: the static skew over 30 seeds and the servo's working point for each |
 | `blocks-ss/tia.txt`, `blocks-ff/tia.txt` | the figure lines of `python3 tools/spice.py circuits/tia/bench.sp --corner CORNER` at ss and ff |
