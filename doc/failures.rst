@@ -782,56 +782,75 @@ VGA output mirror out of headroom at ss
    at ss and 1.29 at ff (``runs/blocks-*/vga.txt``).
 
 Path gain at ff (open)
-   With the servo settled after five start runs, the path's gain on the
-   tone at ff was 0.63 (-37%) against 0.98 at tt, before the bias block's
-   quieter nbias. A chain bench of the integrator, the VGA at code 9 and
-   the delay stage, driven by a stand-in of the mixer (25 ohm a side, a
-   50 MHz tone of 0.2% of vdd) and clocked at 4.3125 GHz, holds its
-   correction node at rest and reads the three blocks' product
-   (``runs/vga-chain.txt``):
+   With the servo settled after five start runs, the path's gain on the tone
+   at ff was 0.63 (-37%) against 0.98 at tt, before the bias block's quieter
+   nbias, and it is 0.49 against 0.79 at code 9 with the VGA's stacked mirror
+   (``runs/model-path-only-*.txt``). A chain bench of the integrator, the VGA
+   at code 9 or 13 and the delay stage, driven by a stand-in of the mixer (25
+   ohm a side, a 50 MHz tone of 0.2% of vdd) and clocked at 4.3125 GHz, holds
+   its correction node at rest and reads the three blocks' product
+   (``runs/vga-chain.txt``, ratios to tt in parentheses):
 
    =====================================  =====  ============  ============
    Figure                                 tt     ss            ff
    =====================================  =====  ============  ============
    Delay, ps per 0.1% of vdd of drive     2.44   1.36 (0.56)   2.47 (1.01)
+   The same at code 13                    3.02   1.68 (0.56)   3.04 (1.00)
    Integrator, output over drive          1.45   0.99 (0.68)   2.22 (1.53)
    VGA into the delay stage, uA/mV        1.22   0.91 (0.74)   1.59 (1.30)
    Delay stage, ps/uA                     1.97   2.28 (1.16)   0.95 (0.48)
    =====================================  =====  ============  ============
 
-   The ratios to tt that the plan's ratios ask are 0.66, 0.83 and 1.82 at
-   ss, and 1.64, 1.25 and 0.49 at ff. The chain tracks at ff within 1% (it
-   read 1.04 with the cascoded mirror), so the loss at ff on transistors is
-   not in these blocks' gains. In the path's run the correction node does
-   not sit at its rest point during the tone. At ff it rises from 422 mV
-   to 436 mV on average over the tone's window (447 mV at the end of the
-   run), following 9 mV of drift at the integrator's output from the kicks
-   and the servo's remaining slope, which the VGA's coupling passes within
-   the run. At tt it sits about 5 mV below its rest point. The delay
-   stage's delay per microampere falls about as the square of its current,
-   so these offsets alone put the ratio of ff to tt near 0.8 of the
-   chain's. The path's gain at ff needs a run whose correction node holds
-   its rest point through the tone, for example with the tone ahead of the
-   kicks and the servo's slope under 0.1 mV/ns.
+   The ratios to tt that the plan's ratios ask are 0.66, 0.83 and 1.82 at ss,
+   and 1.64, 1.25 and 0.49 at ff. The chain tracks at ff within 1% (it read
+   1.04 with the cascoded mirror), so the loss at ff on transistors is not in
+   these blocks' gains. In the path's run at code 9 the correction node does
+   not sit at its rest point during the tone. At ff it rises from 422 mV to
+   436 mV on average over the tone's window (447 mV at the end of the run),
+   following 9 mV of drift at the integrator's output from the kicks and the
+   servo's remaining slope, which the VGA's coupling passes within the run. At
+   tt it sits about 5 mV below its rest point. The delay stage's delay per
+   microampere falls about as the square of its current, so these offsets
+   alone put the ratio of ff to tt near 0.8 of the chain's. The path's gain at
+   ff needs a run whose correction node holds its rest point through the tone,
+   for example with the tone ahead of the kicks and the servo's slope under
+   0.1 mV/ns.
+
+   With the stacked mirror the path's gain at tt was 0.79 at code 9, where the
+   cascoded mirror gives 0.91 on this revision
+   (``runs/model-path-only-tt-base.txt``), and the trim moved the default to
+   code 13 (``runs/vga-trim.txt``). At code 13 the run at tt stops on edge
+   pairing: at 2.35 ns the lane's delay reaches 530 ps, so the lane edge
+   follows the next P0 edge by 298 ps, just under the run's least lag of 0.3
+   ns. Read again from the same raw file with a least lag of 0.35 ns, the gain
+   at tt is 1.09 at -32 degrees, and the run at ff gives 0.58 (-42%), with its
+   correction node 19 mV above rest over the tone. The least lag must lie
+   between the lane's delay less one period (about 0.30 ns) and the delay
+   itself (0.50 to 0.53 ns), for example 0.4 ns.
 
 Delay stage gain against R times C (open)
    At ss the chain's product is 0.56 of typical. The VGA makes 0.89 of its
    share (the delay stage's input rises from 2.4 to 3.0 kohm against the VGA's
    12 and 10 kohm, and the input pair's 2/gm grows at 125 C), and the delay
    stage 0.64 of its share. Per percent of its own current the stage moves its
-   delay by 1.34 ps at tt and 1.39 ps at ss (plus and minus 5% at 4.3125 GHz),
-   where R times C asks 1.44 times as much. Taken one at a time from tt, R and
-   C 20% high give 1.09, 0.665 V gives 1.04, 125 C gives 0.95 and the ss
-   models at 25 C and 0.7 V give 0.98. The ramp capacitor of 18 fF is about
-   30% of each ramp's capacitance by the ramp times, the rest being the 720
-   fins of source drains and the sense inverter's gates, which do not follow
-   the capacitor's spread, and part of each ramp is the switch turning on
-   rather than the source. A delay stage whose scaled capacitor dominates each
-   ramp would follow R times C, but at the same delay it needs proportionally
-   more current or smaller sources, which the duty-cycle rows constrain. The
-   VGA cannot make up the difference with a transconductance built from
-   ratios: the chain would need it at 1.25 of typical at ss and 1.35 at ff,
-   where 1/R gives 0.83 and 1.25.
+   delay by 1.31 ps at tt, 1.44 ps at ss and 0.84 ps at ff (plus and minus 5%
+   at 4.3125 GHz, ``runs/vcdl-gain-split.txt``), where R times C asks 1.44 and
+   0.64 times the typical figure. Taken one at a time from tt, R and C 20% low
+   give 0.63 of it, but 20% high give only 1.16, while 0.665 V gives 1.03, 125
+   C 0.95 and the ss models at 25 C and 0.7 V 0.98. The shortfall is in the
+   rising ramps. Of each ramp's time from its switch's edge to the sense
+   threshold, the share that moves with the current is 81% for the NMOS ramps
+   at tt and 84% with R and C high, but 58% and 46% for the PMOS ramps, whose
+   own figure per percent falls from 0.157 to 0.146 ps as R and C rise. The
+   likely cause is the PMOS switch (192 fins at l=21n), whose turn-on starts
+   each rising ramp and follows neither R nor C, but this is not shown. These
+   static figures give the stage 0.76 of its share at ss, and the chain's 0.64
+   at 50 MHz includes the PMOS gate line's slow settling there (see Slow
+   correction input). A PMOS side whose scaled capacitor and source current
+   dominate its ramp would follow R times C, which changes the stage's delay,
+   range and duty cycle and needs its own benches. The VGA cannot make up the
+   difference with a transconductance built from ratios: the chain would need
+   it at 1.25 of typical at ss and 1.35 at ff, where 1/R gives 0.83 and 1.25.
 
 VGA headroom
    A PMOS input pair had 0.1 V across its tail at a 0.35 V common mode and left
@@ -850,11 +869,13 @@ Open problems
   1.12 ps from the auxiliary line, whose two stages make about the ring
   stages' own timing noise. The integrator's input-referred noise is 2.8 to
   3.3 nV at tt and reaches 4.3 nV at 100 MHz at ss.
-* The path's gain on the control's tone is within 2.2% of one at tt and with
-  doubled wire loads, but its correction of a kick into a ring stage is 1.2
-  to 1.3 of the kick (see Path gain on a kick above its gain on the
-  control's tone), and at ss and ff the servo finds no working point, so the
-  gain there has no figure.
+* The path's gain on the control's tone at the trimmed code 13 is 1.09 at
+  tt and 0.58 at ff on transistors, where the correction node leaves its
+  rest point during the run (see Path gain at ff). The chain of integrator,
+  VGA and delay stage alone tracks within 1% at ff but reads 0.56 of
+  typical at ss, where the delay stage's gain does not follow R times C
+  (see Delay stage gain against R times C). At ss the servo finds no
+  working point, so the path has no figure there.
 * Forcing vctrl through the bias block's calibration ladder takes 4 to 7 us
   and cannot hold against the pump; the sequencer must idle the pump while a
   force code is applied.

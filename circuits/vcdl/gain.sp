@@ -28,14 +28,14 @@ foreach fraction -0.05 0.05
   reset
   tran 0.5p 6n 0 1p
   let half = v(vdd)[0]/2
-  meas tran stage0_rise when v(xdut.stage0)=$&half rise=20
-  meas tran ramp1_fall when v(xdut.ramp1)=$&half fall=20
-  meas tran stage1_fall when v(xdut.stage1)=$&half fall=20
-  meas tran ramp2_rise when v(xdut.ramp2)=$&half rise=20
-  meas tran in_rise when v(in)=$&half rise=20
-  meas tran out_rise when v(out)=$&half rise=20
-  meas tran in_fall when v(in)=$&half fall=20
-  meas tran out_fall when v(out)=$&half fall=20
+  meas tran stage0_rise when v(xdut.stage0)=$&half rise=20 > /dev/null
+  meas tran ramp1_fall when v(xdut.ramp1)=$&half fall=20 > /dev/null
+  meas tran stage1_fall when v(xdut.stage1)=$&half fall=20 > /dev/null
+  meas tran ramp2_rise when v(xdut.ramp2)=$&half rise=20 > /dev/null
+  meas tran in_rise when v(in)=$&half rise=20 > /dev/null
+  meas tran out_rise when v(out)=$&half rise=20 > /dev/null
+  meas tran in_fall when v(in)=$&half fall=20 > /dev/null
+  meas tran out_fall when v(out)=$&half fall=20 > /dev/null
   let nmos_ramp = ramp1_fall - stage0_rise
   let pmos_ramp = ramp2_rise - stage1_fall
   let delay = (out_rise - in_rise + out_fall - in_fall)/2

@@ -4,7 +4,8 @@ chain bench: integrator, vga and delay stage on a 50 mhz tone, the delay modulat
 
 .param fclk=4.3125e9
 .param ftone=50e6
-.param code=9
+* the register default of the vga code
+.param code=13
 * mixer drive as a fraction of vdd, so that a chain built from ratios reads the same figure at every corner
 .param drive=2e-3
 .option method=trap
