@@ -837,20 +837,22 @@ Delay stage gain against R times C (open)
    at 4.3125 GHz, ``runs/vcdl-gain-split.txt``), where R times C asks 1.44 and
    0.64 times the typical figure. Taken one at a time from tt, R and C 20% low
    give 0.63 of it, but 20% high give only 1.16, while 0.665 V gives 1.03, 125
-   C 0.95 and the ss models at 25 C and 0.7 V 0.98. The shortfall is in the
-   rising ramps. Of each ramp's time from its switch's edge to the sense
+   C 0.95 and the ss models at 25 C and 0.7 V 0.98. The shortfall is mostly in
+   the rising ramps. Of each ramp's time from its switch's edge to the sense
    threshold, the share that moves with the current is 81% for the NMOS ramps
    at tt and 84% with R and C high, but 58% and 46% for the PMOS ramps, whose
    own figure per percent falls from 0.157 to 0.146 ps as R and C rise. The
-   likely cause is the PMOS switch (192 fins at l=21n), whose turn-on starts
-   each rising ramp and follows neither R nor C, but this is not shown. These
-   static figures give the stage 0.76 of its share at ss, and the chain's 0.64
-   at 50 MHz includes the PMOS gate line's slow settling there (see Slow
-   correction input). A PMOS side whose scaled capacitor and source current
-   dominate its ramp would follow R times C, which changes the stage's delay,
-   range and duty cycle and needs its own benches. The VGA cannot make up the
-   difference with a transconductance built from ratios: the chain would need
-   it at 1.25 of typical at ss and 1.35 at ff, where 1/R gives 0.83 and 1.25.
+   PMOS switch is not the cause: at three times its width the rising ramps are
+   shorter, but the stage reads 1.11 with R and C high. With 1 pF in place of
+   250 fF on the PMOS gate line, the PMOS ramps' figure follows R and C by
+   1.13, which points at the cells' kickback on that line, but the stage as a
+   whole reads only 1.18, so the cause is not yet found (both on netlists
+   edited for diagnosis, in the same file). These static figures give the
+   stage 0.76 of its share at ss, and the chain's 0.64 at 50 MHz includes the
+   PMOS gate line's slow settling there (see Slow correction input). The VGA
+   cannot make up the difference with a transconductance built from ratios:
+   the chain would need it at 1.25 of typical at ss and 1.35 at ff, where 1/R
+   gives 0.83 and 1.25.
 
 VGA headroom
    A PMOS input pair had 0.1 V across its tail at a 0.35 V common mode and left
