@@ -138,13 +138,13 @@ class Parts:
 
 
 def test_servo_step_within_and_beyond_the_swing():
-    servo, reached = loop.servo_step(Parts(), 0.42, 10e6, 0.50, 2e6)
+    servo, reached = loop.servo_step(Parts(), 0.42, -10e6, 0.50, -2e6)
     assert reached and servo == pytest.approx(0.52, abs=1e-9)
     # at ff the zero lies near 0.71 V, beyond the swing's top of 0.9 vdd
-    servo, reached = loop.servo_step(Parts(), 0.42, 45e6, 0.66, 8e6)
+    servo, reached = loop.servo_step(Parts(), 0.42, -45e6, 0.66, -8e6)
     assert not reached and servo == pytest.approx(0.9 * 0.735)
-    servo, reached = loop.servo_step(Parts(), 0.30, -45e6, 0.15, -20e6)
+    servo, reached = loop.servo_step(Parts(), 0.30, 45e6, 0.15, 20e6)
     assert not reached and servo == pytest.approx(0.15 * 0.735)
-    # a servo that moves the integrator the wrong way is no working point at all
+    # the line's trim raises the integrator's slope; one that lowers it is no working point at all
     with pytest.raises(SystemExit):
-        loop.servo_step(Parts(), 0.42, 10e6, 0.50, 20e6)
+        loop.servo_step(Parts(), 0.42, -10e6, 0.50, -20e6)
