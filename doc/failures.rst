@@ -872,8 +872,10 @@ Open problems
   the line run fast and the trim then slows it by taking rail current away.
   With the former dummies (trim near 0.33 V at tt) it is 38.7 s/C and the
   line's noise 1.19 ps, and the servo still holds all 30 seeds at ss, but at
-  up to 0.55 V against the swing's 0.60 V, where the trim is weak. A trim
-  that adds load instead of removing current would keep both.
+  up to 0.55 V against the swing's 0.60 V, where the trim is weak. Its
+  gain is 0.92 at tt and 0.75 at ff, and with doubled wire loads its
+  measuring run lost the pairing of the lane's edges. A trim that adds load
+  instead of removing current would keep both reach and noise.
 * The delay stage's correction input settles with about 1 ns (icorr) and
   2 ns (its PMOS gate line) at ss, against a cancellation band that reaches
   100 MHz (see Slow correction input). Smaller decoupling needs the cells'
