@@ -2,12 +2,13 @@
 """Pump currents, hold droop and the cancellation path's static skew over 30 fixed mismatch seeds, at one corner.
 
 Every device of the bias block, the pump, the hold, the auxiliary delay
-stage and the mixer takes a threshold offset (delvtrand) drawn by ngspice
+line and the mixer takes a threshold offset (delvtrand) drawn by ngspice
 from each seed, sigma 25 mV over the square root of nfin. Every deck draws
 the bias block first, so a seed gives it the same offsets in each deck and
 at each corner. The ring drives the auxiliary stage and sets the delay that
-it must match, and takes no offsets itself. The design has no skew servo
-yet, so the skew printed is the one before any servo.
+it must match, and takes no offsets itself. The line's trim is held near the
+servo's working point at typical, so the skew printed is what the servo must
+take out.
 """
 
 import argparse
@@ -205,19 +206,20 @@ def skew(bench):
         try:
             vectors = raw.read(path)
             time, source = raw.vector(vectors, "time"), differential(vectors, "p0", "n0")
-            results.append(mismatch.skew(time, source, differential(vectors, "p1", "n1"),
+            results.append(mismatch.skew(time, source, differential(vectors, "p2", "n2"),
                                          differential(vectors, "lo_p", "lo_n"), CYCLES, SETTLE))
             periods.append(mismatch.period(time, source, SETTLE))
         except (raw.RawError, mismatch.MismatchError, duty.DutyError) as error:
             raise SystemExit(f"skew, case {case}: {error}") from None
         path.unlink()
     skews = [result[0] * 1e12 for result in results[1:]]
-    print("* the skew is the auxiliary stage's delay less ring stage 1's, before any servo: the design has no "
-          "skew servo yet")
+    print("* the skew is the auxiliary line's delay less the quarter period (tap P2 against P0), with the line's "
+          "trim held near the servo's typical working point; the servo's own reach over seeds is run in "
+          "benches/path_mismatch.py")
     print(f"path_skew_worst_ps = {mismatch.worst(skews):.3f}")
     print(f"path_skew_sigma_ps = {mismatch.sigma(skews):.3f}")
     print(f"path_skew_nominal_ps = {results[0][0] * 1e12:.3f}")
-    print(f"ring_stage_delay_nominal_ps = {results[0][1] * 1e12:.3f}")
+    print(f"quarter_period_nominal_ps = {results[0][1] * 1e12:.3f}")
     print(f"aux_delay_nominal_ps = {results[0][2] * 1e12:.3f}")
     print(f"ring_frequency_nominal_ghz = {1e-9 / periods[0]:.4f}")
     print(f"ring_frequency_seeds_lowest_ghz = {1e-9 / max(periods[1:]):.4f}")

@@ -20,10 +20,11 @@ class Preset:
 # band and code from the ring bench on the bias block's own nbias
 # (circuits/ring/bench_bias.sp); the fit run finds the lock voltage itself
 PRESETS = {
-    # the larger delay stage input moved the lock point at tt to 0.309 V (loop_frac fit run)
-    ("tt", "17p25"): Preset(band=5, vctrl=0.295, pump_code=28),
-    ("ss", "17p25"): Preset(band=4, vctrl=0.400, pump_code=61),
-    ("ff", "17p25"): Preset(band=6, vctrl=0.333, pump_code=18),
+    # fractional channel N = 17.25: band, lock voltage less some 13 mV and pump code from the model bench on
+    # the rebuilt path with the line's trim (lock at 0.373, 0.402 and 0.402 V)
+    ("tt", "17p25"): Preset(band=5, vctrl=0.360, pump_code=29),
+    ("ss", "17p25"): Preset(band=5, vctrl=0.390, pump_code=63),
+    ("ff", "17p25"): Preset(band=6, vctrl=0.390, pump_code=19),
     # integer channel N = 16, band and lock voltage at 4.0 GHz from the model bench on the rebuilt path's
     # ring loads (runs/model-path-*.txt); tt moved from 0.355 V with them
     ("tt", "16"): Preset(band=3, vctrl=0.423, pump_code=28),

@@ -57,7 +57,7 @@ if enabled = 0
   rusage time
   quit
 end
-save v(p0) v(n0) v(p1) v(n1) v(lo_p) v(lo_n)
+save v(p0) v(n0) v(p2) v(n2) v(lo_p) v(lo_n)
 
 * case 0 is the nominal circuit, the others the fixed seeds; each starts from the running state
 let case = 0
