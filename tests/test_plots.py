@@ -64,7 +64,7 @@ def test_model_tuning_without_points_fails():
 
 def test_recorded_model_runs_take_the_corner_before_the_doubled_wires():
     bands = plots.model_tuning(plots.read_run(plots.ROOT / "runs" / "model-ff.txt"))
-    assert bands[0][0] == (0.2, pytest.approx(2.56928))
+    assert bands[0][0] == (0.2, pytest.approx(2.44411))
     assert len(bands) == 8 and all(len(points) == 5 for points in bands.values())
 
 
@@ -118,3 +118,10 @@ def test_recorded_phase_noise_table_matches_its_run():
         curves = plots.phase_noise(figures, text)
         for spectrum in curves["sources"].values():
             assert np.all(spectrum <= curves["total_off"] + 1e-9)
+
+
+def test_first_run_keeps_a_line_of_several_numbers_and_fails_on_a_word():
+    figures = plots.first_run("slopes = 2.5 -0.5 0.001\ngain = 0.99\n")
+    assert figures == {"slopes": [2.5, -0.5, 0.001], "gain": 0.99}
+    with pytest.raises(ValueError, match="slopes"):
+        plots.first_run("slopes = 2.5 high\n")

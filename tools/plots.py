@@ -29,7 +29,7 @@ from model import noise  # noqa: E402
 from tools import spice  # noqa: E402
 
 POINT = re.compile(r"^\s*f_b(\d)_v(\d+)\s*=\s*([-+0-9.eE]+)", re.M)
-FIGURE = re.compile(r"([a-z]\w*)\s*=\s*(\S+)")
+FIGURE = re.compile(r"([a-z]\w*)\s*=\s*(\S+(?: \S+)*)")
 MODEL_POINT = re.compile(r"f_b(\d+)_v(\d+)_ghz")
 TUNING_CORNERS = ("tt", "ss", "ff")
 # ff has the most jitter of the three corners
@@ -64,9 +64,10 @@ def first_run(text):
         if name in figures:
             break
         try:
-            figures[name] = float(value)
+            numbers = [float(item) for item in value.split()]
         except ValueError:
             raise ValueError(f"{name} is not a number: {value!r}") from None
+        figures[name] = numbers[0] if len(numbers) == 1 else numbers
     return figures
 
 
