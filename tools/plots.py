@@ -182,7 +182,7 @@ def plot_phase_noise(figures, text, corner, out):
     axes.set_ylim(top - 110, top)
     axes.set_xlim(*OFFSETS)
     axes.axvspan(OFFSETS[0], BIAS_MEASURED_FROM, color="0.93", zorder=0)
-    axes.text(1.2 * OFFSETS[0], top - 4, "bias block's noise\nextended below 1 MHz", fontsize=6, va="top")
+    axes.text(1.2 * OFFSETS[0], top - 4, "bias block's and path's own\nnoise extended below 1 MHz", fontsize=6, va="top")
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel("phase noise (dBc/Hz)")
     gigahertz = curves["carrier"] / 1e9
