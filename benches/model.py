@@ -29,6 +29,7 @@ from benches import path  # noqa: E402
 from benches.presets import Preset  # noqa: E402
 from benches import noise_bench  # noqa: E402
 from measure import lock, raw, tuning  # noqa: E402
+from measure import path as path_measure  # noqa: E402
 from model import calibration, jitter, linear, parameters, relock  # noqa: E402
 from model.noise import Budget, grid, integrate  # noqa: E402
 from model.filter import Filter  # noqa: E402
@@ -405,8 +406,15 @@ def main():
         band_phase = -math.atan(path.TONE_HZ / 200e6)
         latency = max(0.0, (band_phase - measured["phase"]) / (2 * math.pi * path.TONE_HZ))
         print(f"path_latency_ns = {latency * 1e9:.4f}")
-        # the stages' own noise sees the path as the kicks do
-        stage_gain = 1 - float(np.mean(list(measured["kicks"].values())))
+        # the stages' own noise sees the path as the kicks that moved the ring do
+        try:
+            moving = path_measure.moving_kicks(measured["kick_steps"])
+        except path_measure.PathError as error:
+            raise SystemExit(f"the path's kicks give no stage gain: {error}") from None
+        for stage in sorted(set(measured["kicks"]) - set(moving)):
+            print(f"* kick into {stage} left out of the stage gain: it moved the ring by "
+                  f"{measured['kick_steps'][stage] * 1e12:.4f} ps")
+        stage_gain = 1 - float(np.mean([measured["kicks"][stage] for stage in moving]))
         print(f"path_stage_gain = {stage_gain:.4f}")
         estimates, inputs = {}, {}
         for trim in trims:

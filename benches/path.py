@@ -259,7 +259,8 @@ def measure(bench, band, vctrl, gain_hz_per_v, vga_code):
     print(f"path_servo_drift_mv = {(np.mean(servo_means[-3:]) - np.mean(servo_means[:3])) * 1e3:.3f}")
     signed = abs(gain) if gain.real > 0 else -abs(gain)
     return {"gain": signed, "phase": math.atan2(gain.imag, gain.real), "integrator": abs(output_tone / ring_tone),
-            "servo": servo, "kicks": {stage: residual for stage, (residual, _) in kicks.items()}}
+            "servo": servo, "kicks": {stage: residual for stage, (residual, _) in kicks.items()},
+            "kick_steps": {stage: ring_step for stage, (_, ring_step) in kicks.items()}}
 
 
 

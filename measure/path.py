@@ -107,3 +107,21 @@ def kick_residual(times, ring, path, at, settle, span):
         raise PathError(f"the kick at {at * 1e9:.3f} ns moves the ring by nothing")
     path_step = step(times, path, at, settle, span)
     return (ring_step + path_step) / ring_step, ring_step
+
+
+def moving_kicks(ring_steps, least=0.1e-12, share=0.25):
+    """Names of the kicks that moved the ring: by at least `least` and by `share` of the largest step.
+
+    A kick that lands where its stage has no sensitivity moves the ring by almost nothing, and its
+    residual is then a ratio of two small numbers.
+    """
+    if not ring_steps:
+        raise PathError("no kick to judge")
+    sizes = {name: abs(float(value)) for name, value in ring_steps.items()}
+    if not all(math.isfinite(size) for size in sizes.values()):
+        raise PathError("a kick's ring step is not a number")
+    largest = max(sizes.values())
+    moving = [name for name, size in sizes.items() if size >= least and size >= share * largest]
+    if not moving:
+        raise PathError(f"no kick moved the ring by {least * 1e12:g} ps or more")
+    return moving

@@ -87,3 +87,25 @@ def test_correction_is_delay_less_its_mean():
     assert c[-1] == pytest.approx(1e-12, rel=1e-6)
     with pytest.raises(PathError):
         correction(source, output[:-1], 0, 3e-9)
+
+
+def test_moving_kicks_leave_out_a_kick_that_barely_moved_the_ring_in_either_order():
+    from measure.path import moving_kicks
+
+    assert moving_kicks({"stage0": 0.59e-12, "stage2": 0.012e-12}) == ["stage0"]
+    assert moving_kicks({"stage0": 0.012e-12, "stage2": -0.59e-12}) == ["stage2"]
+    assert moving_kicks({"stage0": -1.84e-12, "stage2": -2.12e-12}) == ["stage0", "stage2"]
+    # a kick at a fifth of the other is out, at a third it stays
+    assert moving_kicks({"stage0": 1.0e-12, "stage2": 0.2e-12}) == ["stage0"]
+    assert moving_kicks({"stage0": 1.0e-12, "stage2": 0.34e-12}) == ["stage0", "stage2"]
+
+
+def test_moving_kicks_without_a_moving_kick_or_with_a_bad_value_fail():
+    from measure.path import moving_kicks
+
+    with pytest.raises(PathError):
+        moving_kicks({"stage0": 0.05e-12, "stage2": 0.02e-12})
+    with pytest.raises(PathError):
+        moving_kicks({})
+    with pytest.raises(PathError):
+        moving_kicks({"stage0": float("nan"), "stage2": 1e-12})
