@@ -118,7 +118,7 @@ def path_point(parts, band, vctrl, vga_code):
         print(f"* the servo has no working point within its swing of {low:.3f} to {high:.3f} V "
               f"({slope_b * 1e-6:.3f} mV/ns at {servo_b:.4f} V); it is held at {servo:.4f} V")
     reference = path.early_mean(last, "xvga.vref")
-    nodes = {"xdut.xtia.servo": servo, "xdut.phase_p": common["phase_p"], "xdut.phase_n": common["phase_p"],
+    nodes = {"xdut.trim": servo, "xdut.phase_p": common["phase_p"], "xdut.phase_n": common["phase_p"],
              "xdut.xtia.sum_p": common["xtia.sum_p"], "xdut.xtia.sum_n": common["xtia.sum_p"]}
     for side in ("p", "n"):
         nodes[f"xdut.xvga.gate_{side}"] = 2 * reference - path.early_mean(last, f"xvga.gate_{side}")
@@ -146,7 +146,7 @@ def window_mean(time, signal, start, stop):
 def slow_moves(vectors, first, last):
     """Move of each slow node's mean from the first reference cycle to the last (V)."""
     time = raw.vector(vectors, "time")
-    nodes = {"servo": "xdut.xtia.servo", "vga_inputs": None, "correction": "xdut.icorr", "nbias": "xdut.nbias",
+    nodes = {"servo": "xdut.trim", "vga_inputs": None, "correction": "xdut.icorr", "nbias": "xdut.nbias",
              "auxiliary_control": "xdut.xaux.vslow", "integrator": None}
     moves = {}
     for name, node in nodes.items():

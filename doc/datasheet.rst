@@ -65,71 +65,114 @@ divider, and the restart latency is taken as exactly allowed for.
      - ss
      - ff
    * - band range over 0.20 to 0.50 V
-     - 3.030 to 5.043 GHz
-     - 3.434 to 4.715 GHz
-     - 2.569 to 4.960 GHz
+     - 2.923 to 4.892 GHz
+     - 3.337 to 4.587 GHz
+     - 2.444 to 4.787 GHz
    * - least overlap of adjacent bands
-     - 52.0%
-     - 33.3%
+     - 52.2%
+     - 33.2%
      - 64.5%
    * - bands at 3.6, 4.0, 4.4 GHz
      - 1, 3, 5
-     - 0, 2, 5
-     - 2, 4, 6
+     - 1, 3, 6
+     - 3, 5, 6
    * - gain at the lock points
-     - 1.85 to 2.11 GHz/V
-     - 0.94 to 1.06 GHz/V
-     - 2.58 to 3.22 GHz/V
+     - 1.56 to 1.89 GHz/V
+     - 0.87 to 1.00 GHz/V
+     - 2.81 to 3.10 GHz/V
    * - trimmed pump codes
-     - 26, 27, 29
-     - 47, 53, 63
+     - 27, 28, 30
+     - 48, 55, 63
      - 18, 18, 19
    * - bandwidth, least and greatest of the channels
-     - 4.86, 5.00 MHz
-     - 4.44, 4.58 MHz
-     - 5.27, 5.57 MHz
+     - 4.34, 4.71 MHz
+     - 4.15, 4.52 MHz
+     - 5.11, 5.63 MHz
    * - phase margin, least of the channels
-     - 60.8 degrees
-     - 62.7 degrees
-     - 55.8 degrees
+     - 60.0 degrees
+     - 62.6 degrees
+     - 55.3 degrees
    * - relock after 100 us of standby, worst channel
      - 0 cycles
      - 0 cycles
      - 0 cycles
    * - relock with the plan's whole droop (9 MHz of ring frequency)
-     - 29 cycles
-     - 38 cycles
-     - 21 cycles
+     - 31 cycles
+     - 40 cycles
+     - 20 cycles
    * - hold leakage at the lock point
-     - 0.43 nA
-     - 0.22 nA
      - 0.34 nA
+     - 0.13 nA
+     - 0.28 nA
    * - CPU of the bench
-     - 8.4 min
-     - 8.4 min
-     - 12.3 min
+     - 11.8 min
+     - 11.2 min
+     - 17.8 min
 
-The figures come from the model bench, recorded in ``runs/model-tt.txt``,
-``model-ss.txt`` and ``model-ff.txt``, and for relock in
-``runs/model-jitter-*.txt`` and the CI run of ``runs/signoff-ci.txt``. With the wire loads doubled the band
-edges move by at most 5 MHz, the least overlap by 0.1 point, the bandwidth by
-under 0.03 MHz and the phase margin by under 0.05 degrees at every corner
-(the same records). At ss the 4.4 GHz channel trims to code 63, 62.79
-before rounding, so the pump has no reach left there; the cause is the bias
-block's temperature drift.
+The figures come from the model bench on the rebuilt cancellation path,
+recorded in ``runs/model-tt.txt``, ``model-ss.txt`` and ``model-ff.txt``
+with the doubled wire loads after each corner. With the wire loads doubled
+the band edges move by at most 4 MHz, the least overlap by 0.1 point, the
+bandwidth by at most 0.05 MHz and the phase margin by at most 1.1 degrees. At ss
+the 4.4 GHz channel trims to code 63, so the pump has no reach left there;
+the cause is the bias block's temperature drift.
+
+Cancellation path
+-----------------
+
+The path reads the ring's timing error between tap P0 and P0 delayed by an
+auxiliary line of two double-size stages, a quarter period at lock. A slow
+servo on the integrator's common-mode output trims the line's own delay, so
+the mixer's mean output stays at zero. The model bench runs ring and path on
+transistors at 4.3125 GHz with the VGA at its register default (code 9, from
+``tools/vga_trim.py``): a 50 MHz tone of about 2.5 ps on the control voltage
+gives the gain, and two charge kicks into ring stages 0 and 2 give the
+residual of a stage's own noise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - tt
+     - ss
+     - ff
+     - tt, wires doubled
+   * - path gain on the tone
+     - 0.993
+     - 0.338
+     - 0.764
+     - 0.841
+   * - cancellation gain error (limit 15%)
+     - -0.7%
+     - -66.2%
+     - -23.6%
+     - -15.9%
+   * - servo's working point
+     - 0.282 V
+     - 0.292 V
+     - 0.279 V
+     - 0.282 V
+   * - path's own noise, 1 to 100 MHz
+     - 1.81 ps
+     - 0.72 ps
+     - 1.56 ps
+     - 1.60 ps
+
+The gain misses at ss and ff because the delay stage's delay per unit of
+correction current does not follow R times C there (``signoff/pending``).
+The path's own noise exceeds the plan's 1.0 ps at tt and ff, most of it from
+the auxiliary line.
 
 Jitter by source
 ----------------
 
 The model bench estimates jitter from 1 to 100 MHz at the worst channel from
-the noise sources measured at 4.3125 GHz, on the bias block whose nbias
-passes a 500 kohm, 85 pF low-pass. The ring's stage noise and the bias
-block's noise through nbias are not cancelled. The ring's shared mirror,
-the pump, the filter and the modulator reach the ring as vctrl does, so the
-path cancels them by one less its gain. The path is taken at its planned
-gain of one and its own noise is not yet measured, so the estimate is not
-the row's figure. The worst channel is 3.6 GHz at every corner (records
-``runs/model-jitter-tt.txt``, ``model-jitter-ss.txt``, ``model-jitter-ff.txt``).
+the noise sources measured at 4.3125 GHz, through the loop and through the
+path at its measured gain and latency. The ring's shared mirror, the bias
+block, the pump, the filter and the modulator reach the ring as vctrl does,
+and the ring stages' own noise sees the path's gain on a kick. The path's
+own noise (its electronics from ``.noise``, the auxiliary line from its
+impulse sensitivity) is added. The worst channel is 3.6 GHz at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -137,51 +180,52 @@ the row's figure. The worst channel is 3.6 GHz at every corner (records
    * - Source, ps rms
      - tt
      - ss
-     - ff
    * - ring stages
-     - 1.19
-     - 1.10
-     - 1.75
-   * - ring's shared mirror, cancelled
-     - 0.82
-     - 0.55
-     - 0.90
+     - 1.07
+     - 1.98
+   * - ring's shared mirror
+     - 0.93
+     - 1.94
    * - bias block through nbias
-     - 0.19
-     - 0.09
-     - 0.37
-   * - pump, cancelled
-     - 0.10
+     - 0.06
+     - 0.06
+   * - pump
+     - 0.06
+     - 0.27
+   * - filter
+     - 0.05
      - 0.14
-     - 0.08
-   * - filter, cancelled
-     - 0.05
-     - 0.04
-     - 0.05
-   * - modulator, cancelled
-     - 0.57
-     - 0.39
-     - 0.85
-   * - all of the above
-     - 1.57
-     - 1.30
-     - 2.17
-   * - all, cancellation off
-     - 5.26
-     - 3.56
-     - 6.57
+   * - modulator
+     - 1.06
+     - 1.13
+   * - path's own noise
+     - 1.81
+     - 0.72
+   * - jitter, path on (limit 5 ps)
+     - 2.53
+     - 3.09
+   * - jitter, path off
+     - 5.08
+     - 3.41
    * - noise lowered at 10 MHz (dB)
-     - 12.11
-     - 9.42
-     - 10.45
+     - 8.63
+     - 0.82
 
-With the first nbias low-pass of 200 kohm and 8 pF the bias block alone gave
-3.26, 1.43 and 6.18 ps. The quiet low-pass has a switch that bypasses both
-port filters for 0.7 to 3.1 us after ``en`` rises, timed by a copy of the
-core current into 3 pF, so nbias settles within 1% 0.46 us after ``en`` at
-tt (0.65 us at ss, 0.30 us at ff, 0.71 us at ss with -40 C, 0.735 V and R and
-C 20% high, ``circuits/bias/startup.sp``, ``runs/bias-startup.txt``). The
-sequencer's start-up wait follows the latest bypass release, 3.1 us.
+At ff the kick into stage 2 moved the ring by 0.012 ps in the recorded run,
+so its residual was a ratio of two small numbers and the estimate read
+95.2 ps (6.31 ps with the path off). The bench now takes the stage gain from
+the kicks that moved the ring; the sign-off run gives the figure at ff. The
+phase noise by source at tt and ff is in ``doc/plots/phase_noise_*.png``,
+drawn by ``tools/plots.py`` from the tables the model bench writes
+(``runs/model-phase-noise-*.txt``).
+
+The bias block's nbias passes a 500 kohm, 85 pF low-pass with a switch that
+bypasses both port filters for 0.7 to 3.1 us after ``en`` rises, timed by a
+copy of the core current into 3 pF, so nbias settles within 1% 0.46 us after
+``en`` at tt (0.65 us at ss, 0.30 us at ff, 0.71 us at ss with -40 C,
+0.735 V and R and C 20% high, ``circuits/bias/startup.sp``,
+``runs/bias-startup.txt``). The sequencer's start-up wait follows the latest
+bypass release, 3.1 us.
 
 Closed loop
 -----------

@@ -37,7 +37,7 @@ def test_ring_offset_needs_a_period():
 def test_slow_moves_of_a_ramp_and_a_step():
     time = np.linspace(0, 70e-9, 7001)
     ramp = 0.40 + 1e6 * time  # 1 mV/ns
-    vectors = {"time": time, "v(xdut.xtia.servo)": ramp, "v(xdut.icorr)": np.where(time < 30e-9, 0.30, 0.31),
+    vectors = {"time": time, "v(xdut.trim)": ramp, "v(xdut.icorr)": np.where(time < 30e-9, 0.30, 0.31),
                "v(xdut.nbias)": np.full(time.size, 0.25), "v(xdut.xaux.vslow)": 0.42 - 0.5e6 * time,
                "v(xdut.xvga.gate_p)": np.full(time.size, 0.45), "v(xdut.xvga.gate_n)": np.full(time.size, 0.44),
                "v(xdut.phase_p)": 0.43 + 2e6 * time, "v(xdut.phase_n)": np.full(time.size, 0.43)}
@@ -53,7 +53,7 @@ def test_slow_moves_of_a_ramp_and_a_step():
 
 def test_slow_moves_fail_on_a_missing_node_or_window():
     time = np.linspace(0, 20e-9, 201)
-    vectors = {"time": time, "v(xdut.xtia.servo)": np.full(time.size, 0.4)}
+    vectors = {"time": time, "v(xdut.trim)": np.full(time.size, 0.4)}
     with pytest.raises(Exception):
         loop.slow_moves(vectors, 4e-9, 16e-9)
     with pytest.raises(ValueError):

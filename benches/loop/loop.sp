@@ -71,14 +71,14 @@ xword0 vss bench_vdd raw0 modulus0 BUFx2_ASAP7_75t_L
 .option method=trap reltol=1e-3
 .save v(ref) v(div) v(vctrl) v(xdut.p0) i(vsupply)
 .save v(modulus4) v(modulus3) v(modulus2) v(modulus1) v(modulus0)
-.save v(xdut.phase_p) v(xdut.phase_n) v(xdut.xtia.servo) v(xdut.xvga.gate_p) v(xdut.xvga.gate_n)
+.save v(xdut.phase_p) v(xdut.phase_n) v(xdut.trim) v(xdut.xvga.gate_p) v(xdut.xvga.gate_n)
 .save v(xdut.icorr) v(xdut.nbias) v(xdut.xaux.vslow)
 .tran 1p {stop} 0 {tmax}
 
 .control
 run
 write loop.raw v(ref) v(div) v(vctrl) v(xdut.p0) i(vsupply) v(modulus4) v(modulus3) v(modulus2) v(modulus1) v(modulus0)
-+ v(xdut.phase_p) v(xdut.phase_n) v(xdut.xtia.servo) v(xdut.xvga.gate_p) v(xdut.xvga.gate_n) v(xdut.icorr)
++ v(xdut.phase_p) v(xdut.phase_n) v(xdut.trim) v(xdut.xvga.gate_p) v(xdut.xvga.gate_n) v(xdut.icorr)
 + v(xdut.nbias) v(xdut.xaux.vslow)
 rusage time
 .endc
