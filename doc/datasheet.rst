@@ -354,57 +354,49 @@ largest difference of the two responses in percent of the step.
      - ss
      - ff
    * - fit: ring at the preset, gain, lock voltage, pump code
-     - 3.971 GHz, 1.97 GHz/V, 0.355 V, 28
-     - 3.991 GHz, 0.95 GHz/V, 0.385 V, 57
-     - 3.967 GHz, 2.85 GHz/V, 0.388 V, 19
+     - 3.971 GHz, 1.84 GHz/V, 0.424 V, 30
+     - 3.985 GHz, 1.00 GHz/V, 0.347 V, 54
+     - 3.957 GHz, 3.10 GHz/V, 0.371 V, 18
    * - reference spur (row ``reference_spur``, at most -35 dBc)
-     - -63.2 dBc
-     - -68.4 dBc
-     - -55.1 dBc
+     - -73.4 dBc
+     - -102.7 dBc
+     - -77.5 dBc
    * - supply power, the synthesiser without its logic (row ``power``)
-     - 12.5 mW
-     - 11.1 mW
-     - 15.3 mW
+     - 18.2 mW
+     - 16.1 mW
+     - 22.9 mW
    * - edges paired, divider periods of 16 ring cycles
      - 16 of 16, 15 of 15
      - 16 of 16, 15 of 15
      - 16 of 16, 15 of 15
    * - mean error of the four cycles before the step
-     - 4.4 ps
-     - 2.8 ps
-     - 7.1 ps
+     - 1.4 ps
+     - 1.2 ps
+     - 2.9 ps
    * - step left after twelve cycles, transistors and model
-     - 98.6 and 34.9 ps
-     - 98.3 and 42.8 ps
-     - 62.8 and 27.9 ps
+     - 32.9 and 33.1 ps
+     - 46.0 and 42.5 ps
+     - 26.4 and 24.4 ps
    * - ``model_error_pct`` (row ``model_agreement``, at most 20%)
-     - 63.7%
-     - 55.5%
-     - 35.0%
+     - 0.38%
+     - 3.49%
+     - 2.13%
    * - locked (row ``lock_integer``)
-     - no
-     - no
-     - no
-   * - CPU (fit, loop run, pump and filter)
-     - 1.9, 20.4, 0.6 min
-     - 1.5, 20.0, 0.3 min
-     - 1.5, 24.9, 0.7 min
+     - yes
+     - yes
+     - yes
+   * - CPU of the bench
+     - 25.8 min
+     - 21.3 min
+     - 41.8 min
 
-The tt column comes from ``runs/loop-tt.txt`` on the present design. The
-ss and ff columns (``runs/loop-ss.txt``, ``loop-ff.txt``) were made on the
-bias block with the 200 kohm nbias low-pass, the pump with its one-unit
-replica pair and the fourteen-cell delay stage, before those three blocks
-were revised; at tt that design left 79.4 ps of the step and 44.5% of model
-error (``runs/loop-tt-nbias200k.txt``). The sign-off run on the present
-design is recorded in ``runs/signoff-ci.txt``. The loop holds lock through
-the step at every corner but pulls it back at half the model's rate or
-less. The ring runs
-0.18% below the fit run's line at the start and slows another 0.11% over
-20 ns, because the first-cut path's mixer outputs settle for some 20 ns
-after the ring starts with the integrator saturated, and the mixer's
-switches on taps N3 and P3 load the ring as they go (``doc/failures.rst``,
-Ring drift in the integer-channel loop run). The loop therefore carries a
-frequency deficit through the step that the model does not have. Power is
+The columns come from ``runs/loop-tt.txt``, ``loop-ss.txt`` and
+``loop-ff.txt``, made on the rebuilt path before its servo was moved onto the
+line's own delay. The path's slow nodes start at the working point that the
+path deck's start runs find at the preset, and the ring stays within 0.007%
+of the fit run's line through every run, because the mixer sees the taps
+through inverters. At ff the servo of that design had no working point on
+this channel and was held at the top of its swing. Power is
 the whole deck's, with the cancellation path on; the logic's budget of 1 mW
 is not in it.
 

@@ -5,42 +5,42 @@ A fractional-N charge-pump PLL for a chiplet PHY's forwarded clock, at transisto
 ```
  ref ─► PFD ─► pump ─► hold ─► filter ─vctrl─► ring ─P0─► delay stage ─► buffer ─► clk_out
          ▲       ▲code                           │            ▲ correction current
-         │       │                       P0, N3  ├─► aux delay ─► mixer ─► TIA ─► VGA
+         │       │                       P0      ├─► aux line ─► mixer ─► TIA ─► VGA
          └── MMD ◄───────────────────────────────┘
               ▲ modulus ◄── MASH 1-1-1 (SystemVerilog, clocked by the divider)
 ```
 
 ## Results
 
-| Figure | Limit | Worst corner in the last sign-off run (others) | Run, source |
+The figures below come from single-thread runs of each bench at tt, ss and ff on the design with the rebuilt cancellation path, recorded under `runs/` with the commit they ran on. The sign-off run in CI repeats every one of them; `runs/signoff-ci.txt` holds the last sign-off run that was recorded, made on an earlier design.
+
+| Figure | Limit | Worst corner (others) | Run, source |
 | --- | --- | --- | --- |
-| Fractional channel N = 17.25 locks (`lock_typical`, `lock_every_corner`, `lock_wire2`) | locked | locked at tt, ss, ff and at tt with doubled wire loads | `loop_frac`, two-run loop (settling run with fitted ring and divider, step run on the whole transistor deck) |
-| Settling run, worst 16-cycle mean error of the last 32 cycles | under 20 ps | -9.1 ps at tt, 10.9 ps of margin (ff -6.2, ss -1.9) | `loop_frac`, settling run |
-| Step run: edges paired, divider periods equal to the modulus sent, filter charge against the mean error | every cycle, right sign | 10 of 10, 9 of 9, right sign at every corner | `loop_frac`, step run on transistors |
-| Band range over the control window (`range_low`, `range_high`) | 3.6 to 4.4 GHz covered | 3.433 to 4.715 GHz at ss, 167 and 315 MHz of margin (tt 3.030 to 5.043, ff 2.569 to 4.963) | `model`, ring on transistors on the bias block's nbias |
-| Least overlap of adjacent bands (`band_overlap`) | at least 20% | 33.3% at ss (tt 52.0, ff 64.5) | `model` |
-| Bandwidth after the pump trim, worst of 3.6, 4.0 and 4.4 GHz (`bandwidth`) | 3.5 to 6.5 MHz | 4.45 MHz at ss and 5.56 MHz at ff, 0.94 MHz of margin (tt 4.86) | `model`, linear loop on the measured ring, pump and filter |
-| Phase margin after the pump trim (`phase_margin`) | at least 50 degrees | 55.8 degrees at ff (tt 60.8, ss 62.7) | `model` |
-| The same four rows with doubled wire loads (`*_wire2`) | as above | within 4 MHz of band edge, 0.1 point of overlap, 0.04 MHz and 0.05 degrees of the rows above | `model` at `wire_scale = 2` |
-| Relock after 100 us of standby (`relock`) | at most 100 cycles | 0 cycles at every corner on the measured leakage; 38 at ss with the plan's whole droop of 9 MHz | `model`, wake in the model |
-| Jitter, 1 to 100 MHz (`jitter`) | at most 5 ps | no figure: the path is not run on transistors; the loop's part with the path taken at gain one is 2.17 ps at ff (tt 1.57, ss 1.29), the bias block's share 0.37 ps | `model`, estimate from `.noise` and impulse sensitivity; pending |
-| Cancellation gain error (`cancel_gain`) | within 15% | no figure; about -98% expected from the first-cut path; a rebuilt path gave -2.1% at tt and -37% at ff and is not in the design | pending |
-| Reference spur on N = 16 (`reference_spur`) | at most -35 dBc | -63.2 dBc at tt, 28 dB of margin (ss -68.5); no figure at ff, where the fit run loses its operating point | `loop`, transistor loop, ring edge times; pending at ff |
-| Power at tt (`power`) | at most 32 mW | 12.5 mW, the synthesiser without its logic, 19.5 mW of margin | `loop`, whole transistor deck |
-| Integer channel N = 16 locks (`lock_integer`) | locked | not met: paired every cycle, but 98.6 ps of the 100 ps step left after twelve cycles at tt | `loop`; pending |
-| Model against transistors on the 100 ps step (`model_agreement`) | at most 20% | not met: 63.7% at tt, 59.1% at ss | `loop` against the model on the fitted parameters; pending |
+| Fractional channel N = 17.25 locks (`lock_typical`, `lock_every_corner`) | locked | locked at tt, ss and ff; settling mean -8.1 ps at tt (ss +1.4, ff -5.4); step run 10 of 10 paired, 9 of 9 counts, right sign at each | `loop_frac`, two-run loop; `runs/loop_frac-*.txt` |
+| Band range over the control window (`range_low`, `range_high`) | 3.6 to 4.4 GHz covered | 3.337 to 4.587 GHz at ss, 263 and 187 MHz of margin (tt 2.923 to 4.892, ff 2.444 to 4.787) | `model`, ring on transistors on the bias block's nbias; `runs/model-*.txt` |
+| Least overlap of adjacent bands (`band_overlap`) | at least 20% | 33.2% at ss (tt 52.2, ff 64.5) | `model` |
+| Bandwidth after the pump trim, worst of 3.6, 4.0 and 4.4 GHz (`bandwidth`) | 3.5 to 6.5 MHz | 4.15 MHz at ss, 0.65 MHz of margin (tt 4.34, ff 5.11 to 5.63) | `model`, linear loop on the measured ring, pump and filter |
+| Phase margin after the pump trim (`phase_margin`) | at least 50 degrees | 55.3 degrees at ff (tt 60.0, ss 62.6) | `model` |
+| The same four rows with doubled wire loads (`*_wire2`) | as above | within 4 MHz of band edge, 0.1 point of overlap, 0.05 MHz and 1.1 degrees of the rows above | `model` at `wire_scale = 2` |
+| Relock after 100 us of standby (`relock`) | at most 100 cycles | 0 cycles at every corner on the measured leakage; 40 at ss with the plan's whole droop of 9 MHz | `model`, wake in the model |
+| Cancellation gain error (`cancel_gain`) | within 15% | not met: -66.2% at ss and -23.6% at ff; -0.7% at tt | `model`, ring and path on transistors, 50 MHz tone on vctrl; pending |
+| The same with doubled wire loads (`cancel_gain_wire2`) | within 15% | not met: -64.5% at ss, -22.3% at ff, -15.9% at tt | `model` at `wire_scale = 2`; pending |
+| Jitter, 1 to 100 MHz, path on (`jitter`) | at most 5 ps | 3.09 ps at ss, 2.53 ps at tt; at ff the recorded run read 95 ps from a kick that did not move the ring, which the bench now leaves out | `model`, estimate from `.noise` and impulse sensitivity through the path at its measured gain; pending |
+| Path's own noise, 1 to 100 MHz | 1.0 ps (plan) | 1.81 ps at tt (ss 0.72, ff 1.56), most of it the auxiliary line | `model`, `.noise` and the line's impulse sensitivity; pending |
+| Noise lowered at 10 MHz (stretch, `cancel_improvement`) | at least 6 dB | 8.6 dB at tt, 0.8 dB at ss | `model` |
+| Integer channel N = 16 (`lock_integer`, `model_agreement`, `reference_spur`, `power`) | locked, model within 20%, spur at most -35 dBc, power at most 32 mW | on the design before the line's trim servo: locked at tt, ss and ff, model error 3.5% at ss (tt 0.4, ff 2.1), spur -73.4 dBc at tt (ss -102.7, ff -77.5), power 18.2 mW at tt | `loop`, whole transistor deck; `runs/loop-*.txt` |
 | Duty cycle at 4.4 GHz over 30 retuned seeds (`duty_low`, `duty_high`) | 47 to 53% | 50.41 to 52.22% at ss; no figure at tt and ff, where seed 4 cannot be retuned to 4.4 GHz | `duty`, ring, delay stage and buffer on transistors; pending |
-| Delay stage range at +-35% correction, worst of 3.6 and 4.4 GHz (`delay_stage_advance`, `delay_stage_retard`) | -20 and +20 ps | -21.3 / +45.4 ps at ff, 1.3 ps of margin (tt -28.0 / +63.0, ss -35.5 / +67.4) | `vcdl_range`, block bench |
-| Planted circuit faults | each fault's row fails | delay stage ramp capacitors at a tenth: advance -14.7 to -18.2 ps, caught; pump arrays at twice their unit: bandwidth 9.51 and 10.36 MHz at tt and ss, but no figure at ff, so not caught (pending) | `signoff run`, faults |
-| Pump copies over 30 seeds at code 32, one sigma | 2% (plan) | 17.8% up, 15.4% down at ff (tt 11.6 and 10.1) | `mismatch` bench, `runs/mismatch-*.txt`; pending |
-| Pump up to down mismatch, codes 1, 8, 32, 63 and boost, 0.2 to 0.5 V | 2% (plan) | 8.7% at ss (code 1 at 125 C); 1.07% at tt, 0.84% at ff | cp bench, block bench; `runs/blocks-*/cp.txt` |
-| Hold droop in 100 us at the leakage crossing, guard offset at three sigma | 2.2 mV (plan) | 1.93 mV at 0.45 V, the top of the lock window | `circuits/hold/mismatch.sp`; `runs/hold-mismatch-crossing.txt` |
-| Bias block's noise through nbias | 0.5 ps (plan) | 0.37 ps at ff (tt 0.19, ss 0.09) | `model`, `.noise` of the bias block |
-| CPU of the sign-off | 300 CPU-minutes, no bench over 45 | 209.8 CPU-minutes (rows 189.4, faults 20.4), largest bench loop_frac at ff with 22.7; the loop bench at ff and the duty bench at tt and ff stopped early | `runs/signoff-ci.txt` |
+| Delay stage range at +-35% correction (`delay_stage_advance`, `delay_stage_retard`) | -20 and +20 ps | -21.3 / +45.4 ps at ff, 1.3 ps of margin (tt -28.0 / +63.0, ss -35.5 / +67.4) | `vcdl_range`, block bench |
+| Pump copies over 30 seeds at code 32, one sigma (`pump_copy_sigma`) | 2% (plan) | 17.6% down, 14.9% up at ff (tt 11.6 and 9.7, ss 7.6 and 6.1) | `mismatch`; `runs/mismatch-*.txt`; pending |
+| Pump up against down over 30 seeds (`pump_updown_sigma`) | 2% (plan) | 11.0% at ff (tt 9.2, ss 7.5) | `mismatch`; pending |
+| Hold droop over 30 seeds (`hold_droop_mismatch`) | 2.2 mV (plan) | 0.257 mV at ff (tt 0.151, ss 0.126) | `mismatch` |
+| Auxiliary line's skew against the quarter period, trim held, 30 seeds | none (servo's reach) | -10.9 ps worst at ff (sigma 1.56), -4.2 at tt, +1.2 at ss | `mismatch` |
+| Planted circuit faults | each fault's row fails | pump arrays at twice their unit: bandwidth 11.35 MHz at ff on the pump deck with its 1 Tohm shunt; integrator capacitors doubled: cancellation gain -83% at ss; delay stage ramp capacitors at a tenth: caught in the last sign-off run | `runs/model-fault-pump-ff.txt`, `runs/faults.txt` |
+| CPU of the sign-off | 300 CPU-minutes, no bench over 45 | about 400 CPU-minutes estimated from the runs above, largest bench the loop at ff with about 42 | `runs/*.txt`; pending (`signoff_cpu`) |
 
-The fractional channel locks on transistors at every corner and with doubled wire loads at tt, in the two-run form, and the model bench meets the band, overlap, bandwidth, phase-margin and relock rows at every corner, with and without doubled wire loads. The integer-channel bench meets the spur and power rows at tt and ss, but its transistor loop pulls a phase step back at half the model's rate or less, because the ring drifts for tens of nanoseconds after it starts in the whole deck. The jitter and cancellation-gain rows wait for a cancellation path that holds at every corner, and the duty rows for a ring whose tuning covers the bias block's mismatch. Every logic and flow row waits for the logic. Each open row and part stands in `signoff/pending` with its reason and figures, and CI prints that list. The datasheet (`doc/datasheet.rst`) gives every figure with its run.
+The fractional channel locks on transistors at every corner in the two-run form, and the model bench meets the band, overlap, bandwidth, phase-margin and relock rows at every corner, with and without doubled wire loads. The cancellation path now reads the ring's timing from tap P0 through a quarter-period auxiliary line whose delay a slow servo trims, and its transistor run gives a gain within 1% of one at tt. The gain falls to 0.34 at ss and 0.76 at ff, because the delay stage's delay per unit of correction does not follow R times C, and the path's own noise is above its 1.0 ps. With the path buffered from the ring's taps the integer-channel loop no longer drifts and agrees with the model within 4% at every corner. The duty rows wait for bias copies near 2%, which a trial design reached for the ring and the pump's down current but which moved the ring off the auxiliary line's bias. Every logic and flow row waits for the logic. Each open row and part stands in `signoff/pending` with its reason and figures, and CI prints that list. The datasheet (`doc/datasheet.rst`) gives every figure with its run.
 
-Only rows printed by `signoff run signoff/pll.toml` count as signed off, and only its last line `SIGNOFF PASS` means the whole design is. The last sign-off run ended SIGNOFF FAIL on the pump fault, which is now listed as pending, so the verdict expected of the present tree is SIGNOFF OPEN.
+Only rows printed by `signoff run signoff/pll.toml` count as signed off, and only its last line `SIGNOFF PASS` means the whole design is.
 
 ## Use
 
