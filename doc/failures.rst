@@ -917,15 +917,18 @@ VGA headroom
    A PMOS input pair had 0.1 V across its tail at a 0.35 V common mode and left
    saturation at 125 C. The VGA now uses an NMOS pair with a PMOS mirror.
 
-Kick into stage 2 at ff (open)
+Kick into stage 2 at ff
    The path run times its two charge kicks from the ring's edges in the
    last start run, but the measuring run starts from other presets, and at
    ff the kick into stage 2 landed where that stage has no sensitivity: the
    ring moved by 0.012 ps against 1.8 to 2.1 ps at tt. Its residual then
-   reads 9113%, the stage gain that the jitter estimate gives the ring
-   stages' own noise comes out at -45, and the estimate at ff is 95 ps
-   (6.3 ps with the path off). The kicks must be timed on the measuring
-   run's own edges, or their residual taken only where the ring moved.
+   read 9113%, the stage gain that the jitter estimate gives the ring
+   stages' own noise came out at -45, and the estimate at ff read 95 ps
+   (6.3 ps with the path off). The bench now takes the stage gain from the
+   kicks that moved the ring by at least 0.1 ps and a quarter of the larger
+   step, and says which it left out; at ff that gives 3.51 ps. The kicks
+   are still timed from the start run, and should be timed on the
+   measuring run's own edges.
 
 Loop's fit and step at ff with the rebuilt path
    loop_frac's fit run at ff stopped 0.16 ns after the ring's release with

@@ -25,9 +25,10 @@ The figures below come from single-thread runs of each bench at tt, ss and ff on
 | Relock after 100 us of standby (`relock`) | at most 100 cycles | 0 cycles at every corner on the measured leakage; 40 at ss with the plan's whole droop of 9 MHz | `model`, wake in the model |
 | Cancellation gain error (`cancel_gain`) | within 15% | not met: -66.2% at ss and -23.6% at ff; -0.7% at tt | `model`, ring and path on transistors, 50 MHz tone on vctrl; pending |
 | The same with doubled wire loads (`cancel_gain_wire2`) | within 15% | not met: -64.5% at ss, -22.3% at ff, -15.9% at tt | `model` at `wire_scale = 2`; pending |
-| Jitter, 1 to 100 MHz, path on (`jitter`) | at most 5 ps | 3.09 ps at ss, 2.53 ps at tt; at ff the recorded run read 95 ps from a kick that did not move the ring, which the bench now leaves out | `model`, estimate from `.noise` and impulse sensitivity through the path at its measured gain; pending |
-| Path's own noise, 1 to 100 MHz | 1.0 ps (plan) | 1.81 ps at tt (ss 0.72, ff 1.56), most of it the auxiliary line | `model`, `.noise` and the line's impulse sensitivity; pending |
-| Noise lowered at 10 MHz (stretch, `cancel_improvement`) | at least 6 dB | 8.6 dB at tt, 0.8 dB at ss | `model` |
+| Jitter, 1 to 100 MHz, path on (`jitter`) | at most 5 ps | 3.51 ps at ff, 1.49 ps of margin (tt 2.53, ss 3.09); 6.31 ps at ff with the path off | `model`, estimate from `.noise` and impulse sensitivity through the path at its measured gain |
+| The same with doubled wire loads (`jitter_wire2`) | at most 5 ps | not met: 5.62 ps at ff, where the auxiliary line's noise term rises from 1.29 to 4.17 ps (tt 2.76, ss 3.06) | `model` at `wire_scale = 2`; pending |
+| Path's own noise, 1 to 100 MHz | 1.0 ps (plan) | 1.81 ps at tt (ss 0.72, ff 1.56, ff with doubled wires 4.68), most of it the auxiliary line | `model`, `.noise` and the line's impulse sensitivity; pending |
+| Noise lowered at 10 MHz (stretch, `cancel_improvement`) | at least 6 dB | 0.8 dB at ss (tt 8.6, ff 5.7) | `model` |
 | Integer channel N = 16 (`lock_integer`, `model_agreement`, `reference_spur`, `power`) | locked, model within 20%, spur at most -35 dBc, power at most 32 mW | on the design before the line's trim servo: locked at tt, ss and ff, model error 3.5% at ss (tt 0.4, ff 2.1), spur -73.4 dBc at tt (ss -102.7, ff -77.5), power 18.2 mW at tt | `loop`, whole transistor deck; `runs/loop-*.txt` |
 | Duty cycle at 4.4 GHz over 30 retuned seeds (`duty_low`, `duty_high`) | 47 to 53% | 50.41 to 52.22% at ss; no figure at tt and ff, where seed 4 cannot be retuned to 4.4 GHz | `duty`, ring, delay stage and buffer on transistors; pending |
 | Delay stage range at +-35% correction (`delay_stage_advance`, `delay_stage_retard`) | -20 and +20 ps | -21.3 / +45.4 ps at ff, 1.3 ps of margin (tt -28.0 / +63.0, ss -35.5 / +67.4) | `vcdl_range`, block bench |
