@@ -180,44 +180,54 @@ impulse sensitivity) is added. The worst channel is 3.6 GHz at every corner.
    * - Source, ps rms
      - tt
      - ss
+     - ff
    * - ring stages
      - 1.07
      - 1.98
+     - 2.29
    * - ring's shared mirror
      - 0.93
      - 1.94
+     - 1.42
    * - bias block through nbias
      - 0.06
      - 0.06
+     - 0.11
    * - pump
      - 0.06
      - 0.27
+     - 0.10
    * - filter
      - 0.05
      - 0.14
+     - 0.09
    * - modulator
      - 1.06
      - 1.13
+     - 1.61
    * - path's own noise
      - 1.81
      - 0.72
+     - 1.56
    * - jitter, path on (limit 5 ps)
      - 2.53
      - 3.09
+     - 3.51
    * - jitter, path off
      - 5.08
      - 3.41
+     - 6.31
    * - noise lowered at 10 MHz (dB)
      - 8.63
      - 0.82
+     - 5.74
 
-At ff the kick into stage 2 moved the ring by 0.012 ps in the recorded run,
-so its residual was a ratio of two small numbers and the estimate read
-95.2 ps (6.31 ps with the path off). The bench now takes the stage gain from
-the kicks that moved the ring; the sign-off run gives the figure at ff. The
-phase noise by source at tt and ff is in ``doc/plots/phase_noise_*.png``,
-drawn by ``tools/plots.py`` from the tables the model bench writes
-(``runs/model-phase-noise-*.txt``).
+At ff the kick into stage 2 moved the ring by 0.012 ps, so the stage gain
+comes from the kick into stage 0 alone there. With the wire loads doubled
+the jitter is 2.76, 3.06 and 5.62 ps; at ff the auxiliary line's term rises
+from 1.29 to 4.17 ps. The phase noise by source at tt and ff is in
+``doc/plots/phase_noise_*.png``, drawn by ``tools/plots.py`` from the tables
+the model bench writes (``runs/model-phase-noise-*.txt``).
 
 The bias block's nbias passes a 500 kohm, 85 pF low-pass with a switch that
 bypasses both port filters for 0.7 to 3.1 us after ``en`` rises, timed by a
