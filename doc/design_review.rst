@@ -331,21 +331,22 @@ Review of the model and corners
        control-borne error is read through T/8 alone and each stage's own
        kick is over-read, stage 0's with the wrong sign.
      - fatal
-     - Open. A path with RF from P0, LO through two double-size stages and a
-       buffered mixer was built and run on transistors: gain error -2.1% at
-       tt and -1.7% with doubled wires, but -37% at ff and no working point
-       of its skew servo at ss, so it is not in the design. Its kick
-       residuals were -12 to -31% at tt.
-     - Entries ``pll:spec:cancel_gain`` and ``pll:spec:jitter``, which give
-       the attempt's figures.
+     - Built. RF is P0 itself, LO is P0 through two double-size stages whose
+       delay a slow servo trims, and the mixer sees the taps through
+       inverters. Gain error -0.7% at tt, but -66% at ss and -24% at ff
+       (delay stage not following R times C), and the kick residuals are
+       110 to 301% of a kick into stage 0.
+     - Model bench (``runs/model-*.txt``); entries ``pll:spec:cancel_gain``,
+       ``path_gain_tracking`` and ``path_kicks``.
    * - 27
      - The integrator's 10 kohm input resistors put about 10 ps of the
        path's own noise on the output against 1.0 ps.
      - fatal
-     - Open. The path that was tried (150 ohm virtual-ground integrator)
-       measured 2.9 to 3.4 nV per root hertz at tt and 1.65 ps of own noise,
-       of which the auxiliary line gave 1.12 ps.
-     - Entry ``path_noise``.
+     - Built in part. A 150 ohm virtual-ground integrator measures 2.9 to
+       3.5 nV per root hertz at tt, and the electronics add 0.81 ps, but the
+       auxiliary line adds 1.42 ps, so the path's own noise is 1.81 ps at tt
+       (0.72 at ss, 1.56 at ff).
+     - Model bench (``runs/model-*.txt``); entry ``path_noise``.
    * - 28
      - The 200 kohm, 8 pF nbias low-pass left 1.4 to 6.2 ps of jitter
        against 0.5 ps.
