@@ -364,45 +364,37 @@ largest difference of the two responses in percent of the step.
      - ss
      - ff
    * - fit: ring at the preset, gain, lock voltage, pump code
-     - 3.971 GHz, 1.84 GHz/V, 0.424 V, 30
-     - 3.985 GHz, 1.00 GHz/V, 0.347 V, 54
+     - 3.976 GHz, 1.84 GHz/V, 0.421 V, 30
+     - 3.983 GHz, 1.00 GHz/V, 0.349 V, 54
      - 3.957 GHz, 3.10 GHz/V, 0.371 V, 18
    * - reference spur (row ``reference_spur``, at most -35 dBc)
-     - -73.4 dBc
-     - -102.7 dBc
+     - -80.0 dBc
+     - -98.3 dBc
      - -77.5 dBc
    * - supply power, the synthesiser without its logic (row ``power``)
-     - 18.2 mW
-     - 16.1 mW
+     - 17.6 mW
+     - 15.7 mW
      - 22.9 mW
-   * - edges paired, divider periods of 16 ring cycles
-     - 16 of 16, 15 of 15
-     - 16 of 16, 15 of 15
-     - 16 of 16, 15 of 15
    * - mean error of the four cycles before the step
      - 1.4 ps
-     - 1.2 ps
+     - 1.6 ps
      - 2.9 ps
-   * - step left after twelve cycles, transistors and model
-     - 32.9 and 33.1 ps
-     - 46.0 and 42.5 ps
-     - 26.4 and 24.4 ps
    * - ``model_error_pct`` (row ``model_agreement``, at most 20%)
-     - 0.38%
-     - 3.49%
+     - 0.77%
+     - 4.59%
      - 2.13%
    * - locked (row ``lock_integer``)
      - yes
      - yes
      - yes
    * - CPU of the bench
-     - 25.8 min
-     - 21.3 min
+     - 34.5 min
+     - 25.9 min
      - 41.8 min
 
-The columns come from ``runs/loop-tt.txt``, ``loop-ss.txt`` and
-``loop-ff.txt``, made on the rebuilt path before its servo was moved onto the
-line's own delay. The path's slow nodes start at the working point that the
+The tt and ss columns come from ``runs/loop-tt.txt`` and ``loop-ss.txt``
+on the present design, the ff column from ``runs/loop-ff.txt`` on the
+rebuilt path before its servo was moved onto the line's own delay. The path's slow nodes start at the working point that the
 path deck's start runs find at the preset, and the ring stays within 0.007%
 of the fit run's line through every run, because the mixer sees the taps
 through inverters. At ff the servo of that design had no working point on

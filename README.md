@@ -29,7 +29,7 @@ The figures below come from single-thread runs of each bench at tt, ss and ff on
 | The same with doubled wire loads (`jitter_wire2`) | at most 5 ps | not met: 5.62 ps at ff, where the auxiliary line's noise term rises from 1.29 to 4.17 ps (tt 2.76, ss 3.06) | `model` at `wire_scale = 2`; pending |
 | Path's own noise, 1 to 100 MHz | 1.0 ps (plan) | 1.81 ps at tt (ss 0.72, ff 1.56, ff with doubled wires 4.68), most of it the auxiliary line | `model`, `.noise` and the line's impulse sensitivity; pending |
 | Noise lowered at 10 MHz (stretch, `cancel_improvement`) | at least 6 dB | 0.8 dB at ss (tt 8.6, ff 5.7) | `model` |
-| Integer channel N = 16 (`lock_integer`, `model_agreement`, `reference_spur`, `power`) | locked, model within 20%, spur at most -35 dBc, power at most 32 mW | on the design before the line's trim servo: locked at tt, ss and ff, model error 3.5% at ss (tt 0.4, ff 2.1), spur -73.4 dBc at tt (ss -102.7, ff -77.5), power 18.2 mW at tt | `loop`, whole transistor deck; `runs/loop-*.txt` |
+| Integer channel N = 16 (`lock_integer`, `model_agreement`, `reference_spur`, `power`) | locked, model within 20%, spur at most -35 dBc, power at most 32 mW | locked at tt and ss, model error 4.6% at ss (tt 0.8), spur -80.0 dBc at tt (ss -98.3), power 17.6 mW at tt; at ff, on the design before the line's trim servo, locked with 2.1% and -77.5 dBc | `loop`, whole transistor deck; `runs/loop-*.txt` |
 | Duty cycle at 4.4 GHz over 30 retuned seeds (`duty_low`, `duty_high`) | 47 to 53% | no figure at any corner: seed 4 cannot be retuned to 4.4 GHz (before the rebuilt path 50.41 to 52.22% at ss) | `duty`, ring, delay stage and buffer on transistors; pending |
 | Delay stage range at +-35% correction (`delay_stage_advance`, `delay_stage_retard`) | -20 and +20 ps | -21.3 / +45.4 ps at ff, 1.3 ps of margin (tt -28.0 / +63.0, ss -35.5 / +67.4) | `vcdl_range`, block bench |
 | Pump copies over 30 seeds at code 32, one sigma (`pump_copy_sigma`) | 2% (plan) | 17.6% down, 14.9% up at ff (tt 11.6 and 9.7, ss 7.6 and 6.1) | `mismatch`; `runs/mismatch-*.txt`; pending |
