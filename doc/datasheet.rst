@@ -366,23 +366,23 @@ largest difference of the two responses in percent of the step.
    * - fit: ring at the preset, gain, lock voltage, pump code
      - 3.976 GHz, 1.84 GHz/V, 0.421 V, 30
      - 3.983 GHz, 1.00 GHz/V, 0.349 V, 54
-     - 3.957 GHz, 3.10 GHz/V, 0.371 V, 18
+     - 3.963 GHz, 3.10 GHz/V, 0.369 V, 18
    * - reference spur (row ``reference_spur``, at most -35 dBc)
      - -80.0 dBc
      - -98.3 dBc
-     - -77.5 dBc
+     - -85.8 dBc
    * - supply power, the synthesiser without its logic (row ``power``)
      - 17.6 mW
      - 15.7 mW
-     - 22.9 mW
+     - 21.8 mW
    * - mean error of the four cycles before the step
      - 1.4 ps
      - 1.6 ps
-     - 2.9 ps
+     - 2.0 ps
    * - ``model_error_pct`` (row ``model_agreement``, at most 20%)
      - 0.77%
      - 4.59%
-     - 2.13%
+     - 0.92%
    * - locked (row ``lock_integer``)
      - yes
      - yes
@@ -390,15 +390,16 @@ largest difference of the two responses in percent of the step.
    * - CPU of the bench
      - 34.5 min
      - 25.9 min
-     - 41.8 min
+     - 50.4 min
 
-The tt and ss columns come from ``runs/loop-tt.txt`` and ``loop-ss.txt``
-on the present design, the ff column from ``runs/loop-ff.txt`` on the
-rebuilt path before its servo was moved onto the line's own delay. The path's slow nodes start at the working point that the
-path deck's start runs find at the preset, and the ring stays within 0.007%
-of the fit run's line through every run, because the mixer sees the taps
-through inverters. At ff the servo of that design had no working point on
-this channel and was held at the top of its swing. Power is
+The tt and ss columns come from ``runs/loop-tt.txt`` and ``loop-ss.txt``,
+the ff column from the sign-off run in CI (``runs/loop-ff.txt``), all on the
+present design. The path's slow nodes start at the working point that the
+path deck's start runs find at the preset, and the ring follows the fit
+run's line through every run, because the mixer sees the taps through
+inverters. At ff the bench costs 50 CPU-minutes, over the 45 allowed a
+bench, because its fit and loop runs stop at a 2 ps step and are rerun at
+1 ps. Power is
 the whole deck's, with the cancellation path on; the logic's budget of 1 mW
 is not in it.
 

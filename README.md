@@ -29,7 +29,7 @@ The figures below come from single-thread runs of each bench at tt, ss and ff on
 | The same with doubled wire loads (`jitter_wire2`) | at most 5 ps | not met: 5.62 ps at ff, where the auxiliary line's noise term rises from 1.29 to 4.17 ps (tt 2.76, ss 3.06) | `model` at `wire_scale = 2`; pending |
 | Path's own noise, 1 to 100 MHz | 1.0 ps (plan) | 1.81 ps at tt (ss 0.72, ff 1.56, ff with doubled wires 4.68), most of it the auxiliary line | `model`, `.noise` and the line's impulse sensitivity; pending |
 | Noise lowered at 10 MHz (stretch, `cancel_improvement`) | at least 6 dB | 0.8 dB at ss (tt 8.6, ff 5.7) | `model` |
-| Integer channel N = 16 (`lock_integer`, `model_agreement`, `reference_spur`, `power`) | locked, model within 20%, spur at most -35 dBc, power at most 32 mW | locked at tt and ss, model error 4.6% at ss (tt 0.8), spur -80.0 dBc at tt (ss -98.3), power 17.6 mW at tt; at ff, on the design before the line's trim servo, locked with 2.1% and -77.5 dBc | `loop`, whole transistor deck; `runs/loop-*.txt` |
+| Integer channel N = 16 (`lock_integer`, `model_agreement`, `reference_spur`, `power`) | locked, model within 20%, spur at most -35 dBc, power at most 32 mW | locked at tt, ss and ff; model error 4.6% at ss (tt 0.8, ff 0.9); spur -80.0 dBc at tt (ss -98.3, ff -85.8); power 17.6 mW at tt | `loop`, whole transistor deck; `runs/loop-*.txt` (ff from the CI run) |
 | Duty cycle at 4.4 GHz over 30 retuned seeds (`duty_low`, `duty_high`) | 47 to 53% | no figure at any corner: seed 4 cannot be retuned to 4.4 GHz (before the rebuilt path 50.41 to 52.22% at ss) | `duty`, ring, delay stage and buffer on transistors; pending |
 | Delay stage range at +-35% correction (`delay_stage_advance`, `delay_stage_retard`) | -20 and +20 ps | -21.3 / +45.4 ps at ff, 1.3 ps of margin (tt -28.0 / +63.0, ss -35.5 / +67.4) | `vcdl_range`, block bench |
 | Pump copies over 30 seeds at code 32, one sigma (`pump_copy_sigma`) | 2% (plan) | 17.6% down, 14.9% up at ff (tt 11.6 and 9.7, ss 7.6 and 6.1) | `mismatch`; `runs/mismatch-*.txt`; pending |
@@ -37,7 +37,7 @@ The figures below come from single-thread runs of each bench at tt, ss and ff on
 | Hold droop over 30 seeds (`hold_droop_mismatch`) | 2.2 mV (plan) | 0.257 mV at ff (tt 0.151, ss 0.126) | `mismatch` |
 | Auxiliary line's skew against the quarter period, trim held, 30 seeds | none (servo's reach) | -10.9 ps worst at ff (sigma 1.56), -4.2 at tt, +1.2 at ss | `mismatch` |
 | Planted circuit faults | each fault's row fails | pump arrays at twice their unit: bandwidth 11.35 MHz at ff on the pump deck with its 1 Tohm shunt; integrator capacitors doubled: cancellation gain -83% at ss; delay stage ramp capacitors at a tenth: caught in the last sign-off run | `runs/model-fault-pump-ff.txt`, `runs/faults.txt` |
-| CPU of the sign-off | 300 CPU-minutes, no bench over 45 | about 400 CPU-minutes estimated from the runs above, largest bench the loop at ff with about 42 | `runs/*.txt`; pending (`signoff_cpu`) |
+| CPU of the sign-off | 300 CPU-minutes, no bench over 45 | about 400 CPU-minutes estimated from the runs above, largest bench the loop at ff with 50.4 in CI | `runs/*.txt`; pending (`signoff_cpu`) |
 
 The fractional channel locks on transistors at every corner in the two-run form, and the model bench meets the band, overlap, bandwidth, phase-margin and relock rows at every corner, with and without doubled wire loads. The cancellation path now reads the ring's timing from tap P0 through a quarter-period auxiliary line whose delay a slow servo trims, and its transistor run gives a gain within 1% of one at tt. The gain falls to 0.34 at ss and 0.76 at ff, because the delay stage's delay per unit of correction does not follow R times C, and the path's own noise is above its 1.0 ps. With the path buffered from the ring's taps the integer-channel loop no longer drifts and agrees with the model within 4% at every corner. The duty rows wait for bias copies near 2%, which a trial design reached for the ring and the pump's down current but which moved the ring off the auxiliary line's bias. Every logic and flow row waits for the logic. Each open row and part stands in `signoff/pending` with its reason and figures, and CI prints that list. The datasheet (`doc/datasheet.rst`) gives every figure with its run.
 
