@@ -39,7 +39,7 @@ The figures below come from single-thread runs of each bench at tt, ss and ff on
 | Planted circuit faults | each fault's row fails | pump arrays at twice their unit: bandwidth 11.35 MHz at ff on the pump deck with its 1 Tohm shunt; integrator capacitors doubled: cancellation gain -83% at ss; delay stage ramp capacitors at a tenth: caught in the last sign-off run | `runs/model-fault-pump-ff.txt`, `runs/faults.txt` |
 | CPU of the sign-off | 300 CPU-minutes, no bench over 45 | about 400 CPU-minutes estimated from the runs above, largest bench the loop at ff with 50.4 in CI | `runs/*.txt`; pending (`signoff_cpu`) |
 
-The fractional channel locks on transistors at every corner in the two-run form, and the model bench meets the band, overlap, bandwidth, phase-margin and relock rows at every corner, with and without doubled wire loads. The cancellation path now reads the ring's timing from tap P0 through a quarter-period auxiliary line whose delay a slow servo trims, and its transistor run gives a gain within 1% of one at tt. The gain falls to 0.34 at ss and 0.76 at ff, because the delay stage's delay per unit of correction does not follow R times C, and the path's own noise is above its 1.0 ps. With the path buffered from the ring's taps the integer-channel loop no longer drifts and agrees with the model within 4% at every corner. The duty rows wait for bias copies near 2%, which a trial design reached for the ring and the pump's down current but which moved the ring off the auxiliary line's bias. Every logic and flow row waits for the logic. Each open row and part stands in `signoff/pending` with its reason and figures, and CI prints that list. The datasheet (`doc/datasheet.rst`) gives every figure with its run.
+The fractional channel locks on transistors at every corner in the two-run form, and the model bench meets the band, overlap, bandwidth, phase-margin and relock rows at every corner, with and without doubled wire loads. The cancellation path now reads the ring's timing from tap P0 through a quarter-period auxiliary line whose delay a slow servo trims, and its transistor run gives a gain within 1% of one at tt. The gain falls to 0.34 at ss and 0.76 at ff, because the delay stage's delay per unit of correction does not follow R times C, and the path's own noise is above its 1.0 ps. With the path buffered from the ring's taps the integer-channel loop no longer drifts and agrees with the model within 5% at every corner. The duty rows wait for bias copies near 2%, which a trial design reached for the ring and the pump's down current but which moved the ring off the auxiliary line's bias. Every logic and flow row waits for the logic. Each open row and part stands in `signoff/pending` with its reason and figures, and CI prints that list. The datasheet (`doc/datasheet.rst`) gives every figure with its run.
 
 Only rows printed by `signoff run signoff/pll.toml` count as signed off, and only its last line `SIGNOFF PASS` means the whole design is.
 
