@@ -73,14 +73,9 @@ def slow_file(bench, nodes):
 
 def servo_step(parts, servo_a, slope_a, servo_b, slope_b):
     """(servo, reached): the secant's zero of the integrator's slope, or the end of the servo's swing nearest it."""
-    try:
-        return path.secant(parts, servo_a, slope_a, servo_b, slope_b), True
-    except SystemExit as failure:
-        if "no working point" not in str(failure):
-            raise
+    zero = path.secant_zero(servo_a, slope_a, servo_b, slope_b)
     low, high = (limit * parts.vdd for limit in path.SERVO_LIMITS)
-    zero = servo_b - slope_b * (servo_b - servo_a) / (slope_b - slope_a)
-    return min(max(zero, low), high), False
+    return min(max(zero, low), high), low < zero < high
 
 
 def path_point(parts, band, vctrl, vga_code):

@@ -167,12 +167,18 @@ def held(bench, servo, common=None, extra=None):
     return "".join(f".ic v({node})={value:.6f}\n" for node, value in nodes.items())
 
 
-def secant(bench, servo_a, slope_a, servo_b, slope_b):
-    """The servo voltage at which the integrator's slope would vanish, on the line through two runs."""
+def secant_zero(servo_a, slope_a, servo_b, slope_b):
+    """The servo voltage at which the integrator's slope would vanish, on the line through two runs,
+    wherever it lies."""
     if slope_b == slope_a or (slope_b - slope_a) / (servo_b - servo_a) <= 0:
         raise SystemExit(f"the servo does not move the integrator the right way: {slope_a * 1e-6:.3f} mV/ns at "
                          f"{servo_a:.4f} V, {slope_b * 1e-6:.3f} mV/ns at {servo_b:.4f} V")
-    servo = servo_b - slope_b * (servo_b - servo_a) / (slope_b - slope_a)
+    return servo_b - slope_b * (servo_b - servo_a) / (slope_b - slope_a)
+
+
+def secant(bench, servo_a, slope_a, servo_b, slope_b):
+    """The secant's zero, which must lie within the servo's swing."""
+    servo = secant_zero(servo_a, slope_a, servo_b, slope_b)
     if not SERVO_LIMITS[0] * bench.vdd < servo < SERVO_LIMITS[1] * bench.vdd:
         raise SystemExit(f"the servo has no working point: {slope_a * 1e-6:.3f} mV/ns at {servo_a:.4f} V, "
                          f"{slope_b * 1e-6:.3f} mV/ns at {servo_b:.4f} V")

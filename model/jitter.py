@@ -61,14 +61,21 @@ def spectra(budget, sources, temperature, path=None, on=True, frequency=None, st
     return frequency, terms
 
 
+def budgets(loop, carrier, reference_hz, path_gain, latency, stage_gain):
+    """The budget that control-borne noise sees, and the one the ring stages' own noise sees where
+    their path gain differs."""
+    budget = Budget(loop, carrier, reference_hz, path_gain=path_gain, latency=latency)
+    stages = None if stage_gain is None else Budget(loop, carrier, reference_hz, path_gain=stage_gain,
+                                                    latency=latency)
+    return budget, stages
+
+
 def estimate(loop, carrier, reference_hz, sources, temperature, path_gain, path=None, latency=0.0, stage_gain=None):
     """rms jitter (s) of each source and in all, 1 to 100 MHz, with the cancellation on and off,
     and the phase noise lowered by cancellation at 10 MHz in dB. path is the path's own noise at the
     output (s^2/Hz), a value or a function of frequency. stage_gain is the path's gain on a kick into a
     ring stage, which the stages' own noise sees, where it differs from path_gain."""
-    budget = Budget(loop, carrier, reference_hz, path_gain=path_gain, latency=latency)
-    stages = None if stage_gain is None else Budget(loop, carrier, reference_hz, path_gain=stage_gain,
-                                                    latency=latency)
+    budget, stages = budgets(loop, carrier, reference_hz, path_gain, latency, stage_gain)
     result = {}
     for on in (True, False):
         frequency, terms = spectra(budget, sources, temperature, path, on, stages=stages)
@@ -88,9 +95,7 @@ def table(loop, carrier, reference_hz, sources, temperature, path_gain, frequenc
           stage_gain=None):
     """Output timing spectrum (s^2/Hz) of each source with the cancellation on and off, and their totals,
     at the given offsets; the terms that estimate() integrates."""
-    budget = Budget(loop, carrier, reference_hz, path_gain=path_gain, latency=latency)
-    stages = None if stage_gain is None else Budget(loop, carrier, reference_hz, path_gain=stage_gain,
-                                                    latency=latency)
+    budget, stages = budgets(loop, carrier, reference_hz, path_gain, latency, stage_gain)
     columns = {}
     for on in (True, False):
         terms = spectra(budget, sources, temperature, path, on, np.asarray(frequency, float), stages)[1]
