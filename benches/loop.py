@@ -46,9 +46,8 @@ LOCKED_CYCLES = 4
 STEP_CYCLES = 12
 STEP = 100e-12
 EDGE = 20e-12
-# 50 steps a ring cycle at 4 GHz would be 5 ps; 2 ps keeps the edge times well under the ripple
-MAX_STEP = 2e-12
-FIT_STEP = 2e-12
+# 50 steps a ring cycle at 4 GHz would be 5 ps; 2 ps keeps the edge times well under the ripple, and
+# ff starts at 1 ps, where its fit and loop runs stop at 2 ps (path.first_step)
 # the vga inputs are read 2.4 to 3.4 ns after the fit run releases the ring, when the integrator's
 # start-up step has passed and before its control step
 START_WINDOW = (2.5e-9, 3.5e-9)
@@ -241,7 +240,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--set", action="append", default=[], help="a corner parameter, as NAME=VALUE")
-    parser.add_argument("--max-step", type=float, default=MAX_STEP, help="largest time step of the loop run, s")
+    parser.add_argument("--max-step", type=float, help="largest time step of the loop run, s (default: the corner's "
+                        "first step, 2 ps, or 1 ps at ff)")
     parser.add_argument("--out", help="run folder (default build/runs/loop-CORNER)")
     arguments = parser.parse_args()
     overrides = dict(item.split("=", 1) for item in arguments.set)
@@ -259,7 +259,7 @@ def main():
     # ring on the whole deck around the preset, and the trim
     base = bits("band", preset.band, 3) | bits("vga", vga_code, 4)
     fit = fit_near(bench, preset.vctrl - FIT_RISE / 2, base | bits("code", preset.pump_code, 6), RATIO, target,
-                   DECKS / "fit.sp", FIT_STEP)
+                   DECKS / "fit.sp", path.first_step(arguments.corner))
     code = pump_code(fit.gain, RATIO)
     codes = base | bits("code", code, 6)
     lock_vctrl = fit.vctrl(target)
@@ -282,7 +282,7 @@ def main():
     print(f"pump_down_ua = {down * 1e6:.3f}")
 
     # transistor loop from lock
-    run = loop_run(bench, fit, codes, lock_vctrl, arguments.max_step)
+    run = loop_run(bench, fit, codes, lock_vctrl, arguments.max_step or path.first_step(arguments.corner))
     errors = np.array(run["errors"])
     print(f"paired_cycles = {errors.size}")
     print(f"divider_periods_checked = {run['counts']}")

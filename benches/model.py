@@ -72,6 +72,7 @@ NODE = re.compile(r"(?m)^([a-z]\S*)\s+([-+]?\d[-+0-9.e]*)\s*$")
 
 class Bench:
     def __init__(self, corner, overrides, out=None):
+        self.corner = corner
         self.folder, self.environment, self.vdd, self.temperature = spice.run_folder("model", corner, overrides, out)
         self.cpu = {}
         self.attempt = 0

@@ -46,10 +46,17 @@ SLOPE_SETTLED = 2e-4 / 1e-9
 MAX_START_RUNS = 6
 # the slope is read after the ring's start-up has left the integrator
 SLOPE_FROM = 2.5e-9
-# 2 ps steps: edge times agree with 1 ps steps within 10 fs at tt; a run that stops with "timestep too
-# small" at the bias block's enable inverter (as ring decks do at ff) is run again at 1 ps
+# 2 ps steps: edge times agree with 1 ps steps within 10 fs at tt; at ff the ring decks stop with
+# "timestep too small" at the bias block's enable inverter at 2 ps, so ff starts at 1 ps; a run that
+# still stops is run once more at 1 ps
 STEP = 2e-12
 RETRY_STEP = 1e-12
+FIRST_STEPS = {"ff": RETRY_STEP}
+
+
+def first_step(corner):
+    """The largest time step that a ring deck starts with at this corner."""
+    return FIRST_STEPS.get(corner, STEP)
 
 # measuring run: start-up as in the start runs, one kick each 7 ns apart, then one whole period of
 # the tone and 2 ns after it; 41 ns in all, about the cost limit of the run
@@ -80,12 +87,15 @@ def control_parameters(stop, measuring, step=STEP):
 
 
 def run_deck(bench, codes, stop, measuring):
-    """The path's deck at the 2 ps step, and once more at 1 ps if the first run stops."""
-    bench.write("path_params.spice", codes + control_parameters(stop, measuring))
+    """The path's deck at the corner's first step, and once more at 1 ps if a 2 ps run stops."""
+    step = first_step(bench.corner)
+    bench.write("path_params.spice", codes + control_parameters(stop, measuring, step))
     try:
         bench.run(DECK)
     except SystemExit as failure:
-        print(f"* path run stopped at {STEP * 1e12:g} ps, rerun at {RETRY_STEP * 1e12:g} ps "
+        if step <= RETRY_STEP:
+            raise
+        print(f"* path run stopped at {step * 1e12:g} ps, rerun at {RETRY_STEP * 1e12:g} ps "
               f"({str(failure).splitlines()[0]})")
         bench.write("path_params.spice", codes + control_parameters(stop, measuring, RETRY_STEP))
         bench.run(DECK)
