@@ -335,21 +335,25 @@ def auxiliary_sensitivity(bench, band, vctrl, servo):
         raise SystemExit("the auxiliary line's reference run holds too few ring cycles")
     period = float(np.mean(np.diff(rising[ISF_WARM_CYCLES:])))
     kicks, times = isf_kicks(rising, period)
-    bench.write("path_params.spice", base + ".param kick_scale=1\n")
+
+    # the quiet run holds the kick sources at zero, so both runs step through the same breakpoints;
+    # without them the quiet run's edges differed from the kicked run's by time-step noise alone (an
+    # rms of 139 s/C at ff with doubled wire loads against 33 s/C on equal grids)
     bench.write("kicks.spice", kicks)
+    bench.run("aux_isf")
+    reference = raw.read(bench.folder / "aux_isf.raw")
+    time = raw.vector(reference, "time")
+    bench.write("path_params.spice", base + ".param kick_scale=1\n")
     bench.run("aux_isf")
     kicked = raw.read(bench.folder / "aux_isf.raw")
     quiet = noise_sources.crossings(time, differential(reference, "lo_p", "lo_n"))
     moved = noise_sources.crossings(raw.vector(kicked, "time"), differential(kicked, "lo_p", "lo_n"))
     count = min(quiet.size, moved.size)
-    shift = moved[:count] - quiet[:count]
-    steps = []
-    for time_kicked in times:
-        after = (quiet[:count] >= time_kicked) & (quiet[:count] < time_kicked + period)
-        if not np.any(after):
-            raise SystemExit("a kick of the auxiliary line has no lo edge after it")
-        steps.append(float(np.sum(shift[after])))
-    sensitivity = np.array(steps) / ISF_CHARGE
+    try:
+        steps = noise_sources.transient_steps(quiet[:count], moved[:count], times, period)
+    except noise_sources.NoiseError as error:
+        raise SystemExit(f"the auxiliary line's kicks: {error}") from None
+    sensitivity = steps / ISF_CHARGE
     return float(np.sqrt(np.mean(sensitivity ** 2))), period
 
 

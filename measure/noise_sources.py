@@ -83,6 +83,35 @@ def phase_steps(reference, kicked, kicks, period, window=0.75, spans=None):
     return np.array([settled(end) - settled(kick) for kick, end in zip(kicks, ends)])
 
 
+def transient_steps(reference, kicked, kicks, period):
+    """Summed displacement (s) that each kick leaves on a delay line's edges in the period after it.
+
+    A line forgets a kick within a cycle, so each kick's figure is the sum over the edges in the
+    period after it of their displacement less the mean displacement over the period before it,
+    which holds what earlier kicks left on the ring that drives the line.
+    """
+    reference = np.asarray(reference, float)
+    kicked = np.asarray(kicked, float)
+    kicks = np.asarray(kicks, float)
+    if reference.size != kicked.size or reference.size < 4:
+        raise NoiseError(f"the runs have {reference.size} and {kicked.size} edges; they must match")
+    if kicks.size == 0 or np.any(np.diff(kicks) <= 0):
+        raise NoiseError("kick times must rise")
+    if period <= 0:
+        raise NoiseError("a period must be positive")
+    displacement = kicked - reference
+    if np.max(np.abs(displacement)) > period / 4:
+        raise NoiseError("an edge moved by more than a quarter period; the edge trains do not pair")
+    steps = []
+    for kick in kicks:
+        before = (reference >= kick - period) & (reference < kick)
+        after = (reference >= kick) & (reference < kick + period)
+        if not np.any(before) or not np.any(after):
+            raise NoiseError(f"no edge within a period on each side of the kick at {kick * 1e9:.4f} ns")
+        steps.append(float(np.sum(displacement[after] - np.mean(displacement[before]))))
+    return np.array(steps)
+
+
 def kick_phase(kicks, reference_rising, period):
     """Phase (0 to 1) of each kick after the last rising reference edge before it."""
     reference_rising = np.asarray(reference_rising, float)

@@ -5,7 +5,8 @@ import pytest
 
 from measure import raw
 from measure.noise_sources import (NoiseError, crossings, devices, flicker_corner, frequency_noise, kick_phase,
-                                   periodic, phase_steps, rising, sensitivity, white_current_dbc, white_dbc, windowed)
+                                   periodic, phase_steps, rising, sensitivity, transient_steps, white_current_dbc,
+                                   white_dbc, windowed)
 
 PERIOD = 232e-12
 CHARGE = 2e-15
@@ -135,3 +136,38 @@ def test_missing_or_garbled_inputs_fail():
         white_dbc(0.0, 1e6)
     with pytest.raises(raw.RawError):
         raw.read("no/such/noise0.raw")
+
+
+def line_trains(sizes, persistent):
+    """Edges of a delay line (both crossings) whose kicks each delay the two edges of the next period
+    by the given sizes and leave a persistent shift on the driving ring."""
+    count = 8 + 2 * len(sizes) + 6
+    reference = np.arange(2 * count) * PERIOD / 2
+    kicks = np.array([(8 + 2 * index + 0.3) * PERIOD for index in range(len(sizes))])
+    kicked = reference.copy()
+    for kick, size in zip(kicks, sizes):
+        kicked[(reference >= kick) & (reference < kick + PERIOD)] += size
+        kicked[reference >= kick + PERIOD] += persistent
+    return reference, kicked, kicks
+
+
+def test_line_steps_sum_the_next_period_and_drop_what_earlier_kicks_left():
+    sizes = np.array([40e-15, -25e-15, 10e-15, 0.0])
+    reference, kicked, kicks = line_trains(sizes, persistent=-3e-15)
+    steps = transient_steps(reference, kicked, kicks, PERIOD)
+    # two edges a period, each moved by the size over the persistent shift already there
+    assert steps == pytest.approx(2 * sizes, abs=1e-19)
+    later = transient_steps(reference, kicked + 5e-15 * (reference > kicks[1]), kicks, PERIOD)
+    assert later[2] == pytest.approx(2 * sizes[2], abs=1e-19)
+
+
+def test_line_steps_refuse_unpaired_or_missing_edges():
+    reference, kicked, kicks = line_trains(np.array([40e-15, 10e-15]), persistent=0.0)
+    with pytest.raises(NoiseError):
+        transient_steps(reference, kicked[:-1], kicks, PERIOD)
+    with pytest.raises(NoiseError):
+        transient_steps(reference, kicked, kicks[::-1], PERIOD)
+    with pytest.raises(NoiseError):
+        transient_steps(reference, kicked, np.array([reference[-1] + PERIOD]), PERIOD)
+    with pytest.raises(NoiseError):
+        transient_steps(reference, kicked + PERIOD / 3, kicks, PERIOD)
