@@ -108,6 +108,17 @@ Kick tails in the impulse sensitivity
    cycles apart at ff, run outside the bench, read 1.09. A tap's sensitivity
    is therefore known to about 10%.
 
+Auxiliary line's sensitivity on unequal time grids
+   The line's quiet run had no kick sources, so it stepped through other
+   breakpoints than the kicked run, and the edge differences held time-step
+   noise as well as the kicks. With doubled wire loads at ff the line read
+   139 s/C against 43 s/C without them, and the estimate's jitter rose to
+   5.62 ps. Each kick's sum also held what earlier kicks had left on the
+   ring that drives the line. The quiet run now carries the kick sources at
+   zero, and each kick is measured against the period before it. Rerun on
+   the sign-off run's own decks, the line reads 31.4 s/C at ff and 32.6 s/C
+   with doubled wire loads.
+
 Step run without its reference delay
    At ss the step run's mean error came out at -3.9 ps, too small to show the
    correction's sign, although the first eight errors were placed to average
