@@ -24,10 +24,10 @@ C {capa.sym} 400 0 0 0 {name=C1 value=\{20p*cap_scale\} m=1}
 C {lab_pin.sym} 400 -30 0 0 {name=l3 lab=vslow}
 C {lab_pin.sym} 400 30 0 0 {name=l4 lab=vss}
 T {with R1} 440 -20 0 0 0.2 0.2 {}
-C {nfet.sym} 800 0 0 0 {name=N1 model=nmos_lvt l=42n nfin=180}
+C {nfet.sym} 800 0 0 0 {name=N1 model=nmos_lvt l=42n nfin=720}
 C {lab_pin.sym} 780 0 0 0 {name=l5 lab=nbias}
 C {lab_pin.sym} 820 -30 0 1 {name=l6 lab=x}
-C {lab_pin.sym} 820 30 0 1 {name=l7 lab=vss}
+C {lab_pin.sym} 820 30 0 1 {name=l7 lab=basedeg}
 C {lab_pin.sym} 820 0 0 1 {name=l8 lab=vss}
 T {replica of the ring's at four times: two stages of twice a ring stage} 840 -20 0 0 0.2 0.2 {}
 C {nfet.sym} 1200 0 0 0 {name=N2 model=nmos_lvt l=42n nfin=36}
@@ -50,10 +50,10 @@ C {res.sym} 2400 0 0 0 {name=R3 value=\{3.75k*res_scale\} m=1}
 C {lab_pin.sym} 2400 -30 0 0 {name=l19 lab=vdd}
 C {lab_pin.sym} 2400 30 0 0 {name=l20 lab=t0p}
 T {a quarter of the ring's} 2440 -20 0 0 0.2 0.2 {}
-C {nfet.sym} 2800 0 0 0 {name=N6 model=nmos_lvt l=42n nfin=20}
+C {nfet.sym} 2800 0 0 0 {name=N6 model=nmos_lvt l=42n nfin=80}
 C {lab_pin.sym} 2780 0 0 0 {name=l21 lab=nbias}
 C {lab_pin.sym} 2820 -30 0 1 {name=l22 lab=x1}
-C {lab_pin.sym} 2820 30 0 1 {name=l23 lab=vss}
+C {lab_pin.sym} 2820 30 0 1 {name=l23 lab=banddeg0}
 C {lab_pin.sym} 2820 0 0 1 {name=l24 lab=vss}
 T {band 0 leg, four times the ring's} 2840 -20 0 0 0.2 0.2 {}
 C {nfet.sym} 3200 0 0 0 {name=N7 model=nmos_lvt l=21n nfin=16}
@@ -82,10 +82,10 @@ C {res.sym} 800 150 0 0 {name=R5 value=\{33.75k*res_scale\} m=1}
 C {lab_pin.sym} 800 120 0 0 {name=l39 lab=vdd}
 C {lab_pin.sym} 800 180 0 0 {name=l40 lab=t1p}
 T {a quarter of the ring's} 840 130 0 0 0.2 0.2 {}
-C {nfet.sym} 1200 150 0 0 {name=N12 model=nmos_lvt l=42n nfin=40}
+C {nfet.sym} 1200 150 0 0 {name=N12 model=nmos_lvt l=42n nfin=160}
 C {lab_pin.sym} 1180 150 0 0 {name=l41 lab=nbias}
 C {lab_pin.sym} 1220 120 0 1 {name=l42 lab=x2}
-C {lab_pin.sym} 1220 180 0 1 {name=l43 lab=vss}
+C {lab_pin.sym} 1220 180 0 1 {name=l43 lab=banddeg1}
 C {lab_pin.sym} 1220 150 0 1 {name=l44 lab=vss}
 T {band 1 leg} 1240 130 0 0 0.2 0.2 {}
 C {nfet.sym} 1600 150 0 0 {name=N13 model=nmos_lvt l=21n nfin=32}
@@ -114,10 +114,10 @@ C {res.sym} 3200 150 0 0 {name=R7 value=\{16.875k*res_scale\} m=1}
 C {lab_pin.sym} 3200 120 0 0 {name=l59 lab=vdd}
 C {lab_pin.sym} 3200 180 0 0 {name=l60 lab=t2p}
 T {a quarter of the ring's} 3240 130 0 0 0.2 0.2 {}
-C {nfet.sym} 3600 150 0 0 {name=N18 model=nmos_lvt l=42n nfin=80}
+C {nfet.sym} 3600 150 0 0 {name=N18 model=nmos_lvt l=42n nfin=320}
 C {lab_pin.sym} 3580 150 0 0 {name=l61 lab=nbias}
 C {lab_pin.sym} 3620 120 0 1 {name=l62 lab=x4}
-C {lab_pin.sym} 3620 180 0 1 {name=l63 lab=vss}
+C {lab_pin.sym} 3620 180 0 1 {name=l63 lab=banddeg2}
 C {lab_pin.sym} 3620 150 0 1 {name=l64 lab=vss}
 T {band 2 leg} 3640 130 0 0 0.2 0.2 {}
 C {nfet.sym} 0 300 0 0 {name=N19 model=nmos_lvt l=21n nfin=64}
@@ -392,3 +392,16 @@ C {res.sym} 2800 900 0 0 {name=R13 value=\{627*res_scale\} m=1}
 C {lab_pin.sym} 2800 870 0 0 {name=l239 lab=vdd}
 C {lab_pin.sym} 2800 930 0 0 {name=l240 lab=t5p}
 T {matches R12} 2840 880 0 0 0.2 0.2 {}
+T {nbias copies degenerated as the ring's, at the same 0.625 uA a fin and 160 kohm over their fins, so the line keeps the ring's stage delay} 0 1080 0 0 0.3 0.3 {}
+C {res.sym} 0 1200 0 0 {name=R14 value=\{160k/720*res_scale\} m=1}
+C {lab_pin.sym} 0 1170 0 1 {name=ld9000 lab=basedeg}
+C {lab_pin.sym} 0 1230 0 1 {name=ld9001 lab=vss}
+C {res.sym} 260 1200 0 0 {name=R15 value=\{160k/80*res_scale\} m=1}
+C {lab_pin.sym} 260 1170 0 1 {name=ld9002 lab=banddeg0}
+C {lab_pin.sym} 260 1230 0 1 {name=ld9003 lab=vss}
+C {res.sym} 520 1200 0 0 {name=R16 value=\{160k/160*res_scale\} m=1}
+C {lab_pin.sym} 520 1170 0 1 {name=ld9004 lab=banddeg1}
+C {lab_pin.sym} 520 1230 0 1 {name=ld9005 lab=vss}
+C {res.sym} 780 1200 0 0 {name=R17 value=\{160k/320*res_scale\} m=1}
+C {lab_pin.sym} 780 1170 0 1 {name=ld9006 lab=banddeg2}
+C {lab_pin.sym} 780 1230 0 1 {name=ld9007 lab=vss}

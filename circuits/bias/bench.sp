@@ -15,7 +15,8 @@ vn mid nload 0
 vp pload mid 0
 vcp mid cpload 0
 vdl dlload mid 0
-Nnbias nload nbias vss vss nmos_lvt l=42n nfin=4
+Nnbias nload nbias nloaddeg vss nmos_lvt l=42n nfin=16
+rnbias nloaddeg vss {160k/16*res_scale}
 Npbias pload pbias vddload vddload pmos_lvt l=42n nfin=4
 Nicp cpload icp_ref vss vss nmos_lvt l=42n nfin=4
 Nidl dlload idl_ref vddload vddload pmos_lvt l=42n nfin=4

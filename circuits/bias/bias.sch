@@ -31,14 +31,14 @@ C {lab_pin.sym} 540 -30 0 1 {name=l9 lab=coren}
 C {lab_pin.sym} 540 30 0 1 {name=l10 lab=vss}
 C {lab_pin.sym} 500 0 0 0 {name=l11 lab=coren}
 C {lab_pin.sym} 540 0 0 1 {name=l12 lab=vss}
-T {unit side, 10 uA in 64 fins: with N4, 25 x sqrt(1/64 + 1/1024) = 3.2 mV over the 75 mV on R1, 4.3% of core current} 560 -60 0 0 0.2 0.2 {}
-C {nfet.sym} 780 0 0 0 {name=N4 model=nmos_lvt l=42n nfin=1024}
+T {unit side, 10 uA in 64 fins: with N4, 25 x sqrt(1/64 + 1/4096) = 3.1 mV over the 110 mV on R1, 2.8% of core current} 560 -60 0 0 0.2 0.2 {}
+C {nfet.sym} 780 0 0 0 {name=N4 model=nmos_lvt l=42n nfin=4096}
 C {lab_pin.sym} 800 -30 0 1 {name=l13 lab=corep}
 C {lab_pin.sym} 800 30 0 1 {name=l14 lab=coredeg}
 C {lab_pin.sym} 760 0 0 0 {name=l15 lab=coren}
 C {lab_pin.sym} 800 0 0 1 {name=l16 lab=vss}
-T {16 times the unit, so ln 16 across R1 doubles the drop that the offset is measured against} 820 -60 0 0 0.2 0.2 {}
-C {res.sym} 1040 0 0 0 {name=R1 value=\{7.5k*res_scale\} m=1}
+T {64 times the unit, so ln 64 across R1 triples the drop that the offset is measured against} 820 -60 0 0 0.2 0.2 {}
+C {res.sym} 1040 0 0 0 {name=R1 value=\{11k*res_scale\} m=1}
 C {lab_pin.sym} 1040 -30 0 1 {name=l17 lab=coredeg}
 C {lab_pin.sym} 1040 30 0 1 {name=l18 lab=vss}
 T {sets 10 uA at tt in weak inversion} 1080 -60 0 0 0.2 0.2 {}
@@ -120,12 +120,12 @@ C {res.sym} 520 400 0 0 {name=R10 value=\{937.5*res_scale\} m=1}
 C {lab_pin.sym} 520 370 0 1 {name=l67 lab=vdd}
 C {lab_pin.sym} 520 430 0 1 {name=l68 lab=coresource15}
 T {R9 over 16} 560 340 0 0 0.2 0.2 {}
-C {nfet.sym} 780 400 0 0 {name=N16 model=nmos_lvt l=42n nfin=64}
+C {nfet.sym} 780 400 0 0 {name=N16 model=nmos_lvt l=42n nfin=256}
 C {lab_pin.sym} 800 370 0 1 {name=l69 lab=nbiasdiode}
-C {lab_pin.sym} 800 430 0 1 {name=l70 lab=vss}
+C {lab_pin.sym} 800 430 0 1 {name=l70 lab=nbiasdeg}
 C {lab_pin.sym} 760 400 0 0 {name=l71 lab=nbiasdiode}
 C {lab_pin.sym} 800 400 0 1 {name=l72 lab=vss}
-T {nbias diode at the ring's 2.5 uA a fin: 25/8 = 3.1 mV x 18/V = 5.6%} 820 340 0 0 0.2 0.2 {}
+T {nbias diode at the copies' 0.625 uA a fin with 100 mV on R18, as every nbias copy carries: 25/16 = 1.6 mV x 7/V = 1.1%} 820 340 0 0 0.2 0.2 {}
 C {res.sym} 1040 400 0 0 {name=R11 value=\{500k*res_scale\} m=1}
 C {lab_pin.sym} 1040 370 0 1 {name=l73 lab=nbiasdiode}
 C {lab_pin.sym} 1040 430 0 1 {name=l74 lab=nbias}
@@ -354,3 +354,7 @@ C {lab_pin.sym} 1840 1430 0 1 {name=ln44b lab=idl_ref}
 C {lab_pin.sym} 1800 1400 0 0 {name=ln44g lab=bypass}
 C {lab_pin.sym} 1840 1400 0 1 {name=ln44k lab=vss}
 T {nmos half of the R16 bypass} 1860 1340 0 0 0.2 0.2 {}
+C {res.sym} 0 1800 0 0 {name=R18 value=\{625*res_scale\} m=1}
+C {lab_pin.sym} 0 1770 0 1 {name=l169 lab=nbiasdeg}
+C {lab_pin.sym} 0 1830 0 1 {name=l170 lab=vss}
+T {nbias degeneration, 100 mV at 160 uA. Every nbias copy in the ring, the auxiliary line and the TIA runs at 0.625 uA a fin on 160 kohm over its fins, so a copy's offset moves its current at about 7 per volt rather than 18} 40 1740 0 0 0.2 0.2 {}

@@ -21,7 +21,9 @@ vring mid ringload 0
 vpump mid pumpload 0
 vdelay delayload mid 0
 vvga vgaload mid 0
-Nring ringload nbias vss vss nmos_lvt l=42n nfin=44
+Nring ringload nbias ringdeg vss nmos_lvt l=42n nfin=176
+* the ring's nbias copies carry 160 kohm over their fins
+rring ringdeg vss {160k/176*res_scale}
 Npump pumpload icp_ref vss vss nmos_lvt l=42n nfin=56
 Ndelay delayload idl_ref vdd vdd pmos_lvt l=42n nfin=24
 Nvga vgaload idl_ref vdd vdd pmos_lvt l=42n nfin=4

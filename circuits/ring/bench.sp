@@ -11,9 +11,10 @@ vring vddring 0 {vdd}
 vload vdd 0 {vdd}
 vground vss 0 0
 
-* bias as the bias block hands it out: nbias diode carrying 10 uA
+* bias as the bias block hands it out: nbias diode carrying 10 uA at its copies' 0.625 uA a fin with 100 mV of degeneration
 ibias vdd nbias 10u
-Nbias nbias nbias vss vss nmos_lvt l=42n nfin=4
+Nbias nbias nbias biasdeg vss nmos_lvt l=42n nfin=16
+rbias_deg biasdeg vss {160k/16*res_scale}
 
 * control through 1 kohm, the filter's own resistance in a dc sweep
 vtune tune vss 0.35

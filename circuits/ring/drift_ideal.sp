@@ -8,9 +8,10 @@ vring vddring 0 {vdd}
 vload vdd 0 {vdd}
 vground vss 0 0
 
-* nbias from an ideal 10 uA diode, for comparison with the bias block
+* nbias from an ideal 10 uA diode with the nbias copies' degeneration, for comparison with the bias block
 ibias vdd nbias 10u
-Nbias nbias nbias vss vss nmos_lvt l=42n nfin=4
+Nbias nbias nbias biasdeg vss nmos_lvt l=42n nfin=16
+rbias_deg biasdeg vss {160k/16*res_scale}
 
 vtune tune vss 0.35
 rtune tune vctrl 1k

@@ -31,9 +31,10 @@ clo_p lo_p vss 1f
 clo_n lo_n vss 1f
 cmixer n3 vss 0.5f
 
-* the same on an ideal 10 uA diode, as in the ring testbench
+* the same on an ideal 10 uA diode with the copies' degeneration, as in the ring testbench
 ibias vdd ideal_nbias 10u
-Nbias ideal_nbias ideal_nbias vss vss nmos_lvt l=42n nfin=4
+Nbias ideal_nbias ideal_nbias biasdeg vss nmos_lvt l=42n nfin=16
+rbias_deg biasdeg vss {160k/16*res_scale}
 xring_ideal vddring vss en vctrl band2 band1 band0 ideal_nbias q3 q2 q1 q0 m3 m2 m1 m0 ring
 Nbufp_ideal bufout_ideal q0 vdd vdd pmos_lvt l=21n nfin=4
 Nbufn_ideal bufout_ideal q0 vss vss nmos_lvt l=21n nfin=2

@@ -21,12 +21,12 @@ C {opin.sym} -500 -1050 0 0 {name=p14 lab=n2}
 C {opin.sym} -500 -1000 0 0 {name=p15 lab=n1}
 C {opin.sym} -500 -950 0 0 {name=p16 lab=n0}
 T {base: nine cells of 12.5 uA, always on} -20 -1780 0 0 0.2 0.2 {}
-C {nfet.sym} 0 -1400 0 0 {name=N1 model=nmos_lvt l=42n nfin=45}
+C {nfet.sym} 0 -1400 0 0 {name=N1 model=nmos_lvt l=42n nfin=180}
 C {lab_pin.sym} -20 -1400 0 0 {name=lt1 lab=nbias}
 C {lab_pin.sym} 20 -1430 0 1 {name=lt2 lab=x}
-C {lab_pin.sym} 20 -1370 0 1 {name=lt3 lab=vss}
+C {lab_pin.sym} 20 -1370 0 1 {name=lt3 lab=basedeg}
 C {lab_pin.sym} 20 -1400 0 1 {name=lt4 lab=vss}
-T {five fins a cell: band 0 centres near 3.3 GHz} 40 -1340 0 0 0.2 0.2 {}
+T {twenty fins a cell: band 0 centres near 3.3 GHz} 40 -1340 0 0 0.2 0.2 {}
 C {nfet.sym} 250 -1400 0 0 {name=N2 model=nmos_lvt l=42n nfin=9}
 C {lab_pin.sym} 230 -1400 0 0 {name=lt5 lab=vctrl}
 C {lab_pin.sym} 270 -1430 0 1 {name=lt6 lab=x}
@@ -48,10 +48,10 @@ C {lab_pin.sym} 520 -1630 0 0 {name=lt15 lab=vdd}
 C {lab_pin.sym} 520 -1570 0 0 {name=lt16 lab=t0p}
 T {as R1, from vdd} 540 -1560 0 0 0.2 0.2 {}
 T {band0: one cell} 730 -1780 0 0 0.2 0.2 {}
-C {nfet.sym} 750 -1400 0 0 {name=N6 model=nmos_lvt l=42n nfin=5}
+C {nfet.sym} 750 -1400 0 0 {name=N6 model=nmos_lvt l=42n nfin=20}
 C {lab_pin.sym} 730 -1400 0 0 {name=lt17 lab=nbias}
 C {lab_pin.sym} 770 -1430 0 1 {name=lt18 lab=x1}
-C {lab_pin.sym} 770 -1370 0 1 {name=lt19 lab=vss}
+C {lab_pin.sym} 770 -1370 0 1 {name=lt19 lab=banddeg0}
 C {lab_pin.sym} 770 -1400 0 1 {name=lt20 lab=vss}
 T {one cell: 12.5 uA steps leave 39% overlap at ss} 790 -1340 0 0 0.2 0.2 {}
 C {nfet.sym} 750 -1600 0 0 {name=N7 model=nmos_lvt l=21n nfin=4}
@@ -81,10 +81,10 @@ C {lab_pin.sym} 1270 -1630 0 0 {name=lt35 lab=vdd}
 C {lab_pin.sym} 1270 -1570 0 0 {name=lt36 lab=t1p}
 T {as the nmos side} 1290 -1560 0 0 0.2 0.2 {}
 T {band1: two cells} 1480 -1780 0 0 0.2 0.2 {}
-C {nfet.sym} 1500 -1400 0 0 {name=N12 model=nmos_lvt l=42n nfin=10}
+C {nfet.sym} 1500 -1400 0 0 {name=N12 model=nmos_lvt l=42n nfin=40}
 C {lab_pin.sym} 1480 -1400 0 0 {name=lt37 lab=nbias}
 C {lab_pin.sym} 1520 -1430 0 1 {name=lt38 lab=x2}
-C {lab_pin.sym} 1520 -1370 0 1 {name=lt39 lab=vss}
+C {lab_pin.sym} 1520 -1370 0 1 {name=lt39 lab=banddeg1}
 C {lab_pin.sym} 1520 -1400 0 1 {name=lt40 lab=vss}
 T {two cells} 1540 -1340 0 0 0.2 0.2 {}
 C {nfet.sym} 1500 -1600 0 0 {name=N13 model=nmos_lvt l=21n nfin=8}
@@ -114,10 +114,10 @@ C {lab_pin.sym} 2020 -1630 0 0 {name=lt55 lab=vdd}
 C {lab_pin.sym} 2020 -1570 0 0 {name=lt56 lab=t2p}
 T {as the nmos side} 2040 -1560 0 0 0.2 0.2 {}
 T {band2: four cells} 2230 -1780 0 0 0.2 0.2 {}
-C {nfet.sym} 2250 -1400 0 0 {name=N18 model=nmos_lvt l=42n nfin=20}
+C {nfet.sym} 2250 -1400 0 0 {name=N18 model=nmos_lvt l=42n nfin=80}
 C {lab_pin.sym} 2230 -1400 0 0 {name=lt57 lab=nbias}
 C {lab_pin.sym} 2270 -1430 0 1 {name=lt58 lab=x4}
-C {lab_pin.sym} 2270 -1370 0 1 {name=lt59 lab=vss}
+C {lab_pin.sym} 2270 -1370 0 1 {name=lt59 lab=banddeg2}
 C {lab_pin.sym} 2270 -1400 0 1 {name=lt60 lab=vss}
 T {four cells} 2290 -1340 0 0 0.2 0.2 {}
 C {nfet.sym} 2250 -1600 0 0 {name=N19 model=nmos_lvt l=21n nfin=16}
@@ -528,3 +528,16 @@ C {lab_pin.sym} 2730 700 0 0 {name=l341 lab=n3}
 C {lab_pin.sym} 2770 670 0 1 {name=l342 lab=dq3}
 C {lab_pin.sym} 2770 730 0 1 {name=l343 lab=vb0}
 C {lab_pin.sym} 2770 700 0 1 {name=l344 lab=vss}
+T {every nbias copy runs at 0.625 uA a fin with 100 mV of source degeneration (160 kohm over its fins), as the bias block's nbias diode does, on four times the fins} 0 2480 0 0 0.3 0.3 {}
+C {res.sym} 0 2600 0 0 {name=R9 value=\{160k/180*res_scale\} m=1}
+C {lab_pin.sym} 0 2570 0 1 {name=ld9000 lab=basedeg}
+C {lab_pin.sym} 0 2630 0 1 {name=ld9001 lab=vss}
+C {res.sym} 260 2600 0 0 {name=R10 value=\{160k/20*res_scale\} m=1}
+C {lab_pin.sym} 260 2570 0 1 {name=ld9002 lab=banddeg0}
+C {lab_pin.sym} 260 2630 0 1 {name=ld9003 lab=vss}
+C {res.sym} 520 2600 0 0 {name=R11 value=\{160k/40*res_scale\} m=1}
+C {lab_pin.sym} 520 2570 0 1 {name=ld9004 lab=banddeg1}
+C {lab_pin.sym} 520 2630 0 1 {name=ld9005 lab=vss}
+C {res.sym} 780 2600 0 0 {name=R12 value=\{160k/80*res_scale\} m=1}
+C {lab_pin.sym} 780 2570 0 1 {name=ld9006 lab=banddeg2}
+C {lab_pin.sym} 780 2630 0 1 {name=ld9007 lab=vss}

@@ -9,9 +9,10 @@ vtia vdd_tia 0 {vdd}
 vres_scale res_scale_node 0 {res_scale}
 vcap_scale cap_scale_node 0 {cap_scale}
 
-* bias as the bias block hands it out: nbias diode carrying 10 uA
+* bias as the bias block hands it out: nbias diode carrying 10 uA at its copies' 0.625 uA a fin with 100 mV of degeneration
 ibias vdd nbias 10u
-Nbias nbias nbias 0 0 nmos_lvt l=42n nfin=4
+Nbias nbias nbias biasdeg 0 nmos_lvt l=42n nfin=16
+rbias_deg biasdeg 0 {160k/16*res_scale}
 
 * the mixer as its source: the drivers' and switches' 25 ohm a side at the mixer's mean level
 vcommon common 0 {vdd/2}

@@ -57,11 +57,11 @@ C {lab_pin.sym} 3620 30 0 1 {name=l23 lab=tail}
 C {lab_pin.sym} 3620 0 0 1 {name=l24 lab=vss}
 T {matches N1} 3640 -20 0 0 0.2 0.2 {}
 C {nfet.sym} 0 150 0 0 {name=N3 model=nmos_lvt l=42n nfin=800}
-C {lab_pin.sym} -20 150 0 0 {name=l25 lab=ibias}
+C {lab_pin.sym} -20 150 0 0 {name=l25 lab=tref}
 C {lab_pin.sym} 20 120 0 1 {name=l26 lab=tail}
 C {lab_pin.sym} 20 180 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 20 150 0 1 {name=l28 lab=vss}
-T {200 times the reference fin, about 1.7 ma} 40 130 0 0 0.2 0.2 {}
+T {200 times the local reference fin, about 1.7 ma} 40 130 0 0 0.2 0.2 {}
 C {nfet.sym} 400 150 0 0 {name=N4 model=nmos_lvt l=42n nfin=1200}
 C {lab_pin.sym} 380 150 0 0 {name=l29 lab=vcas}
 C {lab_pin.sym} 420 120 0 1 {name=l30 lab=out_n}
@@ -143,7 +143,7 @@ C {lab_pin.sym} 2800 270 0 0 {name=l73 lab=out_n}
 C {lab_pin.sym} 2800 330 0 0 {name=l74 lab=cmfb}
 T {matches C3} 2840 280 0 0 0.2 0.2 {}
 C {nfet.sym} 3200 300 0 0 {name=N10 model=nmos_lvt l=42n nfin=1}
-C {lab_pin.sym} 3180 300 0 0 {name=l75 lab=ibias}
+C {lab_pin.sym} 3180 300 0 0 {name=l75 lab=tref}
 C {lab_pin.sym} 3220 270 0 1 {name=l76 lab=sdiode}
 C {lab_pin.sym} 3220 330 0 1 {name=l77 lab=vss}
 C {lab_pin.sym} 3220 300 0 1 {name=l78 lab=vss}
@@ -232,3 +232,32 @@ C {res.sym} 1600 600 0 0 {name=R15 value=\{5k*res_scale\} m=1}
 C {lab_pin.sym} 1600 570 0 0 {name=l129 lab=tap_n}
 C {lab_pin.sym} 1600 630 0 0 {name=l130 lab=cmfb}
 T {matches R14} 1640 580 0 0 0.2 0.2 {}
+T {local reference: the tail sits near 85 mV, too low for the 100 mV of degeneration that every nbias copy carries, so a degenerated 10 uA copy is turned round by a pmos mirror into an undegenerated 4-fin diode for the tail and the servo bias} 0 880 0 0 0.3 0.3 {}
+C {nfet.sym} 0 1000 0 0 {name=N23 model=nmos_lvt l=42n nfin=16}
+C {lab_pin.sym} -20 1000 0 0 {name=l131 lab=ibias}
+C {lab_pin.sym} 20 970 0 1 {name=l132 lab=tref_p}
+C {lab_pin.sym} 20 1030 0 1 {name=l133 lab=trefdeg}
+C {lab_pin.sym} 20 1000 0 1 {name=l134 lab=vss}
+T {nbias copy, 10 uA at 0.625 uA a fin} 40 940 0 0 0.2 0.2 {}
+C {res.sym} 400 1000 0 0 {name=R16 value=\{10k*res_scale\} m=1}
+C {lab_pin.sym} 400 970 0 0 {name=l135 lab=trefdeg}
+C {lab_pin.sym} 400 1030 0 0 {name=l136 lab=vss}
+T {160 kohm over its fins} 440 980 0 0 0.2 0.2 {}
+C {pfet.sym} 800 1000 0 0 {name=N24 model=pmos_lvt l=42n nfin=8}
+C {lab_pin.sym} 780 1000 0 0 {name=l137 lab=tref_p}
+C {lab_pin.sym} 820 970 0 1 {name=l138 lab=vdd}
+C {lab_pin.sym} 820 1030 0 1 {name=l139 lab=tref_p}
+C {lab_pin.sym} 820 1000 0 1 {name=l140 lab=vdd}
+T {turn-round diode} 840 980 0 0 0.2 0.2 {}
+C {pfet.sym} 1200 1000 0 0 {name=N25 model=pmos_lvt l=42n nfin=8}
+C {lab_pin.sym} 1180 1000 0 0 {name=l141 lab=tref_p}
+C {lab_pin.sym} 1220 970 0 1 {name=l142 lab=vdd}
+C {lab_pin.sym} 1220 1030 0 1 {name=l143 lab=tref}
+C {lab_pin.sym} 1220 1000 0 1 {name=l144 lab=vdd}
+T {matches N24} 1240 980 0 0 0.2 0.2 {}
+C {nfet.sym} 1600 1000 0 0 {name=N26 model=nmos_lvt l=42n nfin=4}
+C {lab_pin.sym} 1580 1000 0 0 {name=l145 lab=tref}
+C {lab_pin.sym} 1620 970 0 1 {name=l146 lab=tref}
+C {lab_pin.sym} 1620 1030 0 1 {name=l147 lab=vss}
+C {lab_pin.sym} 1620 1000 0 1 {name=l148 lab=vss}
+T {local reference diode, 10 uA in 4 fins as the former nbias diode} 1640 980 0 0 0.2 0.2 {}
