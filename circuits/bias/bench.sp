@@ -27,7 +27,8 @@ xstart ramp vss ramp startn startp startcp startdl startlo startmid starthi bias
 vsn mid2 startnload 0
 vscp mid2 startcpload 0
 vsdl startdlload mid2 0
-Nstart startnload startn vss vss nmos_lvt l=42n nfin=4
+Nstart startnload startn startndeg vss nmos_lvt l=42n nfin=16
+rstartn startndeg vss {160k/16*res_scale}
 Nstartcp startcpload startcp vss vss nmos_lvt l=42n nfin=4
 Nstartdl startdlload startdl vddload vddload pmos_lvt l=42n nfin=4
 vmid2 mid2 0 0.35
