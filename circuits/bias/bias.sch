@@ -42,7 +42,7 @@ C {res.sym} 1040 0 0 0 {name=R1 value=\{14.5k*res_scale\} m=1}
 C {lab_pin.sym} 1040 -30 0 1 {name=l17 lab=coredeg}
 C {lab_pin.sym} 1040 30 0 1 {name=l18 lab=vss}
 T {sets 10 uA at tt in weak inversion} 1080 -60 0 0 0.2 0.2 {}
-C {pfet.sym} 1300 0 0 0 {name=N5 model=pmos_lvt l=42n nfin=256}
+C {pfet.sym} 1300 0 0 0 {name=N5 model=pmos_lvt l=42n nfin=64}
 C {lab_pin.sym} 1320 -30 0 1 {name=l19 lab=coresource5}
 C {lab_pin.sym} 1320 30 0 1 {name=l20 lab=coren}
 C {lab_pin.sym} 1280 0 0 0 {name=l21 lab=corep}
@@ -52,12 +52,12 @@ C {res.sym} 1560 0 0 0 {name=R8 value=\{15k*res_scale\} m=1}
 C {lab_pin.sym} 1560 -30 0 1 {name=l23 lab=vdd}
 C {lab_pin.sym} 1560 30 0 1 {name=l24 lab=coresource5}
 T {same drop as R9} 1600 -60 0 0 0.2 0.2 {}
-C {pfet.sym} 1820 0 0 0 {name=N6 model=pmos_lvt l=42n nfin=256}
+C {pfet.sym} 1820 0 0 0 {name=N6 model=pmos_lvt l=42n nfin=64}
 C {lab_pin.sym} 1840 -30 0 1 {name=l25 lab=coresource6}
 C {lab_pin.sym} 1840 30 0 1 {name=l26 lab=corep}
 C {lab_pin.sym} 1800 0 0 0 {name=l27 lab=corep}
 C {lab_pin.sym} 1840 0 0 1 {name=l28 lab=vdd}
-T {core mirror diode: 25/16 = 1.6 mV, with N15 1.6 mV / (36 + 150 mV) = 0.85% on the nbias copy} 1860 -60 0 0 0.2 0.2 {}
+T {core mirror diode: 25/8 = 3.1 mV, with N15 3.2 mV / (36 + 150 mV) = 1.7% on the nbias copy. 256 fins here and 4096 at N15 halved that, but the ff tuning sweep at -40 C then lost its operating point} 1860 -60 0 0 0.2 0.2 {}
 C {res.sym} 0 200 0 0 {name=R9 value=\{15k*res_scale\} m=1}
 C {lab_pin.sym} 0 170 0 1 {name=l29 lab=vdd}
 C {lab_pin.sym} 0 230 0 1 {name=l30 lab=coresource6}
@@ -110,7 +110,7 @@ C {lab_pin.sym} 20 430 0 1 {name=l60 lab=vss}
 C {lab_pin.sym} -20 400 0 0 {name=l61 lab=start}
 C {lab_pin.sym} 20 400 0 1 {name=l62 lab=vss}
 T {kick into the core mirror diode} 40 340 0 0 0.2 0.2 {}
-C {pfet.sym} 260 400 0 0 {name=N15 model=pmos_lvt l=42n nfin=4096}
+C {pfet.sym} 260 400 0 0 {name=N15 model=pmos_lvt l=42n nfin=1024}
 C {lab_pin.sym} 280 370 0 1 {name=l63 lab=coresource15}
 C {lab_pin.sym} 280 430 0 1 {name=l64 lab=nbiasdiode}
 C {lab_pin.sym} 240 400 0 0 {name=l65 lab=corep}
@@ -290,7 +290,7 @@ C {res.sym} 1040 1200 0 0 {name=R17 value=\{240k*res_scale\} m=1}
 C {lab_pin.sym} 1040 1170 0 1 {name=lr17t lab=vdd}
 C {lab_pin.sym} 1040 1230 0 1 {name=lr17b lab=timersource}
 T {R9 times 16, so the copy has the core mirror's 150 mV and density} 1080 1140 0 0 0.2 0.2 {}
-C {pfet.sym} 1300 1200 0 0 {name=N35 model=pmos_lvt l=42n nfin=16}
+C {pfet.sym} 1300 1200 0 0 {name=N35 model=pmos_lvt l=42n nfin=4}
 C {lab_pin.sym} 1320 1170 0 1 {name=ln35t lab=timersource}
 C {lab_pin.sym} 1320 1230 0 1 {name=ln35b lab=timer}
 C {lab_pin.sym} 1280 1200 0 0 {name=ln35g lab=corep}
