@@ -21,15 +21,15 @@ class Preset:
 # (circuits/ring/bench_bias.sp); the fit run finds the lock voltage itself
 PRESETS = {
     # fractional channel N = 17.25: band, lock voltage less some 13 mV and pump code from the model bench on
-    # the rebuilt path with the line's trim (lock at 0.373, 0.402 and 0.402 V)
-    ("tt", "17p25"): Preset(band=5, vctrl=0.360, pump_code=29),
-    ("ss", "17p25"): Preset(band=5, vctrl=0.390, pump_code=63),
-    ("ff", "17p25"): Preset(band=6, vctrl=0.390, pump_code=19),
-    # integer channel N = 16, band and lock voltage at 4.0 GHz from the model bench on the rebuilt path's
-    # ring loads (runs/model-path-*.txt); tt moved from 0.355 V with them
-    ("tt", "16"): Preset(band=3, vctrl=0.423, pump_code=28),
-    ("ss", "16"): Preset(band=3, vctrl=0.347, pump_code=55),
-    ("ff", "16"): Preset(band=5, vctrl=0.372, pump_code=18),
+    # the degenerated nbias copies (lock at 0.380, 0.442 and 0.414 V)
+    ("tt", "17p25"): Preset(band=5, vctrl=0.367, pump_code=28),
+    ("ss", "17p25"): Preset(band=5, vctrl=0.429, pump_code=61),
+    ("ff", "17p25"): Preset(band=6, vctrl=0.401, pump_code=19),
+    # integer channel N = 16, band and lock voltage at 4.0 GHz from the model bench on the degenerated nbias
+    # copies (runs/model-*.txt); ss moved from 0.347 V with them, because its ring copies run 2.7% lower
+    ("tt", "16"): Preset(band=3, vctrl=0.431, pump_code=27),
+    ("ss", "16"): Preset(band=3, vctrl=0.391, pump_code=53),
+    ("ff", "16"): Preset(band=5, vctrl=0.383, pump_code=18),
 }
 
 

@@ -570,7 +570,48 @@ Mirror mismatch
    156 uA, and the amplifier pairs are 128 fins with degenerated loads. Over 30
    seeds at tt the block's own share is 6.4% (nbias), 8.4% (icp_ref) and 4.4%
    (idl_ref), mostly the offset of the port device itself. The 2% target is
-   still open (see below).
+   still open for icp_ref and idl_ref (see below). For nbias see Degenerated
+   nbias copies.
+
+Degenerated nbias copies
+   With every nbias copy at 2.5 uA a fin and no degeneration, the ring's base
+   current spread 8.8% sigma over 30 seeds at tt and the auxiliary line's
+   7.5% (``runs/bias-mismatch-undegenerated-tt.txt``), and seed 4 of the
+   duty bench could not be retuned to 4.4 GHz. A first trial gave the ring a
+   degenerated port of its own and left the line and the TIA on the
+   undegenerated nbias. Every seed then retuned, but the ring no longer
+   shared the line's bias and the path's gain at tt fell from 0.91 to 0.53
+   (merge f1d97c7, not in the design).
+
+   The nbias diode itself is now degenerated, and so is every copy on the
+   same net. The diode is 256 fins at 160 uA on 625 ohm (100 mV), and the
+   ring's and the line's copies run at the diode's 0.625 uA a fin on four
+   times their former fins with 160 kohm over their fins, so the line keeps
+   the ring's stage delay (delay ratio 1.751 against 1.753 in the auxiliary
+   line's bench at tt). The low-pass and its start-up bypass stay on the
+   degenerated port. With the constant-gm unit at 64 and 4096 fins on
+   11 kohm the ring's base current spread 3.1, 2.0 and 4.1% (tt, ss, ff,
+   ``runs/bias-mismatch-first-core.txt``), but seed 4 at ff still stopped
+   at band 7 with vctrl at the bench's limit of 0.85 vdd (4.369 GHz).
+   Seeded alone, the bias block's devices slowed that seed's ring by 7.5%,
+   the ring's own devices by another 7.5% and the line's by 0.25%
+   (``runs/duty-seed4-ff.txt``). The core's N4 is now 16384 fins on
+   14.5 kohm (ln 256 across R1), which halves the unit pair's share. A core
+   mirror of 256 fins, with N15 at 4096 fins, halved its share as well, but
+   the model bench's tuning sweep at ff (-40 C) then lost
+   its operating point at band 4 and 0.5 V, also when rerun at 2 ps, so the
+   mirror stays at 64 fins. The ring's base current spreads 2.8, 1.8 and
+   3.7% and the line's 2.7, 1.7 and 3.5% (``runs/bias-mismatch-*.txt``).
+
+TIA tail on the degenerated nbias
+   The TIA's tail was first degenerated like the other copies, 3200 fins on
+   50 ohm. Its drain sits near 85 mV under the input pair, so 68 mV went to
+   the resistor, the device was left 17 mV and carried 1.36 mA instead of
+   1.7 mA at tt (TIA power 0.96 against 1.09 mW). The TIA now turns a
+   degenerated 10 uA copy of nbias round through a PMOS mirror into a local
+   4-fin diode, which its tail and servo bias copy as they copied nbias
+   before. Its bench at tt gives the transfer within 0.4% of the former
+   (0.668 against 0.665 at 10 MHz).
 
 V/R amplifiers out of headroom at ss
    After the first resize the pump loop's NMOS pair, comparing at 0.6 vdd, kept
