@@ -65,57 +65,58 @@ divider, and the restart latency is taken as exactly allowed for.
      - ss
      - ff
    * - band range over 0.20 to 0.50 V
-     - 2.923 to 4.892 GHz
-     - 3.337 to 4.587 GHz
-     - 2.444 to 4.787 GHz
+     - 2.890 to 4.886 GHz
+     - 3.272 to 4.562 GHz
+     - 2.399 to 4.758 GHz
    * - least overlap of adjacent bands
-     - 52.2%
-     - 33.2%
-     - 64.5%
+     - 52.4%
+     - 34.4%
+     - 65.1%
    * - bands at 3.6, 4.0, 4.4 GHz
      - 1, 3, 5
      - 1, 3, 6
-     - 3, 5, 6
+     - 3, 5, 7
    * - gain at the lock points
-     - 1.56 to 1.89 GHz/V
-     - 0.87 to 1.00 GHz/V
-     - 2.81 to 3.10 GHz/V
+     - 1.50 to 1.89 GHz/V
+     - 0.84 to 1.08 GHz/V
+     - 2.80 to 3.33 GHz/V
    * - trimmed pump codes
-     - 27, 28, 30
-     - 48, 55, 63
-     - 18, 18, 19
+     - 27, 27, 29
+     - 46, 53, 63
+     - 17, 18, 18
    * - bandwidth, least and greatest of the channels
-     - 4.34, 4.71 MHz
-     - 4.15, 4.52 MHz
-     - 5.11, 5.63 MHz
+     - 4.19, 4.57 MHz
+     - 4.05, 4.55 MHz
+     - 5.37, 5.60 MHz
    * - phase margin, least of the channels
-     - 60.0 degrees
-     - 62.6 degrees
-     - 55.3 degrees
+     - 59.7 degrees
+     - 62.5 degrees
+     - 56.0 degrees
    * - relock after 100 us of standby, worst channel
      - 0 cycles
      - 0 cycles
      - 0 cycles
    * - relock with the plan's whole droop (9 MHz of ring frequency)
-     - 31 cycles
-     - 40 cycles
-     - 20 cycles
+     - 32 cycles
+     - 38 cycles
+     - 21 cycles
    * - hold leakage at the lock point
-     - 0.34 nA
-     - 0.13 nA
-     - 0.28 nA
+     - 0.37 nA
+     - 0.22 nA
+     - 0.31 nA
    * - CPU of the bench
-     - 11.8 min
      - 11.2 min
-     - 17.8 min
+     - 10.6 min
+     - 15.9 min
 
-The figures come from the model bench on the rebuilt cancellation path,
+The figures come from the model bench on the degenerated nbias copies,
 recorded in ``runs/model-tt.txt``, ``model-ss.txt`` and ``model-ff.txt``
-with the doubled wire loads after each corner. With the wire loads doubled
-the band edges move by at most 4 MHz, the least overlap by 0.1 point, the
-bandwidth by at most 0.05 MHz and the phase margin by at most 1.1 degrees. At ss
-the 4.4 GHz channel trims to code 63, so the pump has no reach left there;
-the cause is the bias block's temperature drift.
+with the doubled wire loads after each corner, which ran before the
+degenerated copies. With the wire loads doubled the band edges moved by at
+most 4 MHz, the least overlap by 0.1 point, the bandwidth by at most
+0.05 MHz and the phase margin by at most 1.1 degrees. At ss the 4.4 GHz
+channel trims to code 63 (64.4 before clamping), so the pump has no reach
+left there; the cause is the bias block's temperature drift.
 
 Cancellation path
 -----------------
@@ -138,26 +139,27 @@ residual of a stage's own noise.
      - ff
      - tt, wires doubled
    * - path gain on the tone
-     - 0.993
-     - 0.338
-     - 0.764
+     - 1.096
+     - 0.351
+     - 0.774
      - 0.841
    * - cancellation gain error (limit 15%)
-     - -0.7%
-     - -66.2%
-     - -23.6%
+     - +9.6%
+     - -64.9%
+     - -22.6%
      - -15.9%
    * - servo's working point
-     - 0.282 V
+     - 0.283 V
      - 0.292 V
-     - 0.279 V
+     - 0.280 V
      - 0.282 V
    * - path's own noise, 1 to 100 MHz
-     - 1.81 ps
-     - 0.72 ps
-     - 1.56 ps
+     - 1.96 ps
+     - 0.74 ps
+     - 4.15 ps
      - 1.60 ps
 
+The column with doubled wire loads ran before the degenerated nbias copies.
 The gain misses at ss and ff because the delay stage's delay per unit of
 correction current does not follow R times C there (``signoff/pending``).
 The path's own noise exceeds the plan's 1.0 ps at tt and ff, most of it from
@@ -182,17 +184,17 @@ impulse sensitivity) is added. The worst channel is 3.6 GHz at every corner.
      - ss
      - ff
    * - ring stages
-     - 1.07
-     - 1.98
-     - 2.29
+     - 0.72
+     - 1.92
+     - 2.78
    * - ring's shared mirror
-     - 0.93
-     - 1.94
-     - 1.42
+     - 1.02
+     - 1.61
+     - 1.28
    * - bias block through nbias
-     - 0.06
-     - 0.06
-     - 0.11
+     - 0.03
+     - 0.02
+     - 0.05
    * - pump
      - 0.06
      - 0.27
@@ -202,40 +204,41 @@ impulse sensitivity) is added. The worst channel is 3.6 GHz at every corner.
      - 0.14
      - 0.09
    * - modulator
-     - 1.06
-     - 1.13
-     - 1.61
+     - 1.17
+     - 1.15
+     - 1.48
    * - path's own noise
-     - 1.81
-     - 0.72
-     - 1.56
+     - 1.96
+     - 0.74
+     - 4.15
    * - jitter, path on (limit 5 ps)
-     - 2.53
-     - 3.09
-     - 3.51
+     - 2.61
+     - 2.87
+     - 5.37
    * - jitter, path off
-     - 5.08
-     - 3.41
-     - 6.31
+     - 4.94
+     - 3.09
+     - 5.93
    * - noise lowered at 10 MHz (dB)
-     - 8.63
-     - 0.82
-     - 5.74
+     - 8.57
+     - 0.52
+     - 1.82
 
-At ff the kick into stage 2 moved the ring by 0.012 ps, so the stage gain
-comes from the kick into stage 0 alone there. With the wire loads doubled
-the jitter is 2.76, 3.06 and 5.62 ps; at ff the auxiliary line's term rises
+At ff the jitter misses: the auxiliary line's impulse sensitivity comes out
+at 123 s/C against 42 and 44 s/C at tt and ss, and its term is 3.69 ps.
+With the wire loads doubled, before the degenerated nbias copies, the
+jitter was 2.76, 3.06 and 5.62 ps, and at ff the auxiliary line's term rose
 from 1.29 to 4.17 ps. The phase noise by source at tt and ff is in
 ``doc/plots/phase_noise_*.png``, drawn by ``tools/plots.py`` from the tables
 the model bench writes (``runs/model-phase-noise-*.txt``).
 
 The bias block's nbias passes a 500 kohm, 85 pF low-pass with a switch that
 bypasses both port filters for 0.7 to 3.1 us after ``en`` rises, timed by a
-copy of the core current into 3 pF, so nbias settles within 1% 0.46 us after
-``en`` at tt (0.65 us at ss, 0.30 us at ff, 0.71 us at ss with -40 C,
-0.735 V and R and C 20% high, ``circuits/bias/startup.sp``,
-``runs/bias-startup.txt``). The sequencer's start-up wait follows the latest
-bypass release, 3.1 us.
+copy of the core current into 3 pF, so nbias settles within 1% 0.63 us after
+``en`` at tt (0.88 us at ss, 0.41 us at ff, 0.95 us at ss with -40 C,
+0.735 V and R and C 20% high, 0.38 us at ff with 125 C, 0.665 V and R and C
+20% low, ``circuits/bias/startup.sp``, ``runs/bias-startup.txt``). The
+sequencer's start-up wait follows the latest bypass release, 3.1 us.
 
 Closed loop
 -----------
@@ -465,7 +468,7 @@ All from block benches on the schematic, typical corner (0.70 V, 25 C).
      - 56 and 127 uA, straight (``circuits/cp/offset.sp``)
    * - bias
      - nbias, pbias, icp_ref, idl_ref currents
-     - 10.1, 10.5, 4.01, 9.99 uA
+     - 10.0, 10.5, 4.01, 9.99 uA
    * - bias
      - supply power
      - 0.353 mW
@@ -474,11 +477,11 @@ All from block benches on the schematic, typical corner (0.70 V, 25 C).
      - 3.7 kHz and 99 kHz
    * - bias
      - start-up, supply ramp to nbias within 1%
-     - 0.55 us
+     - 0.71 us
    * - bias
-     - copied current, sigma over 30 seeds: ring base, pump at code 14,
-       delay stage, VGA (``circuits/bias/mismatch.sp``)
-     - 8.8, 11.2, 8.8, 18.8%
+     - copied current, sigma over 30 seeds: ring base, auxiliary line's
+       base, pump at code 14, delay stage, VGA (``circuits/bias/mismatch.sp``)
+     - 2.8, 2.7, 11.2, 8.8, 18.8%
    * - hold
      - on-resistance, vcp to vctrl, 0.20 / 0.35 / 0.50 V
      - 43 / 48 / 45 ohm

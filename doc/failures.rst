@@ -274,14 +274,16 @@ Model comparison from the run's own start
    first phase error at the lock voltage, runs the same four cycles, takes
    the step on the same edge and is read the same way.
 
-Duty seed out of reach at tt (open)
+Duty seed out of reach at tt
    In the same sign-off run the duty bench stopped at tt on seed 4, whose ring
    did not reach 4.4 GHz in band 7 with vctrl at the bench's limit of
    0.85 vdd. The quiet nbias added devices to the bias block, which moved the
    seeds' draws, and seed 4 now carries a ring current low enough that band 7
    cannot make up for it. The cause is the bias block's copy mismatch (8.8%
    sigma on the ring's base current), which the calibration's bands must
-   also cover on a real part.
+   also cover on a real part. With the degenerated nbias copies (see
+   Degenerated nbias copies) every seed retunes at tt, ss and ff, seed 4 at
+   ff in band 7 at 0.614 V against the limit of 0.625 V.
 
 Ring tuning stepped in one transient
    Stepping the control voltage and the band code within one transient, to
@@ -602,6 +604,14 @@ Degenerated nbias copies
    its operating point at band 4 and 0.5 V, also when rerun at 2 ps, so the
    mirror stays at 64 fins. The ring's base current spreads 2.8, 1.8 and
    3.7% and the line's 2.7, 1.7 and 3.5% (``runs/bias-mismatch-*.txt``).
+   The block starts at tt, ss, ff and at both unpaired extremes, nbias
+   within 1% 0.38 to 0.95 us after ``en`` (``runs/bias-startup.txt``).
+
+   The path's gain at tt stays within its row (+9.6%), but the jitter
+   estimate at ff rose from 3.51 to 5.37 ps, because the auxiliary line's
+   impulse sensitivity there rose from 43 to 123 s/C (96 s/C on the former
+   core, ``runs/model-ff-*.txt``). At tt and ss it did not move. This is
+   open (``signoff/pending``, ``pll:spec:jitter``).
 
 TIA tail on the degenerated nbias
    The TIA's tail was first degenerated like the other copies, 3200 fins on
@@ -766,6 +776,19 @@ Duty cycle split by the delay stage's ramps
    52.5% at tt and from 50.1 to 52.0% at ss. The lane's duty cycle less the
    ring tap's, the share of the delay stage and the buffer, has 0.75, 0.57
    and 0.83% sigma at tt, ss and ff (see Open problems for ff).
+
+Lane duty cycle on retuned seeds (open)
+   With every seed retuned the lane spreads 50.09 to 54.97% at tt, 50.48 to
+   53.25% at ss and 51.02 to 56.27% at ff (``runs/duty-*.txt``), so the
+   lower limit holds and the upper one does not. At tt the lane sits 1.2%
+   above the ring's tap on average. Holding every device of the delay stage
+   and the buffer at zero offset still leaves 50.76 to 53.56% (mean 51.89%),
+   and holding only the idl_ref loop and the stage's idl_ref copy leaves the
+   greatest at 55.00% and the sigma at 1.06 against 1.09%
+   (``runs/duty-held-tt.txt``). A copy's offset scales both ramps of every
+   cell alike, so degenerating idl_ref was not done. The stage's and the
+   buffer's systematic share at 4.4 GHz and the ring tap's own spread are
+   what is left.
 
 Correction range lost to the references' headroom
    The first cells with both sources kept each switch between its source and
@@ -1002,6 +1025,10 @@ Open problems
   125 C and -15.4% at -40 C, against +1.2% and -0.4% on an ideal nbias, far
   more than the control window's reserve. The constant-gm current itself
   drifts with temperature.
+* On the degenerated nbias copies the auxiliary line's impulse sensitivity
+  at ff is 123 s/C against 42 and 44 s/C at tt and ss, so its noise term is
+  3.69 ps and the jitter estimate at ff 5.37 ps. With doubled wire loads the
+  line showed the same rise before the copies were degenerated.
 * The line's own noise in the model bench is 1.42 ps at tt against 1.08 ps
   for the line before the trim on the same bias block. Its impulse
   sensitivity rose from 35.7 to 42.8 s/C, because the smaller dummies make
@@ -1017,10 +1044,10 @@ Open problems
   100 MHz (see Slow correction input). Smaller decoupling needs the cells'
   kickback taken off the gate lines first, for example by a buffer that
   drives each line from its reference.
-* At ff the lane's duty cycle spreads from 48.7 to 55.2% over 30 seeds, so
-  ``duty_high`` misses. The ring's own tap spreads from 48.0 to 52.4% there
-  (1.2% sigma, against 0.46% at tt and 0.22% at ss), and the delay stage and
-  the buffer add 0.8% on average and 0.8% sigma.
+* At ff the lane's duty cycle spreads from 51.0 to 56.3% over 30 retuned
+  seeds, so ``duty_high`` misses (see Lane duty cycle on retuned seeds). The
+  ring's own tap spreads from 49.7 to 53.0% there (0.81% sigma, against
+  0.38% at tt and 0.15% at ss).
 * At the ff crossing (125 C, 0.665 V) the delay stage advances by only
   -19.4 ps at +35% correction and 4.4 GHz (``runs/vcdl-crossings.txt``),
   and at ff itself by -21.3 ps.
@@ -1029,13 +1056,11 @@ Open problems
   has no simulation.
 * The delay stage splits rising and falling edges under mismatch, so the
   lane's duty cycle spreads from 44.4 to 58.2% over 30 seeds at ss.
-* Copies of the bias block's ports are not within 2% one sigma. Over 30 seeds
-  at tt, with the copies seeded too, the ring's base current spreads 8.8%,
-  the pump at code 14 11.2%, the delay stage 8.8% and the VGA 18.8%. At the
-  copies' current density (gm/I of 18 to 25 per volt) 2% needs about 1000 fins
-  on each side of a mirror. About 150 mV of source degeneration on the port
-  devices and on the copies in the ring, pump, delay stage and VGA brings gm/I
-  to about 5 per volt and the need to about 80 fins a side.
+* Copies of icp_ref and idl_ref are not within 2% one sigma. Over 30 seeds
+  at tt, with the copies seeded too, the pump at code 14 spreads 11.2%, the
+  delay stage 8.8% and the VGA 18.8%. At the copies' current density (gm/I
+  of 18 to 25 per volt) 2% needs about 1000 fins on each side of a mirror,
+  or source degeneration as the nbias copies now have (2.8% at tt).
 * The ring's replica mirror makes 93% of its white frequency noise at tt
   (see Mirror noise). The jitter estimate counts it as vctrl-borne noise that
   the path cancels, so it needs a path whose gain is near one.

@@ -24,7 +24,7 @@ Text outputs of the runs that the datasheet and the README quote. Each file is w
 | `cp-offset-CORNER.txt` | the figure lines of `python3 tools/spice.py circuits/cp/offset.sp --corner CORNER` (tt, ss, ff) |
 | `bench-cpu.txt` | the analysis time of each block bench changed in this revision (cp, bias, ring, auxiliary delay) at tt, ss and ff |
 | `noise-CORNER.txt` | `python3 benches/noise_bench.py --corner CORNER` (tt, ss, ff; made when the script stood in `measure/`), standard output: the ring's, the bias block's and the pump's noise figures and the CPU of each deck on one thread |
-| `model-CORNER.txt` | `python3 -u benches/model.py --corner CORNER` (tt, ss, ff), then with `--set wire_scale=2`, on the rebuilt path with the line's trim servo: each run's standard output with the CPU of its ngspice runs (the header line names the commit) |
+| `model-CORNER.txt` | `python3 -u benches/model.py --corner CORNER` (tt, ss, ff) on the degenerated nbias copies, then with `--set wire_scale=2` on the rebuilt path with the line's trim servo before them: each run's standard output with the CPU of its ngspice runs (the header line names the commits) |
 | `model-phase-noise-CORNER.txt` | `phase_noise.txt` that the same tt and ff runs wrote in their run folders: the timing spectrum of each source with the path on and off at the worst channel, which `tools/plots.py` draws |
 | `loop_frac-CORNER.txt` | `python3 -u benches/loop_frac.py --corner CORNER` (tt, ss, ff) on the rebuilt path with the line's trim servo, its figure and note lines |
 | `blocks-CORNER/hold.txt`, `hold-crossing.txt` | `python3 tools/spice.py circuits/hold/bench.sp --corner CORNER` (tt, ss, ff), and at the leakage crossing with `--corner ff --set vdd=0.665 --set cap_scale=0.8 --temp 125`: the figure lines, ngspice's analysis time and the process CPU |
@@ -52,3 +52,8 @@ Text outputs of the runs that the datasheet and the README quote. Each file is w
 | `vga-trim.txt` | `python3 tools/vga_trim.py`, standard output |
 | `path-mismatch-CORNER.txt` | `python3 benches/path_mismatch.py --corner CORNER` (tt, ss) with the lock point and slopes of `path-servo-CORNER.txt`, standard output: the static skew over 30 seeds, the servo's working point and the residue after its steps for each, and the process's CPU |
 | `blocks-ss/tia.txt`, `blocks-ff/tia.txt` | the figure lines of `python3 tools/spice.py circuits/tia/bench.sp --corner CORNER` at ss and ff |
+| `bias-mismatch-undegenerated-tt.txt` | `circuits/bias/mismatch.sp` at tt with its ring and line copies undegenerated (44 and 180 fins), on the netlists of e767445 before the degenerated nbias copies |
+| `bias-mismatch-first-core.txt` | `circuits/bias/mismatch.sp` at tt, ss and ff on e75b2ca, the degenerated nbias copies with the core's N4 at 4096 fins on 11 kohm |
+| `duty-seed4-ff.txt` | the duty bench at ff on e75b2ca, which stopped at seed 4, and seed 4 alone with only the bias block's, the ring's or the line's devices offset (a wrapper that holds the other devices at zero offset) |
+| `duty-held-tt.txt` | the duty bench at tt on b892ecf with the idl_ref loop and copy, or every device of the delay stage and buffer, held at zero offset (the header line says how) |
+| `model-ff-undegenerated.txt`, `model-ff-first-core.txt` | `python3 -u benches/model.py --corner ff` in exported trees of e767445 (before the degenerated nbias copies) and e75b2ca (with them, on the former core), for the auxiliary line's impulse sensitivity at ff |
