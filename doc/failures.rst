@@ -600,9 +600,9 @@ Degenerated nbias copies
    (``runs/duty-seed4-ff.txt``). The core's N4 is now 16384 fins on
    14.5 kohm (ln 256 across R1), which halves the unit pair's share. A core
    mirror of 256 fins, with N15 at 4096 fins, halved its share as well, but
-   the model bench's tuning sweep at ff (-40 C) then lost
-   its operating point at band 4 and 0.5 V, also when rerun at 2 ps, so the
-   mirror stays at 64 fins. The ring's base current spreads 2.8, 1.8 and
+   the model bench's tuning sweep at ff (-40 C) then lost its operating
+   point at band 4 and 0.5 V, also when rerun at 2 ps, so the mirror stays
+   at 64 fins. The ring's base current spreads 2.8, 1.8 and
    3.7% and the line's 2.7, 1.7 and 3.5% (``runs/bias-mismatch-*.txt``).
    The block starts at tt, ss, ff and at both unpaired extremes, nbias
    within 1% 0.38 to 0.95 us after ``en`` (``runs/bias-startup.txt``).
