@@ -31,13 +31,13 @@ C {lab_pin.sym} 540 -30 0 1 {name=l9 lab=coren}
 C {lab_pin.sym} 540 30 0 1 {name=l10 lab=vss}
 C {lab_pin.sym} 500 0 0 0 {name=l11 lab=coren}
 C {lab_pin.sym} 540 0 0 1 {name=l12 lab=vss}
-T {unit side, 10 uA in 64 fins: with N4, 25 x sqrt(1/64 + 1/16384) = 3.1 mV over the 150 mV on R1, 2.1% of core current} 560 -60 0 0 0.2 0.2 {}
+T {unit side, 10 uA in 64 fins: with N4, 25 x sqrt(1/64 + 1/16384) = 3.1 mV over the 145 mV on R1, 2.1% of core current} 560 -60 0 0 0.2 0.2 {}
 C {nfet.sym} 780 0 0 0 {name=N4 model=nmos_lvt l=42n nfin=16384}
 C {lab_pin.sym} 800 -30 0 1 {name=l13 lab=corep}
 C {lab_pin.sym} 800 30 0 1 {name=l14 lab=coredeg}
 C {lab_pin.sym} 760 0 0 0 {name=l15 lab=coren}
 C {lab_pin.sym} 800 0 0 1 {name=l16 lab=vss}
-T {256 times the unit, so ln 256 across R1 gives about 150 mV to measure the unit's offset against} 820 -60 0 0 0.2 0.2 {}
+T {256 times the unit, so ln 256 across R1 gives about 145 mV to measure the unit's offset against} 820 -60 0 0 0.2 0.2 {}
 C {res.sym} 1040 0 0 0 {name=R1 value=\{14.5k*res_scale\} m=1}
 C {lab_pin.sym} 1040 -30 0 1 {name=l17 lab=coredeg}
 C {lab_pin.sym} 1040 30 0 1 {name=l18 lab=vss}
