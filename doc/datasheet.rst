@@ -111,10 +111,10 @@ divider, and the restart latency is taken as exactly allowed for.
 
 The figures come from the model bench on the degenerated nbias copies,
 recorded in ``runs/model-tt.txt``, ``model-ss.txt`` and ``model-ff.txt``
-with the doubled wire loads after each corner, which ran before the
-degenerated copies. With the wire loads doubled the band edges moved by at
-most 4 MHz, the least overlap by 0.1 point, the bandwidth by at most
-0.05 MHz and the phase margin by at most 1.1 degrees. At ss the 4.4 GHz
+with the doubled wire loads after each corner. With the wire loads doubled
+the band edges move by at most 4 MHz, the least overlap by 0.2 point, the
+bandwidth by at most 0.21 MHz (tt trims code 26 at 3.6 GHz, 3.99 MHz) and
+the phase margin by at most 0.5 degrees. At ss the 4.4 GHz
 channel trims to code 63 (64.4 before clamping), so the pump has no reach
 left there; the cause is the bias block's temperature drift.
 
@@ -142,24 +142,25 @@ residual of a stage's own noise.
      - 1.096
      - 0.351
      - 0.774
-     - 0.841
+     - none
    * - cancellation gain error (limit 15%)
      - +9.6%
      - -64.9%
      - -22.6%
-     - -15.9%
+     - none
    * - servo's working point
      - 0.283 V
      - 0.292 V
      - 0.280 V
-     - 0.282 V
+     - 0.283 V
    * - path's own noise, 1 to 100 MHz
      - 1.96 ps
      - 0.74 ps
      - 4.15 ps
-     - 1.60 ps
+     - none
 
-The column with doubled wire loads ran before the degenerated nbias copies.
+With doubled wire loads the path run at tt stopped, because the output
+skipped or repeated a source edge; at ss and ff it gives -65.0% and -17.4%.
 The gain misses at ss and ff because the delay stage's delay per unit of
 correction current does not follow R times C there (``signoff/pending``).
 The path's own noise exceeds the plan's 1.0 ps at tt and ff, most of it from
@@ -226,9 +227,9 @@ impulse sensitivity) is added. The worst channel is 3.6 GHz at every corner.
 
 At ff the jitter misses: the auxiliary line's impulse sensitivity comes out
 at 123 s/C against 42 and 44 s/C at tt and ss, and its term is 3.69 ps.
-With the wire loads doubled, before the degenerated nbias copies, the
-jitter was 2.76, 3.06 and 5.62 ps, and at ff the auxiliary line's term rose
-from 1.29 to 4.17 ps. The phase noise by source at tt and ff is in
+With the wire loads doubled it reads 41 s/C at ff and the jitter is 3.83 ps
+(2.91 ps at ss, no figure at tt), so the kick measurement at ff is suspect
+(``signoff/pending``). The phase noise by source at tt and ff is in
 ``doc/plots/phase_noise_*.png``, drawn by ``tools/plots.py`` from the tables
 the model bench writes (``runs/model-phase-noise-*.txt``).
 

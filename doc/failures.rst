@@ -610,8 +610,12 @@ Degenerated nbias copies
    The path's gain at tt stays within its row (+9.6%), but the jitter
    estimate at ff rose from 3.51 to 5.37 ps, because the auxiliary line's
    impulse sensitivity there rose from 43 to 123 s/C (96 s/C on the former
-   core, ``runs/model-ff-*.txt``). At tt and ss it did not move. This is
-   open (``signoff/pending``, ``pll:spec:jitter``).
+   core, ``runs/model-ff-*.txt``). At tt and ss it did not move, and at ff
+   with doubled wire loads it reads 41 s/C (3.83 ps). The measurement at ff
+   jumps between these values on small changes, and this is open
+   (``signoff/pending``, ``pll:spec:jitter``). With doubled wire loads the
+   path run at tt stopped, because the output skipped or repeated a source
+   edge, so ``cancel_gain_wire2`` and ``jitter_wire2`` have no figure at tt.
 
 TIA tail on the degenerated nbias
    The TIA's tail was first degenerated like the other copies, 3200 fins on
@@ -1027,8 +1031,9 @@ Open problems
   drifts with temperature.
 * On the degenerated nbias copies the auxiliary line's impulse sensitivity
   at ff is 123 s/C against 42 and 44 s/C at tt and ss, so its noise term is
-  3.69 ps and the jitter estimate at ff 5.37 ps. With doubled wire loads the
-  line showed the same rise before the copies were degenerated.
+  3.69 ps and the jitter estimate at ff 5.37 ps. With doubled wire loads it
+  reads 41 s/C at ff, and before the copies were degenerated the doubled
+  loads gave 139 s/C, so the kick measurement at ff is suspect.
 * The line's own noise in the model bench is 1.42 ps at tt against 1.08 ps
   for the line before the trim on the same bias block. Its impulse
   sensitivity rose from 35.7 to 42.8 s/C, because the smaller dummies make

@@ -24,7 +24,7 @@ Text outputs of the runs that the datasheet and the README quote. Each file is w
 | `cp-offset-CORNER.txt` | the figure lines of `python3 tools/spice.py circuits/cp/offset.sp --corner CORNER` (tt, ss, ff) |
 | `bench-cpu.txt` | the analysis time of each block bench changed in this revision (cp, bias, ring, auxiliary delay) at tt, ss and ff |
 | `noise-CORNER.txt` | `python3 benches/noise_bench.py --corner CORNER` (tt, ss, ff; made when the script stood in `measure/`), standard output: the ring's, the bias block's and the pump's noise figures and the CPU of each deck on one thread |
-| `model-CORNER.txt` | `python3 -u benches/model.py --corner CORNER` (tt, ss, ff) on the degenerated nbias copies, then with `--set wire_scale=2` on the rebuilt path with the line's trim servo before them: each run's standard output with the CPU of its ngspice runs (the header line names the commits) |
+| `model-CORNER.txt` | `python3 -u benches/model.py --corner CORNER` (tt, ss, ff), then with `--set wire_scale=2`, on the degenerated nbias copies: each run's standard output with the CPU of its ngspice runs (the header line names the commits; the run at tt with doubled loads stops in its path run) |
 | `model-phase-noise-CORNER.txt` | `phase_noise.txt` that the same tt and ff runs wrote in their run folders: the timing spectrum of each source with the path on and off at the worst channel, which `tools/plots.py` draws |
 | `loop_frac-CORNER.txt` | `python3 -u benches/loop_frac.py --corner CORNER` (tt, ss, ff) on the rebuilt path with the line's trim servo, its figure and note lines |
 | `blocks-CORNER/hold.txt`, `hold-crossing.txt` | `python3 tools/spice.py circuits/hold/bench.sp --corner CORNER` (tt, ss, ff), and at the leakage crossing with `--corner ff --set vdd=0.665 --set cap_scale=0.8 --temp 125`: the figure lines, ngspice's analysis time and the process CPU |
