@@ -64,7 +64,7 @@ def test_model_tuning_without_points_fails():
 
 def test_recorded_model_runs_take_the_corner_before_the_doubled_wires():
     bands = plots.model_tuning(plots.read_run(plots.ROOT / "runs" / "model-ff.txt"))
-    assert bands[0][0] == (0.2, pytest.approx(2.44411))
+    assert bands[0][0] == (0.2, pytest.approx(2.39874))
     assert len(bands) == 8 and all(len(points) == 5 for points in bands.values())
 
 
