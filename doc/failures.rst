@@ -285,14 +285,16 @@ Model comparison from the run's own start
    first phase error at the lock voltage, runs the same four cycles, takes
    the step on the same edge and is read the same way.
 
-Duty seed out of reach at tt (open)
+Duty seed out of reach at tt
    In the same sign-off run the duty bench stopped at tt on seed 4, whose ring
    did not reach 4.4 GHz in band 7 with vctrl at the bench's limit of
    0.85 vdd. The quiet nbias added devices to the bias block, which moved the
    seeds' draws, and seed 4 now carries a ring current low enough that band 7
    cannot make up for it. The cause is the bias block's copy mismatch (8.8%
    sigma on the ring's base current), which the calibration's bands must
-   also cover on a real part.
+   also cover on a real part. With the degenerated nbias copies (see
+   Degenerated nbias copies) every seed retunes at tt, ss and ff, seed 4 at
+   ff in band 7 at 0.614 V against the limit of 0.625 V.
 
 Ring tuning stepped in one transient
    Stepping the control voltage and the band code within one transient, to
@@ -581,7 +583,60 @@ Mirror mismatch
    156 uA, and the amplifier pairs are 128 fins with degenerated loads. Over 30
    seeds at tt the block's own share is 6.4% (nbias), 8.4% (icp_ref) and 4.4%
    (idl_ref), mostly the offset of the port device itself. The 2% target is
-   still open (see below).
+   still open for icp_ref and idl_ref (see below). For nbias see Degenerated
+   nbias copies.
+
+Degenerated nbias copies
+   With every nbias copy at 2.5 uA a fin and no degeneration, the ring's base
+   current spread 8.8% sigma over 30 seeds at tt and the auxiliary line's
+   7.5% (``runs/bias-mismatch-undegenerated-tt.txt``), and seed 4 of the
+   duty bench could not be retuned to 4.4 GHz. A first trial gave the ring a
+   degenerated port of its own and left the line and the TIA on the
+   undegenerated nbias. Every seed then retuned, but the ring no longer
+   shared the line's bias and the path's gain at tt fell from 0.91 to 0.53
+   (merge f1d97c7, not in the design).
+
+   The nbias diode itself is now degenerated, and so is every copy on the
+   same net. The diode is 256 fins at 160 uA on 625 ohm (100 mV), and the
+   ring's and the line's copies run at the diode's 0.625 uA a fin on four
+   times their former fins with 160 kohm over their fins, so the line keeps
+   the ring's stage delay (delay ratio 1.751 against 1.753 in the auxiliary
+   line's bench at tt). The low-pass and its start-up bypass stay on the
+   degenerated port. With the constant-gm unit at 64 and 4096 fins on
+   11 kohm the ring's base current spread 3.1, 2.0 and 4.1% (tt, ss, ff,
+   ``runs/bias-mismatch-first-core.txt``), but seed 4 at ff still stopped
+   at band 7 with vctrl at the bench's limit of 0.85 vdd (4.369 GHz).
+   Seeded alone, the bias block's devices slowed that seed's ring by 7.5%,
+   the ring's own devices by another 7.5% and the line's by 0.25%
+   (``runs/duty-seed4-ff.txt``). The core's N4 is now 16384 fins on
+   14.5 kohm (ln 256 across R1), which halves the unit pair's share. A core
+   mirror of 256 fins, with N15 at 4096 fins, halved its share as well, but
+   the model bench's tuning sweep at ff (-40 C) then lost its operating
+   point at band 4 and 0.5 V, also when rerun at 2 ps, so the mirror stays
+   at 64 fins. The ring's base current spreads 2.8, 1.8 and
+   3.7% and the line's 2.7, 1.7 and 3.5% (``runs/bias-mismatch-*.txt``).
+   The block starts at tt, ss, ff and at both unpaired extremes, nbias
+   within 1% 0.38 to 0.95 us after ``en`` (``runs/bias-startup.txt``).
+
+   The path's gain at tt stays within its row (+9.6%), but the jitter
+   estimate at ff rose from 3.51 to 5.37 ps, because the auxiliary line's
+   impulse sensitivity there rose from 43 to 123 s/C (96 s/C on the former
+   core, ``runs/model-ff-*.txt``). At tt and ss it did not move, and at ff
+   with doubled wire loads it reads 41 s/C (3.83 ps). The measurement at ff
+   jumps between these values on small changes, and this is open
+   (``signoff/pending``, ``pll:spec:jitter``). With doubled wire loads the
+   path run at tt stopped, because the output skipped or repeated a source
+   edge, so ``cancel_gain_wire2`` and ``jitter_wire2`` have no figure at tt.
+
+TIA tail on the degenerated nbias
+   The TIA's tail was first degenerated like the other copies, 3200 fins on
+   50 ohm. Its drain sits near 85 mV under the input pair, so 68 mV went to
+   the resistor, the device was left 17 mV and carried 1.36 mA instead of
+   1.7 mA at tt (TIA power 0.96 against 1.09 mW). The TIA now turns a
+   degenerated 10 uA copy of nbias round through a PMOS mirror into a local
+   4-fin diode, which its tail and servo bias copy as they copied nbias
+   before. Its bench at tt gives the transfer within 0.4% of the former
+   (0.668 against 0.665 at 10 MHz).
 
 V/R amplifiers out of headroom at ss
    After the first resize the pump loop's NMOS pair, comparing at 0.6 vdd, kept
@@ -736,6 +791,19 @@ Duty cycle split by the delay stage's ramps
    52.5% at tt and from 50.1 to 52.0% at ss. The lane's duty cycle less the
    ring tap's, the share of the delay stage and the buffer, has 0.75, 0.57
    and 0.83% sigma at tt, ss and ff (see Open problems for ff).
+
+Lane duty cycle on retuned seeds (open)
+   With every seed retuned the lane spreads 50.09 to 54.97% at tt, 50.48 to
+   53.25% at ss and 51.02 to 56.27% at ff (``runs/duty-*.txt``), so the
+   lower limit holds and the upper one does not. At tt the lane sits 1.2%
+   above the ring's tap on average. Holding every device of the delay stage
+   and the buffer at zero offset still leaves 50.76 to 53.56% (mean 51.89%),
+   and holding only the idl_ref loop and the stage's idl_ref copy leaves the
+   greatest at 55.00% and the sigma at 1.06 against 1.09%
+   (``runs/duty-held-tt.txt``). A copy's offset scales both ramps of every
+   cell alike, so degenerating idl_ref was not done. The stage's and the
+   buffer's systematic share at 4.4 GHz and the ring tap's own spread are
+   what is left.
 
 Correction range lost to the references' headroom
    The first cells with both sources kept each switch between its source and
@@ -972,6 +1040,11 @@ Open problems
   125 C and -15.4% at -40 C, against +1.2% and -0.4% on an ideal nbias, far
   more than the control window's reserve. The constant-gm current itself
   drifts with temperature.
+* On the degenerated nbias copies the auxiliary line's impulse sensitivity
+  at ff is 123 s/C against 42 and 44 s/C at tt and ss, so its noise term is
+  3.69 ps and the jitter estimate at ff 5.37 ps. With doubled wire loads it
+  reads 41 s/C at ff, and before the copies were degenerated the doubled
+  loads gave 139 s/C, so the kick measurement at ff is suspect.
 * The line's own noise in the model bench is 1.42 ps at tt against 1.08 ps
   for the line before the trim on the same bias block. Its impulse
   sensitivity rose from 35.7 to 42.8 s/C, because the smaller dummies make
@@ -987,10 +1060,10 @@ Open problems
   100 MHz (see Slow correction input). Smaller decoupling needs the cells'
   kickback taken off the gate lines first, for example by a buffer that
   drives each line from its reference.
-* At ff the lane's duty cycle spreads from 48.7 to 55.2% over 30 seeds, so
-  ``duty_high`` misses. The ring's own tap spreads from 48.0 to 52.4% there
-  (1.2% sigma, against 0.46% at tt and 0.22% at ss), and the delay stage and
-  the buffer add 0.8% on average and 0.8% sigma.
+* At ff the lane's duty cycle spreads from 51.0 to 56.3% over 30 retuned
+  seeds, so ``duty_high`` misses (see Lane duty cycle on retuned seeds). The
+  ring's own tap spreads from 49.7 to 53.0% there (0.81% sigma, against
+  0.38% at tt and 0.15% at ss).
 * At the ff crossing (125 C, 0.665 V) the delay stage advances by only
   -19.4 ps at +35% correction and 4.4 GHz (``runs/vcdl-crossings.txt``),
   and at ff itself by -21.3 ps.
@@ -999,13 +1072,11 @@ Open problems
   has no simulation.
 * The delay stage splits rising and falling edges under mismatch, so the
   lane's duty cycle spreads from 44.4 to 58.2% over 30 seeds at ss.
-* Copies of the bias block's ports are not within 2% one sigma. Over 30 seeds
-  at tt, with the copies seeded too, the ring's base current spreads 8.8%,
-  the pump at code 14 11.2%, the delay stage 8.8% and the VGA 18.8%. At the
-  copies' current density (gm/I of 18 to 25 per volt) 2% needs about 1000 fins
-  on each side of a mirror. About 150 mV of source degeneration on the port
-  devices and on the copies in the ring, pump, delay stage and VGA brings gm/I
-  to about 5 per volt and the need to about 80 fins a side.
+* Copies of icp_ref and idl_ref are not within 2% one sigma. Over 30 seeds
+  at tt, with the copies seeded too, the pump at code 14 spreads 11.2%, the
+  delay stage 8.8% and the VGA 18.8%. At the copies' current density (gm/I
+  of 18 to 25 per volt) 2% needs about 1000 fins on each side of a mirror,
+  or source degeneration as the nbias copies now have (2.8% at tt).
 * The ring's replica mirror makes 93% of its white frequency noise at tt
   (see Mirror noise). The jitter estimate counts it as vctrl-borne noise that
   the path cancels, so it needs a path whose gain is near one.

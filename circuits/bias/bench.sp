@@ -15,7 +15,8 @@ vn mid nload 0
 vp pload mid 0
 vcp mid cpload 0
 vdl dlload mid 0
-Nnbias nload nbias vss vss nmos_lvt l=42n nfin=4
+Nnbias nload nbias nloaddeg vss nmos_lvt l=42n nfin=16
+rnbias nloaddeg vss {160k/16*res_scale}
 Npbias pload pbias vddload vddload pmos_lvt l=42n nfin=4
 Nicp cpload icp_ref vss vss nmos_lvt l=42n nfin=4
 Nidl dlload idl_ref vddload vddload pmos_lvt l=42n nfin=4
@@ -26,7 +27,8 @@ xstart ramp vss ramp startn startp startcp startdl startlo startmid starthi bias
 vsn mid2 startnload 0
 vscp mid2 startcpload 0
 vsdl startdlload mid2 0
-Nstart startnload startn vss vss nmos_lvt l=42n nfin=4
+Nstart startnload startn startndeg vss nmos_lvt l=42n nfin=16
+rstartn startndeg vss {160k/16*res_scale}
 Nstartcp startcpload startcp vss vss nmos_lvt l=42n nfin=4
 Nstartdl startdlload startdl vddload vddload pmos_lvt l=42n nfin=4
 vmid2 mid2 0 0.35
