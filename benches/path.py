@@ -247,7 +247,7 @@ def measure(bench, band, vctrl, gain_hz_per_v, vga_code):
     output = lock.rising_edges(time, raw.vector(vectors, "clk_out"), bench.vdd / 2)
     output = output[output > REFERENCE[0]]
     try:
-        source, output = path.pair_edges(source, output, LEAST_LAG)
+        source, output = path.pair_edges(source, output, path.centred_lag(source, output, LEAST_LAG))
         ring = path.excursion(source, *REFERENCE)
         correction = path.correction(source, output, *REFERENCE)
         gain = path.modulation_gain(source, ring, correction, TONE_HZ, TONE_START, TONE_STOP)

@@ -37,6 +37,25 @@ def pair_edges(source, output, least_lag):
     return pairs
 
 
+def centred_lag(source, output, least_lag):
+    """The least lag that puts the output's mean lag in the middle of its one-period pairing window.
+
+    With least_lag alone, an output whose delay lies near least_lag plus a whole period pairs with
+    either of two source edges as its timing moves, and the pairing skips or repeats a source edge.
+    """
+    source = _times(source, "the source")
+    output = _times(output, "the output")
+    period = float(np.median(np.diff(source)))
+    launched = np.searchsorted(source, output - least_lag, side="right") - 1
+    keep = launched >= 0
+    if np.count_nonzero(keep) < 3:
+        raise PathError("fewer than three output edges follow a source edge")
+    lag = output[keep] - source[launched[keep]] - least_lag
+    angle = 2 * math.pi * lag / period
+    mean = math.atan2(float(np.mean(np.sin(angle))), float(np.mean(np.cos(angle)))) % (2 * math.pi)
+    return least_lag + mean / (2 * math.pi) * period - period / 2
+
+
 def excursion(source, start, stop):
     """Timing excursion of each edge against the straight line through the edges in [start, stop)."""
     source = _times(source, "the source")

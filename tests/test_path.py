@@ -3,7 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from measure.path import PathError, correction, excursion, kick_residual, modulation_gain, pair_edges, step
+from measure.path import (PathError, centred_lag, correction, excursion, kick_residual, modulation_gain, pair_edges,
+                          step)
 
 PERIOD = 232e-12
 FREQUENCY = 50e6
@@ -22,6 +23,28 @@ def test_pairs_each_output_edge_with_its_own_source_edge():
         pair_edges(source, np.delete(output, 20), 1.5 * PERIOD)
     with pytest.raises(PathError):
         pair_edges(source, output[:2], 1.5 * PERIOD)
+
+
+def test_centred_lag_pairs_an_output_near_the_window_edge():
+    source = train()
+    # a delay 1.5 ps short of the window's end, moving 3 ps either way
+    wobble = 3e-12 * np.sin(2 * math.pi * np.arange(source.size - 5) / 16)
+    output = source[5:] + 1.5 * PERIOD + PERIOD - 1.5e-12 + wobble
+    with pytest.raises(PathError):
+        pair_edges(source, output, 1.5 * PERIOD)
+    least = centred_lag(source, output, 1.5 * PERIOD)
+    assert least == pytest.approx(2.0 * PERIOD - 1.5e-12, abs=0.5e-12)
+    paired_source, paired_output = pair_edges(source, output, least)
+    assert np.allclose(paired_output - paired_source, 2.5 * PERIOD - 1.5e-12 + wobble[:paired_output.size], atol=1e-15)
+
+
+def test_centred_lag_keeps_a_centred_output_on_its_own_edge():
+    source = train()
+    output = source[5:] + 2.03 * PERIOD
+    least = centred_lag(source, output, 1.5 * PERIOD)
+    assert least == pytest.approx(1.53 * PERIOD, abs=1e-15)
+    with pytest.raises(PathError):
+        centred_lag(source, output[:2], 1.5 * PERIOD)
 
 
 def test_excursion_against_the_reference_line():
