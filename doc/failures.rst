@@ -119,6 +119,13 @@ Auxiliary line's sensitivity on unequal time grids
    the sign-off run's own decks, the line reads 31.4 s/C at ff and 32.6 s/C
    with doubled wire loads.
 
+Lane edges paired across the window's edge
+   The path run pairs each lane edge with the last P0 edge at least 0.3 ns
+   before it, a window one ring period wide. On the degenerated nbias copies
+   with doubled wire loads at tt the lane followed P0 by 509 to 532 ps, across
+   the window's end at 532 ps, so the pairing jumped between two source edges
+   and the run stopped. The window is now centred on the run's own mean lag.
+
 Step run without its reference delay
    At ss the step run's mean error came out at -3.9 ps, too small to show the
    correction's sign, although the first eight errors were placed to average
