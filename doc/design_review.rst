@@ -237,10 +237,13 @@ Findings 13 to 16 and 24 are not acted on yet in the design and stand in
      - Current references were copied by 4-fin mirrors, some 29% sigma of
        current error a device (hand arithmetic).
      - serious
-     - In part. The bias block's mirrors are resized and degenerated. Over
-       30 seeds at tt its own share of each copy is 4.4 to 8.4% sigma, and
-       the copies in ring, pump, delay stage and VGA add theirs, 8.8 to
-       18.8% in all.
+     - In part. The nbias diode and every copy on it, in the ring, the
+       auxiliary line and the TIA's local reference, carry 100 mV of source
+       degeneration, and the core's N4 is 16384 fins. Over 30 seeds the
+       ring's base current spreads 2.8% sigma at tt, 1.8% at ss and 3.7% at
+       ff, and the line's 2.7, 1.7 and 3.5%. The pump's, the delay stage's
+       and the VGA's copies are not degenerated yet and spread 11.2, 8.8
+       and 18.8% at tt.
      - ``circuits/bias/mismatch.sp`` (30 fixed seeds) and bench
        ``mismatch`` (``runs/mismatch-*.txt``): the pump's replica pair of 32
        units brings its up current's own share at tt from 33.3 to 6.5%
@@ -263,14 +266,16 @@ Findings 13 to 16 and 24 are not acted on yet in the design and stand in
      - The delay stage ramps rising and falling edges through separate
        cells, so mismatch splits their delays.
      - serious
-     - Built, one corner open. The delay stage is six inverting cells that
+     - Built, upper limit open. The delay stage is six inverting cells that
        ramp both edges in every cell through degenerated sources, so every
-       clock edge passes three ramps of each kind. Over 30 seeds, each
-       retuned to 4.4 GHz within 0.1%, the lane's duty cycle spans 48.8 to
-       52.5% at tt, 50.1 to 52.0% at ss and 48.7 to 55.2% at ff, where the
-       ring's own tap already spans 48.0 to 52.4%.
-     - Bench ``duty`` (``runs/duty-*.txt``). Row ``duty_low`` met; row
-       ``duty_high`` pending at ff.
+       clock edge passes three ramps of each kind. Over 30 seeds on the
+       degenerated nbias copies, each retuned to 4.4 GHz within 0.1%, the
+       lane's duty cycle spans 50.1 to 55.0% at tt, 50.5 to 53.3% at ss and
+       51.0 to 56.3% at ff. With the delay stage and buffer held at zero
+       offset the lane still reaches 53.6% at tt, so most of the excess is
+       their systematic share.
+     - Bench ``duty`` (``runs/duty-*.txt``, ``runs/duty-held-tt.txt``). Row
+       ``duty_low`` met; row ``duty_high`` pending.
    * - 22
      - The loop deck started from power-up with the auxiliary stage's control
        node and the integrator's nodes at zero, so it ran another circuit.
@@ -359,12 +364,10 @@ Review of the model and corners
      - The delay stage split rising and falling edges, about 3% sigma of
        duty, and the duty bench retuned the ring once.
      - serious
-     - Built, one corner open. Six cells ramp both edges, each seed is
-       retuned to 4.4 GHz within 0.1%. The stage's own share stays under 1%
-       sigma at every corner, but the ring's tap spreads 48.0 to 52.4% at
-       ff and the lane reaches 55.2% there; in the sign-off run one seed at
-       tt cannot reach 4.4 GHz (``doc/failures.rst``, Duty seed out of reach
-       at tt).
+     - Built, upper limit open. Six cells ramp both edges, each seed is
+       retuned to 4.4 GHz within 0.1%, and since the nbias copies were
+       degenerated every seed reaches 4.4 GHz at every corner. The lane
+       reaches 55.0% at tt and 56.3% at ff (see finding 21).
      - Bench ``duty``; rows ``duty_low``, ``duty_high`` (pending).
    * - 30
      - The noise sources are simulated at 4.3125 GHz only and reused at 3.6
