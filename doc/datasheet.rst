@@ -142,25 +142,25 @@ residual of a stage's own noise.
      - 1.096
      - 0.351
      - 0.774
-     - none
+     - 0.663
    * - cancellation gain error (limit 15%)
      - +9.6%
      - -64.9%
      - -22.6%
-     - none
+     - -33.7%
    * - servo's working point
      - 0.283 V
      - 0.292 V
      - 0.280 V
      - 0.283 V
    * - path's own noise, 1 to 100 MHz
-     - 1.96 ps
-     - 0.74 ps
-     - 4.15 ps
-     - none
+     - 1.68 ps
+     - 0.69 ps
+     - 1.25 ps
+     - 1.22 ps
 
-With doubled wire loads the path run at tt stopped, because the output
-skipped or repeated a source edge; at ss and ff it gives -65.0% and -17.4%.
+The figures are those of the sign-off run on 71cee1e (``runs/signoff-ci.txt``).
+With doubled wire loads the gain error is -65.0% at ss and -17.4% at ff.
 The gain misses at ss and ff because the delay stage's delay per unit of
 correction current does not follow R times C there (``signoff/pending``).
 The path's own noise exceeds the plan's 1.0 ps at tt and ff, most of it from
@@ -209,27 +209,25 @@ impulse sensitivity) is added. The worst channel is 3.6 GHz at every corner.
      - 1.15
      - 1.48
    * - path's own noise
-     - 1.96
-     - 0.74
-     - 4.15
+     - 1.68
+     - 0.69
+     - 1.25
    * - jitter, path on (limit 5 ps)
-     - 2.61
-     - 2.87
-     - 5.37
+     - 2.40
+     - 2.86
+     - 3.62
    * - jitter, path off
      - 4.94
      - 3.09
      - 5.93
    * - noise lowered at 10 MHz (dB)
-     - 8.57
-     - 0.52
-     - 1.82
+     - 9.54
+     - 0.54
+     - 4.30
 
-At ff the jitter misses: the auxiliary line's impulse sensitivity comes out
-at 123 s/C against 42 and 44 s/C at tt and ss, and its term is 3.69 ps.
-With the wire loads doubled it reads 41 s/C at ff and the jitter is 3.83 ps
-(2.91 ps at ss, no figure at tt), so the kick measurement at ff is suspect
-(``signoff/pending``). The phase noise by source at tt and ff is in
+These are model estimates from the sign-off run on 71cee1e. The auxiliary
+line's impulse sensitivity is 34.0, 37.3 and 32.3 s/C at tt, ss and ff. With
+the wire loads doubled the jitter is 2.94, 2.90 and 3.73 ps. The phase noise by source at tt and ff is in
 ``doc/plots/phase_noise_*.png``, drawn by ``tools/plots.py`` from the tables
 the model bench writes (``runs/model-phase-noise-*.txt``).
 

@@ -2,6 +2,8 @@
 
 Text outputs of the runs that the datasheet and the README quote. Each file is written from the output of the command named here.
 
+The files `model-CORNER.txt`, `model-phase-noise-tt.txt` and `-ff.txt`, `loop-CORNER.txt`, `loop_frac-CORNER.txt`, `loop_frac-tt-wire2.txt`, `duty-CORNER.txt` and `mismatch-CORNER.txt` now hold the `command.log` (or the `phase_noise.txt`) of each bench in the sign-off run of `.ci/run` on a clean clone of 71cee1e, as their header lines say; the rows below name the command each bench runs. `signoff-ci.txt` holds that run's sign-off report.
+
 | File | Command |
 | --- | --- |
 | `blocks-tt/BLOCK.txt` | `python3 tools/spice.py circuits/BLOCK/bench.sp --corner tt` (standard output) |
