@@ -348,9 +348,9 @@ Review of the model and corners
        path's own noise on the output against 1.0 ps.
      - fatal
      - Built in part. A 150 ohm virtual-ground integrator measures 2.9 to
-       3.5 nV per root hertz at tt, and the electronics add 0.81 ps, but the
-       auxiliary line adds 1.42 ps, so the path's own noise is 1.81 ps at tt
-       (0.72 at ss, 1.56 at ff).
+       3.5 nV per root hertz at tt, and the electronics add 0.86 ps, but the
+       auxiliary line adds 1.25 ps, so the path's own noise is 1.68 ps at tt
+       (0.69 at ss, 1.25 at ff) in the sign-off run on 71cee1e.
      - Model bench (``runs/model-*.txt``); entry ``path_noise``.
    * - 28
      - The 200 kohm, 8 pF nbias low-pass left 1.4 to 6.2 ps of jitter
