@@ -379,11 +379,10 @@ Review of the model and corners
      - The sign-off heads past its CPU budget.
      - serious
      - In part. Wall-clock time-outs are gone from the benches, and each
-       bench's CPU in the last sign-off run is recorded: about 190
-       CPU-minutes for the rows and about 22 for the faults, with the loop
-       bench's ff run and the duty bench's tt and ff runs stopping early.
-       The path's transistor run, the extra noise channels, the mismatch
-       rows, the logic and the flow are still to come.
+       bench's CPU in the last sign-off run is recorded: 282 CPU-minutes for
+       the rows and 57 for the faults on 71cee1e, against 300. No bench is
+       over 45 since the loop bench at ff starts its decks at 1 ps (34.4).
+       The logic and the flow are still to come.
      - ``runs/signoff-ci.txt``.
    * - 32
      - The corners hide the ring's spread over temperature and resistor

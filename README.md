@@ -12,7 +12,7 @@ A fractional-N charge-pump PLL for a chiplet PHY's forwarded clock, at transisto
 
 ## Results
 
-The figures below come from the sign-off run in CI on 71cee1e (`runs/signoff-ci.txt`), with every bench on one ngspice thread, unless a row names another run. That run printed SIGNOFF_VERDICT.
+The figures below come from the sign-off run in CI on 71cee1e (`runs/signoff-ci.txt`), with every bench on one ngspice thread, unless a row names another run. That run ended with `SIGNOFF OPEN`: every check that failed is on the pending list.
 
 | Figure | Limit | Worst corner (others) | Run, source |
 | --- | --- | --- | --- |
@@ -35,8 +35,8 @@ The figures below come from the sign-off run in CI on 71cee1e (`runs/signoff-ci.
 | Pump copies over 30 seeds at code 32, one sigma (`pump_copy_sigma`) | 2% (plan) | 17.6% at ff (tt 11.6, ss 7.6) | `mismatch`; pending |
 | Pump up against down over 30 seeds (`pump_updown_sigma`) | 2% (plan) | 11.0% at ff (tt 9.2, ss 7.5) | `mismatch`; pending |
 | Hold droop over 30 seeds (`hold_droop_mismatch`) | 2.2 mV (plan) | 0.257 mV at ff (tt 0.151, ss 0.126) | `mismatch` |
-| Planted circuit faults | each fault's row fails | FAULTS_LINE | sign-off run, faults |
-| CPU of the sign-off | 300 CPU-minutes, no bench over 45 | CPU_LINE | `runs/signoff-ci.txt`; pending (`signoff_cpu`) |
+| Planted circuit faults | each fault's row fails | pump arrays at twice their unit and the delay stage's ramp capacitors at a tenth are caught; the integrator's capacitors doubled cannot count while `cancel_gain` fails without them (pending) | sign-off run, faults |
+| CPU of the sign-off | 300 CPU-minutes, no bench over 45 | 339 CPU-minutes of ngspice (282 for the rows, 57 for the faults); largest bench the loop at ff with 34.4 | `runs/signoff-ci.txt`; pending (`signoff_cpu`) |
 
 The fractional channel locks on transistors at every corner in the two-run form, and the integer channel locks on the whole transistor deck at every corner and follows the model's phase-step response within 5%. The model bench meets the band, overlap, bandwidth, phase-margin, relock and jitter rows at every corner, with and without doubled wire loads. The nbias diode and every copy on it, in the ring, the auxiliary line and the TIA's local reference, carry 100 mV of source degeneration, so the ring and the line share one bias whose copies spread 2.8% at tt, and every duty seed retunes to 4.4 GHz at every corner. The lane's duty cycle meets the lower limit but exceeds the upper one by up to 3.3 points at ff, mostly the delay stage's and buffer's systematic share. The cancellation path's gain is within 10% of one at tt but falls to 0.35 at ss and 0.77 at ff, because the delay stage's delay per unit of correction does not follow R times C, and the path's own noise is above its 1.0 ps. Every logic and flow row waits for the logic. Each open row and part stands in `signoff/pending` with its reason and figures, and CI prints that list. The datasheet (`doc/datasheet.rst`) gives every figure with its run.
 
