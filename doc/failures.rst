@@ -1047,13 +1047,10 @@ Open problems
   125 C and -15.4% at -40 C, against +1.2% and -0.4% on an ideal nbias, far
   more than the control window's reserve. The constant-gm current itself
   drifts with temperature.
-* On the degenerated nbias copies the auxiliary line's impulse sensitivity
-  at ff is 123 s/C against 42 and 44 s/C at tt and ss, so its noise term is
-  3.69 ps and the jitter estimate at ff 5.37 ps. With doubled wire loads it
-  reads 41 s/C at ff, and before the copies were degenerated the doubled
-  loads gave 139 s/C, so the kick measurement at ff is suspect.
-* The line's own noise in the model bench is 1.42 ps at tt against 1.08 ps
-  for the line before the trim on the same bias block. Its impulse
+* The line's own noise in the model bench was 1.42 ps at tt against 1.08 ps
+  for the line before the trim on the same bias block (both on unequal time
+  grids, see Auxiliary line's sensitivity on unequal time grids; 1.25 ps on
+  equal grids in the sign-off run on 71cee1e). Its impulse
   sensitivity rose from 35.7 to 42.8 s/C, because the smaller dummies make
   the line run fast and the trim then slows it by taking rail current away.
   With the former dummies (trim near 0.33 V at tt) it is 38.7 s/C and the
