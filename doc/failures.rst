@@ -625,15 +625,16 @@ Degenerated nbias copies
    The block starts at tt, ss, ff and at both unpaired extremes, nbias
    within 1% 0.38 to 0.95 us after ``en`` (``runs/bias-startup.txt``).
 
-   The path's gain at tt stays within its row (+9.6%), but the jitter
-   estimate at ff rose from 3.51 to 5.37 ps, because the auxiliary line's
-   impulse sensitivity there rose from 43 to 123 s/C (96 s/C on the former
-   core, ``runs/model-ff-*.txt``). At tt and ss it did not move, and at ff
-   with doubled wire loads it reads 41 s/C (3.83 ps). The measurement at ff
-   jumps between these values on small changes, and this is open
-   (``signoff/pending``, ``pll:spec:jitter``). With doubled wire loads the
-   path run at tt stopped, because the output skipped or repeated a source
-   edge, so ``cancel_gain_wire2`` and ``jitter_wire2`` have no figure at tt.
+   The path's gain at tt stays within its row (+9.6%). The jitter estimate
+   at ff first read 5.37 ps on this design, because the auxiliary line's
+   impulse sensitivity came out at 123 s/C there (96 s/C on the former
+   core, ``runs/model-ff-*.txt``), and with doubled wire loads the path run
+   at tt stopped on a skipped or repeated source edge. Both were faults of
+   the measurements (see Auxiliary line's sensitivity on unequal time grids
+   and Lane edges paired across the window's edge). In the sign-off run on
+   71cee1e the line reads 34.0, 37.3 and 32.3 s/C at tt, ss and ff, the
+   jitter is 2.40, 2.86 and 3.62 ps, and the doubled wire loads give a
+   figure at tt.
 
 TIA tail on the degenerated nbias
    The TIA's tail was first degenerated like the other copies, 3200 fins on
