@@ -267,59 +267,54 @@ end of the fit run and allowed for. Lock needs both runs to pass.
      - ff
      - tt, wire loads doubled
    * - ring at the fitted lock voltage (fit run)
-     - 4.280 GHz at the preset, 0.309 V
-     - 4.313 GHz, 0.399 V
-     - 4.259 GHz at the preset, 0.350 V
-     - 4.327 GHz, 0.308 V
+     - 4.282 GHz, 0.382 V
+     - 4.293 GHz, 0.453 V
+     - 4.280 GHz, 0.412 V
+     - 4.278 GHz, 0.384 V
    * - ring gain (fit run)
-     - 2.09 GHz/V
-     - 0.86 GHz/V
-     - 3.20 GHz/V
-     - 2.09 GHz/V
+     - 2.07 GHz/V
+     - 0.83 GHz/V
+     - 3.06 GHz/V
+     - 2.07 GHz/V
    * - trimmed pump code
      - 28
-     - 63 (68 before the clamp)
-     - 18
+     - 63
+     - 19
      - 28
    * - reference pin behind its source (fit run)
      - 21.6 ps
-     - 23.7 ps
+     - 23.6 ps
      - 19.9 ps
      - 21.6 ps
    * - settling run, worst 16-cycle mean error of the last 32 cycles
-     - -9.1 ps
-     - -2.4 ps
-     - -6.2 ps
-     - -9.1 ps
+     - -7.9 ps
+     - +4.4 ps
+     - -5.5 ps
+     - -8.0 ps
    * - step run, edges paired / divider periods equal to the modulus sent
      - 10 of 10 / 9 of 9
      - 10 of 10 / 9 of 9
      - 10 of 10 / 9 of 9
      - 10 of 10 / 9 of 9
    * - step run, mean error and change of the filter's held voltage
-     - +42.4 ps, +0.452 mV
-     - +42.8 ps, +0.573 mV
-     - +45.0 ps, +0.495 mV
-     - +41.2 ps, +0.440 mV
+     - +26.6 ps, +0.290 mV
+     - +31.6 ps, +0.357 mV
+     - +22.3 ps, +0.265 mV
+     - +27.1 ps, +0.295 mV
    * - locked (both runs pass)
      - yes
      - yes
      - yes
      - yes
    * - CPU (fit, settling, step)
-     - 3.2 (two fits), 7.3, 13.4 min
-     - 2.7, 8.5, 18.4 min
-     - 1.9, 7.3, 15.7 min
-     - 2.5, 9.4, 20.7 min
+     - 3.1, 5.3, 15.6 min
+     - 2.6, 4.8, 14.4 min
+     - 3.0, 5.4, 15.3 min
+     - 2.6, 4.2, 10.9 min
 
-All figures come from the two-run loop, recorded in ``runs/loop_frac-tt.txt``,
-``loop_frac-ss.txt``, ``loop_frac-ff.txt`` and ``loop_frac-tt-wire2.txt``. The
-tt and ff columns are on the present design; the ss and doubled-wire columns
-were made before the quiet nbias, the pump's larger replica and the six-cell
-delay stage, and the sign-off run gives all four on the present design
-(``runs/signoff-ci.txt``). At tt the larger delay stage input moved the lock
-point to 0.309 V, below the fit window of the preset then in use, so the fit
-ran again around it.
+All figures come from the two-run loop in the sign-off run on 71cee1e,
+recorded in ``runs/loop_frac-tt.txt``, ``loop_frac-ss.txt``,
+``loop_frac-ff.txt`` and ``loop_frac-tt-wire2.txt``.
 The settling run's 16-cycle means still creep toward zero by about 0.15 ps a
 cycle when it ends, so the step run starts some 6 to 9 ps from lock and its
 mean error lands below the planned 50 ps. The runs were made with other
@@ -366,42 +361,40 @@ largest difference of the two responses in percent of the step.
      - ss
      - ff
    * - fit: ring at the preset, gain, lock voltage, pump code
-     - 3.976 GHz, 1.84 GHz/V, 0.421 V, 30
-     - 3.983 GHz, 1.00 GHz/V, 0.349 V, 54
-     - 3.963 GHz, 3.10 GHz/V, 0.369 V, 18
+     - 3.972 GHz, 1.83 GHz/V, 0.431 V, 30
+     - 3.984 GHz, 1.00 GHz/V, 0.392 V, 54
+     - 3.961 GHz, 3.12 GHz/V, 0.381 V, 17
    * - reference spur (row ``reference_spur``, at most -35 dBc)
-     - -80.0 dBc
-     - -98.3 dBc
-     - -85.8 dBc
+     - -93.5 dBc
+     - -89.8 dBc
+     - -84.8 dBc
    * - supply power, the synthesiser without its logic (row ``power``)
-     - 17.6 mW
+     - 17.7 mW
      - 15.7 mW
      - 21.8 mW
    * - mean error of the four cycles before the step
-     - 1.4 ps
      - 1.6 ps
-     - 2.0 ps
+     - 1.4 ps
+     - 2.1 ps
    * - ``model_error_pct`` (row ``model_agreement``, at most 20%)
-     - 0.77%
-     - 4.59%
-     - 0.92%
+     - 0.78%
+     - 4.76%
+     - 0.63%
    * - locked (row ``lock_integer``)
      - yes
      - yes
      - yes
    * - CPU of the bench
-     - 34.5 min
-     - 25.9 min
-     - 50.4 min
+     - 26.2 min
+     - 20.9 min
+     - 34.4 min
 
-The tt and ss columns come from ``runs/loop-tt.txt`` and ``loop-ss.txt``,
-the ff column from the sign-off run in CI (``runs/loop-ff.txt``), all on the
-present design. The path's slow nodes start at the working point that the
-path deck's start runs find at the preset, and the ring follows the fit
-run's line through every run, because the mixer sees the taps through
-inverters. At ff the bench costs 50 CPU-minutes, over the 45 allowed a
-bench, because its fit and loop runs stop at a 2 ps step and are rerun at
-1 ps. Power is
+All columns come from the sign-off run on 71cee1e (``runs/loop-*.txt``),
+on the degenerated nbias copies. The path's slow nodes start at the working
+point that the path deck's start runs find at the preset, and the ring
+follows the fit run's line through every run, because the mixer sees the
+taps through inverters. At ff every deck starts at a 1 ps step, where the
+2 ps runs stop at the bias block's enable inverter. Power is
 the whole deck's, with the cancellation path on; the logic's budget of 1 mW
 is not in it.
 
