@@ -47,7 +47,7 @@ Only rows printed by `signoff run signoff/pll.toml` count as signed off, and onl
 On a bare machine of the project's kind (ngspice, xschem, Verilator, Icarus and the ASAP7 kit under `$PDK_ROOT`):
 
 ```
-make         # netlists, modulator library, typical two-run loop (about 33 min of CPU), plots in doc/plots
+make         # netlists, modulator library, typical two-run loop (about 24 min of CPU), plots in doc/plots
 make check   # Python tests, then signoff run signoff/pll.toml, whole
 ```
 
