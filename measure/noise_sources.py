@@ -46,6 +46,23 @@ def period(edges):
     return float(np.polyfit(np.arange(edges.size), edges, 1)[0])
 
 
+def _displacement(reference, kicked, kicks, period):
+    """Edge trains of a quiet and a kicked run as arrays, and each edge's displacement, once checked."""
+    reference = np.asarray(reference, float)
+    kicked = np.asarray(kicked, float)
+    kicks = np.asarray(kicks, float)
+    if reference.size != kicked.size or reference.size < 4:
+        raise NoiseError(f"the runs have {reference.size} and {kicked.size} edges; they must match")
+    if kicks.size == 0 or np.any(np.diff(kicks) <= 0):
+        raise NoiseError("kick times must rise")
+    if period <= 0:
+        raise NoiseError("a period must be positive")
+    displacement = kicked - reference
+    if np.max(np.abs(displacement)) > period / 4:
+        raise NoiseError("an edge moved by more than a quarter period; the edge trains do not pair")
+    return reference, kicks, displacement
+
+
 def phase_steps(reference, kicked, kicks, period, window=0.75, spans=None):
     """Timing step (s, later positive) that each kick leaves on the edge train.
 
@@ -57,16 +74,7 @@ def phase_steps(reference, kicked, kicks, period, window=0.75, spans=None):
     comes later, so the last kick of an evenly spaced group takes no more of
     the group's tails than the others do.
     """
-    reference = np.asarray(reference, float)
-    kicked = np.asarray(kicked, float)
-    kicks = np.asarray(kicks, float)
-    if reference.size != kicked.size or reference.size < 4:
-        raise NoiseError(f"the runs have {reference.size} and {kicked.size} edges; they must match")
-    if kicks.size == 0 or np.any(np.diff(kicks) <= 0):
-        raise NoiseError("kick times must rise")
-    displacement = kicked - reference
-    if np.max(np.abs(displacement)) > period / 4:
-        raise NoiseError("an edge moved by more than a quarter period; the edge trains do not pair")
+    reference, kicks, displacement = _displacement(reference, kicked, kicks, period)
 
     def settled(stop):
         chosen = (reference < stop) & (reference > stop - window * period)
@@ -90,18 +98,7 @@ def transient_steps(reference, kicked, kicks, period):
     period after it of their displacement less the mean displacement over the period before it,
     which holds what earlier kicks left on the ring that drives the line.
     """
-    reference = np.asarray(reference, float)
-    kicked = np.asarray(kicked, float)
-    kicks = np.asarray(kicks, float)
-    if reference.size != kicked.size or reference.size < 4:
-        raise NoiseError(f"the runs have {reference.size} and {kicked.size} edges; they must match")
-    if kicks.size == 0 or np.any(np.diff(kicks) <= 0):
-        raise NoiseError("kick times must rise")
-    if period <= 0:
-        raise NoiseError("a period must be positive")
-    displacement = kicked - reference
-    if np.max(np.abs(displacement)) > period / 4:
-        raise NoiseError("an edge moved by more than a quarter period; the edge trains do not pair")
+    reference, kicks, displacement = _displacement(reference, kicked, kicks, period)
     steps = []
     for kick in kicks:
         before = (reference >= kick - period) & (reference < kick)

@@ -23,16 +23,23 @@ def _times(values, name):
     return values
 
 
-def pair_edges(source, output, least_lag):
-    """Each output edge with the source edge that launched it, the last one at least least_lag before it."""
+def _launched(source, output, least_lag):
+    """The output edges that follow a source edge, and the index of the last source edge at least
+    least_lag before each."""
     source = _times(source, "the source")
     output = _times(output, "the output")
     launched = np.searchsorted(source, output - least_lag, side="right") - 1
     keep = launched >= 0
     if np.count_nonzero(keep) < 3:
         raise PathError("fewer than three output edges follow a source edge")
-    pairs = source[launched[keep]], output[keep]
-    if np.any(np.diff(launched[keep]) != 1):
+    return source, output[keep], launched[keep]
+
+
+def pair_edges(source, output, least_lag):
+    """Each output edge with the source edge that launched it, the last one at least least_lag before it."""
+    source, output, launched = _launched(source, output, least_lag)
+    pairs = source[launched], output
+    if np.any(np.diff(launched) != 1):
         raise PathError("the output skips or repeats a source edge")
     return pairs
 
@@ -43,14 +50,9 @@ def centred_lag(source, output, least_lag):
     With least_lag alone, an output whose delay lies near least_lag plus a whole period pairs with
     either of two source edges as its timing moves, and the pairing skips or repeats a source edge.
     """
-    source = _times(source, "the source")
-    output = _times(output, "the output")
+    source, output, launched = _launched(source, output, least_lag)
     period = float(np.median(np.diff(source)))
-    launched = np.searchsorted(source, output - least_lag, side="right") - 1
-    keep = launched >= 0
-    if np.count_nonzero(keep) < 3:
-        raise PathError("fewer than three output edges follow a source edge")
-    lag = output[keep] - source[launched[keep]] - least_lag
+    lag = output - source[launched] - least_lag
     angle = 2 * math.pi * lag / period
     mean = math.atan2(float(np.mean(np.sin(angle))), float(np.mean(np.cos(angle)))) % (2 * math.pi)
     return least_lag + mean / (2 * math.pi) * period - period / 2
