@@ -108,6 +108,15 @@ Kick tails in the impulse sensitivity
    cycles apart at ff, run outside the bench, read 1.09. A tap's sensitivity
    is therefore known to about 10%.
 
+Loop run at ff voided by its own retry
+   At ff the loop bench's fit and loop runs stopped at a 2 ps step and were
+   run again at 1 ps, and the bench quoted ngspice's "timestep too small"
+   message in its note of the retry. The sign-off treats any ngspice error in
+   a run's output as voiding it, so the rows of the integer channel had no
+   figure at ff although the rerun had locked. The ring decks of the loop
+   and path runs now start at 1 ps at ff, where no retry is needed, which
+   also takes the bench from 50.4 to 34.4 CPU-minutes.
+
 Auxiliary line's sensitivity on unequal time grids
    The line's quiet run had no kick sources, so it stepped through other
    breakpoints than the kicked run, and the edge differences held time-step
