@@ -105,13 +105,15 @@ divider, and the restart latency is taken as exactly allowed for.
      - 0.22 nA
      - 0.31 nA
    * - CPU of the bench
-     - 11.2 min
-     - 10.6 min
-     - 15.9 min
+     - 11.6 min
+     - 11.1 min
+     - 16.3 min
 
-The figures come from the model bench on the degenerated nbias copies,
+The figures come from the model bench in the sign-off run on 71cee1e,
 recorded in ``runs/model-tt.txt``, ``model-ss.txt`` and ``model-ff.txt``
-with the doubled wire loads after each corner. With the wire loads doubled
+with the doubled wire loads after each corner. Band range, overlap, gains
+and leakage are schematic runs on transistors, and the pump codes,
+bandwidth, phase margin and relock are the model's on those figures. With the wire loads doubled
 the band edges move by at most 4 MHz, the least overlap by 0.2 point, the
 bandwidth by at most 0.21 MHz (tt trims code 26 at 3.6 GHz, 3.99 MHz) and
 the phase margin by at most 0.5 degrees. At ss the 4.4 GHz
