@@ -108,6 +108,13 @@ Kick tails in the impulse sensitivity
    cycles apart at ff, run outside the bench, read 1.09. A tap's sensitivity
    is therefore known to about 10%.
 
+TIA bench's upper corner
+   The TIA bench measured an upper -3 dB corner of the integrator's transfer
+   against the ideal one, but above 100 MHz that ratio settles near 0.55 out
+   to 50 GHz and never falls by 3 dB, so the measure failed and voided the
+   run at every corner. The bench now prints the ratio at 200 MHz, the top
+   of the cancellation band, in its place.
+
 Loop run at ff voided by its own retry
    At ff the loop bench's fit and loop runs stopped at a 2 ps step and were
    run again at 1 ps, and the bench quoted ngspice's "timestep too small"

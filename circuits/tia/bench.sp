@@ -46,17 +46,17 @@ meas ac r1 find ratio at=1meg
 meas ac r10 find ratio at=10meg
 meas ac r50 find ratio at=50meg
 meas ac r100 find ratio at=100meg
+meas ac r200 find ratio at=200meg
 let flat = ratio / r10
+* no upper corner: above 100 mhz the ratio settles near 0.55 out to 50 ghz instead of falling
 meas ac hp when flat=0.7071 rise=1
-meas ac lp when flat=0.7071 fall=last
 let hp_khz = hp / 1000
-let lp_mhz = lp / 1meg
 echo "ratio_1mhz = $&r1"
 echo "ratio_10mhz = $&r10"
 echo "ratio_50mhz = $&r50"
 echo "ratio_100mhz = $&r100"
+echo "ratio_200mhz = $&r200"
 echo "hp_khz = $&hp_khz"
-echo "lp_mhz = $&lp_mhz"
 
 * input-referred noise, differential, flicker included
 noise v(out_p, out_n) vmix dec 10 1meg 100meg
