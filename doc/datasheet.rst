@@ -523,11 +523,11 @@ the rest under 0.2). The specification's power row comes from the loop bench
 Ring over corners
 -----------------
 
-The ring bench feeds nbias from an ideal 10 uA diode. Each band is given by
-its frequency at 0.20 and 0.50 V. A lock point is the band whose lock voltage
-lies nearest 0.35 V, and its gain is the slope of the bench's table there.
-The pump code is round(32 (N / 16) (1.7 GHz/V / K)). Power is taken in band 4
-at 0.40 V.
+The ring bench feeds nbias from an ideal 10 uA diode with the 100 mV of
+degeneration that the bias block's own diode carries. Each band is given by
+its frequency at 0.20 and 0.50 V, and power is taken in band 4 at 0.40 V.
+The auxiliary line's bench drives it from a ring on the same diode at the
+4.3125 GHz lock point of tt, with its trim at the servo's working point.
 
 .. list-table::
    :header-rows: 1
@@ -537,76 +537,62 @@ at 0.40 V.
      - ss
      - ff
    * - band 0
-     - 3.035 to 3.531 GHz
-     - 3.249 to 3.570 GHz
-     - 2.619 to 3.273 GHz
+     - 2.905 to 3.401 GHz
+     - 3.146 to 3.468 GHz
+     - 2.437 to 3.090 GHz
    * - band 1
-     - 3.273 to 3.794 GHz
-     - 3.445 to 3.769 GHz
-     - 2.856 to 3.555 GHz
+     - 3.142 to 3.663 GHz
+     - 3.342 to 3.667 GHz
+     - 2.668 to 3.371 GHz
    * - band 2
-     - 3.499 to 4.040 GHz
-     - 3.624 to 3.946 GHz
-     - 3.084 to 3.825 GHz
+     - 3.367 to 3.909 GHz
+     - 3.521 to 3.844 GHz
+     - 2.894 to 3.640 GHz
    * - band 3
-     - 3.714 to 4.272 GHz
-     - 3.787 to 4.105 GHz
-     - 3.305 to 4.083 GHz
+     - 3.580 to 4.139 GHz
+     - 3.684 to 4.003 GHz
+     - 3.113 to 3.899 GHz
    * - band 4
-     - 3.918 to 4.489 GHz
-     - 3.936 to 4.247 GHz
-     - 3.519 to 4.331 GHz
+     - 3.784 to 4.355 GHz
+     - 3.833 to 4.145 GHz
+     - 3.325 to 4.147 GHz
    * - band 5
-     - 4.112 to 4.691 GHz
-     - 4.071 to 4.374 GHz
-     - 3.726 to 4.568 GHz
+     - 3.977 to 4.558 GHz
+     - 3.969 to 4.273 GHz
+     - 3.532 to 4.386 GHz
    * - band 6
-     - 4.296 to 4.880 GHz
-     - 4.195 to 4.488 GHz
-     - 3.925 to 4.797 GHz
+     - 4.160 to 4.747 GHz
+     - 4.093 to 4.387 GHz
+     - 3.732 to 4.615 GHz
    * - band 7
-     - 4.470 to 5.057 GHz
-     - 4.307 to 4.591 GHz
-     - 4.119 to 5.016 GHz
+     - 4.335 to 4.923 GHz
+     - 4.206 to 4.490 GHz
+     - 3.926 to 4.834 GHz
    * - least overlap of adjacent bands
-     - 52.0%
-     - 39.1%
-     - 63.8%
-   * - N = 14.4 (3.6 GHz): band, vctrl, gain, code
-     - 1, 0.383 V, 1.87 GHz/V, 26
-     - 1, 0.341 V, 1.17 GHz/V, 42
-     - 3, 0.317 V, 2.89 GHz/V, 17
-   * - N = 17.25 (4.3125 GHz)
-     - 5, 0.303 V, 2.13 GHz/V, 28
-     - 6, 0.313 V, 1.07 GHz/V, 55
-     - 6, 0.333 V, 3.25 GHz/V, 18
-   * - N = 17.6 (4.4 GHz)
-     - 5, 0.344 V, 2.13 GHz/V, 28
-     - 6, 0.397 V, 1.02 GHz/V, 58
-     - 6, 0.360 V, 3.18 GHz/V, 19
-   * - channels from 3.6 to 4.4 GHz without a lock voltage in 0.30 to 0.68 vdd
-     - 0
-     - 0
-     - 0
-   * - supply power
-     - 5.10 mW at 4.30 GHz
-     - 4.25 mW at 4.14 GHz
-     - 6.05 mW at 4.06 GHz
-   * - auxdelay against a ring stage, 4.3125 and 4.0 GHz lock points of tt
-     - 1.001, 0.994
-     - 1.024, 1.018
-     - 0.967, 0.957
-   * - auxdelay supply power, 4.3125 GHz lock point of tt
-     - 7.20 mW
-     - 6.37 mW
-     - 8.18 mW
+     - 52.4%
+     - 39.2%
+     - 64.6%
+   * - ring supply power
+     - 4.97 mW
+     - 4.17 mW
+     - 5.87 mW
+   * - auxiliary line's delay over a ring stage's
+     - 1.751
+     - 1.880
+     - 1.561
+   * - auxiliary line's supply power (limit 8 mW)
+     - 6.65 mW
+     - 5.88 mW
+     - 7.56 mW
 
-The figures are recorded in ``runs/blocks-tt/``, ``blocks-ss/`` and
-``blocks-ff/`` (``ring.txt``, ``auxdelay.txt``). On the bias block's own nbias
-(``circuits/ring/bench_bias.sp``, ``ring_bias.txt``) the pump codes are 26 to
-28 at tt and 47 to 65 at ss before the clamp at 63, with 33.3% of least
-overlap at ss, and at ff that bench's operating point fails. The auxiliary delay's offset from a ring stage at ss and ff is
-the same as before the tuning change.
+These are schematic runs on transistors, recorded in ``runs/blocks-tt/``,
+``blocks-ss/`` and ``blocks-ff/`` (``ring.txt``, ``auxdelay.txt``) on the
+degenerated nbias copies. With its trim at the top of the servo's swing the
+line takes 8.77 mW at ff, above the 8 mW, while at the servo's working point
+it stays within. On the bias block's own nbias (``circuits/ring/bench_bias.sp``,
+``ring_bias.txt``) the bench now holds its operating point at ff as well;
+the model bench's table (section Loop figures at each corner) gives the
+bands, gains and pump codes on that nbias.
 
 Rows at each corner
 -------------------
