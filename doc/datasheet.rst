@@ -527,7 +527,7 @@ The ring bench feeds nbias from an ideal 10 uA diode with the 100 mV of
 degeneration that the bias block's own diode carries. Each band is given by
 its frequency at 0.20 and 0.50 V, and power is taken in band 4 at 0.40 V.
 The auxiliary line's bench drives it from a ring on the same diode at the
-4.3125 GHz lock point of tt, with its trim at the servo's working point.
+4.3125 GHz lock point of tt, with its trim at half of vdd.
 
 .. list-table::
    :header-rows: 1
@@ -587,9 +587,10 @@ The auxiliary line's bench drives it from a ring on the same diode at the
 
 These are schematic runs on transistors, recorded in ``runs/blocks-tt/``,
 ``blocks-ss/`` and ``blocks-ff/`` (``ring.txt``, ``auxdelay.txt``) on the
-degenerated nbias copies. With its trim at the top of the servo's swing the
-line takes 8.77 mW at ff, above the 8 mW, while at the servo's working point
-it stays within. On the bias block's own nbias (``circuits/ring/bench_bias.sp``,
+degenerated nbias copies. With its trim at the top of the servo's swing
+(0.9 vdd) the line takes 8.77 mW at ff, above the 8 mW, and 4.18 mW at the
+bottom (0.15 vdd); the servo's working point in the model bench lies near
+0.38 vdd at every corner, between the two and below half of vdd. On the bias block's own nbias (``circuits/ring/bench_bias.sp``,
 ``ring_bias.txt``) the bench now holds its operating point at ff as well;
 the model bench's table (section Loop figures at each corner) gives the
 bands, gains and pump codes on that nbias.
