@@ -1,0 +1,28 @@
+module gray_sync #(
+    parameter int WIDTH = 16
+) (
+    input  logic             clk,
+    input  logic             rst_n,
+    input  logic [WIDTH-1:0] gray_in,
+    output logic [WIDTH-1:0] binary_out
+);
+
+  // two-flop synchroniser; only one bit of a gray count moves at a time
+  logic [WIDTH-1:0] meta, stable;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      meta   <= '0;
+      stable <= '0;
+    end else begin
+      meta   <= gray_in;
+      stable <= meta;
+    end
+
+  always_comb begin
+    binary_out[WIDTH-1] = stable[WIDTH-1];
+    for (int i = WIDTH - 2; i >= 0; i--)
+      binary_out[i] = binary_out[i+1] ^ stable[i];
+  end
+
+endmodule
