@@ -1,0 +1,202 @@
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from model.loop import NODES, WEIGHTS
+
+# force switch and the bias ladder's taps on the filter, slowest corner (hold bench, ladder_settle_ns)
+FORCE_TAU = 1.5e-6
+FORCE_LEVELS = {1: 0.40, 2: 0.50, 3: 0.60}
+
+
+@dataclass
+class Controls:
+    band: int = 0
+    pump_code: int = 0
+    force: int = 0
+    hold: int = 1
+    ring_en: int = 0
+    div_rst: int = 1
+    boost: int = 0
+    gear: int = 0
+    modulus: int = 16
+
+
+@dataclass
+class Record:
+    reference_edges: list = field(default_factory=list)
+    divider_edges: list = field(default_factory=list)
+    errors: list = field(default_factory=list)
+    error_times: list = field(default_factory=list)
+    periods: list = field(default_factory=list)
+
+
+class Plant:
+    """Ring, divider, PFD, pump, hold and filter around the control logic, driven by its outputs.
+
+    Time is absolute. Between two events the controls and the PFD state are constant, so the
+    filter has its closed form and the ring phase is a Gauss-Legendre integral along vctrl.
+    """
+
+    def __init__(self, ring, pump, filter, vdd, leakage=0.0, vctrl=0.35, force_tau=FORCE_TAU):
+        self.ring = ring
+        self.pump = pump
+        self.filter = filter
+        self.vdd = vdd
+        self.leakage = leakage
+        self.force_tau = force_tau
+        self.filter.settle(vctrl)
+
+        self.time = 0.0
+        self.controls = Controls()
+        self.phase = 0.0
+        self.period_modulus = None
+        self.state = 0
+        self.pulse_start = 0.0
+        self.detune = 1.0
+        self.stuck = False
+        self.record = Record()
+
+    # ring curve, extended as a straight line past the fitted span
+    def band_frequency(self, band, vctrl):
+        vctrl = np.asarray(vctrl, float)
+        low, high = self.ring.vctrl[0], self.ring.vctrl[-1]
+        inside = np.clip(vctrl, low, high)
+        frequency = self.ring.frequency(band, inside)
+        frequency = frequency + np.where(vctrl < low, (vctrl - low) * self.ring.gain(band, low), 0.0)
+        frequency = frequency + np.where(vctrl > high, (vctrl - high) * self.ring.gain(band, high), 0.0)
+        return np.maximum(frequency, 1e8)
+
+    @property
+    def current(self):
+        controls = self.controls
+        if controls.hold:
+            return -self.leakage
+        code = controls.pump_code * (4 if controls.boost else 1)
+        if self.state > 0:
+            return self.pump.up(code) if code else 0.0
+        if self.state < 0:
+            return -self.pump.down(code) if code else 0.0
+        return 0.0
+
+    @property
+    def vctrl(self):
+        return self.filter.vctrl
+
+    def vctrl_after(self, time):
+        time = np.asarray(time, float)
+        if self.stuck:
+            return np.full_like(time, self.filter.vctrl)
+        if self.controls.force:
+            target = FORCE_LEVELS[self.controls.force] * self.vdd
+            return target + (self.filter.vctrl - target) * np.exp(-time / self.force_tau)
+        return self.filter.solve(self.current, time)[0]
+
+    def frequency(self, time):
+        if not self.controls.ring_en:
+            return np.zeros_like(np.asarray(time, float))
+        return self.detune * self.band_frequency(self.controls.band, self.vctrl_after(time))
+
+    def cycles(self, time):
+        if time <= 0:
+            return 0.0
+        return float(time / 2 * np.dot(WEIGHTS, self.frequency(time / 2 * (NODES + 1))))
+
+    def next_divider_edge(self, until):
+        """Absolute time of the next divider edge if it comes before `until`, else None."""
+        if self.controls.div_rst or not self.controls.ring_en or self.period_modulus is None:
+            return None
+        span = until - self.time
+        remaining = self.period_modulus - self.phase
+        if span <= 0 or self.cycles(span) < remaining:
+            return None
+        guess = min(span, max(remaining, 0.0) / float(self.frequency(0.0)))
+        for _ in range(60):
+            step = (self.cycles(guess) - remaining) / float(self.frequency(guess))
+            guess = min(max(guess - step, 0.0), span)
+            if abs(step) < 1e-18:
+                return self.time + guess
+        raise RuntimeError(f"divider edge did not converge near {self.time * 1e9:.3f} ns")
+
+    def advance(self, until):
+        span = until - self.time
+        if span < 0:
+            raise ValueError(f"time runs backwards from {self.time!r} to {until!r}")
+        if span == 0:
+            return
+        if self.controls.ring_en and not self.controls.div_rst:
+            self.phase += self.cycles(span)
+        if not self.stuck:
+            if self.controls.force:
+                self.filter.settle(float(self.vctrl_after(span)))
+            else:
+                self.filter.advance(self.current, span)
+        self.time = until
+
+    def set_controls(self, **values):
+        """New logic outputs, taking effect at the present time."""
+        before = self.controls
+        after = Controls(**{**before.__dict__, **values})
+        if after.div_rst and not before.div_rst:
+            self.phase, self.period_modulus, self.state = 0.0, None, 0
+        if before.div_rst and not after.div_rst:
+            # the divider counts from release with the modulus presented then
+            self.phase, self.period_modulus = 0.0, after.modulus
+        self.filter.gear = bool(after.gear)
+        self.controls = after
+
+    def end_pulse(self, error):
+        code = self.controls.pump_code * (4 if self.controls.boost else 1)
+        if code and not self.controls.hold and not self.stuck:
+            self.filter.inject(self.pump.charge(error, code) - self.pump.ideal(error, code))
+        self.record.errors.append(error)
+        self.record.error_times.append(self.time)
+        self.state = 0
+
+    def reference_edge(self):
+        self.record.reference_edges.append(self.time)
+        if self.controls.div_rst:
+            return
+        if self.state < 0:
+            self.end_pulse(self.pulse_start - self.time)
+        elif self.state == 0:
+            self.state, self.pulse_start = 1, self.time
+
+    def divider_edge(self, modulus):
+        """A divider edge now; `modulus` is what the logic presents before it, for the next period."""
+        self.record.divider_edges.append(self.time)
+        self.record.periods.append(self.period_modulus)
+        self.phase -= self.period_modulus
+        self.period_modulus = modulus
+        if self.state > 0:
+            self.end_pulse(self.time - self.pulse_start)
+        elif self.state == 0:
+            self.state, self.pulse_start = -1, self.time
+
+
+def count(plant, band, vctrl, cycles, ratio, reference_hz):
+    """Divider edges in `cycles` reference periods with the ring held at one control voltage."""
+    return cycles * float(plant.band_frequency(band, vctrl)) / (ratio * reference_hz)
+
+
+def lock_error(errors, limit=20e-12):
+    """Index of the first error after which every error stays within `limit`, or None."""
+    errors = np.abs(np.asarray(errors, float))
+    if errors.size == 0:
+        return None
+    outside = np.flatnonzero(errors >= limit)
+    if outside.size == 0:
+        return 0
+    last = int(outside[-1]) + 1
+    return last if last < errors.size else None
+
+
+def channel(frequency, reference_hz):
+    """Register values n_int and frac for a target frequency, the fraction rounded to 16 bits."""
+    ratio = frequency / reference_hz
+    n_int = math.floor(ratio)
+    frac = round((ratio - n_int) * 65536)
+    if frac == 65536:
+        n_int, frac = n_int + 1, 0
+    return n_int, frac
