@@ -39,11 +39,300 @@ Each figure names the run that made it and its source:
 * duty bench: ``benches/duty.py`` (bench ``duty``), ring, delay stage and
   buffer on the bias block's currents over 30 fixed seeds, each retuned to
   4.4 GHz within 0.1%.
+* logic bench: ``benches/logic.py`` (bench ``logic``), the control logic in
+  Icarus under cocotb with the model's ring, divider, pump, hold and filter
+  at the typical corner's fitted parameters closing its loops
+  (section Control logic). The reset test ``benches/reset.py`` (bench
+  ``reset``) runs the same logic in Icarus alone.
 
 No noise figure is given from a transient; ngspice's devices are silent
 there. Noise comes from ``.noise`` at the ring's bias points across its cycle
 and from its impulse sensitivity, measured with charge kicks in one transient
 (``benches/noise_bench.py``).
+
+Control logic
+-------------
+
+The logic is one SystemVerilog top, ``pll_ctrl`` (``logic/``), synthesised on
+the ASAP7 standard cells. ``clk_ref`` clocks the registers, the sequencer and
+the lock detector. ``clk_div`` clocks the modulator and a 16-bit counter of
+divider edges, which crosses into the reference domain in Gray code through
+two flops. ``rst_n`` is asynchronous and is released through two flops of
+each clock. The force port is named ``force_sel`` because ``force`` is a
+keyword of the language. The register port listens from the third
+``clk_ref`` edge after ``rst_n`` rises, so writes must wait two reference
+cycles after reset.
+
+.. list-table:: Ports
+   :header-rows: 1
+   :widths: 22 6 6 66
+
+   * - Port
+     - Dir
+     - Width
+     - Use
+   * - ``clk_ref``, ``clk_div``, ``rst_n``
+     - in
+     - 1
+     - reference and divider clocks, reset
+   * - ``reg_addr``, ``reg_wdata``, ``reg_we``
+     - in
+     - 4, 16, 1
+     - register write port, sampled on ``clk_ref``
+   * - ``reg_rdata``
+     - out
+     - 16
+     - register addressed on the previous ``clk_ref`` edge
+   * - ``standby``
+     - in
+     - 1
+     - high requests standby, falling wakes; synchronised by two flops
+   * - ``modulus``
+     - out
+     - 5
+     - divider ratio for the next divider cycle
+   * - ``band``, ``pump_code``, ``vga_code``
+     - out
+     - 3, 6, 4
+     - ring band, pump current in 4 uA steps (0 is idle), VGA code
+   * - ``force_sel``
+     - out
+     - 2
+     - vctrl forced to none, ``vcal_lo``, ``vcal_mid`` or ``vcal_hi``
+   * - ``hold``, ``ring_en``, ``div_rst``
+     - out
+     - 1 each
+     - pump path open, ring running, divider and PFD held in reset
+   * - ``boost``, ``gear``
+     - out
+     - 1 each
+     - pump four times and half the filter resistor, for 64 cycles after a
+       restart
+   * - ``aux_bypass``, ``int_reset``, ``cancel_en``
+     - out
+     - 1 each
+     - auxiliary low-pass bypassed, integrator held in reset, correction
+       current enabled
+   * - ``locked``, ``cal_fail``
+     - out
+     - 1 each
+     - status, also in register 6
+
+.. list-table:: Registers
+   :header-rows: 1
+   :widths: 6 16 40 14 24
+
+   * - Address
+     - Name
+     - Bits
+     - Reset
+     - Access
+   * - 0
+     - CHANNEL_INT
+     - [4:0] integer part of the ratio
+     - 16
+     - read, write
+   * - 1
+     - CHANNEL_FRAC
+     - [15:0] fraction in units of 1/65536
+     - 0
+     - read, write
+   * - 2
+     - CONTROL
+     - [0] ``cal_en``, [1] ``restart_en``, [2] recalibrate (reads 0)
+     - 0x0003
+     - read, write
+   * - 3
+     - BAND
+     - [2:0] band, [15] override
+     - 0
+     - read, write
+   * - 4
+     - PUMP
+     - [5:0] pump code, [15] override
+     - 32
+     - read, write
+   * - 5
+     - VGA
+     - [3:0] VGA code, driven to ``vga_code`` at once
+     - 9
+     - read, write
+   * - 6
+     - STATUS
+     - [0] ``locked``, [1] ``cal_fail``, [2] lock lost (write 1 to clear),
+       [3] busy
+     - 0x0008
+     - read, bit 2 cleared by writing 1
+   * - 7
+     - TRIM
+     - [2:0] band, [9:4] pump code, [15:12] VGA code in use
+     - 0x9000
+     - read
+   * - 8
+     - GAIN_COUNT
+     - [15:0] count at ``vcal_hi`` less the count at ``vcal_lo``
+     - 0
+     - read
+   * - 9
+     - LOW_COUNT
+     - [15:0] count at ``vcal_lo``
+     - 0
+     - read
+
+The VGA's reset value comes from ``logic/vga_default.svh``, which
+``tools/vga_trim.py`` writes from the path's gain at tt. The modulator reads a
+copy of the channel registers that is loaded only while ``div_rst`` is high,
+so the copy never changes under a running divider clock. A channel write
+therefore takes effect at the next calibration, standby or recalibration.
+With ``cal_en`` low the sequencer skips calibration and closes the loop on
+the BAND and PUMP values. With ``cal_en`` high an override bit replaces the
+band search or the pump trim by its register's value, and an overridden band
+is never stepped.
+
+Start-up
+~~~~~~~~
+
+The sequence starts when ``rst_n`` is released. Cycle counts are reference
+cycles of 4 ns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 14 62
+
+   * - Step
+     - Cycles
+     - Outputs and action
+   * - Bias wait
+     - 256
+     - Ring stopped, divider reset, ``hold`` high, vctrl forced to
+       ``vcal_mid``, pump code 0. The bias block starts within 0.30 to
+       0.71 us with its filters bypassed (``runs/bias-startup.txt``).
+   * - Settle at ``vcal_mid``
+     - 2048
+     - Ring and divider run. The force path settles through the ladder taps
+       in 4 to 7 us (hold bench), and 2048 cycles are 8.2 us.
+   * - Band search
+     - 3 x (16 + 1024)
+     - Binary search from band 4. A bit is kept while the divider count over
+       1024 cycles is at most 1024.
+   * - Gain counts
+     - 2 x (2048 + 4096)
+     - Counts at ``vcal_lo`` and ``vcal_hi``. The lock voltage is predicted on
+       the line through them, and while it lies outside 0.30 to 0.68 vdd the
+       band is stepped and both counts are repeated. ``cal_fail`` is set when
+       an end band still misses or a step reverses, and the loop stays open
+       with vctrl at ``vcal_mid``.
+   * - Pump code
+     - up to 64
+     - round(124781 / (16 d)) within 1 to 63, where d is the count at
+       ``vcal_hi`` less the count at ``vcal_lo``. At 0.7 V this equals
+       round(32 (N / 16) (1.7 GHz/V / K)). The pump current is a fraction of
+       vdd over a resistor, so the code needs no supply term.
+   * - Loop close
+     - 2
+     - ``div_rst`` raised for one edge and released with ``ring_en`` high,
+       which clears the modulator with the divider. ``hold`` opens on the next
+       edge with the trimmed code.
+   * - Gear shift
+     - 64
+     - ``boost`` and ``gear`` high.
+   * - Lock
+     - 256 or more
+     - Four windows of 64 cycles in step, then ``locked``.
+   * - Path enable
+     - 3 x 16
+     - ``aux_bypass`` low, then ``int_reset`` low, then ``cancel_en`` high.
+
+The pump is idle (code 0) and its path open (``hold`` high) whenever vctrl is
+forced, so the force never fights the pump. Without a band step the loop
+closes about 17,750 cycles (71 us) after reset, and each further band step
+adds 12,288. The logic bench declares lock 17,994 to 18,004 cycles after
+reset (``runs/logic.txt``).
+
+Lock detection
+~~~~~~~~~~~~~~
+
+The detector starts its windows at the first divider edge after the loop is
+closed or woken. It keeps the difference between the divider edges and the
+reference edges counted from that base. A window of 64 reference cycles is in
+step when the difference is within one edge, and four windows in a row assert
+``locked``. A window out of step drops ``locked``, sets the lock-lost bit and,
+with ``restart_en`` set, starts calibration again. A new base is then taken.
+Because the difference is never reset while the loop stays in step, a small
+sustained frequency error adds up across windows and is caught. A 1% error
+drops lock after two windows in the logic bench.
+
+Standby and wake
+~~~~~~~~~~~~~~~~
+
+Standby lowers ``ring_en`` and raises ``div_rst`` and ``hold``. The band,
+pump, VGA and channel are kept, the bias block stays on, and the cancellation
+path's three controls return to bypass, reset and disabled. The lock
+detector is frozen with its windows cleared, and ``locked`` keeps its value.
+
+Wake releases ``ring_en`` and ``div_rst`` on one reference edge, which also
+clears the modulator, so the first divider edge comes one modulus of ring
+cycles later. ``hold`` opens on the next edge, with ``boost`` and ``gear``
+high for 64 cycles. The detector restarts its windows at the first divider
+edge. After the gear shift, and while ``locked`` is high, the path is enabled
+in its three steps. A standby requested during calibration leads to a new
+calibration on wake.
+
+Logic bench
+~~~~~~~~~~~
+
+The bench runs ``pll_ctrl`` in Icarus under cocotb. A Python plant
+(``model/plant.py``) closes every loop around it at the typical corner's
+fitted parameters (``benches/logic/plant_tt.toml``, the model bench's
+parameter file from the sign-off run on 71cee1e). The plant has the ring's
+fitted band curves, the divider, a tri-state PFD, the pump at the logic's
+code and boost, the hold with its measured leakage, the force path with a
+1.5 us time constant and the filter with its gear switch. Each case checks
+itself and is listed when it fails.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 46 30
+
+   * - Case
+     - Checks
+     - Result (``runs/logic.txt``)
+   * - ``channel_3600``, ``channel_4000``, ``channel_4400``
+     - band and pump code against the model's calibration arithmetic (code
+       within one), lock, 512 cycles held with every reference edge paired
+     - bands 1, 3 and 5, codes 27, 27 and 29, as the model
+   * - ``inside_lowest_band``, ``inside_highest_band``
+     - targets whose predicted lock voltage is 0.32 and 0.66 vdd in bands 0
+       and 7
+     - lock in bands 0 and 7, codes 23 and 32 (model 23 and 31)
+   * - ``unreachable_above``, ``unreachable_below``
+     - 3% beyond band 7 at 0.75 vdd and band 0 at 0.25 vdd: ``cal_fail``,
+       ``locked`` never asserted, loop left open
+     - both flagged after 17,710 cycles
+   * - ``standby_and_wake``
+     - 100 us of standby, then the wake order, the 64-cycle gear shift, the
+       path's three steps, no loss of lock, no recalibration, relock within
+       100 cycles to 20 ps
+     - relock in 0 cycles after 0.36 mV of droop
+   * - ``frequency_error_drops_lock``
+     - filter node stuck and the ring 1% fast: lock dropped, lock-lost bit
+       set, calibration restarted
+     - dropped after 128 cycles
+   * - ``register_read_back``
+     - reset values, write and read-back of every writable register, TRIM
+       read-only, VGA code driven at once
+     - passed
+   * - ``reset_during_calibration``
+     - reset 6000 cycles into calibration: reset values on every control,
+       then a fresh calibration and lock
+     - passed
+
+The run prints ``failures = 0``, ``cases = 11`` and
+``unreachable_flagged = 2`` in 2.6 CPU-minutes. The reset test drives known
+inputs, resets the logic with both clocks stopped, and reads every output
+bit in reset and again 60 ns after release with both clocks running. It
+prints ``unknown_outputs = 0`` and ``outputs_checked = 46``
+(``runs/reset.txt``).
 
 Loop figures at each corner
 ---------------------------

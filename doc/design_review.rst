@@ -46,13 +46,20 @@ Findings on the first plan
      - The sequencer predicts the lock voltage from the gain counts and steps
        the band while it lies outside 0.30 to 0.68 vdd. An end band that
        still misses sets ``cal_fail``.
-     - Not built yet (sequencer). Row ``logic_unreachable`` is pending.
+     - Logic bench (``benches/logic.py``): cases ``inside_lowest_band`` and
+       ``inside_highest_band`` lock in band 0 and band 7 with the lock
+       voltage predicted at 0.32 and 0.66 vdd, and ``unreachable_above`` and
+       ``unreachable_below`` set ``cal_fail`` and never assert ``locked``
+       (row ``logic_unreachable``).
    * - 4
      - A band-search target of N times 1024 makes every channel read slow,
        and the gain from counts carries N squared into the pump code.
      - minor
      - Target 1024, gain K = (count_hi - count_lo) N fref / (4096 dV).
-     - Not built yet (sequencer), pending.
+     - Logic bench cases ``channel_3600`` and ``channel_4400`` (N = 14.4
+       and 17.6) check the band and the pump code against the model's
+       calibration arithmetic (``model/calibration.py``); ``channel_4000``
+       does the same on the integer channel.
    * - 5
      - A gate-driven replica delay stage carries gm over current, which moves
        the cancellation gain by about 20% at the slow corner, and gives only
@@ -78,7 +85,8 @@ Findings on the first plan
      - Auxiliary stage scaled four times, RF taken from tap N3, ring sized for
        its own noise, and the jitter budget counts the ring's own noise as
        not cancelled.
-     - Row ``jitter`` with its estimate by source, pending (model).
+     - Row ``jitter`` with its estimate by source (model), met at every
+       corner in the sign-off run on 71cee1e.
    * - 8
      - A 20 mV droop settled in 93 cycles at typical and 138 at the slow
        corner, and an unaligned restart added up to a ring period.
@@ -88,14 +96,18 @@ Findings on the first plan
      - Hold bench ``circuits/hold/bench.sp`` (droop). Row ``relock`` from the
        model bench's wake at every corner on the measured leakage, 0 cycles,
        and 21 to 39 cycles with the whole droop budget
-       (``runs/model-jitter-*.txt``); the sequencer's own wake is not built.
+       (``runs/model-jitter-*.txt``). The sequencer's wake is checked by the
+       logic bench's ``standby_and_wake`` case (release on one edge, ``hold``
+       on the next, 64 cycles of gear shift, relock within 100 cycles).
    * - 9
      - The lock detector tripped on every standby because the divider clock
        stops while the reference counts on.
      - serious
      - The detector is frozen and cleared while ``hold`` is raised and
        restarts at the first divider edge after wake.
-     - Not built yet (lock detector), pending.
+     - Logic bench case ``standby_and_wake``: after 100 us of standby the
+       loop wakes with no loss of lock, no recalibration (``force_sel`` never
+       moves) and the same codes.
    * - 10
      - UP stays latched in the PFD through standby, so the pump sources for a
        whole reference period on wake.
@@ -104,7 +116,9 @@ Findings on the first plan
        edge after the restart.
      - PFD bench ``circuits/pfd/bench.sp`` (reset clears both outputs).
        The model's wake (``model/relock.py``) opens ``hold`` after the
-       restart; the loop benches release the divider by ``div_rst``.
+       restart, and the logic bench's ``standby_and_wake`` case checks that
+       ``ring_en`` and ``div_rst`` are released on one reference edge and
+       ``hold`` opens on the next.
    * - 11
      - A whole-loop transistor run of 1.5 us was estimated at 36 to 72
        minutes, over the 30 minutes a corner allows.
@@ -154,10 +168,13 @@ run that shows it, where the part exists.
        the discriminator reads it as a frequency error, and the integrator
        drives the delay stage to its limit for microseconds.
      - serious
-     - Not built yet (standby logic and the wake sequence of the path). The
-       wake sequence must bypass the auxiliary low-pass and hold the
-       integrator reset, and relock is measured at ``clk_out``.
-     - Pending entry ``review_wake_cancellation``.
+     - The logic holds ``aux_bypass`` and ``int_reset`` high and
+       ``cancel_en`` low through standby and the wake's gear shift, then
+       releases them in that order 16 reference cycles apart. The auxiliary
+       line, the integrator and the VGA do not yet take these inputs.
+     - Logic bench case ``standby_and_wake`` (the order of the three
+       outputs). Pending entry ``review_wake_cancellation`` for the analog
+       side.
    * - 3
      - One delay stage cannot give +-20 ps at 4.4 GHz over the RC spread,
        because a ramp longer than a quarter period no longer moves the
@@ -174,10 +191,13 @@ run that shows it, where the part exists.
      - The lock detector accepts a sustained 1% frequency error, because the
        window counts differ by at most one edge.
      - serious
-     - Not built yet (lock detector). It must keep a running difference of
-       reference and divider edges across windows and drop lock when it
-       moves by more than one count.
-     - Pending entry ``review_lock_drift``.
+     - Fixed. The detector keeps the difference of divider and reference
+       edges from the start of its windows, and a window ends out of step
+       when that difference passes one edge.
+     - Logic bench case ``frequency_error_drops_lock`` (1% error with the
+       filter node stuck, lock dropped within four windows), and the planted
+       fault ``lock_detector_window_base``, which takes a new base every
+       window and is caught by row ``logic_failures``.
 
 Review of the first loop
 ------------------------

@@ -19,10 +19,9 @@ module gray_sync #(
       stable <= meta;
     end
 
-  always_comb begin
-    binary_out[WIDTH-1] = stable[WIDTH-1];
-    for (int i = WIDTH - 2; i >= 0; i--)
-      binary_out[i] = binary_out[i+1] ^ stable[i];
+  // each binary bit is the parity of the gray bits at and above it
+  for (genvar i = 0; i < WIDTH; i++) begin : to_binary
+    assign binary_out[i] = ^stable[WIDTH-1:i];
   end
 
 endmodule

@@ -7,7 +7,7 @@ A fractional-N charge-pump PLL for a chiplet PHY's forwarded clock, at transisto
          ▲       ▲code                           │            ▲ correction current
          │       │                       P0      ├─► aux line ─► mixer ─► TIA ─► VGA
          └── MMD ◄───────────────────────────────┘
-              ▲ modulus ◄── MASH 1-1-1 (SystemVerilog, clocked by the divider)
+              ▲ modulus ◄── pll_ctrl: MASH 1-1-1, sequencer, band search, gain count, lock, registers
 ```
 
 ## Results
@@ -35,12 +35,34 @@ The figures below come from the sign-off run in CI on 71cee1e (`runs/signoff-ci.
 | Pump copies over 30 seeds at code 32, one sigma (`pump_copy_sigma`) | 2% (plan) | 17.6% at ff (tt 11.6, ss 7.6) | `mismatch`, schematic; pending |
 | Pump up against down over 30 seeds (`pump_updown_sigma`) | 2% (plan) | 11.0% at ff (tt 9.2, ss 7.5) | `mismatch`, schematic; pending |
 | Hold droop over 30 seeds (`hold_droop_mismatch`) | 2.2 mV (plan) | 0.257 mV at ff (tt 0.151, ss 0.126) | `mismatch`, schematic |
+| Logic bench around the model (`logic_failures`, `logic_cases`, `logic_unreachable`) | no failure, at least 8 cases, at least 1 unreachable target flagged | 0 failures in 11 cases, 2 unreachable targets flagged by `cal_fail` | `logic`, logic in Icarus under cocotb with the model at tt (`runs/logic.txt`) |
+| Reset test (`reset_unknown`, `reset_checked`) | no unknown bit, at least 16 checked | 0 of 46 output bits unknown | `reset`, Icarus (`runs/reset.txt`) |
 | Planted circuit faults | each fault's row fails | pump arrays at twice their unit and the delay stage's ramp capacitors at a tenth are caught; the integrator's capacitors doubled cannot count while `cancel_gain` fails without them (pending) | sign-off run, faults (schematic, `model` bench and `vcdl_range`) |
 | CPU of the sign-off | 300 CPU-minutes, no bench over 45 | 339 CPU-minutes of ngspice (282 for the rows, 57 for the faults); largest bench the loop at ff with 34.4 | `runs/signoff-ci.txt`; pending (`signoff_cpu`) |
 
-The fractional channel locks on transistors at every corner in the two-run form, and the integer channel locks on the whole transistor deck at every corner and follows the model's phase-step response within 5%. The model bench meets the band, overlap, bandwidth, phase-margin, relock and jitter rows at every corner, with and without doubled wire loads. The nbias diode and every copy on it, in the ring, the auxiliary line and the TIA's local reference, carry 100 mV of source degeneration, so the ring and the line share one bias whose copies spread 2.8% at tt, and every duty seed retunes to 4.4 GHz at every corner. The lane's duty cycle meets the lower limit but exceeds the upper one by up to 3.3 points at ff, mostly the delay stage's and buffer's systematic share. The cancellation path's gain is within 10% of one at tt but falls to 0.35 at ss and 0.77 at ff, because the delay stage's delay per unit of correction does not follow R times C, and the path's own noise is above its 1.0 ps. Every logic and flow row waits for the logic. Each open row and part stands in `signoff/pending` with its reason and figures, and CI prints that list. The datasheet (`doc/datasheet.rst`) gives every figure with its run.
+The fractional channel locks on transistors at every corner in the two-run form, and the integer channel locks on the whole transistor deck at every corner and follows the model's phase-step response within 5%. The model bench meets the band, overlap, bandwidth, phase-margin, relock and jitter rows at every corner, with and without doubled wire loads. The nbias diode and every copy on it, in the ring, the auxiliary line and the TIA's local reference, carry 100 mV of source degeneration, so the ring and the line share one bias whose copies spread 2.8% at tt, and every duty seed retunes to 4.4 GHz at every corner. The lane's duty cycle meets the lower limit but exceeds the upper one by up to 3.3 points at ff, mostly the delay stage's and buffer's systematic share. The cancellation path's gain is within 10% of one at tt but falls to 0.35 at ss and 0.77 at ff, because the delay stage's delay per unit of correction does not follow R times C, and the path's own noise is above its 1.0 ps. The control logic calibrates, locks, detects a slow frequency error and wakes from standby around the model in all eleven cases of its bench. The flow rows wait for the logic's OpenROAD flow. Each open row and part stands in `signoff/pending` with its reason and figures, and CI prints that list. The datasheet (`doc/datasheet.rst`) gives every figure with its run.
 
 Only rows printed by `signoff run signoff/pll.toml` count as signed off, and only its last line `SIGNOFF PASS` means the whole design is.
+
+## Control logic
+
+`pll_ctrl` calibrates the synthesiser, closes its loop, detects lock and handles standby. Its registers are written on `clk_ref` through `reg_addr`, `reg_wdata` and `reg_we`, and `reg_rdata` returns the register addressed one edge earlier.
+
+| Address | Register | Bits | Reset |
+| --- | --- | --- | --- |
+| 0 | CHANNEL_INT | [4:0] integer part of the ratio | 16 |
+| 1 | CHANNEL_FRAC | [15:0] fraction in units of 1/65536 | 0 |
+| 2 | CONTROL | [0] calibrate at start-up, [1] recalibrate on loss of lock, [2] recalibrate now (reads 0) | 0x0003 |
+| 3 | BAND | [2:0] band, [15] override the band search | 0 |
+| 4 | PUMP | [5:0] pump code, [15] override the trim | 32 |
+| 5 | VGA | [3:0] VGA code | 9, from `tools/vga_trim.py` |
+| 6 | STATUS, read | [0] locked, [1] cal_fail, [2] lock lost (write 1 to clear), [3] busy | 0x0008 |
+| 7 | TRIM, read | [2:0] band, [9:4] pump code, [15:12] VGA code in use | 0x9000 |
+| 8, 9 | GAIN_COUNT, LOW_COUNT, read | counts of the last gain measurement | 0 |
+
+After reset the sequencer waits 256 reference cycles for the bias block, starts the ring with vctrl forced to `vcal_mid` and lets it settle for 2048 cycles. A three-step band search counts the divider over 1024 cycles a band. The gain is then counted over 4096 cycles at `vcal_lo` and at `vcal_hi`, and the band is stepped while the predicted lock voltage lies outside 0.30 to 0.68 vdd. A target that an end band still misses sets `cal_fail` and leaves the loop open. The pump is idle while vctrl is forced. The pump code follows from the gain count, and the loop closes with the divider restarted on a reference edge, `hold` opened on the next, and a 64-cycle gear shift. Lock is declared after four windows of 64 cycles in step, which is about 72 us after reset.
+
+Standby keeps every code, stops the ring, resets the divider and raises `hold`. Wake releases the ring and the divider on one reference edge, opens `hold` on the next and shifts gear for 64 cycles. The cancellation path is then enabled in three steps (bypass of the auxiliary low-pass off, integrator reset off, correction on). The lock detector is frozen through standby and restarts at the first divider edge, so a wake neither drops lock nor recalibrates. The datasheet gives the full sequences.
 
 ## Use
 
@@ -61,12 +83,12 @@ The project needs `signoff`, the sign-off tool installed on the machine (`signof
 | --- | --- |
 | `circuits/BLOCK/` | one xschem schematic per leaf block and its bench (`bench.sp`) |
 | `circuits/core.spice`, `circuits/top.spice` | the loop and the whole synthesiser, hand-written SPICE |
-| `logic/` | the MASH modulator and its d_cosim wrapper |
-| `benches/` | the model bench (`model.py`), the integer-channel loop bench (`loop.py`), the two-run loop bench (`loop_frac.py`) with the fit they share (`closed_loop.py`), the duty bench (`duty.py`), the mismatch bench (`mismatch.py`), each with its decks, and the behavioural loop (`behav/`) |
+| `logic/` | the control logic `pll_ctrl` (one module a file) and its d_cosim wrapper |
+| `benches/` | the model bench (`model.py`), the integer-channel loop bench (`loop.py`), the two-run loop bench (`loop_frac.py`) with the fit they share (`closed_loop.py`), the duty bench (`duty.py`), the mismatch bench (`mismatch.py`), each with its decks, the logic bench (`logic.py`, cocotb cases in `logic/`), the reset test (`reset.py`) and the behavioural loop (`behav/`) |
 | `measure/` | lock, phase-step, spur and power, tuning, duty, mismatch and noise measurements, log and raw-file readers |
-| `model/` | the loop model: edge-by-edge loop, calibration arithmetic, linear figures, relock and noise budget (`python3 -m model FILE`) |
+| `model/` | the loop model: edge-by-edge loop, the plant that closes the logic's loops, calibration arithmetic, linear figures, relock and noise budget (`python3 -m model FILE`) |
 | `tools/` | netlisting, kit cells, the bench runner, plots |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | pytest tests of the measurements and the model, and the planted circuit faults of the sign-off (`tests/faults/`) |
+| `tests/` | pytest tests of the measurements and the model, and the planted faults of the sign-off (`tests/faults/`) |
 | `doc/` | datasheet, design review, design failures, plots |
 | `runs/` | recorded results of the runs named in the docs |
