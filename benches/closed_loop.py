@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from measure import cycles, lock, raw, spicelog
+from model import calibration
 from tools import spice
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -69,9 +70,9 @@ def bits(name, value, width):
     return {f"{name}_bit{bit}": value >> bit & 1 for bit in range(width)}
 
 
-def pump_code(gain, ratio):
-    """The calibration's trim rule, round(32 (N / 16) (K_nominal / K)) within 1 to 63."""
-    return int(min(63, max(1, round(32 * ratio / 16 * GAIN_NOMINAL / gain))))
+def pump_code(gain, ratio, vdd):
+    """The calibration's trim rule on the fitted gain, as the logic reads it at this supply."""
+    return calibration.pump_code(ratio, gain, GAIN_NOMINAL, vdd)
 
 
 class Bench:

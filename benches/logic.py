@@ -47,6 +47,8 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--out", type=Path, help="run folder (default: $SIGNOFF_DIR or build/runs/logic)")
     parser.add_argument("--case", action="append", help="run only this case")
+    parser.add_argument("--plant", default="tt", choices=("tt", "ss", "ff"),
+                        help="corner of the fitted parameters (the sign-off runs tt)")
     arguments = parser.parse_args()
     folder = arguments.out or Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "runs" / "logic")
     folder = folder.resolve()
@@ -64,7 +66,8 @@ def main():
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     runner.test(hdl_toplevel="pll_ctrl", test_module="cases", test_dir=ROOT / "benches" / "logic",
                 build_dir=folder / "sim_build", testcase=cases, results_xml=folder / "results.xml",
-                extra_env={"LOGIC_RESULTS": str(results), "PYTHONPATH": str(ROOT)}, log_file=folder / "test.log")
+                extra_env={"LOGIC_RESULTS": str(results), "PYTHONPATH": str(ROOT),
+                           "LOGIC_PLANT": str(ROOT / "benches" / "logic" / f"plant_{arguments.plant}.toml")}, log_file=folder / "test.log")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     records = read_results(results, cases)

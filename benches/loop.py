@@ -260,7 +260,7 @@ def main():
     base = bits("band", preset.band, 3) | bits("vga", vga_code, 4)
     fit = fit_near(bench, preset.vctrl - FIT_RISE / 2, base | bits("code", preset.pump_code, 6), RATIO, target,
                    DECKS / "fit.sp", path.first_step(arguments.corner))
-    code = pump_code(fit.gain, RATIO)
+    code = pump_code(fit.gain, RATIO, bench.vdd)
     codes = base | bits("code", code, 6)
     lock_vctrl = fit.vctrl(target)
     print_fit(fit, target, code)

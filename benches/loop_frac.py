@@ -114,7 +114,7 @@ def main():
     base = bits("band", preset.band, 3) | bits("vga", VGA_CODE, 4)
     fit = fit_near(bench, preset.vctrl, base | bits("code", preset.pump_code, 6), RESET_MODULUS,
                    RATIO / REFERENCE_PERIOD)
-    code = pump_code(fit.gain, RATIO)
+    code = pump_code(fit.gain, RATIO, bench.vdd)
     codes = base | bits("code", code, 6)
     print_fit(fit, RATIO / REFERENCE_PERIOD, code)
 

@@ -307,7 +307,8 @@ def main():
         gain = ring.gain(trim.band, vctrl)
         # the trim rule before rounding and its clamp to 1 to 63, to show how near the gain is to its reach
         print(f"pump_code_{name} = {trim.code}")
-        print(f"pump_code_{name}_unclamped = {32 * ratio / 16 * calibration.GAIN_NOMINAL / trim.gain:.2f}")
+        read = trim.gain * bench.vdd / calibration.VDD_NOMINAL
+        print(f"pump_code_{name}_unclamped = {32 * ratio / 16 * calibration.GAIN_NOMINAL / read:.2f}")
         print(f"lock_vctrl_{name}_v = {vctrl:.4f}")
         print(f"gain_{name}_ghz_per_v = {gain / 1e9:.4f}")
         trims.append({"name": name, "ratio": ratio, "band": trim.band, "code": trim.code, "vctrl": vctrl,

@@ -6,6 +6,7 @@ GAIN_CYCLES = 4096
 GAIN_NOMINAL = 1.7e9
 WINDOW = (0.30, 0.68)
 CALIBRATION_TAPS = (0.40, 0.50, 0.60)
+VDD_NOMINAL = 0.7
 
 
 def band_search(count, bands=8, target=SEARCH_CYCLES):
@@ -35,11 +36,17 @@ def lock_voltage(count_low, count_high, vcal_low, vcal_high, cycles=GAIN_CYCLES)
     return vcal_low + (cycles - count_low) * (vcal_high - vcal_low) / (count_high - count_low)
 
 
-def pump_code(ratio, gain, gain_nominal=GAIN_NOMINAL):
-    """round(32 (N / 16) (K_nominal / K)) within 1 to 63, halves rounded up."""
+def pump_code(ratio, gain, gain_nominal=GAIN_NOMINAL, vdd=VDD_NOMINAL):
+    """round(32 (N / 16) (K_nominal / K)) within 1 to 63, halves rounded up, with K as the logic reads it.
+
+    The logic knows the taps only as counts, so it takes vcal_hi - vcal_lo at the nominal supply and
+    reads K scaled by vdd / 0.7. The pump's current is a fraction of vdd over a resistor, so the loop
+    gain then stays put with the supply.
+    """
     if gain <= 0:
         raise ValueError(f"ring gain {gain!r} must be positive")
-    return min(63, max(1, math.floor(32 * ratio / 16 * gain_nominal / gain + 0.5)))
+    read = gain * vdd / VDD_NOMINAL
+    return min(63, max(1, math.floor(32 * ratio / 16 * gain_nominal / read + 0.5)))
 
 
 @dataclass
@@ -69,7 +76,7 @@ def calibrate(count, ratio, reference_hz, vdd, bands=8, gain_nominal=GAIN_NOMINA
         elif result.lock_voltage < WINDOW[0] * vdd:
             step = -1
         else:
-            result.code = pump_code(ratio, result.gain, gain_nominal)
+            result.code = pump_code(ratio, result.gain, gain_nominal, vdd)
             return result
 
         # a reversal means the target falls in a gap between two bands

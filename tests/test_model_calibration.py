@@ -68,6 +68,22 @@ def test_pump_code():
         calibration.pump_code(16, 0.0)
 
 
+def test_pump_code_reads_the_gain_at_the_nominal_supply():
+    # counts over taps of 0.2 vdd read as if vdd were 0.7 V
+    assert calibration.pump_code(16, 1.7e9, vdd=0.665) == 34
+    assert calibration.pump_code(16, 1.7e9, vdd=0.735) == 30
+    assert calibration.pump_code(16, 1.7e9 * 0.7 / 0.665, vdd=0.665) == 32
+
+
+def test_calibration_code_follows_the_supply():
+    centres = [TARGET + GAIN * 0.1 * (band - 3) - 0.05e9 for band in range(8)]
+    low = calibration.calibrate(straight_bands(centres), RATIO, REFERENCE, 0.665)
+    high = calibration.calibrate(straight_bands(centres), RATIO, REFERENCE, 0.735)
+    assert low.code == calibration.pump_code(RATIO, low.gain, vdd=0.665)
+    assert high.code == calibration.pump_code(RATIO, high.gain, vdd=0.735)
+    assert low.code > high.code
+
+
 def test_calibration_in_range():
     centres = [TARGET + GAIN * 0.1 * (band - 3) - 0.05e9 for band in range(8)]
     result = calibration.calibrate(straight_bands(centres), RATIO, REFERENCE, VDD)
