@@ -1039,6 +1039,32 @@ Loop's fit and step at ff with the rebuilt path
    with the rebuilt path. Both the fit and the step decks of loop_frac now
    run at a 1 ps step, which costs 30 CPU-minutes at ff.
 
+Control logic
+-------------
+
+Writes lost to the reset synchroniser
+   The logic bench's first channel writes were lost, so every channel
+   calibrated as N = 16 plus the written fraction and locked in band 4. The
+   register file's reset is released through two ``clk_ref`` flops, and the
+   bench wrote on the first reference edge after ``rst_n`` rose. The bench and
+   the loop decks' start-up burst now wait two edges, and the datasheet gives
+   the rule.
+
+Pump code against the supply
+   With the fitted parameters of ss and ff the logic's pump code differed
+   from the model's calibration by the ratio of 0.7 V to the corner's supply
+   (56 against 53 at ss). The model took the calibration taps at the true
+   supply, which the logic cannot know. The model and the loop benches now
+   read the gain as the logic does, at the nominal supply. Because the
+   pump's current is a fraction of vdd over a resistor, this also keeps the
+   loop gain flat with the supply.
+
+Digital vector source in the decks
+   An XSPICE ``d_source`` with a vector file left its outputs at their first
+   row in ngspice 45, so the logic never left reset. The decks drive the
+   logic's reset and register port from PWL sources through an
+   ``adc_bridge``.
+
 Open problems
 -------------
 
