@@ -12,7 +12,7 @@ SOURCES = ["pll_ctrl.sv", "ctrl_regs.sv", "ctrl_sequencer.sv", "lock_detect.sv",
            "reset_sync.sv", "bit_sync.sv", "mash.sv"]
 CASES = ["channel_3600", "channel_4000", "channel_4400", "inside_lowest_band", "inside_highest_band",
          "unreachable_above", "unreachable_below", "standby_and_wake", "frequency_error_drops_lock",
-         "register_read_back", "reset_during_calibration"]
+         "calibration_disabled", "register_read_back", "reset_during_calibration"]
 UNREACHABLE = ("unreachable_above", "unreachable_below")
 
 

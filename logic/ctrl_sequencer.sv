@@ -148,12 +148,7 @@ module ctrl_sequencer #(
         BIAS:
           if (timer == 0) begin
             if (standby_req) enter_standby();
-            else if (cal_en) start_calibration();
-            else begin
-              band         <= band_value;
-              trimmed_code <= pump_value;
-              close_loop();
-            end
+            else restart();
           end
 
         CAL_START:
@@ -287,7 +282,7 @@ module ctrl_sequencer #(
           if (standby_req) enter_standby();
           else if (lost) begin
             lock_lost <= 1'b1;
-            if (restart_en) start_calibration();
+            if (restart_en) restart();
           end else if (timer == 0) begin
             state <= RUN;
             boost <= 1'b0;
@@ -296,22 +291,21 @@ module ctrl_sequencer #(
 
         RUN:
           if (standby_req) enter_standby();
-          else if (recal) start_calibration();
+          else if (recal) restart();
           else if (lost) begin
             lock_lost <= 1'b1;
-            if (restart_en) start_calibration();
+            if (restart_en) restart();
           end
 
         STANDBY:
           if (!standby_req) begin
             if (calibrated) wake_up();
-            else if (cal_en) start_calibration();
-            else close_loop();
+            else restart();
           end
 
         FAIL:
           if (standby_req) enter_standby();
-          else if (recal) start_calibration();
+          else if (recal) restart();
 
         default: start_calibration();
       endcase
@@ -332,6 +326,19 @@ module ctrl_sequencer #(
     pump_code    <= 6'd0;
     boost        <= 1'b0;
     gear         <= 1'b0;
+  endtask
+
+  // calibration, or with it disabled the loop closed on the register values
+  task automatic restart();
+    if (cal_en) start_calibration();
+    else begin
+      band         <= band_value;
+      trimmed_code <= pump_value;
+      calibrated   <= 1'b0;
+      cal_fail     <= 1'b0;
+      detect_clear <= 1'b1;
+      close_loop();
+    end
   endtask
 
   task automatic start_gain(input logic [1:0] level);

@@ -386,6 +386,26 @@ async def frequency_error_drops_lock(dut):
 
 
 @cocotb.test()
+async def calibration_disabled(dut):
+    case = Case("calibration_disabled")
+    values, plant, harness = await start(dut)
+    expected = expected_calibration(plant, values, 16, 0)
+    await harness.write(CONTROL, 0)
+    await harness.write(BAND, expected.band)
+    await harness.write(PUMP, expected.code)
+    cycles = await harness.cycles(LOCK_LIMIT, stop=lambda out: out["locked"])
+    out = harness.outputs
+    forced = [cycle for cycle, name, value in harness.changes if name == "force_sel" and value not in (0, 2)]
+    case.figures.update(cycles_to_lock=cycles, band=out["band"], pump_code=out["pump_code"])
+    case.check(out["locked"] == 1, f"not locked after {cycles} reference cycles")
+    case.check(out["band"] == expected.band and out["pump_code"] == expected.code,
+               f"band {out['band']} and code {out['pump_code']}, not the written {expected.band} and {expected.code}")
+    case.check(not forced, "calibration ran with cal_en low")
+    await hold_lock(case, harness)
+    case.save()
+
+
+@cocotb.test()
 async def register_read_back(dut):
     case = Case("register_read_back")
     values, plant, harness = await start(dut)
