@@ -318,6 +318,10 @@ itself and is listed when it fails.
      - filter node stuck and the ring 1% fast: lock dropped, lock-lost bit
        set, calibration restarted
      - dropped after 128 cycles
+   * - ``calibration_disabled``
+     - ``cal_en`` written low with the band and code of the calibration: no
+       force, lock on the written values
+     - lock 514 cycles after reset
    * - ``register_read_back``
      - reset values, write and read-back of every writable register, TRIM
        read-only, VGA code driven at once
@@ -327,8 +331,10 @@ itself and is listed when it fails.
        then a fresh calibration and lock
      - passed
 
-The run prints ``failures = 0``, ``cases = 11`` and
-``unreachable_flagged = 2`` in 2.6 CPU-minutes. The reset test drives known
+The run prints ``failures = 0``, ``cases = 12`` and
+``unreachable_flagged = 2`` in 2.7 CPU-minutes. The same cases pass with the
+fitted parameters of ss and ff (``runs/logic-ss.txt``, ``runs/logic-ff.txt``,
+runs outside the sign-off). The reset test drives known
 inputs, resets the logic with both clocks stopped, and reads every output
 bit in reset and again 60 ns after release with both clocks running. It
 prints ``unknown_outputs = 0`` and ``outputs_checked = 46``

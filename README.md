@@ -35,12 +35,12 @@ The figures below come from the sign-off run in CI on 71cee1e (`runs/signoff-ci.
 | Pump copies over 30 seeds at code 32, one sigma (`pump_copy_sigma`) | 2% (plan) | 17.6% at ff (tt 11.6, ss 7.6) | `mismatch`, schematic; pending |
 | Pump up against down over 30 seeds (`pump_updown_sigma`) | 2% (plan) | 11.0% at ff (tt 9.2, ss 7.5) | `mismatch`, schematic; pending |
 | Hold droop over 30 seeds (`hold_droop_mismatch`) | 2.2 mV (plan) | 0.257 mV at ff (tt 0.151, ss 0.126) | `mismatch`, schematic |
-| Logic bench around the model (`logic_failures`, `logic_cases`, `logic_unreachable`) | no failure, at least 8 cases, at least 1 unreachable target flagged | 0 failures in 11 cases, 2 unreachable targets flagged by `cal_fail` | `logic`, logic in Icarus under cocotb with the model at tt (`runs/logic.txt`) |
+| Logic bench around the model (`logic_failures`, `logic_cases`, `logic_unreachable`) | no failure, at least 8 cases, at least 1 unreachable target flagged | 0 failures in 12 cases, 2 unreachable targets flagged by `cal_fail` | `logic`, logic in Icarus under cocotb with the model at tt (`runs/logic.txt`) |
 | Reset test (`reset_unknown`, `reset_checked`) | no unknown bit, at least 16 checked | 0 of 46 output bits unknown | `reset`, Icarus (`runs/reset.txt`) |
 | Planted circuit faults | each fault's row fails | pump arrays at twice their unit and the delay stage's ramp capacitors at a tenth are caught; the integrator's capacitors doubled cannot count while `cancel_gain` fails without them (pending) | sign-off run, faults (schematic, `model` bench and `vcdl_range`) |
 | CPU of the sign-off | 300 CPU-minutes, no bench over 45 | 339 CPU-minutes of ngspice (282 for the rows, 57 for the faults); largest bench the loop at ff with 34.4 | `runs/signoff-ci.txt`; pending (`signoff_cpu`) |
 
-The fractional channel locks on transistors at every corner in the two-run form, and the integer channel locks on the whole transistor deck at every corner and follows the model's phase-step response within 5%. The model bench meets the band, overlap, bandwidth, phase-margin, relock and jitter rows at every corner, with and without doubled wire loads. The nbias diode and every copy on it, in the ring, the auxiliary line and the TIA's local reference, carry 100 mV of source degeneration, so the ring and the line share one bias whose copies spread 2.8% at tt, and every duty seed retunes to 4.4 GHz at every corner. The lane's duty cycle meets the lower limit but exceeds the upper one by up to 3.3 points at ff, mostly the delay stage's and buffer's systematic share. The cancellation path's gain is within 10% of one at tt but falls to 0.35 at ss and 0.77 at ff, because the delay stage's delay per unit of correction does not follow R times C, and the path's own noise is above its 1.0 ps. The control logic calibrates, locks, detects a slow frequency error and wakes from standby around the model in all eleven cases of its bench. The flow rows wait for the logic's OpenROAD flow. Each open row and part stands in `signoff/pending` with its reason and figures, and CI prints that list. The datasheet (`doc/datasheet.rst`) gives every figure with its run.
+The fractional channel locks on transistors at every corner in the two-run form, and the integer channel locks on the whole transistor deck at every corner and follows the model's phase-step response within 5%. The model bench meets the band, overlap, bandwidth, phase-margin, relock and jitter rows at every corner, with and without doubled wire loads. The nbias diode and every copy on it, in the ring, the auxiliary line and the TIA's local reference, carry 100 mV of source degeneration, so the ring and the line share one bias whose copies spread 2.8% at tt, and every duty seed retunes to 4.4 GHz at every corner. The lane's duty cycle meets the lower limit but exceeds the upper one by up to 3.3 points at ff, mostly the delay stage's and buffer's systematic share. The cancellation path's gain is within 10% of one at tt but falls to 0.35 at ss and 0.77 at ff, because the delay stage's delay per unit of correction does not follow R times C, and the path's own noise is above its 1.0 ps. The control logic calibrates, locks, detects a slow frequency error and wakes from standby around the model in all twelve cases of its bench, at the fitted parameters of tt, ss and ff. The flow rows wait for the logic's OpenROAD flow. Each open row and part stands in `signoff/pending` with its reason and figures, and CI prints that list. The datasheet (`doc/datasheet.rst`) gives every figure with its run.
 
 Only rows printed by `signoff run signoff/pll.toml` count as signed off, and only its last line `SIGNOFF PASS` means the whole design is.
 
