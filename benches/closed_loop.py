@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from benches import control
 from measure import cycles, lock, raw, spicelog
 from tools import spice
 
@@ -75,20 +76,23 @@ def pump_code(gain, ratio):
 
 
 class Bench:
-    """A run folder for the whole transistor deck, with the modulator library of one channel."""
+    """A run folder for the whole transistor deck, with the control logic at one channel."""
 
-    def __init__(self, name, channel, corner, overrides, out=None):
+    def __init__(self, name, ratio, corner, overrides, out=None):
         self.corner = corner
+        self.ratio = ratio
+        model = control.model_line()
         self.folder, self.environment, self.vdd, self.temperature = spice.run_folder(name, corner, overrides, out)
-        library = ROOT / "build" / "logic" / f"mash_n{channel}.so"
-        if not library.exists():
-            raise SystemExit(f"no modulator library {library}; run make build first")
-        (self.folder / "logic.spice").write_text(f'.model mash d_cosim(simulation="{library}" delay=5p)\n')
+        (self.folder / "logic.spice").write_text(model)
         (self.folder / "levels.spice").write_text(
             "".join(f'.include "{ROOT / "circuits" / name}"\n' for name in ("core.spice", "top.spice")))
         self.cpu = {}
         self.fit_runs = 0
         self.held = set(HELD)
+
+    def write_burst(self, band, pump_code, vga_code):
+        """The logic's start-up burst for the decks that run it, with the codes of their own sources."""
+        (self.folder / "burst.spice").write_text(control.burst(band, pump_code, vga_code, self.ratio))
 
     def write_parameters(self, params):
         (self.folder / "params.spice").write_text(

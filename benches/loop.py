@@ -245,7 +245,7 @@ def main():
     parser.add_argument("--out", help="run folder (default build/runs/loop-CORNER)")
     arguments = parser.parse_args()
     overrides = dict(item.split("=", 1) for item in arguments.set)
-    bench = Bench("loop", CHANNEL, arguments.corner, overrides, arguments.out)
+    bench = Bench("loop", RATIO, arguments.corner, overrides, arguments.out)
     preset = presets.preset(arguments.corner, CHANNEL)
     target = RATIO / REFERENCE_PERIOD
 
@@ -263,6 +263,7 @@ def main():
     code = pump_code(fit.gain, RATIO)
     codes = base | bits("code", code, 6)
     lock_vctrl = fit.vctrl(target)
+    bench.write_burst(preset.band, code, vga_code)
     print_fit(fit, target, code)
 
     # the whole deck's own start-up step on the vga inputs, from the last fit run, taken out of their preset

@@ -5,7 +5,7 @@ The fit run holds vctrl at two points in the whole transistor deck and
 measures the ring's frequency, its gain and the divider's first edge after
 standby. The settling run has the PFD, pump, hold, filter and bias on
 transistors and the ring and divider as a phase integrator at the fitted
-frequency, with the modulator through d_cosim. It starts 200 ps from lock and
+frequency, with the control logic through d_cosim. It starts 200 ps from lock and
 must end locked. The step run is the whole transistor deck for ten reference
 cycles from the settled filter, with a 50 ps phase step: every reference edge
 pairs with one divider edge, every divider period holds the modulus that the
@@ -108,7 +108,7 @@ def main():
     parser.add_argument("--out", help="run folder (default build/runs/loop_frac-CORNER)")
     arguments = parser.parse_args()
     overrides = dict(item.split("=", 1) for item in arguments.set)
-    bench = Bench("loop_frac", CHANNEL, arguments.corner, overrides, arguments.out)
+    bench = Bench("loop_frac", RATIO, arguments.corner, overrides, arguments.out)
     preset = presets.preset(arguments.corner, CHANNEL)
 
     base = bits("band", preset.band, 3) | bits("vga", VGA_CODE, 4)
@@ -116,6 +116,7 @@ def main():
                    RATIO / REFERENCE_PERIOD)
     code = pump_code(fit.gain, RATIO)
     codes = base | bits("code", code, 6)
+    bench.write_burst(preset.band, code, VGA_CODE)
     print_fit(fit, RATIO / REFERENCE_PERIOD, code)
 
     settled, moduli, state, settle_first = settle_run(bench, fit, codes, arguments.cycles)

@@ -48,11 +48,21 @@ xdut vdd vss ref vdd ring_en div_rst vss vss vss vss vss band2 band1 band0
 * lane load
 clane clk_out 0 50f
 
-* modulator on the divider edge, its word back through kit buffers
-adiv [div] [div_logic] bridge_in
-arun [bench_vdd] [run_logic] bridge_in
+* control logic, clocked by its start-up burst and then the reference; the modulator runs on the divider
+* edge and its word goes back through kit buffers
+.include burst.spice
+adiv [div ref] [div_logic ref_logic] bridge_in
 .model bridge_in adc_bridge(in_low={vdd*0.3} in_high={vdd*0.7} rise_delay=1p fall_delay=1p)
-amash [div_logic run_logic] [word4 word3 word2 word1 word0] mash
+aclock [burst_clk ref_logic] clk_ref clock_or
+.model clock_or d_or(rise_delay=1p fall_delay=1p)
+* the band, pump and vga sources hold the codes that the burst writes into the logic's override registers
+acontrol [clk_ref div_logic rst_n standby reg_we reg_addr3 reg_addr2 reg_addr1 reg_addr0
++ reg_wdata15 reg_wdata14 reg_wdata13 reg_wdata12 reg_wdata11 reg_wdata10 reg_wdata9 reg_wdata8
++ reg_wdata7 reg_wdata6 reg_wdata5 reg_wdata4 reg_wdata3 reg_wdata2 reg_wdata1 reg_wdata0]
++ [word4 word3 word2 word1 word0 logic_band2 logic_band1 logic_band0
++ logic_pump5 logic_pump4 logic_pump3 logic_pump2 logic_pump1 logic_pump0 logic_vga3 logic_vga2 logic_vga1 logic_vga0
++ logic_force1 logic_force0 logic_hold logic_ring_en logic_div_rst logic_boost logic_gear
++ logic_aux_bypass logic_int_reset logic_cancel_en logic_locked logic_cal_fail] control
 aword [word4 word3 word2 word1 word0] [raw4 raw3 raw2 raw1 raw0] bridge_out
 .model bridge_out dac_bridge(out_low=0 out_high={vdd} t_rise=15p t_fall=15p)
 xword4 vss bench_vdd raw4 modulus4 BUFx2_ASAP7_75t_L

@@ -41,11 +41,21 @@ rwave wave divider_input 1k
 cwave divider_input 0 5f
 xdivider vss vdd divider_input fb BUFx2_ASAP7_75t_L
 
-* modulator on the divider edge; the divider takes the value presented before its edge
-afb [fb] [fb_logic] bridge_in
-arun [vdd] [run_logic] bridge_in
+* control logic, clocked by its start-up burst and then the reference; the modulator runs on the divider edge
+* and the divider takes the value presented before its edge
+.include burst.spice
+afb [fb ref] [fb_logic ref_logic] bridge_in
 .model bridge_in adc_bridge(in_low={vdd*0.3} in_high={vdd*0.7} rise_delay=1p fall_delay=1p)
-amash [fb_logic run_logic] [next4 next3 next2 next1 next0] mash
+aclock [burst_clk ref_logic] clk_ref clock_or
+.model clock_or d_or(rise_delay=1p fall_delay=1p)
+* the pump code sources hold the code that the burst writes into the logic's override register
+acontrol [clk_ref fb_logic rst_n standby reg_we reg_addr3 reg_addr2 reg_addr1 reg_addr0
++ reg_wdata15 reg_wdata14 reg_wdata13 reg_wdata12 reg_wdata11 reg_wdata10 reg_wdata9 reg_wdata8
++ reg_wdata7 reg_wdata6 reg_wdata5 reg_wdata4 reg_wdata3 reg_wdata2 reg_wdata1 reg_wdata0]
++ [next4 next3 next2 next1 next0 logic_band2 logic_band1 logic_band0
++ logic_pump5 logic_pump4 logic_pump3 logic_pump2 logic_pump1 logic_pump0 logic_vga3 logic_vga2 logic_vga1 logic_vga0
++ logic_force1 logic_force0 logic_hold logic_ring_en logic_div_rst logic_boost logic_gear
++ logic_aux_bypass logic_int_reset logic_cancel_en logic_locked logic_cal_fail] control
 * the register starts at 17, the value the modulator holds through its reset
 aregister4 next4 fb_logic null null held4 null flop_high
 aregister3 next3 fb_logic null null held3 null flop_low
