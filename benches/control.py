@@ -23,6 +23,8 @@ FIRST_EDGE = 4e-12
 EDGE_SPACING = 2.5e-12
 EDGES = 30
 IDLE_FIRST = 2
+# bias wait after the reset synchroniser, and the divider reset's two edges
+WAIT_EDGES = 20
 CLOCK_HIGH = 1e-12
 SETUP = 1.2e-12
 RAMP = 0.2e-12
@@ -39,10 +41,10 @@ OUTPUTS = (["modulus4", "modulus3", "modulus2", "modulus1", "modulus0", "band2",
 
 
 def channel(ratio):
-    """(CHANNEL_INT, CHANNEL_FRAC) of a ratio that the fraction's 1/65536 steps hold exactly."""
+    """(CHANNEL_INT, CHANNEL_FRAC) of a ratio that the registers hold exactly."""
     n_int = int(ratio)
     frac = (ratio - n_int) * FRACTION
-    if not 14 <= n_int <= 31 or frac != int(frac):
+    if not 0 < n_int < 32 or frac != int(frac):
         raise ValueError(f"ratio {ratio} is no channel of the modulator")
     return n_int, int(frac)
 
@@ -60,7 +62,7 @@ def writes(band, pump_code, vga_code, ratio):
 
 def pin_events(words):
     """Level changes (time, level) of every pin of the burst."""
-    if IDLE_FIRST + len(words) > EDGES - 20:
+    if IDLE_FIRST + len(words) > EDGES - WAIT_EDGES:
         raise ValueError(f"{len(words)} writes leave too few edges for the bias wait")
     events = {pin: [] for pin in PINS}
     events["rst_n"] = [(RESET_LOW[0], 0), (RESET_LOW[1], 1)]

@@ -1,16 +1,13 @@
 LOGIC_DIR := build/logic
-LOGIC_SOURCES := logic/mash.sv logic/mash_cosim.sv
 CTRL_SOURCES := logic/pll_ctrl_cosim.sv logic/pll_ctrl.sv logic/ctrl_regs.sv logic/ctrl_sequencer.sv \
 	logic/lock_detect.sv logic/gray_counter.sv logic/gray_sync.sv logic/reset_sync.sv logic/bit_sync.sv \
 	logic/mash.sv
 CTRL_HEADERS := logic/vga_default.svh
 LOGIC_BEHAV_SOURCES := logic/mash.sv benches/behav/mmd_behav.sv benches/behav/loop_behav.sv
-LOGIC_LIBRARIES := $(LOGIC_DIR)/mash_n17p25.so $(LOGIC_DIR)/mash_n16.so $(LOGIC_DIR)/loop_behav_n17p25.so \
-	$(LOGIC_DIR)/pll_ctrl_loop.so
+LOGIC_LIBRARIES := $(LOGIC_DIR)/loop_behav_n17p25.so $(LOGIC_DIR)/pll_ctrl_loop.so
 
 # channels as N_INT and FRAC
 LOGIC_CHANNEL_n17p25 := -GN_INT=17 -GFRAC=16384
-LOGIC_CHANNEL_n16 := -GN_INT=16 -GFRAC=0
 
 # vlnggen names its output after the first .v argument, so an .sv build comes
 # out as a bare ".so" in its working folder and is renamed here
@@ -24,9 +21,6 @@ endef
 
 .PHONY: logic
 logic: $(LOGIC_LIBRARIES)
-
-$(LOGIC_DIR)/mash_%.so: $(LOGIC_SOURCES) logic/logic.mk
-	$(call logic_vlnggen,--top-module mash_cosim $(LOGIC_CHANNEL_$*),$(LOGIC_SOURCES))
 
 $(LOGIC_DIR)/loop_behav_%.so: $(LOGIC_BEHAV_SOURCES) logic/logic.mk
 	$(call logic_vlnggen,--top-module loop_behav $(LOGIC_CHANNEL_$*),$(LOGIC_BEHAV_SOURCES))

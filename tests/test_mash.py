@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = [ROOT / "logic" / "mash.sv", ROOT / "logic" / "mash_cosim.sv"]
+SOURCES = [ROOT / "logic" / "mash.sv"]
 BENCH = ROOT / "tests" / "cases" / "mash_tb.sv"
 CYCLES = 4096
 
@@ -26,8 +26,8 @@ def simulate(n_int, frac, folder):
     subprocess.run(compile_command, check=True, capture_output=True, text=True)
     done = subprocess.run([tool("vvp"), "-n", str(binary)], check=True, capture_output=True, text=True)
     reset = [int(line.split()[1]) for line in done.stdout.splitlines() if line.startswith("reset ")]
-    rows = [line.split()[1:] for line in done.stdout.splitlines() if line.startswith("modulus ")]
-    return reset, [int(row[0]) for row in rows], [int(row[1]) for row in rows]
+    modulus = [int(line.split()[1]) for line in done.stdout.splitlines() if line.startswith("modulus ")]
+    return reset, modulus
 
 
 def reference(n_int, frac, cycles):
@@ -55,28 +55,28 @@ def run(request, tmp_path_factory):
 
 
 def test_reset_value(run):
-    n_int, _, reset, _, _ = run
+    n_int, _, reset, _ = run
     assert reset == [n_int]
 
 
 def test_cycle_count(run):
-    _, _, _, modulus, _ = run
+    _, _, _, modulus = run
     assert len(modulus) == CYCLES
 
 
 def test_mean(run):
-    n_int, frac, _, modulus, _ = run
+    n_int, frac, _, modulus = run
     assert abs(sum(modulus) / len(modulus) - (n_int + frac / 65536)) < 1e-3
 
 
 def test_range(run):
-    n_int, _, _, modulus, _ = run
+    n_int, _, _, modulus = run
     assert min(modulus) >= n_int - 3
     assert max(modulus) <= n_int + 4
 
 
 def test_varies(run):
-    _, frac, _, modulus, _ = run
+    _, frac, _, modulus = run
     if frac == 0:
         assert set(modulus) == {modulus[0]}
     else:
@@ -84,17 +84,12 @@ def test_varies(run):
 
 
 def test_matches_reference(run):
-    n_int, frac, _, modulus, _ = run
+    n_int, frac, _, modulus = run
     assert modulus == reference(n_int, frac, CYCLES)
 
 
-def test_wrapper_matches(run):
-    _, _, _, modulus, cosim_out = run
-    assert cosim_out == modulus
-
-
 def test_pattern_at_test_channel(tmp_path):
-    _, modulus, _ = simulate(17, 16384, tmp_path)
+    _, modulus = simulate(17, 16384, tmp_path)
     assert modulus[:8] == [17, 18, 16, 19, 15, 20, 15, 18]
     assert all(modulus[index] == modulus[index % 8] for index in range(len(modulus)))
     assert sum(modulus[:8]) == 138
@@ -102,6 +97,6 @@ def test_pattern_at_test_channel(tmp_path):
 
 def test_lint():
     verilator = tool("verilator")
-    done = subprocess.run([verilator, "--lint-only", "-Wall", "--top-module", "mash_cosim"] + [str(path) for path in SOURCES],
+    done = subprocess.run([verilator, "--lint-only", "-Wall", "--top-module", "mash"] + [str(path) for path in SOURCES],
                           capture_output=True, text=True)
     assert done.returncode == 0, done.stderr

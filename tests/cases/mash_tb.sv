@@ -8,7 +8,7 @@ module mash_tb;
 
   logic       clk_div = 1'b0;
   logic       rst_n = 1'b1;
-  logic [4:0] modulus, cosim_out;
+  logic [4:0] modulus;
 
   mash dut (
       .clk_div (clk_div),
@@ -16,14 +16,6 @@ module mash_tb;
       .n_int   (5'(N_INT)),
       .frac    (16'(FRAC)),
       .modulus (modulus)
-  );
-
-  mash_cosim #(
-      .N_INT (N_INT),
-      .FRAC  (FRAC)
-  ) wrapper (
-      .in  ({clk_div, rst_n}),
-      .out (cosim_out)
   );
 
   always #2000 clk_div = ~clk_div;
@@ -36,7 +28,7 @@ module mash_tb;
     repeat (2) @(posedge clk_div);
     for (int cycle = 0; cycle < CYCLES; cycle++) begin
       @(posedge clk_div);
-      #2000 $display("modulus %0d %0d", modulus, cosim_out);
+      #2000 $display("modulus %0d", modulus);
     end
     $finish;
   end

@@ -1,4 +1,4 @@
-# Modulator logic
+# Modulator and control logic
 
 ## MASH 1-1-1
 
@@ -23,34 +23,85 @@ While reset is asserted, `modulus` equals `n_int`. After release it stays at `n_
 
 ## Co-simulation wrapper
 
-`mash_cosim` (`mash_cosim.sv`) wraps the modulator for ngspice `d_cosim`. vlnggen reorders ports, so the wrapper has one input vector and one output vector, and the channel is fixed by the parameters `N_INT` and `FRAC` when the library is built. In the `d_cosim` instance line the first node of each vector is its most significant bit.
+The transistor loop decks run the control logic `pll_ctrl` (`pll_ctrl.sv`) through ngspice `d_cosim`, and the modulator runs inside it. The wrapper `pll_ctrl_cosim` (`pll_ctrl_cosim.sv`) has one input vector and one output vector because vlnggen reorders ports. In the `d_cosim` instance line the first node of each vector is its most significant bit. The register read port stays inside the wrapper.
 
-| Vector | Bit | Signal |
+| Vector | Bits | Signals |
 | --- | --- | --- |
-| `in` | 1 | `clk_div` |
-| `in` | 0 | `rst_n` |
-| `out` | 4 to 0 | `modulus4` to `modulus0` |
+| `in` | 24 | `clk_ref` |
+| `in` | 23 | `clk_div` |
+| `in` | 22 | `rst_n` |
+| `in` | 21 | `standby` |
+| `in` | 20 | `reg_we` |
+| `in` | 19 to 16 | `reg_addr[3:0]` |
+| `in` | 15 to 0 | `reg_wdata[15:0]` |
+| `out` | 29 to 25 | `modulus[4:0]` |
+| `out` | 24 to 22 | `band[2:0]` |
+| `out` | 21 to 16 | `pump_code[5:0]` |
+| `out` | 15 to 12 | `vga_code[3:0]` |
+| `out` | 11, 10 | `force_sel[1:0]` |
+| `out` | 9 to 0 | `hold`, `ring_en`, `div_rst`, `boost`, `gear`, `aux_bypass`, `int_reset`, `cancel_en`, `locked`, `cal_fail` |
 
-`make -f logic/logic.mk logic`, run from the project root, builds the libraries below into `build/logic/`. The top Makefile can include `logic/logic.mk` and use the same target.
+The channel comes from the registers. A register is written on a rising edge of `clk_ref` with `reg_we` high. The decks use the registers below.
 
-| Library | Top | Channel |
+| Address | Register | Bits | Reset |
+| --- | --- | --- | --- |
+| 0 | `CHANNEL_INT` | [4:0] integer part of the ratio | 16 |
+| 1 | `CHANNEL_FRAC` | [15:0] fraction in units of 1/65536 | 0 |
+| 2 | `CONTROL` | [0] `cal_en`, [1] `restart_en` | 1, 1 |
+| 3 | `BAND` | [2:0] band, [15] override | 0, 0 |
+| 4 | `PUMP` | [5:0] pump code, [15] override | 32, 0 |
+| 5 | `VGA` | [3:0] VGA code | `VGA_CODE_DEFAULT` (`vga_default.svh`) |
+
+With `cal_en` = 0 the sequencer skips calibration at the end of its bias wait and closes the loop on the `BAND` and `PUMP` values. It raises `div_rst` for one reference edge and releases it on the next. The modulator is cleared while `div_rst` is high, and it copies the channel registers only then, so a channel write takes effect at the next divider reset.
+
+`make -f logic/logic.mk logic`, run from the project root, builds the libraries below into `build/logic/`. The top Makefile includes `logic/logic.mk` and builds them with `make build`.
+
+| Library | Top | Use |
 | --- | --- | --- |
-| `mash_n17p25.so` | `mash_cosim` | N = 17.25 (`N_INT` = 17, `FRAC` = 16384) |
-| `mash_n16.so` | `mash_cosim` | N = 16 (`N_INT` = 16, `FRAC` = 0) |
-| `loop_behav_n17p25.so` | `loop_behav` | N = 17.25, modulator and behavioural divider together |
+| `pll_ctrl_loop.so` | `pll_ctrl_cosim`, `BIAS_CYCLES` = 16 | transistor loop decks, every channel |
+| `loop_behav_n17p25.so` | `loop_behav` | behavioural loop, N = 17.25, modulator and behavioural divider together |
 
-A deck run by `tools/spice.py` finds the libraries under `logic/` in its run folder, a link to `build/logic`. It instantiates the modulator as follows, with the divider output `div` and a reset `rst_n` as analog nodes:
+The deck library waits 16 reference cycles for the bias block instead of 256. The decks start the bias block at its operating point, so the wait covers nothing there, and the shorter wait lets the whole start-up fit before the decks release the loop at 0.1 ns.
+
+### Start-up burst
+
+Before the release, the logic is clocked by a burst of 30 edges, 2.5 ps apart from 4 ps, so the last edge falls at 76.5 ps. `benches/control.py` writes it into the run folder as `burst.spice`, with the codes and the channel of the run. It holds a PWL source and an `adc_bridge` for the burst clock and for every input pin other than the two clocks. The deck ORs the burst clock with the bridged reference (`d_or`) into `clk_ref`. The register inputs change 1.2 ps ahead of each edge.
+
+| Burst edge | Write |
+| --- | --- |
+| 1, 2 | none, for the reset synchroniser |
+| 3 | `CONTROL` = 0 |
+| 4 | `BAND` = band with override |
+| 5 | `PUMP` = pump code with override |
+| 6 | `VGA` = VGA code |
+| 7, 8 | `CHANNEL_INT` and `CHANNEL_FRAC`, written only for a channel other than N = 16 |
+| 9 to 30 | none, through the bias wait and the divider reset |
+
+The band, pump and VGA sources of the decks stay at the codes of the run, and the burst writes the same codes into the override registers, so the logic and the analog blocks agree. Every write must land before the bias wait ends, because the channel is copied only during the divider reset that follows it. After the burst, the modulus reads `n_int` for three divider cycles after release and then the pattern, exactly as the bare modulator does. Read before each divider edge from the first, at N = 17.25:
 
 ```
-.model mash d_cosim simulation="logic/mash_n17p25.so" delay=5p
-.model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
-.model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=10p t_fall=10p
-ain [div rst_n] [div_d rst_n_d] logic_in
-amash [div_d rst_n_d] [m4 m3 m2 m1 m0] mash
-aout [m4 m3 m2 m1 m0] [modulus4 modulus3 modulus2 modulus1 modulus0] logic_out
+17 17 17 17 18 16 19 15 20 15 18 17 18 16 19 15 ...
 ```
 
-Note that `rst_n` must fall after time zero and rise again before the first divider edge. The Verilated model sees no edge in a level that is already low at time zero. The `adc_bridge` places an edge at the first time point past its threshold, so the maximum time step must be small (1 ps) wherever it carries a clock. Every XSPICE delay is set explicitly because the default is 1 ns.
+`rst_n` is pulsed low from 1 to 2 ps, because the Verilated model sees no edge in a level that is already low at time zero. An XSPICE `d_source` with a vector file cannot stand in for the PWL sources, because its outputs never change in these decks. The `adc_bridge` places an edge at the first time point past its threshold, so a clock that it carries needs a small time step. The burst's PWL corners are breakpoints of the transient, so its own edges are exact at any step. Every XSPICE delay is set explicitly because the default is 1 ns.
+
+A deck instantiates the logic as follows, with the bridged divider output `div_logic` and the unused outputs on nodes of their own. `logic.spice` holds the library's model line, `.model control d_cosim(simulation="PATH/pll_ctrl_loop.so" delay=5p)`.
+
+```
+.include logic.spice
+.include burst.spice
+adiv [div ref] [div_logic ref_logic] bridge_in
+.model bridge_in adc_bridge(in_low={vdd*0.3} in_high={vdd*0.7} rise_delay=1p fall_delay=1p)
+aclock [burst_clk ref_logic] clk_ref clock_or
+.model clock_or d_or(rise_delay=1p fall_delay=1p)
+acontrol [clk_ref div_logic rst_n standby reg_we reg_addr3 reg_addr2 reg_addr1 reg_addr0
++ reg_wdata15 reg_wdata14 reg_wdata13 reg_wdata12 reg_wdata11 reg_wdata10 reg_wdata9 reg_wdata8
++ reg_wdata7 reg_wdata6 reg_wdata5 reg_wdata4 reg_wdata3 reg_wdata2 reg_wdata1 reg_wdata0]
++ [word4 word3 word2 word1 word0 logic_band2 logic_band1 logic_band0
++ logic_pump5 logic_pump4 logic_pump3 logic_pump2 logic_pump1 logic_pump0 logic_vga3 logic_vga2 logic_vga1 logic_vga0
++ logic_force1 logic_force0 logic_hold logic_ring_en logic_div_rst logic_boost logic_gear
++ logic_aux_bypass logic_int_reset logic_cancel_en logic_locked logic_cal_fail] control
+```
 
 ## Behavioural loop
 
@@ -64,8 +115,10 @@ The filter starts at the lock voltage and the reference starts 200 ps late of it
 | ss | -0.28 | 16.8 |
 | ff | -0.22 | 16.6 |
 
-The pattern means fall below 20 ps within about 330 ns and below 1 ps within about 520 ns. `benches/behav/mash_cosim.sp` runs the modulator library alone from a 4 ns clock and prints 64 moduli and their mean (17.25).
+The pattern means fall below 20 ps within about 330 ns and below 1 ps within about 520 ns.
 
 ## Tests
 
-`tests/test_mash.py` runs `mash` and `mash_cosim` under Icarus (`tests/cases/mash_tb.sv`) for 4096 cycles at eight channels. It checks the reset value, the mean against `n_int + frac/65536` within 1e-3, the range, the sequence against a bit-true Python model, and the wrapper against the module, and it lints both files with Verilator. A missing tool fails the test.
+`tests/test_mash.py` runs `mash` under Icarus (`tests/cases/mash_tb.sv`) for 4096 cycles at eight channels. It checks the reset value, the mean against `n_int + frac/65536` within 1e-3, the range and the sequence against a bit-true Python model, and it lints the module with Verilator.
+
+`tests/test_control_cosim.py` runs `pll_ctrl_loop.so` in a small ngspice deck with the start-up burst, a 4 ns reference and a 4 ns divider clock. It checks the modulus before 14 divider edges at N = 17.25 and at N = 16, and the band, pump and VGA outputs and `div_rst` after the burst. A missing tool or library fails the tests.
