@@ -23,7 +23,7 @@ FIRST_EDGE = 4e-12
 EDGE_SPACING = 2.5e-12
 EDGES = 30
 IDLE_FIRST = 2
-# bias wait after the reset synchroniser, and the divider reset's two edges
+# edges kept after the last write: the bias wait, the reset synchroniser and the divider reset
 WAIT_EDGES = 20
 CLOCK_HIGH = 1e-12
 SETUP = 1.2e-12
