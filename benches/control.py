@@ -32,6 +32,11 @@ RAMP = 0.2e-12
 # already low at time zero
 RESET_LOW = (1e-12, 2e-12)
 
+# The logic's registers read 0 at the operating point, before rst_n, and a modulus of 0 there loses the
+# whole deck's operating point at ff. The decks pass the word through latches that start at the
+# channel's integer part and open after the burst, when the logic presents that value.
+WORD_PASS = 80e-12
+
 PINS = (["burst_clk", "rst_n", "standby", "reg_we"] + [f"reg_addr{bit}" for bit in range(3, -1, -1)]
         + [f"reg_wdata{bit}" for bit in range(15, -1, -1)])
 OUTPUTS = (["modulus4", "modulus3", "modulus2", "modulus1", "modulus0", "band2", "band1", "band0"]
@@ -86,17 +91,27 @@ def source(pin, events):
             points += [(time, level), (time + RAMP, value)]
             level = value
     if len(points) == 1:
-        return f"vburst_{pin} burst_{pin} 0 {start}\n"
+        return f"v{pin} {pin}_source 0 {start}\n"
     text = " ".join(f"{time:.4e} {value}" for time, value in points)
-    return f"vburst_{pin} burst_{pin} 0 pwl({text})\n"
+    return f"v{pin} {pin}_source 0 pwl({text})\n"
 
 
 def burst(band, pump_code, vga_code, ratio):
-    """Deck text: a 0 to 1 V source for every pin and the bridge onto the logic nodes of the same names."""
+    """Deck text: the burst's sources and bridges, and the word hold's enable and latch models.
+
+    Every pin gets a 0 to 1 V source and a bridge onto the logic node of its own name. The models
+    word_hold4 to word_hold0 start at the channel's integer part.
+    """
     events = pin_events(writes(band, pump_code, vga_code, ratio))
-    lines = [source(pin, events[pin]) for pin in PINS]
-    lines.append(f"aburst [{' '.join(f'burst_{pin}' for pin in PINS)}] [{' '.join(PINS)}] burst_bridge\n")
+    events["word_pass"] = [(WORD_PASS, 1)]
+    pins = PINS + ["word_pass"]
+    lines = [source(pin, events[pin]) for pin in pins]
+    lines.append(f"aburst [{' '.join(f'{pin}_source' for pin in pins)}] [{' '.join(pins)}] burst_bridge\n")
     lines.append(".model burst_bridge adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p)\n")
+    n_int = channel(ratio)[0]
+    for bit in range(4, -1, -1):
+        lines.append(f".model word_hold{bit} d_dlatch(ic={n_int >> bit & 1} data_delay=1p enable_delay=1p "
+                     "set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p)\n")
     return "".join(lines)
 
 

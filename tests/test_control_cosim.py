@@ -28,8 +28,8 @@ aclock [burst_clk ref] clk_ref clock_or
 acontrol [clk_ref div rst_n standby reg_we reg_addr3 reg_addr2 reg_addr1 reg_addr0
 + reg_wdata15 reg_wdata14 reg_wdata13 reg_wdata12 reg_wdata11 reg_wdata10 reg_wdata9 reg_wdata8
 + reg_wdata7 reg_wdata6 reg_wdata5 reg_wdata4 reg_wdata3 reg_wdata2 reg_wdata1 reg_wdata0]
-+ [{outputs}] control
-aword [{outputs}] [{analog}] word_bridge
++ [logic_word4 logic_word3 logic_word2 logic_word1 logic_word0 {others}] control
+{hold}aword [{outputs}] [{analog}] word_bridge
 .model word_bridge dac_bridge(out_low=0 out_high=1 t_rise=1p t_fall=1p)
 bmodulus modulus 0 v=16*v(a_modulus4)+8*v(a_modulus3)+4*v(a_modulus2)+2*v(a_modulus1)+v(a_modulus0)
 bband band 0 v=4*v(a_band2)+2*v(a_band1)+v(a_band0)
@@ -51,7 +51,10 @@ def simulate(folder, ratio):
     if not control.LIBRARY.exists():
         pytest.fail(f"no control logic library {control.LIBRARY}; run make build first")
     control.write_files(folder, BAND, PUMP, VGA, ratio)
-    deck = DECK.format(outputs=" ".join(control.OUTPUTS), analog=" ".join(f"a_{name}" for name in control.OUTPUTS))
+    hold = "".join(f"aword_hold{bit} logic_word{bit} word_pass null null modulus{bit} null word_hold{bit}\n"
+                   for bit in range(4, -1, -1))
+    deck = DECK.format(others=" ".join(control.OUTPUTS[5:]), outputs=" ".join(control.OUTPUTS), analog=" ".join(f"a_{name}" for name in control.OUTPUTS),
+                       hold=hold)
     (folder / "cosim.sp").write_text(deck)
     (folder / ".spiceinit").write_text("set num_threads=1\n")
     done = subprocess.run(["ngspice", "-b", "cosim.sp"], cwd=folder, capture_output=True, text=True,
@@ -69,12 +72,19 @@ def moduli(run):
 
 def test_fractional_channel(tmp_path):
     run = simulate(tmp_path, 17.25)
+    assert run["modulus"](0.0) == 17
     assert moduli(run) == [17, 17, 17, 17, 18, 16, 19, 15, 20, 15, 18, 17, 18, 16]
 
 
 def test_integer_channel(tmp_path):
     run = simulate(tmp_path, 16)
+    assert run["modulus"](0.0) == 16
     assert moduli(run) == [16] * CYCLES
+
+
+def test_word_held_through_burst(tmp_path):
+    run = simulate(tmp_path, 17.25)
+    assert list(run["modulus"](np.arange(0, 100e-12, 1e-12))) == [17] * 100
 
 
 def test_codes_after_burst(tmp_path):

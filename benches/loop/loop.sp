@@ -59,10 +59,17 @@ aclock [burst_clk ref_logic] clk_ref clock_or
 acontrol [clk_ref div_logic rst_n standby reg_we reg_addr3 reg_addr2 reg_addr1 reg_addr0
 + reg_wdata15 reg_wdata14 reg_wdata13 reg_wdata12 reg_wdata11 reg_wdata10 reg_wdata9 reg_wdata8
 + reg_wdata7 reg_wdata6 reg_wdata5 reg_wdata4 reg_wdata3 reg_wdata2 reg_wdata1 reg_wdata0]
-+ [word4 word3 word2 word1 word0 logic_band2 logic_band1 logic_band0
++ [logic_word4 logic_word3 logic_word2 logic_word1 logic_word0 logic_band2 logic_band1 logic_band0
 + logic_pump5 logic_pump4 logic_pump3 logic_pump2 logic_pump1 logic_pump0 logic_vga3 logic_vga2 logic_vga1 logic_vga0
 + logic_force1 logic_force0 logic_hold logic_ring_en logic_div_rst logic_boost logic_gear
 + logic_aux_bypass logic_int_reset logic_cancel_en logic_locked logic_cal_fail] control
+* the word stays at the channel's integer part until the logic presents it after the burst, because the
+* logic's registers read 0 at the operating point
+aword_hold4 logic_word4 word_pass null null word4 null word_hold4
+aword_hold3 logic_word3 word_pass null null word3 null word_hold3
+aword_hold2 logic_word2 word_pass null null word2 null word_hold2
+aword_hold1 logic_word1 word_pass null null word1 null word_hold1
+aword_hold0 logic_word0 word_pass null null word0 null word_hold0
 aword [word4 word3 word2 word1 word0] [raw4 raw3 raw2 raw1 raw0] bridge_out
 .model bridge_out dac_bridge(out_low=0 out_high={vdd} t_rise=15p t_fall=15p)
 xword4 vss bench_vdd raw4 modulus4 BUFx2_ASAP7_75t_L
