@@ -83,9 +83,11 @@ The band, pump and VGA sources of the decks stay at the codes of the run, and th
 17 17 17 17 18 16 19 15 20 15 18 17 18 16 19 15 ...
 ```
 
+The logic's registers read 0 at the operating point, before `rst_n` falls, so its modulus is 0 there. With that word the loop deck found no operating point at ff from any of its seed shunts. The step and loop decks therefore pass the word through latches (`d_dlatch`) that start at the channel's integer part and open at 80 ps, when the logic presents the same value. The burst file holds their enable `word_pass` and their models `word_hold4` to `word_hold0`. The settling deck needs no hold because its divider reads the word through registers that start at 17.
+
 `rst_n` is pulsed low from 1 to 2 ps, because the Verilated model sees no edge in a level that is already low at time zero. An XSPICE `d_source` with a vector file cannot stand in for the PWL sources, because its outputs never change in these decks. The `adc_bridge` places an edge at the first time point past its threshold, so a clock that it carries needs a small time step. The burst's PWL corners are breakpoints of the transient, so its own edges are exact at any step. Every XSPICE delay is set explicitly because the default is 1 ns.
 
-A deck instantiates the logic as follows, with the bridged divider output `div_logic` and the unused outputs on nodes of their own. `logic.spice` holds the library's model line, `.model control d_cosim(simulation="PATH/pll_ctrl_loop.so" delay=5p)`.
+A deck instantiates the logic as follows, with the bridged divider output `div_logic`, the word hold and the unused outputs on nodes of their own. `logic.spice` holds the library's model line, `.model control d_cosim(simulation="PATH/pll_ctrl_loop.so" delay=5p)`.
 
 ```
 .include logic.spice
@@ -97,10 +99,13 @@ aclock [burst_clk ref_logic] clk_ref clock_or
 acontrol [clk_ref div_logic rst_n standby reg_we reg_addr3 reg_addr2 reg_addr1 reg_addr0
 + reg_wdata15 reg_wdata14 reg_wdata13 reg_wdata12 reg_wdata11 reg_wdata10 reg_wdata9 reg_wdata8
 + reg_wdata7 reg_wdata6 reg_wdata5 reg_wdata4 reg_wdata3 reg_wdata2 reg_wdata1 reg_wdata0]
-+ [word4 word3 word2 word1 word0 logic_band2 logic_band1 logic_band0
++ [logic_word4 logic_word3 logic_word2 logic_word1 logic_word0 logic_band2 logic_band1 logic_band0
 + logic_pump5 logic_pump4 logic_pump3 logic_pump2 logic_pump1 logic_pump0 logic_vga3 logic_vga2 logic_vga1 logic_vga0
 + logic_force1 logic_force0 logic_hold logic_ring_en logic_div_rst logic_boost logic_gear
 + logic_aux_bypass logic_int_reset logic_cancel_en logic_locked logic_cal_fail] control
+aword_hold4 logic_word4 word_pass null null word4 null word_hold4
+...
+aword_hold0 logic_word0 word_pass null null word0 null word_hold0
 ```
 
 ## Behavioural loop
@@ -121,4 +126,4 @@ The pattern means fall below 20 ps within about 330 ns and below 1 ps within abo
 
 `tests/test_mash.py` runs `mash` under Icarus (`tests/cases/mash_tb.sv`) for 4096 cycles at eight channels. It checks the reset value, the mean against `n_int + frac/65536` within 1e-3, the range and the sequence against a bit-true Python model, and it lints the module with Verilator.
 
-`tests/test_control_cosim.py` runs `pll_ctrl_loop.so` in a small ngspice deck with the start-up burst, a 4 ns reference and a 4 ns divider clock. It checks the modulus before 14 divider edges at N = 17.25 and at N = 16, and the band, pump and VGA outputs and `div_rst` after the burst. A missing tool or library fails the tests.
+`tests/test_control_cosim.py` runs `pll_ctrl_loop.so` in a small ngspice deck with the start-up burst, a 4 ns reference and a 4 ns divider clock. It checks the held word from time zero, the modulus before 14 divider edges at N = 17.25 and at N = 16, and the band, pump and VGA outputs and `div_rst` after the burst. A missing tool or library fails the tests.
