@@ -11,7 +11,7 @@ def test_matches_the_rtl_reference(n_int, frac):
 
 @pytest.mark.parametrize("n_int, frac", [(17, 16384), (15, 12345)])
 def test_matches_the_rtl_under_icarus(n_int, frac, tmp_path):
-    _, moduli, _ = simulate(n_int, frac, tmp_path)
+    _, moduli = simulate(n_int, frac, tmp_path)
     assert Mash(n_int, frac).sequence(len(moduli)) == moduli
 
 
