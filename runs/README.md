@@ -59,3 +59,4 @@ The files `model-CORNER.txt`, `model-phase-noise-tt.txt` and `-ff.txt`, `loop-CO
 | `duty-seed4-ff.txt` | the duty bench at ff on e75b2ca, which stopped at seed 4, and seed 4 alone with only the bias block's, the ring's or the line's devices offset (a wrapper that holds the other devices at zero offset) |
 | `duty-held-tt.txt` | the duty bench at tt on b892ecf with the idl_ref loop and copy, or every device of the delay stage and buffer, held at zero offset (the header line says how) |
 | `model-ff-undegenerated.txt`, `model-ff-first-core.txt` | `python3 -u benches/model.py --corner ff` in exported trees of e767445 (before the degenerated nbias copies) and e75b2ca (with them, on the former core), for the auxiliary line's impulse sensitivity at ff |
+| `loop_frac-CORNER-pll-ctrl.txt`, `loop-CORNER-pll-ctrl.txt` | `python3 -u benches/loop_frac.py --corner CORNER` and `python3 -u benches/loop.py --corner CORNER` (tt, ss, ff) on the decks that run the control logic `pll_ctrl` through d_cosim, standard output with the CPU of each deck |
