@@ -1,5 +1,21 @@
 # Modulator and control logic
 
+## Control logic
+
+`pll_ctrl` (`pll_ctrl.sv`) is the top. Its registers, ports and sequences are given in the datasheet, section Control logic. It holds the modules below, one a file.
+
+| Module | Clock | Function |
+| --- | --- | --- |
+| `ctrl_regs` | `clk_ref` | register file, write port and registered read port |
+| `ctrl_sequencer` | `clk_ref` | bias wait, band search, gain counts, pump code, loop close, standby and wake, the cancellation path's enables |
+| `lock_detect` | `clk_ref` | windows of 64 reference cycles on the running difference of divider and reference edges |
+| `gray_counter` | `clk_div` | free-running 16-bit count of divider edges, registered in Gray code |
+| `gray_sync` | `clk_ref` | two-flop synchroniser of the Gray count and its conversion to binary |
+| `reset_sync`, `bit_sync` | either | reset release and the `standby` pin through two flops |
+| `mash` | `clk_div` | the modulator, below |
+
+Only the Gray count crosses from `clk_div` to `clk_ref`. The modulator's copy of the channel and the sequencer's `div_rst` cross the other way, and both change only while the divider is held in reset, so neither is sampled by a running `clk_div`. `force` is a keyword of the language, so the force port is `force_sel`. The pump code comes from the gain count d as round(124781 / (16 d)) by repeated subtraction, which is round(32 (N / 16) (1.7 GHz/V / K)) with the taps read at 0.7 V.
+
 ## MASH 1-1-1
 
 The modulator `mash` (`mash.sv`) is three cascaded 16-bit accumulators with the usual error-cancellation network. Each accumulator adds the new residue of the stage before it in the same cycle, and the carries are combined as c1 + (1 - z^-1) c2 + (1 - z^-1)^2 c3. The offset therefore lies between -3 and +4, and the mean modulus is `n_int + frac/65536`. No dither is added, so the sequence is periodic for simple fractions (period 8 at `frac` = 16384).
@@ -125,5 +141,7 @@ The pattern means fall below 20 ps within about 330 ns and below 1 ps within abo
 ## Tests
 
 `tests/test_mash.py` runs `mash` under Icarus (`tests/cases/mash_tb.sv`) for 4096 cycles at eight channels. It checks the reset value, the mean against `n_int + frac/65536` within 1e-3, the range and the sequence against a bit-true Python model, and it lints the module with Verilator.
+
+`tests/test_logic_lint.py` lints every module with Verilator (`-Wall`) and synthesises `pll_ctrl` with Yosys, failing on any latch or structural fault. The logic bench (`benches/logic.py`) and the reset test (`benches/reset.py`) run the whole top in Icarus. They are sign-off benches and are described in the datasheet.
 
 `tests/test_control_cosim.py` runs `pll_ctrl_loop.so` in a small ngspice deck with the start-up burst, a 4 ns reference and a 4 ns divider clock. It checks the held word from time zero, the modulus before 14 divider edges at N = 17.25 and at N = 16, and the band, pump and VGA outputs and `div_rst` after the burst. A missing tool or library fails the tests.
