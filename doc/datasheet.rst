@@ -17,9 +17,11 @@ Each figure names the run that made it and its source:
   The typical-corner outputs are recorded in ``runs/blocks-tt/``.
 * two-run loop: ``benches/loop_frac.py`` (``make loop``, and bench
   ``loop_frac`` of ``signoff run signoff/pll.toml``). Its fit and step runs
-  are the whole synthesiser on transistors with the modulator in d_cosim; its
-  settling run has the PFD, pump, hold, filter and bias on transistors and the
-  ring and divider as a phase integrator fitted at the corner.
+  are the whole synthesiser on transistors, and its settling run has the PFD,
+  pump, hold, filter and bias on transistors and the ring and divider as a
+  phase integrator fitted at the corner. The settling and step runs, and the
+  loop bench's run, take the modulus from the control logic in d_cosim, with
+  the codes and the channel written into its registers at the start.
 * behavioural loop: the same loop with behavioural PFD, pump, oscillator and
   divider, ``benches/behav/loop_frac_behav.sp``.
 

@@ -335,9 +335,10 @@ Findings 13 to 16 and 24 are not acted on yet in the design and stand in
        through files that the bench writes, ``make`` builds its own Python
        environment from pinned requirements and runs the two-run form (about
        20 to 33 CPU-minutes). The older behavioural deck under
-       ``benches/behav`` still names its path, and the fraction is still
-       compiled into the modulator library.
-     - ``make loop``.
+       ``benches/behav`` still names its path. The transistor decks run the
+       control logic through d_cosim with the channel written into its
+       registers at the start of each run, so no channel is compiled in.
+     - ``make loop``; ``tests/test_control_cosim.py``.
 
 Review of the model and corners
 -------------------------------
