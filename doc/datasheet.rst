@@ -379,16 +379,16 @@ divider, and the restart latency is taken as exactly allowed for.
      - 2.80 to 3.33 GHz/V
    * - trimmed pump codes
      - 27, 27, 29
-     - 46, 53, 63
-     - 17, 18, 18
+     - 48, 56, 63
+     - 16, 17, 17
    * - bandwidth, least and greatest of the channels
      - 4.19, 4.57 MHz
-     - 4.05, 4.55 MHz
-     - 5.37, 5.60 MHz
+     - 4.05, 4.76 MHz
+     - 5.09, 5.33 MHz
    * - phase margin, least of the channels
      - 59.7 degrees
      - 62.5 degrees
-     - 56.0 degrees
+     - 55.3 degrees
    * - relock after 100 us of standby, worst channel
      - 0 cycles
      - 0 cycles
@@ -396,25 +396,28 @@ divider, and the restart latency is taken as exactly allowed for.
    * - relock with the plan's whole droop (9 MHz of ring frequency)
      - 32 cycles
      - 38 cycles
-     - 21 cycles
+     - 22 cycles
    * - hold leakage at the lock point
      - 0.37 nA
      - 0.22 nA
      - 0.31 nA
    * - CPU of the bench
+     - 7.8 min
+     - 7.4 min
      - 11.6 min
-     - 11.1 min
-     - 16.3 min
 
-The figures come from the model bench in the sign-off run on 71cee1e,
+The figures come from the model bench in the sign-off run on c9ced6b,
 recorded in ``runs/model-tt.txt``, ``model-ss.txt`` and ``model-ff.txt``
 with the doubled wire loads after each corner. Band range, overlap, gains
 and leakage are schematic runs on transistors, and the pump codes,
-bandwidth, phase margin and relock are the model's on those figures. With the wire loads doubled
+bandwidth, phase margin and relock are the model's on those figures. The
+pump codes read the gain at the nominal supply, as the logic does (section
+Control logic), so at ss (0.665 V) they are 5% above and at ff (0.735 V) 5%
+below the codes of the gain in volts. With the wire loads doubled
 the band edges move by at most 4 MHz, the least overlap by 0.2 point, the
 bandwidth by at most 0.21 MHz (tt trims code 26 at 3.6 GHz, 3.99 MHz) and
 the phase margin by at most 0.5 degrees. At ss the 4.4 GHz
-channel trims to code 63 (64.4 before clamping), so the pump has no reach
+channel trims to code 63 (67.8 before clamping), so the pump has no reach
 left there; the cause is the bias block's temperature drift.
 
 Cancellation path
@@ -458,7 +461,8 @@ residual of a stage's own noise.
      - 1.25 ps
      - 1.22 ps
 
-The figures are those of the sign-off run on 71cee1e (``runs/signoff-ci.txt``).
+The figures are those of the sign-off run on c9ced6b (``runs/signoff-ci.txt``),
+the same as on 71cee1e.
 With doubled wire loads the gain error is -65.0% at ss and -17.4% at ff.
 The gain misses at ss and ff because the delay stage's delay per unit of
 correction current does not follow R times C there (``signoff/pending``).
@@ -485,12 +489,12 @@ impulse sensitivity) is added. The worst channel is 3.6 GHz at every corner.
      - ff
    * - ring stages
      - 0.72
-     - 1.92
-     - 2.78
+     - 1.89
+     - 2.85
    * - ring's shared mirror
      - 1.02
-     - 1.61
-     - 1.28
+     - 1.58
+     - 1.32
    * - bias block through nbias
      - 0.03
      - 0.02
@@ -498,35 +502,35 @@ impulse sensitivity) is added. The worst channel is 3.6 GHz at every corner.
    * - pump
      - 0.06
      - 0.27
-     - 0.10
+     - 0.11
    * - filter
      - 0.05
      - 0.14
-     - 0.09
+     - 0.10
    * - modulator
      - 1.17
-     - 1.15
-     - 1.48
+     - 1.21
+     - 1.39
    * - path's own noise
      - 1.68
      - 0.69
      - 1.25
    * - jitter, path on (limit 5 ps)
      - 2.40
-     - 2.86
-     - 3.62
+     - 2.85
+     - 3.66
    * - jitter, path off
      - 4.94
      - 3.09
-     - 5.93
+     - 5.95
    * - noise lowered at 10 MHz (dB)
      - 9.54
-     - 0.54
-     - 4.30
+     - 0.56
+     - 4.27
 
-These are model estimates from the sign-off run on 71cee1e. The auxiliary
+These are model estimates from the sign-off run on c9ced6b. The auxiliary
 line's impulse sensitivity is 34.0, 37.3 and 32.3 s/C at tt, ss and ff. With
-the wire loads doubled the jitter is 2.94, 2.90 and 3.73 ps. The phase noise by source at tt and ff is in
+the wire loads doubled the jitter is 2.94, 2.88 and 3.73 ps. The phase noise by source at tt and ff is in
 ``doc/plots/phase_noise_*.png``, drawn by ``tools/plots.py`` from the tables
 the model bench writes (``runs/model-phase-noise-*.txt``).
 
@@ -578,7 +582,7 @@ end of the fit run and allowed for. Lock needs both runs to pass.
    * - trimmed pump code
      - 28
      - 63
-     - 19
+     - 18
      - 28
    * - reference pin behind its source (fit run)
      - 21.6 ps
@@ -586,9 +590,9 @@ end of the fit run and allowed for. Lock needs both runs to pass.
      - 19.9 ps
      - 21.6 ps
    * - settling run, worst 16-cycle mean error of the last 32 cycles
-     - -7.9 ps
+     - -8.0 ps
      - +4.4 ps
-     - -5.5 ps
+     - -6.1 ps
      - -8.0 ps
    * - step run, edges paired / divider periods equal to the modulus sent
      - 10 of 10 / 9 of 9
@@ -598,7 +602,7 @@ end of the fit run and allowed for. Lock needs both runs to pass.
    * - step run, mean error and change of the filter's held voltage
      - +26.6 ps, +0.290 mV
      - +31.6 ps, +0.357 mV
-     - +22.3 ps, +0.265 mV
+     - +23.4 ps, +0.262 mV
      - +27.1 ps, +0.295 mV
    * - locked (both runs pass)
      - yes
@@ -606,18 +610,22 @@ end of the fit run and allowed for. Lock needs both runs to pass.
      - yes
      - yes
    * - CPU (fit, settling, step)
-     - 3.1, 5.3, 15.6 min
-     - 2.6, 4.8, 14.4 min
-     - 3.0, 5.4, 15.3 min
-     - 2.6, 4.2, 10.9 min
+     - 2.0, 3.4, 10.9 min
+     - 1.6, 3.2, 10.4 min
+     - 1.6, 3.9, 11.9 min
+     - 2.0, 3.4, 11.3 min
 
-All figures come from the two-run loop in the sign-off run on 71cee1e,
+All figures come from the two-run loop in the sign-off run on c9ced6b,
 recorded in ``runs/loop_frac-tt.txt``, ``loop_frac-ss.txt``,
 ``loop_frac-ff.txt`` and ``loop_frac-tt-wire2.txt``.
 The settling run's 16-cycle means still creep toward zero by about 0.15 ps a
 cycle when it ends, so the step run starts some 6 to 9 ps from lock and its
 mean error lands below the planned 50 ps. The runs were made with other
-single-thread runs on the machine, which slows each one.
+single-thread runs on the machine, which slows each one. The settling and
+step runs take the modulus from the control logic through d_cosim, started
+by a burst of register writes in the first 80 ps (Modulator and control
+logic, section Co-simulation wrapper); the logic's lock flag needs four windows of 64 cycles
+and is not reached in these runs.
 
 With the modulator's pattern the phase error at the PFD swings by about
 +-350 ps from cycle to cycle, so the pump works across a wide range of
@@ -661,12 +669,12 @@ largest difference of the two responses in percent of the step.
      - ff
    * - fit: ring at the preset, gain, lock voltage, pump code
      - 3.972 GHz, 1.83 GHz/V, 0.431 V, 30
-     - 3.984 GHz, 1.00 GHz/V, 0.392 V, 54
+     - 3.984 GHz, 1.00 GHz/V, 0.392 V, 57
      - 3.961 GHz, 3.12 GHz/V, 0.381 V, 17
    * - reference spur (row ``reference_spur``, at most -35 dBc)
-     - -93.5 dBc
-     - -89.8 dBc
-     - -84.8 dBc
+     - -83.0 dBc
+     - -87.8 dBc
+     - -79.9 dBc
    * - supply power, the synthesiser without its logic (row ``power``)
      - 17.7 mW
      - 15.7 mW
@@ -676,20 +684,23 @@ largest difference of the two responses in percent of the step.
      - 1.4 ps
      - 2.1 ps
    * - ``model_error_pct`` (row ``model_agreement``, at most 20%)
-     - 0.78%
-     - 4.76%
-     - 0.63%
+     - 0.79%
+     - 4.94%
+     - 0.62%
    * - locked (row ``lock_integer``)
      - yes
      - yes
      - yes
    * - CPU of the bench
-     - 26.2 min
-     - 20.9 min
-     - 34.4 min
+     - 17.0 min
+     - 12.8 min
+     - 22.9 min
 
-All columns come from the sign-off run on 71cee1e (``runs/loop-*.txt``),
-on the degenerated nbias copies. The path's slow nodes start at the working
+All columns come from the sign-off run on c9ced6b (``runs/loop-*.txt``),
+on the degenerated nbias copies, with the modulus from the control logic in
+d_cosim. The spur reads 5 to 10 dB above the run on 71cee1e, which had the
+modulator alone in d_cosim. Its timing ripple is 5.6 fs at tt and 8.0 fs at
+ff, against 1.7 and 4.6 fs there, and the cause was not run down. The path's slow nodes start at the working
 point that the path deck's start runs find at the preset, and the ring
 follows the fit run's line through every run, because the mixer sees the
 taps through inverters. At ff every deck starts at a 1 ps step, where the

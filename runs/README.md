@@ -2,7 +2,7 @@
 
 Text outputs of the runs that the datasheet and the README quote. Each file is written from the output of the command named here.
 
-The files `model-CORNER.txt`, `model-phase-noise-tt.txt` and `-ff.txt`, `loop-CORNER.txt`, `loop_frac-CORNER.txt`, `loop_frac-tt-wire2.txt`, `duty-CORNER.txt` and `mismatch-CORNER.txt` now hold the `command.log` (or the `phase_noise.txt`) of each bench in the sign-off run of `.ci/run` on a clean clone of 71cee1e, as their header lines say; the rows below name the command each bench runs. `signoff-ci.txt` holds that run's sign-off report.
+The files `model-CORNER.txt`, `model-phase-noise-tt.txt` and `-ff.txt`, `loop-CORNER.txt`, `loop_frac-CORNER.txt`, `loop_frac-tt-wire2.txt`, `duty-CORNER.txt`, `mismatch-CORNER.txt`, `logic.txt` and `reset.txt` now hold the `command.log` (or the `phase_noise.txt`) of each bench in the sign-off run of `.ci/run` on a clean clone of c9ced6b, as their header lines say; the rows below name the command each bench runs. `signoff-ci.txt` holds that run's sign-off report.
 
 | File | Command |
 | --- | --- |
@@ -60,3 +60,6 @@ The files `model-CORNER.txt`, `model-phase-noise-tt.txt` and `-ff.txt`, `loop-CO
 | `duty-held-tt.txt` | the duty bench at tt on b892ecf with the idl_ref loop and copy, or every device of the delay stage and buffer, held at zero offset (the header line says how) |
 | `model-ff-undegenerated.txt`, `model-ff-first-core.txt` | `python3 -u benches/model.py --corner ff` in exported trees of e767445 (before the degenerated nbias copies) and e75b2ca (with them, on the former core), for the auxiliary line's impulse sensitivity at ff |
 | `loop_frac-CORNER-pll-ctrl.txt`, `loop-CORNER-pll-ctrl.txt` | `python3 -u benches/loop_frac.py --corner CORNER` and `python3 -u benches/loop.py --corner CORNER` (tt, ss, ff) on the decks that run the control logic `pll_ctrl` through d_cosim, standard output with the CPU of each deck |
+| `logic.txt` | `python3 benches/logic.py`, the control logic's bench around the model at tt |
+| `logic-ss.txt`, `logic-ff.txt` | `python3 benches/logic.py --plant CORNER`, the same cases on the model bench's fitted parameters of ss and ff, outside the sign-off |
+| `reset.txt` | `python3 benches/reset.py`, the Icarus reset test of the control logic |
