@@ -4,6 +4,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LIBRARY = ROOT / "build" / "logic" / "pll_ctrl_loop.so"
+# pll_ctrl and its modules, for the Icarus benches and the lint; logic/logic.mk lists them for vlnggen
+SOURCES = [ROOT / "logic" / name for name in ("pll_ctrl.sv", "ctrl_regs.sv", "ctrl_sequencer.sv", "lock_detect.sv",
+                                              "gray_counter.sv", "gray_sync.sv", "reset_sync.sv", "bit_sync.sv",
+                                              "mash.sv")]
 
 # register map
 CHANNEL_INT = 0
@@ -12,6 +16,10 @@ CONTROL = 2
 BAND = 3
 PUMP = 4
 VGA = 5
+STATUS = 6
+TRIM = 7
+GAIN_COUNT = 8
+LOW_COUNT = 9
 OVERRIDE = 0x8000
 FRACTION = 65536
 RESET_CHANNEL = (16, 0)

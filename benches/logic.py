@@ -8,8 +8,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = ["pll_ctrl.sv", "ctrl_regs.sv", "ctrl_sequencer.sv", "lock_detect.sv", "gray_counter.sv", "gray_sync.sv",
-           "reset_sync.sv", "bit_sync.sv", "mash.sv"]
+sys.path.insert(0, str(ROOT))
+
+from benches.control import SOURCES  # noqa: E402
+
 CASES = ["channel_3600", "channel_4000", "channel_4400", "inside_lowest_band", "inside_highest_band",
          "unreachable_above", "unreachable_below", "standby_and_wake", "frequency_error_drops_lock",
          "calibration_disabled", "register_read_back", "reset_during_calibration"]
@@ -60,7 +62,7 @@ def main():
     results = folder / "results.jsonl"
     results.unlink(missing_ok=True)
     runner = get_runner("icarus")
-    runner.build(sources=[ROOT / "logic" / name for name in SOURCES], includes=[ROOT / "logic"],
+    runner.build(sources=SOURCES, includes=[ROOT / "logic"],
                  hdl_toplevel="pll_ctrl", build_dir=folder / "sim_build", timescale=("1ps", "1fs"), always=True,
                  log_file=folder / "build.log")
     before = resource.getrusage(resource.RUSAGE_CHILDREN)

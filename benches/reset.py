@@ -9,8 +9,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = ["pll_ctrl.sv", "ctrl_regs.sv", "ctrl_sequencer.sv", "lock_detect.sv", "gray_counter.sv", "gray_sync.sv",
-           "reset_sync.sv", "bit_sync.sv", "mash.sv"]
+sys.path.insert(0, str(ROOT))
+
+from benches.control import SOURCES  # noqa: E402
+
 # port widths of pll_ctrl's outputs
 OUTPUTS = {"reg_rdata": 16, "modulus": 5, "band": 3, "pump_code": 6, "vga_code": 4, "force_sel": 2, "hold": 1,
            "ring_en": 1, "div_rst": 1, "boost": 1, "gear": 1, "aux_bypass": 1, "int_reset": 1, "cancel_en": 1,
@@ -51,7 +53,7 @@ def main():
             raise SystemExit(f"{tool} is not installed")
 
     binary = folder / "reset_tb.vvp"
-    sources = [str(ROOT / "benches" / "reset" / "reset_tb.sv")] + [str(ROOT / "logic" / name) for name in SOURCES]
+    sources = [str(ROOT / "benches" / "reset" / "reset_tb.sv")] + [str(path) for path in SOURCES]
     subprocess.run(["iverilog", "-g2012", "-I", str(ROOT / "logic"), "-s", "reset_tb", "-o", str(binary)] + sources,
                    check=True)
     done = subprocess.run(["vvp", "-n", str(binary)], check=True, capture_output=True, text=True)

@@ -6,6 +6,26 @@ import numpy as np
 NODES, WEIGHTS = np.polynomial.legendre.leggauss(8)
 
 
+def ring_cycles(frequency, time):
+    """Ring cycles over the next `time` seconds, `frequency` being a function of the time from now."""
+    if time <= 0:
+        return 0.0
+    return float(time / 2 * np.dot(WEIGHTS, frequency(time / 2 * (NODES + 1))))
+
+
+def edge_time(frequency, remaining, span, now):
+    """Time from now until the ring has run `remaining` cycles, if within `span`, else None."""
+    if ring_cycles(frequency, span) < remaining:
+        return None
+    guess = min(span, max(remaining, 0.0) / float(frequency(0.0)))
+    for _ in range(60):
+        step = (ring_cycles(frequency, guess) - remaining) / float(frequency(guess))
+        guess = min(max(guess - step, 0.0), span)
+        if abs(step) < 1e-18:
+            return guess
+    raise RuntimeError(f"divider edge did not converge near {now * 1e9:.3f} ns")
+
+
 class Loop:
     """Edge-by-edge loop: reference edges, divider edges from the ring phase, charge per edge pair.
 
@@ -57,22 +77,11 @@ class Loop:
 
     def cycles(self, time):
         """Ring cycles over the next `time` seconds at the present pump current."""
-        if time <= 0:
-            return 0.0
-        return float(time / 2 * np.dot(WEIGHTS, self.frequency(time / 2 * (NODES + 1))))
+        return ring_cycles(self.frequency, time)
 
     def crossing(self, time):
         """Time to the next divider edge if it comes within `time`, else None."""
-        remaining = self.modulus - self.phase
-        if self.cycles(time) < remaining:
-            return None
-        guess = min(time, remaining / float(self.frequency(0.0)))
-        for _ in range(60):
-            step = (self.cycles(guess) - remaining) / float(self.frequency(guess))
-            guess = min(max(guess - step, 0.0), time)
-            if abs(step) < 1e-18:
-                return guess
-        raise RuntimeError(f"divider edge did not converge near {self.time * 1e9:.3f} ns")
+        return edge_time(self.frequency, self.modulus - self.phase, time, self.time)
 
     def evolve(self, time):
         self.phase += self.cycles(time)

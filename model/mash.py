@@ -1,4 +1,15 @@
+import math
+
 SIZE = 1 << 16
+
+
+def channel(ratio):
+    """Integer part and 16-bit fraction of a division ratio, the fraction rounded."""
+    n_int = math.floor(ratio)
+    frac = round((ratio - n_int) * SIZE)
+    if frac == SIZE:
+        n_int, frac = n_int + 1, 0
+    return n_int, frac
 
 
 class Mash:

@@ -1,9 +1,8 @@
-import math
 from dataclasses import dataclass, field
 
 import numpy as np
 
-from model.loop import NODES, WEIGHTS
+from model.loop import edge_time, ring_cycles
 
 # force switch and the bias ladder's taps on the filter, slowest corner (hold bench, ladder_settle_ns)
 FORCE_TAU = 1.5e-6
@@ -99,25 +98,17 @@ class Plant:
         return self.detune * self.band_frequency(self.controls.band, self.vctrl_after(time))
 
     def cycles(self, time):
-        if time <= 0:
-            return 0.0
-        return float(time / 2 * np.dot(WEIGHTS, self.frequency(time / 2 * (NODES + 1))))
+        return ring_cycles(self.frequency, time)
 
     def next_divider_edge(self, until):
         """Absolute time of the next divider edge if it comes before `until`, else None."""
         if self.controls.div_rst or not self.controls.ring_en or self.period_modulus is None:
             return None
         span = until - self.time
-        remaining = self.period_modulus - self.phase
-        if span <= 0 or self.cycles(span) < remaining:
+        if span <= 0:
             return None
-        guess = min(span, max(remaining, 0.0) / float(self.frequency(0.0)))
-        for _ in range(60):
-            step = (self.cycles(guess) - remaining) / float(self.frequency(guess))
-            guess = min(max(guess - step, 0.0), span)
-            if abs(step) < 1e-18:
-                return self.time + guess
-        raise RuntimeError(f"divider edge did not converge near {self.time * 1e9:.3f} ns")
+        edge = edge_time(self.frequency, self.period_modulus - self.phase, span, self.time)
+        return None if edge is None else self.time + edge
 
     def advance(self, until):
         span = until - self.time
@@ -191,12 +182,3 @@ def lock_error(errors, limit=20e-12):
     last = int(outside[-1]) + 1
     return last if last < errors.size else None
 
-
-def channel(frequency, reference_hz):
-    """Register values n_int and frac for a target frequency, the fraction rounded to 16 bits."""
-    ratio = frequency / reference_hz
-    n_int = math.floor(ratio)
-    frac = round((ratio - n_int) * 65536)
-    if frac == 65536:
-        n_int, frac = n_int + 1, 0
-    return n_int, frac

@@ -1,20 +1,12 @@
-import math
-
 import numpy as np
 
 from model.loop import Loop
-from model.mash import Mash
+from model.mash import Mash, channel
 
 THRESHOLD = 20e-12
 STANDBY = 100e-6
 WARM = 64
 LIMIT = 400
-
-
-def channel(ratio):
-    """Integer part and 16-bit fraction of a division ratio."""
-    n_int = math.floor(ratio)
-    return n_int, round((ratio - n_int) * 65536)
 
 
 def relock_cycles(build, frequency, standby=STANDBY, threshold=THRESHOLD, warm=WARM, limit=LIMIT):

@@ -85,7 +85,8 @@ def test_reset_bench_finds_a_register_without_reset(tmp_path):
     (copy / "benches").mkdir(parents=True)
     shutil.copytree(ROOT / "logic", copy / "logic")
     shutil.copytree(ROOT / "benches" / "reset", copy / "benches" / "reset")
-    shutil.copy(ROOT / "benches" / "reset.py", copy / "benches" / "reset.py")
+    for name in ("reset.py", "control.py", "__init__.py"):
+        shutil.copy(ROOT / "benches" / name, copy / "benches" / name)
     registers = copy / "logic" / "ctrl_regs.sv"
     text = registers.read_text()
     assert "if (!rst_n) reg_rdata <= '0;" in text

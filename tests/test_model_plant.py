@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from model.filter import Filter
-from model.plant import FORCE_LEVELS, Plant, channel, count, lock_error
+from model.mash import channel
+from model.plant import FORCE_LEVELS, Plant, count, lock_error
 from model.pump import Pump
 from model.ring import Ring
 
@@ -134,10 +135,10 @@ def test_lock_error():
 
 
 def test_channel_registers():
-    assert channel(4.3125e9, REFERENCE) == (17, 16384)
-    assert channel(3.6e9, REFERENCE) == (14, 26214)
-    assert channel(4.0e9, REFERENCE) == (16, 0)
-    assert channel(16.99999999 * REFERENCE, REFERENCE) == (17, 0)
+    assert channel(4.3125e9 / REFERENCE) == (17, 16384)
+    assert channel(3.6e9 / REFERENCE) == (14, 26214)
+    assert channel(4.0e9 / REFERENCE) == (16, 0)
+    assert channel(16.99999999) == (17, 0)
 
 
 def test_time_cannot_run_backwards():

@@ -9,17 +9,17 @@ from cocotb.triggers import ReadOnly, Timer
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
+from benches.control import (BAND, CHANNEL_FRAC, CHANNEL_INT, CONTROL, PUMP, STATUS, TRIM,  # noqa: E402
+                             VGA)
+from benches.path import vga_default  # noqa: E402
 from model import calibration, parameters  # noqa: E402
-from model.plant import Plant, channel, count, lock_error  # noqa: E402
+from model.mash import channel  # noqa: E402
+from model.plant import Plant, count, lock_error  # noqa: E402
 
 REFERENCE_HZ = 250e6
 PERIOD = 1 / REFERENCE_HZ
 PLANT = Path(os.environ.get("LOGIC_PLANT", ROOT / "benches" / "logic" / "plant_tt.toml"))
 RESULTS = Path(os.environ.get("LOGIC_RESULTS", "results.jsonl"))
-
-# register map
-CHANNEL_INT, CHANNEL_FRAC, CONTROL, BAND, PUMP, VGA, STATUS, TRIM, GAIN_COUNT = range(9)
-OVERRIDE = 0x8000
 
 # cycle budgets of a case, counted in reference cycles
 CALIBRATION_LIMIT = 60000
@@ -176,11 +176,6 @@ class Case:
         assert not self.failures, "; ".join(self.failures)
 
 
-def vga_default():
-    text = (ROOT / "logic" / "vga_default.svh").read_text()
-    return int(text.split("VGA_CODE_DEFAULT = 4'd")[1].split(";")[0])
-
-
 def load_plant():
     values = parameters.load(PLANT)
     return values, Plant(values.ring, values.pump, values.make_filter(), values.vdd, values.leakage)
@@ -239,7 +234,7 @@ def mean_error(plant, count=64):
 
 
 async def channel_case(dut, name, frequency):
-    n_int, frac = channel(frequency, REFERENCE_HZ)
+    n_int, frac = channel(frequency / REFERENCE_HZ)
     case = Case(name)
     values, plant, harness = await start(dut, n_int, frac)
     await calibrate_and_lock(case, harness, plant, values, n_int, frac)
@@ -284,7 +279,7 @@ async def inside_highest_band(dut):
 
 
 async def unreachable_case(dut, name, frequency):
-    n_int, frac = channel(frequency, REFERENCE_HZ)
+    n_int, frac = channel(frequency / REFERENCE_HZ)
     case = Case(name)
     values, plant, harness = await start(dut, n_int, frac)
     expected = expected_calibration(plant, values, n_int, frac)
