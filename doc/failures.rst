@@ -1059,6 +1059,22 @@ Pump code against the supply
    pump's current is a fraction of vdd over a resistor, this also keeps the
    loop gain flat with the supply.
 
+Modulus word at the loop decks' operating point
+   With ``pll_ctrl`` in d_cosim the loop deck at ff found no operating point
+   from any of its seed shunts. Before ``rst_n`` falls the Verilated
+   registers read 0, so the divider saw a modulus of 0 at the operating
+   point, where the modulator alone had presented the channel's integer
+   part. The step and loop decks now pass the word through latches that
+   start at the integer part and open at 80 ps, after the start-up burst.
+
+Restart with calibration disabled
+   With ``cal_en`` low, a standby requested during the bias wait, and every
+   recalibration or loss of lock, closed the loop on the band and code left
+   in the sequencer instead of the BAND and PUMP registers, because only the
+   path out of the bias wait loaded them. Every restart now goes through one
+   task that loads the registers when calibration is disabled, and the logic
+   bench has a case with calibration disabled.
+
 Digital vector source in the decks
    An XSPICE ``d_source`` with a vector file left its outputs at their first
    row in ngspice 45, so the logic never left reset. The decks drive the
