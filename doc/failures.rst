@@ -1072,8 +1072,10 @@ Restart with calibration disabled
    recalibration or loss of lock, closed the loop on the band and code left
    in the sequencer instead of the BAND and PUMP registers, because only the
    path out of the bias wait loaded them. Every restart now goes through one
-   task that loads the registers when calibration is disabled, and the logic
-   bench has a case with calibration disabled.
+   task that loads the registers when calibration is disabled. The fault
+   was found by reading the sequencer. The logic bench's case with
+   calibration disabled runs the path out of the bias wait; the other
+   restarts with calibration disabled are not simulated.
 
 Digital vector source in the decks
    An XSPICE ``d_source`` with a vector file left its outputs at their first
