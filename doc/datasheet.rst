@@ -248,8 +248,9 @@ cycles of 4 ns.
 The pump is idle (code 0) and its path open (``hold`` high) whenever vctrl is
 forced, so the force never fights the pump. Without a band step the loop
 closes about 17,750 cycles (71 us) after reset, and each further band step
-adds 12,288. The logic bench declares lock 17,994 to 18,004 cycles after
-reset (``runs/logic.txt``).
+adds 12,288. The logic bench declares lock 17,994 to 18,003 cycles after
+reset (the logic in Icarus against the model, sign-off run on c9ced6b,
+``runs/logic.txt``).
 
 Lock detection
 ~~~~~~~~~~~~~~
@@ -298,7 +299,7 @@ itself and is listed when it fails.
 
    * - Case
      - Checks
-     - Result (``runs/logic.txt``)
+     - Result (model, sign-off run on c9ced6b, ``runs/logic.txt``)
    * - ``channel_3600``, ``channel_4000``, ``channel_4400``
      - band and pump code against the model's calibration arithmetic (code
        within one), lock, 512 cycles held with every reference edge paired
@@ -334,13 +335,13 @@ itself and is listed when it fails.
      - passed
 
 The run prints ``failures = 0``, ``cases = 12`` and
-``unreachable_flagged = 2`` in 2.7 CPU-minutes. The same cases pass with the
+``unreachable_flagged = 2`` in 2.6 CPU-minutes. The same cases pass with the
 fitted parameters of ss and ff (``runs/logic-ss.txt``, ``runs/logic-ff.txt``,
 runs outside the sign-off). The reset test drives known
 inputs, resets the logic with both clocks stopped, and reads every output
 bit in reset and again 60 ns after release with both clocks running. It
-prints ``unknown_outputs = 0`` and ``outputs_checked = 46``
-(``runs/reset.txt``).
+prints ``unknown_outputs = 0`` and ``outputs_checked = 46`` in the sign-off
+run on c9ced6b (``runs/reset.txt``), a logic simulation in Icarus.
 
 Loop figures at each corner
 ---------------------------

@@ -35,8 +35,8 @@ The figures below come from the sign-off run in CI on c9ced6b (`runs/signoff-ci.
 | Pump copies over 30 seeds at code 32, one sigma (`pump_copy_sigma`) | 2% (plan) | 17.6% at ff (tt 11.6, ss 7.6) | `mismatch`, schematic; pending |
 | Pump up against down over 30 seeds (`pump_updown_sigma`) | 2% (plan) | 11.0% at ff (tt 9.2, ss 7.5) | `mismatch`, schematic; pending |
 | Hold droop over 30 seeds (`hold_droop_mismatch`) | 2.2 mV (plan) | 0.257 mV at ff (tt 0.151, ss 0.126) | `mismatch`, schematic |
-| Logic bench around the model (`logic_failures`, `logic_cases`, `logic_unreachable`) | no failure, at least 8 cases, at least 1 unreachable target flagged | 0 failures in 12 cases, 2 unreachable targets flagged by `cal_fail` | `logic`, logic in Icarus under cocotb with the model at tt |
-| Reset test (`reset_unknown`, `reset_checked`) | no unknown bit, at least 16 checked | 0 of 46 output bits unknown | `reset`, Icarus |
+| Logic bench around the model (`logic_failures`, `logic_cases`, `logic_unreachable`) | no failure, at least 8 cases, at least 1 unreachable target flagged | 0 failures in 12 cases, 2 unreachable targets flagged by `cal_fail` | `logic`, the logic in Icarus under cocotb against the model (fitted at tt) |
+| Reset test (`reset_unknown`, `reset_checked`) | no unknown bit, at least 16 checked | 0 of 46 output bits unknown | `reset`, the logic in Icarus |
 | Planted faults | each fault's row fails | pump arrays at twice their unit, the delay stage's ramp capacitors at a tenth and a lock detector that takes a new base every window are caught; the integrator's capacitors doubled cannot count while `cancel_gain` fails without them (pending) | sign-off run, faults (schematic, `model` bench, `vcdl_range` and `logic`) |
 | CPU of the sign-off | 300 CPU-minutes, no bench over 45 | 267 CPU-minutes (205 for the rows, 62 for the faults); largest bench the loop at ff with 22.9 | `runs/signoff-ci.txt`; pending (`signoff_cpu`) for the review's 240 |
 
