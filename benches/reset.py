@@ -3,6 +3,7 @@
 import argparse
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -66,6 +67,8 @@ def main():
         print(f"* unknown after reset: {name}[{bit}]")
     print(f"unknown_outputs = {len(unknown)}")
     print(f"outputs_checked = {checked}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_minutes = {(usage.ru_utime + usage.ru_stime) / 60:.3f}")
 
 
 if __name__ == "__main__":
