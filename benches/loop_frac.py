@@ -22,7 +22,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from benches import presets  # noqa: E402
+from benches import path, presets  # noqa: E402
 from benches.closed_loop import (RELEASE, REFERENCE_PERIOD, C_SERIES, C_SHUNT, Bench, bits, fit_near,  # noqa: E402
                                  print_fit, pump_code)
 from measure import cycles, lock, raw  # noqa: E402
@@ -38,7 +38,6 @@ STEP_ERROR = 50e-12
 # so 64 cycles leave 32 to settle before the 32 that are judged
 SETTLE_CYCLES = 64
 STEP_CYCLES = 10
-VGA_CODE = 8
 
 # settling run: the pfd leaves reset before the first reference edge
 SETTLE_RELEASE = 0.3e-9
@@ -111,12 +110,13 @@ def main():
     bench = Bench("loop_frac", RATIO, arguments.corner, overrides, arguments.out)
     preset = presets.preset(arguments.corner, CHANNEL)
 
-    base = bits("band", preset.band, 3) | bits("vga", VGA_CODE, 4)
+    vga_code = path.vga_default()
+    base = bits("band", preset.band, 3) | bits("vga", vga_code, 4)
     fit = fit_near(bench, preset.vctrl, base | bits("code", preset.pump_code, 6), RESET_MODULUS,
                    RATIO / REFERENCE_PERIOD)
     code = pump_code(fit.gain, RATIO, bench.vdd)
     codes = base | bits("code", code, 6)
-    bench.write_burst(preset.band, code, VGA_CODE)
+    bench.write_burst(preset.band, code, vga_code)
     print_fit(fit, RATIO / REFERENCE_PERIOD, code)
 
     settled, moduli, state, settle_first = settle_run(bench, fit, codes, arguments.cycles)
