@@ -249,7 +249,7 @@ The pump is idle (code 0) and its path open (``hold`` high) whenever vctrl is
 forced, so the force never fights the pump. Without a band step the loop
 closes about 17,750 cycles (71 us) after reset, and each further band step
 adds 12,288. The logic bench declares lock 17,994 to 18,003 cycles after
-reset (the logic in Icarus against the model, sign-off run on c9ced6b,
+reset (the logic in Icarus against the model, sign-off run on 7a3ebd7,
 ``runs/logic.txt``).
 
 Lock detection
@@ -299,7 +299,7 @@ itself and is listed when it fails.
 
    * - Case
      - Checks
-     - Result (model, sign-off run on c9ced6b, ``runs/logic.txt``)
+     - Result (model, sign-off run on 7a3ebd7, ``runs/logic.txt``)
    * - ``channel_3600``, ``channel_4000``, ``channel_4400``
      - band and pump code against the model's calibration arithmetic (code
        within one), lock, 512 cycles held with every reference edge paired
@@ -335,13 +335,13 @@ itself and is listed when it fails.
      - passed
 
 The run prints ``failures = 0``, ``cases = 12`` and
-``unreachable_flagged = 2`` in 2.6 CPU-minutes. The same cases pass with the
+``unreachable_flagged = 2`` in 3.0 CPU-minutes. The same cases pass with the
 fitted parameters of ss and ff (``runs/logic-ss.txt``, ``runs/logic-ff.txt``,
 runs outside the sign-off). The reset test drives known
 inputs, resets the logic with both clocks stopped, and reads every output
 bit in reset and again 60 ns after release with both clocks running. It
 prints ``unknown_outputs = 0`` and ``outputs_checked = 46`` in the sign-off
-run on c9ced6b (``runs/reset.txt``), a logic simulation in Icarus.
+run on 7a3ebd7 (``runs/reset.txt``), a logic simulation in Icarus.
 
 Loop figures at each corner
 ---------------------------
@@ -403,11 +403,11 @@ divider, and the restart latency is taken as exactly allowed for.
      - 0.22 nA
      - 0.31 nA
    * - CPU of the bench
-     - 7.8 min
-     - 7.4 min
-     - 11.6 min
+     - 8.6 min
+     - 8.1 min
+     - 12.5 min
 
-The figures come from the model bench in the sign-off run on c9ced6b,
+The figures come from the model bench in the sign-off run on 7a3ebd7,
 recorded in ``runs/model-tt.txt``, ``model-ss.txt`` and ``model-ff.txt``
 with the doubled wire loads after each corner. Band range, overlap, gains
 and leakage are schematic runs on transistors, and the pump codes,
@@ -462,7 +462,7 @@ residual of a stage's own noise.
      - 1.25 ps
      - 1.22 ps
 
-The figures are those of the sign-off run on c9ced6b (``runs/signoff-ci.txt``),
+The figures are those of the sign-off run on 7a3ebd7 (``runs/signoff-ci.txt``),
 the same as on 71cee1e.
 With doubled wire loads the gain error is -65.0% at ss and -17.4% at ff.
 The gain misses at ss and ff because the delay stage's delay per unit of
@@ -529,7 +529,7 @@ impulse sensitivity) is added. The worst channel is 3.6 GHz at every corner.
      - 0.56
      - 4.27
 
-These are model estimates from the sign-off run on c9ced6b. The auxiliary
+These are model estimates from the sign-off run on 7a3ebd7. The auxiliary
 line's impulse sensitivity is 34.0, 37.3 and 32.3 s/C at tt, ss and ff. With
 the wire loads doubled the jitter is 2.94, 2.88 and 3.73 ps. The phase noise by source at tt and ff is in
 ``doc/plots/phase_noise_*.png``, drawn by ``tools/plots.py`` from the tables
@@ -592,9 +592,9 @@ end of the fit run and allowed for. Lock needs both runs to pass.
      - 21.6 ps
    * - settling run, worst 16-cycle mean error of the last 32 cycles
      - -8.0 ps
-     - +4.4 ps
-     - -6.1 ps
-     - -8.0 ps
+     - +4.5 ps
+     - -6.2 ps
+     - -7.9 ps
    * - step run, edges paired / divider periods equal to the modulus sent
      - 10 of 10 / 9 of 9
      - 10 of 10 / 9 of 9
@@ -603,7 +603,7 @@ end of the fit run and allowed for. Lock needs both runs to pass.
    * - step run, mean error and change of the filter's held voltage
      - +26.6 ps, +0.290 mV
      - +31.6 ps, +0.357 mV
-     - +23.4 ps, +0.262 mV
+     - +23.3 ps, +0.261 mV
      - +27.1 ps, +0.295 mV
    * - locked (both runs pass)
      - yes
@@ -611,12 +611,12 @@ end of the fit run and allowed for. Lock needs both runs to pass.
      - yes
      - yes
    * - CPU (fit, settling, step)
-     - 2.0, 3.4, 10.9 min
-     - 1.6, 3.2, 10.4 min
-     - 1.6, 3.9, 11.9 min
-     - 2.0, 3.4, 11.3 min
+     - 2.1, 3.7, 12.6 min
+     - 1.8, 3.1, 12.1 min
+     - 2.0, 3.8, 13.9 min
+     - 1.9, 3.8, 11.6 min
 
-All figures come from the two-run loop in the sign-off run on c9ced6b,
+All figures come from the two-run loop in the sign-off run on 7a3ebd7,
 recorded in ``runs/loop_frac-tt.txt``, ``loop_frac-ss.txt``,
 ``loop_frac-ff.txt`` and ``loop_frac-tt-wire2.txt``.
 The settling run's 16-cycle means still creep toward zero by about 0.15 ps a
@@ -626,7 +626,8 @@ single-thread runs on the machine, which slows each one. The settling and
 step runs take the modulus from the control logic through d_cosim, started
 by a burst of register writes in the first 80 ps (Modulator and control
 logic, section Co-simulation wrapper); the logic's lock flag needs four windows of 64 cycles
-and is not reached in these runs.
+and is not reached in these runs. The VGA runs at its register default (code
+9), as in the loop bench; the runs before 7a3ebd7 held code 8.
 
 With the modulator's pattern the phase error at the PFD swings by about
 +-350 ps from cycle to cycle, so the pump works across a wide range of
@@ -693,11 +694,11 @@ largest difference of the two responses in percent of the step.
      - yes
      - yes
    * - CPU of the bench
-     - 17.0 min
-     - 12.8 min
-     - 22.9 min
+     - 19.0 min
+     - 14.3 min
+     - 26.1 min
 
-All columns come from the sign-off run on c9ced6b (``runs/loop-*.txt``),
+All columns come from the sign-off run on 7a3ebd7 (``runs/loop-*.txt``),
 on the degenerated nbias copies, with the modulus from the control logic in
 d_cosim. The spur reads 5 to 10 dB above the run on 71cee1e, which had the
 modulator alone in d_cosim. Its timing ripple is 5.6 fs at tt and 8.0 fs at

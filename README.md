@@ -12,7 +12,7 @@ A fractional-N charge-pump PLL for a chiplet PHY's forwarded clock, at transisto
 
 ## Results
 
-The figures below come from the sign-off run in CI on c9ced6b (`runs/signoff-ci.txt`), with every bench on one ngspice thread, unless a row names another run. That run ended with `SIGNOFF OPEN`: every check that failed is on the pending list.
+The figures below come from the sign-off run in CI on 7a3ebd7 (`runs/signoff-ci.txt`), with every bench on one ngspice thread, unless a row names another run. That run ended with `SIGNOFF OPEN`: every check that failed is on the pending list.
 
 | Figure | Limit | Worst corner (others) | Run, source |
 | --- | --- | --- | --- |
@@ -38,7 +38,7 @@ The figures below come from the sign-off run in CI on c9ced6b (`runs/signoff-ci.
 | Logic bench around the model (`logic_failures`, `logic_cases`, `logic_unreachable`) | no failure, at least 8 cases, at least 1 unreachable target flagged | 0 failures in 12 cases, 2 unreachable targets flagged by `cal_fail` | `logic`, the logic in Icarus under cocotb against the model (fitted at tt) |
 | Reset test (`reset_unknown`, `reset_checked`) | no unknown bit, at least 16 checked | 0 of 46 output bits unknown | `reset`, the logic in Icarus |
 | Planted faults | each fault's row fails | pump arrays at twice their unit, the delay stage's ramp capacitors at a tenth and a lock detector that takes a new base every window are caught; the integrator's capacitors doubled cannot count while `cancel_gain` fails without them (pending) | sign-off run, faults (schematic, `model` bench, `vcdl_range` and `logic`) |
-| CPU of the sign-off | 300 CPU-minutes, no bench over 45 | 267 CPU-minutes (205 for the rows, 62 for the faults); largest bench the loop at ff with 22.9 | `runs/signoff-ci.txt`; pending (`signoff_cpu`) for the review's 240 |
+| CPU of the sign-off | 300 CPU-minutes, no bench over 45 | 286 CPU-minutes (226 for the rows, 61 for the faults, with two other runs beside it for a while; 267 on c9ced6b without them); largest bench the loop at ff with 26.1 | `runs/signoff-ci.txt`; pending (`signoff_cpu`) for the review's 240 |
 
 The fractional channel locks on transistors at every corner in the two-run form, and the integer channel locks on the whole transistor deck at every corner and follows the model's phase-step response within 5%, both with the control logic setting the divider's modulus through d_cosim. The transistor runs are shorter than the lock detector's four windows, so the logic's own lock flag is shown around the model only (pending `loop_logic_lock`). The model bench meets the band, overlap, bandwidth, phase-margin, relock and jitter rows at every corner, with and without doubled wire loads. The nbias diode and every copy on it, in the ring, the auxiliary line and the TIA's local reference, carry 100 mV of source degeneration, so the ring and the line share one bias whose copies spread 2.8% at tt, and every duty seed retunes to 4.4 GHz at every corner. The lane's duty cycle meets the lower limit but exceeds the upper one by up to 3.3 points at ff, mostly the delay stage's and buffer's systematic share. The cancellation path's gain is within 10% of one at tt but falls to 0.35 at ss and 0.77 at ff, because the delay stage's delay per unit of correction does not follow R times C, and the path's own noise is above its 1.0 ps. The control logic calibrates, locks, detects a slow frequency error and wakes from standby around the model in all twelve cases of its bench, at the fitted parameters of tt, ss and ff. The flow rows wait for the logic's OpenROAD flow. Each open row and part stands in `signoff/pending` with its reason and figures, and CI prints that list. The datasheet (`doc/datasheet.rst`) gives every figure with its run.
 

@@ -2,7 +2,7 @@
 
 Text outputs of the runs that the datasheet and the README quote. Each file is written from the output of the command named here.
 
-The files `model-CORNER.txt`, `model-phase-noise-tt.txt` and `-ff.txt`, `loop-CORNER.txt`, `loop_frac-CORNER.txt`, `loop_frac-tt-wire2.txt`, `duty-CORNER.txt`, `mismatch-CORNER.txt`, `logic.txt` and `reset.txt` now hold the `command.log` (or the `phase_noise.txt`) of each bench in the sign-off run of `.ci/run` on a clean clone of c9ced6b, as their header lines say; the rows below name the command each bench runs. `signoff-ci.txt` holds that run's sign-off report.
+The files `model-CORNER.txt`, `model-phase-noise-tt.txt` and `-ff.txt`, `loop-CORNER.txt`, `loop_frac-CORNER.txt`, `loop_frac-tt-wire2.txt`, `duty-CORNER.txt`, `mismatch-CORNER.txt`, `logic.txt` and `reset.txt` now hold the `command.log` (or the `phase_noise.txt`) of each bench in the sign-off run of `.ci/run` on a clean clone of 7a3ebd7, as their header lines say; the rows below name the command each bench runs. `signoff-ci.txt` holds that run's sign-off report.
 
 | File | Command |
 | --- | --- |
