@@ -853,6 +853,29 @@ Slow correction input
    in its bench, and its spread over 20 seeds went from 0.7 to 1.2% sigma,
    so the 250 fF stay (see Open problems).
 
+Delay stage gain against R times C (open)
+   The stage's delay per percent of its own current (plus and minus 5% at
+   4.3125 GHz, ``circuits/vcdl/gain.sp``, ``runs/vcdl-gain-split.txt``) is
+   1.31 ps at tt, 1.44 ps at ss and 0.84 ps at ff, so 1.10 and 0.64 times
+   typical where R times C asks 1.44 and 0.64. Taken one at a time from tt,
+   R and C 20% low give 0.63 times typical, but 20% high give only 1.16,
+   while 0.665 V gives 1.03, 125 C 0.95, -40 C 1.03 and the ss models at
+   25 C and 0.7 V 0.98. The shortfall is mostly in the rising ramps. Of each
+   ramp's time from its switch's edge to the sense threshold, the share that
+   moves with the current is 81% for the NMOS ramps at tt and 84% with R and
+   C high, but 58% and 46% for the PMOS ramps, whose own figure per percent
+   falls from 0.157 to 0.146 ps as R and C rise. The PMOS switch is not the
+   cause: at three times its width the stage reads 1.11 with R and C high.
+   With 1 pF in place of 250 fF on the PMOS gate line the PMOS ramps follow R
+   and C by 1.13, which points at the cells' kickback on that line, but the
+   stage as a whole reads 1.18 (both on netlists edited for diagnosis, in the
+   same file). The ramp node is mostly device capacitance, of which only the
+   18 fF capacitor follows the capacitor spread, and that is the likely
+   cause. The fix is the one of the design review's finding 34 (the ramp
+   capacitor at least 85% of its node, or an integrating capacitor that is a
+   scaled copy of a whole ramp node), which belongs to the rebuild of the
+   cancellation path.
+
 Path gain about 1/140 with RF from N3
    The first cut took RF from tap N3, so ring stage 0 sat inside the
    discriminator and the line's delay (one auxiliary stage) gave T/8 of

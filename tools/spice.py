@@ -10,6 +10,7 @@ A deck includes the last two by name.
 import argparse
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -132,6 +133,8 @@ def main():
         match = re.match(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)(\s|$)", line)
         if match:
             print(f"{match[1]} = {match[2]}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_minutes = {(usage.ru_utime + usage.ru_stime) / 60:.3f}")
     print(f"run folder: {folder}")
 
 
