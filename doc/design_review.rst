@@ -422,3 +422,91 @@ Review of the model and corners
      - Open after three attempts on the bias block's start-up stack; the
        block itself starts at that point in a transient.
      - Entry ``bias_cold_operating_point``.
+
+Review of the control logic
+---------------------------
+
+The design was read again after the control logic, the rebuilt cancellation
+path and the degenerated bias copies had landed. Findings 34, 35 and 37 change
+the cancellation path and the delay stage's input, and are built with that
+work, so they stay open here. Findings 36, 38 and 39 are built in the logic
+and the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 34
+     - The path's gain does not divide out. Split at the integrator's output,
+       the front half is 0.514 of tt at ss and 1.193 at ff where vdd over R C
+       asks 0.660 and 1.641, and the back half 0.624 and 0.592 where R C over
+       vdd asks 1.516 and 0.610. The delay stage's ramp node is mostly device
+       capacitance, so its delay per unit of correction moves 1.16 times with
+       R and C 20% high where 1.44 is needed.
+     - fatal
+     - Not built yet. It belongs to the rebuild of the cancellation path
+       (ratios of like parts stage by stage, the integrating capacitor a
+       scaled copy of a whole ramp node, the halves printed against their
+       needed ratios).
+     - Rows ``cancel_gain``, ``cancel_gain_wire2`` (pending); the delay
+       stage's own share in ``runs/vcdl-gain-split.txt``.
+   * - 35
+     - No trim of the present VGA reaches ss (code 15 gives 1.46 times code
+       9 where ss needs 2.85), and the residue moves with temperature.
+     - serious
+     - Not built yet. Row 4 must be met by construction (finding 34), with
+       the one trim at typical. The background gain calibration is a later
+       mode.
+     - Row ``cancel_gain`` (pending).
+   * - 36
+     - Band search kept the highest band not above target, so every lock
+       landed at 0.50 to 0.68 vdd, where a few degrees of cooling run the
+       loop out of control, and the gain read between 0.40 and 0.60 vdd was
+       up to 18% off the gain at the lock point.
+     - serious
+     - Built. Of the bands that lock inside 0.30 to 0.68 vdd, the one whose
+       predicted lock voltage lies nearest 0.42 vdd is kept, and the gain is
+       read so that its error at the lock point stays within 8%. The model's
+       calibration follows the logic, and the loop decks take its band.
+     - Logic bench (lock voltage at 3.6, 4.0 and 4.4 GHz on the tt, ss and
+       ff fitted parameters, ``runs/logic*.txt``); the calibration sweep
+       through the model's plant (``runs/logic-lock-point.txt``); benches
+       ``loop`` and ``loop_frac``. Drift tracking while locked is not built.
+   * - 37
+     - The lane's duty cycle fails on its mean as well as its spread,
+       because the delay stage takes ``p0`` alone and the tap's common-mode
+       share reaches the lane.
+     - serious
+     - Not built yet. It belongs to the duty-cycle work (a differential
+       receiver on ``p0`` and ``n0`` at the delay stage's input).
+     - Rows ``duty_low``, ``duty_high`` (``duty_high`` pending).
+   * - 38
+     - The modulator copied the channel only while ``div_rst`` was high, and
+       a recalibration started with ``div_rst`` low, so it searched the old
+       channel and closed the loop on the new one. A loop that never locked
+       left the sequencer in RUN with every status bit low, and a
+       recalibration request outside RUN and FAIL was dropped.
+     - serious
+     - Built. Calibration starts with the divider held in reset for a
+       reference cycle, a loop that has not locked within a bounded count
+       after closing sets ``lock_lost`` and restarts where the register
+       allows it, and a recalibration request waits until the sequencer can
+       act on it.
+     - Logic bench cases for a channel change with recalibration, a
+       recalibration after ``cal_fail`` and a loop that never locks.
+   * - 39
+     - The relock figure took off a twin run without leakage, which also
+       removed the wake's own phase step. Against the settled pattern of the
+       same run, relock took 58 to 99 cycles at fractional channels.
+     - serious
+     - Built. Relock is counted against the settled phase pattern of the
+       same run with the modulator's quantization taken from its own
+       modulus sequence, and the modulator keeps its state through standby
+       so the wake starts on that pattern.
+     - Row ``relock`` at every corner and channel; the logic bench's standby
+       case at N = 17.25.
