@@ -144,3 +144,52 @@ def test_isf_kicks_walk_once_across_the_cycle():
     assert phases == pytest.approx(np.arange(path.ISF_POINTS) / 16)
     assert text.startswith("ikick_mid 0 xaux.mid_p pwl(0 0 ")
     assert text.count("*kick_scale}") == path.ISF_POINTS
+
+
+CELL = """.subckt stage vdd vss in bias out
+N1 bias bias vss vss nmos_lvt l=42n nfin=4
+R1 vdd bias {10k*res_scale} m=1
+N2 first in vdd vdd pmos_lvt l=21n nfin=8
+N3 first in vss vss nmos_lvt l=21n nfin=6
+N4 second first vdd vdd pmos_lvt l=21n nfin=16
+N5 second first vss vss nmos_lvt l=21n nfin=12
+N6 out second tail vss nmos_lvt l=21n nfin=32
+N7 tail bias vss vss nmos_lvt l=42n nfin=32
+C1 out vss {5f*cap_scale} m=1
+Cwire_in in vss {0.15f*wire_scale}
+Cwire_first first vss {0.15f*wire_scale}
+Cwire_bias bias vss {0.15f*wire_scale}
+Cwire_out out vss {0.15f*wire_scale}
+.ends
+"""
+
+
+def test_stand_in_splits_the_input_stage_from_the_bias():
+    text = path.stand_in(CELL.replace("stage vdd vss in bias out", "vcdl vdd vss in icorr out")
+                         .replace(" bias", " icorr"))
+    input_part, bias_part = text.split(".ends\n")[:2]
+    assert input_part.startswith(".subckt vcdl_input vdd vss in\n")
+    assert [line.split()[0] for line in input_part.splitlines()[1:]] == ["N2", "N3", "N4", "N5", "Cwire_in",
+                                                                          "Cwire_first"]
+    # the tail device is gated by the bias but sits on the signal's node, so it stays out
+    assert [line.split()[0] for line in bias_part.splitlines()[1:]] == ["N1", "R1", "Cwire_bias"]
+    assert bias_part.startswith(".subckt vcdl_bias vdd vss icorr idl_ref\n")
+
+
+def test_stand_in_fails_on_a_missing_cell_or_a_strange_element():
+    with pytest.raises(SystemExit):
+        path.stand_in(CELL)
+    with pytest.raises(SystemExit):
+        path.stand_in(CELL.replace("stage vdd", "vcdl vdd").replace("C1 out vss", "L1 out vss"))
+    # a bias section that reaches a port other than icorr and idl_ref cannot stand apart
+    with pytest.raises(SystemExit):
+        path.stand_in(CELL.replace("stage vdd vss in bias out", "vcdl vdd vss in bias out"))
+
+
+def test_stand_in_deck_replaces_the_delay_stage_and_the_buffer(tmp_path, monkeypatch):
+    monkeypatch.setattr(path, "netlist_text", lambda: CELL.replace("stage vdd vss in bias out", "vcdl vdd vss in icorr out")
+                        .replace(" bias", " icorr"))
+    deck = path.stand_in_deck(SimpleNamespace(folder=tmp_path)).read_text()
+    assert path.DELAY_STAGE not in deck and "outbuf" not in deck.split(".control")[0]
+    assert path.STAND_IN in deck
+    assert deck.index(".subckt vcdl_input") < deck.index(".control")
