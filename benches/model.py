@@ -9,6 +9,10 @@ trimmed code and lock voltage, the filter's elements come from its own bench,
 and the linear loop gives bandwidth and phase margin at each channel. The
 cancellation path runs on transistors at 4.3125 GHz with the vga at its
 register default, and the jitter estimate takes it at its measured gain.
+
+The script serves as three benches. With --part loop it stops after the
+relock figures; with --part path it sweeps only the bands that the
+calibration at 4.3125 GHz visits and then runs the path, for its gain alone.
 """
 
 import argparse
