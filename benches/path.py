@@ -14,7 +14,6 @@ another into stage 2, and the control voltage carries one period of a
 """
 
 import math
-import os
 import re
 from pathlib import Path
 
@@ -55,18 +54,6 @@ RETRY_STEP = 1e-12
 FIRST_STEPS = {"ff": RETRY_STEP}
 
 
-# at ff the start runs stand the delay stage by its input stage on p0, so the ring sees its own load, and
-# by its bias section on icorr, and leave out the buffer: without the switching delay stage they run at
-# 2 ps, where the whole deck stops above 1 ps at -40 C (timestep too small, every node lost, while the
-# stage's top devices' drains swing above vdd); at ff this moves the servo by 0.07 mV and the vga's
-# presets by under 0.1 mV, and halves the start runs' CPU
-STAND_IN_DECK = "path_start"
-DELAY_STAGE = "xvcdl vdd vss p0 icorr idl_ref clk_late vcdl\n"
-BUFFER = "xout vdd vss clk_late clk_out outbuf\nclane clk_out vss 50f\n"
-STAND_IN = "xvcdl_input vdd vss p0 vcdl_input\nxvcdl_bias vdd vss icorr idl_ref vcdl_bias\n"
-RAILS = {"vdd", "vss", "0"}
-
-
 def first_step(corner):
     """The largest time step that a ring deck starts with at this corner."""
     return FIRST_STEPS.get(corner, STEP)
@@ -90,74 +77,6 @@ SPAN = 3e-9
 LEAST_LAG = 0.3e-9
 REFERENCE = (2.2e-9, 4.9e-9)
 
-def elements(text, cell):
-    """A subcircuit's ports and its elements as (line, drain or first node, gate, other nodes)."""
-    match = re.search(rf"(?ms)^\.subckt {cell} (.*?)$(.*?)^\.ends", text)
-    if not match:
-        raise SystemExit(f"no subcircuit {cell} in the netlist")
-    found = []
-    for line in match[2].splitlines():
-        words = line.split()
-        if not words or words[0][0] in "*.+":
-            continue
-        if words[0][0] in "Nn" and len(words) > 5:
-            found.append((line, words[1], words[2], [words[1], words[3]]))
-        elif words[0][0] in "RrCc" and len(words) > 3:
-            found.append((line, words[1], None, words[1:3]))
-        else:
-            raise SystemExit(f"{cell}: an element the stand-in cannot place: {line}")
-    return match[1].split(), found
-
-
-def stand_in(text, cell="vcdl", port="in"):
-    """Two subcircuits in a cell's place: CELL_input, the devices that its input drives and the next ones,
-    with their wire loads, and CELL_bias, every element that no signal from the input reaches."""
-    ports, found = elements(text, cell)
-    signal, changed = {port}, True
-    while changed:
-        changed = False
-        for _, _, gate, nodes in found:
-            if gate in signal or set(nodes) & signal:
-                new = set(nodes) - RAILS - signal
-                if new:
-                    signal |= new
-                    changed = True
-    first = [item for item in found if item[2] == port]
-    outputs = {item[1] for item in first}
-    second = [item for item in found if item[2] in outputs]
-    if not first or not second:
-        raise SystemExit(f"no input stage behind port {port} of {cell}")
-    loaded = {port} | outputs | {item[1] for item in second}
-    wires = [item for item in found if item[2] is None and item[0].lower().startswith("cwire") and item[1] in loaded]
-    bias = [item for item in found if item[2] not in signal and not set(item[3]) & signal]
-    outer = set(ports) - RAILS - {port}
-    if any(node in outer - {"icorr", "idl_ref"} for item in bias for node in item[3] + [item[2]]):
-        raise SystemExit(f"the bias section of {cell} reaches a port other than icorr and idl_ref")
-    body = "".join(item[0] + "\n" for item in first + second + wires)
-    return (f".subckt {cell}_input vdd vss {port}\n{body}.ends\n"
-            f".subckt {cell}_bias vdd vss icorr idl_ref\n" + "".join(item[0] + "\n" for item in bias) + ".ends\n")
-
-
-def netlist_text():
-    if os.environ.get("SIGNOFF_HEADER"):
-        files = [Path(os.environ["SIGNOFF_NETLIST"])]
-    else:
-        files = sorted((ROOT / "build" / "netlist").glob("*.spice"))
-    return "".join(file.read_text() for file in files)
-
-
-def stand_in_deck(bench):
-    """The path's deck for the start runs, written into the run folder."""
-    text = (ROOT / "benches" / "model" / f"{DECK}.sp").read_text()
-    if text.count(DELAY_STAGE) != 1 or text.count(BUFFER) != 1 or text.count("\n.control\n") != 1:
-        raise SystemExit("the path's deck has no single delay stage and buffer to stand in for")
-    text = text.replace(DELAY_STAGE, STAND_IN).replace(BUFFER, "")
-    text = text.replace("\n.control\n", "\n" + stand_in(netlist_text()) + ".control\n")
-    source = bench.folder / f"{STAND_IN_DECK}_source.sp"
-    source.write_text(text)
-    return source
-
-
 def code_parameters(band, vga_code):
     bits = {f"band{bit}": band >> bit & 1 for bit in range(3)} | {f"vga{bit}": vga_code >> bit & 1 for bit in range(4)}
     return "".join(f".param {name}={value}\n" for name, value in bits.items())
@@ -167,20 +86,19 @@ def control_parameters(stop, measuring, step=STEP):
     return f".csparam tstop={stop:.6g}\n.csparam tmax={step:g}\n.csparam measuring={measuring}\n"
 
 
-def run_deck(bench, codes, stop, measuring, deck=DECK, step=None, source=None):
-    """The path's deck at the corner's first step, or at the step given, and once more at 1 ps if a run at
-    a longer step stops."""
-    step = step or first_step(bench.corner)
+def run_deck(bench, codes, stop, measuring):
+    """The path's deck at the corner's first step, and once more at 1 ps if a 2 ps run stops."""
+    step = first_step(bench.corner)
     bench.write("path_params.spice", codes + control_parameters(stop, measuring, step))
     try:
-        bench.run(deck, source)
+        bench.run(DECK)
     except SystemExit as failure:
         if step <= RETRY_STEP:
             raise
         print(f"* path run stopped at {step * 1e12:g} ps, rerun at {RETRY_STEP * 1e12:g} ps "
               f"({str(failure).splitlines()[0]})")
         bench.write("path_params.spice", codes + control_parameters(stop, measuring, RETRY_STEP))
-        bench.run(deck, source)
+        bench.run(DECK)
 
 
 def tone_source(vctrl, amplitude, start=TONE_START, frequency=TONE_HZ, points=40):
@@ -277,14 +195,10 @@ def secant(bench, servo_a, slope_a, servo_b, slope_b):
     return servo
 
 
-def run_start(bench, name, servo, band, vga_code, vctrl, common=None, stand_in=None):
-    """A start run on the path's deck, or on the deck from stand_in_deck at 2 ps."""
+def run_start(bench, name, servo, band, vga_code, vctrl, common=None):
     bench.write("stimulus.spice", f"vtune tune vss {vctrl:.6f}\n")
     bench.write("start.spice", held(bench, servo, common))
-    if stand_in:
-        run_deck(bench, code_parameters(band, vga_code), START_STOP, 0, STAND_IN_DECK, STEP, stand_in)
-    else:
-        run_deck(bench, code_parameters(band, vga_code), START_STOP, 0)
+    run_deck(bench, code_parameters(band, vga_code), START_STOP, 0)
     kept = bench.folder / f"{name}.raw"
     (bench.folder / "path.raw").replace(kept)
     return raw.read(kept)
@@ -292,14 +206,12 @@ def run_start(bench, name, servo, band, vga_code, vctrl, common=None, stand_in=N
 
 def measure(bench, band, vctrl, gain_hz_per_v, vga_code):
     """The path's gain on the tone, its residual after each kick, and the figures behind them."""
-    # the stand-in only where the whole deck needs 1 ps
-    deck = stand_in_deck(bench) if first_step(bench.corner) < STEP else None
     servo_a = SERVO_GUESS * bench.vdd
-    first = run_start(bench, "path_start_a", servo_a, band, vga_code, vctrl, stand_in=deck)
+    first = run_start(bench, "path_start_a", servo_a, band, vga_code, vctrl)
     slope_a = output_slope(first)
     servo_b = servo_a - slope_a / SLOPE_PER_SERVO
     common = common_modes(first)
-    second = run_start(bench, "path_start_b", servo_b, band, vga_code, vctrl, common, deck)
+    second = run_start(bench, "path_start_b", servo_b, band, vga_code, vctrl, common)
     slope_b = output_slope(second)
     slopes = [slope_a, slope_b]
     # more start runs where the trim bends, each a secant step from the last two
@@ -307,7 +219,7 @@ def measure(bench, band, vctrl, gain_hz_per_v, vga_code):
         if abs(slope_b) < SLOPE_SETTLED:
             break
         servo_c = secant(bench, servo_a, slope_a, servo_b, slope_b)
-        second = run_start(bench, name, servo_c, band, vga_code, vctrl, common, deck)
+        second = run_start(bench, name, servo_c, band, vga_code, vctrl, common)
         servo_a, slope_a, servo_b, slope_b = servo_b, slope_b, servo_c, output_slope(second)
         slopes.append(slope_b)
     if abs(slope_b) >= SLOPE_SETTLED:
