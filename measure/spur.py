@@ -56,3 +56,14 @@ def mean_power(time, current, vdd, start, stop):
     values = np.concatenate([[np.interp(start, time, current)], current[inside], [np.interp(stop, time, current)]])
     charge = np.sum((values[1:] + values[:-1]) / 2 * np.diff(times))
     return -vdd * charge / (stop - start)
+
+
+def held_power(time, current, vdd, windows, voltages, at):
+    """Power at the control voltage `at`, on the line through the mean power of two windows held at `voltages`."""
+    if len(windows) != 2 or len(voltages) != 2:
+        raise SpurError("two windows, each with its held voltage, are needed")
+    low, high = (float(value) for value in voltages)
+    if not np.isfinite([low, high, at]).all() or low == high:
+        raise SpurError("the held voltages must be finite and differ")
+    powers = [mean_power(time, current, vdd, start, stop) for start, stop in windows]
+    return powers[0] + (powers[1] - powers[0]) * (at - low) / (high - low)

@@ -78,3 +78,26 @@ def test_power_with_bad_input_fails():
     bad[3] = np.inf
     with pytest.raises(spur.SpurError):
         spur.mean_power(time, bad, 0.7, 0.0, 4e-9)
+
+
+def test_held_power_on_the_line_between_windows():
+    time = np.linspace(0, 8e-9, 801)
+    # 20 mA held at 0.40 V up to 4 ns, 22 mA at 0.43 V after it
+    current = np.where(time < 4e-9, -20e-3, -22e-3)
+    windows = [(1e-9, 3.5e-9), (4.5e-9, 7e-9)]
+    at = spur.held_power(time, current, 0.7, windows, (0.40, 0.43), 0.41)
+    assert at == pytest.approx(0.7 * (20e-3 + 2e-3 / 3), rel=1e-6)
+    # the windows taken in the other order give the same line
+    assert spur.held_power(time, current, 0.7, windows[::-1], (0.43, 0.40), 0.41) == pytest.approx(at, rel=1e-9)
+    assert spur.held_power(time, current, 0.7, windows, (0.40, 0.43), 0.43) == pytest.approx(0.7 * 22e-3, rel=1e-6)
+
+
+def test_held_power_with_bad_input_fails():
+    time = np.linspace(0, 8e-9, 801)
+    current = np.full(time.size, -20e-3)
+    with pytest.raises(spur.SpurError):
+        spur.held_power(time, current, 0.7, [(1e-9, 3e-9)], (0.40,), 0.40)
+    with pytest.raises(spur.SpurError):
+        spur.held_power(time, current, 0.7, [(1e-9, 3e-9), (4e-9, 6e-9)], (0.40, 0.40), 0.40)
+    with pytest.raises(spur.SpurError):
+        spur.held_power(time, current, 0.7, [(1e-9, 3e-9), (4e-9, 9e-9)], (0.40, 0.43), 0.41)
