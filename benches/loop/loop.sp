@@ -1,4 +1,4 @@
-loop: integer channel N = 16 on the whole transistor deck, started in lock, then a phase step
+loop: integer channel N = 16 on transistors, started in lock, then a phase step
 .include header.spice
 .include cells.spice
 .include levels.spice
@@ -36,17 +36,14 @@ vcode3 code3 0 {vdd*code_bit3}
 vcode2 code2 0 {vdd*code_bit2}
 vcode1 code1 0 {vdd*code_bit1}
 vcode0 code0 0 {vdd*code_bit0}
-vvga3 vga3 0 {vdd*vga_bit3}
-vvga2 vga2 0 {vdd*vga_bit2}
-vvga1 vga1 0 {vdd*vga_bit1}
-vvga0 vga0 0 {vdd*vga_bit0}
 
+* the loop with the path, delay stage and buffer stood by the stages on the ring's taps
 xdut vdd vss ref vdd ring_en div_rst vss vss vss vss vss band2 band1 band0
 + code5 code4 code3 code2 code1 code0 modulus4 modulus3 modulus2 modulus1 modulus0
-+ vga3 vga2 vga1 vga0 vctrl div clk_out pll_top
-
-* lane load
-clane clk_out 0 50f
++ vctrl div trim sum_p sum_n pll_step
+vtrim trim 0 {trim}
+vsum_p sum_p 0 {sum_p}
+vsum_n sum_n 0 {sum_n}
 
 * control logic, clocked by its start-up burst and then the reference; the modulator runs on the divider
 * edge and its word goes back through kit buffers
@@ -82,20 +79,18 @@ xword0 vss bench_vdd raw0 modulus0 BUFx2_ASAP7_75t_L
 .ic v(vctrl)={start_vctrl} v(xdut.xcore.vcp)={start_vctrl}
 .ic v(xdut.xcore.xlpf.zero_top)={start_vctrl} v(xdut.xcore.xlpf.zero_bottom)=0
 
-* auxiliary control, integrator, servo and vga inputs at the path's working point with the ring running
+* auxiliary control at the lock voltage
 .include slow.spice
 
-.option method=trap reltol=1e-3
-.save v(ref) v(div) v(vctrl) v(xdut.p0) i(vsupply)
+.option method=trap reltol=1e-3 klu
+.save v(ref) v(div) v(vctrl) v(xdut.p0)
 .save v(modulus4) v(modulus3) v(modulus2) v(modulus1) v(modulus0)
-.save v(xdut.phase_p) v(xdut.phase_n) v(xdut.trim) v(xdut.xvga.gate_p) v(xdut.xvga.gate_n)
-.save v(xdut.icorr) v(xdut.nbias) v(xdut.xaux.vslow)
+.save v(xdut.nbias) v(xdut.xaux.vslow)
 .tran 1p {stop} 0 {tmax}
 
 .control
 run
-write loop.raw v(ref) v(div) v(vctrl) v(xdut.p0) i(vsupply) v(modulus4) v(modulus3) v(modulus2) v(modulus1) v(modulus0)
-+ v(xdut.phase_p) v(xdut.phase_n) v(xdut.trim) v(xdut.xvga.gate_p) v(xdut.xvga.gate_n) v(xdut.icorr)
+write loop.raw v(ref) v(div) v(vctrl) v(xdut.p0) v(modulus4) v(modulus3) v(modulus2) v(modulus1) v(modulus0)
 + v(xdut.nbias) v(xdut.xaux.vslow)
 rusage time
 .endc
