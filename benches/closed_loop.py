@@ -182,18 +182,19 @@ class Bench:
                                                  + (f".option rshunt={run_shunt:g}\n" if run_shunt else ""))
 
 
-def fit_run(bench, low, codes, modulus, deck=FIT_DECK, step=None):
+def fit_run(bench, low, codes, modulus, deck=FIT_DECK, step=None, shunt=None, name="fit"):
     """Ring frequency at two held control voltages, wake latency and the reference pin's delay.
 
     With `step`, the deck takes its largest time step as the parameter fit_step and is rerun at a
-    finer one where its transient stops.
+    finer one where its transient stops; `shunt` is passed on to the run proper.
     """
     params = {"release": RELEASE, "fit_low": low, "fit_high": low + FIT_RISE, "fit_switch": FIT_SWITCH,
               "fit_stop": FIT_STOP, "fit_reference": FIT_REFERENCE} | codes | bits("modulus", modulus, 5)
     if step:
         params["fit_step"] = step
-    vectors = bench.run("fit", params, deck, seeded="fit_stop", step="fit_step" if step else None)
-    bench.fit_runs += 1
+    vectors = bench.run(name, params, deck, seeded="fit_stop", step="fit_step" if step else None, shunt=shunt)
+    if name == "fit":
+        bench.fit_runs += 1
     time = raw.vector(vectors, "time")
     ring = lock.rising_edges(time, raw.vector(vectors, "xdut.p0"), bench.vdd / 2)
     divider = lock.rising_edges(time, raw.vector(vectors, "div"), bench.vdd / 2)
@@ -213,7 +214,7 @@ def fit_run(bench, low, codes, modulus, deck=FIT_DECK, step=None):
                reference_delay=float(reference[0]) - FIT_REFERENCE)
 
 
-def fit_near(bench, low, codes, modulus, target, deck=FIT_DECK, step=None):
+def fit_near(bench, low, codes, modulus, target, deck=FIT_DECK, step=None, shunt=None):
     """Fit runs until the lock voltage lies within the held window or 5 mV of it.
 
     A preset that the design has moved away from would otherwise leave the lock
@@ -221,7 +222,7 @@ def fit_near(bench, low, codes, modulus, target, deck=FIT_DECK, step=None):
     last estimate for the next run, at most FIT_TRIES runs in all.
     """
     for _ in range(FIT_TRIES):
-        fit = fit_run(bench, low, codes, modulus, deck, step)
+        fit = fit_run(bench, low, codes, modulus, deck, step, shunt)
         estimate = fit.vctrl(target)
         if fit.low - FIT_REACH <= estimate <= fit.high + FIT_REACH:
             break

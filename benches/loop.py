@@ -1,20 +1,23 @@
 #!/usr/bin/env python3
-"""Integer channel N = 16 on the whole transistor deck, started in lock, with a phase step.
+"""Integer channel N = 16 on transistors, started in lock, with a phase step.
 
 The cancellation path's start runs (the model bench's path deck at the
 preset's band and control voltage) find the servo voltage at which the
-integrator holds still once the ring runs. The fit run holds vctrl at two
-points around the preset with the path's slow nodes at that working point,
-measures the ring's frequency and gain on the whole deck and the path's
-start-up step on the vga inputs, and the pump code follows the calibration
-rule. The filter and the pump at that code are measured on their own benches
-for the model. The loop run then starts in lock at the fitted lock voltage
-with the filter, the auxiliary control, the integrator, the servo and the vga
-inputs at their working point, the divider released by div_rst so that its
-first edge meets a reference edge: four reference cycles give the spur from
-the ring's edge times and the supply power, then the reference steps 100 ps
-early and twelve cycles follow. The model runs the same cycles and step from
-the run's first phase error on the fitted parameters.
+integrator holds still once the ring runs. The fit run and the loop run
+have the path, the delay stage and the buffer stood by the stages on the
+ring's taps (pll_step), with the servo and the tia's summing nodes held at
+that working point. The fit run holds vctrl at two points around the preset
+and measures the ring's frequency and gain, and the pump code follows the
+calibration rule. The power run repeats the fit's held window on the whole
+deck with the path's slow nodes at the working point, and the supply power
+is taken on the line between its two held points at the lock voltage. The
+filter and the pump at the trimmed code are measured on their own benches
+for the model. The loop run starts in lock at the fitted lock voltage with
+the filter and the auxiliary control there, the divider released by div_rst
+so that its first edge meets a reference edge: four reference cycles give
+the spur from the ring's edge times, then the reference steps 100 ps early
+and twelve cycles follow. The model runs the same cycles and step from the
+run's first phase error on the fitted parameters.
 """
 
 import argparse
@@ -29,7 +32,8 @@ sys.path.insert(0, str(ROOT))
 
 from benches import model as blocks  # noqa: E402
 from benches import path, presets  # noqa: E402
-from benches.closed_loop import (FIT_RISE, REFERENCE_PERIOD, RELEASE, Bench, bits, fit_near,  # noqa: E402
+from benches.closed_loop import (FIT_REFERENCE, FIT_RISE, FIT_SETTLE, FIT_SWITCH, REFERENCE_PERIOD,  # noqa: E402
+                                 RELEASE, STEP_RUN_SHUNT, STEP_RUN_STEP, Bench, bits, fit_near, fit_run,
                                  print_fit, pump_code)
 from measure import cycles, lock, phase_step, raw, spur  # noqa: E402
 from model.filter import Filter  # noqa: E402
@@ -46,11 +50,8 @@ LOCKED_CYCLES = 4
 STEP_CYCLES = 12
 STEP = 100e-12
 EDGE = 20e-12
-# 50 steps a ring cycle at 4 GHz would be 5 ps; 2 ps keeps the edge times well under the ripple, and
-# ff starts at 1 ps, where its fit and loop runs stop at 2 ps (path.first_step)
-# the vga inputs are read 2.4 to 3.4 ns after the fit run releases the ring, when the integrator's
-# start-up step has passed and before its control step
-START_WINDOW = (2.5e-9, 3.5e-9)
+# the power run's supply power over its two held windows, as the fit reads the ring
+POWER_WINDOWS = ((RELEASE + FIT_SETTLE, FIT_SWITCH), (FIT_SWITCH + FIT_SETTLE / 2, FIT_REFERENCE))
 
 
 def reference_source(first, step):
@@ -119,14 +120,6 @@ def path_point(parts, band, vctrl, vga_code):
     return nodes
 
 
-def start_steps(vectors):
-    """Each vga input's distance from its reference once the ring has started in the whole deck."""
-    time = raw.vector(vectors, "time")
-    reference = window_mean(time, raw.vector(vectors, "xdut.xvga.vref"), *START_WINDOW)
-    return {side: window_mean(time, raw.vector(vectors, f"xdut.xvga.gate_{side}"), *START_WINDOW) - reference
-            for side in ("p", "n")}
-
-
 def window_mean(time, signal, start, stop):
     time, signal = np.asarray(time, float), np.asarray(signal, float)
     if time.size < 2 or time.size != signal.size or not time[0] <= start < stop <= time[-1]:
@@ -140,31 +133,18 @@ def window_mean(time, signal, start, stop):
 def slow_moves(vectors, first, last):
     """Move of each slow node's mean from the first reference cycle to the last (V)."""
     time = raw.vector(vectors, "time")
-    nodes = {"servo": "xdut.trim", "vga_inputs": None, "correction": "xdut.icorr", "nbias": "xdut.nbias",
-             "auxiliary_control": "xdut.xaux.vslow", "integrator": None}
     moves = {}
-    for name, node in nodes.items():
-        if name == "vga_inputs":
-            signal = raw.vector(vectors, "xdut.xvga.gate_p") - raw.vector(vectors, "xdut.xvga.gate_n")
-        elif name == "integrator":
-            signal = raw.vector(vectors, "xdut.phase_p") - raw.vector(vectors, "xdut.phase_n")
-        else:
-            signal = raw.vector(vectors, node)
+    for name, node in (("nbias", "xdut.nbias"), ("auxiliary_control", "xdut.xaux.vslow")):
+        signal = raw.vector(vectors, node)
         moves[name] = (window_mean(time, signal, last - REFERENCE_PERIOD, last)
                        - window_mean(time, signal, first, first + REFERENCE_PERIOD))
     return moves
 
 
-def locked_path(vectors, start, stop):
-    """The integrator's slope (V/s) and the vga's mean differential input (V) over the locked cycles."""
-    time = raw.vector(vectors, "time")
-    output = raw.vector(vectors, "xdut.phase_p") - raw.vector(vectors, "xdut.phase_n")
-    middles = np.arange(start, stop, REFERENCE_PERIOD / 4) + REFERENCE_PERIOD / 8
-    means = [window_mean(time, output, middle - REFERENCE_PERIOD / 8, middle + REFERENCE_PERIOD / 8)
-             for middle in middles]
-    inputs = raw.vector(vectors, "xdut.xvga.gate_p") - raw.vector(vectors, "xdut.xvga.gate_n")
-    return {"integrator_slope": float(np.polyfit(middles, means, 1)[0]),
-            "vga_input": window_mean(time, inputs, start, stop)}
+def fit_power(vectors, fit, lock_vctrl, vdd):
+    """The whole deck's supply power at the lock voltage, from the power run's two held windows."""
+    return spur.held_power(raw.vector(vectors, "time"), raw.vector(vectors, "i(vsupply)"), vdd, POWER_WINDOWS,
+                           (fit.low, fit.high), lock_vctrl)
 
 
 def ring_offsets(time, vctrl, divider, fit):
@@ -179,16 +159,17 @@ def ring_offsets(time, vctrl, divider, fit):
     return np.array(offsets)
 
 
-def loop_run(bench, fit, codes, lock_vctrl, max_step):
-    """The whole deck from lock: paired errors, ring edges, spur window and supply current."""
+def loop_run(bench, fit, codes, lock_vctrl, held, max_step):
+    """The step deck from lock: paired errors, ring edges and spur window."""
     target = RATIO / REFERENCE_PERIOD
     first_pin = RELEASE + fit.latency_at(target)
     first = first_pin - fit.reference_delay
     last = first + (LOCKED_CYCLES + STEP_CYCLES - 1) * REFERENCE_PERIOD - STEP
     (bench.folder / "reference.spice").write_text(reference_source(first, STEP))
     params = {"release": RELEASE, "stop": last + REFERENCE_PERIOD / 4, "tmax": max_step,
-              "start_vctrl": lock_vctrl} | codes
-    vectors = bench.run("loop", params, DECKS / "loop.sp", seeded="stop", step="tmax")
+              "start_vctrl": lock_vctrl} | held | codes
+    slow_file(bench, {"xdut.xaux.vslow": lock_vctrl})
+    vectors = bench.run("loop", params, DECKS / "loop.sp", seeded="stop", step="tmax", shunt=STEP_RUN_SHUNT)
 
     time = raw.vector(vectors, "time")
     half = bench.vdd / 2
@@ -206,12 +187,8 @@ def loop_run(bench, fit, codes, lock_vctrl, max_step):
     counts = cycles.ring_cycles(divider, ring)
     wrong = [(index, int(word), count) for index, (word, count) in enumerate(zip(words, counts)) if word != count]
     window = ring[(ring >= reference[0]) & (ring < reference[LOCKED_CYCLES])]
-    power = spur.mean_power(time, raw.vector(vectors, "i(vsupply)"), bench.vdd, reference[0],
-                            reference[LOCKED_CYCLES])
     return {"errors": errors, "reason": reason, "counts": len(counts), "wrong": wrong, "window": window,
-            "power": power, "first_pin": first_pin,
-            "moves": slow_moves(vectors, float(reference[0]), float(reference[-1])),
-            "locked": locked_path(vectors, float(reference[0]), float(reference[LOCKED_CYCLES])),
+            "first_pin": first_pin, "moves": slow_moves(vectors, float(reference[0]), float(reference[-1])),
             "offsets": ring_offsets(time, raw.vector(vectors, "vctrl"), divider, fit)}
 
 
@@ -240,8 +217,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--set", action="append", default=[], help="a corner parameter, as NAME=VALUE")
-    parser.add_argument("--max-step", type=float, help="largest time step of the loop run, s (default: the corner's "
-                        "first step, 2 ps, or 1 ps at ff)")
+    parser.add_argument("--max-step", type=float, default=STEP_RUN_STEP, help="largest time step of the loop run, "
+                        "s (default 2 ps)")
     parser.add_argument("--out", help="run folder (default build/runs/loop-CORNER)")
     arguments = parser.parse_args()
     overrides = dict(item.split("=", 1) for item in arguments.set)
@@ -256,22 +233,22 @@ def main():
     nodes = path_point(parts, preset.band, preset.vctrl, vga_code)
     slow_file(bench, nodes)
 
-    # ring on the whole deck around the preset, and the trim
+    # ring on the step deck around the preset, and the trim
+    held = {"trim": nodes["xdut.trim"], "sum_p": nodes["xdut.xtia.sum_p"], "sum_n": nodes["xdut.xtia.sum_n"]}
     base = bits("band", preset.band, 3) | bits("vga", vga_code, 4)
-    fit = fit_near(bench, preset.vctrl - FIT_RISE / 2, base | bits("code", preset.pump_code, 6), RATIO, target,
-                   DECKS / "fit.sp", path.first_step(arguments.corner))
+    fit = fit_near(bench, preset.vctrl - FIT_RISE / 2, base | bits("code", preset.pump_code, 6) | held, RATIO,
+                   target, DECKS / "fit.sp", arguments.max_step, STEP_RUN_SHUNT)
     code = pump_code(fit.gain, RATIO, bench.vdd)
     codes = base | bits("code", code, 6)
     lock_vctrl = fit.vctrl(target)
     bench.write_burst(preset.band, code, vga_code)
     print_fit(fit, target, code)
 
-    # the whole deck's own start-up step on the vga inputs, from the last fit run, taken out of their preset
-    steps = start_steps(raw.read(bench.folder / "fit.raw"))
-    for side, step in steps.items():
-        print(f"vga_start_step_{side}_mv = {step * 1e3:.3f}")
-        nodes[f"xdut.xvga.gate_{side}"] -= step
-    slow_file(bench, nodes | {"xdut.xaux.vslow": lock_vctrl})
+    # supply power of the whole deck over the same held window at the trimmed code
+    whole = fit_run(bench, fit.low, codes, RATIO, DECKS / "power.sp", path.first_step(arguments.corner),
+                    name="power")
+    power = fit_power(raw.read(bench.folder / "power.raw"), fit, lock_vctrl, bench.vdd)
+    print(f"whole_deck_frequency_offset_pct = {(whole.frequency_low / fit.frequency_low - 1) * 100:.4f}")
 
     # filter and pump at the trimmed code for the model
     lpf = blocks.filter_elements(parts)
@@ -282,8 +259,9 @@ def main():
     print(f"pump_up_ua = {up * 1e6:.3f}")
     print(f"pump_down_ua = {down * 1e6:.3f}")
 
-    # transistor loop from lock
-    run = loop_run(bench, fit, codes, lock_vctrl, arguments.max_step or path.first_step(arguments.corner))
+    # transistor loop from lock on the step deck
+    held = {"trim": nodes["xdut.trim"], "sum_p": nodes["xdut.xtia.sum_p"], "sum_n": nodes["xdut.xtia.sum_n"]}
+    run = loop_run(bench, fit, codes, lock_vctrl, held, arguments.max_step)
     errors = np.array(run["errors"])
     print(f"paired_cycles = {errors.size}")
     print(f"divider_periods_checked = {run['counts']}")
@@ -294,11 +272,9 @@ def main():
         print(f"* {run['reason']}")
     print(f"spur_dbc = {spur.spur_dbc(run['window'], REFERENCE_PERIOD):.2f}")
     print(f"spur_ripple_ps = {spur.timing_ripple(run['window'], REFERENCE_PERIOD) * 1e12:.4f}")
-    print(f"power_mw = {run['power'] * 1e3:.3f}")
+    print(f"power_mw = {power * 1e3:.3f}")
     for name, move in run["moves"].items():
         print(f"slow_{name}_move_mv = {move * 1e3:.3f}")
-    print(f"locked_integrator_slope_mv_per_ns = {run['locked']['integrator_slope'] * 1e-6:.4f}")
-    print(f"locked_vga_input_mv = {run['locked']['vga_input'] * 1e3:.3f}")
     offsets = run["offsets"]
     print(f"ring_offset_first_pct = {offsets[0]:.4f}")
     print(f"ring_offset_locked_pct = {offsets[:LOCKED_CYCLES].mean():.4f}")

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -36,59 +38,33 @@ def test_ring_offset_needs_a_period():
 
 def test_slow_moves_of_a_ramp_and_a_step():
     time = np.linspace(0, 70e-9, 7001)
-    ramp = 0.40 + 1e6 * time  # 1 mV/ns
-    vectors = {"time": time, "v(xdut.trim)": ramp, "v(xdut.icorr)": np.where(time < 30e-9, 0.30, 0.31),
-               "v(xdut.nbias)": np.full(time.size, 0.25), "v(xdut.xaux.vslow)": 0.42 - 0.5e6 * time,
-               "v(xdut.xvga.gate_p)": np.full(time.size, 0.45), "v(xdut.xvga.gate_n)": np.full(time.size, 0.44),
-               "v(xdut.phase_p)": 0.43 + 2e6 * time, "v(xdut.phase_n)": np.full(time.size, 0.43)}
+    vectors = {"time": time, "v(xdut.nbias)": np.where(time < 30e-9, 0.25, 0.26),
+               "v(xdut.xaux.vslow)": 0.42 - 0.5e6 * time}
     moves = loop.slow_moves(vectors, 4e-9, 64e-9)
     # window means 4 to 8 ns and 60 to 64 ns lie 56 ns apart
-    assert moves["servo"] == pytest.approx(56e-3, rel=1e-3)
     assert moves["auxiliary_control"] == pytest.approx(-28e-3, rel=1e-3)
-    assert moves["integrator"] == pytest.approx(112e-3, rel=1e-3)
-    assert moves["correction"] == pytest.approx(0.01, rel=1e-3)
-    assert moves["nbias"] == pytest.approx(0.0, abs=1e-12)
-    assert moves["vga_inputs"] == pytest.approx(0.0, abs=1e-12)
+    assert moves["nbias"] == pytest.approx(0.01, rel=1e-3)
+
+
+def test_fit_power_at_the_lock_voltage():
+    time = np.linspace(0, 7.2e-9, 7201)
+    # 25 mA at the fit's low point, 26 mA once the ring has settled at the high point
+    current = np.where(time < 5e-9, -25e-3, -26e-3)
+    assert loop.fit_power({"time": time, "i(vsupply)": current}, FIT, 0.41, 0.7) == pytest.approx(
+        0.7 * (25e-3 + 1e-3 / 3), rel=1e-6)
+    with pytest.raises(Exception):
+        loop.fit_power({"time": time}, FIT, 0.41, 0.7)
 
 
 def test_slow_moves_fail_on_a_missing_node_or_window():
     time = np.linspace(0, 20e-9, 201)
-    vectors = {"time": time, "v(xdut.trim)": np.full(time.size, 0.4)}
+    vectors = {"time": time, "v(xdut.nbias)": np.full(time.size, 0.4)}
     with pytest.raises(Exception):
         loop.slow_moves(vectors, 4e-9, 16e-9)
     with pytest.raises(ValueError):
         loop.window_mean(time, np.zeros(time.size), 18e-9, 22e-9)
     with pytest.raises(ValueError):
         loop.window_mean(time, np.full(time.size, np.nan), 2e-9, 6e-9)
-
-
-def test_start_steps_from_the_vga_reference():
-    time = np.linspace(0, 7e-9, 7001)
-    # inputs start 20 mV apart about the reference and step by +30 and -10 mV within the first nanosecond
-    rise = np.clip(time / 1e-9, 0, 1)
-    vectors = {"time": time, "v(xdut.xvga.vref)": np.full(time.size, 0.425),
-               "v(xdut.xvga.gate_p)": 0.415 + 0.030 * rise, "v(xdut.xvga.gate_n)": 0.435 - 0.010 * rise}
-    steps = loop.start_steps(vectors)
-    assert steps["p"] == pytest.approx(0.020, abs=1e-9)
-    assert steps["n"] == pytest.approx(0.000, abs=1e-9)
-    del vectors["v(xdut.xvga.vref)"]
-    with pytest.raises(Exception):
-        loop.start_steps(vectors)
-    with pytest.raises(ValueError):
-        loop.start_steps({"time": time[:2000]} | {name: np.zeros(2000) for name in
-                                                  ("v(xdut.xvga.vref)", "v(xdut.xvga.gate_p)", "v(xdut.xvga.gate_n)")})
-
-
-def test_locked_path_slope_and_input():
-    time = np.linspace(0, 30e-9, 30001)
-    ripple = 5e-3 * np.sin(2 * np.pi * 4e9 * time)
-    vectors = {"time": time, "v(xdut.phase_p)": 0.45 + 0.3e6 * time + ripple, "v(xdut.phase_n)": np.full(time.size, 0.42),
-               "v(xdut.xvga.gate_p)": np.full(time.size, 0.430), "v(xdut.xvga.gate_n)": np.full(time.size, 0.433)}
-    locked = loop.locked_path(vectors, 4e-9, 20e-9)
-    assert locked["integrator_slope"] == pytest.approx(0.3e6, rel=1e-3)
-    assert locked["vga_input"] == pytest.approx(-3e-3, rel=1e-6)
-    vectors["v(xdut.phase_p)"] = 0.45 - 0.3e6 * time
-    assert loop.locked_path(vectors, 4e-9, 20e-9)["integrator_slope"] == pytest.approx(-0.3e6, rel=1e-3)
 
 
 LPF = {"r_ohm": 1500.0, "c1_pf": 100.0, "c2_pf": 5.0}
@@ -148,3 +124,27 @@ def test_servo_step_within_and_beyond_the_swing():
     # the line's trim raises the integrator's slope; one that lowers it is no working point at all
     with pytest.raises(SystemExit):
         loop.servo_step(Parts(), 0.42, -10e6, 0.50, -20e6)
+
+
+def subcircuit_lines(text, name):
+    lines = text.splitlines()
+    start = next(index for index, line in enumerate(lines) if line.split()[:2] == [".subckt", name])
+    stop = next(index for index in range(start, len(lines)) if lines[index].strip() == ".ends")
+    return [line for line in lines[start + 1:stop] if line and not line.startswith("*")]
+
+
+def test_step_level_stages_are_the_leaf_devices():
+    root = Path(__file__).resolve().parent.parent
+    step = (root / "circuits" / "top_step.spice").read_text()
+    devices = [line for line in subcircuit_lines(step, "vcdl_input") if line[0] in "NC"]
+    netlist = set(subcircuit_lines((root / "build" / "netlist" / "vcdl.spice").read_text(), "vcdl"))
+    assert len(devices) == 7
+    for line in devices:
+        assert line in netlist, line
+    # the tia's input resistors, which the step level keeps in front of the held summing nodes
+    tia = subcircuit_lines((root / "build" / "netlist" / "tia.spice").read_text(), "tia")
+    top = subcircuit_lines(step, "pll_step")
+    for side in ("p", "n"):
+        resistor = next(line.split() for line in tia if line.split()[1:3] == [f"in_{side}", f"sum_{side}"])
+        kept = next(line.split() for line in top if line.startswith(f"rsum_{side} "))
+        assert kept[1:4] == [f"mix_{side}", f"sum_{side}", resistor[3]]
