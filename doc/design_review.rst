@@ -429,8 +429,9 @@ Review of the control logic
 The design was read again after the control logic, the rebuilt cancellation
 path and the degenerated bias copies had landed. Findings 34, 35 and 37 change
 the cancellation path and the delay stage's input, and are built with that
-work, so they stay open here. Findings 36, 38 and 39 are built in the logic
-and the model.
+work, so they stay open here. The fixes of findings 36, 38 and 39 are built
+in the logic and the model on a side branch of merge c7cde3c, but are not in
+the design yet (entry ``logic_recalibration``).
 
 .. list-table::
    :header-rows: 1
@@ -469,7 +470,7 @@ and the model.
        loop out of control, and the gain read between 0.40 and 0.60 vdd was
        up to 18% off the gain at the lock point.
      - serious
-     - Built. Of the bands that lock inside 0.30 to 0.68 vdd, the one whose
+     - Built on the side branch, not in the design. Of the bands that lock inside 0.30 to 0.68 vdd, the one whose
        predicted lock voltage lies nearest 0.42 vdd is kept, and the gain is
        read so that its error at the lock point stays within 8%. The model's
        calibration follows the logic, and the loop decks take its band.
@@ -492,7 +493,7 @@ and the model.
        left the sequencer in RUN with every status bit low, and a
        recalibration request outside RUN and FAIL was dropped.
      - serious
-     - Built. Calibration starts with the divider held in reset for a
+     - Built on the side branch, not in the design. Calibration starts with the divider held in reset for a
        reference cycle, a loop that has not locked within a bounded count
        after closing sets ``lock_lost`` and restarts where the register
        allows it, and a recalibration request waits until the sequencer can
@@ -504,7 +505,7 @@ and the model.
        removed the wake's own phase step. Against the settled pattern of the
        same run, relock took 58 to 99 cycles at fractional channels.
      - serious
-     - Built. Relock is counted against the settled phase pattern of the
+     - Built on the side branch, not in the design. Relock is counted against the settled phase pattern of the
        same run with the modulator's quantization taken from its own
        modulus sequence, and the modulator keeps its state through standby
        so the wake starts on that pattern.

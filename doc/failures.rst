@@ -876,6 +876,31 @@ Delay stage gain against R times C (open)
    scaled copy of a whole ramp node), which belongs to the rebuild of the
    cancellation path.
 
+Path gain not settled in a short run (open)
+   At tt a 50 MHz tone starting 5, 12 and 19 ns into the path's run gives a
+   gain of 0.60, 0.93 and 1.10, and the two kick residuals at 5 and 12 ns
+   disagree (144% and -34%). At ff a move of 0.07 mV on the servo and under
+   0.1 mV on the VGA's presets moves the gain error by 11 points. No run
+   shorter than the present 41 ns can stand for the gain, and the figure
+   itself is fragile. This needs a bench or design fix in the path.
+
+Ring frequency moved by the blocks behind its taps (open)
+   Standing the path, the delay stage and the buffer by their input stages
+   moved the ring by 0.015% at tt and about 0.03% at ff, so a step run on
+   that level drifts off the lock that a whole-deck fit found. Fit and step
+   run must share the level and the time step (the ring also slows 0.02%
+   from 1 to 2 ps at tt), and even then the loop bench's model error at tt
+   went from 0.79 to 2.40% and its spur at ff from -79.9 to -74.8 dBc.
+
+Modulator start lagging its pattern
+   The divider takes each modulus one period late, so after a release the
+   modulator ran four periods at the integer part and its pattern started
+   4 frac/65536 ring cycles late, up to 0.9 ns. The old start offset also
+   cancelled most of the loop_frac settling run's 200 ps start error. A
+   preload of 4 frac at the synchroniser edges gives a zero-mean start, and
+   the settling run then needs about 128 cycles (side branch of merge
+   c7cde3c, not in the design).
+
 Path gain about 1/140 with RF from N3
    The first cut took RF from tap N3, so ring stage 0 sat inside the
    discriminator and the line's delay (one auxiliary stage) gave T/8 of
