@@ -11,8 +11,8 @@ loads, the delay stage and the buffer that swings by half the supply, so the
 ring's start-up of about 1 ns is skipped) and reads one ring cycle once the
 ring has settled; a secant step on the control voltage, or a band move
 predicted from the nominal ratios, follows until the reading is within
-0.05%. At ff a run whose first cycles read more than 0.3% off 4.4 GHz stops
-there and steps on that reading. Past the top or bottom band the control voltage may leave the pump's
+0.05%. At ff a seed's first run stops after its first cycles when they read more
+than 0.3% off 4.4 GHz, and the first step takes that reading. Past the top or bottom band the control voltage may leave the pump's
 window (0.30 to 0.68 of the supply) for 0.15 to 0.85, and such seeds are
 counted. That run then goes on over three more cycles, and their frequency
 must be within 0.1% of 4.4 GHz, or the retuning goes on from it. The duty cycle
@@ -312,8 +312,9 @@ def tuning(bench, band, vctrl, gain, ratios):
              "delete all",
              "let early_step = 0"]
     if bench.early:
-        # a run whose first cycles are far off 4.4 GHz cannot be the seed's last, so it stops there and the
-        # secant takes that early reading
+        # a seed's first run, when its first cycles are far off 4.4 GHz, stops there and the first step takes
+        # that reading; later runs keep the window, because an early reading near 4.4 GHz can be off by 0.3%
+        # near the top of the control window and the secant then cycles
         lines += [f"let stop_at = {EARLY_FROM + EARLY_STOP * period:.6g}",
                   "stop when time > $&stop_at",
                   "tran 0.5p 20n 0 $&tstep"] + stalled + [
@@ -322,7 +323,7 @@ def tuning(bench, band, vctrl, gain, ratios):
                   "if edge_seen > early_first + 1p",
                   f"meas tran early_last {edge} rise=2 td={EARLY_FROM:.6g}",
                   "let early = 1/(early_last - early_first)",
-                  f"if abs(early/{TARGET:.6g} - 1) > {EARLY_TOLERANCE:g}", "let early_step = 1", "end",
+                  f"if abs(early/{TARGET:.6g} - 1) > {EARLY_TOLERANCE:g} and steps = 0", "let early_step = 1", "end",
                   "end",
                   "if early_step = 1",
                   "let frequency = early",
