@@ -39,6 +39,10 @@ SEED_STOP = 2e-12
 RETRY_STEP = 1e-12
 # nodes that the closed-loop decks set by .ic, left out of the nodeset
 HELD = {"vctrl", "xdut.xcore.vcp", "xdut.xcore.xlpf.zero_top", "xdut.xcore.xlpf.zero_bottom"}
+# step runs: the pll_step level at 2 ps with a 10 Gohm shunt on every node; without the shunt the first
+# time point at ff fails ("timestep too small") at 2 ps, and 10 Gohm passes 70 pA at 0.7 V
+STEP_RUN_STEP = 2e-12
+STEP_RUN_SHUNT = 1e10
 
 # filter capacitors of the lpf schematic, C1 in series with the zero, C2 on vctrl
 C_SERIES = 100e-12
@@ -86,7 +90,8 @@ class Bench:
         self.folder, self.environment, self.vdd, self.temperature = spice.run_folder(name, corner, overrides, out)
         (self.folder / "logic.spice").write_text(model)
         (self.folder / "levels.spice").write_text(
-            "".join(f'.include "{ROOT / "circuits" / name}"\n' for name in ("core.spice", "top.spice")))
+            "".join(f'.include "{ROOT / "circuits" / name}"\n'
+                    for name in ("core.spice", "top.spice", "top_step.spice")))
         self.cpu = {}
         self.fit_runs = 0
         self.held = set(HELD)
@@ -99,17 +104,18 @@ class Bench:
         (self.folder / "params.spice").write_text(
             "".join(f".param {key}={value:.12g}\n" for key, value in params.items()))
 
-    def run(self, name, params, source, seeded=None, step=None):
+    def run(self, name, params, source, seeded=None, step=None, shunt=None):
         """Write the parameters, run one deck, and return its raw vectors.
 
-        `step` names the parameter that holds a seeded deck's largest time step, for its rerun.
+        `step` names the parameter that holds a seeded deck's largest time step, for its rerun, and
+        `shunt` puts a shunt of that many ohms on every node of a seeded run proper.
         """
         deck = self.folder / f"{name}.sp"
         shutil.copy(source, deck)
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         try:
             if seeded:
-                self.run_seeded(deck, params, seeded, step)
+                self.run_seeded(deck, params, seeded, step, shunt)
             else:
                 self.write_parameters(params)
                 spice.run(deck, self.folder, self.environment)
@@ -120,7 +126,7 @@ class Bench:
         (self.folder / f"{name}.log").write_text((self.folder / "run.log").read_text(errors="replace"))
         return raw.read(self.folder / f"{name}.raw")
 
-    def run_seeded(self, deck, params, stop, step=None):
+    def run_seeded(self, deck, params, stop, step=None, run_shunt=None):
         """Seed and run, with the next shunt where the seed or the run's own operating point fails.
 
         A run that stops after its operating point is run once more at RETRY_STEP where `step` allows.
@@ -128,7 +134,7 @@ class Bench:
         for attempt, shunt in enumerate(SEED_SHUNTS):
             last = attempt == len(SEED_SHUNTS) - 1
             try:
-                self.seed(deck, params | {stop: SEED_STOP}, shunt)
+                self.seed(deck, params | {stop: SEED_STOP}, shunt, run_shunt)
             except SystemExit as failure:
                 if last:
                     raise
@@ -155,7 +161,7 @@ class Bench:
                 print(f"* {deck.stem} lost its operating point from the seed at {shunt:g} ohm "
                       f"({str(failure).splitlines()[0]})")
 
-    def seed(self, deck, params, shunt=SEED_SHUNTS[0]):
+    def seed(self, deck, params, shunt=SEED_SHUNTS[0], run_shunt=None):
         """Solve the deck once with a shunt on every node and keep its point as a nodeset.
 
         At ff (-40 C) gmin stepping, source stepping and the transient fallback lose the nodes
@@ -172,7 +178,8 @@ class Bench:
             voltages = spicelog.initial_solution(text)
         except ValueError as error:
             raise SystemExit(f"seed run of {deck.name}: {error}") from None
-        (self.folder / "start.spice").write_text(spicelog.nodeset(voltages, self.held))
+        (self.folder / "start.spice").write_text(spicelog.nodeset(voltages, self.held)
+                                                 + (f".option rshunt={run_shunt:g}\n" if run_shunt else ""))
 
 
 def fit_run(bench, low, codes, modulus, deck=FIT_DECK, step=None):

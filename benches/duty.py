@@ -11,12 +11,15 @@ loads, the delay stage and the buffer that swings by half the supply, so the
 ring's start-up of about 1 ns is skipped) and reads one ring cycle once the
 ring has settled; a secant step on the control voltage, or a band move
 predicted from the nominal ratios, follows until the reading is within
-0.05%. Past the top or bottom band the control voltage may leave the pump's
+0.05%. At ff a seed's first run stops after its first cycles when they read more
+than 0.3% off 4.4 GHz, and the first step takes that reading. Past the top or bottom band the control voltage may leave the pump's
 window (0.30 to 0.68 of the supply) for 0.15 to 0.85, and such seeds are
 counted. That run then goes on over three more cycles, and their frequency
 must be within 0.1% of 4.4 GHz, or the retuning goes on from it. The duty cycle
 at the output buffer's lane pin is averaged over those cycles, crossings at
-vdd/2. The correction current is idle: the VGA's output pair is balanced at
+vdd/2. Every deck runs with KLU and again with the default sparse solver
+if its operating point fails, and a run that stalls runs again at a finer
+step, down to 1 ps. The correction current is idle: the VGA's output pair is balanced at
 rest, so nothing is added at icorr.
 """
 
@@ -24,6 +27,7 @@ import argparse
 import os
 import re
 import resource
+import subprocess
 import sys
 from pathlib import Path
 
@@ -65,6 +69,20 @@ BAND_MOVES = 4
 FIRST_SETTLE = 0.7e-9
 # runs a seed may take; one to three serve at every corner, and eight leave room for a band edge
 TUNE_STEPS = 8
+# a run stops as soon as its reading or its measured cycles are in: the window's two rising edges fall
+# before WINDOW_STOP above 4.0 GHz, and a slower ring goes on to FIRST_STOP (3.4 GHz). The measured cycles
+# start one period after the window and the lane's third cycle ends within four periods of that, whatever
+# the delay stage's and the buffer's latency.
+WINDOW_STOP = 2.2
+FIRST_STOP = 3
+FINAL_STOP = 5.15
+# the runs of a seed start at COARSE_STEP, and a run that stalls is run again at FINE_STEP, as are the
+# seed's later runs
+FINE_STEP = 1e-12
+STEP_CUT = 0.5e-12
+EARLY_FROM = 0.1e-9
+EARLY_STOP = 2.6
+EARLY_TOLERANCE = 0.003
 # nodes that take the running state: those of the ring, its loads, the delay stage and the buffer that swing
 # by more than SWING of the supply, not the bias block or any bias node, which the operating point solves
 STATE_PREFIXES = ("xring.", "xaux.", "xvcdl.", "xbuffer.")
@@ -79,27 +97,62 @@ class Bench:
             self.netlists = [Path(os.environ["SIGNOFF_NETLIST"])]
         else:
             self.netlists = sorted(spice.NETLISTS.glob("*.spice"))
-        # the fast corner's bias block stalls at its enable inverter at steps of 1.5 ps and more
+        # the fast corner's ring start-up in the search stalls at steps of 1.5 ps and more, and its seeded
+        # runs now and then at 1.5 ps (xbias.enb named)
         self.step = 1e-12 if self.vdd > 0.72 else 2e-12
+        self.coarse_step = 1.5e-12 if self.vdd > 0.72 else 2e-12
+        # the fast corner's runs cost the most, so there a run far off 4.4 GHz stops after its first cycles
+        self.early = self.vdd > 0.72
         self.circuit = DECK.read_text()
         self.devices = devices(self.circuit, subcircuits(self.netlists))
         self.cpu = 0.0
         self.runs = 0
+        self.sparse_runs = 0
 
     def run(self, name, band, vctrl, commands, state=None):
-        """One deck at a band and control voltage with the given control lines; returns its log."""
+        """One deck at a band and control voltage with the given control lines; returns its log.
+
+        The deck runs with KLU, and again with the default sparse solver if that fails.
+        """
         params = {"vctrl": vctrl, "enabled": int(state is not None)} | {f"band{bit}": band >> bit & 1 for bit in range(3)}
         lines = [f".param {key}={value:.12g}" for key, value in params.items()]
         lines += [f".ic v({node})={value:.9g}" for node, value in (state or {}).items()]
         (self.folder / "params.spice").write_text("\n".join(lines) + "\n")
+        control = ".control\nset filetype=binary\n" + "\n".join(commands) + "\nrusage time\n.endc\n.end\n"
         deck = self.folder / f"{name}.sp"
-        deck.write_text(self.circuit + ".control\nset filetype=binary\n" + "\n".join(commands) + "\nrusage time\n.endc\n.end\n")
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        text = spice.run(deck, self.folder, self.environment)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        self.cpu += after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+        deck.write_text(self.circuit.replace(".option method=trap\n", ".option method=trap klu\n", 1) + control)
+        try:
+            text = self.ngspice(deck)
+        except SpiceError:
+            self.sparse_runs += 1
+            (self.folder / f"{name}.klu.log").write_text((self.folder / "run.log").read_text(errors="replace"))
+            deck.write_text(self.circuit + control)
+            try:
+                text = self.ngspice(deck)
+            except SpiceError as error:
+                raise SystemExit(str(error)) from None
         self.runs += 1
         (self.folder / f"{name}.log").write_text(text)
+        return text
+
+    def ngspice(self, deck):
+        """Run ngspice in batch mode and fail on any error or an unfinished analysis.
+
+        A stall is no failure when the deck ran that run again at the fine step, which it reports in a
+        fine_step line.
+        """
+        log = self.folder / "run.log"
+        before = resource.getrusage(resource.RUSAGE_CHILDREN)
+        with open(log, "w") as stream:
+            done = subprocess.run(["ngspice", "-b", str(deck)], cwd=self.folder, env=self.environment,
+                                  stdout=stream, stderr=subprocess.STDOUT)
+        after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        self.cpu += after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+        text = log.read_text(errors="replace")
+        checked = checked_log(text)
+        if done.returncode != 0 or spice.FAILED.search(checked) or not spice.FINISHED.search(text):
+            tail = "\n".join(text.splitlines()[-20:])
+            raise SpiceError(f"ngspice failed on {deck} (log {log}):\n{tail}")
         return text
 
     def frequency(self, band, vctrl):
@@ -120,6 +173,23 @@ class Bench:
             if np.ptp(values[late]) > SWING * self.vdd:
                 self.state[node] = float(values[-1])
         return (rising.size - 1) / (rising[-1] - rising[0])
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+STALL = re.compile(r"(?mi)^.*timestep too small.*\n")
+ABORTED = re.compile(r"(?mi)^.*simulation(\(s\))? aborted.*\n")
+FINE_STEP_LINE = re.compile(r"(?m)^fine_step = ")
+
+
+def checked_log(text):
+    """The log less the stalls that a fine_step line answers, one for one; otherwise the whole log."""
+    stalls = len(STALL.findall(text))
+    if stalls and stalls == len(ABORTED.findall(text)) == len(FINE_STEP_LINE.findall(text)):
+        return ABORTED.sub("", STALL.sub("", text))
+    return text
 
 
 def subcircuits(paths, depth=0):
@@ -228,23 +298,52 @@ def tuning(bench, band, vctrl, gain, ratios):
     # cycle at 4.4 GHz and the ring's reach under mismatch belongs to the range rows
     outer_low, outer_high = 0.15 * bench.vdd, 0.85 * bench.vdd
     up, down = ratios
-    # one cycle is read from the first rising edge after FIRST_SETTLE. A seed's first run, at the nominal
-    # point, may run as low as 3.4 GHz, and later ones within a few percent of 4.4 GHz.
-    first_stop = FIRST_SETTLE + 3 * period
-    window_stop = FIRST_SETTLE + 2.2 * period
-    # measured cycles follow the window, and the lane's follow them by the delay stage's and the buffer's
-    # latency (up to 0.35 ns at ss)
-    final_stop = FIRST_SETTLE + (CYCLES + 5.2) * period
+    window_stop = FIRST_SETTLE + WINDOW_STOP * period
+    first_stop = FIRST_SETTLE + FIRST_STOP * period
     edge = f"when v(p0)={half:.6g}"
+    # a run that stops short of its stop time has stalled; it runs again from its start at the fine step
+    stalled = ["let tend = time[length(time) - 1]", "if tend < stop_at", f"if tstep < {FINE_STEP * 1.01:.6g}",
+               "break", "end", "echo \"fine_step = $&steps $&tend\"", f"let tstep = tstep - {STEP_CUT:.6g}",
+               f"if tstep < {FINE_STEP * 1.01:.6g}", f"let tstep = {FINE_STEP:.6g}", "end", "continue", "end"]
     lines = [f"let band = {band}", f"let vnow = {vctrl:.6g}", f"let gain = {gain:.6g}", "let havelast = 0",
              "let vlast = 0", "let flast = 0", "let steps = 0", "let tuned = 0", "let cycles_from = 0",
-             "let bias = 0",
+             "let bias = 0", f"let tstep = {bench.coarse_step:.6g}", "let stop_at = 0", "let early_step = 0",
              f"while steps < {TUNE_STEPS}",
              "delete all",
-             "if steps = 0", f"stop when time > {first_stop:.6g}", "else", f"stop when time > {window_stop:.6g}",
-             "end",
-             f"tran 0.5p 20n 0 {bench.step:.3g}",
+             "let early_step = 0"]
+    if bench.early:
+        # a seed's first run, when its first cycles are far off 4.4 GHz, stops there and the first step takes
+        # that reading; later runs keep the window, because an early reading near 4.4 GHz can be off by 0.3%
+        # near the top of the control window and the secant then cycles
+        lines += [f"let stop_at = {EARLY_FROM + EARLY_STOP * period:.6g}",
+                  "stop when time > $&stop_at",
+                  "tran 0.5p 20n 0 $&tstep"] + stalled + [
+                  f"meas tran early_first {edge} rise=1 td={EARLY_FROM:.6g}",
+                  f"meas tran edge_seen {edge} rise=last",
+                  "if edge_seen > early_first + 1p",
+                  f"meas tran early_last {edge} rise=2 td={EARLY_FROM:.6g}",
+                  "let early = 1/(early_last - early_first)",
+                  f"if abs(early/{TARGET:.6g} - 1) > {EARLY_TOLERANCE:g} and steps = 0", "let early_step = 1", "end",
+                  "end",
+                  "if early_step = 1",
+                  "let frequency = early",
+                  "echo \"tune_early = $&steps $&band $&vnow $&frequency\"",
+                  "else",
+                  "delete all",
+                  f"let stop_at = {window_stop:.6g}",
+                  "stop when time > $&stop_at",
+                  "resume"]
+    else:
+        lines += [f"let stop_at = {window_stop:.6g}",
+                  "stop when time > $&stop_at",
+                  "tran 0.5p 20n 0 $&tstep"]
+    lines += stalled + [
              f"meas tran edge_first {edge} rise=1 td={FIRST_SETTLE:.6g}",
+             f"meas tran edge_seen {edge} rise=last",
+             # a ring below 4.0 GHz, such as a seed's first run at the nominal point, needs more time
+             "if edge_seen < edge_first + 1p",
+             "delete all", f"let stop_at = {first_stop:.6g}", "stop when time > $&stop_at", "resume"] + stalled + [
+             "end",
              f"meas tran edge_last {edge} rise=2 td={FIRST_SETTLE:.6g}",
              # a window reads the ring before it has quite settled, so once a check over the measured cycles
              # has missed, the difference between the two corrects every later window
@@ -252,8 +351,9 @@ def tuning(bench, band, vctrl, gain, ratios):
              "let frequency = reading + bias",
              "echo \"tune_step = $&steps $&band $&vnow $&frequency\"",
              f"if abs(frequency/{TARGET:.6g} - 1) < {TUNE_TOLERANCE:g}",
-             "delete all", f"stop when time > {final_stop:.6g}", "resume",
              "let window_end = edge_last",
+             f"let stop_at = window_end + {FINAL_STOP * period:.6g}",
+             "delete all", "stop when time > $&stop_at", "resume"] + stalled + [
              f"meas tran edge_first {edge} rise=1 td=$&window_end",
              f"meas tran edge_last {edge} rise={CYCLES + 1} td=$&window_end",
              "let cycles_from = edge_first - 1p",
@@ -261,7 +361,10 @@ def tuning(bench, band, vctrl, gain, ratios):
              "echo \"tune_check = $&frequency\"",
              f"if abs(frequency/{TARGET:.6g} - 1) < {TOLERANCE:g}", "let tuned = 1", "break", "end",
              "let bias = frequency - reading",
-             "end",
+             "end"]
+    if bench.early:
+        lines += ["end"]
+    lines += [
              # the secant's slope replaces the nominal gain once a second point in the same band exists
              "if havelast = 1", "if abs(vnow - vlast) > 1e-6", "let slope = (frequency - flast)/(vnow - vlast)",
              "if slope > 0", "let gain = slope", "end", "end", "end",
@@ -299,23 +402,24 @@ def tuning(bench, band, vctrl, gain, ratios):
 
 
 def mismatch(bench, band, vctrl, gain, ratios, state):
+    """Each seed in a deck of its own, so a seed whose operating point fails with KLU alone runs again.
+
+    """
     names = [name for name, _ in bench.devices]
     fins = [count for _, count in bench.devices]
     period = 1 / TARGET
-    commands = ["save v(p0) v(out)"]
+    fine_runs, results = 0, []
     for seed in bench.seeds:
+        commands = ["save v(p0) v(out)"]
         commands += [f"alter @{name}[delvtrand] = {shift:.6e}" for name, shift in zip(names, offsets(seed, fins))]
         commands += [f"alter vtune dc = {vctrl:.6g}"] + band_lines(band, bench.vdd)
         commands += [f"echo \"seed = {seed}\""] + tuning(bench, band, vctrl, gain, ratios)
-        commands += [f"write seed{seed:02d}.raw v(p0) v(out)", "destroy all"]
-    text = bench.run("mismatch", band, vctrl, commands, state)
-    # the CPU goes out before the seeds are measured, so a failing seed still leaves it on record
-    print(f"cpu_minutes = {bench.cpu / 60:.2f}")
-    tunes = tune_results(text)
-    results = []
-    for seed in bench.seeds:
+        commands += [f"write seed{seed:02d}.raw v(p0) v(out)"]
+        text = bench.run(f"seed{seed:02d}", band, vctrl, commands, state)
+        fine_runs += len(FINE_STEP_LINE.findall(text))
+        tunes = tune_results(text)
         if seed not in tunes:
-            raise SystemExit(f"seed {seed}: no tuning result in the mismatch log")
+            raise SystemExit(f"seed {seed}: no tuning result in its log (CPU so far {bench.cpu / 60:.2f} minutes)")
         tuned, steps, seed_band, seed_vctrl, start = tunes[seed]
         if not tuned:
             raise SystemExit(f"seed {seed}: the ring did not reach 4.4 GHz within {TOLERANCE:.1%} "
@@ -333,6 +437,9 @@ def mismatch(bench, band, vctrl, gain, ratios, state):
         if abs(frequency / TARGET - 1) > TOLERANCE:
             raise SystemExit(f"seed {seed}: the ring ran at {frequency / 1e9:.4f} GHz over the measured cycles")
         results.append((seed, measured[0], frequency, ring[0], measured[0] - early[0], steps, seed_band, seed_vctrl))
+    print(f"cpu_minutes = {bench.cpu / 60:.2f}")
+    print(f"fine_step_runs = {fine_runs}")
+    print(f"sparse_solver_runs = {bench.sparse_runs}")
     return results
 
 

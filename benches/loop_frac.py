@@ -3,11 +3,14 @@
 
 The fit run holds vctrl at two points in the whole transistor deck and
 measures the ring's frequency, its gain and the divider's first edge after
-standby. The settling run has the PFD, pump, hold, filter and bias on
+standby, at the corner's first step (2 ps, 1 ps at ff). The settling run has the PFD, pump, hold, filter and bias on
 transistors and the ring and divider as a phase integrator at the fitted
 frequency, with the control logic through d_cosim. It starts 200 ps from lock and
-must end locked. The step run is the whole transistor deck for ten reference
-cycles from the settled filter, with a 50 ps phase step: every reference edge
+must end locked. The step run is the transistor deck, with the path, the delay
+stage and the buffer stood by the stages on the ring's taps (pll_step) and the
+servo and the tia's summing nodes at the fit's operating point, for ten
+reference cycles from the settled
+filter at 2 ps, with a 50 ps phase step: every reference edge
 pairs with one divider edge, every divider period holds the modulus that the
 modulator sent, and the filter's charge moves against the mean phase error.
 """
@@ -23,9 +26,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import path, presets  # noqa: E402
-from benches.closed_loop import (RELEASE, REFERENCE_PERIOD, C_SERIES, C_SHUNT, Bench, bits, fit_near,  # noqa: E402
-                                 print_fit, pump_code)
-from measure import cycles, lock, raw  # noqa: E402
+from benches.closed_loop import (RELEASE, REFERENCE_PERIOD, C_SERIES, C_SHUNT, STEP_RUN_SHUNT,  # noqa: E402
+                                 STEP_RUN_STEP, Bench, bits, fit_near, print_fit, pump_code)
+from measure import cycles, lock, raw, spicelog  # noqa: E402
 
 DECKS = ROOT / "benches" / "loop_frac"
 CHANNEL = "17p25"
@@ -69,7 +72,18 @@ def settle_run(bench, fit, codes, cycle_count):
     return result, moduli, state, first_error
 
 
-def step_run(bench, fit, codes, moduli, state):
+def fit_held(bench):
+    """The servo output and the tia's summing nodes at the last fit run's operating point, where the step
+    deck holds them."""
+    try:
+        voltages = spicelog.initial_solution((bench.folder / "fit-seed.log").read_text(errors="replace"))
+        return {name: voltages[f"xdut.{node}"] for name, node in
+                (("trim", "trim"), ("sum_p", "xtia.sum_p"), ("sum_n", "xtia.sum_n"))}
+    except (OSError, KeyError, ValueError) as error:
+        raise SystemExit(f"no held voltages from the fit run's operating point ({error})") from None
+
+
+def step_run(bench, fit, codes, moduli, state, held):
     frequency = RATIO / REFERENCE_PERIOD
     # expected errors from the moduli the modulator sends after its reset, the mean of the first eight set to the step
     drift = np.concatenate([[0.0], np.cumsum(moduli[:7] - RATIO)]) / frequency
@@ -79,8 +93,8 @@ def step_run(bench, fit, codes, moduli, state):
     stop = first_reference + (STEP_CYCLES - 1) * REFERENCE_PERIOD + REFERENCE_PERIOD / 2 + 50e-12
     params = {"release": RELEASE, "ref_delay": first_reference, "ref_period": REFERENCE_PERIOD, "stop": stop,
               "start_vctrl": state["vctrl"], "start_vcp": state["vcp"], "start_top": state["top"],
-              "start_bottom": state["bottom"]} | codes
-    vectors = bench.run("step", params, DECKS / "step.sp", seeded="stop")
+              "start_bottom": state["bottom"], "tmax": STEP_RUN_STEP} | held | codes
+    vectors = bench.run("step", params, DECKS / "step.sp", seeded="stop", shunt=STEP_RUN_SHUNT)
     time = raw.vector(vectors, "time")
     half = bench.vdd / 2
     reference = lock.rising_edges(time, raw.vector(vectors, "ref"), half)
@@ -113,13 +127,16 @@ def main():
     vga_code = path.vga_default()
     base = bits("band", preset.band, 3) | bits("vga", vga_code, 4)
     fit = fit_near(bench, preset.vctrl, base | bits("code", preset.pump_code, 6), RESET_MODULUS,
-                   RATIO / REFERENCE_PERIOD)
+                   RATIO / REFERENCE_PERIOD, step=path.first_step(arguments.corner))
+    held = fit_held(bench)
     code = pump_code(fit.gain, RATIO, bench.vdd)
     codes = base | bits("code", code, 6)
     bench.write_burst(preset.band, code, vga_code)
     print_fit(fit, RATIO / REFERENCE_PERIOD, code)
 
     settled, moduli, state, settle_first = settle_run(bench, fit, codes, arguments.cycles)
+    for name, value in held.items():
+        print(f"step_held_{name}_v = {value:.5f}")
     print(f"settle_first_error_ps = {settle_first * 1e12:.2f}")
     print(f"settle_locked = {int(settled.locked)}")
     print(f"settle_paired_cycles = {settled.pairs}")
@@ -129,7 +146,7 @@ def main():
     print(f"* settling run: {settled.reason}")
 
     # the step run goes on from the settling run's last state even when that missed lock, so every part has a figure
-    stepped, planned = step_run(bench, fit, codes, moduli, state)
+    stepped, planned = step_run(bench, fit, codes, moduli, state, held)
     print(f"step_planned_first_error_ps = {planned * 1e12:.2f}")
     if stepped.errors:
         print(f"step_first_error_ps = {stepped.errors[0] * 1e12:.2f}")

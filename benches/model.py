@@ -9,6 +9,10 @@ trimmed code and lock voltage, the filter's elements come from its own bench,
 and the linear loop gives bandwidth and phase margin at each channel. The
 cancellation path runs on transistors at 4.3125 GHz with the vga at its
 register default, and the jitter estimate takes it at its measured gain.
+
+The script serves as three benches. With --part loop it stops after the
+relock figures; with --part path it sweeps only the bands that the
+calibration at 4.3125 GHz visits and then runs the path, for its gain alone.
 """
 
 import argparse
@@ -65,9 +69,15 @@ MAX_RETRIES = 8
 # start from a solve with a shunt on every node, which keeps the nodes that only leakage holds at -40 C
 SEED_SHUNT = 1e9
 PUMP_SHUNT = 1e12
+# one run at 10 Gohm solves the pump's point by source stepping at every corner, where the seeded run at
+# 1 Tohm spends 20 to 50 s in gmin stepping; the currents move by up to 12 nA in 200 uA (ss, down)
+PUMP_SOLO_SHUNT = 1e10
 # nodes that the sweep's sources set, left out of the nodeset
 DRIVEN = {"tune", "vctrl", "code2", "code1", "code0", "band2", "band1", "band0", "start", "en"}
 NODE = re.compile(r"(?m)^([a-z]\S*)\s+([-+]?\d[-+0-9.e]*)\s*$")
+
+
+PARTS = ("all", "loop", "path")
 
 
 class Bench:
@@ -110,10 +120,10 @@ class Bench:
 
 
 def sweep_parameters(step, first_index=0, first_period=FIRST_PERIOD, band_period=FIRST_PERIOD, first_step=None,
-                     seed=0):
-    return (f".csparam first_index={first_index}\n.csparam first_period={first_period:.6g}\n"
-            f".csparam first_band_period={band_period:.6g}\n.csparam first_step={first_step or step:g}\n"
-            f".csparam tmax={step:g}\n.csparam seed={seed}\n")
+                     seed=0, last_index=BANDS * len(CONTROL) - 1):
+    return (f".csparam first_index={first_index}\n.csparam last_index={last_index}\n"
+            f".csparam first_period={first_period:.6g}\n.csparam first_band_period={band_period:.6g}\n"
+            f".csparam first_step={first_step or step:g}\n.csparam tmax={step:g}\n.csparam seed={seed}\n")
 
 
 def point_file(bench, index):
@@ -140,38 +150,88 @@ def first_failed(log, index):
     return index + len(parts) - 1
 
 
-def tuning_table(bench):
-    """Every band at every control voltage, with a point whose transient stops rerun once at a finer step."""
-    step = COLD_STEP if bench.temperature < 0 else TUNING_STEP
-    bench.seed("tuning", {"sweep.spice": sweep_parameters(step, seed=1)}, DRIVEN)
-    total = BANDS * len(CONTROL)
-    index, retried, first_step = 0, [], step
+def tuning_step(bench):
+    return COLD_STEP if bench.temperature < 0 else TUNING_STEP
+
+
+def seed_tuning(bench):
+    bench.seed("tuning", {"sweep.spice": sweep_parameters(tuning_step(bench), seed=1)}, DRIVEN)
+
+
+def sweep(bench, first, last):
+    """Points first to last of the sweep (band times five plus point), a point whose transient stops rerun
+    once at a finer step; the count of points rerun."""
+    step = tuning_step(bench)
+    index, retried, first_step = first, [], step
     while True:
-        if index:
-            point = index % len(CONTROL)
-            band_start = index - point
-            band_period = 1 / point_frequency(bench, band_start - len(CONTROL) if point == 0 else band_start)
-            first_period = band_period if point == 0 else 1 / point_frequency(bench, index - 1)
+        point = index % len(CONTROL)
+        band_start = index - point
+        below = band_start - len(CONTROL)
+        if point:
+            band_period = 1 / point_frequency(bench, band_start)
+            first_period = 1 / point_frequency(bench, index - 1)
+        elif below >= 0 and point_file(bench, below).exists():
+            band_period = first_period = 1 / point_frequency(bench, below)
         else:
-            first_period = band_period = FIRST_PERIOD
-        bench.write("sweep.spice", sweep_parameters(step, index, first_period, band_period, first_step))
-        for position in range(index, total):
+            band_period = first_period = FIRST_PERIOD
+        bench.write("sweep.spice", sweep_parameters(step, index, first_period, band_period, first_step,
+                                                    last_index=last))
+        for position in range(index, last + 1):
             point_file(bench, position).unlink(missing_ok=True)
         try:
             bench.run("tuning")
-            break
+            return len(retried)
         except SystemExit as failure:
             failed = first_failed((bench.folder / "run.log").read_text(errors="replace"), index)
-            if failed >= total or failed in retried or len(retried) >= MAX_RETRIES:
+            if failed > last or failed in retried or len(retried) >= MAX_RETRIES:
                 raise
             print(f"* tuning stopped at band {failed // len(CONTROL)}, {CONTROL[failed % len(CONTROL)]} V; "
                   f"rerun from there at {RETRY_STEP * 1e12:g} ps ({str(failure).splitlines()[0]})")
             retried.append(failed)
             index, first_step = failed, RETRY_STEP
-    print(f"tuning_retried_points = {len(retried)}")
+
+
+def tuning_table(bench):
+    """Every band at every control voltage."""
+    seed_tuning(bench)
+    print(f"tuning_retried_points = {sweep(bench, 0, BANDS * len(CONTROL) - 1)}")
     table = np.array([[point_frequency(bench, band * len(CONTROL) + point) for point in range(len(CONTROL))]
                       for band in range(BANDS)])
     return tuning.check_table(table)
+
+
+class SweptBands:
+    """The ring's band curves, each band swept and fitted only when first asked for. A band's points and
+    fit are those of the whole sweep: each point starts from the same nodeset, and the run's stop time,
+    which alone follows the point before, leaves the measured edges alone."""
+
+    def __init__(self, bench):
+        self.bench = bench
+        self.fits = {}
+        self.retried = 0
+
+    def fit(self, band):
+        if band not in self.fits:
+            if not self.fits:
+                seed_tuning(self.bench)
+            first = band * len(CONTROL)
+            self.retried += sweep(self.bench, first, first + len(CONTROL) - 1)
+            row = [point_frequency(self.bench, first + point) for point in range(len(CONTROL))]
+            for vctrl, value in zip(CONTROL, row):
+                print(f"f_b{band}_v{round(vctrl * 1000)}_ghz = {value / 1e9:.5f}")
+            if not np.all(np.isfinite(row)):
+                raise SystemExit(f"band {band}: a frequency of the sweep is not finite")
+            self.fits[band] = Ring(CONTROL, [row], DEGREE)
+        return self.fits[band]
+
+    def frequency(self, band, vctrl):
+        return self.fit(band).frequency(0, vctrl)
+
+    def gain(self, band, vctrl):
+        return self.fit(band).gain(0, vctrl)
+
+    def lock_voltage(self, band, frequency):
+        return self.fit(band).lock_voltage(0, frequency)
 
 
 class Design:
@@ -220,18 +280,26 @@ def bits(name, value, width=6):
     return "".join(f".param {name}_{bit}={value >> bit & 1}\n" for bit in range(width))
 
 
-def pump_currents(bench, trims):
+def pump_currents(bench, trims, shunt=None):
+    """Up and down current at each trim's code and lock voltage. With a shunt given, one run solves the
+    operating point by source stepping with that shunt on every node, in place of the seeded run at 1 Tohm."""
     text = "".join(bits(f"code{index}", trim["code"]) + f".param vcp{index}={trim['vctrl']:.6f}\n"
                    for index, trim in enumerate(trims))
-    # with the shunt, source stepping finds the point at once; from its nodeset the run itself needs gmin stepping
-    bench.seed("pump", {"codes.spice": text + ".csparam seed=1\n"}, options="noopiter gminsteps=0")
-    bench.write("codes.spice", text + ".csparam seed=0\n")
-    # at ff (-40 C) the run from the nodeset alone loses its point on the pump with arrays of twice their
-    # unit, with trouble named at the bias block's enable inverter; a shunt of 1 Tohm keeps the
-    # leakage-held nodes in reach and moves the currents by under 1 nA in 100 uA
-    with open(bench.folder / "start.spice", "a") as start:
-        start.write(f".option rshunt={PUMP_SHUNT:g}\n")
-    log = bench.run("pump")
+    if shunt:
+        bench.write("start.spice", f".option rshunt={shunt:g} noopiter gminsteps=0\n")
+        bench.write("codes.spice", text + ".csparam seed=0\n")
+        log = bench.run("pump")
+    else:
+        # with the shunt, source stepping finds the point at once; from its nodeset the run itself needs gmin
+        # stepping
+        bench.seed("pump", {"codes.spice": text + ".csparam seed=1\n"}, options="noopiter gminsteps=0")
+        bench.write("codes.spice", text + ".csparam seed=0\n")
+        # at ff (-40 C) the run from the nodeset alone loses its point on the pump with arrays of twice their
+        # unit, with trouble named at the bias block's enable inverter; a shunt of 1 Tohm keeps the
+        # leakage-held nodes in reach and moves the currents by under 1 nA in 100 uA
+        with open(bench.folder / "start.spice", "a") as start:
+            start.write(f".option rshunt={PUMP_SHUNT:g}\n")
+        log = bench.run("pump")
     names = [f"{side}_{index}_ua" for index in range(len(trims)) for side in ("iup", "idn")]
     values = tuning.figures(log, names)
     return [(values[f"iup_{index}_ua"] * 1e-6, values[f"idn_{index}_ua"] * 1e-6) for index in range(len(trims))]
@@ -270,9 +338,14 @@ def main():
     parser.add_argument("--out", help="run folder (default build/runs/model-CORNER)")
     parser.add_argument("--vga-code", type=int, choices=range(16), help="vga code instead of the register default")
     parser.add_argument("--path-only", action="store_true", help="stop after the cancellation path's run")
+    parser.add_argument("--part", choices=PARTS, default="all",
+                        help="all: every figure; loop: tuning, calibration and loop figures up to relock; "
+                             "path: the cancellation path's gain alone")
     arguments = parser.parse_args()
     overrides = dict(item.split("=", 1) for item in arguments.set)
     bench = Bench(arguments.corner, overrides, arguments.out)
+    if arguments.part == "path":
+        return path_gain(bench, arguments)
 
     # ring tuning table and its fit
     table = tuning_table(bench)
@@ -323,7 +396,7 @@ def main():
     print(f"hold_leakage_na = {leakage:.4f}")
     complete = len(trims) == len(CHANNELS)
     if trims:
-        for trim, (up, down) in zip(trims, pump_currents(bench, trims)):
+        for trim, (up, down) in zip(trims, pump_currents(bench, trims, PUMP_SOLO_SHUNT)):
             trim["up"], trim["down"] = up, down
             print(f"pump_up_{trim['name']}_ua = {up * 1e6:.3f}")
             print(f"pump_down_{trim['name']}_ua = {down * 1e6:.3f}")
@@ -373,6 +446,10 @@ def main():
                 relock.wake_loop(design, trim["band"], trim["code"], trim["vctrl"], trim["ratio"]),
                 trim["ratio"] * REFERENCE_HZ)
         print(f"relock_at_droop_budget_cycles = {max(budget.values())}")
+    if arguments.part == "loop":
+        if complete:
+            write_parameters(bench, table, trims, lpf, leakage)
+        return report_cpu(bench)
 
     # row 4: the cancellation path on transistors at 4.3125 GHz, its gain on a 50 MHz tone of the
     # control voltage and its correction of a kick into ring stages 0 and 2
@@ -452,15 +529,36 @@ def main():
                 print(f"jitter_{term}_ps = {seconds * 1e12:.3f}")
         write_phase_noise(bench, arguments, worst, inputs[worst], sources, measured["gain"], latency, stage_gain)
 
-    # parameter file of the integer channel for the time-domain model
     if complete:
-        middle = trims[1]
-        parameter_path = bench.folder / "model_n16.toml"
-        parameter_path.write_text(parameter_file(table, DEGREE, (middle["up"], middle["down"]), middle["code"], lpf,
-                                                 leakage, bench.vdd))
-        parameters.load(parameter_path)
-        print(f"* parameter file {parameter_path}")
+        write_parameters(bench, table, trims, lpf, leakage)
+    return report_cpu(bench)
 
+
+def write_parameters(bench, table, trims, lpf, leakage):
+    """The parameter file of the integer channel, for the time-domain model."""
+    middle = trims[1]
+    parameter_path = bench.folder / "model_n16.toml"
+    parameter_path.write_text(parameter_file(table, DEGREE, (middle["up"], middle["down"]), middle["code"], lpf,
+                                             leakage, bench.vdd))
+    parameters.load(parameter_path)
+    print(f"* parameter file {parameter_path}")
+
+
+def path_gain(bench, arguments):
+    """The cancellation path's gain alone: the lock point at 4.3125 GHz on the bands that calibration
+    visits, then the path's runs as the whole bench makes them."""
+    bands = SweptBands(bench)
+    lock_point = fractional_lock(bands, bench.vdd)
+    print(f"tuning_retried_points = {bands.retried}")
+    print(f"tuning_bands_swept = {len(bands.fits)}")
+    print(f"lock_17p25_band = {lock_point.band}")
+    print(f"lock_17p25_vctrl_v = {lock_point.vctrl:.4f}")
+    print(f"lock_17p25_pump_code = {lock_point.pump_code}")
+    vga_code = arguments.vga_code if arguments.vga_code is not None else path.vga_default()
+    print(f"path_vga_code = {vga_code}")
+    measured = path.measure(bench, lock_point.band, lock_point.vctrl, bands.gain(lock_point.band, lock_point.vctrl),
+                            vga_code)
+    print(f"cancel_gain_error_pct = {(measured['gain'] - 1) * 100:.2f}")
     return report_cpu(bench)
 
 

@@ -288,6 +288,7 @@ ISF_POINTS = 16
 ISF_CHARGE = 2e-15
 ISF_WARM_CYCLES = 10
 ISF_STEP = 1.5e-12
+ISF_TIMING_CYCLES = 4
 # a twice-size stage over a ring stage: twice the devices, so twice the noise current power
 NOISE_POWER_RATIO = 2.0
 
@@ -308,15 +309,13 @@ def noise(bench, vga_code):
     return float(match[1]), spectra
 
 
-def isf_kicks(rising, period):
-    lines, times = [], []
-    points = ["0 0"]
-    for index in range(ISF_POINTS):
-        time = rising[ISF_WARM_CYCLES + 2 * index] + index / ISF_POINTS * period
-        times.append(time)
-        points.append(f"{time - 1e-12:.6e} 0 {time:.6e} {{{ISF_CHARGE / 1e-12:.6e}*kick_scale}} {time + 1e-12:.6e} 0")
-    lines.append(f"ikick_mid 0 xaux.mid_p pwl({' '.join(points)})\n")
-    return "".join(lines), np.array(times)
+def isf_kicks(start, period):
+    """Kicks from the first counted cycle's edge on, one every other cycle and 1/16 of a cycle later each
+    time, as a current source and the kick times."""
+    times = start + np.arange(ISF_POINTS) * (2 + 1 / ISF_POINTS) * period
+    points = ["0 0"] + [f"{time - 1e-12:.6e} 0 {time:.6e} {{{ISF_CHARGE / 1e-12:.6e}*kick_scale}} {time + 1e-12:.6e} 0"
+                        for time in times]
+    return f"ikick_mid 0 xaux.mid_p pwl({' '.join(points)})\n", times
 
 
 def auxiliary_sensitivity(bench, band, vctrl, servo):
@@ -324,21 +323,26 @@ def auxiliary_sensitivity(bench, band, vctrl, servo):
     the line's trim at the servo's working point."""
     stop = (ISF_WARM_CYCLES + 2 * ISF_POINTS + 3) * 1.1 / CARRIER_HZ
     base = (code_parameters(band, 0) + f".param lock_vctrl={vctrl:.6f}\n.param lock_trim={servo:.6f}\n"
-            f".csparam tstop={stop:.6g}\n.csparam tmax={ISF_STEP:g}\n")
-    bench.write("path_params.spice", base + ".param kick_scale=0\n")
+            f".csparam tmax={ISF_STEP:g}\n")
+
+    # a short first run times the kicks: the ring is periodic once warm, so later kicks follow its period
+    timing_stop = (ISF_WARM_CYCLES + ISF_TIMING_CYCLES + 2) * 1.1 / CARRIER_HZ
+    bench.write("path_params.spice", base + f".csparam tstop={timing_stop:.6g}\n.param kick_scale=0\n")
     bench.write("kicks.spice", "")
     bench.run("aux_isf")
     reference = raw.read(bench.folder / "aux_isf.raw")
     time = raw.vector(reference, "time")
     rising = lock.rising_edges(time, differential(reference, "p0", "n0"), 0.0)
-    if rising.size < ISF_WARM_CYCLES + 2 * ISF_POINTS + 2:
-        raise SystemExit("the auxiliary line's reference run holds too few ring cycles")
-    period = float(np.mean(np.diff(rising[ISF_WARM_CYCLES:])))
-    kicks, times = isf_kicks(rising, period)
+    if rising.size < ISF_WARM_CYCLES + ISF_TIMING_CYCLES + 1:
+        raise SystemExit("the auxiliary line's timing run holds too few ring cycles")
+    period = float(np.mean(np.diff(rising[ISF_WARM_CYCLES:ISF_WARM_CYCLES + ISF_TIMING_CYCLES + 1])))
+    kicks, times = isf_kicks(rising[ISF_WARM_CYCLES], period)
+    base += f".csparam tstop={stop:.6g}\n"
 
     # the quiet run holds the kick sources at zero, so both runs step through the same breakpoints;
     # without them the quiet run's edges differed from the kicked run's by time-step noise alone (an
     # rms of 139 s/C at ff with doubled wire loads against 33 s/C on equal grids)
+    bench.write("path_params.spice", base + ".param kick_scale=0\n")
     bench.write("kicks.spice", kicks)
     bench.run("aux_isf")
     reference = raw.read(bench.folder / "aux_isf.raw")

@@ -129,3 +129,25 @@ def test_garbled_tuning_line_fails():
     from benches.duty import tune_results
     with pytest.raises(SystemExit):
         tune_results("seed = 4\ntune_result = 1 2 6\n")
+
+
+STALL_LOG = ("tune_step = 0 6 0.434 4.22e+09\n"
+             "doAnalyses: TRAN:  Timestep too small; time = 2.84e-10, timestep = 2.5e-24: trouble with node \"xbias.enb\"\n"
+             "tran simulation(s) aborted\n")
+
+
+def test_a_stall_run_again_at_the_fine_step_passes():
+    from benches.duty import checked_log
+    from tools.spice import FAILED
+    answered = STALL_LOG + "fine_step = 1 2.84e-10\ntune_check = 4.4e+09\n"
+    assert not FAILED.search(checked_log(answered))
+    assert "tune_check" in checked_log(answered)
+
+
+def test_an_unanswered_stall_fails():
+    from benches.duty import checked_log
+    from tools.spice import FAILED
+    assert FAILED.search(checked_log(STALL_LOG))
+    twice = STALL_LOG + "fine_step = 1 2.84e-10\n" + STALL_LOG
+    assert FAILED.search(checked_log(twice))
+    assert FAILED.search(checked_log("fine_step = 1 2.84e-10\nError: Transient op failed\n"))

@@ -1,3 +1,4 @@
+from pathlib import Path
 import numpy as np
 import pytest
 
@@ -148,3 +149,27 @@ def test_servo_step_within_and_beyond_the_swing():
     # the line's trim raises the integrator's slope; one that lowers it is no working point at all
     with pytest.raises(SystemExit):
         loop.servo_step(Parts(), 0.42, -10e6, 0.50, -20e6)
+
+
+def subcircuit_lines(text, name):
+    lines = text.splitlines()
+    start = next(index for index, line in enumerate(lines) if line.split()[:2] == [".subckt", name])
+    stop = next(index for index in range(start, len(lines)) if lines[index].strip() == ".ends")
+    return [line for line in lines[start + 1:stop] if line and not line.startswith("*")]
+
+
+def test_step_level_stages_are_the_leaf_devices():
+    root = Path(__file__).resolve().parent.parent
+    step = (root / "circuits" / "top_step.spice").read_text()
+    devices = [line for line in subcircuit_lines(step, "vcdl_input") if line[0] in "NC"]
+    netlist = set(subcircuit_lines((root / "build" / "netlist" / "vcdl.spice").read_text(), "vcdl"))
+    assert len(devices) == 7
+    for line in devices:
+        assert line in netlist, line
+    # the tia's input resistors, which the step level keeps in front of the held summing nodes
+    tia = subcircuit_lines((root / "build" / "netlist" / "tia.spice").read_text(), "tia")
+    top = subcircuit_lines(step, "pll_step")
+    for side in ("p", "n"):
+        resistor = next(line.split() for line in tia if line.split()[1:3] == [f"in_{side}", f"sum_{side}"])
+        kept = next(line.split() for line in top if line.startswith(f"rsum_{side} "))
+        assert kept[1:4] == [f"mix_{side}", f"sum_{side}", resistor[3]]

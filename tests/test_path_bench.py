@@ -132,3 +132,15 @@ def test_worst_keeps_the_sign_in_either_order():
     assert path_mismatch.worst([-1.0, 3.0, -2.0]) == 3.0
     with pytest.raises(ValueError):
         path_mismatch.worst([])
+
+
+def test_isf_kicks_walk_once_across_the_cycle():
+    text, times = path.isf_kicks(3e-9, 230e-12)
+    assert times.size == path.ISF_POINTS
+    assert times[0] == pytest.approx(3e-9)
+    # every other cycle and a sixteenth of a cycle later each time
+    assert np.diff(times) == pytest.approx(np.full(path.ISF_POINTS - 1, (2 + 1 / 16) * 230e-12))
+    phases = (times - 3e-9) / 230e-12 % 1
+    assert phases == pytest.approx(np.arange(path.ISF_POINTS) / 16)
+    assert text.startswith("ikick_mid 0 xaux.mid_p pwl(0 0 ")
+    assert text.count("*kick_scale}") == path.ISF_POINTS

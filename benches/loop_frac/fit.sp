@@ -53,8 +53,7 @@ xdut vdd vss ref vdd ring_en div_rst vss vss vss vss vss band2 band1 band0
 
 .option method=trap reltol=1e-3 klu
 .save v(ref) v(div) v(xdut.p0)
-* a 1 ps step: at ff with the rebuilt path a 2 ps step stops 0.16 ns after the ring's release
-.tran 1p {fit_stop} 0 1p
+.tran 1p {fit_stop} 0 {fit_step}
 
 .control
 run

@@ -1,4 +1,4 @@
-loop_frac step: ten reference cycles of the whole deck from the settled filter
+loop_frac step: ten reference cycles on transistors from the settled filter
 .include header.spice
 .include cells.spice
 .include levels.spice
@@ -33,14 +33,14 @@ vcode3 code3 0 {vdd*code_bit3}
 vcode2 code2 0 {vdd*code_bit2}
 vcode1 code1 0 {vdd*code_bit1}
 vcode0 code0 0 {vdd*code_bit0}
-vvga3 vga3 0 {vdd*vga_bit3}
-vvga2 vga2 0 {vdd*vga_bit2}
-vvga1 vga1 0 {vdd*vga_bit1}
-vvga0 vga0 0 {vdd*vga_bit0}
 
+* the loop with the path, delay stage and buffer stood by the stages on the ring's taps
 xdut vdd vss ref vdd ring_en div_rst vss vss vss vss vss band2 band1 band0
 + code5 code4 code3 code2 code1 code0 modulus4 modulus3 modulus2 modulus1 modulus0
-+ vga3 vga2 vga1 vga0 vctrl div clk_out pll_top
++ vctrl div trim sum_p sum_n pll_step
+vtrim trim 0 {trim}
+vsum_p sum_p 0 {sum_p}
+vsum_n sum_n 0 {sum_n}
 
 * control logic, clocked by its start-up burst and then the reference; the modulator runs on the divider
 * edge and its word goes back through kit buffers
@@ -76,12 +76,10 @@ xword0 vss vdd raw0 modulus0 BUFx2_ASAP7_75t_L
 .ic v(vctrl)={start_vctrl} v(xdut.xcore.vcp)={start_vcp}
 .ic v(xdut.xcore.xlpf.zero_top)={start_top} v(xdut.xcore.xlpf.zero_bottom)={start_bottom}
 
-* KLU is left out here: with it the seeded operating point fails at ff
-.option method=trap reltol=1e-3
+.option method=trap reltol=1e-3 klu
 .save v(ref) v(div) v(vctrl) v(xdut.xcore.vcp) v(xdut.xcore.xlpf.zero_top) v(xdut.xcore.xlpf.zero_bottom)
 .save v(xdut.p0) v(modulus4) v(modulus3) v(modulus2) v(modulus1) v(modulus0)
-* a 1 ps step: at ff with the rebuilt path a 2 ps step stops 0.16 ns after the ring's release
-.tran 1p {stop} 0 1p
+.tran 1p {stop} 0 {tmax}
 
 .control
 run

@@ -55,7 +55,7 @@ let half = supply/2
 let period = first_period
 let band_period = first_band_period
 let step = first_step
-let last = 8*count - 1
+let last = last_index
 save v(p0)
 * the seeding run solves the first point alone, for its initial solution
 if seed > 0

@@ -4,7 +4,7 @@ Each patch here is a slip that a designer could make in a schematic, kept to sho
 
 | Patch | Slip | Row that catches it |
 | --- | --- | --- |
-| `pump_mirror_doubled.patch` | The pump's sink and source arrays (code bits and boost) are drawn on a unit of 8 fins, twice the 4-fin icp_ref device and replica unit they mirror, so every code gives twice its current. | `bandwidth` |
+| `pump_mirror_doubled.patch` | The pump's sink and source arrays (code bits and boost) are drawn on a unit of 8 fins, twice the 4-fin icp_ref device and replica unit they mirror, so every code gives twice its current. | `loop_bandwidth` (the model script's loop part alone) |
 | `vcdl_ramp_cap_small.patch` | The ramp capacitors of the delay stage's six cells are typed 1.8f in place of 18f. | `delay_stage_advance` |
 
 The pump fault doubles up and down together (they stay within 2.7% of each other on the cp bench at tt), so only the pump's scale is wrong. It is caught by the model bench, which trims the pump code from the ring's measured gain and then measures the pump at that code on the bias block's own icp_ref, so the doubled current goes straight into the loop's bandwidth. The delay stage fault still passes the clock at both frequencies with its duty cycle near 50%, but the ramps are then set by the devices' own load and the correction current moves the delay much less (0.62 ps per percent against about 1.3 at tt on the delay stage's bench).
