@@ -27,7 +27,6 @@ import argparse
 import os
 import re
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -123,37 +122,23 @@ class Bench:
         deck.write_text(self.circuit.replace(".option method=trap\n", ".option method=trap klu\n", 1) + control)
         try:
             text = self.ngspice(deck)
-        except SpiceError:
+        except SystemExit:
             self.sparse_runs += 1
             (self.folder / f"{name}.klu.log").write_text((self.folder / "run.log").read_text(errors="replace"))
             deck.write_text(self.circuit + control)
-            try:
-                text = self.ngspice(deck)
-            except SpiceError as error:
-                raise SystemExit(str(error)) from None
+            text = self.ngspice(deck)
         self.runs += 1
         (self.folder / f"{name}.log").write_text(text)
         return text
 
     def ngspice(self, deck):
-        """Run ngspice in batch mode and fail on any error or an unfinished analysis.
-
-        A stall is no failure when the deck ran that run again at the fine step, which it reports in a
-        fine_step line.
-        """
-        log = self.folder / "run.log"
+        """One ngspice run, whose stalls count as answered where the deck reran them at the fine step."""
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        with open(log, "w") as stream:
-            done = subprocess.run(["ngspice", "-b", str(deck)], cwd=self.folder, env=self.environment,
-                                  stdout=stream, stderr=subprocess.STDOUT)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        self.cpu += after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
-        text = log.read_text(errors="replace")
-        checked = checked_log(text)
-        if done.returncode != 0 or spice.FAILED.search(checked) or not spice.FINISHED.search(text):
-            tail = "\n".join(text.splitlines()[-20:])
-            raise SpiceError(f"ngspice failed on {deck} (log {log}):\n{tail}")
-        return text
+        try:
+            return spice.run(deck, self.folder, self.environment, checked=checked_log)
+        finally:
+            after = resource.getrusage(resource.RUSAGE_CHILDREN)
+            self.cpu += after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
 
     def frequency(self, band, vctrl):
         name = f"search_b{band}_v{round(vctrl * 1e4)}"
@@ -173,10 +158,6 @@ class Bench:
             if np.ptp(values[late]) > SWING * self.vdd:
                 self.state[node] = float(values[-1])
         return (rising.size - 1) / (rising[-1] - rising[0])
-
-
-class SpiceError(RuntimeError):
-    pass
 
 
 STALL = re.compile(r"(?mi)^.*timestep too small.*\n")
@@ -402,9 +383,7 @@ def tuning(bench, band, vctrl, gain, ratios):
 
 
 def mismatch(bench, band, vctrl, gain, ratios, state):
-    """Each seed in a deck of its own, so a seed whose operating point fails with KLU alone runs again.
-
-    """
+    """Each seed in a deck of its own, so a seed whose operating point fails with KLU alone runs again."""
     names = [name for name, _ in bench.devices]
     fins = [count for _, count in bench.devices]
     period = 1 / TARGET

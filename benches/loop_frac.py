@@ -3,16 +3,16 @@
 
 The fit run holds vctrl at two points in the whole transistor deck and
 measures the ring's frequency, its gain and the divider's first edge after
-standby, at the corner's first step (2 ps, 1 ps at ff). The settling run has the PFD, pump, hold, filter and bias on
-transistors and the ring and divider as a phase integrator at the fitted
-frequency, with the control logic through d_cosim. It starts 200 ps from lock and
-must end locked. The step run is the transistor deck, with the path, the delay
-stage and the buffer stood by the stages on the ring's taps (pll_step) and the
-servo and the tia's summing nodes at the fit's operating point, for ten
-reference cycles from the settled
-filter at 2 ps, with a 50 ps phase step: every reference edge
-pairs with one divider edge, every divider period holds the modulus that the
-modulator sent, and the filter's charge moves against the mean phase error.
+standby, at the corner's first step (2 ps, 1 ps at ff). The settling run has
+the PFD, pump, hold, filter and bias on transistors and the ring and divider
+as a phase integrator at the fitted frequency, with the control logic through
+d_cosim. It starts 200 ps from lock and must end locked. The step run is the
+transistor deck, with the path, the delay stage and the buffer stood by the
+stages on the ring's taps (pll_step) and the servo and the tia's summing nodes
+at the fit's operating point, for ten reference cycles from the settled filter
+at 2 ps, with a 50 ps phase step: every reference edge pairs with one divider
+edge, every divider period holds the modulus that the modulator sent, and the
+filter's charge moves against the mean phase error.
 """
 
 import argparse

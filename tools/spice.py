@@ -94,14 +94,17 @@ def run_folder(name, corner, overrides=None, out=None):
             float(values["temp"]))
 
 
-def run(deck, folder, environment):
-    """Run ngspice in batch mode and fail on any error or an unfinished analysis."""
+def run(deck, folder, environment, checked=None):
+    """Run ngspice in batch mode and fail on any error or an unfinished analysis.
+
+    `checked` may take out of the log the errors that the deck itself answered before it is searched.
+    """
     log = folder / "run.log"
     with open(log, "w") as stream:
         done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, env=environment, stdout=stream,
                               stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
-    if done.returncode != 0 or FAILED.search(text) or not FINISHED.search(text):
+    if done.returncode != 0 or FAILED.search(checked(text) if checked else text) or not FINISHED.search(text):
         tail = "\n".join(text.splitlines()[-20:])
         raise SystemExit(f"ngspice failed on {deck} (log {log}):\n{tail}")
     return text
