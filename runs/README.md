@@ -63,3 +63,7 @@ The files `model-CORNER.txt`, `model-phase-noise-tt.txt` and `-ff.txt`, `loop-CO
 | `logic.txt` | `python3 benches/logic.py`, the control logic's bench around the model at tt |
 | `logic-ss.txt`, `logic-ff.txt` | `python3 benches/logic.py --plant CORNER`, the same cases on the model bench's fitted parameters of ss and ff, outside the sign-off |
 | `reset.txt` | `python3 benches/reset.py`, the Icarus reset test of the control logic |
+| `rows-before.csv` | `python3 tools/row_table.py logs runs` on 9f9632b: every row's figure at each corner from the bench logs of the sign-off run on 7a3ebd7 (the delay stage's rows from `blocks-CORNER/vcdl.txt`) |
+| `rows-before-after.txt` | `python3 tools/row_table.py compare runs/rows-before.csv build/signoff/pll/spec/values.csv` after the sign-off run named in its first line |
+| `vcdl-gain-split.txt` | `python3 tools/spice.py circuits/vcdl/gain.sp` at the cases its lines name, on this revision, and the diagnosis on edited netlists recorded on 02ea3c8 |
+| `duty-cut-CORNER.txt`, `loop_frac-cut-CORNER.txt`, `model-cut-CORNER.txt` | the duty, loop_frac and model benches run directly at one corner after their cuts, before they were taken into the design, each file naming its command and commit |
