@@ -8,13 +8,19 @@ module mash (
 
   // reset synchroniser
   logic [1:0] reset_sync;
-  logic       run_n;
+  logic       run;
 
   always_ff @(posedge clk_div or negedge rst_n)
     if (!rst_n) reset_sync <= 2'b00;
     else        reset_sync <= {reset_sync[0], 1'b1};
 
-  assign run_n = reset_sync[1];
+  assign run = reset_sync[1];
+
+  // The periods at n_int while the synchroniser runs would leave the pattern 3 frac ring cycles late
+  // of its mean, a phase step that the loop takes up after every restart. Its fractional part is
+  // loaded into the first accumulator and its whole part carried in the second and third periods.
+  logic [17:0] lag;
+  assign lag = 18'(frac) + 18'({frac, 1'b0});
 
   // three cascaded accumulators
   logic [15:0] acc1, acc2, acc3;
@@ -33,8 +39,8 @@ module mash (
                      + $signed({3'b000, sum3[16]}) - $signed({2'b00, carry3_d, 1'b0})
                      + $signed({3'b000, carry3_dd});
 
-  always_ff @(posedge clk_div or negedge run_n)
-    if (!run_n) begin
+  always_ff @(posedge clk_div or negedge rst_n)
+    if (!rst_n) begin
       acc1      <= '0;
       acc2      <= '0;
       acc3      <= '0;
@@ -42,6 +48,14 @@ module mash (
       carry3_d  <= 1'b0;
       carry3_dd <= 1'b0;
       offset    <= '0;
+    end else if (!run) begin
+      acc1      <= lag[15:0];
+      acc2      <= '0;
+      acc3      <= '0;
+      carry2_d  <= 1'b0;
+      carry3_d  <= 1'b0;
+      carry3_dd <= 1'b0;
+      offset    <= reset_sync[0] ? 4'(lag[17]) : 4'(lag[17:16] != 2'b00);
     end else begin
       acc1      <= sum1[15:0];
       acc2      <= sum2[15:0];

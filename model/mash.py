@@ -1,5 +1,7 @@
 import math
 
+import numpy as np
+
 SIZE = 1 << 16
 
 
@@ -13,7 +15,12 @@ def channel(ratio):
 
 
 class Mash:
-    """MASH 1-1-1 with the register alignment of the logic's `mash` module, running after reset release."""
+    """MASH 1-1-1 with the register alignment of the logic's `mash` module, from its reset release.
+
+    The first divider period after release counts `n_int`. The two edges of the reset synchroniser
+    load the first accumulator with 3 frac (mod 65536) and carry the whole part of 3 frac in the second
+    and third periods, so the accumulated phase of the pattern has zero mean from the release.
+    """
 
     def __init__(self, n_int, frac):
         if not isinstance(n_int, int) or not 11 <= n_int <= 27:
@@ -27,12 +34,24 @@ class Mash:
         self.carry3_delayed = 0
         self.carry3_twice = 0
         self.offset = 0
+        self.synchroniser = 0
+        self.preload, self.whole = 3 * frac % SIZE, 3 * frac // SIZE
+
+    @property
+    def ratio(self):
+        return self.n_int + self.frac / SIZE
 
     @property
     def modulus(self):
         return self.n_int + self.offset
 
     def clock(self):
+        if self.synchroniser < 2:
+            self.synchroniser += 1
+            self.offset = int(self.whole >= self.synchroniser)
+            self.accumulators = [self.preload, 0, 0]
+            return
+
         acc1, acc2, acc3 = self.accumulators
         sum1 = acc1 + self.frac
         sum2 = acc2 + sum1 % SIZE
@@ -53,3 +72,11 @@ class Mash:
             self.clock()
             output.append(self.modulus)
         return output
+
+
+def phase(moduli, ratio):
+    """Accumulated phase of each divider edge from the modulus of every period up to it, in ring cycles."""
+    moduli = np.asarray(moduli, float)
+    if moduli.ndim != 1 or not np.all(np.isfinite(moduli)):
+        raise ValueError("moduli must be a sequence of numbers")
+    return np.cumsum(moduli - ratio)

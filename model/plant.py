@@ -7,6 +7,7 @@ from model.loop import edge_time, ring_cycles
 # force switch and the bias ladder's taps on the filter, slowest corner (hold bench, ladder_settle_ns)
 FORCE_TAU = 1.5e-6
 FORCE_LEVELS = {1: 0.40, 2: 0.50, 3: 0.60}
+SETTLED = 1e-9
 
 
 @dataclass
@@ -47,6 +48,13 @@ class Plant:
         self.force_tau = force_tau
         self.filter.settle(vctrl)
 
+        # each band's curve in powers of vctrl, and its value and slope at both ends of the fitted span
+        self.span = (float(ring.vctrl[0]), float(ring.vctrl[-1]))
+        self.curves = [(curve.convert().coef, tuple(float(value) for value in
+                                                    (ring.frequency(band, self.span[0]), ring.gain(band, self.span[0]),
+                                                     ring.frequency(band, self.span[1]), ring.gain(band, self.span[1]))))
+                       for band, curve in enumerate(ring.curves)]
+
         self.time = 0.0
         self.controls = Controls()
         self.phase = 0.0
@@ -60,11 +68,16 @@ class Plant:
     # ring curve, extended as a straight line past the fitted span
     def band_frequency(self, band, vctrl):
         vctrl = np.asarray(vctrl, float)
-        low, high = self.ring.vctrl[0], self.ring.vctrl[-1]
+        low, high = self.span
+        coefficients, (low_frequency, low_gain, high_frequency, high_gain) = self.curves[band]
         inside = np.clip(vctrl, low, high)
-        frequency = self.ring.frequency(band, inside)
-        frequency = frequency + np.where(vctrl < low, (vctrl - low) * self.ring.gain(band, low), 0.0)
-        frequency = frequency + np.where(vctrl > high, (vctrl - high) * self.ring.gain(band, high), 0.0)
+        frequency = coefficients[-1]
+        for coefficient in coefficients[-2::-1]:
+            frequency = frequency * inside + coefficient
+        if vctrl.min() < low:
+            frequency = np.where(vctrl < low, low_frequency + (vctrl - low) * low_gain, frequency)
+        if vctrl.max() > high:
+            frequency = np.where(vctrl > high, high_frequency + (vctrl - high) * high_gain, frequency)
         return np.maximum(frequency, 1e8)
 
     @property
@@ -97,8 +110,17 @@ class Plant:
             return np.zeros_like(np.asarray(time, float))
         return self.detune * self.band_frequency(self.controls.band, self.vctrl_after(time))
 
+    def steady_frequency(self):
+        """The ring frequency while vctrl cannot move (stuck, or forced and settled), else None."""
+        controls = self.controls
+        steady = self.stuck or controls.force and self.filter.vctrl == FORCE_LEVELS[controls.force] * self.vdd
+        if not steady:
+            return None
+        return self.detune * float(self.band_frequency(controls.band, self.filter.vctrl))
+
     def cycles(self, time):
-        return ring_cycles(self.frequency, time)
+        steady = self.steady_frequency()
+        return steady * time if steady is not None else ring_cycles(self.frequency, time)
 
     def next_divider_edge(self, until):
         """Absolute time of the next divider edge if it comes before `until`, else None."""
@@ -107,6 +129,10 @@ class Plant:
         span = until - self.time
         if span <= 0:
             return None
+        steady = self.steady_frequency()
+        if steady is not None:
+            edge = (self.period_modulus - self.phase) / steady
+            return self.time + max(edge, 0.0) if edge <= span else None
         edge = edge_time(self.frequency, self.period_modulus - self.phase, span, self.time)
         return None if edge is None else self.time + edge
 
@@ -120,7 +146,11 @@ class Plant:
             self.phase += self.cycles(span)
         if not self.stuck:
             if self.controls.force:
-                self.filter.settle(float(self.vctrl_after(span)))
+                # within a nanovolt of the tap the force counts as settled, which lets the ring run at a
+                # steady frequency; the nanovolt moves a count over 4096 cycles by under 1e-5
+                target = FORCE_LEVELS[self.controls.force] * self.vdd
+                vctrl = float(self.vctrl_after(span))
+                self.filter.settle(target if abs(vctrl - target) < SETTLED else vctrl)
             else:
                 self.filter.advance(self.current, span)
         self.time = until

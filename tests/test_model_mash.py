@@ -1,22 +1,51 @@
 import pytest
 
-from model.mash import Mash
+import numpy as np
+
+from model.mash import Mash, phase
 from test_mash import CHANNELS, CYCLES, reference, simulate
+
+
+def after_synchroniser(n_int, frac, cycles):
+    """Moduli from the first period of the pattern, as the RTL testbench reads them."""
+    return Mash(n_int, frac).sequence(cycles + 2)[2:]
 
 
 @pytest.mark.parametrize("n_int, frac", CHANNELS)
 def test_matches_the_rtl_reference(n_int, frac):
-    assert Mash(n_int, frac).sequence(CYCLES) == reference(n_int, frac, CYCLES)
+    assert after_synchroniser(n_int, frac, CYCLES) == reference(n_int, frac, CYCLES)
 
 
 @pytest.mark.parametrize("n_int, frac", [(17, 16384), (15, 12345)])
 def test_matches_the_rtl_under_icarus(n_int, frac, tmp_path):
     _, moduli = simulate(n_int, frac, tmp_path)
-    assert Mash(n_int, frac).sequence(len(moduli)) == moduli
+    assert after_synchroniser(n_int, frac, len(moduli)) == moduli
 
 
 def test_pattern_at_the_fractional_channel():
-    assert Mash(17, 16384).sequence(16) == [17, 18, 16, 19, 15, 20, 15, 18] * 2
+    assert Mash(17, 16384).sequence(18) == [17, 17] + [18, 17, 18, 16, 19, 15, 20, 15] * 2
+
+
+def test_synchroniser_periods_carry_the_whole_part():
+    # 3 x 0.6 is 1.8 ring cycles: one in the second period, 0.8 in the first accumulator
+    assert Mash(17, 39322).sequence(2) == [18, 17]
+    assert Mash(17, 65535).sequence(2) == [18, 18]
+    assert Mash(16, 0).sequence(4) == [16] * 4
+
+
+@pytest.mark.parametrize("n_int, frac", [(17, 16384), (14, 26214), (17, 39322), (15, 12345), (17, 65535)])
+def test_pattern_phase_has_zero_mean_from_release(n_int, frac):
+    mash = Mash(n_int, frac)
+    moduli = [mash.modulus] + mash.sequence(20000)
+    assert abs(np.mean(phase(moduli, mash.ratio)[64:])) < 0.01
+
+
+def test_phase_of_a_known_sequence():
+    assert list(phase([17, 18, 16, 19], 17.5)) == [-0.5, 0.0, -1.5, 0.0]
+    with pytest.raises(ValueError):
+        phase([[17, 18]], 17.5)
+    with pytest.raises(ValueError):
+        phase([17, float("nan")], 17.5)
 
 
 def test_reset_value_before_the_first_edge():
