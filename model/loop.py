@@ -29,10 +29,12 @@ def edge_time(frequency, remaining, span, now):
 class Loop:
     """Edge-by-edge loop: reference edges, divider edges from the ring phase, charge per edge pair.
 
-    Time starts at a divider edge with the filter settled at vctrl, and the first
-    reference edge is placed `error` before the next divider edge. The period
-    that starts at a divider edge uses the modulus that the modulator presented
-    before that edge, and the modulator is then clocked by the edge.
+    Time starts at a divider release with the filter settled at vctrl, and the
+    first reference edge is placed `error` before the point where a divider at
+    the mean ratio would give its first edge, so a modulator started from
+    release runs on its settled pattern. The period that starts at a divider
+    edge uses the modulus that the modulator presented before that edge, and
+    the modulator is then clocked by the edge.
     """
 
     def __init__(self, ring, band, pump, code, filter, mash, reference_hz, vctrl, error=0.0, leakage=0.0):
@@ -50,7 +52,7 @@ class Loop:
         self.phase = 0.0
         self.modulus = mash.modulus
         mash.clock()
-        self.next_reference = self.modulus / ring.frequency(band, vctrl) - error
+        self.next_reference = mash.ratio / ring.frequency(band, vctrl) - error
 
         self.state = 0
         self.pulse_start = 0.0
@@ -157,15 +159,17 @@ class Loop:
         mash.clock()
 
     def wake(self, latency_cycles, frequency, gear_cycles=64):
-        """Restart the ring so that its first divider edge, `latency_cycles` ring cycles
-        after release, would meet a reference edge at the given frequency."""
+        """Restart the ring and the divider at the point where a divider edge `latency_cycles` ring
+        cycles after release would meet a reference edge at the given frequency. The first period
+        counts the modulus presented at release, so with the mean ratio as the latency the release
+        falls on a reference edge, as in the logic."""
         latency = latency_cycles / frequency
         edges = math.ceil((self.time + latency - self.next_reference) / self.period)
         self.next_reference += max(edges, 0) * self.period
         release = self.next_reference - latency
         self.filter.advance(-self.leakage, release - self.time)
         self.time = release
-        self.phase = self.modulus - latency_cycles
+        self.phase = 0.0
 
         # wake gear shift, four times the pump and half the resistor
         self.gear_cycles = gear_cycles

@@ -1,46 +1,80 @@
 import numpy as np
 
 from model.loop import Loop
-from model.mash import Mash, channel
+from model.mash import Mash, channel, phase
 
 THRESHOLD = 20e-12
 STANDBY = 100e-6
 WARM = 64
 LIMIT = 400
+SETTLED = 64
+GEAR_CYCLES = 64
 
 
-def relock_cycles(build, frequency, standby=STANDBY, threshold=THRESHOLD, warm=WARM, limit=LIMIT):
-    """Reference cycles from wake until the phase error stays within the threshold.
+def pattern_residual(errors, moduli, ratio, frequency):
+    """Phase error at each PFD edge less the modulator's accumulated quantization, in seconds.
 
-    `build` returns a new loop each call. Wake clears the modulator with the
-    divider, so the first divider edge, one modulus of ring cycles after the
-    release at the frequency held before standby, is where the logic expects
-    it. The same standby and wake without leakage runs beside it, and its
-    error is taken off edge by edge, so the modulator's own pattern and the
-    filter's ripple at the moment of standby are removed and the droop's
-    effect is left. Returns `limit` when the error has not settled within that
-    many cycles.
+    Error k belongs to the divider edge that ends period k, counted from the divider's release, and a
+    late divider edge reads as a positive error, so the quantization phase is taken off with that sign.
     """
-    awake, still = build(), build()
-    still.leakage = 0.0
-    for loop in (awake, still):
-        loop.run(warm)
-        loop.standby(standby)
-        loop.start = len(loop.errors)
+    errors = np.asarray(errors, float)
+    moduli = np.asarray(moduli, float)
+    if errors.ndim != 1 or moduli.ndim != 1 or not errors.size:
+        raise ValueError("errors and moduli must be non-empty sequences")
+    if moduli.size < errors.size:
+        raise ValueError(f"{errors.size} errors but only {moduli.size} divider periods")
+    if frequency <= 0:
+        raise ValueError(f"frequency {frequency!r} must be positive")
+    return errors - phase(moduli[:errors.size], ratio) / frequency
+
+
+def settle_count(residual, threshold=THRESHOLD, settled=SETTLED):
+    """Cycles until the residual stays within the threshold of its mean over the last `settled` cycles.
+
+    Returns None when the last `settled` cycles themselves leave that band, so no settled pattern exists.
+    """
+    residual = np.asarray(residual, float)
+    if residual.size <= settled:
+        raise ValueError(f"{residual.size} cycles leave no settled tail of {settled}")
+    deviation = np.abs(residual - residual[-settled:].mean())
+    outside = np.flatnonzero(deviation >= threshold)
+    if outside.size and outside[-1] >= residual.size - settled:
+        return None
+    return int(outside[-1] + 1) if outside.size else 0
+
+
+def relock_cycles(build, frequency, standby=STANDBY, threshold=THRESHOLD, warm=WARM, limit=LIMIT,
+                  settled=SETTLED, gear_cycles=GEAR_CYCLES, fresh=True, step=0.0):
+    """Reference cycles from wake until the phase error stays within the threshold of its settled pattern.
+
+    `build` returns a new loop. After `warm` cycles the loop is held in standby, where only the leakage
+    moves vctrl, and woken as the logic wakes it: the divider and a fresh modulator are released on a
+    reference edge, which is where a divider at the mean ratio would put its edge after one period at
+    `frequency`. The modulator's quantization is taken off each error from the moduli of the same run,
+    and the residual is compared with its own mean over the last `settled` cycles, so the droop, the
+    restart and any offset of the fresh pattern all count. Returns `limit` when the loop slips or has
+    not settled within that many cycles. With `fresh` false the modulator keeps its state through
+    standby instead, for comparison, and `step` moves the reference edges earlier by that much at
+    wake, a known phase step.
+    """
+    loop = build()
+    loop.run(warm)
+    loop.standby(standby)
+    errors_start, moduli_start = len(loop.errors), len(loop.moduli)
+    if fresh:
         loop.restart_modulator(Mash(loop.mash.n_int, loop.mash.frac))
-        loop.wake(loop.modulus, frequency)
-        loop.run(limit + 1)
-    if awake.slips or still.slips:
+    loop.wake(loop.mash.ratio, frequency, gear_cycles)
+    loop.phase_step(step)
+    loop.run(limit + settled + 1)
+    if loop.slips:
         return limit
 
-    after = np.array(awake.errors[awake.start:awake.start + limit])
-    reference = np.array(still.errors[still.start:still.start + limit])
-    if len(after) < limit or len(reference) < limit:
+    errors = loop.errors[errors_start:errors_start + limit + settled]
+    if len(errors) < limit + settled:
         return limit
-    outside = np.flatnonzero(np.abs(after - reference) >= threshold)
-    if outside.size and outside[-1] >= limit - 32:
-        return limit
-    return int(outside[-1] + 1) if outside.size else 0
+    residual = pattern_residual(errors, loop.moduli[moduli_start:], loop.mash.ratio, frequency)
+    count = settle_count(residual, threshold, settled)
+    return limit if count is None or count >= limit else count
 
 
 def wake_loop(design, band, code, vctrl, ratio):

@@ -2,10 +2,11 @@ import numpy as np
 import pytest
 
 from model.filter import Filter
+from model.linear import Linear
 from model.loop import Loop
 from model.mash import Mash
 from model.pump import Pump
-from model.relock import channel, relock_cycles
+from model.relock import channel, pattern_residual, relock_cycles, settle_count
 from model.ring import Ring
 
 REFERENCE = 250e6
@@ -31,15 +32,61 @@ def test_channel():
     assert channel(14.4) == (14, 26214)
 
 
-def test_no_droop_relocks_at_once_on_both_channels():
-    # the fractional channel's own error is far above 20 ps, and must be taken off
-    build, target = builder(17.25, 0.0)
+def test_quantization_comes_off_with_the_sign_of_a_late_divider():
+    moduli = [17, 18, 16, 19, 15, 20, 15, 18] * 4
+    phase = np.cumsum(np.array(moduli) - 17.25) / (17.25 * REFERENCE)
+    assert np.abs(phase).max() > 300e-12
+    assert np.abs(pattern_residual(phase + 5e-12, moduli, 17.25, 17.25 * REFERENCE) - 5e-12).max() < 1e-18
+    # the wrong sign doubles the pattern instead of removing it
+    wrong = pattern_residual(-phase, moduli, 17.25, 17.25 * REFERENCE)
+    assert np.abs(wrong).max() > 600e-12
+    assert settle_count(np.concatenate([wrong, np.zeros(64)])) >= len(wrong) - 1
+
+
+def test_known_step_is_counted():
+    residual = np.concatenate([np.full(10, 30e-12), np.full(5, 19e-12), np.zeros(64)])
+    assert settle_count(residual) == 10
+    assert settle_count(-residual) == 10
+    assert settle_count(residual + 1e-9) == 10
+    assert settle_count(np.zeros(80)) == 0
+
+
+def test_unsettled_tail_or_short_input_fails():
+    assert settle_count(np.concatenate([np.zeros(40), np.full(40, 60e-12)])) is None
+    with pytest.raises(ValueError):
+        settle_count(np.zeros(64))
+    with pytest.raises(ValueError):
+        pattern_residual(np.zeros(5), [16] * 4, 16, 4e9)
+    with pytest.raises(ValueError):
+        pattern_residual([], [], 16, 4e9)
+    with pytest.raises(ValueError):
+        pattern_residual(np.zeros(2), [16, float("nan")], 16, 4e9)
+
+
+@pytest.mark.parametrize("ratio, code", [(16.0, 32), (17.25, 8)])
+def test_wake_without_droop_relocks_at_once(ratio, code):
+    build, target = builder(ratio, 0.0, code)
     loop = build()
     loop.run(64)
-    assert np.abs(loop.errors[-16:]).max() > 40e-12
+    if ratio % 1:
+        # the fractional channel's own error is far above 20 ps, and must be taken off
+        assert np.abs(loop.errors[-16:]).max() > 40e-12
     assert relock_cycles(build, target) == 0
+
+
+def test_fresh_pattern_starts_on_the_settled_one():
+    # a modulator that kept its state through standby restarts off its pattern by the phase it had
+    build, target = builder(17.25, 0.0, 8)
+    assert relock_cycles(build, target, fresh=False) > 30
+
+
+@pytest.mark.parametrize("step", [50e-12, 100e-12, -100e-12])
+def test_injected_step_against_the_linear_loop(step):
     build, target = builder(16.0, 0.0)
-    assert relock_cycles(build, target) == 0
+    error = Linear(128e-6, 1.7e9, 16, 1500, C1, C2).step_error(np.arange(400) / REFERENCE) * abs(step)
+    expected = int(np.flatnonzero(error >= 20e-12)[-1] + 1)
+    assert expected > 5
+    assert relock_cycles(build, target, gear_cycles=0, step=step) == expected
 
 
 @pytest.mark.parametrize("ratio", [16.0, 17.25])
@@ -60,10 +107,3 @@ def test_unsettled_loop_reports_the_limit():
     # a leak of 2 uA droops vctrl far outside the band, which the loop cannot pull back in 40 cycles
     build, target = builder(16.0, 2e-6)
     assert relock_cycles(build, target, limit=40) == 40
-
-
-def test_fractional_channel_relocks_like_the_integer_one():
-    # with the modulator's pattern taken off, the same droop costs about the same cycles
-    integer = relock_cycles(*builder(16.0, 4e-9))
-    fractional = relock_cycles(*builder(17.25, 4e-9))
-    assert abs(integer - fractional) <= 3
