@@ -6,6 +6,7 @@ module ctrl_sequencer #(
     parameter int SEARCH_CYCLES = 1024,
     parameter int GAIN_CYCLES   = 4096,
     parameter int GEAR_CYCLES   = 64,
+    parameter int LOCK_CYCLES   = 1024,
     parameter int PATH_CYCLES   = 16
 ) (
     input  logic             clk,
@@ -46,16 +47,18 @@ module ctrl_sequencer #(
     output logic [15:0]      low_count
 );
 
-  typedef enum logic [3:0] {
+  typedef enum logic [4:0] {
     BIAS,
+    LOAD,
     CAL_START,
     BAND_SET,
     BAND_COUNT,
-    LOW_SETTLE,
-    LOW_COUNT,
-    HIGH_SETTLE,
-    HIGH_COUNT,
+    GAIN_SETTLE,
+    GAIN_COUNT,
     GAIN_CHECK,
+    POSITION,
+    DECIDE,
+    TRIM,
     DIVIDE,
     CLOSE,
     WAKE,
@@ -74,20 +77,38 @@ module ctrl_sequencer #(
   // a fraction of vdd over a resistor, so the code needs no supply term
   localparam int PUMP_NUMERATOR = 124781;
 
+  // lock positions in 1/256 of the taps' span (0.2 vdd) above 0.30 vdd: the target 0.42 vdd lies at
+  // 153.6, so a pair of bands on either side of it is compared by the sum of their positions
+  localparam logic [8:0] TARGET_ABOVE = 9'd154;
+  localparam logic [9:0] PAIR_SUM     = 10'd307;
+  localparam logic [8:0] PREFERRED    = 9'd77;
+
   state_t           state;
   logic [12:0]      timer;
   logic [2:0]       search_bit;
   logic [2:0]       band_cal;
-  logic [1:0]       last_step;
+  logic             second;
+  logic             early;
   logic             calibrated;
+  logic             recal_pending;
+  logic [10:0]      lock_timer;
+  logic             lock_expired;
   logic [WIDTH-1:0] snapshot, window_count, count_low, count_high;
-  logic [17:0]      remainder;
-  logic [17:0]      divisor;
-  logic [5:0]       quotient;
+  logic [25:0]      remainder;
+  logic [25:0]      divisor;
+  logic [8:0]       quotient;
   logic [5:0]       trimmed_code;
   logic [1:0]       path_stage;
   logic [4:0]       path_timer;
   logic             standby_req;
+
+  // the measured band and the one before it
+  logic             in_range, above;
+  logic [8:0]       position;
+  logic             have_previous, previous_in_range, previous_above;
+  logic [2:0]       previous_band;
+  logic [8:0]       previous_position;
+  logic [WIDTH-1:0] previous_low, previous_high;
 
   bit_sync standby_sync (.clk, .rst_n, .in(standby), .out(standby_req));
 
@@ -97,7 +118,7 @@ module ctrl_sequencer #(
   logic [2:0] kept;
   assign kept = window_count > WIDTH'(SEARCH_CYCLES) ? band_cal & ~search_bit : band_cal;
 
-  // lock voltage against the accepted range: v = 0.4 + 0.2 e / d of vdd, inside 0.30 to 0.68
+  // lock voltage v = 0.4 + 0.2 e / d of vdd against the range 0.30 to 0.68
   logic signed [WIDTH+1:0] excess, spread;
   logic                    too_slow, too_fast, no_gain;
 
@@ -107,42 +128,78 @@ module ctrl_sequencer #(
   assign too_slow = 5 * excess > 7 * spread;
   assign too_fast = 2 * excess < -spread;
 
+  // position = floor((256 e + 128 d) / d), which is 0 to 486 inside the range
+  logic signed [WIDTH+9:0] position_numerator;
+  assign position_numerator = (WIDTH+10)'(excess) * 256 + (WIDTH+10)'(spread) * 128;
+
+  // of a pair on either side of the target the nearer, the upper one on a tie, and the upper one
+  // whenever the lower lies under 0.36 vdd, where the ring's gain falls away from the taps
+  logic       take_previous, choose_upper;
+  logic [8:0] lower_position;
+  logic [9:0] pair_sum;
+
+  assign pair_sum       = {1'b0, previous_position} + {1'b0, position};
+  assign lower_position = above ? previous_position : position;
+  assign choose_upper   = lower_position < PREFERRED || pair_sum <= PAIR_SUM;
+
+  always_comb
+    if (!in_range) take_previous = 1'b1;
+    else if (!previous_in_range) take_previous = 1'b0;
+    else take_previous = above ? !choose_upper : choose_upper;
+
   assign gain_count = 16'(count_high - count_low);
   assign low_count  = 16'(count_low);
 
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      state        <= BIAS;
-      timer        <= 13'(BIAS_CYCLES - 1);
-      search_bit   <= 3'b100;
-      band_cal     <= 3'b000;
-      last_step    <= 2'b00;
-      calibrated   <= 1'b0;
-      snapshot     <= '0;
-      count_low    <= '0;
-      count_high   <= '0;
-      remainder    <= '0;
-      divisor      <= '0;
-      quotient     <= '0;
-      trimmed_code <= 6'd32;
-      band         <= 3'b000;
-      pump_code    <= 6'd0;
-      force_sel    <= FORCE_MID;
-      hold         <= 1'b1;
-      ring_en      <= 1'b0;
-      div_rst      <= 1'b1;
-      boost        <= 1'b0;
-      gear         <= 1'b0;
-      cal_fail     <= 1'b0;
-      lock_lost    <= 1'b0;
-      busy         <= 1'b1;
-      detect_arm   <= 1'b0;
-      detect_clear <= 1'b0;
+      state             <= BIAS;
+      timer             <= 13'(BIAS_CYCLES - 1);
+      search_bit        <= 3'b100;
+      band_cal          <= 3'b000;
+      second            <= 1'b0;
+      early             <= 1'b0;
+      calibrated        <= 1'b0;
+      recal_pending     <= 1'b0;
+      lock_timer        <= '0;
+      lock_expired      <= 1'b0;
+      snapshot          <= '0;
+      count_low         <= '0;
+      count_high        <= '0;
+      remainder         <= '0;
+      divisor           <= '0;
+      quotient          <= '0;
+      trimmed_code      <= 6'd32;
+      in_range            <= 1'b0;
+      above             <= 1'b0;
+      position          <= '0;
+      have_previous     <= 1'b0;
+      previous_in_range   <= 1'b0;
+      previous_above    <= 1'b0;
+      previous_band     <= '0;
+      previous_position <= '0;
+      previous_low      <= '0;
+      previous_high     <= '0;
+      band              <= 3'b000;
+      pump_code         <= 6'd0;
+      force_sel         <= FORCE_MID;
+      hold              <= 1'b1;
+      ring_en           <= 1'b0;
+      div_rst           <= 1'b1;
+      boost             <= 1'b0;
+      gear              <= 1'b0;
+      cal_fail          <= 1'b0;
+      lock_lost         <= 1'b0;
+      busy              <= 1'b1;
+      detect_arm        <= 1'b0;
+      detect_clear      <= 1'b0;
     end else begin
       detect_arm   <= 1'b0;
       detect_clear <= 1'b0;
       if (timer != 0) timer <= timer - 1'b1;
+      if (lock_timer != 0) lock_timer <= lock_timer - 1'b1;
       if (lock_lost_clear) lock_lost <= 1'b0;
+      // a request waits for a state that can act on it; a restart in the same cycle takes it
+      if (recal) recal_pending <= 1'b1;
 
       case (state)
         BIAS:
@@ -151,13 +208,21 @@ module ctrl_sequencer #(
             else restart();
           end
 
+        // the divider held in reset for a reference cycle, so the modulator takes the written channel
+        LOAD: begin
+          state   <= CAL_START;
+          timer   <= 13'(SETTLE_CYCLES - 1);
+          div_rst <= 1'b0;
+        end
+
         CAL_START:
           if (standby_req) enter_standby();
           else if (timer == 0) begin
             if (band_override) begin
               band_cal <= band_value;
               band     <= band_value;
-              start_gain(FORCE_LOW);
+              early    <= 1'b0;
+              start_gain(13'(SETTLE_CYCLES - 1));
             end else begin
               search_bit <= 3'b100;
               band_cal   <= 3'b100;
@@ -176,13 +241,17 @@ module ctrl_sequencer #(
             snapshot <= div_count;
           end
 
+        // The search ends on the highest band at or below the target at vcal_mid, whose lock lies at
+        // or above 0.5 vdd, so the gain counts start one band up. A search band of 1 to 6 was
+        // counted, and a band above it that locks from 0.36 to 0.42 vdd is then known to be nearest.
         BAND_COUNT:
           if (standby_req) enter_standby();
           else if (timer == 0) begin
             if (search_bit == 3'b001) begin
-              band_cal <= kept;
-              band     <= kept;
-              start_gain(FORCE_LOW);
+              band_cal <= kept == 3'd7 ? kept : kept + 1'b1;
+              band     <= kept == 3'd7 ? kept : kept + 1'b1;
+              early    <= kept != 3'd0 && kept != 3'd7;
+              start_gain(13'(SETTLE_CYCLES - 1));
             end else begin
               search_bit <= search_bit >> 1;
               band_cal   <= kept | (search_bit >> 1);
@@ -192,75 +261,101 @@ module ctrl_sequencer #(
             end
           end
 
-        LOW_SETTLE:
+        GAIN_SETTLE:
           if (standby_req) enter_standby();
           else if (timer == 0) begin
-            state    <= LOW_COUNT;
+            state    <= GAIN_COUNT;
             timer    <= 13'(GAIN_CYCLES - 1);
             snapshot <= div_count;
           end
 
-        LOW_COUNT:
+        // the two taps in either order: a new band starts at the tap that the last one ended on
+        GAIN_COUNT:
           if (standby_req) enter_standby();
           else if (timer == 0) begin
-            count_low <= window_count;
-            force_sel <= FORCE_HIGH;
-            state     <= HIGH_SETTLE;
-            timer     <= 13'(SETTLE_CYCLES - 1);
+            if (force_sel == FORCE_HIGH) count_high <= window_count;
+            else count_low <= window_count;
+            if (second) state <= GAIN_CHECK;
+            else begin
+              second    <= 1'b1;
+              force_sel <= force_sel == FORCE_HIGH ? FORCE_LOW : FORCE_HIGH;
+              state     <= GAIN_SETTLE;
+              timer     <= 13'(SETTLE_CYCLES - 1);
+            end
           end
 
-        HIGH_SETTLE:
-          if (standby_req) enter_standby();
-          else if (timer == 0) begin
-            state    <= HIGH_COUNT;
-            timer    <= 13'(GAIN_CYCLES - 1);
-            snapshot <= div_count;
-          end
-
-        HIGH_COUNT:
-          if (standby_req) enter_standby();
-          else if (timer == 0) begin
-            count_high <= window_count;
-            state      <= GAIN_CHECK;
-          end
-
-        // step the band while the predicted lock voltage lies outside the range; a reversal
-        // means the target falls between two bands
         GAIN_CHECK:
           if (no_gain) fail();
-          else if (too_slow) begin
-            if (band_override || band_cal == 3'd7 || last_step == 2'b11) fail();
+          else if (too_slow || too_fast) begin
+            in_range <= 1'b0;
+            above  <= too_slow;
+            state  <= DECIDE;
+          end else begin
+            remainder <= 26'(position_numerator);
+            divisor   <= 26'(spread);
+            quotient  <= '0;
+            state     <= POSITION;
+          end
+
+        POSITION:
+          if (remainder >= divisor && quotient != 9'h1ff) begin
+            remainder <= remainder - divisor;
+            quotient  <= quotient + 1'b1;
+          end else begin
+            in_range   <= 1'b1;
+            position <= quotient;
+            above    <= quotient >= TARGET_ABOVE;
+            state    <= DECIDE;
+          end
+
+        // step towards the target until a pair of bands lies on either side of it
+        DECIDE:
+          if (!have_previous && early && in_range && !above && position >= PREFERRED) state <= TRIM;
+          else if (have_previous && previous_above != above) begin
+            if (!in_range && !previous_in_range) fail();
             else begin
-              band_cal  <= band_cal + 1'b1;
-              band      <= band_cal + 1'b1;
-              last_step <= 2'b01;
-              start_gain(FORCE_LOW);
+              if (take_previous) begin
+                band_cal   <= previous_band;
+                band       <= previous_band;
+                count_low  <= previous_low;
+                count_high <= previous_high;
+              end
+              state <= TRIM;
             end
-          end else if (too_fast) begin
-            if (band_override || band_cal == 3'd0 || last_step == 2'b01) fail();
-            else begin
-              band_cal  <= band_cal - 1'b1;
-              band      <= band_cal - 1'b1;
-              last_step <= 2'b11;
-              start_gain(FORCE_LOW);
-            end
-          end else if (pump_override) begin
+          end else if (band_override || (above && band_cal == 3'd7) || (!above && band_cal == 3'd0)) begin
+            if (in_range) state <= TRIM;
+            else fail();
+          end else begin
+            have_previous     <= 1'b1;
+            previous_in_range   <= in_range;
+            previous_above    <= above;
+            previous_band     <= band_cal;
+            previous_position <= position;
+            previous_low      <= count_low;
+            previous_high     <= count_high;
+            band_cal          <= above ? band_cal + 1'b1 : band_cal - 1'b1;
+            band              <= above ? band_cal + 1'b1 : band_cal - 1'b1;
+            start_gain(13'(BAND_CYCLES - 1));
+          end
+
+        TRIM:
+          if (pump_override) begin
             trimmed_code <= pump_value;
             close_loop();
           end else begin
-            remainder <= 18'(PUMP_NUMERATOR) + {spread[WIDTH-2:0], 3'b000};
-            divisor   <= {spread[WIDTH-3:0], 4'b0000};
+            remainder <= 26'(PUMP_NUMERATOR) + 26'({spread, 3'b000});
+            divisor   <= 26'({spread, 4'b0000});
             quotient  <= '0;
             state     <= DIVIDE;
           end
 
         // code = round(numerator / (16 d)) by repeated subtraction, within 1 to 63
         DIVIDE:
-          if (remainder >= divisor && quotient != 6'd63) begin
+          if (remainder >= divisor && quotient != 9'd63) begin
             remainder <= remainder - divisor;
             quotient  <= quotient + 1'b1;
           end else begin
-            trimmed_code <= quotient == 0 ? 6'd1 : quotient;
+            trimmed_code <= quotient == 0 ? 6'd1 : 6'(quotient);
             close_loop();
           end
 
@@ -280,10 +375,10 @@ module ctrl_sequencer #(
 
         GEAR:
           if (standby_req) enter_standby();
-          else if (lost) begin
-            lock_lost <= 1'b1;
-            if (restart_en) restart();
-          end else if (timer == 0) begin
+          else if (recal_pending) restart();
+          else if (lost) lock_loss();
+          else if (lock_timer == 0 && !locked && !lock_expired) lock_loss();
+          else if (timer == 0) begin
             state <= RUN;
             boost <= 1'b0;
             gear  <= 1'b0;
@@ -291,45 +386,43 @@ module ctrl_sequencer #(
 
         RUN:
           if (standby_req) enter_standby();
-          else if (recal) restart();
-          else if (lost) begin
-            lock_lost <= 1'b1;
-            if (restart_en) restart();
-          end
+          else if (recal_pending) restart();
+          else if (lost) lock_loss();
+          else if (lock_timer == 0 && !locked && !lock_expired) lock_loss();
 
         STANDBY:
           if (!standby_req) begin
-            if (calibrated) wake_up();
+            if (calibrated && !recal_pending) wake_up();
             else restart();
           end
 
         FAIL:
           if (standby_req) enter_standby();
-          else if (recal) restart();
+          else if (recal_pending) restart();
 
         default: start_calibration();
       endcase
     end
 
   task automatic start_calibration();
-    state        <= CAL_START;
-    timer        <= 13'(SETTLE_CYCLES - 1);
-    calibrated   <= 1'b0;
-    last_step    <= 2'b00;
-    cal_fail     <= 1'b0;
-    busy         <= 1'b1;
-    detect_clear <= 1'b1;
-    ring_en      <= 1'b1;
-    div_rst      <= 1'b0;
-    hold         <= 1'b1;
-    force_sel    <= FORCE_MID;
-    pump_code    <= 6'd0;
-    boost        <= 1'b0;
-    gear         <= 1'b0;
+    state         <= LOAD;
+    calibrated    <= 1'b0;
+    have_previous <= 1'b0;
+    cal_fail      <= 1'b0;
+    busy          <= 1'b1;
+    detect_clear  <= 1'b1;
+    ring_en       <= 1'b1;
+    div_rst       <= 1'b1;
+    hold          <= 1'b1;
+    force_sel     <= FORCE_MID;
+    pump_code     <= 6'd0;
+    boost         <= 1'b0;
+    gear          <= 1'b0;
   endtask
 
   // calibration, or with it disabled the loop closed on the register values
   task automatic restart();
+    recal_pending <= 1'b0;
     if (cal_en) start_calibration();
     else begin
       band         <= band_value;
@@ -341,47 +434,56 @@ module ctrl_sequencer #(
     end
   endtask
 
-  task automatic start_gain(input logic [1:0] level);
-    force_sel <= level;
-    state <= LOW_SETTLE;
-    timer <= 13'(SETTLE_CYCLES - 1);
+  task automatic lock_loss();
+    lock_lost    <= 1'b1;
+    lock_expired <= 1'b1;
+    if (restart_en) restart();
+  endtask
+
+  task automatic start_gain(input logic [12:0] settle);
+    if (force_sel == FORCE_MID) force_sel <= FORCE_LOW;
+    second <= 1'b0;
+    state  <= GAIN_SETTLE;
+    timer  <= settle;
   endtask
 
   task automatic fail();
-    state    <= FAIL;
-    cal_fail <= 1'b1;
-    busy     <= 1'b0;
+    state     <= FAIL;
+    cal_fail  <= 1'b1;
+    busy      <= 1'b0;
     force_sel <= FORCE_MID;
   endtask
 
   task automatic close_loop();
-    state   <= CLOSE;
-    busy    <= 1'b0;
-    ring_en <= 1'b1;
-    div_rst <= 1'b1;
-    hold    <= 1'b1;
+    state     <= CLOSE;
+    busy      <= 1'b0;
+    ring_en   <= 1'b1;
+    div_rst   <= 1'b1;
+    hold      <= 1'b1;
     force_sel <= FORCE_NONE;
   endtask
 
   // ring and divider released together; hold opens on the next edge
   task automatic wake_up();
-    state      <= WAKE;
-    ring_en    <= 1'b1;
-    div_rst    <= 1'b0;
-    force_sel  <= FORCE_NONE;
-    pump_code  <= trimmed_code;
-    detect_arm <= 1'b1;
+    state        <= WAKE;
+    ring_en      <= 1'b1;
+    div_rst      <= 1'b0;
+    force_sel    <= FORCE_NONE;
+    pump_code    <= trimmed_code;
+    detect_arm   <= 1'b1;
+    lock_timer   <= 11'(LOCK_CYCLES - 1);
+    lock_expired <= 1'b0;
   endtask
 
   task automatic enter_standby();
-    state   <= STANDBY;
-    ring_en <= 1'b0;
-    div_rst <= 1'b1;
-    hold    <= 1'b1;
+    state     <= STANDBY;
+    ring_en   <= 1'b0;
+    div_rst   <= 1'b1;
+    hold      <= 1'b1;
     force_sel <= FORCE_NONE;
-    boost   <= 1'b0;
-    gear    <= 1'b0;
-    busy    <= 1'b0;
+    boost     <= 1'b0;
+    gear      <= 1'b0;
+    busy      <= 1'b0;
   endtask
 
   // lock detector counts while the divider runs in a closed loop and is frozen otherwise

@@ -77,8 +77,9 @@ module pll_ctrl #(
   );
 
   // The modulator reads a copy of the channel that is loaded only while the divider is held in
-  // reset, so the copy never changes under a running clk_div. A channel write therefore takes
-  // effect at the next calibration, standby or recal.
+  // reset, so the copy never changes under a running clk_div. Every calibration starts with a
+  // reference cycle of divider reset for it, so a channel write takes effect at the next
+  // recalibration, or at the next wake or loop close.
   logic [4:0]  n_int_held;
   logic [15:0] frac_held;
 

@@ -8,6 +8,12 @@ WINDOW = (0.30, 0.68)
 CALIBRATION_TAPS = (0.40, 0.50, 0.60)
 VDD_NOMINAL = 0.7
 
+# lock positions in 1/256 of the taps' span (0.2 vdd) above 0.30 vdd, as the logic holds them
+SCALE = 256
+TARGET_ABOVE = 154          # 0.42 vdd lies at 153.6
+PAIR_SUM = 307              # twice 153.6: the upper band of a pair is nearer when the sum is at most this
+PREFERRED = 77              # 0.36 vdd, under which the ring's gain falls away from the taps
+
 
 def band_search(count, bands=8, target=SEARCH_CYCLES):
     """Three-step binary search on the divider count at vcal_mid, keeping the highest band not above target."""
@@ -36,6 +42,21 @@ def lock_voltage(count_low, count_high, vcal_low, vcal_high, cycles=GAIN_CYCLES)
     return vcal_low + (cycles - count_low) * (vcal_high - vcal_low) / (count_high - count_low)
 
 
+def lock_position(count_low, count_high, cycles=GAIN_CYCLES):
+    """The logic's lock position floor((256 e + 128 d) / d), or None outside 0.30 to 0.68 vdd.
+
+    e is the cycle count less the count at vcal_lo and d the spread of the counts, so the position is
+    the predicted lock voltage above 0.30 vdd in 1/256 of 0.2 vdd. The range check is the logic's own,
+    5 e > 7 d above 0.68 vdd and 2 e < -d below 0.30 vdd.
+    """
+    excess, spread = cycles - count_low, count_high - count_low
+    if spread <= 0:
+        raise ValueError(f"count at vcal_hi ({count_high}) is not above the count at vcal_lo ({count_low})")
+    if 5 * excess > 7 * spread or 2 * excess < -spread:
+        return None
+    return math.floor((SCALE * excess + SCALE // 2 * spread) / spread)
+
+
 def pump_code(ratio, gain, gain_nominal=GAIN_NOMINAL, vdd=VDD_NOMINAL):
     """round(32 (N / 16) (K_nominal / K)) within 1 to 63, halves rounded up, with K as the logic reads it.
 
@@ -59,29 +80,78 @@ class Calibration:
     steps: list = field(default_factory=list)
 
 
+@dataclass
+class Measured:
+    band: int
+    count_low: float
+    count_high: float
+    position: int | None
+    above: bool
+
+
+def upper_is_nearer(upper, lower):
+    """Of a pair on either side of 0.42 vdd, whether the upper lock voltage is kept (a tie keeps it)."""
+    if upper.position is None:
+        return False
+    if lower.position is None or lower.position < PREFERRED:
+        return True
+    return upper.position + lower.position <= PAIR_SUM
+
+
 def calibrate(count, ratio, reference_hz, vdd, bands=8, gain_nominal=GAIN_NOMINAL):
-    """Band search, gain counts and pump code from count(band, vctrl, cycles)."""
+    """Band search, gain counts and pump code from count(band, vctrl, cycles), step by step as the logic.
+
+    The search ends on the highest band at or below target at vcal_mid, so the counts start one band
+    up and step towards 0.42 vdd until two bands lie on either side of it; the nearer is kept, unless
+    the lower lies under 0.36 vdd. A first band from 0.36 to 0.42 vdd above a counted search band ends
+    the search at once, since that band lies at or above 0.5 vdd.
+    """
     low, middle, high = (fraction * vdd for fraction in CALIBRATION_TAPS)
-    result = Calibration(band_search(lambda band: count(band, middle, SEARCH_CYCLES), bands))
-    direction = 0
+    searched = band_search(lambda band: count(band, middle, SEARCH_CYCLES), bands)
+    early = 0 < searched < bands - 1
+    result = Calibration(min(searched + 1, bands - 1))
+    previous = None
     while True:
         count_low = count(result.band, low, GAIN_CYCLES)
         count_high = count(result.band, high, GAIN_CYCLES)
-        result.gain = ring_gain(count_low, count_high, ratio, reference_hz, low, high)
-        result.lock_voltage = lock_voltage(count_low, count_high, low, high)
-        result.steps.append((result.band, result.lock_voltage))
-
-        if result.lock_voltage > WINDOW[1] * vdd:
-            step = 1
-        elif result.lock_voltage < WINDOW[0] * vdd:
-            step = -1
-        else:
-            result.code = pump_code(ratio, result.gain, gain_nominal, vdd)
-            return result
-
-        # a reversal means the target falls in a gap between two bands
-        if not 0 <= result.band + step < bands or step == -direction:
+        if count_high <= count_low:
             result.cal_fail = True
             return result
-        direction = step
-        result.band += step
+        position = lock_position(count_low, count_high)
+        if position is None:
+            above = 5 * (GAIN_CYCLES - count_low) > 7 * (count_high - count_low)
+        else:
+            above = position >= TARGET_ABOVE
+        measured = Measured(result.band, count_low, count_high, position, above)
+        result.steps.append((result.band, lock_voltage(count_low, count_high, low, high)))
+
+        if previous is None and early and position is not None and not above and position >= PREFERRED:
+            chosen = measured
+        elif previous is not None and previous.above != above:
+            if position is None and previous.position is None:
+                return fail(result, measured, ratio, reference_hz, low, high)
+            upper, lower = (measured, previous) if above else (previous, measured)
+            chosen = upper if upper_is_nearer(upper, lower) else lower
+        else:
+            step = 1 if above else -1
+            if not 0 <= result.band + step < bands:
+                if position is None:
+                    return fail(result, measured, ratio, reference_hz, low, high)
+                chosen = measured
+            else:
+                previous = measured
+                result.band += step
+                continue
+
+        result.band = chosen.band
+        result.gain = ring_gain(chosen.count_low, chosen.count_high, ratio, reference_hz, low, high)
+        result.lock_voltage = lock_voltage(chosen.count_low, chosen.count_high, low, high)
+        result.code = pump_code(ratio, result.gain, gain_nominal, vdd)
+        return result
+
+
+def fail(result, measured, ratio, reference_hz, low, high):
+    result.cal_fail = True
+    result.gain = ring_gain(measured.count_low, measured.count_high, ratio, reference_hz, low, high)
+    result.lock_voltage = lock_voltage(measured.count_low, measured.count_high, low, high)
+    return result

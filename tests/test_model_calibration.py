@@ -84,26 +84,106 @@ def test_calibration_code_follows_the_supply():
     assert low.code > high.code
 
 
-def test_calibration_in_range():
-    centres = [TARGET + GAIN * 0.1 * (band - 3) - 0.05e9 for band in range(8)]
-    result = calibration.calibrate(straight_bands(centres), RATIO, REFERENCE, VDD)
-    assert (result.band, result.cal_fail) == (3, False)
-    assert result.gain == pytest.approx(GAIN, rel=0.01)
-    assert result.lock_voltage == pytest.approx(0.35 + 0.05 / 1.7, abs=1e-3)
-    assert result.code == calibration.pump_code(RATIO, result.gain)
-    assert len(result.steps) == 1
+def lock_at(fractions, gains=None):
+    """count(band, vctrl, cycles) for straight bands that lock at the given fractions of vdd."""
+    gains = gains or [GAIN] * len(fractions)
+    centres = [TARGET - gain * (fraction * VDD - 0.35) for fraction, gain in zip(fractions, gains)]
+    return straight_bands(centres) if len(set(gains)) == 1 else (
+        lambda band, vctrl, cycles: math.floor(cycles * (centres[band] + gains[band] * (vctrl - 0.35))
+                                               / (RATIO * REFERENCE)))
 
 
-def test_calibration_steps_the_band_up():
-    # band 3 is the search's choice but locks above 0.68 vdd, band 4 locks at 0.34 V
-    centres = [3.0e9, 3.2e9, 3.4e9, centre_for(0.50), centre_for(0.34), 4.6e9, 4.8e9, 5.0e9]
-    count = straight_bands(centres)
+def spaced(fraction_of_band_3, spacing=0.1 / VDD):
+    return [fraction_of_band_3 - spacing * (band - 3) for band in range(8)]
+
+
+def test_lock_position():
+    # d = 256 puts the position at e + 128
+    assert calibration.lock_position(4044, 4300) == 180
+    assert calibration.lock_position(4097, 4353) == 127
+    assert calibration.lock_position(4096 - 358, 4096 - 358 + 256) == 486
+    assert calibration.lock_position(4096 - 359, 4096 - 359 + 256) is None
+    assert calibration.lock_position(4096 + 128, 4096 + 128 + 256) == 0
+    assert calibration.lock_position(4096 + 129, 4096 + 129 + 256) is None
+    with pytest.raises(ValueError):
+        calibration.lock_position(4300, 4044)
+
+
+def test_first_band_up_from_the_search_ends_it_between_036_and_042():
+    count = lock_at(spaced(0.54))
     assert calibration.band_search(lambda band: count(band, 0.35, 1024)) == 3
     result = calibration.calibrate(count, RATIO, REFERENCE, VDD)
     assert (result.band, result.cal_fail) == (4, False)
-    assert [band for band, _ in result.steps] == [3, 4]
-    assert result.steps[0][1] == pytest.approx(0.50, abs=1e-3)
-    assert result.lock_voltage == pytest.approx(0.34, abs=1e-3)
+    assert [band for band, _ in result.steps] == [4]
+    assert result.lock_voltage == pytest.approx((0.54 - 0.1 / VDD) * VDD, abs=1e-3)
+    assert result.gain == pytest.approx(GAIN, rel=0.01)
+    assert result.code == calibration.pump_code(RATIO, result.gain)
+
+
+def test_pair_keeps_the_nearer_lower_band():
+    # band 4 at 0.47 vdd and band 5 at 0.399 vdd
+    result = calibration.calibrate(lock_at(spaced(0.47 + 0.05 / VDD, 0.05 / VDD)), RATIO, REFERENCE, VDD)
+    assert (result.band, result.cal_fail) == (5, False)
+    assert [band for band, _ in result.steps] == [4, 5]
+
+
+def test_pair_keeps_the_nearer_upper_band():
+    # band 4 at 0.45 vdd and band 5 at 0.379 vdd
+    result = calibration.calibrate(lock_at(spaced(0.45 + 0.05 / VDD, 0.05 / VDD)), RATIO, REFERENCE, VDD)
+    assert (result.band, result.cal_fail) == (4, False)
+    assert [band for band, _ in result.steps] == [4, 5]
+
+
+def test_lower_band_under_036_gives_way_to_the_upper():
+    # band 4 at 0.45 vdd is farther from 0.42 vdd than band 5 at 0.307 vdd, which lies under 0.36
+    result = calibration.calibrate(lock_at(spaced(0.45 + 0.1 / VDD)), RATIO, REFERENCE, VDD)
+    assert (result.band, result.cal_fail) == (4, False)
+    # the same from below: the first band lies under 0.36 vdd, so the one under it is counted
+    result = calibration.calibrate(lock_at(spaced(0.33 + 0.12 / VDD, 0.12 / VDD)), RATIO, REFERENCE, VDD)
+    assert (result.band, result.cal_fail) == (3, False)
+    assert [band for band, _ in result.steps] == [4, 3]
+
+
+def test_code_comes_from_the_kept_band():
+    fractions = spaced(0.45 + 0.1 / VDD)
+    gains = [GAIN] * 8
+    gains[5] = 2.5e9
+    result = calibration.calibrate(lock_at(fractions, gains), RATIO, REFERENCE, VDD)
+    assert result.band == 4
+    assert result.gain == pytest.approx(GAIN, rel=0.01)
+    assert result.code == calibration.pump_code(RATIO, result.gain)
+
+
+@pytest.mark.parametrize("lower, band", [(127, 4), (128, 5)])
+def test_tie_keeps_the_upper_band(lower, band):
+    # positions 180 and 127 sum to 307, twice 153.6 rounded down
+    def count(band, vctrl, cycles):
+        if cycles == calibration.SEARCH_CYCLES:
+            return 1000 if band <= 3 else 1050
+        start = {4: 4044, 5: 4096 + 128 - lower}[band]
+        return start if vctrl < 0.3 else start + 256
+    result = calibration.calibrate(count, RATIO, REFERENCE, VDD)
+    assert result.band == band
+    assert [step for step, _ in result.steps] == [4, 5]
+
+
+def test_no_early_end_after_an_uncounted_search_band():
+    # every band is fast at vcal_mid, so the search ends on band 0 without counting it
+    fractions = [0.40 - 0.02 * band for band in range(8)]
+    count = lock_at(fractions, [GAIN] * 8)
+    assert calibration.band_search(lambda band: count(band, 0.35, 1024)) == 0
+    result = calibration.calibrate(count, RATIO, REFERENCE, VDD)
+    assert [band for band, _ in result.steps] == [1, 0]
+    assert result.band == 0
+
+
+def test_calibration_code_follows_the_supply():
+    centres = [TARGET + GAIN * 0.1 * (band - 3) - 0.05e9 for band in range(8)]
+    low = calibration.calibrate(straight_bands(centres), RATIO, REFERENCE, 0.665)
+    high = calibration.calibrate(straight_bands(centres), RATIO, REFERENCE, 0.735)
+    assert low.code == calibration.pump_code(RATIO, low.gain, vdd=0.665)
+    assert high.code == calibration.pump_code(RATIO, high.gain, vdd=0.735)
+    assert low.code > high.code
 
 
 @pytest.mark.parametrize("fraction, fails", [(0.67, False), (0.69, True)])
@@ -122,6 +202,7 @@ def test_bottom_band_just_inside_and_outside_reach(fraction, fails):
     result = calibration.calibrate(straight_bands(centres), RATIO, REFERENCE, VDD)
     assert result.band == 0
     assert result.cal_fail is fails
+    assert [band for band, _ in result.steps] == [1, 0]
 
 
 def test_unreachable_target_sets_cal_fail():
@@ -135,5 +216,5 @@ def test_target_between_two_bands_sets_cal_fail():
     # band 3 locks above 0.68 vdd and band 4 below 0.30 vdd
     centres = [3.0e9, 3.2e9, 3.4e9, centre_for(0.50), centre_for(0.19), 4.6e9, 4.8e9, 5.0e9]
     result = calibration.calibrate(straight_bands(centres), RATIO, REFERENCE, VDD)
-    assert result.cal_fail
-    assert [band for band, _ in result.steps] == [3, 4]
+    assert result.cal_fail and result.code is None
+    assert [band for band, _ in result.steps] == [4, 3]
