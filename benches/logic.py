@@ -12,9 +12,9 @@ sys.path.insert(0, str(ROOT))
 
 from benches.control import SOURCES  # noqa: E402
 
-CASES = ["channel_3600", "channel_4000", "channel_4400", "inside_lowest_band", "inside_highest_band",
-         "unreachable_above", "unreachable_below", "standby_and_wake", "frequency_error_drops_lock",
-         "calibration_disabled", "register_read_back", "reset_during_calibration"]
+CASES = ["channel_3600", "channel_4000_then_4400", "inside_lowest_band", "inside_highest_band",
+         "unreachable_above", "unreachable_below", "recalibration_after_cal_fail", "lock_timeout", "standby_and_wake",
+         "frequency_error_drops_lock", "calibration_disabled", "register_read_back", "reset_during_calibration"]
 UNREACHABLE = ("unreachable_above", "unreachable_below")
 
 

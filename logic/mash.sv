@@ -16,11 +16,13 @@ module mash (
 
   assign run = reset_sync[1];
 
-  // The periods at n_int while the synchroniser runs would leave the pattern 3 frac ring cycles late
-  // of its mean, a phase step that the loop takes up after every restart. Its fractional part is
-  // loaded into the first accumulator and its whole part carried in the second and third periods.
-  logic [17:0] lag;
-  assign lag = 18'(frac) + 18'({frac, 1'b0});
+  // The divider takes each modulus a period after it is presented, so four periods from release run
+  // at n_int unless something is added, and the pattern would start 4 frac ring cycles late of its
+  // mean, a phase step that the loop must take up after every wake. The fraction of 4 frac is loaded
+  // into the first accumulator and its whole part, frac[15:14], carried in the third and fourth periods.
+  logic [1:0] whole, whole_first;
+  assign whole       = frac[15:14];
+  assign whole_first = whole - {1'b0, whole[1]};
 
   // three cascaded accumulators
   logic [15:0] acc1, acc2, acc3;
@@ -49,13 +51,13 @@ module mash (
       carry3_dd <= 1'b0;
       offset    <= '0;
     end else if (!run) begin
-      acc1      <= lag[15:0];
+      acc1      <= {frac[13:0], 2'b00};
       acc2      <= '0;
       acc3      <= '0;
       carry2_d  <= 1'b0;
       carry3_d  <= 1'b0;
       carry3_dd <= 1'b0;
-      offset    <= reset_sync[0] ? 4'(lag[17]) : 4'(lag[17:16] != 2'b00);
+      offset    <= reset_sync[0] ? {3'b000, whole[1]} : {2'b00, whole_first};
     end else begin
       acc1      <= sum1[15:0];
       acc2      <= sum2[15:0];

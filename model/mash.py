@@ -17,9 +17,11 @@ def channel(ratio):
 class Mash:
     """MASH 1-1-1 with the register alignment of the logic's `mash` module, from its reset release.
 
-    The first divider period after release counts `n_int`. The two edges of the reset synchroniser
-    load the first accumulator with 3 frac (mod 65536) and carry the whole part of 3 frac in the second
-    and third periods, so the accumulated phase of the pattern has zero mean from the release.
+    The divider takes each modulus a period after it is presented, and the model presents the next
+    period's modulus at each clock, so its first clock is that period of latency and the next two are
+    the reset synchroniser's. These load the first accumulator with 4 frac (mod 65536) and carry the
+    whole part of 4 frac in the third and fourth periods, so the accumulated phase of the pattern has
+    zero mean from the release.
     """
 
     def __init__(self, n_int, frac):
@@ -34,8 +36,8 @@ class Mash:
         self.carry3_delayed = 0
         self.carry3_twice = 0
         self.offset = 0
-        self.synchroniser = 0
-        self.preload, self.whole = 3 * frac % SIZE, 3 * frac // SIZE
+        self.startup = [0, (frac >> 14) - (frac >> 15), frac >> 15]
+        self.preload = 4 * frac % SIZE
 
     @property
     def ratio(self):
@@ -46,9 +48,8 @@ class Mash:
         return self.n_int + self.offset
 
     def clock(self):
-        if self.synchroniser < 2:
-            self.synchroniser += 1
-            self.offset = int(self.whole >= self.synchroniser)
+        if self.startup:
+            self.offset = self.startup.pop(0)
             self.accumulators = [self.preload, 0, 0]
             return
 

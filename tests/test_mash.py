@@ -33,8 +33,7 @@ def simulate(n_int, frac, folder):
 def reference(n_int, frac, cycles):
     """Bit-true MASH 1-1-1 with the same register alignment as the RTL, from the synchroniser's last edge."""
     size = 1 << 16
-    lag = 3 * frac
-    acc1, acc2, acc3 = lag % size, 0, 0
+    acc1, acc2, acc3 = 4 * frac % size, 0, 0
     carry2_d = carry3_d = carry3_dd = 0
     output = []
     for _ in range(cycles):
@@ -91,7 +90,7 @@ def test_matches_reference(run):
 
 def test_pattern_at_test_channel(tmp_path):
     _, modulus = simulate(17, 16384, tmp_path)
-    assert modulus[:8] == [18, 17, 18, 16, 19, 15, 20, 15]
+    assert modulus[:8] == [17, 18, 16, 19, 15, 20, 15, 18]
     assert all(modulus[index] == modulus[index % 8] for index in range(len(modulus)))
     assert sum(modulus[:8]) == 138
 

@@ -58,7 +58,7 @@ def test_divider_uses_the_modulus_presented_before_its_edge():
     ring, pump = typical(17.25)
     loop = Loop(ring, 0, pump, 32, Filter(750, 750, C1, C2), Mash(17, 16384), REFERENCE, 0.35)
     loop.run(12)
-    assert loop.moduli[:9] == [17, 17, 17, 18, 17, 18, 16, 19, 15]
+    assert loop.moduli[:9] == [17, 17, 18, 17, 17, 18, 16, 19, 15]
     periods = np.diff([0.0] + loop.divider_edges[:9]) * 17.25 * REFERENCE
     assert np.allclose(periods, loop.moduli[:9], rtol=0.01)
 

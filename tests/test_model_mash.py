@@ -8,7 +8,7 @@ from test_mash import CHANNELS, CYCLES, reference, simulate
 
 def after_synchroniser(n_int, frac, cycles):
     """Moduli from the first period of the pattern, as the RTL testbench reads them."""
-    return Mash(n_int, frac).sequence(cycles + 2)[2:]
+    return Mash(n_int, frac).sequence(cycles + 3)[3:]
 
 
 @pytest.mark.parametrize("n_int, frac", CHANNELS)
@@ -23,13 +23,15 @@ def test_matches_the_rtl_under_icarus(n_int, frac, tmp_path):
 
 
 def test_pattern_at_the_fractional_channel():
-    assert Mash(17, 16384).sequence(18) == [17, 17] + [18, 17, 18, 16, 19, 15, 20, 15] * 2
+    mash = Mash(17, 16384)
+    assert [mash.modulus] + mash.sequence(19) == [17, 17, 18, 17] + [17, 18, 16, 19, 15, 20, 15, 18] * 2
 
 
 def test_synchroniser_periods_carry_the_whole_part():
-    # 3 x 0.6 is 1.8 ring cycles: one in the second period, 0.8 in the first accumulator
-    assert Mash(17, 39322).sequence(2) == [18, 17]
-    assert Mash(17, 65535).sequence(2) == [18, 18]
+    # 4 x 0.6 is 2.4 ring cycles: one in each of the third and fourth periods, 0.4 in the first accumulator
+    assert Mash(17, 39322).sequence(3) == [17, 18, 18]
+    assert Mash(17, 65535).sequence(3) == [17, 19, 18]
+    assert Mash(17, 16383).sequence(3) == [17, 17, 17]
     assert Mash(16, 0).sequence(4) == [16] * 4
 
 

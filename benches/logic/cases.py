@@ -12,9 +12,9 @@ sys.path.insert(0, str(ROOT))
 from benches.control import (BAND, CHANNEL_FRAC, CHANNEL_INT, CONTROL, PUMP, STATUS, TRIM,  # noqa: E402
                              VGA)
 from benches.path import vga_default  # noqa: E402
-from model import calibration, parameters  # noqa: E402
+from model import calibration, parameters, relock  # noqa: E402
 from model.mash import channel  # noqa: E402
-from model.plant import Plant, count, lock_error  # noqa: E402
+from model.plant import Plant, count  # noqa: E402
 
 REFERENCE_HZ = 250e6
 PERIOD = 1 / REFERENCE_HZ
@@ -26,6 +26,15 @@ CALIBRATION_LIMIT = 60000
 LOCK_LIMIT = 4000
 STANDBY_CYCLES = 25000
 RELOCK_LIMIT = 100
+# the sequencer's lock timeout after the loop closes
+LOCK_CYCLES = 1024
+GEAR_CYCLES = 64
+STANDBY_CHANNEL = (17, 16384)
+
+# CONTROL words: cal_en, restart_en and the recalibration request in bits 0 to 2
+RESTART_ONLY = 0b010
+CALIBRATE_AND_RESTART = 0b011
+RECALIBRATE = 0b111
 OUTPUTS = ("band", "pump_code", "vga_code", "force_sel", "hold", "ring_en", "div_rst", "boost", "gear", "modulus",
            "aux_bypass", "int_reset", "cancel_en", "locked", "cal_fail")
 
@@ -40,16 +49,27 @@ class Harness:
     def __init__(self, dut, plant):
         self.dut = dut
         self.plant = plant
+        self.handles = {name: getattr(dut, name) for name in OUTPUTS}
         self.cycle = 0
         self.next_reference = PERIOD
         self.reference_fall = None
-        self.divider_fall = None
+        self.divider_high = False
         self.simulated = 0
         self.outputs = {}
         self.changes = []
 
-    def read(self):
-        outputs = {name: int(getattr(self.dut, name).value) for name in OUTPUTS}
+    def read(self, divider=False):
+        # only the modulus changes on a divider edge; the other outputs come from clk_ref flops
+        if divider:
+            modulus = int(self.handles["modulus"].value)
+            if modulus != self.outputs["modulus"]:
+                self.changes.append((self.cycle, "modulus", modulus))
+                self.outputs["modulus"] = modulus
+                self.plant.set_controls(modulus=modulus)
+            return
+        outputs = {name: int(handle.value) for name, handle in self.handles.items()}
+        if outputs == self.outputs:
+            return
         for name, value in outputs.items():
             if self.outputs.get(name) != value:
                 self.changes.append((self.cycle, name, value))
@@ -85,34 +105,36 @@ class Harness:
         self.simulated = target
 
     async def step(self):
-        """Run to the next event; returns True at a reference rising edge."""
-        candidates = [self.next_reference]
-        if self.reference_fall is not None:
-            candidates.append(self.reference_fall)
-        if self.divider_fall is not None:
-            candidates.append(self.divider_fall)
-        until = min(candidates)
+        """Run to the next event; returns True at a reference rising edge.
+
+        The divider output falls at the next reference edge after it rises, which saves an event a
+        cycle; only its rising edges are counted.
+        """
+        until = self.next_reference if self.reference_fall is None else min(self.next_reference,
+                                                                            self.reference_fall)
         edge = self.plant.next_divider_edge(until)
 
         if edge is not None:
             self.plant.advance(edge)
             await self.wait_until(edge)
+            if self.divider_high:
+                self.dut.clk_div.value = 0
+                await self.wait_until(edge + 1e-15)
             self.plant.divider_edge(self.outputs["modulus"])
             self.dut.clk_div.value = 1
-            self.divider_fall = edge + 1e-9
+            self.divider_high = True
             await ReadOnly()
-            self.read()
+            self.read(divider=True)
             return False
 
         self.plant.advance(until)
         await self.wait_until(until)
+        if self.divider_high:
+            self.dut.clk_div.value = 0
+            self.divider_high = False
         if until == self.reference_fall:
             self.dut.clk_ref.value = 0
             self.reference_fall = None
-            return False
-        if until == self.divider_fall:
-            self.dut.clk_div.value = 0
-            self.divider_fall = None
             return False
 
         self.plant.reference_edge()
@@ -197,27 +219,31 @@ async def start(dut, n_int=16, frac=0):
     return values, plant, harness
 
 
-async def calibrate_and_lock(case, harness, plant, values, n_int, frac):
+async def calibrate_and_lock(case, harness, plant, values, n_int, frac, prefix=""):
     """Calibration and lock at one channel, checked against the model's calibration arithmetic."""
     expected = expected_calibration(plant, values, n_int, frac)
     cycles = await harness.cycles(CALIBRATION_LIMIT, stop=lambda out: out["locked"] or out["cal_fail"])
     out = harness.outputs
-    periods = [period for period in harness.plant.record.periods[-64:] if period is not None]
-    case.figures.update(cycles_to_lock=cycles, band=out["band"], pump_code=out["pump_code"],
-                        mean_modulus=round(sum(periods) / len(periods), 4) if periods else None,
-                        expected_band=expected.band, expected_code=expected.code,
-                        lock_voltage_v=round(plant.vctrl, 4))
-    case.check(not expected.cal_fail, "the model's calibration fails at this channel")
-    case.check(out["locked"] == 1, f"not locked after {cycles} reference cycles")
-    case.check(out["cal_fail"] == 0, "cal_fail set")
-    case.check(out["band"] == expected.band, f"band {out['band']}, the model's calibration gives {expected.band}")
+    periods = [period for period in harness.plant.record.periods[-512:] if period is not None]
+    mean_modulus = sum(periods) / len(periods) if periods else float("nan")
+    case.figures.update({f"{prefix}{key}": value for key, value in dict(
+        cycles_to_lock=cycles, band=out["band"], pump_code=out["pump_code"], mean_modulus=round(mean_modulus, 4),
+        expected_band=expected.band, expected_code=expected.code, lock_voltage_v=round(plant.vctrl, 4),
+        lock_vdd=round(plant.vctrl / values.vdd, 4),
+        expected_lock_vdd=round(expected.lock_voltage / values.vdd, 4)).items()})
+    case.check(not expected.cal_fail, f"{prefix}the model's calibration fails at this channel")
+    case.check(out["locked"] == 1, f"{prefix}not locked after {cycles} reference cycles")
+    case.check(out["cal_fail"] == 0, f"{prefix}cal_fail set")
+    case.check(out["band"] == expected.band, f"{prefix}band {out['band']}, the model's calibration gives {expected.band}")
     if expected.code is not None:
         case.check(abs(out["pump_code"] - expected.code) <= 1,
-                   f"pump code {out['pump_code']}, the model's calibration gives {expected.code}")
+                   f"{prefix}pump code {out['pump_code']}, the model's calibration gives {expected.code}")
+    case.check(abs(mean_modulus - (n_int + frac / 65536)) < 0.02,
+               f"{prefix}mean modulus {mean_modulus:.4f}, not the channel's {n_int + frac / 65536:.4f}")
     return expected
 
 
-async def hold_lock(case, harness, cycles=512):
+async def hold_lock(case, harness, cycles=256):
     """Locked stays high and every reference edge keeps its divider edge over the next cycles."""
     record = harness.plant.record
     start = harness.plant.time
@@ -244,6 +270,16 @@ async def channel_case(dut, name, frequency):
     case.save()
 
 
+async def recalibrate(case, harness, n_int, frac):
+    """Write a channel and request recalibration; the logic must leave lock and the loop's codes."""
+    await harness.write(CHANNEL_INT, n_int)
+    await harness.write(CHANNEL_FRAC, frac)
+    await harness.write(CONTROL, RECALIBRATE)
+    # calibration starts with a reference cycle of divider reset, which nothing else raises from lock or failure
+    left = await harness.cycles(16, stop=lambda out: out["div_rst"] == 1)
+    case.check(left < 16, "calibration did not start within 16 cycles of the request")
+
+
 def band_edge_target(plant, values, band, fraction):
     """Frequency whose predicted lock voltage in `band` is `fraction` of vdd, from the gain counts."""
     low, high = 0.40 * values.vdd, 0.60 * values.vdd
@@ -257,13 +293,18 @@ async def channel_3600(dut):
 
 
 @cocotb.test()
-async def channel_4000(dut):
-    await channel_case(dut, "channel_4000", 4.0e9)
-
-
-@cocotb.test()
-async def channel_4400(dut):
-    await channel_case(dut, "channel_4400", 4.4e9)
+async def channel_4000_then_4400(dut):
+    # the channel written after lock, then a recalibration that must search the new channel
+    case = Case("channel_4000_then_4400")
+    values, plant, harness = await start(dut)
+    await calibrate_and_lock(case, harness, plant, values, 16, 0, "4000_")
+    await hold_lock(case, harness)
+    n_int, frac = channel(4.4e9 / REFERENCE_HZ)
+    await recalibrate(case, harness, n_int, frac)
+    await calibrate_and_lock(case, harness, plant, values, n_int, frac, "4400_")
+    await hold_lock(case, harness)
+    case.figures.update(n_int=n_int, frac=frac, mean_error_ps=round(mean_error(plant) * 1e12, 3))
+    case.save()
 
 
 @cocotb.test()
@@ -297,13 +338,17 @@ async def unreachable_case(dut, name, frequency):
     case.check(status & 0b11 == 0b10, f"status reads {status:#06x}, cal_fail without locked expected")
     case.check(out["hold"] == 1 and out["pump_code"] == 0, "loop not left open")
     case.save()
+    return values, plant, harness
+
+
+def unreachable_above_target(plant, values):
+    return float(plant.band_frequency(plant.ring.bands - 1, 0.75 * values.vdd)) * 1.03
 
 
 @cocotb.test()
 async def unreachable_above(dut):
     values, plant = load_plant()
-    top = float(plant.band_frequency(plant.ring.bands - 1, 0.75 * values.vdd))
-    await unreachable_case(dut, "unreachable_above", top * 1.03)
+    await unreachable_case(dut, "unreachable_above", unreachable_above_target(plant, values))
 
 
 @cocotb.test()
@@ -314,11 +359,60 @@ async def unreachable_below(dut):
 
 
 @cocotb.test()
-async def standby_and_wake(dut):
-    case = Case("standby_and_wake")
-    values, plant, harness = await start(dut)
+async def recalibration_after_cal_fail(dut):
+    # a channel that no band reaches, then a reachable one and a request: the new channel is searched
+    case = Case("recalibration_after_cal_fail")
+    values, plant = load_plant()
+    n_int, frac = channel(unreachable_above_target(plant, values) / REFERENCE_HZ)
+    values, plant, harness = await start(dut, n_int, frac)
+    cycles = await harness.cycles(CALIBRATION_LIMIT, stop=lambda out: out["cal_fail"] or out["locked"])
+    case.figures.update(failed_n_int=n_int, failed_frac=frac, cycles_to_fail=cycles)
+    case.check(harness.outputs["cal_fail"] == 1, f"cal_fail not set after {cycles} reference cycles")
+    await recalibrate(case, harness, 16, 0)
+    case.check(harness.outputs["cal_fail"] == 0, "cal_fail kept through the recalibration")
     await calibrate_and_lock(case, harness, plant, values, 16, 0)
-    await hold_lock(case, harness, 256)
+    await hold_lock(case, harness)
+    case.save()
+
+
+@cocotb.test()
+async def lock_timeout(dut):
+    # the ring held 5% fast with its control node stuck, so the loop closed on the registers never locks
+    case = Case("lock_timeout")
+    values, plant, harness = await start(dut)
+    expected = expected_calibration(plant, values, 16, 0)
+    await harness.write(CONTROL, RESTART_ONLY)
+    await harness.write(BAND, expected.band)
+    await harness.write(PUMP, expected.code)
+    plant.stuck, plant.detune = True, 1.05
+    await harness.cycles(LOCK_LIMIT, stop=lambda out: out["div_rst"] == 0)
+    closed = harness.cycle
+    case.check(harness.outputs["div_rst"] == 0, "loop not closed on the registers")
+
+    # calibration enabled again before the timeout, so the restart calibrates
+    await harness.write(CONTROL, CALIBRATE_AND_RESTART)
+    await harness.cycles(LOCK_CYCLES + 256, stop=lambda out: out["force_sel"] != 0 or out["locked"])
+    cycles = harness.cycle - closed
+    out = harness.outputs
+    status = await harness.read_register(STATUS)
+    case.figures.update(cycles_to_restart=cycles, status=status)
+    case.check(out["locked"] == 0 and ("locked", 1) not in [change[1:] for change in harness.changes],
+               "locked asserted")
+    case.check(cycles == LOCK_CYCLES, f"calibration restarted {cycles} cycles after the loop closed, not {LOCK_CYCLES}")
+    case.check(bool(status & 0b100), f"status reads {status:#06x}, lock_lost not set")
+    case.check(bool(status & 0b1000), f"status reads {status:#06x}, busy not set by the restarted calibration")
+    case.save()
+
+
+@cocotb.test()
+async def standby_and_wake(dut):
+    # a fractional channel, so the wake must start on the modulator's settled phase pattern
+    case = Case("standby_and_wake")
+    n_int, frac = STANDBY_CHANNEL
+    ratio = n_int + frac / 65536
+    values, plant, harness = await start(dut, n_int, frac)
+    await calibrate_and_lock(case, harness, plant, values, n_int, frac)
+    await hold_lock(case, harness)
     band, code = harness.outputs["band"], harness.outputs["pump_code"]
 
     await harness.drive("standby", 1)
@@ -328,7 +422,7 @@ async def standby_and_wake(dut):
     case.check(harness.outputs["ring_en"] == 0 and harness.outputs["div_rst"] == 1 and harness.outputs["hold"] == 1,
                "standby did not stop the ring, reset the divider and raise hold")
     harness.changes.clear()
-    errors_before = len(plant.record.errors)
+    errors_before, periods_before = len(plant.record.errors), len(plant.record.periods)
     await harness.drive("standby", 0)
     await harness.cycles(RELOCK_LIMIT + 400)
 
@@ -337,10 +431,19 @@ async def standby_and_wake(dut):
     for cycle, name, value in changes:
         first.setdefault((name, value), cycle)
     out = harness.outputs
-    relock = lock_error(plant.record.errors[errors_before:])
+    residual = relock.pattern_residual(plant.record.errors[errors_before:], plant.record.periods[periods_before:],
+                                       ratio, ratio * REFERENCE_HZ)
+    cycles = relock.settle_count(residual)
+    start_error = residual[0] - residual[-relock.SETTLED:].mean()
     status = await harness.read_register(STATUS)
-    case.figures.update(relock_cycles=relock, status=status, droop_mv=round(droop * 1e3, 4))
-    case.check(relock is not None and relock <= RELOCK_LIMIT, f"relock after {relock} reference cycles")
+    case.figures.update(relock_cycles=cycles, wake_start_ps=round(start_error * 1e12, 2),
+                        settled_ps=round(residual[-relock.SETTLED:].mean() * 1e12, 2),
+                        worst_after_gear_ps=round(float(abs(residual[GEAR_CYCLES:] - residual[-relock.SETTLED:].mean()).max()) * 1e12, 1),
+                        status=status,
+                        droop_mv=round(droop * 1e3, 4))
+    case.check(cycles is not None and cycles <= RELOCK_LIMIT, f"relock after {cycles} reference cycles")
+    case.check(abs(start_error) < relock.THRESHOLD,
+               f"first edge after wake {start_error * 1e12:.1f} ps off the settled pattern")
     case.check(out["locked"] == 1 and not status & 0b100, "loss of lock after wake")
     case.check(out["band"] == band and out["pump_code"] == code, "codes changed through standby")
     case.check(not any(name == "force_sel" for _, name, _ in changes), "calibration reran after wake")
