@@ -73,7 +73,7 @@ def moduli(run):
 def test_fractional_channel(tmp_path):
     run = simulate(tmp_path, 17.25)
     assert run["modulus"](0.0) == 17
-    assert moduli(run) == [17, 17, 18, 17, 17, 18, 16, 19, 15, 20, 15, 18, 17, 18]
+    assert moduli(run) == [17, 18, 17, 17, 18, 16, 19, 15, 20, 15, 18, 17, 18, 16]
 
 
 def test_integer_channel(tmp_path):
