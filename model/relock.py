@@ -85,3 +85,38 @@ def wake_loop(design, band, code, vctrl, ratio):
         return Loop(design.ring, band, design.pump, code, design.make_filter(), Mash(n_int, frac),
                     design.reference_hz, vctrl, leakage=design.leakage)
     return build
+
+
+def main(argv=None):
+    import argparse
+    import math
+
+    from model import calibration, parameters
+
+    parser = argparse.ArgumentParser(prog="python3 -m model.relock",
+                                     description="Relock after standby at 3.6, 4.0, 4.3125 and 4.4 GHz, calibrated "
+                                                 "on the band curves of each parameter file, at its leakage.")
+    parser.add_argument("parameters", nargs="+", help="parameter files (TOML)")
+    arguments = parser.parse_args(argv)
+    for path in arguments.parameters:
+        design = parameters.load(path)
+        worst = 0
+        for frequency in (3.6e9, 4.0e9, 4.3125e9, 4.4e9):
+            ratio = frequency / design.reference_hz
+
+            def count(band, vctrl, cycles, ratio=ratio):
+                return math.floor(cycles * design.ring.frequency(band, vctrl) / (ratio * design.reference_hz))
+
+            trim = calibration.calibrate(count, ratio, design.reference_hz, design.vdd, design.ring.bands)
+            if trim.cal_fail:
+                raise SystemExit(f"{path}: calibration fails at {frequency / 1e9:g} GHz")
+            vctrl = design.ring.lock_voltage(trim.band, frequency)
+            cycles = relock_cycles(wake_loop(design, trim.band, trim.code, vctrl, ratio), frequency)
+            worst = max(worst, cycles)
+            print(f"{path}: {frequency / 1e9:g} GHz band {trim.band} code {trim.code} vctrl {vctrl:.4f} V "
+                  f"relock {cycles}")
+        print(f"{path}: relock_cycles = {worst}")
+
+
+if __name__ == "__main__":
+    main()
