@@ -37,9 +37,10 @@ RATIO = 17.25
 RESET_MODULUS = 17
 START_ERROR = 200e-12
 STEP_ERROR = 50e-12
-# in 100-cycle runs at tt and ss every 16-cycle mean error after the fourth cycle stayed within 13 ps,
-# so 64 cycles leave 32 to settle before the 32 that are judged
-SETTLE_CYCLES = 64
+# from 200 ps the mean error overshoots to about -50 ps near cycle 40 and decays with the filter's zero
+# (-50, -31 and -8 ps over cycles 48 to 64, 80 to 96 and 112 to 128 at tt), so 96 cycles settle before
+# the 32 that are judged
+SETTLE_CYCLES = 128
 STEP_CYCLES = 10
 
 # settling run: the pfd leaves reset before the first reference edge

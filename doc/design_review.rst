@@ -430,8 +430,7 @@ The design was read again after the control logic, the rebuilt cancellation
 path and the degenerated bias copies had landed. Findings 34, 35 and 37 change
 the cancellation path and the delay stage's input, and are built with that
 work, so they stay open here. The fixes of findings 36, 38 and 39 are built
-in the logic and the model on a side branch of merge c7cde3c, but are not in
-the design yet (entry ``logic_recalibration``).
+in the logic and the model.
 
 .. list-table::
    :header-rows: 1
@@ -470,10 +469,13 @@ the design yet (entry ``logic_recalibration``).
        loop out of control, and the gain read between 0.40 and 0.60 vdd was
        up to 18% off the gain at the lock point.
      - serious
-     - Built on the side branch, not in the design. Of the bands that lock inside 0.30 to 0.68 vdd, the one whose
-       predicted lock voltage lies nearest 0.42 vdd is kept, and the gain is
-       read so that its error at the lock point stays within 8%. The model's
-       calibration follows the logic, and the loop decks take its band.
+     - Of the bands that lock inside 0.30 to 0.68 vdd, the one whose
+       predicted lock voltage lies nearest 0.42 vdd is kept, and a band
+       under 0.36 vdd gives way to the one above it, because the gain read
+       from the taps is more than 8% high there. Through the model's plant
+       every channel from 3.55 to 4.45 GHz then locks at 0.36 to 0.61 vdd
+       with a gain error of -3.5 to +6.9%. The model's calibration follows
+       the logic, and the loop decks take its band and code.
      - Logic bench (lock voltage at 3.6, 4.0 and 4.4 GHz on the tt, ss and
        ff fitted parameters, ``runs/logic*.txt``); the calibration sweep
        through the model's plant (``runs/logic-lock-point.txt``); benches
@@ -493,7 +495,7 @@ the design yet (entry ``logic_recalibration``).
        left the sequencer in RUN with every status bit low, and a
        recalibration request outside RUN and FAIL was dropped.
      - serious
-     - Built on the side branch, not in the design. Calibration starts with the divider held in reset for a
+     - Calibration starts with the divider held in reset for a
        reference cycle, a loop that has not locked within a bounded count
        after closing sets ``lock_lost`` and restarts where the register
        allows it, and a recalibration request waits until the sequencer can
@@ -505,9 +507,13 @@ the design yet (entry ``logic_recalibration``).
        removed the wake's own phase step. Against the settled pattern of the
        same run, relock took 58 to 99 cycles at fractional channels.
      - serious
-     - Built on the side branch, not in the design. Relock is counted against the settled phase pattern of the
-       same run with the modulator's quantization taken from its own
-       modulus sequence, and the modulator keeps its state through standby
-       so the wake starts on that pattern.
-     - Row ``relock`` at every corner and channel; the logic bench's standby
-       case at N = 17.25.
+     - Relock is counted against the settled phase pattern of the same run,
+       with the modulator's quantization taken from its own modulus
+       sequence. The modulator now restarts on a pattern of zero mean phase,
+       its first accumulator preloaded with three times the fraction for
+       the periods it spends in its reset synchroniser, and the divider is
+       released on a reference edge, so the wake starts within 1 ps of the
+       settled pattern.
+     - Row ``relock`` at every corner and channel (42, 17 and 62 cycles at
+       tt, ss and ff, model bench); the logic bench's standby case at
+       N = 17.25 (wake start 0.64 ps, relock 82 cycles).
