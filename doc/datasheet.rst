@@ -555,8 +555,11 @@ point of their own deck solved with a 1 Gohm shunt on every node and kept as
 a nodeset, because at -40 C gmin and source stepping lose the nodes that only
 leakage holds. The pump code then follows the calibration's rule from the
 fitted gain. The settling run starts 200 ps from lock at the fitted lock
-voltage and runs 64 reference cycles. The step run starts the whole
-transistor deck from the settling run's last filter state, places the first
+voltage and runs 128 reference cycles, of which the last 32 are judged,
+because from 200 ps the mean error overshoots to about -50 ps and decays
+with the filter's zero. The step run starts the transistor deck, with the
+blocks behind the ring's taps stood in by their input stages, from the
+settling run's last filter state, places the first
 reference edge so that the first eight errors would average 50 ps with the
 ring at the channel frequency, and runs ten reference cycles. The reference
 pin's delay behind its source (pad and receiver buffer) is measured at the

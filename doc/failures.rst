@@ -897,9 +897,12 @@ Modulator start lagging its pattern
    modulator ran four periods at the integer part and its pattern started
    4 frac/65536 ring cycles late, up to 0.9 ns. The old start offset also
    cancelled most of the loop_frac settling run's 200 ps start error. A
-   preload of 4 frac at the synchroniser edges gives a zero-mean start, and
-   the settling run then needs about 128 cycles (side branch of merge
-   c7cde3c, not in the design).
+   preload of 4 frac at the synchroniser edges gives a zero-mean start. The
+   settling run then really starts 200 ps from lock, its mean error
+   overshoots to about -50 ps near cycle 40 and decays with the filter's
+   zero (-50, -31 and -8 ps over the 16 cycles up to 64, 96 and 128 at tt,
+   runs/logic-loop_frac-tt*.txt and the runs of 033a830), so it now takes
+   128 cycles.
 
 Path gain about 1/140 with RF from N3
    The first cut took RF from tap N3, so ring stage 0 sat inside the
