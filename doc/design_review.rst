@@ -305,12 +305,12 @@ Findings 13 to 16 and 24 are not acted on yet in the design and stand in
        at their settled values, so the auxiliary control sits at vctrl. The
        integrator and VGA nodes come from the same operating point with
        static taps. At ff both decks start from a nodeset solved first with
-       a 1 Gohm shunt on every node (``doc/failures.rst``, Operating point
+       a 1 Gohm shunt on every node (Design failures, Operating point
        at ff).
      - ``benches/loop_frac/fit.sp`` and ``step.sp``, ``benches/loop/loop.sp``.
        The integer-channel run shows what the path's slow nodes cost: the
        first-cut mixer's outputs settle for some 20 ns after the ring starts,
-       and the ring slows 0.11% with them (``doc/failures.rst``, Ring drift
+       and the ring slows 0.11% with them (Design failures, Ring drift
        in the integer-channel loop run). Pending entries ``slow_nodes_path``,
        ``pll:spec:lock_integer``.
    * - 23
@@ -323,7 +323,7 @@ Findings 13 to 16 and 24 are not acted on yet in the design and stand in
        reference cycles on the whole deck with the divider released by
        ``div_rst``. Both runs pass at tt, ss and ff and at tt with doubled
        wire loads, after the pump's static offset was removed
-       (``doc/failures.rst``, Pump static offset). The settling run takes
+       (Design failures, Pump static offset). The settling run takes
        64 cycles, about 10 CPU-minutes, and a corner about 30 to 37.
      - Rows ``lock_typical``, ``lock_wire2`` and ``lock_every_corner`` (met
        at tt, ss and ff in ``runs/loop_frac-*.txt``).

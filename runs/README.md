@@ -40,10 +40,10 @@ The files `model-CORNER.txt`, `model-phase-noise-tt.txt` and `-ff.txt`, `loop-CO
 | `model-jitter-CORNER.txt` | `python3 benches/model.py --corner CORNER` (tt, ss, ff), standard output with the relock count and the jitter estimate by source, and the CPU of each deck |
 | `loop-tt.txt` | `python3 benches/loop.py --corner tt`, standard output with the CPU of each deck on one thread |
 | `loop-ss.txt`, `loop-ff.txt`, `loop-tt-nbias200k.txt` | the same at ss, ff and tt on the design before the bias block's quiet nbias, the pump's larger replica pair and the six-cell delay stage (the header line says so) |
-| `loop-tt-nbias44.txt` | the same at tt on a netlist whose nbias low-pass was edited to 1 Mohm and 44 pF, a diagnostic outside the design (`doc/failures.rst`, Ring drift in the integer-channel loop run) |
+| `loop-tt-nbias44.txt` | the same at tt on a netlist whose nbias low-pass was edited to 1 Mohm and 44 pF, a diagnostic outside the design (Design failures, Ring drift in the integer-channel loop run) |
 | `mismatch-CORNER.txt` | `python3 benches/mismatch.py --corner CORNER` (tt, ss, ff), standard output with the CPU of the bench's ngspice runs |
 | `mismatch-signoff-ss.txt` | `signoff sim signoff/pll.toml mismatch --corner ss`, the bench's `command.log` under signoff, run before the pump's replica pair grew from one unit to 32 |
-| `mismatch-pump-share-tt.txt` | the pump part of `python3 benches/mismatch.py --corner tt` with the bias block's offsets multiplied by zero in a copy of `benches/mismatch/pump.sp` (10 Gohm node shunt), on the pump before and after its replica pair grew to 32 units and on two netlists edited for diagnosis (`doc/failures.rst`, Pump copies under mismatch) |
+| `mismatch-pump-share-tt.txt` | the pump part of `python3 benches/mismatch.py --corner tt` with the bias block's offsets multiplied by zero in a copy of `benches/mismatch/pump.sp` (10 Gohm node shunt), on the pump before and after its replica pair grew to 32 units and on two netlists edited for diagnosis (Design failures, Pump copies under mismatch) |
 | `faults.txt` | `signoff run signoff/pll.toml --only spec,faults -j 3`: the verdict of each planted fault, its row at tt, ss and ff with and without it, and the CPU of the faulted runs |
 | `model-path-CORNER.txt` | `python3 benches/model.py --corner CORNER` (tt, ss, ff, and tt with `--set wire_scale=2`), run on the path with the injector servo, before the line's trim: standard output with the cancellation path's run on transistors, the jitter estimate at the path's measured gain and the CPU of each deck |
 | `path-servo-CORNER.txt` | `python3 benches/model.py --corner CORNER --path-only` (tt, ss, ff, and tt with `--set wire_scale=2`), standard output with the servo's working point on the line's trim, the path's gain and kick residuals, the CPU of each deck and the process's CPU |
