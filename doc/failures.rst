@@ -8,6 +8,16 @@ at the end.
 Loop and benches
 ----------------
 
+Ring off its fit in the integer-channel run (open)
+   At the new lock points the loop bench's ring runs 0.026% slow of its fit
+   at tt (-0.0047% at ss before), so the locked phase error is 5.5 ps at tt
+   and 6.6 ps at ff against 1.4 to 2.4 ps, and the model's step response
+   differs by 7.1% at tt and 6.3% at ff against 0.8% and 0.6% (sign-off
+   run on 692ce6e, runs/loop-*.txt). The row's limit is 20%. The fit holds
+   vctrl with the path's slow nodes at their working point, and the loop run
+   moves the integrator and the VGA inputs from there by about 1 mV at tt
+   and 28 mV at ff. The cause is not yet isolated.
+
 Loop operating point
    The closed loop's operating point failed with NaN on every node, although
    each block's own operating point converged. The cause is the PFD's and the
@@ -875,6 +885,15 @@ Delay stage gain against R times C (open)
    capacitor at least 85% of its node, or an integrating capacitor that is a
    scaled copy of a whole ramp node), which belongs to the rebuild of the
    cancellation path.
+
+Path gain at the new lock point (open)
+   With the band that locks nearest 0.42 vdd, 4.3125 GHz locks in band 6 at
+   0.292 V at tt instead of band 5 at 0.380 V. There the integrator reads
+   0.198 mV/ps against 0.336, and the path's gain falls from 1.10 to 0.63 of
+   one (cancel_gain -36.9% against +9.6%, sign-off run on 692ce6e). The
+   front half of the path depends on the ring's edges at the lock point, so
+   its gain does not divide out (design review, finding 34). No fix is built
+   yet. It belongs to the path's rebuild.
 
 Path gain not settled in a short run (open)
    At tt a 50 MHz tone starting 5, 12 and 19 ns into the path's run gives a
