@@ -16,12 +16,15 @@ Each figure names the run that made it and its source:
   run by ``make bench-BLOCK`` (``tools/spice.py circuits/BLOCK/bench.sp``).
   The typical-corner outputs are recorded in ``runs/blocks-tt/``.
 * two-run loop: ``benches/loop_frac.py`` (``make loop``, and bench
-  ``loop_frac`` of ``signoff run signoff/pll.toml``). Its fit and step runs
-  are the whole synthesiser on transistors, and its settling run has the PFD,
-  pump, hold, filter and bias on transistors and the ring and divider as a
-  phase integrator fitted at the corner. The settling and step runs, and the
-  loop bench's run, take the modulus from the control logic in d_cosim, with
-  the codes and the channel written into its registers at the start.
+  ``loop_frac`` of ``signoff run signoff/pll.toml``). Its fit run is the
+  whole synthesiser on transistors. Its settling run has the PFD, pump, hold,
+  filter and bias on transistors and the ring and divider as a phase
+  integrator fitted at the corner. Its step run is the synthesiser on
+  transistors with the blocks behind the ring's taps stood in by their input
+  stages (``circuits/top_step.spice``), at a 2 ps step with KLU. The settling
+  and step runs, and the loop bench's run, take the modulus from the control
+  logic in d_cosim, with the codes and the channel written into its registers
+  at the start.
 * behavioural loop: the same loop with behavioural PFD, pump, oscillator and
   divider, ``benches/behav/loop_frac_behav.sp``.
 
@@ -31,6 +34,16 @@ Each figure names the run that made it and its source:
   code, the filter, the hold's leakage and the noise sources, fits the model
   (``model/``) and runs the calibration arithmetic, the linear loop, the
   wake after standby and the noise budget.
+* loop part of the model bench: ``benches/model.py --part loop`` (bench
+  ``model_loop``). It prints the model bench's rows up to relock (tuning,
+  pump, filter, hold, calibration, bandwidth, phase margin and relock), and
+  its row ``loop_bandwidth`` is the one that the planted pump fault (pump
+  arrays at twice their unit) must fail.
+* path part of the model bench: ``benches/model.py --part path`` (bench
+  ``path_gain``). It finds the 4.3125 GHz lock point and runs the ring and
+  the cancellation path for the path's gain alone. Its row ``path_gain`` is
+  the one that the planted integrator fault (integrator capacitors doubled)
+  must fail.
 * loop bench: ``benches/loop.py`` (bench ``loop``). The integer channel
   N = 16 on the whole transistor deck, started in lock from a fit on the same
   deck, with the filter and the pump at the trimmed code measured for the
@@ -185,11 +198,15 @@ The VGA's reset value comes from ``logic/vga_default.svh``, which
 ``tools/vga_trim.py`` writes from the path's gain at tt. The modulator reads a
 copy of the channel registers that is loaded only while ``div_rst`` is high,
 so the copy never changes under a running divider clock. A channel write
-therefore takes effect at the next calibration, standby or recalibration.
-With ``cal_en`` low the sequencer skips calibration and closes the loop on
-the BAND and PUMP values. With ``cal_en`` high an override bit replaces the
-band search or the pump trim by its register's value, and an overridden band
-is never stepped.
+therefore takes effect at the next calibration, loop close or standby. Every
+calibration starts with one reference cycle of ``div_rst``, so a recalibration
+always searches the channel written last. A recalibration request is kept
+until the sequencer can act on it, which it does in the gear shift, while
+running, after ``cal_fail`` and at a wake from standby, where it calibrates
+instead of waking. With ``cal_en`` low the sequencer skips calibration and
+closes the loop on the BAND and PUMP values. With ``cal_en`` high an override
+bit replaces the band search or the pump trim by its register's value, and an
+overridden band is never stepped.
 
 Start-up
 ~~~~~~~~
@@ -209,6 +226,11 @@ cycles of 4 ns.
      - Ring stopped, divider reset, ``hold`` high, vctrl forced to
        ``vcal_mid``, pump code 0. The bias block starts within 0.30 to
        0.71 us with its filters bypassed (``runs/bias-startup.txt``).
+   * - Channel load
+     - 1
+     - Ring running and divider held in reset for one cycle, in which the
+       modulator's copy of the channel is loaded. Every calibration starts
+       here.
    * - Settle at ``vcal_mid``
      - 2048
      - Ring and divider run. The force path settles through the ladder taps
@@ -216,14 +238,23 @@ cycles of 4 ns.
    * - Band search
      - 3 x (16 + 1024)
      - Binary search from band 4. A bit is kept while the divider count over
-       1024 cycles is at most 1024.
+       1024 cycles is at most 1024, so the search ends on the highest band
+       whose lock voltage lies at or above 0.5 vdd.
    * - Gain counts
-     - 2 x (2048 + 4096)
-     - Counts at ``vcal_lo`` and ``vcal_hi``. The lock voltage is predicted on
-       the line through them, and while it lies outside 0.30 to 0.68 vdd the
-       band is stepped and both counts are repeated. ``cal_fail`` is set when
-       an end band still misses or a step reverses, and the loop stays open
-       with vctrl at ``vcal_mid``.
+     - 2 x (2048 + 4096) for the first band, 16 + 4096 + 2048 + 4096 for
+       each further band
+     - Counts at ``vcal_lo`` and ``vcal_hi``, from one band above the search's
+       result. The lock voltage is predicted on the line through them as a
+       position in steps of 0.2 vdd / 256 above 0.30 vdd, found by repeated
+       subtraction. The counts step one band at a time towards 0.42 vdd until
+       two bands lie on either side of it, and the nearer is kept (on a tie
+       the one that locks higher). The band that locks lower gives way to the
+       other whenever it lies under 0.36 vdd, and a first band from 0.36 to
+       0.42 vdd is kept at once. A band predicted outside 0.30 to 0.68 vdd is
+       never kept. A further band is first counted at the tap where the last
+       one ended. ``cal_fail`` is set when the counts show no gain, when an
+       end band is reached outside the range or when both bands of a pair lie
+       outside it, and the loop stays open with vctrl at ``vcal_mid``.
    * - Pump code
      - up to 64
      - round(124781 / (16 d)) within 1 to 63, where d is the count at
@@ -240,17 +271,19 @@ cycles of 4 ns.
      - ``boost`` and ``gear`` high.
    * - Lock
      - 256 or more
-     - Four windows of 64 cycles in step, then ``locked``.
+     - Four windows of 64 cycles in step, then ``locked``, within 1024
+       cycles of the loop close (section Lock detection).
    * - Path enable
      - 3 x 16
      - ``aux_bypass`` low, then ``int_reset`` low, then ``cancel_en`` high.
 
 The pump is idle (code 0) and its path open (``hold`` high) whenever vctrl is
-forced, so the force never fights the pump. Without a band step the loop
-closes about 17,750 cycles (71 us) after reset, and each further band step
-adds 12,288. The logic bench declares lock 17,994 to 18,003 cycles after
-reset (the logic in Icarus against the model, sign-off run on 7a3ebd7,
-``runs/logic.txt``).
+forced, so the force never fights the pump. In the logic bench (the logic in
+Icarus against the model, sign-off run on 692ce6e, ``runs/logic.txt``) lock
+is declared 28,281 to 28,529 cycles after reset where a second band is
+counted, and after 18,152 and 18,466 cycles in the two cases whose first
+band is kept. From a recalibration request it takes 28,257 and 28,311
+cycles.
 
 Lock detection
 ~~~~~~~~~~~~~~
@@ -260,10 +293,11 @@ closed or woken. It keeps the difference between the divider edges and the
 reference edges counted from that base. A window of 64 reference cycles is in
 step when the difference is within one edge, and four windows in a row assert
 ``locked``. A window out of step drops ``locked``, sets the lock-lost bit and,
-with ``restart_en`` set, starts calibration again. A new base is then taken.
-Because the difference is never reset while the loop stays in step, a small
-sustained frequency error adds up across windows and is caught. A 1% error
-drops lock after two windows in the logic bench.
+with ``restart_en`` set, starts calibration again. A new base is then taken. A
+loop that has not declared lock 1024 reference cycles after it closes or wakes
+is treated in the same way. Because the difference is never reset while the
+loop stays in step, a small sustained frequency error adds up across windows
+and is caught. A 1% error drops lock after two windows in the logic bench.
 
 Standby and wake
 ~~~~~~~~~~~~~~~~
@@ -275,11 +309,15 @@ detector is frozen with its windows cleared, and ``locked`` keeps its value.
 
 Wake releases ``ring_en`` and ``div_rst`` on one reference edge, which also
 clears the modulator, so the first divider edge comes one modulus of ring
-cycles later. ``hold`` opens on the next edge, with ``boost`` and ``gear``
-high for 64 cycles. The detector restarts its windows at the first divider
-edge. After the gear shift, and while ``locked`` is high, the path is enabled
-in its three steps. A standby requested during calibration leads to a new
-calibration on wake.
+cycles later. The modulator restarts on a pattern of zero mean phase. Its
+first accumulator is preloaded with 4 frac for the four periods it spends in
+its reset synchroniser and latency, so the divider starts on its settled
+pattern (Modulator and control logic, section MASH 1-1-1). ``hold`` opens on
+the next edge, with ``boost`` and ``gear`` high for 64 cycles. The detector
+restarts its windows at the first divider edge. After the gear shift, and
+while ``locked`` is high, the path is enabled in its three steps. A standby
+requested during calibration, or a recalibration request still pending at
+wake, leads to a new calibration instead of the wake.
 
 Logic bench
 ~~~~~~~~~~~
@@ -299,24 +337,39 @@ itself and is listed when it fails.
 
    * - Case
      - Checks
-     - Result (model, sign-off run on 7a3ebd7, ``runs/logic.txt``)
-   * - ``channel_3600``, ``channel_4000``, ``channel_4400``
+     - Result (model, sign-off run on 692ce6e, ``runs/logic.txt``)
+   * - ``channel_3600``, ``channel_4000_then_4400``
      - band and pump code against the model's calibration arithmetic (code
-       within one), lock, 512 cycles held with every reference edge paired
-     - bands 1, 3 and 5, codes 27, 27 and 29, as the model
+       within one), lock, 256 cycles held with every reference edge paired.
+       The second case writes 4.4 GHz after lock at 4.0 GHz and requests
+       recalibration, which must search the new channel.
+     - bands 2, 4 and 6, codes 25, 27 and 29, as the model
    * - ``inside_lowest_band``, ``inside_highest_band``
      - targets whose predicted lock voltage is 0.32 and 0.66 vdd in bands 0
        and 7
-     - lock in bands 0 and 7, codes 23 and 32 (model 23 and 31)
+     - lock in bands 0 and 7, codes 22 and 31 (model 23 and 31)
    * - ``unreachable_above``, ``unreachable_below``
      - 3% beyond band 7 at 0.75 vdd and band 0 at 0.25 vdd: ``cal_fail``,
        ``locked`` never asserted, loop left open
-     - both flagged after 17,710 cycles
+     - flagged after 17,712 and 27,970 cycles
+   * - ``recalibration_after_cal_fail``
+     - the channel of ``unreachable_above``, then 4.0 GHz written with a
+       recalibration request: ``cal_fail`` cleared, the new channel searched,
+       lock
+     - flagged after 17,712 cycles, then band 4 and code 27, as the model
+   * - ``lock_timeout``
+     - loop closed on the registers with the ring 5% fast and its filter node
+       stuck, calibration enabled before the timeout: ``locked`` never
+       asserted, lock-lost bit set, calibration restarted 1024 cycles after
+       the loop closed
+     - restarted after 1024 cycles
    * - ``standby_and_wake``
-     - 100 us of standby, then the wake order, the 64-cycle gear shift, the
-       path's three steps, no loss of lock, no recalibration, relock within
-       100 cycles to 20 ps
-     - relock in 0 cycles after 0.36 mV of droop
+     - at N = 17.25, 100 us of standby, then the wake order, the 64-cycle
+       gear shift, the path's three steps, no loss of lock, no
+       recalibration, the first edge after wake within 20 ps of the settled
+       pattern, relock within 100 cycles to 20 ps of it
+     - relock in 82 cycles, first edge 0.64 ps from the settled pattern,
+       droop -0.075 mV
    * - ``frequency_error_drops_lock``
      - filter node stuck and the ring 1% fast: lock dropped, lock-lost bit
        set, calibration restarted
@@ -324,7 +377,7 @@ itself and is listed when it fails.
    * - ``calibration_disabled``
      - ``cal_en`` written low with the band and code of the calibration: no
        force, lock on the written values
-     - lock 514 cycles after reset
+     - lock 513 cycles after reset
    * - ``register_read_back``
      - reset values, write and read-back of every writable register, TRIM
        read-only, VGA code driven at once
@@ -334,14 +387,17 @@ itself and is listed when it fails.
        then a fresh calibration and lock
      - passed
 
-The run prints ``failures = 0``, ``cases = 12`` and
-``unreachable_flagged = 2`` in 3.0 CPU-minutes. The same cases pass with the
+The run prints ``failures = 0``, ``cases = 13`` and
+``unreachable_flagged = 2`` in 2.4 CPU-minutes. In ``standby_and_wake`` the
+modulator's quantization phase, from the moduli of the same run, is taken
+off each error, and the settled pattern is the mean of what remains over the
+last 64 cycles. The same cases pass with the
 fitted parameters of ss and ff (``runs/logic-ss.txt``, ``runs/logic-ff.txt``,
 runs outside the sign-off). The reset test drives known
 inputs, resets the logic with both clocks stopped, and reads every output
 bit in reset and again 60 ns after release with both clocks running. It
 prints ``unknown_outputs = 0`` and ``outputs_checked = 46`` in the sign-off
-run on 7a3ebd7 (``runs/reset.txt``), a logic simulation in Icarus.
+run on 692ce6e (``runs/reset.txt``), a logic simulation in Icarus.
 
 Loop figures at each corner
 ---------------------------
@@ -349,11 +405,13 @@ Loop figures at each corner
 The calibration's arithmetic picks the band, measures the gain from counts
 and sets the pump code at 3.6, 4.0 and 4.4 GHz. Bandwidth and phase margin
 then come from the linear loop at each channel, with the PFD's sampling and
-0.3 ns of loop delay. Relock counts the reference cycles from wake to 20 ps
-of phase error after 100 us of standby, with the same wake without leakage
-taken off edge by edge so that the modulator's pattern is removed, and with
-the hold's leakage measured at the corner. Wake clears the modulator with the
-divider, and the restart latency is taken as exactly allowed for.
+0.3 ns of loop delay. Relock counts the reference cycles from wake until the
+phase error stays within 20 ps of its settled pattern, after 100 us of
+standby with the hold's leakage measured at the corner. Wake releases the
+divider and a fresh modulator on a reference edge. The modulator's
+quantization phase, from the moduli of the same run, is taken off each
+error, and the rest is compared with its own mean over the last 64 cycles,
+so the droop, the restart and any offset of the fresh pattern all count.
 
 .. list-table::
    :header-rows: 1
@@ -371,55 +429,59 @@ divider, and the restart latency is taken as exactly allowed for.
      - 34.4%
      - 65.1%
    * - bands at 3.6, 4.0, 4.4 GHz
-     - 1, 3, 5
-     - 1, 3, 6
-     - 3, 5, 7
+     - 2, 4, 6
+     - 1, 4, 7
+     - 4, 6, 7
    * - gain at the lock points
-     - 1.50 to 1.89 GHz/V
-     - 0.84 to 1.08 GHz/V
-     - 2.80 to 3.33 GHz/V
+     - 1.97 to 2.12 GHz/V
+     - 0.92 to 1.08 GHz/V
+     - 3.03 to 3.33 GHz/V
    * - trimmed pump codes
-     - 27, 27, 29
-     - 48, 56, 63
-     - 16, 17, 17
+     - 25, 27, 29
+     - 48, 57, 63
+     - 16, 16, 17
    * - bandwidth, least and greatest of the channels
-     - 4.19, 4.57 MHz
-     - 4.05, 4.76 MHz
-     - 5.09, 5.33 MHz
+     - 4.91, 5.03 MHz
+     - 4.32, 4.76 MHz
+     - 5.16, 5.34 MHz
    * - phase margin, least of the channels
-     - 59.7 degrees
-     - 62.5 degrees
-     - 55.3 degrees
+     - 60.9 degrees
+     - 62.7 degrees
+     - 55.5 degrees
    * - relock after 100 us of standby, worst channel
-     - 0 cycles
-     - 0 cycles
-     - 0 cycles
+     - 42 cycles
+     - 17 cycles
+     - 62 cycles
    * - relock with the plan's whole droop (9 MHz of ring frequency)
-     - 32 cycles
-     - 38 cycles
-     - 22 cycles
+     - 34 cycles
+     - 74 cycles
+     - 62 cycles
    * - hold leakage at the lock point
-     - 0.37 nA
-     - 0.22 nA
-     - 0.31 nA
+     - 0.11 nA
+     - 0.015 nA
+     - 0.14 nA
    * - CPU of the bench
-     - 8.6 min
+     - 8.7 min
      - 8.1 min
-     - 12.5 min
+     - 13.0 min
 
-The figures come from the model bench in the sign-off run on 7a3ebd7,
+The figures come from the model bench in the sign-off run on 692ce6e,
 recorded in ``runs/model-tt.txt``, ``model-ss.txt`` and ``model-ff.txt``
 with the doubled wire loads after each corner. Band range, overlap, gains
 and leakage are schematic runs on transistors, and the pump codes,
 bandwidth, phase margin and relock are the model's on those figures. The
 pump codes read the gain at the nominal supply, as the logic does (section
 Control logic), so at ss (0.665 V) they are 5% above and at ff (0.735 V) 5%
-below the codes of the gain in volts. With the wire loads doubled
-the band edges move by at most 4 MHz, the least overlap by 0.2 point, the
-bandwidth by at most 0.21 MHz (tt trims code 26 at 3.6 GHz, 3.99 MHz) and
-the phase margin by at most 0.5 degrees. At ss the 4.4 GHz
-channel trims to code 63 (67.8 before clamping), so the pump has no reach
-left there; the cause is the bias block's temperature drift.
+below the codes of the gain in volts. The three channels lock at 0.325 to
+0.339 V at tt, 0.250 to 0.330 V at ss and 0.317 to 0.376 V at ff. With the
+wire loads doubled the band range at ss is 3.269 to 4.558 GHz and its least
+overlap 34.3%, the least bandwidth is 4.62 MHz at tt (where 4.4 GHz moves to
+band 7 at 0.253 V) and 4.34 MHz at ss, and the least phase margin is 55.5
+degrees at ff. At ss the 4.4 GHz channel trims to code 63 (70.3 before
+clamping), so the pump has no reach left there. The cause is the bias
+block's temperature drift. The loop part of the model bench (bench
+``model_loop``, ``runs/model_loop-*.txt``) prints the same figures up to
+relock at every corner, in 2.0, 1.8 and 3.2 CPU-minutes at tt, ss and ff.
 
 Cancellation path
 -----------------
@@ -442,33 +504,41 @@ residual of a stage's own noise.
      - ff
      - tt, wires doubled
    * - path gain on the tone
-     - 1.096
-     - 0.351
-     - 0.774
-     - 0.663
+     - 0.631
+     - 0.338
+     - 0.790
+     - 0.633
    * - cancellation gain error (limit 15%)
-     - +9.6%
-     - -64.9%
-     - -22.6%
-     - -33.7%
+     - -36.9%
+     - -66.2%
+     - -21.0%
+     - -36.7%
    * - servo's working point
      - 0.283 V
      - 0.292 V
      - 0.280 V
      - 0.283 V
    * - path's own noise, 1 to 100 MHz
-     - 1.68 ps
-     - 0.69 ps
-     - 1.25 ps
      - 1.22 ps
+     - 0.67 ps
+     - 1.28 ps
+     - 1.17 ps
 
-The figures are those of the sign-off run on 7a3ebd7 (``runs/signoff-ci.txt``),
-the same as on 71cee1e.
-With doubled wire loads the gain error is -65.0% at ss and -17.4% at ff.
-The gain misses at ss and ff because the delay stage's delay per unit of
-correction current does not follow R times C there (``signoff/pending``).
-The path's own noise exceeds the plan's 1.0 ps at tt and ff, most of it from
-the auxiliary line.
+The figures come from the model bench in the sign-off run on 692ce6e
+(``runs/model-*.txt``). With doubled wire loads the gain error is -65.0% at
+ss and -18.6% at ff. The path part of the model bench (bench ``path_gain``,
+``runs/path_gain-*.txt``) runs the same lock point and reads a gain of
+0.636, 0.338 and 0.791 (gain error -36.4%, -66.2% and -20.9%) in 3.8, 3.9
+and 7.1 CPU-minutes at tt, ss and ff.
+
+The gain misses at every corner. At ss and ff the delay stage's delay per unit
+of correction current does not follow R times C (``signoff/pending``). At tt
+the calibration now locks 4.3125 GHz in band 6 at 0.292 V, where the
+integrator reads 0.198 mV/ps. In the sign-off run on 7a3ebd7 it locked in band
+5 at 0.380 V, where the integrator read 0.336 mV/ps and the gain was 1.10
+(Design failures, Path gain at the new lock point). The path's own noise
+exceeds the plan's 1.0 ps at tt (0.84 ps from the electronics and 0.71 ps from
+the auxiliary line) and at ff (0.58 and 1.00 ps).
 
 Jitter by source
 ----------------
@@ -489,51 +559,54 @@ impulse sensitivity) is added. The worst channel is 3.6 GHz at every corner.
      - ss
      - ff
    * - ring stages
-     - 0.72
-     - 1.89
-     - 2.85
+     - 1.15
+     - 1.93
+     - 2.93
    * - ring's shared mirror
-     - 1.02
-     - 1.58
-     - 1.32
+     - 1.66
+     - 1.71
+     - 1.26
    * - bias block through nbias
+     - 0.04
      - 0.03
-     - 0.02
      - 0.05
    * - pump
-     - 0.06
-     - 0.27
-     - 0.11
+     - 0.13
+     - 0.28
+     - 0.10
    * - filter
-     - 0.05
+     - 0.12
      - 0.14
      - 0.10
    * - modulator
-     - 1.17
-     - 1.21
-     - 1.39
-   * - path's own noise
-     - 1.68
-     - 0.69
+     - 1.36
      - 1.25
+     - 1.47
+   * - path's own noise
+     - 1.22
+     - 0.67
+     - 1.28
    * - jitter, path on (limit 5 ps)
-     - 2.40
-     - 2.85
-     - 3.66
+     - 2.73
+     - 2.96
+     - 3.74
    * - jitter, path off
-     - 4.94
-     - 3.09
-     - 5.95
+     - 4.75
+     - 3.20
+     - 6.03
    * - noise lowered at 10 MHz (dB)
-     - 9.54
-     - 0.56
-     - 4.27
+     - 6.20
+     - 0.59
+     - 4.14
 
-These are model estimates from the sign-off run on 7a3ebd7. The auxiliary
-line's impulse sensitivity is 34.0, 37.3 and 32.3 s/C at tt, ss and ff. With
-the wire loads doubled the jitter is 2.94, 2.88 and 3.73 ps. The phase noise by source at tt and ff is in
-``doc/plots/phase_noise_*.png``, drawn by ``tools/plots.py`` from the tables
-the model bench writes (``runs/model-phase-noise-*.txt``).
+These are model estimates from the sign-off run on 692ce6e. The auxiliary
+line's impulse sensitivity is 33.7, 36.7 and 32.3 s/C at tt, ss and ff. With
+the wire loads doubled the jitter is 2.98, 2.88 and 3.63 ps. The phase noise
+by source at tt and ff is in ``doc/plots/phase_noise_*.png``, drawn by
+``tools/plots.py`` from the tables the model bench writes
+(``runs/model-phase-noise-*.txt``). The tables and plots are still those of
+the sign-off run on 7a3ebd7, at its lock points, because the tables of the
+run on 692ce6e were not kept with its records.
 
 The bias block's nbias passes a 500 kohm, 85 pF low-pass with a switch that
 bypasses both port filters for 0.7 to 3.1 us after ``en`` rises, timed by a
@@ -558,12 +631,15 @@ fitted gain. The settling run starts 200 ps from lock at the fitted lock
 voltage and runs 128 reference cycles, of which the last 32 are judged,
 because from 200 ps the mean error overshoots to about -50 ps and decays
 with the filter's zero. The step run starts the transistor deck, with the
-blocks behind the ring's taps stood in by their input stages, from the
-settling run's last filter state, places the first
-reference edge so that the first eight errors would average 50 ps with the
-ring at the channel frequency, and runs ten reference cycles. The reference
-pin's delay behind its source (pad and receiver buffer) is measured at the
-end of the fit run and allowed for. Lock needs both runs to pass.
+blocks behind the ring's taps stood in by their input stages and the servo
+output and the TIA's summing nodes held at the fit run's operating point, from
+the settling run's last filter state. It places the first reference edge so
+that the first eight errors would average 50 ps with the ring at the channel
+frequency, and runs ten reference cycles at a 2 ps step with KLU. It keeps a
+10 Gohm shunt on every node, without which its first time point fails at ff.
+The reference pin's delay behind its source (pad and receiver buffer) is
+measured at the end of the fit run and allowed for. Lock needs both runs to
+pass.
 
 .. list-table::
    :header-rows: 1
@@ -574,62 +650,63 @@ end of the fit run and allowed for. Lock needs both runs to pass.
      - ff
      - tt, wire loads doubled
    * - ring at the fitted lock voltage (fit run)
-     - 4.282 GHz, 0.382 V
-     - 4.293 GHz, 0.453 V
-     - 4.280 GHz, 0.412 V
-     - 4.278 GHz, 0.384 V
+     - 4.281 GHz, 0.294 V
+     - 4.290 GHz, 0.327 V
+     - 4.277 GHz, 0.347 V
+     - 4.276 GHz, 0.296 V
    * - ring gain (fit run)
-     - 2.07 GHz/V
-     - 0.83 GHz/V
-     - 3.06 GHz/V
-     - 2.07 GHz/V
+     - 2.18 GHz/V
+     - 0.97 GHz/V
+     - 3.41 GHz/V
+     - 2.16 GHz/V
    * - trimmed pump code
-     - 28
+     - 27
      - 63
-     - 18
-     - 28
+     - 16
+     - 27
    * - reference pin behind its source (fit run)
      - 21.6 ps
-     - 23.6 ps
+     - 23.7 ps
      - 19.9 ps
      - 21.6 ps
    * - settling run, worst 16-cycle mean error of the last 32 cycles
      - -8.0 ps
-     - +4.5 ps
-     - -6.2 ps
-     - -7.9 ps
+     - -11.6 ps
+     - +5.0 ps
+     - -8.1 ps
    * - step run, edges paired / divider periods equal to the modulus sent
      - 10 of 10 / 9 of 9
      - 10 of 10 / 9 of 9
      - 10 of 10 / 9 of 9
      - 10 of 10 / 9 of 9
    * - step run, mean error and change of the filter's held voltage
-     - +26.6 ps, +0.290 mV
-     - +31.6 ps, +0.357 mV
-     - +23.3 ps, +0.261 mV
-     - +27.1 ps, +0.295 mV
+     - +54.0 ps, +0.546 mV
+     - +50.4 ps, +0.719 mV
+     - +53.0 ps, +0.512 mV
+     - +54.0 ps, +0.547 mV
    * - locked (both runs pass)
      - yes
      - yes
      - yes
      - yes
    * - CPU (fit, settling, step)
-     - 2.1, 3.7, 12.6 min
-     - 1.8, 3.1, 12.1 min
-     - 2.0, 3.8, 13.9 min
-     - 1.9, 3.8, 11.6 min
+     - 1.4, 8.7, 8.8 min
+     - 1.6, 7.9, 7.4 min
+     - 2.5, 9.1, 10.6 min
+     - 1.6, 8.7, 7.9 min
 
-All figures come from the two-run loop in the sign-off run on 7a3ebd7,
+All figures come from the two-run loop in the sign-off run on 692ce6e,
 recorded in ``runs/loop_frac-tt.txt``, ``loop_frac-ss.txt``,
-``loop_frac-ff.txt`` and ``loop_frac-tt-wire2.txt``.
-The settling run's 16-cycle means still creep toward zero by about 0.15 ps a
-cycle when it ends, so the step run starts some 6 to 9 ps from lock and its
-mean error lands below the planned 50 ps. The runs were made with other
-single-thread runs on the machine, which slows each one. The settling and
-step runs take the modulus from the control logic through d_cosim, started
-by a burst of register writes in the first 80 ps (Modulator and control
-logic, section Co-simulation wrapper); the logic's lock flag needs four windows of 64 cycles
-and is not reached in these runs. The VGA runs at its register default (code
+``loop_frac-ff.txt`` and ``loop_frac-tt-wire2.txt``. The step run starts
+from the settling run's last filter state, whose worst 16-cycle mean error
+is still -11.6 to +5.0 ps, and its mean error lands at 50.4 to 54.0 ps
+against the planned 50 ps. The runs were made beside the sign-off's other
+benches and up to three other single-thread runs, which slows each one. The
+settling and step runs take the modulus from the control logic through
+d_cosim, started by a burst of register writes in the first 80 ps (Modulator
+and control logic, section Co-simulation wrapper). The logic's lock flag
+needs four windows of 64 cycles after the loop pulls in and is not reached
+in these runs. The VGA runs at its register default (code
 9), as in the loop bench; the runs before 7a3ebd7 held code 8.
 
 With the modulator's pattern the phase error at the PFD swings by about
@@ -644,7 +721,8 @@ and ff charge runs were made on the bias block before it was resized and are
 not repeated yet. The phase error and vctrl of the
 typical runs are plotted in ``doc/plots/lock_transient_tt.png`` and the
 ring's tuning curves in ``doc/plots/ring_tuning_tt.png``, both written by
-``tools/plots.py``.
+``tools/plots.py``. The lock transient was drawn on 7a3ebd7, with a settling
+run of 64 cycles at the former lock point, and has not been redrawn.
 
 Integer channel
 ---------------
@@ -673,45 +751,48 @@ largest difference of the two responses in percent of the step.
      - ss
      - ff
    * - fit: ring at the preset, gain, lock voltage, pump code
-     - 3.972 GHz, 1.83 GHz/V, 0.431 V, 30
-     - 3.984 GHz, 1.00 GHz/V, 0.392 V, 57
-     - 3.961 GHz, 3.12 GHz/V, 0.381 V, 17
+     - 3.942 GHz, 2.12 GHz/V, 0.324 V, 26
+     - 3.971 GHz, 0.97 GHz/V, 0.252 V, 59
+     - 3.916 GHz, 3.28 GHz/V, 0.315 V, 16
    * - reference spur (row ``reference_spur``, at most -35 dBc)
-     - -83.0 dBc
-     - -87.8 dBc
-     - -79.9 dBc
+     - -77.9 dBc
+     - -96.8 dBc
+     - -71.5 dBc
    * - supply power, the synthesiser without its logic (row ``power``)
      - 17.7 mW
      - 15.7 mW
-     - 21.8 mW
+     - 21.9 mW
    * - mean error of the four cycles before the step
-     - 1.6 ps
-     - 1.4 ps
-     - 2.1 ps
+     - 5.5 ps
+     - 2.4 ps
+     - 6.6 ps
    * - ``model_error_pct`` (row ``model_agreement``, at most 20%)
-     - 0.79%
-     - 4.94%
-     - 0.62%
+     - 7.08%
+     - 1.96%
+     - 6.33%
    * - locked (row ``lock_integer``)
      - yes
      - yes
      - yes
    * - CPU of the bench
-     - 19.0 min
-     - 14.3 min
-     - 26.1 min
+     - 22.7 min
+     - 17.2 min
+     - 30.8 min
 
-All columns come from the sign-off run on 7a3ebd7 (``runs/loop-*.txt``),
-on the degenerated nbias copies, with the modulus from the control logic in
-d_cosim. The spur reads 5 to 10 dB above the run on 71cee1e, which had the
-modulator alone in d_cosim. Its timing ripple is 5.6 fs at tt and 8.0 fs at
-ff, against 1.7 and 4.6 fs there, and the cause was not run down. The path's slow nodes start at the working
-point that the path deck's start runs find at the preset, and the ring
-follows the fit run's line through every run, because the mixer sees the
-taps through inverters. At ff every deck starts at a 1 ps step, where the
-2 ps runs stop at the bias block's enable inverter. Power is
-the whole deck's, with the cancellation path on; the logic's budget of 1 mW
-is not in it.
+All columns come from the sign-off run on 692ce6e (``runs/loop-*.txt``), on
+the degenerated nbias copies, with the modulus from the control logic in
+d_cosim. The spur's timing ripple is 10.2 fs at tt, 1.2 fs at ss and 21.1 fs
+at ff, against 5.6, 3.2 and 8.0 fs in the sign-off run on 7a3ebd7 at the
+former lock points. The cause of the change was not run down. The path's slow
+nodes start at the working point that the path deck's start runs find at the
+preset. Through the loop run the ring runs 0.026% slow of the fit run's line
+at tt, 0.007% at ss and 0.023% at ff (``ring_offset_locked_pct``). At tt and
+ff this goes with the error before the step and with ``model_error_pct``,
+which were 1.6 and 2.1 ps and 0.79% and 0.62% in the sign-off run on 7a3ebd7.
+The cause is not yet isolated (Design failures, Ring off its fit in the
+integer-channel run). At ff every deck starts at a 1 ps step, where the 2 ps
+runs stop at the bias block's enable inverter. Power is the whole deck's, with
+the cancellation path on; the logic's budget of 1 mW is not in it.
 
 Blocks at the typical corner
 ----------------------------
@@ -916,3 +997,14 @@ Every row of the specification that a bench serves is printed by
 results gives each row's worst corner with its margin from the last such
 run (``runs/signoff-ci.txt``). Rows that miss, and parts not yet built,
 stand in ``signoff/pending`` with their figures and attempts.
+
+The sign-off run on 692ce6e ended ``SIGNOFF OPEN`` with 30 of 47 rows and 3
+of 4 planted faults passed. The pump fault is caught by ``loop_bandwidth``,
+the delay stage's ramp capacitors at a tenth by ``delay_stage_advance`` and
+the lock detector that takes a new base every window by
+``logic_failures``. The integrator fault cannot count while ``path_gain``
+fails without it. The run took 289 CPU-minutes (264 for the rows, 25 for the
+faults) and 61 minutes of CI on 8 cores, with up to three single-thread
+runs of another work tree beside it at nice 19. The largest bench was the
+loop bench at ff with 30.8 CPU-minutes, and the largest fault run the
+integrator fault's ``path_gain`` run at ff with 5.9.
