@@ -2,7 +2,7 @@
 
 Text outputs of the runs that the datasheet and the README quote. Each file is written from the output of the command named here.
 
-The files `model-CORNER.txt`, `model-phase-noise-tt.txt` and `-ff.txt`, `loop-CORNER.txt`, `loop_frac-CORNER.txt`, `loop_frac-tt-wire2.txt`, `duty-CORNER.txt`, `mismatch-CORNER.txt`, `logic.txt` and `reset.txt` now hold the `command.log` (or the `phase_noise.txt`) of each bench in the sign-off run of `.ci/run` on a clean clone of 7a3ebd7, as their header lines say; the rows below name the command each bench runs. `signoff-ci.txt` holds that run's sign-off report.
+The files `model-CORNER.txt`, `model_loop-CORNER.txt`, `path_gain-CORNER.txt`, `loop-CORNER.txt`, `loop_frac-CORNER.txt`, `loop_frac-tt-wire2.txt`, `duty-CORNER.txt`, `mismatch-CORNER.txt`, `blocks-CORNER/vcdl.txt`, `logic.txt` and `reset.txt` now hold the `command.log` of each bench in the sign-off run of `.ci/run` on a clean clone of 692ce6e, as their header lines say; the rows below name the command each bench runs. `signoff-ci.txt` holds that run's CPU figures and sign-off report. `model-phase-noise-tt.txt` and `-ff.txt` still hold the `phase_noise.txt` of the sign-off run on 7a3ebd7, because the run on 692ce6e wrote its tables into its run folders, which were not copied here.
 
 | File | Command |
 | --- | --- |
@@ -21,12 +21,14 @@ The files `model-CORNER.txt`, `model-phase-noise-tt.txt` and `-ff.txt`, `loop-CO
 | `blocks-CORNER/ring_bias.txt` | `python3 tools/spice.py circuits/ring/bench_bias.sp --corner CORNER` (standard output at tt and ss, the failing lines of the log at ff) |
 | `ring-drift-tt/NAME.txt` | the case lines of `python3 tools/spice.py circuits/ring/NAME.sp --corner tt` |
 | `loop_frac-tt.txt`, `loop_frac-ss.txt`, `loop_frac-ff.txt` | `python3 benches/loop_frac.py --corner tt` (and `ss`, `ff`), standard output |
-| `signoff-ci.txt` | the CPU of each `loop_frac` and `vcdl_range` run and the wall time of one `.ci/run` on a clean clone |
+| `signoff-ci.txt` | the CPU of each bench and fault run (`tools/signoff_cpu.py`), the wall time and the sign-off report of one `.ci/run` on a clean clone |
 | `loop_frac-tt-wire2.txt` | `python3 benches/loop_frac.py --corner tt --set wire_scale=2`, standard output |
 | `cp-offset-CORNER.txt` | the figure lines of `python3 tools/spice.py circuits/cp/offset.sp --corner CORNER` (tt, ss, ff) |
 | `bench-cpu.txt` | the analysis time of each block bench changed in this revision (cp, bias, ring, auxiliary delay) at tt, ss and ff |
 | `noise-CORNER.txt` | `python3 benches/noise_bench.py --corner CORNER` (tt, ss, ff; made when the script stood in `measure/`), standard output: the ring's, the bias block's and the pump's noise figures and the CPU of each deck on one thread |
-| `model-CORNER.txt` | `python3 -u benches/model.py --corner CORNER` (tt, ss, ff), then with `--set wire_scale=2`, on the degenerated nbias copies: each run's standard output with the CPU of its ngspice runs (the header line names the commits; the run at tt with doubled loads stops in its path run) |
+| `model-CORNER.txt` | `python3 -u benches/model.py --corner CORNER` (tt, ss, ff), then with `--set wire_scale=2`, on the degenerated nbias copies: each run's standard output with the CPU of its ngspice runs (the header line names the commit) |
+| `model_loop-CORNER.txt` | `python3 benches/model.py --part loop` at CORNER (tt, ss, ff), the model bench's loop part alone up to relock: its `command.log` under the sign-off |
+| `path_gain-CORNER.txt` | `python3 benches/model.py --part path` at CORNER (tt, ss, ff), the lock point at 4.3125 GHz and the path's gain alone: its `command.log` under the sign-off |
 | `model-phase-noise-CORNER.txt` | `phase_noise.txt` that the same tt and ff runs wrote in their run folders: the timing spectrum of each source with the path on and off at the worst channel, which `tools/plots.py` draws |
 | `loop_frac-CORNER.txt` | `python3 -u benches/loop_frac.py --corner CORNER` (tt, ss, ff) on the rebuilt path with the line's trim servo, its figure and note lines |
 | `blocks-CORNER/hold.txt`, `hold-crossing.txt` | `python3 tools/spice.py circuits/hold/bench.sp --corner CORNER` (tt, ss, ff), and at the leakage crossing with `--corner ff --set vdd=0.665 --set cap_scale=0.8 --temp 125`: the figure lines, ngspice's analysis time and the process CPU |
