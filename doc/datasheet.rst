@@ -604,9 +604,8 @@ line's impulse sensitivity is 33.7, 36.7 and 32.3 s/C at tt, ss and ff. With
 the wire loads doubled the jitter is 2.98, 2.88 and 3.63 ps. The phase noise
 by source at tt and ff is in ``doc/plots/phase_noise_*.png``, drawn by
 ``tools/plots.py`` from the tables the model bench writes
-(``runs/model-phase-noise-*.txt``). The tables and plots are still those of
-the sign-off run on 7a3ebd7, at its lock points, because the tables of the
-run on 692ce6e were not kept with its records.
+(``runs/model-phase-noise-*.txt``), here those of the sign-off run on
+692ce6e.
 
 The bias block's nbias passes a 500 kohm, 85 pF low-pass with a switch that
 bypasses both port filters for 0.7 to 3.1 us after ``en`` rises, timed by a
@@ -721,8 +720,9 @@ and ff charge runs were made on the bias block before it was resized and are
 not repeated yet. The phase error and vctrl of the
 typical runs are plotted in ``doc/plots/lock_transient_tt.png`` and the
 ring's tuning curves in ``doc/plots/ring_tuning_tt.png``, both written by
-``tools/plots.py``. The lock transient was drawn on 7a3ebd7, with a settling
-run of 64 cycles at the former lock point, and has not been redrawn.
+``tools/plots.py``. The lock transient is that of the sign-off run on
+692ce6e (128 settling cycles), and the ring's tuning curves come from an
+earlier ring bench run at tt, not redrawn here.
 
 Integer channel
 ---------------
@@ -983,8 +983,9 @@ These are schematic runs on transistors, recorded in ``runs/blocks-tt/``,
 ``blocks-ss/`` and ``blocks-ff/`` (``ring.txt``, ``auxdelay.txt``) on the
 degenerated nbias copies. With its trim at the top of the servo's swing
 (0.9 vdd) the line takes 8.77 mW at ff, above the 8 mW, and 4.18 mW at the
-bottom (0.15 vdd); the servo's working point in the model bench lies near
-0.38 vdd at every corner, between the two and below half of vdd. On the bias block's own nbias (``circuits/ring/bench_bias.sp``,
+bottom (0.15 vdd); the servo's working point in the model bench lies at 0.283, 0.292 and
+0.280 V at tt, ss and ff (0.40, 0.44 and 0.38 of each corner's vdd), between
+the two and below half of vdd. On the bias block's own nbias (``circuits/ring/bench_bias.sp``,
 ``ring_bias.txt``) the bench now holds its operating point at ff as well;
 the model bench's table (section Loop figures at each corner) gives the
 bands, gains and pump codes on that nbias.

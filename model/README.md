@@ -34,7 +34,7 @@ The PFD's sampling is approximated as a delay of half a reference period (2 ns),
 
 ## Relock
 
-`relock.py` counts the reference cycles from wake until the phase error stays within 20 ps, after 100 us of standby at the measured leakage. Wake clears the modulator together with the divider, so the first divider edge comes one modulus of ring cycles after the release, where the logic expects it at the frequency held before standby. The same standby and wake without leakage runs beside it, and its error is taken off edge by edge. This removes the modulator's pattern and the filter's ripple at the moment of standby, and leaves the droop's effect. The restart latency is taken as exactly allowed for. A loop that has not settled 32 cycles before the end of its 400-cycle run reports 400.
+`relock.py` counts the reference cycles from wake until the phase error stays within 20 ps of its settled pattern, after 100 us of standby at the measured leakage. Wake releases the divider and a fresh modulator on a reference edge, as the logic does, and the modulator starts on a pattern of zero mean phase. The modulator's quantization phase, the running sum of each period's modulus less the ratio over the ring frequency, is taken off each error from the moduli of the same run, and the residual is compared with its own mean over the last 64 cycles of a 464-cycle run, so the droop, the restart and any offset of the fresh pattern all count. A loop that slips, or whose last 64 cycles themselves leave the 20 ps band, reports 400.
 
 ## Noise
 
