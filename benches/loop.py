@@ -27,8 +27,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from benches import control, path, presets  # noqa: E402
 from benches import model as blocks  # noqa: E402
-from benches import path, presets  # noqa: E402
 from benches.closed_loop import (FIT_RISE, REFERENCE_PERIOD, RELEASE, Bench, bits, fit_near,  # noqa: E402
                                  print_fit, pump_code)
 from measure import cycles, lock, phase_step, raw, spur  # noqa: E402
@@ -51,6 +51,9 @@ EDGE = 20e-12
 # the vga inputs are read 2.4 to 3.4 ns after the fit run releases the ring, when the integrator's
 # start-up step has passed and before its control step
 START_WINDOW = (2.5e-9, 3.5e-9)
+# the burst's sources drive bridges alone, so their nodes have no diagonal in the matrix and a nodeset
+# on them stops KLU ("cannot create a new element")
+BURST_SOURCES = {f"{pin}_source" for pin in control.PINS + ["word_pass"]}
 
 
 def reference_source(first, step):
@@ -264,6 +267,7 @@ def main():
     codes = base | bits("code", code, 6)
     lock_vctrl = fit.vctrl(target)
     bench.write_burst(preset.band, code, vga_code)
+    bench.held |= BURST_SOURCES
     print_fit(fit, target, code)
 
     # the whole deck's own start-up step on the vga inputs, from the last fit run, taken out of their preset

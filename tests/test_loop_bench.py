@@ -2,7 +2,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches import loop
+from benches import control, loop
 from benches.closed_loop import Fit
 
 FIT = Fit(low=0.40, high=0.43, frequency_low=3.9e9, frequency_high=3.96e9, latency=3.7e-9, wake_cycles=15,
@@ -173,3 +173,9 @@ def test_step_level_stages_are_the_leaf_devices():
         resistor = next(line.split() for line in tia if line.split()[1:3] == [f"in_{side}", f"sum_{side}"])
         kept = next(line.split() for line in top if line.startswith(f"rsum_{side} "))
         assert kept[1:4] == [f"mix_{side}", f"sum_{side}", resistor[3]]
+
+
+def test_burst_sources_are_left_out_of_the_nodeset():
+    text = control.burst(6, 30, 9, 16)
+    sources = {line.split()[1] for line in text.splitlines() if line.startswith("v")}
+    assert sources == loop.BURST_SOURCES

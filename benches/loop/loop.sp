@@ -85,7 +85,7 @@ xword0 vss bench_vdd raw0 modulus0 BUFx2_ASAP7_75t_L
 * auxiliary control, integrator, servo and vga inputs at the path's working point with the ring running
 .include slow.spice
 
-.option method=trap reltol=1e-3
+.option method=trap reltol=1e-3 klu
 .save v(ref) v(div) v(vctrl) v(xdut.p0) i(vsupply)
 .save v(modulus4) v(modulus3) v(modulus2) v(modulus1) v(modulus0)
 .save v(xdut.phase_p) v(xdut.phase_n) v(xdut.trim) v(xdut.xvga.gate_p) v(xdut.xvga.gate_n)
