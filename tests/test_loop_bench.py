@@ -179,3 +179,11 @@ def test_burst_sources_are_left_out_of_the_nodeset():
     text = control.burst(6, 30, 9, 16)
     sources = {line.split()[1] for line in text.splitlines() if line.startswith("v")}
     assert sources == loop.BURST_SOURCES
+
+
+def test_loop_deck_runs_at_the_fit_decks_truncation_tolerance():
+    decks = Path(__file__).resolve().parent.parent / "benches" / "loop"
+    commands = (decks / "loop.sp").read_text().split(".control\n")[1]
+    assert commands.index("set xtrtol=7\n") < commands.index("run\n")
+    fit = (decks / "fit.sp").read_text().split(".control\n")[0]
+    assert not any(line.lower().startswith("a") for line in fit.splitlines()[1:])

@@ -93,6 +93,9 @@ xword0 vss bench_vdd raw0 modulus0 BUFx2_ASAP7_75t_L
 .tran 1p {stop} 0 {tmax}
 
 .control
+* the logic's A devices cut trtol to 1; the fit deck has none and runs at the default of 7, and the ring's
+* frequency follows the truncation tolerance, so the loop runs at the fit's
+set xtrtol=7
 run
 write loop.raw v(ref) v(div) v(vctrl) v(xdut.p0) i(vsupply) v(modulus4) v(modulus3) v(modulus2) v(modulus1) v(modulus0)
 + v(xdut.phase_p) v(xdut.phase_n) v(xdut.trim) v(xdut.xvga.gate_p) v(xdut.xvga.gate_n) v(xdut.icorr)
