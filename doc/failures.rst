@@ -399,6 +399,47 @@ Resistor values in schematics
    xschem dropped the closing brace of ``value={750*res_scale}``. The braces
    in resistor and capacitor values are escaped as ``\{...\}``.
 
+KLU and the loop run's nodeset
+   With KLU the loop deck's run proper stopped before its first time point
+   with "KLU mode cannot create a new element" and "out of memory". The seed's
+   nodeset named the start-up burst's source nodes, which only a voltage
+   source and a bridge input touch, so the matrix has no diagonal element
+   there. The bench leaves them out of the nodeset. KLU saves only about a
+   tenth of the loop run (20.5 against 23.1 CPU-minutes at ff), because the
+   devices' evaluation takes about 91% of it.
+
+Loop run at the logic's truncation tolerance
+   ngspice sets ``trtol`` to 1 in a deck that holds XSPICE ``A`` devices and
+   overrides an ``.option trtol``. The loop deck holds the control logic and
+   its bridges, so at tt its run took 627 time points a nanosecond at the
+   2 ps step, and 18% of the points of an 8 ns run were rejected. The fit
+   deck has no ``A`` devices and runs at the default of 7, and the ring in the
+   loop run sat -0.026% off the fit's line against -0.022% at 7. The loop
+   deck now sets ``xtrtol=7`` before its run (513 points a nanosecond, none
+   rejected). With KLU the bench takes 14.2, 13.1 and 25.2 CPU-minutes at tt,
+   ss and ff against 20.8, 15.7 and 28.1 (``runs/loop-cut2-*.txt``). Power
+   holds within 0.012 mW. The model error moved from 7.08 to 5.78% at tt,
+   from 1.96 to 1.60% at ss and from 6.33 to 6.37% at ff. The spur moved from
+   -96.8 to -89.8 dBc at ss (a ripple of 2.6 fs against 1.2 fs) and from
+   -71.5 to -70.7 dBc at ff, while tt holds at -77.8 dBc.
+
+Loop bench over its CPU limit (open)
+   The loop bench stays over its 12 CPU-minutes at every corner. At ff the
+   loop run keeps its 1 ps step: with KLU and ``xtrtol=7`` it stopped with
+   "timestep too small" at 1.9 ns at a 2 ps step, at 6.9 ns with a 10 Gohm
+   shunt on every node, at 2.9 ns with Gear integration, at 1.6 ns with
+   ``xmu=0.4`` and at 3.6 ns at a 1.5 ps step. In the first of these the
+   delay stage's ramp and degeneration nodes swung by about 0.2 V a step just
+   before the stop, and most of the other stops named delay stage nodes. At
+   ``trtol=1`` and 2 ps the run reached 26.5 ns, at more CPU a nanosecond than
+   at 1 ps. Every time point takes 3.3 to 3.5 Newton iterations whatever
+   ``abstol``, ``vntol`` or ``reltol=2e-3``. A 2.5 ps step for the fit and
+   loop runs at tt brought the bench to 12.45 CPU-minutes but moved the spur
+   from -77.8 to -73.5 dBc. The time grid restarts at every reference edge,
+   so the interpolation error of the ring's edges can repeat at the reference
+   rate. Counting the spur over two or three locked cycles instead of four
+   moves it by 2 to 12 dB.
+
 Ring
 ----
 
@@ -1196,3 +1237,5 @@ Open problems
 * The model bench's tuning sweep at ss, -40 C and 0.735 V with R and C 20%
   high loses its operating point under source stepping, with the bias block's
   enable inverter named (see Operating point at slow and -40 C).
+* The loop bench takes 14.2, 13.1 and 25.2 CPU-minutes at tt, ss and ff,
+  over its limit of 12 (see Loop bench over its CPU limit).
