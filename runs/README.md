@@ -67,3 +67,4 @@ The files `model-CORNER.txt`, `model-phase-noise-tt.txt` and `-ff.txt`, `loop-CO
 | `rows-before-after.txt` | `python3 tools/row_table.py compare runs/rows-before.csv build/signoff/pll/spec/values.csv` after the sign-off run named in its first line |
 | `vcdl-gain-split.txt` | `python3 tools/spice.py circuits/vcdl/gain.sp` at the cases its lines name, on this revision, and the diagnosis on edited netlists recorded on 02ea3c8 |
 | `duty-cut-CORNER.txt`, `loop_frac-cut-CORNER.txt`, `model-cut-CORNER.txt` | the duty, loop_frac and model benches run directly at one corner after their cuts, before they were taken into the design, each file naming its command and commit |
+| `loop-cut2-CORNER.txt` | `python3 benches/loop.py --corner CORNER` run directly with KLU and `xtrtol=7` in the loop deck, each file naming its command and commit |
