@@ -421,7 +421,10 @@ Loop run at the logic's truncation tolerance
    holds within 0.012 mW. The model error moved from 7.08 to 5.78% at tt,
    from 1.96 to 1.60% at ss and from 6.33 to 6.37% at ff. The spur moved from
    -96.8 to -89.8 dBc at ss (a ripple of 2.6 fs against 1.2 fs) and from
-   -71.5 to -70.7 dBc at ff, while tt holds at -77.8 dBc.
+   -71.5 to -70.7 dBc at ff, while tt holds at -77.8 dBc. With ``xtrtol=3``
+   the figures at ss are those at 7, tt reads -77.20 dBc and 6.30% at 13.85
+   CPU-minutes, and ff -71.27 dBc and 6.08% at 25.25, on a lighter-loaded
+   machine. At ff the 1 ps step sets the time points whatever the tolerance.
 
 Loop bench over its CPU limit (open)
    The loop bench stays over its 12 CPU-minutes at every corner. At ff the
