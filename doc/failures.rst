@@ -453,6 +453,15 @@ Loop bench over its CPU limit (open)
    rate. Counting the spur over two or three locked cycles instead of four
    moves it by 2 to 12 dB.
 
+Two-run decks at the fit's truncation tolerance
+   loop_frac's settling and step decks hold the control logic too, so they
+   run at ``trtol`` 1 like the loop deck did. With ``xtrtol=7`` (and with 3)
+   the settling run stopped with "timestep too small" at 1.2 ns at tt and ff,
+   the first phase comparison, and with ``xtrtol=7`` in the step deck alone
+   the step run at tt stopped at 21.6 ns on the trim source's branch. Both
+   decks keep the tolerance that the logic sets. A 20 ps step in the settling
+   run (against 10) stopped likewise, at once at ff and part way at tt.
+
 Ring
 ----
 
