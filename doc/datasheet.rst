@@ -279,7 +279,7 @@ cycles of 4 ns.
 
 The pump is idle (code 0) and its path open (``hold`` high) whenever vctrl is
 forced, so the force never fights the pump. In the logic bench (the logic in
-Icarus against the model, sign-off run on 692ce6e, ``runs/logic.txt``) lock
+Icarus against the model, sign-off run on 9a680ab, ``runs/logic.txt``) lock
 is declared 28,281 to 28,529 cycles after reset where a second band is
 counted, and after 18,152 and 18,466 cycles in the two cases whose first
 band is kept. From a recalibration request it takes 28,257 and 28,311
@@ -337,7 +337,7 @@ itself and is listed when it fails.
 
    * - Case
      - Checks
-     - Result (model, sign-off run on 692ce6e, ``runs/logic.txt``)
+     - Result (model, sign-off run on 9a680ab, ``runs/logic.txt``)
    * - ``channel_3600``, ``channel_4000_then_4400``
      - band and pump code against the model's calibration arithmetic (code
        within one), lock, 256 cycles held with every reference edge paired.
@@ -388,7 +388,7 @@ itself and is listed when it fails.
      - passed
 
 The run prints ``failures = 0``, ``cases = 13`` and
-``unreachable_flagged = 2`` in 2.4 CPU-minutes. In ``standby_and_wake`` the
+``unreachable_flagged = 2`` in 2.6 CPU-minutes. In ``standby_and_wake`` the
 modulator's quantization phase, from the moduli of the same run, is taken
 off each error, and the settled pattern is the mean of what remains over the
 last 64 cycles. The same cases pass with the
@@ -397,7 +397,7 @@ runs outside the sign-off). The reset test drives known
 inputs, resets the logic with both clocks stopped, and reads every output
 bit in reset and again 60 ns after release with both clocks running. It
 prints ``unknown_outputs = 0`` and ``outputs_checked = 46`` in the sign-off
-run on 692ce6e (``runs/reset.txt``), a logic simulation in Icarus.
+run on 9a680ab (``runs/reset.txt``), a logic simulation in Icarus.
 
 Loop figures at each corner
 ---------------------------
@@ -461,11 +461,11 @@ so the droop, the restart and any offset of the fresh pattern all count.
      - 0.015 nA
      - 0.14 nA
    * - CPU of the bench
-     - 8.7 min
-     - 8.1 min
-     - 13.0 min
+     - 9.6 min
+     - 9.2 min
+     - 13.7 min
 
-The figures come from the model bench in the sign-off run on 692ce6e,
+The figures come from the model bench in the sign-off run on 9a680ab,
 recorded in ``runs/model-tt.txt``, ``model-ss.txt`` and ``model-ff.txt``
 with the doubled wire loads after each corner. Band range, overlap, gains
 and leakage are schematic runs on transistors, and the pump codes,
@@ -481,7 +481,7 @@ degrees at ff. At ss the 4.4 GHz channel trims to code 63 (70.3 before
 clamping), so the pump has no reach left there. The cause is the bias
 block's temperature drift. The loop part of the model bench (bench
 ``model_loop``, ``runs/model_loop-*.txt``) prints the same figures up to
-relock at every corner, in 2.0, 1.8 and 3.2 CPU-minutes at tt, ss and ff.
+relock at every corner, in 2.2, 1.7 and 2.7 CPU-minutes at tt, ss and ff.
 
 Cancellation path
 -----------------
@@ -524,12 +524,12 @@ residual of a stage's own noise.
      - 1.28 ps
      - 1.17 ps
 
-The figures come from the model bench in the sign-off run on 692ce6e
+The figures come from the model bench in the sign-off run on 9a680ab
 (``runs/model-*.txt``). With doubled wire loads the gain error is -65.0% at
 ss and -18.6% at ff. The path part of the model bench (bench ``path_gain``,
 ``runs/path_gain-*.txt``) runs the same lock point and reads a gain of
-0.636, 0.338 and 0.791 (gain error -36.4%, -66.2% and -20.9%) in 3.8, 3.9
-and 7.1 CPU-minutes at tt, ss and ff.
+0.636, 0.338 and 0.791 (gain error -36.4%, -66.2% and -20.9%) in 3.4, 3.6
+and 6.2 CPU-minutes at tt, ss and ff.
 
 The gain misses at every corner. At ss and ff the delay stage's delay per unit
 of correction current does not follow R times C (``signoff/pending``). At tt
@@ -599,13 +599,13 @@ impulse sensitivity) is added. The worst channel is 3.6 GHz at every corner.
      - 0.59
      - 4.14
 
-These are model estimates from the sign-off run on 692ce6e. The auxiliary
+These are model estimates from the sign-off run on 9a680ab. The auxiliary
 line's impulse sensitivity is 33.7, 36.7 and 32.3 s/C at tt, ss and ff. With
 the wire loads doubled the jitter is 2.98, 2.88 and 3.63 ps. The phase noise
 by source at tt and ff is in ``doc/plots/phase_noise_*.png``, drawn by
 ``tools/plots.py`` from the tables the model bench writes
 (``runs/model-phase-noise-*.txt``), here those of the sign-off run on
-692ce6e.
+9a680ab.
 
 The bias block's nbias passes a 500 kohm, 85 pF low-pass with a switch that
 bypasses both port filters for 0.7 to 3.1 us after ``en`` rises, timed by a
@@ -689,12 +689,12 @@ pass.
      - yes
      - yes
    * - CPU (fit, settling, step)
-     - 1.4, 8.7, 8.8 min
-     - 1.6, 7.9, 7.4 min
-     - 2.5, 9.1, 10.6 min
-     - 1.6, 8.7, 7.9 min
+     - 1.5, 9.0, 8.7 min
+     - 1.3, 8.5, 6.8 min
+     - 2.4, 9.6, 9.1 min
+     - 1.4, 8.2, 7.3 min
 
-All figures come from the two-run loop in the sign-off run on 692ce6e,
+All figures come from the two-run loop in the sign-off run on 9a680ab,
 recorded in ``runs/loop_frac-tt.txt``, ``loop_frac-ss.txt``,
 ``loop_frac-ff.txt`` and ``loop_frac-tt-wire2.txt``. The step run starts
 from the settling run's last filter state, whose worst 16-cycle mean error
@@ -721,7 +721,7 @@ not repeated yet. The phase error and vctrl of the
 typical runs are plotted in ``doc/plots/lock_transient_tt.png`` and the
 ring's tuning curves in ``doc/plots/ring_tuning_tt.png``, both written by
 ``tools/plots.py``. The lock transient is that of the sign-off run on
-692ce6e (128 settling cycles), and the ring's tuning curves come from an
+9a680ab (128 settling cycles), and the ring's tuning curves come from an
 earlier ring bench run at tt, not redrawn here.
 
 Integer channel
@@ -755,38 +755,41 @@ largest difference of the two responses in percent of the step.
      - 3.971 GHz, 0.97 GHz/V, 0.252 V, 59
      - 3.916 GHz, 3.28 GHz/V, 0.315 V, 16
    * - reference spur (row ``reference_spur``, at most -35 dBc)
-     - -77.9 dBc
-     - -96.8 dBc
-     - -71.5 dBc
+     - -77.8 dBc
+     - -89.8 dBc
+     - -70.7 dBc
    * - supply power, the synthesiser without its logic (row ``power``)
      - 17.7 mW
      - 15.7 mW
      - 21.9 mW
    * - mean error of the four cycles before the step
-     - 5.5 ps
-     - 2.4 ps
+     - 5.1 ps
+     - 2.3 ps
      - 6.6 ps
    * - ``model_error_pct`` (row ``model_agreement``, at most 20%)
-     - 7.08%
-     - 1.96%
-     - 6.33%
+     - 5.78%
+     - 1.60%
+     - 6.37%
    * - locked (row ``lock_integer``)
      - yes
      - yes
      - yes
    * - CPU of the bench
-     - 22.7 min
-     - 17.2 min
-     - 30.8 min
+     - 15.1 min
+     - 13.1 min
+     - 26.3 min
 
-All columns come from the sign-off run on 692ce6e (``runs/loop-*.txt``), on
+All columns come from the sign-off run on 9a680ab (``runs/loop-*.txt``), on
 the degenerated nbias copies, with the modulus from the control logic in
-d_cosim. The spur's timing ripple is 10.2 fs at tt, 1.2 fs at ss and 21.1 fs
-at ff, against 5.6, 3.2 and 8.0 fs in the sign-off run on 7a3ebd7 at the
-former lock points. The cause of the change was not run down. The path's slow
+d_cosim, and the loop deck runs with KLU and ``xtrtol=7``. ngspice otherwise
+sets the truncation tolerance to 1 in a deck with XSPICE devices, where the
+fit deck runs at 7 (Design failures, Loop run at the logic's truncation
+tolerance). The spur's timing ripple is 10.2 fs at tt, 2.6 fs at ss and
+23.1 fs at ff, against 5.6, 3.2 and 8.0 fs in the sign-off run on 7a3ebd7 at
+the former lock points. The cause of the change was not run down. The path's slow
 nodes start at the working point that the path deck's start runs find at the
-preset. Through the loop run the ring runs 0.026% slow of the fit run's line
-at tt, 0.007% at ss and 0.023% at ff (``ring_offset_locked_pct``). At tt and
+preset. Through the loop run the ring runs 0.022% slow of the fit run's line
+at tt, 0.007% at ss and 0.022% at ff (``ring_offset_locked_pct``). At tt and
 ff this goes with the error before the step and with ``model_error_pct``,
 which were 1.6 and 2.1 ps and 0.79% and 0.62% in the sign-off run on 7a3ebd7.
 The cause is not yet isolated (Design failures, Ring off its fit in the
@@ -999,13 +1002,13 @@ results gives each row's worst corner with its margin from the last such
 run (``runs/signoff-ci.txt``). Rows that miss, and parts not yet built,
 stand in ``signoff/pending`` with their figures and attempts.
 
-The sign-off run on 692ce6e ended ``SIGNOFF OPEN`` with 30 of 47 rows and 3
+The sign-off run on 9a680ab ended ``SIGNOFF OPEN`` with 30 of 47 rows and 3
 of 4 planted faults passed. The pump fault is caught by ``loop_bandwidth``,
 the delay stage's ramp capacitors at a tenth by ``delay_stage_advance`` and
 the lock detector that takes a new base every window by
 ``logic_failures``. The integrator fault cannot count while ``path_gain``
-fails without it. The run took 289 CPU-minutes (264 for the rows, 25 for the
-faults) and 61 minutes of CI on 8 cores, with up to three single-thread
-runs of another work tree beside it at nice 19. The largest bench was the
-loop bench at ff with 30.8 CPU-minutes, and the largest fault run the
-integrator fault's ``path_gain`` run at ff with 5.9.
+fails without it. The run took 275 CPU-minutes (247 for the rows, 28 for the
+faults) and 46 minutes of CI on 8 cores with nothing beside it, against 180
+CPU-minutes and 45 minutes. The largest bench was the loop bench at ff with
+26.3 CPU-minutes, and the largest fault run the integrator fault's
+``path_gain`` run at ff with 6.5.

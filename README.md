@@ -12,7 +12,7 @@ A fractional-N charge-pump PLL for a chiplet PHY's forwarded clock, at transisto
 
 ## Results
 
-The figures below come from the sign-off run in CI on 692ce6e (`runs/signoff-ci.txt`), with every bench on one ngspice thread, unless a row names another run. That run ended with `SIGNOFF OPEN`: every check that failed is on the pending list.
+The figures below come from the sign-off run in CI on 9a680ab (`runs/signoff-ci.txt`), with every bench on one ngspice thread, unless a row names another run. That run ended with `SIGNOFF OPEN`: every check that failed is on the pending list.
 
 | Figure | Limit | Worst corner (others) | Run, source |
 | --- | --- | --- | --- |
@@ -29,7 +29,7 @@ The figures below come from the sign-off run in CI on 692ce6e (`runs/signoff-ci.
 | The same with doubled wire loads (`jitter_wire2`) | at most 5 ps | 3.63 ps at ff, 1.37 ps of margin (tt 2.98, ss 2.88) | `model` bench at `wire_scale = 2`, model estimate |
 | Path's own noise, 1 to 100 MHz | 1.0 ps (plan) | 1.28 ps at ff (tt 1.22, ss 0.67; doubled wires 1.17, 0.70, 1.35) | `model` bench, estimate from the schematics' `.noise` and the auxiliary line's impulse sensitivity; pending |
 | Noise lowered at 10 MHz (stretch, `cancel_improvement`) | at least 6 dB | 0.6 dB at ss (tt 6.2, ff 4.1) | `model` bench, model estimate |
-| Integer channel N = 16 (`lock_integer`, `model_agreement`, `reference_spur`, `power`) | locked, model within 20%, spur at most -35 dBc, power at most 32 mW | locked at tt, ss and ff; model error 7.08% at tt (ss 1.96, ff 6.33); spur -71.5 dBc at ff (tt -77.9, ss -96.8); power 17.7 mW at tt | `loop`, transistor loop (whole deck) with the control logic in d_cosim |
+| Integer channel N = 16 (`lock_integer`, `model_agreement`, `reference_spur`, `power`) | locked, model within 20%, spur at most -35 dBc, power at most 32 mW | locked at tt, ss and ff; model error 6.37% at ff (tt 5.78, ss 1.60); spur -70.7 dBc at ff (tt -77.8, ss -89.8); power 17.7 mW at tt | `loop`, transistor loop (whole deck) with the control logic in d_cosim |
 | Duty cycle at 4.4 GHz over 30 retuned seeds (`duty_low`, `duty_high`) | 47 to 53% | `duty_low` met, 50.10% at tt (ss 50.48, ff 51.01); `duty_high` not met, 56.28% at ff (tt 54.97, ss 53.25) | `duty`, schematic (ring, delay stage and buffer); pending |
 | Delay stage range at +-35% correction (`delay_stage_advance`, `delay_stage_retard`) | -20 and +20 ps | -21.3 / +45.4 ps at ff, 1.3 ps of margin (tt -28.0 / +63.0, ss -35.5 / +67.4) | `vcdl_range`, schematic block bench |
 | Pump copies over 30 seeds at code 32, one sigma (`pump_copy_sigma`) | 2% (plan) | 17.6% at ff (tt 11.6, ss 7.6) | `mismatch`, schematic; pending |
@@ -38,9 +38,9 @@ The figures below come from the sign-off run in CI on 692ce6e (`runs/signoff-ci.
 | Logic bench around the model (`logic_failures`, `logic_cases`, `logic_unreachable`) | no failure, at least 8 cases, at least 1 unreachable target flagged | 0 failures in 13 cases, 2 unreachable targets flagged by `cal_fail` | `logic`, the logic in Icarus under cocotb against the model (fitted at tt) |
 | Reset test (`reset_unknown`, `reset_checked`) | no unknown bit, at least 16 checked | 0 of 46 output bits unknown | `reset`, the logic in Icarus |
 | Planted faults | each fault's row fails | pump arrays at twice their unit (by `loop_bandwidth`), the delay stage's ramp capacitors at a tenth and a lock detector that takes a new base every window are caught; the integrator's capacitors doubled cannot count while `path_gain` fails without them (pending) | sign-off run, faults (schematic, `model_loop` and `path_gain` parts of the model script, `vcdl_range` and `logic`) |
-| CPU and time of the sign-off | 180 CPU-minutes, no bench over 12 a corner, no fault over 5, CI within 45 minutes | not met: 289 CPU-minutes (264 for the rows, 25 for the faults) and 61 minutes of CI; over 12 are the loop bench (30.8 at ff), loop_frac (22.2 at ff) and the model bench at ff (13.0); the integrator fault's run at ff takes 5.9 | `runs/signoff-ci.txt`; pending (`signoff_cpu`) |
+| CPU and time of the sign-off | 180 CPU-minutes, no bench over 12 a corner, no fault over 5, CI within 45 minutes | not met: 275 CPU-minutes (247 for the rows, 28 for the faults) and 46 minutes of CI; over 12 are the loop bench (26.3 at ff), loop_frac (21.1 at ff) and the model bench at ff (13.7); the integrator fault's run at ff takes 6.5 | `runs/signoff-ci.txt`; pending (`signoff_cpu`) |
 
-The fractional channel locks on transistors at every corner in the two-run form, and the integer channel locks on the whole transistor deck at every corner and follows the model's phase-step response within 7.1%, both with the control logic setting the divider's modulus through d_cosim. The transistor runs are shorter than the lock detector's four windows, so the logic's own lock flag is shown around the model only (pending `loop_logic_lock`). The model bench meets the band, overlap, bandwidth, phase-margin, relock and jitter rows at every corner, with and without doubled wire loads. The nbias diode and every copy on it, in the ring, the auxiliary line and the TIA's local reference, carry 100 mV of source degeneration, so the ring and the line share one bias whose copies spread 2.8% at tt, and every duty seed retunes to 4.4 GHz at every corner. The lane's duty cycle meets the lower limit but exceeds the upper one by up to 3.3 points at ff, mostly the delay stage's and buffer's systematic share. The cancellation path's gain is 0.63 of one at tt, 0.34 at ss and 0.79 at ff at the lock points of the present calibration, because the delay stage's delay per unit of correction does not follow R times C and the path's front half moves with the ring's lock point, and the path's own noise is above its 1.0 ps. The control logic calibrates from the channel written last, keeps the band that locks nearest 0.42 vdd, restarts a loop that does not lock within 1024 cycles, detects a slow frequency error and wakes from standby onto its settled pattern around the model in all thirteen cases of its bench, at the fitted parameters of tt, ss and ff. The flow rows wait for the logic's OpenROAD flow. Each open row and part stands in `signoff/pending` with its reason and figures, and CI prints that list. The datasheet (`doc/datasheet.rst`) gives every figure with its run.
+The fractional channel locks on transistors at every corner in the two-run form, and the integer channel locks on the whole transistor deck at every corner and follows the model's phase-step response within 6.4%, both with the control logic setting the divider's modulus through d_cosim. The transistor runs are shorter than the lock detector's four windows, so the logic's own lock flag is shown around the model only (pending `loop_logic_lock`). The model bench meets the band, overlap, bandwidth, phase-margin, relock and jitter rows at every corner, with and without doubled wire loads. The nbias diode and every copy on it, in the ring, the auxiliary line and the TIA's local reference, carry 100 mV of source degeneration, so the ring and the line share one bias whose copies spread 2.8% at tt, and every duty seed retunes to 4.4 GHz at every corner. The lane's duty cycle meets the lower limit but exceeds the upper one by up to 3.3 points at ff, mostly the delay stage's and buffer's systematic share. The cancellation path's gain is 0.63 of one at tt, 0.34 at ss and 0.79 at ff at the lock points of the present calibration, because the delay stage's delay per unit of correction does not follow R times C and the path's front half moves with the ring's lock point, and the path's own noise is above its 1.0 ps. The control logic calibrates from the channel written last, keeps the band that locks nearest 0.42 vdd, restarts a loop that does not lock within 1024 cycles, detects a slow frequency error and wakes from standby onto its settled pattern around the model in all thirteen cases of its bench, at the fitted parameters of tt, ss and ff. The flow rows wait for the logic's OpenROAD flow. Each open row and part stands in `signoff/pending` with its reason and figures, and CI prints that list. The datasheet (`doc/datasheet.rst`) gives every figure with its run.
 
 Only rows printed by `signoff run signoff/pll.toml` count as signed off, and only its last line `SIGNOFF PASS` means the whole design is.
 

@@ -2,7 +2,7 @@
 
 Text outputs of the runs that the datasheet and the README quote. Each file is written from the output of the command named here.
 
-The files `model-CORNER.txt`, `model_loop-CORNER.txt`, `path_gain-CORNER.txt`, `loop-CORNER.txt`, `loop_frac-CORNER.txt`, `loop_frac-tt-wire2.txt`, `duty-CORNER.txt`, `mismatch-CORNER.txt`, `blocks-CORNER/vcdl.txt`, `logic.txt` and `reset.txt` now hold the `command.log` of each bench in the sign-off run of `.ci/run` on a clean clone of 692ce6e, as their header lines say; the rows below name the command each bench runs. `signoff-ci.txt` holds that run's CPU figures and sign-off report. `model-phase-noise-tt.txt` and `-ff.txt` still hold the `phase_noise.txt` of the sign-off run on 7a3ebd7, because the run on 692ce6e wrote its tables into its run folders, which were not copied here.
+The files `model-CORNER.txt`, `model_loop-CORNER.txt`, `path_gain-CORNER.txt`, `loop-CORNER.txt`, `loop_frac-CORNER.txt`, `loop_frac-tt-wire2.txt`, `duty-CORNER.txt`, `mismatch-CORNER.txt`, `blocks-CORNER/vcdl.txt`, `logic.txt` and `reset.txt` now hold the `command.log` of each bench in the sign-off run of `.ci/run` on a clean clone of 9a680ab, as their header lines say; the rows below name the command each bench runs. `signoff-ci.txt` holds that run's CPU figures and sign-off report. `model-phase-noise-tt.txt` and `-ff.txt` still hold the `phase_noise.txt` of the sign-off run on 7a3ebd7, because the run on 9a680ab wrote its tables into its run folders, which were not copied here.
 
 | File | Command |
 | --- | --- |
