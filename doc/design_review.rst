@@ -400,10 +400,13 @@ Review of the model and corners
      - The sign-off heads past its CPU budget.
      - serious
      - In part. Wall-clock time-outs are gone from the benches, and each
-       bench's CPU in the last sign-off run is recorded: 282 CPU-minutes for
-       the rows and 57 for the faults on 71cee1e, against 300. No bench is
-       over 45 since the loop bench at ff starts its decks at 1 ps (34.4).
-       The logic and the flow are still to come.
+       bench's and fault's CPU in the last sign-off run is recorded. The
+       budget is now 180 CPU-minutes, 12 a bench and corner, 5 a fault run
+       and 45 minutes of CI. The sign-off run on 9a680ab took 275
+       CPU-minutes (247 for the rows, 28 for the faults, against 57 before
+       the model script was split) and 46 minutes of CI. The loop bench,
+       loop_frac and the model bench at ff are still over 12, and the range
+       bench and the flow are still to come (entry ``signoff_cpu``).
      - ``runs/signoff-ci.txt``.
    * - 32
      - The corners hide the ring's spread over temperature and resistor
