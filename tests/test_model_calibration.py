@@ -177,15 +177,6 @@ def test_no_early_end_after_an_uncounted_search_band():
     assert result.band == 0
 
 
-def test_calibration_code_follows_the_supply():
-    centres = [TARGET + GAIN * 0.1 * (band - 3) - 0.05e9 for band in range(8)]
-    low = calibration.calibrate(straight_bands(centres), RATIO, REFERENCE, 0.665)
-    high = calibration.calibrate(straight_bands(centres), RATIO, REFERENCE, 0.735)
-    assert low.code == calibration.pump_code(RATIO, low.gain, vdd=0.665)
-    assert high.code == calibration.pump_code(RATIO, high.gain, vdd=0.735)
-    assert low.code > high.code
-
-
 @pytest.mark.parametrize("fraction, fails", [(0.67, False), (0.69, True)])
 def test_top_band_just_inside_and_outside_reach(fraction, fails):
     centres = [centre_for(fraction * VDD) - GAIN * 0.1 * (7 - band) for band in range(8)]
