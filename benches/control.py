@@ -104,6 +104,11 @@ def source(pin, events):
     return f"v{pin} {pin}_source 0 pwl({text})\n"
 
 
+# every burst pin, and the node of the source that drives its bridge
+BURST_PINS = PINS + ["word_pass"]
+BURST_SOURCES = {f"{pin}_source" for pin in BURST_PINS}
+
+
 def burst(band, pump_code, vga_code, ratio):
     """Deck text: the burst's sources and bridges, and the word hold's enable and latch models.
 
@@ -112,9 +117,8 @@ def burst(band, pump_code, vga_code, ratio):
     """
     events = pin_events(writes(band, pump_code, vga_code, ratio))
     events["word_pass"] = [(WORD_PASS, 1)]
-    pins = PINS + ["word_pass"]
-    lines = [source(pin, events[pin]) for pin in pins]
-    lines.append(f"aburst [{' '.join(f'{pin}_source' for pin in pins)}] [{' '.join(pins)}] burst_bridge\n")
+    lines = [source(pin, events[pin]) for pin in BURST_PINS]
+    lines.append(f"aburst [{' '.join(f'{pin}_source' for pin in BURST_PINS)}] [{' '.join(BURST_PINS)}] burst_bridge\n")
     lines.append(".model burst_bridge adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1p fall_delay=1p)\n")
     n_int = channel(ratio)[0]
     for bit in range(4, -1, -1):

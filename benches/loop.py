@@ -51,9 +51,6 @@ EDGE = 20e-12
 # the vga inputs are read 2.4 to 3.4 ns after the fit run releases the ring, when the integrator's
 # start-up step has passed and before its control step
 START_WINDOW = (2.5e-9, 3.5e-9)
-# the burst's sources drive bridges alone, so their nodes have no diagonal in the matrix and a nodeset
-# on them stops KLU ("cannot create a new element")
-BURST_SOURCES = {f"{pin}_source" for pin in control.PINS + ["word_pass"]}
 
 
 def reference_source(first, step):
@@ -267,7 +264,9 @@ def main():
     codes = base | bits("code", code, 6)
     lock_vctrl = fit.vctrl(target)
     bench.write_burst(preset.band, code, vga_code)
-    bench.held |= BURST_SOURCES
+    # the burst's sources drive bridges alone, so their nodes have no diagonal in the matrix and a
+    # nodeset on them stops KLU ("cannot create a new element")
+    bench.held |= control.BURST_SOURCES
     print_fit(fit, target, code)
 
     # the whole deck's own start-up step on the vga inputs, from the last fit run, taken out of their preset

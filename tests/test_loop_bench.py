@@ -178,7 +178,7 @@ def test_step_level_stages_are_the_leaf_devices():
 def test_burst_sources_are_left_out_of_the_nodeset():
     text = control.burst(6, 30, 9, 16)
     sources = {line.split()[1] for line in text.splitlines() if line.startswith("v")}
-    assert sources == loop.BURST_SOURCES
+    assert sources == control.BURST_SOURCES
 
 
 def test_loop_deck_runs_at_the_fit_decks_truncation_tolerance():
