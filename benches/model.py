@@ -10,9 +10,10 @@ and the linear loop gives bandwidth and phase margin at each channel. The
 cancellation path runs on transistors at 4.3125 GHz with the vga at its
 register default, and the jitter estimate takes it at its measured gain.
 
-The script serves as three benches. With --part loop it stops after the
+The script serves as four benches. With --part loop it stops after the
 relock figures; with --part path it sweeps only the bands that the
-calibration at 4.3125 GHz visits and then runs the path, for its gain alone.
+calibration at 4.3125 GHz visits and then runs the path, for its gain alone;
+with --part wake it does the same and then runs the lane clock through a wake.
 """
 
 import argparse
@@ -30,6 +31,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from benches import path  # noqa: E402
+from benches import wake  # noqa: E402
 from benches.presets import Preset  # noqa: E402
 from benches import noise_bench  # noqa: E402
 from measure import lock, raw, tuning  # noqa: E402
@@ -77,7 +79,7 @@ DRIVEN = {"tune", "vctrl", "code2", "code1", "code0", "band2", "band1", "band0",
 NODE = re.compile(r"(?m)^([a-z]\S*)\s+([-+]?\d[-+0-9.e]*)\s*$")
 
 
-PARTS = ("all", "loop", "path")
+PARTS = ("all", "loop", "path", "wake")
 
 
 class Bench:
@@ -340,12 +342,14 @@ def main():
     parser.add_argument("--path-only", action="store_true", help="stop after the cancellation path's run")
     parser.add_argument("--part", choices=PARTS, default="all",
                         help="all: every figure; loop: tuning, calibration and loop figures up to relock; "
-                             "path: the cancellation path's gain alone")
+                             "path: the cancellation path's gain alone; wake: the lane clock through a wake")
     arguments = parser.parse_args()
     overrides = dict(item.split("=", 1) for item in arguments.set)
     bench = Bench(arguments.corner, overrides, arguments.out)
     if arguments.part == "path":
         return path_gain(bench, arguments)
+    if arguments.part == "wake":
+        return lane_wake(bench, arguments)
 
     # ring tuning table and its fit
     table = tuning_table(bench)
@@ -559,6 +563,18 @@ def path_gain(bench, arguments):
     measured = path.measure(bench, lock_point.band, lock_point.vctrl, bands.gain(lock_point.band, lock_point.vctrl),
                             vga_code)
     print(f"cancel_gain_error_pct = {(measured['gain'] - 1) * 100:.2f}")
+    return report_cpu(bench)
+
+
+def lane_wake(bench, arguments):
+    """The lane clock through a wake at the lock point of 4.3125 GHz, as the path's gain is measured."""
+    bands = SweptBands(bench)
+    lock_point = fractional_lock(bands, bench.vdd)
+    print(f"lock_17p25_band = {lock_point.band}")
+    print(f"lock_17p25_vctrl_v = {lock_point.vctrl:.4f}")
+    vga_code = arguments.vga_code if arguments.vga_code is not None else path.vga_default()
+    print(f"path_vga_code = {vga_code}")
+    wake.measure(bench, lock_point.band, lock_point.vctrl, vga_code)
     return report_cpu(bench)
 
 

@@ -204,8 +204,9 @@ def run_start(bench, name, servo, band, vga_code, vctrl, common=None):
     return raw.read(kept)
 
 
-def measure(bench, band, vctrl, gain_hz_per_v, vga_code):
-    """The path's gain on the tone, its residual after each kick, and the figures behind them."""
+def servo_point(bench, band, vctrl, vga_code):
+    """The servo voltage at which the integrator holds still once the ring runs, from secant steps over
+    short start runs, with the common modes and the vectors of the last run."""
     servo_a = SERVO_GUESS * bench.vdd
     first = run_start(bench, "path_start_a", servo_a, band, vga_code, vctrl)
     slope_a = output_slope(first)
@@ -229,6 +230,12 @@ def measure(bench, band, vctrl, gain_hz_per_v, vga_code):
     print(f"path_servo_v = {servo:.5f}")
     print(f"path_start_slopes_mv_per_ns = {' '.join(f'{slope * 1e-6:.4f}' for slope in slopes)}")
     print(f"path_servo_slope_mv_per_ns_per_v = {(slope_b - slope_a) / (servo_b - servo_a) * 1e-6:.3f}")
+    return servo, common, second
+
+
+def measure(bench, band, vctrl, gain_hz_per_v, vga_code):
+    """The path's gain on the tone, its residual after each kick, and the figures behind them."""
+    servo, common, second = servo_point(bench, band, vctrl, vga_code)
 
     # measuring run: the vga's coupled inputs start as far below their reference as the start-up
     # step of the last start run took them above it, read before that run's own slope moved them
