@@ -44,6 +44,12 @@ Each figure names the run that made it and its source:
   the cancellation path for the path's gain alone. Its row ``path_gain`` is
   the one that the planted integrator fault (integrator capacitors doubled)
   must fail.
+* wake part of the model bench: ``benches/model.py --part wake`` (bench
+  ``wake``). At the same lock point it runs ring, cancellation path, delay
+  stage and buffer on transistors from the stopped ring's operating point,
+  with the servo where 100 us of standby leave it, raises ``ring_en`` and
+  counts the lane's edges against the ring's over 100 reference cycles
+  (section Standby and wake).
 * loop bench: ``benches/loop.py`` (bench ``loop``). The integer channel
   N = 16 on the whole transistor deck, started in lock from a fit on the same
   deck, with the filter and the pump at the trimmed code measured for the
@@ -318,6 +324,46 @@ restarts its windows at the first divider edge. After the gear shift, and
 while ``locked`` is high, the path is enabled in its three steps. A standby
 requested during calibration, or a recalibration request still pending at
 wake, leads to a new calibration instead of the wake.
+
+Through standby the path waits at its centre. ``int_reset`` shorts the
+integrator's capacitors and cuts the servo amplifier off the servo's
+capacitor, so the trim is kept, ``cancel_en`` low turns the VGA's tails off
+and holds its inputs at their reference, so no correction current reaches the
+delay stage, and ``aux_bypass`` shorts the auxiliary line's control low-pass.
+In the wake bench the path's controls are released in the logic's order, 16
+reference cycles apart, from the wake on (the loop's gear shift has no part
+there, with vctrl held at the lock point).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - tt
+     - ss
+     - ff
+   * - longest time without a lane edge (limit 1.5 ring periods)
+     - 1.177
+     - 1.075
+     - 355 (not met)
+   * - shortest time between lane edges (limit 0.5 ring periods)
+     - 0.971
+     - 0.973
+     - 0.928
+   * - lane edges against ring edges
+     - 1722 of 1722
+     - 1721 of 1721
+     - 1367 of 1723
+   * - servo droop in 100 us of standby
+     - -0.013 mV
+     - +0.073 mV
+     - -0.033 mV
+
+The figures come from the wake bench on the schematic (``runs/wake-*.txt``,
+each run beside other runs on one ngspice thread). At ff the lane stops 126 ns
+after the correction is enabled: the released integrator moves from its
+centre toward its own DC point (-65 mV after 256 ns), and the VGA passes that
+move. Without the three controls the lane stopped 8.4, 11.0 and 6.1 ns after
+the wake at tt, ss and ff (``runs/wake-before-*.txt``).
 
 Logic bench
 ~~~~~~~~~~~

@@ -171,10 +171,10 @@ run that shows it, where the part exists.
      - The logic holds ``aux_bypass`` and ``int_reset`` high and
        ``cancel_en`` low through standby and the wake's gear shift, then
        releases them in that order 16 reference cycles apart. The auxiliary
-       line, the integrator and the VGA do not yet take these inputs.
+       line, the integrator and the VGA take these inputs.
      - Logic bench case ``standby_and_wake`` (the order of the three
-       outputs). Pending entry ``review_wake_cancellation`` for the analog
-       side.
+       outputs), wake bench rows ``wake_lane_gap`` and ``wake_lane_runt``.
+       Pending entry ``review_wake_cancellation``.
    * - 3
      - One delay stage cannot give +-20 ps at 4.4 GHz over the RC spread,
        because a ramp longer than a quarter period no longer moves the
@@ -520,3 +520,9 @@ in the logic and the model.
      - Row ``relock`` at every corner and channel (42, 17 and 62 cycles at
        tt, ss and ff, model bench); the logic bench's standby case at
        N = 17.25 (wake start 0.64 ps, relock 82 cycles).
+   * - 40
+     - After a wake the integrator recovered from its rails through the
+       VGA's coupling, and the correction current stopped the lane clock.
+     - serious
+     - Integrator reset, VGA enable and line bypass from the logic.
+     - Wake bench rows; ff still fails (pending).

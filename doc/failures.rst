@@ -821,6 +821,24 @@ Buffer sink under mismatch
 Cancellation path
 -----------------
 
+Lane clock stopped after a wake
+   With the ring stopped in standby the mixer's output is static, and the
+   integrator settled at its rails. When the ring started, the integrator's
+   recovery passed through the VGA's coupling capacitors into the correction
+   current, which drew the delay stage's current source down until it passed
+   no edge: from the stopped ring's operating point the lane stopped 8.4,
+   11.0 and 6.1 ns after the wake at tt, ss and ff and stayed stopped
+   (``runs/wake-before-*.txt``). Every deck that held the path had preset its
+   slow nodes to their working point with the ring running. The integrator
+   now takes ``int_reset``, which shorts its capacitors and cuts the servo
+   amplifier off the servo's capacitor, the VGA takes ``cancel_en``, which
+   turns its tails off and holds its inputs at their reference, and the
+   auxiliary line takes ``aux_bypass`` across its control low-pass. The lane
+   then follows the ring through all 100 counted cycles at tt and ss. At ff
+   it stops 126 ns after the correction is enabled, because the released
+   integrator moves toward its own DC point faster than the 16 reference
+   cycles before the enable allow (open, ``signoff/pending``).
+
 TIA without low-pass roll-off
    The input current fed straight through the integrating capacitor into a
    smaller output capacitance, so the response stayed 1/f past 200 MHz. A 1.2

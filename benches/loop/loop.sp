@@ -41,7 +41,8 @@ vvga2 vga2 0 {vdd*vga_bit2}
 vvga1 vga1 0 {vdd*vga_bit1}
 vvga0 vga0 0 {vdd*vga_bit0}
 
-xdut vdd vss ref vdd ring_en div_rst vss vss vss vss vss band2 band1 band0
+* started in lock: hold open, no force, no gear shift, the cancellation path released and enabled
+xdut vdd vss ref vdd ring_en div_rst vss vss vss vss vss vss vss vdd band2 band1 band0
 + code5 code4 code3 code2 code1 code0 modulus4 modulus3 modulus2 modulus1 modulus0
 + vga3 vga2 vga1 vga0 vctrl div clk_out pll_top
 

@@ -47,7 +47,8 @@ vmod2 modulus2 0 {vdd*modulus_bit2}
 vmod1 modulus1 0 {vdd*modulus_bit1}
 vmod0 modulus0 0 {vdd*modulus_bit0}
 
-xdut vdd vss ref vdd ring_en div_rst vss vss vss vss vss band2 band1 band0
+* started in lock: hold open, no force, no gear shift, the cancellation path released and enabled
+xdut vdd vss ref vdd ring_en div_rst vss vss vss vss vss vss vss vdd band2 band1 band0
 + code5 code4 code3 code2 code1 code0 modulus4 modulus3 modulus2 modulus1 modulus0
 + vga3 vga2 vga1 vga0 vctrl div clk_out pll_top
 

@@ -39,7 +39,7 @@ Ndelayn delay p0 vss vss nmos_lvt l=21n nfin=2
 * the auxiliary line's skew trim near the path servo's working point at typical
 vtrim trim_set vss {0.41*vdd}
 rtrim trim_set trim 1k
-xaux vdd vss vctrl band2 band1 band0 nbias p0 n0 lo_p lo_n trim auxdelay
+xaux vdd vss vctrl band2 band1 band0 nbias p0 n0 lo_p lo_n trim vss auxdelay
 xmixer vdd vss lo_p lo_n n3 p3 mix_p mix_n mixer
 
 * the integrator's 10 kohm input resistors, to its input common mode

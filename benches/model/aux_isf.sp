@@ -26,7 +26,7 @@ Nbufn bufout p0 vss vss nmos_lvt l=21n nfin=2
 * the line's trim at the servo's working point from the path run
 vtrim trim_set vss {lock_trim}
 rtrim trim_set trim 1k
-xaux vdd vss vctrl band2 band1 band0 nbias p0 n0 lo_p lo_n trim auxdelay
+xaux vdd vss vctrl band2 band1 band0 nbias p0 n0 lo_p lo_n trim vss auxdelay
 rmix_p mix_p mid 150
 rmix_n mix_n mid 150
 vmid mid vss {vdd/2}

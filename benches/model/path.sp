@@ -35,10 +35,10 @@ xring vddring vss en vctrl band2 band1 band0 nbias p3 p2 p1 p0 n3 n2 n1 n0 ring
 Nbufp bufout p0 vdd vdd pmos_lvt l=21n nfin=4
 Nbufn bufout p0 vss vss nmos_lvt l=21n nfin=2
 
-xaux vdd vss vctrl band2 band1 band0 nbias p0 n0 lo_p lo_n trim auxdelay
+xaux vdd vss vctrl band2 band1 band0 nbias p0 n0 lo_p lo_n trim vss auxdelay
 xmixer vdd vss lo_p lo_n p0 n0 mix_p mix_n mixer
-xtia vdd vss mix_p mix_n phase_p phase_n nbias trim tia
-xvga vdd vss phase_p phase_n vga3 vga2 vga1 vga0 idl_ref icorr vga
+xtia vdd vss mix_p mix_n phase_p phase_n nbias trim vss tia
+xvga vdd vss phase_p phase_n vga3 vga2 vga1 vga0 idl_ref icorr vdd vga
 xvcdl vdd vss p0 icorr idl_ref clk_late vcdl
 xout vdd vss clk_late clk_out outbuf
 clane clk_out vss 50f

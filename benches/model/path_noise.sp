@@ -21,8 +21,8 @@ vcode3 vga3 vss {vga3*vdd}
 vcode2 vga2 vss {vga2*vdd}
 vcode1 vga1 vss {vga1*vdd}
 vcode0 vga0 vss {vga0*vdd}
-xtia vdd vss mix_p mix_n phase_p phase_n nbias servo tia
-xvga vdd vss phase_p phase_n vga3 vga2 vga1 vga0 idl_ref icorr vga
+xtia vdd vss mix_p mix_n phase_p phase_n nbias servo vss tia
+xvga vdd vss phase_p phase_n vga3 vga2 vga1 vga0 idl_ref icorr vdd vga
 * the delay stage as the vga's load, its clock held low
 vidle idle vss 0
 xvcdl vdd vss idle icorr idl_ref late vcdl

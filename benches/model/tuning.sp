@@ -36,7 +36,7 @@ Nbufn bufout p0 vss vss nmos_lvt l=21n nfin=2
 * the auxiliary line's skew trim near the path servo's working point at typical
 vtrim trim_set vss {0.41*vdd}
 rtrim trim_set trim 1k
-xaux vdd vss vctrl band2 band1 band0 nbias p0 n0 lo_p lo_n trim auxdelay
+xaux vdd vss vctrl band2 band1 band0 nbias p0 n0 lo_p lo_n trim vss auxdelay
 Nrfp_p rfa_p p0 vdd vdd pmos_lvt l=21n nfin=48
 Nrfp_n rfa_p p0 vss vss nmos_lvt l=21n nfin=32
 Nrfn_p rfa_n n0 vdd vdd pmos_lvt l=21n nfin=48

@@ -16,6 +16,7 @@ C {ipin.sym} -600 -80 0 0 {name=p9 lab=in_n}
 C {opin.sym} -500 -40 0 0 {name=p10 lab=out_p}
 C {opin.sym} -500 0 0 0 {name=p11 lab=out_n}
 C {ipin.sym} -600 40 0 0 {name=p12 lab=trim}
+C {ipin.sym} -600 80 0 0 {name=p13 lab=bypass}
 C {res.sym} 0 0 0 0 {name=R1 value=\{320k*res_scale\} m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=vctrl}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=vslow}
@@ -405,3 +406,27 @@ C {lab_pin.sym} 520 1230 0 1 {name=ld9005 lab=vss}
 C {res.sym} 780 1200 0 0 {name=R17 value=\{160k/320*res_scale\} m=1}
 C {lab_pin.sym} 780 1170 0 1 {name=ld9006 lab=banddeg2}
 C {lab_pin.sym} 780 1230 0 1 {name=ld9007 lab=vss}
+C {nfet.sym} 0 1400 0 0 {name=N61 model=nmos_lvt l=21n nfin=8}
+C {lab_pin.sym} -20 1400 0 0 {name=lb1a lab=bypass}
+C {lab_pin.sym} 20 1370 0 1 {name=lb1b lab=vctrl}
+C {lab_pin.sym} 20 1430 0 1 {name=lb1c lab=vslow}
+C {lab_pin.sym} 20 1400 0 1 {name=lb1d lab=vss}
+T {bypass of R1 after standby, so the line takes the control voltage in about 20 ns instead of 6 us} 40 1380 0 0 0.2 0.2 {}
+C {pfet.sym} 400 1400 0 0 {name=N62 model=pmos_lvt l=21n nfin=8}
+C {lab_pin.sym} 380 1400 0 0 {name=lb2a lab=bypass_b}
+C {lab_pin.sym} 420 1370 0 1 {name=lb2b lab=vslow}
+C {lab_pin.sym} 420 1430 0 1 {name=lb2c lab=vctrl}
+C {lab_pin.sym} 420 1400 0 1 {name=lb2d lab=vdd}
+T {matches N61, for control voltages up to the top of the window} 440 1380 0 0 0.2 0.2 {}
+C {pfet.sym} 800 1400 0 0 {name=N63 model=pmos_lvt l=21n nfin=2}
+C {lab_pin.sym} 780 1400 0 0 {name=lb3a lab=bypass}
+C {lab_pin.sym} 820 1370 0 1 {name=lb3b lab=vdd}
+C {lab_pin.sym} 820 1430 0 1 {name=lb3c lab=bypass_b}
+C {lab_pin.sym} 820 1400 0 1 {name=lb3d lab=vdd}
+T {static logic: minimum size} 840 1380 0 0 0.2 0.2 {}
+C {nfet.sym} 1200 1400 0 0 {name=N64 model=nmos_lvt l=21n nfin=2}
+C {lab_pin.sym} 1180 1400 0 0 {name=lb4a lab=bypass}
+C {lab_pin.sym} 1220 1370 0 1 {name=lb4b lab=bypass_b}
+C {lab_pin.sym} 1220 1430 0 1 {name=lb4c lab=vss}
+C {lab_pin.sym} 1220 1400 0 1 {name=lb4d lab=vss}
+T {static logic: minimum size} 1240 1380 0 0 0.2 0.2 {}

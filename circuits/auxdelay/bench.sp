@@ -37,7 +37,7 @@ Nbufn bufout p0 vss vss nmos_lvt l=21n nfin=2
 * skew trim through 1 kohm, set per point below
 vtrim trim_set vss {0.5*vdd}
 rtrim trim_set trim 1k
-xaux vddaux vss vctrl band2 band1 band0 nbias p0 n0 lo_p lo_n trim auxdelay
+xaux vddaux vss vctrl band2 band1 band0 nbias p0 n0 lo_p lo_n trim vss auxdelay
 
 * lo and rf into the mixer, its outputs at mid-rail through the integrator's 150 ohm input resistors
 xmixer vdd vss lo_p lo_n p0 n0 mix_p mix_n mixer

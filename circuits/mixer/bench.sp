@@ -31,7 +31,7 @@ xlo_n 0 vdd lo_b lo_n INVx1_ASAP7_75t_L
 xmixer vdd 0 lo_p lo_n rf_p rf_n out_p out_n mixer
 vsense_p out_p in_p 0
 vsense_n out_n in_n 0
-xtia vdd 0 in_p in_n tia_p tia_n ibias tia_servo tia
+xtia vdd 0 in_p in_n tia_p tia_n ibias tia_servo 0 tia
 .ends
 
 * the tia outputs and virtual grounds are held at mid-rail for the operating point,

@@ -39,7 +39,7 @@ Nbufn bufout p0 vss vss nmos_lvt l=21n nfin=2
 * the auxiliary line's skew trim near the path servo's working point at typical
 vtrim trim_set vss {0.41*vdd}
 rtrim trim_set trim 1k
-xaux vdd vss vctrl band2 band1 band0 nbias p0 n0 lo_p lo_n trim auxdelay
+xaux vdd vss vctrl band2 band1 band0 nbias p0 n0 lo_p lo_n trim vss auxdelay
 clo_p lo_p vss 1f
 clo_n lo_n vss 1f
 * n3 load: mixer rf port as 0.5 fF

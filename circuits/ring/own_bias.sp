@@ -26,7 +26,7 @@ Nbufn bufout p0 vss vss nmos_lvt l=21n nfin=2
 * the auxiliary line's skew trim near the path servo's working point at typical
 vtrim trim_set vss {0.41*vdd}
 rtrim trim_set trim 1k
-xaux vdd vss vctrl band2 band1 band0 nbias p0 n0 lo_p lo_n trim auxdelay
+xaux vdd vss vctrl band2 band1 band0 nbias p0 n0 lo_p lo_n trim vss auxdelay
 clo_p lo_p vss 1f
 clo_n lo_n vss 1f
 cmixer n3 vss 0.5f
@@ -38,7 +38,7 @@ rbias_deg biasdeg vss {160k/16*res_scale}
 xring_ideal vddring vss en vctrl band2 band1 band0 ideal_nbias q3 q2 q1 q0 m3 m2 m1 m0 ring
 Nbufp_ideal bufout_ideal q0 vdd vdd pmos_lvt l=21n nfin=4
 Nbufn_ideal bufout_ideal q0 vss vss nmos_lvt l=21n nfin=2
-xaux_ideal vdd vss vctrl band2 band1 band0 ideal_nbias q0 m0 lo_p_ideal lo_n_ideal trim auxdelay
+xaux_ideal vdd vss vctrl band2 band1 band0 ideal_nbias q0 m0 lo_p_ideal lo_n_ideal trim vss auxdelay
 clo_p_ideal lo_p_ideal vss 1f
 clo_n_ideal lo_n_ideal vss 1f
 cmixer_ideal m3 vss 0.5f

@@ -20,7 +20,7 @@ vmix source_p common dc 0 ac 0.5
 emix source_n common source_p common -1
 rmix_p source_p mix_p 25
 rmix_n source_n mix_n 25
-xdut vdd_tia 0 mix_p mix_n out_p out_n nbias servo tia
+xdut vdd_tia 0 mix_p mix_n out_p out_n nbias servo 0 tia
 
 * vga input stand-in: its coupling capacitors' 10 pF on each output
 cload_p out_p 0 10p

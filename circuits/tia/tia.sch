@@ -12,6 +12,7 @@ C {opin.sym} -500 -240 0 0 {name=p5 lab=out_p}
 C {opin.sym} -500 -200 0 0 {name=p6 lab=out_n}
 C {ipin.sym} -600 -160 0 0 {name=p7 lab=ibias}
 C {opin.sym} -500 -120 0 0 {name=p8 lab=servo}
+C {ipin.sym} -600 -80 0 0 {name=p9 lab=reset}
 C {res.sym} 0 0 0 0 {name=R1 value=\{150*res_scale\} m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=in_p}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=sum_p}
@@ -180,7 +181,7 @@ C {lab_pin.sym} 1220 450 0 1 {name=l98 lab=vss}
 T {servo amplifier senses the output's mean at a twentieth: the loop's crossover must stay well below the line's 80 khz rail low-pass, which the trim goes through; 64 fins for its offset, which reaches the output twenty times over} 1240 430 0 0 0.2 0.2 {}
 C {nfet.sym} 1600 450 0 0 {name=N15 model=nmos_lvt l=42n nfin=64}
 C {lab_pin.sym} 1580 450 0 0 {name=l99 lab=tap_p}
-C {lab_pin.sym} 1620 420 0 1 {name=l100 lab=servo}
+C {lab_pin.sym} 1620 420 0 1 {name=l100 lab=servo_amp}
 C {lab_pin.sym} 1620 480 0 1 {name=l101 lab=stail}
 C {lab_pin.sym} 1620 450 0 1 {name=l102 lab=vss}
 T {matches N14} 1640 430 0 0 0.2 0.2 {}
@@ -193,7 +194,7 @@ T {mirror load} 2040 430 0 0 0.2 0.2 {}
 C {pfet.sym} 2400 450 0 0 {name=N17 model=pmos_lvt l=42n nfin=16}
 C {lab_pin.sym} 2380 450 0 0 {name=l107 lab=smirror}
 C {lab_pin.sym} 2420 420 0 1 {name=l108 lab=vdd}
-C {lab_pin.sym} 2420 480 0 1 {name=l109 lab=servo}
+C {lab_pin.sym} 2420 480 0 1 {name=l109 lab=servo_amp}
 C {lab_pin.sym} 2420 450 0 1 {name=l110 lab=vdd}
 T {matches N16} 2440 430 0 0 0.2 0.2 {}
 C {capa.sym} 2800 450 0 0 {name=C7 value=\{200p*cap_scale\} m=1}
@@ -261,3 +262,51 @@ C {lab_pin.sym} 1620 970 0 1 {name=l146 lab=tref}
 C {lab_pin.sym} 1620 1030 0 1 {name=l147 lab=vss}
 C {lab_pin.sym} 1620 1000 0 1 {name=l148 lab=vss}
 T {local reference diode, 10 uA in 4 fins as the former nbias diode} 1640 980 0 0 0.2 0.2 {}
+C {pfet.sym} 800 1200 0 0 {name=N29 model=pmos_lvt l=21n nfin=2}
+C {lab_pin.sym} 780 1200 0 0 {name=lr3a lab=reset}
+C {lab_pin.sym} 820 1170 0 1 {name=lr3b lab=vdd}
+C {lab_pin.sym} 820 1230 0 1 {name=lr3c lab=reset_b}
+C {lab_pin.sym} 820 1200 0 1 {name=lr3d lab=vdd}
+T {static logic: minimum size} 840 1180 0 0 0.2 0.2 {}
+C {nfet.sym} 1200 1200 0 0 {name=N30 model=nmos_lvt l=21n nfin=2}
+C {lab_pin.sym} 1180 1200 0 0 {name=lr4a lab=reset}
+C {lab_pin.sym} 1220 1170 0 1 {name=lr4b lab=reset_b}
+C {lab_pin.sym} 1220 1230 0 1 {name=lr4c lab=vss}
+C {lab_pin.sym} 1220 1200 0 1 {name=lr4d lab=vss}
+T {static logic: minimum size} 1240 1180 0 0 0.2 0.2 {}
+C {nfet.sym} 1600 1200 0 0 {name=N31 model=nmos_lvt l=42n nfin=1}
+C {lab_pin.sym} 1580 1200 0 0 {name=lr5a lab=reset_b}
+C {lab_pin.sym} 1620 1170 0 1 {name=lr5b lab=servo_amp}
+C {lab_pin.sym} 1620 1230 0 1 {name=lr5c lab=servo}
+C {lab_pin.sym} 1620 1200 0 1 {name=lr5d lab=vss}
+T {servo hold: C7 keeps the trim while the integrator is reset; one fin at twice the length, about 2 nA off at 125 C} 1640 1180 0 0 0.2 0.2 {}
+C {pfet.sym} 2000 1200 0 0 {name=N32 model=pmos_lvt l=42n nfin=1}
+C {lab_pin.sym} 1980 1200 0 0 {name=lr6a lab=reset}
+C {lab_pin.sym} 2020 1170 0 1 {name=lr6b lab=servo}
+C {lab_pin.sym} 2020 1230 0 1 {name=lr6c lab=servo_amp}
+C {lab_pin.sym} 2020 1200 0 1 {name=lr6d lab=vdd}
+T {matches N31} 2040 1180 0 0 0.2 0.2 {}
+C {nfet.sym} 0 1300 0 0 {name=N27 model=nmos_lvt l=21n nfin=32}
+C {lab_pin.sym} -20 1300 0 0 {name=lr1a lab=reset}
+C {lab_pin.sym} 20 1270 0 1 {name=lr1b lab=sum_p}
+C {lab_pin.sym} 20 1330 0 1 {name=lr1c lab=out_n}
+C {lab_pin.sym} 20 1300 0 1 {name=lr1d lab=vss}
+T {reset: shorts C1, so the amplifier follows with its summing nodes held and the integrator waits at its centre while the ring is stopped or starting} 40 1280 0 0 0.2 0.2 {}
+C {pfet.sym} 400 1300 0 0 {name=N28 model=pmos_lvt l=21n nfin=32}
+C {lab_pin.sym} 380 1300 0 0 {name=lr2a lab=reset_b}
+C {lab_pin.sym} 420 1270 0 1 {name=lr2b lab=out_n}
+C {lab_pin.sym} 420 1330 0 1 {name=lr2c lab=sum_p}
+C {lab_pin.sym} 420 1300 0 1 {name=lr2d lab=vdd}
+T {matches N27, for the common modes near mid-supply} 440 1280 0 0 0.2 0.2 {}
+C {nfet.sym} 800 1300 0 0 {name=N33 model=nmos_lvt l=21n nfin=32}
+C {lab_pin.sym} 780 1300 0 0 {name=lr7a lab=reset}
+C {lab_pin.sym} 820 1270 0 1 {name=lr7b lab=sum_n}
+C {lab_pin.sym} 820 1330 0 1 {name=lr7c lab=out_p}
+C {lab_pin.sym} 820 1300 0 1 {name=lr7d lab=vss}
+T {shorts C2, matches N27} 840 1280 0 0 0.2 0.2 {}
+C {pfet.sym} 1200 1300 0 0 {name=N34 model=pmos_lvt l=21n nfin=32}
+C {lab_pin.sym} 1180 1300 0 0 {name=lr8a lab=reset_b}
+C {lab_pin.sym} 1220 1270 0 1 {name=lr8b lab=out_p}
+C {lab_pin.sym} 1220 1330 0 1 {name=lr8c lab=sum_n}
+C {lab_pin.sym} 1220 1300 0 1 {name=lr8d lab=vdd}
+T {matches N28} 1240 1280 0 0 0.2 0.2 {}

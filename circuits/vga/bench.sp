@@ -23,7 +23,7 @@ vcode2 code2 0 0
 vcode1 code1 0 0
 vcode0 code0 0 0
 
-xdut vdd_vga 0 in_p in_n code3 code2 code1 code0 idl_ref icorr_out vga
+xdut vdd_vga 0 in_p in_n code3 code2 code1 code0 idl_ref icorr_out vdd vga
 vsense icorr_out icorr 0
 
 * load: the delay stage netlist, clock held low

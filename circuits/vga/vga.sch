@@ -14,6 +14,7 @@ C {ipin.sym} -600 -160 0 0 {name=p7 lab=code1}
 C {ipin.sym} -600 -120 0 0 {name=p8 lab=code0}
 C {ipin.sym} -600 -80 0 0 {name=p9 lab=idl_ref}
 C {opin.sym} -500 -40 0 0 {name=p10 lab=icorr}
+C {ipin.sym} -600 0 0 0 {name=p11 lab=enable}
 C {capa.sym} 0 0 0 0 {name=C3 value=\{10p*cap_scale\} m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=in_p}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=gate_p}
@@ -236,3 +237,45 @@ C {lab_pin.sym} 820 570 0 1 {name=l134 lab=code3_b}
 C {lab_pin.sym} 820 630 0 1 {name=l135 lab=vss}
 C {lab_pin.sym} 820 600 0 1 {name=l136 lab=vss}
 T {static logic: minimum size} 840 580 0 0 0.2 0.2 {}
+C {nfet.sym} 0 800 0 0 {name=N26 model=nmos_lvt l=21n nfin=16}
+C {lab_pin.sym} -20 800 0 0 {name=le1a lab=enable_b}
+C {lab_pin.sym} 20 770 0 1 {name=le1b lab=gate_p}
+C {lab_pin.sym} 20 830 0 1 {name=le1c lab=vref}
+C {lab_pin.sym} 20 800 0 1 {name=le1d lab=vss}
+T {disabled: gates held at vref, so the coupling caps track the integrator and the correction starts from its centre; with C3, about 30 ns} 40 780 0 0 0.2 0.2 {}
+C {pfet.sym} 400 800 0 0 {name=N27 model=pmos_lvt l=21n nfin=16}
+C {lab_pin.sym} 380 800 0 0 {name=le2a lab=enable}
+C {lab_pin.sym} 420 770 0 1 {name=le2b lab=vref}
+C {lab_pin.sym} 420 830 0 1 {name=le2c lab=gate_p}
+C {lab_pin.sym} 420 800 0 1 {name=le2d lab=vdd}
+T {matches N26} 440 780 0 0 0.2 0.2 {}
+C {nfet.sym} 800 800 0 0 {name=N28 model=nmos_lvt l=21n nfin=16}
+C {lab_pin.sym} 780 800 0 0 {name=le3a lab=enable_b}
+C {lab_pin.sym} 820 770 0 1 {name=le3b lab=gate_n}
+C {lab_pin.sym} 820 830 0 1 {name=le3c lab=vref}
+C {lab_pin.sym} 820 800 0 1 {name=le3d lab=vss}
+T {matches N26} 840 780 0 0 0.2 0.2 {}
+C {pfet.sym} 1200 800 0 0 {name=N29 model=pmos_lvt l=21n nfin=16}
+C {lab_pin.sym} 1180 800 0 0 {name=le4a lab=enable}
+C {lab_pin.sym} 1220 770 0 1 {name=le4b lab=vref}
+C {lab_pin.sym} 1220 830 0 1 {name=le4c lab=gate_n}
+C {lab_pin.sym} 1220 800 0 1 {name=le4d lab=vdd}
+T {matches N26} 1240 780 0 0 0.2 0.2 {}
+C {pfet.sym} 1600 800 0 0 {name=N30 model=pmos_lvt l=21n nfin=2}
+C {lab_pin.sym} 1580 800 0 0 {name=le5a lab=enable}
+C {lab_pin.sym} 1620 770 0 1 {name=le5b lab=vdd}
+C {lab_pin.sym} 1620 830 0 1 {name=le5c lab=enable_b}
+C {lab_pin.sym} 1620 800 0 1 {name=le5d lab=vdd}
+T {static logic: minimum size} 1640 780 0 0 0.2 0.2 {}
+C {nfet.sym} 2000 800 0 0 {name=N31 model=nmos_lvt l=21n nfin=2}
+C {lab_pin.sym} 1980 800 0 0 {name=le6a lab=enable}
+C {lab_pin.sym} 2020 770 0 1 {name=le6b lab=enable_b}
+C {lab_pin.sym} 2020 830 0 1 {name=le6c lab=vss}
+C {lab_pin.sym} 2020 800 0 1 {name=le6d lab=vss}
+T {static logic: minimum size} 2040 780 0 0 0.2 0.2 {}
+C {nfet.sym} 2400 800 0 0 {name=N32 model=nmos_lvt l=21n nfin=4}
+C {lab_pin.sym} 2380 800 0 0 {name=le7a lab=enable_b}
+C {lab_pin.sym} 2420 770 0 1 {name=le7b lab=tail_bias}
+C {lab_pin.sym} 2420 830 0 1 {name=le7c lab=vss}
+C {lab_pin.sym} 2420 800 0 1 {name=le7d lab=vss}
+T {disabled: tails off, so no correction current reaches the delay stage whatever the inputs do} 2440 780 0 0 0.2 0.2 {}
