@@ -839,6 +839,24 @@ Lane clock stopped after a wake
    integrator moves toward its own DC point faster than the 16 reference
    cycles before the enable allow (open, ``signoff/pending``).
 
+Integrator reset across its outputs
+   The first reset shorted the integrator's two outputs. With the ring
+   stopped the mixer's static output steers the whole input pair, and the
+   short still held about 140 mV between the outputs, so the reset left
+   the integrator far from its centre. The reset now shorts each
+   integrating capacitor, so the amplifier follows with its summing nodes
+   held, and the VGA's enable turns its tails off, because its inputs'
+   hold to their reference alone let the integrator's moves through to the
+   correction current within tens of nanoseconds.
+
+Wake deck with KLU, and at ff
+   With KLU the wake deck's operating point came out NaN at every corner,
+   so it runs on the default solver. At ff every run at a 2 ps step stops
+   with "timestep too small" about 0.13 ns after the ring's enable, also
+   with Gear integration, trtol 3, the enable moved by 50 ps either way or
+   a 1 ps breakpoint grid over the first 1.5 ns, so ff runs at 1 ps
+   (75.8 CPU-minutes, ``runs/wake-ff.txt``; open, ``signoff_cpu``).
+
 TIA without low-pass roll-off
    The input current fed straight through the integrating capacitor into a
    smaller output capacitance, so the response stayed 1/f past 200 MHz. A 1.2
