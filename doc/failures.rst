@@ -853,7 +853,8 @@ Wake deck with KLU, and at ff
    With KLU the wake deck's operating point came out NaN at every corner,
    so it runs on the default solver. At ff every run at a 2 ps step stops
    with "timestep too small" about 0.13 ns after the ring's enable, also
-   with Gear integration, trtol 3, the enable moved by 50 ps either way or
+   with Gear integration, trtol 3, a 60 ps enable edge, the enable 50 ps
+   earlier or 100 ps later, or
    a 1 ps breakpoint grid over the first 1.5 ns, so ff runs at 1 ps
    (75.8 CPU-minutes, ``runs/wake-ff.txt``; open, ``signoff_cpu``).
 
