@@ -850,7 +850,8 @@ Integrator reset across its outputs
    correction current within tens of nanoseconds.
 
 Wake deck with KLU, and at ff
-   With KLU the wake deck's operating point came out NaN at every corner,
+   With KLU the wake deck's operating point came out NaN at tt, before and
+   after the path took its controls,
    so it runs on the default solver. At ff every run at a 2 ps step stops
    with "timestep too small" about 0.13 ns after the ring's enable, also
    with Gear integration, trtol 3, a 60 ps enable edge, the enable 50 ps
