@@ -343,6 +343,10 @@ def main():
     parser.add_argument("--part", choices=PARTS, default="all",
                         help="all: every figure; loop: tuning, calibration and loop figures up to relock; "
                              "path: the cancellation path's gain alone; wake: the lane clock through a wake")
+    parser.add_argument("--wake-cycles", type=int, default=wake.WAKE_CYCLES,
+                        help="reference cycles that the wake part counts after the wake")
+    parser.add_argument("--enable-cycles", type=int, default=wake.ENABLE_CYCLES,
+                        help="reference cycles that the wake part counts after the correction's enable")
     arguments = parser.parse_args()
     overrides = dict(item.split("=", 1) for item in arguments.set)
     bench = Bench(arguments.corner, overrides, arguments.out)
@@ -574,7 +578,7 @@ def lane_wake(bench, arguments):
     print(f"lock_17p25_vctrl_v = {lock_point.vctrl:.4f}")
     vga_code = arguments.vga_code if arguments.vga_code is not None else path.vga_default()
     print(f"path_vga_code = {vga_code}")
-    wake.measure(bench, lock_point.band, lock_point.vctrl, vga_code)
+    wake.measure(bench, lock_point.band, lock_point.vctrl, vga_code, arguments.wake_cycles, arguments.enable_cycles)
     return report_cpu(bench)
 
 

@@ -206,7 +206,8 @@ def run_start(bench, name, servo, band, vga_code, vctrl, common=None):
 
 def servo_point(bench, band, vctrl, vga_code):
     """The servo voltage at which the integrator holds still once the ring runs, from secant steps over
-    short start runs, with the common modes and the vectors of the last run."""
+    short start runs, with the common modes, the vectors of the last run and the integrator's slope per
+    volt of servo (V/s per V) between the last two runs."""
     servo_a = SERVO_GUESS * bench.vdd
     first = run_start(bench, "path_start_a", servo_a, band, vga_code, vctrl)
     slope_a = output_slope(first)
@@ -229,13 +230,14 @@ def servo_point(bench, band, vctrl, vga_code):
     servo = secant(bench, servo_a, slope_a, servo_b, slope_b)
     print(f"path_servo_v = {servo:.5f}")
     print(f"path_start_slopes_mv_per_ns = {' '.join(f'{slope * 1e-6:.4f}' for slope in slopes)}")
-    print(f"path_servo_slope_mv_per_ns_per_v = {(slope_b - slope_a) / (servo_b - servo_a) * 1e-6:.3f}")
-    return servo, common, second
+    per_servo = (slope_b - slope_a) / (servo_b - servo_a)
+    print(f"path_servo_slope_mv_per_ns_per_v = {per_servo * 1e-6:.3f}")
+    return servo, common, second, per_servo
 
 
 def measure(bench, band, vctrl, gain_hz_per_v, vga_code):
     """The path's gain on the tone, its residual after each kick, and the figures behind them."""
-    servo, common, second = servo_point(bench, band, vctrl, vga_code)
+    servo, common, second, _ = servo_point(bench, band, vctrl, vga_code)
 
     # measuring run: the vga's coupled inputs start as far below their reference as the start-up
     # step of the last start run took them above it, read before that run's own slope moved them

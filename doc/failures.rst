@@ -833,11 +833,37 @@ Lane clock stopped after a wake
    now takes ``int_reset``, which shorts its capacitors and cuts the servo
    amplifier off the servo's capacitor, the VGA takes ``cancel_en``, which
    turns its tails off and holds its inputs at their reference, and the
-   auxiliary line takes ``aux_bypass`` across its control low-pass. The lane
-   then follows the ring through all 100 counted cycles at tt and ss. At ff
-   it stops 126 ns after the correction is enabled, because the released
-   integrator moves toward its own DC point faster than the 16 reference
-   cycles before the enable allow (open, ``signoff/pending``).
+   auxiliary line takes ``aux_bypass`` across its control low-pass.
+
+Servo held at the start runs' estimate
+   The first wake bench held the servo through standby at the voltage that
+   the path's start runs find, and released the controls 16, 32 and 48
+   reference cycles after the wake in one run of 100 cycles. At ff the lane
+   stopped 126 ns after the enable (``runs/wake-first-bench-ff.txt``): the released
+   integrator ramped at -0.29 mV/ns and the VGA passed the ramp, so the
+   correction current fell from 0.42 to 0.25 V. The start runs read the
+   integrator's slope over the ring's first 5 ns, which the ring's start-up
+   step still bends; with the path released and the correction disabled the
+   same servo left the integrator ramping at -0.19 to -0.22 mV/ns 8 to 16 ns
+   after the ring's start at every corner. The servo holds through standby
+   the voltage at which its loop settled, so the bench now reads that slope
+   in a settle run and moves the servo by it along the start runs' slope per
+   volt; the enable run's integrator then ramps at -0.03 to -0.06 mV/ns.
+
+Wake bench over its CPU limit
+   The first wake bench counted 100 reference cycles in one run and took
+   39.7, 38.7 and 75.8 CPU-minutes at tt, ss and ff, and the sign-off's CI
+   did not finish within its 120 minutes. The logic releases the path only
+   once the loop is locked after its gear shift, hundreds of cycles after
+   the wake, so the bench now follows the two events at which the lane can
+   lose the ring, the wake with the path held and the enable with the path
+   released and settled, each over 6 reference cycles. The 100-cycle counts
+   are runs apart from the sign-off (``runs/wake-100-*.txt``).
+
+Wake run ending at its last point
+   At tt a wake run of 25.15 ns at 2 ps stopped with "timestep too small" at
+   25.15 ns itself, and ran to its end at 25.1503 ns, so every wake run's
+   stop sits 0.3 ps off the step grid.
 
 Integrator reset across its outputs
    The first reset shorted the integrator's two outputs. With the ring
@@ -857,7 +883,14 @@ Wake deck with KLU, and at ff
    with Gear integration, trtol 3, a 60 ps enable edge, the enable 50 ps
    earlier or 100 ps later, or
    a 1 ps breakpoint grid over the first 1.5 ns, so ff runs at 1 ps
-   (75.8 CPU-minutes, ``runs/wake-ff.txt``; open, ``signoff_cpu``).
+   (75.8 CPU-minutes, ``runs/wake-first-bench-ff.txt``). Runs
+   of 20 ns at ff at 2 to 8 ps also stopped with chgtol 1e-16, reltol 3e-3
+   or 1e-2, gmin 1e-14, abstol 1e-10, vntol 1e-5 or itl4 50, with KLU and a
+   nodeset from the default solver's operating point, and from every node
+   handed over at 5 ns of a 1 ps run, at times from 0.25 to 15 ns; with the
+   bias block stood in by its outputs' voltages the node named became
+   vctrl, so the name is that of the first node, not of a cause. Only
+   chgtol 1e-16 at 4 ps ran 20 ns at tt.
 
 TIA without low-pass roll-off
    The input current fed straight through the integrating capacitor into a
