@@ -176,6 +176,7 @@ def measure(bench, band, vctrl, vga_code, wake_cycles=WAKE_CYCLES, enable_cycles
     print(f"enable_integrator_slope_mv_per_ns = {integrator_slope(bench, SLOPE_FROM, ENABLE_AT) * 1e-6:.4f}")
     enabled = count(bench, "enable", ENABLE_AT, stop)
 
-    print(f"wake_lane_longest_gap_periods = {max(woken.longest_gap, enabled.longest_gap):.3f}")
-    print(f"wake_lane_shortest_gap_periods = {min(woken.shortest_gap, enabled.shortest_gap):.3f}")
+    # the rows' figures, over both runs
+    print(f"lane_longest_gap_periods = {max(woken.longest_gap, enabled.longest_gap):.3f}")
+    print(f"lane_shortest_gap_periods = {min(woken.shortest_gap, enabled.shortest_gap):.3f}")
     return woken, enabled

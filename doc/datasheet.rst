@@ -383,7 +383,7 @@ own loop leaves it before a standby.
      - -0.033 mV
 
 The figures come from the wake bench on the schematic (``runs/wake-*.txt``,
-each run on one ngspice thread beside eight other runs), 6 reference cycles
+each run on one ngspice thread beside four other runs), 6 reference cycles
 counted from the wake and 6 from the enable. Where the lane has one edge
 fewer, the delay stage's latency holds it past the window's end. The running
 difference of the two counts moved by one edge beyond that latency in the
