@@ -388,6 +388,13 @@ counted from the wake and 6 from the enable. Where the lane has one edge
 fewer, the delay stage's latency holds it past the window's end. The running
 difference of the two counts moved by one edge beyond that latency in the
 enable run at ff (``enable_lane_slip_edges`` 1), and by none elsewhere.
+
+Runs of the same bench over 100 reference cycles, apart from the sign-off
+(``runs/wake-100-*.txt``), show the lane following every ring edge from the
+wake at tt, ss and ff, and from the enable at tt and ss. At ff the lane
+stops 207 ns after the enable (not met): the correction current falls from
+0.404 to 0.231 V as the integrator moves from +61.4 to -38.4 mV, while at tt
+and ss it rises (0.382 to 0.463 V and 0.390 to 0.447 V).
 Without the three controls the lane stopped 8.4, 11.0 and 6.1 ns after the
 wake at tt, ss and ff (``runs/wake-before-*.txt``).
 

@@ -525,5 +525,5 @@ in the logic and the model.
        VGA's coupling, and the correction current stopped the lane clock.
      - serious
      - Integrator reset, VGA enable and line bypass from the logic.
-     - Wake bench rows at tt, ss and ff, with the held servo where its loop
-       settles (pending ``wake_window``).
+     - Wake bench rows at tt, ss and ff; over 100 cycles from the enable ff
+       still stops (pending ``wake_enable_ff``).

@@ -849,6 +849,10 @@ Servo held at the start runs' estimate
    the voltage at which its loop settled, so the bench now reads that slope
    in a settle run and moves the servo by it along the start runs' slope per
    volt; the enable run's integrator then ramps at -0.03 to -0.06 mV/ns.
+   Over 100 reference cycles from the enable the lane still stops at ff,
+   207 ns after the enable, with the correction current falling from 0.404
+   to 0.231 V, while at tt and ss it rises and the lane follows
+   (``runs/wake-100-enable-*.txt``; open, ``signoff/pending``).
 
 Wake bench over its CPU limit
    The first wake bench counted 100 reference cycles in one run and took
