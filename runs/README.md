@@ -74,3 +74,4 @@ The files `model-CORNER.txt`, `model_loop-CORNER.txt`, `path_gain-CORNER.txt`, `
 | `wake-100-CORNER.txt`, `wake-100-enable-CORNER.txt` | the same with `--wake-cycles 100 --enable-cycles 1`, and with `--wake-cycles 1 --enable-cycles 100`, run apart from the sign-off |
 | `wake-first-bench-CORNER.txt`, `wake-before-CORNER.txt` | the first wake bench, one run of 100 reference cycles with the path's controls released 16, 32 and 48 cycles after the wake, on the design with the controls and (before) without them, each file naming its command and commit |
 | `path-controls-blocks.txt` | the block benches of the TIA, the VGA and the auxiliary delay at tt, ss and ff after they took the path's controls |
+| `signoff-ci-abd5e65.txt` | the CPU of each bench and fault run (`tools/signoff_cpu.py`), the wall time and the sign-off report's summary lines of one `.ci/run` on a clean clone of abd5e65 |
