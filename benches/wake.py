@@ -59,10 +59,10 @@ NEVER = 1.0
 STOP_OFFSET = 0.3e-12
 
 
-def controls(held, cancel_on=NEVER):
-    """The path's controls: bypass and reset held (1) or released (0) through the run, the correction
-    enabled at cancel_on."""
-    return f".param wake={WAKE:g} path_held={held} cancel_on={cancel_on:g}\n"
+def controls(held, cancel_on=NEVER, wake=WAKE):
+    """The ring enabled at wake, the path's bypass and reset held (1) or released (0) through the run,
+    and the correction enabled at cancel_on."""
+    return f".param wake={wake:g} path_held={held} cancel_on={cancel_on:g}\n"
 
 
 def run_deck(bench, text, stop):
@@ -84,7 +84,7 @@ def run_deck(bench, text, stop):
 def standby(bench, codes, servo):
     """The servo after 100 us with the ring stopped, from its working point."""
     bench.write("start.spice", f".ic v({path.SERVO_NODE})={servo:.6f}\n")
-    bench.write("wake_params.spice", codes + controls(1).replace(f"wake={WAKE:g}", f"wake={NEVER:g}")
+    bench.write("wake_params.spice", codes + controls(1, wake=NEVER)
                 + f".csparam tstop={STANDBY:g}\n.csparam tmax={STANDBY_STEP:g}\n")
     bench.run(DECK)
     vectors = raw.read(bench.folder / "wake.raw")
@@ -94,9 +94,8 @@ def standby(bench, codes, servo):
     return float(raw.vector(vectors, path.SERVO_NODE)[-1])
 
 
-def count(bench, name, opened, stop):
+def count(bench, vectors, name, opened, stop):
     """Lane edges against ring edges from the ring's fourth edge after a time to the run's stop."""
-    vectors = raw.read(bench.folder / "wake.raw")
     time = raw.vector(vectors, "time")
     if time[-1] < stop + TAIL * (1 - 1e-6):
         raise SystemExit(f"{name} run: ended at {time[-1] * 1e9:.3f} ns")
@@ -128,9 +127,8 @@ def count(bench, name, opened, stop):
     return result
 
 
-def integrator_slope(bench, start, stop):
+def integrator_slope(vectors, start, stop):
     """Slope of the integrator's differential output over whole ring cycles between two times (V/s)."""
-    vectors = raw.read(bench.folder / "wake.raw")
     middles, means = path.cycle_means(vectors, path.differential(vectors, "phase_p", "phase_n"), start)
     inside = middles <= stop
     if inside.sum() < 8:
@@ -143,7 +141,7 @@ def settle(bench, codes, servo, common, per_servo):
     """The servo at which the released integrator holds still once the ring's start-up has passed."""
     bench.write("start.spice", path.held(bench, servo, common))
     run_deck(bench, codes + controls(0), ENABLE_AT)
-    slope = integrator_slope(bench, SLOPE_FROM, ENABLE_AT)
+    slope = integrator_slope(raw.read(bench.folder / "wake.raw"), SLOPE_FROM, ENABLE_AT)
     settled = servo - slope / per_servo
     if not path.SERVO_LIMITS[0] * bench.vdd < settled < path.SERVO_LIMITS[1] * bench.vdd:
         raise SystemExit(f"settle run: the servo has no working point ({slope * 1e-6:.4f} mV/ns at {servo:.5f} V)")
@@ -165,7 +163,7 @@ def measure(bench, band, vctrl, vga_code, wake_cycles=WAKE_CYCLES, enable_cycles
     bench.write("start.spice", f".ic v({path.SERVO_NODE})={held:.6f}\n")
     step = run_deck(bench, codes + controls(1), stop + TAIL)
     print(f"wake_step_ps = {step * 1e12:g}")
-    woken = count(bench, "wake", WAKE, stop)
+    woken = count(bench, raw.read(bench.folder / "wake.raw"), "wake", WAKE, stop)
 
     # the enable, with bypass and reset released and the integrator at its working point
     stop = ENABLE_AT + enable_cycles * REFERENCE_PERIOD
@@ -173,8 +171,9 @@ def measure(bench, band, vctrl, vga_code, wake_cycles=WAKE_CYCLES, enable_cycles
     step = run_deck(bench, codes + controls(0, ENABLE_AT), stop + TAIL)
     print(f"enable_step_ps = {step * 1e12:g}")
     print(f"enable_at_ns = {ENABLE_AT * 1e9:.2f}")
-    print(f"enable_integrator_slope_mv_per_ns = {integrator_slope(bench, SLOPE_FROM, ENABLE_AT) * 1e-6:.4f}")
-    enabled = count(bench, "enable", ENABLE_AT, stop)
+    vectors = raw.read(bench.folder / "wake.raw")
+    print(f"enable_integrator_slope_mv_per_ns = {integrator_slope(vectors, SLOPE_FROM, ENABLE_AT) * 1e-6:.4f}")
+    enabled = count(bench, vectors, "enable", ENABLE_AT, stop)
 
     # the rows' figures, over both runs
     print(f"lane_longest_gap_periods = {max(woken.longest_gap, enabled.longest_gap):.3f}")
