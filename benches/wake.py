@@ -8,13 +8,18 @@ sequence). Two runs follow the two events at which the lane can lose the
 ring: the wake itself, and the enable.
 
 Through standby the servo's capacitor keeps the voltage at which the servo
-loop had settled, where the integrator holds still with the ring running.
-The path's start runs find that voltage from the integrator's slope over the
-ring's first nanoseconds, which the start-up step still bends; a settle run
-with the path released and the correction disabled reads the slope again
-once the step has passed, and moves the servo by it along the start runs'
-slope per volt. A run of 100 us with the ring stopped then gives the servo's
-droop through standby.
+loop had settled, where the integrator, released from its centre with the
+ring running, holds still there. The path's start runs find a voltage from
+the integrator's slope over the ring's first nanoseconds, with the integrator
+released through the ring's start-up, whose step takes it some tens of
+millivolts off its centre; at that voltage the integrator holds still off its
+centre, so the servo, once released, pulls it back by a hundred millivolts
+within some hundreds of nanoseconds. A settle run therefore holds the
+integrator's reset through the ring's start-up as the logic does, releases it
+once the ring runs, reads the integrator's slope from its centre with the
+correction disabled, and moves the servo by it along the start runs' slope
+per volt. A run of 100 us with the ring stopped then gives the servo's droop
+through standby.
 
 The wake run starts from the operating point with the ring stopped, as it
 stands after a standby, with the path held as the logic holds it and the
@@ -22,8 +27,8 @@ servo where the standby left it. The ring is enabled and lane edges are
 counted against ring edges.
 
 The enable run starts as the settle run, with the servo where the standby
-left it; once the ring's start-up has passed, the correction is enabled and
-lane edges are counted again.
+left it and the integrator's reset released once the ring runs; the
+correction is then enabled and lane edges are counted again.
 """
 
 import numpy as np
@@ -41,11 +46,14 @@ WAKE = 0.15e-9
 # nanosecond, so the two windows are as long as the bench's cost allows (--wake-cycles for longer runs)
 WAKE_CYCLES = 6
 ENABLE_CYCLES = 6
-# the correction is enabled once the ring's start-up step has left the integrator and the vga's held
-# inputs have taken it up (about 12 ns at tt and ff); the settle run reads the integrator's slope over
-# the 8 ns before that
-ENABLE_AT = 16e-9
+# the integrator's reset holds it at its centre through the ring's start-up (the ring's taps reach
+# their swing within about 2 ns of the wake) and is released at RELEASE_AT; the settle run reads the
+# integrator's slope from SLOPE_FROM, once the release's own step has passed, to ENABLE_AT, where the
+# correction is enabled and the vga's held inputs have tracked the integrator for 10 ns (they follow it
+# within about 3 ns at ff)
+RELEASE_AT = 6e-9
 SLOPE_FROM = 8e-9
+ENABLE_AT = 16e-9
 # the window opens at the ring's fourth edge, once the start-up's first cycles have passed
 FIRST_COUNTED_EDGE = 3
 # the lane follows P0 by the delay stage and buffer, about 0.5 ns
@@ -59,10 +67,10 @@ NEVER = 1.0
 STOP_OFFSET = 0.3e-12
 
 
-def controls(held, cancel_on=NEVER, wake=WAKE):
-    """The ring enabled at wake, the path's bypass and reset held (1) or released (0) through the run,
-    and the correction enabled at cancel_on."""
-    return f".param wake={wake:g} path_held={held} cancel_on={cancel_on:g}\n"
+def controls(bypass, release=NEVER, cancel_on=NEVER, wake=WAKE):
+    """The ring enabled at wake, the auxiliary line's bypass held (1) or released (0) through the run, the
+    integrator's reset released at release and the correction enabled at cancel_on."""
+    return (f".param wake={wake:g} bypass_held={bypass} reset_off={release:g} cancel_on={cancel_on:g}\n")
 
 
 def run_deck(bench, text, stop):
@@ -138,9 +146,9 @@ def integrator_slope(vectors, start, stop):
 
 
 def settle(bench, codes, servo, common, per_servo):
-    """The servo at which the released integrator holds still once the ring's start-up has passed."""
+    """The servo at which the integrator, released from its centre once the ring runs, holds still."""
     bench.write("start.spice", path.held(bench, servo, common))
-    run_deck(bench, codes + controls(0), ENABLE_AT)
+    run_deck(bench, codes + controls(0, RELEASE_AT), ENABLE_AT)
     slope = integrator_slope(raw.read(bench.folder / "wake.raw"), SLOPE_FROM, ENABLE_AT)
     settled = servo - slope / per_servo
     if not path.SERVO_LIMITS[0] * bench.vdd < settled < path.SERVO_LIMITS[1] * bench.vdd:
@@ -165,10 +173,10 @@ def measure(bench, band, vctrl, vga_code, wake_cycles=WAKE_CYCLES, enable_cycles
     print(f"wake_step_ps = {step * 1e12:g}")
     woken = count(bench, raw.read(bench.folder / "wake.raw"), "wake", WAKE, stop)
 
-    # the enable, with bypass and reset released and the integrator at its working point
+    # the enable, with the bypass released, the integrator released from its centre once the ring runs
     stop = ENABLE_AT + enable_cycles * REFERENCE_PERIOD
     bench.write("start.spice", path.held(bench, held, common))
-    step = run_deck(bench, codes + controls(0, ENABLE_AT), stop + TAIL)
+    step = run_deck(bench, codes + controls(0, RELEASE_AT, ENABLE_AT), stop + TAIL)
     print(f"enable_step_ps = {step * 1e12:g}")
     print(f"enable_at_ns = {ENABLE_AT * 1e9:.2f}")
     vectors = raw.read(bench.folder / "wake.raw")

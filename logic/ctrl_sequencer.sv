@@ -7,7 +7,11 @@ module ctrl_sequencer #(
     parameter int GAIN_CYCLES   = 4096,
     parameter int GEAR_CYCLES   = 64,
     parameter int LOCK_CYCLES   = 1024,
-    parameter int PATH_CYCLES   = 16
+    parameter int PATH_CYCLES   = 16,
+    // the integrator's release to the correction's enable: its DC feedback settles it with a time
+    // constant of R times C, at most about 0.9 us at ss, so 1024 cycles (4.1 us) leave under 1% of
+    // its step from the centre to where the servo left it, and the correction starts from there
+    parameter int RELEASE_CYCLES = 1024
 ) (
     input  logic             clk,
     input  logic             rst_n,
@@ -99,7 +103,7 @@ module ctrl_sequencer #(
   logic [8:0]       quotient;
   logic [5:0]       trimmed_code;
   logic [1:0]       path_stage;
-  logic [4:0]       path_timer;
+  logic [10:0]      path_timer;
   logic             standby_req;
 
   // the measured band and the one before it
@@ -490,6 +494,7 @@ module ctrl_sequencer #(
   assign detect_enable = state == WAKE || state == GEAR || state == RUN;
 
   // cancellation path after the gear shift of a locked loop: bypass off, then integrator, then output
+  // once the integrator has settled
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       path_stage <= '0;
@@ -499,7 +504,7 @@ module ctrl_sequencer #(
       cancel_en  <= 1'b0;
     end else if (state != RUN || !locked) begin
       path_stage <= '0;
-      path_timer <= 5'(PATH_CYCLES - 1);
+      path_timer <= 11'(PATH_CYCLES - 1);
       aux_bypass <= 1'b1;
       int_reset  <= 1'b1;
       cancel_en  <= 1'b0;
@@ -507,7 +512,7 @@ module ctrl_sequencer #(
       if (path_timer != 0) path_timer <= path_timer - 1'b1;
       else begin
         path_stage <= path_stage + 1'b1;
-        path_timer <= 5'(PATH_CYCLES - 1);
+        path_timer <= path_stage == 2'd1 ? 11'(RELEASE_CYCLES - 1) : 11'(PATH_CYCLES - 1);
         case (path_stage)
           2'd0: aux_bypass <= 1'b0;
           2'd1: int_reset <= 1'b0;

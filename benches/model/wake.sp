@@ -44,11 +44,11 @@ xvcdl vdd vss p0 icorr idl_ref clk_late vcdl
 xout vdd vss clk_late clk_out outbuf
 clane clk_out vss 50f
 
-* the path's controls: bypass and reset held or released through the run, the correction enabled
-* at cancel_on
-vbypass bypass_source vss {path_held*vdd}
+* the path's controls: the auxiliary line's bypass held or released through the run, the integrator's
+* reset released at reset_off and the correction enabled at cancel_on
+vbypass bypass_source vss {bypass_held*vdd}
 rbypass bypass_source aux_bypass 1k
-vreset reset_source vss {path_held*vdd}
+vreset reset_source vss pwl(0 {vdd} {reset_off} {vdd} {reset_off + 15p} 0)
 rreset reset_source int_reset 1k
 vcancel cancel_source vss pwl(0 0 {cancel_on} 0 {cancel_on + 15p} {vdd})
 rcancel cancel_source cancel_en 1k
