@@ -158,49 +158,37 @@ T {divides it by 32 for the servo's slow amplifier} 3640 280 0 0 0.2 0.2 {}
 C {pfet.sym} 0 450 0 0 {name=N12 model=pmos_lvt l=42n nfin=1}
 C {lab_pin.sym} -20 450 0 0 {name=l83 lab=sdiode}
 C {lab_pin.sym} 20 420 0 1 {name=l84 lab=vdd}
-C {lab_pin.sym} 20 480 0 1 {name=l85 lab=stail_p}
+C {lab_pin.sym} 20 480 0 1 {name=l85 lab=ptail}
 C {lab_pin.sym} 20 450 0 1 {name=l86 lab=vdd}
-T {with N11} 40 430 0 0 0.2 0.2 {}
-C {nfet.sym} 400 450 0 0 {name=N22 model=nmos_lvt l=42n nfin=1}
-C {lab_pin.sym} 380 450 0 0 {name=l87 lab=stail_p}
-C {lab_pin.sym} 420 420 0 1 {name=l88 lab=stail_p}
-C {lab_pin.sym} 420 480 0 1 {name=l89 lab=vss}
-C {lab_pin.sym} 420 450 0 1 {name=l90 lab=vss}
-T {with N13} 440 430 0 0 0.2 0.2 {}
-C {nfet.sym} 800 450 0 0 {name=N13 model=nmos_lvt l=42n nfin=1}
-C {lab_pin.sym} 780 450 0 0 {name=l91 lab=stail_p}
-C {lab_pin.sym} 820 420 0 1 {name=l92 lab=stail}
-C {lab_pin.sym} 820 480 0 1 {name=l93 lab=vss}
-C {lab_pin.sym} 820 450 0 1 {name=l94 lab=vss}
-T {servo tail, about 80 na} 840 430 0 0 0.2 0.2 {}
-C {nfet.sym} 1200 450 0 0 {name=N14 model=nmos_lvt l=42n nfin=64}
+T {servo tail with N11, about 95 na: the pair's sources sit 0.15 to 0.3 v under vdd at every corner} 40 430 0 0 0.2 0.2 {}
+C {pfet.sym} 1200 450 0 0 {name=N14 model=pmos_lvt l=42n nfin=64}
 C {lab_pin.sym} 1180 450 0 0 {name=l95 lab=tap_n}
-C {lab_pin.sym} 1220 420 0 1 {name=l96 lab=smirror}
-C {lab_pin.sym} 1220 480 0 1 {name=l97 lab=stail}
-C {lab_pin.sym} 1220 450 0 1 {name=l98 lab=vss}
-T {servo amplifier senses the output's mean at a twentieth: the loop's crossover must stay well below the line's 80 khz rail low-pass, which the trim goes through; 64 fins for its offset, which reaches the output twenty times over} 1240 430 0 0 0.2 0.2 {}
-C {nfet.sym} 1600 450 0 0 {name=N15 model=nmos_lvt l=42n nfin=64}
+C {lab_pin.sym} 1220 420 0 1 {name=l96 lab=ptail}
+C {lab_pin.sym} 1220 480 0 1 {name=l97 lab=smirror}
+C {lab_pin.sym} 1220 450 0 1 {name=l98 lab=vdd}
+T {servo amplifier senses the output's mean at a twentieth: the loop's crossover must stay well below the line's 80 khz rail low-pass, which the trim goes through; 64 fins for its offset, which reaches the output twenty times over; a pmos pair, so that the output keeps its swing at the trim's working voltage near 0.28 v, where an nmos pair's output device sits in triode and the mirror's copy alone ramps the trim} 1240 430 0 0 0.2 0.2 {}
+C {pfet.sym} 1600 450 0 0 {name=N15 model=pmos_lvt l=42n nfin=64}
 C {lab_pin.sym} 1580 450 0 0 {name=l99 lab=tap_p}
-C {lab_pin.sym} 1620 420 0 1 {name=l100 lab=servo_amp}
-C {lab_pin.sym} 1620 480 0 1 {name=l101 lab=stail}
-C {lab_pin.sym} 1620 450 0 1 {name=l102 lab=vss}
+C {lab_pin.sym} 1620 420 0 1 {name=l100 lab=ptail}
+C {lab_pin.sym} 1620 480 0 1 {name=l101 lab=servo_amp}
+C {lab_pin.sym} 1620 450 0 1 {name=l102 lab=vdd}
 T {matches N14} 1640 430 0 0 0.2 0.2 {}
-C {pfet.sym} 2000 450 0 0 {name=N16 model=pmos_lvt l=42n nfin=16}
+C {nfet.sym} 2000 450 0 0 {name=N16 model=nmos_lvt l=168n nfin=1}
 C {lab_pin.sym} 1980 450 0 0 {name=l103 lab=smirror}
-C {lab_pin.sym} 2020 420 0 1 {name=l104 lab=vdd}
-C {lab_pin.sym} 2020 480 0 1 {name=l105 lab=smirror}
-C {lab_pin.sym} 2020 450 0 1 {name=l106 lab=vdd}
-T {mirror load} 2040 430 0 0 0.2 0.2 {}
-C {pfet.sym} 2400 450 0 0 {name=N17 model=pmos_lvt l=42n nfin=16}
+C {lab_pin.sym} 2020 420 0 1 {name=l104 lab=smirror}
+C {lab_pin.sym} 2020 480 0 1 {name=l105 lab=vss}
+C {lab_pin.sym} 2020 450 0 1 {name=l106 lab=vss}
+T {mirror load: one fin at 168 nm sits at 0.19 to 0.24 v with half the tail, near the trim's working voltage, so both sides see like drain voltages} 2040 430 0 0 0.2 0.2 {}
+C {nfet.sym} 2400 450 0 0 {name=N17 model=nmos_lvt l=168n nfin=1}
 C {lab_pin.sym} 2380 450 0 0 {name=l107 lab=smirror}
-C {lab_pin.sym} 2420 420 0 1 {name=l108 lab=vdd}
-C {lab_pin.sym} 2420 480 0 1 {name=l109 lab=servo_amp}
-C {lab_pin.sym} 2420 450 0 1 {name=l110 lab=vdd}
+C {lab_pin.sym} 2420 420 0 1 {name=l108 lab=servo_amp}
+C {lab_pin.sym} 2420 480 0 1 {name=l109 lab=vss}
+C {lab_pin.sym} 2420 450 0 1 {name=l110 lab=vss}
 T {matches N16} 2440 430 0 0 0.2 0.2 {}
 C {capa.sym} 2800 450 0 0 {name=C7 value=\{200p*cap_scale\} m=1}
 C {lab_pin.sym} 2800 420 0 0 {name=l111 lab=servo}
 C {lab_pin.sym} 2800 480 0 0 {name=l112 lab=vss}
-T {servo integrator, its output the auxiliary line's skew trim: with the tap and the tail, crossover near 14 khz at tt, 40 khz at ff, where the trim is steepest, and 4 khz at ss; slews about 0.4 v/ms} 2840 430 0 0 0.2 0.2 {}
+T {servo integrator, its output the auxiliary line's skew trim: with the tap and the tail, crossover under the line's 80 khz low-pass, worked out for a pair of this tail in weak inversion as near 14 khz at tt, 40 khz at ff, where the trim is steepest, and 4 khz at ss; slews about 0.5 v/ms} 2840 430 0 0 0.2 0.2 {}
 C {nfet.sym} 3200 450 0 0 {name=N18 model=nmos_lvt l=42n nfin=64}
 C {lab_pin.sym} 3180 450 0 0 {name=l113 lab=servo_ref}
 C {lab_pin.sym} 3220 420 0 1 {name=l114 lab=sum_p}
