@@ -83,3 +83,49 @@ def test_edge_time_that_is_not_a_number_fails():
     lane[3] = np.nan
     with pytest.raises(wake.WakeError):
         wake.follow(edges(1e-9, 10), lane, 0.5e-9, 3e-9)
+
+
+def test_windows_of_a_ramp_and_a_known_period():
+    time = np.linspace(0.0, 40e-9, 4001)
+    ring = edges(0.1e-9, 200)
+    lane = ring + 0.5e-9
+    ramp = 1e6 * time
+    found = wake.windows(time, ring, lane, {"ramp": ramp, "flat": np.full_like(time, 0.3)}, 5e-9, 10e-9)
+    assert [round(window.start * 1e9) for window in found] == [5, 15, 25]
+    assert found[0].period == pytest.approx(PERIOD)
+    # the mean of a ramp over a window is its value at the window's middle
+    assert found[0].means["ramp"] == pytest.approx(1e6 * 10e-9, rel=1e-3)
+    assert found[2].means["ramp"] == pytest.approx(1e6 * 30e-9, rel=1e-3)
+    assert found[1].means["flat"] == pytest.approx(0.3)
+    assert found[0].ring_edges == int(((ring >= 5e-9) & (ring < 15e-9)).sum()) == 43
+    assert found[0].lane_edges == int(((lane >= 5e-9) & (lane < 15e-9)).sum()) == 44
+
+
+def test_windows_count_a_lane_that_stops():
+    time = np.linspace(0.0, 30e-9, 3001)
+    ring = edges(0.1e-9, 200)
+    lane = ring[ring < 12e-9] + 0.5e-9
+    found = wake.windows(time, ring, lane, {}, 0.0, 10e-9)
+    assert [window.lane_edges for window in found] == [41, 11, 0]
+    assert [window.ring_edges for window in found] == [43, 43, 43]
+
+
+def test_windows_with_a_slower_ring_give_the_longer_period():
+    time = np.linspace(0.0, 20e-9, 2001)
+    slow = wake.windows(time, edges(0.0, 100, 2 * PERIOD), [], {}, 0.0, 10e-9)
+    assert slow[0].period == pytest.approx(2 * PERIOD)
+
+
+def test_windows_of_garbled_inputs_fail():
+    time = np.linspace(0.0, 20e-9, 2001)
+    ring = edges(0.1e-9, 100)
+    with pytest.raises(wake.WakeError):
+        wake.windows(time, ring, [], {"short": np.zeros(10)}, 0.0, 10e-9)
+    with pytest.raises(wake.WakeError):
+        wake.windows(time[::-1], ring, [], {}, 0.0, 10e-9)
+    with pytest.raises(wake.WakeError):
+        wake.windows(time, [0.1e-9, 0.3e-9], [], {}, 0.0, 10e-9)
+    with pytest.raises(wake.WakeError):
+        wake.windows(time, ring, [], {}, 15e-9, 10e-9)
+    with pytest.raises(wake.WakeError):
+        wake.windows(time, ring, [np.nan], {}, 0.0, 10e-9)
