@@ -852,7 +852,38 @@ Servo held at the start runs' estimate
    Over 100 reference cycles from the enable the lane still stops at ff,
    207 ns after the enable, with the correction current falling from 0.404
    to 0.231 V, while at tt and ss it rises and the lane follows
-   (``runs/wake-100-enable-*.txt``; open, ``signoff/pending``).
+   (``runs/wake-100-enable-start-kick-*.txt``; the two notes that follow
+   give the causes).
+
+Servo estimate read with the integrator kicked by the ring's start-up
+   The settle run released the integrator together with the ring's start,
+   whose first cycles took it some 60 to 70 mV off its centre, so the servo
+   it found held the integrator still there rather than at its centre. Once
+   released, the servo pulls the integrator towards its centre, and at ff
+   the enabled correction followed that pull. The settle and enable runs
+   now hold the integrator's reset through the ring's start-up, as the
+   logic holds it through the wake, and release it at 6 ns, so the servo is
+   found where the integrator released from its centre holds still. The
+   logic now enables the correction 1024 reference cycles after the
+   integrator's release rather than 16, about five times the integrator's
+   time constant at ss, so that a step from the centre to where the servo
+   left it has passed before the correction starts.
+
+Servo amplifier out of its swing at the trim's voltage
+   The servo amplifier was an nmos pair with a pmos mirror. At the trim's
+   working voltage near 0.28 V its output device kept about 90 mV across
+   it, in triode, while the mirror's copy sourced 285 nA against a tail of
+   95 nA at tt (edited wake deck at tt, 12 ns). The trim therefore ramped
+   at 1.3, 2.6 and 6 uV/ns at ff, tt and ss whatever the integrator read,
+   which the path's short runs showed only as a servo drift of 0.05 to 0.12
+   mV. With the sequence of the note above, the lane still stopped 187 ns
+   after the enable at ff over 100 reference cycles, as the integrator
+   followed the ramp through the line's rail low-pass
+   (``runs/wake-100-enable-nmos-servo-ff.txt``, ``runs/wake-servo-ramp.txt``).
+   The amplifier is now a pmos pair on a one-fin 168 nm nmos mirror, whose
+   diode sits at 0.19 to 0.24 V with half the tail, near the trim's
+   voltage; after the release the trim moves by -0.013 to -0.028 uV/ns at
+   the three corners.
 
 Wake bench over its CPU limit
    The first wake bench counted 100 reference cycles in one run and took

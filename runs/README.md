@@ -74,6 +74,7 @@ The files `model-CORNER.txt`, `model_loop-CORNER.txt`, `path_gain-CORNER.txt`, `
 | `wake-100-CORNER.txt`, `wake-100-enable-CORNER.txt` | the same with `--wake-cycles 100 --enable-cycles 1`, and with `--wake-cycles 1 --enable-cycles 100`, run apart from the sign-off |
 | `wake-first-bench-CORNER.txt`, `wake-before-CORNER.txt` | the first wake bench, one run of 100 reference cycles with the path's controls released 16, 32 and 48 cycles after the wake, on the design with the controls and (before) without them, each file naming its command and commit |
 | `wake-servo-ramp.txt` | `python3 tools/wake_trace.py` on kept waveforms of the wake deck run apart from the sign-off, window by window: the enable run with the servo amplifier's former nmos pair at ff, with and without the enable, and the enable deck with the pmos pair at tt, ss and ff; its header names each run's commit and edits |
+| `wake-100-enable-start-kick-CORNER.txt` | `--wake-cycles 1 --enable-cycles 100` on 6e1b98a, with the integrator released through the ring's start-up and the servo amplifier's former nmos pair |
 | `wake-100-enable-nmos-servo-CORNER.txt` | `--wake-cycles 1 --enable-cycles 100` on c40dd13, with the integrator's reset held through the ring's start-up and the servo amplifier's former nmos pair |
 | `path-controls-blocks.txt` | the block benches of the TIA, the VGA and the auxiliary delay at tt, ss and ff after they took the path's controls |
 | `signoff-ci-abd5e65.txt` | the CPU of each bench and fault run (`tools/signoff_cpu.py`), the wall time and the sign-off report's summary lines of one `.ci/run` on a clean clone of abd5e65 |
