@@ -858,7 +858,7 @@ Servo held at the start runs' estimate
 Servo estimate read with the integrator kicked by the ring's start-up
    The settle run released the integrator together with the ring's start,
    whose first cycles took it 42 to 61 mV off its centre at the enable
-   (``runs/wake-*.txt`` of 3cace92, read at one instant), so the servo
+   (``runs/wake-start-kick-*.txt``, read at one instant), so the servo
    it found held the integrator still there rather than at its centre. Once
    released, the servo pulls the integrator towards its centre, and at ff
    the enabled correction followed that pull. The settle and enable runs
