@@ -47,11 +47,11 @@ Each figure names the run that made it and its source:
 * wake part of the model bench: ``benches/model.py --part wake`` (bench
   ``wake``). At the same lock point it runs ring, cancellation path, delay
   stage and buffer on transistors. A settle run moves the servo to where the
-  released integrator holds still once the ring has started. From the
+  integrator, released from its centre once the ring runs, holds still. From the
   stopped ring's operating point, with the path held and the servo where
   100 us of standby leave it, it raises ``ring_en`` and counts the lane's
-  edges against the ring's over 6 reference cycles. From the released and
-  settled path it enables the correction and counts 6 more
+  edges against the ring's over 6 reference cycles. With the integrator's
+  reset released once the ring runs, it enables the correction and counts 6 more
   (section Standby and wake).
 * loop bench: ``benches/loop.py`` (bench ``loop``). The integer channel
   N = 16 on the whole transistor deck, started in lock from a fit on the same
@@ -283,8 +283,10 @@ cycles of 4 ns.
      - Four windows of 64 cycles in step, then ``locked``, within 1024
        cycles of the loop close (section Lock detection).
    * - Path enable
-     - 3 x 16
-     - ``aux_bypass`` low, then ``int_reset`` low, then ``cancel_en`` high.
+     - 16 + 16 + 1024
+     - ``aux_bypass`` low, 16 cycles later ``int_reset`` low, and 1024
+       cycles after that ``cancel_en`` high, once the integrator has
+       settled from its centre (about five of its time constants at ss).
 
 The pump is idle (code 0) and its path open (``hold`` high) whenever vctrl is
 forced, so the force never fights the pump. In the logic bench (the logic in
@@ -324,7 +326,10 @@ its reset synchroniser and latency, so the divider starts on its settled
 pattern (Modulator and control logic, section MASH 1-1-1). ``hold`` opens on
 the next edge, with ``boost`` and ``gear`` high for 64 cycles. The detector
 restarts its windows at the first divider edge. After the gear shift, and
-while ``locked`` is high, the path is enabled in its three steps. A standby
+while ``locked`` is high, the path is enabled in its three steps: the
+auxiliary line's bypass off, the integrator's reset off 16 cycles later,
+and the correction on 1024 cycles after that, when the integrator has
+moved from its centre to where the servo's held trim sets it. A standby
 requested during calibration, or a recalibration request still pending at
 wake, leads to a new calibration instead of the wake.
 
@@ -338,13 +343,17 @@ loop is locked.
 
 The wake bench follows the two events at which the lane can lose the ring.
 The wake run starts from the stopped ring's operating point with the path
-held and raises ``ring_en``. The enable run starts with the path released,
-the integrator at its working point and the correction disabled, and
-enables the correction 16 ns later, once the ring's start-up has passed.
-Both runs hold the servo where 100 us of standby leave it. Before them, a
-settle run moves the servo from the path's start-run estimate to where the
-released integrator holds still after the ring's start-up, as the servo's
-own loop leaves it before a standby.
+held and raises ``ring_en``. The enable run holds the integrator's reset
+through the ring's start-up, as the logic holds it through the wake,
+releases it at 6 ns with the auxiliary line's bypass off, and enables the
+correction at 16 ns. Both runs hold the servo where 100 us of standby
+leave it. Before them, a settle run moves the servo from the path's
+start-run estimate to where the integrator, released from its centre with
+the ring running, holds still, as the servo's own loop leaves it before a
+standby. The enable comes 10 ns after the release, not the logic's 1024
+cycles, because the settle run has put the integrator's settled point at
+its centre; the step from the centre to a settled point elsewhere, which
+the logic's wait lets pass, is not run.
 
 .. list-table::
    :header-rows: 1
@@ -369,32 +378,29 @@ own loop leaves it before a standby.
      - 100 of 101
      - 100 of 100
      - 101 of 101
-   * - integrator's slope at the enable
-     - -0.033 mV/ns
-     - -0.036 mV/ns
-     - -0.059 mV/ns
+   * - integrator's slope before the enable
+     - -0.0015 mV/ns
+     - -0.0049 mV/ns
+     - -0.0205 mV/ns
    * - servo moved by the settle run
-     - +0.37 mV
-     - +1.67 mV
-     - +0.17 mV
+     - -0.09 mV
+     - -0.16 mV
+     - -0.06 mV
    * - servo droop in 100 us of standby
-     - -0.013 mV
-     - +0.073 mV
+     - -0.017 mV
+     - -0.076 mV
      - -0.033 mV
 
 The figures come from the wake bench on the schematic (``runs/wake-*.txt``,
-each run on one ngspice thread beside four other runs), 6 reference cycles
-counted from the wake and 6 from the enable. Where the lane has one edge
-fewer, the delay stage's latency holds it past the window's end. The running
-difference of the two counts moved by one edge beyond that latency in the
-enable run at ff (``enable_lane_slip_edges`` 1), and by none elsewhere.
+on 07f9a6d, each run on one ngspice thread beside up to seven other runs),
+6 reference cycles counted from the wake and 6 from the enable. Where the
+lane has one edge fewer, the delay stage's latency holds it past the
+window's end. The running difference of the two counts moved by one edge
+beyond that latency in the enable run at ff (``enable_lane_slip_edges`` 1),
+and by none elsewhere.
 
-Runs of the same bench over 100 reference cycles, apart from the sign-off
-(``runs/wake-100-*.txt``), show the lane following every ring edge from the
-wake at tt, ss and ff, and from the enable at tt and ss. At ff the lane
-stops 207 ns after the enable (not met): the correction current falls from
-0.404 to 0.231 V as the integrator moves from +61.4 to -38.4 mV, while at tt
-and ss it rises (0.382 to 0.463 V and 0.390 to 0.447 V).
+ENABLE100
+
 Without the three controls the lane stopped 8.4, 11.0 and 6.1 ns after the
 wake at tt, ss and ff (``runs/wake-before-*.txt``).
 

@@ -170,10 +170,12 @@ run that shows it, where the part exists.
      - serious
      - The logic holds ``aux_bypass`` and ``int_reset`` high and
        ``cancel_en`` low through standby and the wake's gear shift, then
-       releases them in that order 16 reference cycles apart. The auxiliary
-       line, the integrator and the VGA take these inputs.
+       releases the bypass, 16 reference cycles later the reset, and 1024
+       cycles after that the correction, once the integrator has settled.
+       The auxiliary line, the integrator and the VGA take these inputs.
      - Logic bench case ``standby_and_wake`` (the order of the three
-       outputs), wake bench rows ``wake_lane_gap`` and ``wake_lane_runt``.
+       outputs and the 1024 cycles), wake bench rows ``wake_lane_gap`` and
+       ``wake_lane_runt``.
        Pending entry ``review_wake_cancellation``.
    * - 3
      - One delay stage cannot give +-20 ps at 4.4 GHz over the RC spread,
@@ -524,6 +526,8 @@ in the logic and the model.
      - After a wake the integrator recovered from its rails through the
        VGA's coupling, and the correction current stopped the lane clock.
      - serious
-     - Integrator reset, VGA enable and line bypass from the logic.
-     - Wake bench rows at tt, ss and ff; over 100 cycles from the enable ff
-       still stops (pending ``wake_enable_ff``).
+     - Integrator reset, VGA enable and line bypass from the logic; the
+       correction enabled 1024 cycles after the integrator's release; the
+       servo amplifier on a pmos pair, so it holds the trim.
+     - Wake bench rows at tt, ss and ff, and its 100-cycle runs
+       (``runs/wake-100-*.txt``).
