@@ -8,6 +8,10 @@ module ctrl_sequencer #(
     parameter int GEAR_CYCLES   = 64,
     parameter int LOCK_CYCLES   = 1024,
     parameter int PATH_CYCLES   = 16,
+    // the line's bypass to the integrator's release: the line's rail gates come through a low-pass of
+    // at most about 2.9 us at ss, whose nodes the restarted ring moves by about a millivolt, and the
+    // integrator reads that as skew, so it is held at its centre for 4096 cycles (16 us)
+    parameter int RAIL_CYCLES   = 4096,
     // the integrator's release to the correction's enable: its DC feedback settles it with a time
     // constant of R times C, at most about 0.9 us at ss, so 1024 cycles (4.1 us) leave under 1% of
     // its step from the centre to where the servo left it, and the correction starts from there
@@ -103,7 +107,7 @@ module ctrl_sequencer #(
   logic [8:0]       quotient;
   logic [5:0]       trimmed_code;
   logic [1:0]       path_stage;
-  logic [10:0]      path_timer;
+  logic [12:0]      path_timer;
   logic             standby_req;
 
   // the measured band and the one before it
@@ -504,7 +508,7 @@ module ctrl_sequencer #(
       cancel_en  <= 1'b0;
     end else if (state != RUN || !locked) begin
       path_stage <= '0;
-      path_timer <= 11'(PATH_CYCLES - 1);
+      path_timer <= 13'(PATH_CYCLES - 1);
       aux_bypass <= 1'b1;
       int_reset  <= 1'b1;
       cancel_en  <= 1'b0;
@@ -512,7 +516,7 @@ module ctrl_sequencer #(
       if (path_timer != 0) path_timer <= path_timer - 1'b1;
       else begin
         path_stage <= path_stage + 1'b1;
-        path_timer <= path_stage == 2'd1 ? 11'(RELEASE_CYCLES - 1) : 11'(PATH_CYCLES - 1);
+        path_timer <= path_stage == 2'd0 ? 13'(RAIL_CYCLES - 1) : 13'(RELEASE_CYCLES - 1);
         case (path_stage)
           2'd0: aux_bypass <= 1'b0;
           2'd1: int_reset <= 1'b0;

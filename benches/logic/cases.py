@@ -29,7 +29,8 @@ RELOCK_LIMIT = 100
 # the sequencer's lock timeout after the loop closes
 LOCK_CYCLES = 1024
 GEAR_CYCLES = 64
-# the sequencer's wait from the integrator's release to the correction's enable
+# the sequencer's waits from the line's bypass to the integrator's release and from there to the enable
+RAIL_CYCLES = 4096
 RELEASE_CYCLES = 1024
 STANDBY_CHANNEL = (17, 16384)
 
@@ -428,7 +429,7 @@ async def standby_and_wake(dut):
     await harness.drive("standby", 0)
     await harness.cycles(RELOCK_LIMIT + 400)
     # the correction comes on once the integrator has settled after its release
-    await harness.cycles(RELEASE_CYCLES + 200, stop=lambda out: out["cancel_en"] == 1)
+    await harness.cycles(RAIL_CYCLES + RELEASE_CYCLES + 200, stop=lambda out: out["cancel_en"] == 1)
 
     changes = harness.changes
     first = {}
@@ -463,6 +464,9 @@ async def standby_and_wake(dut):
                                                                    ("cancel_en", 1)))
     case.check(None not in (gear_off, bypass_off, reset_off, cancel_on) and
                gear_off < bypass_off < reset_off < cancel_on, "cancellation path not woken in order after the gear")
+    case.check(None not in (bypass_off, reset_off) and reset_off - bypass_off == RAIL_CYCLES,
+               f"integrator released {None if None in (bypass_off, reset_off) else reset_off - bypass_off} cycles "
+               f"after the line's bypass, not {RAIL_CYCLES}")
     case.check(None not in (reset_off, cancel_on) and cancel_on - reset_off == RELEASE_CYCLES,
                f"correction enabled {None if None in (reset_off, cancel_on) else cancel_on - reset_off} cycles "
                f"after the integrator's release, not {RELEASE_CYCLES}")
