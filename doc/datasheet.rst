@@ -283,10 +283,12 @@ cycles of 4 ns.
      - Four windows of 64 cycles in step, then ``locked``, within 1024
        cycles of the loop close (section Lock detection).
    * - Path enable
-     - 16 + 16 + 1024
-     - ``aux_bypass`` low, 16 cycles later ``int_reset`` low, and 1024
-       cycles after that ``cancel_en`` high, once the integrator has
-       settled from its centre (about five of its time constants at ss).
+     - 16 + 4096 + 1024
+     - ``aux_bypass`` low; 4096 cycles later, once the auxiliary line's
+       rail low-pass has settled on the running ring, ``int_reset`` low;
+       1024 cycles after that, once the integrator has settled from its
+       centre (about five of its time constants at ss), ``cancel_en``
+       high.
 
 The pump is idle (code 0) and its path open (``hold`` high) whenever vctrl is
 forced, so the force never fights the pump. In the logic bench (the logic in
@@ -327,9 +329,11 @@ pattern (Modulator and control logic, section MASH 1-1-1). ``hold`` opens on
 the next edge, with ``boost`` and ``gear`` high for 64 cycles. The detector
 restarts its windows at the first divider edge. After the gear shift, and
 while ``locked`` is high, the path is enabled in its three steps: the
-auxiliary line's bypass off, the integrator's reset off 16 cycles later,
-and the correction on 1024 cycles after that, when the integrator has
-moved from its centre to where the servo's held trim sets it. A standby
+auxiliary line's bypass off, the integrator's reset off 4096 cycles later,
+once the line's rail low-pass (at most about 2.9 us at ss) has settled on
+the running ring, and the correction on 1024 cycles after that, when the
+integrator has moved from its centre to where the servo's held trim sets
+it. A standby
 requested during calibration, or a recalibration request still pending at
 wake, leads to a new calibration instead of the wake.
 

@@ -170,11 +170,12 @@ run that shows it, where the part exists.
      - serious
      - The logic holds ``aux_bypass`` and ``int_reset`` high and
        ``cancel_en`` low through standby and the wake's gear shift, then
-       releases the bypass, 16 reference cycles later the reset, and 1024
-       cycles after that the correction, once the integrator has settled.
+       releases the bypass, 4096 reference cycles later the reset, once
+       the line's rail low-pass has settled, and 1024 cycles after that
+       the correction, once the integrator has settled.
        The auxiliary line, the integrator and the VGA take these inputs.
      - Logic bench case ``standby_and_wake`` (the order of the three
-       outputs and the 1024 cycles), wake bench rows ``wake_lane_gap`` and
+       outputs and the two waits), wake bench rows ``wake_lane_gap`` and
        ``wake_lane_runt``.
        Pending entry ``review_wake_cancellation``.
    * - 3
@@ -527,7 +528,8 @@ in the logic and the model.
        VGA's coupling, and the correction current stopped the lane clock.
      - serious
      - Integrator reset, VGA enable and line bypass from the logic; the
-       correction enabled 1024 cycles after the integrator's release; the
-       servo amplifier on a pmos pair, so it holds the trim.
+       integrator released once the line's rail low-pass has settled and
+       the correction once the integrator has; the servo amplifier on a
+       pmos pair, so it holds the trim.
      - Wake bench rows at tt, ss and ff, and its 100-cycle runs
        (``runs/wake-100-*.txt``).

@@ -55,7 +55,7 @@ rcancel cancel_source cancel_en 1k
 
 .control
 save v(p0) v(n0) v(clk_out) v(icorr) v(phase_p) v(phase_n) v(xvga.gate_p) v(xvga.gate_n) v(trim) v(xaux.vslow)
-+ v(vctrl)
++ v(vctrl) v(xaux.xgate) v(xaux.nggate)
 tran 1p $&tstop 0 $&tmax
 write wake.raw
 rusage time

@@ -63,7 +63,7 @@ Only rows printed by `signoff run signoff/pll.toml` count as signed off, and onl
 
 After reset the sequencer waits 256 reference cycles for the bias block, starts the ring with vctrl forced to `vcal_mid` and lets it settle for 2048 cycles. Every calibration holds the divider in reset for one reference cycle first, so it searches the channel written last. A three-step band search counts the divider over 1024 cycles a band. The gain is then counted over 4096 cycles at `vcal_lo` and at `vcal_hi`, and of the bands whose predicted lock voltage lies inside 0.30 to 0.68 vdd the one nearest 0.42 vdd is kept, a band under 0.36 vdd giving way to the one above it. A target that an end band still misses sets `cal_fail` and leaves the loop open. The pump is idle while vctrl is forced. The pump code follows from the gain count, and the loop closes with the divider restarted on a reference edge, `hold` opened on the next, and a 64-cycle gear shift. Lock is declared after four windows of 64 cycles in step, about 114 us after reset in the logic bench against the model. A loop that has not locked 1024 cycles after closing sets `lock_lost` and, with `restart_en` set, calibrates again. A recalibration request is kept until the sequencer can act on it.
 
-Standby keeps every code, stops the ring, resets the divider and the modulator and raises `hold`. Wake releases the ring and the divider on one reference edge, and the modulator restarts on a pattern of zero mean phase, so the divider's edges resume within 1 ps of the settled pattern (logic bench, standby case at N = 17.25). Wake then opens `hold` on the next edge and shifts gear for 64 cycles. Through standby the integrator's capacitors are shorted and its servo held, the VGA's tails are off and the auxiliary line's low-pass is bypassed, so no correction reaches the lane. Once the loop is locked after its gear shift, the cancellation path is enabled in three steps: the bypass of the auxiliary low-pass off, 16 reference cycles later the integrator's reset off, and 1024 cycles after that, once the integrator has settled, the correction on. The lock detector is frozen through standby and restarts at the first divider edge, so a wake neither drops lock nor recalibrates. The datasheet gives the full sequences.
+Standby keeps every code, stops the ring, resets the divider and the modulator and raises `hold`. Wake releases the ring and the divider on one reference edge, and the modulator restarts on a pattern of zero mean phase, so the divider's edges resume within 1 ps of the settled pattern (logic bench, standby case at N = 17.25). Wake then opens `hold` on the next edge and shifts gear for 64 cycles. Through standby the integrator's capacitors are shorted and its servo held, the VGA's tails are off and the auxiliary line's low-pass is bypassed, so no correction reaches the lane. Once the loop is locked after its gear shift, the cancellation path is enabled in three steps: the bypass of the auxiliary low-pass off, 4096 reference cycles later, once the line's rail low-pass has settled on the running ring, the integrator's reset off, and 1024 cycles after that, once the integrator has settled, the correction on. The lock detector is frozen through standby and restarts at the first divider edge, so a wake neither drops lock nor recalibrates. The datasheet gives the full sequences.
 
 ## Use
 
