@@ -28,13 +28,8 @@ counted against ring edges.
 
 The enable run starts as the settle run, with the servo where the standby
 left it and the integrator's reset released once the ring runs; the
-auxiliary line's rail gates, whose low-pass the logic lets settle before it
-releases the integrator, start where the settle run shows the running ring
-settling them. The correction is then enabled and lane edges are counted
-again.
+correction is then enabled and lane edges are counted again.
 """
-
-import re
 
 import numpy as np
 
@@ -63,15 +58,6 @@ ENABLE_AT = 16e-9
 FIRST_COUNTED_EDGE = 3
 # the lane follows P0 by the delay stage and buffer, about 0.5 ns
 TAIL = 1e-9
-# the auxiliary line's rail gates come through its rail low-pass of 100 kohm and 20 pF, 2 us at tt; the
-# running ring settles them about a millivolt from where the stopped ring leaves them, and the logic holds
-# the integrator at its centre for 4096 reference cycles after the wake's lock so that they settle first;
-# the enable run starts them where the running ring settles them, less the step that its own ring start
-# gives them over its first nanoseconds
-RAIL_NODES = ("xaux.xgate", "xaux.nggate")
-RAIL_R = 100e3
-RAIL_C = 20e-12
-RAIL_STEP = (1e-9, 3e-9)
 STANDBY = 100e-6
 STANDBY_STEP = 1e-6
 # a time past every run's end, for a control that the run never moves
@@ -159,62 +145,24 @@ def integrator_slope(vectors, start, stop):
     return float(np.polyfit(middles[inside], means[inside], 1)[0])
 
 
-def corner_scales(bench):
-    """The resistor and capacitor scales of the run folder's header."""
-    text = (bench.folder / "header.spice").read_text()
-    found = {name: re.search(rf"(?m)^\.param\s+{name}\s*=\s*([-+0-9.eE]+)\s*$", text)
-             for name in ("res_scale", "cap_scale")}
-    if not all(found.values()):
-        raise SystemExit("the run folder's header gives no res_scale or cap_scale")
-    return float(found["res_scale"].group(1)), float(found["cap_scale"].group(1))
-
-
-def rails(bench, vectors):
-    """Each rail gate's start for a run that starts the ring: where the running ring settles it, from its
-    mean and slope over the settle run's window and the rail low-pass's time constant, less the step that
-    the ring's start gives it."""
-    res_scale, cap_scale = corner_scales(bench)
-    constant = RAIL_R * res_scale * RAIL_C * cap_scale
-    time = raw.vector(vectors, "time")
-    presets = {}
-    for node in RAIL_NODES:
-        values = raw.vector(vectors, node)
-        middles, means = path.cycle_means(vectors, values, SLOPE_FROM)
-        inside = middles <= ENABLE_AT
-        if inside.sum() < 8:
-            raise SystemExit(f"the settle run holds {inside.sum()} ring cycles of {node}")
-        slope, intercept = np.polyfit(middles[inside], means[inside], 1)
-        middle = float(np.mean(middles[inside]))
-        settled = intercept + slope * middle + slope * constant
-        window = (time >= RAIL_STEP[0]) & (time <= RAIL_STEP[1])
-        step = float(np.trapezoid(values[window], time[window]) / (time[window][-1] - time[window][0])) - values[0]
-        presets[node] = settled - step
-        label = node.split(".")[-1]
-        print(f"wake_{label}_slope_uv_per_ns = {slope * 1e-3:.4f}")
-        print(f"wake_{label}_settled_mv = {settled * 1e3:.4f}")
-        print(f"wake_{label}_start_step_uv = {step * 1e6:.2f}")
-    return presets
-
-
 def settle(bench, codes, servo, common, per_servo):
     """The servo at which the integrator, released from its centre once the ring runs, holds still."""
     bench.write("start.spice", path.held(bench, servo, common))
     run_deck(bench, codes + controls(0, RELEASE_AT), ENABLE_AT)
-    vectors = raw.read(bench.folder / "wake.raw")
-    slope = integrator_slope(vectors, SLOPE_FROM, ENABLE_AT)
+    slope = integrator_slope(raw.read(bench.folder / "wake.raw"), SLOPE_FROM, ENABLE_AT)
     settled = servo - slope / per_servo
     if not path.SERVO_LIMITS[0] * bench.vdd < settled < path.SERVO_LIMITS[1] * bench.vdd:
         raise SystemExit(f"settle run: the servo has no working point ({slope * 1e-6:.4f} mV/ns at {servo:.5f} V)")
     print(f"wake_settle_slope_mv_per_ns = {slope * 1e-6:.4f}")
     print(f"wake_servo_v = {settled:.5f}")
-    return settled, rails(bench, vectors)
+    return settled
 
 
 def measure(bench, band, vctrl, vga_code, wake_cycles=WAKE_CYCLES, enable_cycles=ENABLE_CYCLES):
     """Lane edges against ring edges from a wake with the path held, and from the correction's enable."""
     servo, common, _, per_servo = path.servo_point(bench, band, vctrl, vga_code)
     codes = path.code_parameters(band, vga_code) + f".param lock_vctrl={vctrl:.6f}\n"
-    servo, presets = settle(bench, codes, servo, common, per_servo)
+    servo = settle(bench, codes, servo, common, per_servo)
     held = standby(bench, codes, servo)
     print(f"wake_servo_standby_droop_mv = {(held - servo) * 1e3:.4f}")
 
@@ -227,7 +175,7 @@ def measure(bench, band, vctrl, vga_code, wake_cycles=WAKE_CYCLES, enable_cycles
 
     # the enable, with the bypass released, the integrator released from its centre once the ring runs
     stop = ENABLE_AT + enable_cycles * REFERENCE_PERIOD
-    bench.write("start.spice", path.held(bench, held, common, presets))
+    bench.write("start.spice", path.held(bench, held, common))
     step = run_deck(bench, codes + controls(0, RELEASE_AT, ENABLE_AT), stop + TAIL)
     print(f"enable_step_ps = {step * 1e12:g}")
     print(f"enable_at_ns = {ENABLE_AT * 1e9:.2f}")
