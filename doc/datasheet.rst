@@ -403,7 +403,17 @@ window's end. The running difference of the two counts moved by one edge
 beyond that latency in the enable run at ff (``enable_lane_slip_edges`` 1),
 and by none elsewhere.
 
-ENABLE100
+Runs of the same bench over 100 reference cycles, apart from the sign-off
+(``runs/wake-100-*.txt``, on 07f9a6d), show the lane following every ring
+edge from the wake at tt, ss and ff, and from the enable at tt and ss
+(longest gap 1.001 and 1.000 ring periods). At ff the lane stops 183 ns
+after the enable (not met): the servo holds, but the integrator follows
+the auxiliary line's rail gates, which the bench's ring start steps by
+about a millivolt and which then drift through the line's rail low-pass.
+The logic releases the integrator only 4096 cycles after the loop's lock,
+so that the gates settle on the running ring first; a bench that starts
+the ring cannot start them settled, and the enable on settled gates at ff
+is not run.
 
 Without the three controls the lane stopped 8.4, 11.0 and 6.1 ns after the
 wake at tt, ss and ff (``runs/wake-before-*.txt``).
