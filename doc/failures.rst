@@ -886,6 +886,20 @@ Servo amplifier out of its swing at the trim's voltage
    voltage; after the release the trim moves by -0.013 to -0.028 uV/ns at
    the three corners.
 
+Rail gates moved by the ring's start
+   With the servo holding, the lane still stopped 183 ns after the enable at
+   ff over 100 reference cycles (``runs/wake-100-enable-ff.txt``), the
+   integrator's slope growing at a steady rate. The auxiliary line's rail
+   gates come through its rail low-pass of 100 kohm and 20 pF; the ring's
+   start steps them by about -1.1 and +0.6 mV at ff and the running ring
+   then moves them on at up to 0.75 uV/ns, which the integrator reads as
+   skew (``runs/wake-rail-gates.txt``). The logic now holds the integrator at
+   its centre for 4096 reference cycles after the wake's lock, so that the
+   gates settle on the running ring first. The bench starts the ring and
+   cannot start the gates settled: presetting them where the stopped
+   ring's operating point puts them, less the start's step, left them
+   drifting the other way at tt and ff (open, ``signoff/pending``).
+
 Wake bench over its CPU limit
    The first wake bench counted 100 reference cycles in one run and took
    39.7, 38.7 and 75.8 CPU-minutes at tt, ss and ff, and the sign-off's CI

@@ -70,9 +70,10 @@ The files `model-CORNER.txt`, `model_loop-CORNER.txt`, `path_gain-CORNER.txt`, `
 | `vcdl-gain-split.txt` | `python3 tools/spice.py circuits/vcdl/gain.sp` at the cases its lines name, on this revision, and the diagnosis on edited netlists recorded on 02ea3c8 |
 | `duty-cut-CORNER.txt`, `loop_frac-cut-CORNER.txt`, `model-cut-CORNER.txt` | the duty, loop_frac and model benches run directly at one corner after their cuts, before they were taken into the design, each file naming its command and commit |
 | `loop-cut2-CORNER.txt` | `python3 benches/loop.py --corner CORNER` run directly with KLU and `xtrtol=7` in the loop deck, each file naming its command and commit |
-| `wake-CORNER.txt` | `python3 -u benches/model.py --corner CORNER --part wake` (tt, ss, ff), standard output: the wake bench as the sign-off runs it, its settle, wake and enable runs each counted over 6 reference cycles |
+| `wake-CORNER.txt` | `python3 -u benches/model.py --corner CORNER --part wake` (tt, ss, ff) on 07f9a6d, standard output: the wake bench as the sign-off runs it, its settle, wake and enable runs each counted over 6 reference cycles |
 | `wake-start-kick-CORNER.txt` | the wake bench on 3cace92 as the sign-off ran it then, with the integrator released through the ring's start-up and the servo amplifier's former nmos pair |
-| `wake-100-CORNER.txt`, `wake-100-enable-CORNER.txt` | the same with `--wake-cycles 100 --enable-cycles 1`, and with `--wake-cycles 1 --enable-cycles 100`, run apart from the sign-off |
+| `wake-100-CORNER.txt`, `wake-100-enable-CORNER.txt` | the same with `--wake-cycles 100 --enable-cycles 1`, and with `--wake-cycles 1 --enable-cycles 100`, run apart from the sign-off on 07f9a6d |
+| `wake-rail-gates.txt` | `python3 tools/wake_trace.py --nodes xaux.xgate xaux.nggate` on edited copies of the enable deck of 07f9a6d that save the auxiliary line's rail gates, at tt and ff, with the gates started by the deck's operating point and, in a second pair, preset where that point less the start's step puts them; its header names each run |
 | `wake-first-bench-CORNER.txt`, `wake-before-CORNER.txt` | the first wake bench, one run of 100 reference cycles with the path's controls released 16, 32 and 48 cycles after the wake, on the design with the controls and (before) without them, each file naming its command and commit |
 | `wake-servo-ramp.txt` | `python3 tools/wake_trace.py` on kept waveforms of the wake deck run apart from the sign-off, window by window: the enable run with the servo amplifier's former nmos pair at ff, with and without the enable, and the enable deck with the pmos pair at tt, ss and ff; its header names each run's commit and edits |
 | `wake-100-enable-start-kick-CORNER.txt` | `--wake-cycles 1 --enable-cycles 100` on 6e1b98a, with the integrator released through the ring's start-up and the servo amplifier's former nmos pair |
