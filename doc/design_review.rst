@@ -532,4 +532,5 @@ in the logic and the model.
        the correction once the integrator has; the servo amplifier on a
        pmos pair, so it holds the trim.
      - Wake bench rows at tt, ss and ff, and its 100-cycle runs
-       (``runs/wake-100-*.txt``).
+       (``runs/wake-100-*.txt``); from the enable at ff not met (pending
+       ``wake_enable_ff``).
