@@ -12,7 +12,7 @@ A fractional-N charge-pump PLL for a chiplet PHY's forwarded clock, at transisto
 
 ## Results
 
-The figures below come from the sign-off run in CI on 9a680ab (`runs/signoff-ci.txt`), with every bench on one ngspice thread, unless a row names another run. That run ended with `SIGNOFF OPEN`: every check that failed is on the pending list. The run on a clean clone of abd5e65 (`runs/signoff-ci-abd5e65.txt`) passed the same rows and the two wake rows, 32 of 49, with the wake rows' figures from it; its other figures are not copied into this table.
+The figures below come from the sign-off run in CI on 9a680ab (`runs/signoff-ci.txt`), with every bench on one ngspice thread, unless a row names another run. That run ended with `SIGNOFF OPEN`: every check that failed is on the pending list. The run on a clean clone of c85e87a (`runs/signoff-ci-c85e87a.txt`) passed the same rows and the two wake rows, 32 of 49, with the wake rows' and the CPU row's figures from it; its other figures are not copied into this table.
 
 | Figure | Limit | Worst corner (others) | Run, source |
 | --- | --- | --- | --- |
@@ -23,7 +23,7 @@ The figures below come from the sign-off run in CI on 9a680ab (`runs/signoff-ci.
 | Phase margin after the pump trim (`phase_margin`) | at least 50 degrees | 55.5 degrees at ff (tt 60.9, ss 62.7) | `model` bench, model |
 | The same four rows with doubled wire loads (`*_wire2`) | as above | 3.269 to 4.558 GHz and 34.3% at ss, 4.34 MHz at ss, 55.5 degrees at ff | `model` bench at `wire_scale = 2`, schematic and model |
 | Relock after 100 us of standby (`relock`) | at most 100 cycles | 62 cycles at ff (tt 42, ss 17) on the measured leakage, counted against the settled pattern of the same run; 74 at ss with the plan's whole droop of 9 MHz | `model` bench, model (wake sequence) |
-| Lane clock through a wake from the stopped ring (`wake_lane_gap`, `wake_lane_runt`) | no gap over 1.5 and none under 0.5 ring periods | met: longest gap 1.003, 1.012 and 1.001 ring periods, shortest 0.971, 0.973 and 0.975 at tt, ss and ff, over 6 reference cycles from the wake with the path held and 6 from the correction's enable; over 100 cycles (runs apart from the sign-off on 07f9a6d, `runs/wake-100-*.txt`) the lane follows from the wake at every corner and from the enable at tt and ss, but at ff it stops 183 ns after the enable, the integrator following the auxiliary line's rail gates that the bench's ring start moves (not met, pending `wake_enable_ff`); without the path's controls the lane stopped within 11 ns at every corner | `wake` bench, schematic (ring, path, delay stage and buffer, runs apart from the sign-off, `runs/wake-*.txt`); pending (`wake_window`, `wake_enable_ff`) |
+| Lane clock through a wake from the stopped ring (`wake_lane_gap`, `wake_lane_runt`) | no gap over 1.5 and none under 0.5 ring periods | met: longest gap 1.003, 1.012 and 1.001 ring periods, shortest 0.971, 0.973 and 0.975 at tt, ss and ff in the run on c85e87a, over 6 reference cycles from the wake with the path held and 6 from the correction's enable, with the integrator's reset held through the ring's start-up and the servo amplifier on a pmos pair; over 100 cycles (runs apart from the sign-off on 07f9a6d, `runs/wake-100-*.txt`) the lane follows from the wake at every corner and from the enable at tt and ss, but at ff it stops 183 ns after the enable, the integrator following the auxiliary line's rail gates that the bench's ring start moves (not met, pending `wake_enable_ff`); without the path's controls the lane stopped within 11 ns at every corner | `wake` bench, schematic (ring, path, delay stage and buffer, runs apart from the sign-off, `runs/wake-*.txt`); pending (`wake_window`, `wake_enable_ff`) |
 | Cancellation gain error (`cancel_gain`) | within 15% | not met: -66.2% at ss, -36.9% at tt and -21.0% at ff | `model` bench, schematic (ring and path, 50 MHz tone on vctrl); pending |
 | The same with doubled wire loads (`cancel_gain_wire2`) | within 15% | not met: -65.0% at ss, -36.7% at tt, -18.6% at ff | `model` bench at `wire_scale = 2`, schematic; pending |
 | Jitter, 1 to 100 MHz, path on (`jitter`) | at most 5 ps | 3.74 ps at ff, 1.26 ps of margin (tt 2.73, ss 2.96); 6.03 ps at ff with the path off | `model` bench, model estimate from the schematics' `.noise` and impulse sensitivity, through the path at its measured gain |
@@ -39,7 +39,7 @@ The figures below come from the sign-off run in CI on 9a680ab (`runs/signoff-ci.
 | Logic bench around the model (`logic_failures`, `logic_cases`, `logic_unreachable`) | no failure, at least 8 cases, at least 1 unreachable target flagged | 0 failures in 13 cases, 2 unreachable targets flagged by `cal_fail` | `logic`, the logic in Icarus under cocotb against the model (fitted at tt) |
 | Reset test (`reset_unknown`, `reset_checked`) | no unknown bit, at least 16 checked | 0 of 46 output bits unknown | `reset`, the logic in Icarus |
 | Planted faults | each fault's row fails | pump arrays at twice their unit (by `loop_bandwidth`), the delay stage's ramp capacitors at a tenth and a lock detector that takes a new base every window are caught; the integrator's capacitors doubled cannot count while `path_gain` fails without them (pending) | sign-off run, faults (schematic, `model_loop` and `path_gain` parts of the model script, `vcdl_range` and `logic`) |
-| CPU and time of the sign-off | 180 CPU-minutes, no bench over 12 a corner, no fault over 5, CI within 45 minutes | not met: the `.ci/run` on a clean clone of abd5e65 took 80 minutes and 459 CPU-minutes (408 for the rows, 51 for the faults), every bench slower than in the run on 9a680ab (loop at ff 37.8 against 26.3 CPU-minutes); the wake bench took 9.3, 10.0 and 19.6 at tt, ss and ff and was started 39 minutes into the rows; before it, the run on 9a680ab took 275 CPU-minutes and 46 minutes | `runs/signoff-ci-abd5e65.txt`, `runs/signoff-ci.txt`; pending (`signoff_cpu`) |
+| CPU and time of the sign-off | 180 CPU-minutes, no bench over 12 a corner, no fault over 5, CI within 45 minutes | not met: the `.ci/run` on a clean clone of c85e87a took 57 minutes and 356 CPU-minutes (324 for the rows, 32 for the faults); over 12 CPU-minutes a corner are the loop bench (17.6, 16.5 and 31.9 at tt, ss and ff), loop_frac (23.5, 20.2, 27.1, and 21.2 with doubled wires), the model bench at ff (14.7, and 14.9 with doubled wires), the duty bench at ff (12.6) and the wake bench at ff (12.6, against 7.9 and 7.3 at tt and ss); the run on abd5e65 took 80 minutes and 459 CPU-minutes, the one on 9a680ab 46 minutes and 275 | `runs/signoff-ci-c85e87a.txt`, `runs/signoff-ci-abd5e65.txt`, `runs/signoff-ci.txt`; pending (`signoff_cpu`) |
 
 The fractional channel locks on transistors at every corner in the two-run form, and the integer channel locks on the whole transistor deck at every corner and follows the model's phase-step response within 6.4%, both with the control logic setting the divider's modulus through d_cosim. The transistor runs are shorter than the lock detector's four windows, so the logic's own lock flag is shown around the model only (pending `loop_logic_lock`). The model bench meets the band, overlap, bandwidth, phase-margin, relock and jitter rows at every corner, with and without doubled wire loads. The nbias diode and every copy on it, in the ring, the auxiliary line and the TIA's local reference, carry 100 mV of source degeneration, so the ring and the line share one bias whose copies spread 2.8% at tt, and every duty seed retunes to 4.4 GHz at every corner. The lane's duty cycle meets the lower limit but exceeds the upper one by up to 3.3 points at ff, mostly the delay stage's and buffer's systematic share. The cancellation path's gain is 0.63 of one at tt, 0.34 at ss and 0.79 at ff at the lock points of the present calibration, because the delay stage's delay per unit of correction does not follow R times C and the path's front half moves with the ring's lock point, and the path's own noise is above its 1.0 ps. The control logic calibrates from the channel written last, keeps the band that locks nearest 0.42 vdd, restarts a loop that does not lock within 1024 cycles, detects a slow frequency error and wakes from standby onto its settled pattern around the model in all thirteen cases of its bench, at the fitted parameters of tt, ss and ff. The flow rows wait for the logic's OpenROAD flow. Each open row and part stands in `signoff/pending` with its reason and figures, and CI prints that list. The datasheet (`doc/datasheet.rst`) gives every figure with its run.
 

@@ -79,4 +79,5 @@ The files `model-CORNER.txt`, `model_loop-CORNER.txt`, `path_gain-CORNER.txt`, `
 | `wake-100-enable-start-kick-CORNER.txt` | `--wake-cycles 1 --enable-cycles 100` on 6e1b98a, with the integrator released through the ring's start-up and the servo amplifier's former nmos pair |
 | `wake-100-enable-nmos-servo-CORNER.txt` | `--wake-cycles 1 --enable-cycles 100` on c40dd13, with the integrator's reset held through the ring's start-up and the servo amplifier's former nmos pair |
 | `path-controls-blocks.txt` | the block benches of the TIA, the VGA and the auxiliary delay at tt, ss and ff after they took the path's controls |
+| `signoff-ci-c85e87a.txt` | the same for one `.ci/run` on a clean clone of c85e87a |
 | `signoff-ci-abd5e65.txt` | the CPU of each bench and fault run (`tools/signoff_cpu.py`), the wall time and the sign-off report's summary lines of one `.ci/run` on a clean clone of abd5e65 |
