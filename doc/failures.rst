@@ -876,8 +876,8 @@ Servo amplifier out of its swing at the trim's voltage
    it, in triode, while the mirror's copy sourced 285 nA against a tail of
    95 nA at tt (edited wake deck at tt, 12 ns). The trim therefore ramped
    at 1.3, 2.6 and 6 uV/ns at ff, tt and ss whatever the integrator read,
-   which the path's short runs showed only as a servo drift of 0.05 to 0.12
-   mV. With the sequence of the note above, the lane still stopped 187 ns
+   which the path's short runs showed only as a servo drift of 0.05 to 0.44
+   mV (-0.001 mV with the pmos pair in the sign-off run on c85e87a). With the sequence of the note above, the lane still stopped 187 ns
    after the enable at ff over 100 reference cycles, as the integrator
    followed the ramp through the line's rail low-pass
    (``runs/wake-100-enable-nmos-servo-ff.txt``, ``runs/wake-servo-ramp.txt``).
