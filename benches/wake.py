@@ -11,15 +11,13 @@ Through standby the servo's capacitor keeps the voltage at which the servo
 loop had settled, where the integrator, released from its centre with the
 ring running, holds still there. The path's start runs find a voltage from
 the integrator's slope over the ring's first nanoseconds, with the integrator
-released through the ring's start-up, whose step takes it some tens of
-millivolts off its centre; at that voltage the integrator holds still off its
-centre, so the servo, once released, pulls it back by a hundred millivolts
-within some hundreds of nanoseconds. A settle run therefore holds the
-integrator's reset through the ring's start-up as the logic does, releases it
-once the ring runs, reads the integrator's slope from its centre with the
-correction disabled, and moves the servo by it along the start runs' slope
-per volt. A run of 100 us with the ring stopped then gives the servo's droop
-through standby.
+released through the ring's start-up, whose step takes it 40 to 60 mV off
+its centre, so at that voltage the integrator holds still off its centre. A
+settle run therefore holds the integrator's reset through the ring's
+start-up as the logic does, releases it once the ring runs, reads the
+integrator's slope from its centre with the correction disabled, and moves
+the servo by it along the start runs' slope per volt. A run of 100 us with
+the ring stopped then gives the servo's droop through standby.
 
 The wake run starts from the operating point with the ring stopped, as it
 stands after a standby, with the path held as the logic holds it and the
@@ -70,7 +68,7 @@ STOP_OFFSET = 0.3e-12
 def controls(bypass, release=NEVER, cancel_on=NEVER, wake=WAKE):
     """The ring enabled at wake, the auxiliary line's bypass held (1) or released (0) through the run, the
     integrator's reset released at release and the correction enabled at cancel_on."""
-    return (f".param wake={wake:g} bypass_held={bypass} reset_off={release:g} cancel_on={cancel_on:g}\n")
+    return f".param wake={wake:g} bypass_held={bypass} reset_off={release:g} cancel_on={cancel_on:g}\n"
 
 
 def run_deck(bench, text, stop):
