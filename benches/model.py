@@ -34,7 +34,7 @@ from benches import path  # noqa: E402
 from benches import wake  # noqa: E402
 from benches.presets import Preset  # noqa: E402
 from benches import noise_bench  # noqa: E402
-from measure import lock, raw, tuning  # noqa: E402
+from measure import divider, lock, raw, tuning  # noqa: E402
 from measure import path as path_measure  # noqa: E402
 from model import calibration, jitter, linear, parameters, relock  # noqa: E402
 from model.noise import Budget, grid, integrate  # noqa: E402
@@ -55,6 +55,8 @@ BANDWIDTH_LIMITS = (3.5e6, 6.5e6)
 LOOP_DELAY = 0.3e-9
 # droop that the plan allows in 100 us of standby, in ring frequency
 BUDGET_DROOP_HZ = 9e6
+# the divider's deck: the integer parts of the channels from 3.6 to 4.4 GHz, and 18
+DIVIDER_MODULI = (14, 15, 16, 17, 18)
 # noise sources and the cancellation path are measured at the fractional channel of the closed-loop runs
 NOISE_RATIO = 17.25
 
@@ -312,6 +314,35 @@ def filter_elements(bench):
     return tuning.figures(log, ["r_ohm", "c1_pf", "c2_pf", "r_gear_ohm"])
 
 
+def relock_sweep(ring, trims, elements, leakage, first_periods, vdd):
+    """Relock cycles at each channel of the model's sweep, or None where a channel fails calibration."""
+    counts = {}
+    for frequency in relock.CHANNELS_HZ:
+        ratio = frequency / REFERENCE_HZ
+        name = f"{frequency / 1e9:g}".replace(".", "p")
+        trim = calibration.calibrate(counter(ring, ratio), ratio, REFERENCE_HZ, vdd, BANDS)
+        if trim.cal_fail:
+            print(f"* relock sweep: calibration fails at {frequency / 1e9:g} GHz, so no relock figure")
+            return None
+        nearest = min(trims, key=lambda measured: abs(measured["ratio"] - ratio))
+        design = Design(ring, Pump(nearest["up"], nearest["down"], nearest["code"]), elements, leakage)
+        vctrl = ring.lock_voltage(trim.band, frequency)
+        counts[name] = relock.relock_cycles(relock.wake_loop(design, trim.band, trim.code, vctrl, ratio), frequency,
+                                            first_periods=first_periods)
+        print(f"relock_sweep_{name}_cycles = {counts[name]}")
+    return counts
+
+
+def divider_first(bench):
+    """The divider's first period after a release as at a wake, in ring cycles for each modulus of its deck."""
+    log = bench.run("divider")
+    periods, worst = divider.first_periods(log, DIVIDER_MODULI)
+    for modulus, period in periods.items():
+        print(f"divider_first_m{modulus}_cycles = {period:.3f}")
+    print(f"divider_first_edge_error_ps = {worst:.2f}")
+    return periods
+
+
 def hold_leakage(bench, level):
     bench.write("level.spice", f".param level={level:.6f}\n")
     log = bench.run("hold")
@@ -319,7 +350,7 @@ def hold_leakage(bench, level):
     return max(values.values(), key=abs)
 
 
-def parameter_file(table, ring_degree, pump, code, lpf, leakage, vdd):
+def parameter_file(table, ring_degree, pump, code, lpf, leakage, vdd, first_periods):
     """The model's parameter file on the channel N = 16, for the time-domain loop and later benches."""
     rows = ",\n".join("    [" + ", ".join(f"{value / 1e9:.6f}" for value in band) + "]" for band in table)
     half = lpf["r_ohm"] / 2
@@ -330,7 +361,9 @@ def parameter_file(table, ring_degree, pump, code, lpf, leakage, vdd):
             f"c2_pf = {lpf['c2_pf']:.6f}\nswitch_ohm = {max(lpf['r_gear_ohm'] - half, 0.0):.4f}\n"
             f"res_scale = 1.0\ncap_scale = 1.0\n\n"
             f"[hold]\nleakage_na = {max(leakage, 0.0):.6f}\n\n"
-            f"[loop]\ndelay_ns = {LOOP_DELAY * 1e9}\nstep_ps = 10.0\nstep_cycles = 40\n")
+            f"[loop]\ndelay_ns = {LOOP_DELAY * 1e9}\nstep_ps = 10.0\nstep_cycles = 40\n\n"
+            f"[divider]\nmoduli = {list(first_periods)}\n"
+            f"first_cycles = [{', '.join(f'{period:.4f}' for period in first_periods.values())}]\n")
 
 
 def main():
@@ -402,6 +435,7 @@ def main():
     print(f"filter_c2_pf = {lpf['c2_pf']:.4f}")
     leakage = hold_leakage(bench, trims[len(trims) // 2]["vctrl"] if trims else 0.35)
     print(f"hold_leakage_na = {leakage:.4f}")
+    first_periods = divider_first(bench)
     complete = len(trims) == len(CHANNELS)
     if trims:
         for trim, (up, down) in zip(trims, pump_currents(bench, trims, PUMP_SOLO_SHUNT)):
@@ -430,7 +464,9 @@ def main():
         print(f"bandwidth_channel = {trims[worst]['name'].replace('p', '.')}")
         print(f"phase_margin_deg = {min(margins):.2f}")
 
-    # row 7: relock after standby at each channel and on the integer channel N = 16, from the measured leakage
+    # row 7: relock after standby from the measured leakage and the divider's measured first periods, at the
+    # three channels above and on the sweep from 3.6 to 4.4 GHz; a sweep channel takes its own calibration on
+    # the fitted curves and the pump measured at the nearest of the three channels, scaled to its code
     if complete:
         half = lpf["r_ohm"] / 2
         elements = {"r1": half, "r2": half, "c1": lpf["c1_pf"] * 1e-12, "c2": lpf["c2_pf"] * 1e-12,
@@ -440,9 +476,12 @@ def main():
             design = Design(ring, Pump(trim["up"], trim["down"], trim["code"]), elements, leakage * 1e-9)
             counts[trim["name"]] = relock.relock_cycles(
                 relock.wake_loop(design, trim["band"], trim["code"], trim["vctrl"], trim["ratio"]),
-                trim["ratio"] * REFERENCE_HZ)
+                trim["ratio"] * REFERENCE_HZ, first_periods=first_periods)
             print(f"relock_{trim['name']}_cycles = {counts[trim['name']]}")
-        print(f"relock_cycles = {max(counts.values())}")
+        swept = relock_sweep(ring, trims, elements, leakage * 1e-9, first_periods, bench.vdd)
+        if swept is not None:
+            print(f"relock_sweep_cycles = {max(swept.values())}")
+            print(f"relock_cycles = {max(max(counts.values()), max(swept.values()))}")
 
         # the same wake with the plan's whole droop budget, 9 MHz of ring frequency at each channel's gain
         budget = {}
@@ -452,11 +491,11 @@ def main():
             design = Design(ring, Pump(trim["up"], trim["down"], trim["code"]), elements, current)
             budget[trim["name"]] = relock.relock_cycles(
                 relock.wake_loop(design, trim["band"], trim["code"], trim["vctrl"], trim["ratio"]),
-                trim["ratio"] * REFERENCE_HZ)
+                trim["ratio"] * REFERENCE_HZ, first_periods=first_periods)
         print(f"relock_at_droop_budget_cycles = {max(budget.values())}")
     if arguments.part == "loop":
         if complete:
-            write_parameters(bench, table, trims, lpf, leakage)
+            write_parameters(bench, table, trims, lpf, leakage, first_periods)
         return report_cpu(bench)
 
     # row 4: the cancellation path on transistors at 4.3125 GHz, its gain on a 50 MHz tone of the
@@ -542,12 +581,12 @@ def main():
     return report_cpu(bench)
 
 
-def write_parameters(bench, table, trims, lpf, leakage):
+def write_parameters(bench, table, trims, lpf, leakage, first_periods):
     """The parameter file of the integer channel, for the time-domain model."""
     middle = trims[1]
     parameter_path = bench.folder / "model_n16.toml"
     parameter_path.write_text(parameter_file(table, DEGREE, (middle["up"], middle["down"]), middle["code"], lpf,
-                                             leakage, bench.vdd))
+                                             leakage, bench.vdd, first_periods))
     parameters.load(parameter_path)
     print(f"* parameter file {parameter_path}")
 

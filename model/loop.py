@@ -158,18 +158,21 @@ class Loop:
         self.modulus = mash.modulus
         mash.clock()
 
-    def wake(self, latency_cycles, frequency, gear_cycles=64):
+    def wake(self, latency_cycles, frequency, gear_cycles=64, first_period=None):
         """Restart the ring and the divider at the point where a divider edge `latency_cycles` ring
-        cycles after release would meet a reference edge at the given frequency. The first period
-        counts the modulus presented at release, so with the mean ratio as the latency the release
-        falls on a reference edge, as in the logic."""
+        cycles after release would meet a reference edge at the given frequency, so with the mean
+        ratio as the latency the release falls on a reference edge, as in the logic. The first period
+        lasts `first_period` ring cycles, the divider's own after a release; None stands for a
+        divider whose first period is the modulus presented at release."""
         latency = latency_cycles / frequency
         edges = math.ceil((self.time + latency - self.next_reference) / self.period)
         self.next_reference += max(edges, 0) * self.period
         release = self.next_reference - latency
         self.filter.advance(-self.leakage, release - self.time)
         self.time = release
-        self.phase = 0.0
+        if first_period is not None and not 0 < first_period < self.modulus + 32:
+            raise ValueError(f"first period {first_period!r} ring cycles for modulus {self.modulus}")
+        self.phase = 0.0 if first_period is None else self.modulus - first_period
 
         # wake gear shift, four times the pump and half the resistor
         self.gear_cycles = gear_cycles

@@ -60,6 +60,7 @@ class Parameters:
     delay: float
     step: float
     step_cycles: int
+    first_periods: dict
 
     @property
     def ratio(self):
@@ -85,6 +86,7 @@ def load(path):
     lpf = section(data, "filter")
     hold = section(data, "hold")
     loop = section(data, "loop")
+    divider = section(data, "divider")
 
     try:
         bands = ring.get("band_ghz")
@@ -113,6 +115,14 @@ def load(path):
         Filter(**values)
     except ValueError as error:
         raise ParameterError(f"{path}: {error}") from error
+    # the divider's first period after a release, in ring cycles, for each modulus that its bench presented
+    moduli = divider.get("moduli")
+    if (not isinstance(moduli, list) or not moduli
+            or any(isinstance(item, bool) or not isinstance(item, int) or not 8 <= item <= 31 for item in moduli)):
+        raise ParameterError(f"divider.moduli must be a list of moduli from 8 to 31, not {moduli!r}")
+    first = numbers(divider, "divider", "first_cycles")
+    if len(first) != len(moduli) or len(set(moduli)) != len(moduli) or any(value <= 0 for value in first):
+        raise ParameterError("divider.first_cycles needs one positive period for each of divider.moduli")
     step_cycles = integer(loop, "loop", "step_cycles")
     if step_cycles < 1:
         raise ParameterError("loop.step_cycles must be positive")
@@ -121,4 +131,5 @@ def load(path):
                       frac=mash.frac, vdd=number(channel, "channel", "vdd"), ring=ring_model, pump=pump_model,
                       filter=values, leakage=number(hold, "hold", "leakage_na", positive=False) * 1e-9,
                       delay=number(loop, "loop", "delay_ns", positive=False) * 1e-9,
-                      step=number(loop, "loop", "step_ps") * 1e-12, step_cycles=step_cycles)
+                      step=number(loop, "loop", "step_ps") * 1e-12, step_cycles=step_cycles,
+                      first_periods=dict(zip(moduli, first)))

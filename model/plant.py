@@ -39,8 +39,11 @@ class Plant:
     filter has its closed form and the ring phase is a Gauss-Legendre integral along vctrl.
     """
 
-    def __init__(self, ring, pump, filter, vdd, leakage=0.0, vctrl=0.35, force_tau=FORCE_TAU):
+    def __init__(self, ring, pump, filter, vdd, leakage=0.0, vctrl=0.35, force_tau=FORCE_TAU, first_periods=None):
         self.ring = ring
+        # the divider's first period after a release for each modulus presented then, in ring cycles; None
+        # stands for a divider whose first period is that modulus
+        self.first_periods = first_periods
         self.pump = pump
         self.filter = filter
         self.vdd = vdd
@@ -162,8 +165,13 @@ class Plant:
         if after.div_rst and not before.div_rst:
             self.phase, self.period_modulus, self.state = 0.0, None, 0
         if before.div_rst and not after.div_rst:
-            # the divider counts from release with the modulus presented then
-            self.phase, self.period_modulus = 0.0, after.modulus
+            # the divider counts its first period from release, for the modulus presented then
+            first = after.modulus
+            if self.first_periods is not None:
+                if after.modulus not in self.first_periods:
+                    raise ValueError(f"no first period measured for modulus {after.modulus}")
+                first = self.first_periods[after.modulus]
+            self.phase, self.period_modulus = after.modulus - first, after.modulus
         self.filter.gear = bool(after.gear)
         self.controls = after
 

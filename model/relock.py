@@ -9,6 +9,8 @@ WARM = 64
 LIMIT = 400
 SETTLED = 64
 GEAR_CYCLES = 64
+# channels of the relock sweep: 3.6 to 4.4 GHz every 50 MHz, and the fractional channel of the loop benches
+CHANNELS_HZ = tuple(sorted({3.6e9 + 50e6 * step for step in range(17)} | {4.3125e9}))
 
 
 def pattern_residual(errors, moduli, ratio, frequency):
@@ -44,7 +46,7 @@ def settle_count(residual, threshold=THRESHOLD, settled=SETTLED):
 
 
 def relock_cycles(build, frequency, standby=STANDBY, threshold=THRESHOLD, warm=WARM, limit=LIMIT,
-                  settled=SETTLED, gear_cycles=GEAR_CYCLES, fresh=True, step=0.0):
+                  settled=SETTLED, gear_cycles=GEAR_CYCLES, fresh=True, step=0.0, first_periods=None):
     """Reference cycles from wake until the phase error stays within the threshold of its settled pattern.
 
     `build` returns a new loop. After `warm` cycles the loop is held in standby, where only the leakage
@@ -55,7 +57,9 @@ def relock_cycles(build, frequency, standby=STANDBY, threshold=THRESHOLD, warm=W
     restart and any offset of the fresh pattern all count. Returns `limit` when the loop slips or has
     not settled within that many cycles. With `fresh` false the modulator keeps its state through
     standby instead, for comparison, and `step` moves the reference edges earlier by that much at
-    wake, a known phase step.
+    wake, a known phase step. `first_periods` maps the modulus presented at release to the divider's
+    first period after it in ring cycles, as its bench measures it; None stands for a divider whose
+    first period is that modulus, and a modulus that the map lacks is an error.
     """
     loop = build()
     loop.run(warm)
@@ -63,7 +67,12 @@ def relock_cycles(build, frequency, standby=STANDBY, threshold=THRESHOLD, warm=W
     errors_start, moduli_start = len(loop.errors), len(loop.moduli)
     if fresh:
         loop.restart_modulator(Mash(loop.mash.n_int, loop.mash.frac))
-    loop.wake(loop.mash.ratio, frequency, gear_cycles)
+    first = None
+    if first_periods is not None:
+        if loop.modulus not in first_periods:
+            raise ValueError(f"no first period measured for modulus {loop.modulus}")
+        first = first_periods[loop.modulus]
+    loop.wake(loop.mash.ratio, frequency, gear_cycles, first)
     loop.phase_step(step)
     loop.run(limit + settled + 1)
     if loop.slips:
@@ -94,14 +103,15 @@ def main(argv=None):
     from model import calibration, parameters
 
     parser = argparse.ArgumentParser(prog="python3 -m model.relock",
-                                     description="Relock after standby at 3.6, 4.0, 4.3125 and 4.4 GHz, calibrated "
-                                                 "on the band curves of each parameter file, at its leakage.")
+                                     description="Relock after standby from 3.6 to 4.4 GHz every 50 MHz and at "
+                                                 "4.3125 GHz, calibrated on the band curves of each parameter file, "
+                                                 "at its leakage and with its divider's first periods.")
     parser.add_argument("parameters", nargs="+", help="parameter files (TOML)")
     arguments = parser.parse_args(argv)
     for path in arguments.parameters:
         design = parameters.load(path)
         worst = 0
-        for frequency in (3.6e9, 4.0e9, 4.3125e9, 4.4e9):
+        for frequency in CHANNELS_HZ:
             ratio = frequency / design.reference_hz
 
             def count(band, vctrl, cycles, ratio=ratio):
@@ -111,7 +121,8 @@ def main(argv=None):
             if trim.cal_fail:
                 raise SystemExit(f"{path}: calibration fails at {frequency / 1e9:g} GHz")
             vctrl = design.ring.lock_voltage(trim.band, frequency)
-            cycles = relock_cycles(wake_loop(design, trim.band, trim.code, vctrl, ratio), frequency)
+            cycles = relock_cycles(wake_loop(design, trim.band, trim.code, vctrl, ratio), frequency,
+                                   first_periods=design.first_periods)
             worst = max(worst, cycles)
             print(f"{path}: {frequency / 1e9:g} GHz band {trim.band} code {trim.code} vctrl {vctrl:.4f} V "
                   f"relock {cycles}")

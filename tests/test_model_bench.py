@@ -28,8 +28,9 @@ def test_parameter_file_loads(tmp_path):
     table = np.array([[3.0 + band * 0.2 + 1.5 * (v - 0.2) for v in bench.CONTROL] for band in range(8)]) * 1e9
     lpf = {"r_ohm": 1500.0, "c1_pf": 100.0, "c2_pf": 5.0, "r_gear_ohm": 768.0}
     path = tmp_path / "model.toml"
-    path.write_text(bench.parameter_file(table, 3, (108e-6, 107e-6), 27, lpf, 0.4, 0.7))
+    path.write_text(bench.parameter_file(table, 3, (108e-6, 107e-6), 27, lpf, 0.4, 0.7, {14: 13.9996, 17: 17.0}))
     design = parameters.load(path)
+    assert design.first_periods == {14: 13.9996, 17: 17.0}
     assert design.ratio == 16
     assert design.pump.up(27) == pytest.approx(108e-6)
     assert design.make_filter().resistance == pytest.approx(1500.0)

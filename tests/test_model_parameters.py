@@ -24,6 +24,7 @@ def test_example_loads():
     assert design.pump.up(14) == pytest.approx(130.1e-6 * 14 / 32)
     assert design.pump.charge(100e-12, 14) == pytest.approx(5.94292e-15)
     assert design.leakage == pytest.approx(0.401e-9)
+    assert design.first_periods == {14: 14.0, 15: 15.0, 16: 16.0, 17: 17.0, 18: 18.0}
 
 
 @pytest.mark.parametrize("old, new", [
@@ -42,6 +43,11 @@ def test_example_loads():
     ("switch_ohm = 18.46", "switch_ohm = -18.46"),
     ("delay_ns = 0.3", "delay_ns = -0.3"),
     ("reference_mhz = 250.0", "reference_mhz = 250.0 MHz"),
+    ("moduli = [14, 15, 16, 17, 18]\nfirst_cycles = [14.0, 15.0, 16.0, 17.0, 18.0]\n", ""),
+    ("first_cycles = [14.0, 15.0, 16.0, 17.0, 18.0]", "first_cycles = [14.0, 15.0, 16.0, 17.0]"),
+    ("first_cycles = [14.0, 15.0, 16.0, 17.0, 18.0]", "first_cycles = [14.0, 15.0, -16.0, 17.0, 18.0]"),
+    ("moduli = [14, 15, 16, 17, 18]", "moduli = [14, 15, 16, 17, 40]"),
+    ("moduli = [14, 15, 16, 17, 18]", "moduli = [14, 15, 16, 17, 17]"),
 ])
 def test_missing_or_garbled_input_raises(tmp_path, old, new):
     with pytest.raises(parameters.ParameterError):

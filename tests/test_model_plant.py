@@ -38,6 +38,23 @@ def test_divider_edges_at_the_modulus_over_the_ring_frequency():
     assert edges[0] == pytest.approx(16 / 4.2e9, rel=1e-9)
 
 
+def test_first_period_after_release_from_the_divider_bench():
+    # first periods of 15 and 17.5 ring cycles for moduli 16 and 17; later periods keep the modulus
+    model = Plant(plant().ring, Pump(128e-6, 128e-6, 32), Filter(750, 750, C1, C2), 0.7,
+                  first_periods={16: 15.0, 17: 17.5})
+    model.set_controls(ring_en=1, div_rst=0, modulus=16, band=1)
+    edges = run_divider(model, 20e-9)
+    assert edges[0] == pytest.approx(15 / 4.2e9, rel=1e-9)
+    assert np.diff(edges) == pytest.approx(16 / 4.2e9, rel=1e-9)
+    model.set_controls(div_rst=1)
+    model.set_controls(div_rst=0, modulus=17)
+    start = model.time
+    assert run_divider(model, start + 10e-9)[0] - start == pytest.approx(17.5 / 4.2e9, rel=1e-9)
+    model.set_controls(div_rst=1)
+    with pytest.raises(ValueError):
+        model.set_controls(div_rst=0, modulus=18)
+
+
 def test_divider_held_in_reset_and_ring_stopped():
     model = plant()
     model.set_controls(ring_en=1, div_rst=1, modulus=16)

@@ -107,3 +107,20 @@ def test_unsettled_loop_reports_the_limit():
     # a leak of 2 uA droops vctrl far outside the band, which the loop cannot pull back in 40 cycles
     build, target = builder(16.0, 2e-6)
     assert relock_cycles(build, target, limit=40) == 40
+
+
+def test_first_period_acts_as_a_phase_step_at_wake():
+    # a first period 0.4 ring cycles short brings the first divider edge 100 ps early at 4 GHz, as
+    # reference edges 100 ps later would; 0.4 cycles long is the step of the other sign
+    build, target = builder(16.0, 0.0)
+    early = relock_cycles(build, target, gear_cycles=0, first_periods={16: 15.6})
+    late = relock_cycles(build, target, gear_cycles=0, first_periods={16: 16.4})
+    assert early == relock_cycles(build, target, gear_cycles=0, step=-100e-12) > 5
+    assert late == relock_cycles(build, target, gear_cycles=0, step=100e-12) > 5
+    assert relock_cycles(build, target, gear_cycles=0, first_periods={16: 16.0}) == 0
+
+
+def test_first_period_of_a_modulus_not_measured_fails():
+    build, target = builder(16.0, 0.0)
+    with pytest.raises(ValueError):
+        relock_cycles(build, target, first_periods={17: 17.0})

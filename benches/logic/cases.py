@@ -203,7 +203,8 @@ class Case:
 
 def load_plant():
     values = parameters.load(PLANT)
-    return values, Plant(values.ring, values.pump, values.make_filter(), values.vdd, values.leakage)
+    return values, Plant(values.ring, values.pump, values.make_filter(), values.vdd, values.leakage,
+                         first_periods=values.first_periods)
 
 
 def expected_calibration(plant, values, n_int, frac):

@@ -81,7 +81,7 @@ def main():
     frequencies = np.arange(round((LAST - FIRST) / STEP) + 1) * STEP + FIRST
     for corner in arguments.plant or ("tt", "ss", "ff"):
         values = parameters.load(ROOT / "benches" / "logic" / f"plant_{corner}.toml")
-        plant = Plant(values.ring, values.pump, values.make_filter(), values.vdd)
+        plant = Plant(values.ring, values.pump, values.make_filter(), values.vdd, first_periods=values.first_periods)
         print(f"# {corner}, vdd {values.vdd} V")
         for key, value in sweep(plant, values.vdd, frequencies).items():
             print(f"{corner}_{key} = {value:.4g}" if isinstance(value, float) else f"{corner}_{key} = {value}")

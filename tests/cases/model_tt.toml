@@ -54,3 +54,8 @@ leakage_na = 0.401
 delay_ns = 0.3
 step_ps = 10.0
 step_cycles = 40
+
+# a divider whose first period after a release is the modulus presented then
+[divider]
+moduli = [14, 15, 16, 17, 18]
+first_cycles = [14.0, 15.0, 16.0, 17.0, 18.0]

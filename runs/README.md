@@ -28,6 +28,7 @@ The files `model-CORNER.txt`, `model_loop-CORNER.txt`, `path_gain-CORNER.txt`, `
 | `noise-CORNER.txt` | `python3 benches/noise_bench.py --corner CORNER` (tt, ss, ff; made when the script stood in `measure/`), standard output: the ring's, the bias block's and the pump's noise figures and the CPU of each deck on one thread |
 | `model-CORNER.txt` | `python3 -u benches/model.py --corner CORNER` (tt, ss, ff), then with `--set wire_scale=2`, on the degenerated nbias copies: each run's standard output with the CPU of its ngspice runs (the header line names the commit) |
 | `model_loop-CORNER.txt` | `python3 benches/model.py --part loop` at CORNER (tt, ss, ff), the model bench's loop part alone up to relock: its `command.log` under the sign-off |
+| `model_loop-divider-before-CORNER.txt` | `python3 -u benches/model.py --corner CORNER --part loop` (tt, ss, ff) with the divider deck and the relock sweep, on the divider before its reset was changed, standard output |
 | `path_gain-CORNER.txt` | `python3 benches/model.py --part path` at CORNER (tt, ss, ff), the lock point at 4.3125 GHz and the path's gain alone: its `command.log` under the sign-off |
 | `model-phase-noise-CORNER.txt` | `phase_noise.txt` that the same tt and ff runs wrote in their run folders: the timing spectrum of each source with the path on and off at the worst channel, which `tools/plots.py` draws |
 | `loop_frac-CORNER.txt` | `python3 -u benches/loop_frac.py --corner CORNER` (tt, ss, ff) on the rebuilt path with the line's trim servo, its figure and note lines |
