@@ -2,7 +2,10 @@ divider: first period after reset release against the modulus presented, as at a
 .include header.spice
 .include cells.spice
 
-.option method=trap klu
+* 10 Gohm on every node (70 pA at 0.7 V) keeps the nodes that only leakage holds in reach of the operating point
+* at -40 C, where the solve fails without it with any of the three models; over a 250 ps ring period it moves a
+* 0.15 fF node by under 0.2 mV
+.option method=trap klu rshunt=1e10
 .csparam vdd_value = {vdd}
 .func bitof(m, k) {floor(m/pow(2, k)) - 2*floor(m/pow(2, k + 1))}
 
@@ -62,7 +65,8 @@ foreach modulus 14 15 16 17 18
     let stop = 500p + ($modulus + 1.5)*period
   end
   reset
-  tran 2p $&stop
+  * 1 ps steps: at ff (-40 C) runs at 2 ps stop with "timestep too small" at the tap's kit inverter
+  tran 1p $&stop
 
   let period = 1/($modulus*250e6)
   meas tran release when v(rst)=$level fall=1

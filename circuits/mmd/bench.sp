@@ -2,7 +2,9 @@ mmd block bench
 .include header.spice
 .include cells.spice
 
-.option method=trap klu
+* 10 Gohm on every node (70 pA at 0.7 V) keeps the nodes that only leakage holds in reach of the operating point
+* at -40 C; over a 250 ps ring period it moves a 0.15 fF node by under 0.2 mV
+.option method=trap klu rshunt=1e10
 .csparam vdd_value = {vdd}
 .func bitof(m, k) {floor(m/pow(2, k)) - 2*floor(m/pow(2, k + 1))}
 
@@ -58,7 +60,8 @@ set level = "$&half"
 * the 17 to 18 change comes in the middle of the cycle, all others 350 ps after the edge.
 let period = 1/4.3125e9
 let release = (floor(400p/period) + 1)*period + 0.1*period
-let first = release + 15.4*period
+* the release falls 0.4 periods before a clk rise, so the first div edge follows the 17th clk rise after it
+let first = release + 16.4*period
 alterparam tclk = $&period
 alterparam trel = $&release
 alterparam s0 = 17
@@ -107,7 +110,9 @@ meas tran clock_first when v(clk)=$level rise=1 td=$&release
 
 if edge[1] > 0
   let latency = floor((edge[1] - clock_first)/period) + 1
+  let latency_error = latency - 17
   echo "rst_latency_cycles = $&latency"
+  echo "rst_latency_error_cycles = $&latency_error"
 else
   echo "rst_latency_cycles = failed"
 end
@@ -153,7 +158,7 @@ set fmax = failed
 foreach frequency 10 8 7 6.5 6 5.7 5 4.4
   let period = 1e-9/$frequency
   let release = (floor(400p/period) + 1)*period + 0.1*period
-  let first = release + 15.4*period
+  let first = release + 30.4*period
   let stop = first + 42*period + 300p
   alterparam tclk = $&period
   alterparam trel = $&release
