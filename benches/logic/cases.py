@@ -33,6 +33,9 @@ GEAR_CYCLES = 64
 RAIL_CYCLES = 4096
 RELEASE_CYCLES = 1024
 STANDBY_CHANNEL = (17, 16384)
+# the divider's reset holds every cell at the state of a div edge, so div rises when div_rst does; the edge
+# reaches clk_div this long after the reference edge that raises div_rst (a delay that the logic does not read)
+RESET_EDGE_DELAY = 50e-12
 
 # CONTROL words: cal_en, restart_en and the recalibration request in bits 0 to 2
 RESTART_ONLY = 0b010
@@ -60,6 +63,7 @@ class Harness:
         self.simulated = 0
         self.outputs = {}
         self.changes = []
+        self.reset_edge = False
 
     def read(self, divider=False):
         # only the modulus changes on a divider edge; the other outputs come from clk_ref flops
@@ -76,6 +80,8 @@ class Harness:
         for name, value in outputs.items():
             if self.outputs.get(name) != value:
                 self.changes.append((self.cycle, name, value))
+        if outputs["div_rst"] and self.outputs.get("div_rst") == 0:
+            self.reset_edge = True
         self.outputs = outputs
         self.plant.set_controls(band=outputs["band"], pump_code=outputs["pump_code"], force=outputs["force_sel"],
                                 hold=outputs["hold"], ring_en=outputs["ring_en"], div_rst=outputs["div_rst"],
@@ -147,6 +153,13 @@ class Harness:
         self.cycle += 1
         await ReadOnly()
         self.read()
+        if self.reset_edge:
+            # div rises with the divider's reset and falls at the next reference edge, as after a divider edge
+            self.reset_edge = False
+            await self.wait_until(until + RESET_EDGE_DELAY)
+            if not self.divider_high:
+                self.dut.clk_div.value = 1
+                self.divider_high = True
         return True
 
     async def cycles(self, count, stop=None):
