@@ -319,10 +319,21 @@ Standby lowers ``ring_en`` and raises ``div_rst`` and ``hold``. The band,
 pump, VGA and channel are kept, the bias block stays on, and the cancellation
 path's three controls return to bypass, reset and disabled. The lock
 detector is frozen with its windows cleared, and ``locked`` keeps its value.
+The divider's reset holds each 2/3 cell in the state of a divider edge, so
+``div`` is high through the reset and ``clk_div`` rises once as ``div_rst``
+rises, here and at every channel load and loop close; the modulator is then
+already held in reset.
 
 Wake releases ``ring_en`` and ``div_rst`` on one reference edge, which also
-clears the modulator, so the first divider edge comes one modulus of ring
-cycles later. The modulator restarts on a pattern of zero mean phase. Its
+clears the modulator. The stopped ring holds tap P0 high, and the divider's
+input gate opens only while P0 is low, so the release gives it no edge of its
+own and the divider counts from the tap's first whole rise. The first divider
+edge therefore comes one modulus of ring cycles after the release, with the
+modulus presented then: on the divider deck, which releases the divider from
+a high tap at moduli 14 to 18, the first edge lies within 0.05 ps of the
+modulus-th ring edge plus the divider's own delay at tt, ss and ff, and
+within 0.06 ps at ss at -40 C and at ff at 125 C (schematic,
+``runs/model_loop-divider-after-*.txt``, ``runs/divider-first-extremes.txt``). The modulator restarts on a pattern of zero mean phase. Its
 first accumulator is preloaded with 4 frac for the four periods it spends in
 its reset synchroniser and latency, so the divider starts on its settled
 pattern (Modulator and control logic, section MASH 1-1-1). ``hold`` opens on
@@ -467,8 +478,9 @@ itself and is listed when it fails.
        gear shift, the path's three steps, no loss of lock, no
        recalibration, the first edge after wake within 20 ps of the settled
        pattern, relock within 100 cycles to 20 ps of it
-     - relock in 82 cycles, first edge 0.64 ps from the settled pattern,
-       droop -0.075 mV
+     - relock in 82 cycles, first edge 0.45 ps from the settled pattern;
+       vctrl reads 4.37 mV lower at the wake than at the standby request,
+       of which the hold's 0.11 nA accounts for 0.11 mV
    * - ``frequency_error_drops_lock``
      - filter node stuck and the ring 1% fast: lock dropped, lock-lost bit
        set, calibration restarted
@@ -506,8 +518,13 @@ and sets the pump code at 3.6, 4.0 and 4.4 GHz. Bandwidth and phase margin
 then come from the linear loop at each channel, with the PFD's sampling and
 0.3 ns of loop delay. Relock counts the reference cycles from wake until the
 phase error stays within 20 ps of its settled pattern, after 100 us of
-standby with the hold's leakage measured at the corner. Wake releases the
-divider and a fresh modulator on a reference edge. The modulator's
+standby with the hold's leakage measured at the corner, at those three
+channels and on a sweep from 3.6 to 4.4 GHz every 50 MHz and at 4.3125 GHz,
+where each channel takes its own calibration on the fitted curves and the
+pump measured at the nearest of the three, scaled to its code. Wake releases
+the divider and a fresh modulator on a reference edge, and the divider's
+first period is the one that the divider deck measures at the corner for the
+modulus presented at release. The modulator's
 quantization phase, from the moduli of the same run, is taken off each
 error, and the rest is compared with its own mean over the last 64 cycles,
 so the droop, the restart and any offset of the fresh pattern all count.
@@ -547,10 +564,10 @@ so the droop, the restart and any offset of the fresh pattern all count.
      - 60.9 degrees
      - 62.7 degrees
      - 55.5 degrees
-   * - relock after 100 us of standby, worst channel
-     - 42 cycles
-     - 17 cycles
-     - 62 cycles
+   * - relock after 100 us of standby, worst channel of the sweep
+     - 62 cycles (3.7, 3.8 and 4.05 GHz)
+     - 17 cycles (eight channels)
+     - 67 cycles (3.65 GHz)
    * - relock with the plan's whole droop (9 MHz of ring frequency)
      - 34 cycles
      - 74 cycles
@@ -566,7 +583,12 @@ so the droop, the restart and any offset of the fresh pattern all count.
 
 The figures come from the model bench in the sign-off run on 9a680ab,
 recorded in ``runs/model-tt.txt``, ``model-ss.txt`` and ``model-ff.txt``
-with the doubled wire loads after each corner. Band range, overlap, gains
+with the doubled wire loads after each corner, except the two relock rows,
+which come from the loop part on 5418bd1 with the channel sweep and the
+divider deck (``runs/model_loop-divider-after-*.txt``). On the divider before
+its reset held the cells at a divider edge, the same runs put the first edge
+up to 2133 ps early and relock at 82, 171 and 67 cycles
+(``runs/model_loop-divider-before-*.txt``). Band range, overlap, gains
 and leakage are schematic runs on transistors, and the pump codes,
 bandwidth, phase margin and relock are the model's on those figures. The
 pump codes read the gain at the nominal supply, as the logic does (section
@@ -935,8 +957,9 @@ All from block benches on the schematic, typical corner (0.70 V, 25 C).
      - highest input frequency tried that counts 31 and 11
      - 10 GHz
    * - mmd
-     - first output edge after reset release
-     - 16 input cycles
+     - first output edge after reset release at modulus 17, the release 0.4
+       periods before a clk rise
+     - 17 input cycles, the modulus
    * - pfd
      - up and down width at zero phase error
      - 55.1 and 55.4 ps

@@ -520,9 +520,9 @@ in the logic and the model.
        the periods it spends in its reset synchroniser, and the divider is
        released on a reference edge, so the wake starts within 1 ps of the
        settled pattern.
-     - Row ``relock`` at every corner and channel (42, 17 and 62 cycles at
-       tt, ss and ff, model bench); the logic bench's standby case at
-       N = 17.25 (wake start 0.64 ps, relock 82 cycles).
+     - Row ``relock`` at every corner on 3.6 to 4.4 GHz every 50 MHz (62, 17
+       and 67 cycles at tt, ss and ff, model bench's loop part); the logic
+       bench's standby case at N = 17.25.
    * - 40
      - After a wake the integrator recovered from its rails through the
        VGA's coupling, and the correction current stopped the lane clock.
@@ -534,3 +534,10 @@ in the logic and the model.
      - Wake bench rows at tt, ss and ff, and its 100-cycle runs
        (``runs/wake-100-*.txt``); from the enable at ff not met (pending
        ``wake_enable_ff``).
+   * - 41
+     - The divider left reset without its swallows: wakes started up to seven
+       ring cycles early, relock at ss took 171 cycles.
+     - serious
+     - Reset holds each cell at a divider edge; counting starts at the tap's
+       first rise.
+     - Rows ``divider_first_edge``, ``relock``.

@@ -548,6 +548,27 @@ Modulus register after start-up
    The register captured only on the rising edge of ``rst``, so it was
    undefined after power-up. Both latches are now open during reset.
 
+First period after reset
+   Reset pulled every cell's mod node low, a state that no divider edge
+   leaves, so the first period after a release swallowed nothing: 16 ring
+   cycles for moduli 16 to 31 and 8 for 8 to 15. The stopped ring holds P0
+   high, so the release also gave the input gate an edge of its own. Every
+   wake's first edge came 1 to 7 ring cycles early (up to 2133 ps on the
+   divider deck) and relock at ss took 141 to 171 cycles from 3.6 to
+   3.95 GHz. The model's divider counted the modulus from release, and the
+   transistor loop benches place the reference on the divider's measured
+   first edge, so neither saw it. Reset now holds out low and mod high in
+   every cell, the state at a divider edge, and the input gate is armed only
+   while the tap is low. The first edge lies within 0.05 ps of one modulus
+   at tt, ss and ff; relock is 62, 17 and 67 cycles.
+
+Divider decks at -40 C
+   With the arm gate the divider deck's operating point failed at -40 C with
+   all three models (the earlier divider failed with the ss models there
+   too), and at ff its runs at 2 ps stopped with "timestep too small" at the
+   tap's kit inverter. Both divider decks take 10 Gohm on every node, and the
+   divider deck 1 ps steps.
+
 PFD and pump
 ------------
 

@@ -42,7 +42,9 @@ class Plant:
     def __init__(self, ring, pump, filter, vdd, leakage=0.0, vctrl=0.35, force_tau=FORCE_TAU, first_periods=None):
         self.ring = ring
         # the divider's first period after a release for each modulus presented then, in ring cycles; None
-        # stands for a divider whose first period is that modulus
+        # stands for a divider whose first period is that modulus. The logic's own cases also release at
+        # moduli outside the divider deck's, and those take the offset from the modulus of the nearest
+        # measured one, since the cells leave reset from the same state at every modulus.
         self.first_periods = first_periods
         self.pump = pump
         self.filter = filter
@@ -167,10 +169,9 @@ class Plant:
         if before.div_rst and not after.div_rst:
             # the divider counts its first period from release, for the modulus presented then
             first = after.modulus
-            if self.first_periods is not None:
-                if after.modulus not in self.first_periods:
-                    raise ValueError(f"no first period measured for modulus {after.modulus}")
-                first = self.first_periods[after.modulus]
+            if self.first_periods:
+                nearest = min(self.first_periods, key=lambda measured: (abs(measured - after.modulus), measured))
+                first = after.modulus + self.first_periods[nearest] - nearest
             self.phase, self.period_modulus = after.modulus - first, after.modulus
         self.filter.gear = bool(after.gear)
         self.controls = after

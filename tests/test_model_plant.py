@@ -50,9 +50,12 @@ def test_first_period_after_release_from_the_divider_bench():
     model.set_controls(div_rst=0, modulus=17)
     start = model.time
     assert run_divider(model, start + 10e-9)[0] - start == pytest.approx(17.5 / 4.2e9, rel=1e-9)
-    model.set_controls(div_rst=1)
-    with pytest.raises(ValueError):
-        model.set_controls(div_rst=0, modulus=18)
+    # a modulus outside the measured ones takes the offset of the nearest: 20 from 17, 12 from 16
+    for modulus, first in ((20, 20.5), (12, 11.0)):
+        model.set_controls(div_rst=1)
+        model.set_controls(div_rst=0, modulus=modulus)
+        start = model.time
+        assert run_divider(model, start + 10e-9)[0] - start == pytest.approx(first / 4.2e9, rel=1e-9)
 
 
 def test_divider_held_in_reset_and_ring_stopped():

@@ -22,7 +22,8 @@ The figures below come from the sign-off run in CI on 9a680ab (`runs/signoff-ci.
 | Bandwidth after the pump trim, worst of 3.6, 4.0 and 4.4 GHz (`bandwidth`) | 3.5 to 6.5 MHz | 4.32 MHz at ss, 0.82 MHz of margin (tt 4.91, ff 5.34) | `model` bench, model (linear loop on the schematic's ring, pump and filter) |
 | Phase margin after the pump trim (`phase_margin`) | at least 50 degrees | 55.5 degrees at ff (tt 60.9, ss 62.7) | `model` bench, model |
 | The same four rows with doubled wire loads (`*_wire2`) | as above | 3.269 to 4.558 GHz and 34.3% at ss, 4.34 MHz at ss, 55.5 degrees at ff | `model` bench at `wire_scale = 2`, schematic and model |
-| Relock after 100 us of standby (`relock`) | at most 100 cycles | 62 cycles at ff (tt 42, ss 17) on the measured leakage, counted against the settled pattern of the same run; 74 at ss with the plan's whole droop of 9 MHz | `model` bench, model (wake sequence) |
+| Relock after 100 us of standby (`relock`) | at most 100 cycles | 67 cycles at ff (tt 62, ss 17), worst of 3.6 to 4.4 GHz every 50 MHz and 4.3125 GHz, on the measured leakage and the divider's measured first period, counted against the settled pattern of the same run; 74 at ss with the plan's whole droop of 9 MHz | `model_loop` runs on 5418bd1, model (wake sequence) (`runs/model_loop-divider-after-*.txt`) |
+| Divider's first edge after a release from the stopped ring (`divider_first_edge`) | within 20 ps of one modulus of ring cycles | -0.02, +0.05 and -0.02 ps at tt, ss and ff, worst of moduli 14 to 18 | `model_loop` runs on 5418bd1, schematic (divider deck) |
 | Lane clock through a wake from the stopped ring (`wake_lane_gap`, `wake_lane_runt`) | no gap over 1.5 and none under 0.5 ring periods | met: longest gap 1.003, 1.012 and 1.001 ring periods, shortest 0.971, 0.973 and 0.975 at tt, ss and ff in the run on c85e87a, over 6 reference cycles from the wake with the path held and 6 from the correction's enable, with the integrator's reset held through the ring's start-up and the servo amplifier on a pmos pair; over 100 cycles (runs apart from the sign-off on 07f9a6d, `runs/wake-100-*.txt`) the lane follows from the wake at every corner and from the enable at tt and ss, but at ff it stops 183 ns after the enable, the integrator following the auxiliary line's rail gates that the bench's ring start moves (not met, pending `wake_enable_ff`); without the path's controls the lane stopped within 11 ns at every corner | `wake` bench, schematic (ring, path, delay stage and buffer, runs apart from the sign-off, `runs/wake-*.txt`); pending (`wake_window`, `wake_enable_ff`) |
 | Cancellation gain error (`cancel_gain`) | within 15% | not met: -66.2% at ss, -36.9% at tt and -21.0% at ff | `model` bench, schematic (ring and path, 50 MHz tone on vctrl); pending |
 | The same with doubled wire loads (`cancel_gain_wire2`) | within 15% | not met: -65.0% at ss, -36.7% at tt, -18.6% at ff | `model` bench at `wire_scale = 2`, schematic; pending |

@@ -16,7 +16,7 @@ Between events the pump current is constant, so the filter has a closed-form sol
 
 The phase error is the divider edge less the reference edge, so a late divider is positive and pumps up. A phase step moves every later reference edge earlier by the step. The step response is the difference between two runs with and without the step, which removes the modulator's own pattern.
 
-On wake, the ring is released so that its first divider edge, a fixed number of ring cycles later, would meet a reference edge at the frequency held before standby. The droop therefore shows as a late first edge. The pump is boosted four times and R2 is shorted for the first 64 reference cycles.
+On wake, the ring is released so that its first divider edge, one mean ratio of ring cycles later, would meet a reference edge at the frequency held before standby. The first period itself lasts the divider's measured first period for the modulus presented at release (the `[divider]` section of the parameter file, from the divider deck), so a divider that comes out of reset early or late shows as a phase step at wake, and the droop as a late first edge. The pump is boosted four times and R2 is shorted for the first 64 reference cycles.
 
 The charge table is scaled by the ratio of the code in use to the code at which it was measured. This keeps its shape, but not an offset that does not follow the pump current.
 

@@ -17,7 +17,7 @@ The files `model-CORNER.txt`, `model_loop-CORNER.txt`, `path_gain-CORNER.txt`, `
 | `bias-tuning-cold.txt` | the model bench's tuning sweep (`tuning_table` of `benches/model.py`) alone, in a run folder made by `tools.spice.prepare` at ss, -40 C, 0.735 V with R and C 20% high, on the bias block of commit 12db6f8, of commit 866d0c2 (start-up stack of 4 fins at 42 nm) and of this revision |
 | `ring-own-bias-CORNER.txt` | `python3 tools/spice.py circuits/ring/own_bias.sp --corner CORNER` (tt, ss, ff), standard output |
 | `ring-own-bias-before.txt` | `circuits/ring/own_bias.sp` at tt, ss and ff with the bias block of commit 12db6f8 in place of this revision's, the ring unchanged, the figure lines of each |
-| `blocks-ss/BLOCK.txt`, `blocks-ff/BLOCK.txt` for the ring and the auxiliary delay | the same at ss and ff |
+| `blocks-ss/BLOCK.txt`, `blocks-ff/BLOCK.txt` for the ring, the auxiliary delay and the divider | the same at ss and ff |
 | `blocks-CORNER/ring_bias.txt` | `python3 tools/spice.py circuits/ring/bench_bias.sp --corner CORNER` (standard output at tt and ss, the failing lines of the log at ff) |
 | `ring-drift-tt/NAME.txt` | the case lines of `python3 tools/spice.py circuits/ring/NAME.sp --corner tt` |
 | `loop_frac-tt.txt`, `loop_frac-ss.txt`, `loop_frac-ff.txt` | `python3 benches/loop_frac.py --corner tt` (and `ss`, `ff`), standard output |
@@ -28,6 +28,8 @@ The files `model-CORNER.txt`, `model_loop-CORNER.txt`, `path_gain-CORNER.txt`, `
 | `noise-CORNER.txt` | `python3 benches/noise_bench.py --corner CORNER` (tt, ss, ff; made when the script stood in `measure/`), standard output: the ring's, the bias block's and the pump's noise figures and the CPU of each deck on one thread |
 | `model-CORNER.txt` | `python3 -u benches/model.py --corner CORNER` (tt, ss, ff), then with `--set wire_scale=2`, on the degenerated nbias copies: each run's standard output with the CPU of its ngspice runs (the header line names the commit) |
 | `model_loop-CORNER.txt` | `python3 benches/model.py --part loop` at CORNER (tt, ss, ff), the model bench's loop part alone up to relock: its `command.log` under the sign-off |
+| `model_loop-divider-after-CORNER.txt` | the same on 5418bd1, with the divider's reset at the state of a divider edge, standard output |
+| `divider-first-extremes.txt` | `python3 tools/spice.py benches/model/divider.sp` at ss, -40 C, 0.735 V and at ff, 125 C, 0.665 V, the figure lines of each |
 | `model_loop-divider-before-CORNER.txt` | `python3 -u benches/model.py --corner CORNER --part loop` (tt, ss, ff) with the divider deck and the relock sweep, on the divider before its reset was changed, standard output |
 | `path_gain-CORNER.txt` | `python3 benches/model.py --part path` at CORNER (tt, ss, ff), the lock point at 4.3125 GHz and the path's gain alone: its `command.log` under the sign-off |
 | `model-phase-noise-CORNER.txt` | `phase_noise.txt` that the same tt and ff runs wrote in their run folders: the timing spectrum of each source with the path on and off at the worst channel, which `tools/plots.py` draws |
