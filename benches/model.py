@@ -577,7 +577,7 @@ def main():
         write_phase_noise(bench, arguments, worst, inputs[worst], sources, measured["gain"], latency, stage_gain)
 
     if complete:
-        write_parameters(bench, table, trims, lpf, leakage)
+        write_parameters(bench, table, trims, lpf, leakage, first_periods)
     return report_cpu(bench)
 
 
