@@ -562,6 +562,13 @@ First period after reset
    while the tap is low. The first edge lies within 0.05 ps of one modulus
    at tt, ss and ff; relock is 62, 17 and 67 cycles.
 
+Parameter file call left behind
+   The parameter file took the divider's first periods as a new argument,
+   and only the loop part's call passed them, so every run of the whole
+   model bench in the clean-clone CI on 864f3a3 stopped at its last line,
+   after printing its figures. pytest had passed, since no test runs the
+   whole bench. Both calls now pass them.
+
 Divider decks at -40 C
    With the arm gate the divider deck's operating point failed at -40 C with
    all three models (the earlier divider failed with the ss models there
