@@ -493,9 +493,11 @@ def main():
                 relock.wake_loop(design, trim["band"], trim["code"], trim["vctrl"], trim["ratio"]),
                 trim["ratio"] * REFERENCE_HZ, first_periods=first_periods)
         print(f"relock_at_droop_budget_cycles = {max(budget.values())}")
+    # the time-domain model's parameter file holds only what the loop part measures, so it is written here
+    # once, for the loop part and the whole bench alike
+    if complete:
+        write_parameters(bench, table, trims, lpf, leakage, first_periods)
     if arguments.part == "loop":
-        if complete:
-            write_parameters(bench, table, trims, lpf, leakage, first_periods)
         return report_cpu(bench)
 
     # row 4: the cancellation path on transistors at 4.3125 GHz, its gain on a 50 MHz tone of the
@@ -575,9 +577,6 @@ def main():
             else:
                 print(f"jitter_{term}_ps = {seconds * 1e12:.3f}")
         write_phase_noise(bench, arguments, worst, inputs[worst], sources, measured["gain"], latency, stage_gain)
-
-    if complete:
-        write_parameters(bench, table, trims, lpf, leakage, first_periods)
     return report_cpu(bench)
 
 
