@@ -17,7 +17,7 @@ The figures below come from the sign-off run in CI on 9a680ab (`runs/signoff-ci.
 | Figure | Limit | Worst corner (others) | Run, source |
 | --- | --- | --- | --- |
 | Fractional channel N = 17.25 locks (`lock_typical`, `lock_every_corner`, `lock_wire2`) | locked | locked at tt, ss and ff and at tt with doubled wire loads | `loop_frac`, transistor loop (two-run form) with the control logic in d_cosim |
-| Band range over the control window (`range_low`, `range_high`) | 3.6 to 4.4 GHz covered | 3.272 to 4.562 GHz at ss, 328 and 162 MHz of margin (tt 2.890 to 4.886, ff 2.399 to 4.758), at each corner's own supply, temperature and R and C; not met over supply and temperature at a fixed corner: the highest band misses 4.4 GHz at -40 C with slow transistors and with fast transistors and R and C 20% high, and the lowest band starts above 3.6 GHz with fast transistors at 125 C, 0.665 V and R and C 20% low (pending `range_low_pvt`, `range_high_pvt`) | `model` bench, schematic (ring on the bias block's nbias) |
+| Band range over the control window (`range_low`, `range_high`) | 3.6 to 4.4 GHz covered | 3.272 to 4.562 GHz at ss, 328 and 162 MHz of margin (tt 2.890 to 4.886, ff 2.399 to 4.758), at each corner's own supply, temperature and R and C; not met over supply and temperature at a fixed corner: the highest band misses 4.4 GHz at -40 C with slow transistors and with fast transistors and R and C 20% high (no figure on this revision: the range bench is not built), and the lowest band starts above 3.6 GHz with fast transistors at 125 C, 0.665 V and R and C 20% low (band 0 from 4.28 GHz in a model bench run, schematic, Design review of the architecture, Review of the model and corners, finding 32) (pending `range_low_pvt`, `range_high_pvt`) | `model` bench, schematic (ring on the bias block's nbias) |
 | Least overlap of adjacent bands (`band_overlap`) | at least 20% | 34.4% at ss (tt 52.4, ff 65.1) | `model` bench, schematic |
 | Bandwidth after the pump trim, worst of 3.6, 4.0 and 4.4 GHz (`bandwidth`) | 3.5 to 6.5 MHz | 4.32 MHz at ss, 0.82 MHz of margin (tt 4.91, ff 5.34) | `model` bench, model (linear loop on the schematic's ring, pump and filter) |
 | Phase margin after the pump trim (`phase_margin`) | at least 50 degrees | 55.5 degrees at ff (tt 60.9, ss 62.7) | `model` bench, model |
