@@ -12,7 +12,7 @@ A fractional-N charge-pump PLL for a chiplet PHY's forwarded clock, at transisto
 
 ## Results
 
-The figures below come from the sign-off run in CI on 9a680ab (`runs/signoff-ci.txt`), with every bench on one ngspice thread, unless a row names another run. That run ended with `SIGNOFF OPEN`: every check that failed is on the pending list. The run on a clean clone of c85e87a (`runs/signoff-ci-c85e87a.txt`) passed the same rows and the two wake rows, 32 of 49, with the wake rows' figures from it. The run on a clean clone of 7c56f1f (`runs/signoff-ci-7c56f1f.txt`, exit 0, `SIGNOFF OPEN`) passed those rows and `divider_first_edge`, 33 of 50, and the run on a clean clone of dde0516 (`runs/signoff-ci-dde0516.txt`, exit 0, `SIGNOFF OPEN`) passed the same 33; the CPU row's figures are from those two runs, and their other figures are not copied into this table.
+The figures below come from the sign-off run in CI on 9a680ab (`runs/signoff-ci.txt`), with every bench on one ngspice thread, unless a row names another run. That run ended with `SIGNOFF OPEN`: every check that failed is on the pending list. The run on a clean clone of c85e87a (`runs/signoff-ci-c85e87a.txt`) passed the same rows and the two wake rows, 32 of 49, with the wake rows' figures from it. The run on a clean clone of 7c56f1f (`runs/signoff-ci-7c56f1f.txt`, exit 0, `SIGNOFF OPEN`) passed those rows and `divider_first_edge`, 33 of 50, and the runs on clean clones of dde0516 and d8be153 (`runs/signoff-ci-dde0516.txt`, `runs/signoff-ci-d8be153.txt`, exit 0, `SIGNOFF OPEN`) passed the same 33; the CPU row's figures are from those three runs, and their other figures are not copied into this table.
 
 | Figure | Limit | Worst corner (others) | Run, source |
 | --- | --- | --- | --- |
@@ -40,7 +40,7 @@ The figures below come from the sign-off run in CI on 9a680ab (`runs/signoff-ci.
 | Logic bench around the model (`logic_failures`, `logic_cases`, `logic_unreachable`) | no failure, at least 8 cases, at least 1 unreachable target flagged | 0 failures in 13 cases, 2 unreachable targets flagged by `cal_fail` | `logic`, the logic in Icarus under cocotb against the model (fitted at tt) |
 | Reset test (`reset_unknown`, `reset_checked`) | no unknown bit, at least 16 checked | 0 of 46 output bits unknown | `reset`, the logic in Icarus |
 | Planted faults | each fault's row fails | pump arrays at twice their unit (by `loop_bandwidth`), the delay stage's ramp capacitors at a tenth and a lock detector that takes a new base every window are caught; the integrator's capacitors doubled cannot count while `path_gain` fails without them (pending) | sign-off run, faults (schematic, `model_loop` and `path_gain` parts of the model script, `vcdl_range` and `logic`) |
-| CPU and time of the sign-off | 180 CPU-minutes, no bench over 12 a corner, no fault over 5, CI within 45 minutes | not met: the `.ci/run` on a clean clone of dde0516 took 53 minutes and 331 CPU-minutes (290 for the rows, 40 for the faults), over 12 a corner the loop bench (14.9, 13.9 and 25.8 at tt, ss and ff), loop_frac (17.1, 15.7, 21.4, and 18.3 with doubled wires), the model bench at ff (15.3, and 15.0 with doubled wires) and the wake bench at ff (12.2), and the integrator fault's path_gain run at ff 8.7; the one on 7c56f1f took 60 minutes and 388 CPU-minutes (350 for the rows, 38 for the faults); over 12 CPU-minutes a corner are the loop bench (14.7, 14.1 and 30.3 at tt, ss and ff), loop_frac (21.3, 20.6, 28.6, and 25.9 with doubled wires), the model bench at ff (14.2) and with doubled wires (13.8, 13.6 and 19.6) and the wake bench at ff (16.3); the run on c85e87a took 57 minutes and 356, the run on abd5e65 took 80 minutes and 459 CPU-minutes, the one on 9a680ab 46 minutes and 275 | `runs/signoff-ci-dde0516.txt`, `runs/signoff-ci-7c56f1f.txt`, `runs/signoff-ci-c85e87a.txt`, `runs/signoff-ci-abd5e65.txt`, `runs/signoff-ci.txt`; pending (`signoff_cpu`) |
+| CPU and time of the sign-off | 180 CPU-minutes, no bench over 12 a corner, no fault over 5, CI within 45 minutes | not met: the `.ci/run` on a clean clone of d8be153 took 57 minutes and 374 CPU-minutes (333 for the rows, 41 for the faults), over 12 a corner the loop bench (16.9, 15.8 and 31.0 at tt, ss and ff), loop_frac (21.3, 19.3, 25.1, and 21.4 with doubled wires), the model bench (12.2 at tt, 16.8 at ff, and 12.9, 12.0 and 18.3 with doubled wires), the duty bench at ff (12.8) and the wake bench at ff (12.9), and the integrator fault's path_gain run at ff 7.3; the one on dde0516 took 53 minutes and 331 CPU-minutes (290 for the rows, 40 for the faults), over 12 a corner the loop bench (14.9, 13.9 and 25.8 at tt, ss and ff), loop_frac (17.1, 15.7, 21.4, and 18.3 with doubled wires), the model bench at ff (15.3, and 15.0 with doubled wires) and the wake bench at ff (12.2), and the integrator fault's path_gain run at ff 8.7; the one on 7c56f1f took 60 minutes and 388 CPU-minutes (350 for the rows, 38 for the faults); over 12 CPU-minutes a corner are the loop bench (14.7, 14.1 and 30.3 at tt, ss and ff), loop_frac (21.3, 20.6, 28.6, and 25.9 with doubled wires), the model bench at ff (14.2) and with doubled wires (13.8, 13.6 and 19.6) and the wake bench at ff (16.3); the run on c85e87a took 57 minutes and 356, the run on abd5e65 took 80 minutes and 459 CPU-minutes, the one on 9a680ab 46 minutes and 275 | `runs/signoff-ci-d8be153.txt`, `runs/signoff-ci-dde0516.txt`, `runs/signoff-ci-7c56f1f.txt`, `runs/signoff-ci-c85e87a.txt`, `runs/signoff-ci-abd5e65.txt`, `runs/signoff-ci.txt`; pending (`signoff_cpu`) |
 
 The fractional channel locks on transistors at every corner in the two-run form, and the integer channel locks on the whole transistor deck at every corner and follows the model's phase-step response within 6.4%, both with the control logic setting the divider's modulus through d_cosim. The transistor runs are shorter than the lock detector's four windows, so the logic's own lock flag is shown around the model only (pending `loop_logic_lock`). The model bench meets the band, overlap, bandwidth, phase-margin, relock and jitter rows at every corner, with and without doubled wire loads. The nbias diode and every copy on it, in the ring, the auxiliary line and the TIA's local reference, carry 100 mV of source degeneration, so the ring and the line share one bias whose copies spread 2.8% at tt, and every duty seed retunes to 4.4 GHz at every corner. The lane's duty cycle meets the lower limit but exceeds the upper one by up to 3.3 points at ff, mostly the delay stage's and buffer's systematic share. The cancellation path's gain is 0.63 of one at tt, 0.34 at ss and 0.79 at ff at the lock points of the present calibration, because the delay stage's delay per unit of correction does not follow R times C and the path's front half moves with the ring's lock point, and the path's own noise is above its 1.0 ps. The control logic calibrates from the channel written last, keeps the band that locks nearest 0.42 vdd, restarts a loop that does not lock within 1024 cycles, detects a slow frequency error and wakes from standby onto its settled pattern around the model in all thirteen cases of its bench, at the fitted parameters of tt, ss and ff. The flow rows wait for the logic's OpenROAD flow. Each open row and part stands in `signoff/pending` with its reason and figures, and CI prints that list. The datasheet (`doc/datasheet.rst`) gives every figure with its run.
 

@@ -21,6 +21,7 @@ The files `model-CORNER.txt`, `model_loop-CORNER.txt`, `path_gain-CORNER.txt`, `
 | `blocks-CORNER/ring_bias.txt` | `python3 tools/spice.py circuits/ring/bench_bias.sp --corner CORNER` (standard output at tt and ss, the failing lines of the log at ff) |
 | `ring-drift-tt/NAME.txt` | the case lines of `python3 tools/spice.py circuits/ring/NAME.sp --corner tt` |
 | `loop_frac-tt.txt`, `loop_frac-ss.txt`, `loop_frac-ff.txt` | `python3 benches/loop_frac.py --corner tt` (and `ss`, `ff`), standard output |
+| `signoff-ci-d8be153.txt` | the same for the `.ci/run` on a clean clone of d8be153: its verdict lines and the CPU of each bench and fault run |
 | `signoff-ci-dde0516.txt` | the same for the `.ci/run` on a clean clone of dde0516: its verdict lines and the CPU of each bench and fault run |
 | `signoff-ci-7c56f1f.txt` | the same for the `.ci/run` on a clean clone of 7c56f1f: its verdict lines and the CPU of each bench and fault run |
 | `signoff-ci.txt` | the CPU of each bench and fault run (`tools/signoff_cpu.py`), the wall time and the sign-off report of one `.ci/run` on a clean clone |
